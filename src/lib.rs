@@ -1,0 +1,9 @@
+// ucslew library crate
+
+pub mod check;
+pub mod config;
+pub mod kit;
+pub mod liberty;
+pub mod logic;
+pub mod measure;
+pub mod spice;

@@ -1,0 +1,3 @@
+// ucslew command line
+
+fn main() {}
