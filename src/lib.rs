@@ -2,6 +2,7 @@
 
 pub mod check;
 pub mod config;
+pub mod digest;
 pub mod kit;
 pub mod liberty;
 pub mod logic;

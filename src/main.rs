@@ -1,3 +1,126 @@
 // ucslew command line
 
-fn main() {}
+use std::path::PathBuf;
+use std::process::ExitCode;
+
+use anyhow::Result;
+use clap::{Parser, Subcommand};
+
+use ucslew::config::Config;
+use ucslew::measure::characterise::{Selection, characterise};
+use ucslew::spice::cache::Cache;
+use ucslew::spice::pool::default_workers;
+
+#[derive(Parser)]
+#[command(name = "ucslew", version, about = "Rise and fall pin capacitance of ASAP7 cells, measured in ngspice")]
+struct Arguments {
+    /// Run configuration (default: the embedded ucslew.toml)
+    #[arg(long, global = true)]
+    config: Option<PathBuf>,
+
+    /// Worker count (default: the cores this process may use)
+    #[arg(short = 'j', long = "jobs", global = true)]
+    jobs: Option<usize>,
+
+    /// Build folder for kit copies, runs, cache, reports and libraries
+    #[arg(long, global = true, default_value = "build")]
+    build: PathBuf,
+
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(clap::Args, Clone)]
+struct Filter {
+    /// Flavours, comma separated (default: the configuration's)
+    #[arg(long, value_delimiter = ',')]
+    flavours: Vec<String>,
+
+    /// Corners, comma separated (default: the configuration's)
+    #[arg(long, value_delimiter = ',')]
+    corners: Vec<String>,
+
+    /// Catalogue cells, comma separated (default: all)
+    #[arg(long, value_delimiter = ',')]
+    cells: Vec<String>,
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// Measure every selected cell and write Liberty pin files and reports
+    Characterise {
+        #[command(flatten)]
+        filter: Filter,
+
+        /// Simulate every point, ignoring and not filling the cache
+        #[arg(long)]
+        no_cache: bool,
+    },
+    /// Run one of the project's own checks, or all of them
+    Check {
+        /// caps-rerun, miller-rerun, kit-caps, pending or all
+        name: String,
+
+        #[command(flatten)]
+        filter: Filter,
+    },
+    /// Print the deck behind a deck hash
+    Deck { hash: String },
+    /// Compare the simulator pool with one ngspice process per point
+    Bench {
+        #[command(flatten)]
+        filter: Filter,
+    },
+}
+
+fn selection(config: &Config, arguments: &Arguments, filter: &Filter, use_cache: bool) -> Selection {
+    let pick = |given: &Vec<String>, default: &Vec<String>| {
+        if given.is_empty() { default.clone() } else { given.clone() }
+    };
+    Selection {
+        flavours: pick(&filter.flavours, &config.run.flavours),
+        corners: pick(&filter.corners, &config.run.corners),
+        cells: filter.cells.clone(),
+        build: arguments.build.clone(),
+        workers: arguments.jobs.unwrap_or_else(default_workers),
+        use_cache,
+    }
+}
+
+fn run(arguments: &Arguments) -> Result<bool> {
+    let config = Config::load(arguments.config.as_deref())?;
+    match &arguments.command {
+        Command::Characterise { filter, no_cache } => {
+            let selection = selection(&config, arguments, filter, !no_cache);
+            // Name the command without paths or worker counts, so the file is the same wherever it is made
+            characterise(&config, &selection, "ucslew characterise")?;
+            Ok(true)
+        }
+        Command::Check { name, filter } => {
+            let selection = selection(&config, arguments, filter, true);
+            ucslew::check::run_from_cli(name, &config, &selection)
+        }
+        Command::Deck { hash } => {
+            let cache = Cache::open(arguments.build.join("cache"))?;
+            print!("{}", cache.deck(hash)?);
+            Ok(true)
+        }
+        Command::Bench { filter } => {
+            let selection = selection(&config, arguments, filter, false);
+            ucslew::measure::bench::run(&config, &selection)?;
+            Ok(true)
+        }
+    }
+}
+
+fn main() -> ExitCode {
+    let arguments = Arguments::parse();
+    match run(&arguments) {
+        Ok(true) => ExitCode::SUCCESS,
+        Ok(false) => ExitCode::FAILURE,
+        Err(error) => {
+            eprintln!("ucslew: error: {error:#}");
+            ExitCode::FAILURE
+        }
+    }
+}

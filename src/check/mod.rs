@@ -1,1 +1,386 @@
-// placeholder
+// The project's own accuracy checks
+//
+// `ucslew check NAME` runs one of these; `all` runs every one and shares the
+// direct ngspice runs between caps-rerun and miller-rerun. Each check prints
+// its progress to stderr, its table to stdout, and writes the table and every
+// listed row to build/reports/check_<name>.txt. A check that cannot run
+// returns an error, never a pass.
+
+pub mod caps;
+pub mod direct;
+pub mod kit_caps;
+pub mod pending;
+
+use std::fs;
+use std::path::{Path, PathBuf};
+
+use anyhow::{Context, Result, bail};
+
+use crate::config::{Config, Flavour};
+use crate::measure::characterise::{Selection, prepare};
+use crate::measure::plan::Plan;
+
+use direct::DirectSet;
+
+/// Every check that `ucslew check` knows, in the order `all` runs them.
+pub const CHECKS: &[&str] = &["caps-rerun", "miller-rerun", "kit-caps", "pending"];
+
+/// The project's own accuracy checks that are built. A signoff/pending row
+/// may not name one of these.
+pub const ACCURACY_CHECKS: &[&str] = &["caps-rerun", "miller-rerun", "kit-caps"];
+
+/// signoff's accuracy checks for Liberty models (`signoff help models`).
+pub const SIGNOFF_ACCURACY_CHECKS: &[&str] = &["arcs", "reference"];
+
+/// Share of the direct value in the re-run bound.
+pub const RELATIVE_BOUND: f64 = 0.05;
+
+/// Least re-run bound, in fF.
+pub const ABSOLUTE_BOUND_FF: f64 = 0.02;
+
+/// Failing rows printed per table; the report holds all of them.
+const PRINTED_ROWS: usize = 20;
+
+/// Re-run bound of one value: 5 % of the direct value or 0.02 fF, the larger.
+pub fn bound_ff(direct_ff: f64) -> f64 {
+    (RELATIVE_BOUND * direct_ff.abs()).max(ABSOLUTE_BOUND_FF)
+}
+
+/// Gives the checks the plan of a flavour and corner.
+pub type PlanSource<'a> = dyn Fn(&str, &str) -> Result<Plan> + 'a;
+
+/// What the checks need from the command line.
+pub struct CheckContext<'a> {
+    pub config: &'a Config,
+    /// Flavour names, as in the configuration.
+    pub flavours: Vec<String>,
+    /// Corner names, as in the configuration.
+    pub corners: Vec<String>,
+    /// Catalogue cell names (without flavour suffix); None is the whole catalogue.
+    pub cells: Option<Vec<String>>,
+    /// The build folder (lib/, reports/ and check/ below it).
+    pub build: PathBuf,
+    /// Parallel ngspice processes.
+    pub workers: usize,
+    /// The project's root, which holds signoff/.
+    pub root: PathBuf,
+    /// The plan of a flavour and corner.
+    pub plan: &'a PlanSource<'a>,
+}
+
+/// A catalogue cell in one flavour: its full kit name and input pins.
+#[derive(Debug, Clone, PartialEq)]
+pub struct CellPins {
+    pub cell: String,
+    pub inputs: Vec<String>,
+}
+
+impl CheckContext<'_> {
+    /// The selected catalogue cells in one flavour.
+    pub fn cell_pins(&self, flavour: &Flavour) -> Result<Vec<CellPins>> {
+        if let Some(names) = &self.cells {
+            for name in names {
+                self.config.cell(name).with_context(|| "in the cell selection")?;
+            }
+            if names.is_empty() {
+                bail!("the cell selection is empty");
+            }
+        }
+        Ok(self
+            .config
+            .cells
+            .iter()
+            .filter(|entry| self.cells.as_ref().is_none_or(|names| names.contains(&entry.name)))
+            .map(|entry| CellPins {
+                cell: crate::kit::cell_name(&entry.name, flavour),
+                inputs: entry.inputs.clone(),
+            })
+            .collect())
+    }
+
+    /// Every selected flavour and corner, flavour by flavour.
+    pub fn sets(&self) -> Result<Vec<(&Flavour, &str)>> {
+        if self.flavours.is_empty() || self.corners.is_empty() {
+            bail!("no flavour or no corner selected");
+        }
+        let mut sets = Vec::new();
+        for flavour in &self.flavours {
+            let flavour = self.config.flavour(flavour)?;
+            for corner in &self.corners {
+                self.config.corner(corner)?;
+                sets.push((flavour, corner.as_str()));
+            }
+        }
+        Ok(sets)
+    }
+
+    /// build/lib/ucslew_<flavour>_<corner>.lib
+    pub fn liberty_path(&self, flavour: &str, corner: &str) -> PathBuf {
+        self.build.join("lib").join(format!("ucslew_{flavour}_{corner}.lib"))
+    }
+
+    /// build/reports/caps_<flavour>_<corner>.csv
+    pub fn states_report(&self, flavour: &str, corner: &str) -> PathBuf {
+        self.build.join("reports").join(format!("caps_{flavour}_{corner}.csv"))
+    }
+
+    /// build/reports/pins_<flavour>_<corner>.csv
+    pub fn pins_report(&self, flavour: &str, corner: &str) -> PathBuf {
+        self.build.join("reports").join(format!("pins_{flavour}_{corner}.csv"))
+    }
+}
+
+/// One headline figure of a check.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Figure {
+    pub name: String,
+    pub value: f64,
+    pub unit: String,
+}
+
+/// The result of a check that ran.
+#[derive(Debug, Clone)]
+pub struct CheckOutcome {
+    pub name: String,
+    pub passed: bool,
+    /// The lines the check printed to stdout (already printed).
+    pub lines: Vec<String>,
+    pub figures: Vec<Figure>,
+}
+
+/// Printed lines and report-only lines of one check.
+#[derive(Debug, Default)]
+pub struct Log {
+    printed: Vec<String>,
+    report: Vec<String>,
+    figures: Vec<Figure>,
+}
+
+impl Log {
+    /// Prints a line and keeps it for the report.
+    pub fn say(&mut self, line: impl Into<String>) {
+        let line = line.into();
+        println!("{line}");
+        self.printed.push(line.clone());
+        self.report.push(line);
+    }
+
+    /// Keeps a line for the report only.
+    pub fn detail(&mut self, line: impl Into<String>) {
+        self.report.push(line.into());
+    }
+
+    /// Prints the first rows of a list and keeps all of them for the report.
+    pub fn list(&mut self, rows: &[String]) {
+        for (index, row) in rows.iter().enumerate() {
+            if index < PRINTED_ROWS {
+                self.say(row.clone());
+            } else {
+                self.detail(row.clone());
+            }
+        }
+        if rows.len() > PRINTED_ROWS {
+            self.say(format!("  ... {} more in the report", rows.len() - PRINTED_ROWS));
+        }
+    }
+
+    pub fn figure(&mut self, name: impl Into<String>, value: f64, unit: &str) {
+        self.figures.push(Figure { name: name.into(), value, unit: unit.to_string() });
+    }
+}
+
+/// Runs one check by name, or every check for `all`.
+pub fn run(name: &str, context: &CheckContext) -> Result<CheckOutcome> {
+    let mut direct = None;
+    if name == "all" {
+        return run_all(context, &mut direct);
+    }
+    if !CHECKS.contains(&name) {
+        bail!("unknown check {name}; the checks are {} and all", CHECKS.join(", "));
+    }
+    run_named(name, context, &mut direct)
+}
+
+/// Runs a check with the command line's selection; true when it passed.
+pub fn run_from_cli(name: &str, config: &Config, selection: &Selection) -> Result<bool> {
+    // Make the build folder absolute: each direct run executes in its own folder
+    let mut selection = selection.clone();
+    selection.build = std::path::absolute(&selection.build)
+        .with_context(|| format!("cannot resolve the build folder {}", selection.build.display()))?;
+    let root = std::env::current_dir().context("cannot read the current folder")?;
+    let plan = |flavour: &str, corner: &str| -> Result<Plan> { Ok(prepare(config, &selection, flavour, corner)?.plan) };
+    let context = CheckContext {
+        config,
+        flavours: selection.flavours.clone(),
+        corners: selection.corners.clone(),
+        cells: if selection.cells.is_empty() { None } else { Some(selection.cells.clone()) },
+        build: selection.build.clone(),
+        workers: selection.workers,
+        root,
+        plan: &plan,
+    };
+    Ok(run(name, &context)?.passed)
+}
+
+/// Direct runs of caps-rerun, kept for miller-rerun; a failure is kept as its message.
+type SharedDirect = Option<std::result::Result<Vec<DirectSet>, String>>;
+
+fn direct_sets<'a>(context: &CheckContext, shared: &'a mut SharedDirect) -> Result<&'a [DirectSet]> {
+    if shared.is_none() {
+        *shared = Some(direct::run_direct(context).map_err(|error| format!("{error:#}")));
+    }
+    match shared.as_ref().expect("filled above") {
+        Ok(sets) => Ok(sets),
+        Err(message) => bail!("direct runs failed: {message}"),
+    }
+}
+
+/// Runs one check and writes its report, also when it cannot run.
+fn run_named(name: &str, context: &CheckContext, shared: &mut SharedDirect) -> Result<CheckOutcome> {
+    println!("== check {name}");
+    let mut log = Log::default();
+    let result = match name {
+        "caps-rerun" => direct_sets(context, shared).and_then(|sets| caps::caps_rerun(context, sets, &mut log)),
+        "miller-rerun" => {
+            direct_sets(context, shared).and_then(|sets| caps::miller_rerun(context, sets, &mut log))
+        }
+        "kit-caps" => kit_caps::kit_caps(context, &mut log),
+        "pending" => pending::pending(context, &mut log),
+        _ => bail!("unknown check {name}"),
+    };
+    let path = context.build.join("reports").join(format!("check_{name}.txt"));
+    match result {
+        Ok(passed) => {
+            let verdict = if passed { "PASS" } else { "FAIL" };
+            log.say(format!("{name}: {verdict}"));
+            write_report(&path, name, &log.report)?;
+            Ok(CheckOutcome { name: name.to_string(), passed, lines: log.printed, figures: log.figures })
+        }
+        Err(error) => {
+            let mut lines = log.report;
+            lines.push(format!("{name}: cannot run: {error:#}"));
+            write_report(&path, name, &lines)?;
+            Err(error.context(format!("check {name} cannot run")))
+        }
+    }
+}
+
+/// Runs every check, goes on past a failure or an error, and fails at the end.
+fn run_all(context: &CheckContext, shared: &mut SharedDirect) -> Result<CheckOutcome> {
+    let mut log = Log::default();
+    let mut summary = Vec::new();
+    let mut failed = Vec::new();
+    let mut cannot_run = Vec::new();
+    for name in CHECKS {
+        match run_named(name, context, shared) {
+            Ok(outcome) => {
+                let verdict = if outcome.passed { "PASS" } else { "FAIL" };
+                summary.push(format!("| {name} | {verdict} |"));
+                for figure in outcome.figures {
+                    log.figures.push(Figure { name: format!("{name} {}", figure.name), ..figure });
+                }
+                if !outcome.passed {
+                    failed.push(*name);
+                }
+            }
+            Err(error) => {
+                eprintln!("{error:#}");
+                summary.push(format!("| {name} | cannot run |"));
+                cannot_run.push(format!("{error:#}"));
+            }
+        }
+    }
+    println!("== check all");
+    log.say("| check | verdict |");
+    log.say("|---|---|");
+    for line in summary {
+        log.say(line);
+    }
+    let passed = failed.is_empty() && cannot_run.is_empty();
+    log.say(format!("all: {}", if passed { "PASS" } else { "FAIL" }));
+    write_report(&context.build.join("reports").join("check_all.txt"), "all", &log.report)?;
+    if !cannot_run.is_empty() {
+        bail!("{} of {} checks cannot run:\n{}", cannot_run.len(), CHECKS.len(), cannot_run.join("\n"));
+    }
+    Ok(CheckOutcome { name: "all".to_string(), passed, lines: log.printed, figures: log.figures })
+}
+
+fn write_report(path: &Path, name: &str, lines: &[String]) -> Result<()> {
+    if let Some(folder) = path.parent() {
+        fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
+    }
+    let mut text = format!("ucslew check {name}\n\n");
+    for line in lines {
+        text.push_str(line);
+        text.push('\n');
+    }
+    fs::write(path, text).with_context(|| format!("cannot write {}", path.display()))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn bound_arms() {
+        // 5 % arm: at 1 fF the bound is 0.05 fF
+        assert!((bound_ff(1.0) - 0.05).abs() < 1e-15);
+        // 0.02 fF arm: at 0.1 fF 5 % would be 0.005 fF
+        assert_eq!(bound_ff(0.1), ABSOLUTE_BOUND_FF);
+        assert_eq!(bound_ff(-0.1), ABSOLUTE_BOUND_FF);
+    }
+
+    fn context<'a>(config: &'a Config, plan: &'a PlanSource<'a>, build: &Path) -> CheckContext<'a> {
+        CheckContext {
+            config,
+            flavours: vec!["R".to_string()],
+            corners: vec!["tt".to_string()],
+            cells: None,
+            build: build.to_path_buf(),
+            workers: 1,
+            root: build.to_path_buf(),
+            plan,
+        }
+    }
+
+    #[test]
+    fn unknown_check_and_cell_fail() {
+        let config = Config::load(None).unwrap();
+        let folder = tempfile::tempdir().unwrap();
+        let plan = |_: &str, _: &str| -> Result<Plan> { bail!("no plan in this test") };
+        let mut context = context(&config, &plan, folder.path());
+        assert!(run("nokit", &context).is_err());
+        context.cells = Some(vec!["NAND9nokit".to_string()]);
+        let flavour = config.flavour("R").unwrap();
+        let error = context.cell_pins(flavour).unwrap_err();
+        assert!(format!("{error:#}").contains("NAND9nokit"), "{error:#}");
+        context.cells = Some(vec!["INVx1".to_string()]);
+        let cells = context.cell_pins(flavour).unwrap();
+        assert_eq!(cells, [CellPins { cell: "INVx1_ASAP7_75t_R".to_string(), inputs: vec!["A".to_string()] }]);
+    }
+
+    #[test]
+    fn failed_plan_is_an_error_with_report() {
+        let config = Config::load(None).unwrap();
+        let folder = tempfile::tempdir().unwrap();
+        let plan = |_: &str, _: &str| -> Result<Plan> { bail!("no plan in this test") };
+        let context = context(&config, &plan, folder.path());
+        let error = run("caps-rerun", &context).unwrap_err();
+        assert!(format!("{error:#}").contains("no plan in this test"), "{error:#}");
+        let report = fs::read_to_string(folder.path().join("reports/check_caps-rerun.txt")).unwrap();
+        assert!(report.contains("cannot run"), "{report}");
+    }
+
+    #[test]
+    fn all_fails_when_a_check_cannot_run() {
+        let config = Config::load(None).unwrap();
+        let folder = tempfile::tempdir().unwrap();
+        let plan = |_: &str, _: &str| -> Result<Plan> { bail!("no plan in this test") };
+        let context = context(&config, &plan, folder.path());
+        let error = run("all", &context).unwrap_err();
+        let text = format!("{error:#}");
+        assert!(text.contains("caps-rerun") && text.contains("pending"), "{text}");
+        let summary = fs::read_to_string(folder.path().join("reports/check_all.txt")).unwrap();
+        assert!(summary.contains("| miller-rerun | cannot run |"), "{summary}");
+    }
+}

@@ -1,1 +1,8 @@
-// placeholder
+// Measurements
+
+pub mod cap;
+pub mod figures;
+pub mod report;
+pub mod plan;
+pub mod bench;
+pub mod characterise;

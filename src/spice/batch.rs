@@ -1,1 +1,338 @@
+// Batch runs: one ngspice process per deck
+//
+// The direct run behind the re-run checks and the benchmark. The deck is
+// written with its measures as `.meas` lines, a `.spiceinit` beside it loads
+// the OSDI files, and `ngspice -b deck.sp` runs in that folder as its own
+// process. The printed `name = value` lines are the results.
 
+use std::collections::BTreeMap;
+use std::fs::File;
+use std::os::unix::process::ExitStatusExt;
+use std::path::{Path, PathBuf};
+use std::process::{Command, Stdio};
+
+use anyhow::{Context, Result, bail};
+
+/// ngspice program run in batch mode (looked up on PATH).
+pub const NGSPICE_PROGRAM: &str = "ngspice";
+
+/// Digits after the point in printed `.meas` results (ngspice prints 5 by
+/// default, too few to hold a batch value against a session value).
+const MEASURE_PRECISION: &str = "16";
+
+/// Resources of one batch process.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct BatchUsage {
+    /// Peak resident size of the ngspice process (ru_maxrss, KiB).
+    pub peak_rss_kib: u64,
+    /// User and system CPU time of the process.
+    pub cpu_seconds: f64,
+}
+
+/// A deck with each measure as a `.meas` line before its `.end` line.
+pub fn deck_with_measures(deck: &str, measures: &[String]) -> Result<String> {
+    let lines: Vec<&str> = deck.lines().collect();
+    let end = lines
+        .iter()
+        .rposition(|line| line.trim().eq_ignore_ascii_case(".end"))
+        .context("the deck has no .end line")?;
+    let mut text = String::with_capacity(deck.len() + 64 * measures.len());
+    for line in &lines[..end] {
+        text.push_str(line);
+        text.push('\n');
+    }
+    for measure in measures {
+        text.push_str(".meas ");
+        text.push_str(measure);
+        text.push('\n');
+    }
+    for line in &lines[end..] {
+        text.push_str(line);
+        text.push('\n');
+    }
+    Ok(text)
+}
+
+/// Run a deck in its own ngspice process and read every measure.
+pub fn run_batch(
+    deck: &str,
+    measures: &[String],
+    osdi: &[PathBuf],
+    folder: &Path,
+) -> Result<BTreeMap<String, f64>> {
+    run_batch_measured(deck, measures, osdi, folder).map(|(values, _)| values)
+}
+
+/// As [`run_batch`], with the process's peak memory.
+pub fn run_batch_measured(
+    deck: &str,
+    measures: &[String],
+    osdi: &[PathBuf],
+    folder: &Path,
+) -> Result<(BTreeMap<String, f64>, BatchUsage)> {
+    // Write deck and .spiceinit
+    std::fs::create_dir_all(folder)
+        .with_context(|| format!("cannot create batch folder {}", folder.display()))?;
+    let deck_path = folder.join("deck.sp");
+    let text = deck_with_measures(deck, measures)
+        .with_context(|| format!("cannot write {}", deck_path.display()))?;
+    std::fs::write(&deck_path, text)
+        .with_context(|| format!("cannot write {}", deck_path.display()))?;
+    // One thread per run: ngspice sets two OpenMP threads unless told
+    let mut init = String::from("set num_threads=1\n");
+    for file in osdi {
+        let file = std::path::absolute(file).with_context(|| {
+            format!(
+                "{}: cannot resolve OSDI path {}",
+                deck_path.display(),
+                file.display()
+            )
+        })?;
+        if !file.is_file() {
+            bail!(
+                "{}: OSDI file {} not found",
+                deck_path.display(),
+                file.display()
+            );
+        }
+        init.push_str(&format!("osdi {}\n", file.display()));
+    }
+    std::fs::write(folder.join(".spiceinit"), init)
+        .with_context(|| format!("cannot write {}", folder.join(".spiceinit").display()))?;
+
+    // Run ngspice with its output in deck.log
+    let log_path = folder.join("deck.log");
+    let log =
+        File::create(&log_path).with_context(|| format!("cannot write {}", log_path.display()))?;
+    let child = Command::new(NGSPICE_PROGRAM)
+        .arg("-b")
+        .arg("deck.sp")
+        .current_dir(folder)
+        .env("OMP_NUM_THREADS", "1")
+        .env("NGSPICE_MEAS_PRECISION", MEASURE_PRECISION)
+        .stdin(Stdio::null())
+        .stdout(
+            log.try_clone()
+                .with_context(|| format!("cannot write {}", log_path.display()))?,
+        )
+        .stderr(log)
+        .spawn()
+        .with_context(|| format!("{}: cannot start {}", deck_path.display(), NGSPICE_PROGRAM))?;
+    let (status, usage) = wait_with_usage(child.id() as libc::pid_t)
+        .with_context(|| format!("{}: waiting for {}", deck_path.display(), NGSPICE_PROGRAM))?;
+    let output = std::fs::read_to_string(&log_path)
+        .with_context(|| format!("cannot read {}", log_path.display()))?;
+
+    // Check status and error lines
+    if !status.success() {
+        let how = match status.code() {
+            Some(code) => format!("exit status {code}"),
+            None => format!("signal {}", status.signal().unwrap_or(0)),
+        };
+        bail!(
+            "{}: ngspice ended with {} (log {})\n{}",
+            deck_path.display(),
+            how,
+            log_path.display(),
+            error_lines(&output).join("\n")
+        );
+    }
+    let errors = error_lines(&output);
+    if !errors.is_empty() {
+        bail!(
+            "{}: ngspice reported errors (log {})\n{}",
+            deck_path.display(),
+            log_path.display(),
+            errors.join("\n")
+        );
+    }
+
+    // Read one printed value per measure
+    let values = read_values(&output, measures)
+        .with_context(|| format!("{} (log {})", deck_path.display(), log_path.display()))?;
+    Ok((values, usage))
+}
+
+/// The value printed for each measure: exactly one `name = value` line each.
+pub fn read_values(output: &str, measures: &[String]) -> Result<BTreeMap<String, f64>> {
+    let mut values = BTreeMap::new();
+    for measure in measures {
+        let name = measure
+            .split_whitespace()
+            .nth(1)
+            .with_context(|| format!("measure {measure:?} has no name"))?
+            .to_lowercase();
+        let found: Vec<&str> = output
+            .lines()
+            .filter_map(|line| {
+                let mut words = line.split_whitespace();
+                let first = words.next()?;
+                (first.eq_ignore_ascii_case(&name) && words.next() == Some("="))
+                    .then(|| words.next().unwrap_or(""))
+            })
+            .collect();
+        let text = match found.as_slice() {
+            [one] => *one,
+            [] => bail!("measure {name} was not printed"),
+            _ => bail!("measure {name} was printed {} times", found.len()),
+        };
+        let value: f64 = text
+            .parse()
+            .map_err(|_| anyhow::anyhow!("measure {name} printed {text:?}, not a number"))?;
+        if !value.is_finite() {
+            bail!("measure {name} = {value}");
+        }
+        values.insert(name, value);
+    }
+    Ok(values)
+}
+
+/// Lines that mark a failed run: `Error` lines and aborted analyses.
+fn error_lines(output: &str) -> Vec<String> {
+    output
+        .lines()
+        .filter(|line| {
+            let line = line.trim_start();
+            line.starts_with("Error")
+                || line.contains("simulation(s) aborted")
+                || line.contains("Timestep too small")
+        })
+        .map(str::to_string)
+        .collect()
+}
+
+/// Wait for one child and take its resource usage (std's wait gives none).
+fn wait_with_usage(pid: libc::pid_t) -> Result<(std::process::ExitStatus, BatchUsage)> {
+    let mut status: libc::c_int = 0;
+    // SAFETY: rusage is plain data filled by the kernel
+    let mut usage: libc::rusage = unsafe { std::mem::zeroed() };
+    loop {
+        let result = unsafe { libc::wait4(pid, &mut status, 0, &mut usage) };
+        if result == pid {
+            break;
+        }
+        let error = std::io::Error::last_os_error();
+        if error.kind() != std::io::ErrorKind::Interrupted {
+            return Err(error).context("wait4");
+        }
+    }
+    let seconds = |time: libc::timeval| time.tv_sec as f64 + 1e-6 * time.tv_usec as f64;
+    let usage = BatchUsage {
+        peak_rss_kib: usage.ru_maxrss.max(0) as u64,
+        cpu_seconds: seconds(usage.ru_utime) + seconds(usage.ru_stime),
+    };
+    Ok((std::process::ExitStatus::from_raw(status), usage))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    /// RC deck: a 1 ns ramp to 0.5 V into 1 kOhm and 1 pF.
+    const RC_DECK: &str = "rc charge\n.param v=5e-1\nv1 in 0 pwl(0 0 1n {v})\nr1 in out 1k\nc1 out 0 1p\n.tran 10p 20n\n.save i(v1)\n.end\n";
+
+    fn measures(list: &[&str]) -> Vec<String> {
+        list.iter().map(|measure| measure.to_string()).collect()
+    }
+
+    #[test]
+    fn measures_go_before_end() {
+        let text =
+            deck_with_measures("t\nr1 a 0 1\n.end\n", &measures(&["tran q integ i(v1)"])).unwrap();
+        assert_eq!(text, "t\nr1 a 0 1\n.meas tran q integ i(v1)\n.end\n");
+        let error = deck_with_measures("t\nr1 a 0 1\n", &[]).unwrap_err();
+        assert!(error.to_string().contains(".end"));
+    }
+
+    #[test]
+    fn printed_values_are_read_once_each() {
+        let list = measures(&["tran q integ i(v1) from=0 to=20n", "tran t find v(a) at=1n"]);
+        let output =
+            "Q                   =   -5.0000013743274570e-13 from= 0 to= 2e-8\nt = 2.5e-1\n";
+        let values = read_values(output, &list).unwrap();
+        assert_eq!(
+            values["q"],
+            "-5.0000013743274570e-13".parse::<f64>().unwrap()
+        );
+        assert_eq!(values["t"], 0.25);
+        // Missing, repeated, garbled, not finite
+        let error = read_values("q = 1e-12\n", &list).unwrap_err();
+        assert!(error.to_string().contains("measure t was not printed"));
+        let error = read_values("q = 1e-12\nt = 1\nt = 2\n", &list).unwrap_err();
+        assert!(error.to_string().contains("printed 2 times"));
+        let error = read_values("q = 1e-1x2\nt = 1\n", &list).unwrap_err();
+        assert!(error.to_string().contains("not a number"));
+        let error = read_values("q = nan\nt = 1\n", &list).unwrap_err();
+        assert!(error.to_string().contains("q = NaN"));
+    }
+
+    #[test]
+    fn rc_charge_matches_hand_calculation() {
+        let folder = tempfile::tempdir().unwrap();
+        let values = run_batch(
+            RC_DECK,
+            &measures(&["tran q integ i(v1) from=0 to=20n"]),
+            &[],
+            folder.path(),
+        )
+        .unwrap();
+        let charge = values["q"];
+        eprintln!("batch RC charge {charge:e} C (expected -5e-13)");
+        assert!((charge + 0.5e-12).abs() < 0.5e-15, "{charge}");
+        assert!(folder.path().join("deck.log").is_file());
+    }
+
+    #[test]
+    fn failed_measure_names_the_deck() {
+        let folder = tempfile::tempdir().unwrap();
+        let error = run_batch(
+            RC_DECK,
+            &measures(&[
+                "tran q integ i(v1) from=0 to=20n",
+                "tran never find v(out) when v(out)=5",
+            ]),
+            &[],
+            folder.path(),
+        )
+        .unwrap_err();
+        let text = format!("{error:#}");
+        assert!(
+            text.contains(&folder.path().join("deck.sp").display().to_string()),
+            "{text}"
+        );
+        assert!(text.contains("Error"), "{text}");
+    }
+
+    #[test]
+    fn garbled_line_names_the_deck() {
+        let folder = tempfile::tempdir().unwrap();
+        let deck = RC_DECK.replace("r1 in out 1k", "r1 in out 1k\nq7 garbled ((");
+        let error = run_batch(
+            &deck,
+            &measures(&["tran q integ i(v1) from=0 to=20n"]),
+            &[],
+            folder.path(),
+        )
+        .unwrap_err();
+        let text = format!("{error:#}");
+        eprintln!("{text}");
+        let deck_path = folder.path().join("deck.sp").display().to_string();
+        assert!(
+            text.contains(&deck_path) && text.contains("Error on line"),
+            "{text}"
+        );
+    }
+
+    #[test]
+    fn missing_osdi_file_is_refused() {
+        let folder = tempfile::tempdir().unwrap();
+        let error = run_batch(
+            RC_DECK,
+            &[],
+            &[PathBuf::from("/nonexistent/nokit/bsimcmg.osdi")],
+            folder.path(),
+        )
+        .unwrap_err();
+        assert!(format!("{error:#}").contains("/nonexistent/nokit/bsimcmg.osdi"));
+    }
+}

@@ -1,1 +1,767 @@
+// Worker pool: one libngspice session per rayon thread
+//
+// A worker is one thread of the pool's rayon thread pool. It owns one session
+// for its life, opened on its first point in build/run/wNN/ (NN is the thread
+// index). Points whose deck hash is in the cache are not simulated.
 
+use std::collections::BTreeMap;
+use std::io::IsTerminal;
+use std::path::{Path, PathBuf};
+use std::sync::Mutex;
+use std::sync::atomic::{AtomicUsize, Ordering};
+
+use anyhow::{Context, Result, bail};
+use indicatif::{ProgressBar, ProgressStyle};
+use rayon::prelude::*;
+
+use super::cache::Cache;
+use super::session::{Session, library_source};
+use super::{DeckJob, PointError, PointResult};
+
+/// How a pool is set up.
+#[derive(Debug, Clone)]
+pub struct PoolOptions {
+    /// Worker count (`-j N`).
+    pub workers: usize,
+    /// Folder of the workers' run folders (build/run).
+    pub run_root: PathBuf,
+    /// OSDI files every session loads.
+    pub osdi: Vec<PathBuf>,
+    /// libngspice to copy; `None` takes $UCSLEW_LIBNGSPICE or the default.
+    pub library: Option<PathBuf>,
+    /// Result cache; `None` simulates every point.
+    pub cache: Option<Cache>,
+}
+
+/// Cores this process may use: the default worker count.
+pub fn default_workers() -> usize {
+    std::thread::available_parallelism()
+        .map(|count| count.get())
+        .unwrap_or(1)
+}
+
+/// One worker's session and folder.
+struct Worker {
+    folder: PathBuf,
+    session: Option<Session>,
+    sessions_opened: usize,
+}
+
+impl Worker {
+    /// The worker's session, opened (again) when it has none or it exited.
+    fn session(&mut self, library: &Path, osdi: &[PathBuf]) -> Result<&mut Session> {
+        if self.session.as_ref().is_some_and(Session::is_dead) {
+            self.session = None;
+        }
+        if self.session.is_none() {
+            self.session = Some(Session::open(&self.folder, library, osdi)?);
+            self.sessions_opened += 1;
+        }
+        Ok(self.session.as_mut().expect("session just opened"))
+    }
+}
+
+/// A point's index in its job and its result.
+type PointOutcome = (usize, Result<PointResult, PointError>);
+
+/// Points of one job that one worker runs with one loaded circuit.
+struct Unit {
+    job: usize,
+    points: Vec<usize>,
+}
+
+/// Per-job bookkeeping of a run.
+struct Plan {
+    names: Vec<String>,
+    decks: Vec<String>,
+    hashes: Vec<String>,
+}
+
+/// Progress output: a bar on a terminal, else one line per finished job.
+struct Progress {
+    bar: Option<ProgressBar>,
+    jobs: usize,
+    finished: AtomicUsize,
+}
+
+impl Progress {
+    fn new(jobs: usize, points: usize) -> Progress {
+        let bar = std::io::stderr().is_terminal().then(|| {
+            let bar = ProgressBar::new(points as u64);
+            if let Ok(style) = ProgressStyle::with_template("{bar:40} {pos}/{len} points {msg}") {
+                bar.set_style(style);
+            }
+            bar
+        });
+        Progress {
+            bar,
+            jobs,
+            finished: AtomicUsize::new(0),
+        }
+    }
+
+    fn points_done(&self, count: usize) {
+        if let Some(bar) = &self.bar {
+            bar.inc(count as u64);
+        }
+    }
+
+    fn job_done(&self, job: &DeckJob, failed: usize, cached: usize) {
+        let finished = self.finished.fetch_add(1, Ordering::Relaxed) + 1;
+        let line = format!(
+            "[{finished}/{}] {}: {} points, {failed} failed, {cached} cached",
+            self.jobs,
+            job.name,
+            job.points.len()
+        );
+        match &self.bar {
+            Some(bar) => bar.set_message(line),
+            None => eprintln!("{line}"),
+        }
+    }
+
+    fn finish(&self) {
+        if let Some(bar) = &self.bar {
+            bar.finish();
+        }
+    }
+}
+
+/// A pool of simulator workers.
+pub struct Pool {
+    threads: rayon::ThreadPool,
+    workers: Vec<Mutex<Worker>>,
+    library: PathBuf,
+    osdi: Vec<PathBuf>,
+    cache: Option<Cache>,
+    version: String,
+}
+
+impl Pool {
+    /// Start the pool's threads and ask ngspice for its version (this opens
+    /// the first worker's session).
+    pub fn new(options: PoolOptions) -> Result<Pool> {
+        if options.workers == 0 {
+            bail!("worker count is 0");
+        }
+        let library = library_source(options.library.as_deref());
+        let threads = rayon::ThreadPoolBuilder::new()
+            .num_threads(options.workers)
+            .thread_name(|index| format!("ngspice-w{index:02}"))
+            .build()
+            .context("cannot start the worker threads")?;
+        let workers = (0..options.workers)
+            .map(|index| {
+                Mutex::new(Worker {
+                    folder: options.run_root.join(format!("w{index:02}")),
+                    session: None,
+                    sessions_opened: 0,
+                })
+            })
+            .collect();
+        let mut pool = Pool {
+            threads,
+            workers,
+            library,
+            osdi: options.osdi,
+            cache: options.cache,
+            version: String::new(),
+        };
+        pool.version = pool.threads.install(|| -> Result<String> {
+            let mut worker = pool.worker();
+            worker.session(&pool.library, &pool.osdi)?.version()
+        })?;
+        Ok(pool)
+    }
+
+    /// ngspice's version text, part of every deck hash.
+    pub fn version(&self) -> &str {
+        &self.version
+    }
+
+    /// Worker count.
+    pub fn workers(&self) -> usize {
+        self.workers.len()
+    }
+
+    /// Sessions opened so far, over all workers (more than one per worker
+    /// means a session exited and was replaced).
+    pub fn sessions_opened(&self) -> usize {
+        self.workers
+            .iter()
+            .map(|worker| {
+                worker
+                    .lock()
+                    .unwrap_or_else(|poisoned| poisoned.into_inner())
+                    .sessions_opened
+            })
+            .sum()
+    }
+
+    /// The calling pool thread's worker.
+    fn worker(&self) -> std::sync::MutexGuard<'_, Worker> {
+        let index = rayon::current_thread_index().expect("called on a pool thread");
+        // Only this thread locks its own worker, so the lock never waits
+        self.workers[index]
+            .lock()
+            .unwrap_or_else(|poisoned| poisoned.into_inner())
+    }
+
+    /// Run every point of every job; results in job and point order.
+    pub fn run(&self, jobs: &[DeckJob]) -> Vec<Vec<Result<PointResult, PointError>>> {
+        let mut results: Vec<Vec<Option<Result<PointResult, PointError>>>> = jobs
+            .iter()
+            .map(|job| vec![None; job.points.len()])
+            .collect();
+
+        // Hash points and look them up
+        let mut plans = Vec::with_capacity(jobs.len());
+        let mut pending: Vec<Vec<usize>> = Vec::with_capacity(jobs.len());
+        let mut cached = vec![0usize; jobs.len()];
+        for (job_index, job) in jobs.iter().enumerate() {
+            let plan = self.plan(job);
+            let mut waiting = Vec::new();
+            match &plan {
+                Err(error) => {
+                    for (index, point) in job.points.iter().enumerate() {
+                        results[job_index][index] = Some(Err(PointError {
+                            job: job.name.clone(),
+                            point: point.label.clone(),
+                            hash: String::new(),
+                            reason: format!("{error:#}"),
+                        }));
+                    }
+                }
+                Ok(plan) => {
+                    let decks = plan.hashes.iter().zip(&plan.decks);
+                    for (index, ((hash, deck), slot)) in
+                        decks.zip(&mut results[job_index]).enumerate()
+                    {
+                        let hit = self
+                            .cache
+                            .as_ref()
+                            .and_then(|cache| cache.get(hash, deck, &job.measures, &plan.names));
+                        match hit {
+                            Some(values) => {
+                                cached[job_index] += 1;
+                                *slot = Some(Ok(PointResult {
+                                    hash: hash.clone(),
+                                    values,
+                                }));
+                            }
+                            None => waiting.push(index),
+                        }
+                    }
+                }
+            }
+            plans.push(plan.ok());
+            pending.push(waiting);
+        }
+
+        // Split work into units
+        // A job is split when there are fewer busy jobs than workers
+        let busy_jobs = pending.iter().filter(|points| !points.is_empty()).count();
+        let splits = if busy_jobs == 0 {
+            1
+        } else {
+            self.workers().div_ceil(busy_jobs)
+        };
+        let mut units = Vec::new();
+        let remaining: Vec<AtomicUsize> = jobs.iter().map(|_| AtomicUsize::new(0)).collect();
+        let failed: Vec<AtomicUsize> = jobs.iter().map(|_| AtomicUsize::new(0)).collect();
+        for (job_index, points) in pending.iter().enumerate() {
+            if points.is_empty() {
+                continue;
+            }
+            let size = points.len().div_ceil(splits);
+            for chunk in points.chunks(size) {
+                units.push(Unit {
+                    job: job_index,
+                    points: chunk.to_vec(),
+                });
+                remaining[job_index].fetch_add(1, Ordering::Relaxed);
+            }
+        }
+
+        // Report jobs that need no run
+        let total_points = jobs.iter().map(|job| job.points.len()).sum();
+        let progress = Progress::new(jobs.len(), total_points);
+        for (job_index, job) in jobs.iter().enumerate() {
+            if pending[job_index].is_empty() {
+                let failures = results[job_index]
+                    .iter()
+                    .filter(|result| matches!(result, Some(Err(_))))
+                    .count();
+                progress.points_done(job.points.len());
+                progress.job_done(job, failures, cached[job_index]);
+            } else {
+                progress.points_done(job.points.len() - pending[job_index].len());
+            }
+        }
+
+        // Run the units
+        let outcomes: Vec<(usize, Vec<PointOutcome>)> = self.threads.install(|| {
+            units
+                .par_iter()
+                .map(|unit| {
+                    let job = &jobs[unit.job];
+                    let plan = plans[unit.job]
+                        .as_ref()
+                        .expect("units come from planned jobs");
+                    let outcome = self.run_unit(job, plan, &unit.points);
+                    let failures = outcome.iter().filter(|(_, result)| result.is_err()).count();
+                    failed[unit.job].fetch_add(failures, Ordering::Relaxed);
+                    progress.points_done(unit.points.len());
+                    if remaining[unit.job].fetch_sub(1, Ordering::AcqRel) == 1 {
+                        progress.job_done(
+                            job,
+                            failed[unit.job].load(Ordering::Relaxed),
+                            cached[unit.job],
+                        );
+                    }
+                    (unit.job, outcome)
+                })
+                .collect()
+        });
+        progress.finish();
+
+        for (job_index, outcome) in outcomes {
+            for (index, result) in outcome {
+                results[job_index][index] = Some(result);
+            }
+        }
+        results
+            .into_iter()
+            .map(|points| {
+                points
+                    .into_iter()
+                    .map(|result| result.expect("every point has a result"))
+                    .collect()
+            })
+            .collect()
+    }
+
+    /// Check a job and compute each point's deck and hash.
+    fn plan(&self, job: &DeckJob) -> Result<Plan> {
+        job.check()?;
+        let names = job.measure_names()?;
+        let decks: Vec<String> = job.points.iter().map(|point| job.expand(point)).collect();
+        let hashes = job
+            .points
+            .iter()
+            .map(|point| job.deck_hash(point, &self.version))
+            .collect::<Result<Vec<_>>>()?;
+        Ok(Plan {
+            names,
+            decks,
+            hashes,
+        })
+    }
+
+    /// Run some points of one job on the calling worker with one loaded circuit.
+    fn run_unit(&self, job: &DeckJob, plan: &Plan, points: &[usize]) -> Vec<PointOutcome> {
+        let mut worker = self.worker();
+        let mut loaded = false;
+        let mut outcome = Vec::with_capacity(points.len());
+        for &index in points {
+            let point = &job.points[index];
+            let hash = &plan.hashes[index];
+            let failure = |reason: String| PointError {
+                job: job.name.clone(),
+                point: point.label.clone(),
+                hash: hash.clone(),
+                reason,
+            };
+
+            // Open a session (again after an exit)
+            let session = match worker.session(&self.library, &self.osdi) {
+                Ok(session) => session,
+                Err(error) => {
+                    outcome.push((index, Err(failure(format!("{error:#}")))));
+                    loaded = false;
+                    continue;
+                }
+            };
+
+            // Load or alter the point
+            let mut run = || -> std::result::Result<BTreeMap<String, f64>, String> {
+                let assignments: Vec<(&str, f64)> = if loaded {
+                    job.parameters
+                        .iter()
+                        .map(String::as_str)
+                        .zip(point.values.iter().copied())
+                        .collect()
+                } else {
+                    session
+                        .load(&plan.decks[index])
+                        .map_err(|reason| format!("loading the deck: {reason}"))?;
+                    loaded = true;
+                    Vec::new()
+                };
+                let values = session.run(&assignments, &job.measures, job.point_budget)?;
+                for name in &plan.names {
+                    if !values.contains_key(name) {
+                        return Err(format!("measure {name} gave no value"));
+                    }
+                }
+                Ok(values)
+            };
+            let result = run();
+
+            match result {
+                Ok(values) => {
+                    let stored = match &self.cache {
+                        Some(cache) => cache
+                            .put(hash, &plan.decks[index], &job.measures, &values)
+                            .map_err(|error| format!("{error:#}")),
+                        None => Ok(()),
+                    };
+                    match stored {
+                        Ok(()) => outcome.push((
+                            index,
+                            Ok(PointResult {
+                                hash: hash.clone(),
+                                values,
+                            }),
+                        )),
+                        Err(reason) => outcome.push((index, Err(failure(reason)))),
+                    }
+                }
+                Err(reason) => {
+                    // Keep deck and log; reload before the next point
+                    let saved = match session.save_failure(
+                        &format!("failed-{}-{}", job.name, point.label),
+                        &plan.decks[index],
+                    ) {
+                        Ok(path) => format!(" (deck kept in {}, log beside it)", path.display()),
+                        Err(error) => format!(" (deck and log not kept: {error:#})"),
+                    };
+                    outcome.push((index, Err(failure(format!("{reason}{saved}")))));
+                    loaded = false;
+                }
+            }
+        }
+        if loaded && let Some(session) = worker.session.as_mut() {
+            session.unload();
+        }
+        outcome
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::spice::batch::run_batch;
+    use crate::spice::fixtures::{RC_FARAD, nand3_job, rc_job};
+
+    fn pool(root: &Path, workers: usize, cache: Option<Cache>) -> Pool {
+        Pool::new(PoolOptions {
+            workers,
+            run_root: root.to_path_buf(),
+            osdi: Vec::new(),
+            library: None,
+            cache,
+        })
+        .expect("pool starts")
+    }
+
+    fn charge(result: &Result<PointResult, PointError>) -> f64 {
+        match result {
+            Ok(result) => result.values["q"],
+            Err(error) => panic!("point failed: {error}"),
+        }
+    }
+
+    fn assert_rc(result: &Result<PointResult, PointError>, volts: f64) {
+        let value = charge(result);
+        assert!(
+            (value / (-RC_FARAD * volts) - 1.0).abs() < 1e-3,
+            "q = {value:e} at {volts} V"
+        );
+    }
+
+    #[test]
+    fn rc_points_in_both_orders() {
+        let root = tempfile::tempdir().unwrap();
+        let pool = pool(root.path(), 1, None);
+        let results = pool.run(&[rc_job("up", &[0.5, 0.8]), rc_job("down", &[0.8, 0.5])]);
+        assert_rc(&results[0][0], 0.5);
+        assert_rc(&results[0][1], 0.8);
+        assert_rc(&results[1][0], 0.8);
+        assert_rc(&results[1][1], 0.5);
+        // More charge at the higher voltage, whichever point came first
+        assert!(charge(&results[0][1]) < charge(&results[0][0]));
+        assert!(charge(&results[1][0]) < charge(&results[1][1]));
+        // The same point loaded by .param or set by alterparam
+        for (loaded, altered) in [
+            (&results[0][0], &results[1][1]),
+            (&results[0][1], &results[1][0]),
+        ] {
+            let (loaded, altered) = (loaded.as_ref().unwrap(), altered.as_ref().unwrap());
+            assert_eq!(loaded.hash, altered.hash);
+            assert!(
+                (loaded.values["q"] / altered.values["q"] - 1.0).abs() < 1e-9,
+                "{loaded:?} {altered:?}"
+            );
+        }
+    }
+
+    #[test]
+    fn ngspice_error_fails_the_point_and_names_the_deck() {
+        let root = tempfile::tempdir().unwrap();
+        let pool = pool(root.path(), 1, None);
+        let mut garbled = rc_job("garbled", &[0.5, 0.8]);
+        garbled.text = garbled
+            .text
+            .replace("r1 in out 1k", "r1 in out 1k\nq7 garbled ((");
+        let results = pool.run(&[garbled, rc_job("clean", &[0.5])]);
+        for result in &results[0] {
+            let error = result.as_ref().unwrap_err();
+            let text = error.to_string();
+            eprintln!("{text}");
+            assert_eq!(error.hash.len(), 64);
+            assert!(
+                text.contains(&error.hash) && text.contains("Error on line"),
+                "{text}"
+            );
+            let deck = text
+                .split("deck kept in ")
+                .nth(1)
+                .and_then(|rest| rest.split(',').next())
+                .expect("deck path");
+            assert!(
+                std::fs::read_to_string(deck)
+                    .unwrap()
+                    .contains("q7 garbled ((")
+            );
+        }
+        assert_rc(&results[1][0], 0.5);
+    }
+
+    #[test]
+    fn failed_measure_fails_the_point() {
+        let root = tempfile::tempdir().unwrap();
+        let pool = pool(root.path(), 1, None);
+        let mut late = rc_job("late", &[0.5, 0.8]);
+        late.measures
+            .push("tran late find i(v1) at=30n".to_string());
+        let results = pool.run(&[late, rc_job("clean", &[0.8])]);
+        for result in &results[0] {
+            let error = result.as_ref().unwrap_err();
+            assert!(error.reason.contains("measure late failed"), "{error}");
+        }
+        assert_rc(&results[1][0], 0.8);
+    }
+
+    #[test]
+    fn point_budget_fails_the_point() {
+        let root = tempfile::tempdir().unwrap();
+        let pool = pool(root.path(), 1, None);
+        let mut tight = rc_job("tight", &[0.5, 0.8]);
+        tight.point_budget = 20;
+        let results = pool.run(&[tight, rc_job("clean", &[0.5])]);
+        for result in &results[0] {
+            let error = result.as_ref().unwrap_err();
+            assert!(
+                error
+                    .reason
+                    .contains("point budget of 20 accepted time points"),
+                "{error}"
+            );
+        }
+        assert_rc(&results[1][0], 0.5);
+    }
+
+    #[test]
+    fn garbled_cache_entry_is_recomputed() {
+        let root = tempfile::tempdir().unwrap();
+        let cache = Cache::open(root.path().join("cache")).unwrap();
+        let pool = pool(&root.path().join("run"), 1, Some(cache.clone()));
+        let job = rc_job("rc", &[0.5]);
+        let first = pool.run(std::slice::from_ref(&job))[0][0].clone().unwrap();
+        let entry = cache.path(&first.hash);
+        let stored = std::fs::read_to_string(&entry).unwrap();
+        assert!(
+            stored.contains("\"deck\"") && !stored.contains("time"),
+            "values and deck, no waveform"
+        );
+        // A hit is not simulated: a planted value comes back
+        std::fs::write(
+            &entry,
+            stored.replace(&format!("{:e}", first.values["q"]), "4.2e1"),
+        )
+        .unwrap();
+        assert_eq!(
+            pool.run(std::slice::from_ref(&job))[0][0]
+                .as_ref()
+                .unwrap()
+                .values["q"],
+            42.0
+        );
+        // A garbled entry is a miss: simulated again and rewritten
+        std::fs::write(&entry, &stored[..stored.len() / 2]).unwrap();
+        let again = pool.run(std::slice::from_ref(&job))[0][0].clone().unwrap();
+        assert_eq!(again, first);
+        assert_eq!(std::fs::read_to_string(&entry).unwrap(), stored);
+        assert!(
+            cache
+                .deck(&first.hash)
+                .unwrap()
+                .contains(".meas tran q integ")
+        );
+        // A failed point is never cached
+        let mut tight = rc_job("tight", &[0.6]);
+        tight.point_budget = 20;
+        let failed = pool.run(&[tight]);
+        let error = failed[0][0].as_ref().unwrap_err();
+        assert!(!cache.path(&error.hash).exists());
+    }
+
+    #[test]
+    fn two_workers_match_one() {
+        let jobs = [
+            rc_job("a", &[0.3, 0.5, 0.7]),
+            rc_job("b", &[0.7, 0.2]),
+            rc_job("c", &[0.9, 0.4, 0.6, 0.1]),
+        ];
+        let root = tempfile::tempdir().unwrap();
+        let one = pool(&root.path().join("one"), 1, None).run(&jobs);
+        let two = pool(&root.path().join("two"), 2, None).run(&jobs);
+        assert!(
+            root.path().join("two/w01").is_dir(),
+            "second worker has its folder"
+        );
+        for (job, (one, two)) in jobs.iter().zip(one.iter().zip(&two)) {
+            for (point, (single, double)) in job.points.iter().zip(one.iter().zip(two)) {
+                let (single, double) = (single.as_ref().unwrap(), double.as_ref().unwrap());
+                assert_eq!(single.hash, double.hash);
+                assert!(
+                    (single.values["q"] / double.values["q"] - 1.0).abs() < 1e-9,
+                    "{} {}",
+                    job.name,
+                    point.label
+                );
+            }
+        }
+        // A single job is split over both workers
+        let single = [rc_job("single", &[0.1, 0.2, 0.3, 0.4])];
+        let split = pool(&root.path().join("split"), 2, None).run(&single);
+        for (result, volts) in split[0].iter().zip([0.1, 0.2, 0.3, 0.4]) {
+            assert_rc(result, volts);
+        }
+    }
+
+    #[test]
+    fn controlled_exit_replaces_the_session() {
+        let root = tempfile::tempdir().unwrap();
+        let pool = pool(root.path(), 1, None);
+        assert_eq!(pool.sessions_opened(), 1);
+        // A .control section runs at load; its quit makes ngspice ask to be detached
+        let mut quitting = rc_job("quitting", &[0.5]);
+        quitting.text = quitting
+            .text
+            .replace(".end\n", ".control\nquit\n.endc\n.end\n");
+        let results = pool.run(&[quitting]);
+        let error = results[0][0].as_ref().unwrap_err();
+        assert!(error.reason.contains("asked to be detached"), "{error}");
+        // The next point runs on a fresh copy
+        let results = pool.run(&[rc_job("after", &[0.5, 0.8])]);
+        assert_rc(&results[0][0], 0.5);
+        assert_rc(&results[0][1], 0.8);
+        assert_eq!(pool.sessions_opened(), 2);
+        assert!(root.path().join("w00/libngspice-1.so").is_file());
+    }
+
+    #[test]
+    fn missing_include_fails_every_point_of_its_job() {
+        let root = tempfile::tempdir().unwrap();
+        let pool = pool(root.path(), 1, None);
+        let mut job = rc_job("missing", &[0.5, 0.8]);
+        job.includes = vec![PathBuf::from("/nonexistent/nokit/7nm_TT.pm")];
+        let results = pool.run(&[job, rc_job("clean", &[0.5])]);
+        for result in &results[0] {
+            assert!(
+                result
+                    .as_ref()
+                    .unwrap_err()
+                    .reason
+                    .contains("/nonexistent/nokit/7nm_TT.pm")
+            );
+        }
+        assert_rc(&results[1][0], 0.5);
+    }
+
+    #[test]
+    fn missing_library_fails_the_pool() {
+        let root = tempfile::tempdir().unwrap();
+        let error = Pool::new(PoolOptions {
+            workers: 1,
+            run_root: root.path().to_path_buf(),
+            osdi: Vec::new(),
+            library: Some(PathBuf::from("/nonexistent/nokit/libngspice.so")),
+            cache: None,
+        })
+        .err()
+        .expect("no library, no pool");
+        assert!(format!("{error:#}").contains("/nonexistent/nokit/libngspice.so"));
+    }
+
+    #[test]
+    fn batch_matches_pool_on_rc() {
+        let root = tempfile::tempdir().unwrap();
+        let job = rc_job("rc", &[0.5, 0.8]);
+        let results = pool(&root.path().join("run"), 1, None).run(std::slice::from_ref(&job));
+        for (index, point) in job.points.iter().enumerate() {
+            let pooled = charge(&results[0][index]);
+            let folder = root.path().join(format!("batch{index}"));
+            let batched = run_batch(&job.expand(point), &job.measures, &[], &folder).unwrap()["q"];
+            eprintln!("{}: pool {pooled:e}, batch {batched:e}", point.label);
+            assert!((pooled / batched - 1.0).abs() < 1e-6);
+        }
+    }
+
+    #[test]
+    fn nand3_pin_a_charge_in_pool_and_batch() {
+        let root = tempfile::tempdir().unwrap();
+        let (job, osdi) = nand3_job(root.path(), &[0.72e-15, 1.44e-15]);
+        let pool = Pool::new(PoolOptions {
+            workers: 1,
+            run_root: root.path().join("run"),
+            osdi: osdi.clone(),
+            library: None,
+            cache: None,
+        })
+        .unwrap();
+        let results = pool.run(std::slice::from_ref(&job));
+        for (index, point) in job.points.iter().enumerate() {
+            let pooled = results[0][index]
+                .as_ref()
+                .unwrap_or_else(|error| panic!("{error}"));
+            let folder = root.path().join(format!("batch{index}"));
+            let batched = run_batch(&job.expand(point), &job.measures, &osdi, &folder).unwrap();
+            for name in ["q_rise", "q_fall"] {
+                let (pool_value, batch_value) = (pooled.values[name], batched[name]);
+                eprintln!(
+                    "{} {name}: pool {:.7} fF, batch {:.7} fF (charge over 0.7 V)",
+                    point.label,
+                    pool_value / 0.7e-15,
+                    batch_value / 0.7e-15
+                );
+                assert!(
+                    (pool_value / batch_value - 1.0).abs() < 1e-6,
+                    "{name}: pool {pool_value:e}, batch {batch_value:e}"
+                );
+            }
+        }
+        // Rise draws charge from vpin (negative), fall returns it; about 0.51 fF at 0.72 fF load
+        let first = &results[0][0].as_ref().unwrap().values;
+        let rise = -first["q_rise"] / 0.7;
+        let fall = first["q_fall"] / 0.7;
+        for capacitance in [rise, fall] {
+            assert!(
+                (capacitance / 0.51e-15 - 1.0).abs() < 0.05,
+                "{capacitance:e} F"
+            );
+        }
+    }
+}

@@ -1,0 +1,34 @@
+# ucslew build, characterisation and checks
+
+UCSLEW := target/release/ucslew
+JOBS ?= $(shell nproc)
+
+.PHONY: all build test characterise checks signoff check bench clean
+
+all: characterise
+
+build:
+	cargo build --release --locked
+
+test: build
+	cargo test --release --locked
+
+characterise: build
+	$(UCSLEW) -j $(JOBS) characterise
+
+checks: build
+	$(UCSLEW) -j $(JOBS) check all
+
+signoff:
+	signoff run signoff/ucslew.toml
+
+# Run everything CI runs, in order, and print the open rows last
+check: test characterise checks
+	signoff run signoff/ucslew.toml; status=$$?; \
+	echo "== signoff/pending (what is not met yet)"; cat signoff/pending; exit $$status
+
+bench: build
+	$(UCSLEW) -j $(JOBS) bench
+
+clean:
+	rm -rf build

@@ -1,0 +1,215 @@
+// Gate and Miller split of pin capacitance
+
+use anyhow::{Result, bail};
+
+use super::cap::Edge;
+
+/// What held the output while the pin switched, if anything.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Output {
+    Switch,
+    HeldBySide,
+    HeldBySource,
+}
+
+impl Output {
+    pub fn name(self) -> &'static str {
+        match self {
+            Output::Switch => "switch",
+            Output::HeldBySide => "held-by-side",
+            Output::HeldBySource => "held-by-source",
+        }
+    }
+
+    pub fn parse(text: &str) -> Result<Output> {
+        match text {
+            "switch" => Ok(Output::Switch),
+            "held-by-side" => Ok(Output::HeldBySide),
+            "held-by-source" => Ok(Output::HeldBySource),
+            _ => bail!("unknown output treatment '{text}'"),
+        }
+    }
+}
+
+/// One measured value: a pin, an input edge and a side state.
+#[derive(Debug, Clone, PartialEq)]
+pub struct StateValue {
+    pub cell: String,
+    pub pin: String,
+    pub edge: Edge,
+    pub state: String,
+    pub output: Output,
+    pub value_ff: f64,
+    pub hash: String,
+}
+
+/// A chosen value and the row that gave it.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Pick {
+    pub value_ff: f64,
+    pub state: String,
+    pub output: Output,
+}
+
+impl Pick {
+    fn of(row: &StateValue) -> Pick {
+        Pick { value_ff: row.value_ff, state: row.state.clone(), output: row.output }
+    }
+}
+
+/// The figures of one pin and input edge.
+#[derive(Debug, Clone, PartialEq)]
+pub struct PinFigures {
+    pub cell: String,
+    pub pin: String,
+    pub edge: Edge,
+    pub switch: Pick,
+    pub gate: Pick,
+    pub miller_ff: f64,
+    pub low: Pick,
+}
+
+/// C_miller below this fails the pin: the states were labelled wrong.
+pub const MILLER_FLOOR_FF: f64 = -0.02;
+
+/// Splits one pin and edge into C_switch, C_gate, C_miller and C_low.
+///
+/// C_switch is the largest switching value. C_gate is the smallest value with
+/// the output held by side inputs, or where no state holds it, the value held by
+/// a source in the state that gave C_switch. C_low is the smallest of all rows.
+pub fn split(rows: &[&StateValue]) -> Result<PinFigures> {
+    let Some(first) = rows.first() else { bail!("no measured rows") };
+    let context = format!("{} pin {} {} edge", first.cell, first.pin, first.edge);
+    if rows.iter().any(|row| row.cell != first.cell || row.pin != first.pin || row.edge != first.edge) {
+        bail!("{context}: rows of other pins or edges mixed in");
+    }
+
+    // Pick the largest switching value
+    let switch = rows
+        .iter()
+        .filter(|row| row.output == Output::Switch)
+        .max_by(|a, b| a.value_ff.total_cmp(&b.value_ff))
+        .map(|row| Pick::of(row));
+    let Some(switch) = switch else { bail!("{context}: no switching state") };
+
+    // Pick the held value
+    let side_held = rows
+        .iter()
+        .filter(|row| row.output == Output::HeldBySide)
+        .min_by(|a, b| a.value_ff.total_cmp(&b.value_ff))
+        .map(|row| Pick::of(row));
+    let gate = match side_held {
+        Some(pick) => pick,
+        None => match rows
+            .iter()
+            .find(|row| row.output == Output::HeldBySource && row.state == switch.state)
+        {
+            Some(row) => Pick::of(row),
+            None => bail!(
+                "{context}: no side state holds the output and no source-held run of state {}",
+                switch.state
+            ),
+        },
+    };
+
+    // Pick the least of all rows
+    let low = rows
+        .iter()
+        .min_by(|a, b| a.value_ff.total_cmp(&b.value_ff))
+        .map(|row| Pick::of(row))
+        .unwrap();
+
+    let miller_ff = switch.value_ff - gate.value_ff;
+    if miller_ff < MILLER_FLOOR_FF {
+        bail!(
+            "{context}: C_miller {miller_ff:.4} fF is below {MILLER_FLOOR_FF} fF (C_switch {:.4} in {}, C_gate {:.4} in {})",
+            switch.value_ff,
+            switch.state,
+            gate.value_ff,
+            gate.state
+        );
+    }
+    Ok(PinFigures {
+        cell: first.cell.clone(),
+        pin: first.pin.clone(),
+        edge: first.edge,
+        switch,
+        gate,
+        miller_ff,
+        low,
+    })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn row(state: &str, output: Output, value_ff: f64) -> StateValue {
+        StateValue {
+            cell: "NAND3xp33_ASAP7_75t_R".to_string(),
+            pin: "A".to_string(),
+            edge: Edge::Rise,
+            state: state.to_string(),
+            output,
+            value_ff,
+            hash: "0".repeat(64),
+        }
+    }
+
+    #[test]
+    fn side_held_split() {
+        let rows = [
+            row("B=1 C=1", Output::Switch, 0.51),
+            row("B=0 C=1", Output::HeldBySide, 0.30),
+            row("B=1 C=0", Output::HeldBySide, 0.29),
+            row("B=0 C=0", Output::HeldBySide, 0.31),
+        ];
+        let figures = split(&rows.iter().collect::<Vec<_>>()).unwrap();
+        assert_eq!(figures.switch.value_ff, 0.51);
+        assert_eq!(figures.gate.state, "B=1 C=0");
+        assert!((figures.miller_ff - 0.22).abs() < 1e-12);
+        assert_eq!(figures.low.value_ff, 0.29);
+    }
+
+    #[test]
+    fn picks_in_both_orders() {
+        let high = row("A=0", Output::Switch, 0.9);
+        let low = row("A=1", Output::Switch, 0.8);
+        let source_high = row("A=0", Output::HeldBySource, 0.7);
+        let source_low = row("A=1", Output::HeldBySource, 0.6);
+        for rows in [
+            vec![&high, &low, &source_high, &source_low],
+            vec![&source_low, &source_high, &low, &high],
+        ] {
+            let figures = split(&rows).unwrap();
+            assert_eq!(figures.switch.state, "A=0");
+            // C_gate follows the state of C_switch, not the least source-held value
+            assert_eq!(figures.gate.value_ff, 0.7);
+            assert_eq!(figures.low.value_ff, 0.6);
+        }
+        for rows in [vec![&row("B=0", Output::HeldBySide, 0.3), &row("B=1", Output::HeldBySide, 0.2), &high],
+                     vec![&high, &row("B=1", Output::HeldBySide, 0.2), &row("B=0", Output::HeldBySide, 0.3)]] {
+            assert_eq!(split(&rows).unwrap().gate.value_ff, 0.2);
+        }
+    }
+
+    #[test]
+    fn miller_floor() {
+        let switch = row("B=1 C=1", Output::Switch, 0.50);
+        let just_inside = row("B=0 C=1", Output::HeldBySide, 0.5199);
+        assert!(split(&[&switch, &just_inside]).is_ok());
+        let just_past = row("B=0 C=1", Output::HeldBySide, 0.5201);
+        let error = split(&[&switch, &just_past]).unwrap_err();
+        assert!(error.to_string().contains("C_miller"), "{error}");
+    }
+
+    #[test]
+    fn missing_rows_fail() {
+        assert!(split(&[]).is_err());
+        let held = row("B=0 C=1", Output::HeldBySide, 0.3);
+        assert!(split(&[&held]).is_err());
+        let switch = row("A=0", Output::Switch, 0.9);
+        let other_state = row("A=1", Output::HeldBySource, 0.6);
+        assert!(split(&[&switch, &other_state]).is_err());
+    }
+}

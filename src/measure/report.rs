@@ -1,0 +1,206 @@
+// Capacitance reports
+
+use std::fs;
+use std::path::Path;
+
+use anyhow::{Context, Result, bail};
+
+use super::cap::Edge;
+use super::figures::{Output, Pick, PinFigures, StateValue};
+
+const STATE_HEADER: &str = "cell,pin,edge,state,output,value_ff,hash";
+const PIN_HEADER: &str = "cell,pin,edge,c_switch_ff,switch_state,switch_output,c_gate_ff,gate_state,gate_output,c_miller_ff,c_low_ff,low_state,low_output";
+
+fn write_atomic(path: &Path, text: &str) -> Result<()> {
+    if let Some(folder) = path.parent() {
+        fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
+    }
+    let temporary = path.with_extension("csv.tmp");
+    fs::write(&temporary, text).with_context(|| format!("cannot write {}", temporary.display()))?;
+    fs::rename(&temporary, path).with_context(|| format!("cannot write {}", path.display()))
+}
+
+/// Writes one row per pin, edge and state.
+pub fn write_states(path: &Path, rows: &[StateValue]) -> Result<()> {
+    let mut text = format!("{STATE_HEADER}\n");
+    for row in rows {
+        text += &format!(
+            "{},{},{},{},{},{},{}\n",
+            row.cell,
+            row.pin,
+            row.edge,
+            row.state,
+            row.output.name(),
+            row.value_ff,
+            row.hash
+        );
+    }
+    write_atomic(path, &text)
+}
+
+/// Writes one row per pin and edge with its gate and Miller split.
+pub fn write_pins(path: &Path, figures: &[PinFigures]) -> Result<()> {
+    let mut text = format!("{PIN_HEADER}\n");
+    for pin in figures {
+        text += &format!(
+            "{},{},{},{},{},{},{},{},{},{},{},{},{}\n",
+            pin.cell,
+            pin.pin,
+            pin.edge,
+            pin.switch.value_ff,
+            pin.switch.state,
+            pin.switch.output.name(),
+            pin.gate.value_ff,
+            pin.gate.state,
+            pin.gate.output.name(),
+            pin.miller_ff,
+            pin.low.value_ff,
+            pin.low.state,
+            pin.low.output.name()
+        );
+    }
+    write_atomic(path, &text)
+}
+
+/// Splits a report into fields, checking the header and every row's width.
+fn rows<'a>(path: &Path, text: &'a str, header: &str) -> Result<Vec<(usize, Vec<&'a str>)>> {
+    let mut lines = text.lines().enumerate();
+    match lines.next() {
+        Some((_, first)) if first == header => {}
+        Some((_, first)) => bail!("{}:1: expected header '{header}', found '{first}'", path.display()),
+        None => bail!("{}: empty report", path.display()),
+    }
+    let width = header.split(',').count();
+    let mut result = Vec::new();
+    for (index, line) in lines {
+        let fields: Vec<&str> = line.split(',').collect();
+        if fields.len() != width {
+            bail!("{}:{}: expected {width} fields, found {}: '{line}'", path.display(), index + 1, fields.len());
+        }
+        result.push((index + 1, fields));
+    }
+    if result.is_empty() {
+        bail!("{}: report has no rows", path.display());
+    }
+    Ok(result)
+}
+
+fn number(path: &Path, line: usize, text: &str) -> Result<f64> {
+    match text.parse::<f64>() {
+        Ok(value) if value.is_finite() => Ok(value),
+        _ => bail!("{}:{line}: '{text}' is not a number", path.display()),
+    }
+}
+
+fn read(path: &Path) -> Result<String> {
+    fs::read_to_string(path).with_context(|| format!("cannot read report {}", path.display()))
+}
+
+/// Reads a per-state report.
+pub fn read_states(path: &Path) -> Result<Vec<StateValue>> {
+    let text = read(path)?;
+    let mut result = Vec::new();
+    for (line, fields) in rows(path, &text, STATE_HEADER)? {
+        let context = || format!("{}:{line}", path.display());
+        result.push(StateValue {
+            cell: fields[0].to_string(),
+            pin: fields[1].to_string(),
+            edge: Edge::parse(fields[2]).with_context(context)?,
+            state: fields[3].to_string(),
+            output: Output::parse(fields[4]).with_context(context)?,
+            value_ff: number(path, line, fields[5])?,
+            hash: fields[6].to_string(),
+        });
+        if fields[6].len() != 64 || !fields[6].chars().all(|c| c.is_ascii_hexdigit()) {
+            bail!("{}:{line}: '{}' is not a deck hash", path.display(), fields[6]);
+        }
+    }
+    Ok(result)
+}
+
+/// Reads a per-pin report.
+pub fn read_pins(path: &Path) -> Result<Vec<PinFigures>> {
+    let text = read(path)?;
+    let mut result = Vec::new();
+    for (line, fields) in rows(path, &text, PIN_HEADER)? {
+        let context = || format!("{}:{line}", path.display());
+        let pick = |value: &str, state: &str, output: &str| -> Result<Pick> {
+            Ok(Pick {
+                value_ff: number(path, line, value)?,
+                state: state.to_string(),
+                output: Output::parse(output).with_context(context)?,
+            })
+        };
+        result.push(PinFigures {
+            cell: fields[0].to_string(),
+            pin: fields[1].to_string(),
+            edge: Edge::parse(fields[2]).with_context(context)?,
+            switch: pick(fields[3], fields[4], fields[5])?,
+            gate: pick(fields[6], fields[7], fields[8])?,
+            miller_ff: number(path, line, fields[9])?,
+            low: pick(fields[10], fields[11], fields[12])?,
+        });
+    }
+    Ok(result)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn sample() -> (StateValue, PinFigures) {
+        let state = StateValue {
+            cell: "INVx1_ASAP7_75t_R".to_string(),
+            pin: "A".to_string(),
+            edge: Edge::Fall,
+            state: "-".to_string(),
+            output: Output::HeldBySource,
+            value_ff: 0.4512345678,
+            hash: "ab".repeat(32),
+        };
+        let pick = |value_ff, output| Pick { value_ff, state: "-".to_string(), output };
+        let pin = PinFigures {
+            cell: "INVx1_ASAP7_75t_R".to_string(),
+            pin: "A".to_string(),
+            edge: Edge::Fall,
+            switch: pick(0.62, Output::Switch),
+            gate: pick(0.45, Output::HeldBySource),
+            miller_ff: 0.17,
+            low: pick(0.45, Output::HeldBySource),
+        };
+        (state, pin)
+    }
+
+    #[test]
+    fn round_trip() {
+        let folder = tempfile::tempdir().unwrap();
+        let (state, pin) = sample();
+        write_states(&folder.path().join("caps.csv"), &[state.clone()]).unwrap();
+        write_pins(&folder.path().join("pins.csv"), &[pin.clone()]).unwrap();
+        assert_eq!(read_states(&folder.path().join("caps.csv")).unwrap(), [state]);
+        assert_eq!(read_pins(&folder.path().join("pins.csv")).unwrap(), [pin]);
+    }
+
+    #[test]
+    fn garbled_reports_fail_with_line() {
+        let folder = tempfile::tempdir().unwrap();
+        let path = folder.path().join("caps.csv");
+        let (state, _) = sample();
+        write_states(&path, &[state.clone(), state]).unwrap();
+        let text = fs::read_to_string(&path).unwrap();
+        for (garbled, expected) in [
+            (text.replacen("0.4512345678", "0.45x", 1), ":2:"),
+            (text.replacen(",held-by-source,", ",held,", 1), ":2"),
+            (text.replace("cell,pin", "cell,pins"), ":1:"),
+            (text.clone() + "INVx1_ASAP7_75t_R,A,rise\n", ":4:"),
+            (STATE_HEADER.to_string() + "\n", "no rows"),
+            (text.replacen(&"ab".repeat(32), "nohash", 1), ":2:"),
+        ] {
+            fs::write(&path, garbled).unwrap();
+            let error = format!("{:#}", read_states(&path).unwrap_err());
+            assert!(error.contains(expected), "{expected}: {error}");
+        }
+        let error = read_states(&folder.path().join("missing.csv")).unwrap_err();
+        assert!(error.to_string().contains("missing.csv"), "{error}");
+    }
+}

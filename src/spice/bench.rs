@@ -1,0 +1,277 @@
+// Benchmark: session pool against one ngspice process per point
+//
+// Runs the same points through a pool without cache and as batch processes,
+// N at a time, and reports points per second and peak memory of each.
+
+use std::fmt;
+use std::path::{Path, PathBuf};
+use std::time::Instant;
+
+use anyhow::{Context, Result, bail};
+use rayon::prelude::*;
+
+use super::DeckJob;
+use super::batch::run_batch_measured;
+use super::pool::{Pool, PoolOptions};
+
+/// Figures of one comparison.
+#[derive(Debug, Clone)]
+pub struct BenchReport {
+    pub workers: usize,
+    pub points: usize,
+    /// Wall time of `Pool::new` and `Pool::run` (every session opened inside).
+    pub pool_seconds: f64,
+    /// Wall time of all batch processes.
+    pub batch_seconds: f64,
+    /// VmHWM of this whole process after the pool run (all workers together,
+    /// plus whatever the process held before).
+    pub pool_peak_rss_kib: u64,
+    /// Largest ru_maxrss of one batch process.
+    pub batch_peak_rss_kib: u64,
+    /// CPU time of this process during the pool run (all its threads).
+    pub pool_cpu_seconds: f64,
+    /// CPU time of all batch processes.
+    pub batch_cpu_seconds: f64,
+    /// Largest relative difference of a value between pool and batch.
+    pub largest_relative_difference: f64,
+}
+
+impl BenchReport {
+    pub fn pool_points_per_second(&self) -> f64 {
+        self.points as f64 / self.pool_seconds
+    }
+
+    pub fn batch_points_per_second(&self) -> f64 {
+        self.points as f64 / self.batch_seconds
+    }
+
+    /// Pool speed over batch speed.
+    pub fn speedup(&self) -> f64 {
+        self.pool_points_per_second() / self.batch_points_per_second()
+    }
+}
+
+impl fmt::Display for BenchReport {
+    fn fmt(&self, formatter: &mut fmt::Formatter<'_>) -> fmt::Result {
+        writeln!(
+            formatter,
+            "{} points, {} workers",
+            self.points, self.workers
+        )?;
+        writeln!(
+            formatter,
+            "| run | seconds | ms per point | CPU ms per point | points/s | peak memory (MiB) |"
+        )?;
+        writeln!(formatter, "|---|---|---|---|---|---|")?;
+        writeln!(
+            formatter,
+            "| pool | {:.3} | {:.1} | {:.1} | {:.2} | {:.1} (VmHWM of the whole process, {} workers) |",
+            self.pool_seconds,
+            1e3 * self.pool_seconds / self.points as f64,
+            1e3 * self.pool_cpu_seconds / self.points as f64,
+            self.pool_points_per_second(),
+            self.pool_peak_rss_kib as f64 / 1024.0,
+            self.workers
+        )?;
+        writeln!(
+            formatter,
+            "| batch | {:.3} | {:.1} | {:.1} | {:.2} | {:.1} (largest ngspice process) |",
+            self.batch_seconds,
+            1e3 * self.batch_seconds / self.points as f64,
+            1e3 * self.batch_cpu_seconds / self.points as f64,
+            self.batch_points_per_second(),
+            self.batch_peak_rss_kib as f64 / 1024.0
+        )?;
+        write!(
+            formatter,
+            "pool/batch speed {:.2}; largest relative difference of a value {:.2e}",
+            self.speedup(),
+            self.largest_relative_difference
+        )
+    }
+}
+
+/// Peak resident size of this process (VmHWM, KiB).
+pub fn process_peak_rss_kib() -> Result<u64> {
+    let status =
+        std::fs::read_to_string("/proc/self/status").context("cannot read /proc/self/status")?;
+    let line = status
+        .lines()
+        .find(|line| line.starts_with("VmHWM:"))
+        .context("/proc/self/status has no VmHWM line")?;
+    line.split_whitespace()
+        .nth(1)
+        .and_then(|value| value.parse().ok())
+        .with_context(|| format!("cannot read {line:?}"))
+}
+
+/// Largest |a - b| / max(|a|, |b|) over pairs (0 where both are 0).
+fn largest_relative_difference(pairs: &[(f64, f64)]) -> f64 {
+    pairs
+        .iter()
+        .map(|&(first, second)| {
+            let scale = first.abs().max(second.abs());
+            if scale > 0.0 {
+                (first - second).abs() / scale
+            } else {
+                0.0
+            }
+        })
+        .fold(0.0, f64::max)
+}
+
+/// User and system CPU time of this process so far.
+fn process_cpu_seconds() -> f64 {
+    // SAFETY: rusage is plain data filled by the kernel
+    let mut usage: libc::rusage = unsafe { std::mem::zeroed() };
+    unsafe { libc::getrusage(libc::RUSAGE_SELF, &mut usage) };
+    let seconds = |time: libc::timeval| time.tv_sec as f64 + 1e-6 * time.tv_usec as f64;
+    seconds(usage.ru_utime) + seconds(usage.ru_stime)
+}
+
+/// Time the same points through a pool (no cache) and through batch
+/// processes, `workers` at a time. Every point must succeed in both.
+pub fn compare(
+    jobs: &[DeckJob],
+    workers: usize,
+    run_root: &Path,
+    osdi: &[PathBuf],
+    library: Option<&Path>,
+) -> Result<BenchReport> {
+    let points: usize = jobs.iter().map(|job| job.points.len()).sum();
+    if points == 0 {
+        bail!("no points to time");
+    }
+
+    // Time the pool
+    let cpu_start = process_cpu_seconds();
+    let start = Instant::now();
+    let pool = Pool::new(PoolOptions {
+        workers,
+        run_root: run_root.join("pool"),
+        osdi: osdi.to_vec(),
+        library: library.map(Path::to_path_buf),
+        cache: None,
+    })?;
+    let pooled = pool.run(jobs);
+    let pool_seconds = start.elapsed().as_secs_f64();
+    let pool_cpu_seconds = process_cpu_seconds() - cpu_start;
+    let pool_peak_rss_kib = process_peak_rss_kib()?;
+    drop(pool);
+    let mut pool_values = Vec::with_capacity(points);
+    for results in &pooled {
+        for result in results {
+            pool_values.push(
+                result
+                    .as_ref()
+                    .map_err(|error| anyhow::anyhow!("pool: {error}"))?
+                    .values
+                    .clone(),
+            );
+        }
+    }
+
+    // Time one batch process per point
+    let work: Vec<(usize, usize)> = jobs
+        .iter()
+        .enumerate()
+        .flat_map(|(job, deck)| (0..deck.points.len()).map(move |point| (job, point)))
+        .collect();
+    let threads = rayon::ThreadPoolBuilder::new()
+        .num_threads(workers)
+        .build()
+        .context("cannot start the batch threads")?;
+    let start = Instant::now();
+    let batched: Vec<Result<_>> = threads.install(|| {
+        work.par_iter()
+            .map(|&(job, point)| {
+                let deck = &jobs[job];
+                let folder = run_root.join("batch").join(format!("{job:04}-{point:04}"));
+                run_batch_measured(
+                    &deck.expand(&deck.points[point]),
+                    &deck.measures,
+                    osdi,
+                    &folder,
+                )
+                .with_context(|| format!("batch: {} at {}", deck.name, deck.points[point].label))
+            })
+            .collect()
+    });
+    let batch_seconds = start.elapsed().as_secs_f64();
+
+    // Compare values
+    let mut batch_peak_rss_kib = 0;
+    let mut batch_cpu_seconds = 0.0;
+    let mut pairs = Vec::new();
+    for (result, pool_values) in batched.into_iter().zip(&pool_values) {
+        let (values, usage) = result?;
+        batch_peak_rss_kib = batch_peak_rss_kib.max(usage.peak_rss_kib);
+        batch_cpu_seconds += usage.cpu_seconds;
+        for (name, pool_value) in pool_values {
+            let batch_value = values
+                .get(name)
+                .with_context(|| format!("batch run lacks {name}"))?;
+            pairs.push((*pool_value, *batch_value));
+        }
+    }
+    let largest_relative_difference = largest_relative_difference(&pairs);
+    Ok(BenchReport {
+        workers,
+        points,
+        pool_seconds,
+        batch_seconds,
+        pool_peak_rss_kib,
+        batch_peak_rss_kib,
+        pool_cpu_seconds,
+        batch_cpu_seconds,
+        largest_relative_difference,
+    })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::spice::fixtures::nand3_job;
+
+    #[test]
+    fn nand3_pool_against_batch_at_one_and_two_workers() {
+        let root = tempfile::tempdir().unwrap();
+        let loads: Vec<f64> = (1..=8).map(|step| 0.36e-15 * step as f64).collect();
+        let (job, osdi) = nand3_job(root.path(), &loads);
+        for workers in [1, 2] {
+            eprintln!(
+                "timing {} NAND3xp33 points at {workers} workers",
+                loads.len()
+            );
+            let report = compare(
+                std::slice::from_ref(&job),
+                workers,
+                &root.path().join(format!("j{workers}")),
+                &osdi,
+                None,
+            )
+            .unwrap();
+            eprintln!("{report}");
+            assert_eq!(report.points, loads.len());
+            assert!(report.pool_seconds > 0.0 && report.batch_seconds > 0.0);
+            assert!(report.pool_peak_rss_kib > 0 && report.batch_peak_rss_kib > 0);
+            assert!(report.largest_relative_difference < 1e-6, "{report}");
+        }
+    }
+
+    #[test]
+    fn largest_difference_in_either_order() {
+        let small = (1.0, 1.0 + 1e-9);
+        let large = (2.0, 2.2);
+        for pairs in [[small, large], [large, small]] {
+            assert!((largest_relative_difference(&pairs) - 0.2 / 2.2).abs() < 1e-15);
+        }
+        assert_eq!(largest_relative_difference(&[(0.0, 0.0)]), 0.0);
+    }
+
+    #[test]
+    fn no_points_is_refused() {
+        let root = tempfile::tempdir().unwrap();
+        assert!(compare(&[], 1, root.path(), &[], None).is_err());
+    }
+}
