@@ -73,31 +73,32 @@ enum Command {
     },
 }
 
-fn selection(config: &Config, arguments: &Arguments, filter: &Filter, use_cache: bool) -> Selection {
+fn selection(config: &Config, arguments: &Arguments, filter: &Filter, use_cache: bool) -> Result<Selection> {
     let pick = |given: &Vec<String>, default: &Vec<String>| {
         if given.is_empty() { default.clone() } else { given.clone() }
     };
-    Selection {
+    Ok(Selection {
         flavours: pick(&filter.flavours, &config.run.flavours),
         corners: pick(&filter.corners, &config.run.corners),
         cells: filter.cells.clone(),
-        build: arguments.build.clone(),
+        // Decks include prepared netlists by path, and direct runs start in their own folders
+        build: std::path::absolute(&arguments.build)?,
         workers: arguments.jobs.unwrap_or_else(default_workers),
         use_cache,
-    }
+    })
 }
 
 fn run(arguments: &Arguments) -> Result<bool> {
     let config = Config::load(arguments.config.as_deref())?;
     match &arguments.command {
         Command::Characterise { filter, no_cache } => {
-            let selection = selection(&config, arguments, filter, !no_cache);
+            let selection = selection(&config, arguments, filter, !no_cache)?;
             // Name the command without paths or worker counts, so the file is the same wherever it is made
             characterise(&config, &selection, "ucslew characterise")?;
             Ok(true)
         }
         Command::Check { name, filter } => {
-            let selection = selection(&config, arguments, filter, true);
+            let selection = selection(&config, arguments, filter, true)?;
             ucslew::check::run_from_cli(name, &config, &selection)
         }
         Command::Deck { hash } => {
@@ -106,7 +107,7 @@ fn run(arguments: &Arguments) -> Result<bool> {
             Ok(true)
         }
         Command::Bench { filter } => {
-            let selection = selection(&config, arguments, filter, false);
+            let selection = selection(&config, arguments, filter, false)?;
             ucslew::measure::bench::run(&config, &selection)?;
             Ok(true)
         }

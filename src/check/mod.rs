@@ -203,12 +203,12 @@ pub fn run(name: &str, context: &CheckContext) -> Result<CheckOutcome> {
 
 /// Runs a check with the command line's selection; true when it passed.
 pub fn run_from_cli(name: &str, config: &Config, selection: &Selection) -> Result<bool> {
-    // Make the build folder absolute: each direct run executes in its own folder
-    let mut selection = selection.clone();
-    selection.build = std::path::absolute(&selection.build)
-        .with_context(|| format!("cannot resolve the build folder {}", selection.build.display()))?;
+    // Direct runs start in their own folders, so the build folder must be absolute
+    if !selection.build.is_absolute() {
+        bail!("the build folder {} is not absolute", selection.build.display());
+    }
     let root = std::env::current_dir().context("cannot read the current folder")?;
-    let plan = |flavour: &str, corner: &str| -> Result<Plan> { Ok(prepare(config, &selection, flavour, corner)?.plan) };
+    let plan = |flavour: &str, corner: &str| -> Result<Plan> { Ok(prepare(config, selection, flavour, corner)?.plan) };
     let context = CheckContext {
         config,
         flavours: selection.flavours.clone(),

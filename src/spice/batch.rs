@@ -23,7 +23,8 @@ const MEASURE_PRECISION: &str = "16";
 /// Resources of one batch process.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct BatchUsage {
-    /// Peak resident size of the ngspice process (ru_maxrss, KiB).
+    /// Peak size that ngspice reports for itself at the end of a batch run
+    /// ("Maximum ngspice program size"), in KiB.
     pub peak_rss_kib: u64,
     /// User and system CPU time of the process.
     pub cpu_seconds: f64,
@@ -118,7 +119,7 @@ pub fn run_batch_measured(
         .stderr(log)
         .spawn()
         .with_context(|| format!("{}: cannot start {}", deck_path.display(), NGSPICE_PROGRAM))?;
-    let (status, usage) = wait_with_usage(child.id() as libc::pid_t)
+    let (status, cpu_seconds) = wait_with_usage(child.id() as libc::pid_t)
         .with_context(|| format!("{}: waiting for {}", deck_path.display(), NGSPICE_PROGRAM))?;
     let output = std::fs::read_to_string(&log_path)
         .with_context(|| format!("cannot read {}", log_path.display()))?;
@@ -150,6 +151,11 @@ pub fn run_batch_measured(
     // Read one printed value per measure
     let values = read_values(&output, measures)
         .with_context(|| format!("{} (log {})", deck_path.display(), log_path.display()))?;
+    let usage = BatchUsage {
+        peak_rss_kib: reported_peak_kib(&output)
+            .with_context(|| format!("{} (log {})", deck_path.display(), log_path.display()))?,
+        cpu_seconds,
+    };
     Ok((values, usage))
 }
 
@@ -201,8 +207,8 @@ fn error_lines(output: &str) -> Vec<String> {
         .collect()
 }
 
-/// Wait for one child and take its resource usage (std's wait gives none).
-fn wait_with_usage(pid: libc::pid_t) -> Result<(std::process::ExitStatus, BatchUsage)> {
+/// Wait for one child and take its CPU time (std's wait gives none).
+fn wait_with_usage(pid: libc::pid_t) -> Result<(std::process::ExitStatus, f64)> {
     let mut status: libc::c_int = 0;
     // SAFETY: rusage is plain data filled by the kernel
     let mut usage: libc::rusage = unsafe { std::mem::zeroed() };
@@ -217,16 +223,39 @@ fn wait_with_usage(pid: libc::pid_t) -> Result<(std::process::ExitStatus, BatchU
         }
     }
     let seconds = |time: libc::timeval| time.tv_sec as f64 + 1e-6 * time.tv_usec as f64;
-    let usage = BatchUsage {
-        peak_rss_kib: usage.ru_maxrss.max(0) as u64,
-        cpu_seconds: seconds(usage.ru_utime) + seconds(usage.ru_stime),
-    };
-    Ok((std::process::ExitStatus::from_raw(status), usage))
+    let cpu_seconds = seconds(usage.ru_utime) + seconds(usage.ru_stime);
+    Ok((std::process::ExitStatus::from_raw(status), cpu_seconds))
+}
+
+/// Peak size from ngspice's closing lines, in KiB.
+///
+/// The child's own ru_maxrss is not used: Linux carries the parent's high-water
+/// mark across the spawn, so it reports the size of ucslew, not of ngspice.
+pub fn reported_peak_kib(log: &str) -> Result<u64> {
+    let line = log
+        .lines()
+        .find(|line| line.trim_start().starts_with("Maximum ngspice program size"))
+        .context("ngspice printed no 'Maximum ngspice program size' line")?;
+    let megabytes: f64 = line
+        .split('=')
+        .nth(1)
+        .and_then(|rest| rest.split_whitespace().next())
+        .and_then(|value| value.parse().ok())
+        .with_context(|| format!("cannot read {line:?}"))?;
+    Ok((megabytes * 1024.0).round() as u64)
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn reported_peak_reads_ngspice_closing_lines() {
+        let log = "Total elapsed time (seconds) = 0.165 \n\nMaximum ngspice program size =   17.789 MB.\nCurrent ngspice program size =   11.656 MB.\n";
+        assert_eq!(reported_peak_kib(log).unwrap(), 18216);
+        assert!(reported_peak_kib("Current ngspice program size = 11.6 MB.\n").is_err());
+        assert!(reported_peak_kib("Maximum ngspice program size = many MB.\n").is_err());
+    }
 
     /// RC deck: a 1 ns ramp to 0.5 V into 1 kOhm and 1 pF.
     const RC_DECK: &str = "rc charge\n.param v=5e-1\nv1 in 0 pwl(0 0 1n {v})\nr1 in out 1k\nc1 out 0 1p\n.tran 10p 20n\n.save i(v1)\n.end\n";

@@ -23,10 +23,10 @@ pub struct BenchReport {
     pub pool_seconds: f64,
     /// Wall time of all batch processes.
     pub batch_seconds: f64,
-    /// VmHWM of this whole process after the pool run (all workers together,
-    /// plus whatever the process held before).
+    /// Growth of this process's peak resident size over the pool run, per
+    /// worker: VmHWM after the run less VmRSS before it, over the worker count.
     pub pool_peak_rss_kib: u64,
-    /// Largest ru_maxrss of one batch process.
+    /// Largest peak size that one batch ngspice process reported for itself.
     pub batch_peak_rss_kib: u64,
     /// CPU time of this process during the pool run (all its threads).
     pub pool_cpu_seconds: f64,
@@ -65,7 +65,7 @@ impl fmt::Display for BenchReport {
         writeln!(formatter, "|---|---|---|---|---|---|")?;
         writeln!(
             formatter,
-            "| pool | {:.3} | {:.1} | {:.1} | {:.2} | {:.1} (VmHWM of the whole process, {} workers) |",
+            "| pool | {:.3} | {:.1} | {:.1} | {:.2} | {:.1} per worker (growth of VmHWM over {} workers) |",
             self.pool_seconds,
             1e3 * self.pool_seconds / self.points as f64,
             1e3 * self.pool_cpu_seconds / self.points as f64,
@@ -75,7 +75,7 @@ impl fmt::Display for BenchReport {
         )?;
         writeln!(
             formatter,
-            "| batch | {:.3} | {:.1} | {:.1} | {:.2} | {:.1} (largest ngspice process) |",
+            "| batch | {:.3} | {:.1} | {:.1} | {:.2} | {:.1} (largest that one ngspice process reported) |",
             self.batch_seconds,
             1e3 * self.batch_seconds / self.points as f64,
             1e3 * self.batch_cpu_seconds / self.points as f64,
@@ -91,14 +91,14 @@ impl fmt::Display for BenchReport {
     }
 }
 
-/// Peak resident size of this process (VmHWM, KiB).
-pub fn process_peak_rss_kib() -> Result<u64> {
+/// A size field of this process's status (VmHWM, VmRSS), in KiB.
+pub fn process_status_kib(field: &str) -> Result<u64> {
     let status =
         std::fs::read_to_string("/proc/self/status").context("cannot read /proc/self/status")?;
     let line = status
         .lines()
-        .find(|line| line.starts_with("VmHWM:"))
-        .context("/proc/self/status has no VmHWM line")?;
+        .find(|line| line.starts_with(&format!("{field}:")))
+        .with_context(|| format!("/proc/self/status has no {field} line"))?;
     line.split_whitespace()
         .nth(1)
         .and_then(|value| value.parse().ok())
@@ -143,6 +143,10 @@ pub fn compare(
         bail!("no points to time");
     }
 
+    // Reset the peak resident size, so the kit files read before do not count
+    std::fs::write("/proc/self/clear_refs", "5").context("cannot reset VmHWM through /proc/self/clear_refs")?;
+    let resident_before = process_status_kib("VmRSS")?;
+
     // Time the pool
     let cpu_start = process_cpu_seconds();
     let start = Instant::now();
@@ -156,7 +160,8 @@ pub fn compare(
     let pooled = pool.run(jobs);
     let pool_seconds = start.elapsed().as_secs_f64();
     let pool_cpu_seconds = process_cpu_seconds() - cpu_start;
-    let pool_peak_rss_kib = process_peak_rss_kib()?;
+    let pool_peak_rss_kib =
+        process_status_kib("VmHWM")?.saturating_sub(resident_before) / workers.max(1) as u64;
     drop(pool);
     let mut pool_values = Vec::with_capacity(points);
     for results in &pooled {

@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan was reviewed twice before design work. The first review worked
+concrete cases through the plan with short ngspice and OpenSTA probes at the tt
+corner on the R flavour. The second worked cases from the specification and the
+plan alone, and its cases were checked against the built parts where they
+exist. Every case that held for the plan is below, with the fix and what covers
+it. A fix that belongs to a part not built yet stands as that part's row in
+``signoff/pending``, with the rule in its reason.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 36 26
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A ring of NAND3, AOI22, OAI21, XNOR2 (B = 0), MAJI and INVx1, each tied
+       to act as an inverter, plus BUFx8 has six inversions and latches.
+     - high
+     - The ring is the six specification cells, five inverting stages and
+       BUFx8. The ring command and the deck writer count inversions after
+       constants and refuse an even loop.
+     - ``plan:ring`` (release 2)
+   * - A writer patch that puts C_gate in place of C_switch, or swaps rise and
+       fall on XNOR2xp5, leaves every per-state value of the report unchanged,
+       and signoff's factor of 1.35 passes both.
+     - high
+     - caps-rerun reads the written Liberty and holds every
+       ``rise_capacitance``, ``fall_capacitance`` and range end to the direct
+       run of the state and edge that defines it.
+     - faults ``miller_dropped`` and ``xnor2_swapped``
+   * - A NAND3xp33 driving four NAND3xp33 A pins is timed 19 to 22 % slow with
+       a lumped 4 x C_switch, and 9 % slow at fanout 1.
+     - high
+     - The calculator gets the load models ``liberty``, ``gate``, ``switch``
+       and ``miller``; spice-paths gates on ``miller``.
+     - ``plan:calculator``, ``plan:chains`` (release 2)
+   * - AOI22xp5 with A2 = 1, B1 = B2 = 0: the default arc gives 24.77 ps where
+       OpenSTA 3.1.0 times the true conditional arc at 20.58 ps.
+     - high
+     - The calculator times the arrival through the true conditional arc alone
+       and merges the default arc's slew, as OpenSTA does.
+     - ``plan:opensta`` (release 2)
+   * - The rise-only rule fails clean single-stage cells at the lightest load
+       (fall-to-rise ratios of 15 to 21 %).
+     - high
+     - The rule is judged at the reference point and the heaviest load; the
+       light end is printed and not judged.
+     - ``plan:sensitivity``, ``plan:fault-nmos_shift`` (release 3)
+   * - XNOR2xp5 with B = 1 runs through two stages, so a PMOS shift also slows
+       the fall edge.
+     - medium
+     - Arcs are classed single-stage or multi-stage from the netlist;
+       multi-stage arcs are listed misses of the rule.
+     - ``plan:sensitivity`` (release 3)
+   * - Tables at three corners for three flavours pass 60 minutes of CI.
+     - high
+     - CI characterises tt only; ff and ss are made by the release run and
+       re-simulated by signoff. The time step grows with the slowest edge.
+     - the CI time of each landing
+   * - Reading the kit's Liberty and then ucslew's gives Warning 1111 for every
+       shared arc; the other order times nothing.
+     - medium
+     - OpenSTA reads one set of libraries per run; measured load models are
+       held against transistor-level runs.
+     - ``plan:opensta`` (release 2)
+   * - Rows for parts not yet built could name an accuracy check and keep CI
+       green on SIGNOFF OPEN.
+     - medium
+     - The pending check fails when a row's key names an accuracy check that
+       exists (caps-rerun, miller-rerun, kit-caps, signoff's arcs and
+       reference).
+     - the pending check's tests
+   * - INVx1 at 240 ps and 8.64 fF between kit grid points is 2.9 % off
+       bilinear interpolation.
+     - medium
+     - Grids are refined wherever the estimated error between points is over
+       half the bound.
+     - ``plan:nldm-tables``, ``plan:unseen`` (release 4)
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 36 26
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - With tables written and C_switch as the pin capacitance, OpenSTA times a
+       NAND3xp33 driving four NAND3xp33 A pins about 20 % slow, while
+       spice-paths judges only the ``miller`` model, which OpenSTA cannot use.
+     - high
+     - The chains are also timed with the written Liberty under the
+       ``liberty`` load model and gated at 10 % against ngspice.
+     - ``plan:chains`` (release 2; the written Liberty gets tables in
+       release 4)
+   * - The ``miller`` model takes the receiver's swung share of C_miller when
+       the driver crosses its upper slew threshold. On a falling edge that is
+       crossed at the start, so the load falls to C_gate.
+     - high
+     - The share is taken at the end threshold of the driver's edge: upper on
+       a rising edge, lower on a falling edge. One rising and one falling
+       stage delay are compared with ngspice.
+     - ``plan:calculator`` (release 2)
+   * - The kit's cell netlists carry extracted RC (``PM_`` subcircuits and
+       coupling capacitors), so the specification's 10 % median for extracted
+       netlists applies, not the 25 % for plain ones.
+     - medium
+     - kit-caps gates the per-flavour median at 10 %. The tables' median
+       against the kit will be read from signoff's report.json and gated at
+       10 %.
+     - kit-caps; ``plan:nldm-tables`` (release 4)

@@ -1,0 +1,81 @@
+# ucslew
+
+ucslew measures the input pin capacitance of ASAP7 standard cells in ngspice, keeps the rising and the falling edge apart, and splits each value into a gate part and a Miller part. It writes the results as Liberty pin files that OpenSTA and Yosys read, and every number in them can be traced to the ngspice deck that produced it.
+
+The first release covers NAND3xp33, AOI22xp5, OAI21xp5, XNOR2xp5, MAJIxp5 and BUFx8, with INVx1 and NAND2xp33 added so that Yosys's ABC can map with the library. Each cell is measured in the R, L and SL flavours at the tt corner (0.70 V, 25 °C). The delay calculator, the threshold sensitivity, timing tables and the other corners come in later releases; `signoff/pending` lists every part not built yet.
+
+## Setting up a fresh machine
+
+You need the tools below on the machine, with `PDK_ROOT` and `FLOW_HOME` set as the chip machines set them. Two commands then do everything:
+
+```sh
+cargo run --release -- characterise    # measure the default catalogue and write build/lib/*.lib
+make check                             # build, test, characterise, run the checks and signoff
+```
+
+The first command runs on the configuration embedded in the binary, which is the same text as `ucslew.toml` in this folder. CI runs `.ci/run`, which checks for the tools, installs `make`, `patch` or `gzip` if they are missing and then runs `make check`.
+
+| tool | used for |
+|---|---|
+| Rust (cargo) | building ucslew; crates nom, clap and rayon as the specification names, all served by crates.io, so none was replaced |
+| libngspice (`/usr/local/lib/libngspice.so`, or `UCSLEW_LIBNGSPICE`) | the simulator pool |
+| ngspice | the direct re-runs of the checks, one `ngspice -b` process per deck |
+| OpenSTA (`sta`) and Yosys | reading every written library, through signoff |
+| `signoff` | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
+| ASAP7 kit | cell netlists, BSIM-CMG model cards and OSDI model from `$PDK_ROOT/asap7`; the kit's Liberty and LEF from `$FLOW_HOME/platforms/asap7` |
+
+## Commands
+
+| command | does |
+|---|---|
+| `ucslew characterise` | measures every selected cell and writes the Liberty files and reports |
+| `ucslew check NAME` | runs one of the project's checks (`caps-rerun`, `miller-rerun`, `kit-caps`, `pending`) or `all` |
+| `ucslew deck HASH` | prints the deck behind a deck hash from a report |
+| `ucslew bench` | times the simulator pool against one `ngspice -b` process per point |
+
+Every command takes `--config FILE`, `-j N` (workers; the default is the cores the process may use) and `--build DIR` (default `build`). `characterise`, `check` and `bench` also take `--flavours`, `--corners` and `--cells` as comma-separated lists.
+
+| output | contents |
+|---|---|
+| `build/lib/ucslew_<flavour>_<corner>.lib` | one Liberty pin file per flavour and corner; the committed copies are in `lib/` |
+| `build/reports/caps_<flavour>_<corner>.csv` | one row per pin, input edge and side state, with the deck hash |
+| `build/reports/pins_<flavour>_<corner>.csv` | C_switch, C_gate, C_miller and C_low per pin and edge, with the states that gave them |
+| `build/reports/check_<name>.txt` | each check's printed report |
+| `build/cache/` | measured values by deck hash, with the deck text |
+
+## Measurement
+
+Each pin is driven by an ideal ramp (10 ps between the kit's slew thresholds, read from the kit's Liberty header) with one rising and one falling edge. Every other input sits at a side level and the output carries 0.72 fF. The capacitance of an edge is the charge from the pin's source, integrated from 2 ps before the ramp to 150 ps after it, less a gate-leakage baseline, divided by the supply. A run fails unless the output has settled to the rail that the cell's function gives and the pin current has fallen below 1 % of its peak. The deck template is `decks/pin_cap.sp`.
+
+Every assignment of the side inputs is a state. A state switches the output when the function gives different outputs for the two levels of the pin.
+
+| figure | definition | written to |
+|---|---|---|
+| C_switch | the largest value over the switching states | `rise_capacitance` or `fall_capacitance`, and the upper end of its range |
+| C_gate | the smallest value over the states in which the side inputs hold the output; for XNOR2xp5, BUFx8 and INVx1, which have no such state, the value with an ideal source holding the output in the state that gave C_switch | pin report |
+| C_miller | C_switch − C_gate; a value below −0.02 fF fails the pin | pin report |
+| C_low | the smallest value over every run of the pin, held or switching | lower end of `rise_capacitance_range` or `fall_capacitance_range` |
+
+`capacitance` is the larger of the rising and falling C_switch. The simulator pool loads one private copy of libngspice per worker, loads the BSIM-CMG OSDI model once per session, and runs the states of one pin in one loaded circuit through `alterparam` and `reset`. Results are cached by the SHA-256 of the deck text, the bytes of every included file, the ngspice version and the measurement version.
+
+## Checks
+
+`make check` runs the unit tests, characterises the whole catalogue at tt afresh, runs `ucslew check all` and then `signoff run signoff/ucslew.toml`, and prints `signoff/pending`. signoff reads every library in OpenSTA and Yosys, holds pins, functions and areas to the kit's netlists and LEF, simulates each cell's logic, compares the pin capacitances roughly with fresh ngspice runs, holds the committed `lib/` files to the fresh ones and plants the faults listed in `signoff/ucslew.toml`. The project's own checks cover what signoff leaves to the project:
+
+| check | compares | bound |
+|---|---|---|
+| caps-rerun | every value written to the Liberty files and every per-state value of the report, against a fresh `ngspice -b` run of the same deck in its own process, with no cache | 5 % or 0.02 fF, the larger |
+| miller-rerun | C_miller of the report against C_switch − C_gate from the same direct runs | 5 % or 0.02 fF, the larger |
+| kit-caps | C_switch and C_low against the kit's capacitances and lower range ends, with a histogram per flavour | median 10 % per flavour, because the kit's cell netlists carry extracted RC |
+| pending | no row of `signoff/pending` names an accuracy check that exists | none |
+
+A cell that fails to simulate is left out of its library, and `characterise` names it and exits with an error. A cell whose figures miss an accuracy check must be left out of the library and listed in `signoff/pending` with its measured error.
+
+The planted faults are patches in `tests/faults/`. signoff applies each to a copy of the project, rebuilds and characterises one cell there, and requires caps-rerun to fail on a value:
+
+| fault | patch | caught as |
+|---|---|---|
+| miller_dropped | the writer puts C_gate where C_switch belongs | NAND3xp33 pin A written 0.285 fF against 0.508 fF direct |
+| xnor2_swapped | rise and fall swapped on XNOR2xp5, ranges included | pin B's lower range ends, 0.683 against 0.736 fF |
+
+The fault figures come from `signoff run signoff/ucslew.toml --only faults` on the R flavour at tt. Note that XNOR2xp5's measured rise and fall C_switch lie within 0.1 % of each other, so the swap is caught on the range ends, where the held values differ by 7 %.
