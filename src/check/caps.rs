@@ -1,8 +1,4 @@
 // caps-rerun and miller-rerun
-//
-// Both hold what characterisation wrote against the direct runs of the same
-// points: caps-rerun the per-state report and every capacitance of the
-// Liberty file, miller-rerun the C_miller column of the per-pin report.
 
 use std::collections::{BTreeMap, BTreeSet};
 

@@ -1,9 +1,4 @@
 // Direct runs of every capacitance point
-//
-// Each point of a plan is expanded into its own deck and run by the ngspice
-// program in batch mode (`ngspice -b`) in its own folder, one process per
-// point, with no cache and no alterparam. The measures become rows through
-// the plan, so the output kind of a row comes from the catalogue function.
 
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};

@@ -1,8 +1,4 @@
 // kit-caps: written pin capacitances against the kit's Liberty
-//
-// C_switch (rise_capacitance, fall_capacitance) and C_low (the lower range
-// ends) of every catalogue input pin against the kit's values of the same
-// flavour and corner. The kit's values are read only to compare.
 
 use anyhow::{Result, bail};
 

@@ -1,10 +1,4 @@
 // The project's own accuracy checks
-//
-// `ucslew check NAME` runs one of these; `all` runs every one and shares the
-// direct ngspice runs between caps-rerun and miller-rerun. Each check prints
-// its progress to stderr, its table to stdout, and writes the table and every
-// listed row to build/reports/check_<name>.txt. A check that cannot run
-// returns an error, never a pass.
 
 pub mod caps;
 pub mod direct;

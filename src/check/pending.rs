@@ -1,10 +1,4 @@
 // pending: no signoff/pending row names an accuracy check
-//
-// A row of signoff/pending is `KEY  reason`. Keys whose first part covers
-// signoff's configuration name (ucslew) are signoff keys NAME:CHECK[:ITEM];
-// every other key is the project's own. A row fails when it names an
-// accuracy check that exists: the project's built ones (ACCURACY_CHECKS) or
-// signoff's for Liberty models (SIGNOFF_ACCURACY_CHECKS).
 
 use std::path::Path;
 

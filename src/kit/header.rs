@@ -1,9 +1,4 @@
 // Kit Liberty header and cells
-//
-// Units, thresholds and nominal conditions from the kit's Liberty of one
-// flavour and corner, and the kit's own cells for comparison. The kit splits
-// a flavour and corner over several files (one per cell family); every file
-// matched is read, and their headers must agree.
 
 use std::path::{Path, PathBuf};
 

@@ -1,7 +1,4 @@
 // Kit LEF cell sizes
-//
-// Reads `MACRO name ... SIZE w BY h ; ... END name` from a LEF file. Only the
-// macro's own SIZE is taken; SITE definitions outside macros are skipped.
 
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};

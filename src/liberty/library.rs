@@ -1,9 +1,4 @@
 // Liberty typed view
-//
-// Cells, power pins and signal pins with their capacitances, read from the
-// generic tree. Pins inside a bus or bundle group are listed as pins of the
-// cell and take its direction and related power pins where they give none;
-// the group's function is not copied to its members.
 
 use std::path::Path;
 

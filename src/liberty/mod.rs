@@ -1,7 +1,4 @@
 // Liberty reading and writing
-//
-// parser: text to a generic group tree; library: typed cells and pins over
-// the tree; writer: ucslew's pin libraries.
 
 pub mod library;
 pub mod parser;

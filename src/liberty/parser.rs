@@ -1,8 +1,4 @@
 // Liberty parser
-//
-// Reads Liberty text into a generic tree of groups and attributes. An
-// attribute ends with ';', which may be left out only at the end of a line.
-// A backslash at the end of a line continues it, inside quoted strings too.
 
 use std::io::Read;
 use std::path::Path;

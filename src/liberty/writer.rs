@@ -1,8 +1,4 @@
 // Liberty pin library writer
-//
-// Writes ucslew's pin libraries: the kit's units, thresholds and nominal
-// conditions, and per cell its area, power pins and pin capacitances. No
-// timing groups are written.
 
 use std::fmt::Write as _;
 use std::path::Path;

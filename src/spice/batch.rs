@@ -1,9 +1,4 @@
 // Batch runs: one ngspice process per deck
-//
-// The direct run behind the re-run checks and the benchmark. The deck is
-// written with its measures as `.meas` lines, a `.spiceinit` beside it loads
-// the OSDI files, and `ngspice -b deck.sp` runs in that folder as its own
-// process. The printed `name = value` lines are the results.
 
 use std::collections::BTreeMap;
 use std::fs::File;

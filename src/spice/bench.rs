@@ -1,7 +1,4 @@
 // Benchmark: session pool against one ngspice process per point
-//
-// Runs the same points through a pool without cache and as batch processes,
-// N at a time, and reports points per second and peak memory of each.
 
 use std::fmt;
 use std::path::{Path, PathBuf};

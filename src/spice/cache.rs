@@ -1,9 +1,4 @@
 // Result cache: deck hash to measured values
-//
-// One JSON file per deck hash in the cache folder (build/cache/ by default),
-// holding the measured values, the expanded deck and its measures. Waveforms
-// are never stored. A file that does not parse, lacks a value or belongs to a
-// different deck is a miss.
 
 use std::collections::{BTreeMap, HashMap};
 use std::io::Read;

@@ -1,8 +1,4 @@
 // libngspice interface: sharedspice.h declarations and loader
-//
-// The types below follow /usr/local/include/ngspice/sharedspice.h of ngspice 45.
-// The library is resolved with dlopen/dlsym so that each worker can load its
-// own copy of libngspice.so (the simulator keeps its state in globals).
 
 use std::ffi::{CStr, CString, c_char, c_int, c_short, c_void};
 use std::path::{Path, PathBuf};

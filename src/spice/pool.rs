@@ -1,8 +1,4 @@
 // Worker pool: one libngspice session per rayon thread
-//
-// A worker is one thread of the pool's rayon thread pool. It owns one session
-// for its life, opened on its first point in build/run/wNN/ (NN is the thread
-// index). Points whose deck hash is in the cache are not simulated.
 
 use std::collections::BTreeMap;
 use std::io::IsTerminal;

@@ -1,9 +1,4 @@
 // Simulator session: one private copy of libngspice
-//
-// libngspice keeps its circuit and plot state in globals, so a session copies
-// the library (and the OSDI files, whose loaded handle would otherwise be
-// shared) into its worker's run folder and loads the copy with RTLD_LOCAL.
-// One session runs one simulation at a time.
 
 use std::cell::RefCell;
 use std::collections::{BTreeMap, HashSet};
@@ -325,7 +320,9 @@ impl Session {
         let folder = std::path::absolute(folder)
             .with_context(|| format!("cannot resolve run folder {}", folder.display()))?;
 
-        // Pick copy names not loaded before
+        // Pick copy names not loaded before. libngspice keeps its circuit and plot
+        // state in globals, so each session loads its own copy with RTLD_LOCAL; the
+        // OSDI files are copied too, since a shared handle would share their log pointer.
         let (library_copy, osdi_copies) = {
             let mut loaded = loaded_paths()
                 .lock()
