@@ -3,6 +3,7 @@
 pub mod check;
 pub mod config;
 pub mod digest;
+pub mod files;
 pub mod kit;
 pub mod liberty;
 pub mod logic;

@@ -124,11 +124,7 @@ pub fn prepare_cells(source: &Path, cells: &[String], folder: &Path) -> Result<V
         let path = folder.join(format!("{cell}.sp"));
         let content = lines.join("\n") + "\n";
         if fs::read_to_string(&path).ok().as_deref() != Some(content.as_str()) {
-            let temporary = folder.join(format!(".{cell}.sp.tmp"));
-            fs::write(&temporary, &content)
-                .with_context(|| format!("cannot write {}", temporary.display()))?;
-            fs::rename(&temporary, &path)
-                .with_context(|| format!("cannot write {}", path.display()))?;
+            crate::files::write_atomically(&path, content.as_bytes())?;
         }
         prepared.push(PreparedCell { name: cell.clone(), ports: ports_of(body), path });
     }

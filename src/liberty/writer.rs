@@ -84,17 +84,7 @@ fn is_name(text: &str) -> bool {
 impl PinLibrary {
     /// Writes the library to a file through a temporary name.
     pub fn write(&self, path: &Path) -> Result<()> {
-        let text = self.to_text()?;
-        let temporary = path.with_extension("lib.partial");
-        std::fs::write(&temporary, text)
-            .with_context(|| format!("cannot write {}", temporary.display()))?;
-        std::fs::rename(&temporary, path).with_context(|| {
-            format!(
-                "cannot rename {} to {}",
-                temporary.display(),
-                path.display()
-            )
-        })
+        crate::files::write_atomically(path, self.to_text()?.as_bytes())
     }
 
     /// The Liberty text; refuses values that would make a wrong library.

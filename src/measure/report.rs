@@ -15,9 +15,7 @@ fn write_atomic(path: &Path, text: &str) -> Result<()> {
     if let Some(folder) = path.parent() {
         fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
     }
-    let temporary = path.with_extension("csv.tmp");
-    fs::write(&temporary, text).with_context(|| format!("cannot write {}", temporary.display()))?;
-    fs::rename(&temporary, path).with_context(|| format!("cannot write {}", path.display()))
+    crate::files::write_atomically(path, text.as_bytes())
 }
 
 /// Writes one row per pin, edge and state.

@@ -3,7 +3,6 @@
 use std::collections::{BTreeMap, HashMap};
 use std::io::Read;
 use std::path::{Path, PathBuf};
-use std::sync::atomic::{AtomicU64, Ordering};
 use std::sync::{Mutex, OnceLock};
 
 use anyhow::{Context, Result, bail};
@@ -119,7 +118,6 @@ impl Cache {
         measures: &[String],
         values: &BTreeMap<String, f64>,
     ) -> Result<()> {
-        static SERIAL: AtomicU64 = AtomicU64::new(0);
         check_hash(hash)?;
         if let Some((name, value)) = values.iter().find(|(_, value)| !value.is_finite()) {
             bail!("deck {hash}: value {name} = {value} is not finite and is not cached");
@@ -134,22 +132,7 @@ impl Cache {
             deck: deck.to_string(),
         };
         let text = serde_json::to_string_pretty(&entry).context("cannot encode cache entry")?;
-        let temporary = self.folder.join(format!(
-            ".{hash}.{}.{}.tmp",
-            std::process::id(),
-            SERIAL.fetch_add(1, Ordering::Relaxed)
-        ));
-        std::fs::write(&temporary, text)
-            .with_context(|| format!("cannot write {}", temporary.display()))?;
-        let target = self.path(hash);
-        std::fs::rename(&temporary, &target).with_context(|| {
-            format!(
-                "cannot rename {} to {}",
-                temporary.display(),
-                target.display()
-            )
-        })?;
-        Ok(())
+        crate::files::write_atomically(&self.path(hash), text.as_bytes())
     }
 
     /// The expanded deck and measures behind a hash, as a deck with `.meas` lines.

@@ -4,7 +4,6 @@ use std::cell::RefCell;
 use std::collections::{BTreeMap, HashSet};
 use std::ffi::{CStr, c_char, c_int, c_void};
 use std::path::{Path, PathBuf};
-use std::sync::atomic::{AtomicU64, Ordering};
 use std::sync::{Arc, Condvar, Mutex, MutexGuard, Once, OnceLock};
 
 use anyhow::{Context, Result, bail};
@@ -249,30 +248,11 @@ fn loaded_paths() -> &'static Mutex<HashSet<PathBuf>> {
     LOADED.get_or_init(Default::default)
 }
 
-/// Copy a file into place under a temporary name and rename it, so a copy that
-/// another process has mapped is never rewritten in place.
+/// Copy a file into place through a temporary name, so a copy that another
+/// process has mapped is never rewritten in place.
 fn copy_into(source: &Path, target: &Path) -> Result<()> {
-    static SERIAL: AtomicU64 = AtomicU64::new(0);
-    let temporary = target.with_extension(format!(
-        "copy{}.{}",
-        std::process::id(),
-        SERIAL.fetch_add(1, Ordering::Relaxed)
-    ));
-    std::fs::copy(source, &temporary).with_context(|| {
-        format!(
-            "cannot copy {} to {}",
-            source.display(),
-            temporary.display()
-        )
-    })?;
-    std::fs::rename(&temporary, target).with_context(|| {
-        format!(
-            "cannot rename {} to {}",
-            temporary.display(),
-            target.display()
-        )
-    })?;
-    Ok(())
+    let bytes = std::fs::read(source).with_context(|| format!("cannot read {}", source.display()))?;
+    crate::files::write_atomically(target, &bytes)
 }
 
 /// File name of a copy: `stem.ext` for the first load, `stem-N.ext` after.
