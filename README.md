@@ -69,7 +69,7 @@ Every assignment of the side inputs is a state. A state switches the output when
 | kit-caps | C_switch and C_low against the kit's capacitances and lower range ends, with a histogram per flavour | median 10 % per flavour, because the kit's cell netlists carry extracted RC |
 | pending | no row of `signoff/pending` names an accuracy check that exists | none |
 
-A cell that fails to simulate is left out of its library, and `characterise` names it and exits with an error. An accuracy check that is missed fails CI. A cell whose figures miss one is to be left out of its library and listed in `signoff/pending` with its measured error until it passes; no cell misses one at present.
+A cell that fails to simulate is left out of its library, and `characterise` names it and exits with an error. An accuracy check that is missed fails CI. A cell whose figures miss one is to be left out of its library and listed in `signoff/pending` with its measured error until it passes.
 
 The planted faults are patches in `tests/faults/`. signoff applies each to a copy of the project, rebuilds and characterises one cell there, and requires caps-rerun to fail on a value:
 
