@@ -1,16 +1,16 @@
 Design review
 =============
 
-The plan was reviewed twice before design work. The first review worked
-concrete cases through the plan with short ngspice and OpenSTA probes at the tt
-corner on the R flavour. The second worked cases from the specification and the
-plan alone, and its cases were checked against the built parts where they
-exist. Every case that held for the plan is below, with the fix and what covers
-it. A fix that belongs to a part not built yet stands as that part's row in
+Two sets of failing cases were worked through the plan before design work. The
+first came with short ngspice and OpenSTA probes at the tt corner on the R
+flavour. The second came from the specification and the plan alone, and each of
+its cases was held against the parts built since, where they exist. Every case
+that held for the plan is below, with the fix and what covers it. A fix that
+belongs to a part not built yet stands as that part's row in
 ``signoff/pending``, with the rule in its reason.
 
-First review
-------------
+First set of cases
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -84,8 +84,8 @@ First review
        half the bound.
      - ``plan:nldm-tables``, ``plan:unseen`` (release 4)
 
-Second review
--------------
+Second set of cases
+-------------------
 
 .. list-table::
    :header-rows: 1
@@ -98,6 +98,9 @@ Second review
    * - With tables written and C_switch as the pin capacitance, OpenSTA times a
        NAND3xp33 driving four NAND3xp33 A pins about 20 % slow, while
        spice-paths judges only the ``miller`` model, which OpenSTA cannot use.
+       ``tests/cases/review/fanout4_nand3.sp`` (R, tt, 20 ps input) gave
+       23.89 and 18.74 ps with the four pins against 28.36 and 22.77 ps with a
+       lumped 4 x C_switch: 19 and 22 % slow.
      - high
      - The chains are also timed with the written Liberty under the
        ``liberty`` load model and gated at 10 % against ngspice.
@@ -105,7 +108,9 @@ Second review
        release 4)
    * - The ``miller`` model takes the receiver's swung share of C_miller when
        the driver crosses its upper slew threshold. On a falling edge that is
-       crossed at the start, so the load falls to C_gate.
+       crossed at the start, so the load falls to C_gate. In the same deck, a
+       receiver's output had moved -0.005 V when the falling driver crossed
+       90 %, and 0.237 V (34 % of its swing) when it crossed 10 %.
      - high
      - The share is taken at the end threshold of the driver's edge: upper on
        a rising edge, lower on a falling edge. One rising and one falling
