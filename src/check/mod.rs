@@ -11,7 +11,7 @@ use std::path::{Path, PathBuf};
 use anyhow::{Context, Result, bail};
 
 use crate::config::{Config, Flavour};
-use crate::measure::characterise::{Selection, prepare};
+use crate::measure::characterise::{Selection, library_path, pins_report_path, prepare, states_report_path};
 use crate::measure::plan::Plan;
 
 use direct::DirectSet;
@@ -110,17 +110,17 @@ impl CheckContext<'_> {
 
     /// build/lib/ucslew_<flavour>_<corner>.lib
     pub fn liberty_path(&self, flavour: &str, corner: &str) -> PathBuf {
-        self.build.join("lib").join(format!("ucslew_{flavour}_{corner}.lib"))
+        library_path(&self.build, flavour, corner)
     }
 
     /// build/reports/caps_<flavour>_<corner>.csv
     pub fn states_report(&self, flavour: &str, corner: &str) -> PathBuf {
-        self.build.join("reports").join(format!("caps_{flavour}_{corner}.csv"))
+        states_report_path(&self.build, flavour, corner)
     }
 
     /// build/reports/pins_<flavour>_<corner>.csv
     pub fn pins_report(&self, flavour: &str, corner: &str) -> PathBuf {
-        self.build.join("reports").join(format!("pins_{flavour}_{corner}.csv"))
+        pins_report_path(&self.build, flavour, corner)
     }
 }
 
