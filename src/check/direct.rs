@@ -84,7 +84,7 @@ pub fn run_point(plan: &Plan, planned: &PlannedJob, point: usize, folder: &Path)
     }
     let deck = job.expand(&job.points[point]);
     let hash = sha256_hex(deck_with_measures(&deck, &job.measures)?.as_bytes());
-    let values = run_batch(&deck, &job.measures, &osdi_files(planned)?, folder)?;
+    let values = run_batch(&deck, &job.measures, &osdi_files(planned)?, folder, job.point_budget)?;
     plan.state_values(planned, point, &values, &hash)
 }
 
@@ -166,13 +166,14 @@ fn run_plan(plan: &Plan, cells: &[CellPins], folder: &Path, workers: usize, labe
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::config::Config;
+    use crate::config::{CapacitanceSettings, Config};
     use crate::kit::KitFiles;
     use crate::kit::header::KitLibrary;
     use crate::kit::netlist::prepare_cells;
     use crate::measure::cap::{Edge, Mode};
     use crate::measure::figures::Output;
     use crate::measure::plan::plan;
+    use crate::spice::bound::transient;
 
     #[test]
     fn point_folder_names() {
@@ -180,9 +181,9 @@ mod tests {
         assert_eq!(point_folder(0, "-"), "00_none");
     }
 
-    /// NAND3xp33 pin A, state B=1 C=1, R flavour, tt: one real point through ngspice -b.
-    #[test]
-    fn nand3_switch_point_in_batch() {
+    /// NAND3xp33 R tt pin A in free mode, planned with the given settings: the
+    /// plan and the index of state B=1 C=1.
+    fn nand3_pin_a(settings: &CapacitanceSettings, folder: &Path) -> (Plan, usize) {
         let config = Config::load(None).unwrap();
         let flavour = config.flavour("R").unwrap();
         let corner = config.corner("tt").unwrap();
@@ -191,28 +192,54 @@ mod tests {
 
         eprintln!("step 1: locate kit files and prepare {name}");
         let kit = KitFiles::locate(&config, flavour, corner).unwrap();
-        let folder = tempfile::tempdir().unwrap();
-        let prepared = prepare_cells(&kit.netlist, std::slice::from_ref(&name), &folder.path().join("kit")).unwrap();
+        let prepared = prepare_cells(&kit.netlist, std::slice::from_ref(&name), &folder.join("kit")).unwrap();
 
         eprintln!("step 2: read the slew thresholds from the kit Liberty");
         let library = KitLibrary::load(&config.kit.liberty, &flavour.vt, &corner.process, std::slice::from_ref(&name)).unwrap();
         let header = &library.header;
         let span = (header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise) / 100.0;
-        let ramp_ps = config.capacitance.slew_ps / span;
+        let ramp_ps = settings.slew_ps / span;
 
-        eprintln!("step 3: plan and run pin A in state B=1 C=1 (ramp {ramp_ps} ps)");
-        let plan = plan(&config.capacitance, &flavour.name, corner, &kit, &[(entry, &prepared[0])], ramp_ps).unwrap();
-        let planned = plan
-            .jobs
-            .iter()
-            .find(|planned| planned.pin == "A" && planned.mode == Mode::Free)
-            .unwrap();
-        let point = planned.states.iter().position(|state| state.label() == "B=1 C=1").unwrap();
-        let rows = run_point(&plan, planned, point, &folder.path().join("run")).unwrap();
+        eprintln!("step 3: plan pin A (ramp {ramp_ps} ps, window {} ps)", settings.window_ps);
+        let mut plan = plan(settings, &flavour.name, corner, &kit, &[(entry, &prepared[0])], ramp_ps).unwrap();
+        plan.jobs.retain(|planned| planned.pin == "A" && planned.mode == Mode::Free);
+        let point = plan.jobs[0].states.iter().position(|state| state.label() == "B=1 C=1").unwrap();
+        (plan, point)
+    }
 
+    /// One real point through ngspice -b, with the point budget exactly at the
+    /// deck's bound.
+    #[test]
+    fn nand3_switch_point_in_batch() {
+        let settings = Config::load(None).unwrap().capacitance;
+        let folder = tempfile::tempdir().unwrap();
+        let (mut plan, point) = nand3_pin_a(&settings, folder.path());
+        let job = &mut plan.jobs[0].job;
+        let bound = transient(&job.text).unwrap().minimum_points().ceil() as usize;
+        job.point_budget = bound;
+
+        eprintln!("step 4: run state B=1 C=1 with a point budget of {bound}");
+        let rows = run_point(&plan, &plan.jobs[0], point, &folder.path().join("run")).unwrap();
         let rise = rows.iter().find(|row| row.edge == Edge::Rise).unwrap();
-        eprintln!("step 4: C_switch rise {:.4} fF ({}), deck {}", rise.value_ff, rise.output.name(), rise.hash);
+        eprintln!("step 5: C_switch rise {:.4} fF ({}), deck {}", rise.value_ff, rise.output.name(), rise.hash);
         assert_eq!(rise.output, Output::Switch);
         assert!((0.45..=0.56).contains(&rise.value_ff), "{}", rise.value_ff);
+    }
+
+    /// A window of 150 s in place of 150 ps fails before ngspice starts.
+    #[test]
+    fn window_past_the_point_budget_fails_before_ngspice() {
+        let mut settings = Config::load(None).unwrap().capacitance;
+        settings.window_ps = 150e12;
+        let folder = tempfile::tempdir().unwrap();
+        let (plan, point) = nand3_pin_a(&settings, folder.path());
+        let run_folder = folder.path().join("run");
+
+        eprintln!("step 4: run state B=1 C=1 with a 150 s window");
+        let error = format!("{:#}", run_point(&plan, &plan.jobs[0], point, &run_folder).unwrap_err());
+        eprintln!("{error}");
+        assert!(error.contains(&run_folder.join("deck.sp").display().to_string()), "{error}");
+        assert!(error.contains(&format!("past the point budget of {}", settings.point_budget)), "{error}");
+        assert!(!run_folder.join("deck.log").exists(), "ngspice must not start");
     }
 }

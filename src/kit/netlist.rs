@@ -189,6 +189,25 @@ R1 A Y 1
     }
 
     #[test]
+    fn open_subcircuit_names_its_line() {
+        let folder = tempfile::tempdir().unwrap();
+        let source = folder.path().join("kit.sp");
+
+        // Open at line 3 and never closed
+        fs::write(&source, "* kit\n* cells\n.subckt OPEN_nokit A Y\nR1 A Y 1\n").unwrap();
+        let error = prepare_cells(&source, &[], folder.path()).unwrap_err();
+        println!("unclosed: {error}");
+        assert!(error.to_string().ends_with("OPEN_nokit opened at line 3 has no .ends"), "{error}");
+
+        // Open at line 3 with another opened at line 5
+        fs::write(&source, "* kit\n* cells\n.subckt OPEN_nokit A Y\nR1 A Y 1\n.subckt INNER_nokit A\n.ends\n")
+            .unwrap();
+        let error = prepare_cells(&source, &[], folder.path()).unwrap_err();
+        println!("nested: {error}");
+        assert!(error.to_string().ends_with(":5: .subckt inside OPEN_nokit, opened at line 3"), "{error}");
+    }
+
+    #[test]
     fn missing_source_is_named() {
         let error = prepare_cells(Path::new("/nonexistent/nokit.sp"), &[], Path::new("/tmp"))
             .unwrap_err();

@@ -303,13 +303,7 @@ pub fn pin_job(
         ("step", picoseconds(timeline.step)),
         ("stop", picoseconds(timeline.stop)),
     ];
-    let mut text = TEMPLATE.to_string();
-    for (key, value) in &fields {
-        text = text.replace(&format!("{{{{{key}}}}}"), value);
-    }
-    if let Some(start) = text.find("{{") {
-        bail!("deck template leaves a field open: {}", &text[start..text.len().min(start + 30)]);
-    }
+    let text = fill_template(TEMPLATE, &fields)?;
 
     Ok(DeckJob {
         name: format!("{}/{pin}/{}", prepared.name, mode.name()),
@@ -320,6 +314,21 @@ pub fn pin_job(
         includes: vec![prepared.path.clone(), setup.kit.model_card.clone(), setup.kit.osdi.clone()],
         point_budget: setup.settings.point_budget,
     })
+}
+
+/// Puts each `{{key}}` field's value into a template; a field left open is an error
+/// that quotes up to 30 characters from it.
+fn fill_template(template: &str, fields: &[(&str, String)]) -> Result<String> {
+    let mut text = template.to_string();
+    for (key, value) in fields {
+        text = text.replace(&format!("{{{{{key}}}}}"), value);
+    }
+    // Quote 30 characters, not bytes: a path may hold multibyte characters
+    if let Some(start) = text.find("{{") {
+        let quote: String = text[start..].chars().take(30).collect();
+        bail!("deck template leaves a field open: {quote}");
+    }
+    Ok(text)
 }
 
 /// Capacitance of one edge from a run's measures, in fF.
@@ -428,6 +437,52 @@ mod tests {
         assert!(timeline.hold_move_start > end);
         assert_eq!(timeline.step, 0.5e-12);
         assert_eq!(picoseconds(182.5e-12), "182.5p");
+    }
+
+    #[test]
+    fn hold_move_by_hand() {
+        // Quiet gap 182.5 ps to 230.5 ps is 48 ps; the move runs over 20 % to 40 % of it
+        let timeline = Timeline::new(&settings(), 12.5);
+        println!("hold move {:e} s to {:e} s", timeline.hold_move_start, timeline.hold_move_end);
+        assert!((timeline.hold_move_start - 192.1e-12).abs() < 1e-18, "{}", timeline.hold_move_start);
+        assert!((timeline.hold_move_end - 201.7e-12).abs() < 1e-18, "{}", timeline.hold_move_end);
+
+        // Long lead: quiet gap 182.5 ps to 202.5 ps, the move still ends before it closes
+        let mut long_lead = settings();
+        long_lead.lead_ps = 30.0;
+        long_lead.gap_ps = 50.0;
+        let timeline = Timeline::new(&long_lead, 12.5);
+        let (fall_window_start, _) = timeline.window(Edge::Fall);
+        println!("long lead: hold move ends {:e} s, falling window starts {:e} s",
+            timeline.hold_move_end, fall_window_start);
+        assert!((fall_window_start - 202.5e-12).abs() < 1e-18, "{fall_window_start}");
+        assert!((timeline.hold_move_start - 186.5e-12).abs() < 1e-18, "{}", timeline.hold_move_start);
+        assert!((timeline.hold_move_end - 190.5e-12).abs() < 1e-18, "{}", timeline.hold_move_end);
+        assert!(timeline.hold_move_end < fall_window_start);
+    }
+
+    #[test]
+    fn open_field_is_quoted() {
+        let fields = [("cell", "INVx1".to_string())];
+        assert_eq!(fill_template("x1 {{cell}}", &fields).unwrap(), "x1 INVx1");
+
+        // Open field in the last characters
+        let error = fill_template("x {{cell}} {{unknown}}", &fields).unwrap_err();
+        println!("open field at the end: {error}");
+        assert!(error.to_string().contains("{{unknown}}"), "{error}");
+
+        // Open field far from the end: the quote stops after 30 characters
+        let template = format!("x {{{{unknown}}}} {}", "y".repeat(40));
+        let error = fill_template(&template, &fields).unwrap_err();
+        println!("open field far from the end: {error}");
+        let message = error.to_string();
+        assert!(message.ends_with(&format!("{{{{unknown}}}} {}", "y".repeat(18))), "{message}");
+
+        // Multibyte characters after the field: cut on a character
+        let template = format!("x {{{{unknown}}}} /tmp/{}", "\u{e9}".repeat(40));
+        let error = fill_template(&template, &fields).unwrap_err();
+        println!("open field before multibyte characters: {error}");
+        assert!(error.to_string().ends_with(&format!("/tmp/{}", "\u{e9}".repeat(13))), "{error}");
     }
 
     fn run_values(edge: Edge, charge: f64, before: f64, after: f64, output: f64) -> BTreeMap<String, f64> {

@@ -50,13 +50,17 @@ pub fn deck_with_measures(deck: &str, measures: &[String]) -> Result<String> {
 }
 
 /// Run a deck in its own ngspice process and read every measure.
+///
+/// A batch process can't count its points as it runs, so a deck whose stop time
+/// over its largest step passes `point_budget` fails before ngspice starts.
 pub fn run_batch(
     deck: &str,
     measures: &[String],
     osdi: &[PathBuf],
     folder: &Path,
+    point_budget: usize,
 ) -> Result<BTreeMap<String, f64>> {
-    run_batch_measured(deck, measures, osdi, folder).map(|(values, _)| values)
+    run_batch_measured(deck, measures, osdi, folder, point_budget).map(|(values, _)| values)
 }
 
 /// As [`run_batch`], with the process's peak memory.
@@ -65,11 +69,15 @@ pub fn run_batch_measured(
     measures: &[String],
     osdi: &[PathBuf],
     folder: &Path,
+    point_budget: usize,
 ) -> Result<(BTreeMap<String, f64>, BatchUsage)> {
+    // Bound the run by count
+    let deck_path = folder.join("deck.sp");
+    super::bound::check_point_bound(&deck_path.display().to_string(), deck, point_budget)?;
+
     // Write deck and .spiceinit
     std::fs::create_dir_all(folder)
         .with_context(|| format!("cannot create batch folder {}", folder.display()))?;
-    let deck_path = folder.join("deck.sp");
     let text = deck_with_measures(deck, measures)
         .with_context(|| format!("cannot write {}", deck_path.display()))?;
     std::fs::write(&deck_path, text)
@@ -255,6 +263,9 @@ mod tests {
     /// RC deck: a 1 ns ramp to 0.5 V into 1 kOhm and 1 pF.
     const RC_DECK: &str = "rc charge\n.param v=5e-1\nv1 in 0 pwl(0 0 1n {v})\nr1 in out 1k\nc1 out 0 1p\n.tran 10p 20n\n.save i(v1)\n.end\n";
 
+    /// Point budget of the RC runs (its transient needs 2000 points at least).
+    const BUDGET: usize = 100_000;
+
     fn measures(list: &[&str]) -> Vec<String> {
         list.iter().map(|measure| measure.to_string()).collect()
     }
@@ -298,6 +309,7 @@ mod tests {
             &measures(&["tran q integ i(v1) from=0 to=20n"]),
             &[],
             folder.path(),
+            BUDGET,
         )
         .unwrap();
         let charge = values["q"];
@@ -317,6 +329,7 @@ mod tests {
             ]),
             &[],
             folder.path(),
+            BUDGET,
         )
         .unwrap_err();
         let text = format!("{error:#}");
@@ -336,6 +349,7 @@ mod tests {
             &measures(&["tran q integ i(v1) from=0 to=20n"]),
             &[],
             folder.path(),
+            BUDGET,
         )
         .unwrap_err();
         let text = format!("{error:#}");
@@ -355,6 +369,7 @@ mod tests {
             &[],
             &[PathBuf::from("/nonexistent/nokit/bsimcmg.osdi")],
             folder.path(),
+            BUDGET,
         )
         .unwrap_err();
         assert!(format!("{error:#}").contains("/nonexistent/nokit/bsimcmg.osdi"));

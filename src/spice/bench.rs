@@ -194,6 +194,7 @@ pub fn compare(
                     &deck.measures,
                     osdi,
                     &folder,
+                    deck.point_budget,
                 )
                 .with_context(|| format!("batch: {} at {}", deck.name, deck.points[point].label))
             })

@@ -2,6 +2,7 @@
 
 pub mod batch;
 pub mod bench;
+pub mod bound;
 pub mod cache;
 pub mod ffi;
 pub mod pool;
@@ -60,11 +61,12 @@ pub struct PointError {
 
 impl std::fmt::Display for PointError {
     fn fmt(&self, formatter: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
-        write!(
-            formatter,
-            "{} at {} (deck {}): {}",
-            self.job, self.point, self.hash, self.reason
-        )
+        // Name the deck where one was planned
+        if self.hash.is_empty() {
+            write!(formatter, "{} at {} (no deck planned): {}", self.job, self.point, self.reason)
+        } else {
+            write!(formatter, "{} at {} (deck {}): {}", self.job, self.point, self.hash, self.reason)
+        }
     }
 }
 
@@ -75,7 +77,8 @@ pub const POINT_MARKER: &str = "{point}";
 
 impl DeckJob {
     /// Check the job's shape: one `{point}` line, one value per parameter,
-    /// named measures without repeats, a point budget above zero.
+    /// named measures without repeats, a point budget above zero that the
+    /// transient's stop time over its largest step does not pass.
     pub fn check(&self) -> Result<()> {
         let markers = self
             .text
@@ -131,6 +134,7 @@ impl DeckJob {
         if self.point_budget == 0 {
             bail!("job {}: point budget is 0", self.name);
         }
+        bound::check_point_bound(&self.name, &self.text, self.point_budget)?;
         Ok(())
     }
 

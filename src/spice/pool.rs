@@ -1,6 +1,7 @@
 // Worker pool: one libngspice session per rayon thread
 
-use std::collections::BTreeMap;
+use std::cmp::Reverse;
+use std::collections::{BTreeMap, VecDeque};
 use std::io::IsTerminal;
 use std::path::{Path, PathBuf};
 use std::sync::Mutex;
@@ -8,7 +9,6 @@ use std::sync::atomic::{AtomicUsize, Ordering};
 
 use anyhow::{Context, Result, bail};
 use indicatif::{ProgressBar, ProgressStyle};
-use rayon::prelude::*;
 
 use super::cache::Cache;
 use super::session::{Session, library_source};
@@ -60,10 +60,49 @@ impl Worker {
 /// A point's index in its job and its result.
 type PointOutcome = (usize, Result<PointResult, PointError>);
 
-/// Points of one job that one worker runs with one loaded circuit.
-struct Unit {
-    job: usize,
-    points: Vec<usize>,
+/// Points left to run, handed out one at a time.
+///
+/// A worker keeps to the job whose circuit it has loaded. When that job has no
+/// point left, it takes the job with the most points left, first among jobs that
+/// no worker runs, so long jobs start first and the last points of a job are
+/// shared instead of left to one worker.
+struct Scheduler {
+    state: Mutex<SchedulerState>,
+}
+
+struct SchedulerState {
+    left: Vec<VecDeque<usize>>,
+    runners: Vec<usize>,
+}
+
+impl Scheduler {
+    fn new(pending: &[Vec<usize>]) -> Scheduler {
+        Scheduler {
+            state: Mutex::new(SchedulerState {
+                left: pending.iter().map(|points| points.iter().copied().collect()).collect(),
+                runners: vec![0; pending.len()],
+            }),
+        }
+    }
+
+    /// The next job and point for a worker that ran `current` last.
+    fn next(&self, current: Option<usize>) -> Option<(usize, usize)> {
+        let mut state = self.state.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
+        // Stay on the loaded job
+        if let Some(job) = current {
+            if let Some(point) = state.left[job].pop_front() {
+                return Some((job, point));
+            }
+            state.runners[job] -= 1;
+        }
+        // Take the largest job, unrun jobs first, lower index on a tie
+        let job = (0..state.left.len())
+            .filter(|&job| !state.left[job].is_empty())
+            .max_by_key(|&job| (state.runners[job] == 0, state.left[job].len(), Reverse(job)))?;
+        state.runners[job] += 1;
+        let point = state.left[job].pop_back().expect("chosen jobs have points left");
+        Some((job, point))
+    }
 }
 
 /// Per-job bookkeeping of a run.
@@ -254,30 +293,11 @@ impl Pool {
             pending.push(waiting);
         }
 
-        // Split work into units
-        // A job is split when there are fewer busy jobs than workers
-        let busy_jobs = pending.iter().filter(|points| !points.is_empty()).count();
-        let splits = if busy_jobs == 0 {
-            1
-        } else {
-            self.workers().div_ceil(busy_jobs)
-        };
-        let mut units = Vec::new();
-        let remaining: Vec<AtomicUsize> = jobs.iter().map(|_| AtomicUsize::new(0)).collect();
+        // Count points left per job
+        let remaining: Vec<AtomicUsize> =
+            pending.iter().map(|points| AtomicUsize::new(points.len())).collect();
         let failed: Vec<AtomicUsize> = jobs.iter().map(|_| AtomicUsize::new(0)).collect();
-        for (job_index, points) in pending.iter().enumerate() {
-            if points.is_empty() {
-                continue;
-            }
-            let size = points.len().div_ceil(splits);
-            for chunk in points.chunks(size) {
-                units.push(Unit {
-                    job: job_index,
-                    points: chunk.to_vec(),
-                });
-                remaining[job_index].fetch_add(1, Ordering::Relaxed);
-            }
-        }
+        let scheduler = Scheduler::new(&pending);
 
         // Report jobs that need no run
         let total_points = jobs.iter().map(|job| job.points.len()).sum();
@@ -295,36 +315,49 @@ impl Pool {
             }
         }
 
-        // Run the units
-        let outcomes: Vec<(usize, Vec<PointOutcome>)> = self.threads.install(|| {
-            units
-                .par_iter()
-                .map(|unit| {
-                    let job = &jobs[unit.job];
-                    let plan = plans[unit.job]
-                        .as_ref()
-                        .expect("units come from planned jobs");
-                    let outcome = self.run_unit(job, plan, &unit.points);
-                    let failures = outcome.iter().filter(|(_, result)| result.is_err()).count();
-                    failed[unit.job].fetch_add(failures, Ordering::Relaxed);
-                    progress.points_done(unit.points.len());
-                    if remaining[unit.job].fetch_sub(1, Ordering::AcqRel) == 1 {
-                        progress.job_done(
-                            job,
-                            failed[unit.job].load(Ordering::Relaxed),
-                            cached[unit.job],
-                        );
+        // Run points on every worker until none is left
+        let outcomes: Vec<Vec<(usize, PointOutcome)>> = self.threads.broadcast(|_| {
+            let mut worker = self.worker();
+            let mut loaded: Option<usize> = None;
+            let mut current: Option<usize> = None;
+            let mut outcome = Vec::new();
+            while let Some((job_index, index)) = scheduler.next(current) {
+                current = Some(job_index);
+                let job = &jobs[job_index];
+                let plan = plans[job_index].as_ref().expect("points come from planned jobs");
+
+                // Load the job's circuit unless it is loaded
+                if loaded.is_some_and(|other| other != job_index) {
+                    if let Some(session) = worker.session.as_mut() {
+                        session.unload();
                     }
-                    (unit.job, outcome)
-                })
-                .collect()
+                    loaded = None;
+                }
+                let (result, still_loaded) =
+                    self.run_point(&mut worker, job, plan, index, loaded == Some(job_index));
+                loaded = still_loaded.then_some(job_index);
+
+                // Count and report
+                if result.is_err() {
+                    failed[job_index].fetch_add(1, Ordering::Relaxed);
+                }
+                progress.points_done(1);
+                if remaining[job_index].fetch_sub(1, Ordering::AcqRel) == 1 {
+                    progress.job_done(job, failed[job_index].load(Ordering::Relaxed), cached[job_index]);
+                }
+                outcome.push((job_index, (index, result)));
+            }
+            if loaded.is_some()
+                && let Some(session) = worker.session.as_mut()
+            {
+                session.unload();
+            }
+            outcome
         });
         progress.finish();
 
-        for (job_index, outcome) in outcomes {
-            for (index, result) in outcome {
-                results[job_index][index] = Some(result);
-            }
+        for (job_index, (index, result)) in outcomes.into_iter().flatten() {
+            results[job_index][index] = Some(result);
         }
         results
             .into_iter()
@@ -354,93 +387,88 @@ impl Pool {
         })
     }
 
-    /// Run some points of one job on the calling worker with one loaded circuit.
-    fn run_unit(&self, job: &DeckJob, plan: &Plan, points: &[usize]) -> Vec<PointOutcome> {
-        let mut worker = self.worker();
-        let mut loaded = false;
-        let mut outcome = Vec::with_capacity(points.len());
-        for &index in points {
-            let point = &job.points[index];
-            let hash = &plan.hashes[index];
-            let failure = |reason: String| PointError {
-                job: job.name.clone(),
-                point: point.label.clone(),
-                hash: hash.clone(),
-                reason,
-            };
+    /// Run one point of a job on a worker. With `loaded`, the job's circuit is in
+    /// the session and only the parameters change; else the point's deck is
+    /// loaded. Returns the result and whether the circuit stays loaded.
+    fn run_point(
+        &self,
+        worker: &mut Worker,
+        job: &DeckJob,
+        plan: &Plan,
+        index: usize,
+        loaded: bool,
+    ) -> (Result<PointResult, PointError>, bool) {
+        let point = &job.points[index];
+        let hash = &plan.hashes[index];
+        let failure = |reason: String| PointError {
+            job: job.name.clone(),
+            point: point.label.clone(),
+            hash: hash.clone(),
+            reason,
+        };
 
-            // Open a session (again after an exit)
-            let session = match worker.session(&self.library, &self.osdi) {
-                Ok(session) => session,
-                Err(error) => {
-                    outcome.push((index, Err(failure(format!("{error:#}")))));
-                    loaded = false;
-                    continue;
-                }
-            };
+        // Open a session (again after an exit)
+        let session = match worker.session(&self.library, &self.osdi) {
+            Ok(session) => session,
+            Err(error) => return (Err(failure(format!("{error:#}"))), false),
+        };
+        // A replaced session holds no circuit
+        let loaded = loaded && session.has_circuit();
 
-            // Load or alter the point
-            let mut run = || -> std::result::Result<BTreeMap<String, f64>, String> {
-                let assignments: Vec<(&str, f64)> = if loaded {
-                    job.parameters
-                        .iter()
-                        .map(String::as_str)
-                        .zip(point.values.iter().copied())
-                        .collect()
-                } else {
-                    session
-                        .load(&plan.decks[index])
-                        .map_err(|reason| format!("loading the deck: {reason}"))?;
-                    loaded = true;
-                    Vec::new()
-                };
-                let values = session.run(&assignments, &job.measures, job.point_budget)?;
-                for name in &plan.names {
-                    if !values.contains_key(name) {
-                        return Err(format!("measure {name} gave no value"));
-                    }
-                }
-                Ok(values)
+        // Load or alter the point
+        let mut run = || -> std::result::Result<BTreeMap<String, f64>, String> {
+            let assignments: Vec<(&str, f64)> = if loaded {
+                job.parameters
+                    .iter()
+                    .map(String::as_str)
+                    .zip(point.values.iter().copied())
+                    .collect()
+            } else {
+                session
+                    .load(&plan.decks[index])
+                    .map_err(|reason| format!("loading the deck: {reason}"))?;
+                Vec::new()
             };
-            let result = run();
-
-            match result {
-                Ok(values) => {
-                    let stored = match &self.cache {
-                        Some(cache) => cache
-                            .put(hash, &plan.decks[index], &job.measures, &values)
-                            .map_err(|error| format!("{error:#}")),
-                        None => Ok(()),
-                    };
-                    match stored {
-                        Ok(()) => outcome.push((
-                            index,
-                            Ok(PointResult {
-                                hash: hash.clone(),
-                                values,
-                            }),
-                        )),
-                        Err(reason) => outcome.push((index, Err(failure(reason)))),
-                    }
-                }
-                Err(reason) => {
-                    // Keep deck and log; reload before the next point
-                    let saved = match session.save_failure(
-                        &format!("failed-{}-{}", job.name, point.label),
-                        &plan.decks[index],
-                    ) {
-                        Ok(path) => format!(" (deck kept in {}, log beside it)", path.display()),
-                        Err(error) => format!(" (deck and log not kept: {error:#})"),
-                    };
-                    outcome.push((index, Err(failure(format!("{reason}{saved}")))));
-                    loaded = false;
+            let values = session.run(&assignments, &job.measures, job.point_budget)?;
+            for name in &plan.names {
+                if !values.contains_key(name) {
+                    return Err(format!("measure {name} gave no value"));
                 }
             }
+            Ok(values)
+        };
+
+        match run() {
+            Ok(values) => {
+                let stored = match &self.cache {
+                    Some(cache) => cache
+                        .put(hash, &plan.decks[index], &job.measures, &values)
+                        .map_err(|error| format!("{error:#}")),
+                    None => Ok(()),
+                };
+                match stored {
+                    Ok(()) => (
+                        Ok(PointResult {
+                            hash: hash.clone(),
+                            values,
+                        }),
+                        true,
+                    ),
+                    Err(reason) => (Err(failure(reason)), true),
+                }
+            }
+            Err(reason) => {
+                // Keep deck and log; reload before the next point
+                let saved = match session.save_failure(
+                    &format!("failed-{}-{}", job.name, point.label),
+                    &plan.decks[index],
+                ) {
+                    Ok(path) => format!(" (deck kept in {}, log beside it)", path.display()),
+                    Err(error) => format!(" (deck and log not kept: {error:#})"),
+                };
+                (Err(failure(format!("{reason}{saved}"))), false)
+            }
         }
-        if loaded && let Some(session) = worker.session.as_mut() {
-            session.unload();
-        }
-        outcome
     }
 }
 
@@ -550,22 +578,55 @@ mod tests {
     }
 
     #[test]
+    fn scheduler_starts_long_jobs_first_and_shares_the_last() {
+        // Largest job in the middle, then first, then last
+        for pending in [
+            vec![vec![0], vec![0, 1, 2], vec![0, 1]],
+            vec![vec![0, 1, 2], vec![0], vec![0, 1]],
+            vec![vec![0], vec![0, 1], vec![0, 1, 2]],
+        ] {
+            let largest = (0..3).max_by_key(|&job| pending[job].len()).unwrap();
+            let second = (0..3).find(|&job| pending[job].len() == 2).unwrap();
+            let smallest = (0..3).find(|&job| pending[job].len() == 1).unwrap();
+            let scheduler = Scheduler::new(&pending);
+            eprintln!("jobs of {:?} points", pending.iter().map(Vec::len).collect::<Vec<_>>());
+            // Three idle workers take the three jobs, largest first
+            assert_eq!(scheduler.next(None).unwrap().0, largest);
+            assert_eq!(scheduler.next(None).unwrap().0, second);
+            assert_eq!(scheduler.next(None), Some((smallest, 0)));
+            // The worker done with the smallest job helps the largest
+            assert_eq!(scheduler.next(Some(smallest)).unwrap().0, largest);
+            // Every point is handed out once
+            let mut handed = vec![Vec::new(); 3];
+            let mut current = Some(second);
+            while let Some((job, point)) = scheduler.next(current) {
+                handed[job].push(point);
+                current = Some(job);
+            }
+            assert_eq!(handed.iter().map(Vec::len).sum::<usize>(), 2);
+        }
+    }
+
+    #[test]
     fn point_budget_fails_the_point() {
         let root = tempfile::tempdir().unwrap();
         let pool = pool(root.path(), 1, None);
+        // Past the bound of 2000 points (20 ns over 10 ps): refused before a run
+        let mut refused = rc_job("refused", &[0.5]);
+        refused.point_budget = 1999;
+        // Inside the bound, under the 2011 points the run accepts: halted while running
         let mut tight = rc_job("tight", &[0.5, 0.8]);
-        tight.point_budget = 20;
-        let results = pool.run(&[tight, rc_job("clean", &[0.5])]);
-        for result in &results[0] {
+        tight.point_budget = 2005;
+        let results = pool.run(&[refused, tight, rc_job("clean", &[0.5])]);
+        let error = results[0][0].as_ref().unwrap_err();
+        eprintln!("refused: {error}");
+        assert!(error.reason.contains("needs 2000 time points, past the point budget of 1999"), "{error}");
+        for result in &results[1] {
             let error = result.as_ref().unwrap_err();
-            assert!(
-                error
-                    .reason
-                    .contains("point budget of 20 accepted time points"),
-                "{error}"
-            );
+            eprintln!("halted: {error}");
+            assert!(error.reason.contains("point budget of 2005 accepted time points"), "{error}");
         }
-        assert_rc(&results[1][0], 0.5);
+        assert_rc(&results[2][0], 0.5);
     }
 
     #[test]
@@ -607,7 +668,7 @@ mod tests {
         );
         // A failed point is never cached
         let mut tight = rc_job("tight", &[0.6]);
-        tight.point_budget = 20;
+        tight.point_budget = 2005;
         let failed = pool.run(&[tight]);
         let error = failed[0][0].as_ref().unwrap_err();
         assert!(!cache.path(&error.hash).exists());
@@ -666,6 +727,13 @@ mod tests {
         assert_rc(&results[0][1], 0.8);
         assert_eq!(pool.sessions_opened(), 2);
         assert!(root.path().join("w00/libngspice-1.so").is_file());
+        // The exited copy is unloaded and its file removed
+        let first_copy = root.path().join("w00/libngspice.so");
+        let maps = std::fs::read_to_string("/proc/self/maps").unwrap();
+        let mapped = maps.lines().filter(|line| line.ends_with(&*first_copy.to_string_lossy())).count();
+        eprintln!("exited copy {}: file {}, {mapped} mappings", first_copy.display(), first_copy.exists());
+        assert!(!first_copy.exists(), "the exited copy's file is gone");
+        assert_eq!(mapped, 0, "the exited copy is unmapped");
     }
 
     #[test]
@@ -710,7 +778,7 @@ mod tests {
         for (index, point) in job.points.iter().enumerate() {
             let pooled = charge(&results[0][index]);
             let folder = root.path().join(format!("batch{index}"));
-            let batched = run_batch(&job.expand(point), &job.measures, &[], &folder).unwrap()["q"];
+            let batched = run_batch(&job.expand(point), &job.measures, &[], &folder, job.point_budget).unwrap()["q"];
             eprintln!("{}: pool {pooled:e}, batch {batched:e}", point.label);
             assert!((pooled / batched - 1.0).abs() < 1e-6);
         }
@@ -734,7 +802,7 @@ mod tests {
                 .as_ref()
                 .unwrap_or_else(|error| panic!("{error}"));
             let folder = root.path().join(format!("batch{index}"));
-            let batched = run_batch(&job.expand(point), &job.measures, &osdi, &folder).unwrap();
+            let batched = run_batch(&job.expand(point), &job.measures, &osdi, &folder, job.point_budget).unwrap();
             for name in ["q_rise", "q_fall"] {
                 let (pool_value, batch_value) = (pooled.values[name], batched[name]);
                 eprintln!(

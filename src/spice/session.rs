@@ -276,6 +276,7 @@ pub struct Session {
     shared: Arc<Shared>,
     folder: PathBuf,
     circuit_loaded: bool,
+    copies: Vec<PathBuf>,
 }
 
 impl Session {
@@ -344,6 +345,7 @@ impl Session {
             shared,
             folder,
             circuit_loaded: false,
+            copies: std::iter::once(library_copy.clone()).chain(osdi_copies.iter().cloned()).collect(),
         };
         let callbacks = Callbacks {
             send_char: on_char,
@@ -398,6 +400,11 @@ impl Session {
     /// The loaded copy of libngspice.
     pub fn library_path(&self) -> Option<&Path> {
         self.library.as_ref().map(|library| library.path())
+    }
+
+    /// True while a circuit is loaded in a live session.
+    pub fn has_circuit(&self) -> bool {
+        self.circuit_loaded && !self.is_dead()
     }
 
     /// True once ngspice asked to be detached (ControlledExit).
@@ -655,14 +662,16 @@ impl Drop for Session {
             let state = self.state();
             (state.dead, state.background)
         };
-        if dead || background != Background::Idle {
-            // A copy that exited may still have a thread inside it that calls
+        if matches!(background, Background::Requested | Background::Running) {
+            // A background run that never reported its end may still call
             // back, so the copy and its state stay loaded
             std::mem::forget(self.library.take());
             std::mem::forget(Arc::clone(&self.shared));
             return;
         }
-        self.unload();
+        if !dead {
+            self.unload();
+        }
         // Wait until every background thread has left the library
         let mut state = self.shared.lock();
         while state.threads > 0 {
@@ -674,8 +683,13 @@ impl Drop for Session {
         }
         drop(state);
         if let Some(library) = self.library.take() {
-            // SAFETY: no thread of this copy runs and no callback follows
+            // SAFETY: no thread of this copy runs and no callback follows; after
+            // a ControlledExit, ngspice asks its caller to unload it like this
             unsafe { library.close() };
+        }
+        // Remove the copies; their names stay taken for this process
+        for copy in &self.copies {
+            let _ = std::fs::remove_file(copy);
         }
     }
 }
