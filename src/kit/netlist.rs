@@ -12,6 +12,8 @@ pub struct PreparedCell {
     pub name: String,
     pub ports: Vec<String>,
     pub path: PathBuf,
+    /// Transistors in the cell body.
+    pub transistors: usize,
 }
 
 /// Subcircuits of a kit netlist by name, each with its source lines.
@@ -126,7 +128,7 @@ pub fn prepare_cells(source: &Path, cells: &[String], folder: &Path) -> Result<V
         if fs::read_to_string(&path).ok().as_deref() != Some(content.as_str()) {
             crate::files::write_atomically(&path, content.as_bytes())?;
         }
-        prepared.push(PreparedCell { name: cell.clone(), ports: ports_of(body), path });
+        prepared.push(PreparedCell { name: cell.clone(), ports: ports_of(body), path, transistors: devices });
     }
     Ok(prepared)
 }

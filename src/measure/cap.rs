@@ -313,6 +313,7 @@ pub fn pin_job(
         measures: measures(timeline, &output_net),
         includes: vec![prepared.path.clone(), setup.kit.model_card.clone(), setup.kit.osdi.clone()],
         point_budget: setup.settings.point_budget,
+        point_cost: prepared.transistors,
     })
 }
 

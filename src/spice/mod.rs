@@ -34,6 +34,9 @@ pub struct DeckJob {
     pub measures: Vec<String>,
     pub includes: Vec<PathBuf>,
     pub point_budget: usize,
+    /// Relative cost of one point, for scheduling only (the transistor count of
+    /// a cell deck); it enters no hash.
+    pub point_cost: usize,
 }
 
 /// Values for the job's parameters, in the same order.
@@ -239,6 +242,7 @@ pub(crate) mod fixtures {
             measures: vec!["tran q integ i(v1) from=0 to=20n".to_string()],
             includes: Vec::new(),
             point_budget: 100_000,
+            point_cost: 1,
         }
     }
 
@@ -327,6 +331,7 @@ pub(crate) mod fixtures {
             ],
             includes: vec![model, netlist, osdi.clone()],
             point_budget: 200_000,
+            point_cost: 12,
         };
         (job, vec![osdi])
     }

@@ -63,11 +63,12 @@ type PointOutcome = (usize, Result<PointResult, PointError>);
 /// Points left to run, handed out one at a time.
 ///
 /// A worker keeps to the job whose circuit it has loaded. When that job has no
-/// point left, it takes the job with the most points left, first among jobs that
-/// no worker runs, so long jobs start first and the last points of a job are
-/// shared instead of left to one worker.
+/// point left, it takes the job with the most work left (points times point
+/// cost), first among jobs that no worker runs, so long jobs start first and
+/// the last points of a job are shared instead of left to one worker.
 struct Scheduler {
     state: Mutex<SchedulerState>,
+    costs: Vec<usize>,
 }
 
 struct SchedulerState {
@@ -76,12 +77,13 @@ struct SchedulerState {
 }
 
 impl Scheduler {
-    fn new(pending: &[Vec<usize>]) -> Scheduler {
+    fn new(pending: &[Vec<usize>], costs: &[usize]) -> Scheduler {
         Scheduler {
             state: Mutex::new(SchedulerState {
                 left: pending.iter().map(|points| points.iter().copied().collect()).collect(),
                 runners: vec![0; pending.len()],
             }),
+            costs: costs.to_vec(),
         }
     }
 
@@ -98,7 +100,9 @@ impl Scheduler {
         // Take the largest job, unrun jobs first, lower index on a tie
         let job = (0..state.left.len())
             .filter(|&job| !state.left[job].is_empty())
-            .max_by_key(|&job| (state.runners[job] == 0, state.left[job].len(), Reverse(job)))?;
+            .max_by_key(|&job| {
+                (state.runners[job] == 0, state.left[job].len() * self.costs[job], Reverse(job))
+            })?;
         state.runners[job] += 1;
         let point = state.left[job].pop_back().expect("chosen jobs have points left");
         Some((job, point))
@@ -297,7 +301,8 @@ impl Pool {
         let remaining: Vec<AtomicUsize> =
             pending.iter().map(|points| AtomicUsize::new(points.len())).collect();
         let failed: Vec<AtomicUsize> = jobs.iter().map(|_| AtomicUsize::new(0)).collect();
-        let scheduler = Scheduler::new(&pending);
+        let costs: Vec<usize> = jobs.iter().map(|job| job.point_cost.max(1)).collect();
+        let scheduler = Scheduler::new(&pending, &costs);
 
         // Report jobs that need no run
         let total_points = jobs.iter().map(|job| job.points.len()).sum();
@@ -588,7 +593,7 @@ mod tests {
             let largest = (0..3).max_by_key(|&job| pending[job].len()).unwrap();
             let second = (0..3).find(|&job| pending[job].len() == 2).unwrap();
             let smallest = (0..3).find(|&job| pending[job].len() == 1).unwrap();
-            let scheduler = Scheduler::new(&pending);
+            let scheduler = Scheduler::new(&pending, &[1, 1, 1]);
             eprintln!("jobs of {:?} points", pending.iter().map(Vec::len).collect::<Vec<_>>());
             // Three idle workers take the three jobs, largest first
             assert_eq!(scheduler.next(None).unwrap().0, largest);
@@ -604,6 +609,15 @@ mod tests {
                 current = Some(job);
             }
             assert_eq!(handed.iter().map(Vec::len).sum::<usize>(), 2);
+        }
+        // A costly one-point job goes before a cheap three-point job, in both orders
+        for (pending, costs, first) in [
+            (vec![vec![0], vec![0, 1, 2]], [4, 1], 0),
+            (vec![vec![0, 1, 2], vec![0]], [1, 4], 1),
+            (vec![vec![0], vec![0, 1, 2]], [2, 1], 1),
+        ] {
+            let scheduler = Scheduler::new(&pending, &costs);
+            assert_eq!(scheduler.next(None).unwrap().0, first, "costs {costs:?}");
         }
     }
 

@@ -14,3 +14,17 @@ The figures below are from one run of that command on this machine (8 cores, not
 The issue asks for the pool to be at least 10 times faster. It is not, and `signoff/pending` lists the miss. Each point is a 400 ps transient of an extracted cell with about 1 600 accepted time points, which costs about 200 ms of CPU in either form. Starting ngspice, loading the OSDI model and parsing the model card and netlist cost about 20 ms per point, and that is all that the pool can save on these decks.
 
 The pool's memory is the growth of the process's peak resident size over the run (the peak is reset through `/proc/self/clear_refs` first), divided by the workers. A batch process's memory is the peak that ngspice prints for itself at the end of the run. The child's own `ru_maxrss` is not used, because Linux carries the parent's high-water mark across the spawn. Both stay far under the 300 MB per worker that the issue allows.
+
+## Pool against batch at one, two and eight workers
+
+You run `ucslew -j N bench --flavours R` for the R flavour alone (84 points). The pool hands out one point at a time: a worker stays on the job whose circuit it has loaded, and when that job runs out it takes the job with the most work left (points times the cell's transistor count), first among jobs that no worker has started. Before this, the pool handed out whole pins of up to eight points, and at eight workers the last long pins ran alone.
+
+The figures below are from runs of that command on this machine (8 cores) for the commit that added this section. Each row is one run; the ratio is pool speed over batch speed.
+
+| workers | ratio per run | median |
+|---|---|---|
+| 1 | 1.06, 0.88, 0.83, 1.09, 0.97, 1.10 | 1.02 |
+| 2 | 1.04, 0.97, 1.08 | 1.04 |
+| 8 | 1.15, 1.04, 1.04 | 1.04 |
+
+Runs on this machine spread by about 10 % either way. In the run at one worker that gave 0.83, batch processes took 174 ms of CPU per point against 219 to 229 ms in the other runs, while the pool took 213 ms, so the machine's speed moved between the two halves of that run. The pool's own saving is what it skips per point: a batch process starts ngspice, loads the OSDI model and parses the netlist and model card (about 20 ms), while the pool sends `alterparam` and `reset` (about 4 ms, read from one instrumented run at one worker) and loads a deck only when a worker changes job (about 10 ms). The transient itself, about 220 ms, is the same in both. So the pool is at batch speed or a few per cent above it at every worker count, and no run of three can show more than that.
