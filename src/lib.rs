@@ -9,3 +9,4 @@ pub mod liberty;
 pub mod logic;
 pub mod measure;
 pub mod spice;
+pub mod sta;
