@@ -30,5 +30,10 @@ check: test characterise checks
 bench: build
 	$(UCSLEW) -j $(JOBS) bench
 
+# Time ucslew sta against OpenSTA on a generated netlist of 100 000 instances
+.PHONY: bench-sta
+bench-sta: build
+	python3 scripts/bench_sta.py --ucslew $(UCSLEW)
+
 clean:
 	rm -rf build

@@ -1,0 +1,26 @@
+# Calculator benchmark, OpenSTA side
+
+# Run from the project root after scripts/bench_sta.py has written build/bench/:
+# bench.v (module bench), bench.sdc and libraries.txt (one Liberty path a line).
+set bench_dir build/bench
+
+# Read the kit's Liberty files
+set list_file [open $bench_dir/libraries.txt]
+set libraries [split [string trim [read $list_file]] "\n"]
+close $list_file
+if {[llength $libraries] == 0} {
+    puts "Error: $bench_dir/libraries.txt names no Liberty file"
+    exit 1
+}
+foreach library $libraries {
+    read_liberty $library
+}
+
+# Read and link the netlist
+read_verilog $bench_dir/bench.v
+link_design bench
+read_sdc $bench_dir/bench.sdc
+
+# Time every path
+# The SDC sets no clock, so only -unconstrained reports a path.
+report_checks -unconstrained -digits 4

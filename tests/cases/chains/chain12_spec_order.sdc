@@ -1,0 +1,5 @@
+# chain12_spec_order: input edge of 10 ps, 2.88 fF on every output
+
+set_input_transition 10 [all_inputs]
+set_input_delay 0 [all_inputs]
+set_load 2.88 [all_outputs]

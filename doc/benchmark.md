@@ -28,3 +28,20 @@ The figures below are from runs of that command on this machine (8 cores) for th
 | 8 | 1.15, 1.04, 1.04 | 1.04 |
 
 Runs on this machine spread by about 10 % either way. In the run at one worker that gave 0.83, batch processes took 174 ms of CPU per point against 219 to 229 ms in the other runs, while the pool took 213 ms, so the machine's speed moved between the two halves of that run. The pool's own saving is what it skips per point: a batch process starts ngspice, loads the OSDI model and parses the netlist and model card (about 20 ms), while the pool sends `alterparam` and `reset` (about 4 ms, read from one instrumented run at one worker) and loads a deck only when a worker changes job (about 10 ms). The transient itself, about 220 ms, is the same in both. So the pool is at batch speed or a few per cent above it at every worker count, and no run of three can show more than that.
+
+## Calculator against OpenSTA
+
+`make bench-sta` builds ucslew and runs `scripts/bench_sta.py`. The script writes a netlist of 100 000 instances of the eight catalogue cells (R names) into build/bench/bench.v, with its SDC (10 ps input edges, 2.88 fF on every output) in build/bench/bench.sdc. The instances stand in 250 layers of 400. Every instance takes its first input from the layer before and its other inputs mostly from the layer before, sometimes from the layer before that, from one of the 256 input ports or from a constant, so the netlist is acyclic and its deepest path runs through all 250 layers. The last layer drives the 400 output ports. The seed is 1 unless you pass `--seed N`, and `--instances`, `--width`, `--inputs` and `--outputs` change the shape.
+
+The script then runs each tool once on the same netlist, SDC and Liberty files (the kit's RVT TT files that hold the eight cells, listed in build/bench/libraries.txt):
+
+| run | command |
+|---|---|
+| ucslew | `ucslew sta build/bench/bench.v --lib FILE ... --sdc build/bench/bench.sdc --path-only` |
+| OpenSTA | `sta -no_init -no_splash -exit sta/bench.tcl` (reads build/bench/, then `report_checks -unconstrained`) |
+
+It prints the wall time of each, the ratio of ucslew's time over OpenSTA's, the instance count, the commit and OpenSTA's worst arrival, and keeps both outputs in build/bench/. The run fails if ucslew is missing or either tool exits with an error, if OpenSTA prints an error, a warning about anything but the kit's Liberty files, or no path. `python3 scripts/bench_sta.py --generate-only` writes the netlist, SDC and Liberty list and times nothing, and `--self-test` runs the script's own tests.
+
+### Figures
+
+not run yet
