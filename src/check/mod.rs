@@ -4,6 +4,7 @@ pub mod caps;
 pub mod direct;
 pub mod kit_caps;
 pub mod pending;
+pub mod yosys_map;
 
 use std::fs;
 use std::path::{Path, PathBuf};

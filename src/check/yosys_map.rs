@@ -1,0 +1,597 @@
+// yosys-map: Yosys maps a design with every written library
+
+use std::collections::BTreeMap;
+use std::ffi::OsString;
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::{Command, Stdio};
+use std::time::Instant;
+
+use anyhow::{Context, Result, bail};
+
+use super::{CheckContext, Log};
+use crate::liberty::library::{Direction, Library};
+use crate::logic::Expression;
+
+/// The project's design that every written library maps. Its top module has
+/// the file's stem as its name.
+pub const MAP_DESIGN: &str = "tests/cases/map/adder_vote.v";
+
+/// The design's constraints for OpenSTA and the calculator.
+pub const MAP_SDC: &str = "tests/cases/map/adder_vote.sdc";
+
+/// ABC's mapping script. With Yosys's default script (ending in `&nf`),
+/// yosys-abc crashes on a library without BUFx8 (design review finding 13;
+/// Yosys 0.69 prints "ABC failed with status B"); `map` needs no buffer.
+pub const ABC_SCRIPT: &str = "+strash;map;topo";
+
+/// Yosys, looked up on PATH.
+const YOSYS_PROGRAM: &str = "yosys";
+
+/// The line by which Yosys's SAT pass reports a proof.
+const PROOF_PASSED: &str = "SAT proof finished - no model found: SUCCESS!";
+
+/// A mapped netlist and the library cells it instantiates.
+#[derive(Debug, Clone, PartialEq)]
+pub struct MappedDesign {
+    pub netlist: PathBuf,
+    /// Instances per cell name.
+    pub cells: BTreeMap<String, usize>,
+    pub instances: usize,
+}
+
+/// Runs the check on every selected library and writes build/check/yosys-map/report.txt.
+pub fn run(context: &CheckContext) -> Result<bool> {
+    let mut log = Log::default();
+    let result = check(context, &mut log);
+    let path = context.build.join("check").join("yosys-map").join("report.txt");
+    let mut text = String::from("ucslew check yosys-map\n\n");
+    for line in &log.report {
+        text.push_str(line);
+        text.push('\n');
+    }
+    if let Err(error) = &result {
+        text.push_str(&format!("yosys-map: cannot run: {error:#}\n"));
+    }
+    if let Some(folder) = path.parent() {
+        fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
+    }
+    crate::files::write_atomically(&path, text.as_bytes())?;
+    println!("report: {}", path.display());
+    result
+}
+
+/// Maps the design with each selected library; true when every one passed.
+pub fn check(context: &CheckContext, log: &mut Log) -> Result<bool> {
+    let sets = context.sets()?;
+    let design = context.root.join(MAP_DESIGN);
+    log.say(format!("design {}, ABC script {ABC_SCRIPT}", design.display()));
+    let mut table = Vec::new();
+    let mut reasons = Vec::new();
+    for (flavour, corner) in sets {
+        let name = &flavour.name;
+        let library = context.liberty_path(name, corner);
+        let folder = context.build.join("check").join("yosys-map").join(format!("{name}_{corner}"));
+        log.say(format!("{name} {corner}: mapping with {}", library.display()));
+
+        // Map, list and prove
+        let start = Instant::now();
+        let result = map_design(&library, &design, &folder);
+        let seconds = start.elapsed().as_secs_f64();
+        match result {
+            Ok(mapped) => {
+                let used: Vec<String> = mapped.cells.iter().map(|(cell, count)| format!("{cell} {count}")).collect();
+                let warnings = yosys_warnings(&folder);
+                table.push(format!(
+                    "| {name} | {corner} | {} | {} | {} | {seconds:.2} | PASS |",
+                    mapped.instances,
+                    used.join(", "),
+                    warnings.len()
+                ));
+                log.figure(format!("{name} {corner} instances"), mapped.instances as f64, "");
+                log.detail(format!(
+                    "{name} {corner}: scripts map.ys and prove.ys, logs map.log and prove.log, netlist {}",
+                    mapped.netlist.display()
+                ));
+                for warning in warnings {
+                    log.detail(format!("{name} {corner}: {warning}"));
+                }
+            }
+            Err(error) => {
+                table.push(format!("| {name} | {corner} | - | - | - | {seconds:.2} | FAIL |"));
+                reasons.push(format!("{name} {corner}: FAIL: {error:#}"));
+            }
+        }
+    }
+
+    // Tabulate every library
+    log.say("| flavour | corner | instances | cells used | Yosys warnings | time (s) | verdict |");
+    log.say("|---|---|---|---|---|---|---|");
+    for row in table {
+        log.say(row);
+    }
+    for reason in &reasons {
+        log.say(reason.clone());
+    }
+    Ok(reasons.is_empty())
+}
+
+/// Maps a design with a library into a folder, checks that every instance
+/// is a cell of that library, and proves the netlist equivalent to the design.
+pub fn map_design(library: &Path, design: &Path, folder: &Path) -> Result<MappedDesign> {
+    let yosys = Yosys { search_path: std::env::var_os("PATH").unwrap_or_default() };
+    map_with(&yosys, library, design, folder)
+}
+
+/// Yosys as found on a search path.
+struct Yosys {
+    search_path: OsString,
+}
+
+/// Files that a run writes; removed first so a stale one never passes.
+const OUTPUTS: [&str; 7] = ["map.ys", "map.log", "mapped.v", "prove.ys", "prove.log", "cells.json", "tmp"];
+
+fn map_with(yosys: &Yosys, library_path: &Path, design: &Path, folder: &Path) -> Result<MappedDesign> {
+    // Clear the previous run
+    fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
+    for name in OUTPUTS {
+        let path = folder.join(name);
+        if path.is_dir() {
+            fs::remove_dir_all(&path).with_context(|| format!("cannot remove {}", path.display()))?;
+        } else if path.exists() {
+            fs::remove_file(&path).with_context(|| format!("cannot remove {}", path.display()))?;
+        }
+    }
+
+    // Refuse a library that ABC cannot map with
+    let library = Library::read(library_path)?;
+    required_cells(&library)?;
+
+    // Map
+    if !design.is_file() {
+        bail!("design {} not found", design.display());
+    }
+    let top = top_name(design)?;
+    let netlist = folder.join("mapped.v");
+    let script = format!(
+        "read_verilog {design}\nsynth -flatten -top {top}\nabc -liberty {library} -script {ABC_SCRIPT}\n\
+         opt_clean\nwrite_verilog -noattr -noexpr {netlist}\n",
+        design = script_path(design)?,
+        library = script_path(library_path)?,
+        netlist = script_path(&netlist)?,
+    );
+    yosys.run(folder, "map", &script)?;
+    if !netlist.is_file() {
+        bail!("yosys wrote no {} (log {})", netlist.display(), folder.join("map.log").display());
+    }
+
+    // List and prove
+    let cells = prove(yosys, &library, library_path, design, &netlist, folder)?;
+    let instances = cells.values().sum();
+    Ok(MappedDesign { netlist, cells, instances })
+}
+
+/// Fails unless the library has an inverter and a two-input NAND, found by function.
+fn required_cells(library: &Library) -> Result<()> {
+    let mut missing = Vec::new();
+    let inverter = |inputs: &[String]| Expression::Not(Box::new(Expression::Variable(inputs[0].clone())));
+    if !has_function(library, 1, inverter)? {
+        missing.push("no inverter (a one-input cell with function !A)");
+    }
+    let nand = |inputs: &[String]| {
+        Expression::Not(Box::new(Expression::And(
+            Box::new(Expression::Variable(inputs[0].clone())),
+            Box::new(Expression::Variable(inputs[1].clone())),
+        )))
+    };
+    if !has_function(library, 2, nand)? {
+        missing.push("no two-input NAND (a two-input cell with function !(A * B))");
+    }
+    if !missing.is_empty() {
+        let name = Path::new(&library.origin)
+            .file_name()
+            .map_or(library.origin.clone(), |name| name.to_string_lossy().into_owned());
+        bail!(
+            "{name} has {}; ABC cannot map without it, so Yosys was not started ({})",
+            missing.join(" and "),
+            library.origin
+        );
+    }
+    Ok(())
+}
+
+/// True when a cell has this many inputs and one output whose function is
+/// the wanted one of them. A function that does not read fails with its pin's line.
+fn has_function(library: &Library, count: usize, wanted: impl Fn(&[String]) -> Expression) -> Result<bool> {
+    let mut found = false;
+    for cell in &library.cells {
+        let inputs: Vec<String> = cell.pins_of(Direction::Input).map(|pin| pin.name.clone()).collect();
+        let outputs: Vec<_> = cell.pins_of(Direction::Output).collect();
+        for pin in &outputs {
+            let Some(text) = &pin.function else { continue };
+            let function = Expression::parse(text)
+                .with_context(|| format!("{}:{}: pin {} of cell {}", library.origin, pin.line, pin.name, cell.name))?;
+            if inputs.len() != count || outputs.len() != 1 || cell.pins.len() != count + 1 {
+                continue;
+            }
+            let equal = function
+                .equivalent(&wanted(&inputs), &inputs)
+                .with_context(|| format!("{}:{}: pin {} of cell {}", library.origin, pin.line, pin.name, cell.name))?;
+            found |= equal;
+        }
+    }
+    Ok(found)
+}
+
+/// Lists the netlist's cells and proves it equivalent to the design; a
+/// cell that the library lacks is named before a proof failure.
+fn prove(
+    yosys: &Yosys,
+    library: &Library,
+    library_path: &Path,
+    design: &Path,
+    netlist: &Path,
+    folder: &Path,
+) -> Result<BTreeMap<String, usize>> {
+    let top = top_name(design)?;
+    let census = folder.join("cells.json");
+
+    // Read the cells as modules with their functions, so that miter can flatten them
+    let script = format!(
+        "read_verilog {design}\nhierarchy -check -top {top}\nproc\nrename {top} gold\n\
+         read_verilog {netlist}\nrename {top} gate\ntee -q -o {census} stat -json gate\n\
+         read_liberty {library}\nmiter -equiv -flatten gold gate miter\nhierarchy -check -top miter\n\
+         sat -verify -prove trigger 0 miter\n",
+        design = script_path(design)?,
+        netlist = script_path(netlist)?,
+        census = script_path(&census)?,
+        library = script_path(library_path)?,
+    );
+    let proof = yosys.run(folder, "prove", &script);
+
+    // Name foreign cells first
+    let cells = read_census(&census);
+    if let Ok(cells) = &cells {
+        let foreign: Vec<String> = cells
+            .iter()
+            .filter(|(cell, _)| library.cell(cell).is_none())
+            .map(|(cell, count)| format!("{cell} ({count})"))
+            .collect();
+        if !foreign.is_empty() {
+            bail!("{}: instances of cells that {} lacks: {}", netlist.display(), library.origin, foreign.join(", "));
+        }
+    }
+    let log = proof.with_context(|| format!("proving {} equivalent to {}", netlist.display(), design.display()))?;
+    if !log.contains(PROOF_PASSED) {
+        bail!("{}: no line \"{PROOF_PASSED}\"", folder.join("prove.log").display());
+    }
+    let cells = cells?;
+    if cells.is_empty() {
+        bail!("{}: the mapped netlist has no instances", netlist.display());
+    }
+    Ok(cells)
+}
+
+/// Instances per cell type of module gate, from Yosys's `stat -json`.
+fn read_census(path: &Path) -> Result<BTreeMap<String, usize>> {
+    let text = fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
+    let json: serde_json::Value =
+        serde_json::from_str(&text).with_context(|| format!("{}: not JSON", path.display()))?;
+    let module = &json["modules"]["\\gate"];
+    let (Some(total), Some(types)) = (module["num_cells"].as_u64(), module["num_cells_by_type"].as_object()) else {
+        bail!("{}: no num_cells and num_cells_by_type for module gate", path.display());
+    };
+    let mut cells = BTreeMap::new();
+    for (cell, count) in types {
+        let Some(count) = count.as_u64() else {
+            bail!("{}: count of {cell} is not a whole number", path.display());
+        };
+        cells.insert(cell.clone(), count as usize);
+    }
+    if cells.values().sum::<usize>() as u64 != total {
+        bail!("{}: counts by type do not add up to num_cells {total}", path.display());
+    }
+    Ok(cells)
+}
+
+impl Yosys {
+    /// Runs a script as folder/NAME.ys with its log in folder/NAME.log; returns the log.
+    fn run(&self, folder: &Path, name: &str, script: &str) -> Result<String> {
+        let script_file = folder.join(format!("{name}.ys"));
+        let log_file = folder.join(format!("{name}.log"));
+        fs::write(&script_file, format!("# ucslew check yosys-map: {name}\n{script}"))
+            .with_context(|| format!("cannot write {}", script_file.display()))?;
+
+        // Give ABC a temporary folder of its own. yosys-abc caches a library's
+        // SCL form under TMPDIR by path and modification second, so a library
+        // rewritten within a second would map with the old cells.
+        let temporary = folder.join("tmp");
+        if temporary.exists() {
+            fs::remove_dir_all(&temporary).with_context(|| format!("cannot remove {}", temporary.display()))?;
+        }
+        fs::create_dir_all(&temporary).with_context(|| format!("cannot create {}", temporary.display()))?;
+
+        // Run Yosys
+        let output = Command::new(YOSYS_PROGRAM)
+            .args(["-q", "-l"])
+            .arg(&log_file)
+            .arg("-s")
+            .arg(&script_file)
+            .current_dir(folder)
+            .env("PATH", &self.search_path)
+            .env("TMPDIR", &temporary)
+            .stdin(Stdio::null())
+            .output();
+        fs::remove_dir_all(&temporary).with_context(|| format!("cannot remove {}", temporary.display()))?;
+        let output = output
+            .with_context(|| format!("{}: cannot start {YOSYS_PROGRAM} (is it on PATH?)", script_file.display()))?;
+        let log = fs::read_to_string(&log_file).unwrap_or_default();
+
+        // Check the status and error lines
+        let printed = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
+        let errors: Vec<&str> = log.lines().chain(printed.lines()).filter(|line| line.contains("ERROR")).collect();
+        if !output.status.success() {
+            let how = match output.status.code() {
+                Some(code) => format!("exit status {code}"),
+                None => {
+                    use std::os::unix::process::ExitStatusExt;
+                    format!("signal {}", output.status.signal().unwrap_or(0))
+                }
+            };
+            bail!(
+                "{}: yosys ended with {how} (log {})\n{}",
+                script_file.display(),
+                log_file.display(),
+                errors.join("\n")
+            );
+        }
+        if !errors.is_empty() {
+            bail!(
+                "{}: yosys printed errors (log {})\n{}",
+                script_file.display(),
+                log_file.display(),
+                errors.join("\n")
+            );
+        }
+        if log.is_empty() {
+            bail!("{}: yosys wrote no log {}", script_file.display(), log_file.display());
+        }
+        Ok(log)
+    }
+}
+
+/// Warning lines of a folder's Yosys logs, with the log's name.
+fn yosys_warnings(folder: &Path) -> Vec<String> {
+    let mut warnings = Vec::new();
+    for name in ["map.log", "prove.log"] {
+        let text = fs::read_to_string(folder.join(name)).unwrap_or_default();
+        warnings.extend(text.lines().filter(|line| line.contains("Warning")).map(|line| format!("{name}: {line}")));
+    }
+    warnings
+}
+
+/// The design's top module: its file's stem.
+fn top_name(design: &Path) -> Result<String> {
+    match design.file_stem().and_then(|stem| stem.to_str()) {
+        Some(stem) if !stem.is_empty() && stem.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') => {
+            Ok(stem.to_string())
+        }
+        _ => bail!("{}: the file's stem is not a Verilog module name", design.display()),
+    }
+}
+
+/// An absolute path as a Yosys script word; a blank, quote or semicolon would split it.
+fn script_path(path: &Path) -> Result<String> {
+    let absolute = std::path::absolute(path).with_context(|| format!("cannot resolve {}", path.display()))?;
+    let text = absolute.to_string_lossy().into_owned();
+    if text.chars().any(|c| c.is_whitespace() || c == '"' || c == ';') {
+        bail!("{text}: a path with a blank, quote or semicolon cannot stand in a Yosys script");
+    }
+    Ok(text)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::config::Config;
+    use crate::liberty::parser;
+    use crate::measure::plan::Plan;
+
+    fn root() -> PathBuf {
+        PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+    }
+
+    fn sample() -> PathBuf {
+        root().join("lib/ucslew_R_tt.lib")
+    }
+
+    /// The sample library's text without one cell group, found by the parser's line.
+    fn without_cell(cell: &str) -> String {
+        let text = fs::read_to_string(sample()).unwrap();
+        let tree = parser::parse(&text, "sample").unwrap();
+        let name = format!("{cell}_ASAP7_75t_R");
+        let group = tree.groups_of("cell").find(|group| group.arguments == [name.clone()]).unwrap();
+        let lines: Vec<&str> = text.lines().collect();
+        let mut depth = 0i32;
+        let mut last = group.line - 1;
+        for (index, line) in lines.iter().enumerate().skip(group.line - 1) {
+            depth += line.matches('{').count() as i32 - line.matches('}').count() as i32;
+            if depth == 0 {
+                last = index;
+                break;
+            }
+        }
+        assert!(last > group.line - 1, "no end of {name}");
+        let kept: Vec<&str> = lines[..group.line - 1].iter().chain(&lines[last + 1..]).copied().collect();
+        assert!(!kept.join("\n").contains(&name));
+        kept.join("\n") + "\n"
+    }
+
+    /// Writes a library copy as ucslew_R_tt.lib in a folder.
+    fn library_copy(folder: &Path, text: &str) -> PathBuf {
+        let path = folder.join("ucslew_R_tt.lib");
+        fs::write(&path, text).unwrap();
+        path
+    }
+
+    fn design() -> PathBuf {
+        root().join(MAP_DESIGN)
+    }
+
+    #[test]
+    fn sample_library_maps_and_proves() {
+        let folder = tempfile::tempdir().unwrap();
+        eprintln!("mapping with {}", sample().display());
+        let mapped = map_design(&sample(), &design(), folder.path()).unwrap();
+        eprintln!("{mapped:?}");
+        let library = Library::read(&sample()).unwrap();
+        for cell in mapped.cells.keys() {
+            assert!(library.cell(cell).is_some(), "{cell}");
+        }
+        assert!((20..=60).contains(&mapped.instances), "{mapped:?}");
+        assert!(mapped.netlist.is_file());
+        assert!(fs::read_to_string(folder.path().join("prove.log")).unwrap().contains(PROOF_PASSED));
+        assert!(root().join(MAP_SDC).is_file());
+    }
+
+    #[test]
+    fn library_without_buffer_maps() {
+        let folder = tempfile::tempdir().unwrap();
+        let library = library_copy(folder.path(), &without_cell("BUFx8"));
+        eprintln!("mapping without BUFx8");
+        let mapped = map_design(&library, &design(), &folder.path().join("run")).unwrap();
+        assert!(mapped.instances > 0 && !mapped.cells.contains_key("BUFx8_ASAP7_75t_R"), "{mapped:?}");
+    }
+
+    #[test]
+    fn library_without_inverter_or_nand_fails_by_name() {
+        let cases = [
+            ("INVx1", "ucslew_R_tt.lib has no inverter (a one-input cell with function !A)"),
+            ("NAND2xp33", "ucslew_R_tt.lib has no two-input NAND (a two-input cell with function !(A * B))"),
+        ];
+        for (cell, message) in cases {
+            eprintln!("mapping without {cell}");
+            let folder = tempfile::tempdir().unwrap();
+            let library = library_copy(folder.path(), &without_cell(cell));
+            let run = folder.path().join("run");
+            let error = format!("{:#}", map_design(&library, &design(), &run).unwrap_err());
+            assert!(error.contains(message) && error.contains("Yosys was not started"), "{error}");
+            assert!(!run.join("map.log").exists() && !run.join("map.ys").exists());
+        }
+    }
+
+    #[test]
+    fn garbled_function_fails_with_line() {
+        let folder = tempfile::tempdir().unwrap();
+        let text = fs::read_to_string(sample()).unwrap().replace("function : \"!A\";", "function : \"!(A\";");
+        let library = library_copy(folder.path(), &text);
+        let error = format!("{:#}", map_design(&library, &design(), &folder.path().join("run")).unwrap_err());
+        assert!(error.contains("ucslew_R_tt.lib:317: pin Y of cell INVx1_ASAP7_75t_R"), "{error}");
+    }
+
+    #[test]
+    fn edited_netlists_fail() {
+        let folder = tempfile::tempdir().unwrap();
+        let run = folder.path().join("run");
+        map_design(&sample(), &design(), &run).unwrap();
+        let netlist = run.join("mapped.v");
+        let good = fs::read_to_string(&netlist).unwrap();
+        let library = Library::read(&sample()).unwrap();
+        let yosys = Yosys { search_path: std::env::var_os("PATH").unwrap_or_default() };
+        let nand = "NAND2xp33_ASAP7_75t_R ";
+        assert!(good.contains(nand), "{good}");
+
+        // Flip one NAND2 to an XNOR2 of the library
+        eprintln!("proving a netlist with one cell flipped");
+        fs::write(&netlist, good.replacen(nand, "XNOR2xp5_ASAP7_75t_R ", 1)).unwrap();
+        let error = format!("{:#}", prove(&yosys, &library, &sample(), &design(), &netlist, &run).unwrap_err());
+        assert!(error.contains("proof did fail"), "{error}");
+
+        // Swap one NAND2 for Yosys's own NAND, which proves equal
+        eprintln!("proving a netlist with a Yosys cell");
+        fs::write(&netlist, good.replacen(nand, "\\$_NAND_ ", 1)).unwrap();
+        let error = format!("{:#}", prove(&yosys, &library, &sample(), &design(), &netlist, &run).unwrap_err());
+        assert!(error.contains("instances of cells that") && error.contains("$_NAND_ (1)"), "{error}");
+    }
+
+    #[test]
+    fn missing_yosys_and_library_fail() {
+        let folder = tempfile::tempdir().unwrap();
+        let empty = folder.path().join("bin");
+        fs::create_dir_all(&empty).unwrap();
+        let yosys = Yosys { search_path: empty.into_os_string() };
+        let error = format!("{:#}", map_with(&yosys, &sample(), &design(), &folder.path().join("run")).unwrap_err());
+        assert!(error.contains("cannot start yosys (is it on PATH?)"), "{error}");
+
+        let missing = folder.path().join("ucslew_R_tt.lib");
+        let error = format!("{:#}", map_design(&missing, &design(), &folder.path().join("run")).unwrap_err());
+        assert!(error.contains("cannot read Liberty file") && error.contains("ucslew_R_tt.lib"), "{error}");
+    }
+
+    #[test]
+    fn crashing_or_silent_yosys_fails() {
+        use std::os::unix::fs::PermissionsExt;
+        let cases = [
+            ("kill -SEGV $$", "yosys ended with signal 11"),
+            ("exit 0", "yosys wrote no log"),
+            ("echo done > \"$3\"", "mapped.v (log"),
+        ];
+        for (body, message) in cases {
+            eprintln!("running a stand-in yosys that does {body}");
+            let folder = tempfile::tempdir().unwrap();
+            let bin = folder.path().join("bin");
+            fs::create_dir_all(&bin).unwrap();
+            let program = bin.join("yosys");
+            fs::write(&program, format!("#!/bin/sh\n{body}\n")).unwrap();
+            fs::set_permissions(&program, fs::Permissions::from_mode(0o755)).unwrap();
+            let yosys = Yosys { search_path: bin.into_os_string() };
+            let run = folder.path().join("run");
+            let error = format!("{:#}", map_with(&yosys, &sample(), &design(), &run).unwrap_err());
+            assert!(error.contains(message), "{error}");
+        }
+        let folder = tempfile::tempdir().unwrap();
+        let error = format!("{:#}", map_design(&sample(), &folder.path().join("nokit.v"), folder.path()).unwrap_err());
+        assert!(error.contains("nokit.v not found"), "{error}");
+    }
+
+    #[test]
+    fn library_rewritten_within_a_second_maps_with_new_cells() {
+        let folder = tempfile::tempdir().unwrap();
+        let library = library_copy(folder.path(), &fs::read_to_string(sample()).unwrap());
+        let first = map_design(&library, &design(), &folder.path().join("first")).unwrap();
+        assert!(first.cells.contains_key("XNOR2xp5_ASAP7_75t_R"), "{first:?}");
+
+        // Rewrite without XNOR2 and keep the modification time
+        let modified = fs::metadata(&library).unwrap().modified().unwrap();
+        fs::write(&library, without_cell("XNOR2xp5")).unwrap();
+        fs::File::options().write(true).open(&library).unwrap().set_modified(modified).unwrap();
+        eprintln!("mapping again without XNOR2xp5");
+        let second = map_design(&library, &design(), &folder.path().join("second")).unwrap();
+        assert!(!second.cells.contains_key("XNOR2xp5_ASAP7_75t_R"), "{second:?}");
+    }
+
+    #[test]
+    fn run_passes_a_written_library_and_fails_a_missing_one() {
+        let config = Config::load(None).unwrap();
+        let folder = tempfile::tempdir().unwrap();
+        let build = folder.path().to_path_buf();
+        fs::create_dir_all(build.join("lib")).unwrap();
+        fs::copy(sample(), build.join("lib/ucslew_R_tt.lib")).unwrap();
+        let plan = |_: &str, _: &str| -> Result<Plan> { bail!("no plan in this test") };
+        let context = CheckContext {
+            config: &config,
+            flavours: vec!["R".to_string(), "L".to_string()],
+            corners: vec!["tt".to_string()],
+            cells: None,
+            build: build.clone(),
+            workers: 1,
+            root: root(),
+            plan: &plan,
+        };
+        assert!(!run(&context).unwrap());
+        let report = fs::read_to_string(build.join("check/yosys-map/report.txt")).unwrap();
+        assert!(report.contains("| R | tt | 26 |") && report.contains("| PASS |"), "{report}");
+        assert!(report.contains("L tt: FAIL: cannot read Liberty file"), "{report}");
+        assert!(build.join("check/yosys-map/R_tt/mapped.v").is_file());
+    }
+}

@@ -1,0 +1,4 @@
+# Map case constraints for OpenSTA and ucslew sta (ps, fF)
+set_input_transition 10 [all_inputs]
+set_input_delay 0 [all_inputs]
+set_load 2.88 [all_outputs]
