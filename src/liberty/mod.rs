@@ -2,6 +2,7 @@
 
 pub mod library;
 pub mod parser;
+pub mod timing;
 pub mod writer;
 
 pub use library::{Cell, Direction, Library, PgPin, Pin};
