@@ -1,5 +1,8 @@
 // Static delay calculator
 
+pub mod sdc;
+pub mod verilog;
+
 use std::fmt;
 
 use anyhow::{Result, bail};
