@@ -3,6 +3,7 @@
 pub mod caps;
 pub mod direct;
 pub mod kit_caps;
+pub mod opensta;
 pub mod pending;
 
 use std::fs;

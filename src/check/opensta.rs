@@ -1,0 +1,1286 @@
+// opensta: calculator against OpenSTA's arrivals and slews
+
+use std::collections::{BTreeMap, BTreeSet};
+use std::ffi::OsStr;
+use std::fs::{self, File};
+use std::os::unix::process::ExitStatusExt;
+use std::path::{Path, PathBuf};
+use std::process::{Command, Stdio};
+use std::time::{Duration, Instant};
+
+use anyhow::{Context, Result, anyhow, bail};
+
+use super::{CheckContext, Log, write_report};
+use crate::config::{Config, Corner, Flavour};
+use crate::kit::header::KitLibrary;
+use crate::liberty::library::parse_number;
+use crate::sta::{Edge, LoadModel, PerEdge, Timing};
+
+/// Largest share of OpenSTA's value that the calculator may differ by; half a
+/// unit of OpenSTA's last printed digit is allowed on top for rounding.
+pub const RELATIVE_LIMIT: f64 = 0.01;
+
+/// The OpenSTA program, looked up on PATH.
+pub const STA_PROGRAM: &str = "sta";
+
+/// The script that prints every pin's arrivals and slews, below the project root.
+pub const SCRIPT: &str = "sta/arrivals.tcl";
+
+/// Longest OpenSTA run; a case of the project's size takes a few seconds.
+pub const STA_TIMEOUT: Duration = Duration::from_secs(300);
+
+/// Folders below the project root whose netlists `chain_cases` collects.
+pub const CHAIN_FOLDERS: [&str; 2] = ["tests/cases/chains", "tests/cases/ring"];
+
+/// The flavour that cases are written for, unless flavour-specific.
+pub const CASE_FLAVOUR: &str = "R";
+
+/// The calculator's inputs, field for field as the calculator's `Design` in src/sta.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Design {
+    pub netlist: PathBuf,
+    pub libraries: Vec<PathBuf>,
+    pub sdc: PathBuf,
+    pub load_model: LoadModel,
+    pub caps: Option<PathBuf>,
+}
+
+/// One netlist and its constraints.
+#[derive(Debug, Clone, PartialEq)]
+pub struct OpenstaCase {
+    pub name: String,
+    pub netlist: PathBuf,
+    pub sdc: PathBuf,
+    /// Written for one flavour (such as a Yosys-mapped netlist): timed with
+    /// that flavour's files only, and not renamed.
+    pub flavour_specific: bool,
+}
+
+/// Every chain and ring netlist with its same-stem SDC, sorted by folder and name.
+pub fn chain_cases(root: &Path) -> Result<Vec<OpenstaCase>> {
+    let mut cases = Vec::new();
+    for folder in CHAIN_FOLDERS {
+        let folder = root.join(folder);
+        let entries = fs::read_dir(&folder).with_context(|| format!("cannot list {}", folder.display()))?;
+        let mut netlists = Vec::new();
+        for entry in entries {
+            let path = entry.with_context(|| format!("cannot list {}", folder.display()))?.path();
+            if path.extension() == Some(OsStr::new("v")) {
+                netlists.push(path);
+            }
+        }
+        if netlists.is_empty() {
+            bail!("{} holds no .v netlist", folder.display());
+        }
+        netlists.sort();
+        for netlist in netlists {
+            let sdc = netlist.with_extension("sdc");
+            if !sdc.is_file() {
+                bail!("{}: its constraints {} are missing", netlist.display(), sdc.display());
+            }
+            let name = netlist
+                .file_stem()
+                .and_then(OsStr::to_str)
+                .ok_or_else(|| anyhow!("{}: the file name is not text", netlist.display()))?
+                .to_string();
+            cases.push(OpenstaCase { name, netlist, sdc, flavour_specific: false });
+        }
+    }
+    Ok(cases)
+}
+
+/// A number as OpenSTA printed it.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Printed {
+    pub value: f64,
+    /// Half a unit of the last printed digit.
+    pub rounding: f64,
+}
+
+impl Printed {
+    pub fn parse(text: &str, origin: &str, line: usize, what: &str) -> Result<Printed> {
+        let value = parse_number(text, origin, line, what)?;
+        let (mantissa, exponent) = match text.find(['e', 'E']) {
+            Some(at) => (&text[..at], parse_number(&text[at + 1..], origin, line, what)?),
+            None => (text, 0.0),
+        };
+        let decimals = mantissa.find('.').map_or(0, |at| mantissa.len() - at - 1) as f64;
+        Ok(Printed { value, rounding: 0.5 * 10f64.powf(exponent - decimals) })
+    }
+}
+
+/// One pin of OpenSTA's output, in ps.
+#[derive(Debug, Clone, PartialEq)]
+pub struct StaPin {
+    pub name: String,
+    /// Line in OpenSTA's output.
+    pub line: usize,
+    /// Max arrival per edge; None where OpenSTA has none.
+    pub arrival: PerEdge<Option<Printed>>,
+    /// Max slew per edge, also on pins with no arrival.
+    pub slew: PerEdge<Printed>,
+}
+
+/// What one run of the script printed.
+#[derive(Debug, Clone, PartialEq)]
+pub struct StaOutput {
+    pub version: String,
+    pub pins: Vec<StaPin>,
+    /// OpenSTA's warnings on the kit's Liberty files, which do not fail.
+    pub kit_warnings: Vec<String>,
+}
+
+/// Reads the script's output. Liberty files are those read, so that their
+/// warnings are told from others. An error or other warning, an unread line,
+/// a time unit other than 1 ps or a missing end line is an error naming
+/// every such line.
+pub fn parse_output(text: &str, origin: &str, liberty: &[PathBuf]) -> Result<StaOutput> {
+    let liberty: Vec<String> = liberty.iter().map(|path| path.display().to_string()).collect();
+    let mut version = None;
+    let mut time_unit = None;
+    let mut end = None;
+    let mut pins = Vec::new();
+    let mut kit_warnings = Vec::new();
+    let mut problems = Vec::new();
+    for (index, line) in text.lines().enumerate() {
+        let number = index + 1;
+        let fields: Vec<&str> = line.split('\t').collect();
+        if end.is_some() {
+            problems.push(format!("{origin}:{number}: line after the end line: {line}"));
+            continue;
+        }
+        if line.trim_start().starts_with("Error") {
+            problems.push(format!("{origin}:{number}: OpenSTA error: {line}"));
+            continue;
+        }
+        if line.starts_with("Warning") {
+            if liberty.iter().any(|file| line.contains(file.as_str())) {
+                kit_warnings.push(line.to_string());
+            } else {
+                problems.push(format!("{origin}:{number}: OpenSTA warning not on the kit's Liberty: {line}"));
+            }
+            continue;
+        }
+        match fields.as_slice() {
+            ["opensta", text] => version = Some(text.to_string()),
+            ["time_unit", text] => match parse_number(text, origin, number, "time_unit") {
+                Ok(seconds) if (seconds / 1e-12 - 1.0).abs() < 1e-6 => time_unit = Some(seconds),
+                Ok(seconds) => {
+                    problems.push(format!("{origin}:{number}: OpenSTA's time unit is {seconds} s, not 1 ps"))
+                }
+                Err(error) => problems.push(error.to_string()),
+            },
+            ["pin", name, rise, fall, rise_slew, fall_slew] => {
+                match read_pin(name, [rise, fall, rise_slew, fall_slew], origin, number) {
+                    Ok(pin) => pins.push(pin),
+                    Err(error) => problems.push(error.to_string()),
+                }
+            }
+            ["end", count] => match count.parse::<usize>() {
+                Ok(count) => end = Some(count),
+                Err(_) => problems.push(format!("{origin}:{number}: cannot read the pin count of: {line}")),
+            },
+            _ => problems.push(format!("{origin}:{number}: cannot read: {line}")),
+        }
+    }
+
+    // Require the head and end lines
+    if version.is_none() {
+        problems.push(format!("{origin}: no opensta line"));
+    }
+    if time_unit.is_none() {
+        problems.push(format!("{origin}: no time_unit line"));
+    }
+    match end {
+        None => problems.push(format!("{origin}: no end line; OpenSTA stopped before printing every pin")),
+        Some(count) if count != pins.len() => {
+            problems.push(format!("{origin}: the end line counts {count} pins, {} were read", pins.len()))
+        }
+        Some(_) => {}
+    }
+    if !problems.is_empty() {
+        bail!("{}", problems.join("\n"));
+    }
+    Ok(StaOutput { version: version.unwrap_or_default(), pins, kit_warnings })
+}
+
+fn read_pin(name: &str, fields: [&str; 4], origin: &str, line: usize) -> Result<StaPin> {
+    let [rise, fall, rise_slew, fall_slew] = fields;
+    let arrival = |text: &str, edge: Edge| -> Result<Option<Printed>> {
+        match text {
+            "-" => Ok(None),
+            _ => Printed::parse(text, origin, line, &format!("{name} {edge} arrival")).map(Some),
+        }
+    };
+    let slew = |text: &str, edge: Edge| Printed::parse(text, origin, line, &format!("{name} {edge} slew"));
+    if name.is_empty() {
+        bail!("{origin}:{line}: a pin line with no name");
+    }
+    Ok(StaPin {
+        name: name.to_string(),
+        line,
+        arrival: PerEdge { rise: arrival(rise, Edge::Rise)?, fall: arrival(fall, Edge::Fall)? },
+        slew: PerEdge { rise: slew(rise_slew, Edge::Rise)?, fall: slew(fall_slew, Edge::Fall)? },
+    })
+}
+
+/// The files of one OpenSTA run.
+#[derive(Debug, Clone)]
+pub struct StaInputs<'a> {
+    pub script: &'a Path,
+    pub liberty: &'a [PathBuf],
+    pub netlist: &'a Path,
+    pub sdc: &'a Path,
+    /// Where OpenSTA's output goes.
+    pub log: &'a Path,
+}
+
+/// Runs the script in OpenSTA and reads its output. `search_path` replaces
+/// PATH for the lookup of `sta` when given.
+pub fn run_sta(inputs: &StaInputs, search_path: Option<&OsStr>) -> Result<StaOutput> {
+    let log = inputs.log;
+    for path in
+        [inputs.script, inputs.netlist, inputs.sdc].into_iter().chain(inputs.liberty.iter().map(PathBuf::as_path))
+    {
+        if !path.is_file() {
+            bail!("{} is missing", path.display());
+        }
+    }
+
+    // Join the Liberty files as the script reads them
+    let mut joined = Vec::new();
+    for path in inputs.liberty {
+        let text = path.to_str().ok_or_else(|| anyhow!("{}: the path is not text", path.display()))?;
+        if text.contains(':') {
+            bail!("{text}: a Liberty path with ':' cannot be passed in UCSLEW_LIBERTY");
+        }
+        joined.push(text);
+    }
+    if joined.is_empty() {
+        bail!("no Liberty file to read for {}", inputs.netlist.display());
+    }
+
+    // Start OpenSTA with its output in the log
+    if let Some(folder) = log.parent() {
+        fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
+    }
+    let file = File::create(log).with_context(|| format!("cannot write {}", log.display()))?;
+    let mut command = Command::new(STA_PROGRAM);
+    command
+        .args(["-no_init", "-no_splash", "-exit"])
+        .arg(inputs.script)
+        .env("UCSLEW_LIBERTY", joined.join(":"))
+        .env("UCSLEW_NETLIST", inputs.netlist)
+        .env("UCSLEW_SDC", inputs.sdc)
+        .stdin(Stdio::null())
+        .stdout(file.try_clone().with_context(|| format!("cannot write {}", log.display()))?)
+        .stderr(file);
+    if let Some(search_path) = search_path {
+        command.env("PATH", search_path);
+    }
+    let mut child = command.spawn().map_err(|error| match error.kind() {
+        std::io::ErrorKind::NotFound => anyhow!("OpenSTA ({STA_PROGRAM}) is not on PATH: {error}"),
+        _ => anyhow!("cannot start OpenSTA ({STA_PROGRAM}): {error}"),
+    })?;
+
+    // Wait, killing a run past the time-out
+    let started = Instant::now();
+    let status = loop {
+        if let Some(status) = child.try_wait().context("waiting for OpenSTA")? {
+            break status;
+        }
+        if started.elapsed() > STA_TIMEOUT {
+            child.kill().context("cannot stop OpenSTA")?;
+            child.wait().context("waiting for the stopped OpenSTA")?;
+            bail!("OpenSTA did not finish within {} s (log {})", STA_TIMEOUT.as_secs(), log.display());
+        }
+        std::thread::sleep(Duration::from_millis(20));
+    };
+    let text = fs::read_to_string(log).with_context(|| format!("cannot read {}", log.display()))?;
+
+    // Refuse a crash or a failed run
+    if !status.success() {
+        let how = match (status.code(), status.signal()) {
+            (Some(code), _) => format!("exit status {code}"),
+            (None, Some(11)) => "a crash (signal 11, segmentation fault)".to_string(),
+            (None, Some(signal)) => format!("a crash (signal {signal})"),
+            (None, None) => "an unknown status".to_string(),
+        };
+        let last: Vec<&str> = text.lines().rev().take(5).collect::<Vec<_>>().into_iter().rev().collect();
+        bail!(
+            "OpenSTA ended with {how} on {} (log {}); its last lines:\n{}",
+            inputs.netlist.display(),
+            log.display(),
+            last.join("\n")
+        );
+    }
+    parse_output(&text, &log.display().to_string(), inputs.liberty)
+}
+
+/// The compared figure.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Quantity {
+    Arrival,
+    Slew,
+}
+
+impl Quantity {
+    pub fn name(self) -> &'static str {
+        match self {
+            Quantity::Arrival => "arrival",
+            Quantity::Slew => "slew",
+        }
+    }
+}
+
+/// One calculator value against OpenSTA's, in ps.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Compared {
+    pub pin: String,
+    pub edge: Edge,
+    pub quantity: Quantity,
+    pub calculated_ps: f64,
+    pub opensta: Printed,
+}
+
+impl Compared {
+    pub fn error_ps(&self) -> f64 {
+        self.calculated_ps - self.opensta.value
+    }
+
+    /// 1 % of OpenSTA's value plus half its last printed digit.
+    pub fn bound_ps(&self) -> f64 {
+        RELATIVE_LIMIT * self.opensta.value.abs() + self.opensta.rounding
+    }
+
+    pub fn share_of_bound(&self) -> f64 {
+        self.error_ps().abs() / self.bound_ps()
+    }
+
+    pub fn passes(&self) -> bool {
+        self.error_ps().abs() <= self.bound_ps()
+    }
+
+    /// Error in per cent of OpenSTA's value; None where that is zero.
+    pub fn error_pct(&self) -> Option<f64> {
+        (self.opensta.value != 0.0).then(|| 100.0 * self.error_ps() / self.opensta.value)
+    }
+
+    fn error_pct_text(&self) -> String {
+        self.error_pct().map_or("n/a".to_string(), |error| format!("{error:+.3} %"))
+    }
+
+    pub fn describe(&self) -> String {
+        format!(
+            "{} {} {}: calculator {:.6} ps, OpenSTA {:.6} ps, error {:+.6} ps ({}), bound {:.7} ps",
+            self.pin,
+            self.edge,
+            self.quantity.name(),
+            self.calculated_ps,
+            self.opensta.value,
+            self.error_ps(),
+            self.error_pct_text(),
+            self.bound_ps()
+        )
+    }
+
+    /// Pin, edge, both values and error, for the table.
+    pub fn brief(&self) -> String {
+        format!(
+            "{} {} {:.4} / {:.4} ({})",
+            self.pin,
+            self.edge,
+            self.calculated_ps,
+            self.opensta.value,
+            self.error_pct_text()
+        )
+    }
+}
+
+/// The value nearest to or furthest past its bound; the first of equals.
+pub fn worst(values: &[Compared], quantity: Quantity) -> Option<&Compared> {
+    values.iter().filter(|value| value.quantity == quantity).fold(None, |worst: Option<&Compared>, value| match worst {
+        Some(kept) if kept.share_of_bound() >= value.share_of_bound() => Some(kept),
+        _ => Some(value),
+    })
+}
+
+/// Every value compared, and every disagreement on pins or on which edges
+/// have an arrival.
+#[derive(Debug, Clone, Default)]
+pub struct Comparison {
+    pub values: Vec<Compared>,
+    pub problems: Vec<String>,
+}
+
+impl Comparison {
+    pub fn passes(&self) -> bool {
+        self.problems.is_empty() && !self.values.is_empty() && self.values.iter().all(Compared::passes)
+    }
+}
+
+/// Compares each pin-edge that has an arrival. `origin` names OpenSTA's output.
+pub fn compare(opensta: &[StaPin], timing: &Timing, origin: &str) -> Comparison {
+    let mut comparison = Comparison::default();
+
+    // Index the calculator's pins
+    let mut calculated = BTreeMap::new();
+    for pin in &timing.pins {
+        if calculated.insert(pin.name.as_str(), pin).is_some() {
+            comparison.problems.push(format!("pin {}: twice in the calculator's timing", pin.name));
+        }
+    }
+
+    // Walk OpenSTA's pins
+    let mut seen = BTreeSet::new();
+    for pin in opensta {
+        if !seen.insert(pin.name.as_str()) {
+            comparison.problems.push(format!("pin {}: twice in OpenSTA's output ({origin}:{})", pin.name, pin.line));
+            continue;
+        }
+        let Some(calculated) = calculated.get(pin.name.as_str()) else {
+            comparison.problems.push(format!(
+                "pin {}: in OpenSTA's output ({origin}:{}), not in the calculator's timing",
+                pin.name, pin.line
+            ));
+            continue;
+        };
+        for edge in Edge::BOTH {
+            match (pin.arrival.get(edge), calculated.edge(edge)) {
+                (Some(arrival), Some(timing)) => {
+                    let value = |quantity, calculated_ps, opensta| Compared {
+                        pin: pin.name.clone(),
+                        edge,
+                        quantity,
+                        calculated_ps,
+                        opensta,
+                    };
+                    comparison.values.push(value(Quantity::Arrival, timing.arrival_ps, arrival));
+                    comparison.values.push(value(Quantity::Slew, timing.slew_ps, pin.slew.get(edge)));
+                }
+                (Some(arrival), None) => comparison.problems.push(format!(
+                    "pin {} {edge}: OpenSTA has an arrival ({} ps), the calculator none",
+                    pin.name, arrival.value
+                )),
+                (None, Some(timing)) => comparison.problems.push(format!(
+                    "pin {} {edge}: the calculator has an arrival ({} ps), OpenSTA none",
+                    pin.name, timing.arrival_ps
+                )),
+                (None, None) => {}
+            }
+        }
+    }
+
+    // Name the calculator's pins that OpenSTA did not print
+    for pin in &timing.pins {
+        if !seen.contains(pin.name.as_str()) {
+            comparison
+                .problems
+                .push(format!("pin {}: in the calculator's timing, not in OpenSTA's output ({origin})", pin.name));
+        }
+    }
+    comparison
+}
+
+/// The kit's Liberty files of one flavour and corner that hold the given cells, sorted.
+pub fn kit_liberty_files(
+    config: &Config,
+    flavour: &Flavour,
+    corner: &Corner,
+    cells: &[String],
+) -> Result<Vec<PathBuf>> {
+    let kit = KitLibrary::load(&config.kit.liberty, &flavour.vt, &corner.process, cells)?;
+    let mut files: Vec<PathBuf> = kit.cells.iter().map(|kept| kept.source.clone()).collect();
+    files.sort();
+    files.dedup();
+    Ok(files)
+}
+
+/// Byte offsets at which `suffix` ends a cell name: not followed by a name character.
+fn suffix_places(text: &str, suffix: &str) -> Vec<usize> {
+    text.match_indices(suffix)
+        .map(|(at, _)| at)
+        .filter(|at| {
+            text[at + suffix.len()..]
+                .chars()
+                .next()
+                .is_none_or(|next| !(next.is_ascii_alphanumeric() || next == '_' || next == '$'))
+        })
+        .collect()
+}
+
+/// The flavours whose cell suffix a netlist uses, in configuration order.
+pub fn netlist_flavours<'a>(text: &str, config: &'a Config) -> Vec<&'a Flavour> {
+    config.flavours.iter().filter(|flavour| !suffix_places(text, &flavour.suffix).is_empty()).collect()
+}
+
+/// A netlist with every cell suffix `from` replaced by `to`.
+pub fn rename_cells(text: &str, from: &str, to: &str) -> String {
+    let mut renamed = String::with_capacity(text.len());
+    let mut copied = 0;
+    for at in suffix_places(text, from) {
+        renamed.push_str(&text[copied..at]);
+        renamed.push_str(to);
+        copied = at + from.len();
+    }
+    renamed.push_str(&text[copied..]);
+    renamed
+}
+
+/// The netlist that a flavour times for a case: the case's own, or a renamed
+/// copy in `folder`. None when a flavour-specific case is for another flavour.
+pub fn flavour_netlist(
+    case: &OpenstaCase,
+    config: &Config,
+    flavour: &Flavour,
+    folder: &Path,
+) -> Result<Option<PathBuf>> {
+    let text = fs::read_to_string(&case.netlist).with_context(|| format!("cannot read {}", case.netlist.display()))?;
+    let used: Vec<&str> = netlist_flavours(&text, config).iter().map(|used| used.name.as_str()).collect();
+    if case.flavour_specific {
+        let [only] = used.as_slice() else {
+            bail!(
+                "{}: a flavour-specific netlist must use one flavour's cells, it uses [{}]",
+                case.netlist.display(),
+                used.join(", ")
+            );
+        };
+        return Ok((*only == flavour.name).then(|| case.netlist.clone()));
+    }
+    if used != [CASE_FLAVOUR] {
+        bail!(
+            "{}: cases are written with flavour {CASE_FLAVOUR} cells, it uses [{}]",
+            case.netlist.display(),
+            used.join(", ")
+        );
+    }
+    if flavour.name == CASE_FLAVOUR {
+        return Ok(Some(case.netlist.clone()));
+    }
+
+    // Write the renamed copy
+    let from = &config.flavour(CASE_FLAVOUR)?.suffix;
+    fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
+    let copy = folder.join(format!("{}.v", case.name));
+    crate::files::write_atomically(&copy, rename_cells(&text, from, &flavour.suffix).as_bytes())?;
+    Ok(Some(copy))
+}
+
+/// One case in one flavour and corner: its comparison, or why it cannot run.
+struct SetResult {
+    case: String,
+    flavour: String,
+    corner: String,
+    pins: usize,
+    outcome: Result<Comparison>,
+}
+
+/// Times one case with both tools and compares them.
+fn time_case(
+    context: &CheckContext,
+    case: &OpenstaCase,
+    netlist: &Path,
+    libraries: &[PathBuf],
+    log_path: &Path,
+    calculator: &dyn Fn(&Design) -> Result<Timing>,
+    log: &mut Log,
+) -> Result<(usize, Comparison)> {
+    let script = context.root.join(SCRIPT);
+    let output =
+        run_sta(&StaInputs { script: &script, liberty: libraries, netlist, sdc: &case.sdc, log: log_path }, None)?;
+    summarise_warnings(&output.kit_warnings, log);
+    let design = Design {
+        netlist: netlist.to_path_buf(),
+        libraries: libraries.to_vec(),
+        sdc: case.sdc.clone(),
+        load_model: LoadModel::Liberty,
+        caps: None,
+    };
+    let timing = calculator(&design).with_context(|| format!("the calculator cannot time {}", netlist.display()))?;
+    Ok((output.pins.len(), compare(&output.pins, &timing, &log_path.display().to_string())))
+}
+
+/// Prints each kind of kit warning once with its count; the report keeps every line.
+fn summarise_warnings(warnings: &[String], log: &mut Log) {
+    let mut kinds: BTreeMap<String, usize> = BTreeMap::new();
+    for warning in warnings {
+        // Drop the line number so that one kind counts once
+        let kind = match (warning.find(" line "), warning.find(", ")) {
+            (Some(start), Some(end)) if start < end => format!("{}{}", &warning[..start], &warning[end..]),
+            _ => warning.clone(),
+        };
+        *kinds.entry(kind).or_default() += 1;
+    }
+    for (kind, count) in kinds {
+        log.say(format!("  kit warning, {count} times: {kind}"));
+    }
+    for warning in warnings {
+        log.detail(format!("    {warning}"));
+    }
+}
+
+/// opensta: each case in each selected flavour and corner, calculator against OpenSTA.
+pub fn opensta(
+    context: &CheckContext,
+    cases: &[OpenstaCase],
+    calculator: &dyn Fn(&Design) -> Result<Timing>,
+    log: &mut Log,
+) -> Result<bool> {
+    if cases.is_empty() {
+        bail!("no case to time");
+    }
+    let mut names = BTreeSet::new();
+    for case in cases {
+        if !names.insert(case.name.as_str()) {
+            bail!("two cases are named {} ({})", case.name, case.netlist.display());
+        }
+    }
+
+    let mut rows = Vec::new();
+    for (flavour, corner_name) in context.sets()? {
+        let corner = context.config.corner(corner_name)?;
+        let folder = context.build.join("check").join("opensta").join(&flavour.name);
+        eprintln!("opensta {} {corner_name}: finding the kit's Liberty files", flavour.name);
+        let cells: Vec<String> =
+            context.config.cells.iter().map(|cell| crate::kit::cell_name(&cell.name, flavour)).collect();
+        let libraries = kit_liberty_files(context.config, flavour, corner, &cells)?;
+        log.say(format!(
+            "{} {corner_name}: Liberty {}",
+            flavour.name,
+            libraries.iter().map(|path| path.display().to_string()).collect::<Vec<_>>().join(", ")
+        ));
+
+        for case in cases {
+            let outcome = match flavour_netlist(case, context.config, flavour, &folder) {
+                Ok(None) => {
+                    log.say(format!(
+                        "{} {} {corner_name}: not timed, the netlist is for another flavour",
+                        case.name, flavour.name
+                    ));
+                    continue;
+                }
+                Ok(Some(netlist)) => {
+                    eprintln!("opensta {} {} {corner_name}: OpenSTA and the calculator", case.name, flavour.name);
+                    log.say(format!("{} {} {corner_name}: {}", case.name, flavour.name, netlist.display()));
+                    let log_path = folder.join(format!("{}_{corner_name}.log", case.name));
+                    time_case(context, case, &netlist, &libraries, &log_path, calculator, log)
+                }
+                Err(error) => Err(error),
+            };
+            let (pins, outcome) = match outcome {
+                Ok((pins, comparison)) => (pins, Ok(comparison)),
+                Err(error) => (0, Err(error)),
+            };
+            let result = SetResult {
+                case: case.name.clone(),
+                flavour: flavour.name.clone(),
+                corner: corner_name.to_string(),
+                pins,
+                outcome,
+            };
+            rows.push(report_set(&result, log));
+        }
+    }
+    if rows.is_empty() {
+        bail!("no case was timed in the selected flavours");
+    }
+    finish(&rows, log)
+}
+
+/// A case in one flavour and corner as a table row.
+struct SetRow {
+    row: String,
+    passed: bool,
+    /// Why the set cannot run, if it cannot.
+    cannot_run: Option<String>,
+}
+
+/// Prints one set's worst values, failing values and problems; gives its row.
+fn report_set(result: &SetResult, log: &mut Log) -> SetRow {
+    let label = format!("{} {} {}", result.case, result.flavour, result.corner);
+    let comparison = match &result.outcome {
+        Ok(comparison) => comparison,
+        Err(error) => {
+            log.say(format!("{label}: cannot run: {error:#}"));
+            return SetRow {
+                row: format!(
+                    "| {} | {} | {} | - | - | - | - | cannot run |",
+                    result.case, result.flavour, result.corner
+                ),
+                passed: false,
+                cannot_run: Some(format!("{label}: {error:#}")),
+            };
+        }
+    };
+    let failing: Vec<&Compared> = comparison.values.iter().filter(|value| !value.passes()).collect();
+    log.say(format!(
+        "{label}: {} pins, {} values compared, {} past the bound, {} problems",
+        result.pins,
+        comparison.values.len(),
+        failing.len(),
+        comparison.problems.len()
+    ));
+    if comparison.values.is_empty() {
+        log.say("  no pin-edge has an arrival in both tools");
+    }
+
+    // Worst of each quantity
+    let mut worst_text = Vec::new();
+    for quantity in [Quantity::Arrival, Quantity::Slew] {
+        match worst(&comparison.values, quantity) {
+            Some(value) => {
+                log.say(format!("  worst {}", value.describe()));
+                log.figure(format!("{label} worst {} error", quantity.name()), value.error_pct().unwrap_or(0.0), "%");
+                worst_text.push(value.brief());
+            }
+            None => worst_text.push("-".to_string()),
+        }
+    }
+
+    // Failing values and problems
+    let rows: Vec<String> = failing.iter().map(|value| format!("  past the bound: {}", value.describe())).collect();
+    log.list(&rows);
+    let rows: Vec<String> = comparison.problems.iter().map(|problem| format!("  problem: {problem}")).collect();
+    log.list(&rows);
+    log.detail("  every compared value:");
+    for value in &comparison.values {
+        log.detail(format!("    {}", value.describe()));
+    }
+    let passed = comparison.passes();
+    SetRow {
+        row: format!(
+            "| {} | {} | {} | {} | {} | {} | {} | {} |",
+            result.case,
+            result.flavour,
+            result.corner,
+            result.pins,
+            worst_text[0],
+            worst_text[1],
+            failing.len() + comparison.problems.len(),
+            if passed { "PASS" } else { "FAIL" }
+        ),
+        passed,
+        cannot_run: None,
+    }
+}
+
+/// Prints the table; fails after it when a set cannot run.
+fn finish(rows: &[SetRow], log: &mut Log) -> Result<bool> {
+    log.say(
+        "| case | flavour | corner | pins | worst arrival (pin edge calculator / OpenSTA ps) \
+         | worst slew (pin edge calculator / OpenSTA ps) | failing | verdict |",
+    );
+    log.say("|---|---|---|---|---|---|---|---|");
+    for row in rows {
+        log.say(row.row.clone());
+    }
+    let cannot_run: Vec<&str> = rows.iter().filter_map(|row| row.cannot_run.as_deref()).collect();
+    if !cannot_run.is_empty() {
+        bail!("{} of {} case runs cannot run:\n{}", cannot_run.len(), rows.len(), cannot_run.join("\n"));
+    }
+    Ok(rows.iter().all(|row| row.passed))
+}
+
+/// build/check/opensta/report.txt
+pub fn report_path(build: &Path) -> PathBuf {
+    build.join("check").join("opensta").join("report.txt")
+}
+
+/// Runs the check and writes its report, also when it cannot run; true when it passed.
+pub fn run(
+    context: &CheckContext,
+    cases: &[OpenstaCase],
+    calculator: &dyn Fn(&Design) -> Result<Timing>,
+) -> Result<bool> {
+    println!("== check opensta");
+    let mut log = Log::default();
+    let result = opensta(context, cases, calculator, &mut log);
+    let path = report_path(&context.build);
+    match result {
+        Ok(passed) => {
+            log.say(format!("opensta: {}", if passed { "PASS" } else { "FAIL" }));
+            write_report(&path, "opensta", &log.report)?;
+            Ok(passed)
+        }
+        Err(error) => {
+            log.detail(format!("opensta: cannot run: {error:#}"));
+            write_report(&path, "opensta", &log.report)?;
+            Err(error.context("check opensta cannot run"))
+        }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use std::os::unix::fs::PermissionsExt;
+
+    use super::*;
+    use crate::measure::plan::Plan;
+    use crate::sta::{EdgeTiming, PinTiming};
+
+    const ROOT: &str = env!("CARGO_MANIFEST_DIR");
+
+    fn printed(value: f64) -> Printed {
+        Printed { value, rounding: 0.5e-6 }
+    }
+
+    /// One OpenSTA pin with both edges timed.
+    fn sta_pin(name: &str, arrival: f64, slew: f64) -> StaPin {
+        StaPin {
+            name: name.to_string(),
+            line: 1,
+            arrival: PerEdge { rise: Some(printed(arrival)), fall: Some(printed(arrival)) },
+            slew: PerEdge { rise: printed(slew), fall: printed(slew) },
+        }
+    }
+
+    /// One calculator pin with both edges timed.
+    fn calculated(name: &str, arrival_ps: f64, slew_ps: f64) -> PinTiming {
+        let edge = Some(EdgeTiming { arrival_ps, slew_ps });
+        PinTiming { name: name.to_string(), rise: edge, fall: edge, load_ff: None }
+    }
+
+    fn compared(quantity: Quantity, calculated_ps: f64, opensta: f64) -> Compared {
+        Compared { pin: "u1/Y".to_string(), edge: Edge::Rise, quantity, calculated_ps, opensta: printed(opensta) }
+    }
+
+    #[test]
+    fn printed_rounding_follows_the_digits() {
+        let value = Printed::parse("43.228500", "out", 1, "slew").unwrap();
+        assert_eq!(value.value, 43.2285);
+        assert!((value.rounding - 0.5e-6).abs() < 1e-18);
+        assert!((Printed::parse("20", "out", 1, "slew").unwrap().rounding - 0.5).abs() < 1e-15);
+        assert!((Printed::parse("1.25e-3", "out", 1, "slew").unwrap().rounding - 0.5e-5).abs() < 1e-18);
+        let error = Printed::parse("4x", "out", 9, "u1/Y rise slew").unwrap_err().to_string();
+        assert!(error.contains("out:9") && error.contains("u1/Y rise slew"), "{error}");
+    }
+
+    #[test]
+    fn limit_just_inside_and_past() {
+        for quantity in [Quantity::Arrival, Quantity::Slew] {
+            // 1 % of 50 ps is 0.5 ps, plus 0.5e-6 ps rounding
+            assert!(compared(quantity, 50.4995, 50.0).passes());
+            assert!(compared(quantity, 49.5005, 50.0).passes());
+            assert!(!compared(quantity, 50.501, 50.0).passes());
+            assert!(!compared(quantity, 49.499, 50.0).passes());
+            // A printed zero allows only its rounding
+            assert!(compared(quantity, 0.4e-6, 0.0).passes());
+            assert!(!compared(quantity, 0.6e-6, 0.0).passes());
+            assert_eq!(compared(quantity, 0.0, 0.0).error_pct(), None);
+        }
+
+        // Through compare: arrival and slew each just past on their own
+        let opensta = [sta_pin("u1/Y", 50.0, 20.0)];
+        let inside = Timing { pins: vec![calculated("u1/Y", 50.4995, 20.1999)] };
+        assert!(compare(&opensta, &inside, "out").passes());
+        let late = Timing { pins: vec![calculated("u1/Y", 50.501, 20.0)] };
+        let comparison = compare(&opensta, &late, "out");
+        assert!(!comparison.passes());
+        assert!(comparison.values.iter().any(|value| value.quantity == Quantity::Arrival && !value.passes()));
+        let slow = Timing { pins: vec![calculated("u1/Y", 50.0, 20.2002)] };
+        let comparison = compare(&opensta, &slow, "out");
+        assert!(!comparison.passes());
+        assert!(comparison.values.iter().any(|value| value.quantity == Quantity::Slew && !value.passes()));
+    }
+
+    #[test]
+    fn worst_in_both_orders() {
+        let small = compared(Quantity::Slew, 50.1, 50.0);
+        let large = compared(Quantity::Slew, 49.6, 50.0);
+        let arrival = compared(Quantity::Arrival, 60.0, 50.0);
+        for values in [vec![small.clone(), large.clone(), arrival.clone()], vec![arrival.clone(), large.clone(), small]]
+        {
+            assert_eq!(worst(&values, Quantity::Slew), Some(&large));
+            assert_eq!(worst(&values, Quantity::Arrival), Some(&arrival));
+        }
+        assert_eq!(worst(&[large], Quantity::Arrival), None);
+    }
+
+    #[test]
+    fn pins_and_edges_must_agree() {
+        let opensta = [sta_pin("a", 0.0, 10.0), sta_pin("u1/Y", 20.0, 15.0)];
+
+        // A pin that OpenSTA did not print
+        let extra = Timing {
+            pins: vec![calculated("a", 0.0, 10.0), calculated("u1/Y", 20.0, 15.0), calculated("u2/Y", 1.0, 1.0)],
+        };
+        let comparison = compare(&opensta, &extra, "out.log");
+        assert!(!comparison.passes());
+        assert_eq!(comparison.problems, ["pin u2/Y: in the calculator's timing, not in OpenSTA's output (out.log)"]);
+
+        // A pin that the calculator did not time
+        let missing = Timing { pins: vec![calculated("a", 0.0, 10.0)] };
+        let comparison = compare(&opensta, &missing, "out.log");
+        assert!(!comparison.passes());
+        assert_eq!(comparison.problems, ["pin u1/Y: in OpenSTA's output (out.log:1), not in the calculator's timing"]);
+
+        // An edge with an arrival on one side only, in both directions
+        let mut constant = sta_pin("u1/Y", 20.0, 15.0);
+        constant.arrival.fall = None;
+        let comparison = compare(&[constant], &Timing { pins: vec![calculated("u1/Y", 20.0, 15.0)] }, "out");
+        assert_eq!(comparison.problems, ["pin u1/Y fall: the calculator has an arrival (20 ps), OpenSTA none"]);
+        let mut timed = calculated("u1/Y", 20.0, 15.0);
+        timed.rise = None;
+        let comparison = compare(&opensta[1..], &Timing { pins: vec![timed] }, "out");
+        assert_eq!(comparison.problems, ["pin u1/Y rise: OpenSTA has an arrival (20 ps), the calculator none"]);
+
+        // No edge with an arrival on both sides
+        let mut silent = sta_pin("u1/B", 0.0, 0.0);
+        silent.arrival = PerEdge { rise: None, fall: None };
+        let none = PinTiming { name: "u1/B".to_string(), rise: None, fall: None, load_ff: None };
+        let comparison = compare(&[silent], &Timing { pins: vec![none] }, "out");
+        assert!(comparison.problems.is_empty() && !comparison.passes());
+    }
+
+    /// The captured sample, without its first line (the command that made it).
+    fn sample() -> String {
+        let text = fs::read_to_string(Path::new(ROOT).join("tests/cases/opensta/aoi22xp5_a1_R.txt")).unwrap();
+        let (command, output) = text.split_once('\n').unwrap();
+        assert!(command.starts_with("# stdout of"), "{command}");
+        output.to_string()
+    }
+
+    /// The Liberty files that the sample was made with.
+    fn sample_liberty() -> Vec<PathBuf> {
+        ["AO_RVT_TT_nldm_211120", "INVBUF_RVT_TT_nldm_220122", "OA_RVT_TT_nldm_211120", "SIMPLE_RVT_TT_nldm_211120"]
+            .iter()
+            .map(|name| PathBuf::from(format!("/opt/orfs/flow/platforms/asap7/lib/NLDM/asap7sc7p5t_{name}.lib.gz")))
+            .collect()
+    }
+
+    #[test]
+    fn captured_sample_parses() {
+        let output = parse_output(&sample(), "sample", &sample_liberty()).unwrap();
+        assert_eq!(output.version, "3.1.0");
+        assert_eq!(output.kit_warnings.len(), 10);
+        assert!(output.kit_warnings.iter().all(|warning| warning.starts_with("Warning 1212: ")));
+        let names: Vec<&str> = output.pins.iter().map(|pin| pin.name.as_str()).collect();
+        assert_eq!(names, ["a", "y", "gate/Y", "gate/A1", "gate/A2", "gate/B1", "gate/B2"]);
+        let y = &output.pins[1];
+        assert_eq!(y.arrival.rise.unwrap().value, 29.266897);
+        assert_eq!(y.arrival.fall.unwrap().value, 27.044399);
+        assert_eq!(y.slew.fall.value, 43.2285);
+        // An input port: zero arrival, the SDC's slew
+        assert_eq!(output.pins[0].arrival.rise.unwrap().value, 0.0);
+        assert_eq!(output.pins[0].slew.rise.value, 20.0);
+        // A constant pin: no arrival
+        assert_eq!(output.pins[4].arrival, PerEdge { rise: None, fall: None });
+    }
+
+    #[test]
+    fn garbled_output_fails() {
+        let liberty = sample_liberty();
+        let fails = |text: &str, expected: &str| {
+            let error = parse_output(text, "sample", &liberty).unwrap_err().to_string();
+            assert!(error.contains(expected), "{expected}: {error}");
+        };
+        let text = sample();
+        fails(&text.replacen("pin\tgate/A2", "pim\tgate/A2", 1), "sample:17: cannot read: pim\tgate/A2");
+        fails(&text.replacen("\t43.228500", "\t43.2x", 1), "y fall slew");
+        fails(&text.replacen("\t43.228500", "", 1), "cannot read: pin\ty");
+        fails(&text.replacen("\t-\t-\t0.000000", "\t\t-\t0.000000", 1), "gate/A2 rise arrival");
+        fails(&text.replacen("end\t7\n", "", 1), "no end line");
+        fails(&text.replacen("end\t7", "end\t8", 1), "the end line counts 8 pins, 7 were read");
+        fails(&format!("{text}pin\tz\t1\t1\t1\t1\n"), "line after the end line");
+        fails(&text.replacen("9.999999960041972e-13", "1e-09", 1), "time unit is 0.000000001 s, not 1 ps");
+        fails(&text.replacen("opensta\t3.1.0\n", "", 1), "no opensta line");
+        fails(
+            &text.replacen("pin\ty", "Error: arrivals.tcl, 80 report_arrival of y\npin\ty", 1),
+            "OpenSTA error: Error: arrivals.tcl",
+        );
+        fails(
+            &text.replacen("pin\ty", "Warning 1140: case.sdc line 3, port z not found.\npin\ty", 1),
+            "warning not on the kit's Liberty",
+        );
+        // A kit warning only counts on a file that was read
+        let error = parse_output(&text, "sample", &liberty[..2]).unwrap_err().to_string();
+        assert!(error.contains("Warning 1212"), "{error}");
+    }
+
+    /// A stand-in `sta` that runs the given shell lines.
+    fn fake_sta(folder: &Path, body: &str) {
+        let path = folder.join(STA_PROGRAM);
+        fs::write(&path, format!("#!/bin/sh\n{body}\n")).unwrap();
+        fs::set_permissions(&path, fs::Permissions::from_mode(0o755)).unwrap();
+    }
+
+    fn conditional(name: &str) -> (PathBuf, PathBuf) {
+        let folder = Path::new(ROOT).join("tests/cases/conditional");
+        (folder.join(format!("{name}.v")), folder.join(format!("{name}.sdc")))
+    }
+
+    #[test]
+    fn failed_runs_fail() {
+        let folder = tempfile::tempdir().unwrap();
+        let script = Path::new(ROOT).join(SCRIPT);
+        let (netlist, sdc) = conditional("aoi22xp5_a1");
+        let liberty = vec![folder.path().join("nokit.lib")];
+        fs::write(&liberty[0], "library (nokit) {}\n").unwrap();
+        let log = folder.path().join("run.log");
+        let inputs = StaInputs { script: &script, liberty: &liberty, netlist: &netlist, sdc: &sdc, log: &log };
+        let error_of =
+            |search_path: &Path| format!("{:#}", run_sta(&inputs, Some(search_path.as_os_str())).unwrap_err());
+
+        // No sta on PATH
+        let empty = folder.path().join("empty");
+        fs::create_dir(&empty).unwrap();
+        let error = error_of(&empty);
+        assert!(error.contains("OpenSTA (sta) is not on PATH"), "{error}");
+
+        // Non-zero exit
+        let fake = folder.path().join("fake");
+        fs::create_dir(&fake).unwrap();
+        fake_sta(&fake, "echo 'Error: arrivals.tcl, 41 environment variable UCSLEW_SDC is not set'\nexit 1");
+        let error = error_of(&fake);
+        assert!(
+            error.contains("OpenSTA ended with exit status 1") && error.contains("UCSLEW_SDC is not set"),
+            "{error}"
+        );
+
+        // Crash part-way
+        fake_sta(&fake, "printf 'opensta\\t3.1.0\\n'\nkill -SEGV $$");
+        let error = error_of(&fake);
+        assert!(error.contains("a crash (signal 11, segmentation fault)"), "{error}");
+
+        // Clean exit with an error line and no end line
+        fake_sta(&fake, "printf 'opensta\\t3.1.0\\ntime_unit\\t1e-12\\nError: cannot read file x.\\n'");
+        let error = error_of(&fake);
+        assert!(error.contains("run.log:3: OpenSTA error") && error.contains("no end line"), "{error}");
+
+        // The inputs are passed through the environment
+        fake_sta(
+            &fake,
+            "printf 'opensta\\t3.1.0\\ntime_unit\\t1e-12\\npin\\t%s\\t1\\t2\\t3\\t4\\nend\\t1\\n' \"$UCSLEW_LIBERTY\"",
+        );
+        let output = run_sta(&inputs, Some(fake.as_os_str())).unwrap();
+        assert_eq!(output.pins[0].name, liberty[0].display().to_string());
+    }
+
+    /// Runs the script on a conditional case with the R kit files of its cell.
+    fn time_conditional(name: &str, cell: &str) -> StaOutput {
+        let config = Config::load(None).unwrap();
+        let flavour = config.flavour("R").unwrap();
+        let corner = config.corner("tt").unwrap();
+        let liberty = kit_liberty_files(&config, flavour, corner, &[cell.to_string()]).unwrap();
+        let folder = tempfile::tempdir().unwrap();
+        let (netlist, sdc) = conditional(name);
+        let log = folder.path().join(format!("{name}.log"));
+        eprintln!("running OpenSTA on {name} with {}", liberty[0].display());
+        let script = Path::new(ROOT).join(SCRIPT);
+        run_sta(&StaInputs { script: &script, liberty: &liberty, netlist: &netlist, sdc: &sdc, log: &log }, None)
+            .unwrap()
+    }
+
+    fn pin<'a>(output: &'a StaOutput, name: &str) -> &'a StaPin {
+        output.pins.iter().find(|pin| pin.name == name).unwrap()
+    }
+
+    /// Holds a printed value to a figure, within its rounding.
+    fn holds(value: Printed, figure: f64) {
+        assert!((value.value - figure).abs() <= value.rounding, "{} against {figure}", value.value);
+    }
+
+    #[test]
+    fn conditional_aoi22_slew_from_the_false_arc() {
+        // 20 ps, 2.88 fF: the A2 B1' B2 arc's fall_transition (when false) against 42.1356 ps of the true arc
+        let output = time_conditional("aoi22xp5_a1", "AOI22xp5_ASAP7_75t_R");
+        for name in ["y", "gate/Y"] {
+            let y = pin(&output, name);
+            holds(y.slew.fall, 43.2285);
+            holds(y.slew.rise, 58.233398);
+            holds(y.arrival.rise.unwrap(), 29.266897);
+            holds(y.arrival.fall.unwrap(), 27.044399);
+        }
+        for name in ["gate/A2", "gate/B1", "gate/B2"] {
+            assert_eq!(pin(&output, name).arrival, PerEdge { rise: None, fall: None }, "{name}");
+        }
+    }
+
+    #[test]
+    fn conditional_maji_slew_from_the_false_arc() {
+        // 20 ps, 2.88 fF: the B' C arc's rise_transition (when false) against 57.6192 ps of the true arc
+        let output = time_conditional("majixp5_a", "MAJIxp5_ASAP7_75t_R");
+        let y = pin(&output, "y");
+        holds(y.slew.rise, 58.9828);
+        holds(y.slew.fall, 42.868801);
+        holds(y.arrival.rise.unwrap(), 35.903198);
+        holds(y.arrival.fall.unwrap(), 27.4305);
+    }
+
+    #[test]
+    fn chain_cases_pair_netlists_and_constraints() {
+        let folder = tempfile::tempdir().unwrap();
+        let root = folder.path();
+        for name in ["tests/cases/chains/b.v", "tests/cases/chains/a.v", "tests/cases/ring/ring.v"] {
+            fs::create_dir_all(root.join(name).parent().unwrap()).unwrap();
+            fs::write(root.join(name), "").unwrap();
+            fs::write(root.join(name).with_extension("sdc"), "").unwrap();
+        }
+        let cases = chain_cases(root).unwrap();
+        let names: Vec<&str> = cases.iter().map(|case| case.name.as_str()).collect();
+        assert_eq!(names, ["a", "b", "ring"]);
+        assert_eq!(cases[2].sdc, root.join("tests/cases/ring/ring.sdc"));
+        assert!(cases.iter().all(|case| !case.flavour_specific));
+
+        // A netlist without its SDC
+        fs::write(root.join("tests/cases/chains/c.v"), "").unwrap();
+        let error = chain_cases(root).unwrap_err().to_string();
+        assert!(error.contains("chains/c.v: its constraints") && error.contains("c.sdc are missing"), "{error}");
+
+        // A missing folder
+        fs::write(root.join("tests/cases/chains/c.sdc"), "").unwrap();
+        fs::remove_dir_all(root.join("tests/cases/ring")).unwrap();
+        let error = chain_cases(root).unwrap_err().to_string();
+        assert!(error.contains("cannot list") && error.contains("ring"), "{error}");
+    }
+
+    #[test]
+    fn flavours_rename_whole_suffixes() {
+        let config = Config::load(None).unwrap();
+        let text = "NAND2xp33_ASAP7_75t_R u1 (.A(a));\nINVx1_ASAP7_75t_R\nNOR9_ASAP7_75t_Rx u2;\n";
+        let renamed = rename_cells(text, "_ASAP7_75t_R", "_ASAP7_75t_SL");
+        assert_eq!(renamed, "NAND2xp33_ASAP7_75t_SL u1 (.A(a));\nINVx1_ASAP7_75t_SL\nNOR9_ASAP7_75t_Rx u2;\n");
+        let names = |text: &str| -> Vec<String> {
+            netlist_flavours(text, &config).iter().map(|flavour| flavour.name.clone()).collect()
+        };
+        assert_eq!(names(text), ["R"]);
+        assert_eq!(names(&renamed), ["SL"]);
+        assert_eq!(names("INVx1_ASAP7_75t_L u1"), ["L"]);
+        assert!(names("NOR9_ASAP7_75t_Rx").is_empty());
+
+        // Cases for R are copied for L; a flavour-specific case is timed only in its own flavour
+        let folder = tempfile::tempdir().unwrap();
+        let netlist = folder.path().join("case.v");
+        fs::write(&netlist, text).unwrap();
+        let mut case = OpenstaCase {
+            name: "case".to_string(),
+            netlist: netlist.clone(),
+            sdc: netlist.with_extension("sdc"),
+            flavour_specific: false,
+        };
+        let copies = folder.path().join("L");
+        let copy = flavour_netlist(&case, &config, config.flavour("L").unwrap(), &copies).unwrap().unwrap();
+        assert_eq!(copy, copies.join("case.v"));
+        assert_eq!(fs::read_to_string(&copy).unwrap(), rename_cells(text, "_ASAP7_75t_R", "_ASAP7_75t_L"));
+        assert_eq!(
+            flavour_netlist(&case, &config, config.flavour("R").unwrap(), &copies).unwrap(),
+            Some(netlist.clone())
+        );
+        case.flavour_specific = true;
+        assert_eq!(flavour_netlist(&case, &config, config.flavour("SL").unwrap(), &copies).unwrap(), None);
+        assert_eq!(
+            flavour_netlist(&case, &config, config.flavour("R").unwrap(), &copies).unwrap(),
+            Some(netlist.clone())
+        );
+
+        // Mixed flavours fail either way
+        fs::write(&netlist, format!("{text}INVx1_ASAP7_75t_L u3;\n")).unwrap();
+        let error = flavour_netlist(&case, &config, config.flavour("R").unwrap(), &copies).unwrap_err().to_string();
+        assert!(error.contains("it uses [R, L]"), "{error}");
+        case.flavour_specific = false;
+        let error = flavour_netlist(&case, &config, config.flavour("R").unwrap(), &copies).unwrap_err().to_string();
+        assert!(error.contains("cases are written with flavour R cells, it uses [R, L]"), "{error}");
+    }
+
+    #[test]
+    fn a_set_that_cannot_run_fails_after_the_table() {
+        let good = Comparison { values: vec![compared(Quantity::Arrival, 50.0, 50.0)], problems: Vec::new() };
+        let results = [
+            SetResult {
+                case: "a".to_string(),
+                flavour: "R".to_string(),
+                corner: "tt".to_string(),
+                pins: 1,
+                outcome: Ok(good),
+            },
+            SetResult {
+                case: "b".to_string(),
+                flavour: "R".to_string(),
+                corner: "tt".to_string(),
+                pins: 0,
+                outcome: Err(anyhow!("OpenSTA ended with exit status 1")),
+            },
+        ];
+        let mut log = Log::default();
+        let rows: Vec<SetRow> = results.iter().map(|result| report_set(result, &mut log)).collect();
+        let error = finish(&rows, &mut log).unwrap_err().to_string();
+        assert!(error.contains("1 of 2 case runs cannot run") && error.contains("b R tt: OpenSTA ended"), "{error}");
+        assert!(
+            log.report.iter().any(|line| line == "| b | R | tt | - | - | - | - | cannot run |"),
+            "{:?}",
+            log.report
+        );
+        assert!(
+            log.report
+                .iter()
+                .any(|line| line
+                    .starts_with("| a | R | tt | 1 | u1/Y rise 50.0000 / 50.0000 (+0.000 %) | - | 0 | PASS |")),
+            "{:?}",
+            log.report
+        );
+    }
+
+    /// A calculator that replays OpenSTA, with one slew raised by 1.5 % in flavour SL.
+    fn replay(design: &Design, folder: &Path) -> Result<Timing> {
+        let log = folder
+            .join(format!("replay_{}.log", design.netlist.parent().unwrap().file_name().unwrap().to_string_lossy()));
+        let script = Path::new(ROOT).join(SCRIPT);
+        let output = run_sta(
+            &StaInputs {
+                script: &script,
+                liberty: &design.libraries,
+                netlist: &design.netlist,
+                sdc: &design.sdc,
+                log: &log,
+            },
+            None,
+        )?;
+        assert_eq!(design.load_model, LoadModel::Liberty);
+        let raised = fs::read_to_string(&design.netlist)?.contains("_ASAP7_75t_SL");
+        let pins = output
+            .pins
+            .iter()
+            .map(|pin| {
+                let edge = |edge: Edge| {
+                    let factor = if raised && pin.name == "y" && edge == Edge::Rise { 1.015 } else { 1.0 };
+                    pin.arrival.get(edge).map(|arrival| EdgeTiming {
+                        arrival_ps: arrival.value,
+                        slew_ps: factor * pin.slew.get(edge).value,
+                    })
+                };
+                PinTiming { name: pin.name.clone(), rise: edge(Edge::Rise), fall: edge(Edge::Fall), load_ff: None }
+            })
+            .collect();
+        Ok(Timing { pins })
+    }
+
+    #[test]
+    fn replayed_opensta_passes_and_a_raised_slew_fails() {
+        let config = Config::load(None).unwrap();
+        let folder = tempfile::tempdir().unwrap();
+        let plan = |_: &str, _: &str| -> Result<Plan> { bail!("no plan in this test") };
+        let context = CheckContext {
+            config: &config,
+            flavours: vec!["R".to_string(), "SL".to_string()],
+            corners: vec!["tt".to_string()],
+            cells: None,
+            build: folder.path().to_path_buf(),
+            workers: 1,
+            root: PathBuf::from(ROOT),
+            plan: &plan,
+        };
+        let (netlist, sdc) = conditional("majixp5_a");
+        let cases = [OpenstaCase { name: "majixp5_a".to_string(), netlist, sdc, flavour_specific: false }];
+        let calculator = |design: &Design| replay(design, folder.path());
+        assert!(!run(&context, &cases, &calculator).unwrap());
+
+        // R passes, SL fails on the raised slew, and the SL copy has SL cells
+        let report = fs::read_to_string(report_path(folder.path())).unwrap();
+        assert!(report.contains("| majixp5_a | R | tt | 6 |") && report.contains("| 0 | PASS |"), "{report}");
+        assert!(report.contains("| majixp5_a | SL | tt | 6 |") && report.contains("| 1 | FAIL |"), "{report}");
+        assert!(report.contains("past the bound: y rise slew"), "{report}");
+        assert!(report.contains("kit warning, 10 times: Warning 1212"), "{report}");
+        let copy = fs::read_to_string(folder.path().join("check/opensta/SL/majixp5_a.v")).unwrap();
+        assert!(copy.contains("MAJIxp5_ASAP7_75t_SL gate"), "{copy}");
+    }
+}
