@@ -66,6 +66,31 @@ enum Command {
     },
     /// Print the deck behind a deck hash
     Deck { hash: String },
+    /// Time a gate-level netlist: rise and fall arrival and slew at every pin
+    Sta {
+        /// Structural Verilog netlist
+        netlist: PathBuf,
+
+        /// Liberty files with the cells' tables (plain or gzip)
+        #[arg(long = "lib", required = true, num_args = 1..)]
+        libraries: Vec<PathBuf>,
+
+        /// Constraints: set_input_transition, set_input_delay, set_load
+        #[arg(long)]
+        sdc: PathBuf,
+
+        /// Receiver capacitance: liberty, gate or switch
+        #[arg(long, default_value = "liberty")]
+        load_model: String,
+
+        /// ucslew's pins report (for the gate and switch models)
+        #[arg(long)]
+        caps: Option<PathBuf>,
+
+        /// Print only the latest path, not the pin table
+        #[arg(long)]
+        path_only: bool,
+    },
     /// Compare the simulator pool with one ngspice process per point
     Bench {
         #[command(flatten)]
@@ -104,6 +129,17 @@ fn run(arguments: &Arguments) -> Result<bool> {
         Command::Deck { hash } => {
             let cache = Cache::open(arguments.build.join("cache"))?;
             print!("{}", cache.deck(hash)?);
+            Ok(true)
+        }
+        Command::Sta { netlist, libraries, sdc, load_model, caps, path_only } => {
+            let design = ucslew::sta::Design {
+                netlist: netlist.clone(),
+                libraries: libraries.clone(),
+                sdc: sdc.clone(),
+                load_model: ucslew::sta::LoadModel::parse(load_model)?,
+                caps: caps.clone(),
+            };
+            ucslew::sta::run_cli(&design, *path_only)?;
             Ok(true)
         }
         Command::Bench { filter } => {

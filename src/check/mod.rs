@@ -19,11 +19,11 @@ use crate::measure::plan::Plan;
 use direct::DirectSet;
 
 /// Every check that `ucslew check` knows, in the order `all` runs them.
-pub const CHECKS: &[&str] = &["caps-rerun", "miller-rerun", "kit-caps", "pending"];
+pub const CHECKS: &[&str] = &["caps-rerun", "miller-rerun", "kit-caps", "yosys-map", "opensta", "pending"];
 
 /// The project's own accuracy checks that are built. A signoff/pending row
 /// may not name one of these.
-pub const ACCURACY_CHECKS: &[&str] = &["caps-rerun", "miller-rerun", "kit-caps"];
+pub const ACCURACY_CHECKS: &[&str] = &["caps-rerun", "miller-rerun", "kit-caps", "opensta"];
 
 /// signoff's accuracy checks for Liberty models (`signoff help models`).
 pub const SIGNOFF_ACCURACY_CHECKS: &[&str] = &["arcs", "reference"];
@@ -231,6 +231,28 @@ fn direct_sets<'a>(context: &CheckContext, shared: &'a mut SharedDirect) -> Resu
     }
 }
 
+/// The opensta check's cases: the chains, the opened ring, the conditional-arc
+/// cases, and the map design as Yosys mapped it with each written library.
+fn opensta_cases(context: &CheckContext) -> Result<Vec<opensta::OpenstaCase>> {
+    let mut cases = opensta::chain_cases(&context.root)?;
+    let design = context.root.join(yosys_map::MAP_DESIGN);
+    let stem = design.file_stem().and_then(|stem| stem.to_str()).unwrap_or("map").to_string();
+    for (flavour, corner) in context.sets()? {
+        let library = library_path(&context.build, &flavour.name, corner);
+        let folder = context.build.join("check").join("opensta").join("map").join(format!("{}_{corner}", flavour.name));
+        eprintln!("opensta: mapping {} with {}", design.display(), library.display());
+        let mapped = yosys_map::map_design(&library, &design, &folder)
+            .with_context(|| format!("mapping the opensta case {stem} for {} {corner}", flavour.name))?;
+        cases.push(opensta::OpenstaCase {
+            name: format!("{stem}_mapped_{}_{corner}", flavour.name),
+            netlist: mapped.netlist,
+            sdc: context.root.join(yosys_map::MAP_SDC),
+            flavour_specific: true,
+        });
+    }
+    Ok(cases)
+}
+
 /// Runs one check and writes its report, also when it cannot run.
 fn run_named(name: &str, context: &CheckContext, shared: &mut SharedDirect) -> Result<CheckOutcome> {
     println!("== check {name}");
@@ -241,6 +263,9 @@ fn run_named(name: &str, context: &CheckContext, shared: &mut SharedDirect) -> R
             direct_sets(context, shared).and_then(|sets| caps::miller_rerun(context, sets, &mut log))
         }
         "kit-caps" => kit_caps::kit_caps(context, &mut log),
+        "yosys-map" => yosys_map::check(context, &mut log),
+        "opensta" => opensta_cases(context)
+            .and_then(|cases| opensta::opensta(context, &cases, &crate::sta::time_design, &mut log)),
         "pending" => pending::pending(context, &mut log),
         _ => bail!("unknown check {name}"),
     };

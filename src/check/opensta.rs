@@ -6,7 +6,6 @@ use std::fs::{self, File};
 use std::os::unix::process::ExitStatusExt;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
-use std::time::{Duration, Instant};
 
 use anyhow::{Context, Result, anyhow, bail};
 
@@ -14,7 +13,7 @@ use super::{CheckContext, Log, write_report};
 use crate::config::{Config, Corner, Flavour};
 use crate::kit::header::KitLibrary;
 use crate::liberty::library::parse_number;
-use crate::sta::{Edge, LoadModel, PerEdge, Timing};
+use crate::sta::{Design, Edge, LoadModel, PerEdge, Timing};
 
 /// Largest share of OpenSTA's value that the calculator may differ by; half a
 /// unit of OpenSTA's last printed digit is allowed on top for rounding.
@@ -26,24 +25,12 @@ pub const STA_PROGRAM: &str = "sta";
 /// The script that prints every pin's arrivals and slews, below the project root.
 pub const SCRIPT: &str = "sta/arrivals.tcl";
 
-/// Longest OpenSTA run; a case of the project's size takes a few seconds.
-pub const STA_TIMEOUT: Duration = Duration::from_secs(300);
-
-/// Folders below the project root whose netlists `chain_cases` collects.
-pub const CHAIN_FOLDERS: [&str; 2] = ["tests/cases/chains", "tests/cases/ring"];
+/// Folders below the project root whose netlists `chain_cases` collects: the
+/// chains, the opened ring and the conditional-arc cases.
+pub const CHAIN_FOLDERS: [&str; 3] = ["tests/cases/chains", "tests/cases/ring", "tests/cases/conditional"];
 
 /// The flavour that cases are written for, unless flavour-specific.
 pub const CASE_FLAVOUR: &str = "R";
-
-/// The calculator's inputs, field for field as the calculator's `Design` in src/sta.
-#[derive(Debug, Clone, PartialEq)]
-pub struct Design {
-    pub netlist: PathBuf,
-    pub libraries: Vec<PathBuf>,
-    pub sdc: PathBuf,
-    pub load_model: LoadModel,
-    pub caps: Option<PathBuf>,
-}
 
 /// One netlist and its constraints.
 #[derive(Debug, Clone, PartialEq)]
@@ -283,19 +270,8 @@ pub fn run_sta(inputs: &StaInputs, search_path: Option<&OsStr>) -> Result<StaOut
         _ => anyhow!("cannot start OpenSTA ({STA_PROGRAM}): {error}"),
     })?;
 
-    // Wait, killing a run past the time-out
-    let started = Instant::now();
-    let status = loop {
-        if let Some(status) = child.try_wait().context("waiting for OpenSTA")? {
-            break status;
-        }
-        if started.elapsed() > STA_TIMEOUT {
-            child.kill().context("cannot stop OpenSTA")?;
-            child.wait().context("waiting for the stopped OpenSTA")?;
-            bail!("OpenSTA did not finish within {} s (log {})", STA_TIMEOUT.as_secs(), log.display());
-        }
-        std::thread::sleep(Duration::from_millis(20));
-    };
+    // Wait for the run; OpenSTA has no time-step loop that could run away
+    let status = child.wait().context("waiting for OpenSTA")?;
     let text = fs::read_to_string(log).with_context(|| format!("cannot read {}", log.display()))?;
 
     // Refuse a crash or a failed run
@@ -367,7 +343,8 @@ impl Compared {
     }
 
     fn error_pct_text(&self) -> String {
-        self.error_pct().map_or("n/a".to_string(), |error| format!("{error:+.3} %"))
+        // Show small errors in three significant digits, not as a rounded zero
+        self.error_pct().map_or("n/a".to_string(), |error| format!("{error:+.2e} %"))
     }
 
     pub fn describe(&self) -> String {
@@ -1111,14 +1088,14 @@ mod tests {
     fn chain_cases_pair_netlists_and_constraints() {
         let folder = tempfile::tempdir().unwrap();
         let root = folder.path();
-        for name in ["tests/cases/chains/b.v", "tests/cases/chains/a.v", "tests/cases/ring/ring.v"] {
+        for name in ["tests/cases/chains/b.v", "tests/cases/chains/a.v", "tests/cases/ring/ring.v", "tests/cases/conditional/when.v"] {
             fs::create_dir_all(root.join(name).parent().unwrap()).unwrap();
             fs::write(root.join(name), "").unwrap();
             fs::write(root.join(name).with_extension("sdc"), "").unwrap();
         }
         let cases = chain_cases(root).unwrap();
         let names: Vec<&str> = cases.iter().map(|case| case.name.as_str()).collect();
-        assert_eq!(names, ["a", "b", "ring"]);
+        assert_eq!(names, ["a", "b", "ring", "when"]);
         assert_eq!(cases[2].sdc, root.join("tests/cases/ring/ring.sdc"));
         assert!(cases.iter().all(|case| !case.flavour_specific));
 
@@ -1214,7 +1191,7 @@ mod tests {
             log.report
                 .iter()
                 .any(|line| line
-                    .starts_with("| a | R | tt | 1 | u1/Y rise 50.0000 / 50.0000 (+0.000 %) | - | 0 | PASS |")),
+                    .starts_with("| a | R | tt | 1 | u1/Y rise 50.0000 / 50.0000 (+0.00e0 %) | - | 0 | PASS |")),
             "{:?}",
             log.report
         );

@@ -1,11 +1,21 @@
 // Static delay calculator
 
+pub mod loads;
+pub mod report;
 pub mod sdc;
+pub mod timer;
 pub mod verilog;
 
 use std::fmt;
+use std::path::PathBuf;
 
 use anyhow::{Result, bail};
+
+use crate::liberty::timing::TimingLibrary;
+use loads::{LibertyLoads, Loads, ReportLoads};
+use sdc::{Constraints, read_sdc};
+use timer::Graph;
+use verilog::{Netlist, read_verilog};
 
 /// Signal edge at a pin.
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash)]
@@ -129,4 +139,55 @@ impl Timing {
     pub fn pin(&self, name: &str) -> Option<&PinTiming> {
         self.pins.iter().find(|pin| pin.name == name)
     }
+}
+
+/// What one calculator run reads.
+#[derive(Debug, Clone)]
+pub struct Design {
+    pub netlist: PathBuf,
+    pub libraries: Vec<PathBuf>,
+    pub sdc: PathBuf,
+    pub load_model: LoadModel,
+    /// ucslew's pins report, for the gate and switch models.
+    pub caps: Option<PathBuf>,
+}
+
+/// Reads a design's files and builds the model's loads.
+fn read_design(design: &Design) -> Result<(Netlist, Vec<TimingLibrary>, Constraints, Box<dyn Loads>)> {
+    if design.libraries.is_empty() {
+        bail!("no Liberty file given");
+    }
+    let netlist = read_verilog(&design.netlist)?;
+    let libraries = design.libraries.iter().map(|path| TimingLibrary::read(path)).collect::<Result<Vec<_>>>()?;
+    let constraints = read_sdc(&design.sdc, &netlist)?;
+    let loads: Box<dyn Loads> = match (design.load_model, &design.caps) {
+        (LoadModel::Liberty, None) => Box::new(LibertyLoads),
+        (LoadModel::Liberty, Some(path)) => {
+            bail!("--caps {} is read only by the gate and switch load models", path.display())
+        }
+        (model, Some(path)) => Box::new(ReportLoads::read(path, model)?),
+        (model, None) => bail!("the {} load model needs ucslew's pins report (--caps)", model.name()),
+    };
+    Ok((netlist, libraries, constraints, loads))
+}
+
+/// Times a design: rise and fall arrival and slew at every pin.
+pub fn time_design(design: &Design) -> Result<Timing> {
+    let (netlist, libraries, constraints, loads) = read_design(design)?;
+    let graph = Graph::build(&netlist, &libraries)?;
+    Ok(graph.time(&constraints, loads.as_ref())?.timing)
+}
+
+/// `ucslew sta`: prints the pin table (unless `path_only`) and the latest path.
+pub fn run_cli(design: &Design, path_only: bool) -> Result<()> {
+    let (netlist, libraries, constraints, loads) = read_design(design)?;
+    let graph = Graph::build(&netlist, &libraries)?;
+    let timed = graph.time(&constraints, loads.as_ref())?;
+    if !path_only {
+        println!("Load model: {}\n", design.load_model.name());
+        print!("{}", report::pin_table(&timed.timing));
+        println!();
+    }
+    print!("{}", report::path_report(&timed));
+    Ok(())
 }

@@ -1,0 +1,876 @@
+// Timing graph and arrival propagation
+
+use std::collections::{BTreeMap, HashMap};
+
+use anyhow::{Context, Result, anyhow, bail};
+
+use super::loads::Loads;
+use super::sdc::Constraints;
+use super::verilog::{Connection, Netlist, PortDirection};
+use super::{Edge, EdgeTiming, PerEdge, PinTiming, Timing};
+use crate::liberty::library::Direction;
+use crate::liberty::timing::{Table, TimingArc, TimingCell, TimingLibrary, TimingSense};
+use crate::logic::{Expression, assignments};
+
+/// What a pin of the graph is.
+#[derive(Debug, Clone, PartialEq)]
+enum Kind {
+    InputPort,
+    OutputPort,
+    CellInput { instance: usize },
+    CellOutput { instance: usize },
+}
+
+/// One pin: a port or an instance pin.
+#[derive(Debug, Clone)]
+struct Node {
+    name: String,
+    /// The pin's name on its cell (the port name for a port).
+    pin: String,
+    kind: Kind,
+    net: Option<usize>,
+}
+
+/// What drives a net.
+#[derive(Debug, Clone, Copy, PartialEq)]
+enum Driver {
+    Node(usize),
+    Constant(bool),
+}
+
+#[derive(Debug, Clone)]
+struct Net {
+    name: String,
+    driver: Option<Driver>,
+    receivers: Vec<usize>,
+}
+
+/// An instance with its cell and its pins' nodes.
+struct Placed<'a> {
+    name: String,
+    cell: &'a TimingCell,
+    line: usize,
+    inputs: Vec<usize>,
+    outputs: Vec<usize>,
+    /// Input pins tied straight to a constant in the instance line.
+    tied: BTreeMap<String, bool>,
+}
+
+/// The step that set an arrival, for the path report.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Step {
+    pub from: Option<(usize, Edge)>,
+    pub delay_ps: f64,
+}
+
+/// A netlist bound to its cells, ready to time.
+pub struct Graph<'a> {
+    origin: String,
+    nodes: Vec<Node>,
+    nets: Vec<Net>,
+    instances: Vec<Placed<'a>>,
+}
+
+/// Union-find over net names.
+struct Aliases {
+    index: HashMap<String, usize>,
+    parent: Vec<usize>,
+}
+
+impl Aliases {
+    fn new() -> Aliases {
+        Aliases { index: HashMap::new(), parent: Vec::new() }
+    }
+
+    fn id(&mut self, name: &str) -> usize {
+        if let Some(&id) = self.index.get(name) {
+            return id;
+        }
+        let id = self.parent.len();
+        self.parent.push(id);
+        self.index.insert(name.to_string(), id);
+        id
+    }
+
+    fn root(&mut self, mut id: usize) -> usize {
+        while self.parent[id] != id {
+            self.parent[id] = self.parent[self.parent[id]];
+            id = self.parent[id];
+        }
+        id
+    }
+
+    fn join(&mut self, first: &str, second: &str) {
+        let (first, second) = (self.id(first), self.id(second));
+        let (first, second) = (self.root(first), self.root(second));
+        if first != second {
+            self.parent[second.max(first)] = second.min(first);
+        }
+    }
+}
+
+/// The cell of a name in the first library that holds it; two libraries that
+/// hold it are an error.
+fn find_cell<'a>(libraries: &'a [TimingLibrary], name: &str) -> Result<Option<&'a TimingCell>> {
+    let holders: Vec<&TimingLibrary> = libraries.iter().filter(|library| library.cells.contains_key(name)).collect();
+    match holders.as_slice() {
+        [] => Ok(None),
+        [one] => Ok(Some(&one.cells[name])),
+        [first, second, ..] => bail!("cell {name} is in both {} and {}", first.origin, second.origin),
+    }
+}
+
+impl<'a> Graph<'a> {
+    /// Binds a netlist to the libraries' cells and joins its nets.
+    pub fn build(netlist: &Netlist, libraries: &'a [TimingLibrary]) -> Result<Graph<'a>> {
+        let origin = netlist.origin.clone();
+
+        // Join aliased nets
+        let mut aliases = Aliases::new();
+        let mut ties: Vec<(String, bool, usize)> = Vec::new();
+        for port in &netlist.ports {
+            aliases.id(&port.name);
+        }
+        for assign in &netlist.assigns {
+            match &assign.source {
+                Connection::Net(source) => aliases.join(&assign.target, source),
+                Connection::Constant(value) => {
+                    aliases.id(&assign.target);
+                    ties.push((assign.target.clone(), *value, assign.line));
+                }
+                Connection::Open => bail!("{origin}:{}: assign to {} has no source", assign.line, assign.target),
+            }
+        }
+        let mut net_of_root: HashMap<usize, usize> = HashMap::new();
+        let mut nets: Vec<Net> = Vec::new();
+        let mut net_index = |aliases: &mut Aliases, name: &str, nets: &mut Vec<Net>| -> usize {
+            let id = aliases.id(name);
+            let root = aliases.root(id);
+            *net_of_root.entry(root).or_insert_with(|| {
+                nets.push(Net { name: name.to_string(), driver: None, receivers: Vec::new() });
+                nets.len() - 1
+            })
+        };
+
+        // Add a driver, refusing a second one
+        fn drive(nets: &mut [Net], nodes: &[Node], net: usize, driver: Driver, origin: &str, line: usize) -> Result<()> {
+            if let Some(first) = nets[net].driver {
+                let describe = |driver: Driver| match driver {
+                    Driver::Node(node) => nodes[node].name.clone(),
+                    Driver::Constant(value) => format!("1'b{}", u8::from(value)),
+                };
+                bail!("{origin}:{line}: net {} has two drivers, {} and {}", nets[net].name, describe(first), describe(driver));
+            }
+            nets[net].driver = Some(driver);
+            Ok(())
+        }
+
+        // Ports
+        let mut nodes: Vec<Node> = Vec::new();
+        for port in &netlist.ports {
+            let net = net_index(&mut aliases, &port.name, &mut nets);
+            let node = nodes.len();
+            match port.direction {
+                PortDirection::Input => {
+                    nodes.push(Node { name: port.name.clone(), pin: port.name.clone(), kind: Kind::InputPort, net: Some(net) });
+                    drive(&mut nets, &nodes, net, Driver::Node(node), &origin, port.line)?;
+                }
+                PortDirection::Output => {
+                    nodes.push(Node { name: port.name.clone(), pin: port.name.clone(), kind: Kind::OutputPort, net: Some(net) });
+                    nets[net].receivers.push(node);
+                }
+                PortDirection::Inout => bail!("{origin}:{}: inout port {} is not supported", port.line, port.name),
+            }
+        }
+        for (target, value, line) in &ties {
+            let net = net_index(&mut aliases, target, &mut nets);
+            drive(&mut nets, &nodes, net, Driver::Constant(*value), &origin, *line)?;
+        }
+
+        // Instances
+        let mut instances = Vec::new();
+        for instance in &netlist.instances {
+            let cell = find_cell(libraries, &instance.cell)?
+                .ok_or_else(|| anyhow!("{origin}:{}: no library holds cell {} of instance {}", instance.line, instance.cell, instance.name))?;
+            for (pin, _) in &instance.connections {
+                if !cell.pins.contains_key(pin) {
+                    bail!("{origin}:{}: cell {} has no pin {pin} (instance {})", instance.line, cell.name, instance.name);
+                }
+            }
+            let index = instances.len();
+            let mut placed = Placed {
+                name: instance.name.clone(),
+                cell,
+                line: instance.line,
+                inputs: Vec::new(),
+                outputs: Vec::new(),
+                tied: BTreeMap::new(),
+            };
+            for (pin_name, pin) in &cell.pins {
+                let connection = instance.connections.iter().find(|(name, _)| name == pin_name).map(|(_, connection)| connection);
+                let name = format!("{}/{pin_name}", instance.name);
+                match pin.direction {
+                    Direction::Input => {
+                        let node = nodes.len();
+                        let net = match connection {
+                            Some(Connection::Net(net_name)) => {
+                                let net = net_index(&mut aliases, net_name, &mut nets);
+                                nets[net].receivers.push(node);
+                                Some(net)
+                            }
+                            Some(Connection::Constant(value)) => {
+                                placed.tied.insert(pin_name.clone(), *value);
+                                None
+                            }
+                            Some(Connection::Open) | None => bail!(
+                                "{origin}:{}: input {pin_name} of instance {} ({}) is not connected",
+                                instance.line,
+                                instance.name,
+                                cell.name
+                            ),
+                        };
+                        nodes.push(Node { name, pin: pin_name.clone(), kind: Kind::CellInput { instance: index }, net });
+                        placed.inputs.push(node);
+                    }
+                    Direction::Output => {
+                        let node = nodes.len();
+                        nodes.push(Node { name, pin: pin_name.clone(), kind: Kind::CellOutput { instance: index }, net: None });
+                        match connection {
+                            Some(Connection::Net(net_name)) => {
+                                let net = net_index(&mut aliases, net_name, &mut nets);
+                                nodes[node].net = Some(net);
+                                drive(&mut nets, &nodes, net, Driver::Node(node), &origin, instance.line)?;
+                            }
+                            Some(Connection::Constant(_)) => bail!(
+                                "{origin}:{}: output {pin_name} of instance {} is tied to a constant",
+                                instance.line,
+                                instance.name
+                            ),
+                            Some(Connection::Open) | None => {}
+                        }
+                        placed.outputs.push(node);
+                    }
+                    Direction::Inout | Direction::Internal => bail!(
+                        "{origin}:{}: pin {pin_name} of cell {} is neither input nor output, which the calculator does not time",
+                        instance.line,
+                        cell.name
+                    ),
+                }
+            }
+            instances.push(placed);
+        }
+
+        // Refuse a net that receivers read but nothing drives
+        for net in &nets {
+            if net.driver.is_none() && !net.receivers.is_empty() {
+                let readers: Vec<&str> = net.receivers.iter().map(|&node| nodes[node].name.as_str()).collect();
+                bail!("{origin}: net {} drives {} but has no driver", net.name, readers.join(", "));
+            }
+        }
+        Ok(Graph { origin, nodes, nets, instances })
+    }
+
+    /// Successors of a node: the receivers of the net it drives, or the
+    /// outputs of its instance.
+    fn successors(&self, node: usize) -> Vec<usize> {
+        match &self.nodes[node].kind {
+            Kind::InputPort | Kind::CellOutput { .. } => match self.nodes[node].net {
+                Some(net) if self.nets[net].driver == Some(Driver::Node(node)) => self.nets[net].receivers.clone(),
+                _ => Vec::new(),
+            },
+            Kind::CellInput { instance } => self.instances[*instance].outputs.clone(),
+            Kind::OutputPort => Vec::new(),
+        }
+    }
+
+    /// Nodes in topological order; a loop is an error naming its pins.
+    fn order(&self) -> Result<Vec<usize>> {
+        let count = self.nodes.len();
+        let successors: Vec<Vec<usize>> = (0..count).map(|node| self.successors(node)).collect();
+        let mut incoming = vec![0usize; count];
+        for list in &successors {
+            for &next in list {
+                incoming[next] += 1;
+            }
+        }
+        let mut ready: Vec<usize> = (0..count).rev().filter(|&node| incoming[node] == 0).collect();
+        let mut order = Vec::with_capacity(count);
+        while let Some(node) = ready.pop() {
+            order.push(node);
+            for &next in successors[node].iter().rev() {
+                incoming[next] -= 1;
+                if incoming[next] == 0 {
+                    ready.push(next);
+                }
+            }
+        }
+        if order.len() == count {
+            return Ok(order);
+        }
+
+        // Strip leftover nodes that lead nowhere, so every one left is on or before a loop
+        let mut left: Vec<bool> = (0..count).map(|node| incoming[node] > 0).collect();
+        let mut changed = true;
+        while changed {
+            changed = false;
+            for node in 0..count {
+                if left[node] && !successors[node].iter().any(|&next| left[next]) {
+                    left[node] = false;
+                    changed = true;
+                }
+            }
+        }
+
+        // Walk until a node repeats: the walk from its first visit is the loop
+        let mut seen: HashMap<usize, usize> = HashMap::new();
+        let mut walk = Vec::new();
+        let mut node = (0..count).find(|&node| left[node]).expect("a node on a loop");
+        loop {
+            if let Some(&start) = seen.get(&node) {
+                let pins: Vec<&str> = walk[start..].iter().map(|&node: &usize| self.nodes[node].name.as_str()).collect();
+                bail!("{}: combinational loop through {}", self.origin, pins.join(" -> "));
+            }
+            seen.insert(node, walk.len());
+            walk.push(node);
+            node = *successors[node].iter().find(|&&next| left[next]).expect("every node left has a successor left");
+        }
+    }
+
+    /// Times every pin.
+    pub fn time(&self, constraints: &Constraints, loads: &dyn Loads) -> Result<Timed> {
+        let order = self.order()?;
+        let count = self.nodes.len();
+        let mut constant: Vec<Option<bool>> = vec![None; count];
+        let mut timing: Vec<PerEdge<Option<EdgeTiming>>> = vec![PerEdge::default(); count];
+        let mut steps: Vec<PerEdge<Option<Step>>> = vec![PerEdge::default(); count];
+        let mut load_ff: Vec<Option<PerEdge<f64>>> = vec![None; count];
+
+        // Loads of each driven net
+        let mut net_load: Vec<PerEdge<f64>> = vec![PerEdge::default(); self.nets.len()];
+        for (index, net) in self.nets.iter().enumerate() {
+            for edge in Edge::BOTH {
+                let mut total = 0.0;
+                for &receiver in &net.receivers {
+                    let node = &self.nodes[receiver];
+                    total += match &node.kind {
+                        Kind::CellInput { instance } => {
+                            let cell = self.instances[*instance].cell;
+                            loads.capacitance(cell, &node.pin, edge).with_context(|| format!("load of {}", node.name))?
+                        }
+                        Kind::OutputPort => constraints.load.get(&node.name).copied().unwrap_or(0.0),
+                        _ => 0.0,
+                    };
+                }
+                net_load[index].set(edge, total);
+            }
+        }
+
+        for &node in &order {
+            let current = &self.nodes[node];
+            match &current.kind {
+                Kind::InputPort => {
+                    let mut value = PerEdge::default();
+                    for edge in Edge::BOTH {
+                        let arrival = constraints.input_delay.get(&current.name).map_or(0.0, |pair| pair.get(edge));
+                        let slew = constraints.input_transition.get(&current.name).map_or(0.0, |pair| pair.get(edge));
+                        value.set(edge, Some(EdgeTiming { arrival_ps: arrival, slew_ps: slew }));
+                        steps[node].set(edge, Some(Step { from: None, delay_ps: arrival }));
+                    }
+                    timing[node] = value;
+                    load_ff[node] = current.net.map(|net| net_load[net]);
+                }
+                Kind::CellInput { instance } => {
+                    let placed = &self.instances[*instance];
+                    if let Some(&value) = placed.tied.get(&current.pin) {
+                        constant[node] = Some(value);
+                    } else {
+                        self.copy_from_driver(node, &mut constant, &mut timing, &mut steps);
+                    }
+                }
+                Kind::OutputPort => self.copy_from_driver(node, &mut constant, &mut timing, &mut steps),
+                Kind::CellOutput { instance } => {
+                    let placed = &self.instances[*instance];
+                    let load = current.net.map(|net| net_load[net]).unwrap_or_default();
+                    load_ff[node] = Some(load);
+                    let (value, step, fixed) = self.time_output(placed, node, load, &constant, &timing)?;
+                    constant[node] = fixed;
+                    timing[node] = value;
+                    steps[node] = step;
+                }
+            }
+        }
+
+        let pins = order
+            .iter()
+            .map(|&node| PinTiming {
+                name: self.nodes[node].name.clone(),
+                rise: timing[node].rise,
+                fall: timing[node].fall,
+                load_ff: load_ff[node],
+            })
+            .collect();
+        Ok(Timed {
+            timing: Timing { pins },
+            names: self.nodes.iter().map(|node| node.name.clone()).collect(),
+            order,
+            steps,
+            cells: self.nodes.iter().map(|node| self.cell_label(node)).collect(),
+            outputs: self.nodes.iter().map(|node| node.kind == Kind::OutputPort).collect(),
+            arrivals: timing,
+        })
+    }
+
+    /// Cell name of an instance pin, "in" or "out" for a port.
+    fn cell_label(&self, node: &Node) -> String {
+        match &node.kind {
+            Kind::InputPort => "in".to_string(),
+            Kind::OutputPort => "out".to_string(),
+            Kind::CellInput { instance } | Kind::CellOutput { instance } => self.instances[*instance].cell.name.clone(),
+        }
+    }
+
+    /// A receiver takes its driver's arrival and constant: wires have no delay.
+    fn copy_from_driver(
+        &self,
+        node: usize,
+        constant: &mut [Option<bool>],
+        timing: &mut [PerEdge<Option<EdgeTiming>>],
+        steps: &mut [PerEdge<Option<Step>>],
+    ) {
+        let Some(net) = self.nodes[node].net else { return };
+        match self.nets[net].driver {
+            Some(Driver::Constant(value)) => constant[node] = Some(value),
+            Some(Driver::Node(driver)) => {
+                constant[node] = constant[driver];
+                timing[node] = timing[driver];
+                for edge in Edge::BOTH {
+                    if timing[driver].get(edge).is_some() {
+                        steps[node].set(edge, Some(Step { from: Some((driver, edge)), delay_ps: 0.0 }));
+                    }
+                }
+            }
+            None => {}
+        }
+    }
+
+    /// Arrival, slew and constant value of one instance output.
+    #[allow(clippy::type_complexity)]
+    fn time_output(
+        &self,
+        placed: &Placed,
+        node: usize,
+        load: PerEdge<f64>,
+        constant: &[Option<bool>],
+        timing: &[PerEdge<Option<EdgeTiming>>],
+    ) -> Result<(PerEdge<Option<EdgeTiming>>, PerEdge<Option<Step>>, Option<bool>)> {
+        let origin = &self.origin;
+        let pin_name = &self.nodes[node].pin;
+        let pin = &placed.cell.pins[pin_name];
+
+        // Constant inputs of the instance
+        let mut known: BTreeMap<String, bool> = BTreeMap::new();
+        let mut inputs_by_pin: BTreeMap<&str, usize> = BTreeMap::new();
+        for &input in &placed.inputs {
+            let name = self.nodes[input].pin.as_str();
+            inputs_by_pin.insert(name, input);
+            if let Some(value) = constant[input] {
+                known.insert(name.to_string(), value);
+            }
+        }
+        let free: Vec<String> = inputs_by_pin.keys().filter(|name| !known.contains_key(**name)).map(|name| name.to_string()).collect();
+
+        // Fold the function over the constants
+        if let Some(function) = &pin.function {
+            let expression = Expression::parse(function)
+                .with_context(|| format!("{origin}:{}: function of {}/{pin_name} ({})", placed.line, placed.name, placed.cell.name))?;
+            if let Some(value) = settle(&expression, &known, &free)? {
+                return Ok((PerEdge::default(), PerEdge::default(), Some(value)));
+            }
+        }
+
+        // Group arcs by related pin
+        let mut groups: BTreeMap<&str, Vec<&TimingArc>> = BTreeMap::new();
+        for arc in &pin.arcs {
+            if arc.timing_type != "combinational" {
+                bail!(
+                    "{origin}:{}: cell {} pin {pin_name} has a {} arc from {}, which the calculator does not time",
+                    placed.line,
+                    placed.cell.name,
+                    arc.timing_type,
+                    arc.related_pin
+                );
+            }
+            groups.entry(arc.related_pin.as_str()).or_default().push(arc);
+        }
+
+        let mut value: PerEdge<Option<EdgeTiming>> = PerEdge::default();
+        let mut best_arrival: PerEdge<Option<(f64, Step)>> = PerEdge::default();
+        let mut best_slew: PerEdge<Option<f64>> = PerEdge::default();
+        for (related, arcs) in groups {
+            let Some(&input) = inputs_by_pin.get(related) else {
+                // OpenSTA drops an arc from an output pin (its Warning 1212), and so does this
+                if placed.cell.pins.get(related).is_some_and(|other| other.direction == Direction::Output) {
+                    continue;
+                }
+                bail!("{origin}:{}: cell {} has an arc from {related}, which is not one of its pins", placed.line, placed.cell.name);
+            };
+            if constant[input].is_some() {
+                continue;
+            }
+
+            // Sort the arcs by their when condition under the constants
+            let mut states = Vec::with_capacity(arcs.len());
+            for arc in &arcs {
+                let state = match &arc.when {
+                    None => None,
+                    Some(when) => {
+                        let expression = Expression::parse(when).with_context(|| {
+                            format!("{origin}:{}: when of an arc of cell {} ({when})", placed.line, placed.cell.name)
+                        })?;
+                        settle(&expression, &known, &free)?
+                    }
+                };
+                states.push(state);
+            }
+            let any_true = states.contains(&Some(true));
+            for (arc, state) in arcs.iter().zip(&states) {
+                // A true conditional arc carries the arrival alone; every arc sets the slew
+                let carries_arrival = if any_true { *state == Some(true) } else { *state != Some(false) };
+                for input_edge in Edge::BOTH {
+                    let Some(incoming) = timing[input].get(input_edge) else { continue };
+                    for output_edge in output_edges(arc.sense, input_edge) {
+                        let at = load.get(output_edge);
+                        let slew_table = table(arc, output_edge, false)
+                            .with_context(|| format!("{origin}:{}: cell {} arc {related} to {pin_name}", placed.line, placed.cell.name))?;
+                        let slew = slew_table.lookup(incoming.slew_ps, at);
+                        if best_slew.get(output_edge).is_none_or(|best| slew > best) {
+                            best_slew.set(output_edge, Some(slew));
+                        }
+                        if carries_arrival {
+                            let delay_table = table(arc, output_edge, true).with_context(|| {
+                                format!("{origin}:{}: cell {} arc {related} to {pin_name}", placed.line, placed.cell.name)
+                            })?;
+                            let delay = delay_table.lookup(incoming.slew_ps, at);
+                            let arrival = incoming.arrival_ps + delay;
+                            if best_arrival.get(output_edge).as_ref().is_none_or(|(best, _)| arrival > *best) {
+                                best_arrival.set(output_edge, Some((arrival, Step { from: Some((input, input_edge)), delay_ps: delay })));
+                            }
+                        }
+                    }
+                }
+            }
+        }
+
+        let mut steps: PerEdge<Option<Step>> = PerEdge::default();
+        for edge in Edge::BOTH {
+            if let (Some((arrival, step)), Some(slew)) = (best_arrival.get(edge), best_slew.get(edge)) {
+                value.set(edge, Some(EdgeTiming { arrival_ps: arrival, slew_ps: slew }));
+                steps.set(edge, Some(step));
+            }
+        }
+        Ok((value, steps, None))
+    }
+}
+
+/// The value of an expression over constants when every free input gives the
+/// same result, else None.
+fn settle(expression: &Expression, known: &BTreeMap<String, bool>, free: &[String]) -> Result<Option<bool>> {
+    let used: Vec<String> = expression.variables().into_iter().filter(|name| free.contains(name)).collect();
+    let mut result = None;
+    for assignment in assignments(&used) {
+        let mut values = known.clone();
+        values.extend(assignment);
+        let value = expression.evaluate(&values)?;
+        match result {
+            None => result = Some(value),
+            Some(previous) if previous != value => return Ok(None),
+            Some(_) => {}
+        }
+    }
+    Ok(result)
+}
+
+/// Output edges that an input edge makes through an arc of this sense.
+fn output_edges(sense: TimingSense, input: Edge) -> Vec<Edge> {
+    match sense {
+        TimingSense::PositiveUnate => vec![input],
+        TimingSense::NegativeUnate => vec![input.opposite()],
+        TimingSense::NonUnate => vec![Edge::Rise, Edge::Fall],
+    }
+}
+
+/// The delay or slew table of an arc for an output edge.
+fn table(arc: &TimingArc, edge: Edge, delay: bool) -> Result<&Table> {
+    let (found, name) = match (edge, delay) {
+        (Edge::Rise, true) => (&arc.cell_rise, "cell_rise"),
+        (Edge::Fall, true) => (&arc.cell_fall, "cell_fall"),
+        (Edge::Rise, false) => (&arc.rise_transition, "rise_transition"),
+        (Edge::Fall, false) => (&arc.fall_transition, "fall_transition"),
+    };
+    found.as_ref().ok_or_else(|| anyhow!("the arc at line {} has no {name} table", arc.line))
+}
+
+/// A timed netlist with what the path report needs.
+pub struct Timed {
+    pub timing: Timing,
+    order: Vec<usize>,
+    names: Vec<String>,
+    steps: Vec<PerEdge<Option<Step>>>,
+    cells: Vec<String>,
+    outputs: Vec<bool>,
+    arrivals: Vec<PerEdge<Option<EdgeTiming>>>,
+}
+
+/// One point of a path: pin, cell label, edge, incremental delay and arrival.
+#[derive(Debug, Clone, PartialEq)]
+pub struct PathPoint {
+    pub pin: String,
+    pub cell: String,
+    pub edge: Edge,
+    pub delay_ps: f64,
+    pub arrival_ps: f64,
+}
+
+impl Timed {
+    /// The path to the latest arrival at an output port, start first.
+    pub fn worst_path(&self) -> Option<Vec<PathPoint>> {
+        // Find the latest output edge; the first in order wins a tie
+        let mut worst: Option<(usize, Edge, f64)> = None;
+        for &node in &self.order {
+            if !self.outputs[node] {
+                continue;
+            }
+            for edge in Edge::BOTH {
+                if let Some(timing) = self.arrivals[node].get(edge)
+                    && worst.is_none_or(|(_, _, best)| timing.arrival_ps > best)
+                {
+                    worst = Some((node, edge, timing.arrival_ps));
+                }
+            }
+        }
+        let (mut node, mut edge, _) = worst?;
+
+        // Walk back along the steps
+        let mut points = Vec::new();
+        loop {
+            let step = self.steps[node].get(edge)?;
+            let arrival = self.arrivals[node].get(edge)?.arrival_ps;
+            points.push(PathPoint {
+                pin: self.names[node].clone(),
+                cell: self.cells[node].clone(),
+                edge,
+                delay_ps: step.delay_ps,
+                arrival_ps: arrival,
+            });
+            match step.from {
+                Some((previous, previous_edge)) => {
+                    node = previous;
+                    edge = previous_edge;
+                }
+                None => break,
+            }
+        }
+        points.reverse();
+        Some(points)
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::liberty::parser::parse;
+    use crate::sta::loads::LibertyLoads;
+    use crate::sta::sdc::parse_sdc;
+    use crate::sta::verilog::parse_verilog;
+
+    /// Hand library: INVH with unequal rise and fall pin capacitance and
+    /// tables whose rise, fall and axes all differ; CND, a NAND whose A arcs
+    /// carry when conditions; LOADS, pins with and without capacitance ranges.
+    const HAND_LIBRARY: &str = r#"
+library (handlib) {
+  time_unit : "1ps";
+  capacitive_load_unit (1, ff);
+  lu_table_template (grid) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("10, 30");
+    index_2 ("1, 5");
+  }
+  cell (INVH) {
+    pin (A) { direction : input; capacitance : 2.5; rise_capacitance : 2.0; fall_capacitance : 3.0; }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        cell_rise (grid) { values ("10, 30", "14, 40"); }
+        cell_fall (grid) { values ("8, 20", "12, 30"); }
+        rise_transition (grid) { values ("6, 26", "10, 34"); }
+        fall_transition (grid) { values ("4, 16", "8, 24"); }
+      }
+    }
+  }
+  cell (CND) {
+    pin (A) { direction : input; capacitance : 1.0; }
+    pin (B) { direction : input; capacitance : 1.0; }
+    pin (Y) {
+      direction : output;
+      function : "!(A * B)";
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        when : "B";
+        cell_rise (scalar) { values ("10"); }
+        cell_fall (scalar) { values ("11"); }
+        rise_transition (scalar) { values ("5"); }
+        fall_transition (scalar) { values ("6"); }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        when : "!B";
+        cell_rise (scalar) { values ("20"); }
+        cell_fall (scalar) { values ("21"); }
+        rise_transition (scalar) { values ("7"); }
+        fall_transition (scalar) { values ("3"); }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        cell_rise (scalar) { values ("30"); }
+        cell_fall (scalar) { values ("31"); }
+        rise_transition (scalar) { values ("4"); }
+        fall_transition (scalar) { values ("9"); }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        cell_rise (scalar) { values ("1"); }
+        cell_fall (scalar) { values ("1"); }
+        rise_transition (scalar) { values ("1"); }
+        fall_transition (scalar) { values ("1"); }
+      }
+    }
+  }
+  cell (LOADS) {
+    pin (R) { direction : input; capacitance : 1.0; rise_capacitance : 1.5; fall_capacitance : 0.5;
+              rise_capacitance_range (1.0, 2.5); fall_capacitance_range (0.25, 0.75); }
+    pin (E) { direction : input; capacitance : 1.0; rise_capacitance : 1.5; fall_capacitance : 0.5; }
+    pin (C) { direction : input; capacitance : 1.25; }
+    pin (Y) { direction : output; function : "R * E * C"; }
+  }
+}
+"#;
+
+    fn library() -> Vec<TimingLibrary> {
+        let tree = parse(HAND_LIBRARY, "hand.lib").unwrap();
+        vec![TimingLibrary::from_tree(&tree, "hand.lib").unwrap()]
+    }
+
+    fn time(verilog: &str, sdc: &str) -> Result<Timed> {
+        let libraries = library();
+        let netlist = parse_verilog(verilog, "case.v")?;
+        let constraints = parse_sdc(sdc, "case.sdc", &netlist)?;
+        let graph = Graph::build(&netlist, &libraries)?;
+        graph.time(&constraints, &LibertyLoads)
+    }
+
+    const TWO_STAGES: &str = "module two (a, y);\n  input a;\n  output y;\n  wire n1;\n  INVH u1 (.A(a), .Y(n1));\n  INVH u2 (.A(n1), .Y(y));\nendmodule\n";
+    const TWO_STAGES_SDC: &str = "set_input_transition 20 [all_inputs]\nset_input_delay 0 [all_inputs]\nset_load 3 [all_outputs]\n";
+
+    fn edge_timing(timed: &Timed, pin: &str, edge: Edge) -> EdgeTiming {
+        timed.timing.pin(pin).unwrap().edge(edge).unwrap()
+    }
+
+    #[test]
+    fn two_stage_arrival_by_hand() {
+        eprintln!("timing two INVH stages against a hand calculation");
+        let timed = time(TWO_STAGES, TWO_STAGES_SDC).unwrap();
+
+        // a rises (20 ps): u1/Y falls into u2/A's fall_capacitance, 3 fF.
+        // cell_fall at slew 20, load 3: (8 + 12 * 2/4 + 12 + 18 * 2/4) / 2 = 17.5 ps
+        // fall_transition there: (4 + 12 * 0.5 + 8 + 16 * 0.5) / 2 = 13 ps
+        let n1 = edge_timing(&timed, "u1/Y", Edge::Fall);
+        assert!((n1.arrival_ps - 17.5).abs() < 1e-9 && (n1.slew_ps - 13.0).abs() < 1e-9, "{n1:?}");
+        // u2/Y rises into the 3 fF port load at slew 13:
+        // cell_rise 20 + (27 - 20) * 3/20 = 21.05 ps, so y rises at 38.55 ps
+        let rise = edge_timing(&timed, "y", Edge::Rise);
+        assert!((rise.arrival_ps - 38.55).abs() < 1e-9, "{rise:?}");
+
+        // a falls: u1/Y rises into u2/A's rise_capacitance, 2 fF.
+        // cell_rise at (20, 2) = (15 + 20.5) / 2 = 17.75 ps, rise_transition (11 + 16) / 2 = 13.5 ps;
+        // u2/Y falls at slew 13.5: cell_fall 14 + 7 * 3.5/20 = 15.225 ps, so y falls at 32.975 ps
+        let fall = edge_timing(&timed, "y", Edge::Fall);
+        assert!((fall.arrival_ps - 32.975).abs() < 1e-9, "{fall:?}");
+        let load = timed.timing.pin("u1/Y").unwrap().load_ff.unwrap();
+        assert_eq!((load.rise, load.fall), (2.0, 3.0));
+
+        // The path report ends at the later edge
+        let path = timed.worst_path().unwrap();
+        let pins: Vec<&str> = path.iter().map(|point| point.pin.as_str()).collect();
+        assert_eq!(pins, ["a", "u1/A", "u1/Y", "u2/A", "u2/Y", "y"]);
+        assert_eq!(path.last().unwrap().edge, Edge::Rise);
+        assert!((path[4].delay_ps - 21.05).abs() < 1e-9);
+    }
+
+    #[test]
+    fn true_conditional_arc_carries_the_arrival_and_every_arc_the_slew() {
+        eprintln!("timing CND with B tied high");
+        let tied = "module c (a, y);\n  input a;\n  output y;\n  CND u1 (.A(a), .B(1'b1), .Y(y));\nendmodule\n";
+        let timed = time(tied, "set_input_transition 10 [all_inputs]\n").unwrap();
+        let rise = edge_timing(&timed, "y", Edge::Rise);
+        let fall = edge_timing(&timed, "y", Edge::Fall);
+        // Arrival through the when-B arc alone (10 and 11 ps), not the false
+        // arc (20, 21) or the default arc (30, 31)
+        assert_eq!((rise.arrival_ps, fall.arrival_ps), (10.0, 11.0));
+        // Slew the largest of all three: rise 7 from the false arc, fall 9 from the default arc
+        assert_eq!((rise.slew_ps, fall.slew_ps), (7.0, 9.0));
+        assert!(timed.timing.pin("u1/B").unwrap().rise.is_none(), "a tied pin has no arrival");
+
+        eprintln!("timing CND with B free");
+        let free = "module c (a, b, y);\n  input a, b;\n  output y;\n  CND u1 (.A(a), .B(b), .Y(y));\nendmodule\n";
+        let timed = time(free, "set_input_transition 10 [all_inputs]\n").unwrap();
+        let rise = edge_timing(&timed, "y", Edge::Rise);
+        assert_eq!((rise.arrival_ps, rise.slew_ps), (30.0, 7.0));
+
+        eprintln!("timing CND with B tied low: the output is constant");
+        let low = "module c (a, y);\n  input a;\n  output y;\n  CND u1 (.A(a), .B(1'b0), .Y(y));\nendmodule\n";
+        let timed = time(low, "").unwrap();
+        let y = timed.timing.pin("y").unwrap();
+        assert!(y.rise.is_none() && y.fall.is_none());
+    }
+
+    #[test]
+    fn liberty_loads_take_the_upper_range_end() {
+        let libraries = library();
+        let cell = &libraries[0].cells["LOADS"];
+        let load = |pin: &str, edge: Edge| LibertyLoads.capacitance(cell, pin, edge).unwrap();
+        // Range end over edge value, edge value over capacitance
+        assert_eq!((load("R", Edge::Rise), load("R", Edge::Fall)), (2.5, 0.75));
+        assert_eq!((load("E", Edge::Rise), load("E", Edge::Fall)), (1.5, 0.5));
+        assert_eq!((load("C", Edge::Rise), load("C", Edge::Fall)), (1.25, 1.25));
+    }
+
+    #[test]
+    fn loop_is_named() {
+        let looped = "module l (a, y);\n  input a;\n  output y;\n  wire n1, n2;\n  INVH u1 (.A(n2), .Y(n1));\n  INVH u2 (.A(n1), .Y(n2));\n  INVH u3 (.A(n1), .Y(y));\nendmodule\n";
+        let error = time(looped, "").err().unwrap().to_string();
+        eprintln!("{error}");
+        assert!(error.contains("combinational loop") && error.contains("u1/Y") && error.contains("u2/A"), "{error}");
+    }
+
+    #[test]
+    fn bad_netlists_name_file_and_line() {
+        let cases = [
+            ("module m (a, y);\n  input a;\n  output y;\n  NOCELL u1 (.A(a), .Y(y));\nendmodule\n", "case.v:4", "no library holds cell NOCELL"),
+            ("module m (a, y);\n  input a;\n  output y;\n  INVH u1 (.A(a), .Z(y));\nendmodule\n", "case.v:4", "has no pin Z"),
+            ("module m (a, y);\n  input a;\n  output y;\n  CND u1 (.A(a), .Y(y));\nendmodule\n", "case.v:4", "input B of instance u1"),
+        ];
+        for (verilog, place, what) in cases {
+            let error = format!("{:#}", time(verilog, "").err().unwrap());
+            eprintln!("{error}");
+            assert!(error.contains(place) && error.contains(what), "{error}");
+        }
+    }
+}
