@@ -26,8 +26,9 @@ pub const STA_PROGRAM: &str = "sta";
 pub const SCRIPT: &str = "sta/arrivals.tcl";
 
 /// Folders below the project root whose netlists `chain_cases` collects: the
-/// chains, the opened ring and the conditional-arc cases.
-pub const CHAIN_FOLDERS: [&str; 3] = ["tests/cases/chains", "tests/cases/ring", "tests/cases/conditional"];
+/// chains, the opened ring, the conditional-arc cases and a generated netlist.
+pub const CHAIN_FOLDERS: [&str; 4] =
+    ["tests/cases/chains", "tests/cases/ring", "tests/cases/conditional", "tests/cases/random"];
 
 /// The flavour that cases are written for, unless flavour-specific.
 pub const CASE_FLAVOUR: &str = "R";
@@ -1088,14 +1089,20 @@ mod tests {
     fn chain_cases_pair_netlists_and_constraints() {
         let folder = tempfile::tempdir().unwrap();
         let root = folder.path();
-        for name in ["tests/cases/chains/b.v", "tests/cases/chains/a.v", "tests/cases/ring/ring.v", "tests/cases/conditional/when.v"] {
+        for name in [
+            "tests/cases/chains/b.v",
+            "tests/cases/chains/a.v",
+            "tests/cases/ring/ring.v",
+            "tests/cases/conditional/when.v",
+            "tests/cases/random/layered.v",
+        ] {
             fs::create_dir_all(root.join(name).parent().unwrap()).unwrap();
             fs::write(root.join(name), "").unwrap();
             fs::write(root.join(name).with_extension("sdc"), "").unwrap();
         }
         let cases = chain_cases(root).unwrap();
         let names: Vec<&str> = cases.iter().map(|case| case.name.as_str()).collect();
-        assert_eq!(names, ["a", "b", "ring", "when"]);
+        assert_eq!(names, ["a", "b", "ring", "when", "layered"]);
         assert_eq!(cases[2].sdc, root.join("tests/cases/ring/ring.sdc"));
         assert!(cases.iter().all(|case| !case.flavour_specific));
 

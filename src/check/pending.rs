@@ -118,7 +118,7 @@ mod tests {
 
     #[test]
     fn parts_not_built_pass() {
-        let text = "# parts not built yet\n\nplan:opensta  no calculator yet\nplan:calculator  release 2\nucslew:liberty:NAND3xp33_ASAP7_75t_R/ff/present  corner not characterised\nucslew:liberty:*  tables come in release 4\n";
+        let text = "# parts not built yet\n\nplan:ring  no ring yet\nplan:miller-load  release 2\nucslew:liberty:NAND3xp33_ASAP7_75t_R/ff/present  corner not characterised\nucslew:liberty:*  tables come in release 4\n";
         assert!(verdict(text));
     }
 
@@ -138,6 +138,8 @@ mod tests {
             "plan:*",
             "ucslew:goals:caps-rerun",
             "PLAN:Kit-Caps",
+            "plan:opensta",
+            "ucslew:opensta:chain12_spec_order",
         ] {
             assert!(!verdict(&format!("{key}  a reason\n")), "{key}");
             assert!(names_accuracy_check(key).is_some(), "{key}");
@@ -147,9 +149,9 @@ mod tests {
     #[test]
     fn garbled_rows_fail() {
         // No reason
-        let (_, problems) = parse("plan:opensta\n", "pending");
-        assert_eq!(problems, ["pending:1: row plan:opensta gives no reason"]);
-        assert!(!verdict("plan:opensta   \n"));
+        let (_, problems) = parse("plan:ring\n", "pending");
+        assert_eq!(problems, ["pending:1: row plan:ring gives no reason"]);
+        assert!(!verdict("plan:ring   \n"));
         // No ':'
         let (_, problems) = parse("# c\nopensta  no calculator yet\n", "pending");
         assert_eq!(problems, ["pending:2: key opensta has no ':'"]);

@@ -344,6 +344,7 @@ impl<'a> Graph<'a> {
         let mut timing: Vec<PerEdge<Option<EdgeTiming>>> = vec![PerEdge::default(); count];
         let mut steps: Vec<PerEdge<Option<Step>>> = vec![PerEdge::default(); count];
         let mut load_ff: Vec<Option<PerEdge<f64>>> = vec![None; count];
+        let mut slews: Vec<PerEdge<f64>> = vec![PerEdge::default(); count];
 
         // Loads of each driven net
         let mut net_load: Vec<PerEdge<f64>> = vec![PerEdge::default(); self.nets.len()];
@@ -377,6 +378,10 @@ impl<'a> Graph<'a> {
                         steps[node].set(edge, Some(Step { from: None, delay_ps: arrival }));
                     }
                     timing[node] = value;
+                    slews[node] = PerEdge {
+                        rise: value.rise.map_or(0.0, |timing| timing.slew_ps),
+                        fall: value.fall.map_or(0.0, |timing| timing.slew_ps),
+                    };
                     load_ff[node] = current.net.map(|net| net_load[net]);
                 }
                 Kind::CellInput { instance } => {
@@ -384,15 +389,16 @@ impl<'a> Graph<'a> {
                     if let Some(&value) = placed.tied.get(&current.pin) {
                         constant[node] = Some(value);
                     } else {
-                        self.copy_from_driver(node, &mut constant, &mut timing, &mut steps);
+                        self.copy_from_driver(node, &mut constant, &mut timing, &mut slews, &mut steps);
                     }
                 }
-                Kind::OutputPort => self.copy_from_driver(node, &mut constant, &mut timing, &mut steps),
+                Kind::OutputPort => self.copy_from_driver(node, &mut constant, &mut timing, &mut slews, &mut steps),
                 Kind::CellOutput { instance } => {
                     let placed = &self.instances[*instance];
                     let load = current.net.map(|net| net_load[net]).unwrap_or_default();
                     load_ff[node] = Some(load);
-                    let (value, step, fixed) = self.time_output(placed, node, load, &constant, &timing)?;
+                    slews[node] = self.output_slew(placed, node, load, &slews)?;
+                    let (value, step, fixed) = self.time_output(placed, node, load, &constant, &timing, &slews)?;
                     constant[node] = fixed;
                     timing[node] = value;
                     steps[node] = step;
@@ -429,12 +435,13 @@ impl<'a> Graph<'a> {
         }
     }
 
-    /// A receiver takes its driver's arrival and constant: wires have no delay.
+    /// A receiver takes its driver's arrival, slew and constant: wires have no delay.
     fn copy_from_driver(
         &self,
         node: usize,
         constant: &mut [Option<bool>],
         timing: &mut [PerEdge<Option<EdgeTiming>>],
+        slews: &mut [PerEdge<f64>],
         steps: &mut [PerEdge<Option<Step>>],
     ) {
         let Some(net) = self.nodes[node].net else { return };
@@ -443,6 +450,7 @@ impl<'a> Graph<'a> {
             Some(Driver::Node(driver)) => {
                 constant[node] = constant[driver];
                 timing[node] = timing[driver];
+                slews[node] = slews[driver];
                 for edge in Edge::BOTH {
                     if timing[driver].get(edge).is_some() {
                         steps[node].set(edge, Some(Step { from: Some((driver, edge)), delay_ps: 0.0 }));
@@ -451,6 +459,48 @@ impl<'a> Graph<'a> {
             }
             None => {}
         }
+    }
+
+    /// Slew of an instance output per edge: the largest over every arc into it
+    /// and every input edge, whatever the constants and `when` conditions say.
+    ///
+    /// OpenSTA 3.1.0's delay calculation works that way: a pin held constant
+    /// by the gates before it still passes its slew on, and a false `when` arc
+    /// still sets the slew (design review finding 11). Only arrivals follow
+    /// the constants. A pin tied to 1'b0 or 1'b1 has no driver, and its arcs
+    /// set no slew.
+    fn output_slew(&self, placed: &Placed, node: usize, load: PerEdge<f64>, slews: &[PerEdge<f64>]) -> Result<PerEdge<f64>> {
+        let origin = &self.origin;
+        let pin_name = &self.nodes[node].pin;
+        let pin = &placed.cell.pins[pin_name];
+        let mut slew: PerEdge<f64> = PerEdge::default();
+        for arc in &pin.arcs {
+            let Some(&input) = placed.inputs.iter().find(|&&input| self.nodes[input].pin == arc.related_pin) else {
+                continue;
+            };
+            if self.tied(placed, input) {
+                continue;
+            }
+            for input_edge in Edge::BOTH {
+                for output_edge in output_edges(arc.sense, input_edge) {
+                    let transition = table(arc, output_edge, false).with_context(|| {
+                        format!("{origin}:{}: cell {} arc {} to {pin_name}", placed.line, placed.cell.name, arc.related_pin)
+                    })?;
+                    let value = transition.lookup(slews[input].get(input_edge), load.get(output_edge));
+                    if value > slew.get(output_edge) {
+                        slew.set(output_edge, value);
+                    }
+                }
+            }
+        }
+        Ok(slew)
+    }
+
+    /// True for an input tied to 1'b0 or 1'b1, directly or through its net.
+    fn tied(&self, placed: &Placed, input: usize) -> bool {
+        let node = &self.nodes[input];
+        placed.tied.contains_key(&node.pin)
+            || node.net.is_some_and(|net| matches!(self.nets[net].driver, Some(Driver::Constant(_))))
     }
 
     /// Arrival, slew and constant value of one instance output.
@@ -462,6 +512,7 @@ impl<'a> Graph<'a> {
         load: PerEdge<f64>,
         constant: &[Option<bool>],
         timing: &[PerEdge<Option<EdgeTiming>>],
+        slews: &[PerEdge<f64>],
     ) -> Result<(PerEdge<Option<EdgeTiming>>, PerEdge<Option<Step>>, Option<bool>)> {
         let origin = &self.origin;
         let pin_name = &self.nodes[node].pin;
@@ -480,12 +531,16 @@ impl<'a> Graph<'a> {
         let free: Vec<String> = inputs_by_pin.keys().filter(|name| !known.contains_key(**name)).map(|name| name.to_string()).collect();
 
         // Fold the function over the constants
-        if let Some(function) = &pin.function {
-            let expression = Expression::parse(function)
-                .with_context(|| format!("{origin}:{}: function of {}/{pin_name} ({})", placed.line, placed.name, placed.cell.name))?;
-            if let Some(value) = settle(&expression, &known, &free)? {
-                return Ok((PerEdge::default(), PerEdge::default(), Some(value)));
-            }
+        let function = match &pin.function {
+            Some(function) => Some(Expression::parse(function).with_context(|| {
+                format!("{origin}:{}: function of {}/{pin_name} ({})", placed.line, placed.name, placed.cell.name)
+            })?),
+            None => None,
+        };
+        if let Some(expression) = &function
+            && let Some(value) = settle(expression, &known, &free)?
+        {
+            return Ok((PerEdge::default(), PerEdge::default(), Some(value)));
         }
 
         // Group arcs by related pin
@@ -505,7 +560,6 @@ impl<'a> Graph<'a> {
 
         let mut value: PerEdge<Option<EdgeTiming>> = PerEdge::default();
         let mut best_arrival: PerEdge<Option<(f64, Step)>> = PerEdge::default();
-        let mut best_slew: PerEdge<Option<f64>> = PerEdge::default();
         for (related, arcs) in groups {
             let Some(&input) = inputs_by_pin.get(related) else {
                 // OpenSTA drops an arc from an output pin (its Warning 1212), and so does this
@@ -515,6 +569,12 @@ impl<'a> Graph<'a> {
                 bail!("{origin}:{}: cell {} has an arc from {related}, which is not one of its pins", placed.line, placed.cell.name);
             };
             if constant[input].is_some() {
+                continue;
+            }
+            // An input that the constants leave with no say in the output carries no arrival
+            if let Some(expression) = &function
+                && !depends_on(expression, &known, &free, related)?
+            {
                 continue;
             }
 
@@ -534,27 +594,21 @@ impl<'a> Graph<'a> {
             }
             let any_true = states.contains(&Some(true));
             for (arc, state) in arcs.iter().zip(&states) {
-                // A true conditional arc carries the arrival alone; every arc sets the slew
+                // A true conditional arc carries the arrival alone
                 let carries_arrival = if any_true { *state == Some(true) } else { *state != Some(false) };
+                if !carries_arrival {
+                    continue;
+                }
                 for input_edge in Edge::BOTH {
                     let Some(incoming) = timing[input].get(input_edge) else { continue };
                     for output_edge in output_edges(arc.sense, input_edge) {
-                        let at = load.get(output_edge);
-                        let slew_table = table(arc, output_edge, false)
-                            .with_context(|| format!("{origin}:{}: cell {} arc {related} to {pin_name}", placed.line, placed.cell.name))?;
-                        let slew = slew_table.lookup(incoming.slew_ps, at);
-                        if best_slew.get(output_edge).is_none_or(|best| slew > best) {
-                            best_slew.set(output_edge, Some(slew));
-                        }
-                        if carries_arrival {
-                            let delay_table = table(arc, output_edge, true).with_context(|| {
-                                format!("{origin}:{}: cell {} arc {related} to {pin_name}", placed.line, placed.cell.name)
-                            })?;
-                            let delay = delay_table.lookup(incoming.slew_ps, at);
-                            let arrival = incoming.arrival_ps + delay;
-                            if best_arrival.get(output_edge).as_ref().is_none_or(|(best, _)| arrival > *best) {
-                                best_arrival.set(output_edge, Some((arrival, Step { from: Some((input, input_edge)), delay_ps: delay })));
-                            }
+                        let delay_table = table(arc, output_edge, true).with_context(|| {
+                            format!("{origin}:{}: cell {} arc {related} to {pin_name}", placed.line, placed.cell.name)
+                        })?;
+                        let delay = delay_table.lookup(slews[input].get(input_edge), load.get(output_edge));
+                        let arrival = incoming.arrival_ps + delay;
+                        if best_arrival.get(output_edge).as_ref().is_none_or(|(best, _)| arrival > *best) {
+                            best_arrival.set(output_edge, Some((arrival, Step { from: Some((input, input_edge)), delay_ps: delay })));
                         }
                     }
                 }
@@ -563,8 +617,8 @@ impl<'a> Graph<'a> {
 
         let mut steps: PerEdge<Option<Step>> = PerEdge::default();
         for edge in Edge::BOTH {
-            if let (Some((arrival, step)), Some(slew)) = (best_arrival.get(edge), best_slew.get(edge)) {
-                value.set(edge, Some(EdgeTiming { arrival_ps: arrival, slew_ps: slew }));
+            if let Some((arrival, step)) = best_arrival.get(edge) {
+                value.set(edge, Some(EdgeTiming { arrival_ps: arrival, slew_ps: slews[node].get(edge) }));
                 steps.set(edge, Some(step));
             }
         }
@@ -588,6 +642,22 @@ fn settle(expression: &Expression, known: &BTreeMap<String, bool>, free: &[Strin
         }
     }
     Ok(result)
+}
+
+/// True when some assignment of the other free inputs makes the output follow `pin`.
+fn depends_on(expression: &Expression, known: &BTreeMap<String, bool>, free: &[String], pin: &str) -> Result<bool> {
+    let others: Vec<String> = expression.variables().into_iter().filter(|name| name != pin && free.contains(name)).collect();
+    for assignment in assignments(&others) {
+        let mut values = known.clone();
+        values.extend(assignment);
+        values.insert(pin.to_string(), false);
+        let low = expression.evaluate(&values)?;
+        values.insert(pin.to_string(), true);
+        if expression.evaluate(&values)? != low {
+            return Ok(true);
+        }
+    }
+    Ok(false)
 }
 
 /// Output edges that an input edge makes through an arc of this sense.
@@ -753,6 +823,63 @@ library (handlib) {
       }
     }
   }
+  cell (ND2H) {
+    pin (A) { direction : input; capacitance : 1.0; }
+    pin (B) { direction : input; capacitance : 1.0; }
+    pin (Y) {
+      direction : output;
+      function : "!(A * B)";
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        cell_rise (grid) { values ("10, 30", "14, 40"); }
+        cell_fall (grid) { values ("8, 20", "12, 30"); }
+        rise_transition (grid) { values ("6, 26", "10, 34"); }
+        fall_transition (grid) { values ("4, 16", "8, 24"); }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        cell_rise (grid) { values ("10, 30", "14, 40"); }
+        cell_fall (grid) { values ("8, 20", "12, 30"); }
+        rise_transition (grid) { values ("60, 260", "100, 340"); }
+        fall_transition (grid) { values ("40, 160", "80, 240"); }
+      }
+    }
+  }
+  cell (OAH) {
+    pin (A1) { direction : input; capacitance : 1.0; }
+    pin (A2) { direction : input; capacitance : 1.0; }
+    pin (B) { direction : input; capacitance : 1.0; }
+    pin (Y) {
+      direction : output;
+      function : "!((A1 + A2) * B)";
+      timing () {
+        related_pin : "A1";
+        timing_sense : negative_unate;
+        cell_rise (scalar) { values ("50"); }
+        cell_fall (scalar) { values ("50"); }
+        rise_transition (scalar) { values ("5"); }
+        fall_transition (scalar) { values ("5"); }
+      }
+      timing () {
+        related_pin : "A2";
+        timing_sense : negative_unate;
+        cell_rise (scalar) { values ("50"); }
+        cell_fall (scalar) { values ("50"); }
+        rise_transition (scalar) { values ("5"); }
+        fall_transition (scalar) { values ("5"); }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        cell_rise (scalar) { values ("3"); }
+        cell_fall (scalar) { values ("4"); }
+        rise_transition (scalar) { values ("5"); }
+        fall_transition (scalar) { values ("5"); }
+      }
+    }
+  }
   cell (LOADS) {
     pin (R) { direction : input; capacitance : 1.0; rise_capacitance : 1.5; fall_capacitance : 0.5;
               rise_capacitance_range (1.0, 2.5); fall_capacitance_range (0.25, 0.75); }
@@ -839,6 +966,45 @@ library (handlib) {
         let timed = time(low, "").unwrap();
         let y = timed.timing.pin("y").unwrap();
         assert!(y.rise.is_none() && y.fall.is_none());
+    }
+
+    #[test]
+    fn tied_pins_set_no_slew_and_held_pins_do() {
+        // ND2H's B arcs have ten times A's slews; y is 3 fF, a rises and falls in 20 ps
+        eprintln!("timing ND2H with B tied to 1'b1");
+        let tied = "module t (a, y);\n  input a;\n  output y;\n  ND2H u1 (.A(a), .B(1'b1), .Y(y));\nendmodule\n";
+        let timed = time(tied, TWO_STAGES_SDC).unwrap();
+        // Slew from A alone at (20 ps, 3 fF): rise (6 + 20 * 0.5 + 10 + 24 * 0.5) / 2 = 19 ps,
+        // fall (4 + 12 * 0.5 + 8 + 16 * 0.5) / 2 = 13 ps
+        let y = timed.timing.pin("y").unwrap();
+        assert_eq!((y.rise.unwrap().slew_ps, y.fall.unwrap().slew_ps), (19.0, 13.0));
+
+        // B held at 1 by an INVH whose input is tied low: B has a driver, so its
+        // arcs set the slew at B's slew of 0 ps, extrapolated from the first slew
+        // interval at 3 fF: rise 160 - (220 - 160) / 2 = 130 ps, fall 100 - (160 - 100) / 2
+        // = 70 ps; the arrival still comes through A
+        eprintln!("timing ND2H with B held high by a gate");
+        let held = "module t (a, y);\n  input a;\n  output y;\n  wire high;\n  INVH u0 (.A(1'b0), .Y(high));\n  ND2H u1 (.A(a), .B(high), .Y(y));\nendmodule\n";
+        let timed = time(held, TWO_STAGES_SDC).unwrap();
+        let y = timed.timing.pin("y").unwrap();
+        assert_eq!((y.rise.unwrap().slew_ps, y.fall.unwrap().slew_ps), (130.0, 70.0));
+        assert!(timed.timing.pin("u1/B").unwrap().rise.is_none());
+        let path = timed.worst_path().unwrap();
+        assert_eq!(path[0].pin, "a");
+    }
+
+    #[test]
+    fn input_that_constants_leave_without_say_carries_no_arrival() {
+        // With A2 tied high, OAH's Y is !B: the late A1 (100 ps, 50 ps arc) is not a path
+        eprintln!("timing OAH with A2 tied high");
+        let netlist = "module o (a1, b, y);\n  input a1, b;\n  output y;\n  OAH u1 (.A1(a1), .A2(1'b1), .B(b), .Y(y));\nendmodule\n";
+        let timed = time(netlist, "set_input_delay 100 [get_ports a1]\n").unwrap();
+        let y = timed.timing.pin("y").unwrap();
+        assert_eq!((y.rise.unwrap().arrival_ps, y.fall.unwrap().arrival_ps), (3.0, 4.0));
+        // With A2 low, A1 and B both count, and A1 is later
+        let netlist = netlist.replace("1'b1", "1'b0");
+        let timed = time(&netlist, "set_input_delay 100 [get_ports a1]\n").unwrap();
+        assert_eq!(timed.timing.pin("y").unwrap().rise.unwrap().arrival_ps, 150.0);
     }
 
     #[test]
