@@ -1,10 +1,13 @@
 Design review
 =============
 
-Two sets of failing cases were worked through the plan before design work. The
-first came with short ngspice and OpenSTA probes at the tt corner on the R
-flavour. The second came from the specification and the plan alone, and each of
-its cases was held against the parts built since, where they exist. Every case
+Three sets of failing cases were worked through the plan. The first came with
+short ngspice and OpenSTA probes at the tt corner on the R flavour. The second
+came from the specification and the plan alone, and each of its cases was held
+against the parts built since, where they exist. The third is the review of the
+release 2 and 3 work orders (shared/design-review.md, findings 11 to 15); the two
+findings on the calculator's release are below, with the cases found while
+building it. Every case
 that held for the plan is below, with the fix and what covers it. A fix that
 belongs to a part not built yet stands as that part's row in
 ``signoff/pending``, with the rule in its reason.
@@ -40,13 +43,14 @@ First set of cases
      - high
      - The calculator gets the load models ``liberty``, ``gate``, ``switch``
        and ``miller``; spice-paths gates on ``miller``.
-     - ``plan:calculator``, ``plan:chains`` (release 2)
+     - the first three models are built (doc/sta.md); ``plan:miller-load``,
+       ``plan:chains`` (release 2)
    * - AOI22xp5 with A2 = 1, B1 = B2 = 0: the default arc gives 24.77 ps where
        OpenSTA 3.1.0 times the true conditional arc at 20.58 ps.
      - high
      - The calculator times the arrival through the true conditional arc alone
        and merges the default arc's slew, as OpenSTA does.
-     - ``plan:opensta`` (release 2)
+     - the opensta check on tests/cases/conditional/aoi22xp5_a1.v (R, L, SL)
    * - The rise-only rule fails clean single-stage cells at the lightest load
        (fall-to-rise ratios of 15 to 21 %).
      - high
@@ -69,7 +73,8 @@ First set of cases
      - medium
      - OpenSTA reads one set of libraries per run; measured load models are
        held against transistor-level runs.
-     - ``plan:opensta`` (release 2)
+     - the opensta check, which reads the kit's files of one flavour per run;
+       ``plan:chains`` for the measured models
    * - Rows for parts not yet built could name an accuracy check and keep CI
        green on SIGNOFF OPEN.
      - medium
@@ -115,7 +120,7 @@ Second set of cases
      - The share is taken at the end threshold of the driver's edge: upper on
        a rising edge, lower on a falling edge. One rising and one falling
        stage delay are compared with ngspice.
-     - ``plan:calculator`` (release 2)
+     - ``plan:miller-load`` (release 2)
    * - The kit's cell netlists carry extracted RC (``PM_`` subcircuits and
        coupling capacitors), so the specification's 10 % median for extracted
        netlists applies, not the 25 % for plain ones.
@@ -124,3 +129,57 @@ Second set of cases
        against the kit will be read from signoff's report.json and gated at
        10 %.
      - kit-caps; ``plan:nldm-tables`` (release 4)
+
+Third set of cases
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 36 26
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Finding 11. AOI22xp5 R with A1 switching, A2 = 1, B1 = B2 = 0 at
+       2.88 fF: the true arc gives a fall slew of 42.20 ps, OpenSTA 43.29 ps
+       from the A2·B1'·B2 arc, whose ``when`` is false. MAJIxp5 with B = 1,
+       C = 0: 57.62 against 58.98 ps.
+     - high
+     - Arrival through the true conditional arc alone; slew the largest over
+       every arc, false ``when`` arcs included. At 20 ps input the MAJIxp5
+       figures recur (58.9828 ps); no input slew from 5 to 320 ps gives the
+       AOI22xp5 figures, and OpenSTA prints 43.2285 against 42.1356 ps at
+       20 ps, which the case uses.
+     - the opensta check on tests/cases/conditional/ (R, L, SL); the unit test
+       ``true_conditional_arc_carries_the_arrival_and_every_arc_the_slew``
+   * - Finding 13. yosys-abc crashes on a library without BUFx8 or INVx1 and
+       aborts without NAND2xp33; a cell that misses a gate is left out of its
+       library.
+     - medium
+     - Map with the ABC script ``+strash;map;topo``, which needs no buffer,
+       and fail a library without an inverter or a two-input NAND by name
+       before Yosys starts.
+     - the yosys-map tests: a library without BUFx8 maps and proves; without
+       INVx1 or NAND2xp33 it fails by name with no Yosys log
+   * - A generated 2000-instance netlist had 2834 of 26 552 figures more than
+       0.01 % off OpenSTA while every hand-written chain matched. OpenSTA's
+       delay calculation ignores constants: a pin that gates hold constant
+       still passes its slew on (NAND2xp33 g46_29, 38.84 against 34.73 ps),
+       while a pin tied to 1'b0 sets no slew (XNOR2xp5 g6_36). Its arrivals
+       skip an input that the constants leave with no say (OAI21xp5 g15_30
+       with A2 = 1: no arrival through A1).
+     - high
+     - Slews from every arc whatever the constants, except arcs from tied
+       pins; no arrival through an input that the constants make irrelevant.
+     - the opensta check on tests/cases/random/layered2000.v; the unit tests
+       ``tied_pins_set_no_slew_and_held_pins_do`` and
+       ``input_that_constants_leave_without_say_carries_no_arrival``
+   * - yosys-abc keeps a copy of each library under ``TMPDIR``, keyed by path
+       and modification second: a library rewritten within a second mapped to
+       a cell no longer in it.
+     - medium
+     - Each Yosys run of the check gets a fresh ``TMPDIR`` of its own under
+       build/.
+     - the yosys-map test
+       ``library_rewritten_within_a_second_maps_with_new_cells``

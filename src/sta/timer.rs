@@ -749,7 +749,8 @@ impl Timed {
 mod tests {
     use super::*;
     use crate::liberty::parser::parse;
-    use crate::sta::loads::LibertyLoads;
+    use crate::sta::LoadModel;
+    use crate::sta::loads::{LibertyLoads, ReportLoads};
     use crate::sta::sdc::parse_sdc;
     use crate::sta::verilog::parse_verilog;
 
@@ -1016,6 +1017,37 @@ library (handlib) {
         assert_eq!((load("R", Edge::Rise), load("R", Edge::Fall)), (2.5, 0.75));
         assert_eq!((load("E", Edge::Rise), load("E", Edge::Fall)), (1.5, 0.5));
         assert_eq!((load("C", Edge::Rise), load("C", Edge::Fall)), (1.25, 1.25));
+
+        // A driver of pin R sees the range ends, not the edge values
+        let netlist = "module l (a, y);\n  input a;\n  output y;\n  wire n1;\n  INVH u1 (.A(a), .Y(n1));\n  LOADS u2 (.R(n1), .E(a), .C(a), .Y(y));\nendmodule\n";
+        let timed = time(netlist, "").unwrap();
+        let driven = timed.timing.pin("u1/Y").unwrap().load_ff.unwrap();
+        assert_eq!((driven.rise, driven.fall), (2.5, 0.75));
+    }
+
+    #[test]
+    fn gate_and_switch_loads_come_from_the_pins_report() {
+        let folder = tempfile::tempdir().unwrap();
+        let path = folder.path().join("pins_R_tt.csv");
+        let header = "cell,pin,edge,c_switch_ff,switch_state,switch_output,c_gate_ff,gate_state,gate_output,c_miller_ff,c_low_ff,low_state,low_output";
+        let rows = [
+            "INVH,A,rise,0.6,-,switch,0.4,-,held-by-source,0.2,0.4,-,held-by-source",
+            "INVH,A,fall,0.7,-,switch,0.5,-,held-by-source,0.2,0.5,-,held-by-source",
+        ];
+        std::fs::write(&path, format!("{header}\n{}\n", rows.join("\n"))).unwrap();
+        let libraries = library();
+        let cell = &libraries[0].cells["INVH"];
+        for (model, rise, fall) in [(LoadModel::Gate, 0.4, 0.5), (LoadModel::Switch, 0.6, 0.7)] {
+            let loads = ReportLoads::read(&path, model).unwrap();
+            assert_eq!(loads.capacitance(cell, "A", Edge::Rise).unwrap(), rise, "{}", model.name());
+            assert_eq!(loads.capacitance(cell, "A", Edge::Fall).unwrap(), fall, "{}", model.name());
+        }
+        // A pin the report lacks, and a garbled report
+        let loads = ReportLoads::read(&path, LoadModel::Gate).unwrap();
+        let error = loads.capacitance(&libraries[0].cells["CND"], "A", Edge::Rise).unwrap_err().to_string();
+        assert!(error.contains("CND pin A"), "{error}");
+        std::fs::write(&path, format!("{header}\nINVH,A,rise,0.6\n")).unwrap();
+        assert!(ReportLoads::read(&path, LoadModel::Gate).is_err());
     }
 
     #[test]

@@ -1,8 +1,8 @@
 # ucslew
 
-ucslew measures the input pin capacitance of ASAP7 standard cells in ngspice, keeps the rising and the falling edge apart, and splits each value into a gate part and a Miller part. It writes the results as Liberty pin files that OpenSTA and Yosys read, and every number in them can be traced to the ngspice deck that produced it.
+ucslew measures the input pin capacitance of ASAP7 standard cells in ngspice, keeps the rising and the falling edge apart, and splits each value into a gate part and a Miller part. It writes the results as Liberty pin files that OpenSTA and Yosys read, and every number in them can be traced to the ngspice deck that produced it. A small delay calculator, `ucslew sta`, times gate-level netlists as OpenSTA does, with the kit's capacitances or ucslew's (doc/sta.md).
 
-The first release covers NAND3xp33, AOI22xp5, OAI21xp5, XNOR2xp5, MAJIxp5 and BUFx8, with INVx1 and NAND2xp33 added so that Yosys's ABC can map with the library. Each cell is measured in the R, L and SL flavours at the tt corner (0.70 V, 25 °C). The delay calculator, the threshold sensitivity, timing tables and the other corners come in later releases; `signoff/pending` lists every part not built yet.
+The first release covers NAND3xp33, AOI22xp5, OAI21xp5, XNOR2xp5, MAJIxp5 and BUFx8, with INVx1 and NAND2xp33 added so that Yosys's ABC can map with the library. Each cell is measured in the R, L and SL flavours at the tt corner (0.70 V, 25 °C). The calculator's `miller` load model, the transistor-level chains and ring, the threshold sensitivity, timing tables and the other corners come in later releases; `signoff/pending` lists every part not built yet.
 
 ## Setting up a fresh machine
 
@@ -20,7 +20,7 @@ The first command runs on the configuration embedded in the binary, which is the
 | Rust (cargo) | building ucslew; crates nom, clap and rayon as the specification names, all served by crates.io, so none was replaced |
 | libngspice (`/usr/local/lib/libngspice.so`, or `UCSLEW_LIBNGSPICE`) | the simulator pool |
 | ngspice | the direct re-runs of the checks, one `ngspice -b` process per deck |
-| OpenSTA (`sta`) and Yosys | reading every written library, through signoff |
+| OpenSTA (`sta`) and Yosys | reading every written library, through signoff; the opensta and yosys-map checks |
 | `signoff` | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
 | ASAP7 kit | cell netlists, BSIM-CMG model cards and OSDI model from `$PDK_ROOT/asap7`; the kit's Liberty and LEF from `$FLOW_HOME/platforms/asap7` |
 
@@ -29,9 +29,11 @@ The first command runs on the configuration embedded in the binary, which is the
 | command | does |
 |---|---|
 | `ucslew characterise` | measures every selected cell and writes the Liberty files and reports |
-| `ucslew check NAME` | runs one of the project's checks (`caps-rerun`, `miller-rerun`, `kit-caps`, `pending`) or `all` |
+| `ucslew sta NETLIST.v --lib FILE... --sdc FILE` | times a gate-level netlist: rise and fall arrival and slew at every pin, and the latest path (doc/sta.md) |
+| `ucslew check NAME` | runs one of the project's checks (`caps-rerun`, `miller-rerun`, `kit-caps`, `yosys-map`, `opensta`, `pending`) or `all` |
 | `ucslew deck HASH` | prints the deck behind a deck hash from a report |
 | `ucslew bench` | times the simulator pool against one `ngspice -b` process per point |
+| `make bench-sta` | times `ucslew sta` against OpenSTA on a generated netlist of 100 000 instances (doc/benchmark.md) |
 
 Every command takes `--config FILE`, `-j N` (workers; the default is the cores the process may use) and `--build DIR` (default `build`). `characterise`, `check` and `bench` also take `--flavours`, `--corners` and `--cells` as comma-separated lists.
 
@@ -67,6 +69,8 @@ Every assignment of the side inputs is a state. A state switches the output when
 | caps-rerun | every value written to the Liberty files and every per-state value of the report, against a fresh `ngspice -b` run of the same deck in its own process, with no cache | 5 % or 0.02 fF, the larger |
 | miller-rerun | C_miller of the report against C_switch − C_gate from the same direct runs | 5 % or 0.02 fF, the larger |
 | kit-caps | C_switch and C_low against the kit's capacitances and lower range ends, with a histogram per flavour | median 10 % per flavour, because the kit's cell netlists carry extracted RC |
+| yosys-map | Yosys maps tests/cases/map/adder_vote.v with each written library (`abc -liberty` with the script `+strash;map;topo`, which needs no buffer cell); every instance must be a cell of that library and a SAT proof must find the mapped netlist equal to the source; a library without an inverter or a two-input NAND fails by name before Yosys starts | exact |
+| opensta | the calculator under the `liberty` load model against OpenSTA 3.1.0 at every pin, both edges, arrival and slew, on the chains, the opened ring, the conditional-arc cases, a generated netlist and the Yosys-mapped design, with the kit's Liberty of each flavour | 1 % |
 | pending | no row of `signoff/pending` names an accuracy check that exists | none |
 
 A cell that fails to simulate is left out of its library, and `characterise` names it and exits with an error. An accuracy check that is missed fails CI. A cell whose figures miss one is to be left out of its library and listed in `signoff/pending` with its measured error until it passes.

@@ -44,4 +44,10 @@ It prints the wall time of each, the ratio of ucslew's time over OpenSTA's, the 
 
 ### Figures
 
-not run yet
+One run of `make bench-sta` on this machine (8 cores, other work running beside it), for commit 9a9b8a7:
+
+| instances | ucslew sta (s) | OpenSTA (s) | ucslew / OpenSTA | worst arrival, ucslew / OpenSTA (ps) |
+|---|---|---|---|---|
+| 100 000 | 11.304 | 13.259 | 0.852 | 12319.5793 / 12319.5791 |
+
+Both times include reading the four gzip Liberty files. A run of the same command at commit 933206f (its work tree held edits to the pending list and a test only), with the calculator's slews not yet following OpenSTA's rule for held pins, took 12.050 s against 11.945 s and ended its worst path at 12327.3242 ps; that difference led to the generated case in tests/cases/random/.

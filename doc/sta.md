@@ -1,0 +1,92 @@
+# Delay calculator
+
+`ucslew sta` times a gate-level netlist the way OpenSTA 3.1.0 times it with NLDM tables and lumped loads, so that you can then swap the receivers' capacitances for ucslew's measured ones and see what moves. It reads one structural Verilog module, one or more Liberty files and an SDC file, and gives every pin its rise and fall arrival and slew. Rise and fall are kept apart everywhere: in the loads, the tables and the arrivals.
+
+## Running it
+
+```sh
+ucslew sta NETLIST.v --lib FILE... --sdc FILE [--load-model liberty|gate|switch] [--caps REPORT.csv] [--path-only]
+```
+
+| input | form |
+|---|---|
+| `NETLIST.v` | one module: `input`, `output`, `wire` (scalar and bus), instances with named connections, `assign` of a net, a bit or `1'b0`/`1'b1`; what Yosys's `write_verilog -noattr -noexpr` writes |
+| `--lib` | Liberty files with the cells' tables, plain or gzip; a cell may be in one of them only |
+| `--sdc` | `set_input_transition [-rise] [-fall]`, `set_input_delay`, `set_load`, with `[all_inputs]`, `[all_outputs]`, `[get_ports {...}]` or a port name; values in the library's units (ps and fF for ASAP7) |
+| `--load-model` | where a receiving pin's capacitance comes from (below); `liberty` by default |
+| `--caps` | ucslew's pins report of the same flavour and corner (`build/reports/pins_<flavour>_<corner>.csv`), for `gate` and `switch` |
+| `--path-only` | print only the latest path, not the pin table |
+
+Give the same SDC file to OpenSTA. Anything outside the subset, such as an unknown command, a `-clock` option or a port that the netlist lacks, is an error with the file and line. So is a cell that no library holds, a pin that the cell lacks, an unconnected input, a net with two drivers and a garbled Liberty table. A combinational loop is an error that names the pins around it.
+
+## Output
+
+The pin table lists every pin in topological order: input ports, instance pins (`instance/PIN`) and output ports, with each edge's arrival and slew in ps and, for drivers, the load per edge in fF. A pin with no arrival (a constant, or a pin that no live arc reaches) shows `-`. The path report follows in the form of OpenSTA's `report_checks -unconstrained -fields {slew cap input_pins}`. From the R flavour at tt, on tests/cases/chains/nand3_fanout1.v:
+
+```
+pin          rise_arr_ps   rise_slew fall_arr_ps   fall_slew    rise_ff    fall_ff
+a                 0.0000     10.0000      0.0000     10.0000     0.6199     0.6196
+shape/A           0.0000     10.0000      0.0000     10.0000          -          -
+shape/Y           7.8741      8.1238      7.0226      6.5326     0.5163     0.5168
+driver/A          7.8741      8.1238      7.0226      6.5326          -          -
+driver/B               -           -           -           -          -          -
+...
+receiver1/Y      46.9312     42.5594     48.4160     57.6393     2.8800     2.8800
+y1               46.9312     42.5594     48.4160     57.6393          -          -
+
+Startpoint: a (input port)
+Endpoint: y1 (output port)
+...
+   2.8800   57.6393   32.1019   48.4160 v receiver1/Y (NAND3xp33_ASAP7_75t_R)
+            57.6393    0.0000   48.4160 v y1 (out)
+                                48.4160   data arrival time
+```
+
+## How it times
+
+| step | rule |
+|---|---|
+| loads | a rising edge on a net sees the sum of its receivers' rising-edge capacitances plus the port's `set_load`; a falling edge the falling ones |
+| delay and slew | the arc's `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` at the input pin's slew and the net's load, by bilinear interpolation in the template's variable order, extrapolated linearly from the end intervals outside the grid |
+| edges | positive unate keeps the edge, negative unate turns it, non-unate gives both |
+| arrival | the largest over the live arcs into the pin of the input's arrival plus the arc's delay |
+| slew | the largest over every arc into the pin (see below), taken apart from the arrival |
+| wires | no delay: a receiver has its driver's arrival and slew |
+
+The load models:
+
+| model | a receiving pin's capacitance on a rising (falling) edge |
+|---|---|
+| `liberty` | the upper end of `rise_capacitance_range` (`fall_capacitance_range`) where the pin has one, else `rise_capacitance` (`fall_capacitance`), else `capacitance`: what OpenSTA 3.1.0 uses for max analysis |
+| `gate` | C_gate of the pin and edge from ucslew's pins report |
+| `switch` | C_switch of the pin and edge from ucslew's pins report |
+
+Under `liberty`, what a library writes as the upper end of a range is what OpenSTA's setup timing uses; the edge values alone move nothing while a range is there.
+
+### Constants and conditional arcs
+
+Constants (`1'b0`, `1'b1`) are carried through the cells' functions first. Arrivals then follow OpenSTA 3.1.0's rules:
+
+| case | arrival |
+|---|---|
+| the arc's related pin is constant | none through the arc |
+| the constants leave the related pin with no say in the output (OAI21xp5 A1 when A2 = 1) | none through the pin's arcs |
+| the arc's `when` is false under the constants | none through the arc |
+| one of the arcs between two pins has a `when` that is true under the constants | through the true arcs alone, not the default arc |
+| the output is constant | none |
+
+Slews follow OpenSTA's delay calculation, which ignores the constants: every arc into a pin sets its slew, false `when` arcs and arcs from pins that gates hold constant included, at the slews that those pins carry. Only an arc from a pin tied straight to `1'b0` or `1'b1` sets no slew, since that pin has no driver. So on AOI22xp5 with A1 switching, A2 = 1 and B1 = B2 = 0, the fall slew at Y comes from the A2·B1'·B2 arc, whose `when` is false: 43.2285 ps against 42.1356 ps from the true arc, at 20 ps and 2.88 fF (tests/cases/conditional/). The check below compares slews only where a pin has an arrival, because OpenSTA reports a slew on constant pins too.
+
+## The opensta check
+
+`ucslew check opensta` (part of `ucslew check all`) runs the calculator under `liberty` and OpenSTA (`sta/arrivals.tcl`) on the same netlist, the kit's Liberty of one flavour at tt, and the same SDC, and compares at every pin both edges' arrival and slew. The bound is 1 % of OpenSTA's value, plus half a unit of its sixth decimal for rounding. The cases are written with R cell names and renamed for L and SL:
+
+| folder | cases |
+|---|---|
+| tests/cases/chains/ | a NAND3xp33 driving one and four NAND3xp33 A pins, and four mixed chains of 8 to 16 stages with fanouts 1 to 4 |
+| tests/cases/ring/ | the ring of the six specification cells, opened into a chain because OpenSTA breaks loops |
+| tests/cases/conditional/ | AOI22xp5 and MAJIxp5 with side inputs that make one `when` arc true |
+| tests/cases/random/ | a generated netlist of 2000 instances with tied and held inputs |
+| tests/cases/map/ | the map design as Yosys maps it with each written library, timed in that library's flavour |
+
+OpenSTA's Warning 1212 on the kit's SIMPLE library (timing groups from output pins of FAx1 and HAxp5, which the calculator drops too) is printed and named, and does not count against ucslew. Any other warning, an error line, a crash, a missing pin or a line that the check can't read fails it. The report is build/check/opensta/report.txt.
