@@ -14,7 +14,7 @@ use crate::spice::{DeckJob, Point};
 /// The deck template behind every capacitance point.
 pub const TEMPLATE: &str = include_str!("../../decks/pin_cap.sp");
 
-#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash)]
 pub enum Edge {
     Rise,
     Fall,
@@ -27,6 +27,13 @@ impl Edge {
         match self {
             Edge::Rise => "rise",
             Edge::Fall => "fall",
+        }
+    }
+
+    pub fn opposite(self) -> Edge {
+        match self {
+            Edge::Rise => Edge::Fall,
+            Edge::Fall => Edge::Rise,
         }
     }
 

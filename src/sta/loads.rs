@@ -7,7 +7,6 @@ use anyhow::{Context, Result, anyhow};
 
 use super::{Edge, LoadModel};
 use crate::liberty::timing::TimingCell;
-use crate::measure::cap;
 use crate::measure::report::read_pins;
 
 /// The capacitance that a receiving pin presents to an edge on its net, in fF.
@@ -47,10 +46,7 @@ impl ReportLoads {
         let figures = read_pins(path).with_context(|| format!("capacitance report for the {} load model", model.name()))?;
         let mut values = HashMap::new();
         for figure in figures {
-            let edge = match figure.edge {
-                cap::Edge::Rise => Edge::Rise,
-                cap::Edge::Fall => Edge::Fall,
-            };
+            let edge = figure.edge;
             let value = match model {
                 LoadModel::Gate => figure.gate.value_ff,
                 _ => figure.switch.value_ff,

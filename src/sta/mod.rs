@@ -6,7 +6,6 @@ pub mod sdc;
 pub mod timer;
 pub mod verilog;
 
-use std::fmt;
 use std::path::PathBuf;
 
 use anyhow::{Result, bail};
@@ -17,36 +16,8 @@ use sdc::{Constraints, read_sdc};
 use timer::Graph;
 use verilog::{Netlist, read_verilog};
 
-/// Signal edge at a pin.
-#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash)]
-pub enum Edge {
-    Rise,
-    Fall,
-}
-
-impl Edge {
-    pub const BOTH: [Edge; 2] = [Edge::Rise, Edge::Fall];
-
-    pub fn name(self) -> &'static str {
-        match self {
-            Edge::Rise => "rise",
-            Edge::Fall => "fall",
-        }
-    }
-
-    pub fn opposite(self) -> Edge {
-        match self {
-            Edge::Rise => Edge::Fall,
-            Edge::Fall => Edge::Rise,
-        }
-    }
-}
-
-impl fmt::Display for Edge {
-    fn fmt(&self, formatter: &mut fmt::Formatter<'_>) -> fmt::Result {
-        formatter.write_str(self.name())
-    }
-}
+/// Signal edge at a pin: the measurement's edge type.
+pub use crate::measure::cap::Edge;
 
 /// A figure per edge.
 #[derive(Debug, Clone, Copy, PartialEq, Default)]
