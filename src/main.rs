@@ -79,17 +79,38 @@ enum Command {
         #[arg(long)]
         sdc: PathBuf,
 
-        /// Receiver capacitance: liberty, gate or switch
+        /// Receiver capacitance: liberty, gate, switch or miller
         #[arg(long, default_value = "liberty")]
         load_model: String,
 
-        /// ucslew's pins report (for the gate and switch models)
+        /// ucslew's pins report (for the gate, switch and miller models)
         #[arg(long)]
         caps: Option<PathBuf>,
 
         /// Print only the latest path, not the pin table
         #[arg(long)]
         path_only: bool,
+    },
+    /// Period of a ring oscillator netlist: the sum of its stages' rise and fall delays
+    Ring {
+        /// Structural Verilog netlist holding one loop
+        netlist: PathBuf,
+
+        /// Liberty files with the cells' tables (plain or gzip)
+        #[arg(long = "lib", required = true, num_args = 1..)]
+        libraries: Vec<PathBuf>,
+
+        /// Constraints: set_load on any output port
+        #[arg(long)]
+        sdc: PathBuf,
+
+        /// Receiver capacitance: liberty, gate, switch or miller
+        #[arg(long, default_value = "liberty")]
+        load_model: String,
+
+        /// ucslew's pins report (for the gate, switch and miller models)
+        #[arg(long)]
+        caps: Option<PathBuf>,
     },
     /// Compare the simulator pool with one ngspice process per point
     Bench {
@@ -140,6 +161,17 @@ fn run(arguments: &Arguments) -> Result<bool> {
                 caps: caps.clone(),
             };
             ucslew::sta::run_cli(&design, *path_only)?;
+            Ok(true)
+        }
+        Command::Ring { netlist, libraries, sdc, load_model, caps } => {
+            let design = ucslew::sta::Design {
+                netlist: netlist.clone(),
+                libraries: libraries.clone(),
+                sdc: sdc.clone(),
+                load_model: ucslew::sta::LoadModel::parse(load_model)?,
+                caps: caps.clone(),
+            };
+            ucslew::sta::ring_cli(&design)?;
             Ok(true)
         }
         Command::Bench { filter } => {

@@ -5,6 +5,7 @@ pub mod direct;
 pub mod kit_caps;
 pub mod opensta;
 pub mod pending;
+pub mod spice_paths;
 pub mod yosys_map;
 
 use std::fs;

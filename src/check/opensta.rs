@@ -46,8 +46,13 @@ pub struct OpenstaCase {
 
 /// Every chain and ring netlist with its same-stem SDC, sorted by folder and name.
 pub fn chain_cases(root: &Path) -> Result<Vec<OpenstaCase>> {
+    chain_cases_in(root, &CHAIN_FOLDERS)
+}
+
+/// Every netlist with its same-stem SDC in the given folders below the root.
+pub fn chain_cases_in(root: &Path, folders: &[&str]) -> Result<Vec<OpenstaCase>> {
     let mut cases = Vec::new();
-    for folder in CHAIN_FOLDERS {
+    for folder in folders {
         let folder = root.join(folder);
         let entries = fs::read_dir(&folder).with_context(|| format!("cannot list {}", folder.display()))?;
         let mut netlists = Vec::new();

@@ -1,7 +1,9 @@
 // Static delay calculator
 
 pub mod loads;
+pub mod miller;
 pub mod report;
+pub mod ring;
 pub mod sdc;
 pub mod timer;
 pub mod verilog;
@@ -10,10 +12,13 @@ use std::path::PathBuf;
 
 use anyhow::{Result, bail};
 
+use crate::kit::header::Header;
 use crate::liberty::timing::TimingLibrary;
 use loads::{LibertyLoads, Loads, ReportLoads};
+use miller::{MillerCaps, Thresholds};
+use ring::RingTiming;
 use sdc::{Constraints, read_sdc};
-use timer::Graph;
+use timer::{Cut, Graph, Timed};
 use verilog::{Netlist, read_verilog};
 
 /// Signal edge at a pin: the measurement's edge type.
@@ -51,23 +56,27 @@ pub enum LoadModel {
     Gate,
     /// C_switch from ucslew's pins report.
     Switch,
+    /// C_gate plus the share of C_miller that each receiver's output has
+    /// swung when its driver crosses its end threshold.
+    Miller,
 }
 
 impl LoadModel {
-    pub const ALL: [LoadModel; 3] = [LoadModel::Liberty, LoadModel::Gate, LoadModel::Switch];
+    pub const ALL: [LoadModel; 4] = [LoadModel::Liberty, LoadModel::Gate, LoadModel::Switch, LoadModel::Miller];
 
     pub fn name(self) -> &'static str {
         match self {
             LoadModel::Liberty => "liberty",
             LoadModel::Gate => "gate",
             LoadModel::Switch => "switch",
+            LoadModel::Miller => "miller",
         }
     }
 
     pub fn parse(text: &str) -> Result<LoadModel> {
         match LoadModel::ALL.iter().find(|model| model.name() == text) {
             Some(model) => Ok(*model),
-            None => bail!("unknown load model '{text}' (liberty, gate or switch)"),
+            None => bail!("unknown load model '{text}' (liberty, gate, switch or miller)"),
         }
     }
 }
@@ -119,46 +128,95 @@ pub struct Design {
     pub libraries: Vec<PathBuf>,
     pub sdc: PathBuf,
     pub load_model: LoadModel,
-    /// ucslew's pins report, for the gate and switch models.
+    /// ucslew's pins report, for the gate, switch and miller models.
     pub caps: Option<PathBuf>,
 }
 
-/// Reads a design's files and builds the model's loads.
-fn read_design(design: &Design) -> Result<(Netlist, Vec<TimingLibrary>, Constraints, Box<dyn Loads>)> {
+/// How receivers load their nets in a run.
+enum Receivers {
+    Fixed(Box<dyn Loads>),
+    Miller(MillerCaps, Thresholds),
+}
+
+/// A design read from its files.
+struct ReadDesign {
+    netlist: Netlist,
+    libraries: Vec<TimingLibrary>,
+    constraints: Constraints,
+    receivers: Receivers,
+}
+
+impl ReadDesign {
+    /// Times the graph, with the loop opened at a cut where there is one.
+    fn time(&self, graph: &Graph, cut: Option<&Cut>) -> Result<Timed> {
+        match &self.receivers {
+            Receivers::Fixed(loads) => {
+                let net_loads = graph.net_loads(&self.constraints, loads.as_ref())?;
+                graph.time_with(&self.constraints, &net_loads, cut)
+            }
+            Receivers::Miller(caps, thresholds) => {
+                Ok(miller::time_miller(graph, &self.constraints, caps, thresholds, cut)?.0)
+            }
+        }
+    }
+}
+
+/// Reads a design's files and the model's capacitances.
+fn read_design(design: &Design) -> Result<ReadDesign> {
     if design.libraries.is_empty() {
         bail!("no Liberty file given");
     }
     let netlist = read_verilog(&design.netlist)?;
     let libraries = design.libraries.iter().map(|path| TimingLibrary::read(path)).collect::<Result<Vec<_>>>()?;
     let constraints = read_sdc(&design.sdc, &netlist)?;
-    let loads: Box<dyn Loads> = match (design.load_model, &design.caps) {
-        (LoadModel::Liberty, None) => Box::new(LibertyLoads),
+    let receivers = match (design.load_model, &design.caps) {
+        (LoadModel::Liberty, None) => Receivers::Fixed(Box::new(LibertyLoads)),
         (LoadModel::Liberty, Some(path)) => {
-            bail!("--caps {} is read only by the gate and switch load models", path.display())
+            bail!("--caps {} is read only by the gate, switch and miller load models", path.display())
         }
-        (model, Some(path)) => Box::new(ReportLoads::read(path, model)?),
+        (LoadModel::Miller, Some(path)) => {
+            // Thresholds of the first library, which holds the tables' measurement
+            let header = Header::read(&design.libraries[0])?;
+            Receivers::Miller(MillerCaps::read(path)?, Thresholds::from_header(&header))
+        }
+        (model, Some(path)) => Receivers::Fixed(Box::new(ReportLoads::read(path, model)?)),
         (model, None) => bail!("the {} load model needs ucslew's pins report (--caps)", model.name()),
     };
-    Ok((netlist, libraries, constraints, loads))
+    Ok(ReadDesign { netlist, libraries, constraints, receivers })
 }
 
 /// Times a design: rise and fall arrival and slew at every pin.
 pub fn time_design(design: &Design) -> Result<Timing> {
-    let (netlist, libraries, constraints, loads) = read_design(design)?;
-    let graph = Graph::build(&netlist, &libraries)?;
-    Ok(graph.time(&constraints, loads.as_ref())?.timing)
+    let read = read_design(design)?;
+    let graph = Graph::build(&read.netlist, &read.libraries)?;
+    Ok(read.time(&graph, None)?.timing)
+}
+
+/// Times a ring: the period as the sum of its stages' rise and fall delays.
+pub fn time_ring(design: &Design) -> Result<RingTiming> {
+    let read = read_design(design)?;
+    let graph = Graph::build(&read.netlist, &read.libraries)?;
+    ring::ring_timing(&graph, &|cut| read.time(&graph, Some(cut)))
 }
 
 /// `ucslew sta`: prints the pin table (unless `path_only`) and the latest path.
 pub fn run_cli(design: &Design, path_only: bool) -> Result<()> {
-    let (netlist, libraries, constraints, loads) = read_design(design)?;
-    let graph = Graph::build(&netlist, &libraries)?;
-    let timed = graph.time(&constraints, loads.as_ref())?;
+    let read = read_design(design)?;
+    let graph = Graph::build(&read.netlist, &read.libraries)?;
+    let timed = read.time(&graph, None)?;
     if !path_only {
         println!("Load model: {}\n", design.load_model.name());
         print!("{}", report::pin_table(&timed.timing));
         println!();
     }
     print!("{}", report::path_report(&timed));
+    Ok(())
+}
+
+/// `ucslew ring`: prints the stages and the period.
+pub fn ring_cli(design: &Design) -> Result<()> {
+    let timing = time_ring(design)?;
+    println!("Load model: {}\n", design.load_model.name());
+    print!("{}", ring::report(&timing));
     Ok(())
 }

@@ -5,6 +5,7 @@ use std::collections::{BTreeMap, HashMap};
 use anyhow::{Context, Result, anyhow, bail};
 
 use super::loads::Loads;
+use super::miller::{MillerCaps, Thresholds};
 use super::sdc::Constraints;
 use super::verilog::{Connection, Netlist, PortDirection};
 use super::{Edge, EdgeTiming, PerEdge, PinTiming, Timing};
@@ -54,6 +55,21 @@ struct Placed<'a> {
     outputs: Vec<usize>,
     /// Input pins tied straight to a constant in the instance line.
     tied: BTreeMap<String, bool>,
+}
+
+/// What the constants leave of an instance: known inputs, free inputs, and
+/// the function of the output pin in question.
+struct InstanceState {
+    known: BTreeMap<String, bool>,
+    free: Vec<String>,
+    function: Option<Expression>,
+}
+
+/// Where a loop is opened: the node and the timing it takes.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Cut {
+    pub node: usize,
+    pub timing: PerEdge<EdgeTiming>,
 }
 
 /// The step that set an arrival, for the path report.
@@ -271,11 +287,13 @@ impl<'a> Graph<'a> {
     }
 
     /// Successors of a node: the receivers of the net it drives, or the
-    /// outputs of its instance.
-    fn successors(&self, node: usize) -> Vec<usize> {
+    /// outputs of its instance. A cut node has no predecessor.
+    fn successors(&self, node: usize, cut: Option<usize>) -> Vec<usize> {
         match &self.nodes[node].kind {
             Kind::InputPort | Kind::CellOutput { .. } => match self.nodes[node].net {
-                Some(net) if self.nets[net].driver == Some(Driver::Node(node)) => self.nets[net].receivers.clone(),
+                Some(net) if self.nets[net].driver == Some(Driver::Node(node)) => {
+                    self.nets[net].receivers.iter().copied().filter(|&next| Some(next) != cut).collect()
+                }
                 _ => Vec::new(),
             },
             Kind::CellInput { instance } => self.instances[*instance].outputs.clone(),
@@ -284,9 +302,17 @@ impl<'a> Graph<'a> {
     }
 
     /// Nodes in topological order; a loop is an error naming its pins.
-    fn order(&self) -> Result<Vec<usize>> {
+    fn order(&self, cut: Option<usize>) -> Result<Vec<usize>> {
+        self.order_or_loop(cut)?.map_err(|pins| {
+            let names: Vec<&str> = pins.iter().map(|&node| self.nodes[node].name.as_str()).collect();
+            anyhow!("{}: combinational loop through {}", self.origin, names.join(" -> "))
+        })
+    }
+
+    /// Nodes in topological order, or the nodes of a loop in loop order.
+    fn order_or_loop(&self, cut: Option<usize>) -> Result<std::result::Result<Vec<usize>, Vec<usize>>> {
         let count = self.nodes.len();
-        let successors: Vec<Vec<usize>> = (0..count).map(|node| self.successors(node)).collect();
+        let successors: Vec<Vec<usize>> = (0..count).map(|node| self.successors(node, cut)).collect();
         let mut incoming = vec![0usize; count];
         for list in &successors {
             for &next in list {
@@ -305,7 +331,7 @@ impl<'a> Graph<'a> {
             }
         }
         if order.len() == count {
-            return Ok(order);
+            return Ok(Ok(order));
         }
 
         // Strip leftover nodes that lead nowhere, so every one left is on or before a loop
@@ -327,8 +353,7 @@ impl<'a> Graph<'a> {
         let mut node = (0..count).find(|&node| left[node]).expect("a node on a loop");
         loop {
             if let Some(&start) = seen.get(&node) {
-                let pins: Vec<&str> = walk[start..].iter().map(|&node: &usize| self.nodes[node].name.as_str()).collect();
-                bail!("{}: combinational loop through {}", self.origin, pins.join(" -> "));
+                return Ok(Err(walk[start..].to_vec()));
             }
             seen.insert(node, walk.len());
             walk.push(node);
@@ -338,15 +363,12 @@ impl<'a> Graph<'a> {
 
     /// Times every pin.
     pub fn time(&self, constraints: &Constraints, loads: &dyn Loads) -> Result<Timed> {
-        let order = self.order()?;
-        let count = self.nodes.len();
-        let mut constant: Vec<Option<bool>> = vec![None; count];
-        let mut timing: Vec<PerEdge<Option<EdgeTiming>>> = vec![PerEdge::default(); count];
-        let mut steps: Vec<PerEdge<Option<Step>>> = vec![PerEdge::default(); count];
-        let mut load_ff: Vec<Option<PerEdge<f64>>> = vec![None; count];
-        let mut slews: Vec<PerEdge<f64>> = vec![PerEdge::default(); count];
+        let net_load = self.net_loads(constraints, loads)?;
+        self.time_with(constraints, &net_load, None)
+    }
 
-        // Loads of each driven net
+    /// Load of each net per edge: its receivers' capacitance under a model plus port loads.
+    pub fn net_loads(&self, constraints: &Constraints, loads: &dyn Loads) -> Result<Vec<PerEdge<f64>>> {
         let mut net_load: Vec<PerEdge<f64>> = vec![PerEdge::default(); self.nets.len()];
         for (index, net) in self.nets.iter().enumerate() {
             for edge in Edge::BOTH {
@@ -365,9 +387,35 @@ impl<'a> Graph<'a> {
                 net_load[index].set(edge, total);
             }
         }
+        Ok(net_load)
+    }
+
+    /// Times every pin with given net loads. A cut node takes the given timing
+    /// in place of its driver's, which opens a loop there.
+    pub fn time_with(&self, constraints: &Constraints, net_load: &[PerEdge<f64>], cut: Option<&Cut>) -> Result<Timed> {
+        let order = self.order(cut.map(|cut| cut.node))?;
+        let count = self.nodes.len();
+        let mut constant: Vec<Option<bool>> = vec![None; count];
+        let mut timing: Vec<PerEdge<Option<EdgeTiming>>> = vec![PerEdge::default(); count];
+        let mut steps: Vec<PerEdge<Option<Step>>> = vec![PerEdge::default(); count];
+        let mut load_ff: Vec<Option<PerEdge<f64>>> = vec![None; count];
+        let mut slews: Vec<PerEdge<f64>> = vec![PerEdge::default(); count];
+        if net_load.len() != self.nets.len() {
+            bail!("{}: {} net loads for {} nets", self.origin, net_load.len(), self.nets.len());
+        }
 
         for &node in &order {
             let current = &self.nodes[node];
+            if let Some(cut) = cut
+                && cut.node == node
+            {
+                timing[node] = PerEdge { rise: Some(cut.timing.rise), fall: Some(cut.timing.fall) };
+                slews[node] = PerEdge { rise: cut.timing.rise.slew_ps, fall: cut.timing.fall.slew_ps };
+                for edge in Edge::BOTH {
+                    steps[node].set(edge, Some(Step { from: None, delay_ps: cut.timing.get(edge).arrival_ps }));
+                }
+                continue;
+            }
             match &current.kind {
                 Kind::InputPort => {
                     let mut value = PerEdge::default();
@@ -423,7 +471,166 @@ impl<'a> Graph<'a> {
             cells: self.nodes.iter().map(|node| self.cell_label(node)).collect(),
             outputs: self.nodes.iter().map(|node| node.kind == Kind::OutputPort).collect(),
             arrivals: timing,
+            slews,
+            constants: constant,
         })
+    }
+
+    /// The single loop of a ring, opened at the loop input of the first stage
+    /// in netlist order; None when the netlist has no loop, and an error when
+    /// it has more than one.
+    pub fn ring_loop(&self) -> Result<Option<RingLoop>> {
+        let cycle = match self.order_or_loop(None)? {
+            Ok(_) => return Ok(None),
+            Err(cycle) => cycle,
+        };
+
+        // Pair each loop input with its instance's output
+        let mut stages = Vec::new();
+        for (position, &node) in cycle.iter().enumerate() {
+            if let Kind::CellInput { instance } = self.nodes[node].kind {
+                let output = cycle[(position + 1) % cycle.len()];
+                if self.nodes[output].kind != (Kind::CellOutput { instance }) {
+                    bail!("{}: the loop through {} leaves its instance by no output", self.origin, self.nodes[node].name);
+                }
+                stages.push(RingStage { instance, input: node, output });
+            }
+        }
+        let first = (0..stages.len()).min_by_key(|&index| stages[index].instance).expect("a loop holds a stage");
+        stages.rotate_left(first);
+        let cut = stages[0].input;
+        if let Err(cycle) = self.order_or_loop(Some(cut))? {
+            let names: Vec<&str> = cycle.iter().map(|&node| self.nodes[node].name.as_str()).collect();
+            bail!("{}: a second loop, through {}; a ring has one", self.origin, names.join(" -> "));
+        }
+        Ok(Some(RingLoop { cut, stages }))
+    }
+
+    /// Name of a node.
+    pub fn node_name(&self, node: usize) -> &str {
+        &self.nodes[node].name
+    }
+
+    /// Instance name and cell of a stage.
+    pub fn stage_label(&self, stage: &RingStage) -> (String, String) {
+        let placed = &self.instances[stage.instance];
+        (placed.name.clone(), placed.cell.name.clone())
+    }
+
+    /// Whether a stage inverts its loop input under the constants of a timed run.
+    pub fn stage_inverts(&self, stage: &RingStage, timed: &Timed) -> Result<bool> {
+        let placed = &self.instances[stage.instance];
+        let output_pin = &self.nodes[stage.output].pin;
+        let loop_pin = self.nodes[stage.input].pin.clone();
+        let function = placed.cell.pins[output_pin]
+            .function
+            .as_ref()
+            .ok_or_else(|| anyhow!("{}: cell {} pin {output_pin} has no function", self.origin, placed.cell.name))?;
+        let expression = Expression::parse(function)?;
+        let mut values = BTreeMap::new();
+        for &input in &placed.inputs {
+            if input == stage.input {
+                continue;
+            }
+            let pin = self.nodes[input].pin.clone();
+            match timed.constants[input] {
+                Some(value) => {
+                    values.insert(pin, value);
+                }
+                None => bail!(
+                    "{}: ring stage {} has the free input {pin}; a ring stage's side inputs must be constant",
+                    self.origin,
+                    placed.name
+                ),
+            }
+        }
+        values.insert(loop_pin.clone(), false);
+        let low = expression.evaluate(&values)?;
+        values.insert(loop_pin, true);
+        let high = expression.evaluate(&values)?;
+        if low == high {
+            bail!("{}: ring stage {} holds its output at {} whatever its loop input", self.origin, placed.name, u8::from(low));
+        }
+        Ok(low)
+    }
+
+    /// Net loads under the miller model from one timed run: each receiver adds
+    /// C_gate plus the share of C_miller that its own output has swung when the
+    /// driver crosses its end threshold. A receiver's output timing is its own
+    /// arc's at the driver's slew and the load its output drove in the run.
+    pub fn miller_loads(
+        &self,
+        constraints: &Constraints,
+        timed: &Timed,
+        net_load: &[PerEdge<f64>],
+        caps: &MillerCaps,
+        thresholds: &Thresholds,
+    ) -> Result<Vec<PerEdge<f64>>> {
+        let mut loads = vec![PerEdge::default(); self.nets.len()];
+        for (index, net) in self.nets.iter().enumerate() {
+            let driver = match net.driver {
+                Some(Driver::Node(driver)) => Some(driver),
+                _ => None,
+            };
+            for edge in Edge::BOTH {
+                let mut total = 0.0;
+                for &receiver in &net.receivers {
+                    let node = &self.nodes[receiver];
+                    let instance = match &node.kind {
+                        Kind::CellInput { instance } => *instance,
+                        Kind::OutputPort => {
+                            total += constraints.load.get(&node.name).copied().unwrap_or(0.0);
+                            continue;
+                        }
+                        _ => continue,
+                    };
+                    let placed = &self.instances[instance];
+                    let (gate, miller) =
+                        caps.split(placed.cell, &node.pin, edge).with_context(|| format!("load of {}", node.name))?;
+                    let share = match driver {
+                        Some(driver) => self.receiver_share(placed, receiver, edge, timed.slew(driver, edge), timed, net_load, thresholds)?,
+                        None => 1.0,
+                    };
+                    total += gate + share * miller;
+                }
+                loads[index].set(edge, total);
+            }
+        }
+        Ok(loads)
+    }
+
+    /// The largest share of its swing that a receiver's output has made when
+    /// its driver crosses the end threshold of an edge; 0 when no arc carries it.
+    #[allow(clippy::too_many_arguments)]
+    fn receiver_share(
+        &self,
+        placed: &Placed,
+        receiver: usize,
+        edge: Edge,
+        driver_slew: f64,
+        timed: &Timed,
+        net_load: &[PerEdge<f64>],
+        thresholds: &Thresholds,
+    ) -> Result<f64> {
+        let mut share: f64 = 0.0;
+        for &output in &placed.outputs {
+            let pin_name = &self.nodes[output].pin;
+            let state = self.instance_state(placed, pin_name, &timed.constants)?;
+            if let Some(expression) = &state.function
+                && settle(expression, &state.known, &state.free)?.is_some()
+            {
+                continue;
+            }
+            let load = self.nodes[output].net.map(|net| net_load[net]).unwrap_or_default();
+            for arc in self.arcs_carrying(placed, pin_name, receiver, &state, &timed.constants)? {
+                for output_edge in output_edges(arc.sense, edge) {
+                    let delay = table(arc, output_edge, true)?.lookup(driver_slew, load.get(output_edge));
+                    let slew = table(arc, output_edge, false)?.lookup(driver_slew, load.get(output_edge));
+                    share = share.max(thresholds.swung_share(driver_slew, edge, delay, slew, output_edge));
+                }
+            }
+        }
+        Ok(share)
     }
 
     /// Cell name of an instance pin, "in" or "out" for a port.
@@ -503,8 +710,81 @@ impl<'a> Graph<'a> {
             || node.net.is_some_and(|net| matches!(self.nets[net].driver, Some(Driver::Constant(_))))
     }
 
+    /// Constant inputs of an instance, its free inputs, and an output pin's function.
+    fn instance_state(&self, placed: &Placed, pin_name: &str, constant: &[Option<bool>]) -> Result<InstanceState> {
+        let origin = &self.origin;
+        let mut known: BTreeMap<String, bool> = BTreeMap::new();
+        let mut free = Vec::new();
+        for &input in &placed.inputs {
+            let name = &self.nodes[input].pin;
+            match constant[input] {
+                Some(value) => {
+                    known.insert(name.clone(), value);
+                }
+                None => free.push(name.clone()),
+            }
+        }
+        let function = match &placed.cell.pins[pin_name].function {
+            Some(function) => Some(Expression::parse(function).with_context(|| {
+                format!("{origin}:{}: function of {}/{pin_name} ({})", placed.line, placed.name, placed.cell.name)
+            })?),
+            None => None,
+        };
+        Ok(InstanceState { known, free, function })
+    }
+
+    /// The arcs from one input to an output that carry an arrival under the
+    /// constants: none from a constant input or one that the constants leave
+    /// with no say; else the true conditional arcs alone where there is one,
+    /// or every arc whose `when` is not false.
+    fn arcs_carrying<'c>(
+        &self,
+        placed: &Placed<'c>,
+        pin_name: &str,
+        input: usize,
+        state: &InstanceState,
+        constant: &[Option<bool>],
+    ) -> Result<Vec<&'c TimingArc>> {
+        let origin = &self.origin;
+        let related = self.nodes[input].pin.as_str();
+        if constant[input].is_some() {
+            return Ok(Vec::new());
+        }
+        if let Some(expression) = &state.function
+            && !depends_on(expression, &state.known, &state.free, related)?
+        {
+            return Ok(Vec::new());
+        }
+        let mut arcs = Vec::new();
+        for arc in placed.cell.pins[pin_name].arcs.iter().filter(|arc| arc.related_pin == related) {
+            if arc.timing_type != "combinational" {
+                bail!(
+                    "{origin}:{}: cell {} pin {pin_name} has a {} arc from {related}, which the calculator does not time",
+                    placed.line,
+                    placed.cell.name,
+                    arc.timing_type
+                );
+            }
+            let when = match &arc.when {
+                None => None,
+                Some(when) => {
+                    let expression = Expression::parse(when).with_context(|| {
+                        format!("{origin}:{}: when of an arc of cell {} ({when})", placed.line, placed.cell.name)
+                    })?;
+                    settle(&expression, &state.known, &state.free)?
+                }
+            };
+            arcs.push((arc, when));
+        }
+        let any_true = arcs.iter().any(|(_, when)| *when == Some(true));
+        Ok(arcs
+            .into_iter()
+            .filter(|(_, when)| if any_true { *when == Some(true) } else { *when != Some(false) })
+            .map(|(arc, _)| arc)
+            .collect())
+    }
+
     /// Arrival, slew and constant value of one instance output.
-    #[allow(clippy::type_complexity)]
     fn time_output(
         &self,
         placed: &Placed,
@@ -516,94 +796,37 @@ impl<'a> Graph<'a> {
     ) -> Result<(PerEdge<Option<EdgeTiming>>, PerEdge<Option<Step>>, Option<bool>)> {
         let origin = &self.origin;
         let pin_name = &self.nodes[node].pin;
-        let pin = &placed.cell.pins[pin_name];
-
-        // Constant inputs of the instance
-        let mut known: BTreeMap<String, bool> = BTreeMap::new();
-        let mut inputs_by_pin: BTreeMap<&str, usize> = BTreeMap::new();
-        for &input in &placed.inputs {
-            let name = self.nodes[input].pin.as_str();
-            inputs_by_pin.insert(name, input);
-            if let Some(value) = constant[input] {
-                known.insert(name.to_string(), value);
-            }
-        }
-        let free: Vec<String> = inputs_by_pin.keys().filter(|name| !known.contains_key(**name)).map(|name| name.to_string()).collect();
+        let state = self.instance_state(placed, pin_name, constant)?;
 
         // Fold the function over the constants
-        let function = match &pin.function {
-            Some(function) => Some(Expression::parse(function).with_context(|| {
-                format!("{origin}:{}: function of {}/{pin_name} ({})", placed.line, placed.name, placed.cell.name)
-            })?),
-            None => None,
-        };
-        if let Some(expression) = &function
-            && let Some(value) = settle(expression, &known, &free)?
+        if let Some(expression) = &state.function
+            && let Some(value) = settle(expression, &state.known, &state.free)?
         {
             return Ok((PerEdge::default(), PerEdge::default(), Some(value)));
         }
 
-        // Group arcs by related pin
-        let mut groups: BTreeMap<&str, Vec<&TimingArc>> = BTreeMap::new();
-        for arc in &pin.arcs {
-            if arc.timing_type != "combinational" {
+        // Refuse an arc from a pin the cell lacks; OpenSTA drops an arc from an
+        // output pin (its Warning 1212), and so does this
+        for arc in &placed.cell.pins[pin_name].arcs {
+            if !placed.cell.pins.contains_key(&arc.related_pin) {
                 bail!(
-                    "{origin}:{}: cell {} pin {pin_name} has a {} arc from {}, which the calculator does not time",
+                    "{origin}:{}: cell {} has an arc from {}, which is not one of its pins",
                     placed.line,
                     placed.cell.name,
-                    arc.timing_type,
                     arc.related_pin
                 );
             }
-            groups.entry(arc.related_pin.as_str()).or_default().push(arc);
         }
 
         let mut value: PerEdge<Option<EdgeTiming>> = PerEdge::default();
         let mut best_arrival: PerEdge<Option<(f64, Step)>> = PerEdge::default();
-        for (related, arcs) in groups {
-            let Some(&input) = inputs_by_pin.get(related) else {
-                // OpenSTA drops an arc from an output pin (its Warning 1212), and so does this
-                if placed.cell.pins.get(related).is_some_and(|other| other.direction == Direction::Output) {
-                    continue;
-                }
-                bail!("{origin}:{}: cell {} has an arc from {related}, which is not one of its pins", placed.line, placed.cell.name);
-            };
-            if constant[input].is_some() {
-                continue;
-            }
-            // An input that the constants leave with no say in the output carries no arrival
-            if let Some(expression) = &function
-                && !depends_on(expression, &known, &free, related)?
-            {
-                continue;
-            }
-
-            // Sort the arcs by their when condition under the constants
-            let mut states = Vec::with_capacity(arcs.len());
-            for arc in &arcs {
-                let state = match &arc.when {
-                    None => None,
-                    Some(when) => {
-                        let expression = Expression::parse(when).with_context(|| {
-                            format!("{origin}:{}: when of an arc of cell {} ({when})", placed.line, placed.cell.name)
-                        })?;
-                        settle(&expression, &known, &free)?
-                    }
-                };
-                states.push(state);
-            }
-            let any_true = states.contains(&Some(true));
-            for (arc, state) in arcs.iter().zip(&states) {
-                // A true conditional arc carries the arrival alone
-                let carries_arrival = if any_true { *state == Some(true) } else { *state != Some(false) };
-                if !carries_arrival {
-                    continue;
-                }
+        for &input in &placed.inputs {
+            for arc in self.arcs_carrying(placed, pin_name, input, &state, constant)? {
                 for input_edge in Edge::BOTH {
                     let Some(incoming) = timing[input].get(input_edge) else { continue };
                     for output_edge in output_edges(arc.sense, input_edge) {
                         let delay_table = table(arc, output_edge, true).with_context(|| {
-                            format!("{origin}:{}: cell {} arc {related} to {pin_name}", placed.line, placed.cell.name)
+                            format!("{origin}:{}: cell {} arc {} to {pin_name}", placed.line, placed.cell.name, arc.related_pin)
                         })?;
                         let delay = delay_table.lookup(slews[input].get(input_edge), load.get(output_edge));
                         let arrival = incoming.arrival_ps + delay;
@@ -689,6 +912,23 @@ pub struct Timed {
     cells: Vec<String>,
     outputs: Vec<bool>,
     arrivals: Vec<PerEdge<Option<EdgeTiming>>>,
+    slews: Vec<PerEdge<f64>>,
+    constants: Vec<Option<bool>>,
+}
+
+/// A ring's loop: its stages in loop order, opened at the first stage's input.
+#[derive(Debug, Clone, PartialEq)]
+pub struct RingLoop {
+    pub cut: usize,
+    pub stages: Vec<RingStage>,
+}
+
+/// One stage of a ring: its instance, loop input node and output node.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct RingStage {
+    pub instance: usize,
+    pub input: usize,
+    pub output: usize,
 }
 
 /// One point of a path: pin, cell label, edge, incremental delay and arrival.
@@ -702,6 +942,16 @@ pub struct PathPoint {
 }
 
 impl Timed {
+    /// Slew of a node's edge, whether or not it has an arrival.
+    pub fn slew(&self, node: usize, edge: Edge) -> f64 {
+        self.slews[node].get(edge)
+    }
+
+    /// Delay of the arc that set a node's arrival on an edge.
+    pub fn step_delay(&self, node: usize, edge: Edge) -> Option<f64> {
+        self.steps[node].get(edge).map(|step| step.delay_ps)
+    }
+
     /// The path to the latest arrival at an output port, start first.
     pub fn worst_path(&self) -> Option<Vec<PathPoint>> {
         // Find the latest output edge; the first in order wins a tie
@@ -881,6 +1131,21 @@ library (handlib) {
       }
     }
   }
+  cell (FAST) {
+    pin (A) { direction : input; capacitance : 1.0; }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        cell_rise (scalar) { values ("2"); }
+        cell_fall (scalar) { values ("2"); }
+        rise_transition (scalar) { values ("40"); }
+        fall_transition (scalar) { values ("40"); }
+      }
+    }
+  }
   cell (LOADS) {
     pin (R) { direction : input; capacitance : 1.0; rise_capacitance : 1.5; fall_capacitance : 0.5;
               rise_capacitance_range (1.0, 2.5); fall_capacitance_range (0.25, 0.75); }
@@ -1023,6 +1288,46 @@ library (handlib) {
         let timed = time(netlist, "").unwrap();
         let driven = timed.timing.pin("u1/Y").unwrap().load_ff.unwrap();
         assert_eq!((driven.rise, driven.fall), (2.5, 0.75));
+    }
+
+    #[test]
+    fn miller_load_by_hand() {
+        use crate::sta::miller::{MillerCaps, Thresholds, time_miller};
+        let folder = tempfile::tempdir().unwrap();
+        let path = folder.path().join("pins.csv");
+        let header = "cell,pin,edge,c_switch_ff,switch_state,switch_output,c_gate_ff,gate_state,gate_output,c_miller_ff,c_low_ff,low_state,low_output";
+        let rows = [
+            "FAST,A,rise,3.0,-,switch,1.0,-,held-by-source,2.0,1.0,-,held-by-source",
+            "FAST,A,fall,3.5,-,switch,1.5,-,held-by-source,2.0,1.5,-,held-by-source",
+            "INVH,A,rise,2.0,-,switch,2.0,-,held-by-source,0.0,2.0,-,held-by-source",
+            "INVH,A,fall,3.0,-,switch,3.0,-,held-by-source,0.0,3.0,-,held-by-source",
+        ];
+        std::fs::write(&path, format!("{header}\n{}\n", rows.join("\n"))).unwrap();
+        let caps = MillerCaps::read(&path).unwrap();
+        let thresholds = Thresholds {
+            lower_pct: PerEdge { rise: 10.0, fall: 10.0 },
+            upper_pct: PerEdge { rise: 90.0, fall: 90.0 },
+            output_pct: PerEdge { rise: 50.0, fall: 50.0 },
+            derate: 1.0,
+        };
+        let libraries = library();
+        let verilog = "module f (a, y);\n  input a;\n  output y;\n  wire n1;\n  INVH u1 (.A(a), .Y(n1));\n  FAST u2 (.A(n1), .Y(y));\nendmodule\n";
+        let netlist = parse_verilog(verilog, "fast.v").unwrap();
+        let constraints = parse_sdc(TWO_STAGES_SDC, "fast.sdc", &netlist).unwrap();
+        let graph = Graph::build(&netlist, &libraries).unwrap();
+
+        eprintln!("iterating the miller load of INVH driving FAST");
+        let (timed, iterations) = time_miller(&graph, &constraints, &caps, &thresholds, None).unwrap();
+        let load = timed.timing.pin("u1/Y").unwrap().load_ff.unwrap();
+        eprintln!("u1/Y load rise {:.6} fF, fall {:.6} fF after {iterations} iterations", load.rise, load.fall);
+        // Rising n1 (slew S, 10-90): it ends S / 2 after its 50 % point. FAST's output
+        // falls 2 ps after it over a 50 ps swing, so it started 23 ps before, and has
+        // swung (S / 2 + 23) / 50. INVH's rise slew at 20 ps is 8 + 5.5 (L - 1), so
+        // L = 1 + 2 (S / 2 + 23) / 50 settles at L - 1 = 27 / 22.25.
+        assert!((load.rise - (1.0 + 27.0 / 22.25)).abs() < 0.005, "{load:?}");
+        // Falling n1: fall slew 6 + 3.5 (L - 1), L = 1.5 + 2 (S / 2 + 23) / 50,
+        // so 0.93 (L - 1) = 1.54
+        assert!((load.fall - (1.0 + 1.54 / 0.93)).abs() < 0.005, "{load:?}");
     }
 
     #[test]

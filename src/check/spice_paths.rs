@@ -1,0 +1,374 @@
+// spice-paths: calculator against transistor-level ngspice on chains and the ring
+
+use std::path::{Path, PathBuf};
+
+use anyhow::{Context, Result, bail};
+
+use super::opensta::{OpenstaCase, chain_cases_in, flavour_netlist, kit_liberty_files};
+use super::{CheckContext, Log};
+use crate::config::Flavour;
+use crate::measure::characterise::pins_report_path;
+use crate::sta::verilog::read_verilog;
+use crate::sta::{Design, Edge, LoadModel, Timing};
+
+/// Largest share of the ngspice figure that the calculator may differ by
+/// under the gated model.
+pub const RELATIVE_LIMIT: f64 = 0.10;
+
+/// The model that the check gates on; the others are printed beside it.
+pub const GATED_MODEL: LoadModel = LoadModel::Miller;
+
+/// Folders of the chains and of the closed ring, below the project root.
+pub const CHAIN_FOLDER: &str = "tests/cases/chains";
+pub const RING_FOLDER: &str = "tests/cases/ring_closed";
+
+/// The ring of the six specification cells, below the ring folder.
+pub const RING_NETLIST: &str = "ring.v";
+
+/// Models in the order of the table's columns.
+const MODELS: [LoadModel; 4] = [LoadModel::Miller, LoadModel::Liberty, LoadModel::Gate, LoadModel::Switch];
+
+/// One netlist timed in ngspice for a flavour and corner.
+pub struct SpiceRun<'a> {
+    pub netlist: &'a Path,
+    pub sdc: &'a Path,
+    pub flavour: &'a Flavour,
+    pub corner: &'a str,
+}
+
+/// The transistor-level side: a chain's timing, and a ring's period given the
+/// calculator's estimate.
+pub struct Transistor<'a> {
+    pub chain: &'a dyn Fn(&SpiceRun) -> Result<Timing>,
+    pub ring: &'a dyn Fn(&SpiceRun, f64) -> Result<f64>,
+}
+
+/// The calculator side: a chain's timing and a ring's period under a design.
+pub struct Calculator<'a> {
+    pub chain: &'a dyn Fn(&Design) -> Result<Timing>,
+    pub ring: &'a dyn Fn(&Design) -> Result<f64>,
+}
+
+/// One compared figure: an arrival at a path end, or a ring period.
+#[derive(Debug, Clone, PartialEq)]
+pub struct PathFigure {
+    pub end: String,
+    pub edge: Option<Edge>,
+    pub spice_ps: f64,
+    /// The calculator's figure per model, in the order of MODELS.
+    pub calculated_ps: Vec<f64>,
+}
+
+impl PathFigure {
+    /// Error of a model's figure, as a share of ngspice's.
+    pub fn error(&self, model: usize) -> f64 {
+        (self.calculated_ps[model] - self.spice_ps) / self.spice_ps
+    }
+
+    fn label(&self) -> String {
+        match self.edge {
+            Some(edge) => format!("{} {edge}", self.end),
+            None => self.end.clone(),
+        }
+    }
+}
+
+/// The figure with the largest error under a model, the first of equals.
+pub fn worst(figures: &[PathFigure], model: usize) -> Option<&PathFigure> {
+    figures.iter().fold(None, |worst: Option<&PathFigure>, figure| match worst {
+        Some(found) if found.error(model).abs() >= figure.error(model).abs() => Some(found),
+        _ => Some(figure),
+    })
+}
+
+/// True when an error is inside the limit.
+pub fn within(error: f64) -> bool {
+    error.abs() <= RELATIVE_LIMIT
+}
+
+/// Arrivals at every output port, both edges, from ngspice and from each model.
+/// A port or edge that either side lacks is an error.
+pub fn path_figures(outputs: &[String], spice: &Timing, calculated: &[Timing]) -> Result<Vec<PathFigure>> {
+    let mut figures = Vec::new();
+    for output in outputs {
+        for edge in Edge::BOTH {
+            let arrival = |timing: &Timing, side: &str| -> Result<f64> {
+                let pin = timing.pin(output).with_context(|| format!("{side} has no pin {output}"))?;
+                let value = pin.edge(edge).with_context(|| format!("{side} has no {edge} arrival at {output}"))?;
+                if !value.arrival_ps.is_finite() || value.arrival_ps <= 0.0 {
+                    bail!("{side} gives {output} a {edge} arrival of {} ps", value.arrival_ps);
+                }
+                Ok(value.arrival_ps)
+            };
+            let spice_ps = arrival(spice, "ngspice")?;
+            let mut calculated_ps = Vec::with_capacity(calculated.len());
+            for (model, timing) in MODELS.iter().zip(calculated) {
+                calculated_ps.push(arrival(timing, &format!("the calculator under {}", model.name()))?);
+            }
+            figures.push(PathFigure { end: output.clone(), edge: Some(edge), spice_ps, calculated_ps });
+        }
+    }
+    if figures.is_empty() {
+        bail!("the netlist has no output port to compare");
+    }
+    Ok(figures)
+}
+
+/// One case's table: a row per path end with each model's figure and error.
+pub fn table(figures: &[PathFigure]) -> Vec<String> {
+    let mut rows = vec![
+        format!(
+            "| path end | ngspice ps | {} |",
+            MODELS.iter().map(|model| format!("{} ps (error)", model.name())).collect::<Vec<_>>().join(" | ")
+        ),
+        format!("|---|---|{}", "---|".repeat(MODELS.len())),
+    ];
+    for figure in figures {
+        let cells: Vec<String> = (0..MODELS.len())
+            .map(|model| format!("{:.2} ({:+.1} %)", figure.calculated_ps[model], 100.0 * figure.error(model)))
+            .collect();
+        rows.push(format!("| {} | {:.2} | {} |", figure.label(), figure.spice_ps, cells.join(" | ")));
+    }
+    rows
+}
+
+/// Output port names of a netlist.
+fn output_ports(netlist: &Path) -> Result<Vec<String>> {
+    let read = read_verilog(netlist)?;
+    Ok(read.ports.iter().filter(|port| port.direction.is_output()).map(|port| port.name.clone()).collect())
+}
+
+/// Runs the check over the chains and the ring for every selected flavour and corner.
+pub fn spice_paths(
+    context: &CheckContext,
+    transistor: &Transistor,
+    calculator: &Calculator,
+    log: &mut Log,
+) -> Result<bool> {
+    let chains = chain_cases_in(&context.root, &[CHAIN_FOLDER])?;
+    let ring_netlist = context.root.join(RING_FOLDER).join(RING_NETLIST);
+    let ring = OpenstaCase {
+        name: "ring".to_string(),
+        sdc: ring_netlist.with_extension("sdc"),
+        netlist: ring_netlist,
+        flavour_specific: false,
+    };
+
+    let mut summary = Vec::new();
+    let mut passed = true;
+    for (flavour, corner_name) in context.sets()? {
+        let corner = context.config.corner(corner_name)?;
+        let folder = context.build.join("check").join("spice-paths").join(format!("{}_{corner_name}", flavour.name));
+        let cells: Vec<String> =
+            context.config.cells.iter().map(|cell| crate::kit::cell_name(&cell.name, flavour)).collect();
+        let libraries = kit_liberty_files(context.config, flavour, corner, &cells)?;
+        let caps = pins_report_path(&context.build, &flavour.name, corner_name);
+        let design = |netlist: &PathBuf, sdc: &PathBuf, model: LoadModel| Design {
+            netlist: netlist.clone(),
+            libraries: libraries.clone(),
+            sdc: sdc.clone(),
+            load_model: model,
+            caps: (model != LoadModel::Liberty).then(|| caps.clone()),
+        };
+
+        for case in chains.iter().chain(std::iter::once(&ring)) {
+            let label = format!("{} {} {corner_name}", case.name, flavour.name);
+            let netlist = flavour_netlist(case, context.config, flavour, &folder)?
+                .with_context(|| format!("{label}: no netlist for the flavour"))?;
+            let run = SpiceRun { netlist: &netlist, sdc: &case.sdc, flavour, corner: corner_name };
+            eprintln!("spice-paths {label}: calculator and ngspice");
+            let outcome = if case.name == ring.name {
+                ring_figures(&run, &case.sdc, transistor, calculator, &design)
+            } else {
+                chain_figures(&run, &case.sdc, transistor, calculator, &design)
+            };
+            match outcome {
+                Ok(figures) => {
+                    log.say(format!("{label}:"));
+                    for row in table(&figures) {
+                        log.say(row);
+                    }
+                    let mut worst_row = format!("| {} | {} | {corner_name} |", case.name, flavour.name);
+                    for model in 0..MODELS.len() {
+                        let found = worst(&figures, model).expect("a case has figures");
+                        worst_row += &format!(" {:+.1} % ({}) |", 100.0 * found.error(model), found.label());
+                    }
+                    let gated = worst(&figures, 0).expect("a case has figures");
+                    let verdict = if within(gated.error(0)) { "PASS" } else { "FAIL" };
+                    if verdict == "FAIL" {
+                        passed = false;
+                    }
+                    log.say(format!(
+                        "{label}: worst {} error {:+.2} % at {} (limit {} %): {verdict}\n",
+                        GATED_MODEL.name(),
+                        100.0 * gated.error(0),
+                        gated.label(),
+                        100.0 * RELATIVE_LIMIT
+                    ));
+                    summary.push(format!("{worst_row} {verdict} |"));
+                }
+                Err(error) => {
+                    passed = false;
+                    log.say(format!("{label}: cannot compare: {error:#}\n"));
+                    summary.push(format!("| {} | {} | {corner_name} | cannot run |||| FAIL |", case.name, flavour.name));
+                }
+            }
+        }
+    }
+
+    // Summary: the worst error of each model per case and flavour
+    log.say("Worst arrival or period error per case, flavour and load model (gated: miller):");
+    log.say(format!(
+        "| case | flavour | corner | {} | verdict |",
+        MODELS.iter().map(|model| model.name()).collect::<Vec<_>>().join(" | ")
+    ));
+    log.say(format!("|---|---|---|{}---|", "---|".repeat(MODELS.len())));
+    for row in summary {
+        log.say(row);
+    }
+    Ok(passed)
+}
+
+type DesignFor<'a> = dyn Fn(&PathBuf, &PathBuf, LoadModel) -> Design + 'a;
+
+/// Path-end arrivals of a chain.
+fn chain_figures(
+    run: &SpiceRun,
+    sdc: &Path,
+    transistor: &Transistor,
+    calculator: &Calculator,
+    design: &DesignFor,
+) -> Result<Vec<PathFigure>> {
+    let netlist = run.netlist.to_path_buf();
+    let sdc = sdc.to_path_buf();
+    let calculated =
+        MODELS.iter().map(|model| (calculator.chain)(&design(&netlist, &sdc, *model))).collect::<Result<Vec<_>>>()?;
+    let spice = (transistor.chain)(run)?;
+    path_figures(&output_ports(&netlist)?, &spice, &calculated)
+}
+
+/// The ring's period under each model against ngspice's.
+fn ring_figures(
+    run: &SpiceRun,
+    sdc: &Path,
+    transistor: &Transistor,
+    calculator: &Calculator,
+    design: &DesignFor,
+) -> Result<Vec<PathFigure>> {
+    let netlist = run.netlist.to_path_buf();
+    let sdc = sdc.to_path_buf();
+    let calculated =
+        MODELS.iter().map(|model| (calculator.ring)(&design(&netlist, &sdc, *model))).collect::<Result<Vec<_>>>()?;
+    let spice_ps = (transistor.ring)(run, calculated[0])?;
+    if !spice_ps.is_finite() || spice_ps <= 0.0 {
+        bail!("ngspice gives the ring a period of {spice_ps} ps");
+    }
+    Ok(vec![PathFigure { end: "period".to_string(), edge: None, spice_ps, calculated_ps: calculated }])
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::sta::{EdgeTiming, PinTiming};
+
+    fn timing(pins: &[(&str, f64, f64)]) -> Timing {
+        Timing {
+            pins: pins
+                .iter()
+                .map(|&(name, rise, fall)| PinTiming {
+                    name: name.to_string(),
+                    rise: Some(EdgeTiming { arrival_ps: rise, slew_ps: 10.0 }),
+                    fall: Some(EdgeTiming { arrival_ps: fall, slew_ps: 10.0 }),
+                    load_ff: None,
+                })
+                .collect(),
+        }
+    }
+
+    fn figure(spice: f64, miller: f64) -> PathFigure {
+        PathFigure { end: "y".to_string(), edge: Some(Edge::Rise), spice_ps: spice, calculated_ps: vec![miller; 4] }
+    }
+
+    #[test]
+    fn limit_just_inside_and_just_past() {
+        // 10 % of 100 ps: 109.99 passes, 110.01 fails, on both sides
+        for (miller, inside) in [(109.99, true), (110.01, false), (90.01, true), (89.99, false)] {
+            assert_eq!(within(figure(100.0, miller).error(0)), inside, "{miller}");
+        }
+    }
+
+    #[test]
+    fn worst_in_both_orders() {
+        let small = PathFigure { end: "a".to_string(), ..figure(100.0, 103.0) };
+        let large = PathFigure { end: "b".to_string(), ..figure(100.0, 92.0) };
+        for figures in [vec![small.clone(), large.clone()], vec![large.clone(), small.clone()]] {
+            assert_eq!(worst(&figures, 0).unwrap().end, "b");
+        }
+        assert!(worst(&[], 0).is_none());
+    }
+
+    #[test]
+    fn figures_pair_every_output_and_edge() {
+        eprintln!("pairing path ends of two outputs");
+        let spice = timing(&[("y", 50.0, 60.0), ("z", 40.0, 45.0)]);
+        let models: Vec<Timing> = (0..4).map(|model| timing(&[("y", 50.0 + model as f64, 66.0), ("z", 40.0, 45.0)])).collect();
+        let figures = path_figures(&["y".to_string(), "z".to_string()], &spice, &models).unwrap();
+        assert_eq!(figures.len(), 4);
+        // The calculator's fall at y is 10 % slow under every model
+        assert!((figures[1].error(0) - 0.1).abs() < 1e-12 && (figures[0].error(3) - 0.06).abs() < 1e-12);
+        for row in table(&figures) {
+            eprintln!("{row}");
+        }
+    }
+
+    #[test]
+    fn ring_that_does_not_oscillate_fails() {
+        let config = crate::config::Config::load(None).unwrap();
+        let flavour = config.flavour("R").unwrap();
+        let path = PathBuf::from("ring.v");
+        let run = SpiceRun { netlist: &path, sdc: &path, flavour, corner: "tt" };
+        let chain = |_: &SpiceRun| -> Result<Timing> { bail!("not a chain") };
+        let still = |_: &SpiceRun, _: f64| -> Result<f64> { bail!("does not oscillate within 20 periods: 3 crossings") };
+        let transistor = Transistor { chain: &chain, ring: &still };
+        let calculated = |_: &Design| -> Result<Timing> { bail!("not a chain") };
+        let period = |_: &Design| -> Result<f64> { Ok(190.0) };
+        let calculator = Calculator { chain: &calculated, ring: &period };
+        let design = |netlist: &PathBuf, sdc: &PathBuf, model: LoadModel| Design {
+            netlist: netlist.clone(),
+            libraries: Vec::new(),
+            sdc: sdc.clone(),
+            load_model: model,
+            caps: None,
+        };
+        let error = ring_figures(&run, &path, &transistor, &calculator, &design).unwrap_err().to_string();
+        assert!(error.contains("does not oscillate"), "{error}");
+        // A period that is no time fails too
+        let zero = |_: &SpiceRun, _: f64| -> Result<f64> { Ok(0.0) };
+        let transistor = Transistor { chain: &chain, ring: &zero };
+        assert!(ring_figures(&run, &path, &transistor, &calculator, &design).is_err());
+        // A period passes through with every model's figure
+        let settled = |_: &SpiceRun, expected: f64| -> Result<f64> { Ok(expected * 1.05) };
+        let transistor = Transistor { chain: &chain, ring: &settled };
+        let figures = ring_figures(&run, &path, &transistor, &calculator, &design).unwrap();
+        assert!((figures[0].error(0) + 0.05 / 1.05).abs() < 1e-12);
+    }
+
+    #[test]
+    fn missing_or_garbled_results_fail() {
+        let spice = timing(&[("y", 50.0, 60.0)]);
+        let models: Vec<Timing> = (0..4).map(|_| timing(&[("y", 50.0, 60.0)])).collect();
+        // A net missing on the ngspice side, and on the calculator's
+        let error = path_figures(&["z".to_string()], &spice, &models).unwrap_err().to_string();
+        assert!(error.contains("ngspice has no pin z"), "{error}");
+        let lacking: Vec<Timing> = (0..4).map(|_| timing(&[("x", 1.0, 1.0)])).collect();
+        assert!(path_figures(&["y".to_string()], &spice, &lacking).is_err());
+        // An edge with no arrival, and a value that is not a time
+        let mut no_edge = spice.clone();
+        no_edge.pins[0].fall = None;
+        assert!(path_figures(&["y".to_string()], &no_edge, &models).unwrap_err().to_string().contains("no fall arrival"));
+        let garbled = timing(&[("y", f64::NAN, 60.0)]);
+        assert!(path_figures(&["y".to_string()], &garbled, &models).is_err());
+        // No output at all
+        assert!(path_figures(&[], &spice, &models).is_err());
+    }
+}

@@ -1,0 +1,200 @@
+// Miller-aware receiver load
+
+use std::collections::HashMap;
+use std::path::Path;
+
+use anyhow::{Context, Result, anyhow, bail};
+
+use super::loads::Loads;
+use super::sdc::Constraints;
+use super::timer::{Cut, Graph, Timed};
+use super::{Edge, PerEdge};
+use crate::kit::header::Header;
+use crate::liberty::timing::TimingCell;
+use crate::measure::report::read_pins;
+
+/// Largest relative move of any net load that ends the iteration.
+pub const LOAD_TOLERANCE: f64 = 0.001;
+
+/// Most load iterations before a run fails.
+pub const MAX_ITERATIONS: usize = 20;
+
+/// C_gate and C_miller per cell, pin and edge, from ucslew's pins report.
+pub struct MillerCaps {
+    origin: String,
+    values: HashMap<(String, String, Edge), (f64, f64)>,
+}
+
+impl MillerCaps {
+    pub fn read(path: &Path) -> Result<MillerCaps> {
+        let figures = read_pins(path).context("capacitance report for the miller load model")?;
+        let values = figures
+            .into_iter()
+            .map(|figure| ((figure.cell, figure.pin, figure.edge), (figure.gate.value_ff, figure.miller_ff)))
+            .collect();
+        Ok(MillerCaps { origin: path.display().to_string(), values })
+    }
+
+    /// C_gate and C_miller of a pin for an edge on its net, in fF.
+    pub fn split(&self, cell: &TimingCell, pin: &str, edge: Edge) -> Result<(f64, f64)> {
+        self.values.get(&(cell.name.clone(), pin.to_string(), edge)).copied().ok_or_else(|| {
+            anyhow!("{} holds no {edge} value of {} pin {pin} for the miller load model", self.origin, cell.name)
+        })
+    }
+}
+
+/// The starting load is the whole switching capacitance, C_gate + C_miller.
+impl Loads for MillerCaps {
+    fn capacitance(&self, cell: &TimingCell, pin: &str, edge: Edge) -> Result<f64> {
+        let (gate, miller) = self.split(cell, pin, edge)?;
+        Ok(gate + miller)
+    }
+}
+
+/// The library's thresholds in per cent, per edge, and its slew derate.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Thresholds {
+    pub lower_pct: PerEdge<f64>,
+    pub upper_pct: PerEdge<f64>,
+    pub output_pct: PerEdge<f64>,
+    pub derate: f64,
+}
+
+impl Thresholds {
+    pub fn from_header(header: &Header) -> Thresholds {
+        Thresholds {
+            lower_pct: PerEdge { rise: header.slew_lower_threshold_pct_rise, fall: header.slew_lower_threshold_pct_fall },
+            upper_pct: PerEdge { rise: header.slew_upper_threshold_pct_rise, fall: header.slew_upper_threshold_pct_fall },
+            output_pct: PerEdge { rise: header.output_threshold_pct_rise, fall: header.output_threshold_pct_fall },
+            derate: header.slew_derate_from_library,
+        }
+    }
+
+    /// Full rail-to-rail time of a linear edge with this slew.
+    fn full_swing_ps(&self, slew_ps: f64, edge: Edge) -> f64 {
+        slew_ps * self.derate * 100.0 / (self.upper_pct.get(edge) - self.lower_pct.get(edge))
+    }
+
+    /// Time from a linear edge's output-threshold crossing to its end
+    /// threshold: the upper one on a rising edge, the lower one on a falling edge.
+    pub fn end_after_threshold_ps(&self, slew_ps: f64, edge: Edge) -> f64 {
+        let full = self.full_swing_ps(slew_ps, edge);
+        match edge {
+            Edge::Rise => full * (self.upper_pct.rise - self.output_pct.rise) / 100.0,
+            Edge::Fall => full * (self.output_pct.fall - self.lower_pct.fall) / 100.0,
+        }
+    }
+
+    /// Share of a receiver's output swing done when the driver crosses its
+    /// end threshold. Both edges are taken as linear; times count from the
+    /// driver's output-threshold crossing, which is the receiver's input
+    /// threshold crossing, so the receiver's output crosses its own threshold
+    /// at its delay.
+    pub fn swung_share(&self, driver_slew_ps: f64, driver_edge: Edge, delay_ps: f64, slew_ps: f64, edge: Edge) -> f64 {
+        let end = self.end_after_threshold_ps(driver_slew_ps, driver_edge);
+        let full = self.full_swing_ps(slew_ps, edge);
+        if full <= 0.0 {
+            return if end >= delay_ps { 1.0 } else { 0.0 };
+        }
+        let before_threshold = match edge {
+            Edge::Rise => full * self.output_pct.rise / 100.0,
+            Edge::Fall => full * (100.0 - self.output_pct.fall) / 100.0,
+        };
+        ((end - (delay_ps - before_threshold)) / full).clamp(0.0, 1.0)
+    }
+}
+
+/// Times a graph under the miller model: loads and slews are iterated together
+/// until no net load moves by more than the tolerance. Returns the run and the
+/// iterations it took.
+pub fn time_miller(
+    graph: &Graph,
+    constraints: &Constraints,
+    caps: &MillerCaps,
+    thresholds: &Thresholds,
+    cut: Option<&Cut>,
+) -> Result<(Timed, usize)> {
+    let mut loads = graph.net_loads(constraints, caps)?;
+    let mut last_change = f64::INFINITY;
+    for iteration in 1..=MAX_ITERATIONS {
+        let timed = graph.time_with(constraints, &loads, cut)?;
+        let next = graph.miller_loads(constraints, &timed, &loads, caps, thresholds)?;
+        last_change = largest_change(&loads, &next);
+        loads = next;
+        if last_change < LOAD_TOLERANCE {
+            return Ok((graph.time_with(constraints, &loads, cut)?, iteration));
+        }
+    }
+    bail!(
+        "the miller loads moved by {:.3} % in the last of {MAX_ITERATIONS} iterations, more than {} %",
+        100.0 * last_change,
+        100.0 * LOAD_TOLERANCE
+    )
+}
+
+/// Largest relative move between two sets of net loads.
+pub fn largest_change(before: &[PerEdge<f64>], after: &[PerEdge<f64>]) -> f64 {
+    let mut largest: f64 = 0.0;
+    for (old, new) in before.iter().zip(after) {
+        for edge in Edge::BOTH {
+            let (old, new) = (old.get(edge), new.get(edge));
+            let change = if old == 0.0 { if new == 0.0 { 0.0 } else { f64::INFINITY } } else { ((new - old) / old).abs() };
+            largest = largest.max(change);
+        }
+    }
+    largest
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn thresholds() -> Thresholds {
+        Thresholds {
+            lower_pct: PerEdge { rise: 10.0, fall: 10.0 },
+            upper_pct: PerEdge { rise: 90.0, fall: 90.0 },
+            output_pct: PerEdge { rise: 50.0, fall: 50.0 },
+            derate: 1.0,
+        }
+    }
+
+    #[test]
+    fn share_by_hand() {
+        let thresholds = thresholds();
+        // A 16 ps (10-90) driver edge swings rail to rail in 20 ps and reaches its
+        // end threshold 8 ps after its 50 % point, on either edge
+        assert!((thresholds.end_after_threshold_ps(16.0, Edge::Rise) - 8.0).abs() < 1e-12);
+        assert!((thresholds.end_after_threshold_ps(16.0, Edge::Fall) - 8.0).abs() < 1e-12);
+        // Receiver: 50 % at 10 ps, 40 ps slew, so 50 ps full swing starting at -15 ps;
+        // at 8 ps it has swung 23 / 50 = 0.46
+        let share = thresholds.swung_share(16.0, Edge::Rise, 10.0, 40.0, Edge::Fall);
+        assert!((share - 0.46).abs() < 1e-12, "{share}");
+        // Not started yet, and done already
+        assert_eq!(thresholds.swung_share(16.0, Edge::Fall, 60.0, 8.0, Edge::Rise), 0.0);
+        assert_eq!(thresholds.swung_share(16.0, Edge::Fall, -30.0, 8.0, Edge::Rise), 1.0);
+    }
+
+    #[test]
+    fn unequal_thresholds_take_the_edge_of_each_side() {
+        // Rising driver ends at its upper threshold 80 %, falling driver at its lower 30 %
+        let thresholds = Thresholds {
+            lower_pct: PerEdge { rise: 20.0, fall: 30.0 },
+            upper_pct: PerEdge { rise: 80.0, fall: 70.0 },
+            output_pct: PerEdge { rise: 50.0, fall: 50.0 },
+            derate: 1.0,
+        };
+        // Rise: full swing 12 / 0.6 = 20 ps, end 20 * 0.3 = 6 ps; fall: full 12 / 0.4 = 30 ps, end 30 * 0.2 = 6 ps
+        assert!((thresholds.end_after_threshold_ps(12.0, Edge::Rise) - 6.0).abs() < 1e-12);
+        assert!((thresholds.end_after_threshold_ps(12.0, Edge::Fall) - 6.0).abs() < 1e-12);
+        assert!((thresholds.end_after_threshold_ps(24.0, Edge::Fall) - 12.0).abs() < 1e-12);
+    }
+
+    #[test]
+    fn largest_change_in_both_orders() {
+        let first = vec![PerEdge { rise: 1.0, fall: 2.0 }, PerEdge { rise: 4.0, fall: 1.0 }];
+        let second = vec![PerEdge { rise: 1.01, fall: 2.0 }, PerEdge { rise: 4.0, fall: 1.002 }];
+        assert!((largest_change(&first, &second) - 0.01).abs() < 1e-12);
+        let swapped = vec![PerEdge { rise: 1.002, fall: 2.0 }, PerEdge { rise: 4.04, fall: 1.0 }];
+        assert!((largest_change(&first, &swapped) - 0.01).abs() < 1e-12);
+    }
+}
