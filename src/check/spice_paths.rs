@@ -54,6 +54,8 @@ pub struct Calculator<'a> {
 pub struct PathFigure {
     pub end: String,
     pub edge: Option<Edge>,
+    /// False for a figure printed beside the path ends, such as a stage delay.
+    pub gated: bool,
     pub spice_ps: f64,
     /// The calculator's figure per model, in the order of MODELS.
     pub calculated_ps: Vec<f64>,
@@ -73,9 +75,9 @@ impl PathFigure {
     }
 }
 
-/// The figure with the largest error under a model, the first of equals.
+/// The gated figure with the largest error under a model, the first of equals.
 pub fn worst(figures: &[PathFigure], model: usize) -> Option<&PathFigure> {
-    figures.iter().fold(None, |worst: Option<&PathFigure>, figure| match worst {
+    figures.iter().filter(|figure| figure.gated).fold(None, |worst: Option<&PathFigure>, figure| match worst {
         Some(found) if found.error(model).abs() >= figure.error(model).abs() => Some(found),
         _ => Some(figure),
     })
@@ -105,7 +107,7 @@ pub fn path_figures(outputs: &[String], spice: &Timing, calculated: &[Timing]) -
             for (model, timing) in MODELS.iter().zip(calculated) {
                 calculated_ps.push(arrival(timing, &format!("the calculator under {}", model.name()))?);
             }
-            figures.push(PathFigure { end: output.clone(), edge: Some(edge), spice_ps, calculated_ps });
+            figures.push(PathFigure { end: output.clone(), edge: Some(edge), gated: true, spice_ps, calculated_ps });
         }
     }
     if figures.is_empty() {
@@ -244,7 +246,39 @@ fn chain_figures(
     let calculated =
         MODELS.iter().map(|model| (calculator.chain)(&design(&netlist, &sdc, *model))).collect::<Result<Vec<_>>>()?;
     let spice = (transistor.chain)(run)?;
-    path_figures(&output_ports(&netlist)?, &spice, &calculated)
+    let mut figures = path_figures(&output_ports(&netlist)?, &spice, &calculated)?;
+    figures.extend(stage_figures(STAGE_INSTANCE, &spice, &calculated)?);
+    Ok(figures)
+}
+
+/// The instance whose stage delays are printed beside the path ends: the
+/// NAND3xp33 driver of the fanout cases, which inverts its A input.
+pub const STAGE_INSTANCE: &str = "driver";
+
+/// Stage delays of an inverting instance, from its A pin to its Y pin per
+/// output edge, where the netlist has it; printed, not gated.
+pub fn stage_figures(instance: &str, spice: &Timing, calculated: &[Timing]) -> Result<Vec<PathFigure>> {
+    let (input, output) = (format!("{instance}/A"), format!("{instance}/Y"));
+    if spice.pin(&output).is_none() {
+        return Ok(Vec::new());
+    }
+    let delay = |timing: &Timing, side: &str, edge: Edge| -> Result<f64> {
+        let arrival = |pin: &str, edge: Edge| -> Result<f64> {
+            Ok(timing
+                .pin(pin)
+                .and_then(|found| found.edge(edge))
+                .with_context(|| format!("{side} has no {edge} arrival at {pin}"))?
+                .arrival_ps)
+        };
+        Ok(arrival(&output, edge)? - arrival(&input, edge.opposite())?)
+    };
+    let mut figures = Vec::new();
+    for edge in Edge::BOTH {
+        let spice_ps = delay(spice, "ngspice", edge)?;
+        let calculated_ps = calculated.iter().map(|timing| delay(timing, "the calculator", edge)).collect::<Result<Vec<_>>>()?;
+        figures.push(PathFigure { end: format!("{instance} stage (not gated)"), edge: Some(edge), gated: false, spice_ps, calculated_ps });
+    }
+    Ok(figures)
 }
 
 /// The ring's period under each model against ngspice's.
@@ -263,7 +297,7 @@ fn ring_figures(
     if !spice_ps.is_finite() || spice_ps <= 0.0 {
         bail!("ngspice gives the ring a period of {spice_ps} ps");
     }
-    Ok(vec![PathFigure { end: "period".to_string(), edge: None, spice_ps, calculated_ps: calculated }])
+    Ok(vec![PathFigure { end: "period".to_string(), edge: None, gated: true, spice_ps, calculated_ps: calculated }])
 }
 
 #[cfg(test)]
@@ -286,7 +320,7 @@ mod tests {
     }
 
     fn figure(spice: f64, miller: f64) -> PathFigure {
-        PathFigure { end: "y".to_string(), edge: Some(Edge::Rise), spice_ps: spice, calculated_ps: vec![miller; 4] }
+        PathFigure { end: "y".to_string(), edge: Some(Edge::Rise), gated: true, spice_ps: spice, calculated_ps: vec![miller; 4] }
     }
 
     #[test]
@@ -304,6 +338,9 @@ mod tests {
         for figures in [vec![small.clone(), large.clone()], vec![large.clone(), small.clone()]] {
             assert_eq!(worst(&figures, 0).unwrap().end, "b");
         }
+        // A figure printed beside the path ends is never the worst
+        let beside = PathFigure { end: "c".to_string(), gated: false, ..figure(100.0, 150.0) };
+        assert_eq!(worst(&[small.clone(), beside], 0).unwrap().end, "a");
         assert!(worst(&[], 0).is_none());
     }
 
@@ -319,6 +356,18 @@ mod tests {
         for row in table(&figures) {
             eprintln!("{row}");
         }
+    }
+
+    #[test]
+    fn stage_delay_takes_the_opposite_input_edge() {
+        // driver/A rises at 12 ps and falls at 10 ps; driver/Y rises at 25 and falls at 30
+        let spice = timing(&[("driver/A", 12.0, 10.0), ("driver/Y", 25.0, 30.0)]);
+        let models: Vec<Timing> = (0..4).map(|_| timing(&[("driver/A", 12.0, 10.0), ("driver/Y", 26.5, 30.0)])).collect();
+        let figures = stage_figures("driver", &spice, &models).unwrap();
+        assert_eq!((figures[0].edge, figures[0].spice_ps), (Some(Edge::Rise), 15.0));
+        assert_eq!((figures[1].edge, figures[1].spice_ps), (Some(Edge::Fall), 18.0));
+        assert!((figures[0].error(0) - 0.1).abs() < 1e-12 && !figures[0].gated);
+        assert!(stage_figures("absent", &spice, &models).unwrap().is_empty());
     }
 
     #[test]

@@ -1,11 +1,12 @@
 # Delay calculator
 
-`ucslew sta` times a gate-level netlist the way OpenSTA 3.1.0 times it with NLDM tables and lumped loads, so that you can then swap the receivers' capacitances for ucslew's measured ones and see what moves. It reads one structural Verilog module, one or more Liberty files and an SDC file, and gives every pin its rise and fall arrival and slew. Rise and fall are kept apart everywhere: in the loads, the tables and the arrivals.
+`ucslew sta` times a gate-level netlist the way OpenSTA 3.1.0 times it with NLDM tables and lumped loads, so that you can then swap the receivers' capacitances for ucslew's measured ones and see what moves. `ucslew ring` gives a ring oscillator's period from the same tables, and `ucslew spice` times the same netlist at transistor level in ngspice. It reads one structural Verilog module, one or more Liberty files and an SDC file, and gives every pin its rise and fall arrival and slew. Rise and fall are kept apart everywhere: in the loads, the tables and the arrivals.
 
 ## Running it
 
 ```sh
-ucslew sta NETLIST.v --lib FILE... --sdc FILE [--load-model liberty|gate|switch] [--caps REPORT.csv] [--path-only]
+ucslew sta NETLIST.v --lib FILE... --sdc FILE [--load-model liberty|gate|switch|miller] [--caps REPORT.csv] [--path-only]
+ucslew ring NETLIST.v --lib FILE... --sdc FILE [--load-model ...] [--caps REPORT.csv]
 ```
 
 | input | form |
@@ -14,7 +15,7 @@ ucslew sta NETLIST.v --lib FILE... --sdc FILE [--load-model liberty|gate|switch]
 | `--lib` | Liberty files with the cells' tables, plain or gzip; a cell may be in one of them only |
 | `--sdc` | `set_input_transition [-rise] [-fall]`, `set_input_delay`, `set_load`, with `[all_inputs]`, `[all_outputs]`, `[get_ports {...}]` or a port name; values in the library's units (ps and fF for ASAP7) |
 | `--load-model` | where a receiving pin's capacitance comes from (below); `liberty` by default |
-| `--caps` | ucslew's pins report of the same flavour and corner (`build/reports/pins_<flavour>_<corner>.csv`), for `gate` and `switch` |
+| `--caps` | ucslew's pins report of the same flavour and corner (`build/reports/pins_<flavour>_<corner>.csv`), for `gate`, `switch` and `miller` |
 | `--path-only` | print only the latest path, not the pin table |
 
 Give the same SDC file to OpenSTA. Anything outside the subset, such as an unknown command, a `-clock` option or a port that the netlist lacks, is an error with the file and line. So is a cell that no library holds, a pin that the cell lacks, an unconnected input, a net with two drivers and a garbled Liberty table. A combinational loop is an error that names the pins around it.
@@ -60,8 +61,15 @@ The load models:
 | `liberty` | the upper end of `rise_capacitance_range` (`fall_capacitance_range`) where the pin has one, else `rise_capacitance` (`fall_capacitance`), else `capacitance`: what OpenSTA 3.1.0 uses for max analysis |
 | `gate` | C_gate of the pin and edge from ucslew's pins report |
 | `switch` | C_switch of the pin and edge from ucslew's pins report |
+| `miller` | C_gate plus the share of C_miller that the receiver's own output has swung when the driver's output crosses its end threshold: the upper slew threshold on a rising edge, the lower one on a falling edge |
+
+Under `miller` the receiver's output timing comes from its own arc at the driver's slew and the load that its output drives, so loads and slews are iterated together: every net starts at C_gate + C_miller, and the run stops when no net load moves by more than 0.1 %, or fails after 20 iterations. Both edges are taken as linear between the rails for the share.
 
 Under `liberty`, what a library writes as the upper end of a range is what OpenSTA's setup timing uses; the edge values alone move nothing while a range is there.
+
+### Rings
+
+`ucslew ring` takes a netlist with one combinational loop, such as tests/cases/ring_closed/ring.v. It opens the loop at the loop input of the first stage in netlist order, counts the stages that invert under the constants and refuses an even count, which latches. It then carries the last stage's output slews back to the opening, lap after lap, until no slew moves by more than 0.001 ps (at most 100 laps, else it fails). The period is the sum over the stages of the rise and the fall delay, and the report lists each stage with both delays and output slews.
 
 ### Constants and conditional arcs
 
