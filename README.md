@@ -2,7 +2,7 @@
 
 ucslew measures the input pin capacitance of ASAP7 standard cells in ngspice, keeps the rising and the falling edge apart, and splits each value into a gate part and a Miller part. It writes the results as Liberty pin files that OpenSTA and Yosys read, and every number in them can be traced to the ngspice deck that produced it. A small delay calculator, `ucslew sta`, times gate-level netlists as OpenSTA does, with the kit's capacitances or ucslew's (doc/sta.md).
 
-The first release covers NAND3xp33, AOI22xp5, OAI21xp5, XNOR2xp5, MAJIxp5 and BUFx8, with INVx1 and NAND2xp33 added so that Yosys's ABC can map with the library. Each cell is measured in the R, L and SL flavours at the tt corner (0.70 V, 25 °C). The calculator's `miller` load model, the transistor-level chains and ring, the threshold sensitivity, timing tables and the other corners come in later releases; `signoff/pending` lists every part not built yet.
+The first release covers NAND3xp33, AOI22xp5, OAI21xp5, XNOR2xp5, MAJIxp5 and BUFx8, with INVx1 and NAND2xp33 added so that Yosys's ABC can map with the library. Each cell is measured in the R, L and SL flavours at the tt corner (0.70 V, 25 °C). The threshold sensitivity, timing tables and the other corners come in later releases; `signoff/pending` lists every part not built yet.
 
 ## Setting up a fresh machine
 
@@ -30,6 +30,8 @@ The first command runs on the configuration embedded in the binary, which is the
 |---|---|
 | `ucslew characterise` | measures every selected cell and writes the Liberty files and reports |
 | `ucslew sta NETLIST.v --lib FILE... --sdc FILE` | times a gate-level netlist: rise and fall arrival and slew at every pin, and the latest path (doc/sta.md) |
+| `ucslew ring NETLIST.v --lib FILE... --sdc FILE` | the calculator's period of a ring oscillator netlist |
+| `ucslew spice NETLIST.v --sdc FILE --flavour F` | writes and runs the transistor-level deck of a gate netlist in ngspice and prints the same table as `ucslew sta`; with `--ring`, the ring's period |
 | `ucslew check NAME` | runs one of the project's checks (`caps-rerun`, `miller-rerun`, `kit-caps`, `yosys-map`, `opensta`, `pending`) or `all` |
 | `ucslew deck HASH` | prints the deck behind a deck hash from a report |
 | `ucslew bench` | times the simulator pool against one `ngspice -b` process per point |
