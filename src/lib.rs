@@ -10,3 +10,4 @@ pub mod logic;
 pub mod measure;
 pub mod spice;
 pub mod sta;
+pub mod transistor;

@@ -326,7 +326,7 @@ pub fn pin_job(
 
 /// Puts each `{{key}}` field's value into a template; a field left open is an error
 /// that quotes up to 30 characters from it.
-fn fill_template(template: &str, fields: &[(&str, String)]) -> Result<String> {
+pub(crate) fn fill_template(template: &str, fields: &[(&str, String)]) -> Result<String> {
     let mut text = template.to_string();
     for (key, value) in fields {
         text = text.replace(&format!("{{{{{key}}}}}"), value);

@@ -1,6 +1,7 @@
 // Measurements
 
 pub mod cap;
+pub mod edges;
 pub mod figures;
 pub mod report;
 pub mod plan;

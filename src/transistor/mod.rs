@@ -1,0 +1,245 @@
+// Transistor-level runs of gate netlists
+
+pub mod deck;
+pub mod ring;
+pub mod run;
+
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+use anyhow::{Context, Result, bail};
+
+use crate::config::{Config, Corner, Flavour};
+use crate::kit::KitFiles;
+use crate::kit::header::{Header, KitLibrary};
+use crate::kit::netlist::prepare_cells;
+use crate::measure::edges::Thresholds;
+use crate::spice::cache::Cache;
+use crate::spice::pool::{Pool, PoolOptions};
+use crate::spice::{DeckJob, Point, PointResult};
+use crate::sta::sdc::{Constraints, read_sdc};
+use crate::sta::verilog::{Netlist, read_verilog};
+use deck::{CellModel, Circuit, DeckFields, deck_text};
+
+pub use ring::{RingPeriod, StageDelay, ring_period};
+pub use run::{SpiceTiming, time_transistor_level};
+
+/// A gate netlist to run at transistor level.
+#[derive(Debug, Clone)]
+pub struct SpiceDesign {
+    pub netlist: PathBuf,
+    pub sdc: PathBuf,
+    pub flavour: String,
+    pub corner: String,
+    /// The input port that switches, needed when the netlist has several.
+    pub input: Option<String>,
+}
+
+#[cfg(test)]
+impl SpiceDesign {
+    /// A test case at R and tt, with the SDC of the same stem.
+    pub(crate) fn r_tt(netlist: PathBuf) -> SpiceDesign {
+        SpiceDesign {
+            sdc: netlist.with_extension("sdc"),
+            netlist,
+            flavour: "R".to_string(),
+            corner: "tt".to_string(),
+            input: None,
+        }
+    }
+}
+
+/// Everything a run of a design reads: the netlist bound to its cells, the
+/// constraints, and the kit's files and thresholds at the flavour and corner.
+pub(crate) struct Setup {
+    pub design: SpiceDesign,
+    pub netlist: Netlist,
+    pub constraints: Constraints,
+    pub flavour: Flavour,
+    pub corner: Corner,
+    pub kit: KitFiles,
+    pub header: Header,
+    pub thresholds: Thresholds,
+    /// Kit Liberty files that hold the netlist's cells.
+    pub liberty_files: Vec<PathBuf>,
+    pub cells: BTreeMap<String, CellModel>,
+    pub circuit: Circuit,
+    pub build: PathBuf,
+    pub point_budget: usize,
+}
+
+impl Setup {
+    /// Reads the design and the kit, and prepares the netlist's cells into
+    /// build/kit/<flavour>/.
+    pub fn new(config: &Config, design: &SpiceDesign, build: &Path) -> Result<Setup> {
+        let flavour = config.flavour(&design.flavour)?.clone();
+        let corner = config.corner(&design.corner)?.clone();
+        let netlist = read_verilog(&design.netlist)?;
+        let constraints = read_sdc(&design.sdc, &netlist)?;
+        let kit = KitFiles::locate(config, &flavour, &corner)?;
+
+        // Collect the cells, each of the flavour
+        let mut names: Vec<String> = Vec::new();
+        for instance in &netlist.instances {
+            if !instance.cell.ends_with(&flavour.suffix) {
+                bail!(
+                    "{}:{}: cell {} of instance {} is not of flavour {} (suffix {})",
+                    netlist.origin,
+                    instance.line,
+                    instance.cell,
+                    instance.name,
+                    flavour.name,
+                    flavour.suffix
+                );
+            }
+            if !names.contains(&instance.cell) {
+                names.push(instance.cell.clone());
+            }
+        }
+        if names.is_empty() {
+            bail!("{}: the netlist has no instances", netlist.origin);
+        }
+
+        // Read pins, functions and thresholds from the kit's Liberty
+        let library = KitLibrary::load(&config.kit.liberty, &flavour.vt, &corner.process, &names)
+            .with_context(|| format!("kit Liberty of flavour {} at {}", flavour.name, corner.name))?;
+        let thresholds = Thresholds::from_header(&library.header)?;
+        let mut liberty_files: Vec<PathBuf> = library.cells.iter().map(|kept| kept.source.clone()).collect();
+        liberty_files.sort();
+        liberty_files.dedup();
+
+        // Prepare subcircuits and bind them to the pins
+        let prepared = prepare_cells(&kit.netlist, &names, &build.join("kit").join(&flavour.name))?;
+        let mut cells = BTreeMap::new();
+        for subcircuit in prepared {
+            let kept =
+                library.cells.iter().find(|kept| kept.cell.name == subcircuit.name).expect("every cell was loaded");
+            let model = CellModel::new(&kept.cell, subcircuit, &kept.source.display().to_string())?;
+            cells.insert(model.name.clone(), model);
+        }
+        let circuit = Circuit::new(&netlist, &cells)?;
+        Ok(Setup {
+            design: design.clone(),
+            netlist,
+            constraints,
+            flavour,
+            corner,
+            kit,
+            header: library.header,
+            thresholds,
+            liberty_files,
+            cells,
+            circuit,
+            build: build.to_path_buf(),
+            point_budget: config.capacitance.point_budget,
+        })
+    }
+
+    /// Seconds per library time unit.
+    pub fn time_unit(&self) -> Result<f64> {
+        match crate::spice::bound::spice_number(&self.header.time_unit) {
+            Some(seconds) if seconds > 0.0 => Ok(seconds),
+            _ => bail!("{}: time_unit {} is not a time", self.header.source, self.header.time_unit),
+        }
+    }
+
+    /// Capacitor value per output port with a load, from the SDC's `set_load`:
+    /// in fF or pF as written where the library unit is 1 fF or 1 pF.
+    pub fn loads(&self) -> Result<Vec<(String, String)>> {
+        let farads = self.header.capacitance_farads()?;
+        let suffix = match farads {
+            1e-15 => Some("f"),
+            1e-12 => Some("p"),
+            _ => None,
+        };
+        Ok(self
+            .constraints
+            .load
+            .iter()
+            .filter(|(_, load)| **load > 0.0)
+            .map(|(port, load)| {
+                let value = match suffix {
+                    Some(suffix) => format!("{load}{suffix}"),
+                    None => crate::spice::format_value(load * farads),
+                };
+                (port.clone(), value)
+            })
+            .collect())
+    }
+
+    /// The deck fields that every run of the design shares.
+    pub fn fields<'a>(&'a self, purpose: &'a str) -> Result<DeckFields<'a>> {
+        Ok(DeckFields {
+            purpose,
+            netlist: &self.design.netlist,
+            flavour: &self.flavour.name,
+            corner: &self.corner.name,
+            model_card: &self.kit.model_card,
+            osdi: &self.kit.osdi,
+            vdd: self.corner.vdd,
+            temperature: self.corner.temperature,
+            inputs: Vec::new(),
+            loads: self.loads()?,
+            start: Vec::new(),
+            saved: Vec::new(),
+            step: 0.0,
+            stop: 0.0,
+        })
+    }
+
+    /// A one-point job of a deck.
+    pub fn job(&self, name: &str, fields: &DeckFields, measures: Vec<String>) -> Result<DeckJob> {
+        let text = deck_text(&self.circuit, &self.cells, fields)?;
+        let mut includes: Vec<PathBuf> = self.cells.values().map(|cell| cell.prepared.path.clone()).collect();
+        includes.extend([self.kit.model_card.clone(), self.kit.osdi.clone()]);
+        let job = DeckJob {
+            name: name.to_string(),
+            text,
+            parameters: Vec::new(),
+            points: vec![Point { label: format!("{}_{}", self.flavour.name, self.corner.name), values: Vec::new() }],
+            measures,
+            includes,
+            point_budget: self.point_budget,
+            point_cost: self.cells.values().map(|cell| cell.prepared.transistors).sum(),
+        };
+        job.check()?;
+        Ok(job)
+    }
+
+    /// Writes a job's deck, with its measures as `.meas` lines, to
+    /// build/spice/<netlist>_<flavour>_<corner><suffix>.sp.
+    pub fn write_deck(&self, job: &DeckJob, suffix: &str) -> Result<PathBuf> {
+        let stem = self.design.netlist.file_stem().map(|stem| stem.to_string_lossy().into_owned()).unwrap_or_default();
+        let folder = self.build.join("spice");
+        std::fs::create_dir_all(&folder).with_context(|| format!("cannot create {}", folder.display()))?;
+        let path = folder.join(format!("{stem}_{}_{}{suffix}.sp", self.flavour.name, self.corner.name));
+        let text = crate::spice::batch::deck_with_measures(&job.expand(&job.points[0]), &job.measures)?;
+        crate::files::write_atomically(&path, text.as_bytes())?;
+        Ok(path)
+    }
+
+    /// Runs a one-point job in a pool of `workers` on build/run and build/cache.
+    pub fn run(&self, job: &DeckJob, workers: usize) -> Result<PointResult, crate::spice::PointError> {
+        let pool = Cache::open(self.build.join("cache")).and_then(|cache| {
+            Pool::new(PoolOptions {
+                workers,
+                run_root: self.build.join("run"),
+                osdi: vec![self.kit.osdi.clone()],
+                library: None,
+                cache: Some(cache),
+            })
+        });
+        let pool = match pool {
+            Ok(pool) => pool,
+            Err(error) => {
+                return Err(crate::spice::PointError {
+                    job: job.name.clone(),
+                    point: job.points[0].label.clone(),
+                    hash: String::new(),
+                    reason: format!("{error:#}"),
+                });
+            }
+        };
+        pool.run(std::slice::from_ref(job)).remove(0).remove(0)
+    }
+}

@@ -1,0 +1,573 @@
+// Transistor-level timing of a gate netlist
+
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+use anyhow::{Result, anyhow, bail};
+
+use super::deck::Terminal;
+use super::{Setup, SpiceDesign};
+use crate::config::Config;
+use crate::measure::edges::{EdgeFigures, Probe, push_unique};
+use crate::spice::{DeckJob, format_value};
+use crate::sta::{Design, Edge, EdgeTiming, LoadModel, PerEdge, PinTiming, Timing, time_design};
+
+/// Lead before the rising ramp, in seconds.
+const LEAD: f64 = 20e-12;
+
+/// Each edge's window over the calculator's latest arrival plus the largest
+/// slew and the input ramp.
+const WINDOW_FACTOR: f64 = 3.0;
+
+/// Parts of the fastest transition per time step, and the smallest step.
+const STEPS_PER_TRANSITION: f64 = 40.0;
+pub(crate) const SMALLEST_STEP: f64 = 0.5e-12;
+
+/// A net counts as settled within this fraction of VDD of its rail.
+const SETTLE_FRACTION: f64 = 0.01;
+
+/// Rise and fall timing of every pin from one transistor-level run.
+#[derive(Debug, Clone)]
+pub struct SpiceTiming {
+    /// Arrivals and slews in ps, pins named and ordered as the calculator's.
+    pub timing: Timing,
+    /// The deck that ran, with its measures.
+    pub deck: PathBuf,
+    /// Slews between 20 % and 80 % per pin, in ps, not derated.
+    pub slews_20_80: BTreeMap<String, PerEdge<Option<f64>>>,
+    /// Slews between 10 % and 90 % per pin, in ps, not derated.
+    pub slews_10_90: BTreeMap<String, PerEdge<Option<f64>>>,
+}
+
+/// Times of a run, in seconds.
+#[derive(Debug, Clone, PartialEq)]
+pub(crate) struct Timeline {
+    /// Start of each input ramp, which opens its window.
+    pub start: PerEdge<f64>,
+    /// Rail-to-rail time of each input ramp.
+    pub ramp: PerEdge<f64>,
+    pub step: f64,
+    pub stop: f64,
+}
+
+impl Timeline {
+    /// Lays out both edges from the calculator's estimate and the input's
+    /// delay, both in library time units of `unit` seconds, and the input's
+    /// slews and ramps in seconds.
+    pub fn new(
+        estimate: &Timing,
+        unit: f64,
+        input_delay: f64,
+        ramp: PerEdge<f64>,
+        input_slews: PerEdge<f64>,
+    ) -> Timeline {
+        let edges = estimate.pins.iter().flat_map(|pin| [pin.rise, pin.fall]).flatten();
+        let latest = edges.clone().map(|timing| timing.arrival_ps).fold(0.0, f64::max) - input_delay;
+        let largest_slew = edges.clone().map(|timing| timing.slew_ps).fold(0.0, f64::max);
+        let fastest = edges.map(|timing| timing.slew_ps * unit).fold(input_slews.rise.min(input_slews.fall), f64::min);
+        // Round the window up to a whole ps so that the deck's times read plainly
+        let window = WINDOW_FACTOR * (ramp.rise.max(ramp.fall) + (latest.max(0.0) + largest_slew) * unit);
+        let window = (window * 1e12).ceil() / 1e12;
+        let rise = LEAD;
+        let fall = rise + window;
+        Timeline {
+            start: PerEdge { rise, fall },
+            ramp,
+            step: (fastest / STEPS_PER_TRANSITION).max(SMALLEST_STEP),
+            stop: fall + window,
+        }
+    }
+
+    /// The switching input's source: low, a rising ramp, high, a falling ramp.
+    fn source(&self, node: &str) -> String {
+        let times =
+            [self.start.rise, self.start.rise + self.ramp.rise, self.start.fall, self.start.fall + self.ramp.fall]
+                .map(format_value);
+        format!("vin_{node} {node} 0 pwl(0 0 {} 0 {} {{vdd}} {} {{vdd}} {} 0)", times[0], times[1], times[2], times[3])
+    }
+}
+
+/// Where every net must sit at its rail: before each ramp and at the end.
+const SETTLE_POINTS: [&str; 3] = ["before the rising edge", "before the falling edge", "at the end"];
+
+/// What the measures of a run mean: its timeline, its switching input and
+/// the level of every signal on either side of the input's edges.
+pub(crate) struct Layout {
+    pub timeline: Timeline,
+    /// Switching input port and its signal.
+    pub input: (String, usize),
+    /// Every signal's level with the input low and high.
+    pub low: Vec<bool>,
+    pub high: Vec<bool>,
+    /// Input delay per input edge, in ps.
+    pub input_delay: PerEdge<f64>,
+}
+
+/// A planned run: its job and its layout.
+pub(crate) struct Planned {
+    pub job: DeckJob,
+    pub layout: Layout,
+}
+
+impl Layout {
+    /// Probe of a signal in the window of an input edge; `None` where the
+    /// signal holds its level.
+    pub fn probe(&self, setup: &Setup, signal: usize, input_edge: Edge) -> Option<Probe> {
+        if self.low[signal] == self.high[signal] {
+            return None;
+        }
+        // A signal that the rising input raises falls on the falling input
+        let rises_with_input = self.high[signal];
+        let edge = if rises_with_input == (input_edge == Edge::Rise) { Edge::Rise } else { Edge::Fall };
+        Some(Probe {
+            name: format!("s{signal}{}", &input_edge.name()[..1]),
+            node: setup.circuit.signals[signal].node.clone(),
+            edge,
+            after: self.timeline.start.get(input_edge),
+        })
+    }
+
+    /// Settle measure name of a signal at a settle point.
+    fn settle_name(signal: usize, point: usize) -> String {
+        format!("level{signal}_{point}")
+    }
+
+    /// Settle times and the level expected at each. The last is a step before
+    /// the stop time, which the last accepted point may fall short of by a rounding.
+    fn settle_points(&self) -> [(f64, &[bool]); 3] {
+        let end = ((self.timeline.stop - self.timeline.step) * 1e15).round() / 1e15;
+        [(self.timeline.start.rise, &self.low), (self.timeline.start.fall, &self.high), (end, &self.low)]
+    }
+}
+
+/// The switching input: the only input port, or the one the design names.
+fn switching_input(setup: &Setup) -> Result<(String, usize)> {
+    let ports = &setup.circuit.input_ports;
+    let origin = &setup.circuit.origin;
+    match (&setup.design.input, ports.as_slice()) {
+        (_, []) => bail!("{origin}: the netlist has no input port to switch (a ring is timed by its period)"),
+        (None, [one]) => Ok(one.clone()),
+        (None, _) => {
+            let names: Vec<&str> = ports.iter().map(|(name, _)| name.as_str()).collect();
+            bail!("{origin}: {} input ports ({}); name the one that switches", ports.len(), names.join(", "))
+        }
+        (Some(name), _) => ports
+            .iter()
+            .find(|(port, _)| port == name)
+            .cloned()
+            .ok_or_else(|| anyhow!("{origin}: no input port {name} to switch")),
+    }
+}
+
+/// Plans the run of a design from the calculator's estimate.
+pub(crate) fn plan(setup: &Setup, estimate: &Timing) -> Result<Planned> {
+    let circuit = &setup.circuit;
+    let thresholds = &setup.thresholds;
+    let vdd = setup.corner.vdd;
+    let unit = setup.time_unit()?;
+    let input = switching_input(setup)?;
+
+    // Evaluate every net with the input low and high
+    let mut inputs: BTreeMap<String, bool> =
+        circuit.input_ports.iter().map(|(name, _)| (name.clone(), false)).collect();
+    let low = circuit.levels(&setup.cells, &inputs)?;
+    inputs.insert(input.0.clone(), true);
+    let high = circuit.levels(&setup.cells, &inputs)?;
+
+    // Ramps from the SDC's transitions
+    let sdc = setup.design.sdc.display();
+    let transition = *setup
+        .constraints
+        .input_transition
+        .get(&input.0)
+        .ok_or_else(|| anyhow!("{sdc}: no input transition for port {}", input.0))?;
+    let delay = *setup
+        .constraints
+        .input_delay
+        .get(&input.0)
+        .ok_or_else(|| anyhow!("{sdc}: no input delay for port {}", input.0))?;
+    let mut ramp = PerEdge::default();
+    let mut slews = PerEdge::default();
+    for edge in Edge::BOTH {
+        let slew = transition.get(edge) * unit;
+        if slew <= 0.0 {
+            bail!("{sdc}: input {} has a {edge} transition of {slew:e} s; an ideal ramp needs a positive one", input.0);
+        }
+        slews.set(edge, slew);
+        ramp.set(edge, thresholds.ramp_time(edge, slew));
+    }
+    let timeline = Timeline::new(estimate, unit, delay.rise.max(delay.fall), ramp, slews);
+    let input_delay = PerEdge { rise: delay.rise * unit * 1e12, fall: delay.fall * unit * 1e12 };
+
+    // Hold the other inputs low
+    let mut sources = vec![timeline.source(&circuit.signals[input.1].node)];
+    for (_, id) in &circuit.input_ports {
+        if *id != input.1 {
+            let node = &circuit.signals[*id].node;
+            sources.push(format!("vhold_{node} {node} 0 0"));
+        }
+    }
+
+    let layout = Layout { timeline, input, low, high, input_delay };
+
+    // Measure crossings of every moving signal and the input's own
+    let mut measures = Vec::new();
+    for edge in Edge::BOTH {
+        let input_probe = layout.probe(setup, layout.input.1, edge).expect("the input moves");
+        push_unique(&mut measures, input_probe.input_measures(thresholds, vdd));
+        for signal in 0..circuit.signals.len() {
+            if let Some(probe) = layout.probe(setup, signal, edge) {
+                push_unique(&mut measures, probe.output_measures(thresholds, vdd));
+            }
+        }
+    }
+
+    // Check every level before each edge and at the end
+    for (point, (time, _)) in layout.settle_points().iter().enumerate() {
+        for (signal, item) in circuit.signals.iter().enumerate() {
+            measures.push(format!(
+                "tran {} find v({}) at={}",
+                Layout::settle_name(signal, point),
+                item.node,
+                format_value(*time)
+            ));
+        }
+    }
+
+    let mut fields = setup.fields("timing run: a rising input edge, then a falling one")?;
+    fields.inputs = sources;
+    fields.saved = (0..circuit.signals.len()).collect();
+    fields.step = layout.timeline.step;
+    fields.stop = layout.timeline.stop;
+    let job = setup.job(&format!("spice/{}", setup.netlist.module), &fields, measures)?;
+    Ok(Planned { job, layout })
+}
+
+/// Figures of one signal per edge of its own: arrival in ps, and the three slews.
+#[derive(Debug, Clone, Copy, Default)]
+struct SignalFigures {
+    rise: Option<(f64, EdgeFigures)>,
+    fall: Option<(f64, EdgeFigures)>,
+}
+
+/// Turns a run's measures into the pin table. A missing or garbled measure,
+/// and a net away from its rail at a settle point, fail naming the net.
+pub(crate) fn collect(
+    setup: &Setup,
+    layout: &Layout,
+    estimate: &Timing,
+    values: &BTreeMap<String, f64>,
+    deck: &Path,
+) -> Result<SpiceTiming> {
+    let circuit = &setup.circuit;
+    let vdd = setup.corner.vdd;
+    let origin = &circuit.origin;
+
+    // Check levels
+    let mut unsettled = Vec::new();
+    for (point, (_, levels)) in layout.settle_points().iter().enumerate() {
+        for (signal, item) in circuit.signals.iter().enumerate() {
+            let name = Layout::settle_name(signal, point);
+            let value =
+                *values.get(&name).ok_or_else(|| anyhow!("{origin}: net {}: measure {name} is missing", item.name))?;
+            if !value.is_finite() {
+                bail!("{origin}: net {}: measure {name} is {value}", item.name);
+            }
+            let rail = if levels[signal] { vdd } else { 0.0 };
+            if (value - rail).abs() > SETTLE_FRACTION * vdd {
+                unsettled.push(format!("{} at {value:.4} V {} (rail {rail} V)", item.name, SETTLE_POINTS[point]));
+            }
+        }
+    }
+    if !unsettled.is_empty() {
+        bail!(
+            "{origin}: {} nets had not settled (checked at {:.1} ps, {:.1} ps and {:.1} ps): {}",
+            unsettled.len(),
+            layout.timeline.start.rise * 1e12,
+            layout.timeline.start.fall * 1e12,
+            layout.settle_points()[2].0 * 1e12,
+            unsettled.join("; ")
+        );
+    }
+
+    // Arrivals from the input's crossing in each window
+    let mut figures = vec![SignalFigures::default(); circuit.signals.len()];
+    for input_edge in Edge::BOTH {
+        let input_probe = layout.probe(setup, layout.input.1, input_edge).expect("the input moves");
+        let reference = input_probe.input_crossing(values, &setup.thresholds)?;
+        for (signal, item) in circuit.signals.iter().enumerate() {
+            let Some(probe) = layout.probe(setup, signal, input_edge) else { continue };
+            let edge_figures = probe
+                .output_figures(values, &setup.thresholds)
+                .map_err(|error| anyhow!("{origin}: net {}: {error}", item.name))?;
+            let arrival = (edge_figures.crossing - reference) * 1e12 + layout.input_delay.get(input_edge);
+            let slot = match probe.edge {
+                Edge::Rise => &mut figures[signal].rise,
+                Edge::Fall => &mut figures[signal].fall,
+            };
+            *slot = Some((arrival, edge_figures));
+        }
+    }
+
+    // List pins as the calculator does
+    let mut pins: Vec<(String, Option<usize>)> = Vec::new();
+    for (name, id) in &circuit.input_ports {
+        pins.push((name.clone(), Some(*id)));
+    }
+    for placed in &circuit.instances {
+        for (pin, terminal) in &placed.pins {
+            let signal = match terminal {
+                Terminal::Signal(id) => Some(*id),
+                Terminal::Constant(_) => None,
+            };
+            pins.push((format!("{}/{pin}", placed.name), signal));
+        }
+    }
+    for (name, id) in &circuit.output_ports {
+        pins.push((name.clone(), Some(*id)));
+    }
+    let position: BTreeMap<&str, usize> =
+        estimate.pins.iter().enumerate().map(|(index, pin)| (pin.name.as_str(), index)).collect();
+    pins.sort_by_key(|(name, _)| position.get(name.as_str()).copied().unwrap_or(usize::MAX));
+
+    // Fill the tables
+    let mut timing = Timing { pins: Vec::new() };
+    let mut slews_20_80 = BTreeMap::new();
+    let mut slews_10_90 = BTreeMap::new();
+    for (name, signal) in pins {
+        let found = signal.map(|id| figures[id]).unwrap_or_default();
+        let edge_timing = |figure: Option<(f64, EdgeFigures)>| {
+            figure.map(|(arrival, edge)| EdgeTiming { arrival_ps: arrival, slew_ps: edge.slew * 1e12 })
+        };
+        let slew = |figure: Option<(f64, EdgeFigures)>, pick: fn(&EdgeFigures) -> f64| {
+            figure.map(|(_, edge)| pick(&edge) * 1e12)
+        };
+        slews_20_80.insert(
+            name.clone(),
+            PerEdge { rise: slew(found.rise, |edge| edge.slew_20_80), fall: slew(found.fall, |edge| edge.slew_20_80) },
+        );
+        slews_10_90.insert(
+            name.clone(),
+            PerEdge { rise: slew(found.rise, |edge| edge.slew_10_90), fall: slew(found.fall, |edge| edge.slew_10_90) },
+        );
+        timing.pins.push(PinTiming {
+            name,
+            rise: edge_timing(found.rise),
+            fall: edge_timing(found.fall),
+            load_ff: None,
+        });
+    }
+    Ok(SpiceTiming { timing, deck: deck.to_path_buf(), slews_20_80, slews_10_90 })
+}
+
+/// The calculator's timing of the design with the kit's Liberty (load model
+/// `liberty`), which lays out the run.
+pub(crate) fn estimate(setup: &Setup) -> Result<Timing> {
+    time_design(&Design {
+        netlist: setup.design.netlist.clone(),
+        libraries: setup.liberty_files.clone(),
+        sdc: setup.design.sdc.clone(),
+        load_model: LoadModel::Liberty,
+        caps: None,
+    })
+}
+
+/// Rise and fall arrival and slew at every net's pins, in the same
+/// `crate::sta::Timing` the calculator returns.
+///
+/// One run drives a rising input edge and, once every net has settled, a
+/// falling one. The deck is written to build/spice/ and run in the simulator
+/// pool on build/run, with results cached in build/cache.
+pub fn time_transistor_level(
+    config: &Config,
+    design: &SpiceDesign,
+    build: &Path,
+    workers: usize,
+) -> Result<SpiceTiming> {
+    let setup = Setup::new(config, design, build)?;
+    switching_input(&setup)?;
+    let estimate = estimate(&setup)?;
+    let planned = plan(&setup, &estimate)?;
+    let deck = setup.write_deck(&planned.job, "")?;
+    eprintln!(
+        "spice: {} ({} {}): {} nets, {} measures, stop {:.1} ps, step {} ps, deck {}",
+        setup.netlist.module,
+        setup.flavour.name,
+        setup.corner.name,
+        setup.circuit.signals.len(),
+        planned.job.measures.len(),
+        planned.layout.timeline.stop * 1e12,
+        planned.layout.timeline.step * 1e12,
+        deck.display()
+    );
+    let result = setup.run(&planned.job, workers).map_err(|error| anyhow!("{error}"))?;
+    collect(&setup, &planned.layout, &estimate, &result.values, &deck)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::sta::report::pin_table;
+
+    fn case(name: &str) -> PathBuf {
+        Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/chains").join(name)
+    }
+
+
+    /// The deck line that begins with `start`.
+    fn line<'a>(deck: &'a str, start: &str) -> &'a str {
+        deck.lines().find(|line| line.starts_with(start)).unwrap_or_else(|| panic!("no line {start} in\n{deck}"))
+    }
+
+    #[test]
+    fn nand3_fanout1_deck() {
+        let config = Config::load(None).unwrap();
+        let build = tempfile::tempdir().unwrap();
+
+        // Rename net drive to an escaped name with brackets
+        let text = std::fs::read_to_string(case("nand3_fanout1.v")).unwrap();
+        let renamed = text.replace("wire drive;", "wire \\drive[0] ;").replace("(drive)", "(\\drive[0] )");
+        assert_ne!(renamed, text);
+        let netlist = build.path().join("nand3_fanout1.v");
+        std::fs::write(&netlist, renamed).unwrap();
+        std::fs::copy(case("nand3_fanout1.sdc"), netlist.with_extension("sdc")).unwrap();
+
+        let setup = Setup::new(&config, &SpiceDesign::r_tt(netlist), build.path()).unwrap();
+        let estimate = estimate(&setup).unwrap();
+        let planned = plan(&setup, &estimate).unwrap();
+        let deck = planned.job.expand(&planned.job.points[0]);
+        eprintln!("{deck}");
+
+        // Instances with the subcircuits' port order: VSS VDD A B C Y
+        assert_eq!(line(&deck, "xshape "), "xshape vss vdd net_a net_shaped INVx1_ASAP7_75t_R");
+        assert_eq!(line(&deck, "xdriver "), "xdriver vss vdd net_shaped vdd vdd net_drive_0_ NAND3xp33_ASAP7_75t_R");
+        assert_eq!(line(&deck, "xreceiver1 "), "xreceiver1 vss vdd net_drive_0_ vdd vdd net_y1 NAND3xp33_ASAP7_75t_R");
+        assert!(deck.contains("*   net_drive_0_ = drive[0]\n"));
+
+        // 2.88 fF on y1, and a 10 ps slew as a 12.5 ps ramp
+        assert_eq!(line(&deck, "cload_y1 "), "cload_y1 net_y1 0 2.88f");
+        let timeline = &planned.layout.timeline;
+        assert!((timeline.ramp.rise - 12.5e-12).abs() < 1e-21 && (timeline.ramp.fall - 12.5e-12).abs() < 1e-21);
+        let source = line(&deck, "vin_net_a ");
+        eprintln!("{source}");
+        assert_eq!(
+            source,
+            "vin_net_a net_a 0 pwl(0 0 2e-11 0 3.25e-11 {vdd} 2e-11 {vdd} 2e-11 0)".replace(
+                "2e-11 {vdd} 2e-11 0",
+                &format!(
+                    "{} {{vdd}} {} 0",
+                    format_value(timeline.start.fall),
+                    format_value(timeline.start.fall + 12.5e-12)
+                )
+            )
+        );
+        assert!(line(&deck, "* netlist ").ends_with("nand3_fanout1.v"));
+        assert_eq!(line(&deck, "* flavour "), "* flavour R, corner tt");
+        assert_eq!(timeline.step, 0.5e-12);
+    }
+
+    #[test]
+    fn nand3_fanout1_against_the_calculator() {
+        let config = Config::load(None).unwrap();
+        let build = tempfile::tempdir().unwrap();
+        let design = SpiceDesign::r_tt(case("nand3_fanout1.v"));
+        let measured = time_transistor_level(&config, &design, build.path(), 1).unwrap();
+        let setup = Setup::new(&config, &design, build.path()).unwrap();
+        let calculated = estimate(&setup).unwrap();
+        println!("ngspice:\n{}", pin_table(&measured.timing));
+        println!("calculator (liberty):\n{}", pin_table(&calculated));
+
+        // The same pins in the same order
+        let names = |timing: &Timing| timing.pins.iter().map(|pin| pin.name.clone()).collect::<Vec<_>>();
+        assert_eq!(names(&measured.timing), names(&calculated));
+
+        // y1 within the test's sanity bound of 15 %
+        for edge in Edge::BOTH {
+            let spice = measured.timing.pin("y1").unwrap().edge(edge).unwrap();
+            let sta = calculated.pin("y1").unwrap().edge(edge).unwrap();
+            let error = spice.arrival_ps / sta.arrival_ps - 1.0;
+            println!(
+                "y1 {edge}: ngspice {:.4} ps, calculator {:.4} ps, {:+.2} %",
+                spice.arrival_ps,
+                sta.arrival_ps,
+                error * 100.0
+            );
+            assert!(error.abs() < 0.15, "y1 {edge}");
+        }
+
+        // Constant pins have no arrival; the input's slew is the SDC's
+        assert_eq!(measured.timing.pin("driver/B").unwrap().rise, None);
+        let input = measured.timing.pin("a").unwrap().rise.unwrap();
+        assert!(input.arrival_ps.abs() < 1e-9 && (input.slew_ps - 10.0).abs() < 1e-6, "{input:?}");
+
+        // The driver's rise delay by hand from the crossings (a cache hit)
+        let planned = plan(&setup, &calculated).unwrap();
+        let values = setup.run(&planned.job, 1).unwrap().values;
+        let shaped = setup.circuit.signal("shaped").unwrap();
+        let drive = setup.circuit.signal("drive").unwrap();
+        let by_hand = (values[&format!("s{drive}r_50")] - values[&format!("s{shaped}r_50")]) * 1e12;
+        let table = measured.timing.pin("driver/Y").unwrap().rise.unwrap().arrival_ps
+            - measured.timing.pin("driver/A").unwrap().fall.unwrap().arrival_ps;
+        println!("driver rise delay: {by_hand:.6} ps by hand, {table:.6} ps from the table");
+        assert!((by_hand - table).abs() < 1e-9);
+        assert!(by_hand > 0.0);
+
+        // A missing net, a garbled value and an unsettled net fail by name
+        let mut missing = values.clone();
+        missing.remove(&format!("s{drive}r_90"));
+        let error = collect(&setup, &planned.layout, &calculated, &missing, &measured.deck).unwrap_err().to_string();
+        println!("{error}");
+        assert!(error.contains("net drive") && error.contains("missing"), "{error}");
+        let mut garbled = values.clone();
+        garbled.insert(format!("s{drive}f_50"), f64::NAN);
+        let error = collect(&setup, &planned.layout, &calculated, &garbled, &measured.deck).unwrap_err().to_string();
+        println!("{error}");
+        assert!(error.contains("net drive") && error.contains("NaN"), "{error}");
+        let mut unsettled = values.clone();
+        unsettled.insert(format!("level{drive}_1"), 0.6);
+        let error = collect(&setup, &planned.layout, &calculated, &unsettled, &measured.deck).unwrap_err().to_string();
+        println!("{error}");
+        assert!(
+            error.contains("1 nets had not settled") && error.contains("drive at 0.6000 V before the falling edge"),
+            "{error}"
+        );
+        // Just inside the 1 % band passes
+        let mut inside = values.clone();
+        inside.insert(format!("level{drive}_1"), 0.7 * 0.991);
+        collect(&setup, &planned.layout, &calculated, &inside, &measured.deck).unwrap();
+    }
+
+    #[test]
+    fn switching_input_is_the_only_one_or_named() {
+        let config = Config::load(None).unwrap();
+        let build = tempfile::tempdir().unwrap();
+        let text = std::fs::read_to_string(case("nand3_fanout1.v")).unwrap();
+        let netlist = build.path().join("two_inputs.v");
+        std::fs::write(&netlist, text.replace("input  a,", "input  a,\n    input  b,")).unwrap();
+        std::fs::copy(case("nand3_fanout1.sdc"), netlist.with_extension("sdc")).unwrap();
+        let mut design = SpiceDesign::r_tt(netlist);
+        for (input, expected) in [
+            (None, Err("2 input ports (a, b); name the one that switches")),
+            (Some("c"), Err("no input port c to switch")),
+            (Some("b"), Ok("b")),
+        ] {
+            design.input = input.map(str::to_string);
+            let setup = Setup::new(&config, &design, build.path()).unwrap();
+            let chosen = switching_input(&setup).map(|(name, _)| name).map_err(|error| error.to_string());
+            eprintln!("input {input:?}: {chosen:?}");
+            match (chosen, expected) {
+                (Ok(name), Ok(expected)) => assert_eq!(name, expected),
+                (Err(error), Err(expected)) => assert!(error.contains(expected), "{error}"),
+                (chosen, _) => panic!("{chosen:?}"),
+            }
+        }
+
+        // A ring has no input to switch
+        let ring = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/ring_closed/ring.v");
+        design.netlist = ring.clone();
+        design.sdc = ring.with_extension("sdc");
+        design.input = None;
+        let error = time_transistor_level(&config, &design, build.path(), 1).unwrap_err();
+        assert!(error.to_string().contains("no input port to switch"), "{error}");
+    }
+}

@@ -1,0 +1,3 @@
+# ring: the watch point y adds no load
+
+set_load 0 [all_outputs]
