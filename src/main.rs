@@ -112,6 +112,31 @@ enum Command {
         #[arg(long)]
         caps: Option<PathBuf>,
     },
+    /// Run a gate netlist at transistor level in ngspice: the same table as sta, or a ring's period
+    Spice {
+        /// Structural Verilog netlist of kit cells
+        netlist: PathBuf,
+
+        /// Constraints: set_input_transition, set_input_delay, set_load
+        #[arg(long)]
+        sdc: PathBuf,
+
+        /// Flavour of the cells (R, L or SL)
+        #[arg(long)]
+        flavour: String,
+
+        /// Corner (default: tt)
+        #[arg(long, default_value = "tt")]
+        corner: String,
+
+        /// The input port that switches, where the netlist has several
+        #[arg(long)]
+        input: Option<String>,
+
+        /// Run the netlist as a ring oscillator and give its period
+        #[arg(long)]
+        ring: bool,
+    },
     /// Compare the simulator pool with one ngspice process per point
     Bench {
         #[command(flatten)]
@@ -172,6 +197,20 @@ fn run(arguments: &Arguments) -> Result<bool> {
                 caps: caps.clone(),
             };
             ucslew::sta::ring_cli(&design)?;
+            Ok(true)
+        }
+        Command::Spice { netlist, sdc, flavour, corner, input, ring } => {
+            let design = ucslew::transistor::SpiceDesign {
+                netlist: netlist.clone(),
+                sdc: sdc.clone(),
+                flavour: flavour.clone(),
+                corner: corner.clone(),
+                input: input.clone(),
+            };
+            // Decks include prepared netlists by path, so the build folder must be absolute
+            let build = std::path::absolute(&arguments.build)?;
+            let workers = arguments.jobs.unwrap_or_else(default_workers);
+            ucslew::transistor::cli::spice_cli(&config, &design, &build, workers, *ring)?;
             Ok(true)
         }
         Command::Bench { filter } => {

@@ -518,14 +518,16 @@ mod tests {
     const NAND3: &str = "NAND3xp33_ASAP7_75t_R";
     const XNOR2: &str = "XNOR2xp5_ASAP7_75t_R";
 
-    /// NAND3xp33 pin A: switching 0.51 (rise) and 0.52 (fall), held about 0.29.
+    /// NAND3xp33 pin A: switching 0.51 (rise) and 0.52 (fall), source-held
+    /// 0.33 and 0.36, side-held about 0.29.
     fn nand3_rows() -> Vec<StateValue> {
         let mut rows = Vec::new();
-        for (edge, switch) in [(Edge::Rise, 0.51), (Edge::Fall, 0.52)] {
+        for (edge, switch, held) in [(Edge::Rise, 0.51, 0.33), (Edge::Fall, 0.52, 0.36)] {
             rows.push(state(NAND3, "A", edge, "B=0 C=0", Output::HeldBySide, 0.31));
             rows.push(state(NAND3, "A", edge, "B=0 C=1", Output::HeldBySide, 0.30));
             rows.push(state(NAND3, "A", edge, "B=1 C=0", Output::HeldBySide, 0.29));
             rows.push(state(NAND3, "A", edge, "B=1 C=1", Output::Switch, switch));
+            rows.push(state(NAND3, "A", edge, "B=1 C=1", Output::HeldBySource, held));
         }
         rows
     }
@@ -665,7 +667,7 @@ mod tests {
         let direct = nand3_rows();
         let (rows, problems) = compare_states(&direct, &direct);
         assert!(problems.is_empty());
-        assert_eq!(rows.len(), 8);
+        assert_eq!(rows.len(), 10);
 
         // A row missing from the report
         let (_, problems) = compare_states(&direct[1..], &direct);
@@ -709,21 +711,21 @@ mod tests {
 
     #[test]
     fn miller_by_hand() {
-        // Rise: 0.51 - 0.29 = 0.22 fF, bound 0.02 fF; fall: 0.52 - 0.29 = 0.23 fF
+        // Rise: 0.51 - 0.33 = 0.18 fF, bound 0.02 fF; fall: 0.52 - 0.36 = 0.16 fF
         let direct = nand3_rows();
         let cells = pins(NAND3, "A");
-        let report = [reported(NAND3, "A", Edge::Rise, 0.2399), reported(NAND3, "A", Edge::Fall, 0.2501)];
+        let report = [reported(NAND3, "A", Edge::Rise, 0.1999), reported(NAND3, "A", Edge::Fall, 0.1801)];
         let (rows, problems) = compare_miller(&report, &direct, &cells);
         assert!(problems.is_empty(), "{problems:?}");
-        assert!((rows[0].compared.direct_ff - 0.22).abs() < 1e-12);
-        assert_eq!(rows[0].direct.gate.state, "B=1 C=0");
+        assert!((rows[0].compared.direct_ff - 0.18).abs() < 1e-12);
+        assert_eq!((rows[0].direct.gate.state.as_str(), rows[0].direct.gate.output), ("B=1 C=1", Output::HeldBySource));
         assert!(rows[0].compared.passes());
         assert!(!rows[1].compared.passes());
 
         // 5 % arm: C_miller of 1 fF
         let big = [
             state(NAND3, "A", Edge::Rise, "B=1 C=1", Output::Switch, 1.5),
-            state(NAND3, "A", Edge::Rise, "B=0 C=0", Output::HeldBySide, 0.5),
+            state(NAND3, "A", Edge::Rise, "B=1 C=1", Output::HeldBySource, 0.5),
         ];
         let rise = pins(NAND3, "A");
         for (miller, passes) in [(1.049, true), (1.051, false)] {
@@ -737,13 +739,13 @@ mod tests {
     fn miller_missing_and_extra_rows_fail() {
         let direct = nand3_rows();
         let cells = pins(NAND3, "A");
-        let report = [reported(NAND3, "A", Edge::Rise, 0.22)];
+        let report = [reported(NAND3, "A", Edge::Rise, 0.18)];
         let (_, problems) = compare_miller(&report, &direct, &cells);
         assert_eq!(problems, [format!("{NAND3} A fall: no row in the per-pin report")]);
         let report = [
-            reported(NAND3, "A", Edge::Rise, 0.22),
-            reported(NAND3, "A", Edge::Fall, 0.23),
-            reported(NAND3, "D", Edge::Fall, 0.23),
+            reported(NAND3, "A", Edge::Rise, 0.18),
+            reported(NAND3, "A", Edge::Fall, 0.16),
+            reported(NAND3, "D", Edge::Fall, 0.16),
         ];
         let (_, problems) = compare_miller(&report, &direct, &cells);
         assert!(problems[0].contains("outside the catalogue"), "{problems:?}");

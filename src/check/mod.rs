@@ -20,11 +20,12 @@ use crate::measure::plan::Plan;
 use direct::DirectSet;
 
 /// Every check that `ucslew check` knows, in the order `all` runs them.
-pub const CHECKS: &[&str] = &["caps-rerun", "miller-rerun", "kit-caps", "yosys-map", "opensta", "pending"];
+pub const CHECKS: &[&str] =
+    &["caps-rerun", "miller-rerun", "kit-caps", "yosys-map", "opensta", "spice-paths", "pending"];
 
 /// The project's own accuracy checks that are built. A signoff/pending row
 /// may not name one of these.
-pub const ACCURACY_CHECKS: &[&str] = &["caps-rerun", "miller-rerun", "kit-caps", "opensta"];
+pub const ACCURACY_CHECKS: &[&str] = &["caps-rerun", "miller-rerun", "kit-caps", "opensta", "spice-paths"];
 
 /// signoff's accuracy checks for Liberty models (`signoff help models`).
 pub const SIGNOFF_ACCURACY_CHECKS: &[&str] = &["arcs", "reference"];
@@ -254,6 +255,28 @@ fn opensta_cases(context: &CheckContext) -> Result<Vec<opensta::OpenstaCase>> {
     Ok(cases)
 }
 
+/// The spice-paths check with ngspice runs through the simulator pool and the calculator.
+fn spice_paths_with_ngspice(context: &CheckContext, log: &mut Log) -> Result<bool> {
+    use crate::transistor::{SpiceDesign, ring_period, time_transistor_level};
+    let design = |run: &spice_paths::SpiceRun| SpiceDesign {
+        netlist: run.netlist.to_path_buf(),
+        sdc: run.sdc.to_path_buf(),
+        flavour: run.flavour.name.clone(),
+        corner: run.corner.to_string(),
+        input: None,
+    };
+    let chain = |run: &spice_paths::SpiceRun| -> Result<crate::sta::Timing> {
+        Ok(time_transistor_level(context.config, &design(run), &context.build, context.workers)?.timing)
+    };
+    let ring = |run: &spice_paths::SpiceRun, expected: f64| -> Result<f64> {
+        Ok(ring_period(context.config, &design(run), &context.build, context.workers, expected)?.period_ps)
+    };
+    let period = |design: &crate::sta::Design| -> Result<f64> { Ok(crate::sta::time_ring(design)?.period_ps) };
+    let transistor = spice_paths::Transistor { chain: &chain, ring: &ring };
+    let calculator = spice_paths::Calculator { chain: &crate::sta::time_design, ring: &period };
+    spice_paths::spice_paths(context, &transistor, &calculator, log)
+}
+
 /// Runs one check and writes its report, also when it cannot run.
 fn run_named(name: &str, context: &CheckContext, shared: &mut SharedDirect) -> Result<CheckOutcome> {
     println!("== check {name}");
@@ -267,6 +290,7 @@ fn run_named(name: &str, context: &CheckContext, shared: &mut SharedDirect) -> R
         "yosys-map" => yosys_map::check(context, &mut log),
         "opensta" => opensta_cases(context)
             .and_then(|cases| opensta::opensta(context, &cases, &crate::sta::time_design, &mut log)),
+        "spice-paths" => spice_paths_with_ngspice(context, &mut log),
         "pending" => pending::pending(context, &mut log),
         _ => bail!("unknown check {name}"),
     };

@@ -74,9 +74,11 @@ pub const MILLER_FLOOR_FF: f64 = -0.02;
 
 /// Splits one pin and edge into C_switch, C_gate, C_miller and C_low.
 ///
-/// C_switch is the largest switching value. C_gate is the smallest value with
-/// the output held by side inputs, or where no state holds it, the value held by
-/// a source in the state that gave C_switch. C_low is the smallest of all rows.
+/// C_switch is the largest switching value. C_gate is the value with the output
+/// held by an ideal source in the state that gave C_switch, so that C_miller,
+/// their difference, is the charge of the output's swing alone; a state in which
+/// side inputs hold the output would also change the charge of the cell's
+/// internal nodes. C_low is the smallest of all rows.
 pub fn split(rows: &[&StateValue]) -> Result<PinFigures> {
     let Some(first) = rows.first() else { bail!("no measured rows") };
     let context = format!("{} pin {} {} edge", first.cell, first.pin, first.edge);
@@ -92,24 +94,10 @@ pub fn split(rows: &[&StateValue]) -> Result<PinFigures> {
         .map(|row| Pick::of(row));
     let Some(switch) = switch else { bail!("{context}: no switching state") };
 
-    // Pick the held value
-    let side_held = rows
-        .iter()
-        .filter(|row| row.output == Output::HeldBySide)
-        .min_by(|a, b| a.value_ff.total_cmp(&b.value_ff))
-        .map(|row| Pick::of(row));
-    let gate = match side_held {
-        Some(pick) => pick,
-        None => match rows
-            .iter()
-            .find(|row| row.output == Output::HeldBySource && row.state == switch.state)
-        {
-            Some(row) => Pick::of(row),
-            None => bail!(
-                "{context}: no side state holds the output and no source-held run of state {}",
-                switch.state
-            ),
-        },
+    // Pick the source-held value of the switching state
+    let gate = match rows.iter().find(|row| row.output == Output::HeldBySource && row.state == switch.state) {
+        Some(row) => Pick::of(row),
+        None => bail!("{context}: no source-held run of state {}, which gave C_switch", switch.state),
     };
 
     // Pick the least of all rows
@@ -157,17 +145,19 @@ mod tests {
     }
 
     #[test]
-    fn side_held_split() {
+    fn gate_is_source_held_in_the_switching_state() {
         let rows = [
             row("B=1 C=1", Output::Switch, 0.51),
+            row("B=1 C=1", Output::HeldBySource, 0.36),
             row("B=0 C=1", Output::HeldBySide, 0.30),
             row("B=1 C=0", Output::HeldBySide, 0.29),
             row("B=0 C=0", Output::HeldBySide, 0.31),
         ];
         let figures = split(&rows.iter().collect::<Vec<_>>()).unwrap();
         assert_eq!(figures.switch.value_ff, 0.51);
-        assert_eq!(figures.gate.state, "B=1 C=0");
-        assert!((figures.miller_ff - 0.22).abs() < 1e-12);
+        // Not the least side-held value, 0.29
+        assert_eq!((figures.gate.state.as_str(), figures.gate.value_ff), ("B=1 C=1", 0.36));
+        assert!((figures.miller_ff - 0.15).abs() < 1e-12);
         assert_eq!(figures.low.value_ff, 0.29);
     }
 
@@ -187,18 +177,19 @@ mod tests {
             assert_eq!(figures.gate.value_ff, 0.7);
             assert_eq!(figures.low.value_ff, 0.6);
         }
-        for rows in [vec![&row("B=0", Output::HeldBySide, 0.3), &row("B=1", Output::HeldBySide, 0.2), &high],
-                     vec![&high, &row("B=1", Output::HeldBySide, 0.2), &row("B=0", Output::HeldBySide, 0.3)]] {
-            assert_eq!(split(&rows).unwrap().gate.value_ff, 0.2);
+        // A side-held row lower than the source-held one is never C_gate
+        let side = row("A=1", Output::HeldBySide, 0.2);
+        for rows in [vec![&side, &source_high, &high], vec![&high, &source_high, &side]] {
+            assert_eq!(split(&rows).unwrap().gate.value_ff, 0.7);
         }
     }
 
     #[test]
     fn miller_floor() {
         let switch = row("B=1 C=1", Output::Switch, 0.50);
-        let just_inside = row("B=0 C=1", Output::HeldBySide, 0.5199);
+        let just_inside = row("B=1 C=1", Output::HeldBySource, 0.5199);
         assert!(split(&[&switch, &just_inside]).is_ok());
-        let just_past = row("B=0 C=1", Output::HeldBySide, 0.5201);
+        let just_past = row("B=1 C=1", Output::HeldBySource, 0.5201);
         let error = split(&[&switch, &just_past]).unwrap_err();
         assert!(error.to_string().contains("C_miller"), "{error}");
     }
@@ -208,6 +199,9 @@ mod tests {
         assert!(split(&[]).is_err());
         let held = row("B=0 C=1", Output::HeldBySide, 0.3);
         assert!(split(&[&held]).is_err());
+        // Side-held rows alone give no C_gate
+        let switching = row("B=1 C=1", Output::Switch, 0.5);
+        assert!(split(&[&switching, &held]).unwrap_err().to_string().contains("no source-held run"));
         let switch = row("A=0", Output::Switch, 0.9);
         let other_state = row("A=1", Output::HeldBySource, 0.6);
         assert!(split(&[&switch, &other_state]).is_err());

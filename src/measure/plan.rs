@@ -32,13 +32,8 @@ pub struct Plan {
     pub jobs: Vec<PlannedJob>,
 }
 
-/// Cells without a side state that holds the output need a source-held run.
-fn needs_source_hold(cell: &CellEntry, pin: &str) -> Result<bool> {
-    Ok(!cap::states(cell, pin)?.iter().any(|state| !state.switches()))
-}
-
 /// Lays out the jobs: per cell and pin a free job over every side state, and a
-/// source-hold job where no side state holds the output.
+/// source-hold job over the switching states, which gives C_gate.
 pub fn plan(
     settings: &CapacitanceSettings,
     flavour: &str,
@@ -52,11 +47,7 @@ pub fn plan(
     let mut jobs = Vec::new();
     for (entry, prepared) in cells {
         for pin in &entry.inputs {
-            let mut modes = vec![Mode::Free];
-            if needs_source_hold(entry, pin)? {
-                modes.push(Mode::SourceHold);
-            }
-            for mode in modes {
+            for mode in [Mode::Free, Mode::SourceHold] {
                 let job = cap::pin_job(&setup, entry, prepared, pin, mode)?;
                 let states: Vec<State> = cap::states(entry, pin)?
                     .into_iter()
@@ -143,20 +134,24 @@ mod tests {
     use crate::config::Config;
 
     #[test]
-    fn source_hold_only_where_no_state_holds() {
+    fn every_pin_gets_a_source_held_job_over_its_switching_states() {
         let config = Config::load(None).unwrap();
-        for (cell, expected) in [
-            ("NAND3xp33", false),
-            ("AOI22xp5", false),
-            ("OAI21xp5", false),
-            ("MAJIxp5", false),
-            ("NAND2xp33", false),
-            ("XNOR2xp5", true),
-            ("BUFx8", true),
-            ("INVx1", true),
-        ] {
+        let flavour = config.flavour("R").unwrap();
+        let corner = config.corner("tt").unwrap();
+        let kit = KitFiles::locate(&config, flavour, corner).unwrap();
+        let folder = tempfile::tempdir().unwrap();
+        for (cell, switching) in [("NAND3xp33", 1), ("AOI22xp5", 3), ("XNOR2xp5", 2), ("INVx1", 1)] {
             let entry = config.cell(cell).unwrap();
-            assert_eq!(needs_source_hold(entry, &entry.inputs[0]).unwrap(), expected, "{cell}");
+            let name = crate::kit::cell_name(&entry.name, flavour);
+            let prepared = crate::kit::netlist::prepare_cells(&kit.netlist, std::slice::from_ref(&name), folder.path()).unwrap();
+            let plan = plan(&config.capacitance, "R", corner, &kit, &[(entry, &prepared[0])], 12.5).unwrap();
+            let pin = &entry.inputs[0];
+            let held: Vec<&PlannedJob> =
+                plan.jobs.iter().filter(|job| &job.pin == pin && job.mode == Mode::SourceHold).collect();
+            eprintln!("{cell} {pin}: {} source-held states", held[0].states.len());
+            assert_eq!(held.len(), 1, "{cell}");
+            assert_eq!(held[0].states.len(), switching, "{cell}");
+            assert!(held[0].states.iter().all(State::switches), "{cell}");
         }
     }
 }

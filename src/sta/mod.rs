@@ -16,7 +16,7 @@ use crate::kit::header::Header;
 use crate::liberty::timing::TimingLibrary;
 use loads::{LibertyLoads, Loads, ReportLoads};
 use miller::{MillerCaps, Thresholds};
-use ring::RingTiming;
+pub use ring::RingTiming;
 use sdc::{Constraints, read_sdc};
 use timer::{Cut, Graph, Timed};
 use verilog::{Netlist, read_verilog};

@@ -1,5 +1,6 @@
 // Transistor-level runs of gate netlists
 
+pub mod cli;
 pub mod deck;
 pub mod ring;
 pub mod run;
