@@ -7,7 +7,7 @@ came from the specification and the plan alone, and each of its cases was held
 against the parts built since, where they exist. The third is the review of the
 release 2 and 3 work orders (shared/design-review.md, findings 11 to 15); the two
 findings on the calculator's release are below, with the cases found while
-building it. Every case
+building the calculator and its transistor-level runs. Every case
 that held for the plan is below, with the fix and what covers it. A fix that
 belongs to a part not built yet stands as that part's row in
 ``signoff/pending``, with the rule in its reason.
@@ -29,7 +29,8 @@ First set of cases
      - The ring is the six specification cells, five inverting stages and
        BUFx8. The ring command and the deck writer count inversions after
        constants and refuse an even loop.
-     - ``plan:ring`` (release 2)
+     - ``six_inversions_are_refused_by_both_commands`` on
+       tests/cases/ring_closed/ring_six.v; ``even_ring_is_refused``
    * - A writer patch that puts C_gate in place of C_switch, or swaps rise and
        fall on XNOR2xp5, leaves every per-state value of the report unchanged,
        and signoff's factor of 1.35 passes both.
@@ -43,8 +44,8 @@ First set of cases
      - high
      - The calculator gets the load models ``liberty``, ``gate``, ``switch``
        and ``miller``; spice-paths gates on ``miller``.
-     - the first three models are built (doc/sta.md); ``plan:miller-load``,
-       ``plan:chains`` (release 2)
+     - the spice-paths check (all four models, gated on ``miller``);
+       ``plan:chains-written-liberty`` for ucslew's own Liberty
    * - AOI22xp5 with A2 = 1, B1 = B2 = 0: the default arc gives 24.77 ps where
        OpenSTA 3.1.0 times the true conditional arc at 20.58 ps.
      - high
@@ -74,7 +75,7 @@ First set of cases
      - OpenSTA reads one set of libraries per run; measured load models are
        held against transistor-level runs.
      - the opensta check, which reads the kit's files of one flavour per run;
-       ``plan:chains`` for the measured models
+       the spice-paths check for the measured models
    * - Rows for parts not yet built could name an accuracy check and keep CI
        green on SIGNOFF OPEN.
      - medium
@@ -120,7 +121,8 @@ Second set of cases
      - The share is taken at the end threshold of the driver's edge: upper on
        a rising edge, lower on a falling edge. One rising and one falling
        stage delay are compared with ngspice.
-     - ``plan:miller-load`` (release 2)
+     - the spice-paths check, which prints the fanout-4 driver's rise and fall
+       stage delay beside the path ends; the unit test ``miller_load_by_hand``
    * - The kit's cell netlists carry extracted RC (``PM_`` subcircuits and
        coupling capacitors), so the specification's 10 % median for extracted
        netlists applies, not the 25 % for plain ones.
@@ -183,3 +185,32 @@ Third set of cases
        build/.
      - the yosys-map test
        ``library_rewritten_within_a_second_maps_with_new_cells``
+   * - The ``miller`` model with C_gate taken from a state in which side
+       inputs hold the output timed tests/cases/chains/nand3_fanout4.v (R, tt)
+       10.5 % fast at y1 rising, and the NAND3xp33 driver's falling stage
+       13.3 % fast. NAND3xp33 A with B = C = 1 and its output held by an ideal
+       source takes 0.320 fF rising and 0.363 fF falling against 0.285 and
+       0.293 fF held by B = C = 0: the stack's internal nodes move with A in
+       the switching state and not in the held ones, and that charge was
+       counted as Miller charge, which the model scales down.
+     - high
+     - C_gate is the source-held value in the state that gave C_switch, so
+       C_miller is the output's swing alone; every pin gets a source-held run
+       of its switching states. Worst ``miller`` error on the case -5.7 %
+       (y1 falling), driver stage within 1 %.
+     - the spice-paths check on nand3_fanout4 (R, L, SL); the unit tests
+       ``gate_is_source_held_in_the_switching_state`` and
+       ``every_pin_gets_a_source_held_job_over_its_switching_states``
+   * - The kit's tables come from a shaped pre-driver waveform, while the
+       deck drives its input with a linear ramp. INVx1 R driving 2.88 fF from
+       a port: at a 10 ps ramp ngspice gives 17.24 and 15.05 ps (rise and
+       fall) against the table's 17.31 and 14.84 ps; at 40 ps, 26.78 and
+       24.36 against 28.24 and 24.58 ps, so the table is up to 5.4 % slow
+       on the first stage at slow inputs.
+     - medium
+     - None needed within the 10 % gate: chains start from 10 to 40 ps
+       inputs and the gated model meets it; the figure is kept here as the
+       first stage's share of any path error.
+     - ``ucslew spice`` and ``ucslew sta`` on a one-cell netlist (the run is
+       not committed)
+

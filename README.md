@@ -56,8 +56,8 @@ Every assignment of the side inputs is a state. A state switches the output when
 | figure | definition | written to |
 |---|---|---|
 | C_switch | the largest value over the switching states | `rise_capacitance` or `fall_capacitance`, and the upper end of its range |
-| C_gate | the smallest value over the states in which the side inputs hold the output; for XNOR2xp5, BUFx8 and INVx1, which have no such state, the value with an ideal source holding the output in the state that gave C_switch | pin report |
-| C_miller | C_switch − C_gate; a value below −0.02 fF fails the pin | pin report |
+| C_gate | the value with an ideal source holding the output at its level before the edge, in the state that gave C_switch | pin report |
+| C_miller | C_switch − C_gate, the charge of the output's swing alone; a value below −0.02 fF fails the pin | pin report |
 | C_low | the smallest value over every run of the pin, held or switching | lower end of `rise_capacitance_range` or `fall_capacitance_range` |
 
 `capacitance` is the larger of the rising and falling C_switch. The simulator pool loads one private copy of libngspice per worker, loads the BSIM-CMG OSDI model once per session, and runs the states of one pin in one loaded circuit through `alterparam` and `reset`. Results are cached by the SHA-256 of the deck text, the bytes of every included file, the ngspice version and the measurement version.
@@ -72,6 +72,7 @@ Every assignment of the side inputs is a state. A state switches the output when
 | miller-rerun | C_miller of the report against C_switch − C_gate from the same direct runs | 5 % or 0.02 fF, the larger |
 | kit-caps | C_switch and C_low against the kit's capacitances and lower range ends, with a histogram per flavour | median 10 % per flavour, because the kit's cell netlists carry extracted RC |
 | yosys-map | Yosys maps tests/cases/map/adder_vote.v with each written library (`abc -liberty` with the script `+strash;map;topo`, which needs no buffer cell); every instance must be a cell of that library and a SAT proof must find the mapped netlist equal to the source; a library without an inverter or a two-input NAND fails by name before Yosys starts | exact |
+| spice-paths | the calculator under the `miller` load model against `ucslew spice` at every output port, both edges, of every chain in tests/cases/chains/, and on the ring's period, for R, L and SL; the `liberty`, `gate` and `switch` models are printed beside it with their errors | 10 % |
 | opensta | the calculator under the `liberty` load model against OpenSTA 3.1.0 at every pin, both edges, arrival and slew, on the chains, the opened ring, the conditional-arc cases, a generated netlist and the Yosys-mapped design, with the kit's Liberty of each flavour | 1 % |
 | pending | no row of `signoff/pending` names an accuracy check that exists | none |
 

@@ -98,3 +98,18 @@ Slews follow OpenSTA's delay calculation, which ignores the constants: every arc
 | tests/cases/map/ | the map design as Yosys maps it with each written library, timed in that library's flavour |
 
 OpenSTA's Warning 1212 on the kit's SIMPLE library (timing groups from output pins of FAx1 and HAxp5, which the calculator drops too) is printed and named, and does not count against ucslew. Any other warning, an error line, a crash, a missing pin or a line that the check can't read fails it. The report is build/check/opensta/report.txt.
+
+## Transistor-level runs
+
+```sh
+ucslew spice NETLIST.v --sdc FILE --flavour R|L|SL [--corner tt] [--input PORT] [--ring]
+```
+
+`ucslew spice` writes the netlist as an ngspice deck from decks/netlist.sp into build/spice/ and runs it through the simulator pool. Each instance is an `X` line of the kit cell's prepared subcircuit (build/kit/), constants go to the supplies, the switching input is an ideal ramp whose time between the kit's slew thresholds is the SDC's input transition, every other input is held low, and each output port carries its `set_load`. One run drives a rising and then a falling input edge. The windows come from the calculator's estimate under the kit's Liberty, every net must have settled to its rail within 1 % of VDD before each edge and at the end, and the largest time step is a fortieth of the fastest expected transition, never under 0.5 ps. It prints the same table as `ucslew sta`: the delay of a pin is from the input crossing `input_threshold_pct` to the pin crossing `output_threshold_pct`, and its slew is the time between the kit's slew thresholds over `slew_derate_from_library`, with each crossing interpolated between accepted time points by ngspice's `meas ... when`.
+
+With `--ring`, the netlist is a ring oscillator (tests/cases/ring_closed/ring.v). The calculator's ring period, which also refuses an even inversion count, sets the stop time; the deck starts from an initial condition on one net, and the run must see 20 periods, or it fails with the count of crossings it saw. The period is the mean of the last 10. In the same run each stage's rise and fall delays are measured, and their sum must agree with the period within 2 %.
+
+## The spice-paths check
+
+`ucslew check spice-paths` (part of `ucslew check all`) times every chain of tests/cases/chains/ with the calculator under each load model and with `ucslew spice`, and compares the arrival at every output port, both edges, and the ring's period. The gate is the `miller` model within 10 % of ngspice at every path end, for R, L and SL at tt. The other three models are printed beside it, one table per case and flavour, which shows you which capacitance made STA fast or slow. Beside the path ends, the fanout cases print the NAND3xp33 driver's rise and fall stage delay (not gated). The report is build/reports/check_spice-paths.txt.
+
