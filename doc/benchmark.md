@@ -51,3 +51,7 @@ One run of `make bench-sta` on this machine (8 cores, other work running beside 
 | 100 000 | 11.304 | 13.259 | 0.852 | 12319.5793 / 12319.5791 |
 
 Both times include reading the four gzip Liberty files. A run of the same command at commit 933206f (its work tree held edits to the pending list and a test only), with the calculator's slews not yet following OpenSTA's rule for held pins, took 12.050 s against 11.945 s and ended its worst path at 12327.3242 ps; that difference led to the generated case in tests/cases/random/.
+
+## Chains and ring in CI
+
+`ucslew check spice-paths` runs each chain of tests/cases/chains/ and the ring of tests/cases/ring_closed/ once in ngspice per flavour (21 transistor-level runs at tt), one run at a time, each on one worker. On this machine, with the process held to two cores (`taskset -c 6,7 ucslew -j 2 --build /tmp/spb check spice-paths`, after `characterise` into the same folder, commit 784502a), the check took 8 min 32 s of wall time and 503 s of user CPU. The longest runs are chain16_all_fanouts (about 60 s each) and the ring (about 40 s each, 20 periods at the 0.5 ps step).
