@@ -82,7 +82,7 @@ The planted faults are patches in `tests/faults/`. signoff applies each to a cop
 
 | fault | patch | caught as |
 |---|---|---|
-| miller_dropped | the writer puts C_gate where C_switch belongs | NAND3xp33 pin A written 0.285 fF against 0.508 fF direct |
+| miller_dropped | the writer puts C_gate where C_switch belongs | NAND3xp33 pin A written 0.320 fF against 0.508 fF direct |
 | xnor2_swapped | rise and fall swapped on XNOR2xp5, ranges included | pin B's lower range ends, 0.683 against 0.736 fF |
 
-The fault figures come from `signoff run signoff/ucslew.toml --only faults` on the R flavour at tt. Note that XNOR2xp5's measured rise and fall C_switch lie within 0.1 % of each other, so the swap is caught on the range ends, where the held values differ by 7 %.
+The fault figures come from the faults section of `signoff run signoff/ucslew.toml` in a CI run (`.ci/run` on a fresh clone of commit 641b983, logs in build/signoff/ucslew/faults/), on the R flavour at tt. Note that XNOR2xp5's measured rise and fall C_switch lie within 0.1 % of each other, so the swap is caught on the range ends, where the held values differ by 7 %.
