@@ -9,8 +9,8 @@ use super::loads::Loads;
 use super::sdc::Constraints;
 use super::timer::{Cut, Graph, Timed};
 use super::{Edge, PerEdge};
-use crate::kit::header::Header;
 use crate::liberty::timing::TimingCell;
+pub use crate::measure::edges::Thresholds;
 use crate::measure::report::read_pins;
 
 /// Largest relative move of any net load that ends the iteration.
@@ -51,37 +51,15 @@ impl Loads for MillerCaps {
     }
 }
 
-/// The library's thresholds in per cent, per edge, and its slew derate.
-#[derive(Debug, Clone, Copy, PartialEq)]
-pub struct Thresholds {
-    pub lower_pct: PerEdge<f64>,
-    pub upper_pct: PerEdge<f64>,
-    pub output_pct: PerEdge<f64>,
-    pub derate: f64,
-}
-
+/// The share of a receiver's swing, on the edge figures' thresholds.
 impl Thresholds {
-    pub fn from_header(header: &Header) -> Thresholds {
-        Thresholds {
-            lower_pct: PerEdge { rise: header.slew_lower_threshold_pct_rise, fall: header.slew_lower_threshold_pct_fall },
-            upper_pct: PerEdge { rise: header.slew_upper_threshold_pct_rise, fall: header.slew_upper_threshold_pct_fall },
-            output_pct: PerEdge { rise: header.output_threshold_pct_rise, fall: header.output_threshold_pct_fall },
-            derate: header.slew_derate_from_library,
-        }
-    }
-
-    /// Full rail-to-rail time of a linear edge with this slew.
-    fn full_swing_ps(&self, slew_ps: f64, edge: Edge) -> f64 {
-        slew_ps * self.derate * 100.0 / (self.upper_pct.get(edge) - self.lower_pct.get(edge))
-    }
-
     /// Time from a linear edge's output-threshold crossing to its end
     /// threshold: the upper one on a rising edge, the lower one on a falling edge.
     pub fn end_after_threshold_ps(&self, slew_ps: f64, edge: Edge) -> f64 {
-        let full = self.full_swing_ps(slew_ps, edge);
+        let full = self.ramp_time(edge, slew_ps);
         match edge {
-            Edge::Rise => full * (self.upper_pct.rise - self.output_pct.rise) / 100.0,
-            Edge::Fall => full * (self.output_pct.fall - self.lower_pct.fall) / 100.0,
+            Edge::Rise => full * (self.slew_upper_pct.rise - self.output_pct.rise) / 100.0,
+            Edge::Fall => full * (self.output_pct.fall - self.slew_lower_pct.fall) / 100.0,
         }
     }
 
@@ -92,7 +70,7 @@ impl Thresholds {
     /// at its delay.
     pub fn swung_share(&self, driver_slew_ps: f64, driver_edge: Edge, delay_ps: f64, slew_ps: f64, edge: Edge) -> f64 {
         let end = self.end_after_threshold_ps(driver_slew_ps, driver_edge);
-        let full = self.full_swing_ps(slew_ps, edge);
+        let full = self.ramp_time(edge, slew_ps);
         if full <= 0.0 {
             return if end >= delay_ps { 1.0 } else { 0.0 };
         }
@@ -151,10 +129,11 @@ mod tests {
 
     fn thresholds() -> Thresholds {
         Thresholds {
-            lower_pct: PerEdge { rise: 10.0, fall: 10.0 },
-            upper_pct: PerEdge { rise: 90.0, fall: 90.0 },
+            input_pct: PerEdge { rise: 50.0, fall: 50.0 },
             output_pct: PerEdge { rise: 50.0, fall: 50.0 },
-            derate: 1.0,
+            slew_lower_pct: PerEdge { rise: 10.0, fall: 10.0 },
+            slew_upper_pct: PerEdge { rise: 90.0, fall: 90.0 },
+            slew_derate: 1.0,
         }
     }
 
@@ -178,10 +157,11 @@ mod tests {
     fn unequal_thresholds_take_the_edge_of_each_side() {
         // Rising driver ends at its upper threshold 80 %, falling driver at its lower 30 %
         let thresholds = Thresholds {
-            lower_pct: PerEdge { rise: 20.0, fall: 30.0 },
-            upper_pct: PerEdge { rise: 80.0, fall: 70.0 },
+            input_pct: PerEdge { rise: 50.0, fall: 50.0 },
             output_pct: PerEdge { rise: 50.0, fall: 50.0 },
-            derate: 1.0,
+            slew_lower_pct: PerEdge { rise: 20.0, fall: 30.0 },
+            slew_upper_pct: PerEdge { rise: 80.0, fall: 70.0 },
+            slew_derate: 1.0,
         };
         // Rise: full swing 12 / 0.6 = 20 ps, end 20 * 0.3 = 6 ps; fall: full 12 / 0.4 = 30 ps, end 30 * 0.2 = 6 ps
         assert!((thresholds.end_after_threshold_ps(12.0, Edge::Rise) - 6.0).abs() < 1e-12);

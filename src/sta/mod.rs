@@ -177,7 +177,7 @@ fn read_design(design: &Design) -> Result<ReadDesign> {
         (LoadModel::Miller, Some(path)) => {
             // Thresholds of the first library, which holds the tables' measurement
             let header = Header::read(&design.libraries[0])?;
-            Receivers::Miller(MillerCaps::read(path)?, Thresholds::from_header(&header))
+            Receivers::Miller(MillerCaps::read(path)?, Thresholds::from_header(&header)?)
         }
         (model, Some(path)) => Receivers::Fixed(Box::new(ReportLoads::read(path, model)?)),
         (model, None) => bail!("the {} load model needs ucslew's pins report (--caps)", model.name()),
