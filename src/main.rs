@@ -58,7 +58,7 @@ enum Command {
     },
     /// Run one of the project's own checks, or all of them
     Check {
-        /// caps-rerun, miller-rerun, kit-caps, pending or all
+        /// caps-rerun, miller-rerun, kit-caps, yosys-map, opensta, spice-paths, sensitivity, pending or all
         name: String,
 
         #[command(flatten)]
@@ -137,6 +137,15 @@ enum Command {
         #[arg(long)]
         ring: bool,
     },
+    /// PMOS threshold sensitivity: every arc with the nominal card and one with dvtshift raised by 0.01 V
+    Sense {
+        #[command(flatten)]
+        filter: Filter,
+
+        /// full (every load of every flavour) or ci (the check's fixed sample)
+        #[arg(long, default_value = "full")]
+        sample: String,
+    },
     /// Compare the simulator pool with one ngspice process per point
     Bench {
         #[command(flatten)]
@@ -212,6 +221,20 @@ fn run(arguments: &Arguments) -> Result<bool> {
             let workers = arguments.jobs.unwrap_or_else(default_workers);
             ucslew::transistor::cli::spice_cli(&config, &design, &build, workers, *ring)?;
             Ok(true)
+        }
+        Command::Sense { filter, sample } => {
+            let selection = selection(&config, arguments, filter, true)?;
+            let sense = ucslew::measure::sense::SenseSelection {
+                flavours: selection.flavours,
+                corners: selection.corners,
+                cells: if selection.cells.is_empty() { None } else { Some(selection.cells) },
+                sample: ucslew::measure::sense::Sample::parse(sample)?,
+                build: selection.build,
+                workers: selection.workers,
+            };
+            let root = std::env::current_dir()?;
+            let mut log = ucslew::check::Log::default();
+            ucslew::check::sensitivity::run_and_judge(&config, &sense, &root, &mut log)
         }
         Command::Bench { filter } => {
             let selection = selection(&config, arguments, filter, false)?;

@@ -5,6 +5,7 @@ pub mod direct;
 pub mod kit_caps;
 pub mod opensta;
 pub mod pending;
+pub mod sensitivity;
 pub mod spice_paths;
 pub mod yosys_map;
 
@@ -21,7 +22,7 @@ use direct::DirectSet;
 
 /// Every check that `ucslew check` knows, in the order `all` runs them.
 pub const CHECKS: &[&str] =
-    &["caps-rerun", "miller-rerun", "kit-caps", "yosys-map", "opensta", "spice-paths", "pending"];
+    &["caps-rerun", "miller-rerun", "kit-caps", "yosys-map", "opensta", "spice-paths", "sensitivity", "pending"];
 
 /// The project's own accuracy checks that are built. A signoff/pending row
 /// may not name one of these.
@@ -291,6 +292,7 @@ fn run_named(name: &str, context: &CheckContext, shared: &mut SharedDirect) -> R
         "opensta" => opensta_cases(context)
             .and_then(|cases| opensta::opensta(context, &cases, &crate::sta::time_design, &mut log)),
         "spice-paths" => spice_paths_with_ngspice(context, &mut log),
+        "sensitivity" => sensitivity::sensitivity(context, &mut log),
         "pending" => pending::pending(context, &mut log),
         _ => bail!("unknown check {name}"),
     };

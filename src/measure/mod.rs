@@ -1,6 +1,8 @@
 // Measurements
 
 pub mod cap;
+pub mod card;
+pub mod sense;
 pub mod edges;
 pub mod figures;
 pub mod report;

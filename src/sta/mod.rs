@@ -192,6 +192,14 @@ pub fn time_design(design: &Design) -> Result<Timing> {
     Ok(read.time(&graph, None)?.timing)
 }
 
+/// Times a netlist already read against libraries already read, under the
+/// `liberty` load model, for callers that time many small netlists.
+pub(crate) fn time_read(netlist: &Netlist, constraints: &Constraints, libraries: &[TimingLibrary]) -> Result<Timing> {
+    let graph = Graph::build(netlist, libraries)?;
+    let net_loads = graph.net_loads(constraints, &LibertyLoads)?;
+    Ok(graph.time_with(constraints, &net_loads, None)?.timing)
+}
+
 /// Times a ring: the period as the sum of its stages' rise and fall delays.
 pub fn time_ring(design: &Design) -> Result<RingTiming> {
     let read = read_design(design)?;

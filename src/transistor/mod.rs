@@ -69,15 +69,71 @@ pub(crate) struct Setup {
     pub point_budget: usize,
 }
 
+/// The kit's side of a run at one flavour and corner: the named cells
+/// prepared and bound to their Liberty pins, and the thresholds.
+pub(crate) struct KitCells {
+    pub flavour: Flavour,
+    pub corner: Corner,
+    pub kit: KitFiles,
+    pub header: Header,
+    pub thresholds: Thresholds,
+    /// Kit Liberty files that hold the cells.
+    pub liberty_files: Vec<PathBuf>,
+    pub cells: BTreeMap<String, CellModel>,
+    pub point_budget: usize,
+}
+
+impl KitCells {
+    /// Reads pins, functions and thresholds from the kit's Liberty, and
+    /// prepares the cells' subcircuits into build/kit/<flavour>/.
+    pub fn load(config: &Config, flavour: &str, corner: &str, names: &[String], build: &Path) -> Result<KitCells> {
+        let flavour = config.flavour(flavour)?.clone();
+        let corner = config.corner(corner)?.clone();
+        let kit = KitFiles::locate(config, &flavour, &corner)?;
+        let library = KitLibrary::load(&config.kit.liberty, &flavour.vt, &corner.process, names)
+            .with_context(|| format!("kit Liberty of flavour {} at {}", flavour.name, corner.name))?;
+        let thresholds = Thresholds::from_header(&library.header)?;
+        let mut liberty_files: Vec<PathBuf> = library.cells.iter().map(|kept| kept.source.clone()).collect();
+        liberty_files.sort();
+        liberty_files.dedup();
+
+        // Prepare subcircuits and bind them to the pins
+        let prepared = prepare_cells(&kit.netlist, names, &build.join("kit").join(&flavour.name))?;
+        let mut cells = BTreeMap::new();
+        for subcircuit in prepared {
+            let kept =
+                library.cells.iter().find(|kept| kept.cell.name == subcircuit.name).expect("every cell was loaded");
+            let model = CellModel::new(&kept.cell, subcircuit, &kept.source.display().to_string())?;
+            cells.insert(model.name.clone(), model);
+        }
+        Ok(KitCells {
+            flavour,
+            corner,
+            kit,
+            header: library.header,
+            thresholds,
+            liberty_files,
+            cells,
+            point_budget: config.capacitance.point_budget,
+        })
+    }
+}
+
+/// Seconds per time unit of a kit header.
+pub(crate) fn time_unit(header: &Header) -> Result<f64> {
+    match crate::spice::bound::spice_number(&header.time_unit) {
+        Some(seconds) if seconds > 0.0 => Ok(seconds),
+        _ => bail!("{}: time_unit {} is not a time", header.source, header.time_unit),
+    }
+}
+
 impl Setup {
     /// Reads the design and the kit, and prepares the netlist's cells into
     /// build/kit/<flavour>/.
     pub fn new(config: &Config, design: &SpiceDesign, build: &Path) -> Result<Setup> {
-        let flavour = config.flavour(&design.flavour)?.clone();
-        let corner = config.corner(&design.corner)?.clone();
+        let flavour = config.flavour(&design.flavour)?;
         let netlist = read_verilog(&design.netlist)?;
         let constraints = read_sdc(&design.sdc, &netlist)?;
-        let kit = KitFiles::locate(config, &flavour, &corner)?;
 
         // Collect the cells, each of the flavour
         let mut names: Vec<String> = Vec::new();
@@ -100,48 +156,47 @@ impl Setup {
         if names.is_empty() {
             bail!("{}: the netlist has no instances", netlist.origin);
         }
+        let kit = KitCells::load(config, &design.flavour, &design.corner, &names, build)?;
+        Setup::assemble(design.clone(), netlist, constraints, &kit, build)
+    }
 
-        // Read pins, functions and thresholds from the kit's Liberty
-        let library = KitLibrary::load(&config.kit.liberty, &flavour.vt, &corner.process, &names)
-            .with_context(|| format!("kit Liberty of flavour {} at {}", flavour.name, corner.name))?;
-        let thresholds = Thresholds::from_header(&library.header)?;
-        let mut liberty_files: Vec<PathBuf> = library.cells.iter().map(|kept| kept.source.clone()).collect();
-        liberty_files.sort();
-        liberty_files.dedup();
-
-        // Prepare subcircuits and bind them to the pins
-        let prepared = prepare_cells(&kit.netlist, &names, &build.join("kit").join(&flavour.name))?;
+    /// Binds a read netlist to cells already prepared; a cell of the netlist
+    /// that the kit side lacks fails by name.
+    pub fn assemble(
+        design: SpiceDesign,
+        netlist: Netlist,
+        constraints: Constraints,
+        kit: &KitCells,
+        build: &Path,
+    ) -> Result<Setup> {
         let mut cells = BTreeMap::new();
-        for subcircuit in prepared {
-            let kept =
-                library.cells.iter().find(|kept| kept.cell.name == subcircuit.name).expect("every cell was loaded");
-            let model = CellModel::new(&kept.cell, subcircuit, &kept.source.display().to_string())?;
-            cells.insert(model.name.clone(), model);
+        for instance in &netlist.instances {
+            let model = kit.cells.get(&instance.cell).ok_or_else(|| {
+                anyhow::anyhow!("{}:{}: cell {} was not prepared", netlist.origin, instance.line, instance.cell)
+            })?;
+            cells.insert(instance.cell.clone(), model.clone());
         }
         let circuit = Circuit::new(&netlist, &cells)?;
         Ok(Setup {
-            design: design.clone(),
+            design,
             netlist,
             constraints,
-            flavour,
-            corner,
-            kit,
-            header: library.header,
-            thresholds,
-            liberty_files,
+            flavour: kit.flavour.clone(),
+            corner: kit.corner.clone(),
+            kit: kit.kit.clone(),
+            header: kit.header.clone(),
+            thresholds: kit.thresholds.clone(),
+            liberty_files: kit.liberty_files.clone(),
             cells,
             circuit,
             build: build.to_path_buf(),
-            point_budget: config.capacitance.point_budget,
+            point_budget: kit.point_budget,
         })
     }
 
     /// Seconds per library time unit.
     pub fn time_unit(&self) -> Result<f64> {
-        match crate::spice::bound::spice_number(&self.header.time_unit) {
-            Some(seconds) if seconds > 0.0 => Ok(seconds),
-            _ => bail!("{}: time_unit {} is not a time", self.header.source, self.header.time_unit),
-        }
+        time_unit(&self.header)
     }
 
     /// Capacitor value per output port with a load, from the SDC's `set_load`:
