@@ -3,6 +3,7 @@
 pub mod header;
 pub mod lef;
 pub mod netlist;
+pub mod stages;
 
 use std::path::PathBuf;
 
