@@ -186,3 +186,95 @@ pub fn run_and_judge(
     }
     Ok(judge_points(&points, &pending, &path.display().to_string(), log))
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::measure::sense::{LoadPoint, test_point};
+
+    fn verdict(points: &[SensePoint], pending: &str) -> (bool, Vec<String>) {
+        let mut log = Log::default();
+        let passed = judge_points(points, pending, "pending", &mut log);
+        (passed, log.report)
+    }
+
+    #[test]
+    fn misses_pass_only_when_listed() {
+        let miss = test_point(LoadPoint::Reference, 50.0, 1.0, 0.2);
+        let key = miss.arc.key("R");
+        assert_eq!(key, "sensitivity:R:NAND2xp33:A:B=1");
+
+        eprintln!("unlisted miss");
+        let (passed, report) = verdict(std::slice::from_ref(&miss), "plan:x  a part\n");
+        assert!(!passed);
+        assert!(report.iter().any(|line| line.contains("20.0 % of the rise slew's change")), "{report:?}");
+
+        eprintln!("listed miss");
+        let (passed, report) = verdict(std::slice::from_ref(&miss), &format!("{key}  ratio 20 %\n"));
+        assert!(passed, "{report:?}");
+        assert!(report.iter().any(|line| line.contains("listed at pending:1")), "{report:?}");
+
+        eprintln!("row of an arc that passes");
+        let pass = test_point(LoadPoint::Reference, 50.0, 1.0, 0.05);
+        let (passed, report) = verdict(&[pass.clone()], &format!("{key}  ratio 20 %\n"));
+        assert!(!passed);
+        assert!(report.iter().any(|line| line.contains("pending:1: sensitivity:R:NAND2xp33:A:B=1 lists an arc that passes")));
+
+        eprintln!("row kept while one judged load still misses");
+        let (passed, _) = verdict(&[pass, miss], &format!("{key}  ratio 20 %\n"));
+        assert!(passed);
+
+        eprintln!("row of an arc not in the sample, and a garbled row");
+        let other = test_point(LoadPoint::Reference, 50.0, 1.0, 0.0);
+        assert!(verdict(std::slice::from_ref(&other), "sensitivity:SL:INVx1:A:-  ratio 12 %\n").0);
+        assert!(!verdict(std::slice::from_ref(&other), "sensitivity:SL:INVx1:A:-\n").0);
+    }
+
+    #[test]
+    fn lightest_alone_is_not_a_pass() {
+        let light = test_point(LoadPoint::Lightest, 50.0, 0.0, 1.0);
+        let (passed, report) = verdict(&[light], "");
+        assert!(!passed);
+        assert!(report.iter().any(|line| line == "no point was judged"), "{report:?}");
+        assert!(report.iter().any(|line| line.contains("lightest load not judged")), "{report:?}");
+        assert!(!verdict(&[], "").0);
+    }
+
+    #[test]
+    fn extremes_in_both_orders() {
+        let small_ratio = test_point(LoadPoint::Reference, 50.0, 2.0, 0.02);
+        let large_ratio = test_point(LoadPoint::Heaviest, 50.0, 0.5, 0.04);
+        let light = test_point(LoadPoint::Lightest, 50.0, 0.01, 1.0);
+        for points in [
+            vec![small_ratio.clone(), large_ratio.clone(), light.clone()],
+            vec![light, large_ratio.clone(), small_ratio.clone()],
+        ] {
+            let (worst, least) = extremes(&points);
+            assert_eq!(worst.unwrap().load, LoadPoint::Heaviest, "8 % over 1 %");
+            assert_eq!(least.unwrap().load, LoadPoint::Heaviest, "1 % rise change over 4 %");
+        }
+        let pair = [small_ratio.clone(), test_point(LoadPoint::Heaviest, 50.0, 4.0, 0.01)];
+        let (worst, least) = extremes(&pair);
+        assert_eq!(worst.unwrap().load, LoadPoint::Reference);
+        assert_eq!(least.unwrap().load, LoadPoint::Reference);
+        let (worst, least) = extremes(&[]);
+        assert!(worst.is_none() && least.is_none());
+    }
+
+    #[test]
+    fn missing_pending_list_fails_before_running() {
+        let config = crate::config::Config::load(None).unwrap();
+        let folder = tempfile::tempdir().unwrap();
+        let selection = SenseSelection {
+            flavours: vec!["R".to_string()],
+            corners: vec!["tt".to_string()],
+            cells: Some(vec!["INVx1".to_string()]),
+            sample: Sample::Ci,
+            build: folder.path().join("build"),
+            workers: 1,
+        };
+        let error = run_and_judge(&config, &selection, folder.path(), &mut Log::default()).unwrap_err();
+        assert!(format!("{error:#}").contains("cannot read the pending list"), "{error:#}");
+        assert!(!folder.path().join("build").exists(), "nothing runs without the list");
+    }
+}

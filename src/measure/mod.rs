@@ -9,4 +9,3 @@ pub mod report;
 pub mod plan;
 pub mod bench;
 pub mod characterise;
-#[cfg(test)] mod sense_hand;

@@ -420,8 +420,10 @@ fn plan_runs(config: &Config, selection: &SenseSelection) -> Result<PlannedSense
                 selection.sample.loads(flavour_name).len()
             );
 
-            for (number, arc) in arcs.iter().enumerate() {
+            for (index, arc) in arcs.iter().enumerate() {
                 let kit_cell = cell_name(&arc.cell, flavour);
+                // Number the states of each pin, so that a file's name does not depend on the selection
+                let number = arcs[..index].iter().filter(|other| other.cell == arc.cell && other.pin == arc.pin).count();
                 let stem = format!("{}_{}_{number}", arc.cell, arc.pin);
                 let module = format!("sense_{stem}");
                 let netlist_path = folder.join(format!("{stem}.v"));
@@ -647,4 +649,213 @@ pub fn summary(points: &[SensePoint], corner: &str) -> String {
         }
     }
     text
+}
+
+#[cfg(test)]
+#[path = "sense_hand.rs"]
+mod hand;
+
+/// A point with made-up figures for the rule's tests: nominal slews and the
+/// shifted card's changes, in ps.
+#[cfg(test)]
+pub(crate) fn test_point(load: LoadPoint, rise_slew: f64, rise_change: f64, fall_change: f64) -> SensePoint {
+    let edges = |rise: f64, fall: f64| PerEdge {
+        rise: EdgeSet { delay_ps: 20.0, slew_ps: rise, slew_20_80_ps: rise * 0.75, slew_10_90_ps: rise },
+        fall: EdgeSet { delay_ps: 25.0, slew_ps: fall, slew_20_80_ps: fall * 0.75, slew_10_90_ps: fall },
+    };
+    SensePoint {
+        flavour: "R".to_string(),
+        corner: "tt".to_string(),
+        arc: Arc {
+            cell: "NAND2xp33".to_string(),
+            pin: "A".to_string(),
+            state: State { side: vec![("B".to_string(), true)], output_low_pin: true, output_high_pin: false },
+            output: "Y".to_string(),
+            class: StageClass::Single,
+            grid: vec![0.36, 2.88, 23.04],
+        },
+        load,
+        load_value: load.pick(&[0.36, 2.88, 23.04]),
+        nominal: CardFigures { edges: edges(rise_slew, 40.0), hash: "n".to_string() },
+        shifted: CardFigures { edges: edges(rise_slew + rise_change, 40.0 + fall_change), hash: "s".to_string() },
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn selection(cells: &[&str], build: &Path, workers: usize) -> SenseSelection {
+        SenseSelection {
+            flavours: vec!["R".to_string()],
+            corners: vec!["tt".to_string()],
+            cells: Some(cells.iter().map(|cell| cell.to_string()).collect()),
+            sample: Sample::Ci,
+            build: build.to_path_buf(),
+            workers,
+        }
+    }
+
+    #[test]
+    fn load_points_pick_grid_ends_and_middle() {
+        let grid = [0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04];
+        assert_eq!(LoadPoint::Lightest.pick(&grid), 0.36);
+        assert_eq!(LoadPoint::Reference.pick(&grid), 2.88);
+        assert_eq!(LoadPoint::Heaviest.pick(&grid), 23.04);
+        assert_eq!(LoadPoint::Reference.pick(&[1.0, 2.0, 3.0, 4.0]), 2.0);
+        assert_eq!(LoadPoint::Reference.pick(&[5.0]), 5.0);
+    }
+
+    #[test]
+    fn samples() {
+        assert_eq!(Sample::parse("ci").unwrap().loads("R"), [LoadPoint::Reference, LoadPoint::Heaviest]);
+        assert_eq!(Sample::parse("ci").unwrap().loads("SL"), [LoadPoint::Reference]);
+        assert_eq!(Sample::parse("full").unwrap().loads("L").len(), 3);
+        let error = Sample::parse("cii").unwrap_err().to_string();
+        assert!(error.contains("unknown sample cii"), "{error}");
+    }
+
+    #[test]
+    fn rule_limits() {
+        eprintln!("ratio either side of 10 %");
+        assert_eq!(test_point(LoadPoint::Reference, 50.0, 1.0, 0.0999).judge(), Judgement::Pass);
+        assert_eq!(test_point(LoadPoint::Reference, 50.0, 1.0, -0.0999).judge(), Judgement::Pass);
+        let Judgement::Miss(reasons) = test_point(LoadPoint::Heaviest, 50.0, 1.0, 0.1001).judge() else {
+            panic!("a ratio of 10.01 % must miss")
+        };
+        assert!(reasons[0].contains("10.0 % of the rise slew's change, over the 10 % bound"), "{reasons:?}");
+        assert!(matches!(test_point(LoadPoint::Reference, 50.0, 1.0, -0.1001).judge(), Judgement::Miss(_)));
+
+        eprintln!("rise change either side of 0.5 %");
+        assert_eq!(test_point(LoadPoint::Reference, 100.0, 0.5001, 0.0).judge(), Judgement::Pass);
+        assert_eq!(test_point(LoadPoint::Reference, 100.0, -0.5001, 0.0).judge(), Judgement::Pass);
+        let Judgement::Miss(reasons) = test_point(LoadPoint::Reference, 100.0, 0.4999, 0.0).judge() else {
+            panic!("a rise change of 0.4999 % must miss")
+        };
+        assert_eq!(reasons.len(), 1);
+        assert!(reasons[0].contains("0.500 % of its nominal 100.000 ps, under the 0.5 % rise floor"), "{reasons:?}");
+
+        eprintln!("no change at all misses the floor");
+        let Judgement::Miss(reasons) = test_point(LoadPoint::Reference, 100.0, 0.0, 0.0).judge() else {
+            panic!("no change must miss")
+        };
+        assert!(reasons[0].contains("rise floor"), "{reasons:?}");
+
+        eprintln!("the lightest load is printed, not judged");
+        assert_eq!(test_point(LoadPoint::Lightest, 50.0, 0.0, 1.0).judge(), Judgement::NotJudged(LIGHTEST_REASON));
+
+        eprintln!("a garbled figure misses");
+        assert!(matches!(test_point(LoadPoint::Reference, 50.0, f64::NAN, 0.0).judge(), Judgement::Miss(_)));
+    }
+
+    #[test]
+    fn missing_cell_and_table_fail() {
+        let error = load_grid(&[], "NAND2xp33_ASAP7_75t_R", "A", "Y").unwrap_err().to_string();
+        assert!(error.contains("no kit Liberty file holds NAND2xp33_ASAP7_75t_R"), "{error}");
+        let config = Config::load(None).unwrap();
+        let error = sense(
+            &config,
+            &SenseSelection { cells: Some(vec!["NAND9".to_string()]), ..selection(&[], Path::new("/tmp"), 1) },
+        )
+        .unwrap_err()
+        .to_string();
+        assert!(error.contains("no catalogue cell NAND9"), "{error}");
+    }
+
+    #[test]
+    fn second_simulation_of_nand3_a() {
+        let folder = tempfile::tempdir().unwrap();
+        let config = Config::load(None).unwrap();
+        eprintln!("product runs of NAND3xp33 R at the reference point and the heaviest load");
+        let points = sense(&config, &selection(&["NAND3xp33"], &folder.path().join("build"), 2)).unwrap();
+        let point = points
+            .iter()
+            .find(|point| point.arc.pin == "A" && point.load == LoadPoint::Reference)
+            .expect("pin A at the reference point");
+        assert_eq!(point.load_value, 2.88);
+        assert_eq!(point.arc.state.label(), "B=1 C=1");
+
+        eprintln!("hand deck at a 0.05 ps step");
+        let (nominal, shifted) = hand::hand_nand3_a(&folder.path().join("hand")).unwrap();
+        let change = point.change();
+        let hand_rise = shifted.rise_slew_ps - nominal.rise_slew_ps;
+        let hand_fall = shifted.fall_slew_ps - nominal.fall_slew_ps;
+        eprintln!(
+            "rise slew change {:.5} ps against {hand_rise:.5} ps, fall slew change {:.5} ps against {hand_fall:.5} ps",
+            change.rise.slew_ps, change.fall.slew_ps
+        );
+        eprintln!(
+            "nominal rise slew {:.4} ps against {:.4} ps, fall slew {:.4} ps against {:.4} ps",
+            point.nominal.edges.rise.slew_ps, nominal.rise_slew_ps, point.nominal.edges.fall.slew_ps, nominal.fall_slew_ps
+        );
+
+        // A 1 % bound on the rise change catches a factor of 2 or a shift on the nmos
+        assert!((change.rise.slew_ps - hand_rise).abs() <= 0.01 * hand_rise, "rise change");
+        assert!(hand_rise > 1.0, "the hand deck's rise change is {hand_rise} ps");
+        assert!((change.fall.slew_ps - hand_fall).abs() <= 0.01, "fall change");
+
+        // Swapped edges would put 60 ps where 43 ps belongs
+        assert!((point.nominal.edges.rise.slew_ps - nominal.rise_slew_ps).abs() <= 0.005 * nominal.rise_slew_ps);
+        assert!((point.nominal.edges.fall.slew_ps - nominal.fall_slew_ps).abs() <= 0.005 * nominal.fall_slew_ps);
+        assert!((point.nominal.edges.rise.delay_ps - nominal.rise_delay_ps).abs() <= 0.005 * nominal.rise_delay_ps);
+        assert!((point.nominal.edges.fall.delay_ps - nominal.fall_delay_ps).abs() <= 0.005 * nominal.fall_delay_ps);
+    }
+
+    #[test]
+    fn run_over_budget_fails() {
+        let folder = tempfile::tempdir().unwrap();
+        let mut config = Config::load(None).unwrap();
+        config.capacitance.point_budget = 5000;
+        eprintln!("INVx1 with a point budget of 5000");
+        let error = format!("{:#}", sense(&config, &selection(&["INVx1"], folder.path(), 1)).unwrap_err());
+        eprintln!("{error}");
+        assert!(error.contains("budget of 5000"), "{error}");
+    }
+
+    #[test]
+    fn failed_run_fails() {
+        let folder = tempfile::tempdir().unwrap();
+        let mut config = Config::load(None).unwrap();
+        // Right names and dvtshift values, so the guard passes, but no such model type
+        let card = folder.path().join("7nm_TT.pm");
+        std::fs::write(&card, ".model nmos_rvt nosuchmodel type = 1\n+dvtshift = 0\n.model pmos_rvt nosuchmodel type = -1\n+dvtshift = 0\n").unwrap();
+        config.kit.model_card = folder.path().join("7nm_{process}.pm").display().to_string();
+        eprintln!("INVx1 with a card of an unknown model type");
+        let error = format!("{:#}", sense(&config, &selection(&["INVx1"], &folder.path().join("build"), 1)).unwrap_err());
+        eprintln!("{error}");
+        assert!(error.contains("4 of 4 sensitivity runs failed"), "{error}");
+        assert!(error.contains("sense/R_tt/INVx1_A_0/reference/nominal"), "{error}");
+    }
+
+    #[test]
+    fn missing_crossing_fails() {
+        let folder = tempfile::tempdir().unwrap();
+        let config = Config::load(None).unwrap();
+        let selection = selection(&["INVx1"], folder.path(), 1);
+        let planned = plan_runs(&config, &selection).unwrap();
+        eprintln!("{} runs planned; running the first", planned.jobs.len());
+        let pool = Pool::new(PoolOptions {
+            workers: 1,
+            run_root: folder.path().join("run"),
+            osdi: planned.osdi.clone(),
+            library: None,
+            cache: None,
+        })
+        .unwrap();
+        let values = pool.run(&planned.jobs[..1]).remove(0).remove(0).unwrap().values;
+        let run = &planned.runs[0];
+        let edges = output_figures(run, &values).unwrap();
+        eprintln!("INVx1 rise slew {:.3} ps, fall slew {:.3} ps", edges.rise.slew_ps, edges.fall.slew_ps);
+        assert!(edges.rise.slew_ps > 0.0 && edges.fall.slew_ps > 0.0);
+
+        // Drop each crossing of the output in turn
+        let crossings: Vec<&String> = values.keys().filter(|name| name.starts_with("s1")).collect();
+        assert!(crossings.len() >= 10, "{crossings:?}");
+        for name in crossings {
+            let mut broken = values.clone();
+            broken.remove(name);
+            let error = format!("{:#}", output_figures(run, &broken).unwrap_err());
+            assert!(error.contains(name.as_str()), "{name}: {error}");
+        }
+    }
 }
