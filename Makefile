@@ -3,7 +3,7 @@
 UCSLEW := target/release/ucslew
 JOBS ?= $(shell nproc)
 
-.PHONY: all build test characterise checks signoff check bench clean
+.PHONY: all build test characterise checks signoff check bench release clean
 
 all: characterise
 
@@ -29,6 +29,13 @@ check: test characterise checks
 
 bench: build
 	$(UCSLEW) -j $(JOBS) bench
+
+# Characterise into lib/ and write the full sensitivity report to doc/; commit both
+release: build
+	$(UCSLEW) -j $(JOBS) characterise
+	cp build/lib/ucslew_*_tt.lib lib/
+	$(UCSLEW) -j $(JOBS) sense --sample full
+	cp build/reports/sensitivity_tt.md doc/sensitivity_tt.md
 
 # Time ucslew sta against OpenSTA on a generated netlist of 100 000 instances
 .PHONY: bench-sta

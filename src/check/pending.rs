@@ -84,6 +84,7 @@ pub fn judge(text: &str, origin: &str, log: &mut Log) -> bool {
                 failed.push(format!("{origin}:{}: {} names the accuracy check {check}", row.line, row.key));
                 format!("FAIL: names {check}")
             }
+            None if row.key.starts_with("sensitivity:") => "ok: an arc that misses the sensitivity rule".to_string(),
             None => "ok: a part not built".to_string(),
         };
         log.say(format!("| {} | {} | {verdict} | {} |", row.line, row.key, row.reason));
@@ -118,7 +119,7 @@ mod tests {
 
     #[test]
     fn parts_not_built_pass() {
-        let text = "# parts not built yet\n\nplan:ring  no ring yet\nplan:miller-load  release 2\nucslew:liberty:NAND3xp33_ASAP7_75t_R/ff/present  corner not characterised\nucslew:liberty:*  tables come in release 4\n";
+        let text = "# parts not built yet\n\nplan:ring  no ring yet\nplan:miller-load  release 2\nsensitivity:SL:INVx1:A:-  ratio 12 %\nucslew:liberty:NAND3xp33_ASAP7_75t_R/ff/present  corner not characterised\nucslew:liberty:*  tables come in release 4\n";
         assert!(verdict(text));
     }
 

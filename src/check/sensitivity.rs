@@ -19,7 +19,7 @@ fn row(point: &SensePoint, verdict: &str) -> String {
     let change = point.change();
     let nominal = &point.nominal.edges;
     format!(
-        "| {} | {} | {} | {} | {} | {} | {:.2} | {:.3} | {:+.4} | {:.3} | {:.3} | {:+.4} | {:.1} | {verdict} |",
+        "| {} | {} | {} | {} | {} | {} | {:.2} | {:.3} | {:+.4} | {:.3} | {:.3} | {:+.4} | {} | {verdict} |",
         point.flavour,
         point.arc.cell,
         point.arc.pin,
@@ -32,7 +32,7 @@ fn row(point: &SensePoint, verdict: &str) -> String {
         point.rise_percent(),
         nominal.fall.slew_ps,
         change.fall.slew_ps,
-        point.ratio_percent(),
+        point.ratio_text(),
     )
 }
 
@@ -120,8 +120,8 @@ pub fn judge_points(points: &[SensePoint], pending: &str, origin: &str, log: &mu
     let (worst_ratio, least_rise) = extremes(points);
     if let Some(point) = worst_ratio {
         log.say(format!(
-            "largest fall-to-rise ratio: {:.2} % on {} at the {} load",
-            point.ratio_percent(),
+            "largest fall-to-rise ratio: {} % on {} at the {} load",
+            point.ratio_text(),
             point.arc.key(&point.flavour),
             point.load
         ));

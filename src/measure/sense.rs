@@ -190,6 +190,13 @@ impl SensePoint {
         100.0 * self.change().rise.slew_ps.abs() / self.nominal.edges.rise.slew_ps
     }
 
+    /// The ratio as printed: one decimal, or three digits and an exponent
+    /// where the rise slew hardly moved.
+    pub fn ratio_text(&self) -> String {
+        let ratio = self.ratio_percent();
+        if ratio.abs() < 1e4 { format!("{ratio:.1}") } else { format!("{ratio:.2e}") }
+    }
+
     /// Fall-slew change over rise-slew change, in percent, both as magnitudes.
     pub fn ratio_percent(&self) -> f64 {
         let change = self.change();
@@ -217,9 +224,9 @@ impl SensePoint {
         }
         if !(change.fall.slew_ps.abs() <= FALL_RATIO * change.rise.slew_ps.abs()) {
             misses.push(format!(
-                "fall slew moved {:+.5} ps, {:.1} % of the rise slew's change, over the {} % bound",
+                "fall slew moved {:+.5} ps, {} % of the rise slew's change, over the {} % bound",
                 change.fall.slew_ps,
-                self.ratio_percent(),
+                self.ratio_text(),
                 FALL_RATIO * 100.0
             ));
         }
@@ -613,7 +620,7 @@ pub fn write_reports(points: &[SensePoint], build: &Path) -> Result<Vec<PathBuf>
 /// slew change and their ratio at each load that ran.
 pub fn summary(points: &[SensePoint], corner: &str) -> String {
     let mut text = format!(
-        "# PMOS threshold sensitivity at {corner}\n\nWritten by `ucslew sense`; do not edit. Each arc runs at an input slew of {INPUT_SLEW_PS} ps with the nominal model card and a copy with dvtshift raised by 0.01 V on every pmos model. Changes are shifted less nominal, in ps per 0.01 V, at the kit's slew thresholds; the ratio is the fall change over the rise change. The full figures, at 20/80 and 10/90 too and with the delays, are in build/reports/sense_<flavour>_{corner}.csv.\n"
+        "# PMOS threshold sensitivity at {corner}\n\nWritten by `ucslew sense` (`make release` runs `ucslew sense --sample full`); do not edit. Each arc runs at an input slew of {INPUT_SLEW_PS} ps with the nominal model card and a copy with dvtshift raised by 0.01 V on every pmos model. Changes are shifted less nominal, in ps per 0.01 V, at the kit's slew thresholds; the ratio is the fall change over the rise change. The full figures, at 20/80 and 10/90 too and with the delays, are in build/reports/sense_<flavour>_{corner}.csv.\n"
     );
     let mut flavours: Vec<&str> = Vec::new();
     for point in points.iter().filter(|point| point.corner == corner) {
@@ -633,7 +640,7 @@ pub fn summary(points: &[SensePoint], corner: &str) -> String {
                 Judgement::Miss(_) => "miss".to_string(),
             };
             text.push_str(&format!(
-                "| {} | {} | {} | {} | {} | {} | {:.3} | {:+.4} | {:.3} | {:+.4} | {:.1} | {verdict} |\n",
+                "| {} | {} | {} | {} | {} | {} | {:.3} | {:+.4} | {:.3} | {:+.4} | {} | {verdict} |\n",
                 point.arc.cell,
                 point.arc.pin,
                 point.arc.state.label(),
@@ -644,7 +651,7 @@ pub fn summary(points: &[SensePoint], corner: &str) -> String {
                 change.rise.slew_ps,
                 point.nominal.edges.fall.slew_ps,
                 change.fall.slew_ps,
-                point.ratio_percent()
+                point.ratio_text()
             ));
         }
     }
