@@ -5,9 +5,9 @@ Three sets of failing cases were worked through the plan. The first came with
 short ngspice and OpenSTA probes at the tt corner on the R flavour. The second
 came from the specification and the plan alone, and each of its cases was held
 against the parts built since, where they exist. The third is the review of the
-release 2 and 3 work orders (shared/design-review.md, findings 11 to 15); the two
-findings on the calculator's release are below, with the cases found while
-building the calculator and its transistor-level runs. Every case
+release 2 and 3 work orders (shared/design-review.md, findings 11 to 15); those
+findings are below, with the cases found while building the calculator, its
+transistor-level runs and the sensitivity check. Every case
 that held for the plan is below, with the fix and what covers it. A fix that
 belongs to a part not built yet stands as that part's row in
 ``signoff/pending``, with the rule in its reason.
@@ -213,4 +213,49 @@ Third set of cases
        first stage's share of any path error.
      - ``ucslew spice`` and ``ucslew sta`` on a one-cell netlist (the run is
        not committed)
-
+   * - Finding 12. A 0.05 ps time step on every sensitivity point would take
+       CI past its budget: 612 runs at about 24 000 time points each at the
+       heaviest NAND3xp33 load.
+     - high
+     - Sensitivity points run under the ordinary time-step rule (0.5 ps at a
+       20 ps input). One 0.05 ps run stays as the check's second simulation:
+       NAND3xp33 R, pin A, B = C = 1, 2.88 fF gives a rise-slew change of
+       1.0710 ps in the check against 1.0734 ps from the hand-written deck.
+       CI runs the fixed sample (every R arc at the reference point and the
+       heaviest load, L and SL at the reference point).
+     - the unit test ``second_simulation_of_nand3_a``; the CI time in
+       doc/benchmark.md
+   * - Finding 14. A card guard that fails when no pmos value was replaced
+       stops the nmos_shift fault on an error, before a value is measured.
+     - high
+     - The guard compares the copy with the card and needs exactly one
+       ``dvtshift`` raised by 0.01 V in every model of the polarity that the
+       code targets, none changed in the others and no other text changed.
+       Under the fault the guard passes and NAND3xp33 A's rise slew moves
+       0.001 % of its nominal value at the reference point.
+     - the fault nmos_shift, whose command fails with the rise-floor message;
+       the unit test ``guard_refuses_wrong_copies``
+   * - Finding 15. Multi-stage arcs listed as misses although they pass the
+       rule.
+     - medium
+     - Every arc is judged by the same rule and the stage class is a column.
+       In the CI sample XNOR2xp5 A with B = 1 gives 3.4 % (R, reference) and
+       BUFx8 9.5 % (R, 46.08 fF); both pass.
+     - the sensitivity report; the stage-class tests in src/kit/stages.rs
+   * - Finding 16. Six SL arcs miss the 10 % rule at the reference point:
+       AOI22xp5 A1 and A2 with the B pair low (17.2 and 15.4 %), OAI21xp5 B
+       with A1 = 1, A2 = 0 (16.9 %), MAJIxp5 C with A = 0, B = 1 (13.0 %) and
+       B with A = 0, C = 1 (10.9 %), and XNOR2xp5 B with A = 1 (11.6 %). In
+       each the fall gets faster by 0.039 to 0.088 ps per 0.01 V while the
+       rise slows by only 0.23 to 0.67 ps; the fall change stays near that value
+       at all three loads while the rise change grows with the load, so the
+       ratio is 1.7 to 2.1 % at the heaviest load (doc/sensitivity_tt.md).
+       The cause inside the cells was not traced. A 0.05 ps re-run of the
+       AOI22xp5 A1 decks gave 17.4 % against 17.2 % at 0.5 ps, so the time
+       step does not make the miss. All six pass at the heaviest load.
+     - medium
+     - None in the method: the rule is the specification's. The six arcs are
+       listed in ``signoff/pending`` by name with their ratios.
+     - ``ucslew check sensitivity``; the re-run decks are the ones that
+       ``ucslew sense`` writes to build/sense/SL_tt/, with the ``.tran``
+       step changed to 0.05 ps (the changed decks are not committed)

@@ -616,45 +616,72 @@ pub fn write_reports(points: &[SensePoint], build: &Path) -> Result<Vec<PathBuf>
     Ok(written)
 }
 
-/// The short report of one corner: per flavour and arc, the rise and fall
-/// slew change and their ratio at each load that ran.
+/// The short report of one corner: per flavour, one row per arc with the
+/// rise and fall slew change and their ratio at each load that ran.
 pub fn summary(points: &[SensePoint], corner: &str) -> String {
     let mut text = format!(
-        "# PMOS threshold sensitivity at {corner}\n\nWritten by `ucslew sense` (`make release` runs `ucslew sense --sample full`); do not edit. Each arc runs at an input slew of {INPUT_SLEW_PS} ps with the nominal model card and a copy with dvtshift raised by 0.01 V on every pmos model. Changes are shifted less nominal, in ps per 0.01 V, at the kit's slew thresholds; the ratio is the fall change over the rise change. The full figures, at 20/80 and 10/90 too and with the delays, are in build/reports/sense_<flavour>_{corner}.csv.\n"
+        "# PMOS threshold sensitivity at {corner}\n\nWritten by `ucslew sense` (`make release` runs `ucslew sense --sample full`); do not edit. Each arc runs at an input slew of {INPUT_SLEW_PS} ps with the nominal model card and a copy with dvtshift raised by 0.01 V on every pmos model. Per load, the table gives the rise-slew change in ps per 0.01 V with its percentage of the nominal rise slew, the fall-slew change, and the fall change over the rise change, at the kit's slew thresholds. The nominal figures, the delays and the slews at 20/80 and 10/90 are in build/reports/sense_<flavour>_{corner}.csv.\n"
     );
+    let corner_points: Vec<&SensePoint> = points.iter().filter(|point| point.corner == corner).collect();
     let mut flavours: Vec<&str> = Vec::new();
-    for point in points.iter().filter(|point| point.corner == corner) {
+    let mut loads: Vec<LoadPoint> = Vec::new();
+    for point in &corner_points {
         if !flavours.contains(&point.flavour.as_str()) {
             flavours.push(&point.flavour);
         }
-    }
-    for flavour in flavours {
-        text.push_str(&format!(
-            "\n## {flavour}\n\n| cell | pin | state | class | load | load_ff | rise_slew_ps | rise_change_ps | fall_slew_ps | fall_change_ps | ratio_pct | verdict |\n|---|---|---|---|---|---|---|---|---|---|---|---|\n"
-        ));
-        for point in points.iter().filter(|point| point.corner == corner && point.flavour == flavour) {
-            let change = point.change();
-            let verdict = match point.judge() {
-                Judgement::Pass => "pass".to_string(),
-                Judgement::NotJudged(_) => "not judged".to_string(),
-                Judgement::Miss(_) => "miss".to_string(),
-            };
-            text.push_str(&format!(
-                "| {} | {} | {} | {} | {} | {} | {:.3} | {:+.4} | {:.3} | {:+.4} | {} | {verdict} |\n",
-                point.arc.cell,
-                point.arc.pin,
-                point.arc.state.label(),
-                point.arc.class,
-                point.load,
-                point.load_value,
-                point.nominal.edges.rise.slew_ps,
-                change.rise.slew_ps,
-                point.nominal.edges.fall.slew_ps,
-                change.fall.slew_ps,
-                point.ratio_text()
-            ));
+        if !loads.contains(&point.load) {
+            loads.push(point.load);
         }
     }
+    loads.sort_by_key(|load| LoadPoint::ALL.iter().position(|each| each == load));
+    for flavour in flavours {
+        text.push_str(&format!("\n## {flavour}\n\n| cell | pin | state | class |"));
+        for load in &loads {
+            text.push_str(&format!(" {load} rise ps (%) | {load} fall ps | {load} ratio % |"));
+        }
+        text.push_str(" verdict |\n|---|---|---|---|");
+        text.push_str(&"---|---|---|".repeat(loads.len()));
+        text.push_str("---|\n");
+        let rows: Vec<&&SensePoint> = corner_points.iter().filter(|point| point.flavour == flavour).collect();
+        let mut seen: Vec<String> = Vec::new();
+        for first in &rows {
+            let key = first.arc.key(flavour);
+            if seen.contains(&key) {
+                continue;
+            }
+            seen.push(key.clone());
+            let arc_points: Vec<&&&SensePoint> = rows.iter().filter(|point| point.arc.key(flavour) == key).collect();
+            text.push_str(&format!(
+                "| {} | {} | {} | {} |",
+                first.arc.cell,
+                first.arc.pin,
+                first.arc.state.label(),
+                first.arc.class
+            ));
+            let mut misses = Vec::new();
+            for load in &loads {
+                match arc_points.iter().find(|point| point.load == *load) {
+                    Some(point) => {
+                        let change = point.change();
+                        text.push_str(&format!(
+                            " {:+.4} ({:.2}) | {:+.4} | {} |",
+                            change.rise.slew_ps,
+                            point.rise_percent(),
+                            change.fall.slew_ps,
+                            point.ratio_text()
+                        ));
+                        if matches!(point.judge(), Judgement::Miss(_)) {
+                            misses.push(load.name());
+                        }
+                    }
+                    None => text.push_str(" | | |"),
+                }
+            }
+            let verdict = if misses.is_empty() { "pass".to_string() } else { format!("miss at {}", misses.join(", ")) };
+            text.push_str(&format!(" {verdict} |\n"));
+        }
+    }
+    text.push_str(&format!("\n{LIGHTEST_REASON}.\n"));
     text
 }
 

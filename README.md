@@ -2,7 +2,7 @@
 
 ucslew measures the input pin capacitance of ASAP7 standard cells in ngspice, keeps the rising and the falling edge apart, and splits each value into a gate part and a Miller part. It writes the results as Liberty pin files that OpenSTA and Yosys read, and every number in them can be traced to the ngspice deck that produced it. A small delay calculator, `ucslew sta`, times gate-level netlists as OpenSTA does, with the kit's capacitances or ucslew's (doc/sta.md).
 
-The first release covers NAND3xp33, AOI22xp5, OAI21xp5, XNOR2xp5, MAJIxp5 and BUFx8, with INVx1 and NAND2xp33 added so that Yosys's ABC can map with the library. Each cell is measured in the R, L and SL flavours at the tt corner (0.70 V, 25 °C). The threshold sensitivity, timing tables and the other corners come in later releases; `signoff/pending` lists every part not built yet.
+The first release covers NAND3xp33, AOI22xp5, OAI21xp5, XNOR2xp5, MAJIxp5 and BUFx8, with INVx1 and NAND2xp33 added so that Yosys's ABC can map with the library. Each cell is measured in the R, L and SL flavours at the tt corner (0.70 V, 25 °C). `ucslew sense` measures how each arc's rise and fall slew move under a 0.01 V rise of the PMOS threshold (doc/sensitivity.md). The timing tables and the other corners come in later releases; `signoff/pending` lists every part not built yet.
 
 ## Setting up a fresh machine
 
@@ -32,12 +32,14 @@ The first command runs on the configuration embedded in the binary, which is the
 | `ucslew sta NETLIST.v --lib FILE... --sdc FILE` | times a gate-level netlist: rise and fall arrival and slew at every pin, and the latest path (doc/sta.md) |
 | `ucslew ring NETLIST.v --lib FILE... --sdc FILE` | the calculator's period of a ring oscillator netlist |
 | `ucslew spice NETLIST.v --sdc FILE --flavour F` | writes and runs the transistor-level deck of a gate netlist in ngspice and prints the same table as `ucslew sta`; with `--ring`, the ring's period |
-| `ucslew check NAME` | runs one of the project's checks (`caps-rerun`, `miller-rerun`, `kit-caps`, `yosys-map`, `opensta`, `pending`) or `all` |
+| `ucslew sense` | runs every arc with the nominal model card and with `dvtshift` raised by 0.01 V on the pmos models, and reports the rise and fall slew and delay changes (doc/sensitivity.md) |
+| `ucslew check NAME` | runs one of the project's checks (`caps-rerun`, `miller-rerun`, `kit-caps`, `yosys-map`, `opensta`, `spice-paths`, `sensitivity`, `pending`) or `all` |
 | `ucslew deck HASH` | prints the deck behind a deck hash from a report |
 | `ucslew bench` | times the simulator pool against one `ngspice -b` process per point |
+| `make release` | characterises into `lib/` and writes the full sensitivity report to `doc/sensitivity_tt.md`; commit both |
 | `make bench-sta` | times `ucslew sta` against OpenSTA on a generated netlist of 100 000 instances (doc/benchmark.md) |
 
-Every command takes `--config FILE`, `-j N` (workers; the default is the cores the process may use) and `--build DIR` (default `build`). `characterise`, `check` and `bench` also take `--flavours`, `--corners` and `--cells` as comma-separated lists.
+Every command takes `--config FILE`, `-j N` (workers; the default is the cores the process may use) and `--build DIR` (default `build`). `characterise`, `check`, `sense` and `bench` also take `--flavours`, `--corners` and `--cells` as comma-separated lists.
 
 | output | contents |
 |---|---|
@@ -45,6 +47,8 @@ Every command takes `--config FILE`, `-j N` (workers; the default is the cores t
 | `build/reports/caps_<flavour>_<corner>.csv` | one row per pin, input edge and side state, with the deck hash |
 | `build/reports/pins_<flavour>_<corner>.csv` | C_switch, C_gate, C_miller and C_low per pin and edge, with the states that gave them |
 | `build/reports/check_<name>.txt` | each check's printed report |
+| `build/reports/sense_<flavour>_<corner>.csv` | per sensitivity point: delay and slew with each card and their change, at the kit's thresholds, 20/80 and 10/90, with deck hashes |
+| `build/sense/<flavour>_<corner>/` | the shifted model card and each arc's netlist, SDC and decks |
 | `build/cache/` | measured values by deck hash, with the deck text |
 
 ## Measurement
@@ -74,6 +78,7 @@ Every assignment of the side inputs is a state. A state switches the output when
 | yosys-map | Yosys maps tests/cases/map/adder_vote.v with each written library (`abc -liberty` with the script `+strash;map;topo`, which needs no buffer cell); every instance must be a cell of that library and a SAT proof must find the mapped netlist equal to the source; a library without an inverter or a two-input NAND fails by name before Yosys starts | exact |
 | spice-paths | the calculator under the `miller` load model against `ucslew spice` at every output port, both edges, of every chain in tests/cases/chains/, and on the ring's period, for R, L and SL; the `liberty`, `gate` and `switch` models are printed beside it with their errors | 10 % |
 | opensta | the calculator under the `liberty` load model against OpenSTA 3.1.0 at every pin, both edges, arrival and slew, on the chains, the opened ring, the conditional-arc cases, a generated netlist and the Yosys-mapped design, with the kit's Liberty of each flavour | 1 % |
+| sensitivity | on a fixed sample (every R arc at the reference point, an input slew of 20 ps and the middle load of the kit's grid, and at the heaviest load; every L and SL arc at the reference point), the rise slew must move by at least 0.5 % of its nominal value and the fall slew by at most 10 % of the rise slew's change; an arc that misses passes only when `signoff/pending` lists it | per arc |
 | pending | no row of `signoff/pending` names an accuracy check that exists | none |
 
 A cell that fails to simulate is left out of its library, and `characterise` names it and exits with an error. An accuracy check that is missed fails CI. A cell whose figures miss one is to be left out of its library and listed in `signoff/pending` with its measured error until it passes.
