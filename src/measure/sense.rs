@@ -550,7 +550,7 @@ fn output_figures(run: &PlannedRun, values: &BTreeMap<String, f64>) -> Result<Pe
 }
 
 /// Header of the points report.
-const CSV_HEADER: &str = "flavour,corner,cell,pin,state,class,load,load,input_slew_ps,card,rise_delay_ps,fall_delay_ps,rise_slew_ps,fall_slew_ps,rise_slew_20_80_ps,fall_slew_20_80_ps,rise_slew_10_90_ps,fall_slew_10_90_ps,deck_hash";
+const CSV_HEADER: &str = "flavour,corner,cell,pin,state,class,load,load_value,input_slew_ps,card,rise_delay_ps,fall_delay_ps,rise_slew_ps,fall_slew_ps,rise_slew_20_80_ps,fall_slew_20_80_ps,rise_slew_10_90_ps,fall_slew_10_90_ps,deck_hash";
 
 /// One report line of a card's figures, or of the change with no hash.
 fn csv_line(point: &SensePoint, card: &str, edges: &PerEdge<EdgeSet>, hash: &str) -> String {
@@ -593,7 +593,7 @@ pub fn write_reports(points: &[SensePoint], build: &Path) -> Result<Vec<PathBuf>
     }
     let mut written = Vec::new();
     for (flavour, corner) in &sets {
-        let mut text = format!("{CSV_HEADER}\n").replacen("load,load,", "load,load_value,", 1);
+        let mut text = format!("{CSV_HEADER}\n");
         for point in points.iter().filter(|point| point.flavour == *flavour && point.corner == *corner) {
             text.push_str(&csv_line(point, "nominal", &point.nominal.edges, &point.nominal.hash));
             text.push('\n');

@@ -55,3 +55,7 @@ Both times include reading the four gzip Liberty files. A run of the same comman
 ## Chains and ring in CI
 
 `ucslew check spice-paths` runs each chain of tests/cases/chains/ and the ring of tests/cases/ring_closed/ once in ngspice per flavour (21 transistor-level runs at tt), one run at a time, each on one worker. On this machine, with the process held to two cores (`taskset -c 6,7 ucslew -j 2 --build /tmp/spb check spice-paths`, after `characterise` into the same folder, commit 784502a), the check took 8 min 32 s of wall time and 503 s of user CPU. The longest runs are chain16_all_fanouts (about 60 s each) and the ring (about 40 s each, 20 periods at the 0.5 ps step).
+
+## Sensitivity check in CI
+
+`ucslew check sensitivity` runs the fixed sample: 136 points, each with two cards, so 272 one-cell runs through one simulator pool. This was measured with the binary of commit ffc365c, with the process held to two cores (`taskset -c 0,1 ucslew -j 2 --build /tmp/sensetime/build check sensitivity`) on an empty build folder and with CI running on two other cores. The check took 1 min 28 s of wall time and its peak resident size was 112 MB. The full sample of `make release` is 612 runs (306 points); it was not timed on an empty cache.
