@@ -783,6 +783,30 @@ mod tests {
     }
 
     #[test]
+    fn reports_hold_each_card_and_the_change() {
+        let folder = tempfile::tempdir().unwrap();
+        let points = [
+            test_point(LoadPoint::Reference, 50.0, 1.25, -0.05),
+            test_point(LoadPoint::Lightest, 10.0, 0.001, 0.2),
+        ];
+        let written = write_reports(&points, folder.path()).unwrap();
+        assert_eq!(written.len(), 2);
+        let csv = std::fs::read_to_string(folder.path().join("reports/sense_R_tt.csv")).unwrap();
+        let lines: Vec<&str> = csv.lines().collect();
+        assert_eq!(lines.len(), 7);
+        assert!(lines[0].starts_with("flavour,corner,cell,pin,state,class,load,load_value,"), "{}", lines[0]);
+        // rise slew 50 then 51.25; fall slew 40 then 39.95
+        assert!(lines[1].contains(",reference,2.88,20,nominal,20.00000,25.00000,50.00000,40.00000,37.50000,30.00000,"));
+        assert!(lines[2].contains(",shifted,20.00000,25.00000,51.25000,39.95000,"), "{}", lines[2]);
+        assert!(lines[3].contains(",change,0.00000,0.00000,1.25000,-0.05000,0.93750,-0.03750,1.25000,-0.05000,"), "{}", lines[3]);
+        assert!(lines[3].ends_with(','), "a change has no deck: {}", lines[3]);
+
+        let summary = std::fs::read_to_string(folder.path().join("reports/sensitivity_tt.md")).unwrap();
+        eprintln!("{summary}");
+        assert!(summary.contains("| NAND2xp33 | A | B=1 | single-stage | +1.2500 (2.50) | -0.0500 | 4.0 | +0.0010 (0.01) | +0.2000 | 2.00e4 | pass |"), "{summary}");
+    }
+
+    #[test]
     fn missing_cell_and_table_fail() {
         let error = load_grid(&[], "NAND2xp33_ASAP7_75t_R", "A", "Y").unwrap_err().to_string();
         assert!(error.contains("no kit Liberty file holds NAND2xp33_ASAP7_75t_R"), "{error}");
@@ -827,6 +851,16 @@ mod tests {
         assert!((change.rise.slew_ps - hand_rise).abs() <= 0.01 * hand_rise, "rise change");
         assert!(hand_rise > 1.0, "the hand deck's rise change is {hand_rise} ps");
         assert!((change.fall.slew_ps - hand_fall).abs() <= 0.01, "fall change");
+
+        // Delay changes: the rise slows by about 0.82 ps, the fall hardly moves
+        let hand_rise_delay = shifted.rise_delay_ps - nominal.rise_delay_ps;
+        let hand_fall_delay = shifted.fall_delay_ps - nominal.fall_delay_ps;
+        eprintln!(
+            "rise delay change {:.5} ps against {hand_rise_delay:.5} ps, fall delay change {:.5} ps against {hand_fall_delay:.5} ps",
+            change.rise.delay_ps, change.fall.delay_ps
+        );
+        assert!((change.rise.delay_ps - hand_rise_delay).abs() <= 0.01 * hand_rise_delay, "rise delay change");
+        assert!((change.fall.delay_ps - hand_fall_delay).abs() <= 0.01, "fall delay change");
 
         // Swapped edges would put 60 ps where 43 ps belongs
         assert!((point.nominal.edges.rise.slew_ps - nominal.rise_slew_ps).abs() <= 0.005 * nominal.rise_slew_ps);
