@@ -83,11 +83,12 @@ Every assignment of the side inputs is a state. A state switches the output when
 
 A cell that fails to simulate is left out of its library, and `characterise` names it and exits with an error. An accuracy check that is missed fails CI. A cell whose figures miss one is to be left out of its library and listed in `signoff/pending` with its measured error until it passes.
 
-The planted faults are patches in `tests/faults/`. signoff applies each to a copy of the project, rebuilds and characterises one cell there, and requires caps-rerun to fail on a value:
+The planted faults are patches in `tests/faults/`. signoff applies each to a copy of the project and rebuilds there. For the first two it characterises one cell and requires caps-rerun to fail on a value; for nmos_shift it runs the sensitivity check on NAND3xp33 and requires the rise-floor message:
 
 | fault | patch | caught as |
 |---|---|---|
 | miller_dropped | the writer puts C_gate where C_switch belongs | NAND3xp33 pin A written 0.320 fF against 0.508 fF direct |
 | xnor2_swapped | rise and fall swapped on XNOR2xp5, ranges included | pin B's lower range ends, 0.683 against 0.736 fF |
+| nmos_shift | the threshold shift goes to the `nmos_*` models, which the card guard then checks | NAND3xp33 pin A's rise slew moves 0.001 % of its nominal 43.065 ps at the reference point, under the 0.5 % floor, while its fall slew moves +1.54 ps |
 
-The fault figures come from the faults section of `signoff run signoff/ucslew.toml` in a CI run (`.ci/run` on a fresh clone of commit 641b983, logs in build/signoff/ucslew/faults/), on the R flavour at tt. Note that XNOR2xp5's measured rise and fall C_switch lie within 0.1 % of each other, so the swap is caught on the range ends, where the held values differ by 7 %.
+The fault figures come from the faults section of `signoff run signoff/ucslew.toml` in CI runs (`.ci/run` on fresh clones of commit 641b983 for the first two and of commit 63a7095 for nmos_shift, logs in build/signoff/ucslew/faults/), on the R flavour at tt. Note that XNOR2xp5's measured rise and fall C_switch lie within 0.1 % of each other, so the swap is caught on the range ends, where the held values differ by 7 %.
