@@ -414,9 +414,9 @@ fn plan_runs(config: &Config, selection: &SenseSelection) -> Result<PlannedSense
                 .map(|path| TimingLibrary::read(path))
                 .collect::<Result<Vec<_>>>()?;
             let folder = selection.build.join("sense").join(format!("{flavour_name}_{corner_name}"));
-            let shifted_card = write_shifted(&kit.kit.model_card, &folder.join("card"))?;
-            if !osdi.contains(&kit.kit.osdi) {
-                osdi.push(kit.kit.osdi.clone());
+            let shifted_card = write_shifted(&kit.files.model_card, &folder.join("card"))?;
+            if !osdi.contains(&kit.files.osdi) {
+                osdi.push(kit.files.osdi.clone());
             }
             let unit = crate::transistor::time_unit(&kit.header)?;
             let slew = INPUT_SLEW_PS * 1e-12 / unit;
@@ -462,7 +462,7 @@ fn plan_runs(config: &Config, selection: &SenseSelection) -> Result<PlannedSense
                         let mut setup =
                             Setup::assemble(design.clone(), netlist.clone(), constraints.clone(), &kit, &selection.build)?;
                         if card == Card::Shifted {
-                            setup.kit.model_card = shifted_card.clone();
+                            setup.kit.files.model_card = shifted_card.clone();
                         }
                         let Planned { mut job, layout } = plan(&setup, &estimate)?;
                         job.name = format!("sense/{flavour_name}_{corner_name}/{stem}/{load}/{}", card.name());

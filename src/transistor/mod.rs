@@ -56,25 +56,20 @@ pub(crate) struct Setup {
     pub design: SpiceDesign,
     pub netlist: Netlist,
     pub constraints: Constraints,
-    pub flavour: Flavour,
-    pub corner: Corner,
-    pub kit: KitFiles,
-    pub header: Header,
-    pub thresholds: Thresholds,
-    /// Kit Liberty files that hold the netlist's cells.
-    pub liberty_files: Vec<PathBuf>,
+    pub kit: KitCells,
+    /// The netlist's own cells, a part of the kit side's.
     pub cells: BTreeMap<String, CellModel>,
     pub circuit: Circuit,
     pub build: PathBuf,
-    pub point_budget: usize,
 }
 
 /// The kit's side of a run at one flavour and corner: the named cells
 /// prepared and bound to their Liberty pins, and the thresholds.
+#[derive(Clone)]
 pub(crate) struct KitCells {
     pub flavour: Flavour,
     pub corner: Corner,
-    pub kit: KitFiles,
+    pub files: KitFiles,
     pub header: Header,
     pub thresholds: Thresholds,
     /// Kit Liberty files that hold the cells.
@@ -109,7 +104,7 @@ impl KitCells {
         Ok(KitCells {
             flavour,
             corner,
-            kit,
+            files: kit,
             header: library.header,
             thresholds,
             liberty_files,
@@ -177,32 +172,18 @@ impl Setup {
             cells.insert(instance.cell.clone(), model.clone());
         }
         let circuit = Circuit::new(&netlist, &cells)?;
-        Ok(Setup {
-            design,
-            netlist,
-            constraints,
-            flavour: kit.flavour.clone(),
-            corner: kit.corner.clone(),
-            kit: kit.kit.clone(),
-            header: kit.header.clone(),
-            thresholds: kit.thresholds.clone(),
-            liberty_files: kit.liberty_files.clone(),
-            cells,
-            circuit,
-            build: build.to_path_buf(),
-            point_budget: kit.point_budget,
-        })
+        Ok(Setup { design, netlist, constraints, kit: kit.clone(), cells, circuit, build: build.to_path_buf() })
     }
 
     /// Seconds per library time unit.
     pub fn time_unit(&self) -> Result<f64> {
-        time_unit(&self.header)
+        time_unit(&self.kit.header)
     }
 
     /// Capacitor value per output port with a load, from the SDC's `set_load`:
     /// in fF or pF as written where the library unit is 1 fF or 1 pF.
     pub fn loads(&self) -> Result<Vec<(String, String)>> {
-        let farads = self.header.capacitance_farads()?;
+        let farads = self.kit.header.capacitance_farads()?;
         let suffix = match farads {
             1e-15 => Some("f"),
             1e-12 => Some("p"),
@@ -228,12 +209,12 @@ impl Setup {
         Ok(DeckFields {
             purpose,
             netlist: &self.design.netlist,
-            flavour: &self.flavour.name,
-            corner: &self.corner.name,
-            model_card: &self.kit.model_card,
-            osdi: &self.kit.osdi,
-            vdd: self.corner.vdd,
-            temperature: self.corner.temperature,
+            flavour: &self.kit.flavour.name,
+            corner: &self.kit.corner.name,
+            model_card: &self.kit.files.model_card,
+            osdi: &self.kit.files.osdi,
+            vdd: self.kit.corner.vdd,
+            temperature: self.kit.corner.temperature,
             inputs: Vec::new(),
             loads: self.loads()?,
             start: Vec::new(),
@@ -247,15 +228,15 @@ impl Setup {
     pub fn job(&self, name: &str, fields: &DeckFields, measures: Vec<String>) -> Result<DeckJob> {
         let text = deck_text(&self.circuit, &self.cells, fields)?;
         let mut includes: Vec<PathBuf> = self.cells.values().map(|cell| cell.prepared.path.clone()).collect();
-        includes.extend([self.kit.model_card.clone(), self.kit.osdi.clone()]);
+        includes.extend([self.kit.files.model_card.clone(), self.kit.files.osdi.clone()]);
         let job = DeckJob {
             name: name.to_string(),
             text,
             parameters: Vec::new(),
-            points: vec![Point { label: format!("{}_{}", self.flavour.name, self.corner.name), values: Vec::new() }],
+            points: vec![Point { label: format!("{}_{}", self.kit.flavour.name, self.kit.corner.name), values: Vec::new() }],
             measures,
             includes,
-            point_budget: self.point_budget,
+            point_budget: self.kit.point_budget,
             point_cost: self.cells.values().map(|cell| cell.prepared.transistors).sum(),
         };
         job.check()?;
@@ -268,7 +249,7 @@ impl Setup {
         let stem = self.design.netlist.file_stem().map(|stem| stem.to_string_lossy().into_owned()).unwrap_or_default();
         let folder = self.build.join("spice");
         std::fs::create_dir_all(&folder).with_context(|| format!("cannot create {}", folder.display()))?;
-        let path = folder.join(format!("{stem}_{}_{}{suffix}.sp", self.flavour.name, self.corner.name));
+        let path = folder.join(format!("{stem}_{}_{}{suffix}.sp", self.kit.flavour.name, self.kit.corner.name));
         let text = crate::spice::batch::deck_with_measures(&job.expand(&job.points[0]), &job.measures)?;
         crate::files::write_atomically(&path, text.as_bytes())?;
         Ok(path)
@@ -280,7 +261,7 @@ impl Setup {
             Pool::new(PoolOptions {
                 workers,
                 run_root: self.build.join("run"),
-                osdi: vec![self.kit.osdi.clone()],
+                osdi: vec![self.kit.files.osdi.clone()],
                 library: None,
                 cache: Some(cache),
             })

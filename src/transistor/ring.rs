@@ -286,8 +286,8 @@ pub fn ring_period(
     let setup = Setup::new(config, design, build)?;
     let stages = loop_stages(&setup)?;
     let circuit = &setup.circuit;
-    let thresholds = &setup.thresholds;
-    let vdd = setup.corner.vdd;
+    let thresholds = &setup.kit.thresholds;
+    let vdd = setup.kit.corner.vdd;
 
     // Count the reference net's rising crossings first, so that the first
     // missing one is the measure that fails
@@ -337,8 +337,8 @@ pub fn ring_period(
     eprintln!(
         "ring: {} ({} {}): {} stages, stop {:.1} ps for an expected period of {expected_period_ps:.1} ps, deck {}",
         setup.netlist.module,
-        setup.flavour.name,
-        setup.corner.name,
+        setup.kit.flavour.name,
+        setup.kit.corner.name,
         stages.len(),
         fields.stop * 1e12,
         deck.display()
@@ -410,7 +410,7 @@ mod tests {
         let open = root().join("tests/cases/ring/ring_open.v");
         let timing = time_design(&Design {
             netlist: open.clone(),
-            libraries: setup.liberty_files.clone(),
+            libraries: setup.kit.liberty_files.clone(),
             sdc: open.with_extension("sdc"),
             load_model: LoadModel::Liberty,
             caps: None,

@@ -162,8 +162,8 @@ fn switching_input(setup: &Setup) -> Result<(String, usize)> {
 /// Plans the run of a design from the calculator's estimate.
 pub(crate) fn plan(setup: &Setup, estimate: &Timing) -> Result<Planned> {
     let circuit = &setup.circuit;
-    let thresholds = &setup.thresholds;
-    let vdd = setup.corner.vdd;
+    let thresholds = &setup.kit.thresholds;
+    let vdd = setup.kit.corner.vdd;
     let unit = setup.time_unit()?;
     let input = switching_input(setup)?;
 
@@ -260,7 +260,7 @@ pub(crate) fn collect(
     deck: &Path,
 ) -> Result<SpiceTiming> {
     let circuit = &setup.circuit;
-    let vdd = setup.corner.vdd;
+    let vdd = setup.kit.corner.vdd;
     let origin = &circuit.origin;
 
     // Check levels
@@ -294,11 +294,11 @@ pub(crate) fn collect(
     let mut figures = vec![SignalFigures::default(); circuit.signals.len()];
     for input_edge in Edge::BOTH {
         let input_probe = layout.probe(setup, layout.input.1, input_edge).expect("the input moves");
-        let reference = input_probe.input_crossing(values, &setup.thresholds)?;
+        let reference = input_probe.input_crossing(values, &setup.kit.thresholds)?;
         for (signal, item) in circuit.signals.iter().enumerate() {
             let Some(probe) = layout.probe(setup, signal, input_edge) else { continue };
             let edge_figures = probe
-                .output_figures(values, &setup.thresholds)
+                .output_figures(values, &setup.kit.thresholds)
                 .map_err(|error| anyhow!("{origin}: net {}: {error}", item.name))?;
             let arrival = (edge_figures.crossing - reference) * 1e12 + layout.input_delay.get(input_edge);
             let slot = match probe.edge {
@@ -365,7 +365,7 @@ pub(crate) fn collect(
 pub(crate) fn estimate(setup: &Setup) -> Result<Timing> {
     time_design(&Design {
         netlist: setup.design.netlist.clone(),
-        libraries: setup.liberty_files.clone(),
+        libraries: setup.kit.liberty_files.clone(),
         sdc: setup.design.sdc.clone(),
         load_model: LoadModel::Liberty,
         caps: None,
@@ -392,8 +392,8 @@ pub fn time_transistor_level(
     eprintln!(
         "spice: {} ({} {}): {} nets, {} measures, stop {:.1} ps, step {} ps, deck {}",
         setup.netlist.module,
-        setup.flavour.name,
-        setup.corner.name,
+        setup.kit.flavour.name,
+        setup.kit.corner.name,
         setup.circuit.signals.len(),
         planned.job.measures.len(),
         planned.layout.timeline.stop * 1e12,
