@@ -247,9 +247,10 @@ Third set of cases
        with A1 = 1, A2 = 0 (16.9 %), MAJIxp5 C with A = 0, B = 1 (13.0 %) and
        B with A = 0, C = 1 (10.9 %), and XNOR2xp5 B with A = 1 (11.6 %). In
        each the fall gets faster by 0.039 to 0.088 ps per 0.01 V while the
-       rise slows by only 0.23 to 0.67 ps; the fall change stays near that value
-       at all three loads while the rise change grows with the load, so the
-       ratio is 1.7 to 2.1 % at the heaviest load (doc/sensitivity_tt.md).
+       rise slows by only 0.23 to 0.67 ps. Over the three loads the fall
+       change stays between -0.034 and -0.112 ps while the rise change grows
+       with the load, so the ratio is 1.7 to 2.1 % at the heaviest load
+       (doc/sensitivity_tt.md).
        The cause inside the cells was not traced. A 0.05 ps re-run of the
        AOI22xp5 A1 decks gave 17.4 % against 17.2 % at 0.5 ps, so the time
        step does not make the miss. All six pass at the heaviest load.
