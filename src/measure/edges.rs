@@ -218,13 +218,9 @@ pub fn push_unique(list: &mut Vec<String>, measures: Vec<String>) {
 }
 
 #[cfg(test)]
-mod tests {
-    use super::*;
-    use crate::spice::pool::{Pool, PoolOptions};
-    use crate::spice::{DeckJob, Point, PointError, PointResult};
-
-    /// ASAP7's thresholds: 50 % delays, 10/90 slews, no derate.
-    fn kit_like() -> Thresholds {
+impl Thresholds {
+    /// ASAP7's thresholds, for tests: 50 % delays, 10/90 slews, no derate.
+    pub(crate) fn kit_like() -> Thresholds {
         Thresholds {
             input_pct: PerEdge { rise: 50.0, fall: 50.0 },
             output_pct: PerEdge { rise: 50.0, fall: 50.0 },
@@ -233,6 +229,14 @@ mod tests {
             slew_derate: 1.0,
         }
     }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::spice::pool::{Pool, PoolOptions};
+    use crate::spice::{DeckJob, Point, PointError, PointResult};
+
 
     fn run(name: &str, deck: &str, measures: Vec<String>) -> Result<PointResult, PointError> {
         let root = tempfile::tempdir().unwrap();
@@ -264,7 +268,7 @@ mod tests {
         let deck = "rc step\n{point}\nv1 in 0 pwl(0 0 100p 0 100.001p 1 15n 1 15.001n 0)\nr1 in out 1k\nc1 out 0 1p\n\
                     .tran 1p 30n 0 1p\n.save v(out)\n.end\n";
         let tau = 1e-9;
-        let thresholds = kit_like();
+        let thresholds = Thresholds::kit_like();
         let rise = Probe { name: "out_r".to_string(), node: "out".to_string(), edge: Edge::Rise, after: 100e-12 };
         let fall = Probe { name: "out_f".to_string(), node: "out".to_string(), edge: Edge::Fall, after: 15e-9 };
         let mut measures = rise.output_measures(&thresholds, 1.0);
@@ -293,7 +297,7 @@ mod tests {
         let deck = "ramps\n{point}\nva a 0 pwl(0 0 50p 0 130p 0.7 400p 0.7 480p 0)\n\
                     vb b 0 pwl(0 0 87p 0 167p 0.7 437p 0.7 517p 0)\nra a 0 1k\nrb b 0 1k\n\
                     .tran 0.5p 700p 0 0.5p\n.end\n";
-        let thresholds = kit_like();
+        let thresholds = Thresholds::kit_like();
         let mut measures = Vec::new();
         let mut pairs = Vec::new();
         for (edge, after) in [(Edge::Rise, 20e-12), (Edge::Fall, 300e-12)] {
@@ -319,7 +323,7 @@ mod tests {
         // The node only reaches 0.5 V, so its 90 % crossing never happens
         let deck = "short ramp\n{point}\nva a 0 pwl(0 0 50p 0 130p 0.5)\nra a 0 1k\n.tran 0.5p 300p 0 0.5p\n.end\n";
         let probe = Probe { name: "a_r".to_string(), node: "a".to_string(), edge: Edge::Rise, after: 20e-12 };
-        let error = run("short", deck, probe.output_measures(&kit_like(), 1.0)).unwrap_err();
+        let error = run("short", deck, probe.output_measures(&Thresholds::kit_like(), 1.0)).unwrap_err();
         eprintln!("{error}");
         assert!(error.reason.contains("measure a_r_90 failed"), "{error}");
     }
@@ -367,12 +371,12 @@ mod tests {
 
         // Ramp time for a 10 ps slew: 10 x 0.5 over a 60 % span
         assert!((thresholds.ramp_time(Edge::Rise, 10.0) - 10.0 * 0.5 / 0.6).abs() < 1e-12);
-        assert!((kit_like().ramp_time(Edge::Fall, 10.0) - 12.5).abs() < 1e-12);
+        assert!((Thresholds::kit_like().ramp_time(Edge::Fall, 10.0) - 12.5).abs() < 1e-12);
     }
 
     #[test]
     fn missing_garbled_or_reversed_values_fail() {
-        let thresholds = kit_like();
+        let thresholds = Thresholds::kit_like();
         let probe = Probe { name: "n_r".to_string(), node: "n".to_string(), edge: Edge::Rise, after: 1.0 };
         let good = [("n_r_50", 5.0), ("n_r_10", 3.0), ("n_r_90", 9.0), ("n_r_20", 4.0), ("n_r_80", 7.0)];
         assert!(probe.output_figures(&values(&good), &thresholds).is_ok());
@@ -401,10 +405,10 @@ mod tests {
 
     #[test]
     fn threshold_limits() {
-        let mut thresholds = kit_like();
+        let mut thresholds = Thresholds::kit_like();
         thresholds.slew_lower_pct.fall = 90.0;
         assert!(thresholds.check().unwrap_err().to_string().contains("fall"));
-        let mut thresholds = kit_like();
+        let mut thresholds = Thresholds::kit_like();
         thresholds.output_pct.rise = 100.0;
         assert!(thresholds.check().is_err());
         thresholds.output_pct.rise = 99.9;

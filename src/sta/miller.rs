@@ -127,19 +127,9 @@ pub fn largest_change(before: &[PerEdge<f64>], after: &[PerEdge<f64>]) -> f64 {
 mod tests {
     use super::*;
 
-    fn thresholds() -> Thresholds {
-        Thresholds {
-            input_pct: PerEdge { rise: 50.0, fall: 50.0 },
-            output_pct: PerEdge { rise: 50.0, fall: 50.0 },
-            slew_lower_pct: PerEdge { rise: 10.0, fall: 10.0 },
-            slew_upper_pct: PerEdge { rise: 90.0, fall: 90.0 },
-            slew_derate: 1.0,
-        }
-    }
-
     #[test]
     fn share_by_hand() {
-        let thresholds = thresholds();
+        let thresholds = Thresholds::kit_like();
         // A 16 ps (10-90) driver edge swings rail to rail in 20 ps and reaches its
         // end threshold 8 ps after its 50 % point, on either edge
         assert!((thresholds.end_after_threshold_ps(16.0, Edge::Rise) - 8.0).abs() < 1e-12);

@@ -1304,13 +1304,7 @@ library (handlib) {
         ];
         std::fs::write(&path, format!("{header}\n{}\n", rows.join("\n"))).unwrap();
         let caps = MillerCaps::read(&path).unwrap();
-        let thresholds = Thresholds {
-            input_pct: PerEdge { rise: 50.0, fall: 50.0 },
-            output_pct: PerEdge { rise: 50.0, fall: 50.0 },
-            slew_lower_pct: PerEdge { rise: 10.0, fall: 10.0 },
-            slew_upper_pct: PerEdge { rise: 90.0, fall: 90.0 },
-            slew_derate: 1.0,
-        };
+        let thresholds = Thresholds::kit_like();
         let libraries = library();
         let verilog = "module f (a, y);\n  input a;\n  output y;\n  wire n1;\n  INVH u1 (.A(a), .Y(n1));\n  FAST u2 (.A(n1), .Y(y));\nendmodule\n";
         let netlist = parse_verilog(verilog, "fast.v").unwrap();
