@@ -7,6 +7,7 @@ use anyhow::{Context, Result, bail};
 
 use crate::kit::netlist::PreparedCell;
 use crate::logic::Expression;
+use crate::measure::card::Polarity;
 
 /// How an arc's input pin reaches the transistors that switch the output.
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash)]
@@ -26,12 +27,6 @@ impl fmt::Display for StageClass {
     }
 }
 
-#[derive(Debug, Clone, Copy, PartialEq, Eq)]
-enum Polarity {
-    N,
-    P,
-}
-
 #[derive(Debug, Clone)]
 struct Transistor {
     name: String,
@@ -44,7 +39,7 @@ struct Transistor {
 impl Transistor {
     /// True when the channel conducts at this gate level.
     fn conducts(&self, gate: bool) -> bool {
-        gate == (self.polarity == Polarity::N)
+        gate == (self.polarity == Polarity::Nmos)
     }
 
     fn other_end(&self, net: usize) -> usize {
@@ -180,11 +175,7 @@ impl CellNetwork {
                         );
                     }
                     let model = words[5].to_ascii_lowercase();
-                    let polarity = if model.starts_with("nmos") {
-                        Polarity::N
-                    } else if model.starts_with("pmos") {
-                        Polarity::P
-                    } else {
+                    let Some(polarity) = Polarity::of_model(&model) else {
                         bail!("{origin}:{line}: transistor {name} has model {}, neither nmos nor pmos", words[5]);
                     };
                     let [drain, gate, source] = [words[1], words[2], words[3]].map(|node| nodes.id(node));
