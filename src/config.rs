@@ -20,6 +20,8 @@ pub struct Config {
     pub cells: Vec<CellEntry>,
     pub run: RunSelection,
     pub capacitance: CapacitanceSettings,
+    #[serde(default)]
+    pub programs: ProgramSettings,
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -79,6 +81,20 @@ pub struct CapacitanceSettings {
     pub point_budget: usize,
 }
 
+/// Settings for the external programs (ngspice -b, OpenSTA, Yosys).
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct ProgramSettings {
+    /// A run whose process and children use no CPU time for this long is ended, in s.
+    pub hang_guard_s: f64,
+}
+
+impl Default for ProgramSettings {
+    fn default() -> ProgramSettings {
+        ProgramSettings { hang_guard_s: crate::guard::DEFAULT_PERIOD_S }
+    }
+}
+
 impl Config {
     /// Reads a configuration file, or the embedded default when no path is given.
     pub fn load(path: Option<&Path>) -> Result<Config> {
@@ -132,6 +148,12 @@ impl Config {
         }
         if settings.point_budget == 0 {
             bail!("capacitance setting point_budget must be positive");
+        }
+
+        // Check the hang guard's period
+        let period = self.programs.hang_guard_s;
+        if !(period >= 1.0 && period.is_finite()) {
+            bail!("programs setting hang_guard_s must be at least 1 s, not {period}");
         }
         Ok(())
     }
@@ -205,6 +227,25 @@ mod tests {
         let text = DEFAULT_CONFIG.replace("[run]", "[run]\nspeed = 3");
         let error = toml::from_str::<Config>(&text).unwrap_err();
         assert!(error.to_string().contains("speed"), "{error}");
+    }
+
+    #[test]
+    fn hang_guard_period_reads_and_is_held_to_one_second() {
+        assert_eq!(Config::load(None).unwrap().programs.hang_guard_s, 300.0);
+        let text = DEFAULT_CONFIG.replace("hang_guard_s = 300", "hang_guard_s = 2");
+        let config: Config = toml::from_str(&text).unwrap();
+        config.validate().unwrap();
+        assert_eq!(config.programs.hang_guard_s, 2.0);
+
+        // Absent section, too short, not a number
+        let start = DEFAULT_CONFIG.find("[programs]").unwrap();
+        let without: Config = toml::from_str(&DEFAULT_CONFIG[..start]).unwrap();
+        assert_eq!(without.programs.hang_guard_s, crate::guard::DEFAULT_PERIOD_S);
+        let text = DEFAULT_CONFIG.replace("hang_guard_s = 300", "hang_guard_s = 0.5");
+        let error = toml::from_str::<Config>(&text).unwrap().validate().unwrap_err();
+        assert!(error.to_string().contains("at least 1 s, not 0.5"), "{error}");
+        let text = DEFAULT_CONFIG.replace("hang_guard_s = 300", "hang_guard_s = \"long\"");
+        assert!(toml::from_str::<Config>(&text).is_err());
     }
 
     #[test]

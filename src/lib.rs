@@ -4,6 +4,7 @@ pub mod check;
 pub mod config;
 pub mod digest;
 pub mod files;
+pub mod guard;
 pub mod kit;
 pub mod liberty;
 pub mod logic;

@@ -170,6 +170,7 @@ fn selection(config: &Config, arguments: &Arguments, filter: &Filter, use_cache:
 
 fn run(arguments: &Arguments) -> Result<bool> {
     let config = Config::load(arguments.config.as_deref())?;
+    ucslew::guard::set_period(std::time::Duration::from_secs_f64(config.programs.hang_guard_s));
     match &arguments.command {
         Command::Characterise { filter, no_cache } => {
             let selection = selection(&config, arguments, filter, !no_cache)?;

@@ -231,6 +231,11 @@ pub struct StaInputs<'a> {
 /// Runs the script in OpenSTA and reads its output. `search_path` replaces
 /// PATH for the lookup of `sta` when given.
 pub fn run_sta(inputs: &StaInputs, search_path: Option<&OsStr>) -> Result<StaOutput> {
+    run_sta_guarded(inputs, search_path, crate::guard::period())
+}
+
+/// As [`run_sta`], with the hang guard's idle period.
+fn run_sta_guarded(inputs: &StaInputs, search_path: Option<&OsStr>, idle: std::time::Duration) -> Result<StaOutput> {
     let log = inputs.log;
     for path in
         [inputs.script, inputs.netlist, inputs.sdc].into_iter().chain(inputs.liberty.iter().map(PathBuf::as_path))
@@ -271,13 +276,14 @@ pub fn run_sta(inputs: &StaInputs, search_path: Option<&OsStr>) -> Result<StaOut
     if let Some(search_path) = search_path {
         command.env("PATH", search_path);
     }
-    let mut child = command.spawn().map_err(|error| match error.kind() {
+    let line = crate::guard::command_line(&command);
+    let child = command.spawn().map_err(|error| match error.kind() {
         std::io::ErrorKind::NotFound => anyhow!("OpenSTA ({STA_PROGRAM}) is not on PATH: {error}"),
         _ => anyhow!("cannot start OpenSTA ({STA_PROGRAM}): {error}"),
     })?;
 
-    // Wait for the run; OpenSTA has no time-step loop that could run away
-    let status = child.wait().context("waiting for OpenSTA")?;
+    // Wait for the run under the hang guard
+    let status = crate::guard::wait(child, "OpenSTA", &line, log, idle)?.status;
     let text = fs::read_to_string(log).with_context(|| format!("cannot read {}", log.display()))?;
 
     // Refuse a crash or a failed run
@@ -1037,6 +1043,20 @@ mod tests {
         );
         let output = run_sta(&inputs, Some(fake.as_os_str())).unwrap();
         assert_eq!(output.pins[0].name, liberty[0].display().to_string());
+
+        // Hung run, under a 2 s guard
+        eprintln!("running a stand-in sta that sleeps for ever, under a 2 s guard");
+        let sleep = std::env::split_paths(&std::env::var_os("PATH").unwrap_or_default())
+            .map(|folder| folder.join("sleep"))
+            .find(|path| path.is_file())
+            .expect("sleep on PATH");
+        fake_sta(&fake, &format!("exec {} 100000", sleep.display()));
+        let idle = std::time::Duration::from_secs(2);
+        let error = format!("{:#}", run_sta_guarded(&inputs, Some(fake.as_os_str()), idle).unwrap_err());
+        eprintln!("{error}");
+        assert!(error.contains("hang guard: OpenSTA used no CPU time"), "{error}");
+        assert!(error.contains(&format!("sta -no_init -no_splash -exit {}", script.display())), "{error}");
+        assert!(error.contains(&format!("log: {}", log.display())), "{error}");
     }
 
     /// Runs the script on a conditional case with the R kit files of its cell.

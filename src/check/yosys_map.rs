@@ -5,7 +5,7 @@ use std::ffi::OsString;
 use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
-use std::time::Instant;
+use std::time::{Duration, Instant};
 
 use anyhow::{Context, Result, bail};
 
@@ -119,17 +119,30 @@ pub fn check(context: &CheckContext, log: &mut Log) -> Result<bool> {
 /// Maps a design with a library into a folder, checks that every instance
 /// is a cell of that library, and proves the netlist equivalent to the design.
 pub fn map_design(library: &Path, design: &Path, folder: &Path) -> Result<MappedDesign> {
-    let yosys = Yosys { search_path: std::env::var_os("PATH").unwrap_or_default() };
+    let yosys = Yosys::on_path();
     map_with(&yosys, library, design, folder)
 }
 
-/// Yosys as found on a search path.
+/// Yosys as found on a search path, with the hang guard's idle period.
 struct Yosys {
     search_path: OsString,
+    idle: Duration,
+}
+
+/// Sets the terminal that yosys-abc's line editor sees, whatever the caller's.
+///
+/// Yosys sends each ABC script as `source DIR/abc.script` down a pipe, and
+/// yosys-abc echoes it through readline. On a dumb terminal (TERM unset or
+/// `dumb`) readline scrolls a line longer than 80 columns sideways, Yosys
+/// misses its end marker, and both wait on each other at 0 % CPU. A width of
+/// 8192 columns holds any path (PATH_MAX is 4096), so the line never scrolls.
+fn abc_terminal(command: &mut Command) {
+    command.env_remove("TERM").env("COLUMNS", "8192").env("INPUTRC", "/dev/null");
 }
 
 /// Files that a run writes; removed first so a stale one never passes.
-const OUTPUTS: [&str; 7] = ["map.ys", "map.log", "mapped.v", "prove.ys", "prove.log", "cells.json", "tmp"];
+const OUTPUTS: [&str; 9] =
+    ["map.ys", "map.log", "map.out", "mapped.v", "prove.ys", "prove.log", "prove.out", "cells.json", "tmp"];
 
 fn map_with(yosys: &Yosys, library_path: &Path, design: &Path, folder: &Path) -> Result<MappedDesign> {
     // Clear the previous run
@@ -295,6 +308,11 @@ fn read_census(path: &Path) -> Result<BTreeMap<String, usize>> {
 }
 
 impl Yosys {
+    /// Yosys on this process's PATH, under the configured guard.
+    fn on_path() -> Yosys {
+        Yosys { search_path: std::env::var_os("PATH").unwrap_or_default(), idle: crate::guard::period() }
+    }
+
     /// Runs a script as folder/NAME.ys with its log in folder/NAME.log; returns the log.
     fn run(&self, folder: &Path, name: &str, script: &str) -> Result<String> {
         let script_file = folder.join(format!("{name}.ys"));
@@ -311,8 +329,12 @@ impl Yosys {
         }
         fs::create_dir_all(&temporary).with_context(|| format!("cannot create {}", temporary.display()))?;
 
-        // Run Yosys
-        let output = Command::new(YOSYS_PROGRAM)
+        // Run Yosys with its printed output in NAME.out
+        let printed_file = folder.join(format!("{name}.out"));
+        let printed_output =
+            fs::File::create(&printed_file).with_context(|| format!("cannot write {}", printed_file.display()))?;
+        let mut command = Command::new(YOSYS_PROGRAM);
+        command
             .args(["-q", "-l"])
             .arg(&log_file)
             .arg("-s")
@@ -321,21 +343,27 @@ impl Yosys {
             .env("PATH", &self.search_path)
             .env("TMPDIR", &temporary)
             .stdin(Stdio::null())
-            .output();
+            .stdout(printed_output.try_clone().with_context(|| format!("cannot write {}", printed_file.display()))?)
+            .stderr(printed_output);
+        abc_terminal(&mut command);
+        let line = crate::guard::command_line(&command);
+        let ended = command
+            .spawn()
+            .with_context(|| format!("{}: cannot start {YOSYS_PROGRAM} (is it on PATH?)", script_file.display()))
+            .and_then(|child| crate::guard::wait(child, YOSYS_PROGRAM, &line, &log_file, self.idle));
         fs::remove_dir_all(&temporary).with_context(|| format!("cannot remove {}", temporary.display()))?;
-        let output = output
-            .with_context(|| format!("{}: cannot start {YOSYS_PROGRAM} (is it on PATH?)", script_file.display()))?;
+        let status = ended?.status;
         let log = fs::read_to_string(&log_file).unwrap_or_default();
+        let printed = fs::read_to_string(&printed_file).with_context(|| format!("cannot read {}", printed_file.display()))?;
 
         // Check the status and error lines
-        let printed = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
         let errors: Vec<&str> = log.lines().chain(printed.lines()).filter(|line| line.contains("ERROR")).collect();
-        if !output.status.success() {
-            let how = match output.status.code() {
+        if !status.success() {
+            let how = match status.code() {
                 Some(code) => format!("exit status {code}"),
                 None => {
                     use std::os::unix::process::ExitStatusExt;
-                    format!("signal {}", output.status.signal().unwrap_or(0))
+                    format!("signal {}", status.signal().unwrap_or(0))
                 }
             };
             bail!(
@@ -497,7 +525,7 @@ mod tests {
         let netlist = run.join("mapped.v");
         let good = fs::read_to_string(&netlist).unwrap();
         let library = Library::read(&sample()).unwrap();
-        let yosys = Yosys { search_path: std::env::var_os("PATH").unwrap_or_default() };
+        let yosys = Yosys::on_path();
         let nand = "NAND2xp33_ASAP7_75t_R ";
         assert!(good.contains(nand), "{good}");
 
@@ -519,7 +547,7 @@ mod tests {
         let folder = tempfile::tempdir().unwrap();
         let empty = folder.path().join("bin");
         fs::create_dir_all(&empty).unwrap();
-        let yosys = Yosys { search_path: empty.into_os_string() };
+        let yosys = Yosys { search_path: empty.into_os_string(), idle: crate::guard::period() };
         let error = format!("{:#}", map_with(&yosys, &sample(), &design(), &folder.path().join("run")).unwrap_err());
         assert!(error.contains("cannot start yosys (is it on PATH?)"), "{error}");
 
@@ -544,7 +572,7 @@ mod tests {
             let program = bin.join("yosys");
             fs::write(&program, format!("#!/bin/sh\n{body}\n")).unwrap();
             fs::set_permissions(&program, fs::Permissions::from_mode(0o755)).unwrap();
-            let yosys = Yosys { search_path: bin.into_os_string() };
+            let yosys = Yosys { search_path: bin.into_os_string(), idle: crate::guard::period() };
             let run = folder.path().join("run");
             let error = format!("{:#}", map_with(&yosys, &sample(), &design(), &run).unwrap_err());
             assert!(error.contains(message), "{error}");
@@ -552,6 +580,63 @@ mod tests {
         let folder = tempfile::tempdir().unwrap();
         let error = format!("{:#}", map_design(&sample(), &folder.path().join("nokit.v"), folder.path()).unwrap_err());
         assert!(error.contains("nokit.v not found"), "{error}");
+    }
+
+    /// A bin folder whose `yosys` runs `body` as a shell script, with this process's PATH.
+    fn stand_in(folder: &Path, body: &str) -> Yosys {
+        use std::os::unix::fs::PermissionsExt;
+        let bin = folder.join("bin");
+        fs::create_dir_all(&bin).unwrap();
+        let program = bin.join("yosys");
+        let path = std::env::var("PATH").unwrap_or_default();
+        fs::write(&program, format!("#!/bin/sh\nPATH='{path}'\nexport PATH\n{body}\n")).unwrap();
+        fs::set_permissions(&program, fs::Permissions::from_mode(0o755)).unwrap();
+        Yosys { search_path: bin.into_os_string(), idle: Duration::from_secs(2) }
+    }
+
+    #[test]
+    fn real_yosys_maps_without_a_terminal_type() {
+        // Use a run folder deep enough that ABC's source line passes 80 columns
+        let real = std::env::split_paths(&std::env::var_os("PATH").unwrap_or_default())
+            .map(|folder| folder.join("yosys"))
+            .find(|path| path.is_file())
+            .expect("yosys on PATH");
+        let folder = tempfile::tempdir().unwrap();
+        let deep = folder.path().join("a-run-folder-deep-enough-for-abc-to-see-a-long-source-line/run");
+        let line = format!("abc 01> source {}/yosys-abc-XXXXXX/abc.script", deep.join("tmp").display());
+        eprintln!("ABC's source line will take {} columns", line.len());
+        assert!(line.len() > 80, "{line}");
+        for (label, environment) in [("TERM removed", "env -u TERM"), ("TERM=dumb", "env TERM=dumb")] {
+            eprintln!("mapping with the real yosys, {label}, in {}", deep.display());
+            let mut yosys = stand_in(folder.path(), &format!("exec {environment} {} \"$@\"", real.display()));
+            yosys.idle = Duration::from_secs(30);
+            let library = Library::read(&sample()).unwrap();
+            let mapped = map_with(&yosys, &sample(), &design(), &deep).unwrap();
+            assert!(mapped.cells.keys().all(|cell| library.cell(cell).is_some()), "{mapped:?}");
+        }
+
+        // Hold the child's terminal settings
+        eprintln!("reading the environment that yosys is given");
+        let printed = folder.path().join("environment");
+        let yosys = stand_in(folder.path(), &format!("env > {}\nexit 1", printed.display()));
+        map_with(&yosys, &sample(), &design(), &folder.path().join("printed")).unwrap_err();
+        let environment = fs::read_to_string(&printed).unwrap();
+        assert!(!environment.lines().any(|line| line.starts_with("TERM=")), "{environment}");
+        assert!(environment.lines().any(|line| line == "COLUMNS=8192"), "{environment}");
+    }
+
+    #[test]
+    fn hung_yosys_is_ended_by_the_guard() {
+        let folder = tempfile::tempdir().unwrap();
+        let yosys = stand_in(folder.path(), "exec sleep 100000");
+        let run = folder.path().join("run");
+        eprintln!("mapping with a stand-in yosys that sleeps for ever, under a 2 s guard");
+        let error = format!("{:#}", map_with(&yosys, &sample(), &design(), &run).unwrap_err());
+        eprintln!("{error}");
+        assert!(error.contains("hang guard: yosys used no CPU time"), "{error}");
+        assert!(error.contains(&format!("-s {}", run.join("map.ys").display())), "{error}");
+        assert!(error.contains(&format!("log: {}", run.join("map.log").display())), "{error}");
+        assert!(!run.join("tmp").exists(), "the temporary folder is removed after a hang");
     }
 
     #[test]

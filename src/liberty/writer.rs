@@ -555,19 +555,19 @@ mod tests {
         assert!(text.contains("rise_capacitance : 0.000612346;"), "{text}");
     }
 
-    /// Runs a tool and fails if it is missing, fails or prints a warning or error.
+    /// Runs a tool under the hang guard and fails if it is missing, fails or
+    /// prints a warning or error.
     fn run_clean(program: &str, arguments: &[&str]) -> String {
         eprintln!("running {program} {}", arguments.join(" "));
-        let output = Command::new(program)
-            .args(arguments)
-            .output()
-            .unwrap_or_else(|error| panic!("cannot run {program}: {error}"));
-        let text = format!(
-            "{}{}",
-            String::from_utf8_lossy(&output.stdout),
-            String::from_utf8_lossy(&output.stderr)
-        );
-        assert!(output.status.success(), "{program} failed:\n{text}");
+        let folder = tempfile::tempdir().unwrap();
+        let log = folder.path().join(format!("{program}.log"));
+        let file = std::fs::File::create(&log).unwrap();
+        let mut command = Command::new(program);
+        command.args(arguments).stdin(std::process::Stdio::null()).stdout(file.try_clone().unwrap()).stderr(file);
+        let ended = crate::guard::run(&mut command, program, &log, crate::guard::period())
+            .unwrap_or_else(|error| panic!("cannot run {program}: {error:#}"));
+        let text = std::fs::read_to_string(&log).unwrap();
+        assert!(ended.status.success(), "{program} failed:\n{text}");
         for word in ["Warning", "Error", "warning", "error"] {
             assert!(!text.contains(word), "{program} printed {word}:\n{text}");
         }

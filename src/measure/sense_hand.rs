@@ -5,9 +5,10 @@
 // models carry dvtshift = 0.01 V. Nothing here uses the product's deck, card
 // or measure code, so an error on either side shows as a disagreement.
 
+use std::fs::File;
 use std::path::Path;
 use std::process::{Command, Stdio};
-use std::time::Instant;
+use std::time::{Duration, Instant};
 
 use anyhow::{Context, Result, anyhow, bail};
 
@@ -190,7 +191,7 @@ pub(crate) fn hand_nand3_a(folder: &Path) -> Result<(HandEdges, HandEdges)> {
             .with_context(|| format!("cannot write {}", deck.display()))?;
         eprintln!("hand deck: running {}", deck.display());
         let started = Instant::now();
-        let (output, messages) = run_ngspice(Path::new("ngspice"), &deck)?;
+        let (output, messages) = run_ngspice(Path::new("ngspice"), &deck, crate::guard::period())?;
         eprintln!(
             "hand deck: {name} card ran in {:.2} s",
             started.elapsed().as_secs_f64()
@@ -274,40 +275,39 @@ fn refuse_ignored_shift(messages: &str, deck: &Path) -> Result<()> {
 }
 
 /// Runs `ngspice -b` on a deck in its folder and returns its standard output and error.
-fn run_ngspice(program: &Path, deck: &Path) -> Result<(String, String)> {
+fn run_ngspice(program: &Path, deck: &Path, idle: Duration) -> Result<(String, String)> {
     let folder = deck.parent().unwrap_or(Path::new("."));
     let name = deck
         .file_name()
         .with_context(|| format!("deck {} has no file name", deck.display()))?;
-    let output = Command::new(program)
+
+    // Keep standard output in the log and standard error beside it
+    let log = deck.with_extension("log");
+    let errors = deck.with_extension("err");
+    let create = |path: &Path| File::create(path).with_context(|| format!("cannot write {}", path.display()));
+    let mut command = Command::new(program);
+    command
         .arg("-b")
         .arg(name)
         .current_dir(folder)
         .env("OMP_NUM_THREADS", "1")
         .env("NGSPICE_MEAS_PRECISION", MEASURE_DIGITS)
         .stdin(Stdio::null())
-        .output()
-        .with_context(|| {
-            format!(
-                "{}: cannot start {} (is it on PATH?)",
-                deck.display(),
-                program.display()
-            )
-        })?;
-    let stdout = String::from_utf8_lossy(&output.stdout).into_owned();
-    let stderr = String::from_utf8_lossy(&output.stderr).into_owned();
-
-    // Keep the log beside the deck
-    let log = deck.with_extension("log");
-    std::fs::write(&log, format!("{stdout}\n--- stderr ---\n{stderr}"))
-        .with_context(|| format!("cannot write {}", log.display()))?;
-    if !output.status.success() {
+        .stdout(create(&log)?)
+        .stderr(create(&errors)?);
+    let ended = crate::guard::run(&mut command, "ngspice", &log, idle)
+        .with_context(|| format!("{}: running {}", deck.display(), program.display()))?;
+    let read = |path: &Path| std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()));
+    let stdout = read(&log)?;
+    let stderr = read(&errors)?;
+    if !ended.status.success() {
         bail!(
-            "{}: {} ended with {} (log {})\n{}",
+            "{}: {} ended with {} (log {}, errors {})\n{}",
             deck.display(),
             program.display(),
-            output.status,
+            ended.status,
             log.display(),
+            errors.display(),
             stderr.trim()
         );
     }
@@ -734,7 +734,8 @@ mod tests {
         let deck = folder.path().join("deck.sp");
         std::fs::write(&deck, "* empty\n.end\n").unwrap();
         let missing = folder.path().join("ngspice");
-        let error = run_ngspice(&missing, &deck).unwrap_err();
+        let idle = Duration::from_secs(2);
+        let error = run_ngspice(&missing, &deck, idle).unwrap_err();
         assert!(format!("{error:#}").contains("cannot start"), "{error:#}");
 
         // Shift ignored by the model
@@ -753,13 +754,23 @@ mod tests {
             "* garbled\nv1 a 0 1\nq7 garbled ((\n.tran 1p 10p\n.end\n",
         )
         .unwrap();
-        let error = run_ngspice(Path::new("ngspice"), &deck).unwrap_err();
+        let error = run_ngspice(Path::new("ngspice"), &deck, idle).unwrap_err();
         let text = format!("{error:#}");
         eprintln!("garbled deck: {text}");
         assert!(
             text.contains(&deck.display().to_string()) && text.contains("ended with"),
             "{text}"
         );
+
+        // Hung program, under a 2 s guard
+        use std::os::unix::fs::PermissionsExt;
+        std::fs::write(&missing, "#!/bin/sh\nexec sleep 100000\n").unwrap();
+        std::fs::set_permissions(&missing, std::fs::Permissions::from_mode(0o755)).unwrap();
+        eprintln!("running a stand-in ngspice that sleeps for ever, under a 2 s guard");
+        let error = format!("{:#}", run_ngspice(&missing, &deck, idle).unwrap_err());
+        eprintln!("{error}");
+        assert!(error.contains("hang guard: ngspice used no CPU time"), "{error}");
+        assert!(error.contains(&format!("log: {}", deck.with_extension("log").display())), "{error}");
     }
 
     #[test]

@@ -71,6 +71,25 @@ pub fn run_batch_measured(
     folder: &Path,
     point_budget: usize,
 ) -> Result<(BTreeMap<String, f64>, BatchUsage)> {
+    let program = Program { name: NGSPICE_PROGRAM, idle: crate::guard::period() };
+    run_program(&program, deck, measures, osdi, folder, point_budget)
+}
+
+/// The batch program and its hang guard's idle period.
+struct Program<'a> {
+    name: &'a str,
+    idle: std::time::Duration,
+}
+
+/// Runs a deck with the given program.
+fn run_program(
+    program: &Program,
+    deck: &str,
+    measures: &[String],
+    osdi: &[PathBuf],
+    folder: &Path,
+    point_budget: usize,
+) -> Result<(BTreeMap<String, f64>, BatchUsage)> {
     // Bound the run by count
     let deck_path = folder.join("deck.sp");
     super::bound::check_point_bound(&deck_path.display().to_string(), deck, point_budget)?;
@@ -108,7 +127,8 @@ pub fn run_batch_measured(
     let log_path = folder.join("deck.log");
     let log =
         File::create(&log_path).with_context(|| format!("cannot write {}", log_path.display()))?;
-    let child = Command::new(NGSPICE_PROGRAM)
+    let mut command = Command::new(program.name);
+    command
         .arg("-b")
         .arg("deck.sp")
         .current_dir(folder)
@@ -119,11 +139,10 @@ pub fn run_batch_measured(
             log.try_clone()
                 .with_context(|| format!("cannot write {}", log_path.display()))?,
         )
-        .stderr(log)
-        .spawn()
-        .with_context(|| format!("{}: cannot start {}", deck_path.display(), NGSPICE_PROGRAM))?;
-    let (status, cpu_seconds) = wait_with_usage(child.id() as libc::pid_t)
-        .with_context(|| format!("{}: waiting for {}", deck_path.display(), NGSPICE_PROGRAM))?;
+        .stderr(log);
+    let ended = crate::guard::run(&mut command, NGSPICE_PROGRAM, &log_path, program.idle)
+        .with_context(|| format!("{}: running {}", deck_path.display(), program.name))?;
+    let (status, cpu_seconds) = (ended.status, ended.cpu_seconds);
     let output = std::fs::read_to_string(&log_path)
         .with_context(|| format!("cannot read {}", log_path.display()))?;
 
@@ -208,26 +227,6 @@ fn error_lines(output: &str) -> Vec<String> {
         })
         .map(str::to_string)
         .collect()
-}
-
-/// Wait for one child and take its CPU time (std's wait gives none).
-fn wait_with_usage(pid: libc::pid_t) -> Result<(std::process::ExitStatus, f64)> {
-    let mut status: libc::c_int = 0;
-    // SAFETY: rusage is plain data filled by the kernel
-    let mut usage: libc::rusage = unsafe { std::mem::zeroed() };
-    loop {
-        let result = unsafe { libc::wait4(pid, &mut status, 0, &mut usage) };
-        if result == pid {
-            break;
-        }
-        let error = std::io::Error::last_os_error();
-        if error.kind() != std::io::ErrorKind::Interrupted {
-            return Err(error).context("wait4");
-        }
-    }
-    let seconds = |time: libc::timeval| time.tv_sec as f64 + 1e-6 * time.tv_usec as f64;
-    let cpu_seconds = seconds(usage.ru_utime) + seconds(usage.ru_stime);
-    Ok((std::process::ExitStatus::from_raw(status), cpu_seconds))
 }
 
 /// Peak size from ngspice's closing lines, in KiB.
@@ -359,6 +358,28 @@ mod tests {
             text.contains(&deck_path) && text.contains("Error on line"),
             "{text}"
         );
+    }
+
+    #[test]
+    fn hung_ngspice_is_ended_by_the_guard() {
+        use std::os::unix::fs::PermissionsExt;
+        let folder = tempfile::tempdir().unwrap();
+        let stand_in = folder.path().join("ngspice");
+        std::fs::write(&stand_in, "#!/bin/sh\nexec sleep 100000\n").unwrap();
+        std::fs::set_permissions(&stand_in, std::fs::Permissions::from_mode(0o755)).unwrap();
+        let name = stand_in.display().to_string();
+        let program = Program { name: &name, idle: std::time::Duration::from_secs(2) };
+        let run = folder.path().join("run");
+
+        eprintln!("running a stand-in ngspice that sleeps for ever, under a 2 s guard");
+        let error = run_program(&program, RC_DECK, &measures(&["tran q integ i(v1) from=0 to=20n"]), &[], &run, BUDGET)
+            .unwrap_err();
+        let text = format!("{error:#}");
+        eprintln!("{text}");
+        assert!(text.contains(&run.join("deck.sp").display().to_string()), "{text}");
+        assert!(text.contains("hang guard: ngspice used no CPU time"), "{text}");
+        assert!(text.contains(&format!("{name} -b deck.sp")), "{text}");
+        assert!(text.contains(&format!("log: {}", run.join("deck.log").display())), "{text}");
     }
 
     #[test]
