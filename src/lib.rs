@@ -1,5 +1,6 @@
 // ucslew library crate
 
+pub mod build_lock;
 pub mod check;
 pub mod config;
 pub mod digest;

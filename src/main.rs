@@ -170,6 +170,13 @@ fn selection(config: &Config, arguments: &Arguments, filter: &Filter, use_cache:
 
 fn run(arguments: &Arguments) -> Result<bool> {
     let config = Config::load(arguments.config.as_deref())?;
+    // Hold the build folder while a command writes libraries, reports or bench runs
+    let _lock = match &arguments.command {
+        Command::Characterise { .. } | Command::Check { .. } | Command::Sense { .. } | Command::Bench { .. } => {
+            Some(ucslew::build_lock::BuildLock::take(&arguments.build)?)
+        }
+        Command::Deck { .. } | Command::Sta { .. } | Command::Ring { .. } | Command::Spice { .. } => None,
+    };
     match &arguments.command {
         Command::Characterise { filter, no_cache } => {
             let selection = selection(&config, arguments, filter, !no_cache)?;
