@@ -260,3 +260,16 @@ Third set of cases
      - ``ucslew check sensitivity``; the re-run decks are the ones that
        ``ucslew sense`` writes to build/sense/SL_tt/, with the ``.tran``
        step changed to 0.05 ps (the changed decks are not committed)
+   * - Two ``ucslew characterise`` runs started at once on one build folder
+       (R, ``-j 1``, one with ``--cells NAND3xp33,AOI22xp5`` and one with
+       ``--cells NAND3xp33,OAI21xp5``) both printed
+       ``wrote .../lib/ucslew_R_tt.lib (2 cells)`` and exited 0; the file
+       held NAND3xp33 and AOI22xp5 only.
+     - medium
+     - ``characterise``, ``check``, ``sense`` and ``bench`` take an advisory
+       lock (flock) on ``build/.lock`` for the whole run and write their pid
+       and command line into it; a second run is refused at once, naming the
+       holder and the lock file. The same two runs then gave one refusal and
+       a library holding the other run's two cells.
+     - tests/build_lock.rs: ``build_lock_two_characterise_runs_on_one_folder``
+       and ``build_lock_refused_runs_name_the_holder_and_keep_the_library``

@@ -41,6 +41,8 @@ The first command runs on the configuration embedded in the binary, which is the
 
 Every command takes `--config FILE`, `-j N` (workers; the default is the cores the process may use) and `--build DIR` (default `build`). `characterise`, `check`, `sense` and `bench` also take `--flavours`, `--corners` and `--cells` as comma-separated lists.
 
+`characterise`, `check`, `sense` and `bench` hold a lock on the build folder for the whole run (`build/.lock`, which records the holder's pid and command line), so a second such run on the same folder is refused at once with the holder named; give it another `--build`. The lock ends with the process, also after a crash, and the file left behind blocks nothing. `sta`, `ring`, `deck` and `spice` take no lock.
+
 | output | contents |
 |---|---|
 | `build/lib/ucslew_<flavour>_<corner>.lib` | one Liberty pin file per flavour and corner; the committed copies are in `lib/` |
