@@ -18,8 +18,8 @@ struct Arguments {
     #[arg(long, global = true)]
     config: Option<PathBuf>,
 
-    /// Worker count (default: the cores this process may use)
-    #[arg(short = 'j', long = "jobs", global = true)]
+    /// Worker count, at least 1 (default: the cores this process may use)
+    #[arg(short = 'j', long = "jobs", global = true, value_parser = worker_count)]
     jobs: Option<usize>,
 
     /// Build folder for kit copies, runs, cache, reports and libraries
@@ -28,6 +28,15 @@ struct Arguments {
 
     #[command(subcommand)]
     command: Command,
+}
+
+/// Worker count from the command line: a whole number from 1.
+fn worker_count(text: &str) -> Result<usize, String> {
+    match text.parse::<usize>() {
+        Ok(0) => Err("the count must be at least 1".to_string()),
+        Ok(count) => Ok(count),
+        Err(error) => Err(format!("not a whole number: {error}")),
+    }
 }
 
 #[derive(clap::Args, Clone)]
@@ -252,6 +261,55 @@ fn main() -> ExitCode {
         Err(error) => {
             eprintln!("ucslew: error: {error:#}");
             ExitCode::FAILURE
+        }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    /// Every command with the arguments it requires.
+    const COMMANDS: [&[&str]; 8] = [
+        &["characterise"],
+        &["check", "all"],
+        &["deck", "0123abcd"],
+        &["sta", "chain.v", "--lib", "cells.lib", "--sdc", "chain.sdc"],
+        &["ring", "ring.v", "--lib", "cells.lib", "--sdc", "ring.sdc"],
+        &["spice", "chain.v", "--sdc", "chain.sdc", "--flavour", "R"],
+        &["sense"],
+        &["bench"],
+    ];
+
+    fn parse(command: &[&str], jobs: &[&str]) -> Result<Arguments, clap::Error> {
+        let words = std::iter::once("ucslew").chain(command.iter().copied()).chain(jobs.iter().copied());
+        Arguments::try_parse_from(words)
+    }
+
+    #[test]
+    fn zero_jobs_is_refused_by_every_command() {
+        for command in COMMANDS {
+            for jobs in [["-j", "0"], ["--jobs", "0"]] {
+                eprintln!("{} {}", command.join(" "), jobs.join(" "));
+                let error = parse(command, &jobs).err().expect("zero jobs must be refused");
+                let text = error.to_string();
+                assert_eq!(error.kind(), clap::error::ErrorKind::ValueValidation, "{text}");
+                assert!(text.contains("--jobs") && text.contains("'0'") && text.contains("at least 1"), "{text}");
+            }
+            // One worker, and no count at all, are taken
+            for jobs in [&["-j", "1"][..], &["--jobs", "1"], &[]] {
+                let arguments = parse(command, jobs).unwrap_or_else(|error| panic!("{error}"));
+                assert_eq!(arguments.jobs, jobs.get(1).map(|_| 1));
+            }
+        }
+    }
+
+    #[test]
+    fn garbled_jobs_are_refused() {
+        for word in ["--jobs=-1", "-jtwo", "--jobs="] {
+            eprintln!("{word}");
+            let error = parse(COMMANDS[5], &[word]).err().expect("a garbled count must be refused");
+            assert!(error.to_string().contains("--jobs"), "{error}");
         }
     }
 }
