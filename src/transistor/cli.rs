@@ -36,10 +36,9 @@ pub fn spice_cli(config: &Config, design: &SpiceDesign, build: &Path, workers: u
             println!("{:<16} {:>8.4} {:>9.4}", stage.instance, stage.rise_ps, stage.fall_ps);
         }
         println!(
-            "period {:.4} ps (mean of periods {} to {}), stage delays sum to {:.4} ps",
+            "period {:.4} ps ({}), stage delays sum to {:.4} ps",
             period.period_ps,
-            period.periods / 2 + 1,
-            period.periods,
+            super::ring::mean_label(),
             period.stage_delay_sum_ps
         );
         return Ok(());

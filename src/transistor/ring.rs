@@ -13,8 +13,14 @@ use crate::measure::edges::{crossing_measure, push_unique};
 use crate::sta::Edge;
 
 /// Periods that must pass, and the crossing from which the mean is taken.
+/// Period k ends at the reference net's k-th rising crossing.
 const PERIODS: usize = 20;
 const MEAN_FROM: usize = 10;
+
+/// The periods that the mean spans, as printed beside it.
+pub fn mean_label() -> String {
+    format!("mean of periods {} to {PERIODS}, between rising crossings {MEAN_FROM} and {PERIODS}", MEAN_FROM + 1)
+}
 
 /// Stop time in expected periods: the 20 periods and two to start, with half
 /// again for a ring slower than expected.
@@ -536,5 +542,39 @@ mod tests {
         let error = collect(&setup, &stages, &late, deck).unwrap_err().to_string();
         eprintln!("{error}");
         assert!(error.contains("no rise input crossing before"), "{error}");
+    }
+
+    #[test]
+    fn mean_label_names_the_periods_averaged() {
+        let config = Config::load(None).unwrap();
+        let build = tempfile::tempdir().unwrap();
+        let setup = Setup::new(&config, &design("ring.v"), build.path()).unwrap();
+        let stages = loop_stages(&setup).unwrap();
+        let (mut values, period) = ideal_values(&stages);
+
+        // Period k lasts 1 + k/10000 times the ideal one and ends at crossing k
+        let length = |k: usize| period * (1.0 + k as f64 * 1e-4);
+        let mut time = 0.0;
+        for number in 1..=PERIODS {
+            time += length(number);
+            values.insert(count_name(number), time * 1e-12);
+        }
+        let ring = collect(&setup, &stages, &values, Path::new("ring.sp")).unwrap();
+
+        // Read the span from the label
+        let label = mean_label();
+        eprintln!("label: {label}");
+        let words: Vec<&str> = label.split(' ').collect();
+        let at = words.iter().position(|word| *word == "periods").expect("the label names periods");
+        let first: usize = words[at + 1].parse().unwrap();
+        assert_eq!(words[at + 2], "to");
+        let last: usize = words[at + 3].trim_end_matches(',').parse().unwrap();
+        assert_eq!((first, last), (MEAN_FROM + 1, PERIODS));
+        assert_eq!(last - first + 1, ring.periods);
+
+        // The labelled periods' mean is the one taken
+        let mean = (first..=last).map(length).sum::<f64>() / ring.periods as f64;
+        eprintln!("periods {first} to {last}: mean {mean:.6} ps, collected {:.6} ps", ring.period_ps);
+        assert!((ring.period_ps - mean).abs() < 1e-9);
     }
 }
