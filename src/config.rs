@@ -137,25 +137,24 @@ impl Config {
     }
 
     pub fn corner(&self, name: &str) -> Result<&Corner> {
-        self.corners
-            .iter()
-            .find(|corner| corner.name == name)
-            .ok_or_else(|| anyhow!("unknown corner {name}"))
+        named("corner", name, &self.corners, |corner| &corner.name)
     }
 
     pub fn flavour(&self, name: &str) -> Result<&Flavour> {
-        self.flavours
-            .iter()
-            .find(|flavour| flavour.name == name)
-            .ok_or_else(|| anyhow!("unknown flavour {name}"))
+        named("flavour", name, &self.flavours, |flavour| &flavour.name)
     }
 
     pub fn cell(&self, name: &str) -> Result<&CellEntry> {
-        self.cells
-            .iter()
-            .find(|cell| cell.name == name)
-            .ok_or_else(|| anyhow!("unknown cell {name}"))
+        named("cell", name, &self.cells, |cell| &cell.name)
     }
+}
+
+/// The entry of that name, or an error that lists the known names in order.
+fn named<'a, T>(kind: &str, name: &str, entries: &'a [T], key: fn(&T) -> &String) -> Result<&'a T> {
+    entries.iter().find(|entry| key(entry) == name).ok_or_else(|| {
+        let known: Vec<&str> = entries.iter().map(|entry| key(entry).as_str()).collect();
+        anyhow!("unknown {kind} {name} (known: {})", known.join(", "))
+    })
 }
 
 /// Expands $PDK_ROOT, $FLOW_HOME and {key} fields in a kit path.
@@ -198,6 +197,28 @@ mod tests {
         assert_eq!(config.cells.len(), 8);
         assert_eq!(config.run.flavours, ["R", "L", "SL"]);
         assert_eq!(config.corner("tt").unwrap().vdd, 0.70);
+    }
+
+    #[test]
+    fn unknown_names_list_the_known_ones() {
+        let config = Config::load(None).unwrap();
+        let cells = "NAND3xp33, AOI22xp5, OAI21xp5, XNOR2xp5, MAJIxp5, BUFx8, INVx1, NAND2xp33";
+        for (error, expected) in [
+            (config.flavour("XL").err(), "unknown flavour XL (known: R, L, SL)"),
+            (config.flavour("nokit").err(), "unknown flavour nokit (known: R, L, SL)"),
+            (config.flavour("r").err(), "unknown flavour r (known: R, L, SL)"),
+            (config.corner("nokit").err(), "unknown corner nokit (known: tt, ff, ss)"),
+            (config.cell("nokit").err(), &format!("unknown cell nokit (known: {cells})")),
+        ] {
+            let error = error.expect("an unknown name must fail").to_string();
+            eprintln!("{error}");
+            assert_eq!(error, expected);
+        }
+        // Known names, first and last of each list
+        assert_eq!(config.flavour("R").unwrap().name, "R");
+        assert_eq!(config.flavour("SL").unwrap().name, "SL");
+        assert_eq!(config.corner("ss").unwrap().name, "ss");
+        assert_eq!(config.cell("NAND2xp33").unwrap().name, "NAND2xp33");
     }
 
     #[test]

@@ -392,12 +392,7 @@ struct PlannedSense {
 fn plan_runs(config: &Config, selection: &SenseSelection) -> Result<PlannedSense> {
     let cells: Vec<&CellEntry> = match &selection.cells {
         None => config.cells.iter().collect(),
-        Some(names) => names
-            .iter()
-            .map(|name| {
-                config.cells.iter().find(|cell| cell.name == *name).ok_or_else(|| anyhow!("no catalogue cell {name}"))
-            })
-            .collect::<Result<_>>()?,
+        Some(names) => names.iter().map(|name| config.cell(name)).collect::<Result<_>>()?,
     };
     let mut points: Vec<SensePoint> = Vec::new();
     let mut runs: Vec<PlannedRun> = Vec::new();
@@ -817,7 +812,7 @@ mod tests {
         )
         .unwrap_err()
         .to_string();
-        assert!(error.contains("no catalogue cell NAND9"), "{error}");
+        assert!(error.contains("unknown cell NAND9 (known: NAND3xp33, AOI22xp5,"), "{error}");
     }
 
     #[test]
