@@ -44,7 +44,8 @@ pub fn spice_cli(config: &Config, design: &SpiceDesign, build: &Path, workers: u
         return Ok(());
     }
     let timing = time_transistor_level(config, design, build, workers)?;
-    println!("Deck: {}\n", timing.deck.display());
+    println!("Deck: {}", timing.deck.display());
+    println!("Loads: the deck's capacitors on each driver's net; cell receivers load it through their transistors\n");
     print!("{}", report::pin_table(&timing.timing));
     Ok(())
 }

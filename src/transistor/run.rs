@@ -5,7 +5,7 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{Result, anyhow, bail};
 
-use super::deck::Terminal;
+use super::deck::{Driver, Terminal};
 use super::{Setup, SpiceDesign};
 use crate::config::Config;
 use crate::measure::edges::{EdgeFigures, Probe, push_unique};
@@ -309,32 +309,11 @@ pub(crate) fn collect(
         }
     }
 
-    // List pins as the calculator does
-    let mut pins: Vec<(String, Option<usize>)> = Vec::new();
-    for (name, id) in &circuit.input_ports {
-        pins.push((name.clone(), Some(*id)));
-    }
-    for placed in &circuit.instances {
-        for (pin, terminal) in &placed.pins {
-            let signal = match terminal {
-                Terminal::Signal(id) => Some(*id),
-                Terminal::Constant(_) => None,
-            };
-            pins.push((format!("{}/{pin}", placed.name), signal));
-        }
-    }
-    for (name, id) in &circuit.output_ports {
-        pins.push((name.clone(), Some(*id)));
-    }
-    let position: BTreeMap<&str, usize> =
-        estimate.pins.iter().enumerate().map(|(index, pin)| (pin.name.as_str(), index)).collect();
-    pins.sort_by_key(|(name, _)| position.get(name.as_str()).copied().unwrap_or(usize::MAX));
-
     // Fill the tables
     let mut timing = Timing { pins: Vec::new() };
     let mut slews_20_80 = BTreeMap::new();
     let mut slews_10_90 = BTreeMap::new();
-    for (name, signal) in pins {
+    for PinRow { name, signal, load_ff } in pin_rows(setup, estimate)? {
         let found = signal.map(|id| figures[id]).unwrap_or_default();
         let edge_timing = |figure: Option<(f64, EdgeFigures)>| {
             figure.map(|(arrival, edge)| EdgeTiming { arrival_ps: arrival, slew_ps: edge.slew * 1e12 })
@@ -354,10 +333,73 @@ pub(crate) fn collect(
             name,
             rise: edge_timing(found.rise),
             fall: edge_timing(found.fall),
-            load_ff: None,
+            load_ff,
         });
     }
     Ok(SpiceTiming { timing, deck: deck.to_path_buf(), slews_20_80, slews_10_90 })
+}
+
+/// One pin of the table before the run: its signal, and for a driver (an
+/// input port or a cell output) the deck's capacitance on its net, in fF.
+pub(crate) struct PinRow {
+    pub name: String,
+    pub signal: Option<usize>,
+    pub load_ff: Option<PerEdge<f64>>,
+}
+
+/// The pins in the calculator's order, each driver with the load capacitors
+/// that the deck puts on its net, read back from the values the deck writes.
+/// Cell receivers load a net through their transistors, which no figure here holds.
+pub(crate) fn pin_rows(setup: &Setup, estimate: &Timing) -> Result<Vec<PinRow>> {
+    let circuit = &setup.circuit;
+    let origin = &circuit.origin;
+
+    // Sum the capacitors per net, through assigns to the net's driver
+    let mut capacitance = vec![0.0; circuit.signals.len()];
+    for (port, value) in setup.loads()? {
+        let farads = crate::spice::bound::spice_number(&value)
+            .ok_or_else(|| anyhow!("{origin}: load {value} of port {port} is not a capacitance"))?;
+        let mut signal = circuit
+            .output_ports
+            .iter()
+            .find(|(name, _)| *name == port)
+            .map(|(_, id)| *id)
+            .ok_or_else(|| anyhow!("{origin}: no output port {port} to load"))?;
+        let mut steps = 0;
+        while let Driver::Assign(Terminal::Signal(source)) = circuit.drivers[signal] {
+            signal = source;
+            steps += 1;
+            if steps > circuit.signals.len() {
+                bail!("{origin}: assigns around net {} form a loop", circuit.signals[signal].name);
+            }
+        }
+        capacitance[signal] += farads * 1e15;
+    }
+    let load = |signal: Option<usize>| signal.map(|id| PerEdge { rise: capacitance[id], fall: capacitance[id] });
+
+    // List pins as the calculator does
+    let mut rows = Vec::new();
+    for (name, id) in &circuit.input_ports {
+        rows.push(PinRow { name: name.clone(), signal: Some(*id), load_ff: load(Some(*id)) });
+    }
+    for placed in &circuit.instances {
+        let cell = &setup.cells[&placed.cell];
+        for (pin, terminal) in &placed.pins {
+            let signal = match terminal {
+                Terminal::Signal(id) => Some(*id),
+                Terminal::Constant(_) => None,
+            };
+            let load_ff = if cell.is_output(pin) { load(signal) } else { None };
+            rows.push(PinRow { name: format!("{}/{pin}", placed.name), signal, load_ff });
+        }
+    }
+    for (name, id) in &circuit.output_ports {
+        rows.push(PinRow { name: name.clone(), signal: Some(*id), load_ff: None });
+    }
+    let position: BTreeMap<&str, usize> =
+        estimate.pins.iter().enumerate().map(|(index, pin)| (pin.name.as_str(), index)).collect();
+    rows.sort_by_key(|row| position.get(row.name.as_str()).copied().unwrap_or(usize::MAX));
+    Ok(rows)
 }
 
 /// The calculator's timing of the design with the kit's Liberty (load model
@@ -464,6 +506,89 @@ mod tests {
         assert!(line(&deck, "* netlist ").ends_with("nand3_fanout1.v"));
         assert_eq!(line(&deck, "* flavour "), "* flavour R, corner tt");
         assert_eq!(timeline.step, 0.5e-12);
+    }
+
+    /// A design's deck, and the load columns of the table printed from its
+    /// pin rows, by pin.
+    fn deck_and_loads(config: &Config, netlist: PathBuf, build: &Path) -> (String, BTreeMap<String, (String, String)>) {
+        let setup = Setup::new(config, &SpiceDesign::r_tt(netlist), build).unwrap();
+        let estimate = estimate(&setup).unwrap();
+        let planned = plan(&setup, &estimate).unwrap();
+        let deck = planned.job.expand(&planned.job.points[0]);
+        let rows = pin_rows(&setup, &estimate).unwrap();
+        assert_eq!(rows.len(), estimate.pins.len());
+        let pins = rows
+            .into_iter()
+            .map(|row| PinTiming { name: row.name, rise: None, fall: None, load_ff: row.load_ff })
+            .collect();
+        let table = pin_table(&Timing { pins });
+        eprintln!("{table}");
+        let loads = table
+            .lines()
+            .skip(1)
+            .map(|line| {
+                let words: Vec<&str> = line.split_whitespace().collect();
+                (words[0].to_string(), (words[5].to_string(), words[6].to_string()))
+            })
+            .collect();
+        (deck, loads)
+    }
+
+    /// A port's load capacitor in a deck, in fF as the table prints it.
+    fn deck_load(deck: &str, port: &str) -> String {
+        let value = line(deck, &format!("cload_{port} ")).split(' ').nth(3).unwrap();
+        format!("{:.4}", crate::spice::bound::spice_number(value).unwrap() * 1e15)
+    }
+
+    #[test]
+    fn spice_table_prints_the_deck_loads() {
+        let config = Config::load(None).unwrap();
+        let build = tempfile::tempdir().unwrap();
+        let pair = |text: &str| (text.to_string(), text.to_string());
+
+        eprintln!("chain08_heavy_buffer: 11.52 fF on y, 2.88 fF on the side ports");
+        let (deck, printed) = deck_and_loads(&config, case("chain08_heavy_buffer.v"), build.path());
+        assert_eq!((deck_load(&deck, "y"), deck_load(&deck, "y1a")), ("11.5200".to_string(), "2.8800".to_string()));
+
+        // Each port's capacitor at the cell output that drives it
+        for (driver, port) in [
+            ("stage8/Y", "y"),
+            ("side1a/Y", "y1a"),
+            ("side1b/Y", "y1b"),
+            ("side1c/Y", "y1c"),
+            ("side3a/Y", "y3a"),
+            ("side6a/Y", "y6a"),
+            ("side6b/Y", "y6b"),
+        ] {
+            let expected = deck_load(&deck, port);
+            eprintln!("{driver}: printed {:?}, deck capacitor on {port} {expected}", printed[driver]);
+            assert_eq!(printed[driver], pair(&expected));
+        }
+
+        // Nets with no capacitor, and pins that drive no net
+        for pin in ["a", "stage1/Y", "stage7/Y"] {
+            assert_eq!(printed[pin], pair("0.0000"), "{pin}");
+        }
+        for pin in ["stage8/A", "stage2/B", "y"] {
+            assert_eq!(printed[pin], pair("-"), "{pin}");
+        }
+
+        eprintln!("nand3_fanout1 with port y9 assigned from y1: both capacitors on receiver1/Y");
+        let text = std::fs::read_to_string(case("nand3_fanout1.v")).unwrap();
+        let assigned = text
+            .replace("output y1\n", "output y1,\n    output y9\n")
+            .replace("endmodule", "assign y9 = y1;\n\nendmodule");
+        assert_ne!(assigned, text);
+        let netlist = build.path().join("nand3_assigned.v");
+        std::fs::write(&netlist, assigned).unwrap();
+        std::fs::copy(case("nand3_fanout1.sdc"), netlist.with_extension("sdc")).unwrap();
+        let (deck, printed) = deck_and_loads(&config, netlist, build.path());
+        let (y1, y9) = (deck_load(&deck, "y1"), deck_load(&deck, "y9"));
+        let sum = format!("{:.4}", y1.parse::<f64>().unwrap() + y9.parse::<f64>().unwrap());
+        eprintln!("receiver1/Y: printed {:?}, deck capacitors {y1} + {y9}", printed["receiver1/Y"]);
+        assert_eq!(sum, "5.7600");
+        assert_eq!(printed["receiver1/Y"], pair(&sum));
+        assert_eq!(printed["driver/Y"], pair("0.0000"));
     }
 
     #[test]
