@@ -24,7 +24,19 @@ The first command runs on the configuration embedded in the binary, which is the
 | `signoff` | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
 | ASAP7 kit | cell netlists, BSIM-CMG model cards and OSDI model from `$PDK_ROOT/asap7`; the kit's Liberty and LEF from `$FLOW_HOME/platforms/asap7` |
 
+`make` runs ucslew with `-j $(nproc)`, every core of the machine; set `JOBS` to use fewer, for example `make check JOBS=4`.
+
 ## Commands
+
+The commands are written below as `ucslew`. To call the binary that way, put it on your PATH, or call it where cargo builds it:
+
+| you want | run |
+|---|---|
+| `ucslew` on your PATH | `cargo install --path . --locked`, which copies it to `~/.cargo/bin` (on PATH after rustup's setup) |
+| the binary of this folder | `cargo build --release --locked`, then `target/release/ucslew COMMAND` |
+| build and run in one step | `cargo run --release -- COMMAND` |
+
+Relative paths, the default build folder `build` among them, are taken from the folder you run it in. `check` also reads the project's test cases and `signoff/pending` from there, and `sense` reads `signoff/pending`, so run those two in this folder.
 
 | command | does |
 |---|---|
@@ -39,7 +51,7 @@ The first command runs on the configuration embedded in the binary, which is the
 | `make release` | characterises into `lib/` and writes the full sensitivity report to `doc/sensitivity_tt.md`; commit both |
 | `make bench-sta` | times `ucslew sta` against OpenSTA on a generated netlist of 100 000 instances (doc/benchmark.md) |
 
-Every command takes `--config FILE`, `-j N` (workers; the default is the cores the process may use) and `--build DIR` (default `build`). `characterise`, `check`, `sense` and `bench` also take `--flavours`, `--corners` and `--cells` as comma-separated lists.
+Every command takes `--config FILE`, `-j N` (workers, at least 1; the default is the cores the process may use) and `--build DIR` (default `build`). `characterise`, `check`, `sense` and `bench` also take `--flavours`, `--corners` and `--cells` as comma-separated lists.
 
 | output | contents |
 |---|---|
