@@ -36,16 +36,16 @@ pub fn spice_cli(config: &Config, design: &SpiceDesign, build: &Path, workers: u
             println!("{:<16} {:>8.4} {:>9.4}", stage.instance, stage.rise_ps, stage.fall_ps);
         }
         println!(
-            "period {:.4} ps (mean of periods {} to {}), stage delays sum to {:.4} ps",
+            "period {:.4} ps ({}), stage delays sum to {:.4} ps",
             period.period_ps,
-            period.periods / 2 + 1,
-            period.periods,
+            super::ring::mean_label(),
             period.stage_delay_sum_ps
         );
         return Ok(());
     }
     let timing = time_transistor_level(config, design, build, workers)?;
-    println!("Deck: {}\n", timing.deck.display());
+    println!("Deck: {}", timing.deck.display());
+    println!("Loads: the deck's capacitors on each driver's net; cell receivers load it through their transistors\n");
     print!("{}", report::pin_table(&timing.timing));
     Ok(())
 }
