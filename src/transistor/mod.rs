@@ -244,13 +244,19 @@ impl Setup {
     }
 
     /// Writes a job's deck, with its measures as `.meas` lines, to
-    /// build/spice/<netlist>_<flavour>_<corner><suffix>.sp.
+    /// build/spice/<netlist>_<flavour>_<corner><suffix>_<hash>.sp.
+    ///
+    /// The name ends in the first 12 digits of the text's SHA-256, so two runs
+    /// of one netlist with other constraints never write the same file, and a
+    /// printed deck path always holds the deck that was run.
     pub fn write_deck(&self, job: &DeckJob, suffix: &str) -> Result<PathBuf> {
         let stem = self.design.netlist.file_stem().map(|stem| stem.to_string_lossy().into_owned()).unwrap_or_default();
         let folder = self.build.join("spice");
         std::fs::create_dir_all(&folder).with_context(|| format!("cannot create {}", folder.display()))?;
-        let path = folder.join(format!("{stem}_{}_{}{suffix}.sp", self.kit.flavour.name, self.kit.corner.name));
         let text = crate::spice::batch::deck_with_measures(&job.expand(&job.points[0]), &job.measures)?;
+        let hash = crate::digest::sha256_hex(text.as_bytes());
+        let path =
+            folder.join(format!("{stem}_{}_{}{suffix}_{}.sp", self.kit.flavour.name, self.kit.corner.name, &hash[..12]));
         crate::files::write_atomically(&path, text.as_bytes())?;
         Ok(path)
     }
@@ -278,5 +284,50 @@ impl Setup {
             }
         };
         pool.run(std::slice::from_ref(job)).remove(0).remove(0)
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use run::{estimate, plan};
+
+    /// Writes the deck of a netlist copy under an SDC with the given input transition.
+    fn deck_with_transition(folder: &Path, build: &Path, transition_ps: f64) -> (PathBuf, String) {
+        let case = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/chains");
+        let netlist = folder.join("nand3_fanout1.v");
+        std::fs::copy(case.join("nand3_fanout1.v"), &netlist).unwrap();
+        let sdc = std::fs::read_to_string(case.join("nand3_fanout1.sdc")).unwrap();
+        std::fs::write(netlist.with_extension("sdc"), sdc.replace("set_input_transition 10", &format!("set_input_transition {transition_ps}")))
+            .unwrap();
+        let config = Config::load(None).unwrap();
+        let setup = Setup::new(&config, &SpiceDesign::r_tt(netlist), build).unwrap();
+        let planned = plan(&setup, &estimate(&setup).unwrap()).unwrap();
+        let path = setup.write_deck(&planned.job, "").unwrap();
+        let text = std::fs::read_to_string(&path).unwrap();
+        (path, text)
+    }
+
+    #[test]
+    fn decks_of_one_netlist_under_other_constraints_keep_their_own_files() {
+        let folder = tempfile::tempdir().unwrap();
+        let build = folder.path().join("build");
+
+        eprintln!("writing nand3_fanout1 under a 10 ps and a 20 ps input transition");
+        let (fast, fast_text) = deck_with_transition(folder.path(), &build, 10.0);
+        let (slow, slow_text) = deck_with_transition(folder.path(), &build, 20.0);
+        eprintln!("{}\n{}", fast.display(), slow.display());
+        assert_ne!(fast, slow);
+        assert_ne!(fast_text, slow_text);
+        assert_eq!(std::fs::read_to_string(&fast).unwrap(), fast_text, "the second run left the first deck alone");
+
+        // Name each deck by its text
+        let name = fast.file_name().unwrap().to_string_lossy().into_owned();
+        let hash = crate::digest::sha256_hex(fast_text.as_bytes());
+        assert_eq!(name, format!("nand3_fanout1_R_tt_{}.sp", &hash[..12]));
+
+        eprintln!("writing the 10 ps deck again");
+        let (again, _) = deck_with_transition(folder.path(), &build, 10.0);
+        assert_eq!(again, fast);
     }
 }

@@ -105,7 +105,7 @@ OpenSTA's Warning 1212 on the kit's SIMPLE library (timing groups from output pi
 ucslew spice NETLIST.v --sdc FILE --flavour R|L|SL [--corner tt] [--input PORT] [--ring]
 ```
 
-`ucslew spice` writes the netlist as an ngspice deck from decks/netlist.sp into build/spice/ and runs it through the simulator pool. Each instance is an `X` line of the kit cell's prepared subcircuit (build/kit/), constants go to the supplies, the switching input is an ideal ramp whose time between the kit's slew thresholds is the SDC's input transition, every other input is held low, and each output port carries its `set_load`. One run drives a rising and then a falling input edge. The windows come from the calculator's estimate under the kit's Liberty, every net must have settled to its rail within 1 % of VDD before each edge and at the end, and the largest time step is a fortieth of the fastest expected transition, never under 0.5 ps. It prints the same table as `ucslew sta`: the delay of a pin is from the input crossing `input_threshold_pct` to the pin crossing `output_threshold_pct`, and its slew is the time between the kit's slew thresholds over `slew_derate_from_library`, with each crossing interpolated between accepted time points by ngspice's `meas ... when`. The load columns give, at each input port and cell output, the deck's capacitors on its net (the `set_load` of the ports it reaches, through assigns); the receivers load the net through their transistors, which no column holds.
+`ucslew spice` writes the netlist as an ngspice deck from decks/netlist.sp into build/spice/, named after the netlist, flavour and corner and the first 12 digits of the deck's SHA-256 (so runs under other constraints never share a file), and runs it through the simulator pool. Each instance is an `X` line of the kit cell's prepared subcircuit (build/kit/), constants go to the supplies, the switching input is an ideal ramp whose time between the kit's slew thresholds is the SDC's input transition, every other input is held low, and each output port carries its `set_load`. One run drives a rising and then a falling input edge. The windows come from the calculator's estimate under the kit's Liberty, every net must have settled to its rail within 1 % of VDD before each edge and at the end, and the largest time step is a fortieth of the fastest expected transition, never under 0.5 ps. It prints the same table as `ucslew sta`: the delay of a pin is from the input crossing `input_threshold_pct` to the pin crossing `output_threshold_pct`, and its slew is the time between the kit's slew thresholds over `slew_derate_from_library`, with each crossing interpolated between accepted time points by ngspice's `meas ... when`. The load columns give, at each input port and cell output, the deck's capacitors on its net (the `set_load` of the ports it reaches, through assigns); the receivers load the net through their transistors, which no column holds.
 
 With `--ring`, the netlist is a ring oscillator (tests/cases/ring_closed/ring.v). The calculator's ring period, which also refuses an even inversion count, sets the stop time; the deck starts from an initial condition on one net, and the run must see 20 periods, or it fails with the count of crossings it saw. The period is the mean of the last 10. In the same run each stage's rise and fall delays are measured, and their sum must agree with the period within 2 %.
 
