@@ -127,9 +127,9 @@ Second set of cases
        coupling capacitors), so the specification's 10 % median for extracted
        netlists applies, not the 25 % for plain ones.
      - medium
-     - kit-caps gates the per-flavour median at 10 %. The tables' median
-       against the kit will be read from signoff's report.json and gated at
-       10 %.
+     - kit-caps gates the per-flavour median at 10 %. For the tables, the
+       locked limits file sets signoff's own median bar to 10 %
+       (``reference_plain_pct``), so signoff gates them.
      - kit-caps; ``plan:nldm-tables`` (release 4)
 
 Third set of cases
