@@ -116,11 +116,31 @@ struct Plan {
     hashes: Vec<String>,
 }
 
+/// Reads a status text of ngspice's background thread: the percent of the
+/// simulated time ("tran: 45.3%", or "--ready--" once the analysis has ended)
+/// and the whole tenths reached, never fewer than the `printed` ones. Any
+/// other text is no progress.
+pub(crate) fn read_status(status: &str, printed: u32) -> Option<(f64, u32)> {
+    let percent = match status.trim() {
+        "--ready--" => 100.0,
+        text => {
+            let number = text.strip_prefix("tran:")?.trim().strip_suffix('%')?;
+            number.trim().parse::<f64>().ok().filter(|percent| (0.0..=100.0).contains(percent))?
+        }
+    };
+    Some((percent, printed.max((percent / 10.0).floor() as u32)))
+}
+
 /// Progress output: a bar on a terminal, else one line per finished job.
+///
+/// A run of one point shows its simulated time instead: a bar of its percent
+/// on a terminal, else one line at each tenth.
 struct Progress {
     bar: Option<ProgressBar>,
     jobs: usize,
     finished: AtomicUsize,
+    /// Tenths of the simulated time shown, for a run that shows its time.
+    tenths: Option<Mutex<u32>>,
 }
 
 impl Progress {
@@ -136,13 +156,49 @@ impl Progress {
             bar,
             jobs,
             finished: AtomicUsize::new(0),
+            tenths: None,
+        }
+    }
+
+    /// Progress of one point through its simulated time, in per mille.
+    fn simulated_time() -> Progress {
+        let bar = std::io::stderr().is_terminal().then(|| {
+            let bar = ProgressBar::new(1000);
+            if let Ok(style) = ProgressStyle::with_template("{bar:40} {percent:>3} % of the simulated time {msg}") {
+                bar.set_style(style);
+            }
+            bar
+        });
+        Progress {
+            bar,
+            jobs: 1,
+            finished: AtomicUsize::new(0),
+            tenths: Some(Mutex::new(0)),
         }
     }
 
     fn points_done(&self, count: usize) {
-        if let Some(bar) = &self.bar {
+        if let Some(bar) = &self.bar
+            && self.tenths.is_none()
+        {
             bar.inc(count as u64);
         }
+    }
+
+    /// Show a status text of the background thread running a point of `job`.
+    fn status(&self, job: &DeckJob, status: &str) {
+        let Some(tenths) = &self.tenths else { return };
+        let mut printed = tenths.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
+        let Some((percent, reached)) = read_status(status, *printed) else { return };
+        match &self.bar {
+            Some(bar) => bar.set_position((percent * 10.0).round() as u64),
+            None => {
+                for tenth in *printed + 1..=reached {
+                    eprintln!("{}: {} % of the simulated time", job.name, tenth * 10);
+                }
+            }
+        }
+        *printed = reached;
     }
 
     fn job_done(&self, job: &DeckJob, failed: usize, cached: usize) {
@@ -248,6 +304,17 @@ impl Pool {
 
     /// Run every point of every job; results in job and point order.
     pub fn run(&self, jobs: &[DeckJob]) -> Vec<Vec<Result<PointResult, PointError>>> {
+        let points = jobs.iter().map(|job| job.points.len()).sum();
+        self.run_with(jobs, &Progress::new(jobs.len(), points))
+    }
+
+    /// Run a job of one point, showing its progress through simulated time.
+    pub fn run_one(&self, job: &DeckJob) -> Result<PointResult, PointError> {
+        assert_eq!(job.points.len(), 1, "job {} has one point", job.name);
+        self.run_with(std::slice::from_ref(job), &Progress::simulated_time()).remove(0).remove(0)
+    }
+
+    fn run_with(&self, jobs: &[DeckJob], progress: &Progress) -> Vec<Vec<Result<PointResult, PointError>>> {
         let mut results: Vec<Vec<Option<Result<PointResult, PointError>>>> = jobs
             .iter()
             .map(|job| vec![None; job.points.len()])
@@ -305,8 +372,6 @@ impl Pool {
         let scheduler = Scheduler::new(&pending, &costs);
 
         // Report jobs that need no run
-        let total_points = jobs.iter().map(|job| job.points.len()).sum();
-        let progress = Progress::new(jobs.len(), total_points);
         for (job_index, job) in jobs.iter().enumerate() {
             if pending[job_index].is_empty() {
                 let failures = results[job_index]
@@ -339,7 +404,7 @@ impl Pool {
                     loaded = None;
                 }
                 let (result, still_loaded) =
-                    self.run_point(&mut worker, job, plan, index, loaded == Some(job_index));
+                    self.run_point(&mut worker, job, plan, index, loaded == Some(job_index), progress);
                 loaded = still_loaded.then_some(job_index);
 
                 // Count and report
@@ -402,6 +467,7 @@ impl Pool {
         plan: &Plan,
         index: usize,
         loaded: bool,
+        progress: &Progress,
     ) -> (Result<PointResult, PointError>, bool) {
         let point = &job.points[index];
         let hash = &plan.hashes[index];
@@ -434,7 +500,8 @@ impl Pool {
                     .map_err(|reason| format!("loading the deck: {reason}"))?;
                 Vec::new()
             };
-            let values = session.run(&assignments, &job.measures, job.point_budget)?;
+            let values =
+                session.run(&assignments, &job.measures, job.point_budget, &|status| progress.status(job, status))?;
             for name in &plan.names {
                 if !values.contains_key(name) {
                     return Err(format!("measure {name} gave no value"));
@@ -580,6 +647,36 @@ mod tests {
             assert!(error.reason.contains("measure late failed"), "{error}");
         }
         assert_rc(&results[1][0], 0.8);
+    }
+
+    #[test]
+    fn status_shows_each_tenth_once_in_order() {
+        // A normal status, one at 100 %, the end, and texts that are no progress
+        assert_eq!(read_status("tran: 45.3%", 0), Some((45.3, 4)));
+        assert_eq!(read_status("tran: 100.0%", 4), Some((100.0, 10)));
+        assert_eq!(read_status("--ready--", 9), Some((100.0, 10)));
+        for garbled in ["tran: 4x.3%", "tran: 45.3", "tran 45.3%", "dc: 45.3%", "tran: 100.1%", "tran: -1.0%", "tran: nan%", "tran", ""] {
+            eprintln!("no progress: {garbled:?}");
+            assert_eq!(read_status(garbled, 3), None, "{garbled}");
+        }
+
+        // Crossing each tenth: just under and at a tenth, a skip over two,
+        // a garbled one, a step back and a second end
+        let statuses = [
+            "tran", "tran: 0.2%", "tran: 9.9%", "tran: 10.0%", "tran: 19.8%", "tran: 35.1%", "tran: 4?.1%",
+            "tran: 41.0%", "tran: 40.0%", "tran: 59.9%", "tran: 60.0%", "tran: 73.7%", "tran: 88.5%",
+            "tran: 99.9%", "--ready--", "--ready--",
+        ];
+        let mut printed = 0;
+        let mut shown = Vec::new();
+        for status in statuses {
+            if let Some((percent, reached)) = read_status(status, printed) {
+                eprintln!("{status:?}: {percent} %, tenths {}..={reached}", printed + 1);
+                shown.extend(printed + 1..=reached);
+                printed = reached;
+            }
+        }
+        assert_eq!(shown, (1..=10).collect::<Vec<u32>>());
     }
 
     #[test]

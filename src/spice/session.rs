@@ -52,6 +52,8 @@ struct State {
     over_budget: bool,
     background: Background,
     threads: usize,
+    /// Latest status text of the background thread, not yet passed on.
+    status: Option<String>,
 }
 
 impl State {
@@ -67,6 +69,7 @@ impl State {
             over_budget: false,
             background: Background::Idle,
             threads: 0,
+            status: None,
         }
     }
 
@@ -78,6 +81,7 @@ impl State {
         self.accepted = 0;
         self.budget = budget;
         self.over_budget = false;
+        self.status = None;
     }
 }
 
@@ -156,11 +160,14 @@ unsafe extern "C" fn on_char(line: *mut c_char, _id: c_int, user: *mut c_void) -
     0
 }
 
-// Keep status text
+// Keep status text and wake the waiting run
 unsafe extern "C" fn on_status(status: *mut c_char, _id: c_int, user: *mut c_void) -> c_int {
     let shared = unsafe { shared(user) };
     let status = unsafe { text(status) };
-    shared.lock().log.push(format!("status {status}"));
+    let mut state = shared.lock();
+    state.log.push(format!("status {status}"));
+    state.status = Some(status);
+    shared.changed.notify_all();
     0
 }
 
@@ -525,14 +532,16 @@ impl Session {
     ///
     /// `assignments` are sent with `alterparam` first (none for the point the
     /// circuit was loaded with). A run past `budget` accepted time points is
-    /// halted and fails.
+    /// halted and fails. `watch` gets the background thread's status texts
+    /// ("tran: 45.3%", "--ready--") on the calling thread while the run goes on.
     pub fn run(
         &mut self,
         assignments: &[(&str, f64)],
         measures: &[String],
         budget: usize,
+        watch: &dyn Fn(&str),
     ) -> std::result::Result<BTreeMap<String, f64>, String> {
-        let outcome = self.run_point(assignments, measures, budget);
+        let outcome = self.run_point(assignments, measures, budget, watch);
         // Keep one plot at a time
         if !self.is_dead() {
             let _ = self.send("destroy all");
@@ -545,6 +554,7 @@ impl Session {
         assignments: &[(&str, f64)],
         measures: &[String],
         budget: usize,
+        watch: &dyn Fn(&str),
     ) -> std::result::Result<BTreeMap<String, f64>, String> {
         if !self.circuit_loaded {
             return Err("no circuit loaded".to_string());
@@ -562,13 +572,25 @@ impl Session {
         if self.library().map_err(|error| error.to_string())?.running() {
             return Err("ngspice's background thread is still running".to_string());
         }
-        self.state().background = Background::Requested;
+        {
+            // Pass on only the status of this run
+            let mut state = self.state();
+            state.background = Background::Requested;
+            state.status = None;
+        }
         self.send("bg_run")?;
         let mut halted = false;
         {
             let shared = Arc::clone(&self.shared);
             let mut state = shared.lock();
             loop {
+                // Pass status on before the end, which follows the last one
+                if let Some(status) = state.status.take() {
+                    drop(state);
+                    watch(&status);
+                    state = shared.lock();
+                    continue;
+                }
                 if state.background == Background::Ended || state.dead {
                     break;
                 }
@@ -745,9 +767,9 @@ mod tests {
         assert!(session.version().unwrap().contains("ngspice"));
         let job = rc_job("rc", &[0.5, 0.8]);
         session.load(&job.expand(&job.points[0])).unwrap();
-        let first = session.run(&[], &job.measures, job.point_budget).unwrap()["q"];
+        let first = session.run(&[], &job.measures, job.point_budget, &|_| {}).unwrap()["q"];
         let second = session
-            .run(&[("v", 0.8)], &job.measures, job.point_budget)
+            .run(&[("v", 0.8)], &job.measures, job.point_budget, &|_| {})
             .unwrap()["q"];
         eprintln!("q at 0.5 V {first:e}, at 0.8 V {second:e}");
         assert!((first / (-RC_FARAD * 0.5) - 1.0).abs() < 1e-3);
@@ -761,22 +783,22 @@ mod tests {
         let mut session = open(folder.path());
         let job = rc_job("rc", &[0.5]);
         session.load(&job.expand(&job.points[0])).unwrap();
-        session.run(&[], &job.measures, job.point_budget).unwrap();
+        session.run(&[], &job.measures, job.point_budget, &|_| {}).unwrap();
         let accepted = session.accepted_points();
         eprintln!("RC run accepted {accepted} time points");
         assert!(accepted > 100);
         // At the budget: passes
-        session.run(&[], &job.measures, accepted).unwrap();
+        session.run(&[], &job.measures, accepted, &|_| {}).unwrap();
         assert_eq!(session.accepted_points(), accepted);
         // One under: halted
-        let error = session.run(&[], &job.measures, accepted - 1).unwrap_err();
+        let error = session.run(&[], &job.measures, accepted - 1, &|_| {}).unwrap_err();
         assert!(
             error.contains(&format!("point budget of {}", accepted - 1)),
             "{error}"
         );
         // Reload after the halted run, then run again
         session.load(&job.expand(&job.points[0])).unwrap();
-        session.run(&[], &job.measures, accepted).unwrap();
+        session.run(&[], &job.measures, accepted, &|_| {}).unwrap();
     }
 
     #[test]
@@ -799,7 +821,7 @@ mod tests {
         );
         let job = rc_job("rc", &[0.5]);
         session.load(&job.expand(&job.points[0])).unwrap();
-        let charge = session.run(&[], &job.measures, job.point_budget).unwrap()["q"];
+        let charge = session.run(&[], &job.measures, job.point_budget, &|_| {}).unwrap()["q"];
         assert!((charge / (-RC_FARAD * 0.5) - 1.0).abs() < 1e-3);
     }
 }

@@ -255,7 +255,8 @@ impl Setup {
         Ok(path)
     }
 
-    /// Runs a one-point job in a pool of `workers` on build/run and build/cache.
+    /// Runs a one-point job in a pool of `workers` on build/run and build/cache,
+    /// showing its progress through simulated time.
     pub fn run(&self, job: &DeckJob, workers: usize) -> Result<PointResult, crate::spice::PointError> {
         let pool = Cache::open(self.build.join("cache")).and_then(|cache| {
             Pool::new(PoolOptions {
@@ -277,6 +278,6 @@ impl Setup {
                 });
             }
         };
-        pool.run(std::slice::from_ref(job)).remove(0).remove(0)
+        pool.run_one(job)
     }
 }
