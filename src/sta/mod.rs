@@ -202,14 +202,27 @@ pub(crate) fn time_read(netlist: &Netlist, constraints: &Constraints, libraries:
 
 /// Times a ring: the period as the sum of its stages' rise and fall delays.
 pub fn time_ring(design: &Design) -> Result<RingTiming> {
-    let read = read_design(design)?;
+    ring_of(&read_design(design)?)
+}
+
+/// The ring of a design already read.
+fn ring_of(read: &ReadDesign) -> Result<RingTiming> {
     let graph = Graph::build(&read.netlist, &read.libraries)?;
     ring::ring_timing(&graph, &|cut| read.time(&graph, Some(cut)))
 }
 
+/// Reads a design for a command, noting input slews the SDC leaves at 0 ps.
+fn read_noted(design: &Design) -> Result<ReadDesign> {
+    let read = read_design(design)?;
+    if let Some(note) = read.constraints.transition_note() {
+        eprintln!("{note}");
+    }
+    Ok(read)
+}
+
 /// `ucslew sta`: prints the pin table (unless `path_only`) and the latest path.
 pub fn run_cli(design: &Design, path_only: bool) -> Result<()> {
-    let read = read_design(design)?;
+    let read = read_noted(design)?;
     let graph = Graph::build(&read.netlist, &read.libraries)?;
     let timed = read.time(&graph, None)?;
     if !path_only {
@@ -223,7 +236,7 @@ pub fn run_cli(design: &Design, path_only: bool) -> Result<()> {
 
 /// `ucslew ring`: prints the stages and the period.
 pub fn ring_cli(design: &Design) -> Result<()> {
-    let timing = time_ring(design)?;
+    let timing = ring_of(&read_noted(design)?)?;
     println!("Load model: {}\n", design.load_model.name());
     print!("{}", ring::report(&timing));
     Ok(())

@@ -36,6 +36,37 @@ pub struct Constraints {
     /// Per input port, min. `None` where OpenSTA has no min arrival: a port whose
     /// delays were all given with -max.
     pub input_delay_min: BTreeMap<String, PerEdge<Option<f64>>>,
+    /// Per input port that lacks one, the edges with no max transition set.
+    pub unset_transition: BTreeMap<String, Vec<Edge>>,
+}
+
+impl Constraints {
+    /// The note that input slews the SDC leaves unset are 0 ps, naming the
+    /// ports (and the edge where one is set); `None` when every input port
+    /// has both.
+    pub fn transition_note(&self) -> Option<String> {
+        if self.unset_transition.is_empty() {
+            return None;
+        }
+        let every = self.unset_transition.len() == self.input_transition.len()
+            && self.unset_transition.values().all(|edges| edges.len() == Edge::BOTH.len());
+        let ports = if every {
+            "every input port".to_string()
+        } else {
+            let named: Vec<String> = self
+                .unset_transition
+                .iter()
+                .map(|(name, edges)| match edges.as_slice() {
+                    [edge] => format!("{name} ({edge})"),
+                    _ => name.clone(),
+                })
+                .collect();
+            named.join(", ")
+        };
+        Some(format!(
+            "note: input slews are 0 ps, as OpenSTA then assumes, where the SDC sets no input transition: {ports}"
+        ))
+    }
 }
 
 /// Reads an SDC file for a netlist.
@@ -521,6 +552,10 @@ impl<'a> Settings<'a> {
             };
             constraints.input_transition.insert(name.clone(), per_edge(|edge| value(edge, true)));
             constraints.input_transition_min.insert(name.clone(), per_edge(|edge| value(edge, false)));
+            let unset: Vec<Edge> = Edge::BOTH.into_iter().filter(|edge| transition.get(*edge).max.is_none()).collect();
+            if !unset.is_empty() {
+                constraints.unset_transition.insert(name.clone(), unset);
+            }
 
             // A port with no delay arrives at 0; one with some delays only where they are given
             let (maximum, minimum) = match self.delays.get(name) {
@@ -785,6 +820,27 @@ mod tests {
         let constraints = read("set_input_delay -max 5 [get_ports a]\n");
         assert_eq!(constraints.input_delay["a"], edges(5.0, 5.0));
         assert_eq!(constraints.input_delay_min["a"], edges(None, None));
+    }
+
+    #[test]
+    fn unset_transitions_are_noted() {
+        let note = |text: &str| {
+            let note = read(text).transition_note();
+            eprintln!("{text:?}: {note:?}");
+            note
+        };
+        let start = "note: input slews are 0 ps, as OpenSTA then assumes, where the SDC sets no input transition: ";
+        assert_eq!(
+            note("set_input_delay 0 [all_inputs]\nset_load 1 [all_outputs]\n"),
+            Some(format!("{start}every input port"))
+        );
+        // One edge set, a min alone, and a port named by no command
+        assert_eq!(
+            note("set_input_transition -rise 30 a\nset_input_transition 5 [get_ports {a2 b}]\nset_input_transition -min 5 d\n"),
+            Some(format!("{start}a (fall), d"))
+        );
+        assert_eq!(note("set_input_transition 5 [get_ports {a a2 b}]\n"), Some(format!("{start}d")));
+        assert_eq!(note("set_input_transition 20 [all_inputs]\nset_input_transition -fall 10 a\n"), None);
     }
 
     #[test]

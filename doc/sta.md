@@ -18,7 +18,7 @@ ucslew ring NETLIST.v --lib FILE... --sdc FILE [--load-model ...] [--caps REPORT
 | `--caps` | ucslew's pins report of the same flavour and corner (`build/reports/pins_<flavour>_<corner>.csv`), for `gate`, `switch` and `miller` |
 | `--path-only` | print only the latest path, not the pin table |
 
-Give the same SDC file to OpenSTA. Anything outside the subset, such as an unknown command, a `-clock` option or a port that the netlist lacks, is an error with the file and line. So is a cell that no library holds, a pin that the cell lacks, an unconnected input, a net with two drivers and a garbled Liberty table. A combinational loop is an error that names the pins around it.
+Give the same SDC file to OpenSTA. An input port whose transition the SDC does not set has a 0 ps slew on that edge, as OpenSTA then assumes; `ucslew sta` and `ucslew ring` print a note on stderr that names those ports. Anything outside the subset, such as an unknown command, a `-clock` option or a port that the netlist lacks, is an error with the file and line. So is a cell that no library holds, a pin that the cell lacks, an unconnected input, a net with two drivers and a garbled Liberty table. A combinational loop is an error that names the pins around it.
 
 ## Output
 
