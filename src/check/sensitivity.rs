@@ -231,6 +231,16 @@ mod tests {
     }
 
     #[test]
+    fn rule_line_gives_both_limits() {
+        let mut log = Log::default();
+        judge_points(&[test_point(LoadPoint::Reference, 50.0, 1.0, 0.05)], "", "pending", &mut log);
+        let rule = log.printed.iter().find(|line| line.starts_with("Rule at")).expect("the rule line is printed");
+        eprintln!("{rule}");
+        assert!(rule.contains("the rise slew moves by at least 0.5 % of its nominal value"), "{rule}");
+        assert!(rule.contains("the fall slew by at most 10 % of the rise slew's change"), "{rule}");
+    }
+
+    #[test]
     fn lightest_alone_is_not_a_pass() {
         let light = test_point(LoadPoint::Lightest, 50.0, 0.0, 1.0);
         let (passed, report) = verdict(&[light], "");
