@@ -266,14 +266,7 @@ impl Scanner<'_> {
                     text.push(' ');
                     continue;
                 }
-                '\\' if self.peek() == Some('\n') => {
-                    // Join a continued line with a space
-                    self.at += 1;
-                    self.line += 1;
-                    text.push(' ');
-                    continue;
-                }
-                '\\' => return self.fail(self.line, "backslashes inside braces are not supported"),
+                '\\' => return self.fail(self.line, "a backslash inside braces is supported only at the end of a line"),
                 _ => {}
             }
             if depth > 0 && !(character == '{' && depth == 1) {
@@ -841,6 +834,25 @@ mod tests {
         );
         assert_eq!(note("set_input_transition 5 [get_ports {a a2 b}]\n"), Some(format!("{start}d")));
         assert_eq!(note("set_input_transition 20 [all_inputs]\nset_input_transition -fall 10 a\n"), None);
+    }
+
+    #[test]
+    fn backslashes_inside_braces() {
+        // A continued line inside braces joins with a space
+        let constraints = read("set_input_transition 5 [get_ports {a\\\na2}]\nset_load 1 [get_ports {y \\\n  z}]\n");
+        assert_eq!(constraints.input_transition["a"], edges(5.0, 5.0));
+        assert_eq!(constraints.input_transition["a2"], edges(5.0, 5.0));
+        assert_eq!(constraints.input_transition["d"], edges(0.0, 0.0));
+        eprintln!("continued: {constraints:?}");
+        assert_eq!(constraints.load["y"], 1.0);
+        assert_eq!(constraints.load["z[0]"], 1.0);
+
+        // A backslash before any other character is refused
+        let message = refused("set_input_transition 5 [get_ports {a\\b}]\n");
+        assert!(
+            message.starts_with("bad.sdc:1:") && message.contains("backslash inside braces is supported only at the end of a line"),
+            "{message}"
+        );
     }
 
     #[test]
