@@ -360,6 +360,21 @@ pub(crate) fn collect(
     Ok(SpiceTiming { timing, deck: deck.to_path_buf(), slews_20_80, slews_10_90 })
 }
 
+/// The line that announces a run: the design, its size, its timeline and its deck.
+fn run_line(setup: &Setup, planned: &Planned, deck: &Path) -> String {
+    format!(
+        "spice: {} ({} {}): {} nets, {} measures, stop {:.1} ps, step {} ps, deck {}",
+        setup.netlist.module,
+        setup.kit.flavour.name,
+        setup.kit.corner.name,
+        setup.circuit.signals.len(),
+        planned.job.measures.len(),
+        planned.layout.timeline.stop * 1e12,
+        planned.layout.timeline.step * 1e12,
+        deck.display()
+    )
+}
+
 /// The calculator's timing of the design with the kit's Liberty (load model
 /// `liberty`), which lays out the run.
 pub(crate) fn estimate(setup: &Setup) -> Result<Timing> {
@@ -389,17 +404,7 @@ pub fn time_transistor_level(
     let estimate = estimate(&setup)?;
     let planned = plan(&setup, &estimate)?;
     let deck = setup.write_deck(&planned.job, "")?;
-    eprintln!(
-        "spice: {} ({} {}): {} nets, {} measures, stop {:.1} ps, step {} ps, deck {}",
-        setup.netlist.module,
-        setup.kit.flavour.name,
-        setup.kit.corner.name,
-        setup.circuit.signals.len(),
-        planned.job.measures.len(),
-        planned.layout.timeline.stop * 1e12,
-        planned.layout.timeline.step * 1e12,
-        deck.display()
-    );
+    eprintln!("{}", run_line(&setup, &planned, &deck));
     let result = setup.run(&planned.job, workers).map_err(|error| anyhow!("{error}"))?;
     collect(&setup, &planned.layout, &estimate, &result.values, &deck)
 }
@@ -464,6 +469,30 @@ mod tests {
         assert!(line(&deck, "* netlist ").ends_with("nand3_fanout1.v"));
         assert_eq!(line(&deck, "* flavour "), "* flavour R, corner tt");
         assert_eq!(timeline.step, 0.5e-12);
+    }
+
+    #[test]
+    fn run_line_gives_the_planned_timeline() {
+        let config = Config::load(None).unwrap();
+        let build = tempfile::tempdir().unwrap();
+        let setup = Setup::new(&config, &SpiceDesign::r_tt(case("nand3_fanout1.v")), build.path()).unwrap();
+        let planned = plan(&setup, &estimate(&setup).unwrap()).unwrap();
+        let text = run_line(&setup, &planned, Path::new("nand3_fanout1_R_tt.sp"));
+        eprintln!("{text}");
+        let measures = planned.job.measures.len();
+        assert!(text.starts_with(&format!("spice: nand3_fanout1 (R tt): 4 nets, {measures} measures, ")), "{text}");
+        assert!(text.ends_with(", deck nand3_fanout1_R_tt.sp"), "{text}");
+
+        // Stop and step in ps, read back against the plan in seconds
+        let picoseconds = |name: &str| -> f64 {
+            let rest = text.split(&format!(" {name} ")).nth(1).unwrap_or_else(|| panic!("no {name} in {text}"));
+            let number = rest.split(" ps").next().unwrap_or_default();
+            number.parse().unwrap_or_else(|_| panic!("{name} {number:?} is not a number"))
+        };
+        let timeline = &planned.layout.timeline;
+        eprintln!("planned stop {:e} s, step {:e} s", timeline.stop, timeline.step);
+        assert!((picoseconds("stop") * 1e-12 - timeline.stop).abs() <= 0.05e-12, "{text}");
+        assert!((picoseconds("step") * 1e-12 / timeline.step - 1.0).abs() < 1e-9, "{text}");
     }
 
     #[test]
