@@ -1,7 +1,8 @@
 Design review
 =============
 
-Three sets of failing cases were worked through the plan. The first came with
+Three sets of failing cases were worked through the plan, and a fourth came
+from fresh-clone runs and a random fault draw. The first came with
 short ngspice and OpenSTA probes at the tt corner on the R flavour. The second
 came from the specification and the plan alone, and each of its cases was held
 against the parts built since, where they exist. The third is the review of the
@@ -260,6 +261,91 @@ Third set of cases
      - ``ucslew check sensitivity``; the re-run decks are the ones that
        ``ucslew sense`` writes to build/sense/SL_tt/, with the ``.tran``
        step changed to 0.05 ps (the changed decks are not committed)
+
+Fourth set of cases
+-------------------
+
+These came from ``.ci/run`` on fresh clones under ``env -i`` (so with no
+``TERM``), from trying the commands on a fresh clone with the README alone,
+and from a random draw of twelve single changes to the sources (seed
+20261220) whose survivors were kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 36 26
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Under ``env -i`` the yosys-map unit test hung in 3 of 3 tries, with
+       ``yosys.bin`` blocked reading yosys-abc's output and ``yosys-abc -s``
+       blocked in ``select`` on its input, both at 0 % CPU. Traced with
+       strace: Yosys 0.69 sends ``source TMPDIR/yosys-abc-XXXXXX/abc.script``
+       down a pipe, and yosys-abc reads it through readline. With ``TERM``
+       unset or ``dumb``, readline works in 80 columns and echoes a longer
+       line sideways (``\r<`` and its tail). yosys-abc then ran the script,
+       printed ``YOSYS_ABC_DONE`` and its next prompt and waited for input,
+       while Yosys went on reading the pipe. The reason inside Yosys was not
+       traced. The same script hung with a 52-character ``TMPDIR`` under
+       ``TERM`` unset or ``dumb``, and passed with ``TERM=xterm``, with a
+       4-character ``TMPDIR``, or with ``COLUMNS`` at 200 or 8192.
+     - high
+     - Yosys is started without ``TERM``, with ``COLUMNS=8192`` (PATH_MAX is
+       4096, so the line fits) and ``INPUTRC=/dev/null``, so its child sees
+       the same line editor whatever the caller's terminal.
+     - ``real_yosys_maps_without_a_terminal_type``, which maps in a folder
+       whose ``source`` line passes 80 columns under ``env -u TERM`` and
+       ``TERM=dumb``, and reads the environment Yosys is given. With
+       ``COLUMNS`` taken out it failed on the hang guard after 30 s.
+   * - No external program had a guard, so a deadlock lasted until something
+       outside killed it.
+     - high
+     - Every ``ngspice -b``, OpenSTA and Yosys run is watched from a second
+       thread. When the process and its children use no CPU time for
+       ``hang_guard_s`` (300 s, ``[programs]`` in ucslew.toml), the tree is
+       killed and the run fails, naming the program, its command line and
+       its log. A slow run still uses CPU, so the guard ends deadlocks only.
+     - the unit tests of src/guard.rs (a stand-in that sleeps for ever under
+       a 2 s period, a sleeping grandchild, a busy child under an idle
+       parent); ``hung_ngspice_is_ended_by_the_guard``,
+       ``hung_yosys_is_ended_by_the_guard`` and ``failed_runs_fail`` of the
+       opensta check and of the hand deck, each with a 2 s period
+   * - Fault draw survivor: the sensitivity rule line printed 0.05 % with
+       ``RISE_FLOOR * 10.0`` and nothing noticed.
+     - low
+     - A test reads the printed rule line.
+     - ``rule_line_gives_both_limits`` (failed with the change)
+   * - Fault draw survivor: with the SDC reader's backslash arm negated,
+       ``{a\b}`` inside braces was accepted. A second, identical arm could
+       never be reached.
+     - low
+     - The second arm is removed; a backslash inside braces is taken only
+       before a line end.
+     - ``backslashes_inside_braces`` (failed with the change)
+   * - Fault draw survivor: ``spice``'s status line printed a step ten times
+       too small with ``step * 1e11``, and no test read it.
+     - low
+     - The line comes from one function.
+     - ``run_line_gives_the_planned_timeline`` (failed with the change)
+   * - ``spice --ring`` printed "mean of periods 6 to 10" while the code
+       averages the periods between rising crossings 10 and 20.
+     - medium
+     - The label comes from the same constants as the mean: periods 11 to
+       20.
+     - ``mean_label_names_the_periods_averaged``
+   * - ``-j 0`` was taken by ``sta`` and refused by ``spice`` only after its
+       deck was written.
+     - low
+     - The command line refuses a worker count under 1 for every command.
+     - ``zero_jobs_is_refused_by_every_command``;
+       tests/command_line.rs
+   * - An SDC with no ``set_input_transition`` timed with 0 ps input slews
+       and said nothing.
+     - low
+     - ``sta`` and ``ring`` print a note naming the ports whose slew is
+       0 ps, as OpenSTA then assumes.
+     - ``unset_transitions_are_noted``
    * - Two ``ucslew characterise`` runs started at once on one build folder
        (R, ``-j 1``, one with ``--cells NAND3xp33,AOI22xp5`` and one with
        ``--cells NAND3xp33,OAI21xp5``) both printed
@@ -273,3 +359,9 @@ Third set of cases
        a library holding the other run's two cells.
      - tests/build_lock.rs: ``build_lock_two_characterise_runs_on_one_folder``
        and ``build_lock_refused_runs_name_the_holder_and_keep_the_library``
+   * - Two ``spice`` runs of one netlist under different constraints wrote
+       the same build/spice/ deck, so one run could print the path of the
+       other's deck.
+     - low
+     - The deck's name ends in the first 12 digits of its SHA-256.
+     - ``decks_of_one_netlist_under_other_constraints_keep_their_own_files``

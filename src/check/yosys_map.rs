@@ -133,9 +133,10 @@ struct Yosys {
 ///
 /// Yosys sends each ABC script as `source DIR/abc.script` down a pipe, and
 /// yosys-abc echoes it through readline. On a dumb terminal (TERM unset or
-/// `dumb`) readline scrolls a line longer than 80 columns sideways, Yosys
-/// misses its end marker, and both wait on each other at 0 % CPU. A width of
-/// 8192 columns holds any path (PATH_MAX is 4096), so the line never scrolls.
+/// `dumb`) readline scrolls a line longer than 80 columns sideways, and Yosys
+/// 0.69 then reads on past ABC's end marker while ABC waits for input, both at
+/// 0 % CPU. A width of 8192 columns holds any path (PATH_MAX is 4096), so the
+/// line never scrolls.
 fn abc_terminal(command: &mut Command) {
     command.env_remove("TERM").env("COLUMNS", "8192").env("INPUTRC", "/dev/null");
 }

@@ -95,7 +95,7 @@ Every assignment of the side inputs is a state. A state switches the output when
 | sensitivity | on a fixed sample (every R arc at the reference point, an input slew of 20 ps and the middle load of the kit's grid, and at the heaviest load; every L and SL arc at the reference point), the rise slew must move by at least 0.5 % of its nominal value and the fall slew by at most 10 % of the rise slew's change; an arc that misses passes only when `signoff/pending` lists it | per arc |
 | pending | no row of `signoff/pending` names an accuracy check that exists | none |
 
-Every run of an external program (`ngspice -b`, OpenSTA, Yosys) is watched by a hang guard. A run whose process and children use no CPU time for `hang_guard_s` seconds (the `[programs]` table of `ucslew.toml`, 300 by default) is killed with its children and fails its check, naming the program, its command line and its log. A slow machine still uses CPU, so the guard ends only deadlocks and no result depends on the machine's speed. Yosys is started without `TERM` and with `COLUMNS=8192`, because yosys-abc's line editor otherwise scrolls a long `source` line on a dumb terminal and Yosys and ABC then wait on each other (doc/design_review.rst).
+Every run of an external program (`ngspice -b`, OpenSTA, Yosys) is watched by a hang guard. A run whose process and children use no CPU time for `hang_guard_s` seconds (the `[programs]` table of `ucslew.toml`, 300 by default) is killed with its children and fails its check, naming the program, its command line and its log. A slow machine still uses CPU, so the guard ends only deadlocks and no result depends on the machine's speed. Yosys is started without `TERM` and with `COLUMNS=8192`, because yosys-abc's line editor otherwise scrolls a long `source` line sideways on a dumb terminal, after which Yosys and ABC were seen to wait on each other at 0 % CPU (doc/design_review.rst).
 
 A cell that fails to simulate is left out of its library, and `characterise` names it and exits with an error. An accuracy check that is missed fails CI. A cell whose figures miss one is to be left out of its library and listed in `signoff/pending` with its measured error until it passes.
 
