@@ -67,19 +67,9 @@ impl BuildLock {
     }
 }
 
-/// This process's command line; an argument with a space is quoted.
+/// This process's command line, quoted as a shell would take it.
 fn command_line() -> String {
-    std::env::args_os()
-        .map(|argument| {
-            let argument = argument.to_string_lossy();
-            if argument.is_empty() || argument.contains(char::is_whitespace) {
-                format!("{argument:?}")
-            } else {
-                argument.into_owned()
-            }
-        })
-        .collect::<Vec<_>>()
-        .join(" ")
+    std::env::args_os().map(|argument| crate::guard::quote(&argument.to_string_lossy())).collect::<Vec<_>>().join(" ")
 }
 
 /// The holder as a lock file's record names it.

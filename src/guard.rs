@@ -61,7 +61,7 @@ pub fn command_line(command: &Command) -> String {
 }
 
 /// Quotes a word that a shell would split.
-fn quote(word: &str) -> String {
+pub(crate) fn quote(word: &str) -> String {
     let plain = !word.is_empty()
         && word.chars().all(|c| c.is_ascii_alphanumeric() || "-_./=+:,@%".contains(c));
     if plain { word.to_string() } else { format!("'{}'", word.replace('\'', "'\\''")) }
