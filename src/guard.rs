@@ -303,13 +303,17 @@ mod tests {
     fn busy_child_keeps_an_idle_parent_alive() {
         let folder = tempfile::tempdir().unwrap();
         let log = folder.path().join("busy.log");
-        eprintln!("running a shell that waits on a child counting to 800000 (about 3 s of CPU), under a 2 s guard");
-        let script = "sh -c 'i=0; while [ $i -lt 800000 ]; do i=$((i+1)); done' & wait; echo done";
+        // Spin the child past the period by the clock, so a fast machine cannot finish early
+        eprintln!("running a shell that waits on a child busy for 3 to 4 s, under a 2 s guard");
+        let script = "sh -c 'end=$(( $(date +%s) + 4 )); while [ $(date +%s) -lt $end ]; do :; done' & wait; echo done";
+        let started = Instant::now();
         let ended = run(&mut shell(script, &log), "busy", &log, SHORT).unwrap();
+        let elapsed = started.elapsed();
         assert!(ended.status.success());
         assert_eq!(std::fs::read_to_string(&log).unwrap(), "done\n");
-        eprintln!("busy run used {:.2} s of CPU", ended.cpu_seconds);
-        assert!(ended.cpu_seconds > 2.0, "{}", ended.cpu_seconds);
+        eprintln!("busy run took {:.2} s and used {:.2} s of CPU", elapsed.as_secs_f64(), ended.cpu_seconds);
+        assert!(elapsed > SHORT + Duration::from_millis(500), "{elapsed:?}");
+        assert!(ended.cpu_seconds > 0.5, "{}", ended.cpu_seconds);
     }
 
     #[test]
