@@ -365,3 +365,71 @@ and from a random draw of twelve single changes to the sources (seed
      - low
      - The deck's name ends in the first 12 digits of its SHA-256.
      - ``decks_of_one_netlist_under_other_constraints_keep_their_own_files``
+
+Fifth set of cases
+------------------
+
+These came from a random draw of ten single changes to the sources outside
+the test modules (seed 20261221, 964 candidate lines), run against
+``cargo test --release --locked``: five were caught, four survived and one
+sent a test into an endless loop. Each survivor's test below was run with
+its change applied to a copy of the sources and failed there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 36 26
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Fault draw survivor: with the SDC reader's arm for a backslash right
+       after ``]`` or ``}`` looking ten characters on, a continuation straight
+       after a bracket or brace was refused. Every continuation test had a
+       space or a bare word before the backslash.
+     - low
+     - A test continues lines straight after ``]`` and ``}``.
+     - ``continuation_right_after_a_bracket_or_brace``
+   * - Fault draw survivor: with ``||`` made ``&&`` in ``DeckJob::check``, a
+       simulator job took a parameter named ``""``, ``"a b"`` or ``"a=b"``.
+     - low
+     - A test gives five garbled names and one plain one.
+     - ``malformed_jobs_are_refused``
+   * - Fault draw survivor: with the drive test of the stage classifier
+       negated, two spellings of one input (``A`` and ``a``) at opposite
+       levels no longer failed, and one net named twice at one level was
+       refused.
+     - low
+     - A test drives one net through two names, both ways.
+     - ``one_input_named_twice``
+   * - Fault draw survivor: the spice-paths summary row printed each model's
+       worst error ten times too large with ``1000.0``, and no test read it.
+     - low
+     - The row comes from one function, and a test holds the per-point table
+       and the summary row against errors worked out by hand (+5.0 %,
+       -10.0 %, +12.0 %, +25.0 %), with the worst taken on rise for two
+       models and on fall for the other two.
+     - ``printed_rows_against_a_hand_calculation``
+   * - With the stage classifier's settle loop ending on a change instead of
+       on no change, two tests failed and ``unsettled_and_floating_nets_fail``
+       looped for ever, since the loop had no bound.
+     - medium
+     - The loop runs at most one pass per net plus one (each pass but the
+       last settles a net) and then fails, naming the cell, its input state
+       and the nets still unsettled. With the same change the test now fails
+       at once: ``latch.sp: cell LATCH_nokit with A=0: the nets do not settle
+       within the pass limit of 6; still unsettled: Y q``.
+     - ``settling_stops_at_its_pass_limit``
+   * - tests/build_lock.rs needed the first ``characterise`` run to be still
+       alive when the second started, so a fast enough machine would fail it.
+     - low
+     - The test makes the first run's prepared cell file a FIFO, which the
+       run reads after it takes the lock; with no writer the read blocks, so
+       the first run holds the folder until the test kills it.
+     - ``build_lock_two_characterise_runs_on_one_folder``
+   * - ``ucslew check pending`` started outside the repository failed, but
+       left build/.lock and build/reports/check_pending.txt behind.
+     - low
+     - ``check`` and ``sense`` look for signoff/pending in the current folder
+       before they take the build lock, and fail naming the folder.
+     - ``checks_outside_the_repository_leave_nothing``

@@ -181,6 +181,12 @@ fn run(arguments: &Arguments) -> Result<bool> {
     let config = Config::load(arguments.config.as_deref())?;
     ucslew::guard::set_period(std::time::Duration::from_secs_f64(config.programs.hang_guard_s));
 
+    // Find the project's root first, so a check started elsewhere writes nothing
+    let root = match &arguments.command {
+        Command::Check { .. } | Command::Sense { .. } => Some(ucslew::check::project_root()?),
+        _ => None,
+    };
+
     // Hold the build folder while a command writes libraries, reports or bench runs
     let _lock = match &arguments.command {
         Command::Characterise { .. } | Command::Check { .. } | Command::Sense { .. } | Command::Bench { .. } => {
@@ -197,7 +203,7 @@ fn run(arguments: &Arguments) -> Result<bool> {
         }
         Command::Check { name, filter } => {
             let selection = selection(&config, arguments, filter, true)?;
-            ucslew::check::run_from_cli(name, &config, &selection)
+            ucslew::check::run_from_cli(name, &config, &selection, root.as_deref().expect("found above"))
         }
         Command::Deck { hash } => {
             let cache = Cache::open(arguments.build.join("cache"))?;
@@ -250,9 +256,9 @@ fn run(arguments: &Arguments) -> Result<bool> {
                 build: selection.build,
                 workers: selection.workers,
             };
-            let root = std::env::current_dir()?;
             let mut log = ucslew::check::Log::default();
-            ucslew::check::sensitivity::run_and_judge(&config, &sense, &root, &mut log)
+            let root = root.as_deref().expect("found above");
+            ucslew::check::sensitivity::run_and_judge(&config, &sense, root, &mut log)
         }
         Command::Bench { filter } => {
             let selection = selection(&config, arguments, filter, false)?;

@@ -87,7 +87,15 @@ fn build_lock_two_characterise_runs_on_one_folder() {
     let library = build.join("lib/ucslew_R_tt.lib");
     let lock_path = build.join(LOCK_FILE);
 
-    eprintln!("first run: characterise NAND3xp33 without the cache");
+    // Hold the first run at a known point: after it takes the lock, characterise
+    // reads its prepared copy of each cell, and reading a FIFO blocks until a
+    // writer opens it. No writer ever does, so the test does not depend on speed.
+    let prepared = build.join("kit/R/NAND3xp33_ASAP7_75t_R.sp");
+    std::fs::create_dir_all(prepared.parent().unwrap()).unwrap();
+    let path = std::ffi::CString::new(prepared.to_str().unwrap()).unwrap();
+    assert_eq!(unsafe { libc::mkfifo(path.as_ptr(), 0o600) }, 0, "mkfifo {}", prepared.display());
+
+    eprintln!("first run: characterise NAND3xp33, held at the FIFO {}", prepared.display());
     let mut first = command(build, &["characterise", "--no-cache", "--flavours", "R", "--cells", "NAND3xp33"])
         .stdout(Stdio::null())
         .stderr(Stdio::null())
@@ -120,6 +128,7 @@ fn build_lock_two_characterise_runs_on_one_folder() {
     first.kill().unwrap();
     assert_eq!(first.wait().unwrap().signal(), Some(libc::SIGKILL));
     assert!(std::fs::read_to_string(&lock_path).unwrap().starts_with(&record));
+    std::fs::remove_file(&prepared).unwrap();
 
     eprintln!("third run after the crash writes what it reports");
     let output = ucslew(build, &["characterise", "--flavours", "R", "--cells", "NAND3xp33,OAI21xp5"]);

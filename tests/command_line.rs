@@ -31,3 +31,25 @@ fn spice_with_zero_jobs_leaves_the_build_folder_empty() {
         assert!(left.is_empty(), "left in the build folder: {left:?}");
     }
 }
+
+#[test]
+fn checks_outside_the_repository_leave_nothing() {
+    let folder = tempfile::tempdir().unwrap();
+    for arguments in [&["check", "pending"][..], &["check", "all"], &["sense", "--sample", "ci"]] {
+        eprintln!("ucslew {} in {}", arguments.join(" "), folder.path().display());
+        let output = Command::new(env!("CARGO_BIN_EXE_ucslew")).current_dir(folder.path()).args(arguments).output().unwrap();
+        let stderr = String::from_utf8_lossy(&output.stderr);
+        eprintln!("{stderr}");
+        assert!(!output.status.success());
+        assert!(
+            stderr.contains(&format!(
+                "{} is not the root of the ucslew repository (it has no signoff/pending)",
+                folder.path().display()
+            )),
+            "{stderr}"
+        );
+        // No build folder, lock file or report
+        let left: Vec<_> = std::fs::read_dir(folder.path()).unwrap().map(|entry| entry.unwrap().file_name()).collect();
+        assert!(left.is_empty(), "left behind: {left:?}");
+    }
+}

@@ -20,6 +20,24 @@ use crate::measure::plan::Plan;
 
 use direct::DirectSet;
 
+/// The file, below the project's root, that marks the root.
+pub const PROJECT_MARK: &str = "signoff/pending";
+
+/// The current folder, which must be the project's root: the checks and
+/// `ucslew sense` read the pending list and the test cases below it. Called
+/// before the build lock, so a run started elsewhere leaves nothing behind.
+pub fn project_root() -> Result<PathBuf> {
+    let root = std::env::current_dir().context("cannot read the current folder")?;
+    if !root.join(PROJECT_MARK).is_file() {
+        bail!(
+            "{} is not the root of the ucslew repository (it has no {PROJECT_MARK}); \
+             run checks and sense from the repository's top folder",
+            root.display()
+        );
+    }
+    Ok(root)
+}
+
 /// Every check that `ucslew check` knows, in the order `all` runs them.
 pub const CHECKS: &[&str] =
     &["caps-rerun", "miller-rerun", "kit-caps", "yosys-map", "opensta", "spice-paths", "sensitivity", "pending"];
@@ -201,12 +219,12 @@ pub fn run(name: &str, context: &CheckContext) -> Result<CheckOutcome> {
 }
 
 /// Runs a check with the command line's selection; true when it passed.
-pub fn run_from_cli(name: &str, config: &Config, selection: &Selection) -> Result<bool> {
+pub fn run_from_cli(name: &str, config: &Config, selection: &Selection, root: &Path) -> Result<bool> {
     // Direct runs start in their own folders, so the build folder must be absolute
     if !selection.build.is_absolute() {
         bail!("the build folder {} is not absolute", selection.build.display());
     }
-    let root = std::env::current_dir().context("cannot read the current folder")?;
+    let root = root.to_path_buf();
     let plan = |flavour: &str, corner: &str| -> Result<Plan> { Ok(prepare(config, selection, flavour, corner)?.plan) };
     let context = CheckContext {
         config,

@@ -134,6 +134,19 @@ pub fn table(figures: &[PathFigure]) -> Vec<String> {
     rows
 }
 
+/// The summary row of one case: the worst error of each model and the verdict
+/// on the gated one. `figures` must hold a gated figure.
+pub fn summary_row(case: &str, flavour: &str, corner: &str, figures: &[PathFigure]) -> String {
+    let mut row = format!("| {case} | {flavour} | {corner} |");
+    for model in 0..MODELS.len() {
+        let found = worst(figures, model).expect("a case has figures");
+        row += &format!(" {:+.1} % ({}) |", 100.0 * found.error(model), found.label());
+    }
+    let gated = worst(figures, 0).expect("a case has figures");
+    let verdict = if within(gated.error(0)) { "PASS" } else { "FAIL" };
+    format!("{row} {verdict} |")
+}
+
 /// Output port names of a netlist.
 fn output_ports(netlist: &Path) -> Result<Vec<String>> {
     let read = read_verilog(netlist)?;
@@ -190,11 +203,6 @@ pub fn spice_paths(
                     for row in table(&figures) {
                         log.say(row);
                     }
-                    let mut worst_row = format!("| {} | {} | {corner_name} |", case.name, flavour.name);
-                    for model in 0..MODELS.len() {
-                        let found = worst(&figures, model).expect("a case has figures");
-                        worst_row += &format!(" {:+.1} % ({}) |", 100.0 * found.error(model), found.label());
-                    }
                     let gated = worst(&figures, 0).expect("a case has figures");
                     let verdict = if within(gated.error(0)) { "PASS" } else { "FAIL" };
                     if verdict == "FAIL" {
@@ -207,7 +215,7 @@ pub fn spice_paths(
                         gated.label(),
                         100.0 * RELATIVE_LIMIT
                     ));
-                    summary.push(format!("{worst_row} {verdict} |"));
+                    summary.push(summary_row(&case.name, &flavour.name, corner_name, &figures));
                 }
                 Err(error) => {
                     passed = false;
@@ -356,6 +364,31 @@ mod tests {
         for row in table(&figures) {
             eprintln!("{row}");
         }
+    }
+
+    #[test]
+    fn printed_rows_against_a_hand_calculation() {
+        // ngspice 80 ps rising and 50 ps falling at y
+        let rise = PathFigure { calculated_ps: vec![84.0, 72.0, 80.4, 100.0], ..figure(80.0, 0.0) };
+        let fall = PathFigure { edge: Some(Edge::Fall), calculated_ps: vec![49.0, 56.0, 49.0, 45.0], ..figure(50.0, 0.0) };
+        let figures = [rise, fall];
+        let rows = table(&figures);
+        for row in &rows {
+            eprintln!("{row}");
+        }
+        // miller (84 - 80) / 80 = +5 %, liberty (72 - 80) / 80 = -10 %, gate +0.5 %, switch +25 %
+        assert_eq!(rows[2], "| y rise | 80.00 | 84.00 (+5.0 %) | 72.00 (-10.0 %) | 80.40 (+0.5 %) | 100.00 (+25.0 %) |");
+        assert_eq!(rows[3], "| y fall | 50.00 | 49.00 (-2.0 %) | 56.00 (+12.0 %) | 49.00 (-2.0 %) | 45.00 (-10.0 %) |");
+        // The worst per model: rise for miller and switch, fall for liberty and gate
+        let row = summary_row("chain", "R", "tt", &figures);
+        eprintln!("{row}");
+        assert_eq!(
+            row,
+            "| chain | R | tt | +5.0 % (y rise) | +12.0 % (y fall) | -2.0 % (y fall) | +25.0 % (y rise) | PASS |"
+        );
+        // Miller 12 % slow on the rise fails
+        let slow = [PathFigure { calculated_ps: vec![89.6, 80.0, 80.0, 80.0], ..figure(80.0, 0.0) }];
+        assert!(summary_row("chain", "R", "tt", &slow).ends_with("| +12.0 % (y rise) | +0.0 % (y rise) | +0.0 % (y rise) | +0.0 % (y rise) | FAIL |"));
     }
 
     #[test]

@@ -312,6 +312,13 @@ impl CellNetwork {
 
     /// Level of every net, `None` where a net floats (a stack node cut off on both sides).
     fn evaluate(&self, inputs: &BTreeMap<String, bool>) -> Result<Vec<Option<bool>>> {
+        self.evaluate_within(inputs, self.nets.len() + 1)
+    }
+
+    /// As [`evaluate`](Self::evaluate), settling in at most `limit` passes. Each
+    /// pass but the last settles a net, so one pass per net plus one always
+    /// suffices; reaching the limit means the loop itself is wrong.
+    fn evaluate_within(&self, inputs: &BTreeMap<String, bool>, limit: usize) -> Result<Vec<Option<bool>>> {
         let place = format!("{}: cell {} with {}", self.origin, self.cell, state_label(inputs));
 
         // Drive the rails and the inputs
@@ -328,7 +335,17 @@ impl CellNetwork {
 
         // Settle the other nets to a fixed point
         let mut levels = driven.clone();
+        let mut passes = 0;
         loop {
+            if passes == limit {
+                let unsettled: Vec<&str> =
+                    (0..self.nets.len()).filter(|&net| levels[net].is_none()).map(|net| self.nets[net].as_str()).collect();
+                bail!(
+                    "{place}: the nets do not settle within the pass limit of {limit}; still unsettled: {}",
+                    unsettled.join(" ")
+                );
+            }
+            passes += 1;
             let mut changed = false;
             for net in 0..self.nets.len() {
                 if levels[net].is_some() {
@@ -346,7 +363,7 @@ impl CellNetwork {
                 };
                 changed |= levels[net].is_some();
             }
-            if !changed {
+            if !changed || levels.iter().all(Option::is_some) {
                 break;
             }
         }
@@ -499,6 +516,17 @@ M3 Y mid VDD VDD pmos_rvt L=2e-08 nfin=3
 .ends
 ";
 
+    // Cross-coupled inverters: q may be fought from VDD through M3 whatever A is
+    const LATCH: &str = "\
+.subckt LATCH_nokit VSS VDD A Y
+M0 Y q VSS VSS nmos_rvt
+M1 Y q VDD VDD pmos_rvt
+M2 q Y VSS VSS nmos_rvt
+M3 q Y VDD VDD pmos_rvt
+M4 q A VSS VSS nmos_rvt
+.ends
+";
+
     // Laid out as prepare_cells writes a kit cell: RC subcircuits first
     const NAND2: &str = "\
 * NAND2_nokit prepared by ucslew for ngspice with OSDI BSIM-CMG
@@ -636,6 +664,36 @@ cc_1 N_M0_d N_M1_d 0.01f
     }
 
     #[test]
+    fn settling_stops_at_its_pass_limit() {
+        // Y comes before mid in net order, so the buffer settles mid, then Y: two passes
+        let network = CellNetwork::parse(BUFFER, "BUF_nokit", "buf.sp").unwrap();
+        let inputs = levels_of(&[("A", true)]);
+        let levels = network.evaluate_within(&inputs, 2).unwrap();
+        assert_eq!(levels, network.evaluate(&inputs).unwrap());
+        let error = network.evaluate_within(&inputs, 1).unwrap_err().to_string();
+        eprintln!("refused: {error}");
+        assert_eq!(error, "buf.sp: cell BUF_nokit with A=1: the nets do not settle within the pass limit of 1; still unsettled: Y");
+        // The latch changes nothing in its first pass, so it ends at any limit from 1
+        let network = CellNetwork::parse(LATCH, "LATCH_nokit", "latch.sp").unwrap();
+        let error = network.evaluate_within(&levels_of(&[("A", true)]), 1).unwrap_err().to_string();
+        assert!(error.ends_with("net Y is left unknown"), "{error}");
+        let error = network.evaluate_within(&levels_of(&[("A", true)]), 0).unwrap_err().to_string();
+        assert!(error.ends_with("within the pass limit of 0; still unsettled: Y q"), "{error}");
+    }
+
+    #[test]
+    fn one_input_named_twice() {
+        // Port names match without case, so A and a are one net
+        let network = CellNetwork::parse(INVERTER, "INV_nokit", "inv.sp").unwrap();
+        let error = network.levels(&levels_of(&[("A", true), ("a", false)])).unwrap_err().to_string();
+        eprintln!("refused: {error}");
+        assert!(error.ends_with("inputs drive net A both ways"), "{error}");
+        let twice = network.levels(&levels_of(&[("A", true), ("a", true)])).unwrap();
+        assert_eq!(twice, network.levels(&levels_of(&[("A", true)])).unwrap());
+        assert!(!twice["Y"]);
+    }
+
+    #[test]
     fn nand2_joins_nodes_through_its_rc_instances() {
         let network = CellNetwork::parse(NAND2, "NAND2_nokit", "nand2.sp").unwrap();
         let expression = function("!(A * B)");
@@ -767,17 +825,7 @@ cc_1 N_M0_d N_M1_d 0.01f
 
     #[test]
     fn unsettled_and_floating_nets_fail() {
-        // Cross-coupled inverters: q may be fought from VDD through M3 whatever A is
-        let latch = "\
-.subckt LATCH_nokit VSS VDD A Y
-M0 Y q VSS VSS nmos_rvt
-M1 Y q VDD VDD pmos_rvt
-M2 q Y VSS VSS nmos_rvt
-M3 q Y VDD VDD pmos_rvt
-M4 q A VSS VSS nmos_rvt
-.ends
-";
-        let network = CellNetwork::parse(latch, "LATCH_nokit", "latch.sp").unwrap();
+        let network = CellNetwork::parse(LATCH, "LATCH_nokit", "latch.sp").unwrap();
         for level in [false, true] {
             let error = network.levels(&levels_of(&[("A", level)])).unwrap_err().to_string();
             eprintln!("refused: {error}");

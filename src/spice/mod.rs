@@ -396,6 +396,18 @@ mod tests {
         let mut job = rc_job("rc", &[0.5]);
         job.point_budget = 0;
         assert!(job.check().is_err());
+
+        // Parameter names that are not one plain word
+        for name in ["", "a b", "a=b", "{v}", "v\t"] {
+            eprintln!("parameter name {name:?}");
+            let mut job = rc_job("rc", &[0.5]);
+            job.parameters = vec![name.to_string()];
+            let message = job.check().unwrap_err().to_string();
+            assert!(message.contains(&format!("parameter name {name:?} is not a plain word")), "{message}");
+        }
+        let mut job = rc_job("rc", &[0.5]);
+        job.parameters = vec!["v_in2".to_string()];
+        job.check().unwrap();
     }
 
     #[test]

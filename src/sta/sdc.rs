@@ -856,6 +856,22 @@ mod tests {
     }
 
     #[test]
+    fn continuation_right_after_a_bracket_or_brace() {
+        // A backslash straight after ']' ends the command's line
+        let constraints = read("set_input_transition -rise 30 [get_ports a]\\\n\nset_load 2 [get_ports {y}\\\n]\n");
+        eprintln!("continued after ] and }}: {constraints:?}");
+        assert_eq!(constraints.input_transition["a"], edges(30.0, 0.0));
+        assert_eq!(constraints.load["y"], 2.0);
+        // A word after the continued line belongs to the same command
+        let message = refused("set_load 1 [get_ports y]\\\n  z\n");
+        assert!(message.contains("found 3 arguments"), "{message}");
+
+        // A backslash before any other character there is refused
+        let message = refused("set_load 1 [get_ports y]\\ 23456789\nset_load 2 z\n");
+        assert!(message.starts_with("bad.sdc:1:") && message.contains("right after a word"), "{message}");
+    }
+
+    #[test]
     fn missing_file_fails() {
         let error = read_sdc(Path::new("/nonexistent/nokit/top.sdc"), &netlist()).unwrap_err();
         assert!(format!("{error:#}").contains("/nonexistent/nokit/top.sdc"), "{error:#}");
