@@ -166,21 +166,44 @@ def generate(directory, cells, seed, instances, width, inputs, outputs):
     return netlist, sdc, count, layers
 
 
+def guarded(ucslew, config, log, command):
+    # Wrap a command in ucslew's hang guard
+    return [str(ucslew), "guard", "--config", str(config), "--log", str(log)] + [str(part) for part in command]
+
+
+def timed_runs(ucslew, config, opensta, netlist, sdc, libraries, directory):
+    # Build both tools' runs, each under the guard so both carry its cost
+    sta = ["sta", str(netlist)]
+    for path in libraries:
+        sta += ["--lib", path]
+    sta += ["--sdc", str(sdc), "--path-only"]
+    runs = [
+        ("ucslew sta", [ucslew] + sta, directory / "ucslew.txt"),
+        ("OpenSTA", [opensta, "-no_init", "-no_splash", "-exit", OPENSTA_SCRIPT], directory / "opensta.txt"),
+    ]
+    return [(label, guarded(ucslew, config, log, command), log) for label, command, log in runs]
+
+
 def run_timed(label, command, log):
-    # Run one tool once and keep its output
+    # Run one guarded tool once and read its output from the log
     progress(f"running {label}: {' '.join(str(part) for part in command)}")
+    log.unlink(missing_ok=True)  # the guard appends
     start = time.monotonic()
     try:
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     except OSError as error:
         fail(f"{label} did not start: {error}")
     seconds = time.monotonic() - start
-    log.write_text(result.stdout + result.stderr)
+    try:
+        text = log.read_text(errors="replace")
+    except FileNotFoundError:
+        text = ""
     if result.returncode != 0:
-        tail = "\n".join((result.stdout + result.stderr).strip().splitlines()[-20:])
+        # Show the log's tail, then the guard's own message
+        tail = "\n".join(text.strip().splitlines()[-20:] + (result.stdout + result.stderr).strip().splitlines())
         fail(f"{label} exited with status {result.returncode} after {seconds:.2f} s (output in {log}):\n{tail}")
     progress(f"{label} finished in {seconds:.2f} s (output in {log})")
-    return seconds, result.stdout + result.stderr
+    return seconds, text
 
 
 def check_opensta(text, log, libraries):
@@ -213,7 +236,7 @@ def main():
     parser.add_argument("--self-test", action="store_true", help="run the script's own tests and stop")
     arguments = parser.parse_args()
     if arguments.self_test:
-        run_self_test()
+        run_self_test(Path(arguments.ucslew))
         return
     if arguments.instances < 1 or arguments.width < 1 or arguments.inputs < 1 or arguments.outputs < 1:
         fail("--instances, --width, --inputs and --outputs must be positive")
@@ -244,15 +267,10 @@ def main():
         return
 
     # Time each tool once
-    command = [str(ucslew), "sta", str(netlist)]
-    for path in libraries:
-        command += ["--lib", path]
-    command += ["--sdc", str(sdc), "--path-only"]
-    ucslew_seconds, ucslew_text = run_timed("ucslew sta", command, directory / "ucslew.txt")
-    opensta_seconds, opensta_text = run_timed(
-        "OpenSTA", [opensta, "-no_init", "-no_splash", "-exit", OPENSTA_SCRIPT], directory / "opensta.txt"
-    )
-    arrival = check_opensta(opensta_text, directory / "opensta.txt", libraries)
+    ucslew_run, opensta_run = timed_runs(ucslew, arguments.config, opensta, netlist, sdc, libraries, directory)
+    ucslew_seconds, ucslew_text = run_timed(*ucslew_run)
+    opensta_seconds, opensta_text = run_timed(*opensta_run)
+    arrival = check_opensta(opensta_text, opensta_run[2], libraries)
 
     # Report
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
@@ -272,7 +290,7 @@ def main():
         f"| {ucslew_seconds / opensta_seconds:.3f} | {arrival:.4f} |"
     )
 
-def run_self_test():
+def run_self_test(ucslew):
     # Run the tests below
     import contextlib
     import io
@@ -342,20 +360,60 @@ def run_self_test():
             self.assertIn("no timed path", failure(check_opensta, "No paths found.\n", "log", [library]))
 
     class Tools(unittest.TestCase):
+        def setUp(self):
+            if not ucslew.is_file():
+                self.fail(f"ucslew not found at {ucslew}; build it with `make build` or pass --ucslew")
+
+        def probe(self, folder, command, config=ROOT / "ucslew.toml"):
+            # Wrap a command as the script wraps a tool, over a stale log
+            log = Path(folder) / "probe.log"
+            log.write_text("left from an earlier run\n")
+            return guarded(ucslew, config, log, command), log
+
+        def test_both_tools_run_under_the_guard(self):
+            runs = timed_runs(ucslew, "u.toml", "/bin/sta", Path("b.v"), Path("b.sdc"), [library], Path("out"))
+            self.assertEqual([label for label, _, _ in runs], ["ucslew sta", "OpenSTA"])
+            for _, command, log in runs:
+                self.assertEqual(command[:6], [str(ucslew), "guard", "--config", "u.toml", "--log", str(log)])
+            self.assertEqual(runs[0][1][6:], [str(ucslew), "sta", "b.v", "--lib", library, "--sdc", "b.sdc", "--path-only"])
+            self.assertEqual(runs[1][1][6:], ["/bin/sta", "-no_init", "-no_splash", "-exit", OPENSTA_SCRIPT])
+            self.assertEqual(runs[1][2], Path("out/opensta.txt"))
+
         def test_non_zero_exit_fails(self):
             with tempfile.TemporaryDirectory() as folder:
-                message = failure(run_timed, "probe", ["sh", "-c", "echo broken; exit 3"], Path(folder) / "log")
+                message = failure(run_timed, "probe", *self.probe(folder, ["sh", "-c", "echo broken; exit 3"]))
             self.assertIn("status 3", message)
             self.assertIn("broken", message)
+            self.assertNotIn("earlier run", message)
 
         def test_missing_program_fails(self):
             with tempfile.TemporaryDirectory() as folder:
-                self.assertIn("did not start", failure(run_timed, "probe", [folder + "/none"], Path(folder) / "log"))
+                message = failure(run_timed, "probe", *self.probe(folder, [folder + "/none"]))
+            self.assertIn("status 1", message)
+            self.assertIn(f"cannot start none: {folder}/none", message)
+
+        def test_missing_ucslew_fails(self):
+            with tempfile.TemporaryDirectory() as folder:
+                log = Path(folder) / "probe.log"
+                command = guarded(Path(folder) / "none", ROOT / "ucslew.toml", log, ["true"])
+                self.assertIn("did not start", failure(run_timed, "probe", command, log))
+
+        def test_sleeping_program_is_ended_by_the_guard(self):
+            with tempfile.TemporaryDirectory() as folder:
+                config = Path(folder) / "ucslew.toml"
+                text = (ROOT / "ucslew.toml").read_text()
+                self.assertIn("\nhang_guard_s = 300\n", text)
+                config.write_text(text.replace("\nhang_guard_s = 300\n", "\nhang_guard_s = 1\n"))
+                progress("running sleep 100 under a 1 s guard")
+                start = time.monotonic()
+                message = failure(run_timed, "probe", *self.probe(folder, ["sleep", "100"], config))
+            self.assertIn("hang guard: sleep used no CPU time", message)
+            self.assertLess(time.monotonic() - start, 30)
 
         def test_clean_exit_passes(self):
             with tempfile.TemporaryDirectory() as folder:
-                _, text = run_timed("probe", ["sh", "-c", "echo fine"], Path(folder) / "log")
-            self.assertEqual(text, "fine\n")
+                _, text = run_timed("probe", *self.probe(folder, ["sh", "-c", "echo fine; echo noted >&2"]))
+            self.assertEqual(text, "fine\nnoted\n")
 
     class Kit(unittest.TestCase):
         def test_cell_in_no_file_fails(self):

@@ -1,8 +1,10 @@
 // Hang guard for external programs
 
 use std::collections::BTreeMap;
+use std::ffi::OsString;
+use std::fs::OpenOptions;
 use std::path::Path;
-use std::process::{Child, Command, ExitStatus};
+use std::process::{Child, Command, ExitStatus, Stdio};
 use std::sync::atomic::{AtomicU64, Ordering};
 use std::sync::mpsc::{self, RecvTimeoutError};
 use std::time::{Duration, Instant};
@@ -80,6 +82,55 @@ pub fn run(command: &mut Command, program: &str, log: &Path, idle: Duration) -> 
         _ => format!("cannot start {program}: {line}"),
     })?;
     wait(child, program, &line, log, idle)
+}
+
+/// Runs a program for `ucslew guard`, with its output appended to `log`.
+///
+/// Gives the exit code a shell would: the program's own, or 128 plus the
+/// number of the signal that ended it, which is also printed. The program
+/// reads no input, so one that waits on it sees the end at once.
+pub fn run_logged(words: &[OsString], log: &Path, idle: Duration) -> Result<u8> {
+    use std::os::unix::process::ExitStatusExt;
+    let Some((program, arguments)) = words.split_first() else { bail!("no program to run") };
+
+    // Name the program by its file name in messages
+    let name = Path::new(program).file_name().unwrap_or(program).to_string_lossy().into_owned();
+
+    // Open the log for appending
+    if let Some(folder) = log.parent().filter(|folder| !folder.as_os_str().is_empty()) {
+        std::fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
+    }
+    let file = OpenOptions::new()
+        .create(true)
+        .append(true)
+        .open(log)
+        .with_context(|| format!("cannot write {}", log.display()))?;
+    let mut command = Command::new(program);
+    command
+        .args(arguments)
+        .stdin(Stdio::null())
+        .stdout(file.try_clone().with_context(|| format!("cannot write {}", log.display()))?)
+        .stderr(file);
+    let status = run(&mut command, &name, log, idle)?.status;
+
+    // Pass the code on, or name the signal
+    if let Some(code) = status.code() {
+        // Linux keeps the low eight bits of an exit code
+        return Ok(code as u8);
+    }
+    let Some(signal) = status.signal() else { bail!("{name} ended with {status} (log {})", log.display()) };
+    eprintln!("ucslew: {name} was ended by signal {signal} ({}); log: {}", signal_name(signal), log.display());
+    Ok(128 + signal as u8)
+}
+
+/// The C library's description of a signal.
+fn signal_name(signal: i32) -> String {
+    // SAFETY: strsignal returns a C string or null; the guard's thread has ended by now
+    let text = unsafe { libc::strsignal(signal) };
+    if text.is_null() {
+        return "unknown signal".to_string();
+    }
+    unsafe { std::ffi::CStr::from_ptr(text) }.to_string_lossy().into_owned()
 }
 
 /// Waits for a started child under the hang guard (see [`run`]).
@@ -323,6 +374,39 @@ mod tests {
         let ended = run(&mut shell("echo out; exit 3", &log), "quick", &log, SHORT).unwrap();
         assert_eq!(ended.status.code(), Some(3));
         assert_eq!(std::fs::read_to_string(&log).unwrap(), "out\n");
+    }
+
+    fn words(script: &str) -> Vec<OsString> {
+        ["sh", "-c", script].into_iter().map(OsString::from).collect()
+    }
+
+    #[test]
+    fn logged_run_appends_to_a_new_folder() {
+        let folder = tempfile::tempdir().unwrap();
+        let log = folder.path().join("runs/first/quick.log");
+        eprintln!("running two quick programs into {}", log.display());
+        assert_eq!(run_logged(&words("echo out; echo error >&2; exit 3"), &log, SHORT).unwrap(), 3);
+        assert_eq!(run_logged(&words("echo again"), &log, SHORT).unwrap(), 0);
+        assert_eq!(std::fs::read_to_string(&log).unwrap(), "out\nerror\nagain\n");
+    }
+
+    #[test]
+    fn logged_run_gives_128_and_the_signal() {
+        let folder = tempfile::tempdir().unwrap();
+        let log = folder.path().join("signal.log");
+        for (signal, name) in [(libc::SIGTERM, "TERM"), (libc::SIGSEGV, "SEGV")] {
+            eprintln!("running a shell that sends itself SIG{name}");
+            let code = run_logged(&words(&format!("kill -{name} $$")), &log, SHORT).unwrap();
+            assert_eq!(i32::from(code), 128 + signal);
+        }
+        assert_eq!(signal_name(libc::SIGSEGV), "Segmentation fault");
+    }
+
+    #[test]
+    fn logged_run_without_a_program_fails() {
+        let folder = tempfile::tempdir().unwrap();
+        let error = run_logged(&[], &folder.path().join("none.log"), SHORT).unwrap_err().to_string();
+        assert_eq!(error, "no program to run");
     }
 
     #[test]

@@ -1,5 +1,6 @@
 // ucslew command line
 
+use std::ffi::OsString;
 use std::path::PathBuf;
 use std::process::ExitCode;
 
@@ -160,6 +161,16 @@ enum Command {
         #[command(flatten)]
         filter: Filter,
     },
+    /// Run a program under the hang guard, its output appended to a log, and exit with its code
+    Guard {
+        /// File that takes the program's standard output and error
+        #[arg(long)]
+        log: PathBuf,
+
+        /// Program to run (by path or from PATH) and its arguments; every word after the program is passed on
+        #[arg(required = true, num_args = 1.., trailing_var_arg = true, allow_hyphen_values = true, value_names = ["PROGRAM", "ARGUMENTS"])]
+        command: Vec<OsString>,
+    },
 }
 
 fn selection(config: &Config, arguments: &Arguments, filter: &Filter, use_cache: bool) -> Result<Selection> {
@@ -177,7 +188,7 @@ fn selection(config: &Config, arguments: &Arguments, filter: &Filter, use_cache:
     })
 }
 
-fn run(arguments: &Arguments) -> Result<bool> {
+fn run(arguments: &Arguments) -> Result<ExitCode> {
     let config = Config::load(arguments.config.as_deref())?;
     ucslew::guard::set_period(std::time::Duration::from_secs_f64(config.programs.hang_guard_s));
 
@@ -186,23 +197,23 @@ fn run(arguments: &Arguments) -> Result<bool> {
         Command::Characterise { .. } | Command::Check { .. } | Command::Sense { .. } | Command::Bench { .. } => {
             Some(ucslew::build_lock::BuildLock::take(&arguments.build)?)
         }
-        Command::Deck { .. } | Command::Sta { .. } | Command::Ring { .. } | Command::Spice { .. } => None,
+        Command::Deck { .. } | Command::Sta { .. } | Command::Ring { .. } | Command::Spice { .. } | Command::Guard { .. } => None,
     };
     match &arguments.command {
         Command::Characterise { filter, no_cache } => {
             let selection = selection(&config, arguments, filter, !no_cache)?;
             // Name the command without paths or worker counts, so the file is the same wherever it is made
             characterise(&config, &selection, "ucslew characterise")?;
-            Ok(true)
+            Ok(ExitCode::SUCCESS)
         }
         Command::Check { name, filter } => {
             let selection = selection(&config, arguments, filter, true)?;
-            ucslew::check::run_from_cli(name, &config, &selection)
+            ucslew::check::run_from_cli(name, &config, &selection).map(passed)
         }
         Command::Deck { hash } => {
             let cache = Cache::open(arguments.build.join("cache"))?;
             print!("{}", cache.deck(hash)?);
-            Ok(true)
+            Ok(ExitCode::SUCCESS)
         }
         Command::Sta { netlist, libraries, sdc, load_model, caps, path_only } => {
             let design = ucslew::sta::Design {
@@ -213,7 +224,7 @@ fn run(arguments: &Arguments) -> Result<bool> {
                 caps: caps.clone(),
             };
             ucslew::sta::run_cli(&design, *path_only)?;
-            Ok(true)
+            Ok(ExitCode::SUCCESS)
         }
         Command::Ring { netlist, libraries, sdc, load_model, caps } => {
             let design = ucslew::sta::Design {
@@ -224,7 +235,7 @@ fn run(arguments: &Arguments) -> Result<bool> {
                 caps: caps.clone(),
             };
             ucslew::sta::ring_cli(&design)?;
-            Ok(true)
+            Ok(ExitCode::SUCCESS)
         }
         Command::Spice { netlist, sdc, flavour, corner, input, ring } => {
             let design = ucslew::transistor::SpiceDesign {
@@ -238,7 +249,7 @@ fn run(arguments: &Arguments) -> Result<bool> {
             let build = std::path::absolute(&arguments.build)?;
             let workers = arguments.jobs.unwrap_or_else(default_workers);
             ucslew::transistor::cli::spice_cli(&config, &design, &build, workers, *ring)?;
-            Ok(true)
+            Ok(ExitCode::SUCCESS)
         }
         Command::Sense { filter, sample } => {
             let selection = selection(&config, arguments, filter, true)?;
@@ -252,21 +263,29 @@ fn run(arguments: &Arguments) -> Result<bool> {
             };
             let root = std::env::current_dir()?;
             let mut log = ucslew::check::Log::default();
-            ucslew::check::sensitivity::run_and_judge(&config, &sense, &root, &mut log)
+            ucslew::check::sensitivity::run_and_judge(&config, &sense, &root, &mut log).map(passed)
         }
         Command::Bench { filter } => {
             let selection = selection(&config, arguments, filter, false)?;
             ucslew::measure::bench::run(&config, &selection)?;
-            Ok(true)
+            Ok(ExitCode::SUCCESS)
+        }
+        Command::Guard { log, command } => {
+            let code = ucslew::guard::run_logged(command, log, ucslew::guard::period())?;
+            Ok(ExitCode::from(code))
         }
     }
+}
+
+/// Exit code of a check that passed or failed.
+fn passed(pass: bool) -> ExitCode {
+    if pass { ExitCode::SUCCESS } else { ExitCode::FAILURE }
 }
 
 fn main() -> ExitCode {
     let arguments = Arguments::parse();
     match run(&arguments) {
-        Ok(true) => ExitCode::SUCCESS,
-        Ok(false) => ExitCode::FAILURE,
+        Ok(code) => code,
         Err(error) => {
             eprintln!("ucslew: error: {error:#}");
             ExitCode::FAILURE
@@ -279,7 +298,7 @@ mod tests {
     use super::*;
 
     /// Every command with the arguments it requires.
-    const COMMANDS: [&[&str]; 8] = [
+    const COMMANDS: [&[&str]; 9] = [
         &["characterise"],
         &["check", "all"],
         &["deck", "0123abcd"],
@@ -288,10 +307,12 @@ mod tests {
         &["spice", "chain.v", "--sdc", "chain.sdc", "--flavour", "R"],
         &["sense"],
         &["bench"],
+        &["guard", "--log", "run.log", "sta"],
     ];
 
+    /// Parses a command with the worker options after its name, where guard still takes them.
     fn parse(command: &[&str], jobs: &[&str]) -> Result<Arguments, clap::Error> {
-        let words = std::iter::once("ucslew").chain(command.iter().copied()).chain(jobs.iter().copied());
+        let words = ["ucslew", command[0]].into_iter().chain(jobs.iter().copied()).chain(command[1..].iter().copied());
         Arguments::try_parse_from(words)
     }
 
@@ -311,6 +332,16 @@ mod tests {
                 assert_eq!(arguments.jobs, jobs.get(1).map(|_| 1));
             }
         }
+    }
+
+    #[test]
+    fn guard_passes_every_word_after_the_program_on() {
+        let words = ["ucslew", "guard", "--log", "run.log", "sta", "-j", "0", "--config", "x.toml", "--", "--log"];
+        let arguments = Arguments::try_parse_from(words).unwrap_or_else(|error| panic!("{error}"));
+        assert_eq!((arguments.jobs, arguments.config), (None, None));
+        let Command::Guard { log, command } = arguments.command else { panic!("not the guard command") };
+        assert_eq!(log, PathBuf::from("run.log"));
+        assert_eq!(command, ["sta", "-j", "0", "--config", "x.toml", "--", "--log"]);
     }
 
     #[test]

@@ -48,12 +48,13 @@ Relative paths, the default build folder `build` among them, are taken from the 
 | `ucslew check NAME` | runs one of the project's checks (`caps-rerun`, `miller-rerun`, `kit-caps`, `yosys-map`, `opensta`, `spice-paths`, `sensitivity`, `pending`) or `all` |
 | `ucslew deck HASH` | prints the deck behind a deck hash from a report |
 | `ucslew bench` | times the simulator pool against one `ngspice -b` process per point |
+| `ucslew guard --log FILE PROGRAM [ARGS...]` | runs any program under the hang guard (see Checks), with no input and its output appended to FILE, and exits with its code, or 128 plus the signal that ended it |
 | `make release` | characterises into `lib/` and writes the full sensitivity report to `doc/sensitivity_tt.md`; commit both |
-| `make bench-sta` | times `ucslew sta` against OpenSTA on a generated netlist of 100 000 instances (doc/benchmark.md) |
+| `make bench-sta` | times `ucslew sta` against OpenSTA on a generated netlist of 100 000 instances, both under the hang guard through `ucslew guard` (doc/benchmark.md) |
 
 Every command takes `--config FILE`, `-j N` (workers, at least 1; the default is the cores the process may use) and `--build DIR` (default `build`). `characterise`, `check`, `sense` and `bench` also take `--flavours`, `--corners` and `--cells` as comma-separated lists.
 
-`characterise`, `check`, `sense` and `bench` hold a lock on the build folder for the whole run (`build/.lock`, which records the holder's pid and command line), so a second such run on the same folder is refused at once with the holder named; give it another `--build`. The lock ends with the process, also after a crash, and the file left behind blocks nothing. `sta`, `ring`, `deck` and `spice` take no lock.
+`characterise`, `check`, `sense` and `bench` hold a lock on the build folder for the whole run (`build/.lock`, which records the holder's pid and command line), so a second such run on the same folder is refused at once with the holder named; give it another `--build`. The lock ends with the process, also after a crash, and the file left behind blocks nothing. `sta`, `ring`, `deck`, `spice` and `guard` take no lock.
 
 | output | contents |
 |---|---|

@@ -33,14 +33,14 @@ Runs on this machine spread by about 10 % either way. In the run at one worker t
 
 `make bench-sta` builds ucslew and runs `scripts/bench_sta.py`. The script writes a netlist of 100 000 instances of the eight catalogue cells (R names) into build/bench/bench.v, with its SDC (10 ps input edges, 2.88 fF on every output) in build/bench/bench.sdc. The instances stand in 250 layers of 400. Every instance takes its first input from the layer before and its other inputs mostly from the layer before, sometimes from the layer before that, from one of the 256 input ports or from a constant, so the netlist is acyclic and its deepest path runs through all 250 layers. The last layer drives the 400 output ports. The seed is 1 unless you pass `--seed N`, and `--instances`, `--width`, `--inputs` and `--outputs` change the shape.
 
-The script then runs each tool once on the same netlist, SDC and Liberty files (the kit's RVT TT files that hold the eight cells, listed in build/bench/libraries.txt):
+The script then runs each tool once on the same netlist, SDC and Liberty files (the kit's RVT TT files that hold the eight cells, listed in build/bench/libraries.txt). It starts each through `ucslew guard --config CONFIG --log build/bench/<tool>.txt`, so both run under the hang guard of the other OpenSTA runs and both carry the wrapper's small cost:
 
 | run | command |
 |---|---|
 | ucslew | `ucslew sta build/bench/bench.v --lib FILE ... --sdc build/bench/bench.sdc --path-only` |
 | OpenSTA | `sta -no_init -no_splash -exit sta/bench.tcl` (reads build/bench/, then `report_checks -unconstrained`) |
 
-It prints the wall time of each, the ratio of ucslew's time over OpenSTA's, the instance count, the commit and OpenSTA's worst arrival, and keeps both outputs in build/bench/. The run fails if ucslew is missing or either tool exits with an error, if OpenSTA prints an error, a warning about anything but the kit's Liberty files, or no path. `python3 scripts/bench_sta.py --generate-only` writes the netlist, SDC and Liberty list and times nothing, and `--self-test` runs the script's own tests.
+It prints the wall time of each, the ratio of ucslew's time over OpenSTA's, the instance count, the commit and OpenSTA's worst arrival, and keeps both outputs in build/bench/ (ucslew.txt and opensta.txt). The run fails if ucslew is missing, if either tool exits with an error or the hang guard ends it, if OpenSTA prints an error, a warning about anything but the kit's Liberty files, or no path. `python3 scripts/bench_sta.py --generate-only` writes the netlist, SDC and Liberty list and times nothing, and `--self-test` runs the script's own tests, which run the ucslew binary that `--ucslew` names (target/release/ucslew by default).
 
 ### Figures
 
