@@ -433,3 +433,11 @@ its change applied to a copy of the sources and failed there.
      - ``check`` and ``sense`` look for signoff/pending in the current folder
        before they take the build lock, and fail naming the folder.
      - ``checks_outside_the_repository_leave_nothing``
+   * - ``make bench-sta`` started OpenSTA without the hang guard that every
+       other OpenSTA run has.
+     - low
+     - ``ucslew guard --log FILE PROGRAM ...`` runs any program under the
+       same guard, and scripts/bench_sta.py starts both timed tools through
+       it.
+     - tests/command_line.rs (``guard_ends_a_sleeping_program_after_the_configured_period``
+       and three more); the script's ``--self-test``
