@@ -12,6 +12,7 @@ build:
 
 test: build
 	cargo test --release --locked
+	python3 scripts/bench_sta.py --self-test --ucslew $(UCSLEW)
 
 characterise: build
 	$(UCSLEW) -j $(JOBS) characterise
