@@ -277,6 +277,34 @@ pub fn characterise(config: &Config, selection: &Selection, command: &str) -> Re
             left_out.push(cell.clone());
         }
     }
+    // Measure the timing tables in the same pool
+    let tables = crate::measure::tables::measure(config, selection, &pool)?;
+    for item in &prepared {
+        let (flavour, corner) = (&item.plan.flavour, &item.plan.corner);
+        let cells: Vec<&crate::measure::tables::CellTables> =
+            tables.iter().filter(|cell| cell.flavour == *flavour && cell.corner == *corner).collect();
+        let path = crate::measure::tables::arcs_report_path(&selection.build, flavour, corner);
+        crate::files::write_atomically(&path, crate::measure::tables::arcs_report(&cells).as_bytes())?;
+        for cell in &cells {
+            match &cell.pins {
+                Ok(pins) => {
+                    let added: Vec<String> = pins
+                        .iter()
+                        .map(|(pin, tables)| {
+                            let table = &tables[0];
+                            format!("{pin} +{}x{}", table.added_slews_ps.len(), table.added_loads_ff.len())
+                        })
+                        .collect();
+                    eprintln!("tables: {flavour} {corner}: {} points added (slews x loads): {}", cell.cell, added.join(", "));
+                }
+                Err(reason) => {
+                    eprintln!("tables: {flavour} {corner}: {} left out: {reason}", cell.cell);
+                    left_out.push(cell.cell.clone());
+                }
+            }
+        }
+    }
+
     if !left_out.is_empty() {
         bail!("{} cells were left out of the libraries: {}", left_out.len(), left_out.join(", "));
     }

@@ -9,3 +9,4 @@ pub mod report;
 pub mod plan;
 pub mod bench;
 pub mod characterise;
+pub mod tables;

@@ -137,8 +137,27 @@ impl DeckJob {
         if self.point_budget == 0 {
             bail!("job {}: point budget is 0", self.name);
         }
-        bound::check_point_bound(&self.name, &self.text, self.point_budget)?;
+        // Check the bound per point where the transient takes parameters
+        if self.text.lines().any(|line| line.trim_start().to_ascii_lowercase().starts_with(".tran") && line.contains('{')) {
+            for point in &self.points {
+                let name = format!("{} point {}", self.name, point.label);
+                bound::check_point_bound(&name, &self.expand_transient(point), self.point_budget)?;
+            }
+        } else {
+            bound::check_point_bound(&self.name, &self.text, self.point_budget)?;
+        }
         Ok(())
+    }
+
+    /// The deck's text with each `{name}` of a parameter replaced by the
+    /// point's value, for the transient's bound; an expression is left as it
+    /// is, so the bound refuses it.
+    fn expand_transient(&self, point: &Point) -> String {
+        let mut text = self.text.clone();
+        for (name, value) in self.parameters.iter().zip(&point.values) {
+            text = text.replace(&format!("{{{name}}}"), &format_value(*value));
+        }
+        text
     }
 
     /// Result names: the second word of each measure, lower case as ngspice keeps it.
@@ -408,6 +427,26 @@ mod tests {
         let mut job = rc_job("rc", &[0.5]);
         job.parameters = vec!["v_in2".to_string()];
         job.check().unwrap();
+    }
+
+    #[test]
+    fn parameter_transients_are_bounded_per_point() {
+        // 100 steps past a budget of 100 000 at the second point only
+        let mut job = rc_job("rc", &[0.5]);
+        job.text = job.text.replace(".tran 10p 20n", ".tran {step} {stop} 0 {step}");
+        job.parameters = vec!["v".to_string(), "step".to_string(), "stop".to_string()];
+        job.points = vec![
+            Point { label: "fine".to_string(), values: vec![0.5, 1e-12, 100e-9] },
+            Point { label: "long".to_string(), values: vec![0.5, 1e-12, 100.1e-9] },
+        ];
+        let message = job.check().unwrap_err().to_string();
+        eprintln!("{message}");
+        assert!(message.starts_with("deck rc point long:") && message.contains("100100 time points"), "{message}");
+        job.points.pop();
+        job.check().unwrap();
+        // An expression is not read
+        job.text = job.text.replace("{stop}", "{stop*2}");
+        assert!(job.check().unwrap_err().to_string().contains("cannot read"));
     }
 
     #[test]

@@ -1,0 +1,1043 @@
+// NLDM delay and slew tables from ngspice
+
+use std::collections::{BTreeMap, BTreeSet};
+
+use anyhow::{Context, Result, anyhow, bail};
+
+use crate::config::{CellEntry, Config, Corner};
+use crate::kit::header::KitLibrary;
+use crate::kit::netlist::{PreparedCell, prepare_cells};
+use crate::kit::{KitFiles, cell_name};
+use crate::measure::characterise::Selection;
+use crate::liberty::timing::{TimingLibrary, Variable};
+use crate::liberty::writer::format_number;
+use crate::measure::cap::{Edge, State, fill_template, states};
+use crate::measure::edges::{Probe, Thresholds, push_unique};
+use crate::spice::pool::Pool;
+use crate::spice::{DeckJob, Point, PointError, PointResult};
+use crate::sta::PerEdge;
+
+/// The deck template of every table run.
+pub const TEMPLATE: &str = include_str!("../../decks/arc.sp");
+
+/// Largest time step: this share of the faster of the input and output transitions.
+pub const STEP_SHARE: f64 = 0.1;
+
+/// Largest time step never above this, in ps.
+pub const STEP_CEILING_PS: f64 = 8.0;
+
+/// Largest time step never below this, in ps.
+pub const STEP_FLOOR_PS: f64 = 0.5;
+
+/// Settle test: the output within this share of the supply of its rail.
+pub const SETTLE_OUTPUT: f64 = 0.01;
+
+/// Settle test: the supply current within this share of its peak.
+pub const SETTLE_CURRENT: f64 = 0.01;
+
+/// Refinement bound between points: half the arc bound (5 % or 2 ps).
+pub const REFINE_SHARE: f64 = 0.025;
+pub const REFINE_PS: f64 = 1.0;
+
+/// Refinement rounds at most; each round may halve an interval again.
+pub const REFINE_ROUNDS: usize = 3;
+
+/// A point whose step is over the rule for the transitions it measured by
+/// more than this factor is run again at the rule's step.
+pub const STEP_AGAIN: f64 = 1.1;
+
+/// Time before the rising ramp, in ps.
+const LEAD_PS: f64 = 10.0;
+
+/// Settle window after a ramp: this many expected output transitions plus a margin.
+const SETTLE_TRANSITIONS: f64 = 4.0;
+const SETTLE_MARGIN_PS: f64 = 20.0;
+
+/// Time between a settle mark and the next edge, in ps.
+const MARK_GAP_PS: f64 = 2.0;
+
+const PICO: f64 = 1e-12;
+const FEMTO: f64 = 1e-15;
+
+/// The largest time step for an input slew and the faster expected output
+/// transition: a tenth of the faster, never over 8 ps and never under 0.5 ps.
+pub fn time_step_ps(slew_ps: f64, output_ps: f64) -> f64 {
+    (STEP_SHARE * slew_ps.min(output_ps)).clamp(STEP_FLOOR_PS, STEP_CEILING_PS)
+}
+
+/// Input slews and loads of a table, in ps and fF.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Grid {
+    pub slews_ps: Vec<f64>,
+    pub loads_ff: Vec<f64>,
+}
+
+impl Grid {
+    /// Checks both axes are positive and strictly increasing.
+    pub fn check(&self) -> Result<()> {
+        for (name, axis) in [("slew", &self.slews_ps), ("load", &self.loads_ff)] {
+            if axis.len() < 2 {
+                bail!("the {name} axis {axis:?} has under two points");
+            }
+            if axis.iter().any(|value| !(*value > 0.0 && value.is_finite())) {
+                bail!("the {name} axis {axis:?} holds a value that is not positive");
+            }
+            if axis.windows(2).any(|pair| pair[1] <= pair[0]) {
+                bail!("the {name} axis {axis:?} does not increase");
+            }
+        }
+        Ok(())
+    }
+}
+
+/// The kit's grid of the tables from `pin` to `output` of a cell; only the
+/// axes are read. Tables of the pin with other grids fail, naming the cell.
+pub fn kit_grid(libraries: &[TimingLibrary], cell: &str, pin: &str, output: &str) -> Result<Grid> {
+    let library = libraries
+        .iter()
+        .find(|library| library.cells.contains_key(cell))
+        .ok_or_else(|| anyhow!("no kit Liberty file holds {cell}"))?;
+    let origin = &library.origin;
+    let output_pin = library.cell(cell)?.pin(output)?;
+    let mut grid: Option<Grid> = None;
+    for arc in output_pin.arcs_from(pin) {
+        for table in [&arc.cell_rise, &arc.cell_fall, &arc.rise_transition, &arc.fall_transition].into_iter().flatten()
+        {
+            let axis = |variable: Variable| {
+                table
+                    .axes
+                    .iter()
+                    .find(|(name, _)| *name == variable)
+                    .map(|(_, values)| values.clone())
+                    .ok_or_else(|| anyhow!("{origin}:{}: {cell} table from {pin} has no {} axis", table.line, variable.name()))
+            };
+            let found = Grid { slews_ps: axis(Variable::InputNetTransition)?, loads_ff: axis(Variable::TotalOutputNetCapacitance)? };
+            match &grid {
+                None => grid = Some(found),
+                Some(seen) if *seen != found => bail!("{origin}:{}: {cell} tables from {pin} have different grids", table.line),
+                Some(_) => {}
+            }
+        }
+    }
+    let grid = grid.ok_or_else(|| anyhow!("{origin}: {cell} has no table from {pin} to {output}"))?;
+    grid.check().with_context(|| format!("{origin}: {cell} grid from {pin}"))?;
+    Ok(grid)
+}
+
+/// Times of one table point, in seconds.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct ArcTimeline {
+    pub rise_start: f64,
+    pub rise_end: f64,
+    pub fall_start: f64,
+    pub fall_end: f64,
+    pub check_first: f64,
+    pub check_last: f64,
+    pub step: f64,
+    pub stop: f64,
+}
+
+impl ArcTimeline {
+    /// Lays out both edges of a point: the input ramps of `slew_ps`, each
+    /// followed by a settle window sized from the slower expected output
+    /// transition, and the step from the faster.
+    pub fn new(thresholds: &Thresholds, slew_ps: f64, faster_ps: f64, slower_ps: f64) -> ArcTimeline {
+        let settle = (SETTLE_TRANSITIONS * slower_ps + SETTLE_MARGIN_PS) * PICO;
+        let rise_start = LEAD_PS * PICO;
+        let rise_end = rise_start + thresholds.ramp_time(Edge::Rise, slew_ps) * PICO;
+        let check_first = rise_end + settle;
+        let fall_start = check_first + MARK_GAP_PS * PICO;
+        let fall_end = fall_start + thresholds.ramp_time(Edge::Fall, slew_ps) * PICO;
+        let check_last = fall_end + settle;
+        ArcTimeline {
+            rise_start,
+            rise_end,
+            fall_start,
+            fall_end,
+            check_first,
+            check_last,
+            step: time_step_ps(slew_ps, faster_ps) * PICO,
+            stop: check_last + MARK_GAP_PS * PICO,
+        }
+    }
+
+    /// The window of the output edge that follows an input edge.
+    fn window(&self, input: Edge) -> (f64, f64) {
+        match input {
+            Edge::Rise => (self.rise_start, self.check_first),
+            Edge::Fall => (self.fall_start, self.check_last),
+        }
+    }
+}
+
+/// The parameters of the deck, in the order of a point's values.
+const PARAMETERS: [&str; 9] =
+    ["rise_start", "rise_end", "fall_start", "fall_end", "check_first", "check_last", "load", "step", "stop"];
+
+/// One planned point: where it sits and how it is run.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct PlannedPoint {
+    pub slew_ps: f64,
+    pub load_ff: f64,
+    pub timeline: ArcTimeline,
+}
+
+impl PlannedPoint {
+    fn label(&self) -> String {
+        format!("slew={}ps load={}fF step={}ps", self.slew_ps, self.load_ff, self.timeline.step / PICO)
+    }
+
+    fn values(&self) -> Vec<f64> {
+        let timeline = &self.timeline;
+        vec![
+            timeline.rise_start,
+            timeline.rise_end,
+            timeline.fall_start,
+            timeline.fall_end,
+            timeline.check_first,
+            timeline.check_last,
+            self.load_ff * FEMTO,
+            timeline.step,
+            timeline.stop,
+        ]
+    }
+}
+
+/// Everything a table deck needs besides the arc.
+pub struct ArcSetup<'a> {
+    pub corner: &'a Corner,
+    pub kit: &'a KitFiles,
+    pub thresholds: &'a Thresholds,
+    pub point_budget: usize,
+}
+
+/// One arc: a cell's pin with one sensitising state of the other inputs.
+#[derive(Debug, Clone)]
+pub struct ArcCase<'a> {
+    pub entry: &'a CellEntry,
+    pub prepared: &'a PreparedCell,
+    pub pin: String,
+    pub state: State,
+}
+
+/// Node name of a port.
+fn net(port: &str) -> String {
+    port.to_ascii_lowercase()
+}
+
+impl ArcCase<'_> {
+    /// Job name: cell, pin and side state.
+    pub fn name(&self) -> String {
+        format!("{}/{}/{}", self.prepared.name, self.pin, self.state.label().replace(' ', ","))
+    }
+
+    /// The output edge that follows an input edge: the same edge where the
+    /// output is high with the pin high.
+    pub fn output_edge(&self, input: Edge) -> Edge {
+        if self.state.output_high_pin { input } else { input.opposite() }
+    }
+
+    /// The input edge that makes an output edge.
+    pub fn input_edge(&self, output: Edge) -> Edge {
+        if self.state.output_high_pin { output } else { output.opposite() }
+    }
+
+    fn probes(&self) -> [(Probe, Probe); 2] {
+        let pin = net(&self.pin);
+        let output = net(&self.entry.output);
+        Edge::BOTH.map(|input| {
+            let output_edge = self.output_edge(input);
+            (
+                Probe { name: format!("in_{}", input.name()), node: pin.clone(), edge: input, after: 0.0 },
+                Probe { name: format!("out_{}", output_edge.name()), node: output.clone(), edge: output_edge, after: 0.0 },
+            )
+        })
+    }
+
+    /// The measures of every point: crossings of both edges, the settle
+    /// levels at the two marks and the supply current's extremes.
+    fn measures(&self, thresholds: &Thresholds, vdd: f64) -> Vec<String> {
+        let mut measures = Vec::new();
+        for (input, output) in self.probes() {
+            push_unique(&mut measures, input.input_measures(thresholds, vdd));
+            push_unique(&mut measures, output.output_measures(thresholds, vdd));
+        }
+        let output = net(&self.entry.output);
+        measures.extend([
+            format!("tran vout_first find v({output}) when v(mark)=0.5 rise=1"),
+            format!("tran vout_last find v({output}) when v(mark)=0.5 fall=1"),
+            "tran idd_first find i(vvdd) when v(mark)=0.5 rise=1".to_string(),
+            "tran idd_last find i(vvdd) when v(mark)=0.5 fall=1".to_string(),
+            "tran idd_max max i(vvdd)".to_string(),
+            "tran idd_min min i(vvdd)".to_string(),
+        ]);
+        measures
+    }
+
+    /// The job of a set of points of this arc.
+    pub fn job(&self, setup: &ArcSetup, points: &[PlannedPoint], purpose: &str) -> Result<DeckJob> {
+        let (entry, prepared) = (self.entry, self.prepared);
+        for port in entry.inputs.iter().chain([&entry.output]) {
+            if !prepared.ports.contains(port) {
+                bail!("cell {} has no port {port} in {}", prepared.name, prepared.path.display());
+            }
+        }
+        if points.is_empty() {
+            bail!("{}: no points to run", self.name());
+        }
+        let vdd = setup.corner.vdd;
+
+        // Fill the template
+        let side_sources = self
+            .state
+            .side
+            .iter()
+            .map(|(input, high)| format!("vside_{} {} 0 {}", net(input), net(input), if *high { "{vdd}" } else { "0" }))
+            .collect::<Vec<_>>()
+            .join("\n");
+        let instance =
+            format!("x1 {} {}", prepared.ports.iter().map(|port| net(port)).collect::<Vec<_>>().join(" "), prepared.name);
+        let fields = [
+            ("cell", prepared.name.clone()),
+            ("pin", self.pin.clone()),
+            ("state", self.state.label()),
+            ("netlist", prepared.path.display().to_string()),
+            ("model_card", setup.kit.model_card.display().to_string()),
+            ("vdd", format!("{vdd}")),
+            ("temperature", format!("{}", setup.corner.temperature)),
+            ("pin_net", net(&self.pin)),
+            ("side_sources", side_sources),
+            ("instance", instance),
+            ("output_net", net(&entry.output)),
+        ];
+        let text = fill_template(TEMPLATE, &fields)?;
+        let job = DeckJob {
+            name: format!("{}/{purpose}", self.name()),
+            text,
+            parameters: PARAMETERS.iter().map(|name| name.to_string()).collect(),
+            points: points.iter().map(|point| Point { label: point.label(), values: point.values() }).collect(),
+            measures: self.measures(setup.thresholds, vdd),
+            includes: vec![prepared.path.clone(), setup.kit.model_card.clone(), setup.kit.osdi.clone()],
+            point_budget: setup.point_budget,
+            point_cost: prepared.transistors,
+        };
+        job.check()?;
+        Ok(job)
+    }
+
+    /// Delay and slew of both output edges from a point's measures, in ps.
+    /// A missing crossing, an edge outside its window or an output or supply
+    /// that has not settled at a mark fails.
+    pub fn read(&self, values: &BTreeMap<String, f64>, point: &PlannedPoint, thresholds: &Thresholds, vdd: f64) -> Result<ArcFigures> {
+        let timeline = &point.timeline;
+        let measure = |name: &str| -> Result<f64> {
+            let value = *values.get(name).ok_or_else(|| anyhow!("measure {name} is missing"))?;
+            if !value.is_finite() {
+                bail!("measure {name} is {value}, not a number");
+            }
+            Ok(value)
+        };
+
+        // Settle test at both marks
+        let peak = measure("idd_max")?.abs().max(measure("idd_min")?.abs());
+        for (mark, input) in [("first", Edge::Rise), ("last", Edge::Fall)] {
+            let level = if (input == Edge::Rise) == self.state.output_high_pin { vdd } else { 0.0 };
+            let output = measure(&format!("vout_{mark}"))?;
+            if (output - level).abs() > SETTLE_OUTPUT * vdd {
+                bail!("output {} at {output:.4} V before the {mark} mark's edge, not within 1 % of {level} V: not settled", self.entry.output);
+            }
+            let current = measure(&format!("idd_{mark}"))?;
+            if current.abs() > SETTLE_CURRENT * peak {
+                bail!("supply current {current:e} A at the {mark} mark, over 1 % of its peak {peak:e} A: not settled");
+            }
+        }
+
+        // Delay and slew per output edge, each inside its window
+        let mut delay = PerEdge { rise: 0.0, fall: 0.0 };
+        let mut slew = PerEdge { rise: 0.0, fall: 0.0 };
+        for (input, output) in self.probes() {
+            let (start, end) = timeline.window(input.edge);
+            let began = input.input_crossing(values, thresholds)?;
+            let figures = output.output_figures(values, thresholds)?;
+            if began < start || figures.crossing < start || figures.crossing + figures.slew_10_90 > end {
+                bail!(
+                    "output {} edge at {:e} s falls outside its window {start:e} to {end:e} s",
+                    output.edge,
+                    figures.crossing
+                );
+            }
+            delay.set(output.edge, (figures.crossing - began) / PICO);
+            slew.set(output.edge, figures.slew / PICO);
+        }
+        Ok(ArcFigures { delay_ps: delay, slew_ps: slew })
+    }
+}
+
+/// Delay and slew of both output edges of one point, in ps.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct ArcFigures {
+    pub delay_ps: PerEdge<f64>,
+    pub slew_ps: PerEdge<f64>,
+}
+
+/// One measured point with the run behind it.
+#[derive(Debug, Clone, PartialEq)]
+pub struct MeasuredPoint {
+    pub figures: ArcFigures,
+    pub step_ps: f64,
+    pub hash: String,
+}
+
+/// Bilinear interpolation in a table over (x, y), with linear extrapolation
+/// from the end intervals. `values[i][j]` belongs to `xs[i]`, `ys[j]`.
+pub fn bilinear(xs: &[f64], ys: &[f64], values: &[Vec<f64>], x: f64, y: f64) -> f64 {
+    let interval = |axis: &[f64], at: f64| -> (usize, f64) {
+        let last = axis.len() - 2;
+        let index = axis.windows(2).position(|pair| at <= pair[1]).unwrap_or(last).min(last);
+        (index, (at - axis[index]) / (axis[index + 1] - axis[index]))
+    };
+    let (i, u) = interval(xs, x);
+    let (j, v) = interval(ys, y);
+    let low = values[i][j] + v * (values[i][j + 1] - values[i][j]);
+    let high = values[i + 1][j] + v * (values[i + 1][j + 1] - values[i + 1][j]);
+    low + u * (high - low)
+}
+
+/// Intervals of one axis that need a midpoint: where the second difference
+/// of `values` says that linear interpolation between the interval's ends
+/// would be off at its middle by more than 2.5 % of the value or 1 ps,
+/// whichever is larger.
+pub fn intervals_to_split(axis: &[f64], values: &[f64]) -> Vec<usize> {
+    let count = axis.len();
+    // Second derivative estimated on each inner point's triple
+    let curvature = |k: usize| -> f64 {
+        let left = (values[k] - values[k - 1]) / (axis[k] - axis[k - 1]);
+        let right = (values[k + 1] - values[k]) / (axis[k + 1] - axis[k]);
+        2.0 * (right - left) / (axis[k + 1] - axis[k - 1])
+    };
+    let mut split = Vec::new();
+    for interval in 0..count.saturating_sub(1) {
+        let mut largest: f64 = 0.0;
+        for k in [interval, interval + 1] {
+            if k >= 1 && k + 1 < count {
+                largest = largest.max(curvature(k).abs());
+            }
+        }
+        let width = axis[interval + 1] - axis[interval];
+        let error = largest * width * width / 8.0;
+        let middle = 0.5 * (values[interval] + values[interval + 1]);
+        if error > (REFINE_SHARE * middle.abs()).max(REFINE_PS) {
+            split.push(interval);
+        }
+    }
+    split
+}
+
+/// Midpoints to add to a grid so that every table in `tables` (each over
+/// the grid, `[slew][load]`) interpolates within the refinement bound.
+pub fn refine(grid: &Grid, tables: &[&Vec<Vec<f64>>]) -> (Vec<f64>, Vec<f64>) {
+    let mut slews: BTreeSet<usize> = BTreeSet::new();
+    let mut loads: BTreeSet<usize> = BTreeSet::new();
+    for table in tables {
+        // Along the slew axis at each load, then along the load axis at each slew
+        for load in 0..grid.loads_ff.len() {
+            let column: Vec<f64> = table.iter().map(|row| row[load]).collect();
+            slews.extend(intervals_to_split(&grid.slews_ps, &column));
+        }
+        for row in table.iter() {
+            loads.extend(intervals_to_split(&grid.loads_ff, row));
+        }
+    }
+    let middle = |axis: &[f64], interval: &usize| 0.5 * (axis[*interval] + axis[*interval + 1]);
+    (
+        slews.iter().map(|interval| middle(&grid.slews_ps, interval)).collect(),
+        loads.iter().map(|interval| middle(&grid.loads_ff, interval)).collect(),
+    )
+}
+
+/// A grid with points added, sorted.
+fn merged(axis: &[f64], added: &[f64]) -> Vec<f64> {
+    let mut values: Vec<f64> = axis.iter().chain(added).copied().collect();
+    values.sort_by(f64::total_cmp);
+    values.dedup();
+    values
+}
+
+/// The measured tables of one arc.
+#[derive(Debug, Clone, PartialEq)]
+pub struct ArcTable {
+    pub name: String,
+    pub grid: Grid,
+    /// Per output edge, `[slew][load]`, in ps.
+    pub delay_ps: PerEdge<Vec<Vec<f64>>>,
+    pub slew_ps: PerEdge<Vec<Vec<f64>>>,
+    pub steps_ps: Vec<Vec<f64>>,
+    pub hashes: Vec<Vec<String>>,
+    /// Slews and loads added to the kit's grid by refinement.
+    pub added_slews_ps: Vec<f64>,
+    pub added_loads_ff: Vec<f64>,
+}
+
+impl ArcTable {
+    /// Builds the tables over a grid from measured points keyed by (slew, load).
+    fn from_points(name: &str, grid: &Grid, kit: &Grid, points: &BTreeMap<(u64, u64), MeasuredPoint>) -> Result<ArcTable> {
+        let shape = || vec![vec![0.0; grid.loads_ff.len()]; grid.slews_ps.len()];
+        let mut table = ArcTable {
+            name: name.to_string(),
+            grid: grid.clone(),
+            delay_ps: PerEdge { rise: shape(), fall: shape() },
+            slew_ps: PerEdge { rise: shape(), fall: shape() },
+            steps_ps: shape(),
+            hashes: vec![vec![String::new(); grid.loads_ff.len()]; grid.slews_ps.len()],
+            added_slews_ps: grid.slews_ps.iter().filter(|value| !kit.slews_ps.contains(value)).copied().collect(),
+            added_loads_ff: grid.loads_ff.iter().filter(|value| !kit.loads_ff.contains(value)).copied().collect(),
+        };
+        for (i, slew) in grid.slews_ps.iter().enumerate() {
+            for (j, load) in grid.loads_ff.iter().enumerate() {
+                let point = points
+                    .get(&key(*slew, *load))
+                    .ok_or_else(|| anyhow!("{name}: no measured point at {slew} ps and {load} fF"))?;
+                for edge in Edge::BOTH {
+                    table.delay_ps.set_at(edge, i, j, point.figures.delay_ps.get(edge));
+                    table.slew_ps.set_at(edge, i, j, point.figures.slew_ps.get(edge));
+                }
+                table.steps_ps[i][j] = point.step_ps;
+                table.hashes[i][j] = point.hash.clone();
+            }
+        }
+        Ok(table)
+    }
+
+    /// The four tables, for refinement.
+    fn all(&self) -> [&Vec<Vec<f64>>; 4] {
+        [&self.delay_ps.rise, &self.delay_ps.fall, &self.slew_ps.rise, &self.slew_ps.fall]
+    }
+}
+
+trait SetAt {
+    fn set_at(&mut self, edge: Edge, i: usize, j: usize, value: f64);
+}
+
+impl SetAt for PerEdge<Vec<Vec<f64>>> {
+    fn set_at(&mut self, edge: Edge, i: usize, j: usize, value: f64) {
+        match edge {
+            Edge::Rise => self.rise[i][j] = value,
+            Edge::Fall => self.fall[i][j] = value,
+        }
+    }
+}
+
+/// A point's key: its slew and load, exactly.
+fn key(slew_ps: f64, load_ff: f64) -> (u64, u64) {
+    (slew_ps.to_bits(), load_ff.to_bits())
+}
+
+/// The arcs of one pin, which share a grid.
+pub struct PinCases<'a> {
+    pub setup: &'a ArcSetup<'a>,
+    pub cases: Vec<ArcCase<'a>>,
+    pub kit_grid: Grid,
+}
+
+/// The result of one pin: its tables, or why it failed.
+pub type PinTables = std::result::Result<Vec<ArcTable>, String>;
+
+/// Measures every pin's tables through the pool: the grid's four corners
+/// first, as the estimate that sets windows and steps, then every grid point,
+/// then the midpoints that refinement adds, in at most three rounds. A point
+/// whose step was over the rule for the transitions it measured by more than
+/// 10 % is run again at the rule's step. A failed point fails its pin, naming
+/// the deck.
+pub fn measure_tables(pool: &Pool, pins: &[PinCases]) -> Vec<PinTables> {
+    let mut failed: Vec<Option<String>> = vec![None; pins.len()];
+    let mut measured: Vec<Vec<BTreeMap<(u64, u64), MeasuredPoint>>> =
+        pins.iter().map(|pin| vec![BTreeMap::new(); pin.cases.len()]).collect();
+    let mut grids: Vec<Grid> = pins.iter().map(|pin| pin.kit_grid.clone()).collect();
+
+    // Run a round of points per arc and keep what was measured
+    let run_round = |plans: Vec<(usize, usize, Vec<PlannedPoint>)>,
+                         purpose: &str,
+                         failed: &mut Vec<Option<String>>,
+                         measured: &mut Vec<Vec<BTreeMap<(u64, u64), MeasuredPoint>>>| {
+        let mut jobs = Vec::new();
+        let mut owners = Vec::new();
+        for (pin, case, points) in plans {
+            if failed[pin].is_some() || points.is_empty() {
+                continue;
+            }
+            match pins[pin].cases[case].job(pins[pin].setup, &points, purpose) {
+                Ok(job) => {
+                    jobs.push(job);
+                    owners.push((pin, case, points));
+                }
+                Err(error) => failed[pin] = Some(format!("{}: {error:#}", pins[pin].cases[case].name())),
+            }
+        }
+        eprintln!("tables: {purpose}: {} jobs, {} points", jobs.len(), owners.iter().map(|(_, _, points)| points.len()).sum::<usize>());
+        let results = pool.run(&jobs);
+        for ((pin, case, points), results) in owners.into_iter().zip(results) {
+            let arc = &pins[pin].cases[case];
+            let (thresholds, vdd) = (pins[pin].setup.thresholds, pins[pin].setup.corner.vdd);
+            for (point, result) in points.iter().zip(results) {
+                let outcome = result
+                    .map_err(|error: PointError| error.to_string())
+                    .and_then(|found: PointResult| {
+                        arc.read(&found.values, point, thresholds, vdd)
+                            .map(|figures| MeasuredPoint { figures, step_ps: point.timeline.step / PICO, hash: found.hash.clone() })
+                            .map_err(|error| format!("{} at {} (deck {}): {error:#}", arc.name(), point.label(), found.hash))
+                    });
+                match outcome {
+                    Ok(point_found) => {
+                        measured[pin][case].insert(key(point.slew_ps, point.load_ff), point_found);
+                    }
+                    Err(reason) => {
+                        failed[pin].get_or_insert(reason);
+                    }
+                }
+            }
+        }
+    };
+
+    // Estimate from the grid's corners at a step set by the input slew alone
+    let mut plans = Vec::new();
+    for (pin_index, pin) in pins.iter().enumerate() {
+        let grid = &pin.kit_grid;
+        let thresholds = pin.setup.thresholds;
+        let corners: Vec<PlannedPoint> = [grid.slews_ps[0], *grid.slews_ps.last().unwrap()]
+            .into_iter()
+            .flat_map(|slew| {
+                [grid.loads_ff[0], *grid.loads_ff.last().unwrap()].map(|load| PlannedPoint {
+                    slew_ps: slew,
+                    load_ff: load,
+                    timeline: ArcTimeline::new(thresholds, slew, slew, estimate_window_ps(grid, slew, load)),
+                })
+            })
+            .collect();
+        for case in 0..pin.cases.len() {
+            plans.push((pin_index, case, corners.clone()));
+        }
+    }
+    run_round(plans, "estimate", &mut failed, &mut measured);
+
+    // Every grid point, then the refinement rounds
+    for round in 0..=REFINE_ROUNDS {
+        let mut plans = Vec::new();
+        for (pin_index, pin) in pins.iter().enumerate() {
+            if failed[pin_index].is_some() {
+                continue;
+            }
+            let grid = &grids[pin_index];
+            let thresholds = pin.setup.thresholds;
+            for case in 0..pin.cases.len() {
+                let known = &measured[pin_index][case];
+                let mut points = Vec::new();
+                for slew in &grid.slews_ps {
+                    for load in &grid.loads_ff {
+                        if round > 0 && known.contains_key(&key(*slew, *load)) {
+                            continue;
+                        }
+                        let (faster, slower) = expected(known, &pin.kit_grid, grid, *slew, *load);
+                        points.push(PlannedPoint {
+                            slew_ps: *slew,
+                            load_ff: *load,
+                            timeline: ArcTimeline::new(thresholds, *slew, faster, slower),
+                        });
+                    }
+                }
+                plans.push((pin_index, case, points));
+            }
+        }
+        let purpose = if round == 0 { "grid".to_string() } else { format!("refinement {round}") };
+        run_round(plans, &purpose, &mut failed, &mut measured);
+
+        // Run again any point whose step passed the rule for what it measured
+        let mut plans = Vec::new();
+        for (pin_index, pin) in pins.iter().enumerate() {
+            if failed[pin_index].is_some() {
+                continue;
+            }
+            let thresholds = pin.setup.thresholds;
+            for case in 0..pin.cases.len() {
+                let points: Vec<PlannedPoint> = measured[pin_index][case]
+                    .values()
+                    .zip(measured[pin_index][case].keys())
+                    .filter_map(|(point, (slew_bits, load_bits))| {
+                        let slew = f64::from_bits(*slew_bits);
+                        let faster = faster_output(&point.figures);
+                        let rule = time_step_ps(slew, faster);
+                        (point.step_ps > STEP_AGAIN * rule).then(|| PlannedPoint {
+                            slew_ps: slew,
+                            load_ff: f64::from_bits(*load_bits),
+                            timeline: ArcTimeline::new(thresholds, slew, faster, slower_output(&point.figures)),
+                        })
+                    })
+                    .collect();
+                plans.push((pin_index, case, points));
+            }
+        }
+        run_round(plans, &format!("{purpose}, step again"), &mut failed, &mut measured);
+        if round == REFINE_ROUNDS {
+            break;
+        }
+
+        // Add midpoints where any table of the pin needs them
+        let mut grew = false;
+        for (pin_index, pin) in pins.iter().enumerate() {
+            if failed[pin_index].is_some() {
+                continue;
+            }
+            let grid = grids[pin_index].clone();
+            let mut tables = Vec::new();
+            for case in 0..pin.cases.len() {
+                match ArcTable::from_points(&pin.cases[case].name(), &grid, &pin.kit_grid, &measured[pin_index][case]) {
+                    Ok(table) => tables.push(table),
+                    Err(error) => failed[pin_index] = Some(format!("{error:#}")),
+                }
+            }
+            let all: Vec<&Vec<Vec<f64>>> = tables.iter().flat_map(ArcTable::all).collect();
+            let (slews, loads) = refine(&grid, &all);
+            if !slews.is_empty() || !loads.is_empty() {
+                grew = true;
+                grids[pin_index] =
+                    Grid { slews_ps: merged(&grid.slews_ps, &slews), loads_ff: merged(&grid.loads_ff, &loads) };
+            }
+        }
+        if !grew {
+            break;
+        }
+    }
+
+    // Assemble each pin's tables
+    pins.iter()
+        .enumerate()
+        .map(|(pin_index, pin)| {
+            if let Some(reason) = &failed[pin_index] {
+                return Err(reason.clone());
+            }
+            pin.cases
+                .iter()
+                .enumerate()
+                .map(|(case, arc)| {
+                    ArcTable::from_points(&arc.name(), &grids[pin_index], &pin.kit_grid, &measured[pin_index][case])
+                        .map_err(|error| format!("{error:#}"))
+                })
+                .collect()
+        })
+        .collect()
+}
+
+/// A generous output transition for the estimate runs, in ps. The kit sizes
+/// each template's loads to the cell's drive, so the slowest output edge of
+/// a catalogue cell at its largest load is well under 2 ns plus the slew; the
+/// settle test fails a run whose window was still too short.
+fn estimate_window_ps(grid: &Grid, slew_ps: f64, load_ff: f64) -> f64 {
+    let largest = *grid.loads_ff.last().expect("a checked grid has loads");
+    slew_ps + 2000.0 * load_ff / largest + 20.0
+}
+
+fn faster_output(figures: &ArcFigures) -> f64 {
+    figures.slew_ps.rise.min(figures.slew_ps.fall)
+}
+
+fn slower_output(figures: &ArcFigures) -> f64 {
+    figures.slew_ps.rise.max(figures.slew_ps.fall)
+}
+
+/// Expected output transitions at a point (faster, slower), in ps: bilinear
+/// over the points measured so far where they cover the grid, else over the
+/// estimate's four corners.
+fn expected(known: &BTreeMap<(u64, u64), MeasuredPoint>, kit: &Grid, grid: &Grid, slew: f64, load: f64) -> (f64, f64) {
+    let lookup = |axis_x: &[f64], axis_y: &[f64]| -> Option<(f64, f64)> {
+        let mut faster = Vec::new();
+        let mut slower = Vec::new();
+        for x in axis_x {
+            let mut faster_row = Vec::new();
+            let mut slower_row = Vec::new();
+            for y in axis_y {
+                let point = known.get(&key(*x, *y))?;
+                faster_row.push(faster_output(&point.figures));
+                slower_row.push(slower_output(&point.figures));
+            }
+            faster.push(faster_row);
+            slower.push(slower_row);
+        }
+        Some((bilinear(axis_x, axis_y, &faster, slew, load), bilinear(axis_x, axis_y, &slower, slew, load)))
+    };
+    // Measured grid points around the point, where all are known
+    let around = |axis: &[f64], at: f64| -> Vec<f64> {
+        let measured: Vec<f64> = axis.iter().copied().filter(|value| *value != at).collect();
+        let index = measured.iter().position(|value| *value > at).unwrap_or(measured.len() - 1).max(1);
+        vec![measured[index - 1], measured[index]]
+    };
+    let found = lookup(&around(&grid.slews_ps, slew), &around(&grid.loads_ff, load));
+    let (faster, slower) = found.or_else(|| {
+        let corners = |axis: &[f64]| vec![axis[0], *axis.last().unwrap()];
+        lookup(&corners(&kit.slews_ps), &corners(&kit.loads_ff))
+    })
+    .unwrap_or((slew, estimate_window_ps(kit, slew, load)));
+    // Interpolation may undershoot near a fast corner
+    (faster.max(0.1 * slew).max(1.0), slower.max(faster).max(1.0))
+}
+
+/// The tables of one cell at one flavour and corner, or why it failed.
+#[derive(Debug, Clone)]
+pub struct CellTables {
+    pub flavour: String,
+    pub corner: String,
+    /// Kit name.
+    pub cell: String,
+    /// Per input pin in catalogue order: the pin and one table per switching state.
+    pub pins: std::result::Result<Vec<(String, Vec<ArcTable>)>, String>,
+}
+
+/// What one flavour and corner needs to plan its runs.
+struct FlavourKit {
+    flavour: String,
+    corner: Corner,
+    kit: KitFiles,
+    thresholds: Thresholds,
+    point_budget: usize,
+    cells: Vec<(CellEntry, PreparedCell, Vec<(String, Grid)>)>,
+}
+
+/// Measures the tables of every selected cell, flavour and corner in one
+/// pool. Grids start from the kit's templates; no kit value is read.
+pub fn measure(config: &Config, selection: &Selection, pool: &Pool) -> Result<Vec<CellTables>> {
+    // Read each flavour's kit: prepared cells, thresholds and grids
+    let entries = selection.entries(config)?;
+    let mut kits = Vec::new();
+    for corner_name in &selection.corners {
+        for flavour_name in &selection.flavours {
+            let flavour = config.flavour(flavour_name)?;
+            let corner = config.corner(corner_name)?;
+            let kit = KitFiles::locate(config, flavour, corner)?;
+            let names: Vec<String> = entries.iter().map(|entry| cell_name(&entry.name, flavour)).collect();
+            let kit_library = KitLibrary::load(&config.kit.liberty, &flavour.vt, &corner.process, &names)
+                .with_context(|| format!("kit Liberty of flavour {flavour_name} at {corner_name}"))?;
+            let thresholds = Thresholds::from_header(&kit_library.header)?;
+            let mut files: Vec<&std::path::Path> = kit_library.cells.iter().map(|cell| cell.source.as_path()).collect();
+            files.sort();
+            files.dedup();
+            let libraries = files.into_iter().map(TimingLibrary::read).collect::<Result<Vec<_>>>()?;
+            let folder = selection.build.join("kit").join(flavour_name);
+            let prepared = prepare_cells(&kit.netlist, &names, &folder)?;
+            let mut cells = Vec::new();
+            for (entry, prepared) in entries.iter().zip(prepared) {
+                let grids = entry
+                    .inputs
+                    .iter()
+                    .map(|pin| Ok((pin.clone(), kit_grid(&libraries, &prepared.name, pin, &entry.output)?)))
+                    .collect::<Result<Vec<_>>>()?;
+                cells.push(((*entry).clone(), prepared, grids));
+            }
+            kits.push(FlavourKit {
+                flavour: flavour_name.clone(),
+                corner: corner.clone(),
+                kit,
+                thresholds,
+                point_budget: config.capacitance.point_budget,
+                cells,
+            });
+        }
+    }
+    let setups: Vec<ArcSetup> = kits
+        .iter()
+        .map(|kit| ArcSetup { corner: &kit.corner, kit: &kit.kit, thresholds: &kit.thresholds, point_budget: kit.point_budget })
+        .collect();
+
+    // List every pin's arcs
+    let mut pins = Vec::new();
+    let mut owners = Vec::new();
+    for (kit, setup) in kits.iter().zip(&setups) {
+        for (cell, (entry, prepared, grids)) in kit.cells.iter().enumerate() {
+            for (pin, grid) in grids {
+                let cases: Vec<ArcCase> = states(entry, pin)?
+                    .into_iter()
+                    .filter(State::switches)
+                    .map(|state| ArcCase { entry, prepared, pin: pin.clone(), state })
+                    .collect();
+                pins.push(PinCases { setup, cases, kit_grid: grid.clone() });
+                owners.push((kit, cell, pin.clone()));
+            }
+        }
+    }
+
+    // Run and gather per cell
+    let results = measure_tables(pool, &pins);
+    let mut cells: Vec<CellTables> = Vec::new();
+    for ((kit, cell, pin), result) in owners.into_iter().zip(results) {
+        let name = &kit.cells[cell].1.name;
+        let index = match cells.iter().position(|found| found.cell == *name && found.flavour == kit.flavour && found.corner == kit.corner.name) {
+            Some(index) => index,
+            None => {
+                cells.push(CellTables { flavour: kit.flavour.clone(), corner: kit.corner.name.clone(), cell: name.clone(), pins: Ok(Vec::new()) });
+                cells.len() - 1
+            }
+        };
+        let entry = &mut cells[index].pins;
+        match (entry.as_mut(), result) {
+            (Ok(list), Ok(tables)) => list.push((pin, tables)),
+            (Ok(_), Err(reason)) => *entry = Err(reason),
+            (Err(_), _) => {}
+        }
+    }
+    Ok(cells)
+}
+
+/// Report path of one flavour and corner's tables.
+pub fn arcs_report_path(build: &std::path::Path, flavour: &str, corner: &str) -> std::path::PathBuf {
+    build.join("reports").join(format!("arcs_{flavour}_{corner}.csv"))
+}
+
+/// The arcs report: one row per arc, output edge, slew and load, with the
+/// deck hash of the run behind it; a failed cell gets one row with its reason.
+pub fn arcs_report(cells: &[&CellTables]) -> String {
+    let mut text = String::from("cell,pin,state,edge,slew_ps,load_ff,delay_ps,transition_ps,step_ps,added,hash\n");
+    for cell in cells {
+        let pins = match &cell.pins {
+            Ok(pins) => pins,
+            Err(reason) => {
+                text.push_str(&format!("{},,,,,,,,,,\"failed: {}\"\n", cell.cell, reason.replace('"', "'")));
+                continue;
+            }
+        };
+        for (pin, tables) in pins {
+            for table in tables {
+                let state = table.name.rsplit('/').next().unwrap_or("-");
+                for edge in Edge::BOTH {
+                    for (i, slew) in table.grid.slews_ps.iter().enumerate() {
+                        for (j, load) in table.grid.loads_ff.iter().enumerate() {
+                            let added = table.added_slews_ps.contains(slew) || table.added_loads_ff.contains(load);
+                            text.push_str(&format!(
+                                "{},{pin},{state},{},{slew},{load},{},{},{},{},{}\n",
+                                cell.cell,
+                                edge.name(),
+                                format_number(table.delay_ps.get_ref(edge)[i][j]),
+                                format_number(table.slew_ps.get_ref(edge)[i][j]),
+                                format_number(table.steps_ps[i][j]),
+                                if added { "yes" } else { "no" },
+                                table.hashes[i][j]
+                            ));
+                        }
+                    }
+                }
+            }
+        }
+    }
+    text
+}
+
+trait GetRef {
+    fn get_ref(&self, edge: Edge) -> &Vec<Vec<f64>>;
+}
+
+impl GetRef for PerEdge<Vec<Vec<f64>>> {
+    fn get_ref(&self, edge: Edge) -> &Vec<Vec<f64>> {
+        match edge {
+            Edge::Rise => &self.rise,
+            Edge::Fall => &self.fall,
+        }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn step_rule_limits() {
+        // A tenth of the faster, inside 0.5 to 8 ps
+        assert_eq!(time_step_ps(20.0, 60.0), 2.0);
+        assert_eq!(time_step_ps(60.0, 20.0), 2.0);
+        assert_eq!(time_step_ps(320.0, 600.0), 8.0);
+        assert_eq!(time_step_ps(80.1, 90.0), 8.0);
+        assert!((time_step_ps(79.9, 90.0) - 7.99).abs() < 1e-12);
+        assert_eq!(time_step_ps(4.9, 60.0), 0.5);
+        assert!((time_step_ps(5.1, 60.0) - 0.51).abs() < 1e-12);
+    }
+
+    /// A table whose corners all differ: 1 + 2x + 3y + xy.
+    fn plane(xs: &[f64], ys: &[f64]) -> Vec<Vec<f64>> {
+        xs.iter().map(|x| ys.iter().map(|y| 1.0 + 2.0 * x + 3.0 * y + x * y).collect()).collect()
+    }
+
+    #[test]
+    fn bilinear_off_the_grid_and_in_the_last_interval() {
+        let xs = [1.0, 2.0, 4.0];
+        let ys = [10.0, 20.0, 40.0];
+        let table = plane(&xs, &ys);
+        // Bilinear is exact on a surface linear in each axis
+        for (x, y) in [(1.5, 15.0), (3.0, 30.0), (3.5, 12.0), (1.2, 35.0), (4.0, 40.0)] {
+            let value = bilinear(&xs, &ys, &table, x, y);
+            eprintln!("bilinear at ({x}, {y}) = {value}");
+            assert!((value - (1.0 + 2.0 * x + 3.0 * y + x * y)).abs() < 1e-9, "({x}, {y}): {value}");
+        }
+        // Extrapolated from the end intervals
+        assert!((bilinear(&xs, &ys, &table, 5.0, 50.0) - (1.0 + 10.0 + 150.0 + 250.0)).abs() < 1e-9);
+        // A hand value on a curved table in the last interval of both axes
+        let curved = vec![vec![0.0, 1.0, 5.0], vec![2.0, 3.0, 11.0], vec![4.0, 9.0, 30.0]];
+        // At (3, 30): along x halfway from row 1 to 2, along y halfway from 20 to 40
+        let hand = 0.5 * (0.5 * (3.0 + 11.0) + 0.5 * (9.0 + 30.0));
+        assert!((bilinear(&xs, &ys, &curved, 3.0, 30.0) - hand).abs() < 1e-12);
+    }
+
+    #[test]
+    fn split_just_past_the_bound() {
+        // Straight values need nothing
+        assert!(intervals_to_split(&[1.0, 2.0, 3.0, 4.0], &[10.0, 20.0, 30.0, 40.0]).is_empty());
+        // 100 + c x^2 on unit intervals: curvature 2c, so c/4 off at each middle.
+        // The first interval's middle is 100 + c/2, so it splits once
+        // c/4 > 0.025 (100 + c/2), that is c > 10.526; the second's bound is higher
+        let values = |c: f64| [100.0, 100.0 + c, 100.0 + 4.0 * c];
+        let axis = [0.0, 1.0, 2.0];
+        assert!(intervals_to_split(&axis, &values(10.5)).is_empty());
+        assert_eq!(intervals_to_split(&axis, &values(10.55)), vec![0]);
+        // Small values: 1 ps is the bound
+        let small = [1.0, 1.0 + 3.9, 1.0 + 4.0 * 3.9];
+        assert!(intervals_to_split(&axis, &small).is_empty());
+        let small = [1.0, 1.0 + 4.1, 1.0 + 4.0 * 4.1];
+        assert_eq!(intervals_to_split(&axis, &small), vec![0, 1]);
+    }
+
+    #[test]
+    fn refinement_splits_only_the_curved_axis() {
+        let grid = Grid { slews_ps: vec![5.0, 10.0, 20.0, 40.0], loads_ff: vec![1.0, 2.0, 4.0] };
+        // Curved in slew near the top, straight in load
+        let table: Vec<Vec<f64>> =
+            grid.slews_ps.iter().map(|s| grid.loads_ff.iter().map(|l| 10.0 + 0.05 * s * s + 5.0 * l).collect()).collect();
+        let (slews, loads) = refine(&grid, &[&table]);
+        eprintln!("added slews {slews:?}, loads {loads:?}");
+        // Curvature 0.1 everywhere: 0.31 ps off over 5 to 10, 1.25 ps over 10 to 20
+        // (bound 1 ps) and 5 ps over 20 to 40 (bound 1.5 to 2 ps)
+        assert!(loads.is_empty());
+        assert_eq!(slews, vec![15.0, 30.0]);
+        assert_eq!(merged(&grid.slews_ps, &slews), vec![5.0, 10.0, 15.0, 20.0, 30.0, 40.0]);
+    }
+
+    #[test]
+    fn timeline_orders_edges_and_marks() {
+        let thresholds = Thresholds::kit_like();
+        let timeline = ArcTimeline::new(&thresholds, 20.0, 30.0, 80.0);
+        eprintln!("{timeline:?}");
+        // 20 ps between 10 and 90 % is a 25 ps ramp; settle 4 x 80 + 20 ps
+        assert!((timeline.rise_end - timeline.rise_start - 25e-12).abs() < 1e-18);
+        assert!((timeline.check_first - timeline.rise_end - 340e-12).abs() < 1e-18);
+        assert!(timeline.fall_start > timeline.check_first && timeline.fall_end > timeline.fall_start);
+        assert!(timeline.stop > timeline.check_last);
+        assert!((timeline.step - 2e-12).abs() < 1e-18);
+    }
+
+    #[test]
+    fn grid_limits() {
+        let good = Grid { slews_ps: vec![5.0, 10.0], loads_ff: vec![0.36, 0.72] };
+        good.check().unwrap();
+        for bad in [
+            Grid { slews_ps: vec![5.0], loads_ff: vec![0.36, 0.72] },
+            Grid { slews_ps: vec![10.0, 5.0], loads_ff: vec![0.36, 0.72] },
+            Grid { slews_ps: vec![5.0, 10.0], loads_ff: vec![0.0, 0.72] },
+            Grid { slews_ps: vec![5.0, 10.0], loads_ff: vec![0.36, f64::NAN] },
+        ] {
+            assert!(bad.check().is_err(), "{bad:?}");
+        }
+    }
+}
