@@ -1,5 +1,6 @@
 // Measurements
 
+pub mod arcs;
 pub mod cap;
 pub mod card;
 pub mod sense;
