@@ -290,9 +290,9 @@ pub fn characterise(config: &Config, selection: &Selection, command: &str) -> Re
                 Ok(pins) => {
                     let added: Vec<String> = pins
                         .iter()
-                        .map(|(pin, tables)| {
+                        .map(|(arcs, tables)| {
                             let table = &tables[0];
-                            format!("{pin} +{}x{}", table.added_slews_ps.len(), table.added_loads_ff.len())
+                            format!("{} +{}x{}", arcs.pin, table.added_slews_ps.len(), table.added_loads_ff.len())
                         })
                         .collect();
                     eprintln!("tables: {flavour} {corner}: {} points added (slews x loads): {}", cell.cell, added.join(", "));

@@ -11,7 +11,8 @@ use crate::kit::{KitFiles, cell_name};
 use crate::measure::characterise::Selection;
 use crate::liberty::timing::{TimingLibrary, Variable};
 use crate::liberty::writer::format_number;
-use crate::measure::cap::{Edge, State, fill_template, states};
+use crate::measure::arcs::{ArcGroup, PinArcs, arcs_of_pin};
+use crate::measure::cap::{Edge, fill_template};
 use crate::measure::edges::{Probe, Thresholds, push_unique};
 use crate::spice::pool::Pool;
 use crate::spice::{DeckJob, Point, PointError, PointResult};
@@ -216,8 +217,7 @@ pub struct ArcSetup<'a> {
 pub struct ArcCase<'a> {
     pub entry: &'a CellEntry,
     pub prepared: &'a PreparedCell,
-    pub pin: String,
-    pub state: State,
+    pub group: ArcGroup,
 }
 
 /// Node name of a port.
@@ -228,22 +228,22 @@ fn net(port: &str) -> String {
 impl ArcCase<'_> {
     /// Job name: cell, pin and side state.
     pub fn name(&self) -> String {
-        format!("{}/{}/{}", self.prepared.name, self.pin, self.state.label().replace(' ', ","))
+        format!("{}/{}/{}", self.prepared.name, self.group.pin, self.group.state.label().replace(' ', ","))
     }
 
     /// The output edge that follows an input edge: the same edge where the
     /// output is high with the pin high.
     pub fn output_edge(&self, input: Edge) -> Edge {
-        if self.state.output_high_pin { input } else { input.opposite() }
+        if self.group.state.output_high_pin { input } else { input.opposite() }
     }
 
     /// The input edge that makes an output edge.
     pub fn input_edge(&self, output: Edge) -> Edge {
-        if self.state.output_high_pin { output } else { output.opposite() }
+        if self.group.state.output_high_pin { output } else { output.opposite() }
     }
 
     fn probes(&self) -> [(Probe, Probe); 2] {
-        let pin = net(&self.pin);
+        let pin = net(&self.group.pin);
         let output = net(&self.entry.output);
         Edge::BOTH.map(|input| {
             let output_edge = self.output_edge(input);
@@ -289,6 +289,7 @@ impl ArcCase<'_> {
 
         // Fill the template
         let side_sources = self
+            .group
             .state
             .side
             .iter()
@@ -299,13 +300,13 @@ impl ArcCase<'_> {
             format!("x1 {} {}", prepared.ports.iter().map(|port| net(port)).collect::<Vec<_>>().join(" "), prepared.name);
         let fields = [
             ("cell", prepared.name.clone()),
-            ("pin", self.pin.clone()),
-            ("state", self.state.label()),
+            ("pin", self.group.pin.clone()),
+            ("state", self.group.state.label()),
             ("netlist", prepared.path.display().to_string()),
             ("model_card", setup.kit.model_card.display().to_string()),
             ("vdd", format!("{vdd}")),
             ("temperature", format!("{}", setup.corner.temperature)),
-            ("pin_net", net(&self.pin)),
+            ("pin_net", net(&self.group.pin)),
             ("side_sources", side_sources),
             ("instance", instance),
             ("output_net", net(&entry.output)),
@@ -341,7 +342,7 @@ impl ArcCase<'_> {
         // Settle test at both marks
         let peak = measure("idd_max")?.abs().max(measure("idd_min")?.abs());
         for (mark, input) in [("first", Edge::Rise), ("last", Edge::Fall)] {
-            let level = if (input == Edge::Rise) == self.state.output_high_pin { vdd } else { 0.0 };
+            let level = if (input == Edge::Rise) == self.group.state.output_high_pin { vdd } else { 0.0 };
             let output = measure(&format!("vout_{mark}"))?;
             if (output - level).abs() > SETTLE_OUTPUT * vdd {
                 bail!("output {} at {output:.4} V before the {mark} mark's edge, not within 1 % of {level} V: not settled", self.entry.output);
@@ -467,6 +468,7 @@ fn merged(axis: &[f64], added: &[f64]) -> Vec<f64> {
 #[derive(Debug, Clone, PartialEq)]
 pub struct ArcTable {
     pub name: String,
+    pub group: ArcGroup,
     pub grid: Grid,
     /// Per output edge, `[slew][load]`, in ps.
     pub delay_ps: PerEdge<Vec<Vec<f64>>>,
@@ -480,10 +482,12 @@ pub struct ArcTable {
 
 impl ArcTable {
     /// Builds the tables over a grid from measured points keyed by (slew, load).
-    fn from_points(name: &str, grid: &Grid, kit: &Grid, points: &BTreeMap<(u64, u64), MeasuredPoint>) -> Result<ArcTable> {
+    fn from_points(arc: &ArcCase, grid: &Grid, kit: &Grid, points: &BTreeMap<(u64, u64), MeasuredPoint>) -> Result<ArcTable> {
+        let name = &arc.name();
         let shape = || vec![vec![0.0; grid.loads_ff.len()]; grid.slews_ps.len()];
         let mut table = ArcTable {
             name: name.to_string(),
+            group: arc.group.clone(),
             grid: grid.clone(),
             delay_ps: PerEdge { rise: shape(), fall: shape() },
             slew_ps: PerEdge { rise: shape(), fall: shape() },
@@ -689,7 +693,7 @@ pub fn measure_tables(pool: &Pool, pins: &[PinCases]) -> Vec<PinTables> {
             let grid = grids[pin_index].clone();
             let mut tables = Vec::new();
             for case in 0..pin.cases.len() {
-                match ArcTable::from_points(&pin.cases[case].name(), &grid, &pin.kit_grid, &measured[pin_index][case]) {
+                match ArcTable::from_points(&pin.cases[case], &grid, &pin.kit_grid, &measured[pin_index][case]) {
                     Ok(table) => tables.push(table),
                     Err(error) => failed[pin_index] = Some(format!("{error:#}")),
                 }
@@ -718,7 +722,7 @@ pub fn measure_tables(pool: &Pool, pins: &[PinCases]) -> Vec<PinTables> {
                 .iter()
                 .enumerate()
                 .map(|(case, arc)| {
-                    ArcTable::from_points(&arc.name(), &grids[pin_index], &pin.kit_grid, &measured[pin_index][case])
+                    ArcTable::from_points(arc, &grids[pin_index], &pin.kit_grid, &measured[pin_index][case])
                         .map_err(|error| format!("{error:#}"))
                 })
                 .collect()
@@ -786,8 +790,8 @@ pub struct CellTables {
     pub corner: String,
     /// Kit name.
     pub cell: String,
-    /// Per input pin in catalogue order: the pin and one table per switching state.
-    pub pins: std::result::Result<Vec<(String, Vec<ArcTable>)>, String>,
+    /// Per input pin in catalogue order: its arcs, and one table per arc in their order.
+    pub pins: std::result::Result<Vec<(PinArcs, Vec<ArcTable>)>, String>,
 }
 
 /// What one flavour and corner needs to plan its runs.
@@ -851,13 +855,11 @@ pub fn measure(config: &Config, selection: &Selection, pool: &Pool) -> Result<Ve
     for (kit, setup) in kits.iter().zip(&setups) {
         for (cell, (entry, prepared, grids)) in kit.cells.iter().enumerate() {
             for (pin, grid) in grids {
-                let cases: Vec<ArcCase> = states(entry, pin)?
-                    .into_iter()
-                    .filter(State::switches)
-                    .map(|state| ArcCase { entry, prepared, pin: pin.clone(), state })
-                    .collect();
+                let arcs = arcs_of_pin(entry, pin)?;
+                let cases: Vec<ArcCase> =
+                    arcs.groups.iter().map(|group| ArcCase { entry, prepared, group: group.clone() }).collect();
                 pins.push(PinCases { setup, cases, kit_grid: grid.clone() });
-                owners.push((kit, cell, pin.clone()));
+                owners.push((kit, cell, arcs));
             }
         }
     }
@@ -901,7 +903,8 @@ pub fn arcs_report(cells: &[&CellTables]) -> String {
                 continue;
             }
         };
-        for (pin, tables) in pins {
+        for (arcs, tables) in pins {
+            let pin = &arcs.pin;
             for table in tables {
                 let state = table.name.rsplit('/').next().unwrap_or("-");
                 for edge in Edge::BOTH {
