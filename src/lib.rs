@@ -4,6 +4,7 @@ pub mod build_lock;
 pub mod check;
 pub mod config;
 pub mod digest;
+pub mod edge;
 pub mod files;
 pub mod guard;
 pub mod kit;

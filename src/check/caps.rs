@@ -6,10 +6,10 @@ use anyhow::{Result, anyhow, bail};
 
 use super::direct::DirectSet;
 use super::{CellPins, CheckContext, Log, bound_ff};
+use crate::edge::Edge;
+use crate::kit::capacitance_reports::{PinFigures, StateValue, read_pins, read_states};
 use crate::liberty::library::{Direction, Library};
-use crate::measure::cap::Edge;
-use crate::measure::figures::{PinFigures, StateValue, split};
-use crate::measure::report::{read_pins, read_states};
+use crate::measure::figures::split;
 
 /// One written value against its direct value, in fF.
 #[derive(Debug, Clone, PartialEq)]
@@ -386,9 +386,9 @@ pub fn caps_rerun(context: &CheckContext, sets: &[DirectSet], log: &mut Log) -> 
 /// How C_gate's output was held, in a word.
 fn held_by(figures: &PinFigures) -> &'static str {
     match figures.gate.output {
-        crate::measure::figures::Output::HeldBySide => "side input",
-        crate::measure::figures::Output::HeldBySource => "source",
-        crate::measure::figures::Output::Switch => "not held",
+        crate::kit::capacitance_reports::Output::HeldBySide => "side input",
+        crate::kit::capacitance_reports::Output::HeldBySource => "source",
+        crate::kit::capacitance_reports::Output::Switch => "not held",
     }
 }
 
@@ -458,7 +458,7 @@ pub fn miller_rerun(context: &CheckContext, sets: &[DirectSet], log: &mut Log) -
 mod tests {
     use super::*;
     use crate::liberty::parser;
-    use crate::measure::figures::{Output, Pick};
+    use crate::kit::capacitance_reports::{Output, Pick};
 
     fn compared(written_ff: f64, direct_ff: f64) -> Compared {
         Compared {
@@ -778,7 +778,7 @@ mod tests {
 
     #[test]
     fn checks_on_written_files() {
-        use crate::measure::report::{write_pins, write_states};
+        use crate::kit::capacitance_reports::{write_pins, write_states};
         let config = crate::config::Config::load(None).unwrap();
         let folder = tempfile::tempdir().unwrap();
         let plan = |_: &str, _: &str| -> Result<crate::measure::plan::Plan> { bail!("no plan in this test") };

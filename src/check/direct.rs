@@ -10,7 +10,7 @@ use rayon::prelude::*;
 
 use super::{CellPins, CheckContext};
 use crate::digest::sha256_hex;
-use crate::measure::figures::StateValue;
+use crate::kit::capacitance_reports::StateValue;
 use crate::measure::plan::{Plan, PlannedJob};
 use crate::spice::batch::{deck_with_measures, run_batch};
 
@@ -170,8 +170,9 @@ mod tests {
     use crate::kit::KitFiles;
     use crate::kit::header::KitLibrary;
     use crate::kit::netlist::prepare_cells;
-    use crate::measure::cap::{Edge, Mode};
-    use crate::measure::figures::Output;
+    use crate::edge::Edge;
+    use crate::kit::capacitance_reports::Output;
+    use crate::measure::cap::Mode;
     use crate::measure::plan::plan;
     use crate::spice::bound::transient;
 

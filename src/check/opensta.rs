@@ -10,10 +10,11 @@ use std::process::{Command, Stdio};
 use anyhow::{Context, Result, anyhow, bail};
 
 use super::{CheckContext, Log, write_report};
-use crate::config::{Config, Corner, Flavour};
-use crate::kit::header::KitLibrary;
+use crate::config::{Config, Flavour};
+use crate::edge::{Edge, PerEdge};
+use crate::kit::header::kit_liberty_files;
 use crate::liberty::library::parse_number;
-use crate::sta::{Design, Edge, LoadModel, PerEdge, Timing};
+use crate::sta::{Design, LoadModel, Timing};
 
 /// Largest share of OpenSTA's value that the calculator may differ by; half a
 /// unit of OpenSTA's last printed digit is allowed on top for rounding.
@@ -469,20 +470,6 @@ pub fn compare(opensta: &[StaPin], timing: &Timing, origin: &str) -> Comparison 
         }
     }
     comparison
-}
-
-/// The kit's Liberty files of one flavour and corner that hold the given cells, sorted.
-pub fn kit_liberty_files(
-    config: &Config,
-    flavour: &Flavour,
-    corner: &Corner,
-    cells: &[String],
-) -> Result<Vec<PathBuf>> {
-    let kit = KitLibrary::load(&config.kit.liberty, &flavour.vt, &corner.process, cells)?;
-    let mut files: Vec<PathBuf> = kit.cells.iter().map(|kept| kept.source.clone()).collect();
-    files.sort();
-    files.dedup();
-    Ok(files)
 }
 
 /// Byte offsets at which `suffix` ends a cell name: not followed by a name character.

@@ -4,12 +4,14 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{Context, Result, bail};
 
-use super::opensta::{OpenstaCase, chain_cases_in, flavour_netlist, kit_liberty_files};
+use super::opensta::{OpenstaCase, chain_cases_in, flavour_netlist};
 use super::{CheckContext, Log};
 use crate::config::Flavour;
+use crate::edge::Edge;
+use crate::kit::header::kit_liberty_files;
 use crate::measure::characterise::pins_report_path;
 use crate::sta::verilog::read_verilog;
-use crate::sta::{Design, Edge, LoadModel, Timing};
+use crate::sta::{Design, LoadModel, Timing};
 
 /// Largest share of the ngspice figure that the calculator may differ by
 /// under the gated model.

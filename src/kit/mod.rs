@@ -1,9 +1,13 @@
 // Kit files and cell preparation
 
+pub mod capacitance_reports;
 pub mod header;
 pub mod lef;
 pub mod netlist;
+pub mod polarity;
 pub mod stages;
+pub mod states;
+pub mod thresholds;
 
 use std::path::PathBuf;
 

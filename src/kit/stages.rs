@@ -6,8 +6,8 @@ use std::fmt;
 use anyhow::{Context, Result, bail};
 
 use crate::kit::netlist::PreparedCell;
+use crate::kit::polarity::Polarity;
 use crate::logic::Expression;
-use crate::measure::card::Polarity;
 
 /// How an arc's input pin reaches the transistors that switch the output.
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash)]
@@ -495,8 +495,8 @@ mod tests {
     use super::*;
     use crate::config::Config;
     use crate::kit::netlist::prepare_cells;
+    use crate::kit::states::{State, states};
     use crate::kit::{KitFiles, cell_name};
-    use crate::measure::cap::{State, states};
 
     const INVERTER: &str = "\
 * inverter

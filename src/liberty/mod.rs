@@ -1,5 +1,6 @@
 // Liberty reading and writing
 
+pub mod header;
 pub mod library;
 pub mod parser;
 pub mod timing;

@@ -5,7 +5,7 @@ use std::path::Path;
 
 use anyhow::{Context, Result, bail};
 
-use crate::kit::header::Header;
+use crate::liberty::header::Header;
 use crate::logic::Expression;
 
 /// A library of cells with measured pin capacitances.

@@ -1,56 +1,19 @@
 // Pin capacitance by charge
 
 use std::collections::BTreeMap;
-use std::fmt;
 
-use anyhow::{Context, Result, anyhow, bail};
+use anyhow::{Result, anyhow, bail};
 
 use crate::config::{CapacitanceSettings, CellEntry, Corner};
+use crate::edge::Edge;
 use crate::kit::KitFiles;
 use crate::kit::netlist::PreparedCell;
-use crate::logic::{Expression, assignments};
+use crate::kit::states::states;
+use crate::spice::template::fill_template;
 use crate::spice::{DeckJob, Point};
 
 /// The deck template behind every capacitance point.
 pub const TEMPLATE: &str = include_str!("../../decks/pin_cap.sp");
-
-#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash)]
-pub enum Edge {
-    Rise,
-    Fall,
-}
-
-impl Edge {
-    pub const BOTH: [Edge; 2] = [Edge::Rise, Edge::Fall];
-
-    pub fn name(self) -> &'static str {
-        match self {
-            Edge::Rise => "rise",
-            Edge::Fall => "fall",
-        }
-    }
-
-    pub fn opposite(self) -> Edge {
-        match self {
-            Edge::Rise => Edge::Fall,
-            Edge::Fall => Edge::Rise,
-        }
-    }
-
-    pub fn parse(text: &str) -> Result<Edge> {
-        match text {
-            "rise" => Ok(Edge::Rise),
-            "fall" => Ok(Edge::Fall),
-            _ => bail!("unknown edge '{text}'"),
-        }
-    }
-}
-
-impl fmt::Display for Edge {
-    fn fmt(&self, formatter: &mut fmt::Formatter<'_>) -> fmt::Result {
-        formatter.write_str(self.name())
-    }
-}
 
 /// How the output is treated while the pin switches.
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
@@ -68,55 +31,6 @@ impl Mode {
             Mode::SourceHold => "source-hold",
         }
     }
-}
-
-/// One assignment of the side inputs, with the output it gives at each pin level.
-#[derive(Debug, Clone, PartialEq)]
-pub struct State {
-    pub side: Vec<(String, bool)>,
-    pub output_low_pin: bool,
-    pub output_high_pin: bool,
-}
-
-impl State {
-    pub fn switches(&self) -> bool {
-        self.output_low_pin != self.output_high_pin
-    }
-
-    /// Side levels as "B=1 C=0", or "-" for a one-input cell.
-    pub fn label(&self) -> String {
-        if self.side.is_empty() {
-            return "-".to_string();
-        }
-        self.side
-            .iter()
-            .map(|(name, level)| format!("{name}={}", u8::from(*level)))
-            .collect::<Vec<_>>()
-            .join(" ")
-    }
-}
-
-/// Every side state of one pin, in the catalogue's input order.
-pub fn states(cell: &CellEntry, pin: &str) -> Result<Vec<State>> {
-    if !cell.inputs.iter().any(|input| input == pin) {
-        bail!("cell {} has no input {pin}", cell.name);
-    }
-    let function = Expression::parse(&cell.function)
-        .with_context(|| format!("function of cell {}", cell.name))?;
-    let side_inputs: Vec<String> =
-        cell.inputs.iter().filter(|input| *input != pin).cloned().collect();
-
-    let mut result = Vec::new();
-    for assignment in assignments(&side_inputs) {
-        let mut values = assignment.clone();
-        values.insert(pin.to_string(), false);
-        let output_low_pin = function.evaluate(&values)?;
-        values.insert(pin.to_string(), true);
-        let output_high_pin = function.evaluate(&values)?;
-        let side = side_inputs.iter().map(|name| (name.clone(), assignment[name])).collect();
-        result.push(State { side, output_low_pin, output_high_pin });
-    }
-    Ok(result)
 }
 
 /// Times of one capacitance run, in seconds.
@@ -324,21 +238,6 @@ pub fn pin_job(
     })
 }
 
-/// Puts each `{{key}}` field's value into a template; a field left open is an error
-/// that quotes up to 30 characters from it.
-pub(crate) fn fill_template(template: &str, fields: &[(&str, String)]) -> Result<String> {
-    let mut text = template.to_string();
-    for (key, value) in fields {
-        text = text.replace(&format!("{{{{{key}}}}}"), value);
-    }
-    // Quote 30 characters, not bytes: a path may hold multibyte characters
-    if let Some(start) = text.find("{{") {
-        let quote: String = text[start..].chars().take(30).collect();
-        bail!("deck template leaves a field open: {quote}");
-    }
-    Ok(text)
-}
-
 /// Capacitance of one edge from a run's measures, in fF.
 ///
 /// Gate leakage is taken out as a baseline: the current before the edge up to the
@@ -406,35 +305,6 @@ mod tests {
     }
 
     #[test]
-    fn nand3_states() {
-        let config = Config::load(None).unwrap();
-        let cell = config.cell("NAND3xp33").unwrap();
-        let all = states(cell, "A").unwrap();
-        assert_eq!(all.len(), 4);
-        let switching: Vec<String> =
-            all.iter().filter(|state| state.switches()).map(State::label).collect();
-        assert_eq!(switching, ["B=1 C=1"]);
-        assert_eq!(all[0].label(), "B=0 C=0");
-        assert!(all[0].output_low_pin && all[0].output_high_pin);
-    }
-
-    #[test]
-    fn xnor2_always_switches() {
-        let config = Config::load(None).unwrap();
-        let cell = config.cell("XNOR2xp5").unwrap();
-        let all = states(cell, "B").unwrap();
-        assert!(all.iter().all(State::switches));
-        // XNOR with A=0: B rising takes Y from 1 to 0
-        assert!(all[0].output_low_pin && !all[0].output_high_pin);
-    }
-
-    #[test]
-    fn unknown_pin_fails() {
-        let config = Config::load(None).unwrap();
-        assert!(states(config.cell("INVx1").unwrap(), "Z").is_err());
-    }
-
-    #[test]
     fn timeline_layout() {
         let timeline = Timeline::new(&settings(), 12.5);
         assert!((timeline.rise_end - 32.5e-12).abs() < 1e-18);
@@ -467,30 +337,6 @@ mod tests {
         assert!((timeline.hold_move_start - 186.5e-12).abs() < 1e-18, "{}", timeline.hold_move_start);
         assert!((timeline.hold_move_end - 190.5e-12).abs() < 1e-18, "{}", timeline.hold_move_end);
         assert!(timeline.hold_move_end < fall_window_start);
-    }
-
-    #[test]
-    fn open_field_is_quoted() {
-        let fields = [("cell", "INVx1".to_string())];
-        assert_eq!(fill_template("x1 {{cell}}", &fields).unwrap(), "x1 INVx1");
-
-        // Open field in the last characters
-        let error = fill_template("x {{cell}} {{unknown}}", &fields).unwrap_err();
-        println!("open field at the end: {error}");
-        assert!(error.to_string().contains("{{unknown}}"), "{error}");
-
-        // Open field far from the end: the quote stops after 30 characters
-        let template = format!("x {{{{unknown}}}} {}", "y".repeat(40));
-        let error = fill_template(&template, &fields).unwrap_err();
-        println!("open field far from the end: {error}");
-        let message = error.to_string();
-        assert!(message.ends_with(&format!("{{{{unknown}}}} {}", "y".repeat(18))), "{message}");
-
-        // Multibyte characters after the field: cut on a character
-        let template = format!("x {{{{unknown}}}} /tmp/{}", "\u{e9}".repeat(40));
-        let error = fill_template(&template, &fields).unwrap_err();
-        println!("open field before multibyte characters: {error}");
-        assert!(error.to_string().ends_with(&format!("/tmp/{}", "\u{e9}".repeat(13))), "{error}");
     }
 
     fn run_values(edge: Edge, charge: f64, before: f64, after: f64, output: f64) -> BTreeMap<String, f64> {

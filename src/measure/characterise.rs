@@ -5,16 +5,17 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{Context, Result, bail};
 
-use super::figures::{PinFigures, StateValue, split};
+use super::figures::split;
 use super::plan::{Plan, plan};
-use super::report;
 use crate::config::{CellEntry, Config};
-use crate::kit::header::{Header, KitLibrary};
+use crate::edge::Edge;
+use crate::kit::capacitance_reports::{self, PinFigures, StateValue};
+use crate::kit::header::KitLibrary;
 use crate::kit::lef::Lef;
 use crate::kit::netlist::prepare_cells;
 use crate::kit::{KitFiles, cell_name};
+use crate::liberty::header::Header;
 use crate::liberty::writer::{InputPin, OutputPin, PinCell, PinLibrary};
-use crate::measure::cap::Edge;
 use crate::spice::cache::Cache;
 use crate::spice::pool::{Pool, PoolOptions};
 
@@ -259,8 +260,8 @@ pub fn characterise(config: &Config, selection: &Selection, command: &str) -> Re
         let outcomes: Vec<_> = results.by_ref().take(item.plan.jobs.len()).collect();
         let characterised = collect(&item.plan, &outcomes);
         let (flavour, corner) = (&item.plan.flavour, &item.plan.corner);
-        report::write_states(&states_report_path(&selection.build, flavour, corner), &characterised.rows)?;
-        report::write_pins(&pins_report_path(&selection.build, flavour, corner), &characterised.figures)?;
+        capacitance_reports::write_states(&states_report_path(&selection.build, flavour, corner), &characterised.rows)?;
+        capacitance_reports::write_pins(&pins_report_path(&selection.build, flavour, corner), &characterised.figures)?;
         let library = pin_library(config, item, &characterised, command)?;
         let path = library_path(&selection.build, flavour, corner);
         if let Some(folder) = path.parent() {

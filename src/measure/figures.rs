@@ -2,72 +2,7 @@
 
 use anyhow::{Result, bail};
 
-use super::cap::Edge;
-
-/// What held the output while the pin switched, if anything.
-#[derive(Debug, Clone, Copy, PartialEq, Eq)]
-pub enum Output {
-    Switch,
-    HeldBySide,
-    HeldBySource,
-}
-
-impl Output {
-    pub fn name(self) -> &'static str {
-        match self {
-            Output::Switch => "switch",
-            Output::HeldBySide => "held-by-side",
-            Output::HeldBySource => "held-by-source",
-        }
-    }
-
-    pub fn parse(text: &str) -> Result<Output> {
-        match text {
-            "switch" => Ok(Output::Switch),
-            "held-by-side" => Ok(Output::HeldBySide),
-            "held-by-source" => Ok(Output::HeldBySource),
-            _ => bail!("unknown output treatment '{text}'"),
-        }
-    }
-}
-
-/// One measured value: a pin, an input edge and a side state.
-#[derive(Debug, Clone, PartialEq)]
-pub struct StateValue {
-    pub cell: String,
-    pub pin: String,
-    pub edge: Edge,
-    pub state: String,
-    pub output: Output,
-    pub value_ff: f64,
-    pub hash: String,
-}
-
-/// A chosen value and the row that gave it.
-#[derive(Debug, Clone, PartialEq)]
-pub struct Pick {
-    pub value_ff: f64,
-    pub state: String,
-    pub output: Output,
-}
-
-impl Pick {
-    fn of(row: &StateValue) -> Pick {
-        Pick { value_ff: row.value_ff, state: row.state.clone(), output: row.output }
-    }
-}
-
-/// The figures of one pin and input edge.
-#[derive(Debug, Clone, PartialEq)]
-pub struct PinFigures {
-    pub cell: String,
-    pub pin: String,
-    pub edge: Edge,
-    pub switch: Pick,
-    pub gate: Pick,
-    pub miller_ff: f64,
-    pub low: Pick,
-}
+use crate::kit::capacitance_reports::{Output, Pick, PinFigures, StateValue};
 
 /// C_miller below this fails the pin: the states were labelled wrong.
 pub const MILLER_FLOOR_FF: f64 = -0.02;
@@ -131,6 +66,7 @@ pub fn split(rows: &[&StateValue]) -> Result<PinFigures> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::edge::Edge;
 
     fn row(state: &str, output: Output, value_ff: f64) -> StateValue {
         StateValue {

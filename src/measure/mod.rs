@@ -3,9 +3,7 @@
 pub mod cap;
 pub mod card;
 pub mod sense;
-pub mod edges;
 pub mod figures;
-pub mod report;
 pub mod plan;
 pub mod bench;
 pub mod characterise;

@@ -4,11 +4,13 @@ use std::collections::BTreeMap;
 
 use anyhow::{Context, Result, bail};
 
-use super::cap::{self, Edge, Mode, Setup, State, Timeline};
-use super::figures::{Output, StateValue};
+use super::cap::{self, Mode, Setup, Timeline};
 use crate::config::{CapacitanceSettings, CellEntry, Corner};
+use crate::edge::Edge;
 use crate::kit::KitFiles;
+use crate::kit::capacitance_reports::{Output, StateValue};
 use crate::kit::netlist::PreparedCell;
+use crate::kit::states::{self, State};
 use crate::spice::DeckJob;
 
 /// One deck job with the cell, pin and states behind its points.
@@ -49,7 +51,7 @@ pub fn plan(
         for pin in &entry.inputs {
             for mode in [Mode::Free, Mode::SourceHold] {
                 let job = cap::pin_job(&setup, entry, prepared, pin, mode)?;
-                let states: Vec<State> = cap::states(entry, pin)?
+                let states: Vec<State> = states::states(entry, pin)?
                     .into_iter()
                     .filter(|state| mode == Mode::Free || state.switches())
                     .collect();

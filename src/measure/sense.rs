@@ -7,10 +7,11 @@ use std::path::{Path, PathBuf};
 use anyhow::{Context, Result, anyhow, bail};
 
 use crate::config::{CellEntry, Config};
+use crate::edge::{Edge, PerEdge};
 use crate::kit::cell_name;
 use crate::kit::stages::{CellNetwork, StageClass};
+use crate::kit::states::{State, states};
 use crate::liberty::timing::{TimingLibrary, Variable};
-use crate::measure::cap::{State, states};
 use crate::logic::Expression;
 use crate::measure::card::write_shifted;
 use crate::spice::batch::deck_with_measures;
@@ -19,7 +20,7 @@ use crate::spice::pool::{Pool, PoolOptions};
 use crate::spice::DeckJob;
 use crate::sta::sdc::read_sdc;
 use crate::sta::verilog::read_verilog;
-use crate::sta::{Edge, PerEdge, Timing, time_read};
+use crate::sta::{Timing, time_read};
 use crate::transistor::run::{Layout, Planned, collect, plan};
 use crate::transistor::{KitCells, Setup, SpiceDesign};
 

@@ -14,8 +14,9 @@ use anyhow::{Context, Result, anyhow, bail};
 
 use crate::config::Config;
 use crate::kit::KitFiles;
-use crate::kit::header::{Header, KitLibrary};
+use crate::kit::header::KitLibrary;
 use crate::kit::netlist::prepare_cells;
+use crate::liberty::header::Header;
 
 /// Cell of the hand deck and the port order its X line assumes
 const CELL: &str = "NAND3xp33_ASAP7_75t_R";

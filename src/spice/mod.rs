@@ -4,9 +4,11 @@ pub mod batch;
 pub mod bench;
 pub mod bound;
 pub mod cache;
+pub mod edges;
 pub mod ffi;
 pub mod pool;
 pub mod session;
+pub mod template;
 
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::PathBuf;

@@ -5,9 +5,10 @@ use std::path::Path;
 
 use anyhow::{Context, Result, anyhow};
 
-use super::{Edge, LoadModel};
+use super::LoadModel;
+use crate::edge::Edge;
+use crate::kit::capacitance_reports::read_pins;
 use crate::liberty::timing::TimingCell;
-use crate::measure::report::read_pins;
 
 /// The capacitance that a receiving pin presents to an edge on its net, in fF.
 pub trait Loads {

@@ -3,21 +3,13 @@
 use std::collections::HashMap;
 use std::path::Path;
 
-use anyhow::{Context, Result, anyhow, bail};
+use anyhow::{Context, Result, anyhow};
 
 use super::loads::Loads;
-use super::sdc::Constraints;
-use super::timer::{Cut, Graph, Timed};
-use super::{Edge, PerEdge};
+use crate::edge::Edge;
+use crate::kit::capacitance_reports::read_pins;
+use crate::kit::thresholds::Thresholds;
 use crate::liberty::timing::TimingCell;
-pub use crate::measure::edges::Thresholds;
-use crate::measure::report::read_pins;
-
-/// Largest relative move of any net load that ends the iteration.
-pub const LOAD_TOLERANCE: f64 = 0.001;
-
-/// Most load iterations before a run fails.
-pub const MAX_ITERATIONS: usize = 20;
 
 /// C_gate and C_miller per cell, pin and edge, from ucslew's pins report.
 pub struct MillerCaps {
@@ -82,50 +74,10 @@ impl Thresholds {
     }
 }
 
-/// Times a graph under the miller model: loads and slews are iterated together
-/// until no net load moves by more than the tolerance. Returns the run and the
-/// iterations it took.
-pub fn time_miller(
-    graph: &Graph,
-    constraints: &Constraints,
-    caps: &MillerCaps,
-    thresholds: &Thresholds,
-    cut: Option<&Cut>,
-) -> Result<(Timed, usize)> {
-    let mut loads = graph.net_loads(constraints, caps)?;
-    let mut last_change = f64::INFINITY;
-    for iteration in 1..=MAX_ITERATIONS {
-        let timed = graph.time_with(constraints, &loads, cut)?;
-        let next = graph.miller_loads(constraints, &timed, &loads, caps, thresholds)?;
-        last_change = largest_change(&loads, &next);
-        loads = next;
-        if last_change < LOAD_TOLERANCE {
-            return Ok((graph.time_with(constraints, &loads, cut)?, iteration));
-        }
-    }
-    bail!(
-        "the miller loads moved by {:.3} % in the last of {MAX_ITERATIONS} iterations, more than {} %",
-        100.0 * last_change,
-        100.0 * LOAD_TOLERANCE
-    )
-}
-
-/// Largest relative move between two sets of net loads.
-pub fn largest_change(before: &[PerEdge<f64>], after: &[PerEdge<f64>]) -> f64 {
-    let mut largest: f64 = 0.0;
-    for (old, new) in before.iter().zip(after) {
-        for edge in Edge::BOTH {
-            let (old, new) = (old.get(edge), new.get(edge));
-            let change = if old == 0.0 { if new == 0.0 { 0.0 } else { f64::INFINITY } } else { ((new - old) / old).abs() };
-            largest = largest.max(change);
-        }
-    }
-    largest
-}
-
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::edge::PerEdge;
 
     #[test]
     fn share_by_hand() {
@@ -157,14 +109,5 @@ mod tests {
         assert!((thresholds.end_after_threshold_ps(12.0, Edge::Rise) - 6.0).abs() < 1e-12);
         assert!((thresholds.end_after_threshold_ps(12.0, Edge::Fall) - 6.0).abs() < 1e-12);
         assert!((thresholds.end_after_threshold_ps(24.0, Edge::Fall) - 12.0).abs() < 1e-12);
-    }
-
-    #[test]
-    fn largest_change_in_both_orders() {
-        let first = vec![PerEdge { rise: 1.0, fall: 2.0 }, PerEdge { rise: 4.0, fall: 1.0 }];
-        let second = vec![PerEdge { rise: 1.01, fall: 2.0 }, PerEdge { rise: 4.0, fall: 1.002 }];
-        assert!((largest_change(&first, &second) - 0.01).abs() < 1e-12);
-        let swapped = vec![PerEdge { rise: 1.002, fall: 2.0 }, PerEdge { rise: 4.04, fall: 1.0 }];
-        assert!((largest_change(&first, &swapped) - 0.01).abs() < 1e-12);
     }
 }

@@ -12,40 +12,16 @@ use std::path::PathBuf;
 
 use anyhow::{Result, bail};
 
-use crate::kit::header::Header;
+use crate::edge::{Edge, PerEdge};
+use crate::kit::thresholds::Thresholds;
+use crate::liberty::header::Header;
 use crate::liberty::timing::TimingLibrary;
 use loads::{LibertyLoads, Loads, ReportLoads};
-use miller::{MillerCaps, Thresholds};
+use miller::MillerCaps;
 pub use ring::RingTiming;
 use sdc::{Constraints, read_sdc};
-use timer::{Cut, Graph, Timed};
+use timer::{Cut, Graph, Timed, time_miller};
 use verilog::{Netlist, read_verilog};
-
-/// Signal edge at a pin: the measurement's edge type.
-pub use crate::measure::cap::Edge;
-
-/// A figure per edge.
-#[derive(Debug, Clone, Copy, PartialEq, Default)]
-pub struct PerEdge<T> {
-    pub rise: T,
-    pub fall: T,
-}
-
-impl<T: Copy> PerEdge<T> {
-    pub fn get(&self, edge: Edge) -> T {
-        match edge {
-            Edge::Rise => self.rise,
-            Edge::Fall => self.fall,
-        }
-    }
-
-    pub fn set(&mut self, edge: Edge, value: T) {
-        match edge {
-            Edge::Rise => self.rise = value,
-            Edge::Fall => self.fall = value,
-        }
-    }
-}
 
 /// Where a receiving pin's capacitance comes from.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -155,7 +131,7 @@ impl ReadDesign {
                 graph.time_with(&self.constraints, &net_loads, cut)
             }
             Receivers::Miller(caps, thresholds) => {
-                Ok(miller::time_miller(graph, &self.constraints, caps, thresholds, cut)?.0)
+                Ok(time_miller(graph, &self.constraints, caps, thresholds, cut)?.0)
             }
         }
     }

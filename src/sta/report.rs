@@ -3,7 +3,8 @@
 use std::fmt::Write;
 
 use super::timer::{PathPoint, Timed};
-use super::{Edge, Timing};
+use super::Timing;
+use crate::edge::Edge;
 
 /// A figure in ps or fF with four decimals, or "-" where there is none.
 fn figure(value: Option<f64>) -> String {

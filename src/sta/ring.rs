@@ -3,7 +3,8 @@
 use anyhow::{Result, anyhow, bail};
 
 use super::timer::{Cut, Graph, Timed};
-use super::{Edge, EdgeTiming, PerEdge};
+use super::EdgeTiming;
+use crate::edge::{Edge, PerEdge};
 
 /// Largest slew move in a lap that ends the iteration, in ps.
 pub const SLEW_TOLERANCE_PS: f64 = 0.001;

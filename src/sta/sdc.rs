@@ -17,7 +17,7 @@ use std::path::Path;
 use anyhow::{Context, Result, bail};
 
 use super::verilog::{Netlist, Port};
-use super::{Edge, PerEdge};
+use crate::edge::{Edge, PerEdge};
 use crate::liberty::library::parse_number;
 
 /// Port constraints in the library's units (ps and fF for the ASAP7 kit).

@@ -5,13 +5,21 @@ use std::collections::{BTreeMap, HashMap};
 use anyhow::{Context, Result, anyhow, bail};
 
 use super::loads::Loads;
-use super::miller::{MillerCaps, Thresholds};
+use super::miller::MillerCaps;
 use super::sdc::Constraints;
 use super::verilog::{Connection, Netlist, PortDirection};
-use super::{Edge, EdgeTiming, PerEdge, PinTiming, Timing};
+use super::{EdgeTiming, PinTiming, Timing};
+use crate::edge::{Edge, PerEdge};
+use crate::kit::thresholds::Thresholds;
 use crate::liberty::library::Direction;
 use crate::liberty::timing::{Table, TimingArc, TimingCell, TimingLibrary, TimingSense};
 use crate::logic::{Expression, assignments};
+
+/// Largest relative move of any net load that ends the iteration.
+pub const LOAD_TOLERANCE: f64 = 0.001;
+
+/// Most load iterations before a run fails.
+pub const MAX_ITERATIONS: usize = 20;
 
 /// What a pin of the graph is.
 #[derive(Debug, Clone, PartialEq)]
@@ -995,6 +1003,47 @@ impl Timed {
     }
 }
 
+/// Times a graph under the miller model: loads and slews are iterated together
+/// until no net load moves by more than the tolerance. Returns the run and the
+/// iterations it took.
+pub fn time_miller(
+    graph: &Graph,
+    constraints: &Constraints,
+    caps: &MillerCaps,
+    thresholds: &Thresholds,
+    cut: Option<&Cut>,
+) -> Result<(Timed, usize)> {
+    let mut loads = graph.net_loads(constraints, caps)?;
+    let mut last_change = f64::INFINITY;
+    for iteration in 1..=MAX_ITERATIONS {
+        let timed = graph.time_with(constraints, &loads, cut)?;
+        let next = graph.miller_loads(constraints, &timed, &loads, caps, thresholds)?;
+        last_change = largest_change(&loads, &next);
+        loads = next;
+        if last_change < LOAD_TOLERANCE {
+            return Ok((graph.time_with(constraints, &loads, cut)?, iteration));
+        }
+    }
+    bail!(
+        "the miller loads moved by {:.3} % in the last of {MAX_ITERATIONS} iterations, more than {} %",
+        100.0 * last_change,
+        100.0 * LOAD_TOLERANCE
+    )
+}
+
+/// Largest relative move between two sets of net loads.
+pub fn largest_change(before: &[PerEdge<f64>], after: &[PerEdge<f64>]) -> f64 {
+    let mut largest: f64 = 0.0;
+    for (old, new) in before.iter().zip(after) {
+        for edge in Edge::BOTH {
+            let (old, new) = (old.get(edge), new.get(edge));
+            let change = if old == 0.0 { if new == 0.0 { 0.0 } else { f64::INFINITY } } else { ((new - old) / old).abs() };
+            largest = largest.max(change);
+        }
+    }
+    largest
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -1292,7 +1341,6 @@ library (handlib) {
 
     #[test]
     fn miller_load_by_hand() {
-        use crate::sta::miller::{MillerCaps, Thresholds, time_miller};
         let folder = tempfile::tempdir().unwrap();
         let path = folder.path().join("pins.csv");
         let header = "cell,pin,edge,c_switch_ff,switch_state,switch_output,c_gate_ff,gate_state,gate_output,c_miller_ff,c_low_ff,low_state,low_output";
@@ -1323,6 +1371,15 @@ library (handlib) {
         // Falling n1: fall slew 6 + 3.5 (L - 1), L = 1.5 + 2 (S / 2 + 23) / 50,
         // so 0.93 (L - 1) = 1.54
         assert!((load.fall - (1.0 + 1.54 / 0.93)).abs() < 0.005, "{load:?}");
+    }
+
+    #[test]
+    fn largest_change_in_both_orders() {
+        let first = vec![PerEdge { rise: 1.0, fall: 2.0 }, PerEdge { rise: 4.0, fall: 1.0 }];
+        let second = vec![PerEdge { rise: 1.01, fall: 2.0 }, PerEdge { rise: 4.0, fall: 1.002 }];
+        assert!((largest_change(&first, &second) - 0.01).abs() < 1e-12);
+        let swapped = vec![PerEdge { rise: 1.002, fall: 2.0 }, PerEdge { rise: 4.04, fall: 1.0 }];
+        assert!((largest_change(&first, &swapped) - 0.01).abs() < 1e-12);
     }
 
     #[test]

@@ -5,8 +5,8 @@ use std::path::Path;
 use anyhow::Result;
 
 use super::{SpiceDesign, ring_period, time_transistor_level};
-use crate::check::opensta::kit_liberty_files;
 use crate::config::Config;
+use crate::kit::header::kit_liberty_files;
 use crate::sta::{Design, LoadModel, RingTiming, report, time_ring};
 
 /// The calculator's ring under the kit's Liberty of the design's flavour and

@@ -8,8 +8,8 @@ use anyhow::{Context, Result, anyhow, bail};
 use crate::kit::netlist::PreparedCell;
 use crate::liberty::library::{Cell, Direction};
 use crate::logic::Expression;
-use crate::measure::cap::fill_template;
 use crate::spice::format_value;
+use crate::spice::template::fill_template;
 use crate::sta::verilog::{Connection, Netlist};
 
 /// The deck template of every transistor-level run.

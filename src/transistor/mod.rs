@@ -12,9 +12,10 @@ use anyhow::{Context, Result, bail};
 
 use crate::config::{Config, Corner, Flavour};
 use crate::kit::KitFiles;
-use crate::kit::header::{Header, KitLibrary};
+use crate::kit::header::KitLibrary;
 use crate::kit::netlist::prepare_cells;
-use crate::measure::edges::Thresholds;
+use crate::kit::thresholds::Thresholds;
+use crate::liberty::header::Header;
 use crate::spice::cache::Cache;
 use crate::spice::pool::{Pool, PoolOptions};
 use crate::spice::{DeckJob, Point, PointResult};

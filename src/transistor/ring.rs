@@ -9,8 +9,8 @@ use super::deck::{Driver, Terminal};
 use super::run::SMALLEST_STEP;
 use super::{Setup, SpiceDesign};
 use crate::config::Config;
-use crate::measure::edges::{crossing_measure, push_unique};
-use crate::sta::Edge;
+use crate::edge::Edge;
+use crate::spice::edges::{crossing_measure, push_unique};
 
 /// Periods that must pass, and the crossing from which the mean is taken.
 /// Period k ends at the reference net's k-th rising crossing.

@@ -8,9 +8,10 @@ use anyhow::{Result, anyhow, bail};
 use super::deck::{Driver, Terminal};
 use super::{Setup, SpiceDesign};
 use crate::config::Config;
-use crate::measure::edges::{EdgeFigures, Probe, push_unique};
+use crate::edge::{Edge, PerEdge};
+use crate::spice::edges::{EdgeFigures, Probe, push_unique};
 use crate::spice::{DeckJob, format_value};
-use crate::sta::{Design, Edge, EdgeTiming, LoadModel, PerEdge, PinTiming, Timing, time_design};
+use crate::sta::{Design, EdgeTiming, LoadModel, PinTiming, Timing, time_design};
 
 /// Lead before the rising ramp, in seconds.
 const LEAD: f64 = 20e-12;

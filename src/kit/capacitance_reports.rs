@@ -1,12 +1,76 @@
-// Capacitance reports
+// Capacitance reports and their rows
 
 use std::fs;
 use std::path::Path;
 
 use anyhow::{Context, Result, bail};
 
-use super::cap::Edge;
-use super::figures::{Output, Pick, PinFigures, StateValue};
+use crate::edge::Edge;
+
+/// What held the output while the pin switched, if anything.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Output {
+    Switch,
+    HeldBySide,
+    HeldBySource,
+}
+
+impl Output {
+    pub fn name(self) -> &'static str {
+        match self {
+            Output::Switch => "switch",
+            Output::HeldBySide => "held-by-side",
+            Output::HeldBySource => "held-by-source",
+        }
+    }
+
+    pub fn parse(text: &str) -> Result<Output> {
+        match text {
+            "switch" => Ok(Output::Switch),
+            "held-by-side" => Ok(Output::HeldBySide),
+            "held-by-source" => Ok(Output::HeldBySource),
+            _ => bail!("unknown output treatment '{text}'"),
+        }
+    }
+}
+
+/// One measured value: a pin, an input edge and a side state.
+#[derive(Debug, Clone, PartialEq)]
+pub struct StateValue {
+    pub cell: String,
+    pub pin: String,
+    pub edge: Edge,
+    pub state: String,
+    pub output: Output,
+    pub value_ff: f64,
+    pub hash: String,
+}
+
+/// A chosen value and the row that gave it.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Pick {
+    pub value_ff: f64,
+    pub state: String,
+    pub output: Output,
+}
+
+impl Pick {
+    pub(crate) fn of(row: &StateValue) -> Pick {
+        Pick { value_ff: row.value_ff, state: row.state.clone(), output: row.output }
+    }
+}
+
+/// The figures of one pin and input edge.
+#[derive(Debug, Clone, PartialEq)]
+pub struct PinFigures {
+    pub cell: String,
+    pub pin: String,
+    pub edge: Edge,
+    pub switch: Pick,
+    pub gate: Pick,
+    pub miller_ff: f64,
+    pub low: Pick,
+}
 
 const STATE_HEADER: &str = "cell,pin,edge,state,output,value_ff,hash";
 const PIN_HEADER: &str = "cell,pin,edge,c_switch_ff,switch_state,switch_output,c_gate_ff,gate_state,gate_output,c_miller_ff,c_low_ff,low_state,low_output";
