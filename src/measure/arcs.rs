@@ -5,7 +5,7 @@ use anyhow::{Context, Result, bail};
 use crate::config::CellEntry;
 use crate::liberty::timing::TimingSense;
 use crate::logic::Expression;
-use crate::measure::cap::{State, states};
+use crate::kit::states::{State, states};
 
 /// A `when` condition and its `sdf_cond`, as the kit writes them.
 #[derive(Debug, Clone, PartialEq, Eq)]

@@ -12,11 +12,12 @@ use crate::measure::characterise::Selection;
 use crate::liberty::timing::{TimingLibrary, Variable};
 use crate::liberty::writer::format_number;
 use crate::measure::arcs::{ArcGroup, PinArcs, arcs_of_pin};
-use crate::measure::cap::{Edge, fill_template};
-use crate::measure::edges::{Probe, Thresholds, push_unique};
+use crate::edge::{Edge, PerEdge};
+use crate::kit::thresholds::Thresholds;
+use crate::spice::edges::{Probe, push_unique};
+use crate::spice::template::fill_template;
 use crate::spice::pool::Pool;
 use crate::spice::{DeckJob, Point, PointError, PointResult};
-use crate::sta::PerEdge;
 
 /// The deck template of every table run.
 pub const TEMPLATE: &str = include_str!("../../decks/arc.sp");
