@@ -123,7 +123,7 @@ pub fn pin_arcs(entry: &CellEntry) -> Result<Vec<PinArcs>> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::check::opensta::kit_liberty_files;
+    use crate::kit::header::kit_liberty_files;
     use crate::config::Config;
     use crate::liberty::parser::{Group, read_file};
 
