@@ -3,7 +3,7 @@
 UCSLEW := target/release/ucslew
 JOBS ?= $(shell nproc)
 
-.PHONY: all build test characterise checks signoff check bench release clean
+.PHONY: all build test characterise checks signoff check bench samples clean
 
 all: characterise
 
@@ -32,7 +32,7 @@ bench: build
 	$(UCSLEW) -j $(JOBS) bench
 
 # Characterise into lib/ and write the full sensitivity report to doc/; commit both
-release: build
+samples: build
 	$(UCSLEW) -j $(JOBS) characterise
 	cp build/lib/ucslew_*_tt.lib lib/
 	$(UCSLEW) -j $(JOBS) sense --sample full

@@ -75,7 +75,7 @@ pub enum Sample {
     /// CI's fixed sample: R at the reference point and the heaviest load,
     /// every other flavour at the reference point.
     Ci,
-    /// Every load of every flavour, as `make release` runs.
+    /// Every load of every flavour, as `make samples` runs.
     Full,
 }
 
@@ -616,7 +616,7 @@ pub fn write_reports(points: &[SensePoint], build: &Path) -> Result<Vec<PathBuf>
 /// rise and fall slew change and their ratio at each load that ran.
 pub fn summary(points: &[SensePoint], corner: &str) -> String {
     let mut text = format!(
-        "# PMOS threshold sensitivity at {corner}\n\nWritten by `ucslew sense` (`make release` runs `ucslew sense --sample full`); do not edit. Each arc runs at an input slew of {INPUT_SLEW_PS} ps with the nominal model card and a copy with dvtshift raised by 0.01 V on every pmos model. Per load, the table gives the rise-slew change in ps per 0.01 V with its percentage of the nominal rise slew, the fall-slew change, and the fall change over the rise change, at the kit's slew thresholds. The nominal figures, the delays and the slews at 20/80 and 10/90 are in build/reports/sense_<flavour>_{corner}.csv.\n"
+        "# PMOS threshold sensitivity at {corner}\n\nWritten by `ucslew sense` (`make samples` runs `ucslew sense --sample full`); do not edit. Each arc runs at an input slew of {INPUT_SLEW_PS} ps with the nominal model card and a copy with dvtshift raised by 0.01 V on every pmos model. Per load, the table gives the rise-slew change in ps per 0.01 V with its percentage of the nominal rise slew, the fall-slew change, and the fall change over the rise change, at the kit's slew thresholds. The nominal figures, the delays and the slews at 20/80 and 10/90 are in build/reports/sense_<flavour>_{corner}.csv.\n"
     );
     let corner_points: Vec<&SensePoint> = points.iter().filter(|point| point.corner == corner).collect();
     let mut flavours: Vec<&str> = Vec::new();

@@ -49,7 +49,7 @@ Relative paths, the default build folder `build` among them, are taken from the 
 | `ucslew deck HASH` | prints the deck behind a deck hash from a report |
 | `ucslew bench` | times the simulator pool against one `ngspice -b` process per point |
 | `ucslew guard --log FILE PROGRAM [ARGS...]` | runs any program under the hang guard (see Checks), with no input and its output appended to FILE, and exits with its code, or 128 plus the signal that ended it |
-| `make release` | characterises into `lib/` and writes the full sensitivity report to `doc/sensitivity_tt.md`; commit both |
+| `make samples` | characterises into `lib/` and writes the full sensitivity report to `doc/sensitivity_tt.md`; commit both |
 | `make bench-sta` | times `ucslew sta` against OpenSTA on a generated netlist of 100 000 instances, both under the hang guard through `ucslew guard` (doc/benchmark.md) |
 
 Every command takes `--config FILE`, `-j N` (workers, at least 1; the default is the cores the process may use) and `--build DIR` (default `build`). `characterise`, `check`, `sense` and `bench` also take `--flavours`, `--corners` and `--cells` as comma-separated lists.

@@ -58,4 +58,4 @@ Both times include reading the four gzip Liberty files. A run of the same comman
 
 ## Sensitivity check in CI
 
-`ucslew check sensitivity` runs the fixed sample: 136 points, each with two cards, so 272 one-cell runs through one simulator pool. This was measured with the binary of commit ffc365c, with the process held to two cores (`taskset -c 0,1 ucslew -j 2 --build /tmp/sensetime/build check sensitivity`) on an empty build folder and with CI running on two other cores. The check took 1 min 28 s of wall time and its peak resident size was 112 MB. The full sample of `make release` is 612 runs (306 points); it was not timed on an empty cache.
+`ucslew check sensitivity` runs the fixed sample: 136 points, each with two cards, so 272 one-cell runs through one simulator pool. This was measured with the binary of commit ffc365c, with the process held to two cores (`taskset -c 0,1 ucslew -j 2 --build /tmp/sensetime/build check sensitivity`) on an empty build folder and with CI running on two other cores. The check took 1 min 28 s of wall time and its peak resident size was 112 MB. The full sample of `make samples` is 612 runs (306 points); it was not timed on an empty cache.

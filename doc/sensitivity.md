@@ -30,7 +30,7 @@ ucslew check sensitivity                 # the fixed sample, judged; part of che
 ucslew sense --flavours R --cells NAND3xp33
 ```
 
-The fixed sample covers every R arc at the reference point and at the heaviest load, and every L and SL arc at the reference point: 136 points and 272 runs. `make release` runs the full sample, 306 points and 612 runs. It writes the short report to doc/sensitivity_tt.md, which you commit.
+The fixed sample covers every R arc at the reference point and at the heaviest load, and every L and SL arc at the reference point: 136 points and 272 runs. `make samples` runs the full sample, 306 points and 612 runs. It writes the short report to doc/sensitivity_tt.md, which you commit.
 
 ## Rule
 

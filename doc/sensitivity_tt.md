@@ -1,6 +1,6 @@
 # PMOS threshold sensitivity at tt
 
-Written by `ucslew sense` (`make release` runs `ucslew sense --sample full`); do not edit. Each arc runs at an input slew of 20 ps with the nominal model card and a copy with dvtshift raised by 0.01 V on every pmos model. Per load, the table gives the rise-slew change in ps per 0.01 V with its percentage of the nominal rise slew, the fall-slew change, and the fall change over the rise change, at the kit's slew thresholds. The nominal figures, the delays and the slews at 20/80 and 10/90 are in build/reports/sense_<flavour>_tt.csv.
+Written by `ucslew sense` (`make samples` runs `ucslew sense --sample full`); do not edit. Each arc runs at an input slew of 20 ps with the nominal model card and a copy with dvtshift raised by 0.01 V on every pmos model. Per load, the table gives the rise-slew change in ps per 0.01 V with its percentage of the nominal rise slew, the fall-slew change, and the fall change over the rise change, at the kit's slew thresholds. The nominal figures, the delays and the slews at 20/80 and 10/90 are in build/reports/sense_<flavour>_tt.csv.
 
 ## R
 
