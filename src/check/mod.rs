@@ -3,6 +3,7 @@
 pub mod caps;
 pub mod direct;
 pub mod kit_caps;
+pub mod left_out;
 pub mod opensta;
 pub mod pending;
 pub mod sensitivity;
@@ -19,6 +20,7 @@ use crate::measure::characterise::{Selection, library_path, pins_report_path, pr
 use crate::measure::plan::Plan;
 
 use direct::DirectSet;
+use left_out::LeftOutCase;
 
 /// The file, below the project's root, that marks the root.
 pub const PROJECT_MARK: &str = "signoff/pending";
@@ -254,24 +256,46 @@ fn direct_sets<'a>(context: &CheckContext, shared: &'a mut SharedDirect) -> Resu
 
 /// The opensta check's cases: the chains, the opened ring, the conditional-arc
 /// cases, and the map design as Yosys mapped it with each written library.
-fn opensta_cases(context: &CheckContext) -> Result<Vec<opensta::OpenstaCase>> {
+/// A mapping that needs a cell its library leaves out is a left-out case.
+fn opensta_cases(context: &CheckContext) -> Result<(Vec<opensta::OpenstaCase>, Vec<LeftOutCase>)> {
     let mut cases = opensta::chain_cases(&context.root)?;
+    let mut left_out = Vec::new();
     let design = context.root.join(yosys_map::MAP_DESIGN);
     let stem = design.file_stem().and_then(|stem| stem.to_str()).unwrap_or("map").to_string();
     for (flavour, corner) in context.sets()? {
         let library = library_path(&context.build, &flavour.name, corner);
+        let name = format!("{stem}_mapped_{}_{corner}", flavour.name);
+
+        // Leave out a mapping that needs a cell the library lacks; an
+        // unreadable library fails in the mapping below, as before
+        if let Ok(cells) = yosys_map::mapping_left_out(&library, flavour)
+            && !cells.is_empty()
+        {
+            eprintln!("opensta: {name} is not mapped, {} leaves out {}", library.display(), cells.join(", "));
+            left_out.push(LeftOutCase {
+                name,
+                action: "timed",
+                flavour: flavour.name.clone(),
+                corner: corner.to_string(),
+                library,
+                cells,
+            });
+            continue;
+        }
+
+        // Map
         let folder = context.build.join("check").join("opensta").join("map").join(format!("{}_{corner}", flavour.name));
         eprintln!("opensta: mapping {} with {}", design.display(), library.display());
         let mapped = yosys_map::map_design(&library, &design, &folder)
             .with_context(|| format!("mapping the opensta case {stem} for {} {corner}", flavour.name))?;
         cases.push(opensta::OpenstaCase {
-            name: format!("{stem}_mapped_{}_{corner}", flavour.name),
+            name,
             netlist: mapped.netlist,
             sdc: context.root.join(yosys_map::MAP_SDC),
             flavour_specific: true,
         });
     }
-    Ok(cases)
+    Ok((cases, left_out))
 }
 
 /// The spice-paths check with ngspice runs through the simulator pool and the calculator.
@@ -307,8 +331,9 @@ fn run_named(name: &str, context: &CheckContext, shared: &mut SharedDirect) -> R
         }
         "kit-caps" => kit_caps::kit_caps(context, &mut log),
         "yosys-map" => yosys_map::check(context, &mut log),
-        "opensta" => opensta_cases(context)
-            .and_then(|cases| opensta::opensta(context, &cases, &crate::sta::time_design, &mut log)),
+        "opensta" => opensta_cases(context).and_then(|(cases, left_out)| {
+            opensta::opensta(context, &cases, &left_out, &crate::sta::time_design, &mut log)
+        }),
         "spice-paths" => spice_paths_with_ngspice(context, &mut log),
         "sensitivity" => sensitivity::sensitivity(context, &mut log),
         "pending" => pending::pending(context, &mut log),
@@ -448,5 +473,78 @@ mod tests {
         assert!(text.contains("caps-rerun") && text.contains("pending"), "{text}");
         let summary = fs::read_to_string(folder.path().join("reports/check_all.txt")).unwrap();
         assert!(summary.contains("| miller-rerun | cannot run |"), "{summary}");
+    }
+
+    /// A project root with one small case in each opensta folder, the map
+    /// design, the OpenSTA script and a pending list.
+    fn opensta_root(folder: &Path, pending: &str) -> PathBuf {
+        let source = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let root = folder.join("root");
+        let copies = [
+            ("tests/cases/chains/nand3_fanout1", "tests/cases/chains/nand3_fanout1"),
+            ("tests/cases/ring/ring_open", "tests/cases/ring/ring_open"),
+            ("tests/cases/conditional/majixp5_a", "tests/cases/conditional/majixp5_a"),
+            ("tests/cases/conditional/aoi22xp5_a1", "tests/cases/random/aoi22xp5_a1"),
+            ("tests/cases/map/adder_vote", "tests/cases/map/adder_vote"),
+        ];
+        for (from, to) in copies {
+            fs::create_dir_all(root.join(to).parent().unwrap()).unwrap();
+            for extension in ["v", "sdc"] {
+                fs::copy(source.join(from).with_extension(extension), root.join(to).with_extension(extension)).unwrap();
+            }
+        }
+        fs::create_dir_all(root.join("sta")).unwrap();
+        fs::copy(source.join(opensta::SCRIPT), root.join(opensta::SCRIPT)).unwrap();
+        fs::create_dir_all(root.join("signoff")).unwrap();
+        fs::write(root.join(PROJECT_MARK), pending).unwrap();
+        root
+    }
+
+    #[test]
+    fn opensta_mapped_case_without_nand_passes_only_with_its_row() {
+        let config = Config::load(None).unwrap();
+        let folder = tempfile::tempdir().unwrap();
+        let build = folder.path().join("build");
+        let library = left_out::sample_without_cell(&build, "NAND2xp33_ASAP7_75t_R");
+        let plan = |_: &str, _: &str| -> Result<Plan> { bail!("no plan in this test") };
+        let not_timed = format!(
+            "adder_vote_mapped_R_tt R tt: not timed, cell NAND2xp33_ASAP7_75t_R is left out of {}",
+            library.display()
+        );
+        let has = |lines: &[String], wanted: &str| lines.iter().any(|line| line == wanted);
+        let chains_pass = |lines: &[String]| {
+            ["nand3_fanout1", "ring_open", "majixp5_a", "aoi22xp5_a1"].iter().all(|case| {
+                let start = format!("| {case} | R | tt | ");
+                lines.iter().any(|line| line.starts_with(&start) && line.ends_with("| PASS |"))
+            })
+        };
+
+        // With the row: the chains are timed as before and the mapped case is listed
+        eprintln!("opensta with NAND2xp33 left out of R and its pending row");
+        let row = "ucslew:liberty:NAND2xp33_ASAP7_75t_R/tt/present  left out in this test";
+        let root = opensta_root(folder.path(), &format!("{row}\n"));
+        let with_row = CheckContext { root: root.clone(), ..context(&config, &plan, &build) };
+        let outcome = run("opensta", &with_row).unwrap();
+        assert!(outcome.passed, "{:?}", outcome.lines);
+        let listed = format!("  NAND2xp33_ASAP7_75t_R: listed at {}:1: {row}", root.join(PROJECT_MARK).display());
+        assert!(has(&outcome.lines, &not_timed) && has(&outcome.lines, &listed), "{:?}", outcome.lines);
+        assert!(has(&outcome.lines, "| adder_vote_mapped_R_tt | R | tt | - | - | - | 0 | not timed, listed |"));
+        assert!(chains_pass(&outcome.lines), "{:?}", outcome.lines);
+        assert!(!build.join("check/opensta/map/R_tt/map.ys").exists());
+
+        // Without it: the mapped case fails by name, the chains still pass
+        eprintln!("opensta with NAND2xp33 left out of R and no pending row");
+        let root = opensta_root(folder.path(), "plan:ring  no ring yet\n");
+        let without_row = CheckContext { root: root.clone(), ..context(&config, &plan, &build) };
+        let outcome = run("opensta", &without_row).unwrap();
+        assert!(!outcome.passed);
+        let missing = format!(
+            "  NAND2xp33_ASAP7_75t_R: FAIL, {} has no row ucslew:liberty:NAND2xp33_ASAP7_75t_R/tt/present",
+            root.join(PROJECT_MARK).display()
+        );
+        assert!(has(&outcome.lines, &not_timed) && has(&outcome.lines, &missing), "{:?}", outcome.lines);
+        assert!(has(&outcome.lines, "| adder_vote_mapped_R_tt | R | tt | - | - | - | 1 | FAIL |"));
+        assert!(chains_pass(&outcome.lines), "{:?}", outcome.lines);
+        assert!(has(&outcome.lines, "opensta: FAIL"));
     }
 }

@@ -9,6 +9,7 @@ use std::process::{Command, Stdio};
 
 use anyhow::{Context, Result, anyhow, bail};
 
+use super::left_out::{LeftOutCase, LeftOutVerdict, left_out_verdict};
 use super::{CheckContext, Log, write_report};
 use crate::config::{Config, Corner, Flavour};
 use crate::kit::header::KitLibrary;
@@ -608,14 +609,17 @@ fn summarise_warnings(warnings: &[String], log: &mut Log) {
     }
 }
 
-/// opensta: each case in each selected flavour and corner, calculator against OpenSTA.
+/// opensta: each case in each selected flavour and corner, calculator against
+/// OpenSTA. A left-out case, which needs a cell that its written library
+/// lacks, is not timed and passes only while signoff/pending lists the cell.
 pub fn opensta(
     context: &CheckContext,
     cases: &[OpenstaCase],
+    left_out: &[LeftOutCase],
     calculator: &dyn Fn(&Design) -> Result<Timing>,
     log: &mut Log,
 ) -> Result<bool> {
-    if cases.is_empty() {
+    if cases.is_empty() && left_out.is_empty() {
         bail!("no case to time");
     }
     let mut names = BTreeSet::new();
@@ -624,9 +628,15 @@ pub fn opensta(
             bail!("two cases are named {} ({})", case.name, case.netlist.display());
         }
     }
+    let sets = context.sets()?;
+    for case in left_out {
+        if !sets.iter().any(|(flavour, corner)| flavour.name == case.flavour && *corner == case.corner) {
+            bail!("left-out case {} is for {} {}, which is not selected", case.name, case.flavour, case.corner);
+        }
+    }
 
     let mut rows = Vec::new();
-    for (flavour, corner_name) in context.sets()? {
+    for (flavour, corner_name) in sets {
         let corner = context.config.corner(corner_name)?;
         let folder = context.build.join("check").join("opensta").join(&flavour.name);
         eprintln!("opensta {} {corner_name}: finding the kit's Liberty files", flavour.name);
@@ -668,6 +678,11 @@ pub fn opensta(
                 outcome,
             };
             rows.push(report_set(&result, log));
+        }
+
+        // Judge the cases that need a cell their written library lacks
+        for case in left_out.iter().filter(|case| case.flavour == flavour.name && case.corner == corner_name) {
+            rows.push(report_left_out(case, left_out_verdict(&context.root, case), log));
         }
     }
     if rows.is_empty() {
@@ -753,6 +768,38 @@ fn report_set(result: &SetResult, log: &mut Log) -> SetRow {
     }
 }
 
+/// Prints a left-out case's lines and gives its row; it passes only when
+/// every left-out cell is listed.
+fn report_left_out(case: &LeftOutCase, verdict: Result<LeftOutVerdict>, log: &mut Log) -> SetRow {
+    let label = format!("{} {} {}", case.name, case.flavour, case.corner);
+    let verdict = match verdict {
+        Ok(verdict) => verdict,
+        Err(error) => {
+            log.say(format!("{label}: cannot run: {error:#}"));
+            return SetRow {
+                row: format!("| {} | {} | {} | - | - | - | - | cannot run |", case.name, case.flavour, case.corner),
+                passed: false,
+                cannot_run: Some(format!("{label}: {error:#}")),
+            };
+        }
+    };
+    for line in &verdict.lines {
+        log.say(line.clone());
+    }
+    SetRow {
+        row: format!(
+            "| {} | {} | {} | - | - | - | {} | {} |",
+            case.name,
+            case.flavour,
+            case.corner,
+            verdict.failures.len(),
+            if verdict.listed() { "not timed, listed" } else { "FAIL" }
+        ),
+        passed: verdict.listed(),
+        cannot_run: None,
+    }
+}
+
 /// Prints the table; fails after it when a set cannot run.
 fn finish(rows: &[SetRow], log: &mut Log) -> Result<bool> {
     log.say(
@@ -779,11 +826,12 @@ pub fn report_path(build: &Path) -> PathBuf {
 pub fn run(
     context: &CheckContext,
     cases: &[OpenstaCase],
+    left_out: &[LeftOutCase],
     calculator: &dyn Fn(&Design) -> Result<Timing>,
 ) -> Result<bool> {
     println!("== check opensta");
     let mut log = Log::default();
-    let result = opensta(context, cases, calculator, &mut log);
+    let result = opensta(context, cases, left_out, calculator, &mut log);
     let path = report_path(&context.build);
     match result {
         Ok(passed) => {
@@ -1281,7 +1329,7 @@ mod tests {
         let (netlist, sdc) = conditional("majixp5_a");
         let cases = [OpenstaCase { name: "majixp5_a".to_string(), netlist, sdc, flavour_specific: false }];
         let calculator = |design: &Design| replay(design, folder.path());
-        assert!(!run(&context, &cases, &calculator).unwrap());
+        assert!(!run(&context, &cases, &[], &calculator).unwrap());
 
         // R passes, SL fails on the raised slew, and the SL copy has SL cells
         let report = fs::read_to_string(report_path(folder.path())).unwrap();
@@ -1291,5 +1339,60 @@ mod tests {
         assert!(report.contains("kit warning, 10 times: Warning 1212"), "{report}");
         let copy = fs::read_to_string(folder.path().join("check/opensta/SL/majixp5_a.v")).unwrap();
         assert!(copy.contains("MAJIxp5_ASAP7_75t_SL gate"), "{copy}");
+    }
+
+    #[test]
+    fn left_out_rows_pass_only_when_listed() {
+        let case = LeftOutCase {
+            name: "chain08_heavy_buffer".to_string(),
+            action: "timed",
+            flavour: "L".to_string(),
+            corner: "tt".to_string(),
+            library: PathBuf::from("build/lib/ucslew_L_tt.lib"),
+            cells: vec!["BUFx8_ASAP7_75t_L".to_string()],
+        };
+        let listed = crate::check::left_out::judge(&case, "ucslew:liberty:BUFx8_*/tt/present  off\n", "pending");
+        let unlisted = crate::check::left_out::judge(&case, "ucslew:liberty:BUFx8_*/ss/present  off\n", "pending");
+        let garbled = crate::check::left_out::judge(&case, "ucslew:liberty:BUFx8_*/tt/present\n", "pending");
+        let mut log = Log::default();
+        let rows = [
+            report_left_out(&case, listed, &mut log),
+            report_left_out(&case, unlisted, &mut log),
+            report_left_out(&case, garbled, &mut log),
+        ];
+        assert_eq!(rows[0].row, "| chain08_heavy_buffer | L | tt | - | - | - | 0 | not timed, listed |");
+        assert!(rows[0].passed && rows[0].cannot_run.is_none());
+        assert_eq!(rows[1].row, "| chain08_heavy_buffer | L | tt | - | - | - | 1 | FAIL |");
+        assert!(!rows[1].passed && rows[1].cannot_run.is_none());
+        assert_eq!(rows[2].row, "| chain08_heavy_buffer | L | tt | - | - | - | - | cannot run |");
+        assert!(
+            log.printed.contains(
+                &"chain08_heavy_buffer L tt: not timed, cell BUFx8_ASAP7_75t_L is left out of build/lib/ucslew_L_tt.lib"
+                    .to_string()
+            ),
+            "{:?}",
+            log.printed
+        );
+        assert!(finish(&rows[..1], &mut log).unwrap());
+        assert!(!finish(&rows[..2], &mut log).unwrap());
+        let error = finish(&rows, &mut log).unwrap_err().to_string();
+        assert!(error.contains("gives no reason"), "{error}");
+
+        // A left-out case for a set that is not selected cannot run
+        let config = Config::load(None).unwrap();
+        let plan = |_: &str, _: &str| -> Result<Plan> { bail!("no plan in this test") };
+        let context = CheckContext {
+            config: &config,
+            flavours: vec!["R".to_string()],
+            corners: vec!["tt".to_string()],
+            cells: None,
+            build: PathBuf::from("/nonexistent/nokit"),
+            workers: 1,
+            root: PathBuf::from(ROOT),
+            plan: &plan,
+        };
+        let calculator = |_: &Design| -> Result<Timing> { bail!("no calculator in this test") };
+        let error = opensta(&context, &[], &[case], &calculator, &mut log).unwrap_err().to_string();
+        assert!(error.contains("left-out case chain08_heavy_buffer is for L tt, which is not selected"), "{error}");
     }
 }

@@ -47,7 +47,7 @@ pub fn parse(text: &str, origin: &str) -> (Vec<PendingRow>, Vec<String>) {
 }
 
 /// Matches a name against a pattern in which `*` stands for any text, ignoring case.
-fn matches(pattern: &str, name: &str) -> bool {
+pub fn matches(pattern: &str, name: &str) -> bool {
     wildcard_match(&pattern.to_ascii_lowercase(), &name.to_ascii_lowercase())
 }
 

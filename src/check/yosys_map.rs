@@ -9,7 +9,9 @@ use std::time::{Duration, Instant};
 
 use anyhow::{Context, Result, bail};
 
+use super::left_out::{LeftOutCase, left_out_verdict, missing_cells};
 use super::{CheckContext, Log};
+use crate::config::Flavour;
 use crate::liberty::library::{Direction, Library};
 use crate::logic::Expression;
 
@@ -65,6 +67,7 @@ pub fn run(context: &CheckContext) -> Result<bool> {
 pub fn check(context: &CheckContext, log: &mut Log) -> Result<bool> {
     let sets = context.sets()?;
     let design = context.root.join(MAP_DESIGN);
+    let stem = design.file_stem().map_or("map".to_string(), |stem| stem.to_string_lossy().into_owned());
     log.say(format!("design {}, ABC script {ABC_SCRIPT}", design.display()));
     let mut table = Vec::new();
     let mut reasons = Vec::new();
@@ -72,9 +75,39 @@ pub fn check(context: &CheckContext, log: &mut Log) -> Result<bool> {
         let name = &flavour.name;
         let library = context.liberty_path(name, corner);
         let folder = context.build.join("check").join("yosys-map").join(format!("{name}_{corner}"));
-        log.say(format!("{name} {corner}: mapping with {}", library.display()));
+
+        // Judge a library that leaves out a cell the mapping needs; an
+        // unreadable library fails in the mapping below, as before
+        if let Ok(cells) = mapping_left_out(&library, flavour)
+            && !cells.is_empty()
+        {
+            let case = LeftOutCase {
+                name: stem.clone(),
+                action: "mapped",
+                flavour: name.clone(),
+                corner: corner.to_string(),
+                library: library.clone(),
+                cells,
+            };
+            match left_out_verdict(&context.root, &case) {
+                Ok(verdict) => {
+                    for line in &verdict.lines {
+                        log.say(line.clone());
+                    }
+                    let text = if verdict.listed() { "not mapped, listed" } else { "FAIL" };
+                    table.push(format!("| {name} | {corner} | - | - | - | - | {text} |"));
+                    reasons.extend(verdict.failures.iter().map(|failure| format!("{name} {corner}: FAIL: {failure}")));
+                }
+                Err(error) => {
+                    table.push(format!("| {name} | {corner} | - | - | - | - | FAIL |"));
+                    reasons.push(format!("{name} {corner}: FAIL: {error:#}"));
+                }
+            }
+            continue;
+        }
 
         // Map, list and prove
+        log.say(format!("{name} {corner}: mapping with {}", library.display()));
         let start = Instant::now();
         let result = map_design(&library, &design, &folder);
         let seconds = start.elapsed().as_secs_f64();
@@ -185,22 +218,30 @@ fn map_with(yosys: &Yosys, library_path: &Path, design: &Path, folder: &Path) ->
     Ok(MappedDesign { netlist, cells, instances })
 }
 
-/// Fails unless the library has an inverter and a two-input NAND, found by function.
-fn required_cells(library: &Library) -> Result<()> {
-    let mut missing = Vec::new();
+/// The functions ABC needs, as a failure names them, each with the catalogue
+/// cell that gives it.
+const NEEDED_FUNCTIONS: [(&str, &str); 2] = [
+    ("no inverter (a one-input cell with function !A)", "INVx1"),
+    ("no two-input NAND (a two-input cell with function !(A * B))", "NAND2xp33"),
+];
+
+/// Which of the needed functions the library lacks, in the order of `NEEDED_FUNCTIONS`.
+fn lacking_functions(library: &Library) -> Result<[bool; 2]> {
     let inverter = |inputs: &[String]| Expression::Not(Box::new(Expression::Variable(inputs[0].clone())));
-    if !has_function(library, 1, inverter)? {
-        missing.push("no inverter (a one-input cell with function !A)");
-    }
     let nand = |inputs: &[String]| {
         Expression::Not(Box::new(Expression::And(
             Box::new(Expression::Variable(inputs[0].clone())),
             Box::new(Expression::Variable(inputs[1].clone())),
         )))
     };
-    if !has_function(library, 2, nand)? {
-        missing.push("no two-input NAND (a two-input cell with function !(A * B))");
-    }
+    Ok([!has_function(library, 1, inverter)?, !has_function(library, 2, nand)?])
+}
+
+/// Fails unless the library has an inverter and a two-input NAND, found by function.
+fn required_cells(library: &Library) -> Result<()> {
+    let lacking = lacking_functions(library)?;
+    let missing: Vec<&str> =
+        NEEDED_FUNCTIONS.iter().zip(lacking).filter(|(_, lacks)| *lacks).map(|((text, _), _)| *text).collect();
     if !missing.is_empty() {
         let name = Path::new(&library.origin)
             .file_name()
@@ -212,6 +253,22 @@ fn required_cells(library: &Library) -> Result<()> {
         );
     }
     Ok(())
+}
+
+/// The catalogue cells that a mapping with this library needs and the library
+/// leaves out: the cell of each function that ABC lacks. Empty when no
+/// function is lacking, or when a lacking function's cell is there (the
+/// mapping then fails by function as before).
+pub fn mapping_left_out(library_path: &Path, flavour: &Flavour) -> Result<Vec<String>> {
+    let library = Library::read(library_path)?;
+    let needed: Vec<String> = NEEDED_FUNCTIONS
+        .iter()
+        .zip(lacking_functions(&library)?)
+        .filter(|(_, lacks)| *lacks)
+        .map(|((_, cell), _)| crate::kit::cell_name(cell, flavour))
+        .collect();
+    let missing = missing_cells(&needed, &library);
+    Ok(if missing.len() == needed.len() { missing } else { Vec::new() })
 }
 
 /// True when a cell has this many inputs and one output whose function is
@@ -422,8 +479,8 @@ fn script_path(path: &Path) -> Result<String> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::check::left_out::{sample_without_cell, text_without_cell};
     use crate::config::Config;
-    use crate::liberty::parser;
     use crate::measure::plan::Plan;
 
     fn root() -> PathBuf {
@@ -434,26 +491,9 @@ mod tests {
         root().join("lib/ucslew_R_tt.lib")
     }
 
-    /// The sample library's text without one cell group, found by the parser's line.
+    /// The sample library's text without one R cell group.
     fn without_cell(cell: &str) -> String {
-        let text = fs::read_to_string(sample()).unwrap();
-        let tree = parser::parse(&text, "sample").unwrap();
-        let name = format!("{cell}_ASAP7_75t_R");
-        let group = tree.groups_of("cell").find(|group| group.arguments == [name.clone()]).unwrap();
-        let lines: Vec<&str> = text.lines().collect();
-        let mut depth = 0i32;
-        let mut last = group.line - 1;
-        for (index, line) in lines.iter().enumerate().skip(group.line - 1) {
-            depth += line.matches('{').count() as i32 - line.matches('}').count() as i32;
-            if depth == 0 {
-                last = index;
-                break;
-            }
-        }
-        assert!(last > group.line - 1, "no end of {name}");
-        let kept: Vec<&str> = lines[..group.line - 1].iter().chain(&lines[last + 1..]).copied().collect();
-        assert!(!kept.join("\n").contains(&name));
-        kept.join("\n") + "\n"
+        text_without_cell(&fs::read_to_string(sample()).unwrap(), &format!("{cell}_ASAP7_75t_R"))
     }
 
     /// Writes a library copy as ucslew_R_tt.lib in a folder.
@@ -679,5 +719,104 @@ mod tests {
         assert!(report.contains("| R | tt | 26 |") && report.contains("| PASS |"), "{report}");
         assert!(report.contains("L tt: FAIL: cannot read Liberty file"), "{report}");
         assert!(build.join("check/yosys-map/R_tt/mapped.v").is_file());
+    }
+
+    #[test]
+    fn left_out_mapping_cells() {
+        let config = Config::load(None).unwrap();
+        let flavour = config.flavour("R").unwrap();
+        let folder = tempfile::tempdir().unwrap();
+        let left_out = |text: &str| mapping_left_out(&library_copy(folder.path(), text), flavour).unwrap();
+        let sample_text = fs::read_to_string(sample()).unwrap();
+        assert!(left_out(&sample_text).is_empty());
+
+        // A cell that the mapping does not need changes nothing
+        assert!(left_out(&without_cell("BUFx8")).is_empty());
+        assert_eq!(left_out(&without_cell("INVx1")), ["INVx1_ASAP7_75t_R"]);
+        assert_eq!(left_out(&without_cell("NAND2xp33")), ["NAND2xp33_ASAP7_75t_R"]);
+        let neither = text_without_cell(&without_cell("INVx1"), "NAND2xp33_ASAP7_75t_R");
+        assert_eq!(left_out(&neither), ["INVx1_ASAP7_75t_R", "NAND2xp33_ASAP7_75t_R"]);
+
+        // INVx1 there as a buffer: no inverter, but nothing is left out
+        let buffer = without_cell("NAND2xp33").replace("function : \"!A\";", "function : \"A\";");
+        assert!(left_out(&buffer).is_empty());
+        let library = Library::read(&library_copy(folder.path(), &buffer)).unwrap();
+        let error = format!("{:#}", required_cells(&library).unwrap_err());
+        assert!(error.contains("no inverter") && error.contains("no two-input NAND"), "{error}");
+
+        // An unreadable library is an error, which the check leaves to the mapping
+        let error = format!("{:#}", mapping_left_out(&folder.path().join("nokit.lib"), flavour).unwrap_err());
+        assert!(error.contains("cannot read Liberty file"), "{error}");
+    }
+
+    /// A project root with the map design and a pending list.
+    fn root_with_pending(folder: &Path, pending: &str) -> PathBuf {
+        let root = folder.join("root");
+        let copy = root.join(MAP_DESIGN);
+        fs::create_dir_all(copy.parent().unwrap()).unwrap();
+        fs::copy(design(), &copy).unwrap();
+        fs::create_dir_all(root.join("signoff")).unwrap();
+        fs::write(root.join("signoff/pending"), pending).unwrap();
+        root
+    }
+
+    #[test]
+    fn library_without_inverter_passes_only_with_its_row() {
+        let config = Config::load(None).unwrap();
+        let folder = tempfile::tempdir().unwrap();
+        let build = folder.path().join("build");
+        let library = sample_without_cell(&build, "INVx1_ASAP7_75t_R");
+        fs::copy(root().join("lib/ucslew_L_tt.lib"), build.join("lib/ucslew_L_tt.lib")).unwrap();
+        let plan = |_: &str, _: &str| -> Result<Plan> { bail!("no plan in this test") };
+        let context = |flavours: &[&str], root: PathBuf| CheckContext {
+            config: &config,
+            flavours: flavours.iter().map(|flavour| flavour.to_string()).collect(),
+            corners: vec!["tt".to_string()],
+            cells: None,
+            build: build.clone(),
+            workers: 1,
+            root,
+            plan: &plan,
+        };
+        let not_mapped =
+            format!("adder_vote R tt: not mapped, cell INVx1_ASAP7_75t_R is left out of {}", library.display());
+
+        // With the row: R is listed, L still maps and proves
+        eprintln!("yosys-map with INVx1 left out of R and its pending row");
+        let root = root_with_pending(folder.path(), "ucslew:liberty:INVx1_*/tt/present  left out in this test\n");
+        let mut log = Log::default();
+        assert!(check(&context(&["R", "L"], root.clone()), &mut log).unwrap(), "{:?}", log.printed);
+        let pending = root.join("signoff/pending");
+        let listed = format!(
+            "  INVx1_ASAP7_75t_R: listed at {}:1: ucslew:liberty:INVx1_*/tt/present  left out in this test",
+            pending.display()
+        );
+        assert!(log.printed.contains(&not_mapped) && log.printed.contains(&listed), "{:?}", log.printed);
+        let row = "| R | tt | - | - | - | - | not mapped, listed |".to_string();
+        assert!(log.printed.contains(&row), "{:?}", log.printed);
+        assert!(log.printed.iter().any(|line| line.starts_with("| L | tt | ") && line.ends_with("| PASS |")));
+        assert!(!build.join("check/yosys-map/R_tt/map.ys").exists());
+
+        // Without it, or with a row for another corner: R fails by name
+        for pending_text in ["plan:ring  no ring yet\n", "ucslew:liberty:INVx1_ASAP7_75t_R/ss/present  off\n"] {
+            eprintln!("yosys-map with INVx1 left out of R and pending holding {}", pending_text.trim());
+            let root = root_with_pending(folder.path(), pending_text);
+            let mut log = Log::default();
+            assert!(!check(&context(&["R"], root.clone()), &mut log).unwrap());
+            let missing = format!(
+                "R tt: FAIL: INVx1_ASAP7_75t_R is left out of {} and {} has no row \
+                 ucslew:liberty:INVx1_ASAP7_75t_R/tt/present",
+                library.display(),
+                root.join("signoff/pending").display()
+            );
+            assert!(log.printed.contains(&not_mapped) && log.printed.contains(&missing), "{:?}", log.printed);
+            assert!(log.printed.contains(&"| R | tt | - | - | - | - | FAIL |".to_string()), "{:?}", log.printed);
+        }
+
+        // A garbled pending list fails
+        let root = root_with_pending(folder.path(), "ucslew:liberty:INVx1_ASAP7_75t_R/tt/present\n");
+        let mut log = Log::default();
+        assert!(!check(&context(&["R"], root), &mut log).unwrap());
+        assert!(log.printed.iter().any(|line| line.contains("gives no reason")), "{:?}", log.printed);
     }
 }

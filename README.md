@@ -90,9 +90,9 @@ Every assignment of the side inputs is a state. A state switches the output when
 | caps-rerun | every value written to the Liberty files and every per-state value of the report, against a fresh `ngspice -b` run of the same deck in its own process, with no cache | 5 % or 0.02 fF, the larger |
 | miller-rerun | C_miller of the report against C_switch − C_gate from the same direct runs | 5 % or 0.02 fF, the larger |
 | kit-caps | C_switch and C_low against the kit's capacitances and lower range ends, with a histogram per flavour | median 10 % per flavour, because the kit's cell netlists carry extracted RC |
-| yosys-map | Yosys maps tests/cases/map/adder_vote.v with each written library (`abc -liberty` with the script `+strash;map;topo`, which needs no buffer cell); every instance must be a cell of that library and a SAT proof must find the mapped netlist equal to the source; a library without an inverter or a two-input NAND fails by name before Yosys starts | exact |
+| yosys-map | Yosys maps tests/cases/map/adder_vote.v with each written library (`abc -liberty` with the script `+strash;map;topo`, which needs no buffer cell); every instance must be a cell of that library and a SAT proof must find the mapped netlist equal to the source; a library without an inverter or a two-input NAND fails by name before Yosys starts, unless it leaves out INVx1 or NAND2xp33 altogether: the design is then not mapped with it, and that passes only while `signoff/pending` holds the cell's `ucslew:liberty:CELL/CORNER/present` row | exact |
 | spice-paths | the calculator under the `miller` load model against `ucslew spice` at every output port, both edges, of every chain in tests/cases/chains/, and on the ring's period, for R, L and SL; the `liberty`, `gate` and `switch` models are printed beside it with their errors | 10 % |
-| opensta | the calculator under the `liberty` load model against OpenSTA 3.1.0 at every pin, both edges, arrival and slew, on the chains, the opened ring, the conditional-arc cases, a generated netlist and the Yosys-mapped design, with the kit's Liberty of each flavour | 1 % |
+| opensta | the calculator under the `liberty` load model against OpenSTA 3.1.0 at every pin, both edges, arrival and slew, on the chains, the opened ring, the conditional-arc cases, a generated netlist and the Yosys-mapped design, with the kit's Liberty of each flavour; a case that needs a cell its written library leaves out is not timed, and passes only while `signoff/pending` holds that cell's row | 1 % |
 | sensitivity | on a fixed sample (every R arc at the reference point, an input slew of 20 ps and the middle load of the kit's grid, and at the heaviest load; every L and SL arc at the reference point), the rise slew must move by at least 0.5 % of its nominal value and the fall slew by at most 10 % of the rise slew's change; an arc that misses passes only when `signoff/pending` lists it | per arc |
 | pending | no row of `signoff/pending` names an accuracy check that exists | none |
 

@@ -97,6 +97,14 @@ Slews follow OpenSTA's delay calculation, which ignores the constants: every arc
 | tests/cases/random/ | a generated netlist of 2000 instances with tied and held inputs |
 | tests/cases/map/ | the map design as Yosys maps it with each written library, timed in that library's flavour |
 
+A case that uses a written library and needs a cell that library leaves out is not timed. Today that is the map design: a library without INVx1 or NAND2xp33 gives ABC no inverter or two-input NAND, so the design is not mapped with it. The check prints the case, the cell and the library:
+
+```
+adder_vote_mapped_R_tt R tt: not timed, cell NAND2xp33_ASAP7_75t_R is left out of build/lib/ucslew_R_tt.lib
+```
+
+and then, per cell, the signoff/pending row that lists it (`ucslew:liberty:NAND2xp33_ASAP7_75t_R/tt/present`, with its line and reason) or FAIL with the missing row's key. The case passes only while every left-out cell has its row for that corner; a row may use `*` in its name and item, as signoff's keys do, and a row for another corner does not count. A garbled pending list fails the check. A cell left out that no case needs changes nothing, and a library that can't be read fails the check as before.
+
 OpenSTA's Warning 1212 on the kit's SIMPLE library (timing groups from output pins of FAx1 and HAxp5, which the calculator drops too) is printed and named, and does not count against ucslew. Any other warning, an error line, a crash, a missing pin or a line that the check can't read fails it. The report is build/check/opensta/report.txt.
 
 ## Transistor-level runs
