@@ -319,6 +319,17 @@ fn stencil(index: &[f64], x: f64) -> [(usize, f64); 2] {
     [(low, 1.0 - weight), (low + 1, weight)]
 }
 
+/// Picoseconds per unit of a time_unit such as "1ps", "10ps" or "1ns".
+pub fn time_unit_ps(text: &str) -> Option<f64> {
+    let lower = text.trim().to_ascii_lowercase();
+    [("fs", 1e-3), ("ps", 1.0), ("ns", 1e3), ("us", 1e6)]
+        .into_iter()
+        .find_map(|(unit, base)| {
+            let scale = lower.strip_suffix(unit)?.trim().parse::<f64>().ok()?;
+            (scale.is_finite() && scale > 0.0).then_some(scale * base)
+        })
+}
+
 /// Library units as ps and fF per unit.
 #[derive(Debug, Clone, Copy)]
 struct Units {
@@ -332,16 +343,9 @@ impl Units {
         let Some((text, line)) = tree.simple("time_unit", origin)? else {
             bail!("{origin}:{}: the library has no time_unit", tree.line);
         };
-        let lower = text.trim().to_ascii_lowercase();
-        let time_ps = [("fs", 1e-3), ("ps", 1.0), ("ns", 1e3), ("us", 1e6)]
-            .into_iter()
-            .find_map(|(unit, base)| {
-                let scale = lower.strip_suffix(unit)?.trim().parse::<f64>().ok()?;
-                (scale.is_finite() && scale > 0.0).then_some(scale * base)
-            })
-            .ok_or_else(|| {
-                anyhow!("{origin}:{line}: time_unit \"{text}\" is not a time unit such as 1ps, 10ps or 1ns")
-            })?;
+        let time_ps = time_unit_ps(text).ok_or_else(|| {
+            anyhow!("{origin}:{line}: time_unit \"{text}\" is not a time unit such as 1ps, 10ps or 1ns")
+        })?;
 
         // Read capacitive_load_unit (scale, ff or pf)
         let Some((values, line)) = tree.complex("capacitive_load_unit", origin)? else {

@@ -194,7 +194,7 @@ pub fn pin_library(
             name,
             area: *area,
             inputs,
-            output: OutputPin { name: entry.output.clone(), function: entry.function.clone() },
+            output: OutputPin { name: entry.output.clone(), function: entry.function.clone(), timing: Vec::new() },
         });
     }
     Ok(PinLibrary {
