@@ -125,15 +125,57 @@ impl Aliases {
     }
 }
 
-/// The cell of a name in the first library that holds it; two libraries that
+/// The library that holds a cell of a name, and the cell; two libraries that
 /// hold it are an error.
-fn find_cell<'a>(libraries: &'a [TimingLibrary], name: &str) -> Result<Option<&'a TimingCell>> {
+fn find_cell<'a>(libraries: &'a [TimingLibrary], name: &str) -> Result<Option<(&'a TimingLibrary, &'a TimingCell)>> {
     let holders: Vec<&TimingLibrary> = libraries.iter().filter(|library| library.cells.contains_key(name)).collect();
     match holders.as_slice() {
         [] => Ok(None),
-        [one] => Ok(Some(&one.cells[name])),
+        [one] => Ok(Some((one, &one.cells[name]))),
         [first, second, ..] => bail!("cell {name} is in both {} and {}", first.origin, second.origin),
     }
+}
+
+/// Refuses an output that inputs drive but no timing group times; without one
+/// the arrival would stop there and the report come out empty. A library of
+/// pin capacitances alone fails here.
+///
+/// An output with a function needs a group from every input the function
+/// names; one without (a bundle member or a clock gate's `state_function`
+/// output in the kit) needs at least one group.
+fn check_arcs(library: &TimingLibrary, cell: &TimingCell) -> Result<()> {
+    let inputs: Vec<&str> =
+        cell.pins.values().filter(|pin| pin.direction == Direction::Input).map(|pin| pin.name.as_str()).collect();
+    for pin in cell.pins.values().filter(|pin| pin.direction == Direction::Output) {
+        // Take the inputs the function names
+        let driving: Vec<&str> = match &pin.function {
+            Some(function) => {
+                let expression = Expression::parse(function)
+                    .with_context(|| format!("{}: function of cell {} pin {}", library.origin, cell.name, pin.name))?;
+                let variables = expression.variables();
+                inputs.iter().copied().filter(|input| variables.iter().any(|name| name == input)).collect()
+            }
+            None => Vec::new(),
+        };
+        let driven = !driving.is_empty() || (pin.function.is_none() && !inputs.is_empty());
+        if pin.arcs.is_empty() && driven {
+            bail!(
+                "{}: cell {} has no timing group on its output {}, so the calculator has no delay or slew for it",
+                library.origin,
+                cell.name,
+                pin.name
+            );
+        }
+        if let Some(input) = driving.iter().find(|input| pin.arcs_from(input).next().is_none()) {
+            bail!(
+                "{}: cell {} has no timing group from {input} to its output {}, so the calculator has no delay or slew for that arc",
+                library.origin,
+                cell.name,
+                pin.name
+            );
+        }
+    }
+    Ok(())
 }
 
 impl<'a> Graph<'a> {
@@ -206,8 +248,9 @@ impl<'a> Graph<'a> {
         // Instances
         let mut instances = Vec::new();
         for instance in &netlist.instances {
-            let cell = find_cell(libraries, &instance.cell)?
+            let (library, cell) = find_cell(libraries, &instance.cell)?
                 .ok_or_else(|| anyhow!("{origin}:{}: no library holds cell {} of instance {}", instance.line, instance.cell, instance.name))?;
+            check_arcs(library, cell).with_context(|| format!("{origin}:{}: instance {}", instance.line, instance.name))?;
             for (pin, _) in &instance.connections {
                 if !cell.pins.contains_key(pin) {
                     bail!("{origin}:{}: cell {} has no pin {pin} (instance {})", instance.line, cell.name, instance.name);
@@ -1151,7 +1194,18 @@ library (handlib) {
               rise_capacitance_range (1.0, 2.5); fall_capacitance_range (0.25, 0.75); }
     pin (E) { direction : input; capacitance : 1.0; rise_capacitance : 1.5; fall_capacitance : 0.5; }
     pin (C) { direction : input; capacitance : 1.25; }
-    pin (Y) { direction : output; function : "R * E * C"; }
+    pin (Y) {
+      direction : output;
+      function : "R * E * C";
+      timing () {
+        related_pin : "R E C";
+        timing_sense : positive_unate;
+        cell_rise (scalar) { values ("2"); }
+        cell_fall (scalar) { values ("2"); }
+        rise_transition (scalar) { values ("5"); }
+        fall_transition (scalar) { values ("5"); }
+      }
+    }
   }
 }
 "#;
@@ -1356,6 +1410,54 @@ library (handlib) {
         let error = time(looped, "").err().unwrap().to_string();
         eprintln!("{error}");
         assert!(error.contains("combinational loop") && error.contains("u1/Y") && error.contains("u2/A"), "{error}");
+    }
+
+    #[test]
+    fn written_library_without_timing_is_refused() {
+        use crate::liberty::writer::tests::{kit_header, sample, sample_with_timing};
+        let verilog = "module w (a, b, y);\n  input a, b;\n  output y;\n  wire n1;\n  NAND2xp33_ASAP7_75t_R u1 (.A(a), .B(b), .Y(n1));\n  INVx1_ASAP7_75t_R u2 (.A(n1), .Y(y));\nendmodule\n";
+        let netlist = parse_verilog(verilog, "written.v").unwrap();
+        let folder = tempfile::tempdir().unwrap();
+        let path = folder.path().join("ucslew_R_tt.lib");
+        let build_error = |library: &crate::liberty::writer::PinLibrary| {
+            library.write(&path).unwrap();
+            let libraries = vec![TimingLibrary::read(&path).unwrap()];
+            format!("{:#}", Graph::build(&netlist, &libraries).err().unwrap())
+        };
+
+        eprintln!("binding a netlist to a written library of pin capacitances alone");
+        let error = build_error(&sample(kit_header()));
+        eprintln!("{error}");
+        let place = format!("written.v:5: instance u1: {}: cell NAND2xp33_ASAP7_75t_R", path.display());
+        assert!(error.contains(&format!("{place} has no timing group on its output Y")), "{error}");
+
+        eprintln!("binding it to a written library that lacks the arc from B");
+        let mut library = sample_with_timing(kit_header());
+        library.cells[0].output.timing.retain(|group| group.related_pin != "B");
+        let error = build_error(&library);
+        assert!(error.contains(&format!("{place} has no timing group from B to its output Y")), "{error}");
+
+        eprintln!("timing it against the written library with every arc");
+        sample_with_timing(kit_header()).write(&path).unwrap();
+        let libraries = vec![TimingLibrary::read(&path).unwrap()];
+        let graph = Graph::build(&netlist, &libraries).unwrap();
+        let constraints = parse_sdc("set_input_transition 10 [all_inputs]\n", "written.sdc", &netlist).unwrap();
+        let timed = graph.time(&constraints, &LibertyLoads).unwrap();
+        let y = timed.timing.pin("y").unwrap();
+        assert!(y.rise.is_some() && y.fall.is_some(), "{y:?}");
+    }
+
+    #[test]
+    fn outputs_need_timing_by_their_function() {
+        // A tie output names no input and needs no group; an output without a
+        // function needs one, and with one it passes
+        let text = "library (ties) {\n  time_unit : \"1ps\";\n  capacitive_load_unit (1, ff);\n  cell (TIE) {\n    pin (H) { direction : output; function : \"1\"; }\n  }\n  cell (BARE) {\n    pin (A) { direction : input; capacitance : 1.0; }\n    pin (Y) { direction : output; }\n  }\n}\n";
+        let library = TimingLibrary::from_tree(&parse(text, "ties.lib").unwrap(), "ties.lib").unwrap();
+        check_arcs(&library, &library.cells["TIE"]).unwrap();
+        let error = check_arcs(&library, &library.cells["BARE"]).unwrap_err().to_string();
+        assert!(error.contains("ties.lib: cell BARE has no timing group on its output Y"), "{error}");
+        let libraries = self::library();
+        check_arcs(&libraries[0], &libraries[0].cells["INVH"]).unwrap();
     }
 
     #[test]
