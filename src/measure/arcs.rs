@@ -4,15 +4,9 @@ use anyhow::{Context, Result, bail};
 
 use crate::config::CellEntry;
 use crate::liberty::timing::TimingSense;
+use crate::liberty::writer::Condition;
 use crate::logic::Expression;
 use crate::kit::states::{State, states};
-
-/// A `when` condition and its `sdf_cond`, as the kit writes them.
-#[derive(Debug, Clone, PartialEq, Eq)]
-pub struct Condition {
-    pub when: String,
-    pub sdf_cond: String,
-}
 
 impl Condition {
     /// The condition of a state's side levels, or None for a one-input cell.
