@@ -293,7 +293,49 @@ fn opensta_cases(context: &CheckContext) -> Result<(Vec<opensta::OpenstaCase>, V
             netlist: mapped.netlist,
             sdc: context.root.join(yosys_map::MAP_SDC),
             flavour_specific: true,
+            written: false,
         });
+    }
+
+    // Time the chains with each written library too
+    let chains = opensta::chain_cases_in(&context.root, &[spice_paths::CHAIN_FOLDER])?;
+    for (flavour, corner) in context.sets()? {
+        let library = library_path(&context.build, &flavour.name, corner);
+        let cells: Vec<String> = match crate::liberty::library::Library::read(&library) {
+            Ok(read) => read.cells.iter().map(|cell| cell.name.clone()).collect(),
+            Err(error) => {
+                return Err(error).with_context(|| format!("the opensta check times the chains with {}", library.display()));
+            }
+        };
+        let folder = context.build.join("check").join("opensta").join("written").join(format!("{}_{corner}", flavour.name));
+        for chain in &chains {
+            let name = format!("{}_written_{}_{corner}", chain.name, flavour.name);
+            let netlist = opensta::flavour_netlist(chain, context.config, flavour, &folder)?
+                .with_context(|| format!("{}: no netlist for flavour {}", chain.name, flavour.name))?;
+            let read = crate::sta::verilog::read_verilog(&netlist)?;
+            let mut missing: Vec<String> =
+                read.instances.iter().map(|instance| instance.cell.clone()).filter(|cell| !cells.contains(cell)).collect();
+            missing.sort();
+            missing.dedup();
+            if !missing.is_empty() {
+                left_out.push(LeftOutCase {
+                    name,
+                    action: "timed",
+                    flavour: flavour.name.clone(),
+                    corner: corner.to_string(),
+                    library: library.clone(),
+                    cells: missing,
+                });
+                continue;
+            }
+            cases.push(opensta::OpenstaCase {
+                name,
+                netlist,
+                sdc: chain.sdc.clone(),
+                flavour_specific: true,
+                written: true,
+            });
+        }
     }
     Ok((cases, left_out))
 }

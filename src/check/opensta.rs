@@ -15,6 +15,7 @@ use crate::config::{Config, Flavour};
 use crate::edge::{Edge, PerEdge};
 use crate::kit::header::kit_liberty_files;
 use crate::liberty::library::parse_number;
+use crate::measure::characterise::library_path;
 use crate::sta::{Design, LoadModel, Timing};
 
 /// Largest share of OpenSTA's value that the calculator may differ by; half a
@@ -44,6 +45,8 @@ pub struct OpenstaCase {
     /// Written for one flavour (such as a Yosys-mapped netlist): timed with
     /// that flavour's files only, and not renamed.
     pub flavour_specific: bool,
+    /// Timed with the flavour's written library instead of the kit's Liberty.
+    pub written: bool,
 }
 
 /// Every chain and ring netlist with its same-stem SDC, sorted by folder and name.
@@ -78,7 +81,7 @@ pub fn chain_cases_in(root: &Path, folders: &[&str]) -> Result<Vec<OpenstaCase>>
                 .and_then(OsStr::to_str)
                 .ok_or_else(|| anyhow!("{}: the file name is not text", netlist.display()))?
                 .to_string();
-            cases.push(OpenstaCase { name, netlist, sdc, flavour_specific: false });
+            cases.push(OpenstaCase { name, netlist, sdc, flavour_specific: false, written: false });
         }
     }
     Ok(cases)
@@ -649,6 +652,11 @@ pub fn opensta(
                     eprintln!("opensta {} {} {corner_name}: OpenSTA and the calculator", case.name, flavour.name);
                     log.say(format!("{} {} {corner_name}: {}", case.name, flavour.name, netlist.display()));
                     let log_path = folder.join(format!("{}_{corner_name}.log", case.name));
+                    let libraries = if case.written {
+                        vec![library_path(&context.build, &flavour.name, corner_name)]
+                    } else {
+                        libraries.clone()
+                    };
                     time_case(context, case, &netlist, &libraries, &log_path, calculator, log)
                 }
                 Err(error) => Err(error),
@@ -1201,6 +1209,7 @@ mod tests {
             netlist: netlist.clone(),
             sdc: netlist.with_extension("sdc"),
             flavour_specific: false,
+            written: false,
         };
         let copies = folder.path().join("L");
         let copy = flavour_netlist(&case, &config, config.flavour("L").unwrap(), &copies).unwrap().unwrap();
@@ -1314,7 +1323,7 @@ mod tests {
             plan: &plan,
         };
         let (netlist, sdc) = conditional("majixp5_a");
-        let cases = [OpenstaCase { name: "majixp5_a".to_string(), netlist, sdc, flavour_specific: false }];
+        let cases = [OpenstaCase { name: "majixp5_a".to_string(), netlist, sdc, flavour_specific: false, written: false }];
         let calculator = |design: &Design| replay(design, folder.path());
         assert!(!run(&context, &cases, &[], &calculator).unwrap());
 

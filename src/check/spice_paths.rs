@@ -169,6 +169,7 @@ pub fn spice_paths(
         sdc: ring_netlist.with_extension("sdc"),
         netlist: ring_netlist,
         flavour_specific: false,
+        written: false,
     };
 
     let mut summary = Vec::new();

@@ -15,7 +15,8 @@ use crate::kit::lef::Lef;
 use crate::kit::netlist::prepare_cells;
 use crate::kit::{KitFiles, cell_name};
 use crate::liberty::header::Header;
-use crate::liberty::writer::{InputPin, OutputPin, PinCell, PinLibrary};
+use crate::liberty::writer::{InputPin, OutputPin, PinCell, PinLibrary, TimingGroup, default_group};
+use crate::measure::tables::{CellTables, arcs_report, arcs_report_path};
 use crate::spice::cache::Cache;
 use crate::spice::pool::{Pool, PoolOptions};
 
@@ -157,11 +158,44 @@ pub fn collect(
     Characterised { rows, figures, failed: failed.into_iter().collect() }
 }
 
+/// The timing groups of a cell from its measured tables: one per arc, in the
+/// kit's order, and after a pin's `when` groups the default group where the
+/// pin's states share a sense. A cell without tables is an error.
+pub fn timing_groups(tables: &[&CellTables], cell: &str) -> Result<Vec<TimingGroup>> {
+    let found = tables.iter().find(|found| found.cell == cell).with_context(|| format!("no timing tables for {cell}"))?;
+    let pins = found.pins.as_ref().map_err(|reason| anyhow::anyhow!("{cell} has no timing tables: {reason}"))?;
+    let mut groups = Vec::new();
+    for (arcs, tables) in pins {
+        let mut pin_groups: Vec<TimingGroup> = tables
+            .iter()
+            .map(|table| TimingGroup {
+                related_pin: arcs.pin.clone(),
+                sense: table.group.sense,
+                condition: table.group.condition.clone(),
+                index_1: table.grid.slews_ps.clone(),
+                index_2: table.grid.loads_ff.clone(),
+                cell_rise: table.delay_ps.rise.clone(),
+                cell_fall: table.delay_ps.fall.clone(),
+                rise_transition: table.slew_ps.rise.clone(),
+                fall_transition: table.slew_ps.fall.clone(),
+            })
+            .collect();
+        if arcs.default_group {
+            let default = default_group(&pin_groups)?
+                .with_context(|| format!("{cell} pin {}: states of one sense gave no default group", arcs.pin))?;
+            pin_groups.push(default);
+        }
+        groups.extend(pin_groups);
+    }
+    Ok(groups)
+}
+
 /// Builds the pin library of one flavour and corner from its figures.
 pub fn pin_library(
     config: &Config,
     prepared: &Prepared,
     characterised: &Characterised,
+    tables: &[&CellTables],
     command: &str,
 ) -> Result<PinLibrary> {
     let flavour = config.flavour(&prepared.plan.flavour)?;
@@ -191,21 +225,28 @@ pub fn pin_library(
                 fall_range: (fall.low.value_ff, fall.switch.value_ff),
             });
         }
+        let timing = timing_groups(tables, &name)?;
         cells.push(PinCell {
             name,
             area: *area,
             inputs,
-            output: OutputPin { name: entry.output.clone(), function: entry.function.clone(), timing: Vec::new() },
+            output: OutputPin { name: entry.output.clone(), function: entry.function.clone(), timing },
         });
     }
     Ok(PinLibrary {
         name: format!("ucslew_{}_{}", prepared.plan.flavour, prepared.plan.corner),
         command: command.to_string(),
         corner: prepared.plan.corner.clone(),
-        comment: vec![format!(
-            "Pin capacitances of the {} flavour measured by charge in ngspice; per-state values in caps_{}_{}.csv",
-            prepared.plan.flavour, prepared.plan.flavour, prepared.plan.corner
-        )],
+        comment: vec![
+            format!(
+                "Pin capacitances of the {} flavour measured by charge in ngspice; per-state values in caps_{}_{}.csv",
+                prepared.plan.flavour, prepared.plan.flavour, prepared.plan.corner
+            ),
+            format!(
+                "Delay and slew tables measured in ngspice on the kit's grids, refined where needed; every point with its deck hash in arcs_{}_{}.csv",
+                prepared.plan.flavour, prepared.plan.corner
+            ),
+        ],
         header: prepared.header.clone(),
         vdd: prepared.plan.vdd,
         cells,
@@ -254,38 +295,23 @@ pub fn characterise(config: &Config, selection: &Selection, command: &str) -> Re
         .collect();
     let mut results = pool.run(&jobs).into_iter();
 
+    // Measure the timing tables in the same pool
+    let tables = crate::measure::tables::measure(config, selection, &pool)?;
+
     // Write reports and libraries
     let mut left_out = Vec::new();
     for item in &prepared {
         let outcomes: Vec<_> = results.by_ref().take(item.plan.jobs.len()).collect();
-        let characterised = collect(&item.plan, &outcomes);
+        let mut characterised = collect(&item.plan, &outcomes);
         let (flavour, corner) = (&item.plan.flavour, &item.plan.corner);
         capacitance_reports::write_states(&states_report_path(&selection.build, flavour, corner), &characterised.rows)?;
         capacitance_reports::write_pins(&pins_report_path(&selection.build, flavour, corner), &characterised.figures)?;
-        let library = pin_library(config, item, &characterised, command)?;
-        let path = library_path(&selection.build, flavour, corner);
-        if let Some(folder) = path.parent() {
-            std::fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
-        }
-        library.write(&path)?;
-        eprintln!(
-            "characterise: {flavour} {corner}: wrote {} ({} cells) and its reports",
-            path.display(),
-            library.cells.len()
-        );
-        for (cell, reason) in &characterised.failed {
-            eprintln!("characterise: {flavour} {corner}: {cell} left out: {reason}");
-            left_out.push(cell.clone());
-        }
-    }
-    // Measure the timing tables in the same pool
-    let tables = crate::measure::tables::measure(config, selection, &pool)?;
-    for item in &prepared {
-        let (flavour, corner) = (&item.plan.flavour, &item.plan.corner);
-        let cells: Vec<&crate::measure::tables::CellTables> =
+
+        // Report the tables and leave out cells whose tables failed
+        let cells: Vec<&CellTables> =
             tables.iter().filter(|cell| cell.flavour == *flavour && cell.corner == *corner).collect();
-        let path = crate::measure::tables::arcs_report_path(&selection.build, flavour, corner);
-        crate::files::write_atomically(&path, crate::measure::tables::arcs_report(&cells).as_bytes())?;
+        let path = arcs_report_path(&selection.build, flavour, corner);
+        crate::files::write_atomically(&path, arcs_report(&cells).as_bytes())?;
         for cell in &cells {
             match &cell.pins {
                 Ok(pins) => {
@@ -299,10 +325,27 @@ pub fn characterise(config: &Config, selection: &Selection, command: &str) -> Re
                     eprintln!("tables: {flavour} {corner}: {} points added (slews x loads): {}", cell.cell, added.join(", "));
                 }
                 Err(reason) => {
-                    eprintln!("tables: {flavour} {corner}: {} left out: {reason}", cell.cell);
-                    left_out.push(cell.cell.clone());
+                    if !characterised.failed.iter().any(|(name, _)| *name == cell.cell) {
+                        characterised.failed.push((cell.cell.clone(), format!("timing tables: {reason}")));
+                    }
                 }
             }
+        }
+
+        let library = pin_library(config, item, &characterised, &cells, command)?;
+        let path = library_path(&selection.build, flavour, corner);
+        if let Some(folder) = path.parent() {
+            std::fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
+        }
+        library.write(&path)?;
+        eprintln!(
+            "characterise: {flavour} {corner}: wrote {} ({} cells) and its reports",
+            path.display(),
+            library.cells.len()
+        );
+        for (cell, reason) in &characterised.failed {
+            eprintln!("characterise: {flavour} {corner}: {cell} left out: {reason}");
+            left_out.push(cell.clone());
         }
     }
 

@@ -611,10 +611,11 @@ pub fn measure_tables(pool: &Pool, pins: &[PinCases]) -> Vec<PinTables> {
         let corners: Vec<PlannedPoint> = [grid.slews_ps[0], *grid.slews_ps.last().unwrap()]
             .into_iter()
             .flat_map(|slew| {
-                [grid.loads_ff[0], *grid.loads_ff.last().unwrap()].map(|load| PlannedPoint {
-                    slew_ps: slew,
-                    load_ff: load,
-                    timeline: ArcTimeline::new(thresholds, slew, slew, estimate_window_ps(grid, slew, load)),
+                [grid.loads_ff[0], *grid.loads_ff.last().unwrap()].map(|load| {
+                    // Step from the input slew alone: a step past a fast ramp's tenth
+                    // made L and SL runs stop on "Timestep too small"
+                    let generous = estimate_window_ps(grid, slew, load);
+                    PlannedPoint { slew_ps: slew, load_ff: load, timeline: ArcTimeline::new(thresholds, slew, generous, generous) }
                 })
             })
             .collect();
@@ -733,11 +734,11 @@ pub fn measure_tables(pool: &Pool, pins: &[PinCases]) -> Vec<PinTables> {
 
 /// A generous output transition for the estimate runs, in ps. The kit sizes
 /// each template's loads to the cell's drive, so the slowest output edge of
-/// a catalogue cell at its largest load is well under 2 ns plus the slew; the
+/// a catalogue cell at its largest load is under 1 ns plus the slew; the
 /// settle test fails a run whose window was still too short.
 fn estimate_window_ps(grid: &Grid, slew_ps: f64, load_ff: f64) -> f64 {
     let largest = *grid.loads_ff.last().expect("a checked grid has loads");
-    slew_ps + 2000.0 * load_ff / largest + 20.0
+    slew_ps + 1000.0 * load_ff / largest + 20.0
 }
 
 fn faster_output(figures: &ArcFigures) -> f64 {

@@ -30,6 +30,9 @@ pub fn library_source(explicit: Option<&Path>) -> PathBuf {
     }
 }
 
+/// Polls of ngspice's running flag after a run's end callback, 100 us apart.
+const THREAD_EXIT_POLLS: usize = 100_000;
+
 /// What ngspice's background thread is doing.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 enum Background {
@@ -617,6 +620,7 @@ impl Session {
                 ));
             }
         }
+        self.wait_for_thread_exit()?;
         self.check_step()?;
 
         // Read each measure
@@ -651,6 +655,25 @@ impl Session {
         }
         self.check_step()?;
         Ok(values)
+    }
+
+    /// Waits until ngspice counts its background thread as ended, so that no
+    /// command reaches ngspice while the thread is still running. One table
+    /// point of about 5 500 (AOI22xp5 SL) ended its transient at its first
+    /// breakpoint, 10 ps, and ngspice then printed that it had stopped the
+    /// background thread when the first measure was sent. A command that
+    /// reaches a running thread makes ngspice halt it, which is the likely
+    /// cause; the cause inside ngspice was not traced.
+    fn wait_for_thread_exit(&self) -> std::result::Result<(), String> {
+        let library = self.library().map_err(|error| error.to_string())?;
+        // Bound by count: the flag clears within microseconds of the callback
+        for _ in 0..THREAD_EXIT_POLLS {
+            if !library.running() {
+                return Ok(());
+            }
+            std::thread::sleep(std::time::Duration::from_micros(100));
+        }
+        Err(format!("ngspice's background thread still ran {THREAD_EXIT_POLLS} polls after its end callback"))
     }
 
     /// Write a failed point's deck (`name.sp`) and the last step's log
