@@ -68,7 +68,7 @@ enum Command {
     },
     /// Run one of the project's own checks, or all of them
     Check {
-        /// caps-rerun, miller-rerun, kit-caps, yosys-map, opensta, spice-paths, sensitivity, pending or all
+        /// caps-rerun, miller-rerun, kit-caps, yosys-map, opensta, spice-paths, sensitivity, time-step, pending or all
         name: String,
 
         #[command(flatten)]

@@ -7,6 +7,7 @@ pub mod opensta;
 pub mod pending;
 pub mod sensitivity;
 pub mod spice_paths;
+pub mod time_step;
 pub mod yosys_map;
 
 use std::fs;
@@ -40,11 +41,11 @@ pub fn project_root() -> Result<PathBuf> {
 
 /// Every check that `ucslew check` knows, in the order `all` runs them.
 pub const CHECKS: &[&str] =
-    &["caps-rerun", "miller-rerun", "kit-caps", "yosys-map", "opensta", "spice-paths", "sensitivity", "pending"];
+    &["caps-rerun", "miller-rerun", "kit-caps", "yosys-map", "opensta", "spice-paths", "sensitivity", "time-step", "pending"];
 
 /// The project's own accuracy checks that are built. A signoff/pending row
 /// may not name one of these.
-pub const ACCURACY_CHECKS: &[&str] = &["caps-rerun", "miller-rerun", "kit-caps", "opensta", "spice-paths"];
+pub const ACCURACY_CHECKS: &[&str] = &["caps-rerun", "miller-rerun", "kit-caps", "opensta", "spice-paths", "time-step"];
 
 /// signoff's accuracy checks for Liberty models (`signoff help models`).
 pub const SIGNOFF_ACCURACY_CHECKS: &[&str] = &["arcs", "reference"];
@@ -311,6 +312,7 @@ fn run_named(name: &str, context: &CheckContext, shared: &mut SharedDirect) -> R
             .and_then(|cases| opensta::opensta(context, &cases, &crate::sta::time_design, &mut log)),
         "spice-paths" => spice_paths_with_ngspice(context, &mut log),
         "sensitivity" => sensitivity::sensitivity(context, &mut log),
+        "time-step" => time_step::time_step(context, &mut log),
         "pending" => pending::pending(context, &mut log),
         _ => bail!("unknown check {name}"),
     };
@@ -442,11 +444,14 @@ mod tests {
         let config = Config::load(None).unwrap();
         let folder = tempfile::tempdir().unwrap();
         let plan = |_: &str, _: &str| -> Result<Plan> { bail!("no plan in this test") };
-        let context = context(&config, &plan, folder.path());
+        let mut context = context(&config, &plan, folder.path());
+        // Select an unknown cell, so time-step stops before ngspice
+        context.cells = Some(vec!["nokit".to_string()]);
         let error = run("all", &context).unwrap_err();
         let text = format!("{error:#}");
         assert!(text.contains("caps-rerun") && text.contains("pending"), "{text}");
         let summary = fs::read_to_string(folder.path().join("reports/check_all.txt")).unwrap();
         assert!(summary.contains("| miller-rerun | cannot run |"), "{summary}");
+        assert!(summary.contains("| time-step | cannot run |"), "{summary}");
     }
 }

@@ -45,7 +45,7 @@ Relative paths, the default build folder `build` among them, are taken from the 
 | `ucslew ring NETLIST.v --lib FILE... --sdc FILE` | the calculator's period of a ring oscillator netlist |
 | `ucslew spice NETLIST.v --sdc FILE --flavour F` | writes and runs the transistor-level deck of a gate netlist in ngspice and prints the same table as `ucslew sta`; with `--ring`, the ring's period |
 | `ucslew sense` | runs every arc with the nominal model card and with `dvtshift` raised by 0.01 V on the pmos models, and reports the rise and fall slew and delay changes (doc/sensitivity.md) |
-| `ucslew check NAME` | runs one of the project's checks (`caps-rerun`, `miller-rerun`, `kit-caps`, `yosys-map`, `opensta`, `spice-paths`, `sensitivity`, `pending`) or `all` |
+| `ucslew check NAME` | runs one of the project's checks (`caps-rerun`, `miller-rerun`, `kit-caps`, `yosys-map`, `opensta`, `spice-paths`, `sensitivity`, `time-step`, `pending`) or `all` |
 | `ucslew deck HASH` | prints the deck behind a deck hash from a report |
 | `ucslew bench` | times the simulator pool against one `ngspice -b` process per point |
 | `ucslew guard --log FILE PROGRAM [ARGS...]` | runs any program under the hang guard (see Checks), with no input and its output appended to FILE, and exits with its code, or 128 plus the signal that ended it |
@@ -94,6 +94,7 @@ Every assignment of the side inputs is a state. A state switches the output when
 | spice-paths | the calculator under the `miller` load model against `ucslew spice` at every output port, both edges, of every chain in tests/cases/chains/, and on the ring's period, for R, L and SL; the `liberty`, `gate` and `switch` models are printed beside it with their errors | 10 % |
 | opensta | the calculator under the `liberty` load model against OpenSTA 3.1.0 at every pin, both edges, arrival and slew, on the chains, the opened ring, the conditional-arc cases, a generated netlist and the Yosys-mapped design, with the kit's Liberty of each flavour | 1 % |
 | sensitivity | on a fixed sample (every R arc at the reference point, an input slew of 20 ps and the middle load of the kit's grid, and at the heaviest load; every L and SL arc at the reference point), the rise slew must move by at least 0.5 % of its nominal value and the fall slew by at most 10 % of the rise slew's change; an arc that misses passes only when `signoff/pending` lists it | per arc |
+| time-step | on the first arc of every R cell at tt, at the fastest slew with the lightest load, at the reference point and at the slowest slew with the heaviest load: every delay and slew of both output edges run at the table runs' step rule against the same run at a 0.05 ps step | 0.1 % or 0.05 ps, the larger |
 | pending | no row of `signoff/pending` names an accuracy check that exists | none |
 
 Every run of an external program (`ngspice -b`, OpenSTA, Yosys) is watched by a hang guard. A run whose process and children use no CPU time for `hang_guard_s` seconds (the `[programs]` table of `ucslew.toml`, 300 by default) is killed with its children and fails its check, naming the program, its command line and its log. A slow machine still uses CPU, so the guard ends only deadlocks and no result depends on the machine's speed. Yosys is started without `TERM` and with `COLUMNS=8192`, because yosys-abc's line editor otherwise scrolls a long `source` line sideways on a dumb terminal, after which Yosys and ABC were seen to wait on each other at 0 % CPU (doc/design_review.rst).
