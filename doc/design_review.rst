@@ -1,8 +1,10 @@
 Design review
 =============
 
-Three sets of failing cases were worked through the plan, and a fourth came
-from fresh-clone runs and a random fault draw. The first came with
+Three sets of failing cases were worked through the plan, a fourth and a
+fifth came from fresh-clone runs and random fault draws, and a sixth from the
+review of the release 4 work orders and the building of the timing tables.
+The first came with
 short ngspice and OpenSTA probes at the tt corner on the R flavour. The second
 came from the specification and the plan alone, and each of its cases was held
 against the parts built since, where they exist. The third is the review of the
@@ -441,3 +443,77 @@ its change applied to a copy of the sources and failed there.
        it.
      - tests/command_line.rs (``guard_ends_a_sleeping_program_after_the_configured_period``
        and three more); the script's ``--self-test``
+
+Sixth set of cases
+------------------
+
+These are findings 17 to 19 of the review of the release 4 work orders,
+and the cases found while building the timing tables (R, L and SL at tt).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 36 26
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Finding 17: a time step of a tenth of the faster transition, with
+       no ceiling, moved NAND3xp33 R's slews at 320 ps and 23.04 fF by
+       0.44 % against a 0.05 ps step.
+     - high
+     - The step never passes 8 ps, and ``ucslew check time-step`` holds
+       every delay and slew at three points of each R cell to a 0.05 ps
+       run within 0.1 % or 0.05 ps.
+     - ``ucslew check time-step`` (in ``check all``); ``step_rule_limits``
+   * - With a tenth of the faster transition and the 8 ps ceiling, the
+       time-step check failed at the reference point (20 ps, 2 ps step) on
+       five of eight R cells: INVx1 fall slew 41.895 against 41.821 ps
+       (+0.074 ps, 0.18 %), NAND3xp33 rise slew +0.062 ps, MAJIxp5,
+       OAI21xp5 and BUFx8 fall slews +0.054, +0.052 and +0.051 ps.
+     - high
+     - The step is a twentieth of the faster transition, still between
+       0.5 and 8 ps. The check then passed on all 24 points; its worst
+       figure was XNOR2xp5's rise delay at 320 ps and 23.04 fF, +0.12 ps
+       (0.085 %).
+     - ``ucslew check time-step``
+   * - Finding 18: a cell left out of a library made other checks fail
+       instead of showing a listed row.
+     - high
+     - A chain or mapping of the yosys-map and opensta checks that needs a
+       cell its written library lacks is reported by name as not mapped or
+       not timed, and passes only while ``signoff/pending`` holds the cell's
+       ``ucslew:liberty:CELL/CORNER/present`` row.
+     - ``library_without_inverter_passes_only_with_its_row``,
+       ``opensta_mapped_case_without_nand_passes_only_with_its_row``,
+       ``left_out_rows_pass_only_when_listed``
+   * - Finding 19: a ``when`` on every arc cannot match the kit's arcs.
+     - medium
+     - A pin with one sensitising state gets one group without ``when``;
+       ``when`` and ``sdf_cond`` are written as the kit writes them, and a
+       default group only where the states share a sense.
+     - ``groups_match_kit``, which reads the kit's Liberty of each flavour
+       and holds every group, sense and string in both directions
+   * - The estimate runs sized their windows at 60 ps per fF, so BUFx8's
+       368.64 fF corner asked for 354 427 time points, past the budget of
+       200 000.
+     - medium
+     - The window is sized from the load's share of the kit grid's largest
+       load, since the kit sizes each template to the cell's drive.
+     - the settle test of every table run
+   * - With the estimate's step taken from its generous window (4 to 8 ps
+       at a 5 ps input slew), five L and SL runs stopped on "Timestep too
+       small".
+     - medium
+     - The estimate's step follows the input slew, as the rule does.
+     - a full ``characterise`` of R, L and SL
+   * - One AOI22xp5 SL point of about 5 500 ended its transient at its
+       first breakpoint (10 ps, 210 rows), and ngspice printed that it had
+       stopped its background thread when the first measure was sent. The
+       same deck ran to its end in ``ngspice -b``.
+     - medium
+     - After a run's end callback the session waits until ngspice clears
+       its running flag before it sends the next command. The cause inside
+       ngspice was not traced.
+     - a full ``characterise`` of R, L and SL; the point's failure message
+       names the deck kept in the run folder

@@ -14,7 +14,10 @@ use crate::liberty::timing::TimingLibrary;
 use crate::measure::arcs::arcs_of_pin;
 use crate::measure::characterise::{Selection, open_pool};
 use crate::measure::sense::{INPUT_SLEW_PS, LoadPoint};
-use crate::measure::tables::{ArcCase, ArcFigures, ArcSetup, ArcTimeline, Grid, PlannedPoint, kit_grid};
+use crate::measure::tables::{
+    ArcCase, ArcFigures, ArcSetup, ArcTimeline, Grid, PlannedPoint, STEP_CEILING_PS, STEP_FLOOR_PS, STEP_SHARE,
+    estimate_window_ps, kit_grid,
+};
 use crate::spice::DeckJob;
 use crate::spice::pool::Pool;
 
@@ -161,8 +164,9 @@ pub fn worst<'a, 'b>(rows: &'b [Compared<'a>]) -> Option<&'b Compared<'a>> {
 /// that is not a number or no point at all fails.
 pub fn judge(points: &[PointRuns], log: &mut Log) -> bool {
     log.say(format!(
-        "Rule: each table point runs at a largest step of a tenth of the faster of its input slew and output transition, 0.5 to 8 ps. \
+        "Rule: each table point runs at a largest step of 1/{:.0} of the faster of its input slew and output transition, {STEP_FLOOR_PS} to {STEP_CEILING_PS} ps. \
          Every delay and slew of both output edges at that step (rule_ps) must lie within {} % or {BOUND_PS} ps, the larger, of the same run at {FINE_STEP_PS} ps (fine_ps).",
+        1.0 / STEP_SHARE,
         BOUND_SHARE * 100.0
     ));
     let mut compared = Vec::new();
@@ -249,12 +253,10 @@ pub fn judge(points: &[PointRuns], log: &mut Log) -> bool {
     failed.is_empty()
 }
 
-/// The timeline of an estimate run: the step from the input slew alone and a
-/// window sized, as the tables' estimate runs size it, from the slew plus
-/// 2 ns scaled by the load's share of the grid's largest load, plus 20 ps.
+/// The timeline of an estimate run: the step from the input slew alone and
+/// the window of the tables' estimate runs.
 fn estimate_timeline(thresholds: &Thresholds, grid: &Grid, slew_ps: f64, load_ff: f64) -> ArcTimeline {
-    let largest = grid.loads_ff[grid.loads_ff.len() - 1];
-    ArcTimeline::new(thresholds, slew_ps, slew_ps, slew_ps + 2000.0 * load_ff / largest + 20.0)
+    ArcTimeline::new(thresholds, slew_ps, slew_ps, estimate_window_ps(grid, slew_ps, load_ff))
 }
 
 /// Point budget of a 0.05 ps run, from its stop time.

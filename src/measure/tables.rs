@@ -22,8 +22,11 @@ use crate::spice::{DeckJob, Point, PointError, PointResult};
 /// The deck template of every table run.
 pub const TEMPLATE: &str = include_str!("../../decks/arc.sp");
 
-/// Largest time step: this share of the faster of the input and output transitions.
-pub const STEP_SHARE: f64 = 0.1;
+/// Largest time step: this share of the faster of the input and output
+/// transitions. A tenth missed the 0.05 ps comparison of `check time-step` at
+/// the reference point on five of eight R cells (INVx1 fall slew 41.90 ps
+/// against 41.82 ps at a 2 ps step, 0.18 %); a twentieth passed on all.
+pub const STEP_SHARE: f64 = 0.05;
 
 /// Largest time step never above this, in ps.
 pub const STEP_CEILING_PS: f64 = 8.0;
@@ -62,7 +65,7 @@ const PICO: f64 = 1e-12;
 const FEMTO: f64 = 1e-15;
 
 /// The largest time step for an input slew and the faster expected output
-/// transition: a tenth of the faster, never over 8 ps and never under 0.5 ps.
+/// transition: a twentieth of the faster, never over 8 ps and never under 0.5 ps.
 pub fn time_step_ps(slew_ps: f64, output_ps: f64) -> f64 {
     (STEP_SHARE * slew_ps.min(output_ps)).clamp(STEP_FLOOR_PS, STEP_CEILING_PS)
 }
@@ -736,7 +739,7 @@ pub fn measure_tables(pool: &Pool, pins: &[PinCases]) -> Vec<PinTables> {
 /// each template's loads to the cell's drive, so the slowest output edge of
 /// a catalogue cell at its largest load is under 1 ns plus the slew; the
 /// settle test fails a run whose window was still too short.
-fn estimate_window_ps(grid: &Grid, slew_ps: f64, load_ff: f64) -> f64 {
+pub fn estimate_window_ps(grid: &Grid, slew_ps: f64, load_ff: f64) -> f64 {
     let largest = *grid.loads_ff.last().expect("a checked grid has loads");
     slew_ps + 1000.0 * load_ff / largest + 20.0
 }
@@ -951,14 +954,14 @@ mod tests {
 
     #[test]
     fn step_rule_limits() {
-        // A tenth of the faster, inside 0.5 to 8 ps
-        assert_eq!(time_step_ps(20.0, 60.0), 2.0);
-        assert_eq!(time_step_ps(60.0, 20.0), 2.0);
+        // A twentieth of the faster, inside 0.5 to 8 ps
+        assert_eq!(time_step_ps(20.0, 60.0), 1.0);
+        assert_eq!(time_step_ps(60.0, 20.0), 1.0);
         assert_eq!(time_step_ps(320.0, 600.0), 8.0);
-        assert_eq!(time_step_ps(80.1, 90.0), 8.0);
-        assert!((time_step_ps(79.9, 90.0) - 7.99).abs() < 1e-12);
-        assert_eq!(time_step_ps(4.9, 60.0), 0.5);
-        assert!((time_step_ps(5.1, 60.0) - 0.51).abs() < 1e-12);
+        assert_eq!(time_step_ps(160.1, 200.0), 8.0);
+        assert!((time_step_ps(159.9, 200.0) - 7.995).abs() < 1e-12);
+        assert_eq!(time_step_ps(9.9, 60.0), 0.5);
+        assert!((time_step_ps(10.1, 60.0) - 0.505).abs() < 1e-12);
     }
 
     /// A table whose corners all differ: 1 + 2x + 3y + xy.
@@ -1029,7 +1032,7 @@ mod tests {
         assert!((timeline.check_first - timeline.rise_end - 340e-12).abs() < 1e-18);
         assert!(timeline.fall_start > timeline.check_first && timeline.fall_end > timeline.fall_start);
         assert!(timeline.stop > timeline.check_last);
-        assert!((timeline.step - 2e-12).abs() < 1e-18);
+        assert!((timeline.step - 1e-12).abs() < 1e-18);
     }
 
     #[test]

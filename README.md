@@ -1,8 +1,8 @@
 # ucslew
 
-ucslew measures the input pin capacitance of ASAP7 standard cells in ngspice, keeps the rising and the falling edge apart, and splits each value into a gate part and a Miller part. It writes the results as Liberty pin files that OpenSTA and Yosys read, and every number in them can be traced to the ngspice deck that produced it. A small delay calculator, `ucslew sta`, times gate-level netlists as OpenSTA does, with the kit's capacitances or ucslew's (doc/sta.md).
+ucslew measures the input pin capacitance of ASAP7 standard cells in ngspice, keeps the rising and the falling edge apart, and splits each value into a gate part and a Miller part. It also measures each arc's NLDM delay and slew tables. It writes the results as Liberty files that OpenSTA and Yosys read, and every number in them can be traced to the ngspice deck that produced it. A small delay calculator, `ucslew sta`, times gate-level netlists as OpenSTA does, with the kit's capacitances or ucslew's (doc/sta.md).
 
-The first release covers NAND3xp33, AOI22xp5, OAI21xp5, XNOR2xp5, MAJIxp5 and BUFx8, with INVx1 and NAND2xp33 added so that Yosys's ABC can map with the library. Each cell is measured in the R, L and SL flavours at the tt corner (0.70 V, 25 °C). `ucslew sense` measures how each arc's rise and fall slew move under a 0.01 V rise of the PMOS threshold (doc/sensitivity.md). The timing tables and the other corners come in later releases; `signoff/pending` lists every part not built yet.
+The first release covers NAND3xp33, AOI22xp5, OAI21xp5, XNOR2xp5, MAJIxp5 and BUFx8, with INVx1 and NAND2xp33 added so that Yosys's ABC can map with the library. Each cell is measured in the R, L and SL flavours at the tt corner (0.70 V, 25 °C). `ucslew sense` measures how each arc's rise and fall slew move under a 0.01 V rise of the PMOS threshold (doc/sensitivity.md). The ff and ss corners come in a later release; `signoff/pending` lists every part not built yet.
 
 ## Setting up a fresh machine
 
@@ -58,7 +58,8 @@ Every command takes `--config FILE`, `-j N` (workers, at least 1; the default is
 
 | output | contents |
 |---|---|
-| `build/lib/ucslew_<flavour>_<corner>.lib` | one Liberty pin file per flavour and corner; the committed copies are in `lib/` |
+| `build/lib/ucslew_<flavour>_<corner>.lib` | one Liberty file per flavour and corner, with pin capacitances and timing tables; the committed copies are in `lib/` |
+| `build/reports/arcs_<flavour>_<corner>.csv` | one row per arc, output edge, input slew and load: delay, slew, the run's time step, whether refinement added the point, and the deck hash |
 | `build/reports/caps_<flavour>_<corner>.csv` | one row per pin, input edge and side state, with the deck hash |
 | `build/reports/pins_<flavour>_<corner>.csv` | C_switch, C_gate, C_miller and C_low per pin and edge, with the states that gave them |
 | `build/reports/check_<name>.txt` | each check's printed report |
@@ -81,6 +82,21 @@ Every assignment of the side inputs is a state. A state switches the output when
 
 `capacitance` is the larger of the rising and falling C_switch. The simulator pool loads one private copy of libngspice per worker, loads the BSIM-CMG OSDI model once per session, and runs the states of one pin in one loaded circuit through `alterparam` and `reset`. Results are cached by the SHA-256 of the deck text, the bytes of every included file, the ngspice version and the measurement version.
 
+### Timing tables
+
+An arc is an input pin with one side state in which the output follows the pin. Each cell has the arcs and the groups that the kit's Liberty has, 34 arcs per flavour, and a test holds the groups, their senses and their `when` and `sdf_cond` strings to the kit's file. A pin with one such state gets one group without `when`. A pin with several gets a group per state, and where the states share a sense, one more group without `when` that holds entry by entry the slowest state's delay and slew.
+
+Each arc runs `decks/arc.sp`. An ideal ramp on the pin, whose time between the kit's slew thresholds is the table's input slew, rises and, once every net has settled, falls, so one run fills both output edges. The other inputs sit at DC and a capacitor of the table's load is on the output. Delay runs from the input's to the output's `input_threshold_pct` and `output_threshold_pct` crossings, and slew between the slew thresholds over `slew_derate_from_library`. A run fails unless the output is within 1 % of its rail and the supply current under 1 % of its peak before the falling edge and at the end.
+
+| step | what runs |
+|---|---|
+| estimate | the four corners of the kit's grid, with windows sized generously from the load's share of the grid's largest load |
+| grid | every point of the kit's template (index_1 and index_2 only; no kit value is read), with windows and steps from the estimate |
+| step again | a point whose step was over the rule for the transitions it measured, by more than 10 %, at the rule's step |
+| refinement | the midpoint of every interval where the second difference of any table of the pin says that linear interpolation is off by more than 2.5 % or 1 ps, whichever is larger; at most three rounds, and all arcs of a pin share the grid |
+
+The largest time step is a twentieth of the faster of the input slew and the expected output transition, never over 8 ps and never under 0.5 ps. A failed run, a missing crossing or a net that has not settled leaves the cell out of its library, and `characterise` names it and exits with an error.
+
 ## Checks
 
 `make check` runs the unit tests, characterises the whole catalogue at tt afresh, runs `ucslew check all` and then `signoff run signoff/ucslew.toml`, and prints `signoff/pending`. signoff reads every library in OpenSTA and Yosys, holds pins, functions and areas to the kit's netlists and LEF, simulates each cell's logic, compares the pin capacitances roughly with fresh ngspice runs, holds the committed `lib/` files to the fresh ones and plants the faults listed in `signoff/ucslew.toml`. The project's own checks cover what signoff leaves to the project:
@@ -92,7 +108,7 @@ Every assignment of the side inputs is a state. A state switches the output when
 | kit-caps | C_switch and C_low against the kit's capacitances and lower range ends, with a histogram per flavour | median 10 % per flavour, because the kit's cell netlists carry extracted RC |
 | yosys-map | Yosys maps tests/cases/map/adder_vote.v with each written library (`abc -liberty` with the script `+strash;map;topo`, which needs no buffer cell); every instance must be a cell of that library and a SAT proof must find the mapped netlist equal to the source; a library without an inverter or a two-input NAND fails by name before Yosys starts, unless it leaves out INVx1 or NAND2xp33 altogether: the design is then not mapped with it, and that passes only while `signoff/pending` holds the cell's `ucslew:liberty:CELL/CORNER/present` row | exact |
 | spice-paths | the calculator under the `miller` load model against `ucslew spice` at every output port, both edges, of every chain in tests/cases/chains/, and on the ring's period, for R, L and SL; the `liberty`, `gate` and `switch` models are printed beside it with their errors | 10 % |
-| opensta | the calculator under the `liberty` load model against OpenSTA 3.1.0 at every pin, both edges, arrival and slew, on the chains, the opened ring, the conditional-arc cases, a generated netlist and the Yosys-mapped design, with the kit's Liberty of each flavour; a case that needs a cell its written library leaves out is not timed, and passes only while `signoff/pending` holds that cell's row | 1 % |
+| opensta | the calculator under the `liberty` load model against OpenSTA 3.1.0 at every pin, both edges, arrival and slew, on the chains, the opened ring, the conditional-arc cases, a generated netlist and the Yosys-mapped design, with the kit's Liberty of each flavour, and on the chains again with each written library; a case that needs a cell its written library leaves out is not timed, and passes only while `signoff/pending` holds that cell's row | 1 % |
 | sensitivity | on a fixed sample (every R arc at the reference point, an input slew of 20 ps and the middle load of the kit's grid, and at the heaviest load; every L and SL arc at the reference point), the rise slew must move by at least 0.5 % of its nominal value and the fall slew by at most 10 % of the rise slew's change; an arc that misses passes only when `signoff/pending` lists it | per arc |
 | time-step | on the first arc of every R cell at tt, at the fastest slew with the lightest load, at the reference point and at the slowest slew with the heaviest load: every delay and slew of both output edges run at the table runs' step rule against the same run at a 0.05 ps step | 0.1 % or 0.05 ps, the larger |
 | pending | no row of `signoff/pending` names an accuracy check that exists | none |
@@ -101,12 +117,13 @@ Every run of an external program (`ngspice -b`, OpenSTA, Yosys) is watched by a 
 
 A cell that fails to simulate is left out of its library, and `characterise` names it and exits with an error. An accuracy check that is missed fails CI. A cell whose figures miss one is to be left out of its library and listed in `signoff/pending` with its measured error until it passes.
 
-The planted faults are patches in `tests/faults/`. signoff applies each to a copy of the project and rebuilds there. For the first two it characterises one cell and requires caps-rerun to fail on a value; for nmos_shift it runs the sensitivity check on NAND3xp33 and requires the rise-floor message:
+The planted faults are patches in `tests/faults/`. signoff applies each to a copy of the project and rebuilds there. For the first two it characterises one cell and requires caps-rerun to fail on a value; for nmos_shift it runs the sensitivity check on NAND3xp33 and requires the rise-floor message; for default_fastest it characterises AOI22xp5 in R alone and requires its own arcs check to fail:
 
 | fault | patch | caught as |
 |---|---|---|
 | miller_dropped | the writer puts C_gate where C_switch belongs | NAND3xp33 pin A written 0.320 fF against 0.508 fF direct |
 | xnor2_swapped | rise and fall swapped on XNOR2xp5, ranges included | pin B's lower range ends, 0.683 against 0.736 fF |
+| default_fastest | the default group takes the fastest state's delay and slew instead of the slowest's | signoff's arcs check (see below) |
 | nmos_shift | the threshold shift goes to the `nmos_*` models, which the card guard then checks | NAND3xp33 pin A's rise slew moves 0.001 % of its nominal 43.065 ps at the reference point, under the 0.5 % floor, while its fall slew moves +1.54 ps |
 
 The fault figures come from the faults section of `signoff run signoff/ucslew.toml` in CI runs (`.ci/run` on fresh clones of commit 641b983 for the first two and of commit 63a7095 for nmos_shift, logs in build/signoff/ucslew/faults/), on the R flavour at tt. Note that XNOR2xp5's measured rise and fall C_switch lie within 0.1 % of each other, so the swap is caught on the range ends, where the held values differ by 7 %.
