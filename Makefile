@@ -26,6 +26,7 @@ signoff:
 # Run everything CI runs, in order, and print the open rows last
 check: test characterise checks
 	signoff run signoff/ucslew.toml; status=$$?; \
+	$(UCSLEW) -j $(JOBS) check kit-tables || status=1; \
 	echo "== signoff/pending (what is not met yet)"; cat signoff/pending; exit $$status
 
 bench: build

@@ -1,8 +1,10 @@
 // The project's own accuracy checks
 
 pub mod caps;
+pub mod default_groups;
 pub mod direct;
 pub mod kit_caps;
+pub mod kit_tables;
 pub mod left_out;
 pub mod opensta;
 pub mod pending;
@@ -43,11 +45,16 @@ pub fn project_root() -> Result<PathBuf> {
 
 /// Every check that `ucslew check` knows, in the order `all` runs them.
 pub const CHECKS: &[&str] =
-    &["caps-rerun", "miller-rerun", "kit-caps", "yosys-map", "opensta", "spice-paths", "sensitivity", "time-step", "pending"];
+    &["caps-rerun", "miller-rerun", "kit-caps", "default-groups", "yosys-map", "opensta", "spice-paths", "sensitivity", "time-step", "pending"];
+
+/// Checks that read signoff's output, so `all` leaves them out and `make
+/// check` runs them after signoff.
+pub const AFTER_SIGNOFF: &[&str] = &["kit-tables"];
 
 /// The project's own accuracy checks that are built. A signoff/pending row
 /// may not name one of these.
-pub const ACCURACY_CHECKS: &[&str] = &["caps-rerun", "miller-rerun", "kit-caps", "opensta", "spice-paths", "time-step"];
+pub const ACCURACY_CHECKS: &[&str] =
+    &["caps-rerun", "miller-rerun", "kit-caps", "default-groups", "opensta", "spice-paths", "time-step"];
 
 /// signoff's accuracy checks for Liberty models (`signoff help models`).
 pub const SIGNOFF_ACCURACY_CHECKS: &[&str] = &["arcs", "reference"];
@@ -215,8 +222,12 @@ pub fn run(name: &str, context: &CheckContext) -> Result<CheckOutcome> {
     if name == "all" {
         return run_all(context, &mut direct);
     }
-    if !CHECKS.contains(&name) {
-        bail!("unknown check {name}; the checks are {} and all", CHECKS.join(", "));
+    if !CHECKS.contains(&name) && !AFTER_SIGNOFF.contains(&name) {
+        bail!(
+            "unknown check {name}; the checks are {}, {} and all",
+            CHECKS.join(", "),
+            AFTER_SIGNOFF.join(", ")
+        );
     }
     run_named(name, context, &mut direct)
 }
@@ -373,6 +384,8 @@ fn run_named(name: &str, context: &CheckContext, shared: &mut SharedDirect) -> R
             direct_sets(context, shared).and_then(|sets| caps::miller_rerun(context, sets, &mut log))
         }
         "kit-caps" => kit_caps::kit_caps(context, &mut log),
+        "kit-tables" => kit_tables::kit_tables(context, &mut log),
+        "default-groups" => default_groups::default_groups(context, &mut log),
         "yosys-map" => yosys_map::check(context, &mut log),
         "opensta" => opensta_cases(context).and_then(|(cases, left_out)| {
             opensta::opensta(context, &cases, &left_out, &crate::sta::time_design, &mut log)
