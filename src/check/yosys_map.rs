@@ -553,9 +553,12 @@ mod tests {
     fn garbled_function_fails_with_line() {
         let folder = tempfile::tempdir().unwrap();
         let text = fs::read_to_string(sample()).unwrap().replace("function : \"!A\";", "function : \"!(A\";");
+        // The error names the line of the pin group that holds the function
+        let function = text.lines().position(|line| line.contains("function : \"!(A\";")).unwrap();
+        let line = text.lines().take(function).collect::<Vec<_>>().iter().rposition(|line| line.contains("pin (Y)")).unwrap() + 1;
         let library = library_copy(folder.path(), &text);
         let error = format!("{:#}", map_design(&library, &design(), &folder.path().join("run")).unwrap_err());
-        assert!(error.contains("ucslew_R_tt.lib:317: pin Y of cell INVx1_ASAP7_75t_R"), "{error}");
+        assert!(error.contains(&format!("ucslew_R_tt.lib:{line}: pin Y of cell INVx1_ASAP7_75t_R")), "{error}");
     }
 
     #[test]

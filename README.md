@@ -45,7 +45,7 @@ Relative paths, the default build folder `build` among them, are taken from the 
 | `ucslew ring NETLIST.v --lib FILE... --sdc FILE` | the calculator's period of a ring oscillator netlist |
 | `ucslew spice NETLIST.v --sdc FILE --flavour F` | writes and runs the transistor-level deck of a gate netlist in ngspice and prints the same table as `ucslew sta`; with `--ring`, the ring's period |
 | `ucslew sense` | runs every arc with the nominal model card and with `dvtshift` raised by 0.01 V on the pmos models, and reports the rise and fall slew and delay changes (doc/sensitivity.md) |
-| `ucslew check NAME` | runs one of the project's checks (`caps-rerun`, `miller-rerun`, `kit-caps`, `yosys-map`, `opensta`, `spice-paths`, `sensitivity`, `time-step`, `pending`) or `all` |
+| `ucslew check NAME` | runs one of the project's checks (`caps-rerun`, `miller-rerun`, `kit-caps`, `default-groups`, `yosys-map`, `opensta`, `spice-paths`, `sensitivity`, `time-step`, `pending`) or `all`; `kit-tables` runs after signoff and is not in `all` |
 | `ucslew deck HASH` | prints the deck behind a deck hash from a report |
 | `ucslew bench` | times the simulator pool against one `ngspice -b` process per point |
 | `ucslew guard --log FILE PROGRAM [ARGS...]` | runs any program under the hang guard (see Checks), with no input and its output appended to FILE, and exits with its code, or 128 plus the signal that ended it |
@@ -99,7 +99,7 @@ The largest time step is a twentieth of the faster of the input slew and the exp
 
 ## Checks
 
-`make check` runs the unit tests, characterises the whole catalogue at tt afresh, runs `ucslew check all` and then `signoff run signoff/ucslew.toml`, and prints `signoff/pending`. signoff reads every library in OpenSTA and Yosys, holds pins, functions and areas to the kit's netlists and LEF, simulates each cell's logic, compares the pin capacitances roughly with fresh ngspice runs, holds the committed `lib/` files to the fresh ones and plants the faults listed in `signoff/ucslew.toml`. The project's own checks cover what signoff leaves to the project:
+`make check` runs the unit tests, characterises the whole catalogue at tt afresh, runs `ucslew check all`, then `signoff run signoff/ucslew.toml` and `ucslew check kit-tables`, and prints `signoff/pending`. signoff reads every library in OpenSTA and Yosys, holds pins, functions and areas to the kit's netlists and LEF, simulates each cell's logic, holds every timing table to fresh ngspice runs at a grid point and between points within 5 % or 2 ps (its arcs check), holds the median error against the kit's tables to 10 % (its reference check), compares the pin capacitances roughly with fresh ngspice runs, holds the committed `lib/` files to the fresh ones and plants the faults listed in `signoff/ucslew.toml`. The project's own checks cover what signoff leaves to the project:
 
 | check | compares | bound |
 |---|---|---|
@@ -111,6 +111,8 @@ The largest time step is a twentieth of the faster of the input slew and the exp
 | opensta | the calculator under the `liberty` load model against OpenSTA 3.1.0 at every pin, both edges, arrival and slew, on the chains, the opened ring, the conditional-arc cases, a generated netlist and the Yosys-mapped design, with the kit's Liberty of each flavour, and on the chains again with each written library; a case that needs a cell its written library leaves out is not timed, and passes only while `signoff/pending` holds that cell's row | 1 % |
 | sensitivity | on a fixed sample (every R arc at the reference point, an input slew of 20 ps and the middle load of the kit's grid, and at the heaviest load; every L and SL arc at the reference point), the rise slew must move by at least 0.5 % of its nominal value and the fall slew by at most 10 % of the rise slew's change; an arc that misses passes only when `signoff/pending` lists it | per arc |
 | time-step | on the first arc of every R cell at tt, at the fastest slew with the lightest load, at the reference point and at the slowest slew with the heaviest load: every delay and slew of both output edges run at the table runs' step rule against the same run at a 0.05 ps step | 0.1 % or 0.05 ps, the larger |
+| default-groups | every group without `when` in the written libraries against its pin's `when` groups: entry by entry, the largest of them; one such group where the states share a sense and none where they differ | exact |
+| kit-tables | run after signoff: signoff's comparison of every written table entry with the kit's (build/signoff/ucslew/models/reference.tt.csv), as the median error and a histogram per flavour and figure | none (printed; signoff's reference check gates the median) |
 | pending | no row of `signoff/pending` names an accuracy check that exists | none |
 
 Every run of an external program (`ngspice -b`, OpenSTA, Yosys) is watched by a hang guard. A run whose process and children use no CPU time for `hang_guard_s` seconds (the `[programs]` table of `ucslew.toml`, 300 by default) is killed with its children and fails its check, naming the program, its command line and its log. A slow machine still uses CPU, so the guard ends only deadlocks and no result depends on the machine's speed. Yosys is started without `TERM` and with `COLUMNS=8192`, because yosys-abc's line editor otherwise scrolls a long `source` line sideways on a dumb terminal, after which Yosys and ABC were seen to wait on each other at 0 % CPU (doc/design_review.rst).
@@ -123,7 +125,7 @@ The planted faults are patches in `tests/faults/`. signoff applies each to a cop
 |---|---|---|
 | miller_dropped | the writer puts C_gate where C_switch belongs | NAND3xp33 pin A written 0.320 fF against 0.508 fF direct |
 | xnor2_swapped | rise and fall swapped on XNOR2xp5, ranges included | pin B's lower range ends, 0.683 against 0.736 fF |
-| default_fastest | the default group takes the fastest state's delay and slew instead of the slowest's | signoff's arcs check (see below) |
+| default_fastest | the default group takes the fastest state's delay and slew instead of the slowest's | default-groups on AOI22xp5 R; signoff's arcs check passes it (the `default_fastest_arcs` entry, open in `signoff/pending` with a `tool:` reason) |
 | nmos_shift | the threshold shift goes to the `nmos_*` models, which the card guard then checks | NAND3xp33 pin A's rise slew moves 0.001 % of its nominal 43.065 ps at the reference point, under the 0.5 % floor, while its fall slew moves +1.54 ps |
 
 The fault figures come from the faults section of `signoff run signoff/ucslew.toml` in CI runs (`.ci/run` on fresh clones of commit 641b983 for the first two and of commit 63a7095 for nmos_shift, logs in build/signoff/ucslew/faults/), on the R flavour at tt. Note that XNOR2xp5's measured rise and fall C_switch lie within 0.1 % of each other, so the swap is caught on the range ends, where the held values differ by 7 %.
