@@ -274,9 +274,10 @@ fn opensta_cases(context: &CheckContext) -> Result<Vec<opensta::OpenstaCase>> {
     Ok(cases)
 }
 
-/// The spice-paths check with ngspice runs through the simulator pool and the calculator.
+/// The spice-paths check with ngspice runs through one simulator pool and the calculator.
 fn spice_paths_with_ngspice(context: &CheckContext, log: &mut Log) -> Result<bool> {
-    use crate::transistor::{SpiceDesign, ring_period, time_transistor_level};
+    use crate::transistor::{RingRun, SpiceDesign, TimingRun, run_jobs};
+    use spice_paths::PlannedRun;
     let design = |run: &spice_paths::SpiceRun| SpiceDesign {
         netlist: run.netlist.to_path_buf(),
         sdc: run.sdc.to_path_buf(),
@@ -284,14 +285,25 @@ fn spice_paths_with_ngspice(context: &CheckContext, log: &mut Log) -> Result<boo
         corner: run.corner.to_string(),
         input: None,
     };
-    let chain = |run: &spice_paths::SpiceRun| -> Result<crate::sta::Timing> {
-        Ok(time_transistor_level(context.config, &design(run), &context.build, context.workers)?.timing)
+    let chain = |run: &spice_paths::SpiceRun| -> Result<PlannedRun<crate::sta::Timing>> {
+        let planned = TimingRun::plan(context.config, &design(run), &context.build)?;
+        Ok(PlannedRun {
+            job: planned.job().clone(),
+            osdi: planned.osdi().to_path_buf(),
+            read: Box::new(move |result| Ok(planned.read(result)?.timing)),
+        })
     };
-    let ring = |run: &spice_paths::SpiceRun, expected: f64| -> Result<f64> {
-        Ok(ring_period(context.config, &design(run), &context.build, context.workers, expected)?.period_ps)
+    let ring = |run: &spice_paths::SpiceRun, expected: f64| -> Result<PlannedRun<f64>> {
+        let planned = RingRun::plan(context.config, &design(run), &context.build, expected)?;
+        Ok(PlannedRun {
+            job: planned.job().clone(),
+            osdi: planned.osdi().to_path_buf(),
+            read: Box::new(move |result| Ok(planned.read(result)?.period_ps)),
+        })
     };
+    let run = |jobs: &[crate::spice::DeckJob], osdi: &[PathBuf]| run_jobs(&context.build, osdi, context.workers, jobs);
     let period = |design: &crate::sta::Design| -> Result<f64> { Ok(crate::sta::time_ring(design)?.period_ps) };
-    let transistor = spice_paths::Transistor { chain: &chain, ring: &ring };
+    let transistor = spice_paths::Transistor { chain: &chain, ring: &ring, run: &run };
     let calculator = spice_paths::Calculator { chain: &crate::sta::time_design, ring: &period };
     spice_paths::spice_paths(context, &transistor, &calculator, log)
 }

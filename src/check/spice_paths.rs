@@ -10,6 +10,7 @@ use crate::config::Flavour;
 use crate::edge::Edge;
 use crate::kit::header::kit_liberty_files;
 use crate::measure::characterise::pins_report_path;
+use crate::spice::{DeckJob, PointError, PointResult};
 use crate::sta::verilog::read_verilog;
 use crate::sta::{Design, LoadModel, Timing};
 
@@ -38,12 +39,30 @@ pub struct SpiceRun<'a> {
     pub corner: &'a str,
 }
 
-/// The transistor-level side: a chain's timing, and a ring's period given the
-/// calculator's estimate.
-pub struct Transistor<'a> {
-    pub chain: &'a dyn Fn(&SpiceRun) -> Result<Timing>,
-    pub ring: &'a dyn Fn(&SpiceRun, f64) -> Result<f64>,
+/// A transistor-level run planned but not yet run: its one-point job, the
+/// OSDI file its sessions load, and how its result reads.
+pub struct PlannedRun<T> {
+    pub job: DeckJob,
+    pub osdi: PathBuf,
+    pub read: Reader<T>,
 }
+
+/// The result of a run's one-point job.
+pub type JobResult = Result<PointResult, PointError>;
+
+/// Reads a run's figure from its job's result.
+pub type Reader<T> = Box<dyn FnOnce(JobResult) -> Result<T>>;
+
+/// The transistor-level side: a chain's run, a ring's run given the
+/// calculator's period, and one pass over every planned job.
+pub struct Transistor<'a> {
+    pub chain: &'a dyn Fn(&SpiceRun) -> Result<PlannedRun<Timing>>,
+    pub ring: &'a dyn Fn(&SpiceRun, f64) -> Result<PlannedRun<f64>>,
+    pub run: &'a JobPass<'a>,
+}
+
+/// Runs jobs together, their sessions loading the OSDI files; results in job order.
+pub type JobPass<'a> = dyn Fn(&[DeckJob], &[PathBuf]) -> Vec<JobResult> + 'a;
 
 /// The calculator side: a chain's timing and a ring's period under a design.
 pub struct Calculator<'a> {
@@ -155,13 +174,56 @@ fn output_ports(netlist: &Path) -> Result<Vec<String>> {
     Ok(read.ports.iter().filter(|port| port.direction.is_output()).map(|port| port.name.clone()).collect())
 }
 
-/// Runs the check over the chains and the ring for every selected flavour and corner.
-pub fn spice_paths(
-    context: &CheckContext,
-    transistor: &Transistor,
-    calculator: &Calculator,
-    log: &mut Log,
-) -> Result<bool> {
+/// A case planned on both sides: the calculator's figures, waiting for the
+/// result of its ngspice job.
+enum Waiting {
+    Chain { netlist: PathBuf, calculated: Vec<Timing>, read: Reader<Timing> },
+    Ring { calculated: Vec<f64>, read: Reader<f64> },
+}
+
+impl Waiting {
+    /// The case's figures from its job's result.
+    fn figures(self, result: JobResult) -> Result<Vec<PathFigure>> {
+        match self {
+            Waiting::Chain { netlist, calculated, read } => {
+                let spice = read(result)?;
+                let mut figures = path_figures(&output_ports(&netlist)?, &spice, &calculated)?;
+                figures.extend(stage_figures(STAGE_INSTANCE, &spice, &calculated)?);
+                Ok(figures)
+            }
+            Waiting::Ring { calculated, read } => {
+                let spice_ps = read(result)?;
+                if !spice_ps.is_finite() || spice_ps <= 0.0 {
+                    bail!("ngspice gives the ring a period of {spice_ps} ps");
+                }
+                Ok(vec![PathFigure { end: "period".to_string(), edge: None, gated: true, spice_ps, calculated_ps: calculated }])
+            }
+        }
+    }
+}
+
+/// One case at one flavour and corner, with its job's index among the
+/// planned jobs, or why it cannot run.
+struct PlannedCase {
+    label: String,
+    name: String,
+    flavour: String,
+    corner: String,
+    waiting: Result<(Waiting, usize)>,
+}
+
+/// Every case planned, and the jobs to run for them.
+struct Batch {
+    cases: Vec<PlannedCase>,
+    jobs: Vec<DeckJob>,
+    /// OSDI files of the jobs, each once.
+    osdi: Vec<PathBuf>,
+}
+
+/// Plans the chains and the ring for every selected flavour and corner: the
+/// calculator's figures and a written ngspice deck per case. A case that
+/// cannot be planned keeps its error; a case without a netlist fails the check.
+fn plan_cases(context: &CheckContext, transistor: &Transistor, calculator: &Calculator) -> Result<Batch> {
     let chains = chain_cases_in(&context.root, &[CHAIN_FOLDER])?;
     let ring_netlist = context.root.join(RING_FOLDER).join(RING_NETLIST);
     let ring = OpenstaCase {
@@ -171,8 +233,7 @@ pub fn spice_paths(
         flavour_specific: false,
     };
 
-    let mut summary = Vec::new();
-    let mut passed = true;
+    let mut batch = Batch { cases: Vec::new(), jobs: Vec::new(), osdi: Vec::new() };
     for (flavour, corner_name) in context.sets()? {
         let corner = context.config.corner(corner_name)?;
         let folder = context.build.join("check").join("spice-paths").join(format!("{}_{corner_name}", flavour.name));
@@ -193,37 +254,84 @@ pub fn spice_paths(
             let netlist = flavour_netlist(case, context.config, flavour, &folder)?
                 .with_context(|| format!("{label}: no netlist for the flavour"))?;
             let run = SpiceRun { netlist: &netlist, sdc: &case.sdc, flavour, corner: corner_name };
-            eprintln!("spice-paths {label}: calculator and ngspice");
-            let outcome = if case.name == ring.name {
-                ring_figures(&run, &case.sdc, transistor, calculator, &design)
+            eprintln!("spice-paths {label}: calculator, and the ngspice deck");
+            let planned = if case.name == ring.name {
+                plan_ring(&run, &case.sdc, transistor, calculator, &design)
             } else {
-                chain_figures(&run, &case.sdc, transistor, calculator, &design)
+                plan_chain(&run, &case.sdc, transistor, calculator, &design)
             };
-            match outcome {
-                Ok(figures) => {
-                    log.say(format!("{label}:"));
-                    for row in table(&figures) {
-                        log.say(row);
-                    }
-                    let gated = worst(&figures, 0).expect("a case has figures");
-                    let verdict = if within(gated.error(0)) { "PASS" } else { "FAIL" };
-                    if verdict == "FAIL" {
-                        passed = false;
-                    }
-                    log.say(format!(
-                        "{label}: worst {} error {:+.2} % at {} (limit {} %): {verdict}\n",
-                        GATED_MODEL.name(),
-                        100.0 * gated.error(0),
-                        gated.label(),
-                        100.0 * RELATIVE_LIMIT
-                    ));
-                    summary.push(summary_row(&case.name, &flavour.name, corner_name, &figures));
+
+            // Keep the job, and its OSDI file once
+            let waiting = planned.map(|(waiting, job, osdi)| {
+                batch.jobs.push(job);
+                if !batch.osdi.contains(&osdi) {
+                    batch.osdi.push(osdi);
                 }
-                Err(error) => {
+                (waiting, batch.jobs.len() - 1)
+            });
+            batch.cases.push(PlannedCase {
+                label,
+                name: case.name.clone(),
+                flavour: flavour.name.clone(),
+                corner: corner_name.to_string(),
+                waiting,
+            });
+        }
+    }
+    Ok(batch)
+}
+
+/// Runs the check over the chains and the ring for every selected flavour and
+/// corner: plans every case, runs all their ngspice jobs in one pass, and then
+/// reads each case's result.
+pub fn spice_paths(
+    context: &CheckContext,
+    transistor: &Transistor,
+    calculator: &Calculator,
+    log: &mut Log,
+) -> Result<bool> {
+    let batch = plan_cases(context, transistor, calculator)?;
+
+    // Run every planned job together
+    eprintln!("spice-paths: {} ngspice runs for {} cases", batch.jobs.len(), batch.cases.len());
+    let results = (transistor.run)(&batch.jobs, &batch.osdi);
+    if results.len() != batch.jobs.len() {
+        bail!("the ngspice pass gave {} results for {} jobs", results.len(), batch.jobs.len());
+    }
+    let mut results: Vec<Option<JobResult>> = results.into_iter().map(Some).collect();
+
+    // Read each case in plan order
+    let mut summary = Vec::new();
+    let mut passed = true;
+    for case in batch.cases {
+        let PlannedCase { label, name, flavour, corner, waiting } = case;
+        let outcome = waiting.and_then(|(waiting, job)| {
+            waiting.figures(results[job].take().expect("each job belongs to one case"))
+        });
+        match outcome {
+            Ok(figures) => {
+                log.say(format!("{label}:"));
+                for row in table(&figures) {
+                    log.say(row);
+                }
+                let gated = worst(&figures, 0).expect("a case has figures");
+                let verdict = if within(gated.error(0)) { "PASS" } else { "FAIL" };
+                if verdict == "FAIL" {
                     passed = false;
-                    log.say(format!("{label}: cannot compare: {error:#}\n"));
-                    summary.push(format!("| {} | {} | {corner_name} | cannot run |||| FAIL |", case.name, flavour.name));
                 }
+                log.say(format!(
+                    "{label}: worst {} error {:+.2} % at {} (limit {} %): {verdict}\n",
+                    GATED_MODEL.name(),
+                    100.0 * gated.error(0),
+                    gated.label(),
+                    100.0 * RELATIVE_LIMIT
+                ));
+                summary.push(summary_row(&name, &flavour, &corner, &figures));
+            }
+            Err(error) => {
+                passed = false;
+                log.say(format!("{label}: cannot compare: {error:#}\n"));
+                summary.push(format!("| {name} | {flavour} | {corner} | cannot run |||| FAIL |"));
             }
         }
     }
@@ -243,22 +351,20 @@ pub fn spice_paths(
 
 type DesignFor<'a> = dyn Fn(&PathBuf, &PathBuf, LoadModel) -> Design + 'a;
 
-/// Path-end arrivals of a chain.
-fn chain_figures(
+/// A chain's calculator timings under every model, and its ngspice job.
+fn plan_chain(
     run: &SpiceRun,
     sdc: &Path,
     transistor: &Transistor,
     calculator: &Calculator,
     design: &DesignFor,
-) -> Result<Vec<PathFigure>> {
+) -> Result<(Waiting, DeckJob, PathBuf)> {
     let netlist = run.netlist.to_path_buf();
     let sdc = sdc.to_path_buf();
     let calculated =
         MODELS.iter().map(|model| (calculator.chain)(&design(&netlist, &sdc, *model))).collect::<Result<Vec<_>>>()?;
-    let spice = (transistor.chain)(run)?;
-    let mut figures = path_figures(&output_ports(&netlist)?, &spice, &calculated)?;
-    figures.extend(stage_figures(STAGE_INSTANCE, &spice, &calculated)?);
-    Ok(figures)
+    let PlannedRun { job, osdi, read } = (transistor.chain)(run)?;
+    Ok((Waiting::Chain { netlist, calculated, read }, job, osdi))
 }
 
 /// The instance whose stage delays are printed beside the path ends: the
@@ -291,23 +397,21 @@ pub fn stage_figures(instance: &str, spice: &Timing, calculated: &[Timing]) -> R
     Ok(figures)
 }
 
-/// The ring's period under each model against ngspice's.
-fn ring_figures(
+/// The ring's period under each model, and its ngspice job sized from the
+/// gated model's period.
+fn plan_ring(
     run: &SpiceRun,
     sdc: &Path,
     transistor: &Transistor,
     calculator: &Calculator,
     design: &DesignFor,
-) -> Result<Vec<PathFigure>> {
+) -> Result<(Waiting, DeckJob, PathBuf)> {
     let netlist = run.netlist.to_path_buf();
     let sdc = sdc.to_path_buf();
     let calculated =
         MODELS.iter().map(|model| (calculator.ring)(&design(&netlist, &sdc, *model))).collect::<Result<Vec<_>>>()?;
-    let spice_ps = (transistor.ring)(run, calculated[0])?;
-    if !spice_ps.is_finite() || spice_ps <= 0.0 {
-        bail!("ngspice gives the ring a period of {spice_ps} ps");
-    }
-    Ok(vec![PathFigure { end: "period".to_string(), edge: None, gated: true, spice_ps, calculated_ps: calculated }])
+    let PlannedRun { job, osdi, read } = (transistor.ring)(run, calculated[0])?;
+    Ok((Waiting::Ring { calculated, read }, job, osdi))
 }
 
 #[cfg(test)]
@@ -405,15 +509,29 @@ mod tests {
         assert!(stage_figures("absent", &spice, &models).unwrap().is_empty());
     }
 
+    /// A planned run of a one-point job named `name` that reads its result with `read`.
+    fn planned<T>(
+        name: &str,
+        read: impl FnOnce(JobResult) -> Result<T> + 'static,
+    ) -> PlannedRun<T> {
+        let mut job = crate::spice::fixtures::rc_job(name, &[0.5]);
+        job.name = name.to_string();
+        PlannedRun { job, osdi: PathBuf::from("nokit.osdi"), read: Box::new(read) }
+    }
+
+    /// A result that names the job it came from.
+    fn result_of(job: &DeckJob) -> JobResult {
+        Ok(PointResult { hash: job.name.clone(), values: std::collections::BTreeMap::new() })
+    }
+
     #[test]
     fn ring_that_does_not_oscillate_fails() {
         let config = crate::config::Config::load(None).unwrap();
         let flavour = config.flavour("R").unwrap();
         let path = PathBuf::from("ring.v");
         let run = SpiceRun { netlist: &path, sdc: &path, flavour, corner: "tt" };
-        let chain = |_: &SpiceRun| -> Result<Timing> { bail!("not a chain") };
-        let still = |_: &SpiceRun, _: f64| -> Result<f64> { bail!("does not oscillate within 20 periods: 3 crossings") };
-        let transistor = Transistor { chain: &chain, ring: &still };
+        let chain = |_: &SpiceRun| -> Result<PlannedRun<Timing>> { bail!("not a chain") };
+        let no_run = |_: &[DeckJob], _: &[PathBuf]| -> Vec<JobResult> { Vec::new() };
         let calculated = |_: &Design| -> Result<Timing> { bail!("not a chain") };
         let period = |_: &Design| -> Result<f64> { Ok(190.0) };
         let calculator = Calculator { chain: &calculated, ring: &period };
@@ -424,17 +542,134 @@ mod tests {
             load_model: model,
             caps: None,
         };
-        let error = ring_figures(&run, &path, &transistor, &calculator, &design).unwrap_err().to_string();
+        let figures = |ring: &dyn Fn(&SpiceRun, f64) -> Result<PlannedRun<f64>>| -> Result<Vec<PathFigure>> {
+            let transistor = Transistor { chain: &chain, ring, run: &no_run };
+            let (waiting, job, _) = plan_ring(&run, &path, &transistor, &calculator, &design)?;
+            waiting.figures(result_of(&job))
+        };
+        let still = |_: &SpiceRun, _: f64| -> Result<PlannedRun<f64>> {
+            Ok(planned("ring", |_| bail!("does not oscillate within 20 periods: 3 crossings")))
+        };
+        let error = figures(&still).unwrap_err().to_string();
         assert!(error.contains("does not oscillate"), "{error}");
         // A period that is no time fails too
-        let zero = |_: &SpiceRun, _: f64| -> Result<f64> { Ok(0.0) };
-        let transistor = Transistor { chain: &chain, ring: &zero };
-        assert!(ring_figures(&run, &path, &transistor, &calculator, &design).is_err());
+        let zero = |_: &SpiceRun, _: f64| -> Result<PlannedRun<f64>> { Ok(planned("ring", |_| Ok(0.0))) };
+        assert!(figures(&zero).is_err());
         // A period passes through with every model's figure
-        let settled = |_: &SpiceRun, expected: f64| -> Result<f64> { Ok(expected * 1.05) };
-        let transistor = Transistor { chain: &chain, ring: &settled };
-        let figures = ring_figures(&run, &path, &transistor, &calculator, &design).unwrap();
-        assert!((figures[0].error(0) + 0.05 / 1.05).abs() < 1e-12);
+        let settled = |_: &SpiceRun, expected: f64| -> Result<PlannedRun<f64>> {
+            Ok(planned("ring", move |_| Ok(expected * 1.05)))
+        };
+        let passed = figures(&settled).unwrap();
+        assert!((passed[0].error(0) + 0.05 / 1.05).abs() < 1e-12);
+    }
+
+    #[test]
+    fn every_case_is_planned_before_any_runs() {
+        let config = crate::config::Config::load(None).unwrap();
+        let build = tempfile::tempdir().unwrap();
+        let plan = |_: &str, _: &str| -> Result<crate::measure::plan::Plan> { bail!("no plan in this test") };
+        let context = CheckContext {
+            config: &config,
+            flavours: ["R", "L", "SL"].map(str::to_string).to_vec(),
+            corners: vec!["tt".to_string()],
+            cells: None,
+            build: build.path().to_path_buf(),
+            workers: 2,
+            root: Path::new(env!("CARGO_MANIFEST_DIR")).to_path_buf(),
+            plan: &plan,
+        };
+        let events = std::rc::Rc::new(std::cell::RefCell::new(Vec::<String>::new()));
+        let note = |event: String| {
+            eprintln!("{event}");
+            events.borrow_mut().push(event);
+        };
+
+        // Calculator: 100 ps at every output port and a 200 ps ring
+        let at_outputs = |netlist: &Path, arrival: f64| -> Result<Timing> {
+            let ports = output_ports(netlist)?;
+            Ok(timing(&ports.iter().map(|port| (port.as_str(), arrival, arrival)).collect::<Vec<_>>()))
+        };
+        let calculated = |design: &Design| at_outputs(&design.netlist, 100.0);
+        let period = |_: &Design| -> Result<f64> { Ok(200.0) };
+        let calculator = Calculator { chain: &calculated, ring: &period };
+
+        // ngspice: 104 ps at every output and a 208 ps ring; one case fails
+        // to plan, one in its run, and each read checks it got its own result
+        let reader = |name: String| {
+            let events = events.clone();
+            move |result: JobResult| -> Result<()> {
+                events.borrow_mut().push(format!("read {name}"));
+                let result = result.map_err(|error| anyhow::anyhow!("{error}"))?;
+                assert_eq!(result.hash, name, "a case reads its own job's result");
+                Ok(())
+            }
+        };
+        let chain = |run: &SpiceRun| -> Result<PlannedRun<Timing>> {
+            let name = format!("{} {}", run.netlist.file_stem().unwrap().to_string_lossy(), run.flavour.name);
+            note(format!("plan {name}"));
+            if name == "chain08_heavy_buffer L" {
+                bail!("no deck in this test");
+            }
+            let spice = at_outputs(run.netlist, 104.0)?;
+            let read = reader(name.clone());
+            Ok(planned(&name, move |result| read(result).map(|()| spice)))
+        };
+        let ring = |run: &SpiceRun, expected: f64| -> Result<PlannedRun<f64>> {
+            let name = format!("ring {}", run.flavour.name);
+            note(format!("plan {name}"));
+            assert_eq!(expected, 200.0, "the ring is sized from the gated model's period");
+            let read = reader(name.clone());
+            Ok(planned(&name, move |result| read(result).map(|()| expected * 1.04)))
+        };
+        let pass = |jobs: &[DeckJob], osdi: &[PathBuf]| -> Vec<JobResult> {
+            note(format!("run {} jobs, {} osdi", jobs.len(), osdi.len()));
+            jobs.iter()
+                .map(|job| match job.name.as_str() {
+                    "nand3_fanout4 SL" => Err(PointError {
+                        job: job.name.clone(),
+                        point: "SL_tt".to_string(),
+                        hash: String::new(),
+                        reason: "measure failed in this test".to_string(),
+                    }),
+                    _ => result_of(job),
+                })
+                .collect()
+        };
+        let transistor = Transistor { chain: &chain, ring: &ring, run: &pass };
+        let mut log = Log::default();
+        let passed = spice_paths(&context, &transistor, &calculator, &mut log).unwrap();
+        assert!(!passed, "two cases cannot compare");
+
+        // Twenty-one plans, one pass over the 20 jobs, then the reads
+        let events = events.borrow().clone();
+        let plans = events.iter().filter(|event| event.starts_with("plan ")).count();
+        let runs: Vec<usize> =
+            events.iter().enumerate().filter(|(_, event)| event.starts_with("run ")).map(|(at, _)| at).collect();
+        assert_eq!((plans, runs.len()), (21, 1), "{events:?}");
+        assert_eq!(events[runs[0]], "run 20 jobs, 1 osdi");
+        assert!(events[..runs[0]].iter().all(|event| event.starts_with("plan ")), "{events:?}");
+        assert!(events[runs[0] + 1..].iter().all(|event| event.starts_with("read ")), "{events:?}");
+        assert_eq!(events.len(), 21 + 1 + 20);
+
+        // Only the two failed cases cannot compare, each with its own reason
+        let report = log.report.join("\n");
+        let cannot: Vec<&String> = log.report.iter().filter(|line| line.contains("cannot compare")).collect();
+        assert_eq!(cannot.len(), 2, "{report}");
+        assert!(report.contains("chain08_heavy_buffer L tt: cannot compare: no deck in this test\n"), "{report}");
+        assert!(report.contains("nand3_fanout4 SL tt: cannot compare: nand3_fanout4 SL at SL_tt"), "{report}");
+        assert!(report.contains("measure failed in this test"), "{report}");
+        let summary: Vec<&String> =
+            log.report.iter().filter(|row| row.ends_with("| PASS |") || row.ends_with("| FAIL |")).collect();
+        assert_eq!(summary.len(), 21, "{report}");
+        assert_eq!(summary.iter().filter(|row| row.ends_with("| PASS |")).count(), 19, "{report}");
+        assert!(report.contains("| ring | SL | tt | -3.8 % (period) "), "{report}");
+        assert!(report.contains("ring SL tt: worst miller error -3.85 % at period"), "{report}");
+
+        // A pass that loses a result fails the check
+        let short = |jobs: &[DeckJob], osdi: &[PathBuf]| pass(&jobs[1..], osdi);
+        let transistor = Transistor { chain: &chain, ring: &ring, run: &short };
+        let error = spice_paths(&context, &transistor, &calculator, &mut Log::default()).unwrap_err().to_string();
+        assert!(error.contains("gave 19 results for 20 jobs"), "{error}");
     }
 
     #[test]

@@ -23,8 +23,8 @@ use crate::sta::sdc::{Constraints, read_sdc};
 use crate::sta::verilog::{Netlist, read_verilog};
 use deck::{CellModel, Circuit, DeckFields, deck_text};
 
-pub use ring::{RingPeriod, StageDelay, ring_period};
-pub use run::{SpiceTiming, time_transistor_level};
+pub use ring::{RingPeriod, RingRun, StageDelay, ring_period};
+pub use run::{SpiceTiming, TimingRun, time_transistor_level};
 
 /// A gate netlist to run at transistor level.
 #[derive(Debug, Clone)]
@@ -265,27 +265,51 @@ impl Setup {
     /// Runs a one-point job in a pool of `workers` on build/run and build/cache,
     /// showing its progress through simulated time.
     pub fn run(&self, job: &DeckJob, workers: usize) -> Result<PointResult, crate::spice::PointError> {
-        let pool = Cache::open(self.build.join("cache")).and_then(|cache| {
-            Pool::new(PoolOptions {
-                workers,
-                run_root: self.build.join("run"),
-                osdi: vec![self.kit.files.osdi.clone()],
-                library: None,
-                cache: Some(cache),
-            })
-        });
-        let pool = match pool {
-            Ok(pool) => pool,
-            Err(error) => {
-                return Err(crate::spice::PointError {
-                    job: job.name.clone(),
-                    point: job.points[0].label.clone(),
-                    hash: String::new(),
-                    reason: format!("{error:#}"),
-                });
-            }
-        };
-        pool.run_one(job)
+        match open_pool(&self.build, std::slice::from_ref(&self.kit.files.osdi), workers) {
+            Ok(pool) => pool.run_one(job),
+            Err(error) => Err(pool_error(job, &error)),
+        }
+    }
+}
+
+/// A pool of `workers` on build/run and build/cache whose sessions load the OSDI files.
+fn open_pool(build: &Path, osdi: &[PathBuf], workers: usize) -> Result<Pool> {
+    let cache = Cache::open(build.join("cache"))?;
+    Pool::new(PoolOptions {
+        workers,
+        run_root: build.join("run"),
+        osdi: osdi.to_vec(),
+        library: None,
+        cache: Some(cache),
+    })
+}
+
+/// The failure of a job whose pool did not start.
+fn pool_error(job: &DeckJob, error: &anyhow::Error) -> crate::spice::PointError {
+    crate::spice::PointError {
+        job: job.name.clone(),
+        point: job.points[0].label.clone(),
+        hash: String::new(),
+        reason: format!("{error:#}"),
+    }
+}
+
+/// Runs planned one-point jobs together in one pool of `workers` on
+/// build/run and build/cache; results in job order. A pool that does not
+/// start fails every job with its reason.
+pub fn run_jobs(
+    build: &Path,
+    osdi: &[PathBuf],
+    workers: usize,
+    jobs: &[DeckJob],
+) -> Vec<Result<PointResult, crate::spice::PointError>> {
+    assert!(jobs.iter().all(|job| job.points.len() == 1), "every job has one point");
+    if jobs.is_empty() {
+        return Vec::new();
+    }
+    match open_pool(build, osdi, workers) {
+        Ok(pool) => pool.run(jobs).into_iter().map(|mut points| points.remove(0)).collect(),
+        Err(error) => jobs.iter().map(|job| Err(pool_error(job, &error))).collect(),
     }
 }
 
@@ -308,6 +332,36 @@ mod tests {
         let path = setup.write_deck(&planned.job, "").unwrap();
         let text = std::fs::read_to_string(&path).unwrap();
         (path, text)
+    }
+
+    #[test]
+    fn jobs_run_together_in_job_order() {
+        use crate::spice::fixtures::{RC_FARAD, rc_job};
+        let build = tempfile::tempdir().unwrap();
+        let jobs = [rc_job("first", &[0.3]), rc_job("second", &[0.7]), rc_job("third", &[0.5])];
+
+        eprintln!("three jobs on two workers");
+        let results = run_jobs(build.path(), &[], 2, &jobs);
+        assert_eq!(results.len(), 3);
+        for ((job, result), volts) in jobs.iter().zip(&results).zip([0.3, 0.7, 0.5]) {
+            let charge = result.as_ref().unwrap_or_else(|error| panic!("{error}")).values["q"];
+            eprintln!("{}: q {charge:e} C at {volts} V", job.name);
+            assert!((charge / (-RC_FARAD * volts) - 1.0).abs() < 1e-3, "{}", job.name);
+        }
+        assert!(build.path().join("cache").is_dir() && build.path().join("run/w01").is_dir());
+
+        // No job starts no pool; a pool that does not start fails every job
+        assert!(run_jobs(&build.path().join("none"), &[], 2, &[]).is_empty());
+        assert!(!build.path().join("none").exists());
+        let missing = [PathBuf::from("/nonexistent/nokit/bsimcmg.osdi")];
+        let results = run_jobs(&build.path().join("missing"), &missing, 2, &jobs);
+        assert_eq!(results.len(), 3);
+        for (job, result) in jobs.iter().zip(&results) {
+            let error = result.as_ref().unwrap_err();
+            eprintln!("{error}");
+            assert_eq!(error.job, job.name);
+            assert!(error.reason.contains("/nonexistent/nokit/bsimcmg.osdi"), "{error}");
+        }
     }
 
     #[test]

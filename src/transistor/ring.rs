@@ -11,6 +11,7 @@ use super::{Setup, SpiceDesign};
 use crate::config::Config;
 use crate::edge::Edge;
 use crate::spice::edges::{crossing_measure, push_unique};
+use crate::spice::{DeckJob, PointError, PointResult};
 
 /// Periods that must pass, and the crossing from which the mean is taken.
 /// Period k ends at the reference net's k-th rising crossing.
@@ -272,6 +273,124 @@ pub(crate) fn collect(
     Ok(RingPeriod { period_ps, periods, stage_delay_sum_ps: sum, stages: delays, deck: deck.to_path_buf() })
 }
 
+/// A ring run sized from the expected period, its deck written, waiting for
+/// the result of its job.
+pub struct RingRun {
+    setup: Setup,
+    stages: Vec<Stage>,
+    job: DeckJob,
+    deck: PathBuf,
+    /// Stop time, in seconds.
+    stop: f64,
+}
+
+impl RingRun {
+    /// Reads the design and the kit, finds the loop, sizes the run from the
+    /// expected period and writes the deck to build/spice/.
+    pub fn plan(config: &Config, design: &SpiceDesign, build: &Path, expected_period_ps: f64) -> Result<RingRun> {
+        if !(expected_period_ps > 0.0 && expected_period_ps.is_finite()) {
+            bail!("expected ring period {expected_period_ps} ps is not a positive time");
+        }
+        let setup = Setup::new(config, design, build)?;
+        let stages = loop_stages(&setup)?;
+        let circuit = &setup.circuit;
+        let thresholds = &setup.kit.thresholds;
+        let vdd = setup.kit.corner.vdd;
+
+        // Count the reference net's rising crossings first, so that the first
+        // missing one is the measure that fails
+        let reference = stages[0].input;
+        let reference_node = &circuit.signals[reference].node;
+        let count_volts = vdd * thresholds.output_pct.rise / 100.0;
+        let mut measures: Vec<String> = (1..=PERIODS)
+            .map(|number| crossing_measure(&count_name(number), reference_node, count_volts, Edge::Rise, number, 0.0))
+            .collect();
+
+        // Then every loop signal's crossings per edge
+        for stage in &stages {
+            for edge in Edge::BOTH {
+                let node = &circuit.signals[stage.output].node;
+                let volts = vdd * thresholds.output_pct.get(edge) / 100.0;
+                push_unique(
+                    &mut measures,
+                    vec![crossing_measure(&output_name(stage.output, edge), node, volts, edge, STAGE_CROSSING, 0.0)],
+                );
+                let node = &circuit.signals[stage.input].node;
+                let volts = vdd * thresholds.input_pct.get(edge) / 100.0;
+                for number in INPUT_CROSSINGS {
+                    push_unique(
+                        &mut measures,
+                        vec![crossing_measure(&input_name(stage.input, edge, number), node, volts, edge, number, 0.0)],
+                    );
+                }
+            }
+        }
+
+        // Hold inputs low and start off balance
+        let mut fields = setup.fields("ring oscillator run from an initial condition")?;
+        for (_, id) in &circuit.input_ports {
+            let node = &circuit.signals[*id].node;
+            fields.inputs.push(format!("vhold_{node} {node} 0 0"));
+        }
+        fields.start.push(format!(".ic v({reference_node})={vdd}"));
+        let mut saved: Vec<usize> = stages.iter().flat_map(|stage| [stage.input, stage.output]).collect();
+        saved.sort();
+        saved.dedup();
+        fields.saved = saved;
+        // No calculator slews are at hand, so the step is the rule's smallest
+        fields.step = SMALLEST_STEP;
+        fields.stop = STOP_PERIODS * expected_period_ps * 1e-12;
+        let stop = fields.stop;
+        let job = setup.job(&format!("ring/{}", setup.netlist.module), &fields, measures)?;
+        let deck = setup.write_deck(&job, "_ring")?;
+        eprintln!(
+            "ring: {} ({} {}): {} stages, stop {:.1} ps for an expected period of {expected_period_ps:.1} ps, deck {}",
+            setup.netlist.module,
+            setup.kit.flavour.name,
+            setup.kit.corner.name,
+            stages.len(),
+            stop * 1e12,
+            deck.display()
+        );
+        Ok(RingRun { setup, stages, job, deck, stop })
+    }
+
+    /// The one-point job to run.
+    pub fn job(&self) -> &DeckJob {
+        &self.job
+    }
+
+    /// The OSDI file that the job's sessions load.
+    pub fn osdi(&self) -> &Path {
+        &self.setup.kit.files.osdi
+    }
+
+    /// Turns the job's result into stage delays and the period. A missing
+    /// count means the ring stopped short of 20 periods.
+    pub fn read(&self, result: Result<PointResult, PointError>) -> Result<RingPeriod> {
+        let circuit = &self.setup.circuit;
+        let result = match result {
+            Ok(result) => result,
+            Err(error) => {
+                if let Some(number) = (1..=PERIODS)
+                    .find(|number| error.reason.starts_with(&format!("measure {} failed", count_name(*number))))
+                {
+                    bail!(
+                        "{}: does not oscillate within {PERIODS} periods: {} rising crossings of net {} in {:.1} ps (deck {})",
+                        circuit.origin,
+                        number - 1,
+                        circuit.signals[self.stages[0].input].name,
+                        self.stop * 1e12,
+                        self.deck.display()
+                    );
+                }
+                bail!("{error}");
+            }
+        };
+        collect(&self.setup, &self.stages, &result.values, &self.deck)
+    }
+}
+
 /// Period of a ring oscillator netlist in ngspice.
 ///
 /// The run starts from an initial condition that holds the first stage's
@@ -286,90 +405,8 @@ pub fn ring_period(
     workers: usize,
     expected_period_ps: f64,
 ) -> Result<RingPeriod> {
-    if !(expected_period_ps > 0.0 && expected_period_ps.is_finite()) {
-        bail!("expected ring period {expected_period_ps} ps is not a positive time");
-    }
-    let setup = Setup::new(config, design, build)?;
-    let stages = loop_stages(&setup)?;
-    let circuit = &setup.circuit;
-    let thresholds = &setup.kit.thresholds;
-    let vdd = setup.kit.corner.vdd;
-
-    // Count the reference net's rising crossings first, so that the first
-    // missing one is the measure that fails
-    let reference = stages[0].input;
-    let reference_node = &circuit.signals[reference].node;
-    let count_volts = vdd * thresholds.output_pct.rise / 100.0;
-    let mut measures: Vec<String> = (1..=PERIODS)
-        .map(|number| crossing_measure(&count_name(number), reference_node, count_volts, Edge::Rise, number, 0.0))
-        .collect();
-
-    // Then every loop signal's crossings per edge
-    for stage in &stages {
-        for edge in Edge::BOTH {
-            let node = &circuit.signals[stage.output].node;
-            let volts = vdd * thresholds.output_pct.get(edge) / 100.0;
-            push_unique(
-                &mut measures,
-                vec![crossing_measure(&output_name(stage.output, edge), node, volts, edge, STAGE_CROSSING, 0.0)],
-            );
-            let node = &circuit.signals[stage.input].node;
-            let volts = vdd * thresholds.input_pct.get(edge) / 100.0;
-            for number in INPUT_CROSSINGS {
-                push_unique(
-                    &mut measures,
-                    vec![crossing_measure(&input_name(stage.input, edge, number), node, volts, edge, number, 0.0)],
-                );
-            }
-        }
-    }
-
-    // Hold inputs low and start off balance
-    let mut fields = setup.fields("ring oscillator run from an initial condition")?;
-    for (_, id) in &circuit.input_ports {
-        let node = &circuit.signals[*id].node;
-        fields.inputs.push(format!("vhold_{node} {node} 0 0"));
-    }
-    fields.start.push(format!(".ic v({reference_node})={vdd}"));
-    let mut saved: Vec<usize> = stages.iter().flat_map(|stage| [stage.input, stage.output]).collect();
-    saved.sort();
-    saved.dedup();
-    fields.saved = saved;
-    // No calculator slews are at hand, so the step is the rule's smallest
-    fields.step = SMALLEST_STEP;
-    fields.stop = STOP_PERIODS * expected_period_ps * 1e-12;
-    let job = setup.job(&format!("ring/{}", setup.netlist.module), &fields, measures)?;
-    let deck = setup.write_deck(&job, "_ring")?;
-    eprintln!(
-        "ring: {} ({} {}): {} stages, stop {:.1} ps for an expected period of {expected_period_ps:.1} ps, deck {}",
-        setup.netlist.module,
-        setup.kit.flavour.name,
-        setup.kit.corner.name,
-        stages.len(),
-        fields.stop * 1e12,
-        deck.display()
-    );
-
-    // A missing count means the ring stopped short of 20 periods
-    let result = match setup.run(&job, workers) {
-        Ok(result) => result,
-        Err(error) => {
-            if let Some(number) = (1..=PERIODS)
-                .find(|number| error.reason.starts_with(&format!("measure {} failed", count_name(*number))))
-            {
-                bail!(
-                    "{}: does not oscillate within {PERIODS} periods: {} rising crossings of net {} in {:.1} ps (deck {})",
-                    circuit.origin,
-                    number - 1,
-                    circuit.signals[reference].name,
-                    fields.stop * 1e12,
-                    deck.display()
-                );
-            }
-            bail!("{error}");
-        }
-    };
-    collect(&setup, &stages, &result.values, &deck)
+    let run = RingRun::plan(config, design, build, expected_period_ps)?;
+    run.read(run.setup.run(&run.job, workers))
 }
 
 #[cfg(test)]

@@ -10,7 +10,7 @@ use super::{Setup, SpiceDesign};
 use crate::config::Config;
 use crate::edge::{Edge, PerEdge};
 use crate::spice::edges::{EdgeFigures, Probe, push_unique};
-use crate::spice::{DeckJob, format_value};
+use crate::spice::{DeckJob, PointError, PointResult, format_value};
 use crate::sta::{Design, EdgeTiming, LoadModel, PinTiming, Timing, time_design};
 
 /// Lead before the rising ramp, in seconds.
@@ -430,6 +430,45 @@ pub(crate) fn estimate(setup: &Setup) -> Result<Timing> {
     })
 }
 
+/// A timing run planned from the calculator's estimate, its deck written,
+/// waiting for the result of its job.
+pub struct TimingRun {
+    setup: Setup,
+    estimate: Timing,
+    planned: Planned,
+    deck: PathBuf,
+}
+
+impl TimingRun {
+    /// Reads the design and the kit, lays out the run from the calculator's
+    /// estimate, and writes the deck to build/spice/.
+    pub fn plan(config: &Config, design: &SpiceDesign, build: &Path) -> Result<TimingRun> {
+        let setup = Setup::new(config, design, build)?;
+        switching_input(&setup)?;
+        let estimate = estimate(&setup)?;
+        let planned = plan(&setup, &estimate)?;
+        let deck = setup.write_deck(&planned.job, "")?;
+        eprintln!("{}", run_line(&setup, &planned, &deck));
+        Ok(TimingRun { setup, estimate, planned, deck })
+    }
+
+    /// The one-point job to run.
+    pub fn job(&self) -> &DeckJob {
+        &self.planned.job
+    }
+
+    /// The OSDI file that the job's sessions load.
+    pub fn osdi(&self) -> &Path {
+        &self.setup.kit.files.osdi
+    }
+
+    /// Turns the job's result into the pin table.
+    pub fn read(&self, result: Result<PointResult, PointError>) -> Result<SpiceTiming> {
+        let result = result.map_err(|error| anyhow!("{error}"))?;
+        collect(&self.setup, &self.planned.layout, &self.estimate, &result.values, &self.deck)
+    }
+}
+
 /// Rise and fall arrival and slew at every net's pins, in the same
 /// `crate::sta::Timing` the calculator returns.
 ///
@@ -442,14 +481,8 @@ pub fn time_transistor_level(
     build: &Path,
     workers: usize,
 ) -> Result<SpiceTiming> {
-    let setup = Setup::new(config, design, build)?;
-    switching_input(&setup)?;
-    let estimate = estimate(&setup)?;
-    let planned = plan(&setup, &estimate)?;
-    let deck = setup.write_deck(&planned.job, "")?;
-    eprintln!("{}", run_line(&setup, &planned, &deck));
-    let result = setup.run(&planned.job, workers).map_err(|error| anyhow!("{error}"))?;
-    collect(&setup, &planned.layout, &estimate, &result.values, &deck)
+    let run = TimingRun::plan(config, design, build)?;
+    run.read(run.setup.run(run.job(), workers))
 }
 
 #[cfg(test)]
