@@ -54,7 +54,14 @@ Both times include reading the four gzip Liberty files. A run of the same comman
 
 ## Chains and ring in CI
 
-`ucslew check spice-paths` runs each chain of tests/cases/chains/ and the ring of tests/cases/ring_closed/ once in ngspice per flavour (21 transistor-level runs at tt), one run at a time, each on one worker. On this machine, with the process held to two cores (`taskset -c 6,7 ucslew -j 2 --build /tmp/spb check spice-paths`, after `characterise` into the same folder, commit 784502a), the check took 8 min 32 s of wall time and 503 s of user CPU. The longest runs are chain16_all_fanouts (about 60 s each) and the ring (about 40 s each, 20 periods at the 0.5 ps step).
+`ucslew check spice-paths` runs each chain of tests/cases/chains/ and the ring of tests/cases/ring_closed/ once in ngspice per flavour (21 transistor-level runs at tt). It plans every case first (the calculator's figures, then the deck and job), runs all 21 jobs in one simulator pool on the `-j` workers, and then reads each case's result.
+
+| commit | runs | wall time | user CPU |
+|---|---|---|---|
+| d8d0326 (one pool per case, one case at a time) | 2 | 5 min 16 s, 4 min 50 s | 307 s, 283 s |
+| 4cac755 (one pool for all cases) | 1 | 3 min 42 s | 328 s |
+
+Each run was held to two cores (`taskset -c 4,5 ucslew -j 2 --build DIR check spice-paths`) on an empty cache, with build/reports/pins_*_tt.csv copied in from one `characterise` run, and other work running on the other cores. Every run wrote the same report. The saving is smaller than the idle worker suggests because planning runs one case after the other: on a filled cache the check takes about 100 s to plan, mostly reading the kit's gzip Liberty files.
 
 ## Sensitivity check in CI
 
