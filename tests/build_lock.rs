@@ -131,12 +131,12 @@ fn build_lock_two_characterise_runs_on_one_folder() {
     std::fs::remove_file(&prepared).unwrap();
 
     eprintln!("third run after the crash writes what it reports");
-    let output = ucslew(build, &["characterise", "--flavours", "R", "--cells", "NAND3xp33,OAI21xp5"]);
+    let output = ucslew(build, &["characterise", "--flavours", "R", "--cells", "INVx1,NAND2xp33"]);
     let text = stderr(&output);
     assert!(output.status.success(), "{text}");
     assert!(text.contains(&format!("wrote {} (2 cells)", library.display())), "{text}");
     let written = std::fs::read_to_string(&library).unwrap();
     let cells: Vec<&str> =
         written.lines().filter(|line| line.trim_start().starts_with("cell (")).map(str::trim).collect();
-    assert_eq!(cells, ["cell (NAND3xp33_ASAP7_75t_R) {", "cell (OAI21xp5_ASAP7_75t_R) {"]);
+    assert_eq!(cells, ["cell (INVx1_ASAP7_75t_R) {", "cell (NAND2xp33_ASAP7_75t_R) {"]);
 }
