@@ -557,6 +557,9 @@ pub type PinTables = std::result::Result<Vec<ArcTable>, String>;
 /// 10 % is run again at the rule's step. A failed point fails its pin, naming
 /// the deck.
 pub fn measure_tables(pool: &Pool, pins: &[PinCases]) -> Vec<PinTables> {
+    let started = std::time::Instant::now();
+    let cpu_before = crate::spice::bench::process_cpu_seconds();
+    let submitted = std::cell::Cell::new(0usize);
     let mut failed: Vec<Option<String>> = vec![None; pins.len()];
     let mut measured: Vec<Vec<BTreeMap<(u64, u64), MeasuredPoint>>> =
         pins.iter().map(|pin| vec![BTreeMap::new(); pin.cases.len()]).collect();
@@ -581,7 +584,9 @@ pub fn measure_tables(pool: &Pool, pins: &[PinCases]) -> Vec<PinTables> {
                 Err(error) => failed[pin] = Some(format!("{}: {error:#}", pins[pin].cases[case].name())),
             }
         }
-        eprintln!("tables: {purpose}: {} jobs, {} points", jobs.len(), owners.iter().map(|(_, _, points)| points.len()).sum::<usize>());
+        let count: usize = owners.iter().map(|(_, _, points)| points.len()).sum();
+        submitted.set(submitted.get() + count);
+        eprintln!("tables: {purpose}: {} jobs, {count} points", jobs.len());
         let results = pool.run(&jobs);
         for ((pin, case, points), results) in owners.into_iter().zip(results) {
             let arc = &pins[pin].cases[case];
@@ -715,6 +720,15 @@ pub fn measure_tables(pool: &Pool, pins: &[PinCases]) -> Vec<PinTables> {
             break;
         }
     }
+
+    // Report the cost; cached points count but cost almost nothing
+    let points = submitted.get();
+    let cpu = crate::spice::bench::process_cpu_seconds() - cpu_before;
+    eprintln!(
+        "tables: {points} points in {:.1} s wall and {cpu:.1} s of CPU ({:.3} s per point, cached points included)",
+        started.elapsed().as_secs_f64(),
+        cpu / points.max(1) as f64
+    );
 
     // Assemble each pin's tables
     pins.iter()
@@ -911,7 +925,7 @@ pub fn arcs_report(cells: &[&CellTables]) -> String {
         for (arcs, tables) in pins {
             let pin = &arcs.pin;
             for table in tables {
-                let state = table.name.rsplit('/').next().unwrap_or("-");
+                let state = table.group.state.label();
                 for edge in Edge::BOTH {
                     for (i, slew) in table.grid.slews_ps.iter().enumerate() {
                         for (j, load) in table.grid.loads_ff.iter().enumerate() {
@@ -1033,6 +1047,45 @@ mod tests {
         assert!(timeline.fall_start > timeline.check_first && timeline.fall_end > timeline.fall_start);
         assert!(timeline.stop > timeline.check_last);
         assert!((timeline.step - 1e-12).abs() < 1e-18);
+    }
+
+    #[test]
+    fn arcs_report_rows_keep_their_columns() {
+        use crate::kit::states::State;
+        use crate::liberty::timing::TimingSense;
+        let state = State {
+            side: vec![("A2".to_string(), true), ("B1".to_string(), false), ("B2".to_string(), false)],
+            output_low_pin: true,
+            output_high_pin: false,
+        };
+        let group = ArcGroup { pin: "A1".to_string(), output: "Y".to_string(), state, sense: TimingSense::NegativeUnate, condition: None };
+        let grid = Grid { slews_ps: vec![5.0, 10.0], loads_ff: vec![1.0, 2.0] };
+        let values = |base: f64| vec![vec![base, base + 1.0], vec![base + 2.0, base + 3.0]];
+        let table = ArcTable {
+            name: "AOI22xp5_ASAP7_75t_R/A1/A2=1,B1=0,B2=0".to_string(),
+            group: group.clone(),
+            grid: grid.clone(),
+            delay_ps: PerEdge { rise: values(10.0), fall: values(20.0) },
+            slew_ps: PerEdge { rise: values(30.0), fall: values(40.0) },
+            steps_ps: vec![vec![0.5; 2]; 2],
+            hashes: vec![vec!["h".to_string(); 2]; 2],
+            added_slews_ps: vec![10.0],
+            added_loads_ff: Vec::new(),
+        };
+        let arcs = PinArcs { pin: "A1".to_string(), groups: vec![group], default_group: true };
+        let good = CellTables { flavour: "R".to_string(), corner: "tt".to_string(), cell: "AOI22xp5_ASAP7_75t_R".to_string(), pins: Ok(vec![(arcs, vec![table])]) };
+        let failed = CellTables { pins: Err("run failed, \"quoted\"".to_string()), cell: "INVx1_ASAP7_75t_R".to_string(), ..good.clone() };
+        let text = arcs_report(&[&good, &failed]);
+        eprintln!("{text}");
+        let lines: Vec<&str> = text.lines().collect();
+        // A header, 2 edges x 2 slews x 2 loads, and the failed cell
+        assert_eq!(lines.len(), 10);
+        for line in &lines[..9] {
+            assert_eq!(line.split(',').count(), 11, "{line}");
+        }
+        assert_eq!(lines[1], "AOI22xp5_ASAP7_75t_R,A1,A2=1 B1=0 B2=0,rise,5,1,10,30,0.5,no,h");
+        assert_eq!(lines[8], "AOI22xp5_ASAP7_75t_R,A1,A2=1 B1=0 B2=0,fall,10,2,23,43,0.5,yes,h");
+        assert_eq!(lines[9], "INVx1_ASAP7_75t_R,,,,,,,,,,\"failed: run failed, 'quoted'\"");
     }
 
     #[test]

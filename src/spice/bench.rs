@@ -118,7 +118,7 @@ fn largest_relative_difference(pairs: &[(f64, f64)]) -> f64 {
 }
 
 /// User and system CPU time of this process so far.
-fn process_cpu_seconds() -> f64 {
+pub fn process_cpu_seconds() -> f64 {
     // SAFETY: rusage is plain data filled by the kernel
     let mut usage: libc::rusage = unsafe { std::mem::zeroed() };
     unsafe { libc::getrusage(libc::RUSAGE_SELF, &mut usage) };
