@@ -160,6 +160,10 @@ enum Command {
     Bench {
         #[command(flatten)]
         filter: Filter,
+
+        /// capacitance (the selected capacitance decks) or tables (a fixed set of table points, R at tt)
+        #[arg(long, default_value = "capacitance")]
+        sample: String,
     },
     /// Run a program under the hang guard, its output appended to a log, and exit with its code
     Guard {
@@ -271,9 +275,9 @@ fn run(arguments: &Arguments) -> Result<ExitCode> {
             let root = root.as_deref().expect("found above");
             ucslew::check::sensitivity::run_and_judge(&config, &sense, root, &mut log).map(passed)
         }
-        Command::Bench { filter } => {
+        Command::Bench { filter, sample } => {
             let selection = selection(&config, arguments, filter, false)?;
-            ucslew::measure::bench::run(&config, &selection)?;
+            ucslew::measure::bench::run(&config, &selection, ucslew::measure::bench::Sample::parse(sample)?)?;
             Ok(ExitCode::SUCCESS)
         }
         Command::Guard { log, command } => {

@@ -188,7 +188,7 @@ pub struct PlannedPoint {
 }
 
 impl PlannedPoint {
-    fn label(&self) -> String {
+    pub fn label(&self) -> String {
         format!("slew={}ps load={}fF step={}ps", self.slew_ps, self.load_ff, self.timeline.step / PICO)
     }
 
@@ -536,7 +536,7 @@ impl SetAt for PerEdge<Vec<Vec<f64>>> {
 }
 
 /// A point's key: its slew and load, exactly.
-fn key(slew_ps: f64, load_ff: f64) -> (u64, u64) {
+pub fn key(slew_ps: f64, load_ff: f64) -> (u64, u64) {
     (slew_ps.to_bits(), load_ff.to_bits())
 }
 
@@ -585,16 +585,8 @@ pub fn measure_tables(pool: &Pool, pins: &[PinCases]) -> Vec<PinTables> {
         let results = pool.run(&jobs);
         for ((pin, case, points), results) in owners.into_iter().zip(results) {
             let arc = &pins[pin].cases[case];
-            let (thresholds, vdd) = (pins[pin].setup.thresholds, pins[pin].setup.corner.vdd);
             for (point, result) in points.iter().zip(results) {
-                let outcome = result
-                    .map_err(|error: PointError| error.to_string())
-                    .and_then(|found: PointResult| {
-                        arc.read(&found.values, point, thresholds, vdd)
-                            .map(|figures| MeasuredPoint { figures, step_ps: point.timeline.step / PICO, hash: found.hash.clone() })
-                            .map_err(|error| format!("{} at {} (deck {}): {error:#}", arc.name(), point.label(), found.hash))
-                    });
-                match outcome {
+                match measured_point(arc, pins[pin].setup, point, result) {
                     Ok(point_found) => {
                         measured[pin][case].insert(key(point.slew_ps, point.load_ff), point_found);
                     }
@@ -609,19 +601,7 @@ pub fn measure_tables(pool: &Pool, pins: &[PinCases]) -> Vec<PinTables> {
     // Estimate from the grid's corners at a step set by the input slew alone
     let mut plans = Vec::new();
     for (pin_index, pin) in pins.iter().enumerate() {
-        let grid = &pin.kit_grid;
-        let thresholds = pin.setup.thresholds;
-        let corners: Vec<PlannedPoint> = [grid.slews_ps[0], *grid.slews_ps.last().unwrap()]
-            .into_iter()
-            .flat_map(|slew| {
-                [grid.loads_ff[0], *grid.loads_ff.last().unwrap()].map(|load| {
-                    // Step from the input slew alone: a step past a fast ramp's tenth
-                    // made L and SL runs stop on "Timestep too small"
-                    let generous = estimate_window_ps(grid, slew, load);
-                    PlannedPoint { slew_ps: slew, load_ff: load, timeline: ArcTimeline::new(thresholds, slew, generous, generous) }
-                })
-            })
-            .collect();
+        let corners = estimate_points(&pin.kit_grid, pin.setup.thresholds);
         for case in 0..pin.cases.len() {
             plans.push((pin_index, case, corners.clone()));
         }
@@ -635,24 +615,9 @@ pub fn measure_tables(pool: &Pool, pins: &[PinCases]) -> Vec<PinTables> {
             if failed[pin_index].is_some() {
                 continue;
             }
-            let grid = &grids[pin_index];
-            let thresholds = pin.setup.thresholds;
             for case in 0..pin.cases.len() {
                 let known = &measured[pin_index][case];
-                let mut points = Vec::new();
-                for slew in &grid.slews_ps {
-                    for load in &grid.loads_ff {
-                        if round > 0 && known.contains_key(&key(*slew, *load)) {
-                            continue;
-                        }
-                        let (faster, slower) = expected(known, &pin.kit_grid, grid, *slew, *load);
-                        points.push(PlannedPoint {
-                            slew_ps: *slew,
-                            load_ff: *load,
-                            timeline: ArcTimeline::new(thresholds, *slew, faster, slower),
-                        });
-                    }
-                }
+                let points = grid_points(known, &pin.kit_grid, &grids[pin_index], pin.setup.thresholds, round > 0);
                 plans.push((pin_index, case, points));
             }
         }
@@ -735,6 +700,59 @@ pub fn measure_tables(pool: &Pool, pins: &[PinCases]) -> Vec<PinTables> {
         .collect()
 }
 
+/// The estimate points of a pin: the grid's four corners, each with a step
+/// from the input slew alone and a generous window.
+pub fn estimate_points(grid: &Grid, thresholds: &Thresholds) -> Vec<PlannedPoint> {
+    [grid.slews_ps[0], *grid.slews_ps.last().unwrap()]
+        .into_iter()
+        .flat_map(|slew| {
+            [grid.loads_ff[0], *grid.loads_ff.last().unwrap()].map(|load| {
+                // Step from the input slew alone: a step past a fast ramp's tenth
+                // made L and SL runs stop on "Timestep too small"
+                let generous = estimate_window_ps(grid, slew, load);
+                PlannedPoint { slew_ps: slew, load_ff: load, timeline: ArcTimeline::new(thresholds, slew, generous, generous) }
+            })
+        })
+        .collect()
+}
+
+/// The points of `grid`, each with the window and step of the output
+/// transitions expected from the points in `known`; with `skip_known`,
+/// points already in `known` are left out.
+pub fn grid_points(
+    known: &BTreeMap<(u64, u64), MeasuredPoint>,
+    kit: &Grid,
+    grid: &Grid,
+    thresholds: &Thresholds,
+    skip_known: bool,
+) -> Vec<PlannedPoint> {
+    let mut points = Vec::new();
+    for slew in &grid.slews_ps {
+        for load in &grid.loads_ff {
+            if skip_known && known.contains_key(&key(*slew, *load)) {
+                continue;
+            }
+            let (faster, slower) = expected(known, kit, grid, *slew, *load);
+            points.push(PlannedPoint { slew_ps: *slew, load_ff: *load, timeline: ArcTimeline::new(thresholds, *slew, faster, slower) });
+        }
+    }
+    points
+}
+
+/// A point's figures from its pool result, or why it failed, naming the
+/// arc, the point and the deck.
+pub fn measured_point(
+    arc: &ArcCase,
+    setup: &ArcSetup,
+    point: &PlannedPoint,
+    result: std::result::Result<PointResult, PointError>,
+) -> std::result::Result<MeasuredPoint, String> {
+    let found = result.map_err(|error| error.to_string())?;
+    arc.read(&found.values, point, setup.thresholds, setup.corner.vdd)
+        .map(|figures| MeasuredPoint { figures, step_ps: point.timeline.step / PICO, hash: found.hash.clone() })
+        .map_err(|error| format!("{} at {} (deck {}): {error:#}", arc.name(), point.label(), found.hash))
+}
+
 /// A generous output transition for the estimate runs, in ps. The kit sizes
 /// each template's loads to the cell's drive, so the slowest output edge of
 /// a catalogue cell at its largest load is under 1 ns plus the slew; the
@@ -800,13 +818,56 @@ pub struct CellTables {
 }
 
 /// What one flavour and corner needs to plan its runs.
-struct FlavourKit {
-    flavour: String,
-    corner: Corner,
-    kit: KitFiles,
-    thresholds: Thresholds,
-    point_budget: usize,
-    cells: Vec<(CellEntry, PreparedCell, Vec<(String, Grid)>)>,
+pub struct FlavourKit {
+    pub flavour: String,
+    pub corner: Corner,
+    pub kit: KitFiles,
+    pub thresholds: Thresholds,
+    pub point_budget: usize,
+    /// Per cell: its entry, its prepared netlist and each input pin's kit grid.
+    pub cells: Vec<(CellEntry, PreparedCell, Vec<(String, Grid)>)>,
+}
+
+impl FlavourKit {
+    /// Reads one flavour's kit at one corner for `entries`: thresholds and
+    /// grids from the kit Liberty, netlists prepared under `build`/kit.
+    pub fn read(config: &Config, entries: &[&CellEntry], flavour_name: &str, corner_name: &str, build: &std::path::Path) -> Result<FlavourKit> {
+        let flavour = config.flavour(flavour_name)?;
+        let corner = config.corner(corner_name)?;
+        let kit = KitFiles::locate(config, flavour, corner)?;
+        let names: Vec<String> = entries.iter().map(|entry| cell_name(&entry.name, flavour)).collect();
+        let kit_library = KitLibrary::load(&config.kit.liberty, &flavour.vt, &corner.process, &names)
+            .with_context(|| format!("kit Liberty of flavour {flavour_name} at {corner_name}"))?;
+        let thresholds = Thresholds::from_header(&kit_library.header)?;
+        let mut files: Vec<&std::path::Path> = kit_library.cells.iter().map(|cell| cell.source.as_path()).collect();
+        files.sort();
+        files.dedup();
+        let libraries = files.into_iter().map(TimingLibrary::read).collect::<Result<Vec<_>>>()?;
+        let folder = build.join("kit").join(flavour_name);
+        let prepared = prepare_cells(&kit.netlist, &names, &folder)?;
+        let mut cells = Vec::new();
+        for (entry, prepared) in entries.iter().zip(prepared) {
+            let grids = entry
+                .inputs
+                .iter()
+                .map(|pin| Ok((pin.clone(), kit_grid(&libraries, &prepared.name, pin, &entry.output)?)))
+                .collect::<Result<Vec<_>>>()?;
+            cells.push(((*entry).clone(), prepared, grids));
+        }
+        Ok(FlavourKit {
+            flavour: flavour_name.to_string(),
+            corner: corner.clone(),
+            kit,
+            thresholds,
+            point_budget: config.capacitance.point_budget,
+            cells,
+        })
+    }
+
+    /// The setup of this kit's decks.
+    pub fn setup(&self) -> ArcSetup<'_> {
+        ArcSetup { corner: &self.corner, kit: &self.kit, thresholds: &self.thresholds, point_budget: self.point_budget }
+    }
 }
 
 /// Measures the tables of every selected cell, flavour and corner in one
@@ -817,42 +878,10 @@ pub fn measure(config: &Config, selection: &Selection, pool: &Pool) -> Result<Ve
     let mut kits = Vec::new();
     for corner_name in &selection.corners {
         for flavour_name in &selection.flavours {
-            let flavour = config.flavour(flavour_name)?;
-            let corner = config.corner(corner_name)?;
-            let kit = KitFiles::locate(config, flavour, corner)?;
-            let names: Vec<String> = entries.iter().map(|entry| cell_name(&entry.name, flavour)).collect();
-            let kit_library = KitLibrary::load(&config.kit.liberty, &flavour.vt, &corner.process, &names)
-                .with_context(|| format!("kit Liberty of flavour {flavour_name} at {corner_name}"))?;
-            let thresholds = Thresholds::from_header(&kit_library.header)?;
-            let mut files: Vec<&std::path::Path> = kit_library.cells.iter().map(|cell| cell.source.as_path()).collect();
-            files.sort();
-            files.dedup();
-            let libraries = files.into_iter().map(TimingLibrary::read).collect::<Result<Vec<_>>>()?;
-            let folder = selection.build.join("kit").join(flavour_name);
-            let prepared = prepare_cells(&kit.netlist, &names, &folder)?;
-            let mut cells = Vec::new();
-            for (entry, prepared) in entries.iter().zip(prepared) {
-                let grids = entry
-                    .inputs
-                    .iter()
-                    .map(|pin| Ok((pin.clone(), kit_grid(&libraries, &prepared.name, pin, &entry.output)?)))
-                    .collect::<Result<Vec<_>>>()?;
-                cells.push(((*entry).clone(), prepared, grids));
-            }
-            kits.push(FlavourKit {
-                flavour: flavour_name.clone(),
-                corner: corner.clone(),
-                kit,
-                thresholds,
-                point_budget: config.capacitance.point_budget,
-                cells,
-            });
+            kits.push(FlavourKit::read(config, &entries, flavour_name, corner_name, &selection.build)?);
         }
     }
-    let setups: Vec<ArcSetup> = kits
-        .iter()
-        .map(|kit| ArcSetup { corner: &kit.corner, kit: &kit.kit, thresholds: &kit.thresholds, point_budget: kit.point_budget })
-        .collect();
+    let setups: Vec<ArcSetup> = kits.iter().map(FlavourKit::setup).collect();
 
     // List every pin's arcs
     let mut pins = Vec::new();

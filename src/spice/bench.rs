@@ -1,5 +1,6 @@
 // Benchmark: session pool against one ngspice process per point
 
+use std::collections::BTreeMap;
 use std::fmt;
 use std::path::{Path, PathBuf};
 use std::time::Instant;
@@ -7,9 +8,9 @@ use std::time::Instant;
 use anyhow::{Context, Result, bail};
 use rayon::prelude::*;
 
-use super::DeckJob;
-use super::batch::run_batch_measured;
+use super::batch::{BatchUsage, run_batch_measured};
 use super::pool::{Pool, PoolOptions};
+use super::{DeckJob, PointError, PointResult, format_value};
 
 /// Figures of one comparison.
 #[derive(Debug, Clone)]
@@ -126,6 +127,98 @@ fn process_cpu_seconds() -> f64 {
     seconds(usage.ru_utime) + seconds(usage.ru_stime)
 }
 
+/// A pool run with its wall time and this process's CPU time.
+pub struct TimedPool {
+    pub results: Vec<Vec<Result<PointResult, PointError>>>,
+    pub seconds: f64,
+    pub cpu_seconds: f64,
+}
+
+/// Opens a pool of `workers` without a cache and runs the jobs; the times
+/// cover `Pool::new` and `Pool::run` (every session opened inside).
+pub fn time_pool(jobs: &[DeckJob], workers: usize, run_root: &Path, osdi: &[PathBuf], library: Option<&Path>) -> Result<TimedPool> {
+    let cpu_start = process_cpu_seconds();
+    let start = Instant::now();
+    let pool = Pool::new(PoolOptions {
+        workers,
+        run_root: run_root.to_path_buf(),
+        osdi: osdi.to_vec(),
+        library: library.map(Path::to_path_buf),
+        cache: None,
+    })?;
+    let results = pool.run(jobs);
+    Ok(TimedPool { results, seconds: start.elapsed().as_secs_f64(), cpu_seconds: process_cpu_seconds() - cpu_start })
+}
+
+/// One deck for its own `ngspice -b` process.
+pub struct BatchDeck<'a> {
+    /// Names the deck in errors.
+    pub label: String,
+    pub text: String,
+    pub measures: &'a [String],
+    pub folder: PathBuf,
+    pub point_budget: usize,
+}
+
+/// Batch runs in the order of their decks, with the wall time of all.
+pub struct TimedBatch {
+    pub results: Vec<Result<(BTreeMap<String, f64>, BatchUsage)>>,
+    pub seconds: f64,
+}
+
+impl TimedBatch {
+    /// CPU time of the processes that ended well.
+    pub fn cpu_seconds(&self) -> f64 {
+        self.results.iter().flatten().map(|(_, usage)| usage.cpu_seconds).sum()
+    }
+}
+
+/// Runs each deck as one `ngspice -b` process under the hang guard,
+/// `workers` processes at a time.
+pub fn time_batch(decks: &[BatchDeck], workers: usize, osdi: &[PathBuf]) -> Result<TimedBatch> {
+    let threads = rayon::ThreadPoolBuilder::new()
+        .num_threads(workers)
+        .build()
+        .context("cannot start the batch threads")?;
+    let start = Instant::now();
+    let results = threads.install(|| {
+        decks
+            .par_iter()
+            .map(|deck| {
+                run_batch_measured(&deck.text, deck.measures, osdi, &deck.folder, deck.point_budget)
+                    .with_context(|| format!("batch: {}", deck.label))
+            })
+            .collect()
+    });
+    Ok(TimedBatch { results, seconds: start.elapsed().as_secs_f64() })
+}
+
+/// A deck with its one `.tran` line replaced by a fixed step: `step` as both
+/// the print step and the largest step, from 0 to `stop`, in seconds. A deck
+/// with no `.tran` line or more than one fails.
+pub fn with_fixed_step(deck: &str, step: f64, stop: f64) -> Result<String> {
+    let is_transient =
+        |line: &str| line.split_whitespace().next().is_some_and(|word| word.eq_ignore_ascii_case(".tran"));
+    let count = deck.lines().filter(|line| is_transient(line)).count();
+    if count != 1 {
+        bail!("the deck has {count} .tran lines, not one");
+    }
+    if !(step > 0.0 && stop > step && stop.is_finite()) {
+        bail!("a fixed step of {step:e} s to {stop:e} s is not a transient");
+    }
+    let mut text = String::with_capacity(deck.len() + 32);
+    for line in deck.lines() {
+        if is_transient(line) {
+            let (step, stop) = (format_value(step), format_value(stop));
+            text.push_str(&format!(".tran {step} {stop} 0 {step}"));
+        } else {
+            text.push_str(line);
+        }
+        text.push('\n');
+    }
+    Ok(text)
+}
+
 /// Time the same points through a pool (no cache) and through batch
 /// processes, `workers` at a time. Every point must succeed in both.
 pub fn compare(
@@ -145,23 +238,11 @@ pub fn compare(
     let resident_before = process_status_kib("VmRSS")?;
 
     // Time the pool
-    let cpu_start = process_cpu_seconds();
-    let start = Instant::now();
-    let pool = Pool::new(PoolOptions {
-        workers,
-        run_root: run_root.join("pool"),
-        osdi: osdi.to_vec(),
-        library: library.map(Path::to_path_buf),
-        cache: None,
-    })?;
-    let pooled = pool.run(jobs);
-    let pool_seconds = start.elapsed().as_secs_f64();
-    let pool_cpu_seconds = process_cpu_seconds() - cpu_start;
+    let pooled = time_pool(jobs, workers, &run_root.join("pool"), osdi, library)?;
     let pool_peak_rss_kib =
         process_status_kib("VmHWM")?.saturating_sub(resident_before) / workers.max(1) as u64;
-    drop(pool);
     let mut pool_values = Vec::with_capacity(points);
-    for results in &pooled {
+    for results in &pooled.results {
         for result in results {
             pool_values.push(
                 result
@@ -174,42 +255,28 @@ pub fn compare(
     }
 
     // Time one batch process per point
-    let work: Vec<(usize, usize)> = jobs
+    let decks: Vec<BatchDeck> = jobs
         .iter()
         .enumerate()
-        .flat_map(|(job, deck)| (0..deck.points.len()).map(move |point| (job, point)))
-        .collect();
-    let threads = rayon::ThreadPoolBuilder::new()
-        .num_threads(workers)
-        .build()
-        .context("cannot start the batch threads")?;
-    let start = Instant::now();
-    let batched: Vec<Result<_>> = threads.install(|| {
-        work.par_iter()
-            .map(|&(job, point)| {
-                let deck = &jobs[job];
-                let folder = run_root.join("batch").join(format!("{job:04}-{point:04}"));
-                run_batch_measured(
-                    &deck.expand(&deck.points[point]),
-                    &deck.measures,
-                    osdi,
-                    &folder,
-                    deck.point_budget,
-                )
-                .with_context(|| format!("batch: {} at {}", deck.name, deck.points[point].label))
+        .flat_map(|(index, job)| {
+            job.points.iter().enumerate().map(move |(point_index, point)| BatchDeck {
+                label: format!("{} at {}", job.name, point.label),
+                text: job.expand(point),
+                measures: &job.measures,
+                folder: run_root.join("batch").join(format!("{index:04}-{point_index:04}")),
+                point_budget: job.point_budget,
             })
-            .collect()
-    });
-    let batch_seconds = start.elapsed().as_secs_f64();
+        })
+        .collect();
+    let batched = time_batch(&decks, workers, osdi)?;
+    let (batch_seconds, batch_cpu_seconds) = (batched.seconds, batched.cpu_seconds());
 
     // Compare values
     let mut batch_peak_rss_kib = 0;
-    let mut batch_cpu_seconds = 0.0;
     let mut pairs = Vec::new();
-    for (result, pool_values) in batched.into_iter().zip(&pool_values) {
+    for (result, pool_values) in batched.results.into_iter().zip(&pool_values) {
         let (values, usage) = result?;
         batch_peak_rss_kib = batch_peak_rss_kib.max(usage.peak_rss_kib);
-        batch_cpu_seconds += usage.cpu_seconds;
         for (name, pool_value) in pool_values {
             let batch_value = values
                 .get(name)
@@ -221,11 +288,11 @@ pub fn compare(
     Ok(BenchReport {
         workers,
         points,
-        pool_seconds,
+        pool_seconds: pooled.seconds,
         batch_seconds,
         pool_peak_rss_kib,
         batch_peak_rss_kib,
-        pool_cpu_seconds,
+        pool_cpu_seconds: pooled.cpu_seconds,
         batch_cpu_seconds,
         largest_relative_difference,
     })
@@ -270,6 +337,36 @@ mod tests {
             assert!((largest_relative_difference(&pairs) - 0.2 / 2.2).abs() < 1e-15);
         }
         assert_eq!(largest_relative_difference(&[(0.0, 0.0)]), 0.0);
+    }
+
+    /// The tail of the table deck, whose transient takes its step and stop from parameters.
+    const TABLE_TAIL: &str = "t\n.param step=1e-12 stop=2e-9\nr1 a 0 1\n.tran {step} {stop} 0 {step}\n.end\n";
+
+    #[test]
+    fn fixed_step_replaces_the_one_transient() {
+        let text = with_fixed_step(TABLE_TAIL, 0.25e-12, 2e-9).unwrap();
+        eprintln!("{text}");
+        assert_eq!(text, "t\n.param step=1e-12 stop=2e-9\nr1 a 0 1\n.tran 2.5e-13 2e-9 0 2.5e-13\n.end\n");
+        let transient = crate::spice::bound::transient(&text).unwrap();
+        assert_eq!(transient.stop, 2e-9);
+        assert_eq!(transient.largest_step, 0.25e-12);
+        // Upper case, after blanks
+        let upper = with_fixed_step("t\n  .TRAN 1p 1n\n.end\n", 0.25e-12, 1e-9).unwrap();
+        assert_eq!(upper, "t\n.tran 2.5e-13 1e-9 0 2.5e-13\n.end\n");
+    }
+
+    #[test]
+    fn fixed_step_needs_one_transient_and_a_span() {
+        let error = with_fixed_step("t\nr1 a 0 1\n.end\n", 0.25e-12, 2e-9).unwrap_err();
+        assert!(error.to_string().contains("0 .tran lines"), "{error}");
+        let twice = TABLE_TAIL.replace(".end", ".tran 1p 1n\n.end");
+        let error = with_fixed_step(&twice, 0.25e-12, 2e-9).unwrap_err();
+        assert!(error.to_string().contains("2 .tran lines"), "{error}");
+        // A comment naming .tran is not a transient
+        assert!(with_fixed_step(&TABLE_TAIL.replace("r1 a 0 1", "* .tran here"), 0.25e-12, 2e-9).is_ok());
+        for (step, stop) in [(0.0, 2e-9), (0.25e-12, 0.25e-12), (0.25e-12, f64::INFINITY), (f64::NAN, 2e-9)] {
+            assert!(with_fixed_step(TABLE_TAIL, step, stop).is_err(), "{step} {stop}");
+        }
     }
 
     #[test]

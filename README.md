@@ -47,7 +47,7 @@ Relative paths, the default build folder `build` among them, are taken from the 
 | `ucslew sense` | runs every arc with the nominal model card and with `dvtshift` raised by 0.01 V on the pmos models, and reports the rise and fall slew and delay changes (doc/sensitivity.md) |
 | `ucslew check NAME` | runs one of the project's checks (`caps-rerun`, `miller-rerun`, `kit-caps`, `yosys-map`, `opensta`, `spice-paths`, `sensitivity`, `time-step`, `pending`) or `all` |
 | `ucslew deck HASH` | prints the deck behind a deck hash from a report |
-| `ucslew bench` | times the simulator pool against one `ngspice -b` process per point |
+| `ucslew bench` | times the simulator pool against one `ngspice -b` process per point: the capacitance decks, or with `--sample tables` the table points of two arcs against a 0.25 ps hand-deck baseline (doc/benchmark.md) |
 | `ucslew guard --log FILE PROGRAM [ARGS...]` | runs any program under the hang guard (see Checks), with no input and its output appended to FILE, and exits with its code, or 128 plus the signal that ended it |
 | `make samples` | characterises into `lib/` and writes the full sensitivity report to `doc/sensitivity_tt.md`; commit both |
 | `make bench-sta` | times `ucslew sta` against OpenSTA on a generated netlist of 100 000 instances, both under the hang guard through `ucslew guard` (doc/benchmark.md) |
