@@ -29,6 +29,50 @@ The figures below are from runs of that command on this machine (8 cores) for th
 
 Runs on this machine spread by about 10 % either way. In the run at one worker that gave 0.83, batch processes took 174 ms of CPU per point against 219 to 229 ms in the other runs, while the pool took 213 ms, so the machine's speed moved between the two halves of that run. The pool's own saving is what it skips per point: a batch process starts ngspice, loads the OSDI model and parses the netlist and model card (about 20 ms), while the pool sends `alterparam` and `reset` (about 4 ms, read from one instrumented run at one worker) and loads a deck only when a worker changes job (about 10 ms). The transient itself, about 220 ms, is the same in both. So the pool is at batch speed or a few per cent above it at every worker count, and no run of three can show more than that.
 
+## Table runs against a fixed-step baseline
+
+`ucslew bench --sample tables` times the NLDM table runs against hand decks run the plain way. `--sample capacitance`, the default, is the comparison above; the table sample is an option rather than a second section of every run, because its arcs, flavour and corner are fixed and it answers another question (the step rule and the pool together against a fixed step), so `make bench` keeps giving figures that compare with the rows above.
+
+The sample is the tables of two arcs at tt in the R flavour, at every point of the kit's 7 x 7 grid, so 98 points:
+
+| cell | pin | side inputs (the pin's first sensitising state) |
+|---|---|---|
+| NAND2xp33 | A | B=1 |
+| AOI22xp5 | A1 | A2=1, B1=1, B2=0 |
+
+`--flavours` and `--corners` do not change the sample (the command notes when R or tt is not among them), and `--cells` is refused. The run goes through these steps:
+
+1. Estimate: each arc's four grid corners run through a pool of N workers (`-j N`) with the cache off, untimed, as characterise's estimate round.
+2. Plan: each grid point gets its window and largest step from the expected output transitions, by the same function that plans characterise's grid round (`grid_points` in src/measure/tables.rs). The step is the rule's, a twentieth of the faster of the input slew and the output transition, 0.5 to 8 ps.
+3. Pool: the 98 points run through one new pool of N workers, cache off, each arc as one job, as the tables run them.
+4. Baseline: each point's expanded deck, with the same measures as `.meas` lines and its `.tran` line replaced by `.tran 0.25p STOP 0 0.25p` (the point's own stop time), runs as one `ngspice -b` process, N processes at a time, each under the hang guard. A baseline run's point budget is 1.5 times its stop time over 0.25 ps, at most 1 000 000.
+5. Compare: both sides are read through the table code's own reading of a point (settle test and edge windows included), and every delay and slew of both output edges is compared.
+
+No bound on the differences is gated. A point that fails on either side fails the command, and every failure is printed.
+
+The command prints the table below and writes it to build/reports/bench_tables.md; the capacitance sample writes build/reports/bench_capacitance.md.
+
+| column | meaning |
+|---|---|
+| wall s | pool: opening the pool and running the points; baseline: all processes, N at a time |
+| CPU s | pool: this process's user and system time over the same span; baseline: the sum of the processes' own user and system time |
+| points/s | 98 over the wall time |
+
+Under the table it prints the ratio of points per second (pool over baseline) and the largest difference of a figure in ps and in %, each with its arc and point.
+
+### Figures
+
+One run of `taskset -c 6,7 target/release/ucslew -j 2 --build /tmp/tablebench bench --sample tables` on this machine (other work running on other cores), for commit 855b271:
+
+| run | largest step | wall s | CPU s | points/s |
+|---|---|---|---|---|
+| pool | the rule's, 0.5 to 8 ps | 7.918 | 15.251 | 12.377 |
+| baseline | 0.25 ps | 33.495 | 64.526 | 2.926 |
+
+The pool runs 4.23 times the baseline's points per second. The largest difference in ps is the fall slew of AOI22xp5 A1 at 320 ps and 11.52 fF (8 ps step): 181.1464 ps against 180.8029 ps, +0.3435 ps (+0.190 %). The largest in % is the fall slew of the same arc at 320 ps and 0.36 fF: 47.3281 ps against 47.1875 ps, +0.298 %. The whole command took 46 s of wall time, so the sample is not cut.
+
+Most of the ratio comes from the step rather than the pool: on the capacitance decks, where both sides run the same deck, the pool is at batch speed. The 98 points span stop times of 0.18 to 5.85 ns, and their rule steps run from 0.5 to 8 ps with a median of 1.34 ps, because a fast input slew sets a small step at every load. Stop time over largest step, the least number of time points, sums to about 120 000 on the pool side against about 611 000 at 0.25 ps, a factor of 5.1; the measured ratio is about the same in CPU time as in wall time (156 against 658 ms per point). The sample leaves out the runs that characterise adds after the grid round (points run again at the rule's step, and refinement midpoints).
+
 ## Calculator against OpenSTA
 
 `make bench-sta` builds ucslew and runs `scripts/bench_sta.py`. The script writes a netlist of 100 000 instances of the eight catalogue cells (R names) into build/bench/bench.v, with its SDC (10 ps input edges, 2.88 fF on every output) in build/bench/bench.sdc. The instances stand in 250 layers of 400. Every instance takes its first input from the layer before and its other inputs mostly from the layer before, sometimes from the layer before that, from one of the 256 input ports or from a constant, so the netlist is acyclic and its deepest path runs through all 250 layers. The last layer drives the 400 output ports. The seed is 1 unless you pass `--seed N`, and `--instances`, `--width`, `--inputs` and `--outputs` change the shape.
