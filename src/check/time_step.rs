@@ -2,21 +2,17 @@
 
 use std::path::Path;
 
-use anyhow::{Context, Result, anyhow, bail};
+use anyhow::{Result, anyhow, bail};
 
 use crate::config::Config;
 use crate::edge::Edge;
-use crate::kit::header::KitLibrary;
-use crate::kit::netlist::prepare_cells;
 use crate::kit::thresholds::Thresholds;
-use crate::kit::{KitFiles, cell_name};
-use crate::liberty::timing::TimingLibrary;
 use crate::measure::arcs::arcs_of_pin;
 use crate::measure::characterise::{Selection, open_pool};
 use crate::measure::sense::{INPUT_SLEW_PS, LoadPoint};
 use crate::measure::tables::{
-    ArcCase, ArcFigures, ArcSetup, ArcTimeline, Grid, PlannedPoint, STEP_CEILING_PS, STEP_FLOOR_PS, STEP_SHARE,
-    estimate_window_ps, kit_grid,
+    ArcCase, ArcFigures, ArcSetup, ArcTimeline, FlavourKit, Grid, PlannedPoint, STEP_CEILING_PS, STEP_FLOOR_PS, STEP_SHARE,
+    estimate_window_ps,
 };
 use crate::spice::DeckJob;
 use crate::spice::pool::Pool;
@@ -345,28 +341,18 @@ pub fn run_time_step(config: &Config, cells: Option<&[String]>, build: &Path, wo
 
     // Read the kit: thresholds, prepared cells and grids
     let entries = selection.entries(config)?;
-    let flavour = config.flavour(FLAVOUR)?;
-    let corner = config.corner(CORNER)?;
-    let kit = KitFiles::locate(config, flavour, corner)?;
-    let names: Vec<String> = entries.iter().map(|entry| cell_name(&entry.name, flavour)).collect();
-    let kit_library = KitLibrary::load(&config.kit.liberty, &flavour.vt, &corner.process, &names)
-        .with_context(|| format!("kit Liberty of flavour {FLAVOUR} at {CORNER}"))?;
-    let thresholds = Thresholds::from_header(&kit_library.header)?;
-    let mut files: Vec<&Path> = kit_library.cells.iter().map(|cell| cell.source.as_path()).collect();
-    files.sort();
-    files.dedup();
-    let libraries = files.into_iter().map(TimingLibrary::read).collect::<Result<Vec<_>>>()?;
-    let prepared = prepare_cells(&kit.netlist, &names, &build.join("kit").join(FLAVOUR))?;
+    let flavour_kit = FlavourKit::read(config, &entries, FLAVOUR, CORNER, build)?;
+    let thresholds = &flavour_kit.thresholds;
 
     // Take each cell's first arc: first input pin, first group
     let mut cases = Vec::new();
-    for (entry, prepared) in entries.iter().copied().zip(&prepared) {
-        let pin = entry.inputs.first().ok_or_else(|| anyhow!("cell {} has no input", entry.name))?;
+    for (entry, prepared, grids) in &flavour_kit.cells {
+        let (pin, grid) = grids.first().ok_or_else(|| anyhow!("cell {} has no input", entry.name))?;
         let group = arcs_of_pin(entry, pin)?.groups.into_iter().next().ok_or_else(|| anyhow!("cell {} pin {pin} has no arc", entry.name))?;
-        let grid = kit_grid(&libraries, &prepared.name, pin, &entry.output)?;
-        cases.push(CellCase { arc: ArcCase { entry, prepared, group }, grid });
+        cases.push(CellCase { arc: ArcCase { entry, prepared, group }, grid: grid.clone() });
     }
-    let setup = ArcSetup { corner, kit: &kit, thresholds: &thresholds, point_budget: config.capacitance.point_budget };
+    let setup = flavour_kit.setup();
+    let kit = &flavour_kit.kit;
     let pool = open_pool(&selection, &kit.osdi)?;
 
     // Estimate each point's output transitions
@@ -374,7 +360,7 @@ pub fn run_time_step(config: &Config, cells: Option<&[String]>, build: &Path, wo
     for (cell, case) in cases.iter().enumerate() {
         for place in Place::ALL {
             let (slew_ps, load_ff) = place.point(&case.grid);
-            let timeline = estimate_timeline(&thresholds, &case.grid, slew_ps, load_ff);
+            let timeline = estimate_timeline(thresholds, &case.grid, slew_ps, load_ff);
             let purpose = format!("time-step {}", place.name());
             estimates.push((place, Run { cell, point: PlannedPoint { slew_ps, load_ff, timeline }, budget: setup.point_budget, purpose }));
         }
