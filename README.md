@@ -97,6 +97,14 @@ Each arc runs `decks/arc.sp`. An ideal ramp on the pin, whose time between the k
 
 The largest time step is a twentieth of the faster of the input slew and the expected output transition, never over 8 ps and never under 0.5 ps. A failed run, a missing crossing or a net that has not settled leaves the cell out of its library, and `characterise` names it and exits with an error.
 
+The tables lie close to the kit's own. In the CI run of commit bde5baf (`.ci/run` on a fresh clone), signoff's reference check gave a median error of 2.28 % over 26 788 table entries against the bound of 10 % (build/signoff/ucslew/report.json), and `ucslew check kit-tables` gave per flavour:
+
+| flavour | delays | median error | slews | median error |
+|---|---|---|---|---|
+| R | 4 578 | 2.92 % | 4 578 | 2.29 % |
+| L | 4 302 | 2.41 % | 4 302 | 1.75 % |
+| SL | 4 514 | 2.64 % | 4 514 | 1.57 % |
+
 ## Checks
 
 `make check` runs the unit tests, characterises the whole catalogue at tt afresh, runs `ucslew check all`, then `signoff run signoff/ucslew.toml` and `ucslew check kit-tables`, and prints `signoff/pending`. signoff reads every library in OpenSTA and Yosys, holds pins, functions and areas to the kit's netlists and LEF, simulates each cell's logic, holds every timing table to fresh ngspice runs at a grid point and between points within 5 % or 2 ps (its arcs check), holds the median error against the kit's tables to 10 % (its reference check), compares the pin capacitances roughly with fresh ngspice runs, holds the committed `lib/` files to the fresh ones and plants the faults listed in `signoff/ucslew.toml`. The project's own checks cover what signoff leaves to the project:

@@ -73,6 +73,21 @@ The pool runs 4.23 times the baseline's points per second. The largest differenc
 
 Most of the ratio comes from the step rather than the pool: on the capacitance decks, where both sides run the same deck, the pool is at batch speed. The 98 points span stop times of 0.18 to 5.85 ns, and their rule steps run from 0.5 to 8 ps with a median of 1.34 ps, because a fast input slew sets a small step at every load. Stop time over largest step, the least number of time points, sums to about 120 000 on the pool side against about 611 000 at 0.25 ps, a factor of 5.1; the measured ratio is about the same in CPU time as in wall time (156 against 658 ms per point). The sample leaves out the runs that characterise adds after the grid round (points run again at the rule's step, and refinement midpoints).
 
+## Timing tables in CI
+
+`ucslew characterise` measures the tables of all 24 cells at tt after the capacitances, in the same pool: the estimate corners, every grid point, the points run again at the rule's step, and one refinement round. It prints one line with the count of points, its wall time and the process's CPU time over that part.
+
+| run | points | wall | CPU | CPU per point |
+|---|---|---|---|---|
+| characterise, tables only | 5 905 | 547.9 s | 1 039.5 s | 0.176 s |
+| characterise, whole run | 5 905 tables and 336 capacitance points | 578.1 s | 1 091.1 s (user and system) | |
+
+The run was `taskset -c 2,3 ucslew -j 2 --build /tmp/char2 characterise` on an empty build folder, with a binary built from commit bde5baf and the timing line that commit 9cc3042 adds (the table code is the same in both), while CI ran on two other cores. Of the 5 905 points, 408 were estimate runs, 4 998 grid points, 68 ran again at the rule's step and 431 were added by refinement (182 in R, 79 in L, 170 in SL).
+
+### CI on two cores
+
+`.ci/run` on a fresh clone of commit bde5baf with an empty HOME, held to two cores (`taskset -c 0,1`) while other work ran on the other cores, took 31 min 53 s (10:50:22 to 11:22:15). Its unit tests took 92.6 s, the spice-paths check ran all 21 cases in one pool, and signoff's faults section took 552 s for five faults, since each fault rebuilds ucslew in its copy and its characterise finds no cached run there: a deck names its prepared netlist by absolute path, so the copy's decks hash differently. That is under the 50 minutes at which CI would take L's and SL's tables from the committed files, so CI writes all three flavours afresh.
+
 ## Calculator against OpenSTA
 
 `make bench-sta` builds ucslew and runs `scripts/bench_sta.py`. The script writes a netlist of 100 000 instances of the eight catalogue cells (R names) into build/bench/bench.v, with its SDC (10 ps input edges, 2.88 fF on every output) in build/bench/bench.sdc. The instances stand in 250 layers of 400. Every instance takes its first input from the layer before and its other inputs mostly from the layer before, sometimes from the layer before that, from one of the 256 input ports or from a constant, so the netlist is acyclic and its deepest path runs through all 250 layers. The last layer drives the 400 output ports. The seed is 1 unless you pass `--seed N`, and `--instances`, `--width`, `--inputs` and `--outputs` change the shape.

@@ -12,7 +12,7 @@ ucslew ring NETLIST.v --lib FILE... --sdc FILE [--load-model ...] [--caps REPORT
 | input | form |
 |---|---|
 | `NETLIST.v` | one module: `input`, `output`, `wire` (scalar and bus), instances with named connections, `assign` of a net, a bit or `1'b0`/`1'b1`; what Yosys's `write_verilog -noattr -noexpr` writes |
-| `--lib` | Liberty files with the cells' tables, plain or gzip; a cell may be in one of them only |
+| `--lib` | Liberty files with the cells' tables, plain or gzip: the kit's, or ucslew's written libraries; a cell may be in one of them only, and a cell without a timing group from an input its output's function names is refused, naming the file and the cell |
 | `--sdc` | `set_input_transition [-rise] [-fall]`, `set_input_delay`, `set_load`, with `[all_inputs]`, `[all_outputs]`, `[get_ports {...}]` or a port name; values in the library's units (ps and fF for ASAP7) |
 | `--load-model` | where a receiving pin's capacitance comes from (below); `liberty` by default |
 | `--caps` | ucslew's pins report of the same flavour and corner (`build/reports/pins_<flavour>_<corner>.csv`), for `gate`, `switch` and `miller` |
@@ -96,8 +96,9 @@ Slews follow OpenSTA's delay calculation, which ignores the constants: every arc
 | tests/cases/conditional/ | AOI22xp5 and MAJIxp5 with side inputs that make one `when` arc true |
 | tests/cases/random/ | a generated netlist of 2000 instances with tied and held inputs |
 | tests/cases/map/ | the map design as Yosys maps it with each written library, timed in that library's flavour |
+| tests/cases/chains/ again | each chain timed with ucslew's own written library of each flavour (`<chain>_written_<flavour>_tt`), tables and capacitances, instead of the kit's Liberty |
 
-A case that uses a written library and needs a cell that library leaves out is not timed. Today that is the map design: a library without INVx1 or NAND2xp33 gives ABC no inverter or two-input NAND, so the design is not mapped with it. The check prints the case, the cell and the library:
+A case that uses a written library and needs a cell that library leaves out is not timed. For the map design, a library without INVx1 or NAND2xp33 gives ABC no inverter or two-input NAND, so the design is not mapped with it; a written chain is not timed when any of its cells is missing from the library. The check prints the case, the cell and the library:
 
 ```
 adder_vote_mapped_R_tt R tt: not timed, cell NAND2xp33_ASAP7_75t_R is left out of build/lib/ucslew_R_tt.lib
