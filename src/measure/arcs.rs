@@ -322,6 +322,12 @@ mod tests {
                 }
             }
 
+            // Read the committed sample of the flavour, which characterise wrote
+            let sample = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join(format!("lib/ucslew_{}_tt.lib", flavour.name));
+            eprintln!("flavour {}: reading {}", flavour.name, sample.display());
+            let written = read_file(&sample).unwrap();
+            let sample_origin = sample.display().to_string();
+
             // Hold each cell's groups to the kit's, both ways and in order
             for entry in &config.cells {
                 let name = format!("{}{}", entry.name, flavour.suffix);
@@ -337,6 +343,14 @@ mod tests {
                 assert!(extra.is_empty(), "{name}: groups not in the kit: {extra:#?}");
                 assert_eq!(mine, theirs, "{name}: group order differs from the kit ({origin})");
                 eprintln!("{name}: {} groups match {origin}", mine.len());
+
+                // The written file carries the same groups
+                let cell = written
+                    .groups
+                    .iter()
+                    .find(|cell| cell.kind == "cell" && cell.arguments[0] == name)
+                    .unwrap_or_else(|| panic!("{sample_origin}: no cell {name}"));
+                assert_eq!(kits(cell, &entry.output, &sample_origin), theirs, "{name}: the groups of {sample_origin}");
             }
         }
     }

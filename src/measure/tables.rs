@@ -1118,6 +1118,73 @@ mod tests {
     }
 
     #[test]
+    fn read_takes_delay_and_slew_and_refuses_bad_runs() {
+        let entry = CellEntry {
+            name: "NAND2xp33".to_string(),
+            inputs: vec!["A".to_string(), "B".to_string()],
+            output: "Y".to_string(),
+            function: "!(A * B)".to_string(),
+        };
+        let prepared = PreparedCell {
+            name: "NAND2xp33_ASAP7_75t_R".to_string(),
+            ports: vec!["VSS".to_string(), "VDD".to_string(), "A".to_string(), "B".to_string(), "Y".to_string()],
+            path: std::path::PathBuf::from("nand2.sp"),
+            transistors: 4,
+        };
+        let group = arcs_of_pin(&entry, "A").unwrap().groups.remove(0);
+        let arc = ArcCase { entry: &entry, prepared: &prepared, group };
+        let thresholds = Thresholds::kit_like();
+        // Rise ramp 10 to 35 ps, first mark at 375 ps, fall ramp 377 to 402 ps, last mark at 742 ps
+        let point = PlannedPoint { slew_ps: 20.0, load_ff: 2.88, timeline: ArcTimeline::new(&thresholds, 20.0, 30.0, 80.0) };
+        let good: BTreeMap<String, f64> = [
+            ("in_rise_50", 22.5),
+            ("out_fall_50", 57.2),
+            ("out_fall_90", 34.9),
+            ("out_fall_80", 40.0),
+            ("out_fall_20", 80.0),
+            ("out_fall_10", 92.8),
+            ("in_fall_50", 389.5),
+            ("out_rise_50", 436.4),
+            ("out_rise_10", 404.7),
+            ("out_rise_20", 415.0),
+            ("out_rise_80", 470.0),
+            ("out_rise_90", 488.1),
+        ]
+        .into_iter()
+        .map(|(name, ps)| (name.to_string(), ps * PICO))
+        .chain([("vout_first", 0.0), ("vout_last", 0.7), ("idd_first", 1e-9), ("idd_last", 1e-9), ("idd_max", 2e-5), ("idd_min", -1e-6)].map(|(name, value)| (name.to_string(), value)))
+        .collect();
+        let read = |values: &BTreeMap<String, f64>| arc.read(values, &point, &thresholds, 0.7);
+
+        // A rising input makes the NAND's output fall: delays and slews by hand
+        let figures = read(&good).unwrap();
+        eprintln!("{figures:?}");
+        assert!((figures.delay_ps.fall - 34.7).abs() < 1e-9 && (figures.slew_ps.fall - 57.9).abs() < 1e-9);
+        assert!((figures.delay_ps.rise - 46.9).abs() < 1e-9 && (figures.slew_ps.rise - 83.4).abs() < 1e-9);
+
+        // Settle limits: 1 % of 0.7 V on the output, 1 % of the 20 uA peak on the supply
+        let with = |name: &str, value: f64| {
+            let mut values = good.clone();
+            values.insert(name.to_string(), value);
+            values
+        };
+        assert!(read(&with("vout_first", 0.0069)).is_ok());
+        assert!(read(&with("vout_first", 0.0071)).unwrap_err().to_string().contains("not settled"));
+        assert!(read(&with("vout_last", 0.6931)).is_ok());
+        assert!(read(&with("vout_last", 0.6929)).unwrap_err().to_string().contains("not settled"));
+        assert!(read(&with("idd_last", -1.99e-7)).is_ok());
+        assert!(read(&with("idd_last", -2.01e-7)).unwrap_err().to_string().contains("not settled"));
+
+        // An edge still moving at the mark, a missing and a garbled measure
+        let late = with("out_fall_50", 330.0 * PICO);
+        assert!(read(&late).unwrap_err().to_string().contains("outside its window"));
+        let mut missing = good.clone();
+        missing.remove("out_rise_90");
+        assert!(read(&missing).unwrap_err().to_string().contains("out_rise_90"));
+        assert!(read(&with("idd_max", f64::NAN)).unwrap_err().to_string().contains("not a number"));
+    }
+
+    #[test]
     fn grid_limits() {
         let good = Grid { slews_ps: vec![5.0, 10.0], loads_ff: vec![0.36, 0.72] };
         good.check().unwrap();
