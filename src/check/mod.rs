@@ -11,6 +11,7 @@ pub mod pending;
 pub mod sensitivity;
 pub mod spice_paths;
 pub mod time_step;
+pub mod unseen;
 pub mod yosys_map;
 
 use std::fs;
@@ -45,7 +46,7 @@ pub fn project_root() -> Result<PathBuf> {
 
 /// Every check that `ucslew check` knows, in the order `all` runs them.
 pub const CHECKS: &[&str] =
-    &["caps-rerun", "miller-rerun", "kit-caps", "default-groups", "yosys-map", "opensta", "spice-paths", "sensitivity", "time-step", "pending"];
+    &["caps-rerun", "miller-rerun", "kit-caps", "default-groups", "yosys-map", "opensta", "spice-paths", "sensitivity", "time-step", "unseen", "pending"];
 
 /// Checks that read signoff's output, so `all` leaves them out and `make
 /// check` runs them after signoff.
@@ -54,7 +55,7 @@ pub const AFTER_SIGNOFF: &[&str] = &["kit-tables"];
 /// The project's own accuracy checks that are built. A signoff/pending row
 /// may not name one of these.
 pub const ACCURACY_CHECKS: &[&str] =
-    &["caps-rerun", "miller-rerun", "kit-caps", "default-groups", "opensta", "spice-paths", "time-step"];
+    &["caps-rerun", "miller-rerun", "kit-caps", "default-groups", "opensta", "spice-paths", "time-step", "unseen"];
 
 /// signoff's accuracy checks for Liberty models (`signoff help models`).
 pub const SIGNOFF_ACCURACY_CHECKS: &[&str] = &["arcs", "reference"];
@@ -405,6 +406,7 @@ fn run_named(name: &str, context: &CheckContext, shared: &mut SharedDirect) -> R
         "spice-paths" => spice_paths_with_ngspice(context, &mut log),
         "sensitivity" => sensitivity::sensitivity(context, &mut log),
         "time-step" => time_step::time_step(context, &mut log),
+        "unseen" => unseen::unseen(context, &mut log),
         "pending" => pending::pending(context, &mut log),
         _ => bail!("unknown check {name}"),
     };

@@ -45,7 +45,7 @@ Relative paths, the default build folder `build` among them, are taken from the 
 | `ucslew ring NETLIST.v --lib FILE... --sdc FILE` | the calculator's period of a ring oscillator netlist |
 | `ucslew spice NETLIST.v --sdc FILE --flavour F` | writes and runs the transistor-level deck of a gate netlist in ngspice and prints the same table as `ucslew sta`; with `--ring`, the ring's period |
 | `ucslew sense` | runs every arc with the nominal model card and with `dvtshift` raised by 0.01 V on the pmos models, and reports the rise and fall slew and delay changes (doc/sensitivity.md) |
-| `ucslew check NAME` | runs one of the project's checks (`caps-rerun`, `miller-rerun`, `kit-caps`, `default-groups`, `yosys-map`, `opensta`, `spice-paths`, `sensitivity`, `time-step`, `pending`) or `all`; `kit-tables` runs after signoff and is not in `all` |
+| `ucslew check NAME` | runs one of the project's checks (`caps-rerun`, `miller-rerun`, `kit-caps`, `default-groups`, `yosys-map`, `opensta`, `spice-paths`, `sensitivity`, `time-step`, `unseen`, `pending`) or `all`; `kit-tables` runs after signoff and is not in `all` |
 | `ucslew deck HASH` | prints the deck behind a deck hash from a report |
 | `ucslew bench` | times the simulator pool against one `ngspice -b` process per point: the capacitance decks, or with `--sample tables` the table points of two arcs against a 0.25 ps hand-deck baseline (doc/benchmark.md) |
 | `ucslew guard --log FILE PROGRAM [ARGS...]` | runs any program under the hang guard (see Checks), with no input and its output appended to FILE, and exits with its code, or 128 plus the signal that ended it |
@@ -119,6 +119,7 @@ The tables lie close to the kit's own. In the CI run of commit bde5baf (`.ci/run
 | opensta | the calculator under the `liberty` load model against OpenSTA 3.1.0 at every pin, both edges, arrival and slew, on the chains, the opened ring, the conditional-arc cases, a generated netlist and the Yosys-mapped design, with the kit's Liberty of each flavour, and on the chains again with each written library; a case that needs a cell its written library leaves out is not timed, and passes only while `signoff/pending` holds that cell's row | 1 % |
 | sensitivity | on a fixed sample (every R arc at the reference point, an input slew of 20 ps and the middle load of the kit's grid, and at the heaviest load; every L and SL arc at the reference point), the rise slew must move by at least 0.5 % of its nominal value and the fall slew by at most 10 % of the rise slew's change; an arc that misses passes only when `signoff/pending` lists it | per arc |
 | time-step | on the first arc of every R cell at tt, at the fastest slew with the lightest load, at the reference point and at the slowest slew with the heaviest load: every delay and slew of both output edges run at the table runs' step rule against the same run at a 0.05 ps step | 0.1 % or 0.05 ps, the larger |
+| unseen | every timing group of the written libraries at three points drawn with a fixed seed off both axes of its grid (one in the last interval of both axes), each against its own `ngspice -b` run of the table deck with no cache, the timeline sized from the written transitions at the point; a group without `when` that stands for several states takes the largest of their runs; every point and its deck hashes go to build/reports/check_unseen.txt | 5 % or 2 ps, the larger, on the worst point of each table |
 | default-groups | every group without `when` in the written libraries against its pin's `when` groups: entry by entry, the largest of them; one such group where the states share a sense and none where they differ | exact |
 | kit-tables | run after signoff: signoff's comparison of every written table entry with the kit's (build/signoff/ucslew/models/reference.tt.csv), as the median error and a histogram per flavour and figure | none (printed; signoff's reference check gates the median) |
 | pending | no row of `signoff/pending` names an accuracy check that exists | none |

@@ -125,3 +125,7 @@ Each run was held to two cores (`taskset -c 4,5 ucslew -j 2 --build DIR check sp
 ## Sensitivity check in CI
 
 `ucslew check sensitivity` runs the fixed sample: 136 points, each with two cards, so 272 one-cell runs through one simulator pool. This was measured with the binary of commit ffc365c, with the process held to two cores (`taskset -c 0,1 ucslew -j 2 --build /tmp/sensetime/build check sensitivity`) on an empty build folder and with CI running on two other cores. The check took 1 min 28 s of wall time and its peak resident size was 112 MB. The full sample of `make samples` is 612 runs (306 points); it was not timed on an empty cache.
+
+## Unseen points in CI
+
+`ucslew check unseen` draws three points in each of the 42 timing groups per flavour, so 378 points at tt, and runs 495 `ngspice -b` processes, since a default group runs each of its states. One run of `taskset -c 6,7 ucslew -j 2 --build /tmp/unseen-build check unseen` with the binary of the commit that adds this section, on a build folder holding only the committed lib/ucslew_*_tt.lib files and with other work on the other cores, took 35.2 s of wall time and 63.0 s of CPU (57.2 s user, 5.8 s system); the direct runs took 30.1 s of that, two at a time.
