@@ -91,7 +91,8 @@ First set of cases
      - medium
      - Grids are refined wherever the estimated error between points is over
        half the bound.
-     - ``plan:nldm-tables``, ``plan:unseen`` (release 4)
+     - ``refinement_splits_only_the_curved_axis``; ``ucslew check unseen``;
+       signoff's arcs check between points
 
 Second set of cases
 -------------------
