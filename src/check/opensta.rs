@@ -639,13 +639,11 @@ pub fn opensta(
             libraries.iter().map(|path| path.display().to_string()).collect::<Vec<_>>().join(", ")
         ));
 
+        let mut elsewhere = Vec::new();
         for case in cases {
             let outcome = match flavour_netlist(case, context.config, flavour, &folder) {
                 Ok(None) => {
-                    log.say(format!(
-                        "{} {} {corner_name}: not timed, the netlist is for another flavour",
-                        case.name, flavour.name
-                    ));
+                    elsewhere.push(case.name.as_str());
                     continue;
                 }
                 Ok(Some(netlist)) => {
@@ -673,6 +671,13 @@ pub fn opensta(
                 outcome,
             };
             rows.push(report_set(&result, log));
+        }
+        if !elsewhere.is_empty() {
+            log.say(format!(
+                "{} {corner_name}: {} cases written for another flavour are timed there, not here",
+                flavour.name,
+                elsewhere.len()
+            ));
         }
 
         // Judge the cases that need a cell their written library lacks

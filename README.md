@@ -84,7 +84,7 @@ Every assignment of the side inputs is a state. A state switches the output when
 
 ### Timing tables
 
-An arc is an input pin with one side state in which the output follows the pin. Each cell has the arcs and the groups that the kit's Liberty has, 34 arcs per flavour, and a test holds the groups, their senses and their `when` and `sdf_cond` strings to the kit's file. A pin with one such state gets one group without `when`. A pin with several gets a group per state, and where the states share a sense, one more group without `when` that holds entry by entry the slowest state's delay and slew.
+An arc is an input pin with one side state in which the output changes when the pin does. Each cell has the arcs and the groups that the kit's Liberty has, 34 arcs per flavour, and a test holds the groups, their senses and their `when` and `sdf_cond` strings to the kit's file. A pin with one such state gets one group without `when`. A pin with several gets a group per state, and where the states share a sense, one more group without `when` that holds entry by entry the slowest state's delay and slew.
 
 Each arc runs `decks/arc.sp`. An ideal ramp on the pin, whose time between the kit's slew thresholds is the table's input slew, rises and, once every net has settled, falls, so one run fills both output edges. The other inputs sit at DC and a capacitor of the table's load is on the output. Delay runs from the input's to the output's `input_threshold_pct` and `output_threshold_pct` crossings, and slew between the slew thresholds over `slew_derate_from_library`. A run fails unless the output is within 1 % of its rail and the supply current under 1 % of its peak before the falling edge and at the end.
 
