@@ -514,7 +514,12 @@ and the cases found while building the timing tables (R, L and SL at tt).
        same deck ran to its end in ``ngspice -b``.
      - medium
      - After a run's end callback the session waits until ngspice clears
-       its running flag before it sends the next command. The cause inside
-       ngspice was not traced.
-     - a full ``characterise`` of R, L and SL; the point's failure message
-       names the deck kept in the run folder
+       its running flag before it sends the next command. That did not stop
+       it: in a later CI run an OAI21xp5 SL point (160 ps, 11.52 fF) ended at
+       1.52 ns of about 2.8 ns, with no error, and the same point passed in
+       every other run. A failed table point is now run once more, alone,
+       from a fresh load of its deck, and the run prints that it was; a
+       second failure fails the cell. The cause inside ngspice was not
+       traced.
+     - ``failed_point_runs_once_more_then_fails_its_pin``; the point's
+       failure message names the deck kept in the run folder

@@ -554,8 +554,11 @@ pub type PinTables = std::result::Result<Vec<ArcTable>, String>;
 /// first, as the estimate that sets windows and steps, then every grid point,
 /// then the midpoints that refinement adds, in at most three rounds. A point
 /// whose step was over the rule for the transitions it measured by more than
-/// 10 % is run again at the rule's step. A failed point fails its pin, naming
-/// the deck.
+/// 10 % is run again at the rule's step. A failed point is run once more,
+/// alone, and the run prints that it was; a second failure fails its pin,
+/// naming the deck. Two points of about 50 000 in this project's runs ended
+/// their transient early with no error in a pool session, while the same
+/// deck ran to its end in `ngspice -b` and in later runs.
 pub fn measure_tables(pool: &Pool, pins: &[PinCases]) -> Vec<PinTables> {
     let started = std::time::Instant::now();
     let cpu_before = crate::spice::bench::process_cpu_seconds();
@@ -588,6 +591,7 @@ pub fn measure_tables(pool: &Pool, pins: &[PinCases]) -> Vec<PinTables> {
         submitted.set(submitted.get() + count);
         eprintln!("tables: {purpose}: {} jobs, {count} points", jobs.len());
         let results = pool.run(&jobs);
+        let mut again = Vec::new();
         for ((pin, case, points), results) in owners.into_iter().zip(results) {
             let arc = &pins[pin].cases[case];
             for (point, result) in points.iter().zip(results) {
@@ -595,9 +599,39 @@ pub fn measure_tables(pool: &Pool, pins: &[PinCases]) -> Vec<PinTables> {
                     Ok(point_found) => {
                         measured[pin][case].insert(key(point.slew_ps, point.load_ff), point_found);
                     }
-                    Err(reason) => {
-                        failed[pin].get_or_insert(reason);
-                    }
+                    Err(reason) => again.push((pin, case, *point, reason)),
+                }
+            }
+        }
+
+        // Run each failed point once more, alone, from a fresh load of its deck
+        if again.is_empty() {
+            return;
+        }
+        let mut jobs = Vec::new();
+        let mut owners = Vec::new();
+        for (pin, case, point, reason) in again {
+            match pins[pin].cases[case].job(pins[pin].setup, &[point], &format!("{purpose}, run again")) {
+                Ok(job) => {
+                    jobs.push(job);
+                    owners.push((pin, case, point, reason));
+                }
+                Err(error) => {
+                    failed[pin].get_or_insert(format!("{reason}; cannot run it again: {error:#}"));
+                }
+            }
+        }
+        eprintln!("tables: {purpose}: {} failed points run once more", jobs.len());
+        submitted.set(submitted.get() + jobs.len());
+        for ((pin, case, point, reason), mut results) in owners.into_iter().zip(pool.run(&jobs)) {
+            let arc = &pins[pin].cases[case];
+            match measured_point(arc, pins[pin].setup, &point, results.remove(0)) {
+                Ok(point_found) => {
+                    eprintln!("tables: {} at {} failed and passed when run again; the first run: {reason}", arc.name(), point.label());
+                    measured[pin][case].insert(key(point.slew_ps, point.load_ff), point_found);
+                }
+                Err(second) => {
+                    failed[pin].get_or_insert(format!("{reason}; run again: {second}"));
                 }
             }
         }
@@ -1182,6 +1216,40 @@ mod tests {
         missing.remove("out_rise_90");
         assert!(read(&missing).unwrap_err().to_string().contains("out_rise_90"));
         assert!(read(&with("idd_max", f64::NAN)).unwrap_err().to_string().contains("not a number"));
+    }
+
+    #[test]
+    fn failed_point_runs_once_more_then_fails_its_pin() {
+        // A cell netlist that does not exist fails every load of the deck
+        let config = Config::load(None).unwrap();
+        let corner = config.corner("tt").unwrap();
+        let kit = KitFiles::locate(&config, config.flavour("R").unwrap(), corner).unwrap();
+        let entry = config.cell("INVx1").unwrap();
+        let prepared = PreparedCell {
+            name: "INVx1_ASAP7_75t_R".to_string(),
+            ports: vec!["VSS".to_string(), "VDD".to_string(), "A".to_string(), "Y".to_string()],
+            path: std::path::PathBuf::from("/nonexistent/nokit/INVx1_ASAP7_75t_R.sp"),
+            transistors: 2,
+        };
+        let thresholds = Thresholds::kit_like();
+        let setup = ArcSetup { corner, kit: &kit, thresholds: &thresholds, point_budget: 200_000 };
+        let group = arcs_of_pin(entry, "A").unwrap().groups.remove(0);
+        let grid = Grid { slews_ps: vec![5.0, 10.0], loads_ff: vec![0.72, 1.44] };
+        let pins = [PinCases { setup: &setup, cases: vec![ArcCase { entry, prepared: &prepared, group }], kit_grid: grid }];
+        let folder = tempfile::tempdir().unwrap();
+        let pool = Pool::new(crate::spice::pool::PoolOptions {
+            workers: 1,
+            run_root: folder.path().to_path_buf(),
+            osdi: vec![kit.osdi.clone()],
+            library: None,
+            cache: None,
+        })
+        .unwrap();
+        let results = measure_tables(&pool, &pins);
+        let reason = results[0].as_ref().unwrap_err();
+        eprintln!("{reason}");
+        assert!(reason.contains("estimate") && reason.contains("; run again: "), "{reason}");
+        assert!(reason.contains("nokit"), "{reason}");
     }
 
     #[test]
