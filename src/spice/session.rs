@@ -658,12 +658,11 @@ impl Session {
     }
 
     /// Waits until ngspice counts its background thread as ended, so that no
-    /// command reaches ngspice while the thread is still running. One table
-    /// point of about 5 500 (AOI22xp5 SL) ended its transient at its first
-    /// breakpoint, 10 ps, and ngspice then printed that it had stopped the
-    /// background thread when the first measure was sent. A command that
-    /// reaches a running thread makes ngspice halt it, which is the likely
-    /// cause; the cause inside ngspice was not traced.
+    /// command reaches ngspice while the thread is still running; ngspice
+    /// halts a running thread when a command arrives. This wait came in after
+    /// a table transient ended early with no error, but a later one ended
+    /// early with it in place, so it is not the cure; the table runs run a
+    /// failed point once more instead.
     fn wait_for_thread_exit(&self) -> std::result::Result<(), String> {
         let library = self.library().map_err(|error| error.to_string())?;
         // Bound by count: the flag clears within microseconds of the callback
