@@ -50,6 +50,16 @@ pub struct PerEdge<T> {
     pub fall: T,
 }
 
+impl<T> PerEdge<T> {
+    /// The figure of an edge, borrowed.
+    pub fn of(&self, edge: Edge) -> &T {
+        match edge {
+            Edge::Rise => &self.rise,
+            Edge::Fall => &self.fall,
+        }
+    }
+}
+
 impl<T: Copy> PerEdge<T> {
     pub fn get(&self, edge: Edge) -> T {
         match edge {

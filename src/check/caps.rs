@@ -5,6 +5,7 @@ use std::collections::{BTreeMap, BTreeSet};
 use anyhow::{Result, anyhow, bail};
 
 use super::direct::DirectSet;
+use super::direct_effective::DirectEffective;
 use super::{CellPins, CheckContext, Log, bound_ff};
 use crate::edge::Edge;
 use crate::kit::capacitance_reports::{PinFigures, StateValue, read_pins, read_states};
@@ -163,6 +164,7 @@ pub fn compare_liberty(
     unit_ff: f64,
     cells: &[CellPins],
     direct: &[StateValue],
+    effective: &[DirectEffective],
 ) -> (Vec<Compared>, Vec<String>) {
     let origin = &library.origin;
     let mut compared = Vec::new();
@@ -182,12 +184,23 @@ pub fn compare_liberty(
                 continue;
             }
 
-            // Split the direct rows of each edge
+            // Split the direct rows of each edge, and find its direct C_eff
             let mut figures = BTreeMap::new();
             for edge in Edge::BOTH {
+                let found: Vec<&DirectEffective> = effective
+                    .iter()
+                    .filter(|value| value.cell == cell.name && value.pin == *pin_name && value.edge == edge)
+                    .collect();
+                let effective_ff = match found.as_slice() {
+                    [one] => one.value_ff,
+                    _ => {
+                        problems.push(format!("{} {pin_name} {edge}: {} direct C_eff values, not one", cell.name, found.len()));
+                        continue;
+                    }
+                };
                 match direct_figures(direct, &cell.name, pin_name, edge) {
                     Ok(split) => {
-                        figures.insert(edge, split);
+                        figures.insert(edge, (split, effective_ff));
                     }
                     Err(error) => problems.push(format!("{error:#}")),
                 }
@@ -196,7 +209,7 @@ pub fn compare_liberty(
             // Pair each attribute with its direct value
             let mut wanted: Vec<(Option<Edge>, &str, Option<f64>, f64)> = Vec::new();
             for edge in Edge::BOTH {
-                let Some(split) = figures.get(&edge) else { continue };
+                let Some((split, effective_ff)) = figures.get(&edge) else { continue };
                 let (single, range) = match edge {
                     Edge::Rise => (pin.rise_capacitance, pin.rise_capacitance_range),
                     Edge::Fall => (pin.fall_capacitance, pin.fall_capacitance_range),
@@ -209,13 +222,12 @@ pub fn compare_liberty(
                         ("fall_capacitance", "fall_capacitance_range low", "fall_capacitance_range high")
                     }
                 };
-                wanted.push((Some(edge), single_name, single, split.switch.value_ff));
+                wanted.push((Some(edge), single_name, single, *effective_ff));
                 wanted.push((Some(edge), range_low, range.map(|(low, _)| low), split.low.value_ff));
-                wanted.push((Some(edge), range_high, range.map(|(_, high)| high), split.switch.value_ff));
+                wanted.push((Some(edge), range_high, range.map(|(_, high)| high), *effective_ff));
             }
-            if let (Some(rise), Some(fall)) = (figures.get(&Edge::Rise), figures.get(&Edge::Fall)) {
-                let larger = rise.switch.value_ff.max(fall.switch.value_ff);
-                wanted.push((None, "capacitance", pin.capacitance, larger));
+            if let (Some((_, rise)), Some((_, fall))) = (figures.get(&Edge::Rise), figures.get(&Edge::Fall)) {
+                wanted.push((None, "capacitance", pin.capacitance, rise.max(*fall)));
             }
 
             for (edge, quantity, written, direct_ff) in wanted {
@@ -324,7 +336,7 @@ pub fn caps_rerun(context: &CheckContext, sets: &[DirectSet], log: &mut Log) -> 
         // Compare the Liberty file
         let library = Library::read(&context.liberty_path(flavour, corner))?;
         let unit_ff = capacitance_unit_ff(&library)?;
-        let (liberty, liberty_problems) = compare_liberty(&library, unit_ff, &set.cells, &set.rows);
+        let (liberty, liberty_problems) = compare_liberty(&library, unit_ff, &set.cells, &set.rows, &set.effective);
         problems.extend(liberty_problems);
 
         let all: Vec<&Compared> = states.iter().chain(&liberty).collect();
@@ -364,6 +376,7 @@ pub fn caps_rerun(context: &CheckContext, sets: &[DirectSet], log: &mut Log) -> 
         listed.extend(over.iter().map(|row| format!("{flavour} {corner}: over the bound: {}", row.describe())));
         listed.extend(problems.iter().map(|problem| format!("{flavour} {corner}: {problem}")));
         details.extend(all.iter().map(|row| format!("{flavour} {corner}: {}", row.describe())));
+        details.extend(set.effective.iter().map(|value| format!("{flavour} {corner}: {}", value.describe())));
     }
 
     log.say("| flavour | corner | points | state values | Liberty values | worst | error (fF) | error (%) | bound (fF) | over bound | problems | verdict |");
@@ -570,60 +583,104 @@ mod tests {
         vec![CellPins { cell: cell.to_string(), inputs: vec![pin.to_string()] }]
     }
 
+    /// Direct C_eff of one pin, rise and fall.
+    fn effective(cell: &str, pin: &str, rise_ff: f64, fall_ff: f64) -> Vec<DirectEffective> {
+        [(Edge::Rise, rise_ff), (Edge::Fall, fall_ff)]
+            .into_iter()
+            .map(|(edge, value_ff)| DirectEffective {
+                cell: cell.to_string(),
+                pin: pin.to_string(),
+                edge,
+                state: "-".to_string(),
+                share: 0.2,
+                load_ff: 2.88,
+                delay_ps: 30.0,
+                output_slew_ps: 40.0,
+                value_ff,
+                hash: "1".repeat(64),
+            })
+            .collect()
+    }
+
+    /// NAND3xp33 pin A's direct C_eff: 0.37 fF rising, 0.40 fF falling.
+    fn nand3_effective() -> Vec<DirectEffective> {
+        effective(NAND3, "A", 0.37, 0.40)
+    }
+
+    /// XNOR2xp5 pin B's direct C_eff: 0.70 fF rising, 0.78 fF falling.
+    fn xnor2_effective() -> Vec<DirectEffective> {
+        effective(XNOR2, "B", 0.70, 0.78)
+    }
+
     #[test]
     fn liberty_by_hand() {
-        // rise C_switch 0.51, fall 0.52, C_low 0.29 on both edges
-        let text = cell(NAND3, &input_pin("A", (0.29, 0.51), (0.29, 0.52)));
-        let (rows, problems) = compare_liberty(&library(&text), 1.0, &pins(NAND3, "A"), &nand3_rows());
+        // rise C_eff 0.37, fall 0.40, C_low 0.29 on both edges
+        let text = cell(NAND3, &input_pin("A", (0.29, 0.37), (0.29, 0.40)));
+        let (rows, problems) = compare_liberty(&library(&text), 1.0, &pins(NAND3, "A"), &nand3_rows(), &nand3_effective());
         assert!(problems.is_empty(), "{problems:?}");
         assert_eq!(rows.len(), 7);
         assert!(rows.iter().all(Compared::passes));
         let capacitance = rows.iter().find(|row| row.quantity == "capacitance").unwrap();
-        assert_eq!(capacitance.direct_ff, 0.52);
+        assert_eq!(capacitance.direct_ff, 0.40);
     }
 
     #[test]
-    fn liberty_catches_gate_written_for_switch() {
-        // The writer puts C_gate (0.29) where C_switch belongs
-        let text = cell(NAND3, &input_pin("A", (0.29, 0.29), (0.29, 0.29)));
-        let (rows, problems) = compare_liberty(&library(&text), 1.0, &pins(NAND3, "A"), &nand3_rows());
-        assert!(problems.is_empty(), "{problems:?}");
-        let failed: Vec<&str> = rows.iter().filter(|row| !row.passes()).map(|row| row.quantity.as_str()).collect();
-        assert_eq!(
-            failed,
-            [
-                "rise_capacitance",
-                "rise_capacitance_range high",
-                "fall_capacitance",
-                "fall_capacitance_range high",
-                "capacitance"
-            ]
-        );
+    fn liberty_catches_gate_or_switch_written_for_effective() {
+        // The writer puts C_gate (0.33, 0.36) or C_switch (0.51, 0.52) where C_eff belongs
+        for (rise, fall) in [(0.33, 0.36), (0.51, 0.52)] {
+            let text = cell(NAND3, &input_pin("A", (0.29, rise), (0.29, fall)));
+            let (rows, problems) = compare_liberty(&library(&text), 1.0, &pins(NAND3, "A"), &nand3_rows(), &nand3_effective());
+            assert!(problems.is_empty(), "{problems:?}");
+            let failed: Vec<&str> = rows.iter().filter(|row| !row.passes()).map(|row| row.quantity.as_str()).collect();
+            assert_eq!(
+                failed,
+                [
+                    "rise_capacitance",
+                    "rise_capacitance_range high",
+                    "fall_capacitance",
+                    "fall_capacitance_range high",
+                    "capacitance"
+                ],
+                "{rise} {fall}"
+            );
+        }
     }
 
     #[test]
     fn liberty_catches_rise_and_fall_swapped() {
         // C_low: rise 0.529, fall 0.617; the swapped file trades whole edges
-        let text = cell(XNOR2, &input_pin("B", (0.617, 0.967), (0.529, 0.879)));
-        let (rows, problems) = compare_liberty(&library(&text), 1.0, &pins(XNOR2, "B"), &xnor2_rows());
+        let text = cell(XNOR2, &input_pin("B", (0.617, 0.78), (0.529, 0.70)));
+        let (rows, problems) = compare_liberty(&library(&text), 1.0, &pins(XNOR2, "B"), &xnor2_rows(), &xnor2_effective());
         assert!(problems.is_empty(), "{problems:?}");
         let rise = rows.iter().find(|row| row.quantity == "rise_capacitance").unwrap();
-        assert!(!rise.passes() && (rise.error_ff() - 0.088).abs() < 1e-9, "{}", rise.describe());
+        assert!(!rise.passes() && (rise.error_ff() - 0.08).abs() < 1e-9, "{}", rise.describe());
         let fall = rows.iter().find(|row| row.quantity == "fall_capacitance").unwrap();
         assert!(!fall.passes());
         // capacitance is the larger of the two either way
         assert!(rows.iter().find(|row| row.quantity == "capacitance").unwrap().passes());
         // The same file unswapped passes
-        let text = cell(XNOR2, &input_pin("B", (0.529, 0.879), (0.617, 0.967)));
-        let (rows, _) = compare_liberty(&library(&text), 1.0, &pins(XNOR2, "B"), &xnor2_rows());
+        let text = cell(XNOR2, &input_pin("B", (0.529, 0.70), (0.617, 0.78)));
+        let (rows, _) = compare_liberty(&library(&text), 1.0, &pins(XNOR2, "B"), &xnor2_rows(), &xnor2_effective());
         assert!(rows.iter().all(Compared::passes));
     }
 
     #[test]
+    fn swap_with_equal_edges_is_caught_on_the_lower_ends() {
+        // C_eff 0.7509 and 0.7504 fF, 0.07 % apart, as on ucslew's XNOR2xp5 R pin B:
+        // only the lower range ends, C_low 0.529 and 0.617 fF, tell the edges apart
+        let equal = effective(XNOR2, "B", 0.7509, 0.7504);
+        let text = cell(XNOR2, &input_pin("B", (0.617, 0.7504), (0.529, 0.7509)));
+        let (rows, problems) = compare_liberty(&library(&text), 1.0, &pins(XNOR2, "B"), &xnor2_rows(), &equal);
+        assert!(problems.is_empty(), "{problems:?}");
+        let failed: Vec<&str> = rows.iter().filter(|row| !row.passes()).map(|row| row.quantity.as_str()).collect();
+        assert_eq!(failed, ["rise_capacitance_range low", "fall_capacitance_range low"]);
+    }
+
+    #[test]
     fn liberty_units_scale() {
-        // 0.00051 pF is 0.51 fF
-        let text = cell(NAND3, &input_pin("A", (0.00029, 0.00051), (0.00029, 0.00052)));
-        let (rows, _) = compare_liberty(&library(&text), 1000.0, &pins(NAND3, "A"), &nand3_rows());
+        // 0.00037 pF is 0.37 fF
+        let text = cell(NAND3, &input_pin("A", (0.00029, 0.00037), (0.00029, 0.00040)));
+        let (rows, _) = compare_liberty(&library(&text), 1000.0, &pins(NAND3, "A"), &nand3_rows(), &nand3_effective());
         assert!(rows.iter().all(Compared::passes));
         let pf = Library::from_tree(
             parser::parse("library (x) {\n  capacitive_load_unit (1, pf);\n}\n", "x.lib").unwrap(),
@@ -637,23 +694,34 @@ mod tests {
 
     #[test]
     fn liberty_missing_parts_fail() {
+        let good = cell(NAND3, &input_pin("A", (0.29, 0.37), (0.29, 0.40)));
         // No catalogue cell
-        let (rows, problems) = compare_liberty(&library(""), 1.0, &pins(NAND3, "A"), &nand3_rows());
+        let (rows, problems) = compare_liberty(&library(""), 1.0, &pins(NAND3, "A"), &nand3_rows(), &nand3_effective());
         assert!(rows.is_empty());
         assert_eq!(problems, [format!("test.lib: cell {NAND3} is missing")]);
         // No pin
         let text = cell(NAND3, "");
-        let (_, problems) = compare_liberty(&library(&text), 1.0, &pins(NAND3, "A"), &nand3_rows());
+        let (_, problems) = compare_liberty(&library(&text), 1.0, &pins(NAND3, "A"), &nand3_rows(), &nand3_effective());
         assert!(problems[0].contains("has no pin A"), "{problems:?}");
         // No attribute
-        let text = cell(NAND3, &input_pin("A", (0.29, 0.51), (0.29, 0.52)).replace("      fall_capacitance : 0.52;\n", ""));
-        let (_, problems) = compare_liberty(&library(&text), 1.0, &pins(NAND3, "A"), &nand3_rows());
+        let text = good.replace("      fall_capacitance : 0.4;\n", "");
+        let (_, problems) = compare_liberty(&library(&text), 1.0, &pins(NAND3, "A"), &nand3_rows(), &nand3_effective());
         assert_eq!(problems.len(), 1, "{problems:?}");
         assert!(problems[0].contains("has no fall_capacitance"), "{problems:?}");
         // No direct rows
-        let text = cell(NAND3, &input_pin("A", (0.29, 0.51), (0.29, 0.52)));
-        let (_, problems) = compare_liberty(&library(&text), 1.0, &pins(NAND3, "A"), &[]);
+        let (_, problems) = compare_liberty(&library(&good), 1.0, &pins(NAND3, "A"), &[], &nand3_effective());
         assert!(problems.iter().all(|problem| problem.contains("no direct rows")), "{problems:?}");
+        // No direct C_eff of the fall edge, and two of the rise edge
+        let mut twice = nand3_effective();
+        twice[1] = twice[0].clone();
+        let (_, problems) = compare_liberty(&library(&good), 1.0, &pins(NAND3, "A"), &nand3_rows(), &twice);
+        assert_eq!(
+            problems,
+            [
+                format!("{NAND3} A rise: 2 direct C_eff values, not one"),
+                format!("{NAND3} A fall: 0 direct C_eff values, not one")
+            ]
+        );
     }
 
     #[test]
@@ -705,6 +773,7 @@ mod tests {
             switch: pick(0.0),
             gate: pick(0.0),
             miller_ff,
+            effective: None,
             low: pick(0.0),
         }
     }
@@ -773,6 +842,7 @@ mod tests {
             rows: nand3_rows(),
             points: 4,
             folder: build.join("check"),
+            effective: nand3_effective(),
         }
     }
 
@@ -793,7 +863,7 @@ mod tests {
         write_states(&context.states_report("R", "tt"), &nand3_rows()).unwrap();
         let liberty_path = context.liberty_path("R", "tt");
         std::fs::create_dir_all(liberty_path.parent().unwrap()).unwrap();
-        let text = cell(NAND3, &input_pin("A", (0.29, 0.51), (0.29, 0.52)));
+        let text = cell(NAND3, &input_pin("A", (0.29, 0.37), (0.29, 0.40)));
         std::fs::write(&liberty_path, format!("library (ucslew_R_tt) {{\n  capacitive_load_unit (1, ff);\n{text}}}\n")).unwrap();
         assert!(caps_rerun(&context, &sets, &mut Log::default()).unwrap());
         let figures: Vec<PinFigures> =

@@ -3,6 +3,7 @@
 pub mod caps;
 pub mod default_groups;
 pub mod direct;
+pub mod direct_effective;
 pub mod kit_caps;
 pub mod kit_tables;
 pub mod left_out;

@@ -60,6 +60,23 @@ impl Pick {
     }
 }
 
+/// C_eff of one pin and input edge: C_gate plus the share of C_miller that
+/// the pin's own output has swung when a driver's edge of the reference slew
+/// reaches its end threshold, with the output at the reference load, in the
+/// state that gave C_switch.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Effective {
+    pub value_ff: f64,
+    pub share: f64,
+    pub input_slew_ps: f64,
+    pub load_ff: f64,
+    pub output_edge: Edge,
+    pub delay_ps: f64,
+    pub output_slew_ps: f64,
+    /// Deck hash of the table point that gave the delay and slew.
+    pub hash: String,
+}
+
 /// The figures of one pin and input edge.
 #[derive(Debug, Clone, PartialEq)]
 pub struct PinFigures {
@@ -70,10 +87,15 @@ pub struct PinFigures {
     pub gate: Pick,
     pub miller_ff: f64,
     pub low: Pick,
+    /// None until the pin's timing tables are measured.
+    pub effective: Option<Effective>,
 }
 
 const STATE_HEADER: &str = "cell,pin,edge,state,output,value_ff,hash";
-const PIN_HEADER: &str = "cell,pin,edge,c_switch_ff,switch_state,switch_output,c_gate_ff,gate_state,gate_output,c_miller_ff,c_low_ff,low_state,low_output";
+pub const PIN_HEADER: &str = "cell,pin,edge,c_switch_ff,switch_state,switch_output,c_gate_ff,gate_state,gate_output,c_miller_ff,c_low_ff,low_state,low_output,c_effective_ff,effective_share,effective_input_slew_ps,effective_load_ff,effective_output_edge,effective_delay_ps,effective_output_slew_ps,effective_hash";
+
+/// Columns of C_eff in the per-pin report; all "-" where it is not measured.
+const EFFECTIVE_COLUMNS: usize = 8;
 
 fn write_atomic(path: &Path, text: &str) -> Result<()> {
     if let Some(folder) = path.parent() {
@@ -104,8 +126,22 @@ pub fn write_states(path: &Path, rows: &[StateValue]) -> Result<()> {
 pub fn write_pins(path: &Path, figures: &[PinFigures]) -> Result<()> {
     let mut text = format!("{PIN_HEADER}\n");
     for pin in figures {
+        let effective = match &pin.effective {
+            Some(effective) => format!(
+                "{},{},{},{},{},{},{},{}",
+                effective.value_ff,
+                effective.share,
+                effective.input_slew_ps,
+                effective.load_ff,
+                effective.output_edge,
+                effective.delay_ps,
+                effective.output_slew_ps,
+                effective.hash
+            ),
+            None => vec!["-"; EFFECTIVE_COLUMNS].join(","),
+        };
         text += &format!(
-            "{},{},{},{},{},{},{},{},{},{},{},{},{}\n",
+            "{},{},{},{},{},{},{},{},{},{},{},{},{},{effective}\n",
             pin.cell,
             pin.pin,
             pin.edge,
@@ -147,6 +183,11 @@ fn rows<'a>(path: &Path, text: &'a str, header: &str) -> Result<Vec<(usize, Vec<
     Ok(result)
 }
 
+/// True for a 64-digit hexadecimal deck hash.
+fn is_hash(text: &str) -> bool {
+    text.len() == 64 && text.chars().all(|c| c.is_ascii_hexdigit())
+}
+
 fn number(path: &Path, line: usize, text: &str) -> Result<f64> {
     match text.parse::<f64>() {
         Ok(value) if value.is_finite() => Ok(value),
@@ -173,7 +214,7 @@ pub fn read_states(path: &Path) -> Result<Vec<StateValue>> {
             value_ff: number(path, line, fields[5])?,
             hash: fields[6].to_string(),
         });
-        if fields[6].len() != 64 || !fields[6].chars().all(|c| c.is_ascii_hexdigit()) {
+        if !is_hash(fields[6]) {
             bail!("{}:{line}: '{}' is not a deck hash", path.display(), fields[6]);
         }
     }
@@ -201,9 +242,35 @@ pub fn read_pins(path: &Path) -> Result<Vec<PinFigures>> {
             gate: pick(fields[6], fields[7], fields[8])?,
             miller_ff: number(path, line, fields[9])?,
             low: pick(fields[10], fields[11], fields[12])?,
+            effective: read_effective(path, line, &fields[13..])?,
         });
     }
     Ok(result)
+}
+
+/// Reads the C_eff columns of a per-pin row: all "-", or all given.
+fn read_effective(path: &Path, line: usize, fields: &[&str]) -> Result<Option<Effective>> {
+    if fields.iter().all(|field| *field == "-") {
+        return Ok(None);
+    }
+    let number = |index: usize| number(path, line, fields[index]);
+    let effective = Effective {
+        value_ff: number(0)?,
+        share: number(1)?,
+        input_slew_ps: number(2)?,
+        load_ff: number(3)?,
+        output_edge: Edge::parse(fields[4]).with_context(|| format!("{}:{line}", path.display()))?,
+        delay_ps: number(5)?,
+        output_slew_ps: number(6)?,
+        hash: fields[7].to_string(),
+    };
+    if !(0.0..=1.0).contains(&effective.share) {
+        bail!("{}:{line}: effective share {} is not between 0 and 1", path.display(), effective.share);
+    }
+    if !is_hash(&effective.hash) {
+        bail!("{}:{line}: '{}' is not a deck hash", path.display(), effective.hash);
+    }
+    Ok(Some(effective))
 }
 
 #[cfg(test)]
@@ -229,6 +296,16 @@ mod tests {
             gate: pick(0.45, Output::HeldBySource),
             miller_ff: 0.17,
             low: pick(0.45, Output::HeldBySource),
+            effective: Some(Effective {
+                value_ff: 0.5065,
+                share: 0.33,
+                input_slew_ps: 20.0,
+                load_ff: 2.88,
+                output_edge: Edge::Rise,
+                delay_ps: 11.25,
+                output_slew_ps: 18.5,
+                hash: "cd".repeat(32),
+            }),
         };
         (state, pin)
     }
@@ -240,7 +317,31 @@ mod tests {
         write_states(&folder.path().join("caps.csv"), &[state.clone()]).unwrap();
         write_pins(&folder.path().join("pins.csv"), &[pin.clone()]).unwrap();
         assert_eq!(read_states(&folder.path().join("caps.csv")).unwrap(), [state]);
-        assert_eq!(read_pins(&folder.path().join("pins.csv")).unwrap(), [pin]);
+        assert_eq!(read_pins(&folder.path().join("pins.csv")).unwrap(), [pin.clone()]);
+
+        // Round trip without C_eff
+        let bare = PinFigures { effective: None, ..pin };
+        write_pins(&folder.path().join("bare.csv"), &[bare.clone()]).unwrap();
+        assert_eq!(read_pins(&folder.path().join("bare.csv")).unwrap(), [bare]);
+    }
+
+    #[test]
+    fn garbled_effective_columns_fail_with_line() {
+        let folder = tempfile::tempdir().unwrap();
+        let path = folder.path().join("pins.csv");
+        let (_, pin) = sample();
+        write_pins(&path, &[pin.clone(), pin]).unwrap();
+        let text = fs::read_to_string(&path).unwrap();
+        for (garbled, expected) in [
+            (text.replacen(",0.5065,", ",-,", 1), ":2: '-' is not a number"),
+            (text.replacen(",0.33,", ",1.2,", 1), ":2: effective share 1.2"),
+            (text.replacen(",rise,", ",up,", 1), ":2"),
+            (text.replacen(&"cd".repeat(32), "nohash", 1), ":2: 'nohash' is not a deck hash"),
+        ] {
+            fs::write(&path, garbled).unwrap();
+            let error = format!("{:#}", read_pins(&path).unwrap_err());
+            assert!(error.contains(expected), "{expected}: {error}");
+        }
     }
 
     #[test]

@@ -16,7 +16,9 @@ use crate::kit::netlist::prepare_cells;
 use crate::kit::{KitFiles, cell_name};
 use crate::liberty::header::Header;
 use crate::liberty::writer::{InputPin, OutputPin, PinCell, PinLibrary, TimingGroup, default_group};
-use crate::measure::tables::{CellTables, arcs_report, arcs_report_path};
+use crate::kit::thresholds::Thresholds;
+use crate::measure::effective::effective;
+use crate::measure::tables::{ArcTable, CellTables, arcs_report, arcs_report_path};
 use crate::spice::cache::Cache;
 use crate::spice::pool::{Pool, PoolOptions};
 
@@ -158,6 +160,26 @@ pub fn collect(
     Characterised { rows, figures, failed: failed.into_iter().collect() }
 }
 
+/// Gives every pin figure of a cell with tables its C_eff; a cell whose C_eff
+/// cannot be found is left out with the reason.
+pub fn add_effective(characterised: &mut Characterised, tables: &[&CellTables], thresholds: &Thresholds) {
+    for figures in characterised.figures.iter_mut() {
+        if characterised.failed.iter().any(|(cell, _)| *cell == figures.cell) {
+            continue;
+        }
+        let Some(Ok(pins)) = tables.iter().find(|cell| cell.cell == figures.cell).map(|cell| cell.pins.as_ref()) else {
+            continue;
+        };
+        let arc_tables: Vec<ArcTable> = pins.iter().flat_map(|(_, tables)| tables.iter().cloned()).collect();
+        match effective(figures, &arc_tables, thresholds) {
+            Ok(found) => figures.effective = Some(found),
+            Err(error) => characterised.failed.push((figures.cell.clone(), format!("effective capacitance: {error:#}"))),
+        }
+    }
+    let failed = &characterised.failed;
+    characterised.figures.retain(|figures| !failed.iter().any(|(cell, _)| *cell == figures.cell));
+}
+
 /// The timing groups of a cell from its measured tables: one per arc, in the
 /// kit's order, and after a pin's `when` groups the default group where the
 /// pin's states share a sense. A cell without tables is an error.
@@ -217,12 +239,20 @@ pub fn pin_library(
             };
             let rise = figure(Edge::Rise)?;
             let fall = figure(Edge::Fall)?;
+            let effective = |figures: &PinFigures| -> Result<f64> {
+                figures
+                    .effective
+                    .as_ref()
+                    .map(|effective| effective.value_ff)
+                    .with_context(|| format!("no effective capacitance for {name} pin {pin} {}", figures.edge))
+            };
+            // Write C_eff, and C_low as each range's lower end
             inputs.push(InputPin {
                 name: pin.clone(),
-                rise: rise.switch.value_ff,
-                fall: fall.switch.value_ff,
-                rise_range: (rise.low.value_ff, rise.switch.value_ff),
-                fall_range: (fall.low.value_ff, fall.switch.value_ff),
+                rise: effective(rise)?,
+                fall: effective(fall)?,
+                rise_range: (rise.low.value_ff, effective(rise)?),
+                fall_range: (fall.low.value_ff, effective(fall)?),
             });
         }
         let timing = timing_groups(tables, &name)?;
@@ -241,6 +271,10 @@ pub fn pin_library(
             format!(
                 "Pin capacitances of the {} flavour measured by charge in ngspice; per-state values in caps_{}_{}.csv",
                 prepared.plan.flavour, prepared.plan.flavour, prepared.plan.corner
+            ),
+            format!(
+                "rise_capacitance, fall_capacitance and each range's upper end: C_eff, C_gate plus the share of C_miller that the pin's output has swung when a {} ps input edge reaches its end threshold, at the middle load of the kit's grid, in the state of C_switch; lower end: C_low, the least over all states; per pin in pins_{}_{}.csv",
+                crate::measure::sense::INPUT_SLEW_PS, prepared.plan.flavour, prepared.plan.corner
             ),
             format!(
                 "Delay and slew tables measured in ngspice on the kit's grids, refined where needed; every point with its deck hash in arcs_{}_{}.csv",
@@ -305,7 +339,6 @@ pub fn characterise(config: &Config, selection: &Selection, command: &str) -> Re
         let mut characterised = collect(&item.plan, &outcomes);
         let (flavour, corner) = (&item.plan.flavour, &item.plan.corner);
         capacitance_reports::write_states(&states_report_path(&selection.build, flavour, corner), &characterised.rows)?;
-        capacitance_reports::write_pins(&pins_report_path(&selection.build, flavour, corner), &characterised.figures)?;
 
         // Report the tables and leave out cells whose tables failed
         let cells: Vec<&CellTables> =
@@ -331,6 +364,11 @@ pub fn characterise(config: &Config, selection: &Selection, command: &str) -> Re
                 }
             }
         }
+
+        // Add C_eff from the tables, then write the per-pin report
+        let thresholds = Thresholds::from_header(&item.header)?;
+        add_effective(&mut characterised, &cells, &thresholds);
+        capacitance_reports::write_pins(&pins_report_path(&selection.build, flavour, corner), &characterised.figures)?;
 
         let library = pin_library(config, item, &characterised, &cells, command)?;
         let path = library_path(&selection.build, flavour, corner);

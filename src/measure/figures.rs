@@ -60,6 +60,7 @@ pub fn split(rows: &[&StateValue]) -> Result<PinFigures> {
         gate,
         miller_ff,
         low,
+        effective: None,
     })
 }
 

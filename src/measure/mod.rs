@@ -8,4 +8,5 @@ pub mod figures;
 pub mod plan;
 pub mod bench;
 pub mod characterise;
+pub mod effective;
 pub mod tables;

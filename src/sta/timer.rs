@@ -1397,12 +1397,12 @@ library (handlib) {
     fn miller_load_by_hand() {
         let folder = tempfile::tempdir().unwrap();
         let path = folder.path().join("pins.csv");
-        let header = "cell,pin,edge,c_switch_ff,switch_state,switch_output,c_gate_ff,gate_state,gate_output,c_miller_ff,c_low_ff,low_state,low_output";
+        let header = crate::kit::capacitance_reports::PIN_HEADER;
         let rows = [
-            "FAST,A,rise,3.0,-,switch,1.0,-,held-by-source,2.0,1.0,-,held-by-source",
-            "FAST,A,fall,3.5,-,switch,1.5,-,held-by-source,2.0,1.5,-,held-by-source",
-            "INVH,A,rise,2.0,-,switch,2.0,-,held-by-source,0.0,2.0,-,held-by-source",
-            "INVH,A,fall,3.0,-,switch,3.0,-,held-by-source,0.0,3.0,-,held-by-source",
+            "FAST,A,rise,3.0,-,switch,1.0,-,held-by-source,2.0,1.0,-,held-by-source,-,-,-,-,-,-,-,-",
+            "FAST,A,fall,3.5,-,switch,1.5,-,held-by-source,2.0,1.5,-,held-by-source,-,-,-,-,-,-,-,-",
+            "INVH,A,rise,2.0,-,switch,2.0,-,held-by-source,0.0,2.0,-,held-by-source,-,-,-,-,-,-,-,-",
+            "INVH,A,fall,3.0,-,switch,3.0,-,held-by-source,0.0,3.0,-,held-by-source,-,-,-,-,-,-,-,-",
         ];
         std::fs::write(&path, format!("{header}\n{}\n", rows.join("\n"))).unwrap();
         let caps = MillerCaps::read(&path).unwrap();
@@ -1440,10 +1440,10 @@ library (handlib) {
     fn gate_and_switch_loads_come_from_the_pins_report() {
         let folder = tempfile::tempdir().unwrap();
         let path = folder.path().join("pins_R_tt.csv");
-        let header = "cell,pin,edge,c_switch_ff,switch_state,switch_output,c_gate_ff,gate_state,gate_output,c_miller_ff,c_low_ff,low_state,low_output";
+        let header = crate::kit::capacitance_reports::PIN_HEADER;
         let rows = [
-            "INVH,A,rise,0.6,-,switch,0.4,-,held-by-source,0.2,0.4,-,held-by-source",
-            "INVH,A,fall,0.7,-,switch,0.5,-,held-by-source,0.2,0.5,-,held-by-source",
+            "INVH,A,rise,0.6,-,switch,0.4,-,held-by-source,0.2,0.4,-,held-by-source,-,-,-,-,-,-,-,-",
+            "INVH,A,fall,0.7,-,switch,0.5,-,held-by-source,0.2,0.5,-,held-by-source,-,-,-,-,-,-,-,-",
         ];
         std::fs::write(&path, format!("{header}\n{}\n", rows.join("\n"))).unwrap();
         let libraries = library();
