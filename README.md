@@ -61,7 +61,7 @@ Every command takes `--config FILE`, `-j N` (workers, at least 1; the default is
 | `build/lib/ucslew_<flavour>_<corner>.lib` | one Liberty file per flavour and corner, with pin capacitances and timing tables; the committed copies are in `lib/` |
 | `build/reports/arcs_<flavour>_<corner>.csv` | one row per arc, output edge, input slew and load: delay, slew, the run's time step, whether refinement added the point, and the deck hash |
 | `build/reports/caps_<flavour>_<corner>.csv` | one row per pin, input edge and side state, with the deck hash |
-| `build/reports/pins_<flavour>_<corner>.csv` | C_switch, C_gate, C_miller and C_low per pin and edge, with the states that gave them |
+| `build/reports/pins_<flavour>_<corner>.csv` | C_switch, C_gate, C_miller, C_low and C_eff per pin and edge, with the states that gave them, and C_eff's share, point and table deck hash |
 | `build/reports/check_<name>.txt` | each check's printed report |
 | `build/reports/sense_<flavour>_<corner>.csv` | per sensitivity point: delay and slew with each card and their change, at the kit's thresholds, 20/80 and 10/90, with deck hashes |
 | `build/sense/<flavour>_<corner>/` | the shifted model card and each arc's netlist, SDC and decks |
@@ -75,12 +75,13 @@ Every assignment of the side inputs is a state. A state switches the output when
 
 | figure | definition | written to |
 |---|---|---|
-| C_switch | the largest value over the switching states | `rise_capacitance` or `fall_capacitance`, and the upper end of its range |
+| C_switch | the largest value over the switching states | pin report |
 | C_gate | the value with an ideal source holding the output at its level before the edge, in the state that gave C_switch | pin report |
 | C_miller | C_switch − C_gate, the charge of the output's swing alone; a value below −0.02 fF fails the pin | pin report |
+| C_eff | C_gate plus the share of C_miller that the pin's own output has swung when a driving edge of 20 ps reaches its end threshold (the upper slew threshold rising, the lower falling), with the output at the middle load of the kit's grid, in the state that gave C_switch; the output's delay and slew are the table's point there, and both edges are taken as linear | `rise_capacitance` or `fall_capacitance`, and the upper end of its range |
 | C_low | the smallest value over every run of the pin, held or switching | lower end of `rise_capacitance_range` or `fall_capacitance_range` |
 
-`capacitance` is the larger of the rising and falling C_switch. The simulator pool loads one private copy of libngspice per worker, loads the BSIM-CMG OSDI model once per session, and runs the states of one pin in one loaded circuit through `alterparam` and `reset`. Results are cached by the SHA-256 of the deck text, the bytes of every included file, the ngspice version and the measurement version.
+`capacitance` is the larger of the rising and falling C_eff. OpenSTA's setup timing takes the upper end of each range, so C_eff is the load that a driver sees in STA; doc/sta.md gives the study that chose it over C_switch. C_low stays the lower end, because a rise and fall swap shows there when the edges' C_eff lie close (XNOR2xp5 pin B). The simulator pool loads one private copy of libngspice per worker, loads the BSIM-CMG OSDI model once per session, and runs the states of one pin in one loaded circuit through `alterparam` and `reset`. Results are cached by the SHA-256 of the deck text, the bytes of every included file, the ngspice version and the measurement version.
 
 ### Timing tables
 
@@ -111,7 +112,7 @@ The tables lie close to the kit's own. In the CI run of commit bde5baf (`.ci/run
 
 | check | compares | bound |
 |---|---|---|
-| caps-rerun | every value written to the Liberty files and every per-state value of the report, against a fresh `ngspice -b` run of the same deck in its own process, with no cache | 5 % or 0.02 fF, the larger |
+| caps-rerun | every value written to the Liberty files and every per-state value of the report, against a fresh `ngspice -b` run of the same deck in its own process, with no cache; C_eff against C_gate and C_switch of those runs and the share from a fresh `ngspice -b` run of the arc deck at 20 ps and the middle load, in the state of C_switch | 5 % or 0.02 fF, the larger |
 | miller-rerun | C_miller of the report against C_switch − C_gate from the same direct runs | 5 % or 0.02 fF, the larger |
 | kit-caps | C_switch and C_low against the kit's capacitances and lower range ends, with a histogram per flavour | median 10 % per flavour, because the kit's cell netlists carry extracted RC |
 | yosys-map | Yosys maps tests/cases/map/adder_vote.v with each written library (`abc -liberty` with the script `+strash;map;topo`, which needs no buffer cell); every instance must be a cell of that library and a SAT proof must find the mapped netlist equal to the source; a library without an inverter or a two-input NAND fails by name before Yosys starts, unless it leaves out INVx1 or NAND2xp33 altogether: the design is then not mapped with it, and that passes only while `signoff/pending` holds the cell's `ucslew:liberty:CELL/CORNER/present` row | exact |
@@ -132,9 +133,9 @@ The planted faults are patches in `tests/faults/`. signoff applies each to a cop
 
 | fault | patch | caught as |
 |---|---|---|
-| miller_dropped | the writer puts C_gate where C_switch belongs | NAND3xp33 pin A written 0.320 fF against 0.508 fF direct |
-| xnor2_swapped | rise and fall swapped on XNOR2xp5, ranges included | pin B's lower range ends, 0.683 against 0.736 fF |
+| miller_dropped | the writer puts C_gate where C_eff belongs | NAND3xp33 pin A rise written 0.3198 fF against 0.3493 fF direct (−8.4 %), fall 0.3633 against 0.3871 fF (−6.2 %) |
+| xnor2_swapped | rise and fall swapped on XNOR2xp5, ranges included | pin B's rise C_eff, 0.7054 against 0.7509 fF (−6.1 %), and its lower range ends, 0.6833 against 0.7356 fF (−7.1 %) |
 | default_fastest | the default group takes the fastest state's delay and slew instead of the slowest's | default-groups on AOI22xp5 R; signoff's arcs check passes it (the `default_fastest_arcs` entry, open in `signoff/pending` with a `tool:` reason) |
 | nmos_shift | the threshold shift goes to the `nmos_*` models, which the card guard then checks | NAND3xp33 pin A's rise slew moves 0.001 % of its nominal 43.065 ps at the reference point, under the 0.5 % floor, while its fall slew moves +1.54 ps |
 
-The fault figures come from the faults section of `signoff run signoff/ucslew.toml` in CI runs (`.ci/run` on fresh clones of commit 641b983 for the first two and of commit 63a7095 for nmos_shift, logs in build/signoff/ucslew/faults/), on the R flavour at tt. Note that XNOR2xp5's measured rise and fall C_switch lie within 0.1 % of each other, so the swap is caught on the range ends, where the held values differ by 7 %.
+The fault figures come from the faults section of `signoff run signoff/ucslew.toml` (logs in build/signoff/ucslew/faults/), on the R flavour at tt, from `--only faults` on commit 9cb67fb, the first with C_eff written. XNOR2xp5's rise and fall C_switch lie within 0.1 % of each other, so before C_eff the swap was caught on the lower range ends alone; its C_eff differ by 6 %, just past the bound, and the lower ends by 7 %.
