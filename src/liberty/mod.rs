@@ -3,6 +3,7 @@
 pub mod header;
 pub mod library;
 pub mod parser;
+pub mod rewrite;
 pub mod timing;
 pub mod writer;
 
