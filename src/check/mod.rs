@@ -12,6 +12,7 @@ pub mod sensitivity;
 pub mod spice_paths;
 pub mod time_step;
 pub mod unseen;
+pub mod written_paths;
 pub mod yosys_map;
 
 use std::fs;
@@ -46,7 +47,7 @@ pub fn project_root() -> Result<PathBuf> {
 
 /// Every check that `ucslew check` knows, in the order `all` runs them.
 pub const CHECKS: &[&str] =
-    &["caps-rerun", "miller-rerun", "kit-caps", "default-groups", "yosys-map", "opensta", "spice-paths", "sensitivity", "time-step", "unseen", "pending"];
+    &["caps-rerun", "miller-rerun", "kit-caps", "default-groups", "yosys-map", "opensta", "spice-paths", "written-paths", "sensitivity", "time-step", "unseen", "pending"];
 
 /// Checks that read signoff's output, so `all` leaves them out and `make
 /// check` runs them after signoff.
@@ -55,7 +56,7 @@ pub const AFTER_SIGNOFF: &[&str] = &["kit-tables"];
 /// The project's own accuracy checks that are built. A signoff/pending row
 /// may not name one of these.
 pub const ACCURACY_CHECKS: &[&str] =
-    &["caps-rerun", "miller-rerun", "kit-caps", "default-groups", "opensta", "spice-paths", "time-step", "unseen"];
+    &["caps-rerun", "miller-rerun", "kit-caps", "default-groups", "opensta", "spice-paths", "written-paths", "time-step", "unseen"];
 
 /// signoff's accuracy checks for Liberty models (`signoff help models`).
 pub const SIGNOFF_ACCURACY_CHECKS: &[&str] = &["arcs", "reference"];
@@ -353,8 +354,9 @@ fn opensta_cases(context: &CheckContext) -> Result<(Vec<opensta::OpenstaCase>, V
     Ok((cases, left_out))
 }
 
-/// The spice-paths check with ngspice runs through one simulator pool and the calculator.
-fn spice_paths_with_ngspice(context: &CheckContext, log: &mut Log) -> Result<bool> {
+/// Hands `check` the transistor-level side: chains and rings planned from the
+/// build's kit files, and their jobs run through one simulator pool.
+fn with_transistor(context: &CheckContext, check: impl FnOnce(&spice_paths::Transistor) -> Result<bool>) -> Result<bool> {
     use crate::transistor::{RingRun, SpiceDesign, TimingRun, run_jobs};
     use spice_paths::PlannedRun;
     let design = |run: &spice_paths::SpiceRun| SpiceDesign {
@@ -381,10 +383,23 @@ fn spice_paths_with_ngspice(context: &CheckContext, log: &mut Log) -> Result<boo
         })
     };
     let run = |jobs: &[crate::spice::DeckJob], osdi: &[PathBuf]| run_jobs(&context.build, osdi, context.workers, jobs);
+    check(&spice_paths::Transistor { chain: &chain, ring: &ring, run: &run })
+}
+
+/// The spice-paths check with ngspice and the calculator.
+fn spice_paths_with_ngspice(context: &CheckContext, log: &mut Log) -> Result<bool> {
     let period = |design: &crate::sta::Design| -> Result<f64> { Ok(crate::sta::time_ring(design)?.period_ps) };
-    let transistor = spice_paths::Transistor { chain: &chain, ring: &ring, run: &run };
     let calculator = spice_paths::Calculator { chain: &crate::sta::time_design, ring: &period };
-    spice_paths::spice_paths(context, &transistor, &calculator, log)
+    with_transistor(context, |transistor| spice_paths::spice_paths(context, transistor, &calculator, log))
+}
+
+/// The written-paths check with ngspice, OpenSTA and the calculator.
+fn written_paths_with_tools(context: &CheckContext, log: &mut Log) -> Result<bool> {
+    let opensta = |inputs: &opensta::StaInputs| opensta::run_sta(inputs, None);
+    with_transistor(context, |transistor| {
+        let tools = written_paths::Tools { transistor, opensta: &opensta, calculator: &crate::sta::time_design };
+        written_paths::written_paths(context, &tools, log)
+    })
 }
 
 /// Runs one check and writes its report, also when it cannot run.
@@ -404,6 +419,7 @@ fn run_named(name: &str, context: &CheckContext, shared: &mut SharedDirect) -> R
             opensta::opensta(context, &cases, &left_out, &crate::sta::time_design, &mut log)
         }),
         "spice-paths" => spice_paths_with_ngspice(context, &mut log),
+        "written-paths" => written_paths_with_tools(context, &mut log),
         "sensitivity" => sensitivity::sensitivity(context, &mut log),
         "time-step" => time_step::time_step(context, &mut log),
         "unseen" => unseen::unseen(context, &mut log),
@@ -480,7 +496,7 @@ fn write_report(path: &Path, name: &str, lines: &[String]) -> Result<()> {
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
 
     #[test]
@@ -492,7 +508,7 @@ mod tests {
         assert_eq!(bound_ff(-0.1), ABSOLUTE_BOUND_FF);
     }
 
-    fn context<'a>(config: &'a Config, plan: &'a PlanSource<'a>, build: &Path) -> CheckContext<'a> {
+    pub(crate) fn context<'a>(config: &'a Config, plan: &'a PlanSource<'a>, build: &Path) -> CheckContext<'a> {
         CheckContext {
             config,
             flavours: vec!["R".to_string()],

@@ -169,7 +169,7 @@ pub fn summary_row(case: &str, flavour: &str, corner: &str, figures: &[PathFigur
 }
 
 /// Output port names of a netlist.
-fn output_ports(netlist: &Path) -> Result<Vec<String>> {
+pub(crate) fn output_ports(netlist: &Path) -> Result<Vec<String>> {
     let read = read_verilog(netlist)?;
     Ok(read.ports.iter().filter(|port| port.direction.is_output()).map(|port| port.name.clone()).collect())
 }
@@ -416,11 +416,11 @@ fn plan_ring(
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
     use crate::sta::{EdgeTiming, PinTiming};
 
-    fn timing(pins: &[(&str, f64, f64)]) -> Timing {
+    pub(crate) fn timing(pins: &[(&str, f64, f64)]) -> Timing {
         Timing {
             pins: pins
                 .iter()

@@ -1,0 +1,982 @@
+// written-paths: OpenSTA on ucslew's written Liberty against ngspice
+
+use std::path::{Path, PathBuf};
+
+use anyhow::{Context, Result, bail};
+
+use super::left_out::{LeftOutCase, left_out_verdict};
+use super::opensta::{OpenstaCase, SCRIPT, StaInputs, StaOutput, chain_cases_in, flavour_netlist};
+use super::spice_paths::{CHAIN_FOLDER, JobResult, PlannedRun, Reader, SpiceRun, Transistor, output_ports};
+use super::{CheckContext, Log};
+use crate::config::Flavour;
+use crate::edge::{Edge, PerEdge};
+use crate::kit::capacitance_reports::{PinFigures, read_pins};
+use crate::liberty::library::{Direction, Library};
+use crate::liberty::rewrite::{PinValueMap, PinValues, write_with_capacitances};
+use crate::spice::DeckJob;
+use crate::sta::verilog::read_verilog;
+use crate::sta::{Design, LoadModel, Timing};
+
+/// Largest share of the ngspice figure that OpenSTA on the written library
+/// may differ by.
+pub const RELATIVE_LIMIT: f64 = 0.10;
+
+/// The ring of the six specification cells opened into a chain, below the root.
+pub const RING_NETLIST: &str = "tests/cases/ring/ring_open.v";
+
+/// Calculator models in the order of the table's columns.
+const MODELS: [LoadModel; 4] = [LoadModel::Liberty, LoadModel::Gate, LoadModel::Switch, LoadModel::Miller];
+
+/// One option of the capacitance study: a variant of the written library
+/// whose input pins carry other values, timed in OpenSTA and not gated.
+pub struct StudyOption {
+    pub label: &'static str,
+    pub description: &'static str,
+    /// The values of a pin from its rise and fall figures.
+    pub values: fn(&PinFigures, &PinFigures) -> Result<PinValues>,
+}
+
+/// The study's options, in the order of the table's columns.
+pub const STUDY: [StudyOption; 3] = [
+    StudyOption {
+        label: "a",
+        description: "edges C_switch, ranges (C_low, C_switch)",
+        values: |rise, fall| pin_values(rise, fall, switch_ff, true),
+    },
+    StudyOption {
+        label: "b",
+        description: "edges C_eff, no ranges",
+        values: |rise, fall| pin_values(rise, fall, effective_ff, false),
+    },
+    StudyOption {
+        label: "c",
+        description: "edges C_eff, ranges (C_low, C_eff)",
+        values: |rise, fall| pin_values(rise, fall, effective_ff, true),
+    },
+];
+
+/// C_switch of a pin and edge.
+fn switch_ff(figures: &PinFigures) -> Result<f64> {
+    Ok(figures.switch.value_ff)
+}
+
+/// C_eff of a pin and edge: C_gate plus the Miller share at the reference
+/// point. The pins report does not carry it yet, so every pin fails.
+pub fn effective_ff(figures: &PinFigures) -> Result<f64> {
+    bail!("{} pin {} {}: no effective capacitance in the pins report", figures.cell, figures.pin, figures.edge)
+}
+
+/// A pin's values with each edge from `edge_ff`, and ranges from C_low up to it.
+fn pin_values(
+    rise: &PinFigures,
+    fall: &PinFigures,
+    edge_ff: fn(&PinFigures) -> Result<f64>,
+    ranges: bool,
+) -> Result<PinValues> {
+    let edges = PerEdge { rise: edge_ff(rise)?, fall: edge_ff(fall)? };
+    let ranges =
+        ranges.then_some(PerEdge { rise: (rise.low.value_ff, edges.rise), fall: (fall.low.value_ff, edges.fall) });
+    Ok(PinValues { edges, ranges })
+}
+
+/// The tools the check drives: ngspice through the transistor side, OpenSTA
+/// on one netlist, and the calculator.
+pub struct Tools<'a> {
+    pub transistor: &'a Transistor<'a>,
+    pub opensta: &'a dyn Fn(&StaInputs) -> Result<StaOutput>,
+    pub calculator: &'a dyn Fn(&Design) -> Result<Timing>,
+}
+
+/// True when an error is inside the limit.
+pub fn within(error: f64) -> bool {
+    error.abs() <= RELATIVE_LIMIT
+}
+
+/// One path end and edge on every side, in ps.
+#[derive(Debug, Clone, PartialEq)]
+pub struct EndFigure {
+    pub end: String,
+    pub edge: Edge,
+    pub spice_ps: f64,
+    /// OpenSTA on the written library; the gated figure.
+    pub written_ps: f64,
+    /// OpenSTA on each study option's library, None where it was not timed.
+    pub study_ps: Vec<Option<f64>>,
+    /// The calculator on the written library, in the order of MODELS.
+    pub calculated_ps: Vec<f64>,
+}
+
+impl EndFigure {
+    /// Error of a figure as a share of ngspice's.
+    pub fn error(&self, value_ps: f64) -> f64 {
+        (value_ps - self.spice_ps) / self.spice_ps
+    }
+
+    fn label(&self) -> String {
+        format!("{} {}", self.end, self.edge)
+    }
+}
+
+/// An error at one place: case, path end and edge.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Placed {
+    pub place: String,
+    pub error: f64,
+}
+
+/// The largest error by size, the first of equals.
+pub fn worst(errors: impl IntoIterator<Item = Placed>) -> Option<Placed> {
+    errors.into_iter().fold(None, |worst: Option<Placed>, placed| match worst {
+        Some(found) if found.error.abs() >= placed.error.abs() => Some(found),
+        _ => Some(placed),
+    })
+}
+
+/// A value that must be a positive time.
+fn positive(value: Option<f64>, side: &str, port: &str, edge: Edge) -> Result<f64> {
+    match value {
+        None => bail!("{side} has no {edge} arrival at {port}"),
+        Some(value) if !value.is_finite() || value <= 0.0 => {
+            bail!("{side} gives {port} a {edge} arrival of {value} ps")
+        }
+        Some(value) => Ok(value),
+    }
+}
+
+/// OpenSTA's arrival at a port and edge.
+fn sta_arrival(output: &StaOutput, port: &str, edge: Edge, side: &str) -> Result<f64> {
+    let pin = output.pins.iter().find(|pin| pin.name == port).with_context(|| format!("{side} has no pin {port}"))?;
+    positive(pin.arrival.get(edge).map(|printed| printed.value), side, port, edge)
+}
+
+/// A timing's arrival at a port and edge.
+fn timing_arrival(timing: &Timing, port: &str, edge: Edge, side: &str) -> Result<f64> {
+    let pin = timing.pin(port).with_context(|| format!("{side} has no pin {port}"))?;
+    positive(pin.edge(edge).map(|value| value.arrival_ps), side, port, edge)
+}
+
+/// Every side's arrival at every output port, both edges. A missing port or
+/// edge fails, except on a study option, whose figures then stay out with the
+/// reason kept.
+pub fn end_figures(
+    outputs: &[String],
+    spice: &Timing,
+    written: &StaOutput,
+    study: &[Option<Result<StaOutput>>],
+    calculated: &[Timing],
+) -> Result<(Vec<EndFigure>, Vec<String>)> {
+    if outputs.is_empty() {
+        bail!("the netlist has no output port to compare");
+    }
+
+    // Study options: all of an option's arrivals, or why it has none
+    let mut notes = Vec::new();
+    let mut study_ps: Vec<Option<Vec<f64>>> = Vec::new();
+    for (option, output) in STUDY.iter().zip(study) {
+        let side = format!("OpenSTA on ({})", option.label);
+        let arrivals = output.as_ref().map(|output| match output {
+            Ok(output) => outputs
+                .iter()
+                .flat_map(|port| Edge::BOTH.map(|edge| (port, edge)))
+                .map(|(port, edge)| sta_arrival(output, port, edge, &side))
+                .collect::<Result<Vec<f64>>>(),
+            Err(error) => Err(anyhow::anyhow!("{error:#}")),
+        });
+        match arrivals {
+            Some(Err(error)) => {
+                notes.push(format!("({}) not timed: {error:#}", option.label));
+                study_ps.push(None);
+            }
+            Some(Ok(arrivals)) => study_ps.push(Some(arrivals)),
+            None => study_ps.push(None),
+        }
+    }
+
+    // Pair every side at each port and edge
+    let mut figures = Vec::new();
+    for port in outputs {
+        for edge in Edge::BOTH {
+            let index = figures.len();
+            let mut calculated_ps = Vec::with_capacity(MODELS.len());
+            for (model, timing) in MODELS.iter().zip(calculated) {
+                calculated_ps.push(timing_arrival(
+                    timing,
+                    port,
+                    edge,
+                    &format!("the calculator under {}", model.name()),
+                )?);
+            }
+            figures.push(EndFigure {
+                end: port.clone(),
+                edge,
+                spice_ps: timing_arrival(spice, port, edge, "ngspice")?,
+                written_ps: sta_arrival(written, port, edge, "OpenSTA on the written library")?,
+                study_ps: study_ps.iter().map(|arrivals| arrivals.as_ref().map(|arrivals| arrivals[index])).collect(),
+                calculated_ps,
+            });
+        }
+    }
+    Ok((figures, notes))
+}
+
+/// An error as printed in the tables.
+fn percent(error: f64) -> String {
+    format!("{:+.2} %", 100.0 * error)
+}
+
+/// One case's table: a row per path end and edge.
+pub fn table(figures: &[EndFigure]) -> Vec<String> {
+    let study: Vec<String> = STUDY.iter().map(|option| format!("({})", option.label)).collect();
+    let models: Vec<&str> = MODELS.iter().map(|model| model.name()).collect();
+    let mut rows = vec![
+        format!(
+            "| path end | ngspice ps | OpenSTA written ps (error) | {} | {} |",
+            study.join(" | "),
+            models.join(" | ")
+        ),
+        format!("|---|---|---|{}", "---|".repeat(STUDY.len() + MODELS.len())),
+    ];
+    for figure in figures {
+        let study: Vec<String> = figure
+            .study_ps
+            .iter()
+            .map(|value| value.map_or("-".to_string(), |value| percent(figure.error(value))))
+            .collect();
+        let models: Vec<String> = figure.calculated_ps.iter().map(|value| percent(figure.error(*value))).collect();
+        rows.push(format!(
+            "| {} | {:.2} | {:.2} ({}) | {} | {} |",
+            figure.label(),
+            figure.spice_ps,
+            figure.written_ps,
+            percent(figure.error(figure.written_ps)),
+            study.join(" | "),
+            models.join(" | ")
+        ));
+    }
+    rows
+}
+
+/// The files that a flavour's cases share.
+struct FlavourFiles {
+    /// Where the renamed netlists, the study's libraries and OpenSTA's logs go.
+    folder: PathBuf,
+    library: PathBuf,
+    cells: Vec<String>,
+    pins: PathBuf,
+    /// Per study option, its library or why it has none.
+    study: Vec<Result<PathBuf>>,
+}
+
+/// Reads a flavour's written library and pins report, and writes the study's
+/// libraries into `folder`. A missing or unreadable library or report is an error.
+fn flavour_files(context: &CheckContext, flavour: &Flavour, corner: &str, folder: PathBuf) -> Result<FlavourFiles> {
+    let library = context.liberty_path(&flavour.name, corner);
+    let read = Library::read(&library).with_context(|| format!("the written library {}", library.display()))?;
+    let pins = context.pins_report(&flavour.name, corner);
+    let figures = read_pins(&pins)?;
+
+    let mut study = Vec::new();
+    for option in &STUDY {
+        let target = folder.join(format!("ucslew_{}_{corner}_{}.lib", flavour.name, option.label));
+        eprintln!("written-paths {} {corner}: writing ({}) {}", flavour.name, option.label, target.display());
+        let written = study_values(&read, &figures, option, &pins)
+            .and_then(|values| write_with_capacitances(&library, &target, &values))
+            .map(|()| target);
+        study.push(written);
+    }
+    Ok(FlavourFiles { folder, library, cells: read.cells.iter().map(|cell| cell.name.clone()).collect(), pins, study })
+}
+
+/// An option's values for every input pin of a written library.
+fn study_values(library: &Library, figures: &[PinFigures], option: &StudyOption, report: &Path) -> Result<PinValueMap> {
+    let mut values = PinValueMap::new();
+    for cell in &library.cells {
+        for pin in cell.pins_of(Direction::Input) {
+            let edge = |edge: Edge| -> Result<&PinFigures> {
+                figures
+                    .iter()
+                    .find(|figures| figures.cell == cell.name && figures.pin == pin.name && figures.edge == edge)
+                    .with_context(|| {
+                        format!("{} has no {edge} figures for {} pin {}", report.display(), cell.name, pin.name)
+                    })
+            };
+            let pin_values = (option.values)(edge(Edge::Rise)?, edge(Edge::Fall)?)?;
+            values.insert((cell.name.clone(), pin.name.clone()), pin_values);
+        }
+    }
+    Ok(values)
+}
+
+/// A case timed by OpenSTA and the calculator, waiting for its ngspice job.
+struct Waiting {
+    outputs: Vec<String>,
+    written: StaOutput,
+    study: Vec<Option<Result<StaOutput>>>,
+    calculated: Vec<Timing>,
+    read: Reader<Timing>,
+    job: usize,
+}
+
+/// What planning gave a case.
+enum Planned {
+    Waiting(Box<Waiting>),
+    LeftOut(LeftOutCase),
+}
+
+struct PlannedCase {
+    name: String,
+    planned: Result<Planned>,
+}
+
+/// The cases of one flavour and corner, or why the flavour cannot run.
+struct PlannedSet {
+    flavour: String,
+    corner: String,
+    cases: Result<Vec<PlannedCase>>,
+}
+
+/// The chains and the opened ring.
+fn cases(root: &Path) -> Result<Vec<OpenstaCase>> {
+    let mut cases = chain_cases_in(root, &[CHAIN_FOLDER])?;
+    let ring = root.join(RING_NETLIST);
+    let sdc = ring.with_extension("sdc");
+    for path in [&ring, &sdc] {
+        if !path.is_file() {
+            bail!("{} is missing", path.display());
+        }
+    }
+    let name = ring.file_stem().and_then(|stem| stem.to_str()).unwrap_or("ring_open").to_string();
+    cases.push(OpenstaCase { name, netlist: ring, sdc, flavour_specific: false, written: true });
+    Ok(cases)
+}
+
+/// Times one case in OpenSTA and the calculator and plans its ngspice job,
+/// unless it needs a cell the written library leaves out.
+fn plan_case(
+    context: &CheckContext,
+    case: &OpenstaCase,
+    flavour: &Flavour,
+    corner: &str,
+    files: &FlavourFiles,
+    tools: &Tools,
+    jobs: &mut Jobs,
+) -> Result<Planned> {
+    let folder = &files.folder;
+    let netlist = flavour_netlist(case, context.config, flavour, folder)?
+        .with_context(|| format!("{}: no netlist for flavour {}", case.name, flavour.name))?;
+
+    // Leave out a case that needs a cell the library lacks
+    let mut missing: Vec<String> = read_verilog(&netlist)?
+        .instances
+        .iter()
+        .map(|instance| instance.cell.clone())
+        .filter(|cell| !files.cells.contains(cell))
+        .collect();
+    missing.sort();
+    missing.dedup();
+    if !missing.is_empty() {
+        return Ok(Planned::LeftOut(LeftOutCase {
+            name: case.name.clone(),
+            action: "timed",
+            flavour: flavour.name.clone(),
+            corner: corner.to_string(),
+            library: files.library.clone(),
+            cells: missing,
+        }));
+    }
+
+    // OpenSTA on the written library and on each study library
+    let script = context.root.join(SCRIPT);
+    let opensta = |liberty: &Path, suffix: &str| -> Result<StaOutput> {
+        let log = folder.join(format!("{}_{suffix}.log", case.name));
+        let liberty = [liberty.to_path_buf()];
+        (tools.opensta)(&StaInputs { script: &script, liberty: &liberty, netlist: &netlist, sdc: &case.sdc, log: &log })
+    };
+    let written = opensta(&files.library, "written")?;
+    let study = STUDY
+        .iter()
+        .zip(&files.study)
+        .map(|(option, library)| library.as_ref().ok().map(|library| opensta(library, option.label)))
+        .collect();
+
+    // The calculator under each model
+    let calculated = MODELS
+        .iter()
+        .map(|model| {
+            let design = Design {
+                netlist: netlist.clone(),
+                libraries: vec![files.library.clone()],
+                sdc: case.sdc.clone(),
+                load_model: *model,
+                caps: (*model != LoadModel::Liberty).then(|| files.pins.clone()),
+            };
+            (tools.calculator)(&design).with_context(|| format!("the calculator under {}", model.name()))
+        })
+        .collect::<Result<Vec<_>>>()?;
+
+    // The ngspice job
+    let run = SpiceRun { netlist: &netlist, sdc: &case.sdc, flavour, corner };
+    let PlannedRun { job, osdi, read } = (tools.transistor.chain)(&run)?;
+    jobs.push((job, osdi));
+    Ok(Planned::Waiting(Box::new(Waiting {
+        outputs: output_ports(&netlist)?,
+        written,
+        study,
+        calculated,
+        read,
+        job: jobs.len() - 1,
+    })))
+}
+
+/// Planned ngspice jobs, each with the OSDI file its session loads.
+type Jobs = Vec<(DeckJob, PathBuf)>;
+
+/// Plans every case of every selected flavour and corner.
+fn plan_sets(context: &CheckContext, tools: &Tools, log: &mut Log) -> Result<(Vec<PlannedSet>, Jobs)> {
+    let all_cases = cases(&context.root)?;
+    let mut sets = Vec::new();
+    let mut jobs = Vec::new();
+    for (flavour, corner) in context.sets()? {
+        let folder = context.build.join("check").join("written-paths").join(format!("{}_{corner}", flavour.name));
+        let files = flavour_files(context, flavour, corner, folder);
+        let cases = files.map(|files| {
+            log.say(format!(
+                "{} {corner}: written library {}, pins report {}",
+                flavour.name,
+                files.library.display(),
+                files.pins.display()
+            ));
+            for (option, library) in STUDY.iter().zip(&files.study) {
+                match library {
+                    Ok(library) => {
+                        log.say(format!("  ({}) {}: {}", option.label, option.description, library.display()))
+                    }
+                    Err(error) => {
+                        log.say(format!("  ({}) {}: not written: {error:#}", option.label, option.description))
+                    }
+                }
+            }
+            all_cases
+                .iter()
+                .map(|case| {
+                    eprintln!(
+                        "written-paths {} {} {corner}: OpenSTA, calculator and the ngspice deck",
+                        case.name, flavour.name
+                    );
+                    PlannedCase {
+                        name: case.name.clone(),
+                        planned: plan_case(context, case, flavour, corner, &files, tools, &mut jobs),
+                    }
+                })
+                .collect()
+        });
+        sets.push(PlannedSet { flavour: flavour.name.clone(), corner: corner.to_string(), cases });
+    }
+    Ok((sets, jobs))
+}
+
+/// The worst errors of one flavour and corner, and its failures.
+struct Tally {
+    gated: Vec<Placed>,
+    study: Vec<Vec<Placed>>,
+    models: Vec<Vec<Placed>>,
+    compared: usize,
+    left_out: usize,
+    failed: usize,
+}
+
+impl Tally {
+    fn new() -> Tally {
+        Tally {
+            gated: Vec::new(),
+            study: STUDY.iter().map(|_| Vec::new()).collect(),
+            models: MODELS.iter().map(|_| Vec::new()).collect(),
+            compared: 0,
+            left_out: 0,
+            failed: 0,
+        }
+    }
+
+    fn add(&mut self, case: &str, figures: &[EndFigure]) {
+        for figure in figures {
+            let place = |error: f64| Placed { place: format!("{case} {}", figure.label()), error };
+            self.gated.push(place(figure.error(figure.written_ps)));
+            for (found, value) in self.study.iter_mut().zip(&figure.study_ps) {
+                if let Some(value) = value {
+                    found.push(place(figure.error(*value)));
+                }
+            }
+            for (found, value) in self.models.iter_mut().zip(&figure.calculated_ps) {
+                found.push(place(figure.error(*value)));
+            }
+        }
+    }
+
+    /// The worst gated error and whether the set passes.
+    fn verdict(&self) -> (Option<Placed>, bool) {
+        let gated = worst(self.gated.iter().cloned());
+        let passed = self.failed == 0 && gated.as_ref().is_some_and(|found| within(found.error));
+        (gated, passed)
+    }
+}
+
+/// A worst error as a summary cell.
+fn worst_cell(errors: &[Placed]) -> String {
+    worst(errors.iter().cloned()).map_or("-".to_string(), |found| format!("{} ({})", percent(found.error), found.place))
+}
+
+/// The summary row of one flavour and corner.
+fn summary_row(flavour: &str, corner: &str, tally: &Tally) -> String {
+    let (gated, passed) = tally.verdict();
+    let mut row = format!(
+        "| {flavour} | {corner} | {} | {} | {} | {} |",
+        tally.compared,
+        tally.left_out,
+        gated.as_ref().map_or("-".to_string(), |found| format!("{} ({})", percent(found.error), found.place)),
+        if passed { "PASS" } else { "FAIL" }
+    );
+    for errors in tally.study.iter().chain(&tally.models) {
+        row += &format!(" {} |", worst_cell(errors));
+    }
+    row
+}
+
+/// Reads one case's result into its table and the tally; false when it fails.
+fn report_case(
+    label: &str,
+    case: &str,
+    planned: Planned,
+    result: Option<JobResult>,
+    root: &Path,
+    tally: &mut Tally,
+    log: &mut Log,
+) -> Result<bool> {
+    let waiting = match planned {
+        Planned::LeftOut(left_out) => {
+            let verdict = left_out_verdict(root, &left_out)?;
+            for line in &verdict.lines {
+                log.say(line.clone());
+            }
+            tally.left_out += 1;
+            return Ok(verdict.listed());
+        }
+        Planned::Waiting(waiting) => *waiting,
+    };
+    let result = result.context("the ngspice pass gave the case no result")?;
+    let spice = (waiting.read)(result)?;
+    let (figures, notes) =
+        end_figures(&waiting.outputs, &spice, &waiting.written, &waiting.study, &waiting.calculated)?;
+    log.say(format!("{label}:"));
+    if !waiting.written.kit_warnings.is_empty() {
+        log.say(format!("  OpenSTA warned {} times on the written library", waiting.written.kit_warnings.len()));
+        for warning in &waiting.written.kit_warnings {
+            log.detail(format!("    {warning}"));
+        }
+    }
+    for row in table(&figures) {
+        log.say(row);
+    }
+    for note in notes {
+        log.say(format!("  {note}"));
+    }
+    tally.add(case, &figures);
+    tally.compared += 1;
+    let case_worst =
+        worst(figures.iter().map(|figure| Placed { place: figure.label(), error: figure.error(figure.written_ps) }))
+            .expect("a compared case has figures");
+    let passed = within(case_worst.error);
+    log.say(format!(
+        "{label}: worst OpenSTA written error {} at {} (limit {} %): {}\n",
+        percent(case_worst.error),
+        case_worst.place,
+        100.0 * RELATIVE_LIMIT,
+        if passed { "PASS" } else { "FAIL" }
+    ));
+    Ok(passed)
+}
+
+/// Runs the check: plans every case of every selected flavour, runs all
+/// ngspice jobs in one pass, then compares each case.
+pub fn written_paths(context: &CheckContext, tools: &Tools, log: &mut Log) -> Result<bool> {
+    let (sets, jobs) = plan_sets(context, tools, log)?;
+
+    // Run every planned job together
+    let (jobs, osdi): (Vec<DeckJob>, Vec<PathBuf>) = jobs.into_iter().unzip();
+    let mut osdi_once: Vec<PathBuf> = Vec::new();
+    for path in osdi {
+        if !osdi_once.contains(&path) {
+            osdi_once.push(path);
+        }
+    }
+    eprintln!("written-paths: {} ngspice runs", jobs.len());
+    let results = (tools.transistor.run)(&jobs, &osdi_once);
+    if results.len() != jobs.len() {
+        bail!("the ngspice pass gave {} results for {} jobs", results.len(), jobs.len());
+    }
+    let mut results: Vec<Option<JobResult>> = results.into_iter().map(Some).collect();
+
+    // Compare each case, flavour by flavour
+    let mut summary = Vec::new();
+    let mut passed = true;
+    for set in sets {
+        let cases = match set.cases {
+            Ok(cases) => cases,
+            Err(error) => {
+                log.say(format!("{} {}: cannot run: {error:#}\n", set.flavour, set.corner));
+                summary.push(format!(
+                    "| {} | {} | - | - | cannot run | FAIL |{}",
+                    set.flavour,
+                    set.corner,
+                    " - |".repeat(STUDY.len() + MODELS.len())
+                ));
+                passed = false;
+                continue;
+            }
+        };
+        let mut tally = Tally::new();
+        for case in cases {
+            let label = format!("{} {} {}", case.name, set.flavour, set.corner);
+            let outcome = case.planned.and_then(|planned| {
+                let result = match &planned {
+                    Planned::Waiting(waiting) => results[waiting.job].take(),
+                    Planned::LeftOut(_) => None,
+                };
+                report_case(&label, &case.name, planned, result, &context.root, &mut tally, log)
+            });
+            match outcome {
+                Ok(true) => {}
+                Ok(false) => tally.failed += 1,
+                Err(error) => {
+                    log.say(format!("{label}: cannot compare: {error:#}\n"));
+                    tally.failed += 1;
+                }
+            }
+        }
+        let (gated, set_passed) = tally.verdict();
+        if let Some(gated) = gated {
+            log.figure(format!("{} {} worst OpenSTA written error", set.flavour, set.corner), 100.0 * gated.error, "%");
+        }
+        passed &= set_passed;
+        summary.push(summary_row(&set.flavour, &set.corner, &tally));
+    }
+
+    // Summary per flavour
+    log.say(format!(
+        "Worst arrival error against ngspice per flavour (gated: OpenSTA on the written library, limit {} %):",
+        100.0 * RELATIVE_LIMIT
+    ));
+    for option in &STUDY {
+        log.say(format!("  ({}) OpenSTA on the written library with {}", option.label, option.description));
+    }
+    log.say(format!(
+        "| flavour | corner | cases compared | left out | worst OpenSTA written error | verdict | {} | {} |",
+        STUDY.iter().map(|option| format!("({})", option.label)).collect::<Vec<_>>().join(" | "),
+        MODELS.iter().map(|model| format!("calculator {}", model.name())).collect::<Vec<_>>().join(" | ")
+    ));
+    log.say(format!("|---|---|---|---|---|---|{}", "---|".repeat(STUDY.len() + MODELS.len())));
+    for row in summary {
+        log.say(row);
+    }
+    Ok(passed)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::check::opensta::{Printed, StaPin, parse_output};
+    use crate::check::spice_paths::tests::timing;
+    use crate::kit::capacitance_reports::{Output, Pick, write_pins};
+    use crate::measure::plan::Plan;
+    use crate::spice::PointResult;
+
+    const ROOT: &str = env!("CARGO_MANIFEST_DIR");
+
+    fn figure(spice: f64, written: f64) -> EndFigure {
+        EndFigure {
+            end: "y".to_string(),
+            edge: Edge::Rise,
+            spice_ps: spice,
+            written_ps: written,
+            study_ps: vec![Some(written), None, None],
+            calculated_ps: vec![written; 4],
+        }
+    }
+
+    #[test]
+    fn limit_just_inside_and_just_past() {
+        // 10 % of 100 ps on both sides
+        for (written, inside) in [(109.99, true), (110.01, false), (90.01, true), (89.99, false)] {
+            let figure = figure(100.0, written);
+            assert_eq!(within(figure.error(figure.written_ps)), inside, "{written}");
+        }
+    }
+
+    #[test]
+    fn worst_in_both_orders() {
+        let small = Placed { place: "a".to_string(), error: 0.03 };
+        let large = Placed { place: "b".to_string(), error: -0.08 };
+        for errors in [vec![small.clone(), large.clone()], vec![large.clone(), small.clone()]] {
+            assert_eq!(worst(errors).unwrap().place, "b");
+        }
+        // The first of equals
+        let equal = Placed { place: "c".to_string(), error: 0.08 };
+        assert_eq!(worst([large.clone(), equal.clone()]).unwrap().place, "b");
+        assert_eq!(worst([equal, large]).unwrap().place, "c");
+        assert!(worst(Vec::new()).is_none());
+    }
+
+    #[test]
+    fn printed_error_against_a_hand_calculation() {
+        // (52.0 - 47.3) / 47.3 = +9.937 %; (a) 50.0 is +5.708 %, the calculator 45.0 is -4.863 %
+        let figures = [EndFigure {
+            study_ps: vec![Some(50.0), None, None],
+            calculated_ps: vec![45.0, 47.3, 49.0, 52.1],
+            ..figure(47.3, 52.0)
+        }];
+        let rows = table(&figures);
+        for row in &rows {
+            eprintln!("{row}");
+        }
+        assert_eq!(
+            rows[0],
+            "| path end | ngspice ps | OpenSTA written ps (error) | (a) | (b) | (c) | liberty | gate | switch | miller |"
+        );
+        assert_eq!(
+            rows[2],
+            "| y rise | 47.30 | 52.00 (+9.94 %) | +5.71 % | - | - | -4.86 % | +0.00 % | +3.59 % | +10.15 % |"
+        );
+        assert!(within(figures[0].error(52.0)));
+    }
+
+    fn sta_output(pins: &[(&str, Option<f64>, Option<f64>)]) -> StaOutput {
+        let printed = |value: f64| Printed { value, rounding: 0.5e-6 };
+        StaOutput {
+            version: "3.1.0".to_string(),
+            pins: pins
+                .iter()
+                .enumerate()
+                .map(|(line, &(name, rise, fall))| StaPin {
+                    name: name.to_string(),
+                    line: line + 1,
+                    arrival: PerEdge { rise: rise.map(printed), fall: fall.map(printed) },
+                    slew: PerEdge { rise: printed(10.0), fall: printed(10.0) },
+                })
+                .collect(),
+            kit_warnings: Vec::new(),
+        }
+    }
+
+    #[test]
+    fn missing_or_garbled_arrivals_fail() {
+        let outputs = ["y".to_string()];
+        let spice = timing(&[("y", 50.0, 60.0)]);
+        let models: Vec<Timing> = (0..4).map(|_| timing(&[("y", 51.0, 61.0)])).collect();
+        let written = sta_output(&[("y", Some(52.0), Some(62.0))]);
+        let study = [Some(Ok(written.clone())), Some(Err(anyhow::anyhow!("no effective capacitance"))), None];
+        let (figures, notes) = end_figures(&outputs, &spice, &written, &study, &models).unwrap();
+        assert_eq!(figures.len(), 2);
+        assert_eq!(figures[1].study_ps, [Some(62.0), None, None]);
+        assert_eq!(notes, ["(b) not timed: no effective capacitance"]);
+
+        // OpenSTA on the written library without the port, without an edge, or with no time
+        let fails = |written: StaOutput, expected: &str| {
+            let error = end_figures(&outputs, &spice, &written, &study, &models).unwrap_err().to_string();
+            assert!(error.contains(expected), "{expected}: {error}");
+        };
+        fails(sta_output(&[("z", Some(52.0), Some(62.0))]), "OpenSTA on the written library has no pin y");
+        fails(sta_output(&[("y", Some(52.0), None)]), "has no fall arrival at y");
+        fails(sta_output(&[("y", Some(f64::NAN), Some(62.0))]), "gives y a rise arrival of NaN ps");
+
+        // A study option without the port stays out of the table, with its reason
+        let study = [Some(Ok(sta_output(&[("y", Some(52.0), None)]))), None, None];
+        let (figures, notes) = end_figures(&outputs, &spice, &written, &study, &models).unwrap();
+        assert_eq!(figures[0].study_ps, [None, None, None]);
+        assert_eq!(notes, ["(a) not timed: OpenSTA on (a) has no fall arrival at y"]);
+
+        // ngspice or the calculator without the port, and no port at all
+        assert!(end_figures(&outputs, &timing(&[("x", 1.0, 1.0)]), &written, &study, &models).is_err());
+        let lacking: Vec<Timing> = (0..4).map(|_| timing(&[("x", 1.0, 1.0)])).collect();
+        assert!(end_figures(&outputs, &spice, &written, &study, &lacking).is_err());
+        assert!(end_figures(&[], &spice, &written, &study, &models).is_err());
+    }
+
+    /// A pins report whose C_switch and C_low are the library's edge values and lower range ends.
+    fn pins_report_of(library: &Path, report: &Path) {
+        let read = Library::read(library).unwrap();
+        let mut figures = Vec::new();
+        for cell in &read.cells {
+            for pin in cell.pins_of(Direction::Input) {
+                for edge in Edge::BOTH {
+                    let (value, range) = match edge {
+                        Edge::Rise => (pin.rise_capacitance, pin.rise_capacitance_range),
+                        Edge::Fall => (pin.fall_capacitance, pin.fall_capacitance_range),
+                    };
+                    let (value, low) = (value.unwrap(), range.unwrap().0);
+                    let pick = |value_ff| Pick { value_ff, state: "-".to_string(), output: Output::Switch };
+                    figures.push(PinFigures {
+                        cell: cell.name.clone(),
+                        pin: pin.name.clone(),
+                        edge,
+                        switch: pick(value),
+                        gate: pick(low),
+                        miller_ff: value - low,
+                        low: pick(low),
+                    });
+                }
+            }
+        }
+        write_pins(report, &figures).unwrap();
+    }
+
+    /// Stand-in tools: ngspice gives 100 ps at every output, OpenSTA on the
+    /// written library `written_ps` on nand3_fanout1 and 102 ps elsewhere and
+    /// 95 ps on a study library, the calculator 98 ps. OpenSTA on a netlist named `garbled` prints text
+    /// that cannot be read.
+    fn run_with(context: &CheckContext, written_ps: f64) -> (Result<bool>, Log) {
+        let at_outputs = |netlist: &Path, arrival: f64| -> Result<Timing> {
+            let ports = output_ports(netlist)?;
+            Ok(timing(&ports.iter().map(|port| (port.as_str(), arrival, arrival)).collect::<Vec<_>>()))
+        };
+        let chain = |run: &SpiceRun| -> Result<PlannedRun<Timing>> {
+            let spice = at_outputs(run.netlist, 100.0)?;
+            let mut job = crate::spice::fixtures::rc_job("chain", &[0.5]);
+            job.name = format!("{} {}", run.netlist.display(), run.flavour.name);
+            Ok(PlannedRun { job, osdi: PathBuf::from("nokit.osdi"), read: Box::new(move |_| Ok(spice)) })
+        };
+        let ring = |_: &SpiceRun, _: f64| -> Result<PlannedRun<f64>> { bail!("no closed ring in written-paths") };
+        let pass = |jobs: &[DeckJob], _: &[PathBuf]| -> Vec<JobResult> {
+            jobs.iter().map(|job| Ok(PointResult { hash: job.name.clone(), values: Default::default() })).collect()
+        };
+        let transistor = Transistor { chain: &chain, ring: &ring, run: &pass };
+        let opensta = |inputs: &StaInputs| -> Result<StaOutput> {
+            assert!(inputs.log.starts_with(context.build.join("check/written-paths")));
+            if inputs.netlist.file_stem().unwrap() == "garbled" {
+                return parse_output("opensta\t3.1.0\ntime_unit\t1e-12\npin\ty\t1\n", "garbled.log", inputs.liberty);
+            }
+            let arrival = match (
+                inputs.liberty[0] == context.liberty_path("R", "tt"),
+                inputs.netlist.ends_with("nand3_fanout1.v"),
+            ) {
+                (true, true) => written_ps,
+                (true, false) => 102.0,
+                (false, _) => 95.0,
+            };
+            let ports = output_ports(inputs.netlist)?;
+            Ok(sta_output(&ports.iter().map(|port| (port.as_str(), Some(arrival), Some(arrival))).collect::<Vec<_>>()))
+        };
+        let calculator = |design: &Design| at_outputs(&design.netlist, 98.0);
+        let tools = Tools { transistor: &transistor, opensta: &opensta, calculator: &calculator };
+        let mut log = Log::default();
+        let result = written_paths(context, &tools, &mut log);
+        (result, log)
+    }
+
+    /// A project root with two chains, the opened ring and the pending list.
+    fn root_with(folder: &Path, garbled: bool) -> PathBuf {
+        let root = folder.join("root");
+        for (from, to) in [
+            ("tests/cases/chains/nand3_fanout1", "tests/cases/chains/nand3_fanout1"),
+            ("tests/cases/chains/chain08_heavy_buffer", "tests/cases/chains/chain08_heavy_buffer"),
+            ("tests/cases/ring/ring_open", "tests/cases/ring/ring_open"),
+        ] {
+            std::fs::create_dir_all(root.join(to).parent().unwrap()).unwrap();
+            for extension in ["v", "sdc"] {
+                std::fs::copy(
+                    Path::new(ROOT).join(from).with_extension(extension),
+                    root.join(to).with_extension(extension),
+                )
+                .unwrap();
+            }
+        }
+        if garbled {
+            let chains = root.join("tests/cases/chains");
+            std::fs::copy(chains.join("nand3_fanout1.v"), chains.join("garbled.v")).unwrap();
+            std::fs::copy(chains.join("nand3_fanout1.sdc"), chains.join("garbled.sdc")).unwrap();
+        }
+        std::fs::create_dir_all(root.join("signoff")).unwrap();
+        std::fs::copy(Path::new(ROOT).join(crate::check::PROJECT_MARK), root.join(crate::check::PROJECT_MARK)).unwrap();
+        root
+    }
+
+    #[test]
+    fn stand_in_runs_pass_fail_and_refuse_missing_files() {
+        let config = crate::config::Config::load(None).unwrap();
+        let folder = tempfile::tempdir().unwrap();
+        let build = folder.path().join("build");
+        let plan = |_: &str, _: &str| -> Result<Plan> { bail!("no plan in this test") };
+        let context = CheckContext {
+            root: root_with(folder.path(), false),
+            ..crate::check::tests::context(&config, &plan, &build)
+        };
+        let has = |log: &Log, wanted: &str| log.report.iter().any(|line| line.contains(wanted));
+
+        // No library: the flavour cannot run
+        eprintln!("written-paths with no written library");
+        let (result, log) = run_with(&context, 104.0);
+        assert!(!result.unwrap());
+        assert!(
+            has(&log, "R tt: cannot run: the written library") && has(&log, "| R | tt | - | - | cannot run | FAIL |")
+        );
+
+        // A library but no pins report
+        eprintln!("written-paths with no pins report");
+        let library = context.liberty_path("R", "tt");
+        std::fs::create_dir_all(library.parent().unwrap()).unwrap();
+        std::fs::copy(Path::new(ROOT).join("lib/ucslew_R_tt.lib"), &library).unwrap();
+        let (result, log) = run_with(&context, 104.0);
+        assert!(!result.unwrap());
+        assert!(has(&log, "R tt: cannot run: cannot read report"), "{:?}", log.report);
+
+        // Both: 4 % slow passes, and (a) is the written library again
+        eprintln!("written-paths with stand-in tools, 4 % and 10.5 % slow");
+        pins_report_of(&library, &context.pins_report("R", "tt"));
+        let (result, log) = run_with(&context, 104.0);
+        assert!(result.unwrap(), "{:?}", log.report);
+        let study = build.join("check/written-paths/R_tt/ucslew_R_tt_a.lib");
+        let same = |path: &Path| {
+            let text = std::fs::read_to_string(path).unwrap();
+            text.lines().filter(|line| line.contains("capacitance")).map(str::to_string).collect::<Vec<_>>()
+        };
+        assert_eq!(same(&study), same(&library));
+        assert!(
+            has(&log, "(b) edges C_eff, no ranges: not written: ")
+                && has(&log, "no effective capacitance in the pins report")
+        );
+        assert!(has(&log, "| y1 rise | 100.00 | 104.00 (+4.00 %) | -5.00 % | - | - | -2.00 % |"), "{:?}", log.report);
+        assert!(has(&log, "| y rise | 100.00 | 102.00 (+2.00 %) | -5.00 % | - | - | -2.00 % |"), "{:?}", log.report);
+        assert!(has(
+            &log,
+            "| R | tt | 3 | 0 | +4.00 % (nand3_fanout1 y1 rise) | PASS | -5.00 % (chain08_heavy_buffer y rise) | - | - |"
+        ));
+        assert!(has(&log, "ring_open R tt: worst OpenSTA written error +2.00 % at y rise (limit 10 %): PASS"));
+
+        // 10.5 % slow fails
+        let (result, log) = run_with(&context, 110.5);
+        assert!(!result.unwrap());
+        assert!(has(&log, "| R | tt | 3 | 0 | +10.50 % (nand3_fanout1 y1 rise) | FAIL |"), "{:?}", log.report);
+
+        // A case whose OpenSTA output cannot be read fails
+        eprintln!("written-paths with a garbled OpenSTA output");
+        let garbled = CheckContext { root: root_with(&folder.path().join("garbled"), true), ..context };
+        let (result, log) = run_with(&garbled, 104.0);
+        assert!(!result.unwrap());
+        assert!(has(&log, "garbled R tt: cannot compare: garbled.log:3: cannot read: pin\ty\t1"), "{:?}", log.report);
+        assert!(has(&log, "| R | tt | 3 | 0 | +4.00 % (nand3_fanout1 y1 rise) | FAIL |"), "{:?}", log.report);
+
+        // A cell left out of the library, with no pending row, fails by name
+        eprintln!("written-paths with BUFx8 left out of the library");
+        crate::check::left_out::sample_without_cell(&build, "BUFx8_ASAP7_75t_R");
+        let context = CheckContext { root: root_with(&folder.path().join("left"), false), ..garbled };
+        let (result, log) = run_with(&context, 104.0);
+        assert!(!result.unwrap());
+        assert!(
+            has(&log, "chain08_heavy_buffer R tt: not timed, cell BUFx8_ASAP7_75t_R is left out of"),
+            "{:?}",
+            log.report
+        );
+        assert!(
+            has(&log, "BUFx8_ASAP7_75t_R: FAIL, ")
+                && has(&log, "| R | tt | 1 | 2 | +4.00 % (nand3_fanout1 y1 rise) | FAIL |")
+        );
+    }
+}

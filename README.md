@@ -45,7 +45,7 @@ Relative paths, the default build folder `build` among them, are taken from the 
 | `ucslew ring NETLIST.v --lib FILE... --sdc FILE` | the calculator's period of a ring oscillator netlist |
 | `ucslew spice NETLIST.v --sdc FILE --flavour F` | writes and runs the transistor-level deck of a gate netlist in ngspice and prints the same table as `ucslew sta`; with `--ring`, the ring's period |
 | `ucslew sense` | runs every arc with the nominal model card and with `dvtshift` raised by 0.01 V on the pmos models, and reports the rise and fall slew and delay changes (doc/sensitivity.md) |
-| `ucslew check NAME` | runs one of the project's checks (`caps-rerun`, `miller-rerun`, `kit-caps`, `default-groups`, `yosys-map`, `opensta`, `spice-paths`, `sensitivity`, `time-step`, `unseen`, `pending`) or `all`; `kit-tables` runs after signoff and is not in `all` |
+| `ucslew check NAME` | runs one of the project's checks (`caps-rerun`, `miller-rerun`, `kit-caps`, `default-groups`, `yosys-map`, `opensta`, `spice-paths`, `written-paths`, `sensitivity`, `time-step`, `unseen`, `pending`) or `all`; `kit-tables` runs after signoff and is not in `all` |
 | `ucslew deck HASH` | prints the deck behind a deck hash from a report |
 | `ucslew bench` | times the simulator pool against one `ngspice -b` process per point: the capacitance decks, or with `--sample tables` the table points of two arcs against a 0.25 ps hand-deck baseline (doc/benchmark.md) |
 | `ucslew guard --log FILE PROGRAM [ARGS...]` | runs any program under the hang guard (see Checks), with no input and its output appended to FILE, and exits with its code, or 128 plus the signal that ended it |
@@ -116,6 +116,7 @@ The tables lie close to the kit's own. In the CI run of commit bde5baf (`.ci/run
 | kit-caps | C_switch and C_low against the kit's capacitances and lower range ends, with a histogram per flavour | median 10 % per flavour, because the kit's cell netlists carry extracted RC |
 | yosys-map | Yosys maps tests/cases/map/adder_vote.v with each written library (`abc -liberty` with the script `+strash;map;topo`, which needs no buffer cell); every instance must be a cell of that library and a SAT proof must find the mapped netlist equal to the source; a library without an inverter or a two-input NAND fails by name before Yosys starts, unless it leaves out INVx1 or NAND2xp33 altogether: the design is then not mapped with it, and that passes only while `signoff/pending` holds the cell's `ucslew:liberty:CELL/CORNER/present` row | exact |
 | spice-paths | the calculator under the `miller` load model against `ucslew spice` at every output port, both edges, of every chain in tests/cases/chains/, and on the ring's period, for R, L and SL; the `liberty`, `gate` and `switch` models are printed beside it with their errors | 10 % |
+| written-paths | OpenSTA 3.1.0 on each written library (tables and capacitances) against `ucslew spice` at every output port, both edges, of every chain in tests/cases/chains/ and the opened ring, for R, L and SL; the calculator's four models and OpenSTA on three variants of the library's input capacitances are printed beside it; a case that needs a cell its written library leaves out passes only while `signoff/pending` holds that cell's row | 10 % |
 | opensta | the calculator under the `liberty` load model against OpenSTA 3.1.0 at every pin, both edges, arrival and slew, on the chains, the opened ring, the conditional-arc cases, a generated netlist and the Yosys-mapped design, with the kit's Liberty of each flavour, and on the chains again with each written library; a case that needs a cell its written library leaves out is not timed, and passes only while `signoff/pending` holds that cell's row | 1 % |
 | sensitivity | on a fixed sample (every R arc at the reference point, an input slew of 20 ps and the middle load of the kit's grid, and at the heaviest load; every L and SL arc at the reference point), the rise slew must move by at least 0.5 % of its nominal value and the fall slew by at most 10 % of the rise slew's change; an arc that misses passes only when `signoff/pending` lists it | per arc |
 | time-step | on the first arc of every R cell at tt, at the fastest slew with the lightest load, at the reference point and at the slowest slew with the heaviest load: every delay and slew of both output edges run at the table runs' step rule against the same run at a 0.05 ps step | 0.1 % or 0.05 ps, the larger |

@@ -122,3 +122,25 @@ With `--ring`, the netlist is a ring oscillator (tests/cases/ring_closed/ring.v)
 
 `ucslew check spice-paths` (part of `ucslew check all`) times every chain of tests/cases/chains/ with the calculator under each load model and with `ucslew spice`, and compares the arrival at every output port, both edges, and the ring's period. The gate is the `miller` model within 10 % of ngspice at every path end, for R, L and SL at tt. The other three models are printed beside it, one table per case and flavour, which shows you which capacitance made STA fast or slow. Beside the path ends, the fanout cases print the NAND3xp33 driver's rise and fall stage delay (not gated). The report is build/reports/check_spice-paths.txt.
 
+## The written-paths check
+
+`ucslew check written-paths` (part of `ucslew check all`) times every chain of tests/cases/chains/ and the opened ring (tests/cases/ring/ring_open.v) with OpenSTA (`sta/arrivals.tcl`) on ucslew's own written library, build/lib/ucslew_<flavour>_tt.lib, tables and capacitances, and holds the arrival at every output port, both edges, to `ucslew spice` on the same netlist and SDC. The gate is 10 % of ngspice at every path end, for R, L and SL at tt. The check plans every case of every flavour first and runs all their ngspice jobs in one simulator pool. A case that needs a cell its written library leaves out is not timed, and passes only while signoff/pending lists the cell, as in the opensta check. A missing or unreadable library or pins report, a failed OpenSTA or ngspice run, or a port or edge that a side lacks fails the check.
+
+Each case and flavour gets a table with a row per path end and edge:
+
+| column | figure |
+|---|---|
+| ngspice ps | the transistor-level arrival |
+| OpenSTA written ps (error) | OpenSTA on the written library, the gated figure |
+| (a), (b), (c) | OpenSTA on a variant of the written library (below), error only; not gated |
+| liberty, gate, switch, miller | the calculator on the written library under each load model, with build/reports/pins_<flavour>_tt.csv; error only, not gated |
+
+The variants rewrite the input pins' `capacitance`, `rise_capacitance`, `fall_capacitance`, `rise_capacitance_range` and `fall_capacitance_range` lines of the written library from the pins report, and go to build/check/written-paths/<flavour>_tt/:
+
+| variant | edge values | ranges |
+|---|---|---|
+| (a) | C_switch | (C_low, C_switch) |
+| (b) | C_eff | none |
+| (c) | C_eff | (C_low, C_eff) |
+
+`capacitance` is the larger edge value in each. The rewrite refuses an input pin with no values, values for a pin the file lacks and an attribute that does not stand on a line of its own; the variant is then read back and held to the values. A variant that cannot be written or timed shows `-` and the check prints why; while the pins report carries no C_eff, that is (b) and (c). The summary gives per flavour the worst gated error with its case, port and edge, the verdict, and the worst error of each variant and model. The report is build/reports/check_written-paths.txt.
