@@ -2,8 +2,9 @@ Design review
 =============
 
 Three sets of failing cases were worked through the plan, a fourth and a
-fifth came from fresh-clone runs and random fault draws, and a sixth from the
-review of the release 4 work orders and the building of the timing tables.
+fifth came from fresh-clone runs and random fault draws, a sixth from the
+review of the release 4 work orders and the building of the timing tables, and
+a seventh from choosing the written pin capacitance.
 The first came with
 short ngspice and OpenSTA probes at the tt corner on the R flavour. The second
 came from the specification and the plan alone, and each of its cases was held
@@ -48,7 +49,7 @@ First set of cases
      - The calculator gets the load models ``liberty``, ``gate``, ``switch``
        and ``miller``; spice-paths gates on ``miller``.
      - the spice-paths check (all four models, gated on ``miller``);
-       ``plan:chains-written-liberty`` for ucslew's own Liberty
+       the written-paths check for ucslew's own Liberty
    * - AOI22xp5 with A2 = 1, B1 = B2 = 0: the default arc gives 24.77 ps where
        OpenSTA 3.1.0 times the true conditional arc at 20.58 ps.
      - high
@@ -114,8 +115,8 @@ Second set of cases
      - high
      - The chains are also timed with the written Liberty under the
        ``liberty`` load model and gated at 10 % against ngspice.
-     - ``plan:chains`` (release 2; the written Liberty gets tables in
-       release 4)
+     - the written-paths check, which gates OpenSTA on each written library
+       (seventh set)
    * - The ``miller`` model takes the receiver's swung share of C_miller when
        the driver crosses its upper slew threshold. On a falling edge that is
        crossed at the start, so the load falls to C_gate. In the same deck, a
@@ -523,3 +524,46 @@ and the cases found while building the timing tables (R, L and SL at tt).
        traced.
      - ``failed_point_runs_once_more_then_fails_its_pin``; the point's
        failure message names the deck kept in the run folder
+
+Seventh set of cases
+--------------------
+
+These are finding 20 of the review of the release 4 work orders and the cases
+of the capacitance study (doc/sta.md), from ``ucslew check written-paths`` and
+``signoff run signoff/ucslew.toml --only faults`` on commit 9cb67fb.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 36 26
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - With C_switch as the upper range end, OpenSTA on the written library
+       was slow by up to 10.75 % (R, chain16_all_fanouts, y rise), 10.74 %
+       (L, chain08_heavy_buffer) and 10.95 % (SL, chain10_xnor_first), past
+       the 10 % limit in every flavour.
+     - high
+     - The written edge values and upper range ends are C_eff: C_gate plus
+       the Miller share at a 20 ps input edge and the grid's middle load.
+       The worst errors became −6.31 %, +5.08 % and +4.51 %.
+     - the written-paths check; caps-rerun holds C_eff to direct runs
+   * - Finding 20: an option that drops C_low from the file can disarm the
+       xnor2_swapped fault, since ucslew's XNOR2xp5 R pin B has rise and
+       fall C_switch 0.05 % apart.
+     - medium
+     - C_low stays the lower end of each range. Under C_eff the swap is
+       caught on pin B's rise and fall values, 0.7054 against 0.7509 fF
+       (−6.1 %), and on the lower ends, 0.6833 against 0.7356 fF (−7.1 %).
+       The README's fault table quotes these.
+     - faults ``xnor2_swapped`` and ``miller_dropped``;
+       ``swap_with_equal_edges_is_caught_on_the_lower_ends``
+   * - Under C_eff, the miller_dropped patch writes C_gate, which differs
+       from C_eff by the share times C_miller only: on NAND3xp33 R pin B
+       rising, 0.3655 against 0.3803 fF, 0.015 fF, inside the 0.02 fF bound.
+     - low
+     - None: no bound is eased. The fault is still caught on pin A, 0.3198
+       against 0.3493 fF (−8.4 %) rising and −6.2 % falling.
+     - fault ``miller_dropped``
+

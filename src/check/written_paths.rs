@@ -60,10 +60,12 @@ fn switch_ff(figures: &PinFigures) -> Result<f64> {
     Ok(figures.switch.value_ff)
 }
 
-/// C_eff of a pin and edge: C_gate plus the Miller share at the reference
-/// point. The pins report does not carry it yet, so every pin fails.
+/// C_eff of a pin and edge: C_gate plus the Miller share at the reference point.
 pub fn effective_ff(figures: &PinFigures) -> Result<f64> {
-    bail!("{} pin {} {}: no effective capacitance in the pins report", figures.cell, figures.pin, figures.edge)
+    match &figures.effective {
+        Some(effective) => Ok(effective.value_ff),
+        None => bail!("{} pin {} {}: no effective capacitance in the pins report", figures.cell, figures.pin, figures.edge),
+    }
 }
 
 /// A pin's values with each edge from `edge_ff`, and ranges from C_low up to it.
@@ -821,6 +823,7 @@ mod tests {
                         gate: pick(low),
                         miller_ff: value - low,
                         low: pick(low),
+                        effective: None,
                     });
                 }
             }

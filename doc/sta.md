@@ -143,4 +143,29 @@ The variants rewrite the input pins' `capacitance`, `rise_capacitance`, `fall_ca
 | (b) | C_eff | none |
 | (c) | C_eff | (C_low, C_eff) |
 
-`capacitance` is the larger edge value in each. The rewrite refuses an input pin with no values, values for a pin the file lacks and an attribute that does not stand on a line of its own; the variant is then read back and held to the values. A variant that cannot be written or timed shows `-` and the check prints why; while the pins report carries no C_eff, that is (b) and (c). The summary gives per flavour the worst gated error with its case, port and edge, the verdict, and the worst error of each variant and model. The report is build/reports/check_written-paths.txt.
+`capacitance` is the larger edge value in each. The rewrite refuses an input pin with no values, values for a pin the file lacks and an attribute that does not stand on a line of its own; the variant is then read back and held to the values. A variant that cannot be written or timed shows `-` and the check prints why. The summary gives per flavour the worst gated error with its case, port and edge, the verdict, and the worst error of each variant and model. The report is build/reports/check_written-paths.txt.
+
+## What ucslew writes as an input pin's capacitance
+
+OpenSTA's setup timing takes the upper end of `rise_capacitance_range` and `fall_capacitance_range` as the load of each receiving pin, so that value decides how far OpenSTA on ucslew's library is from the transistors. The written-paths check times the three variants above on every path end of the six chains and the opened ring. The worst arrival error against ngspice per case, from `ucslew -j 6 check written-paths` on commit 9cb67fb with the written-paths check merged (build/reports/check_written-paths.txt), in per cent:
+
+| case | R (a) | R (b), (c) | L (a) | L (b), (c) | SL (a) | SL (b), (c) |
+|---|---|---|---|---|---|---|
+| nand3_fanout1 | +2.07 | −5.11 | +3.16 | −3.63 | +3.70 | −2.39 |
+| nand3_fanout4 | +7.08 | −6.31 | +8.43 | −4.46 | +9.36 | −2.94 |
+| chain08_heavy_buffer | +10.70 | −5.87 | +10.74 | +3.22 | +10.64 | +3.87 |
+| chain10_xnor_first | +10.53 | +3.76 | +10.67 | +4.16 | +10.95 | +4.51 |
+| chain12_spec_order | +6.72 | −5.57 | +7.12 | −3.76 | +7.23 | +2.86 |
+| chain16_all_fanouts | +10.75 | +6.06 | +10.12 | +5.08 | +9.53 | +4.45 |
+| ring_open | +5.30 | +2.43 | +5.42 | +2.59 | +5.91 | +2.46 |
+| worst | +10.75 | −6.31 | +10.74 | +5.08 | +10.95 | +4.51 |
+
+The calculator under `miller` on the same tables gave at worst +7.23 % (R), +6.61 % (L) and +6.37 % (SL), and under `gate` −8.73 %, −7.49 % and −6.56 %, all in the NAND3xp33 fanout-4 case or chain16.
+
+| option | OpenSTA's max load | min load | result |
+|---|---|---|---|
+| (a) C_switch, ranges (C_low, C_switch) | C_switch | C_low | misses 10 % in every flavour, always slow: a receiver's output moves mostly after its driver's edge, so the whole Miller part overstates the load |
+| (b) C_eff, no ranges | C_eff | C_eff | within 6.31 %; drops C_low, which min analysis and the xnor2_swapped fault need |
+| (c) C_eff, ranges (C_low, C_eff) | C_eff | C_low | within 6.31 %, the same arrivals as (b) |
+
+ucslew writes (c). Setup arrivals under (b) and (c) are the same, since OpenSTA reads the range's upper end where there is one, and (c) keeps C_low as the lower end for hold timing and for the rise and fall swap fault (doc/design_review.rst, seventh set). C_eff takes the Miller share at one point, a 20 ps input edge and the middle load of the kit's grid, where the share is 0.14 to 0.19 on R, 0.17 to 0.27 on L and 0.20 to 0.35 on SL (build/reports/pins_*_tt.csv of the same run). BUFx8's A, which drives an inner stage, gets 0 to 0.05; XNOR2xp5's A has almost no Miller part (on R its C_switch and C_gate lie within 0.1 %). Where a design's driving edges are slower, or the receivers' own loads lighter, than at that point, the share grows and C_eff understates the load; the `miller` model, which takes the share at each net's own slews and loads, shows you how far.
