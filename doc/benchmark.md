@@ -129,3 +129,14 @@ Each run was held to two cores (`taskset -c 4,5 ucslew -j 2 --build DIR check sp
 ## Unseen points in CI
 
 `ucslew check unseen` draws three points in each of the 42 timing groups per flavour, so 378 points at tt, and runs 495 `ngspice -b` processes, since a default group runs each of its states. One run of `taskset -c 6,7 ucslew -j 2 --build /tmp/unseen-build check unseen` with the binary of the commit that adds this section, on a build folder holding only the committed lib/ucslew_*_tt.lib files and with other work on the other cores, took 35.2 s of wall time and 63.0 s of CPU (57.2 s user, 5.8 s system); the direct runs took 30.1 s of that, two at a time.
+
+## Written paths and C_eff in CI
+
+`ucslew check written-paths` runs 21 transistor-level cases (six chains and the opened ring in R, L and SL) through one simulator pool, and OpenSTA 84 times (the written library and the three study variants per case). caps-rerun gains 71 direct arc runs, one per pin and C_switch state, for C_eff. Both were run with the binary of commit 9f3bb99, held to two cores (`taskset -c 6,7 ucslew -j 2 --build /tmp/wp-build check ...`), on a build folder holding only the written libraries and reports of one `characterise` run and no cache, with other work on the other cores:
+
+| check | wall time |
+|---|---|
+| written-paths | 1 min 53 s |
+| caps-rerun, with its 336 capacitance points and the 71 arc runs | 36 s |
+
+With the unseen check above (35 s), these add under 3 minutes to CI on two cores, against 33 min 22 s for the whole of `.ci/run` on commit 20d362c before them, so CI runs the unseen check on all three flavours and needs no reduced cell list.
