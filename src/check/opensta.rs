@@ -874,7 +874,7 @@ mod tests {
     /// One calculator pin with both edges timed.
     fn calculated(name: &str, arrival_ps: f64, slew_ps: f64) -> PinTiming {
         let edge = Some(EdgeTiming { arrival_ps, slew_ps });
-        PinTiming { name: name.to_string(), rise: edge, fall: edge, load_ff: None }
+        PinTiming { name: name.to_string(), rise: edge, fall: edge, load_ff: None, required_ps: PerEdge::default() }
     }
 
     fn compared(quantity: Quantity, calculated_ps: f64, opensta: f64) -> Compared {
@@ -964,7 +964,7 @@ mod tests {
         // No edge with an arrival on both sides
         let mut silent = sta_pin("u1/B", 0.0, 0.0);
         silent.arrival = PerEdge { rise: None, fall: None };
-        let none = PinTiming { name: "u1/B".to_string(), rise: None, fall: None, load_ff: None };
+        let none = PinTiming { name: "u1/B".to_string(), rise: None, fall: None, load_ff: None, required_ps: PerEdge::default() };
         let comparison = compare(&[silent], &Timing { pins: vec![none] }, "out");
         assert!(comparison.problems.is_empty() && !comparison.passes());
     }
@@ -1306,7 +1306,7 @@ mod tests {
                         slew_ps: factor * pin.slew.get(edge).value,
                     })
                 };
-                PinTiming { name: pin.name.clone(), rise: edge(Edge::Rise), fall: edge(Edge::Fall), load_ff: None }
+                PinTiming { name: pin.name.clone(), rise: edge(Edge::Rise), fall: edge(Edge::Fall), load_ff: None, required_ps: PerEdge::default() }
             })
             .collect();
         Ok(Timing { pins })

@@ -429,6 +429,7 @@ pub(crate) mod tests {
                     rise: Some(EdgeTiming { arrival_ps: rise, slew_ps: 10.0 }),
                     fall: Some(EdgeTiming { arrival_ps: fall, slew_ps: 10.0 }),
                     load_ff: None,
+                    required_ps: crate::edge::PerEdge::default(),
                 })
                 .collect(),
         }

@@ -74,6 +74,9 @@ pub struct PinTiming {
     pub fall: Option<EdgeTiming>,
     /// Load that the pin drives per edge, in fF (drivers only).
     pub load_ff: Option<PerEdge<f64>>,
+    /// Setup required time per edge, in ps, where a check or an output delay
+    /// constrains the pin; slack is required less arrival.
+    pub required_ps: PerEdge<Option<f64>>,
 }
 
 impl PinTiming {

@@ -512,6 +512,7 @@ impl<'a> Graph<'a> {
                 rise: timing[node].rise,
                 fall: timing[node].fall,
                 load_ff: load_ff[node],
+                required_ps: PerEdge::default(),
             })
             .collect();
         Ok(Timed {

@@ -335,6 +335,7 @@ pub(crate) fn collect(
             rise: edge_timing(found.rise),
             fall: edge_timing(found.fall),
             load_ff,
+            required_ps: PerEdge::default(),
         });
     }
     Ok(SpiceTiming { timing, deck: deck.to_path_buf(), slews_20_80, slews_10_90 })
@@ -558,7 +559,7 @@ mod tests {
         assert_eq!(rows.len(), estimate.pins.len());
         let pins = rows
             .into_iter()
-            .map(|row| PinTiming { name: row.name, rise: None, fall: None, load_ff: row.load_ff })
+            .map(|row| PinTiming { name: row.name, rise: None, fall: None, load_ff: row.load_ff, required_ps: PerEdge::default() })
             .collect();
         let table = pin_table(&Timing { pins });
         eprintln!("{table}");
