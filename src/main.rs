@@ -97,9 +97,21 @@ enum Command {
         #[arg(long)]
         caps: Option<PathBuf>,
 
-        /// Print only the latest path, not the pin table
+        /// Print only the path, not the pin table
         #[arg(long)]
         path_only: bool,
+
+        /// Start of the reported setup path: an input port, a register or its clock pin
+        #[arg(long)]
+        from: Option<String>,
+
+        /// A pin the reported setup path must pass
+        #[arg(long)]
+        through: Option<String>,
+
+        /// End of the reported setup path: an output port, a register or its data pin
+        #[arg(long)]
+        to: Option<String>,
     },
     /// Period of a ring oscillator netlist: the sum of its stages' rise and fall delays
     Ring {
@@ -225,7 +237,7 @@ fn run(arguments: &Arguments) -> Result<ExitCode> {
             print!("{}", cache.deck(hash)?);
             Ok(ExitCode::SUCCESS)
         }
-        Command::Sta { netlist, libraries, sdc, load_model, caps, path_only } => {
+        Command::Sta { netlist, libraries, sdc, load_model, caps, path_only, from, through, to } => {
             let design = ucslew::sta::Design {
                 netlist: netlist.clone(),
                 libraries: libraries.clone(),
@@ -233,7 +245,8 @@ fn run(arguments: &Arguments) -> Result<ExitCode> {
                 load_model: ucslew::sta::LoadModel::parse(load_model)?,
                 caps: caps.clone(),
             };
-            ucslew::sta::run_cli(&design, *path_only)?;
+            let selection = ucslew::sta::PathSelection { from: from.clone(), through: through.clone(), to: to.clone() };
+            ucslew::sta::run_cli(&design, *path_only, &selection)?;
             Ok(ExitCode::SUCCESS)
         }
         Command::Ring { netlist, libraries, sdc, load_model, caps } => {

@@ -39,7 +39,34 @@ pub struct TimingPin {
     /// group, in file order. Constraint groups (setup, hold, recovery,
     /// removal, pulse width and the like) carry no delay and are left out.
     pub arcs: Vec<TimingArc>,
+    /// Setup checks at this pin, in file order; hold and the other constraint
+    /// groups are left out.
+    pub checks: Vec<CheckArc>,
+    /// True for a pin with `clock : true`.
+    pub clock: bool,
     pub line: usize,
+}
+
+/// A setup check at a data pin against an edge of `related_pin`; tables in ps
+/// over the data pin's slew (constrained) and the clock pin's slew (related).
+#[derive(Debug, Clone, PartialEq)]
+pub struct CheckArc {
+    pub related_pin: String,
+    /// `setup_rising` or `setup_falling`.
+    pub timing_type: String,
+    pub when: Option<String>,
+    /// For a rising data edge.
+    pub rise_constraint: Option<Table>,
+    /// For a falling data edge.
+    pub fall_constraint: Option<Table>,
+    pub line: usize,
+}
+
+impl CheckArc {
+    /// The clock edge the check is against.
+    pub fn clock_edge(&self) -> crate::edge::Edge {
+        if self.timing_type == "setup_falling" { crate::edge::Edge::Fall } else { crate::edge::Edge::Rise }
+    }
 }
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -74,6 +101,10 @@ pub enum Variable {
     InputNetTransition,
     /// Load, fF.
     TotalOutputNetCapacitance,
+    /// Slew at a check's data pin, ps.
+    ConstrainedPinTransition,
+    /// Slew at a check's clock pin, ps.
+    RelatedPinTransition,
 }
 
 /// An NLDM table: 0, 1 or 2 axes in the template's variable order, values in
@@ -102,10 +133,11 @@ const DELAY_TYPES: [&str; 13] = [
     "clear",
 ];
 
+/// Constraint groups read as setup checks
+const SETUP_TYPES: [&str; 2] = ["setup_rising", "setup_falling"];
+
 /// Constraint groups, left out
-const CONSTRAINT_TYPES: [&str; 22] = [
-    "setup_rising",
-    "setup_falling",
+const CONSTRAINT_TYPES: [&str; 20] = [
     "hold_rising",
     "hold_falling",
     "recovery_rising",
@@ -175,6 +207,8 @@ impl TimingLibrary {
         for (cell, group) in library.cells.iter().zip(tree.groups_of("cell")) {
             debug_assert_eq!(group.arguments, [cell.name.as_str()]);
             let mut arcs = reader.cell_arcs(group, cell)?;
+            let mut checks = reader.cell_checks(group, cell)?;
+            let clocks = reader.clock_pins(group)?;
             let mut pins = BTreeMap::new();
             for pin in &cell.pins {
                 let scale = |value: f64| value * units.capacitance_ff;
@@ -189,6 +223,8 @@ impl TimingLibrary {
                     rise_capacitance_range: pin.rise_capacitance_range.map(pair),
                     fall_capacitance_range: pin.fall_capacitance_range.map(pair),
                     arcs: arcs.remove(&pin.name).unwrap_or_default(),
+                    checks: checks.remove(&pin.name).unwrap_or_default(),
+                    clock: clocks.contains(&pin.name),
                     line: pin.line,
                 };
                 pins.insert(pin.name.clone(), timing_pin);
@@ -256,13 +292,22 @@ impl Variable {
         match self {
             Variable::InputNetTransition => "input_net_transition",
             Variable::TotalOutputNetCapacitance => "total_output_net_capacitance",
+            Variable::ConstrainedPinTransition => "constrained_pin_transition",
+            Variable::RelatedPinTransition => "related_pin_transition",
         }
+    }
+
+    /// True for the variables of a check's table.
+    pub fn of_check(self) -> bool {
+        matches!(self, Variable::ConstrainedPinTransition | Variable::RelatedPinTransition)
     }
 
     pub fn parse(text: &str) -> Option<Variable> {
         [
             Variable::InputNetTransition,
             Variable::TotalOutputNetCapacitance,
+            Variable::ConstrainedPinTransition,
+            Variable::RelatedPinTransition,
         ]
         .into_iter()
         .find(|variable| variable.name() == text)
@@ -277,10 +322,26 @@ impl Table {
     /// so a point beyond the grid is extrapolated and never clamped. An axis
     /// with one index point is constant along it.
     pub fn lookup(&self, input_slew_ps: f64, load_ff: f64) -> f64 {
-        let coordinate = |variable: Variable| match variable {
+        self.value_at(|variable| match variable {
             Variable::InputNetTransition => input_slew_ps,
             Variable::TotalOutputNetCapacitance => load_ff,
-        };
+            // Refused when the table is read
+            Variable::ConstrainedPinTransition | Variable::RelatedPinTransition => f64::NAN,
+        })
+    }
+
+    /// A check's value at the data pin's slew and the clock pin's slew, in ps,
+    /// interpolated and extrapolated as `lookup` does.
+    pub fn lookup_check(&self, data_slew_ps: f64, clock_slew_ps: f64) -> f64 {
+        self.value_at(|variable| match variable {
+            Variable::ConstrainedPinTransition => data_slew_ps,
+            Variable::RelatedPinTransition => clock_slew_ps,
+            // Refused when the table is read
+            Variable::InputNetTransition | Variable::TotalOutputNetCapacitance => f64::NAN,
+        })
+    }
+
+    fn value_at(&self, coordinate: impl Fn(Variable) -> f64) -> f64 {
         match self.axes.as_slice() {
             [] => self.values[0],
             [(variable, index)] => stencil(index, coordinate(*variable))
@@ -380,7 +441,9 @@ impl Units {
 
     fn of(self, variable: Variable) -> f64 {
         match variable {
-            Variable::InputNetTransition => self.time_ps,
+            Variable::InputNetTransition | Variable::ConstrainedPinTransition | Variable::RelatedPinTransition => {
+                self.time_ps
+            }
             Variable::TotalOutputNetCapacitance => self.capacitance_ff,
         }
     }
@@ -391,6 +454,19 @@ struct Reader<'a> {
     origin: &'a str,
     units: Units,
     templates: BTreeMap<&'a str, &'a Group>,
+}
+
+/// The pin groups of a cell, those inside buses and bundles included.
+fn signal_pins(group: &Group) -> Vec<&Group> {
+    let mut pins = Vec::new();
+    for child in &group.groups {
+        match child.kind.as_str() {
+            "pin" => pins.push(child),
+            "bus" | "bundle" => pins.extend(child.groups_of("pin")),
+            _ => {}
+        }
+    }
+    pins
 }
 
 impl Reader<'_> {
@@ -431,6 +507,71 @@ impl Reader<'_> {
         Ok(arcs)
     }
 
+    /// Setup checks of every pin of one cell group, by pin name.
+    fn cell_checks(&self, group: &Group, cell: &Cell) -> Result<BTreeMap<String, Vec<CheckArc>>> {
+        let origin = self.origin;
+        let mut checks: BTreeMap<String, Vec<CheckArc>> = BTreeMap::new();
+        for pin in signal_pins(group) {
+            let context = format!("cell {} {} timing group", cell.name, pin.title());
+            for timing in pin.groups_of("timing") {
+                let Some((timing_type, _)) = timing.simple("timing_type", origin)? else { continue };
+                if !SETUP_TYPES.contains(&timing_type) {
+                    continue;
+                }
+                let Some((related, line)) = timing.simple("related_pin", origin)? else {
+                    bail!("{origin}:{}: {context} ({timing_type}) has no related_pin", timing.line);
+                };
+                let when = timing.simple("when", origin)?.map(|(text, _)| text.to_string());
+                let table = |kind: &str| -> Result<Option<Table>> {
+                    let mut groups = timing.groups_of(kind);
+                    let first = groups.next();
+                    if let Some(second) = groups.next() {
+                        bail!("{origin}:{}: {context}: {kind} is given twice", second.line);
+                    }
+                    let Some(first) = first else { return Ok(None) };
+                    let table = self.table(first)?;
+                    if let Some((variable, _)) = table.axes.iter().find(|(variable, _)| !variable.of_check()) {
+                        bail!("{origin}:{}: {context}: {kind} runs over {}, not a check's pin transitions", first.line, variable.name());
+                    }
+                    Ok(Some(table))
+                };
+                let check = CheckArc {
+                    related_pin: String::new(),
+                    timing_type: timing_type.to_string(),
+                    when,
+                    rise_constraint: table("rise_constraint")?,
+                    fall_constraint: table("fall_constraint")?,
+                    line: timing.line,
+                };
+                for name in related.split_whitespace() {
+                    if cell.pin(name).is_none() {
+                        bail!("{origin}:{line}: {context}: related_pin {name} is not a pin of the cell");
+                    }
+                    for pin_name in &pin.arguments {
+                        checks
+                            .entry(pin_name.clone())
+                            .or_default()
+                            .push(CheckArc { related_pin: name.to_string(), ..check.clone() });
+                    }
+                }
+            }
+        }
+        Ok(checks)
+    }
+
+    /// Names of the pins with `clock : true`.
+    fn clock_pins(&self, group: &Group) -> Result<Vec<String>> {
+        let mut clocks = Vec::new();
+        for pin in signal_pins(group) {
+            match pin.simple("clock", self.origin)? {
+                Some(("true", _)) => clocks.extend(pin.arguments.iter().cloned()),
+                Some(("false", _)) | None => {}
+                Some((text, line)) => bail!("{}:{line}: {}: clock is {text}, not true or false", self.origin, pin.title()),
+            }
+        }
+        Ok(clocks)
+    }
+
     /// The arcs of one timing group, one per related pin; none for a constraint.
     fn arcs(&self, timing: &Group, cell: &Cell, pin: &Group) -> Result<Vec<TimingArc>> {
         let origin = self.origin;
@@ -440,7 +581,7 @@ impl Reader<'_> {
         let timing_type = match timing.simple("timing_type", origin)? {
             None => "combinational".to_string(),
             Some((text, _)) if DELAY_TYPES.contains(&text) => text.to_string(),
-            Some((text, _)) if CONSTRAINT_TYPES.contains(&text) => return Ok(Vec::new()),
+            Some((text, _)) if CONSTRAINT_TYPES.contains(&text) || SETUP_TYPES.contains(&text) => return Ok(Vec::new()),
             Some((text, line)) => bail!("{origin}:{line}: {context}: unknown timing_type {text}"),
         };
 
@@ -484,7 +625,12 @@ impl Reader<'_> {
                     second.line
                 );
             }
-            first.map(|group| self.table(group)).transpose()
+            let Some(first) = first else { return Ok(None) };
+            let table = self.table(first)?;
+            if let Some((variable, _)) = table.axes.iter().find(|(variable, _)| variable.of_check()) {
+                bail!("{origin}:{}: {context}: {kind} runs over {}, a check's variable", first.line, variable.name());
+            }
+            Ok(Some(table))
         };
         let arc = TimingArc {
             related_pin: String::new(),

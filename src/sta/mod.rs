@@ -199,17 +199,112 @@ fn read_noted(design: &Design) -> Result<ReadDesign> {
     Ok(read)
 }
 
-/// `ucslew sta`: prints the pin table (unless `path_only`) and the latest path.
-pub fn run_cli(design: &Design, path_only: bool) -> Result<()> {
+/// Pins that pick the reported path: a port, an instance pin, or an
+/// instance (its clock pins as a start, its checked data pins as an end).
+#[derive(Debug, Clone, Default, PartialEq)]
+pub struct PathSelection {
+    pub from: Option<String>,
+    pub through: Option<String>,
+    pub to: Option<String>,
+}
+
+impl PathSelection {
+    pub fn is_empty(&self) -> bool {
+        self.from.is_none() && self.through.is_none() && self.to.is_none()
+    }
+}
+
+impl ReadDesign {
+    /// Net loads under the design's model; the miller model's settled loads.
+    fn loads(&self, graph: &Graph) -> Result<Vec<PerEdge<f64>>> {
+        match &self.receivers {
+            Receivers::Fixed(loads) => graph.net_loads(&self.constraints, loads.as_ref()),
+            Receivers::Miller(caps, thresholds) => Ok(time_miller(graph, &self.constraints, caps, thresholds, None)?.2),
+        }
+    }
+}
+
+/// The setup path with the least slack among those the selection allows,
+/// or None where no checked path is left. A name that stands for no node
+/// is an error.
+pub fn checked_path(
+    graph: &Graph,
+    constraints: &Constraints,
+    loads: &[PerEdge<f64>],
+    timed: &Timed,
+    selection: &PathSelection,
+) -> Result<Option<report::CheckedPath>> {
+    let named = |name: &str, start: bool, what: &str| -> Result<Vec<usize>> {
+        let nodes = timed.resolve(name, start);
+        if nodes.is_empty() {
+            bail!("{what} {name} names no port, pin or {}", if start { "register" } else { "checked register" });
+        }
+        Ok(nodes)
+    };
+
+    // Launch from the --from starts only
+    let launched = match &selection.from {
+        Some(name) => graph.time_from(constraints, loads, None, Some(&named(name, true, "--from")?))?,
+        None => graph.time_with(constraints, loads, None)?,
+    };
+
+    // Through a pin: launch again from it alone, at the arrival it had
+    let through = match &selection.through {
+        Some(name) => {
+            let node = named(name, false, "--through")?[0];
+            let edge = |edge: Edge| EdgeTiming {
+                arrival_ps: launched.arrival(node, edge).unwrap_or(f64::NEG_INFINITY),
+                slew_ps: launched.slew(node, edge),
+            };
+            let cut = Cut { node, timing: PerEdge { rise: edge(Edge::Rise), fall: edge(Edge::Fall) } };
+            Some((node, graph.time_from(constraints, loads, Some(&cut), Some(&[]))?))
+        }
+        None => None,
+    };
+    let last = through.as_ref().map_or(&launched, |(_, run)| run);
+
+    // Pick the end with the least slack
+    let ends = selection.to.as_deref().map(|name| named(name, false, "--to")).transpose()?;
+    let Some((end, edge, check, slack)) = last.worst_end(ends.as_deref()) else { return Ok(None) };
+    if !slack.is_finite() {
+        return Ok(None);
+    }
+    let mut points = last.path_to(end, edge).expect("an end with an arrival has a path");
+
+    // Join the path up to the through pin in front
+    if let Some((node, _)) = &through {
+        let mut before = launched.path_to(*node, points[0].edge).expect("the through pin had an arrival");
+        before.pop();
+        before.extend(points);
+        points = before;
+    }
+    Ok(Some(report::CheckedPath { points, check, slack_ps: slack }))
+}
+
+/// `ucslew sta`: prints the pin table (unless `path_only`) and a path: the
+/// setup path with the least slack where the SDC creates a clock, else the
+/// latest path to an output port.
+pub fn run_cli(design: &Design, path_only: bool, selection: &PathSelection) -> Result<()> {
     let read = read_noted(design)?;
     let graph = Graph::build(&read.netlist, &read.libraries)?;
-    let timed = read.time(&graph, None)?;
+    let loads = read.loads(&graph)?;
+    let timed = graph.time_with(&read.constraints, &loads, None)?;
     if !path_only {
         println!("Load model: {}\n", design.load_model.name());
         print!("{}", report::pin_table(&timed.timing));
         println!();
     }
-    print!("{}", report::path_report(&timed));
+    if timed.clock().is_none() {
+        if !selection.is_empty() {
+            bail!("--from, --through and --to pick a setup path, and the SDC creates no clock");
+        }
+        print!("{}", report::path_report(&timed));
+        return Ok(());
+    }
+    match checked_path(&graph, &read.constraints, &loads, &timed, selection)? {
+        Some(path) => print!("{}", report::checked_report(&timed, &path)),
+        None => println!("No paths found."),
+    }
     Ok(())
 }
 

@@ -2,7 +2,7 @@
 
 use std::fmt::Write;
 
-use super::timer::{PathPoint, Timed};
+use super::timer::{Check, CheckKind, PathPoint, Timed};
 use super::Timing;
 use crate::edge::Edge;
 
@@ -84,5 +84,106 @@ pub fn path_report(timed: &Timed) -> String {
     }
     let _ = writeln!(text, "{:>9} {:>9} {:>9} {:>9.4}   data arrival time", "", "", "", last.arrival_ps);
     let _ = writeln!(text, "{rule}");
+    text
+}
+
+/// A checked path: its points, start first, and its endpoint's check.
+#[derive(Debug, Clone, PartialEq)]
+pub struct CheckedPath {
+    pub points: Vec<PathPoint>,
+    pub check: Check,
+    pub slack_ps: f64,
+}
+
+/// One row of the path table: cap, slew, delay and time columns, then the text.
+fn row(cap: Option<f64>, slew: Option<f64>, delay: Option<f64>, time: f64, mark: &str, text: &str) -> String {
+    let column = |value: Option<f64>| value.map_or(String::new(), |value| format!("{value:.4}"));
+    format!("{:>9} {:>9} {:>9} {:>9.4} {mark} {text}\n", column(cap), column(slew), column(delay), time)
+}
+
+/// A setup path in the form of OpenSTA's `report_checks -path_delay max
+/// -fields {slew cap input_pins}`, ideal clocks.
+pub fn checked_report(timed: &Timed, path: &CheckedPath) -> String {
+    let clock = timed.clock().expect("a checked path has a clock");
+    let rule = "-".repeat(79);
+    let mark = |edge: Edge| if edge == Edge::Rise { "^" } else { "v" };
+    let first = &path.points[0];
+    let last = &path.points[path.points.len() - 1];
+    let start_node = timed.node(&first.pin);
+    let end_node = timed.node(&last.pin);
+    let register = |node: Option<usize>| node.and_then(|node| timed.instance_of(node));
+    let flop = format!("(rising edge-triggered flip-flop clocked by {})", clock.name);
+    let mut text = String::new();
+
+    // Name the ends
+    match register(start_node) {
+        Some(instance) => {
+            let _ = writeln!(text, "Startpoint: {instance}\n            {flop}");
+        }
+        None => {
+            let _ = writeln!(text, "Startpoint: {} (input port clocked by {})", first.pin, clock.name);
+        }
+    }
+    match (path.check.kind, register(end_node)) {
+        (CheckKind::Setup, Some(instance)) => {
+            let _ = writeln!(text, "Endpoint: {instance}\n          {flop}");
+        }
+        _ => {
+            let _ = writeln!(text, "Endpoint: {} (output port clocked by {})", last.pin, clock.name);
+        }
+    }
+    let _ = writeln!(text, "Path Group: {}\nPath Type: max\n", clock.name);
+    let _ = writeln!(text, "{:>9} {:>9} {:>9} {:>9}   Description", "Cap", "Slew", "Delay", "Time");
+    let _ = writeln!(text, "{rule}");
+
+    // Launch: the clock edge, then the input delay of a port
+    let launch = clock.waveform_ps.0;
+    text += &row(None, Some(0.0), Some(launch), launch, " ", &format!("clock {} (rise edge)", clock.name));
+    text += &row(None, None, Some(0.0), launch, " ", "clock network delay (ideal)");
+    if register(start_node).is_none() {
+        text += &row(None, None, Some(first.arrival_ps - launch), first.arrival_ps, mark(first.edge), "input external delay");
+    }
+
+    // Data path
+    for (index, point) in path.points.iter().enumerate() {
+        let pin = timed.timing.pin(&point.pin);
+        let slew = pin.and_then(|pin| pin.edge(point.edge)).map(|timing| timing.slew_ps);
+        let cap = pin.and_then(|pin| pin.load_ff).map(|load| load.get(point.edge));
+        let delay = if index == 0 { 0.0 } else { point.delay_ps };
+        let label = format!("{} ({})", point.pin, point.cell);
+        text += &row(cap, slew, Some(delay), point.arrival_ps, mark(point.edge), &label);
+    }
+    text += &row(None, None, None, last.arrival_ps, " ", "data arrival time");
+    let _ = writeln!(text);
+
+    // Capture: the next rising edge, less the external delay or the setup time
+    let capture = path.check.capture_ps;
+    let required = capture - path.check.margin_ps;
+    text += &row(None, Some(0.0), Some(capture), capture, " ", &format!("clock {} (rise edge)", clock.name));
+    text += &row(None, None, Some(0.0), capture, " ", "clock network delay (ideal)");
+    text += &row(None, None, Some(0.0), capture, " ", "clock reconvergence pessimism");
+    match path.check.kind {
+        CheckKind::OutputDelay => {
+            text += &row(None, None, Some(-path.check.margin_ps), required, " ", "output external delay");
+        }
+        CheckKind::Setup => {
+            let clock_pin = end_node
+                .and_then(|node| timed.instance_of(node))
+                .and_then(|instance| timed.resolve(instance, true).first().copied())
+                .map(|node| timed.name(node).to_string())
+                .unwrap_or_default();
+            let cell = &last.cell;
+            text += &row(None, None, None, capture, "^", &format!("{clock_pin} ({cell})"));
+            text += &row(None, None, Some(-path.check.margin_ps), required, " ", "library setup time");
+        }
+    }
+    text += &row(None, None, None, required, " ", "data required time");
+    let _ = writeln!(text, "{rule}");
+    text += &row(None, None, None, required, " ", "data required time");
+    text += &row(None, None, None, -last.arrival_ps, " ", "data arrival time");
+    let _ = writeln!(text, "{rule}");
+    let verdict = if path.slack_ps < 0.0 { "VIOLATED" } else { "MET" };
+    text += &row(None, None, None, path.slack_ps, " ", &format!("slack ({verdict})"));
+    let _ = writeln!(text, "\nMin and hold analysis are not timed.");
     text
 }

@@ -38,6 +38,45 @@ pub struct Constraints {
     pub input_delay_min: BTreeMap<String, PerEdge<Option<f64>>>,
     /// Per input port that lacks one, the edges with no max transition set.
     pub unset_transition: BTreeMap<String, Vec<Edge>>,
+    pub design: Option<String>,
+    pub clocks: Vec<Clock>,
+    /// Clocked set_input_delay per port.
+    pub input_delays: BTreeMap<String, Vec<ClockedDelay>>,
+    /// set_output_delay per port.
+    pub output_delays: BTreeMap<String, Vec<ClockedDelay>>,
+    pub driving_cells: BTreeMap<String, DrivingCell>,
+    /// Port, or instance pin as `inst/PIN`.
+    pub case_analysis: BTreeMap<String, bool>,
+}
+
+/// An ideal clock from create_clock, in ps.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Clock {
+    pub name: String,
+    pub period_ps: f64,
+    pub waveform_ps: (f64, f64),
+    pub ports: Vec<String>,
+    pub line: usize,
+}
+
+/// A port delay relative to a clock edge; per data edge, max and min.
+#[derive(Debug, Clone, PartialEq)]
+pub struct ClockedDelay {
+    pub clock: String,
+    pub clock_fall: bool,
+    pub max_ps: PerEdge<Option<f64>>,
+    pub min_ps: PerEdge<Option<f64>>,
+    pub line: usize,
+}
+
+/// set_driving_cell of an input port.
+#[derive(Debug, Clone, PartialEq)]
+pub struct DrivingCell {
+    pub cell: String,
+    pub pin: Option<String>,
+    pub from_pin: Option<String>,
+    pub transition_ps: PerEdge<f64>,
+    pub line: usize,
 }
 
 impl Constraints {

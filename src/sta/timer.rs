@@ -6,7 +6,7 @@ use anyhow::{Context, Result, anyhow, bail};
 
 use super::loads::Loads;
 use super::miller::MillerCaps;
-use super::sdc::Constraints;
+use super::sdc::{Clock, Constraints};
 use super::verilog::{Connection, Netlist, PortDirection};
 use super::{EdgeTiming, PinTiming, Timing};
 use crate::edge::{Edge, PerEdge};
@@ -63,6 +63,13 @@ struct Placed<'a> {
     outputs: Vec<usize>,
     /// Input pins tied straight to a constant in the instance line.
     tied: BTreeMap<String, bool>,
+    /// True for a register: an output timed from a clock edge.
+    sequential: bool,
+}
+
+/// True for an arc that launches from a clock edge.
+fn is_clock_arc(arc: &TimingArc) -> bool {
+    arc.timing_type == "rising_edge" || arc.timing_type == "falling_edge"
 }
 
 /// What the constants leave of an instance: known inputs, free inputs, and
@@ -272,6 +279,7 @@ impl<'a> Graph<'a> {
                 inputs: Vec::new(),
                 outputs: Vec::new(),
                 tied: BTreeMap::new(),
+                sequential: cell.pins.values().any(|pin| pin.arcs.iter().any(is_clock_arc)),
             };
             for (pin_name, pin) in &cell.pins {
                 let connection = instance.connections.iter().find(|(name, _)| name == pin_name).map(|(_, connection)| connection);
@@ -347,7 +355,17 @@ impl<'a> Graph<'a> {
                 }
                 _ => Vec::new(),
             },
-            Kind::CellInput { instance } => self.instances[*instance].outputs.clone(),
+            Kind::CellInput { instance } => {
+                // Follow only the arcs from this pin, so a register's data pin ends a path
+                let placed = &self.instances[*instance];
+                let pin = &self.nodes[node].pin;
+                placed
+                    .outputs
+                    .iter()
+                    .copied()
+                    .filter(|&output| placed.cell.pins[&self.nodes[output].pin].arcs_from(pin).next().is_some())
+                    .collect()
+            }
             Kind::OutputPort => Vec::new(),
         }
     }
@@ -444,6 +462,19 @@ impl<'a> Graph<'a> {
     /// Times every pin with given net loads. A cut node takes the given timing
     /// in place of its driver's, which opens a loop there.
     pub fn time_with(&self, constraints: &Constraints, net_load: &[PerEdge<f64>], cut: Option<&Cut>) -> Result<Timed> {
+        self.time_from(constraints, net_load, cut, None)
+    }
+
+    /// Times every pin as `time_with` does, with only the listed start nodes
+    /// (input ports and register clock pins) launching, where a list is given.
+    pub fn time_from(
+        &self,
+        constraints: &Constraints,
+        net_load: &[PerEdge<f64>],
+        cut: Option<&Cut>,
+        starts: Option<&[usize]>,
+    ) -> Result<Timed> {
+        let silent = |node: usize| starts.is_some_and(|starts| !starts.contains(&node));
         let order = self.order(cut.map(|cut| cut.node))?;
         let count = self.nodes.len();
         let mut constant: Vec<Option<bool>> = vec![None; count];
@@ -454,6 +485,8 @@ impl<'a> Graph<'a> {
         if net_load.len() != self.nets.len() {
             bail!("{}: {} net loads for {} nets", self.origin, net_load.len(), self.nets.len());
         }
+        let clock = single_clock(constraints)?;
+        let mut phase: Vec<PerEdge<Option<Edge>>> = vec![PerEdge::default(); count];
 
         for &node in &order {
             let current = &self.nodes[node];
@@ -468,15 +501,32 @@ impl<'a> Graph<'a> {
                 continue;
             }
             match &current.kind {
+                Kind::InputPort if clock.is_some_and(|clock| clock.ports.contains(&current.name)) => {
+                    // Give a clock source its ideal edges
+                    let clock = clock.expect("checked above");
+                    for edge in Edge::BOTH {
+                        let arrival = clock_edge_ps(clock, edge);
+                        timing[node].set(edge, Some(EdgeTiming { arrival_ps: arrival, slew_ps: 0.0 }));
+                        steps[node].set(edge, Some(Step { from: None, delay_ps: arrival }));
+                        phase[node].set(edge, Some(edge));
+                    }
+                    if silent(node) {
+                        timing[node] = PerEdge::default();
+                        steps[node] = PerEdge::default();
+                    }
+                    load_ff[node] = current.net.map(|net| net_load[net]);
+                }
                 Kind::InputPort => {
+                    let launch = input_launch_ps(constraints, clock, &current.name)?;
                     let mut value = PerEdge::default();
                     for edge in Edge::BOTH {
-                        let arrival = constraints.input_delay.get(&current.name).map_or(0.0, |pair| pair.get(edge));
+                        let arrival =
+                            launch + constraints.input_delay.get(&current.name).map_or(0.0, |pair| pair.get(edge));
                         let slew = constraints.input_transition.get(&current.name).map_or(0.0, |pair| pair.get(edge));
                         value.set(edge, Some(EdgeTiming { arrival_ps: arrival, slew_ps: slew }));
                         steps[node].set(edge, Some(Step { from: None, delay_ps: arrival }));
                     }
-                    timing[node] = value;
+                    timing[node] = if silent(node) { PerEdge::default() } else { value };
                     slews[node] = PerEdge {
                         rise: value.rise.map_or(0.0, |timing| timing.slew_ps),
                         fall: value.fall.map_or(0.0, |timing| timing.slew_ps),
@@ -489,6 +539,22 @@ impl<'a> Graph<'a> {
                         constant[node] = Some(value);
                     } else {
                         self.copy_from_driver(node, &mut constant, &mut timing, &mut slews, &mut steps);
+                        if let Some(Driver::Node(driver)) = current.net.map(|net| self.nets[net].driver).flatten() {
+                            phase[node] = phase[driver];
+                        }
+                    }
+
+                    // Give a register's clock pin the ideal clock: its edge time and no slew
+                    if let (Some(clock), true) = (clock, placed.sequential && placed.cell.pins[&current.pin].clock) {
+                        for edge in Edge::BOTH {
+                            if let Some(source) = phase[node].get(edge) {
+                                let arrival = clock_edge_ps(clock, source);
+                                let launched = (!silent(node)).then_some(EdgeTiming { arrival_ps: arrival, slew_ps: 0.0 });
+                                timing[node].set(edge, launched);
+                                steps[node].set(edge, launched.map(|_| Step { from: None, delay_ps: arrival }));
+                                slews[node].set(edge, 0.0);
+                            }
+                        }
                     }
                 }
                 Kind::OutputPort => self.copy_from_driver(node, &mut constant, &mut timing, &mut slews, &mut steps),
@@ -497,13 +563,24 @@ impl<'a> Graph<'a> {
                     let load = current.net.map(|net| net_load[net]).unwrap_or_default();
                     load_ff[node] = Some(load);
                     slews[node] = self.output_slew(placed, node, load, &slews)?;
-                    let (value, step, fixed) = self.time_output(placed, node, load, &constant, &timing, &slews)?;
+                    let (value, step, fixed) = if placed.sequential {
+                        self.time_register_output(placed, node, load, &timing, &slews)?
+                    } else {
+                        phase[node] = self.output_phase(placed, node, &phase);
+                        self.time_output(placed, node, load, &constant, &timing, &slews)?
+                    };
                     constant[node] = fixed;
                     timing[node] = value;
                     steps[node] = step;
                 }
             }
         }
+
+        // Take required times back from the checks
+        let (required, checks) = match clock {
+            Some(clock) => self.required(constraints, clock, &order, net_load, &constant, &slews)?,
+            None => (vec![PerEdge::default(); count], vec![PerEdge::default(); count]),
+        };
 
         let pins = order
             .iter()
@@ -512,7 +589,7 @@ impl<'a> Graph<'a> {
                 rise: timing[node].rise,
                 fall: timing[node].fall,
                 load_ff: load_ff[node],
-                required_ps: PerEdge::default(),
+                required_ps: required[node],
             })
             .collect();
         Ok(Timed {
@@ -525,7 +602,161 @@ impl<'a> Graph<'a> {
             arrivals: timing,
             slews,
             constants: constant,
+            required,
+            checks,
+            clock: clock.cloned(),
+            starts: self
+                .nodes
+                .iter()
+                .map(|node| match &node.kind {
+                    Kind::CellInput { instance } => {
+                        let placed = &self.instances[*instance];
+                        placed.sequential && placed.cell.pins[&node.pin].clock
+                    }
+                    Kind::InputPort => true,
+                    _ => false,
+                })
+                .collect(),
+            instances: self.nodes.iter().map(|node| self.instance_name(node)).collect(),
         })
+    }
+
+    /// Instance name of an instance pin; None for a port.
+    fn instance_name(&self, node: &Node) -> Option<String> {
+        match &node.kind {
+            Kind::CellInput { instance } | Kind::CellOutput { instance } => Some(self.instances[*instance].name.clone()),
+            _ => None,
+        }
+    }
+
+    /// Setup required times of every node and edge, taken back in reverse
+    /// topological order from the endpoints: output ports with
+    /// set_output_delay and register data pins with setup checks, both
+    /// captured by the clock's next rising edge. Returns the required times and
+    /// what constrains each endpoint edge.
+    #[allow(clippy::too_many_arguments)]
+    fn required(
+        &self,
+        constraints: &Constraints,
+        clock: &Clock,
+        order: &[usize],
+        net_load: &[PerEdge<f64>],
+        constant: &[Option<bool>],
+        slews: &[PerEdge<f64>],
+    ) -> Result<(Vec<PerEdge<Option<f64>>>, Vec<PerEdge<Option<Check>>>)> {
+        let origin = &self.origin;
+        let count = self.nodes.len();
+        let capture_ps = clock_edge_ps(clock, Edge::Rise) + clock.period_ps;
+        let mut required: Vec<PerEdge<Option<f64>>> = vec![PerEdge::default(); count];
+        let mut checks: Vec<PerEdge<Option<Check>>> = vec![PerEdge::default(); count];
+        let earlier = |slot: &mut PerEdge<Option<f64>>, edge: Edge, value: f64| {
+            if slot.get(edge).is_none_or(|kept| value < kept) {
+                slot.set(edge, Some(value));
+            }
+        };
+
+        for &node in order.iter().rev() {
+            let current = &self.nodes[node];
+            match &current.kind {
+                Kind::OutputPort => {
+                    // Take the largest external delay per edge
+                    let Some(delays) = constraints.output_delays.get(&current.name) else { continue };
+                    for delay in delays {
+                        if delay.clock != clock.name {
+                            bail!("set_output_delay of {} (SDC line {}) names clock {}, which is not created", current.name, delay.line, delay.clock);
+                        }
+                        if delay.clock_fall {
+                            bail!(
+                                "set_output_delay of {} (SDC line {}): -clock_fall is not timed; the calculator captures on the clock's rising edge",
+                                current.name,
+                                delay.line
+                            );
+                        }
+                        for edge in Edge::BOTH {
+                            let Some(value) = delay.max_ps.get(edge) else { continue };
+                            if checks[node].get(edge).is_none_or(|kept: Check| value > kept.margin_ps) {
+                                checks[node].set(edge, Some(Check { capture_ps, margin_ps: value, kind: CheckKind::OutputDelay }));
+                            }
+                        }
+                    }
+                    for edge in Edge::BOTH {
+                        if let Some(check) = checks[node].get(edge) {
+                            required[node].set(edge, Some(check.capture_ps - check.margin_ps));
+                        }
+                    }
+                }
+                Kind::CellInput { instance } => {
+                    let placed = &self.instances[*instance];
+                    if placed.sequential {
+                        // Take the largest setup time per data edge
+                        let pin = &placed.cell.pins[&current.pin];
+                        for check in &pin.checks {
+                            if check.clock_edge() != Edge::Rise {
+                                bail!(
+                                    "{origin}:{}: register {} ({}) has a {} check on {}, which the calculator does not time",
+                                    placed.line,
+                                    placed.name,
+                                    placed.cell.name,
+                                    check.timing_type,
+                                    current.pin
+                                );
+                            }
+                            let Some(&clock_pin) = placed.inputs.iter().find(|&&input| self.nodes[input].pin == check.related_pin) else {
+                                continue;
+                            };
+                            for edge in Edge::BOTH {
+                                let table = match edge {
+                                    Edge::Rise => &check.rise_constraint,
+                                    Edge::Fall => &check.fall_constraint,
+                                };
+                                let Some(table) = table else { continue };
+                                let setup = table.lookup_check(slews[node].get(edge), slews[clock_pin].get(Edge::Rise));
+                                if checks[node].get(edge).is_none_or(|kept: Check| setup > kept.margin_ps) {
+                                    checks[node].set(edge, Some(Check { capture_ps, margin_ps: setup, kind: CheckKind::Setup }));
+                                }
+                            }
+                        }
+                        for edge in Edge::BOTH {
+                            if let Some(check) = checks[node].get(edge) {
+                                required[node].set(edge, Some(check.capture_ps - check.margin_ps));
+                            }
+                        }
+                        continue;
+                    }
+
+                    // Take each arc's delay off its output's required time
+                    for &output in &placed.outputs {
+                        let pin_name = &self.nodes[output].pin;
+                        let state = self.instance_state(placed, pin_name, constant)?;
+                        let load = self.nodes[output].net.map(|net| net_load[net]).unwrap_or_default();
+                        for arc in self.arcs_carrying(placed, pin_name, node, &state, constant)? {
+                            for input_edge in Edge::BOTH {
+                                for output_edge in output_edges(arc.sense, input_edge) {
+                                    let Some(later) = required[output].get(output_edge) else { continue };
+                                    let delay = table(arc, output_edge, true)?.lookup(slews[node].get(input_edge), load.get(output_edge));
+                                    earlier(&mut required[node], input_edge, later - delay);
+                                }
+                            }
+                        }
+                    }
+                }
+                Kind::CellOutput { .. } | Kind::InputPort => {
+                    // Take the earliest of the net's receivers
+                    let Some(net) = current.net else { continue };
+                    if self.nets[net].driver != Some(Driver::Node(node)) {
+                        continue;
+                    }
+                    for &receiver in &self.nets[net].receivers {
+                        for edge in Edge::BOTH {
+                            if let Some(value) = required[receiver].get(edge) {
+                                earlier(&mut required[node], edge, value);
+                            }
+                        }
+                    }
+                }
+            }
+        }
+        Ok((required, checks))
     }
 
     /// The single loop of a ring, opened at the loop input of the first stage
@@ -740,7 +971,7 @@ impl<'a> Graph<'a> {
             if self.tied(placed, input) {
                 continue;
             }
-            for input_edge in Edge::BOTH {
+            for input_edge in launching_edges(arc) {
                 for output_edge in output_edges(arc.sense, input_edge) {
                     let transition = table(arc, output_edge, false).with_context(|| {
                         format!("{origin}:{}: cell {} arc {} to {pin_name}", placed.line, placed.cell.name, arc.related_pin)
@@ -834,6 +1065,78 @@ impl<'a> Graph<'a> {
             .filter(|(_, when)| if any_true { *when == Some(true) } else { *when != Some(false) })
             .map(|(arc, _)| arc)
             .collect())
+    }
+
+    /// Which clock edge reaches each edge of a combinational output, through
+    /// the arcs from inputs on the clock network.
+    fn output_phase(&self, placed: &Placed, node: usize, phase: &[PerEdge<Option<Edge>>]) -> PerEdge<Option<Edge>> {
+        let pin = &placed.cell.pins[&self.nodes[node].pin];
+        let mut found: PerEdge<Option<Edge>> = PerEdge::default();
+        for &input in &placed.inputs {
+            for arc in pin.arcs_from(&self.nodes[input].pin) {
+                for input_edge in Edge::BOTH {
+                    let Some(source) = phase[input].get(input_edge) else { continue };
+                    for output_edge in output_edges(arc.sense, input_edge) {
+                        if found.get(output_edge).is_none() {
+                            found.set(output_edge, Some(source));
+                        }
+                    }
+                }
+            }
+        }
+        found
+    }
+
+    /// Arrival and slew of a register output: each clock arc's launching clock
+    /// edge plus the arc's delay at the clock pin's slew and the output's load.
+    /// Constants do not pass a register.
+    fn time_register_output(
+        &self,
+        placed: &Placed,
+        node: usize,
+        load: PerEdge<f64>,
+        timing: &[PerEdge<Option<EdgeTiming>>],
+        slews: &[PerEdge<f64>],
+    ) -> Result<(PerEdge<Option<EdgeTiming>>, PerEdge<Option<Step>>, Option<bool>)> {
+        let origin = &self.origin;
+        let pin_name = &self.nodes[node].pin;
+        let mut best: PerEdge<Option<(f64, Step)>> = PerEdge::default();
+        for arc in &placed.cell.pins[pin_name].arcs {
+            let Some(&input) = placed.inputs.iter().find(|&&input| self.nodes[input].pin == arc.related_pin) else {
+                continue;
+            };
+            if !is_clock_arc(arc) {
+                bail!(
+                    "{origin}:{}: register {} ({}) has a {} arc from {} to {pin_name}, which the calculator does not time",
+                    placed.line,
+                    placed.name,
+                    placed.cell.name,
+                    arc.timing_type,
+                    arc.related_pin
+                );
+            }
+            for input_edge in launching_edges(arc) {
+                let Some(incoming) = timing[input].get(input_edge) else { continue };
+                for output_edge in output_edges(arc.sense, input_edge) {
+                    let delay = table(arc, output_edge, true)
+                        .with_context(|| format!("{origin}:{}: cell {} arc {} to {pin_name}", placed.line, placed.cell.name, arc.related_pin))?
+                        .lookup(slews[input].get(input_edge), load.get(output_edge));
+                    let arrival = incoming.arrival_ps + delay;
+                    if best.get(output_edge).as_ref().is_none_or(|(kept, _)| arrival > *kept) {
+                        best.set(output_edge, Some((arrival, Step { from: Some((input, input_edge)), delay_ps: delay })));
+                    }
+                }
+            }
+        }
+        let mut value: PerEdge<Option<EdgeTiming>> = PerEdge::default();
+        let mut steps: PerEdge<Option<Step>> = PerEdge::default();
+        for edge in Edge::BOTH {
+            if let Some((arrival, step)) = best.get(edge) {
+                value.set(edge, Some(EdgeTiming { arrival_ps: arrival, slew_ps: slews[node].get(edge) }));
+                steps.set(edge, Some(step));
+            }
+        }
+        Ok((value, steps, None))
     }
 
     /// Arrival, slew and constant value of one instance output.
@@ -935,6 +1238,58 @@ fn depends_on(expression: &Expression, known: &BTreeMap<String, bool>, free: &[S
     Ok(false)
 }
 
+/// The input edges that launch through an arc: the clock edge of a clock arc, else both.
+fn launching_edges(arc: &TimingArc) -> Vec<Edge> {
+    match arc.timing_type.as_str() {
+        "rising_edge" => vec![Edge::Rise],
+        "falling_edge" => vec![Edge::Fall],
+        _ => Edge::BOTH.to_vec(),
+    }
+}
+
+/// The run's clock; the calculator times one ideal clock, launching and
+/// capturing on its rising edge.
+fn single_clock(constraints: &Constraints) -> Result<Option<&Clock>> {
+    match constraints.clocks.as_slice() {
+        [] => Ok(None),
+        [clock] => Ok(Some(clock)),
+        [_, second, ..] => bail!(
+            "clock {} (SDC line {}): the calculator times one clock, and {} is the first",
+            second.name,
+            second.line,
+            constraints.clocks[0].name
+        ),
+    }
+}
+
+/// Time of a clock's rising or falling edge in its first period, in ps.
+fn clock_edge_ps(clock: &Clock, edge: Edge) -> f64 {
+    match edge {
+        Edge::Rise => clock.waveform_ps.0,
+        Edge::Fall => clock.waveform_ps.1,
+    }
+}
+
+/// The clock edge an input port's delays count from: the clock's rising edge
+/// where set_input_delay names the clock, else 0.
+fn input_launch_ps(constraints: &Constraints, clock: Option<&Clock>, port: &str) -> Result<f64> {
+    let Some(delays) = constraints.input_delays.get(port) else { return Ok(0.0) };
+    let mut launch = None;
+    for delay in delays {
+        let Some(clock) = clock.filter(|clock| clock.name == delay.clock) else {
+            bail!("set_input_delay of {port} (SDC line {}) names clock {}, which is not created", delay.line, delay.clock);
+        };
+        if delay.clock_fall {
+            bail!(
+                "set_input_delay of {port} (SDC line {}): -clock_fall is not timed; the calculator launches on the clock's rising edge",
+                delay.line
+            );
+        }
+        launch = Some(clock_edge_ps(clock, Edge::Rise));
+    }
+    Ok(launch.unwrap_or(0.0))
+}
+
 /// Output edges that an input edge makes through an arc of this sense.
 fn output_edges(sense: TimingSense, input: Edge) -> Vec<Edge> {
     match sense {
@@ -955,9 +1310,32 @@ fn table(arc: &TimingArc, edge: Edge, delay: bool) -> Result<&Table> {
     found.as_ref().ok_or_else(|| anyhow!("the arc at line {} has no {name} table", arc.line))
 }
 
+/// What sets an endpoint's required time.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub enum CheckKind {
+    /// set_output_delay at an output port.
+    OutputDelay,
+    /// A register's setup time.
+    Setup,
+}
+
+/// One endpoint edge's check: required time is capture less margin, in ps.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Check {
+    pub capture_ps: f64,
+    pub margin_ps: f64,
+    pub kind: CheckKind,
+}
+
 /// A timed netlist with what the path report needs.
 pub struct Timed {
     pub timing: Timing,
+    required: Vec<PerEdge<Option<f64>>>,
+    checks: Vec<PerEdge<Option<Check>>>,
+    clock: Option<Clock>,
+    /// Nodes where a path starts: input ports and register clock pins.
+    starts: Vec<bool>,
+    instances: Vec<Option<String>>,
     order: Vec<usize>,
     names: Vec<String>,
     steps: Vec<PerEdge<Option<Step>>>,
@@ -1004,25 +1382,79 @@ impl Timed {
         self.steps[node].get(edge).map(|step| step.delay_ps)
     }
 
-    /// The path to the latest arrival at an output port, start first.
-    pub fn worst_path(&self) -> Option<Vec<PathPoint>> {
-        // Find the latest output edge; the first in order wins a tie
-        let mut worst: Option<(usize, Edge, f64)> = None;
+    /// Printed name of a node.
+    pub fn name(&self, node: usize) -> &str {
+        &self.names[node]
+    }
+
+    /// Index of a node by its printed name.
+    pub fn node(&self, name: &str) -> Option<usize> {
+        self.names.iter().position(|found| found == name)
+    }
+
+    /// Nodes that a name stands for as a path's start or end: a port or an
+    /// instance pin, or an instance's register clock pins (start) or checked
+    /// data pins (end).
+    pub fn resolve(&self, name: &str, start: bool) -> Vec<usize> {
+        if let Some(node) = self.node(name) {
+            return vec![node];
+        }
+        (0..self.names.len())
+            .filter(|&node| self.instances[node].as_deref() == Some(name))
+            .filter(|&node| if start { self.starts[node] } else { Edge::BOTH.iter().any(|&edge| self.checks[node].get(edge).is_some()) })
+            .collect()
+    }
+
+    /// Arrival of a node's edge, in ps.
+    pub fn arrival(&self, node: usize, edge: Edge) -> Option<f64> {
+        self.arrivals[node].get(edge).map(|timing| timing.arrival_ps)
+    }
+
+    /// Required time of a node's edge, in ps.
+    pub fn required(&self, node: usize, edge: Edge) -> Option<f64> {
+        self.required[node].get(edge)
+    }
+
+    /// The clock of the run, if the SDC creates one.
+    pub fn clock(&self) -> Option<&Clock> {
+        self.clock.as_ref()
+    }
+
+    /// True for an input port or a register clock pin.
+    pub fn is_start(&self, node: usize) -> bool {
+        self.starts[node]
+    }
+
+    /// Instance of an instance pin.
+    pub fn instance_of(&self, node: usize) -> Option<&str> {
+        self.instances[node].as_deref()
+    }
+
+    /// The endpoint edge with the least slack among `ends` (every checked
+    /// endpoint where None), the first in order of equals, with its check and slack.
+    pub fn worst_end(&self, ends: Option<&[usize]>) -> Option<(usize, Edge, Check, f64)> {
+        let mut worst: Option<(usize, Edge, Check, f64)> = None;
         for &node in &self.order {
-            if !self.outputs[node] {
+            if ends.is_some_and(|ends| !ends.contains(&node)) {
                 continue;
             }
             for edge in Edge::BOTH {
-                if let Some(timing) = self.arrivals[node].get(edge)
-                    && worst.is_none_or(|(_, _, best)| timing.arrival_ps > best)
-                {
-                    worst = Some((node, edge, timing.arrival_ps));
+                let (Some(check), Some(timing), Some(required)) =
+                    (self.checks[node].get(edge), self.arrivals[node].get(edge), self.required[node].get(edge))
+                else {
+                    continue;
+                };
+                let slack = required - timing.arrival_ps;
+                if worst.as_ref().is_none_or(|(_, _, _, least)| slack < *least) {
+                    worst = Some((node, edge, check, slack));
                 }
             }
         }
-        let (mut node, mut edge, _) = worst?;
+        worst
+    }
 
-        // Walk back along the steps
+    /// The path that set a node edge's arrival, start first.
+    pub fn path_to(&self, mut node: usize, mut edge: Edge) -> Option<Vec<PathPoint>> {
         let mut points = Vec::new();
         loop {
             let step = self.steps[node].get(edge)?;
@@ -1045,18 +1477,38 @@ impl Timed {
         points.reverse();
         Some(points)
     }
+
+    /// The path to the latest arrival at an output port, start first.
+    pub fn worst_path(&self) -> Option<Vec<PathPoint>> {
+        // Find the latest output edge; the first in order wins a tie
+        let mut worst: Option<(usize, Edge, f64)> = None;
+        for &node in &self.order {
+            if !self.outputs[node] {
+                continue;
+            }
+            for edge in Edge::BOTH {
+                if let Some(timing) = self.arrivals[node].get(edge)
+                    && worst.is_none_or(|(_, _, best)| timing.arrival_ps > best)
+                {
+                    worst = Some((node, edge, timing.arrival_ps));
+                }
+            }
+        }
+        let (node, edge, _) = worst?;
+        self.path_to(node, edge)
+    }
 }
 
 /// Times a graph under the miller model: loads and slews are iterated together
-/// until no net load moves by more than the tolerance. Returns the run and the
-/// iterations it took.
+/// until no net load moves by more than the tolerance. Returns the run, the
+/// iterations it took and the loads it settled on.
 pub fn time_miller(
     graph: &Graph,
     constraints: &Constraints,
     caps: &MillerCaps,
     thresholds: &Thresholds,
     cut: Option<&Cut>,
-) -> Result<(Timed, usize)> {
+) -> Result<(Timed, usize, Vec<PerEdge<f64>>)> {
     let mut loads = graph.net_loads(constraints, caps)?;
     let mut last_change = f64::INFINITY;
     for iteration in 1..=MAX_ITERATIONS {
@@ -1065,7 +1517,7 @@ pub fn time_miller(
         last_change = largest_change(&loads, &next);
         loads = next;
         if last_change < LOAD_TOLERANCE {
-            return Ok((graph.time_with(constraints, &loads, cut)?, iteration));
+            return Ok((graph.time_with(constraints, &loads, cut)?, iteration, loads));
         }
     }
     bail!(
@@ -1239,6 +1691,38 @@ library (handlib) {
       }
     }
   }
+  lu_table_template (check) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("4, 12");
+    index_2 ("0, 10");
+  }
+  cell (DFFH) {
+    pin (CLK) { direction : input; clock : true; capacitance : 1.0; }
+    pin (D) {
+      direction : input;
+      capacitance : 1.0;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (check) { values ("3, 5", "7, 9"); }
+        fall_constraint (check) { values ("2, 4", "6, 8"); }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (scalar) { values ("30"); }
+        cell_fall (scalar) { values ("35"); }
+        rise_transition (scalar) { values ("10"); }
+        fall_transition (scalar) { values ("10"); }
+      }
+    }
+  }
   cell (LOADS) {
     pin (R) { direction : input; capacitance : 1.0; rise_capacitance : 1.5; fall_capacitance : 0.5;
               rise_capacitance_range (1.0, 2.5); fall_capacitance_range (0.25, 0.75); }
@@ -1271,6 +1755,192 @@ library (handlib) {
         let constraints = parse_sdc(sdc, "case.sdc", &netlist)?;
         let graph = Graph::build(&netlist, &libraries)?;
         graph.time(&constraints, &LibertyLoads)
+    }
+
+    /// An input through INVH into a register, and the register through INVH
+    /// to an output: clock `clk` of 100 ps, input delay 5 ps, output delay 10 ps.
+    const REGISTERED: &str = "module reg1 (clk, a, y);\n  input clk, a;\n  output y;\n  wire n1, q;\n  INVH u1 (.A(a), .Y(n1));\n  DFFH r1 (.CLK(clk), .D(n1), .Q(q));\n  INVH u2 (.A(q), .Y(y));\nendmodule\n";
+
+    /// REGISTERED's constraints, the clock and the clocked delays set here
+    /// until the SDC reader reads them.
+    fn registered_constraints(netlist: &Netlist) -> Constraints {
+        use super::super::sdc::{Clock, ClockedDelay};
+        let sdc = "set_input_transition 20 [all_inputs]\nset_input_delay 5 [get_ports a]\nset_load 1 [all_outputs]\n";
+        let mut constraints = parse_sdc(sdc, "reg1.sdc", netlist).unwrap();
+        constraints.clocks.push(Clock { name: "core".to_string(), period_ps: 100.0, waveform_ps: (0.0, 50.0), ports: vec!["clk".to_string()], line: 1 });
+        let delay = |value: f64| ClockedDelay {
+            clock: "core".to_string(),
+            clock_fall: false,
+            max_ps: PerEdge { rise: Some(value), fall: Some(value) },
+            min_ps: PerEdge { rise: Some(value), fall: Some(value) },
+            line: 2,
+        };
+        constraints.input_delays.insert("a".to_string(), vec![delay(5.0)]);
+        constraints.output_delays.insert("y".to_string(), vec![delay(10.0)]);
+        constraints
+    }
+
+    fn time_registered(constraints: impl Fn(&mut Constraints)) -> Result<Timed> {
+        let libraries = library();
+        let netlist = parse_verilog(REGISTERED, "reg1.v")?;
+        let mut found = registered_constraints(&netlist);
+        constraints(&mut found);
+        Graph::build(&netlist, &libraries)?.time(&found, &LibertyLoads)
+    }
+
+    #[test]
+    fn register_paths_by_hand() {
+        eprintln!("timing INVH into DFFH and DFFH into INVH against a hand calculation");
+        let timed = time_registered(|_| {}).unwrap();
+        let arrival = |pin: &str, edge: Edge| edge_timing(&timed, pin, edge).arrival_ps;
+        let required = |pin: &str, edge: Edge| timed.required(timed.node(pin).unwrap(), edge).unwrap();
+
+        // u1 at 20 ps and 1 fF: rise 12, fall 10 ps, slews 8 and 6 ps
+        assert!((arrival("r1/D", Edge::Rise) - 17.0).abs() < 1e-9);
+        assert!((arrival("r1/D", Edge::Fall) - 15.0).abs() < 1e-9);
+        // Setup at clock slew 0: rise at D slew 8 is 5, fall at 6 is 3
+        assert!((required("r1/D", Edge::Rise) - 95.0).abs() < 1e-9);
+        assert!((required("r1/D", Edge::Fall) - 97.0).abs() < 1e-9);
+        // The clock pin launches at 0 with no slew; Q rises at 30 and falls at 35
+        assert_eq!(edge_timing(&timed, "r1/CLK", Edge::Rise), EdgeTiming { arrival_ps: 0.0, slew_ps: 0.0 });
+        assert!((arrival("r1/Q", Edge::Rise) - 30.0).abs() < 1e-9);
+        assert!((arrival("r1/Q", Edge::Fall) - 35.0).abs() < 1e-9);
+        // u2 at 10 ps and 1 fF: fall 8, rise 10; y is required at 100 - 10
+        assert!((arrival("y", Edge::Fall) - 38.0).abs() < 1e-9);
+        assert!((arrival("y", Edge::Rise) - 45.0).abs() < 1e-9);
+        assert!((required("y", Edge::Rise) - 90.0).abs() < 1e-9);
+        // Back through u2 and u1
+        assert!((required("r1/Q", Edge::Rise) - 82.0).abs() < 1e-9);
+        assert!((required("r1/Q", Edge::Fall) - 80.0).abs() < 1e-9);
+        assert!((required("a", Edge::Rise) - 87.0).abs() < 1e-9);
+        assert!((required("a", Edge::Fall) - 83.0).abs() < 1e-9);
+        assert_eq!(timed.required(timed.node("r1/CLK").unwrap(), Edge::Rise), None);
+
+        // The least slack: y rising, 45 ps, launched by the clock's rising edge
+        let (end, edge, check, slack) = timed.worst_end(None).unwrap();
+        assert_eq!((timed.name(end), edge, check.kind), ("y", Edge::Rise, CheckKind::OutputDelay));
+        assert!((slack - 45.0).abs() < 1e-9);
+        let path: Vec<(String, Edge)> = timed.path_to(end, edge).unwrap().into_iter().map(|point| (point.pin, point.edge)).collect();
+        assert_eq!(
+            path,
+            [
+                ("r1/CLK".to_string(), Edge::Rise),
+                ("r1/Q".to_string(), Edge::Fall),
+                ("u2/A".to_string(), Edge::Fall),
+                ("u2/Y".to_string(), Edge::Rise),
+                ("y".to_string(), Edge::Rise)
+            ]
+        );
+        // Only r1/D among the ends: its rising edge, 78 ps
+        let (end, edge, _, slack) = timed.worst_end(Some(&[timed.node("r1/D").unwrap()])).unwrap();
+        assert_eq!((timed.name(end), edge), ("r1/D", Edge::Rise));
+        assert!((slack - 78.0).abs() < 1e-9);
+    }
+
+    #[test]
+    fn path_selection_and_report() {
+        use super::super::report::checked_report;
+        use super::super::{PathSelection, checked_path};
+        let libraries = library();
+        let netlist = parse_verilog(REGISTERED, "reg1.v").unwrap();
+        let constraints = registered_constraints(&netlist);
+        let graph = Graph::build(&netlist, &libraries).unwrap();
+        let loads = graph.net_loads(&constraints, &LibertyLoads).unwrap();
+        let timed = graph.time_with(&constraints, &loads, None).unwrap();
+        let pick = |from: Option<&str>, through: Option<&str>, to: Option<&str>| {
+            let selection = PathSelection { from: from.map(str::to_string), through: through.map(str::to_string), to: to.map(str::to_string) };
+            checked_path(&graph, &constraints, &loads, &timed, &selection)
+        };
+        let pins = |path: &super::super::report::CheckedPath| path.points.iter().map(|point| point.pin.clone()).collect::<Vec<_>>();
+
+        eprintln!("the least slack, then from a, through u1/Y, to r1 and to y");
+        let worst = pick(None, None, None).unwrap().unwrap();
+        assert_eq!(pins(&worst), ["r1/CLK", "r1/Q", "u2/A", "u2/Y", "y"]);
+        let from_a = pick(Some("a"), None, None).unwrap().unwrap();
+        assert_eq!(pins(&from_a), ["a", "u1/A", "u1/Y", "r1/D"]);
+        assert!((from_a.slack_ps - 78.0).abs() < 1e-9);
+        let through = pick(None, Some("u1/Y"), None).unwrap().unwrap();
+        assert_eq!(pins(&through), pins(&from_a));
+        assert!((through.slack_ps - 78.0).abs() < 1e-9);
+        let to_register = pick(None, None, Some("r1")).unwrap().unwrap();
+        assert_eq!(pins(&to_register), pins(&from_a));
+        assert!(pick(Some("a"), None, Some("y")).unwrap().is_none());
+        let error = pick(Some("nokit_pin"), None, None).unwrap_err().to_string();
+        assert!(error.contains("--from nokit_pin names no port, pin or register"), "{error}");
+
+        // The report's figures, in OpenSTA's layout
+        let report = checked_report(&timed, &from_a);
+        eprintln!("{report}");
+        for line in [
+            "Startpoint: a (input port clocked by core)",
+            "Endpoint: r1\n          (rising edge-triggered flip-flop clocked by core)",
+            "                       5.0000    5.0000 v input external delay",
+            "   1.0000    8.0000   12.0000   17.0000 ^ u1/Y (INVH)",
+            "                               100.0000 ^ r1/CLK (DFFH)",
+            "                      -5.0000   95.0000   library setup time",
+            "                                78.0000   slack (MET)",
+            "Min and hold analysis are not timed.",
+        ] {
+            assert!(report.contains(line), "{line}\n{report}");
+        }
+        let report = checked_report(&timed, &worst);
+        assert!(report.contains("Startpoint: r1\n            (rising edge-triggered flip-flop clocked by core)"), "{report}");
+        assert!(report.contains("                     -10.0000   90.0000   output external delay"), "{report}");
+    }
+
+    #[test]
+    fn least_slack_in_both_orders() {
+        // Make D's fall the least slack, then its rise, by the setup tables' order
+        let timed = time_registered(|constraints| {
+            constraints.output_delays.clear();
+        })
+        .unwrap();
+        let (end, edge, _, slack) = timed.worst_end(None).unwrap();
+        assert_eq!((timed.name(end), edge), ("r1/D", Edge::Rise));
+        assert!((slack - 78.0).abs() < 1e-9);
+        let timed = time_registered(|constraints| {
+            constraints.output_delays.clear();
+            constraints.input_delay.insert("a".to_string(), PerEdge { rise: 9.0, fall: 5.0 });
+        })
+        .unwrap();
+        // a rising at 9 makes n1 fall at 19: slack 97 - 19 = 78 against 95 - 17 = 78; the first in order stays
+        let (_, edge, _, _) = timed.worst_end(None).unwrap();
+        assert_eq!(edge, Edge::Rise);
+        let timed = time_registered(|constraints| {
+            constraints.output_delays.clear();
+            constraints.input_delay.insert("a".to_string(), PerEdge { rise: 9.5, fall: 5.0 });
+        })
+        .unwrap();
+        let (_, edge, _, slack) = timed.worst_end(None).unwrap();
+        assert_eq!(edge, Edge::Fall);
+        assert!((slack - 77.5).abs() < 1e-9);
+    }
+
+    #[test]
+    fn clocks_the_calculator_cannot_time_are_refused() {
+        use super::super::sdc::Clock;
+        let error = time_registered(|constraints| {
+            let second = Clock { name: "other".to_string(), period_ps: 50.0, waveform_ps: (0.0, 25.0), ports: Vec::new(), line: 7 };
+            constraints.clocks.push(second);
+        })
+        .err()
+        .unwrap()
+        .to_string();
+        assert!(error.contains("clock other (SDC line 7): the calculator times one clock"), "{error}");
+        let error = time_registered(|constraints| {
+            constraints.output_delays.get_mut("y").unwrap()[0].clock_fall = true;
+        })
+        .err()
+        .unwrap()
+        .to_string();
+        assert!(error.contains("set_output_delay of y (SDC line 2): -clock_fall is not timed"), "{error}");
+        let error = time_registered(|constraints| {
+            constraints.input_delays.get_mut("a").unwrap()[0].clock = "nokit_clock".to_string();
+        })
+        .err()
+        .unwrap()
+        .to_string();
+        assert!(error.contains("names clock nokit_clock, which is not created"), "{error}");
     }
 
     const TWO_STAGES: &str = "module two (a, y);\n  input a;\n  output y;\n  wire n1;\n  INVH u1 (.A(a), .Y(n1));\n  INVH u2 (.A(n1), .Y(y));\nendmodule\n";
@@ -1415,7 +2085,7 @@ library (handlib) {
         let graph = Graph::build(&netlist, &libraries).unwrap();
 
         eprintln!("iterating the miller load of INVH driving FAST");
-        let (timed, iterations) = time_miller(&graph, &constraints, &caps, &thresholds, None).unwrap();
+        let (timed, iterations, _) = time_miller(&graph, &constraints, &caps, &thresholds, None).unwrap();
         let load = timed.timing.pin("u1/Y").unwrap().load_ff.unwrap();
         eprintln!("u1/Y load rise {:.6} fF, fall {:.6} fF after {iterations} iterations", load.rise, load.fall);
         // Rising n1 (slew S, 10-90): it ends S / 2 after its 50 % point. FAST's output
