@@ -987,9 +987,20 @@ mod tests {
         assert_eq!(fall.axes[0].0, Variable::TotalOutputNetCapacitance);
         assert_eq!(arc.fall_transition.as_ref().unwrap().axes, []);
 
-        // Leave out the setup group, keep the clock arc
+        // Read the setup group as a check, the clock arc as an arc
         let dff = library.cell("DFF").unwrap();
         assert!(dff.pin("D").unwrap().arcs.is_empty());
+        let checks = &dff.pin("D").unwrap().checks;
+        assert_eq!(checks.len(), 1);
+        assert_eq!((checks[0].related_pin.as_str(), checks[0].clock_edge()), ("CLK", crate::edge::Edge::Rise));
+        assert!(checks[0].fall_constraint.is_none());
+        // Off the grid in both axes and in the last interval: rows 1, 2 at
+        // data slew 5 and 3, 4 at 10; data 7.5 and clock 12 extrapolate to 2 + 1.4 = 3.4
+        let setup = checks[0].rise_constraint.as_ref().unwrap();
+        assert_close(setup.lookup_check(7.5, 7.5), 2.5);
+        assert_close(setup.lookup_check(7.5, 12.0), 3.4);
+        assert_close(setup.lookup_check(10.0, 5.0), 3.0);
+        assert!(!dff.pin("D").unwrap().clock);
         let q = &dff.pin("Q").unwrap().arcs;
         assert_eq!(q.len(), 1);
         assert_eq!(q[0].timing_type, "rising_edge");
@@ -998,6 +1009,28 @@ mod tests {
 
         assert!(library.cell("NOR2").is_err());
         assert!(nand.pin("C").is_err());
+    }
+
+    #[test]
+    fn check_tables_and_clock_pins_are_held_to_their_kind() {
+        // A clock flag, a delay table over a check's variables, and the reverse
+        let dff = SAMPLE.replace("    pin (CLK) {\n      direction : input;", "    pin (CLK) {\n      direction : input;\n      clock : true;");
+        let tree = crate::liberty::parser::parse(&dff, "clock.lib").unwrap();
+        let library = TimingLibrary::from_tree(&tree, "clock.lib").unwrap();
+        assert!(library.cell("DFF").unwrap().pin("CLK").unwrap().clock);
+        let garbled = SAMPLE.replace("    pin (CLK) {\n      direction : input;", "    pin (CLK) {\n      direction : input;\n      clock : maybe;");
+        let tree = crate::liberty::parser::parse(&garbled, "clock.lib").unwrap();
+        let error = TimingLibrary::from_tree(&tree, "clock.lib").unwrap_err().to_string();
+        assert!(error.contains("clock is maybe, not true or false"), "{error}");
+        let swapped = SAMPLE.replace("rise_constraint (constraint_template)", "rise_constraint (slew_by_load)");
+        let tree = crate::liberty::parser::parse(&swapped, "swap.lib").unwrap();
+        let error = TimingLibrary::from_tree(&tree, "swap.lib").unwrap_err().to_string();
+        assert!(error.contains("rise_constraint runs over input_net_transition, not a check's pin transitions"), "{error}");
+        let swapped = SAMPLE.replace("        cell_rise (slew_by_load) {\n          index_1 (\"10\");", "        cell_rise (constraint_template) {\n          index_1 (\"10\");");
+        assert_ne!(swapped, SAMPLE);
+        let tree = crate::liberty::parser::parse(&swapped, "swap.lib").unwrap();
+        let error = TimingLibrary::from_tree(&tree, "swap.lib").unwrap_err().to_string();
+        assert!(error.contains("cell_rise runs over constrained_pin_transition, a check's variable"), "{error}");
     }
 
     #[test]
