@@ -67,6 +67,31 @@ Under `miller` the receiver's output timing comes from its own arc at the driver
 
 Under `liberty`, what a library writes as the upper end of a range is what OpenSTA's setup timing uses; the edge values alone move nothing while a range is there.
 
+### Registers, required times and slack
+
+Where the SDC creates a clock, `ucslew sta` times setup the way OpenSTA 3.1.0 does with ideal clocks, and reports the path with the least slack instead of the latest arrival:
+
+| part | rule |
+|---|---|
+| clock | one ideal clock from `create_clock`: its ports arrive at the waveform's edges with no slew, and every register clock pin (`clock : true`) it reaches gets the clock edge itself, with no network delay and a slew of 0 |
+| launch | a register output from its `rising_edge` or `falling_edge` arc, at the clock pin's edge and slew and the output's load; an input port at the clock's rising edge plus its `set_input_delay` |
+| register data pins | a path ends there; the arcs from data to output are not followed |
+| capture | the clock's next rising edge, one period after launch |
+| required time | at an output port, capture less the largest `set_output_delay -max`; at a register data pin, capture less the largest `setup_rising` table value at the data pin's slew and the clock pin's slew; taken back to every pin as the least, over the arcs that carry an arrival, of the next pin's required time less the arc's delay |
+| slack | required time less arrival, per edge |
+
+The path report has OpenSTA's `report_checks -path_delay max -fields {slew cap input_pins}` layout: the launching clock edge, the input's external delay or the register's clock pin, every pin with its load, slew, delay and arrival, then the capturing edge, the external delay or library setup time, the required time and the slack. You pick another path with:
+
+| option | names |
+|---|---|
+| `--from` | an input port, a register (its clock pins) or a register's clock pin: only these launch |
+| `--through` | a pin the path must pass: the paths to it are timed first, then only it launches, at its arrival |
+| `--to` | an output port, a register (its checked data pins) or a data pin |
+
+Of the paths left, the report shows the one with the least slack; where none is left it prints `No paths found.` A name that stands for no port, pin or register is an error.
+
+What the calculator leaves out, and the report says so in its last line: min analysis and hold checks. A second clock, a `-clock_fall` delay, a `falling_edge` register with `setup_falling` checks, and a register arc of another type (`preset`, `clear`) are errors that name the SDC line or the cell, not silent approximations.
+
 ### Rings
 
 `ucslew ring` takes a netlist with one combinational loop, such as tests/cases/ring_closed/ring.v. It opens the loop at the loop input of the first stage in netlist order, counts the stages that invert under the constants and refuses an even count, which latches. It then carries the last stage's output slews back to the opening, lap after lap, until no slew moves by more than 0.001 ps (at most 100 laps, else it fails). The period is the sum over the stages of the rise and the fall delay, and the report lists each stage with both delays and output slews.
