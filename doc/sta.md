@@ -13,12 +13,32 @@ ucslew ring NETLIST.v --lib FILE... --sdc FILE [--load-model ...] [--caps REPORT
 |---|---|
 | `NETLIST.v` | one module: `input`, `output`, `wire` (scalar and bus), instances with named connections, `assign` of a net, a bit or `1'b0`/`1'b1`; what Yosys's `write_verilog -noattr -noexpr` writes |
 | `--lib` | Liberty files with the cells' tables, plain or gzip: the kit's, or ucslew's written libraries; a cell may be in one of them only, and a cell without a timing group from an input its output's function names is refused, naming the file and the cell |
-| `--sdc` | `set_input_transition [-rise] [-fall]`, `set_input_delay`, `set_load`, with `[all_inputs]`, `[all_outputs]`, `[get_ports {...}]` or a port name; values in the library's units (ps and fF for ASAP7) |
+| `--sdc` | OpenSTA-style SDC, read as Tcl (below); values in the library's units (ps and fF for ASAP7) |
 | `--load-model` | where a receiving pin's capacitance comes from (below); `liberty` by default |
 | `--caps` | ucslew's pins report of the same flavour and corner (`build/reports/pins_<flavour>_<corner>.csv`), for `gate`, `switch` and `miller` |
 | `--path-only` | print only the latest path, not the pin table |
 
-Give the same SDC file to OpenSTA. An input port whose transition the SDC does not set has a 0 ps slew on that edge, as OpenSTA then assumes; `ucslew sta` and `ucslew ring` print a note on stderr that names those ports. Anything outside the subset, such as an unknown command, a `-clock` option or a port that the netlist lacks, is an error with the file and line. So is a cell that no library holds, a pin that the cell lacks, an unconnected input, a net with two drivers and a garbled Liberty table. A combinational loop is an error that names the pins around it.
+Give the same SDC file to OpenSTA. An input port whose transition the SDC does not set, and that has no driving cell, has a 0 ps slew on that edge, as OpenSTA then assumes; `ucslew sta` and `ucslew ring` print a note on stderr that names those ports. Anything outside the subset, such as an unknown command, an option ucslew does not take or a port that the netlist lacks, is an error with the file and line. So is a cell that no library holds, a pin that the cell lacks, an unconnected input, a net with two drivers and a garbled Liberty table. A combinational loop is an error that names the pins around it.
+
+## How SDC is read
+
+OpenSTA's SDC is Tcl, so ucslew has Tcl evaluate it. The system's `tclsh` (Tcl 8.6; `$UCSLEW_TCLSH` names another) runs under the hang guard with a prelude, src/sta/sdc.tcl, that reads the file as OpenSTA 3.1.0's `read_sdc` does: line by line, each complete command at global level, stopping at the first error. The prelude defines each command of the table below as a procedure that records its evaluated arguments and the line of the call, and the object commands as lists of the netlist's ports and pins and of the clocks created so far; src/sta/sdc.rs gives the records OpenSTA's meaning. Variables, `expr`, `foreach`, `if` and procedures work as in OpenSTA. Any other command is an error that names it and its line, and so is a Tcl error, at the line of the command it broke.
+
+A separate shell is used rather than a Tcl crate or libtcl linked in: it needs no C library or binding at build time, its records are plain text, and the hang guard can end an SDC that waits for ever.
+
+| command | what ucslew takes |
+|---|---|
+| `current_design NAME` | the netlist's module; another name is an error (OpenSTA ignores it) |
+| `set_units [-time T] [-capacitance C]` | units that match the library's, ps and fF (`ps`, `1ps`, `1000fs`, `fF`, `1ff`) |
+| `create_clock -period P [-name N] [-waveform {R F}] [PORTS]` | an ideal clock on input ports, or a virtual one without ports; named after its first port without `-name`; waveform `{0 P/2}` by default; one clock a name and a port |
+| `set_input_delay D [-clock C [-clock_fall]] [-add_delay] [-rise] [-fall] [-max \| -min] PORTS` | per port, clock edge, data edge and max or min; without `-add_delay` a delay replaces the port's delays to other clock edges, with it the greater max and the lesser min stay |
+| `set_output_delay D -clock C ...` | the same options, on output ports, always with a clock |
+| `set_input_transition T [-rise] [-fall] [-max \| -min] PORTS` | the slew at an input port |
+| `set_driving_cell -lib_cell CELL [-pin PIN] [-from_pin PIN] [-input_transition_rise T] [-input_transition_fall T] PORTS` | the cell that drives an input port, transitions 0 ps unless given |
+| `set_load [-pin_load] L PORTS` | the load on an output port |
+| `set_case_analysis 0\|1\|zero\|one PORTS_OR_PINS` | a constant on a port or an instance pin |
+
+Objects are `[get_ports PATTERNS]`, `[get_pins INSTANCE/PIN]`, `[get_clocks PATTERNS]`, `[all_inputs [-no_clocks]]`, `[all_outputs]`, or names and patterns where OpenSTA takes them; `*` and `?` are the wildcards, `b[3:0]` takes bits of a bus, and a pattern that matches nothing is an error (OpenSTA warns). A clock's source port is not in `all_inputs -no_clocks`. An input port's delay for the calculator is the greatest max and the least min over its delays, clocked or not, as the SDC gives them. The SDC's own `puts` output goes to stderr.
 
 ## Output
 
