@@ -8,6 +8,7 @@ pub mod sdc;
 pub mod timer;
 pub mod verilog;
 
+use std::collections::BTreeMap;
 use std::path::PathBuf;
 
 use anyhow::{Result, bail};
@@ -15,13 +16,14 @@ use anyhow::{Result, bail};
 use crate::edge::{Edge, PerEdge};
 use crate::kit::thresholds::Thresholds;
 use crate::liberty::header::Header;
+use crate::liberty::library::Library;
 use crate::liberty::timing::TimingLibrary;
 use loads::{LibertyLoads, Loads, ReportLoads};
 use miller::MillerCaps;
 pub use ring::RingTiming;
 use sdc::{Constraints, read_sdc};
 use timer::{Cut, Graph, Timed, time_miller};
-use verilog::{Netlist, read_verilog};
+use verilog::{Netlist, liberty_pin_orders, read_verilog_with};
 
 /// Where a receiving pin's capacitance comes from.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -145,8 +147,17 @@ fn read_design(design: &Design) -> Result<ReadDesign> {
     if design.libraries.is_empty() {
         bail!("no Liberty file given");
     }
-    let netlist = read_verilog(&design.netlist)?;
-    let libraries = design.libraries.iter().map(|path| TimingLibrary::read(path)).collect::<Result<Vec<_>>>()?;
+    // Read the libraries, keeping each cell's pin order for positional connections
+    let mut pin_orders = BTreeMap::new();
+    let mut libraries = Vec::new();
+    for path in &design.libraries {
+        let library = Library::read(path)?;
+        for (cell, order) in liberty_pin_orders(&library) {
+            pin_orders.entry(cell).or_insert(order);
+        }
+        libraries.push(TimingLibrary::from_library(&library)?);
+    }
+    let netlist = read_verilog_with(&design.netlist, None, &|cell| pin_orders.get(cell).cloned())?;
     let constraints = read_sdc(&design.sdc, &netlist)?;
     let receivers = match (design.load_model, &design.caps) {
         (LoadModel::Liberty, None) => Receivers::Fixed(Box::new(LibertyLoads)),

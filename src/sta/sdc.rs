@@ -16,7 +16,7 @@ use std::path::Path;
 
 use anyhow::{Context, Result, bail};
 
-use super::verilog::{Netlist, Port};
+use super::verilog::{Netlist, Port, opensta_name};
 use crate::edge::{Edge, PerEdge};
 use crate::liberty::library::parse_number;
 
@@ -639,10 +639,11 @@ fn matching_ports<'a>(netlist: &'a Netlist, pattern: &str) -> std::result::Resul
         .collect())
 }
 
-/// A name as OpenSTA 3.1.0 keeps it: a '/' in an escaped Verilog name is held
-/// as '\/', so `*` reaches it but `?` and the literal name do not.
+/// A name as OpenSTA 3.1.0 keeps it: an escaped Verilog name without its
+/// backslash and closing space, and a '/' in it held as '\/', so `*` reaches
+/// it but `?` and the literal name do not.
 fn escaped(name: &str) -> String {
-    name.replace('/', "\\/")
+    opensta_name(name).replace('/', "\\/")
 }
 
 /// Matches a name against a pattern in which `*` stands for any text and `?`
@@ -749,7 +750,7 @@ mod tests {
         assert_eq!(inputs, ["a", "a2", "b[0]", "b[1]", "b[2]", "b[3]", "d"]);
         assert_eq!(constraints.input_delay.len(), 7);
         let loads: Vec<(&str, f64)> = constraints.load.iter().map(|(name, load)| (name.as_str(), *load)).collect();
-        assert_eq!(loads, [("d", 2.88), ("out/inv", 2.88), ("y", 4.0), ("z[0]", 1.5), ("z[1]", 1.5)]);
+        assert_eq!(loads, [("\\out/inv ", 2.88), ("d", 2.88), ("y", 4.0), ("z[0]", 1.5), ("z[1]", 1.5)]);
     }
 
     #[test]
@@ -769,7 +770,7 @@ mod tests {
         assert_eq!(names("b[9]"), Vec::<String>::new());
         assert!(names("q").is_empty());
         // OpenSTA holds '/' escaped: only '*' reaches it
-        assert_eq!(names("out*"), ["out/inv"]);
+        assert_eq!(names("out*"), ["\\out/inv "]);
         assert!(names("out/inv").is_empty());
         assert!(names("out?inv").is_empty());
     }

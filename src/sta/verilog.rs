@@ -1,13 +1,27 @@
 // Structural Verilog reader
 //
-// Reads one flat module of cell instances, as Yosys's `write_verilog -noattr
-// -noexpr` writes it or as written by hand, and bit-blasts every bus: bit 3 of
-// bus `a` is the net `a[3]`.
+// Reads structural Verilog of cell instances, as Yosys writes it or as written
+// by hand: one module, or several that the top instantiates, flattened into
+// one netlist. Every bus is bit-blasted, and every name is printed the way
+// Verilog writes it, so that no two nets share a name:
+//
+// | what                          | printed name          |
+// |-------------------------------|-----------------------|
+// | bit 3 of bus `a`              | `a[3]`                |
+// | the escaped scalar `\a[3] `   | `\a[3] `              |
+// | bit 0 of escaped bus `\b/c `  | `\b/c [0]`            |
+// | `\abc `, the same as `abc`    | `abc`                 |
+// | instance `g1` in instance `u1`| `u1/g1`               |
+// | a pin of a flattened instance | `u1/\g[2] /A`         |
+//
+// `opensta_name` gives OpenSTA 3.1.0's name of a printed name.
 
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 use std::path::Path;
 
-use anyhow::{Context, Result, bail};
+use anyhow::{Context, Result, anyhow, bail};
+
+use crate::liberty::library::Library;
 
 /// Direction of a module port.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -40,11 +54,12 @@ impl PortDirection {
 /// Where a port bit sits in its bus.
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub struct BusBit {
+    /// The bus's printed name.
     pub bus: String,
     pub index: i64,
 }
 
-/// One port bit.
+/// One port bit of the top module.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Port {
     pub name: String,
@@ -62,16 +77,18 @@ pub enum Connection {
     Open,
 }
 
-/// One cell instance with its named connections in file order.
+/// One cell instance with its connections by pin name, in file order.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Instance {
+    /// The printed path from the top, such as `u1/g3`.
     pub name: String,
     pub cell: String,
     pub connections: Vec<(String, Connection)>,
     pub line: usize,
 }
 
-/// One bit of an `assign`.
+/// One bit of an `assign`, or the join of a submodule's port to the net that
+/// its instance connects.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Assign {
     pub target: String,
@@ -79,15 +96,18 @@ pub struct Assign {
     pub line: usize,
 }
 
-/// A bit-blasted structural module.
+/// A bit-blasted structural netlist, flattened below its top module.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Netlist {
+    /// The top module.
     pub module: String,
     pub origin: String,
-    /// Port bits in declaration order, a bus from its left index to its right.
+    /// Port bits of the top in declaration order, a bus from its left index to its right.
     pub ports: Vec<Port>,
-    /// Declared nets that are not ports, bit by bit.
+    /// Declared nets that are not top ports, bit by bit: the top's wires, then
+    /// each submodule instance's ports and wires under its path.
     pub wires: Vec<String>,
+    /// Cell instances; a submodule instance gives way to the cells it holds.
     pub instances: Vec<Instance>,
     pub assigns: Vec<Assign>,
 }
@@ -98,18 +118,121 @@ impl Netlist {
     }
 }
 
-/// Reads a netlist file.
-pub fn read_verilog(path: &Path) -> Result<Netlist> {
-    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read Verilog file {}", path.display()))?;
-    parse_verilog(&text, &path.display().to_string())
+/// One pin of a cell in the order that positional connections take them.
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct CellPin {
+    pub name: String,
+    /// A power or ground pin (Liberty `pg_pin`); its connection is left out of
+    /// the netlist, as OpenSTA does not time it.
+    pub power: bool,
 }
 
-/// Parses netlist text; `origin` names the file in messages.
+/// Gives a cell's pins in positional order, or `None` where the order is not known.
+pub type PinOrder<'a> = &'a dyn Fn(&str) -> Option<Vec<CellPin>>;
+
+/// The pins of each cell of a Liberty file in the order that OpenSTA 3.1.0
+/// takes positional connections: `pin` and `pg_pin` groups as the file gives
+/// them. A cell with a bus or bundle, which a positional connection takes
+/// whole, is left out.
+pub fn liberty_pin_orders(library: &Library) -> BTreeMap<String, Vec<CellPin>> {
+    let mut orders = BTreeMap::new();
+    'cells: for cell in library.tree.groups_of("cell") {
+        let [name] = cell.arguments.as_slice() else { continue };
+        let mut pins = Vec::new();
+        for group in &cell.groups {
+            let power = match group.kind.as_str() {
+                "pin" => false,
+                "pg_pin" => true,
+                "bus" | "bundle" => continue 'cells,
+                _ => continue,
+            };
+            pins.extend(group.arguments.iter().map(|pin| CellPin { name: pin.clone(), power }));
+        }
+        orders.insert(name.clone(), pins);
+    }
+    orders
+}
+
+/// Reads a netlist file with its top found and no pin order for positional connections.
+pub fn read_verilog(path: &Path) -> Result<Netlist> {
+    read_verilog_with(path, None, &|_| None)
+}
+
+/// Reads a netlist file: `top` names the top module (else it is the one module
+/// that no other instantiates), and `pin_order` gives the pins of a cell that
+/// an instance connects by position.
+pub fn read_verilog_with(path: &Path, top: Option<&str>, pin_order: PinOrder) -> Result<Netlist> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read Verilog file {}", path.display()))?;
+    parse_verilog_with(&text, &path.display().to_string(), top, pin_order)
+}
+
+/// Parses netlist text with its top found; `origin` names the file in messages.
 pub fn parse_verilog(text: &str, origin: &str) -> Result<Netlist> {
+    parse_verilog_with(text, origin, None, &|_| None)
+}
+
+/// Parses netlist text as `read_verilog_with` reads a file.
+pub fn parse_verilog_with(text: &str, origin: &str, top: Option<&str>, pin_order: PinOrder) -> Result<Netlist> {
     let tokens = tokenize(text, origin)?;
     let mut parser = Parser { tokens, position: 0, origin, end_line: text.lines().count().max(1) };
-    let module = parser.module()?;
-    module.resolve(origin)
+    let modules = parser.modules()?;
+
+    // Resolve every module, refusing a name given twice
+    let mut resolved: Vec<Resolved> = Vec::new();
+    for module in modules {
+        if let Some(first) = resolved.iter().find(|other| other.name == module.name) {
+            bail!("{origin}:{}: module {} is defined twice (first at line {})", module.line, module.name, first.line);
+        }
+        resolved.push(module.resolve(origin)?);
+    }
+
+    // Flatten below the top
+    let top = find_top(&resolved, top, origin)?;
+    let mut flattener = Flattener {
+        origin,
+        modules: resolved.iter().map(|module| (module.name.as_str(), module)).collect(),
+        pin_order,
+        path: vec![top.name.as_str()],
+        wires: Vec::new(),
+        instances: Vec::new(),
+        assigns: Vec::new(),
+    };
+    flattener.place(top, "")?;
+    Ok(Netlist {
+        module: top.name.clone(),
+        origin: origin.to_string(),
+        ports: top.ports.clone(),
+        wires: flattener.wires,
+        instances: flattener.instances,
+        assigns: flattener.assigns,
+    })
+}
+
+/// OpenSTA 3.1.0's full name of a printed port, net, instance or pin name:
+/// each escaped part loses its backslash and closing space and has a
+/// backslash in it doubled. Bus bits and escaped names can then meet: `a[0]`
+/// and `\a[0] ` are both `a[0]` to OpenSTA.
+pub fn opensta_name(name: &str) -> String {
+    let mut full = String::with_capacity(name.len());
+    let mut escaped = false;
+    for character in name.chars() {
+        match (escaped, character) {
+            (false, '\\') => escaped = true,
+            (true, ' ') => escaped = false,
+            (true, '\\') => full.push_str("\\\\"),
+            (_, other) => full.push(other),
+        }
+    }
+    full
+}
+
+/// The printed name of an identifier: bare where Verilog allows it bare,
+/// else escaped with a backslash and a closing space.
+fn printed(identifier: &str) -> String {
+    let mut characters = identifier.chars();
+    let simple = characters.next().is_some_and(|first| first.is_ascii_alphabetic() || first == '_')
+        && characters.all(|next| next.is_ascii_alphanumeric() || next == '_' || next == '$');
+    if simple && !is_keyword(identifier) { identifier.to_string() } else { format!("\\{identifier} ") }
 }
 
 // Lexer
@@ -179,6 +302,21 @@ fn tokenize(text: &str, origin: &str) -> Result<Vec<Token>> {
                         break;
                     }
                     (Some('\n'), _) => line += 1,
+                    // Step over a string in an attribute, which may hold '*)'
+                    (Some('"'), _) if last == ')' => {
+                        at += 1;
+                        while let Some(next) = peek(at).filter(|next| *next != '"') {
+                            match next {
+                                '\n' => line += 1,
+                                '\\' => at += 1,
+                                _ => {}
+                            }
+                            at += 1;
+                        }
+                        if peek(at).is_none() {
+                            bail!("{origin}:{start}: {what} is never closed");
+                        }
+                    }
                     _ => {}
                 }
                 at += 1;
@@ -270,8 +408,14 @@ struct RawInstance {
     cell: String,
     name: String,
     line: usize,
+    connections: RawConnections,
+}
+
+/// An instance's connections as written.
+enum RawConnections {
     /// Pin, what it connects (`None` when open) and the line of the pin.
-    connections: Vec<(String, Option<Term>, usize)>,
+    Named(Vec<(String, Option<Term>, usize)>),
+    Positional(Vec<Term>),
 }
 
 struct RawAssign {
@@ -282,6 +426,7 @@ struct RawAssign {
 
 struct Module {
     name: String,
+    line: usize,
     /// Port names of a non-ANSI header, with their lines.
     header: Option<Vec<(String, usize)>>,
     directions: Vec<(Declaration, PortDirection)>,
@@ -386,14 +531,24 @@ impl Parser<'_> {
         }
     }
 
-    fn module(&mut self) -> Result<Module> {
-        // Open the module
+    /// Every module of the file.
+    fn modules(&mut self) -> Result<Vec<Module>> {
         if self.peek().is_none() {
             return self.fail(self.end_line, "no module in the file");
         }
-        if !self.is_word("module") {
-            return self.unsupported("before the module");
+        let mut modules = Vec::new();
+        while self.peek().is_some() {
+            if !self.is_word("module") {
+                return self.unsupported(if modules.is_empty() { "before the module" } else { "after endmodule" });
+            }
+            modules.push(self.module()?);
         }
+        Ok(modules)
+    }
+
+    fn module(&mut self) -> Result<Module> {
+        // Open the module
+        let line = self.line();
         self.position += 1;
         let (name, _) = self.identifier("a module name")?;
         if self.is_symbol('#') {
@@ -401,6 +556,7 @@ impl Parser<'_> {
         }
         let mut module = Module {
             name,
+            line,
             header: None,
             directions: Vec::new(),
             wires: Vec::new(),
@@ -451,14 +607,7 @@ impl Parser<'_> {
             }
         }
 
-        // Refuse anything after endmodule
-        match self.peek_kind() {
-            None => Ok(module),
-            Some(Kind::Word(word)) if word == "module" => {
-                self.fail(self.line(), "a second module; the reader takes one module a file")
-            }
-            Some(_) => self.unsupported("after endmodule"),
-        }
+        Ok(module)
     }
 
     fn unsupported<T>(&self, place: &str) -> Result<T> {
@@ -596,7 +745,7 @@ impl Parser<'_> {
         }
     }
 
-    /// `CELL NAME ( .PIN(net), ... );`
+    /// `CELL NAME ( .PIN(net), ... );` or `CELL NAME ( net, ... );`
     fn instance(&mut self) -> Result<RawInstance> {
         let (cell, line) = self.identifier("a cell name")?;
         if self.is_symbol('#') {
@@ -604,63 +753,101 @@ impl Parser<'_> {
         }
         let (name, _) = self.identifier(&format!("an instance name after cell {cell}"))?;
         if self.is_symbol('[') {
-            return self.fail(self.line(), format!("instance array {name} is not supported"));
+            return self.fail(self.line(), format!("instance array {} is not supported", printed(&name)));
         }
-        self.symbol('(', &format!("after instance name {name}"))?;
-        let mut connections = Vec::new();
-        if self.is_symbol(')') {
+        self.symbol('(', &format!("after instance name {}", printed(&name)))?;
+        let connections = if self.is_symbol(')') {
             self.position += 1;
+            RawConnections::Named(Vec::new())
+        } else if self.is_symbol('.') {
+            RawConnections::Named(self.named_connections(&name)?)
         } else {
-            loop {
-                // Read one named connection
-                if !self.is_symbol('.') {
-                    return self.fail(
-                        self.line(),
-                        format!(
-                            "positional connection in instance {name}; only named connections .PIN(net) are supported"
-                        ),
-                    );
-                }
-                self.position += 1;
-                let (pin, pin_line) = self.identifier("a pin name")?;
-                self.symbol('(', &format!("after pin {pin}"))?;
-                let term = if self.is_symbol(')') { None } else { Some(self.term(&format!("on pin {pin}"))?) };
-                let token = self.next("')'")?;
-                if token.kind != Kind::Symbol(')') {
-                    return self.fail(
-                        token.line,
-                        format!("expression on pin {pin} of {name} is not supported (only a net, a bit select or a constant)"),
-                    );
-                }
-                let token = self.next("',' or ')'")?;
-                match token.kind {
-                    Kind::Symbol(',') => connections.push((pin, term, pin_line)),
-                    Kind::Symbol(')') => {
-                        connections.push((pin, term, pin_line));
-                        break;
-                    }
-                    other => {
-                        return self.fail(
-                            token.line,
-                            format!("expected ',' or ')' after pin {pin}, found {}", describe(&other)),
-                        );
-                    }
-                }
-            }
-        }
+            RawConnections::Positional(self.positional_connections(&name)?)
+        };
         let token = self.next("';'")?;
         match token.kind {
             Kind::Symbol(';') => Ok(RawInstance { cell, name, line, connections }),
             Kind::Symbol(',') => self.fail(token.line, "several instances in one statement are not supported"),
-            other => self.fail(token.line, format!("expected ';' after instance {name}, found {}", describe(&other))),
+            other => self.fail(
+                token.line,
+                format!("expected ';' after instance {}, found {}", printed(&name), describe(&other)),
+            ),
+        }
+    }
+
+    /// `.PIN(net), ... )` up to and including the closing parenthesis.
+    fn named_connections(&mut self, name: &str) -> Result<Vec<(String, Option<Term>, usize)>> {
+        let name = printed(name);
+        let mut connections = Vec::new();
+        loop {
+            if !self.is_symbol('.') {
+                return self.fail(self.line(), format!("positional connection after named ones in instance {name}"));
+            }
+            self.position += 1;
+            let (pin, pin_line) = self.identifier("a pin name")?;
+            self.symbol('(', &format!("after pin {pin}"))?;
+            let term = if self.is_symbol(')') { None } else { Some(self.term(&format!("on pin {pin}"))?) };
+            let token = self.next("')'")?;
+            if token.kind != Kind::Symbol(')') {
+                return self.fail(
+                    token.line,
+                    format!(
+                        "expression on pin {pin} of {name} is not supported (only a net, a bit select or a constant)"
+                    ),
+                );
+            }
+            connections.push((pin.clone(), term, pin_line));
+            let token = self.next("',' or ')'")?;
+            match token.kind {
+                Kind::Symbol(',') => continue,
+                Kind::Symbol(')') => return Ok(connections),
+                other => {
+                    return self
+                        .fail(token.line, format!("expected ',' or ')' after pin {pin}, found {}", describe(&other)));
+                }
+            }
+        }
+    }
+
+    /// `net, ... )` up to and including the closing parenthesis.
+    fn positional_connections(&mut self, name: &str) -> Result<Vec<Term>> {
+        let name = printed(name);
+        let mut connections = Vec::new();
+        loop {
+            if self.is_symbol('.') {
+                return self.fail(self.line(), format!("named connection after positional ones in instance {name}"));
+            }
+            if self.is_symbol(',') || self.is_symbol(')') {
+                return self.fail(
+                    self.line(),
+                    format!("empty positional connection in instance {name}; leave a pin open by name"),
+                );
+            }
+            let position = connections.len() + 1;
+            connections.push(self.term(&format!("in positional connection {position} of {name}"))?);
+            let token = self.next("',' or ')'")?;
+            match token.kind {
+                Kind::Symbol(',') => continue,
+                Kind::Symbol(')') => return Ok(connections),
+                _ => {
+                    return self.fail(
+                        token.line,
+                        format!(
+                            "expression in positional connection {position} of {name} is not supported \
+                             (only a net, a bit select or a constant)"
+                        ),
+                    );
+                }
+            }
         }
     }
 }
 
 // Resolution
 
+/// The printed name of one bit of a bus.
 fn bit_name(name: &str, index: i64) -> String {
-    format!("{name}[{index}]")
+    format!("{}[{index}]", printed(name))
 }
 
 /// Indexes of a range from its left end to its right.
@@ -676,6 +863,14 @@ fn format_range(range: Option<Range>) -> String {
     match range {
         Some((left, right)) => format!("[{left}:{right}]"),
         None => "scalar".to_string(),
+    }
+}
+
+/// Printed names of a declaration's bits, from left to right.
+fn bit_names(name: &str, range: Option<Range>) -> Vec<String> {
+    match range {
+        None => vec![printed(name)],
+        Some(range) => indexes(range).into_iter().map(|index| bit_name(name, index)).collect(),
     }
 }
 
@@ -703,8 +898,45 @@ fn constant(text: &str, origin: &str, line: usize) -> Result<bool> {
     }
 }
 
+/// One port of a module in its header's order, which positional connections take.
+struct HeaderPort {
+    name: String,
+    direction: PortDirection,
+    /// Printed names of its bits, from left to right.
+    bits: Vec<String>,
+}
+
+/// An instance with its connections resolved to bits of its module's nets.
+struct LocalInstance {
+    cell: String,
+    /// The printed name in its module.
+    name: String,
+    line: usize,
+    connections: LocalConnections,
+}
+
+/// Bits that each connection gives, from left to right.
+enum LocalConnections {
+    /// Pin, bits (`None` when open) and the line of the pin.
+    Named(Vec<(String, Option<Vec<Connection>>, usize)>),
+    /// Bits and the line of each connection.
+    Positional(Vec<(Vec<Connection>, usize)>),
+}
+
+/// A module with its declarations checked and its names printed, before flattening.
+struct Resolved {
+    name: String,
+    line: usize,
+    header: Vec<HeaderPort>,
+    /// Port bits in declaration order.
+    ports: Vec<Port>,
+    wires: Vec<String>,
+    instances: Vec<LocalInstance>,
+    assigns: Vec<Assign>,
+}
+
 impl Module {
-    fn resolve(self, origin: &str) -> Result<Netlist> {
+    fn resolve(self, origin: &str) -> Result<Resolved> {
         // Check header names against direction declarations
         let mut ranges: BTreeMap<String, (Option<Range>, usize)> = BTreeMap::new();
         let mut directions: BTreeMap<&str, usize> = BTreeMap::new();
@@ -713,7 +945,7 @@ impl Module {
                 bail!(
                     "{origin}:{}: port {} is declared twice (first at line {first})",
                     declaration.line,
-                    declaration.name
+                    printed(&declaration.name)
                 );
             }
             ranges.insert(declaration.name.clone(), (declaration.range, declaration.line));
@@ -721,7 +953,7 @@ impl Module {
         if let Some(header) = &self.header {
             for (name, line) in header {
                 if !directions.contains_key(name.as_str()) {
-                    bail!("{origin}:{line}: port {name} has no input, output or inout declaration");
+                    bail!("{origin}:{line}: port {} has no input, output or inout declaration", printed(name));
                 }
             }
             for (declaration, direction) in &self.directions {
@@ -730,7 +962,7 @@ impl Module {
                         "{origin}:{}: {} {} is not in the module's port list",
                         declaration.line,
                         direction.name(),
-                        declaration.name
+                        printed(&declaration.name)
                     );
                 }
             }
@@ -740,66 +972,51 @@ impl Module {
         let mut wire_lines: BTreeMap<&str, usize> = BTreeMap::new();
         let mut wires = Vec::new();
         for wire in &self.wires {
+            let name = printed(&wire.name);
             if let Some(first) = wire_lines.insert(&wire.name, wire.line) {
-                bail!("{origin}:{}: wire {} is declared twice (first at line {first})", wire.line, wire.name);
+                bail!("{origin}:{}: wire {name} is declared twice (first at line {first})", wire.line);
             }
             match ranges.get(&wire.name) {
                 Some((range, line)) if *range != wire.range => bail!(
-                    "{origin}:{}: wire {} is {} but port {} at line {line} is {}",
+                    "{origin}:{}: wire {name} is {} but port {name} at line {line} is {}",
                     wire.line,
-                    wire.name,
                     format_range(wire.range),
-                    wire.name,
                     format_range(*range)
                 ),
                 Some(_) => {}
                 None => {
                     ranges.insert(wire.name.clone(), (wire.range, wire.line));
-                    wires.push(wire);
+                    wires.extend(bit_names(&wire.name, wire.range));
                 }
             }
         }
 
-        // Bit-blast ports and wires, refusing a bit name given twice
-        let mut bits: BTreeMap<String, usize> = BTreeMap::new();
-        let mut claim = |name: String, line: usize| -> Result<String> {
-            if let Some(first) = bits.insert(name.clone(), line) {
-                bail!("{origin}:{line}: net {name} is declared twice (first at line {first})");
-            }
-            Ok(name)
-        };
+        // Bit-blast ports in declaration order and in the header's
         let mut ports = Vec::new();
         for (declaration, direction) in &self.directions {
-            match declaration.range {
-                None => ports.push(Port {
-                    name: claim(declaration.name.clone(), declaration.line)?,
-                    direction: *direction,
-                    line: declaration.line,
-                    bus: None,
-                }),
-                Some(range) => {
-                    for index in indexes(range) {
-                        ports.push(Port {
-                            name: claim(bit_name(&declaration.name, index), declaration.line)?,
-                            direction: *direction,
-                            line: declaration.line,
-                            bus: Some(BusBit { bus: declaration.name.clone(), index }),
-                        });
-                    }
-                }
+            let buses = match declaration.range {
+                None => vec![None],
+                Some(range) => indexes(range)
+                    .into_iter()
+                    .map(|index| Some(BusBit { bus: printed(&declaration.name), index }))
+                    .collect(),
+            };
+            for (name, bus) in bit_names(&declaration.name, declaration.range).into_iter().zip(buses) {
+                ports.push(Port { name, direction: *direction, line: declaration.line, bus });
             }
         }
-        let mut wire_bits = Vec::new();
-        for wire in wires {
-            match wire.range {
-                None => wire_bits.push(claim(wire.name.clone(), wire.line)?),
-                Some(range) => {
-                    for index in indexes(range) {
-                        wire_bits.push(claim(bit_name(&wire.name, index), wire.line)?);
-                    }
-                }
-            }
-        }
+        let order: Vec<&str> = match &self.header {
+            Some(header) => header.iter().map(|(name, _)| name.as_str()).collect(),
+            None => self.directions.iter().map(|(declaration, _)| declaration.name.as_str()).collect(),
+        };
+        let header = order
+            .into_iter()
+            .map(|name| {
+                let (declaration, direction) =
+                    self.directions.iter().find(|(declaration, _)| declaration.name == name).expect("checked above");
+                HeaderPort { name: name.to_string(), direction: *direction, bits: bit_names(name, declaration.range) }
+            })
+            .collect();
 
         let nets = Nets { ranges: &ranges, origin };
 
@@ -807,35 +1024,30 @@ impl Module {
         let mut instance_lines: BTreeMap<&str, usize> = BTreeMap::new();
         let mut instances = Vec::new();
         for raw in &self.instances {
+            let name = printed(&raw.name);
             if let Some(first) = instance_lines.insert(&raw.name, raw.line) {
-                bail!("{origin}:{}: instance {} is given twice (first at line {first})", raw.line, raw.name);
+                bail!("{origin}:{}: instance {name} is given twice (first at line {first})", raw.line);
             }
-            let mut connections: Vec<(String, Connection)> = Vec::new();
-            let mut pin_lines: BTreeMap<&str, usize> = BTreeMap::new();
-            for (pin, term, line) in &raw.connections {
-                if let Some(first) = pin_lines.insert(pin, *line) {
-                    bail!(
-                        "{origin}:{line}: pin {pin} of instance {} is connected twice (first at line {first})",
-                        raw.name
-                    );
-                }
-                let connection = match term {
-                    None => Connection::Open,
-                    Some(term) => {
-                        let mut resolved = nets.bits(term)?;
-                        if resolved.len() != 1 {
+            let connections = match &raw.connections {
+                RawConnections::Named(named) => {
+                    let mut pin_lines: BTreeMap<&str, usize> = BTreeMap::new();
+                    let mut connections = Vec::new();
+                    for (pin, term, line) in named {
+                        if let Some(first) = pin_lines.insert(pin, *line) {
                             bail!(
-                                "{origin}:{line}: pin {pin} of instance {} is given {} bits; a pin takes one",
-                                raw.name,
-                                resolved.len()
+                                "{origin}:{line}: pin {pin} of instance {name} is connected twice (first at line {first})"
                             );
                         }
-                        resolved.remove(0)
+                        let bits = term.as_ref().map(|term| nets.bits(term)).transpose()?;
+                        connections.push((pin.clone(), bits, *line));
                     }
-                };
-                connections.push((pin.clone(), connection));
-            }
-            instances.push(Instance { name: raw.name.clone(), cell: raw.cell.clone(), connections, line: raw.line });
+                    LocalConnections::Named(connections)
+                }
+                RawConnections::Positional(terms) => LocalConnections::Positional(
+                    terms.iter().map(|term| Ok((nets.bits(term)?, term.line()))).collect::<Result<_>>()?,
+                ),
+            };
+            instances.push(LocalInstance { cell: raw.cell.clone(), name, line: raw.line, connections });
         }
 
         // Resolve assigns bit by bit
@@ -860,7 +1072,15 @@ impl Module {
             }
         }
 
-        Ok(Netlist { module: self.name, origin: origin.to_string(), ports, wires: wire_bits, instances, assigns })
+        Ok(Resolved { name: self.name, line: self.line, header, ports, wires, instances, assigns })
+    }
+}
+
+impl Term {
+    fn line(&self) -> usize {
+        match self {
+            Term::Reference { line, .. } | Term::Constant { line, .. } => *line,
+        }
     }
 }
 
@@ -878,21 +1098,21 @@ impl Nets<'_> {
             Term::Constant { text, line } => return Ok(vec![Connection::Constant(constant(text, origin, *line)?)]),
             Term::Reference { name, selection, line } => (name, *selection, *line),
         };
+        let shown = printed(name);
         let Some((range, _)) = self.ranges.get(name) else {
-            bail!("{origin}:{line}: net {name} is used but never declared");
+            bail!("{origin}:{line}: net {shown} is used but never declared");
         };
         let net = |index| Connection::Net(bit_name(name, index));
         match (selection, *range) {
-            (Selection::Whole, None) => Ok(vec![Connection::Net(name.clone())]),
-            (Selection::Whole, Some(range)) => Ok(indexes(range).into_iter().map(net).collect()),
-            (_, None) => bail!("{origin}:{line}: {name} is a scalar net and has no bits to select"),
+            (Selection::Whole, range) => Ok(bit_names(name, range).into_iter().map(Connection::Net).collect()),
+            (_, None) => bail!("{origin}:{line}: {shown} is a scalar net and has no bits to select"),
             (Selection::Bit(index), Some(range)) | (Selection::Part(index, _), Some(range))
                 if !contains(range, index) =>
             {
-                bail!("{origin}:{line}: bit {index} is outside {name}{}", format_range(Some(range)))
+                bail!("{origin}:{line}: bit {index} is outside {shown}{}", format_range(Some(range)))
             }
             (Selection::Part(_, index), Some(range)) if !contains(range, index) => {
-                bail!("{origin}:{line}: bit {index} is outside {name}{}", format_range(Some(range)))
+                bail!("{origin}:{line}: bit {index} is outside {shown}{}", format_range(Some(range)))
             }
             (Selection::Bit(index), Some(_)) => Ok(vec![net(index)]),
             (Selection::Part(left, right), Some(_)) => Ok(indexes((left, right)).into_iter().map(net).collect()),
@@ -900,8 +1120,237 @@ impl Nets<'_> {
     }
 }
 
+/// The top module: the one named, else the one that no other instantiates.
+fn find_top<'m>(modules: &'m [Resolved], top: Option<&str>, origin: &str) -> Result<&'m Resolved> {
+    if let Some(name) = top {
+        return modules.iter().find(|module| module.name == name).ok_or_else(|| {
+            let names: Vec<&str> = modules.iter().map(|module| module.name.as_str()).collect();
+            anyhow!("{origin}: no module {name} to take as the top (the file holds {})", names.join(", "))
+        });
+    }
+    let instantiated: BTreeSet<&str> =
+        modules.iter().flat_map(|module| module.instances.iter().map(|instance| instance.cell.as_str())).collect();
+    let candidates: Vec<&Resolved> =
+        modules.iter().filter(|module| !instantiated.contains(module.name.as_str())).collect();
+    match candidates.as_slice() {
+        [only] => Ok(only),
+        [] => bail!(
+            "{origin}:{}: every module is instantiated by another, so none is the top; name the top module",
+            modules[0].line
+        ),
+        [.., last] => {
+            let listed: Vec<String> =
+                candidates.iter().map(|module| format!("{} (line {})", module.name, module.line)).collect();
+            let (others, _) = listed.split_at(listed.len() - 1);
+            bail!(
+                "{origin}:{}: modules {} and {} are instantiated by no other module; name the top module",
+                last.line,
+                others.join(", "),
+                listed[listed.len() - 1]
+            )
+        }
+    }
+}
+
+/// Flattens the modules below the top into cell instances and assigns.
+struct Flattener<'a> {
+    origin: &'a str,
+    modules: BTreeMap<&'a str, &'a Resolved>,
+    pin_order: PinOrder<'a>,
+    /// Modules from the top down to the one being placed.
+    path: Vec<&'a str>,
+    wires: Vec<String>,
+    instances: Vec<Instance>,
+    assigns: Vec<Assign>,
+}
+
+impl<'a> Flattener<'a> {
+    /// Places a module's nets, instances and assigns under `prefix`: empty
+    /// for the top, else the instance's path with a closing '/'.
+    fn place(&mut self, module: &'a Resolved, prefix: &str) -> Result<()> {
+        // Declare the nets, a submodule's ports among them
+        if !prefix.is_empty() {
+            let bits = module.header.iter().flat_map(|port| &port.bits);
+            self.wires.extend(bits.map(|bit| format!("{prefix}{bit}")));
+        }
+        self.wires.extend(module.wires.iter().map(|wire| format!("{prefix}{wire}")));
+
+        // Place cells and submodules
+        for instance in &module.instances {
+            let name = format!("{prefix}{}", instance.name);
+            match self.modules.get(instance.cell.as_str()).copied() {
+                Some(child) => self.place_module(child, instance, &name, prefix)?,
+                None => self.place_cell(instance, name, prefix)?,
+            }
+        }
+
+        // Place assigns
+        for assign in &module.assigns {
+            self.assigns.push(Assign {
+                target: format!("{prefix}{}", assign.target),
+                source: global(&assign.source, prefix),
+                line: assign.line,
+            });
+        }
+        Ok(())
+    }
+
+    /// Places a cell instance with its connections by pin name.
+    fn place_cell(&mut self, instance: &LocalInstance, name: String, prefix: &str) -> Result<()> {
+        let origin = self.origin;
+        let order = (self.pin_order)(&instance.cell);
+        let one_bit = |pin: &str, bits: Option<&[Connection]>, line: usize| -> Result<Connection> {
+            match bits {
+                None => Ok(Connection::Open),
+                Some([bit]) => Ok(global(bit, prefix)),
+                Some(bits) => {
+                    bail!("{origin}:{line}: pin {pin} of instance {name} is given {} bits; a pin takes one", bits.len())
+                }
+            }
+        };
+        let mut connections = Vec::new();
+        match &instance.connections {
+            LocalConnections::Named(named) => {
+                for (pin, bits, line) in named {
+                    connections.push((pin.clone(), one_bit(pin, bits.as_deref(), *line)?));
+                }
+            }
+            LocalConnections::Positional(positional) => {
+                // Take pins in the cell's order
+                let Some(order) = &order else {
+                    bail!(
+                        "{origin}:{}: instance {name} makes positional connections to cell {}, whose pin order is \
+                         not known here; connect its pins by name",
+                        instance.line,
+                        instance.cell
+                    );
+                };
+                if positional.len() > order.len() {
+                    let pins: Vec<&str> = order.iter().map(|pin| pin.name.as_str()).collect();
+                    bail!(
+                        "{origin}:{}: instance {name} makes {} positional connections, but cell {} has {} pins ({})",
+                        instance.line,
+                        positional.len(),
+                        instance.cell,
+                        pins.len(),
+                        pins.join(", ")
+                    );
+                }
+                for ((bits, line), pin) in positional.iter().zip(order) {
+                    connections.push((pin.name.clone(), one_bit(&pin.name, Some(bits), *line)?));
+                }
+            }
+        }
+
+        // Leave out power pins, which OpenSTA does not time
+        if let Some(order) = &order {
+            connections.retain(|(pin, _)| !order.iter().any(|known| known.power && known.name == *pin));
+        }
+        self.instances.push(Instance { name, cell: instance.cell.clone(), connections, line: instance.line });
+        Ok(())
+    }
+
+    /// Places a submodule instance: joins each connected port to the parent's
+    /// bits, then places the submodule's contents under the instance's path.
+    fn place_module(&mut self, child: &'a Resolved, instance: &LocalInstance, name: &str, prefix: &str) -> Result<()> {
+        let origin = self.origin;
+        if self.path.contains(&child.name.as_str()) {
+            bail!(
+                "{origin}:{}: module {} instantiates itself ({} -> {})",
+                instance.line,
+                child.name,
+                self.path.join(" -> "),
+                child.name
+            );
+        }
+
+        // Pair the connections with the submodule's ports
+        let mut given: Vec<(&HeaderPort, &Vec<Connection>, usize)> = Vec::new();
+        match &instance.connections {
+            LocalConnections::Named(named) => {
+                for (pin, bits, line) in named {
+                    let Some(port) = child.header.iter().find(|port| port.name == *pin) else {
+                        bail!("{origin}:{line}: module {} has no port {} (instance {name})", child.name, printed(pin));
+                    };
+                    if let Some(bits) = bits {
+                        given.push((port, bits, *line));
+                    }
+                }
+            }
+            LocalConnections::Positional(positional) => {
+                if positional.len() > child.header.len() {
+                    bail!(
+                        "{origin}:{}: instance {name} makes {} positional connections, but module {} has {} ports",
+                        instance.line,
+                        positional.len(),
+                        child.name,
+                        child.header.len()
+                    );
+                }
+                given.extend(child.header.iter().zip(positional).map(|(port, (bits, line))| (port, bits, *line)));
+            }
+        }
+
+        // Join each port bit to the parent's net or constant
+        let inner = format!("{name}/");
+        for (port, bits, line) in given {
+            let port_name = printed(&port.name);
+            if bits.len() != port.bits.len() {
+                let width = match port.bits.len() {
+                    1 => "1 bit".to_string(),
+                    count => format!("{count} bits"),
+                };
+                bail!(
+                    "{origin}:{line}: port {port_name} of module {} has {width}, but instance {name} gives it {}",
+                    child.name,
+                    bits.len()
+                );
+            }
+            for (bit, outer) in port.bits.iter().zip(bits) {
+                let inside = format!("{inner}{bit}");
+                let outer = global(outer, prefix);
+                let assign = match (port.direction, outer) {
+                    (PortDirection::Input, source) => Assign { target: inside, source, line },
+                    (PortDirection::Output, Connection::Net(target)) => {
+                        Assign { target, source: Connection::Net(inside), line }
+                    }
+                    (PortDirection::Output, Connection::Constant(value)) => bail!(
+                        "{origin}:{line}: instance {name} ties output {port_name} of module {} to 1'b{}",
+                        child.name,
+                        u8::from(value)
+                    ),
+                    (PortDirection::Output, Connection::Open) => {
+                        unreachable!("a connection's bits are nets or constants")
+                    }
+                    (PortDirection::Inout, _) => bail!(
+                        "{origin}:{line}: inout port {port_name} of module {} is supported only on the top (instance {name})",
+                        child.name
+                    ),
+                };
+                self.assigns.push(assign);
+            }
+        }
+
+        // Place the contents
+        self.path.push(&child.name);
+        self.place(child, &inner)?;
+        self.path.pop();
+        Ok(())
+    }
+}
+
+/// A module's connection under the path `prefix`.
+fn global(connection: &Connection, prefix: &str) -> Connection {
+    match connection {
+        Connection::Net(name) => Connection::Net(format!("{prefix}{name}")),
+        other => other.clone(),
+    }
+}
+
 #[cfg(test)]
 mod tests {
+    use std::path::PathBuf;
+
     use super::*;
 
     fn case(name: &str) -> std::path::PathBuf {
@@ -926,11 +1375,21 @@ mod tests {
     /// Module bodies after `head` that must fail: what each shows, the body, the
     /// place and the words of the message.
     fn assert_refused(head: &str, cases: &[(&str, &str, &str, &str)]) {
+        assert_refused_by(|body| refused(&format!("{head}{body}endmodule\n")), cases);
+    }
+
+    /// Cases that must fail, each turned into its message by `message`.
+    fn assert_refused_by(message: impl Fn(&str) -> String, cases: &[(&str, &str, &str, &str)]) {
         for (what, body, place, words) in cases {
             eprintln!("case: {what}");
-            let message = refused(&format!("{head}{body}endmodule\n"));
+            let message = message(body);
             assert!(message.starts_with(place) && message.contains(words), "{what}: {message}");
         }
+    }
+
+    /// Checks that a message begins with its place and holds the words.
+    fn assert_says(message: &str, place: &str, words: &str) {
+        assert!(message.starts_with(place) && message.contains(words), "{message}");
     }
 
     /// The message of a netlist that must fail.
@@ -957,23 +1416,23 @@ mod tests {
                 ("a[0]", PortDirection::Input, 4),
                 ("sel", PortDirection::Input, 5),
                 ("y", PortDirection::Output, 6),
-                ("out/inv", PortDirection::Output, 7),
+                ("\\out/inv ", PortDirection::Output, 7),
                 ("mirror[0]", PortDirection::Output, 8),
                 ("mirror[1]", PortDirection::Output, 8),
             ]
         );
         assert_eq!(netlist.ports[0].bus, Some(BusBit { bus: "a".to_string(), index: 1 }));
         assert_eq!(netlist.ports[2].bus, None);
-        assert_eq!(netlist.wires, ["n/1", "spare[2]", "spare[1]", "spare[0]"]);
+        assert_eq!(netlist.wires, ["\\n/1 ", "spare[2]", "spare[1]", "spare[0]"]);
 
         // Instances with the bit select, escaped net, constant and open pin
         let [u1, u2, u3, u4] = netlist.instances.as_slice() else { panic!("four instances") };
         assert_eq!((u1.name.as_str(), u1.cell.as_str(), u1.line), ("u1", "NAND2xp33_ASAP7_75t_R", 13));
         assert_eq!(
             u1.connections,
-            [("A".to_string(), net("a[1]")), ("B".to_string(), net("sel")), ("Y".to_string(), net("n/1"))]
+            [("A".to_string(), net("a[1]")), ("B".to_string(), net("sel")), ("Y".to_string(), net("\\n/1 "))]
         );
-        assert_eq!(u2.connections[1], ("Y".to_string(), net("out/inv")));
+        assert_eq!(u2.connections[1], ("Y".to_string(), net("\\out/inv ")));
         assert_eq!(u3.connections[1], ("B".to_string(), Connection::Constant(true)));
         assert_eq!(u3.connections[2], ("Y".to_string(), net("spare[2]")));
         assert_eq!(u4.connections[1], ("Y".to_string(), Connection::Open));
@@ -1054,7 +1513,12 @@ mod tests {
             ("expression", "assign y = a & a;\n", "bad.v:4:", "expressions in assign"),
             ("expression on a pin", "g u1 (.A(~a), .Y(y));\n", "bad.v:4:", "on pin A"),
             ("concatenation", "assign y = {a};\n", "bad.v:4:", "concatenation"),
-            ("positional connections", "g u1 (a, y);\n", "bad.v:4:", "positional connection"),
+            (
+                "positional connections without a pin order",
+                "g u1 (a, y);\n",
+                "bad.v:4:",
+                "positional connections to cell g",
+            ),
             ("wide part select on a pin", "wire [3:0] w;\ng u1 (.A(w[2:1]), .Y(y));\n", "bad.v:5:", "given 2 bits"),
             ("whole bus on a pin", "wire [3:0] w;\ng u1 (.A(w), .Y(y));\n", "bad.v:5:", "given 4 bits"),
             ("always", "always @(a) y = a;\n", "bad.v:4:", "'always' is not supported"),
@@ -1075,19 +1539,19 @@ mod tests {
         ];
         assert_refused(head, &cases);
 
-        // A second module after the first
+        // A second module after the first, which makes two tops
         let message = refused(&format!("{head}endmodule\n\nmodule n;\nendmodule\n"));
-        assert!(message.starts_with("bad.v:6:") && message.contains("second module"), "{message}");
+        assert_says(&message, "bad.v:6:", "modules m (line 1) and n (line 6)");
 
         // Attributes and comments are skipped, an unclosed comment is not
         let message = refused(&format!("{head}(* keep *) // note\n/* open\n\nendmodule\n"));
-        assert!(message.starts_with("bad.v:5:") && message.contains("never closed"), "{message}");
+        assert_says(&message, "bad.v:5:", "never closed");
 
         // Text ending inside the module
         let message = refused(head);
-        assert!(message.starts_with("bad.v:3:") && message.contains("no endmodule"), "{message}");
+        assert_says(&message, "bad.v:3:", "no endmodule");
         let message = refused("");
-        assert!(message.starts_with("bad.v:1:") && message.contains("no module"), "{message}");
+        assert_says(&message, "bad.v:1:", "no module");
     }
 
     #[test]
@@ -1120,12 +1584,587 @@ mod tests {
 
         // A header port with no direction
         let message = refused("module m (a,\n y);\ninput a;\nendmodule\n");
-        assert!(
-            message.starts_with("bad.v:2:") && message.contains("port y has no input, output or inout"),
-            "{message}"
+        assert_says(&message, "bad.v:2:", "port y has no input, output or inout");
+    }
+
+    // Kit files and OpenSTA
+
+    /// Kit Liberty files of the RVT TT corner, by the part of their names before the corner.
+    fn kit_files(groups: &[&str]) -> Vec<PathBuf> {
+        groups
+            .iter()
+            .map(|group| {
+                let name = match *group {
+                    "INVBUF" => "asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz".to_string(),
+                    "SEQ" => "asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib".to_string(),
+                    other => format!("asap7sc7p5t_{other}_RVT_TT_nldm_211120.lib.gz"),
+                };
+                crate::config::kit_file(&format!("$FLOW_HOME/platforms/asap7/lib/NLDM/{name}"), &[]).unwrap()
+            })
+            .collect()
+    }
+
+    /// Pin orders of Liberty files, gathered as the timer gathers them.
+    fn pin_orders(files: &[PathBuf]) -> BTreeMap<String, Vec<CellPin>> {
+        let mut orders = BTreeMap::new();
+        for file in files {
+            orders.extend(liberty_pin_orders(&Library::read(file).unwrap()));
+        }
+        orders
+    }
+
+    fn read_with_orders(path: &Path, orders: &BTreeMap<String, Vec<CellPin>>) -> Netlist {
+        read_verilog_with(path, None, &|cell| orders.get(cell).cloned()).unwrap()
+    }
+
+    /// A netlist as OpenSTA 3.1.0 names and joins it: its ports, its leaf pins
+    /// with the net each one touches (`None` when unconnected), and the leaf
+    /// pins and ports of each net across the hierarchy. Flip-flops' internal
+    /// pins (IQ, IQN) are left out, as Liberty declares no such pin.
+    struct OpenstaView {
+        ports: Vec<String>,
+        pins: Vec<(String, Option<String>)>,
+        nets: BTreeSet<Vec<String>>,
+    }
+
+    const VIEW_SCRIPT: &str = r#"
+foreach file [split $::env(UCSLEW_LIBERTY) :] { read_liberty $file }
+read_verilog $::env(UCSLEW_NETLIST)
+link_design $::env(UCSLEW_TOP)
+foreach port [get_ports *] { puts "port\t[get_full_name $port]" }
+# Leave out the internal pins that OpenSTA makes of a flip-flop's state
+# variables; an unconnected pin's net prints as NULL
+foreach pin [get_pins -hierarchical *] {
+  if {[get_property $pin is_hierarchical] || [get_property $pin direction] == "internal"} { continue }
+  set net [get_nets -quiet -of_objects $pin]
+  if {$net == "NULL"} {
+    puts "pin\t[get_full_name $pin]"
+  } else {
+    puts "pin\t[get_full_name $pin]\t[get_full_name $net]"
+  }
+}
+# report_net lists a net's leaf pins and ports through the hierarchy
+foreach net [get_nets -hierarchical *] {
+  sta::redirect_string_begin
+  report_net [get_full_name $net]
+  set report [sta::redirect_string_end]
+  set names {}
+  set listing 0
+  foreach line [split $report "\n"] {
+    if {$line == "Driver pins" || $line == "Load pins"} { set listing 1; continue }
+    if {$line == "" || $line == "Hierarchical pins"} { set listing 0; continue }
+    if {$listing} { lappend names [lindex [split [string trim $line] " "] 0] }
+  }
+  puts "net\t[join $names \t]"
+}
+"#;
+
+    fn opensta_view(netlist: &Path, top: &str, files: &[PathBuf]) -> OpenstaView {
+        let folder = tempfile::tempdir().unwrap();
+        let script = folder.path().join("view.tcl");
+        std::fs::write(&script, VIEW_SCRIPT).unwrap();
+        let log = folder.path().join("sta.log");
+        let output = std::fs::File::create(&log).unwrap();
+        let liberty: Vec<String> = files.iter().map(|file| file.display().to_string()).collect();
+        let mut command = std::process::Command::new("sta");
+        command
+            .args(["-no_init", "-no_splash", "-exit"])
+            .arg(&script)
+            .env("UCSLEW_LIBERTY", liberty.join(":"))
+            .env("UCSLEW_NETLIST", netlist)
+            .env("UCSLEW_TOP", top)
+            .stdin(std::process::Stdio::null())
+            .stdout(output.try_clone().unwrap())
+            .stderr(output);
+        eprintln!("running OpenSTA on {}", netlist.display());
+        let ended = crate::guard::run(&mut command, "OpenSTA", &log, crate::guard::period()).unwrap();
+        let text = std::fs::read_to_string(&log).unwrap();
+        assert!(ended.status.success() && !text.contains("Error"), "OpenSTA failed:\n{text}");
+        let mut view = OpenstaView { ports: Vec::new(), pins: Vec::new(), nets: BTreeSet::new() };
+        for line in text.lines() {
+            let fields: Vec<&str> = line.split('\t').collect();
+            match fields.as_slice() {
+                ["port", name] => view.ports.push(name.to_string()),
+                ["pin", name] => view.pins.push((name.to_string(), None)),
+                ["pin", name, net] => view.pins.push((name.to_string(), Some(net.to_string()))),
+                ["net", names @ ..] => {
+                    let mut names: Vec<String> =
+                        names.iter().filter(|name| !name.is_empty()).map(|name| name.to_string()).collect();
+                    names.sort();
+                    if !names.is_empty() {
+                        view.nets.insert(names);
+                    }
+                }
+                _ => {}
+            }
+        }
+        view.ports.sort();
+        view.pins.sort();
+        eprintln!("OpenSTA: {} ports, {} pins, {} nets", view.ports.len(), view.pins.len(), view.nets.len());
+        view
+    }
+
+    /// The same view of ucslew's netlist, in OpenSTA's names: every signal pin
+    /// of each cell, and the nets joined through assigns.
+    fn ucslew_view(netlist: &Netlist, orders: &BTreeMap<String, Vec<CellPin>>) -> OpenstaView {
+        let mut ports: Vec<String> = netlist.ports.iter().map(|port| opensta_name(&port.name)).collect();
+        ports.sort();
+
+        // Join nets through assigns
+        let mut root: BTreeMap<String, String> = BTreeMap::new();
+        fn find(root: &BTreeMap<String, String>, name: &str) -> String {
+            let mut at = name.to_string();
+            while let Some(next) = root.get(&at) {
+                at = next.clone();
+            }
+            at
+        }
+        for assign in &netlist.assigns {
+            if let Connection::Net(source) = &assign.source {
+                let (target, source) = (find(&root, &assign.target), find(&root, source));
+                if target != source {
+                    root.insert(target, source);
+                }
+            }
+        }
+
+        // Name pins and gather each net's members
+        let mut members: BTreeMap<String, Vec<String>> = BTreeMap::new();
+        for port in &netlist.ports {
+            members.entry(find(&root, &port.name)).or_default().push(opensta_name(&port.name));
+        }
+        let mut pins = Vec::new();
+        for instance in &netlist.instances {
+            for pin in orders[&instance.cell].iter().filter(|pin| !pin.power) {
+                let name = opensta_name(&format!("{}/{}", instance.name, pin.name));
+                let connection = instance.connections.iter().find(|(connected, _)| *connected == pin.name);
+                let net = match connection.map(|(_, connection)| connection) {
+                    Some(Connection::Net(net)) => {
+                        members.entry(find(&root, net)).or_default().push(name.clone());
+                        Some(opensta_name(net))
+                    }
+                    Some(Connection::Constant(value)) => Some(format!("1'b{}", u8::from(*value))),
+                    Some(Connection::Open) | None => None,
+                };
+                pins.push((name, net));
+            }
+        }
+        pins.sort();
+        let nets = members
+            .into_values()
+            .map(|mut names| {
+                names.sort();
+                names
+            })
+            .collect();
+        OpenstaView { ports, pins, nets }
+    }
+
+    /// Holds ucslew's reading of a netlist to OpenSTA's: names, each pin's
+    /// net and, where `joined`, the nets through the hierarchy.
+    fn assert_as_opensta(path: &Path, top: &str, groups: &[&str], joined: bool) {
+        let files = kit_files(groups);
+        let orders = pin_orders(&files);
+        let netlist = read_verilog_with(path, Some(top), &|cell| orders.get(cell).cloned()).unwrap();
+        let ours = ucslew_view(&netlist, &orders);
+        let theirs = opensta_view(path, top, &files);
+        assert_eq!(ours.ports, theirs.ports, "ports of {}", path.display());
+        assert_eq!(ours.pins.len(), theirs.pins.len(), "pins of {}", path.display());
+        for (our, their) in ours.pins.iter().zip(&theirs.pins) {
+            assert_eq!(our, their, "pin of {}", path.display());
+        }
+        if joined {
+            assert_eq!(ours.nets, theirs.nets, "nets of {}", path.display());
+        }
+        eprintln!("{}: {} ports and {} pins as OpenSTA names them", path.display(), ours.ports.len(), ours.pins.len());
+    }
+
+    // Escaped names
+
+    #[test]
+    fn escaped_names_stay_apart() {
+        let netlist = read_case("escaped.v");
+        let ports: Vec<(&str, Option<&BusBit>)> =
+            netlist.ports.iter().map(|port| (port.name.as_str(), port.bus.as_ref())).collect();
+        let bit = |bus: &str, index| BusBit { bus: bus.to_string(), index };
+        assert_eq!(
+            ports,
+            [
+                ("\\a[0] ", None),
+                ("a[1]", Some(&bit("a", 1))),
+                ("a[0]", Some(&bit("a", 0))),
+                ("\\b/c [1]", Some(&bit("\\b/c ", 1))),
+                ("\\b/c [0]", Some(&bit("\\b/c ", 0))),
+                ("\\out/inv ", None),
+                ("y", None),
+                ("abc", None),
+            ]
         );
-        // An escaped name that repeats a bus bit
-        let message = refused("module m (a);\ninput [1:0] a;\nwire \\a[1] ;\nendmodule\n");
-        assert!(message.starts_with("bad.v:3:") && message.contains("net a[1] is declared twice"), "{message}");
+        assert_eq!(netlist.wires, ["\\n/1 ", "\\m[2] ", "\\q\\x "]);
+
+        // Instances keep escaped names; \u4 is u4, and \abc is abc
+        let names: Vec<&str> = netlist.instances.iter().map(|instance| instance.name.as_str()).collect();
+        assert_eq!(names, ["\\u/1 ", "\\g[3] ", "u3", "u4", "\\p\\q "]);
+        assert_eq!(
+            netlist.instances[0].connections[..2],
+            [("A".to_string(), net("\\a[0] ")), ("B".to_string(), net("a[0]"))]
+        );
+        assert_eq!(netlist.instances[2].connections[0], ("A".to_string(), net("abc")));
+        assert_eq!(netlist.instances[3].connections[1], ("B".to_string(), net("\\b/c [1]")));
+
+        // An escaped scalar beside the bus bit it spells
+        let netlist = parse_verilog("module m (a);\ninput [1:0] a;\nwire \\a[1] ;\nendmodule\n", "apart.v").unwrap();
+        assert_eq!(netlist.wires, ["\\a[1] "]);
+        assert_eq!(netlist.ports[0].name, "a[1]");
+        // Keywords and names that need escaping stay escaped
+        let netlist =
+            parse_verilog("module m (\\wire , \\1x , \\k$1 );\ninput \\wire , \\1x , \\k$1 ;\nendmodule\n", "kw.v")
+                .unwrap();
+        let names: Vec<&str> = netlist.ports.iter().map(|port| port.name.as_str()).collect();
+        assert_eq!(names, ["\\wire ", "\\1x ", "k$1"]);
+    }
+
+    #[test]
+    fn opensta_names_of_both_forms() {
+        let cases = [
+            ("a[0]", "a[0]"),
+            ("\\a[0] ", "a[0]"),
+            ("\\out/inv ", "out/inv"),
+            ("\\b/c [1]", "b/c[1]"),
+            ("\\p\\q ", "p\\\\q"),
+            ("\\p\\q /Y", "p\\\\q/Y"),
+            ("u1/\\s/3 /\\g/2 /A", "u1/s/3/g/2/A"),
+            ("\\u[2] /u2/g1/A", "u[2]/u2/g1/A"),
+            ("u1/g1/A", "u1/g1/A"),
+        ];
+        for (ours, theirs) in cases {
+            eprintln!("{ours:?} -> {theirs:?}");
+            assert_eq!(opensta_name(ours), theirs);
+        }
+    }
+
+    #[test]
+    fn escaped_names_as_opensta_reads_them() {
+        // OpenSTA's report_net finds \a[0] by name as the bus bit, so its nets are not held
+        assert_as_opensta(&case("escaped.v"), "top", &["SIMPLE", "INVBUF"], false);
+    }
+
+    // Hierarchy
+
+    #[test]
+    fn hierarchy_flattens() {
+        let netlist = read_case("hier.v");
+        assert_eq!(netlist.module, "top");
+        let ports: Vec<&str> = netlist.ports.iter().map(|port| port.name.as_str()).collect();
+        assert_eq!(ports, ["i[1]", "i[0]", "j", "o", "p"]);
+
+        // Instances under their paths, in file order below each instance
+        let names: Vec<&str> = netlist.instances.iter().map(|instance| instance.name.as_str()).collect();
+        assert_eq!(
+            names,
+            [
+                "u1/u2/g1",
+                "u1/u2/\\g/2 ",
+                "u1/n1",
+                "u1/\\s/3 /g1",
+                "u1/\\s/3 /\\g/2 ",
+                "\\u[2] /u2/g1",
+                "\\u[2] /u2/\\g/2 ",
+                "\\u[2] /n1",
+                "\\u[2] /\\s/3 /g1",
+                "\\u[2] /\\s/3 /\\g/2 ",
+            ]
+        );
+        let n1 = &netlist.instances[2];
+        assert_eq!(
+            n1.connections,
+            [("A".to_string(), net("u1/w")), ("B".to_string(), net("u1/x[0]")), ("Y".to_string(), net("u1/z"))]
+        );
+        assert_eq!(netlist.instances[1].connections[1], ("Y".to_string(), net("u1/u2/y")));
+
+        // Ports joined to their instances' nets: inputs inward, outputs outward
+        let joins: Vec<(&str, &Connection, usize)> =
+            netlist.assigns.iter().map(|assign| (assign.target.as_str(), &assign.source, assign.line)).collect();
+        for join in [
+            ("u1/x[1]", &net("i[1]"), 25),
+            ("u1/s", &net("j"), 25),
+            ("o", &net("u1/z"), 25),
+            ("unused", &net("u1/spare"), 25),
+            ("u1/u2/a", &net("u1/x[1]"), 14),
+            ("u1/w", &net("u1/u2/y"), 14),
+            ("u1/\\s/3 /a", &net("u1/s"), 16),
+            ("\\u[2] /s", &Connection::Constant(true), 26),
+            ("p", &net("\\u[2] /z"), 26),
+        ] {
+            assert!(joins.contains(&join), "{join:?} in {joins:?}");
+        }
+        assert_eq!(joins.len(), 17);
+        // The open output of \u[2] reaches nothing outside it
+        assert!(!joins.iter().any(|(_, source, _)| **source == net("\\u[2] /spare")));
+        assert!(netlist.wires.contains(&"\\u[2] /\\s/3 /n".to_string()));
+        assert!(netlist.wires.contains(&"u1/x[0]".to_string()));
+
+        // A port left open by name joins nothing
+        let text = "module m (q);\noutput q;\nsub u (.a(), .y(q));\nendmodule\n\
+                    module sub (a, y);\ninput a;\noutput y;\nINVx1_ASAP7_75t_R g (.A(a), .Y(y));\nendmodule\n";
+        let netlist = parse_verilog(text, "open.v").unwrap();
+        assert_eq!(netlist.assigns, [Assign { target: "q".to_string(), source: net("u/y"), line: 3 }]);
+        assert_eq!(netlist.wires, ["u/a", "u/y"]);
+    }
+
+    #[test]
+    fn hierarchy_as_opensta_reads_it() {
+        assert_as_opensta(&case("hier.v"), "top", &["SIMPLE", "INVBUF"], true);
+    }
+
+    #[test]
+    fn hierarchy_times() {
+        let design = crate::sta::Design {
+            netlist: case("hier.v"),
+            libraries: kit_files(&["SIMPLE", "INVBUF"]),
+            sdc: case("positional.sdc"),
+            load_model: crate::sta::LoadModel::Liberty,
+            caps: None,
+        };
+        let timing = crate::sta::time_design(&design).unwrap();
+        // Input i[1] reaches o through u1's buffer and NAND; \u[2]'s tied buffer has no arrival
+        let o = timing.pin("o").expect("o is timed");
+        let through = timing.pin("u1/n1/A").expect("u1/n1/A is timed");
+        assert!(o.rise.is_some() && o.fall.is_some(), "{o:?}");
+        assert!(through.rise.unwrap().arrival_ps > 0.0, "{through:?}");
+        let tied = timing.pin("\\u[2] /\\s/3 /g1/A").expect("the tied pin is listed");
+        assert!(tied.rise.is_none() && tied.fall.is_none(), "{tied:?}");
+        eprintln!("o rises at {:.4} ps", o.rise.unwrap().arrival_ps);
+    }
+
+    #[test]
+    fn top_named_or_found() {
+        let text = "module leaf (a, y);\ninput a;\noutput y;\nINVx1_ASAP7_75t_R g (.A(a), .Y(y));\nendmodule\n\
+                    module one (a, y);\ninput a;\noutput y;\nleaf u (a, y);\nendmodule\n\
+                    module two (b, z);\ninput b;\noutput z;\nleaf u (.a(b), .y(z));\nendmodule\n";
+        let message = format!("{:#}", parse_verilog(text, "tops.v").unwrap_err());
+        assert_says(&message, "tops.v:11:", "one (line 6) and two (line 11)");
+
+        // Each of them taken by name
+        for top in ["one", "two", "leaf"] {
+            let netlist = parse_verilog_with(text, "tops.v", Some(top), &|_| None).unwrap();
+            assert_eq!(netlist.module, top);
+            let expected = if top == "leaf" { "g" } else { "u/g" };
+            assert_eq!(netlist.instances[0].name, expected);
+        }
+        let message = format!("{:#}", parse_verilog_with(text, "tops.v", Some("three"), &|_| None).unwrap_err());
+        assert!(message.contains("no module three") && message.contains("leaf, one, two"), "{message}");
+
+        // Three tops are named in file order
+        let message = refused("module a;\nendmodule\nmodule b;\nendmodule\nmodule c;\nendmodule\n");
+        assert_says(&message, "bad.v:5:", "a (line 1), b (line 3) and c (line 5)");
+    }
+
+    #[test]
+    fn hierarchy_errors() {
+        let sub = "module sub (a, y);\ninput [1:0] a;\noutput y;\nwire w;\nendmodule\n";
+        let head = "module m (p, q);\ninput [1:0] p;\noutput q;\n";
+        let cases = [
+            ("unknown port", "sub u (.b(p));\n", "bad.v:4:", "module sub has no port b (instance u)"),
+            (
+                "port too narrow",
+                "sub u (.a(p[0]));\n",
+                "bad.v:4:",
+                "port a of module sub has 2 bits, but instance u gives it 1",
+            ),
+            (
+                "port too wide",
+                "sub u (.y(p));\n",
+                "bad.v:4:",
+                "port y of module sub has 1 bit, but instance u gives it 2",
+            ),
+            (
+                "too many positional",
+                "sub u (p, q, q);\n",
+                "bad.v:4:",
+                "makes 3 positional connections, but module sub has 2 ports",
+            ),
+            ("output tied", "sub u (.y(1'b0));\n", "bad.v:4:", "instance u ties output y of module sub to 1'b0"),
+            (
+                "port connected twice",
+                "sub u (.a(p),\n.a(p));\n",
+                "bad.v:5:",
+                "pin a of instance u is connected twice (first at line 4)",
+            ),
+        ];
+        assert_refused_by(|body| refused(&format!("{head}{body}endmodule\n{sub}")), &cases);
+
+        // Inout ports below the top
+        let message =
+            refused("module m (p);\ninput p;\nio u (.d(p));\nendmodule\nmodule io (d);\ninout d;\nendmodule\n");
+        assert_says(&message, "bad.v:3:", "inout port d of module io");
+
+        // A module within itself, directly or through another
+        let looped = "module m (a);\ninput a;\nn u (a);\nendmodule\nmodule n (a);\ninput a;\nm v (a);\nendmodule\n";
+        let message = format!("{:#}", parse_verilog_with(looped, "loop.v", Some("m"), &|_| None).unwrap_err());
+        assert_says(&message, "loop.v:7:", "module m instantiates itself (m -> n -> m)");
+        let message = format!("{:#}", parse_verilog(looped, "loop.v").unwrap_err());
+        assert_says(&message, "loop.v:1:", "every module is instantiated by another");
+
+        // A module defined twice
+        let message = refused("module m;\nendmodule\nmodule m;\nendmodule\n");
+        assert_says(&message, "bad.v:3:", "module m is defined twice (first at line 1)");
+
+        // Text after endmodule that begins no module
+        let message = refused("module m;\nendmodule\nwire w;\n");
+        assert_says(&message, "bad.v:3:", "unexpected 'wire' after endmodule");
+
+        // A wrong declaration in a module that the top does not reach
+        let message = refused(&format!("{head}endmodule\nmodule spare;\nwire w;\nwire w;\nendmodule\n"));
+        assert_says(&message, "bad.v:7:", "wire w is declared twice");
+    }
+
+    // Positional connections
+
+    #[test]
+    fn liberty_pin_order_as_written() {
+        let text = "library (order) {\n  cell (MIXED) {\n    pin (A) { direction : input; }\n    \
+                    pg_pin (VDD) { pg_type : primary_power; }\n    pin (Y) { direction : output; }\n    \
+                    pg_pin (VSS) { pg_type : primary_ground; }\n    pin (B) { direction : input; }\n  }\n  \
+                    cell (WIDE) {\n    pin (A) { direction : input; }\n    bus (D) {\n      pin (D[0]) { direction : input; }\n    }\n  }\n}\n";
+        let library =
+            Library::from_tree(crate::liberty::parser::parse(text, "order.lib").unwrap(), "order.lib").unwrap();
+        let orders = liberty_pin_orders(&library);
+        let order: Vec<(&str, bool)> = orders["MIXED"].iter().map(|pin| (pin.name.as_str(), pin.power)).collect();
+        assert_eq!(order, [("A", false), ("VDD", true), ("Y", false), ("VSS", true), ("B", false)]);
+        assert!(!orders.contains_key("WIDE"), "a cell with a bus has no positional order");
+
+        // The kit's cells give power pins first
+        let kit = pin_orders(&kit_files(&["SIMPLE"]));
+        let nand: Vec<&str> = kit["NAND2xp33_ASAP7_75t_R"].iter().map(|pin| pin.name.as_str()).collect();
+        assert_eq!(nand, ["VDD", "VSS", "Y", "A", "B"]);
+    }
+
+    #[test]
+    fn positional_connections_follow_the_pin_order() {
+        let orders = pin_orders(&kit_files(&["SIMPLE", "AO", "INVBUF"]));
+        let positional = read_with_orders(&case("positional.v"), &orders);
+        let named = read_with_orders(&case("positional_by_name.v"), &orders);
+        assert_eq!(positional.instances.len(), named.instances.len());
+        for (ours, by_name) in positional.instances.iter().zip(&named.instances) {
+            let mut sorted = by_name.connections.clone();
+            sorted.sort_by(|left, right| left.0.cmp(&right.0));
+            let mut taken = ours.connections.clone();
+            taken.sort_by(|left, right| left.0.cmp(&right.0));
+            eprintln!("{}: {taken:?}", ours.name);
+            assert_eq!(taken, sorted, "instance {}", ours.name);
+        }
+        // Power pins are left out, in pin order otherwise
+        let u2: Vec<&str> = positional.instances[1].connections.iter().map(|(pin, _)| pin.as_str()).collect();
+        assert_eq!(u2, ["Y", "A1", "A2", "B"]);
+
+        // Fewer connections leave the last pins open
+        let text = "module m (y);\noutput y;\nwire vdd, vss;\nINVx1_ASAP7_75t_R u (vdd, vss, y);\nendmodule\n";
+        let netlist = parse_verilog_with(text, "few.v", None, &|cell| orders.get(cell).cloned()).unwrap();
+        assert_eq!(netlist.instances[0].connections, [("Y".to_string(), net("y"))]);
+        // A named power pin is left out too
+        let text = "module m (a, y);\ninput a;\noutput y;\nwire vdd;\nINVx1_ASAP7_75t_R u (.VDD(vdd), .A(a), .Y(y));\nendmodule\n";
+        let netlist = parse_verilog_with(text, "named.v", None, &|cell| orders.get(cell).cloned()).unwrap();
+        assert_eq!(netlist.instances[0].connections, [("A".to_string(), net("a")), ("Y".to_string(), net("y"))]);
+    }
+
+    #[test]
+    fn positional_connections_as_opensta_reads_them() {
+        assert_as_opensta(&case("positional.v"), "positional", &["SIMPLE", "AO", "INVBUF"], true);
+    }
+
+    #[test]
+    fn positional_timing_matches_named() {
+        let design = |name: &str| crate::sta::Design {
+            netlist: case(name),
+            libraries: kit_files(&["SIMPLE", "AO", "INVBUF"]),
+            sdc: case("positional.sdc"),
+            load_model: crate::sta::LoadModel::Liberty,
+            caps: None,
+        };
+        let positional = crate::sta::time_design(&design("positional.v")).unwrap();
+        let named = crate::sta::time_design(&design("positional_by_name.v")).unwrap();
+        assert_eq!(positional, named);
+        let y = positional.pin("y").unwrap();
+        eprintln!("y rises at {:.4} ps by position and by name", y.rise.unwrap().arrival_ps);
+    }
+
+    #[test]
+    fn positional_errors() {
+        let orders: BTreeMap<String, Vec<CellPin>> = [(
+            "g".to_string(),
+            vec![
+                CellPin { name: "VDD".to_string(), power: true },
+                CellPin { name: "Y".to_string(), power: false },
+                CellPin { name: "A".to_string(), power: false },
+            ],
+        )]
+        .into();
+        let parse = |body: &str| {
+            let text = format!("module m (a, y);\ninput [1:0] a;\noutput y;\nwire v;\n{body}endmodule\n");
+            let error = parse_verilog_with(&text, "bad.v", None, &|cell| orders.get(cell).cloned()).unwrap_err();
+            let message = format!("{error:#}");
+            eprintln!("refused: {message}");
+            message
+        };
+        let cases = [
+            (
+                "unknown order",
+                "h u (y, a[0]);\n",
+                "bad.v:5:",
+                "positional connections to cell h, whose pin order is not known",
+            ),
+            (
+                "too many",
+                "g u (v, y, a[0],\n a[1]);\n",
+                "bad.v:5:",
+                "makes 4 positional connections, but cell g has 3 pins (VDD, Y, A)",
+            ),
+            ("two bits on a pin", "g u (v, y,\n a);\n", "bad.v:6:", "pin A of instance u is given 2 bits"),
+            ("empty connection", "g u (v, , a[0]);\n", "bad.v:5:", "empty positional connection in instance u"),
+            ("named after positional", "g u (v, .Y(y));\n", "bad.v:5:", "named connection after positional ones"),
+            ("positional after named", "g u (.Y(y), v);\n", "bad.v:5:", "positional connection after named ones"),
+            ("expression", "g u (v, ~y);\n", "bad.v:5:", "expected a net"),
+        ];
+        assert_refused_by(parse, &cases);
+    }
+
+    // Synthesised netlists
+
+    #[test]
+    fn attributes_where_yosys_writes_them() {
+        let text = "(* top = 1 *)\n(* src = \"x.v:1 (* nested *)\" *)\nmodule m ((* a *) a, y);\n\
+                    (* src = \"x.v:2\" *) input a;\n(* keep *)\noutput y;\n\
+                    (* src = \"*) \\\" still in\" *)\nINVx1 (* inline *) u1 (.A(a), .Y((* s *) y));\nendmodule\n";
+        let netlist = parse_verilog(text, "attributes.v").unwrap();
+        assert_eq!(netlist.instances[0].connections, [("A".to_string(), net("a")), ("Y".to_string(), net("y"))]);
+        assert_eq!(netlist.instances[0].line, 8);
+
+        // A string left open inside an attribute
+        let message = refused("module m;\n(* src = \"open *)\nendmodule\n");
+        assert_says(&message, "bad.v:2:", "attribute is never closed");
+    }
+
+    fn gcd() -> PathBuf {
+        Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/fixtures/verilog/gcd_1_2_yosys.v")
+    }
+
+    #[test]
+    fn gcd_from_the_flow_reads() {
+        let netlist = read_verilog(&gcd()).unwrap();
+        assert_eq!(netlist.module, "gcd");
+        assert_eq!(netlist.instances.len(), 291);
+        let kinds: BTreeSet<&str> = netlist.instances.iter().map(|instance| instance.cell.as_str()).collect();
+        assert_eq!(kinds.len(), 27);
+        assert_eq!(netlist.ports.len(), 54);
+        let register = netlist.instances.iter().find(|instance| instance.cell == "DFFHQx4_ASAP7_75t_R").unwrap();
+        assert_eq!(register.name, "\\ctrl.state.out[0]$_DFF_P_ ");
+        assert!(netlist.wires.contains(&"\\dpath.a_lt_b$in1[6] ".to_string()));
+        eprintln!("gcd: {} instances of {} cells", netlist.instances.len(), kinds.len());
+    }
+
+    #[test]
+    fn gcd_as_opensta_reads_it() {
+        assert_as_opensta(&gcd(), "gcd", &["SIMPLE", "AO", "OA", "INVBUF", "SEQ"], true);
     }
 }

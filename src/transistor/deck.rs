@@ -10,7 +10,7 @@ use crate::liberty::library::{Cell, Direction};
 use crate::logic::Expression;
 use crate::spice::format_value;
 use crate::spice::template::fill_template;
-use crate::sta::verilog::{Connection, Netlist};
+use crate::sta::verilog::{Connection, Netlist, opensta_name};
 
 /// The deck template of every transistor-level run.
 pub const TEMPLATE: &str = include_str!("../../decks/netlist.sp");
@@ -165,10 +165,11 @@ pub struct Circuit {
 }
 
 /// A name that ngspice reads as one word whatever its case: lower-case
-/// letters, digits and underscores; every other character becomes `_`.
+/// letters, digits and underscores; every other character becomes `_`. An
+/// escaped Verilog name counts without its backslash and closing space.
 pub fn plain_name(prefix: &str, name: &str) -> String {
     let mut text = prefix.to_string();
-    for character in name.chars() {
+    for character in opensta_name(name).chars() {
         if character.is_ascii_alphanumeric() {
             text.push(character.to_ascii_lowercase());
         } else {
@@ -549,7 +550,7 @@ endmodule
             circuit.signals.iter().map(|signal| (signal.name.as_str(), signal.node.as_str())).collect();
         eprintln!("{nodes:?}");
         for (name, node) in
-            [("y[0]", "net_y_0_"), ("y[1]", "net_y_1_"), ("odd/name", "net_odd_name"), ("u4/Y", "net_u4_y")]
+            [("y[0]", "net_y_0_"), ("y[1]", "net_y_1_"), ("\\odd/name ", "net_odd_name"), ("u4/Y", "net_u4_y")]
         {
             assert!(nodes.contains(&(name, node)), "{name} -> {node} in {nodes:?}");
         }

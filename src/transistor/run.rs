@@ -524,7 +524,7 @@ mod tests {
         assert_eq!(line(&deck, "xshape "), "xshape vss vdd net_a net_shaped INVx1_ASAP7_75t_R");
         assert_eq!(line(&deck, "xdriver "), "xdriver vss vdd net_shaped vdd vdd net_drive_0_ NAND3xp33_ASAP7_75t_R");
         assert_eq!(line(&deck, "xreceiver1 "), "xreceiver1 vss vdd net_drive_0_ vdd vdd net_y1 NAND3xp33_ASAP7_75t_R");
-        assert!(deck.contains("*   net_drive_0_ = drive[0]\n"));
+        assert!(deck.contains("*   net_drive_0_ = \\drive[0] \n"));
 
         // 2.88 fF on y1, and a 10 ps slew as a 12.5 ps ramp
         assert_eq!(line(&deck, "cload_y1 "), "cload_y1 net_y1 0 2.88f");

@@ -11,7 +11,7 @@ ucslew ring NETLIST.v --lib FILE... --sdc FILE [--load-model ...] [--caps REPORT
 
 | input | form |
 |---|---|
-| `NETLIST.v` | one module: `input`, `output`, `wire` (scalar and bus), instances with named connections, `assign` of a net, a bit or `1'b0`/`1'b1`; what Yosys's `write_verilog -noattr -noexpr` writes |
+| `NETLIST.v` | structural Verilog as Yosys writes it, attributes included, or as written by hand: `input`, `output`, `wire` (scalar and bus), instances with named or positional connections, `assign` of a net, a bit or `1'b0`/`1'b1`. Several modules are flattened below the top, the one module that no other instantiates. A positional connection takes the Liberty cell's `pin` and `pg_pin` groups in file order, as OpenSTA 3.1.0 does, and a connection to a power pin is left out. Names print as Verilog writes them: bit 0 of bus `a` is `a[0]`, the escaped scalar `\a[0] ` keeps its backslash and space, and pin A of `g3` in instance `u1` is `u1/g3/A` |
 | `--lib` | Liberty files with the cells' tables, plain or gzip: the kit's, or ucslew's written libraries; a cell may be in one of them only, and a cell without a timing group from an input its output's function names is refused, naming the file and the cell |
 | `--sdc` | `set_input_transition [-rise] [-fall]`, `set_input_delay`, `set_load`, with `[all_inputs]`, `[all_outputs]`, `[get_ports {...}]` or a port name; values in the library's units (ps and fF for ASAP7) |
 | `--load-model` | where a receiving pin's capacitance comes from (below); `liberty` by default |
