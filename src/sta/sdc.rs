@@ -30,7 +30,7 @@ use std::sync::atomic::{AtomicU64, Ordering};
 
 use anyhow::{Context, Result, bail};
 
-use super::verilog::{Netlist, Port};
+use super::verilog::{Netlist, Port, opensta_name};
 use crate::edge::{Edge, PerEdge};
 use crate::liberty::library::parse_number;
 
@@ -274,16 +274,17 @@ fn evaluate(program: &Path, text: &str, origin: &str, netlist: &Netlist) -> Resu
 /// The netlist as the prelude reads it: the module, each port bit, each instance pin.
 fn design_text(netlist: &Netlist) -> Result<String> {
     let mut lines: Vec<Vec<String>> = vec![vec!["module".into(), netlist.module.clone()]];
+    // Give each name as ucslew prints it and as OpenSTA matches it
     for port in &netlist.ports {
-        let mut fields = vec!["port".into(), port.name.clone(), port.direction.name().into()];
+        let mut fields = vec!["port".into(), port.name.clone(), port.direction.name().into(), opensta_name(&port.name)];
         if let Some(bit) = &port.bus {
-            fields.extend([bit.bus.clone(), bit.index.to_string()]);
+            fields.extend([opensta_name(&bit.bus), bit.index.to_string()]);
         }
         lines.push(fields);
     }
     for instance in &netlist.instances {
         for (pin, _) in &instance.connections {
-            lines.push(vec!["pin".into(), instance.name.clone(), pin.clone()]);
+            lines.push(vec!["pin".into(), instance.name.clone(), pin.clone(), opensta_name(&instance.name)]);
         }
     }
     let mut text = String::new();
@@ -1187,7 +1188,7 @@ mod tests {
         assert_eq!(inputs, ["a", "a2", "b[0]", "b[1]", "b[2]", "b[3]", "d"]);
         assert_eq!(constraints.input_delay.len(), 7);
         let loads: Vec<(&str, f64)> = constraints.load.iter().map(|(name, load)| (name.as_str(), *load)).collect();
-        assert_eq!(loads, [("d", 2.88), ("out/inv", 2.88), ("y", 4.0), ("z[0]", 1.5), ("z[1]", 1.5)]);
+        assert_eq!(loads, [("\\out/inv ", 2.88), ("d", 2.88), ("y", 4.0), ("z[0]", 1.5), ("z[1]", 1.5)]);
 
         // No clock, no clocked delay
         assert!(constraints.clocks.is_empty() && constraints.input_delays.is_empty(), "{constraints:?}");
@@ -1211,7 +1212,7 @@ mod tests {
         assert_eq!(names("b[1:2]"), ["b[1]", "b[2]"]);
         assert_eq!(names("?[1]"), ["b[1]", "z[1]"]);
         // OpenSTA holds '/' escaped: only '*' reaches it
-        assert_eq!(names("out*"), ["out/inv"]);
+        assert_eq!(names("out*"), ["\\out/inv "]);
 
         // A pattern that matches nothing is refused
         for pattern in ["b[9]", "q", "out/inv", "out?inv"] {
@@ -1419,7 +1420,7 @@ mod tests {
         // The line after a comment that ends in a backslash is part of the comment
         assert_eq!(constraints.load["y"], 3.0);
         assert_eq!(constraints.load["z[0]"], 2.0);
-        assert_eq!(constraints.load["out/inv"], 1.5);
+        assert_eq!(constraints.load["\\out/inv "], 1.5);
         assert_eq!(constraints.load["d"], 1.5);
     }
 

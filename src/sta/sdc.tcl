@@ -13,8 +13,8 @@
 # | line                              | meaning                          |
 # |-----------------------------------|----------------------------------|
 # | module NAME                       | the module's name                |
-# | port NAME DIRECTION [BUS INDEX]   | a port bit, in declaration order |
-# | pin INSTANCE PIN                  | a connected instance pin         |
+# | port NAME DIRECTION HELD [BUS INDEX] | a port bit, in declaration order; HELD and BUS as OpenSTA names them |
+# | pin INSTANCE PIN HELD             | a connected instance pin; HELD is the instance as OpenSTA names it |
 #
 # RECORDS gets one line a field list, fields separated by a tab, with a
 # backslash, tab, carriage return and newline in a field written as \\, \t,
@@ -140,7 +140,7 @@ proc ucslew::match_ports {pattern} {
             set found {}
             set counts [dict create]
             foreach port $ports {
-                lassign $port name direction bus index
+                lassign $port name direction matched bus index
                 if {$bus eq "" || ![glob $base [held $bus]]} {
                     continue
                 }
@@ -166,8 +166,8 @@ proc ucslew::match_ports {pattern} {
     }
     set found {}
     foreach port $ports {
-        lassign $port name direction bus index
-        set held [held [expr {$bus eq "" ? $name : $bus}]]
+        lassign $port name direction matched bus index
+        set held [held [expr {$bus eq "" ? $matched : $bus}]]
         if {[glob $pattern $held]} {
             lappend found [list ucslew.port $name]
         }
@@ -184,8 +184,8 @@ proc ucslew::match_pins {pattern} {
     }
     set found {}
     foreach pin $pins {
-        lassign $pin instance name
-        if {[glob $instance_pattern [held $instance]] && [glob $pin_pattern $name]} {
+        lassign $pin instance name matched
+        if {[glob $instance_pattern [held $matched]] && [glob $pin_pattern $name]} {
             lappend found [list ucslew.pin $instance/$name]
         }
     }
@@ -223,6 +223,23 @@ proc ucslew::resolve {kinds value} {
             fail "[lindex $value 1] is a $kind, not a [join $kinds { or }]"
         }
         return [list $value]
+    }
+    # Take a list of objects as it is: their names may hold backslashes
+    if {[string is list $value] && [llength $value] > 0} {
+        set objects 1
+        foreach element $value {
+            if {![is_object $element]} {
+                set objects 0
+                break
+            }
+        }
+        if {$objects} {
+            set found {}
+            foreach element $value {
+                lappend found {*}[resolve $kinds $element]
+            }
+            return $found
+        }
     }
     set elements [elements $value]
     if {[llength $elements] == 1 && [lindex $elements 0] eq $value} {
@@ -510,8 +527,8 @@ proc ucslew::read_design {path} {
         set fields [split $line \t]
         switch [lindex $fields 0] {
             module { set module [lindex $fields 1] }
-            port { lappend ports [lrange $fields 1 4] }
-            pin { lappend pins [lrange $fields 1 2] }
+            port { lappend ports [lrange $fields 1 5] }
+            pin { lappend pins [lrange $fields 1 3] }
         }
     }
     close $stream
