@@ -6,7 +6,7 @@ use anyhow::{Context, Result, anyhow, bail};
 
 use super::loads::Loads;
 use super::miller::MillerCaps;
-use super::sdc::{Clock, Constraints};
+use super::sdc::{Clock, Constraints, DrivingCell};
 use super::verilog::{Connection, Netlist, PortDirection};
 use super::{EdgeTiming, PinTiming, Timing};
 use crate::edge::{Edge, PerEdge};
@@ -100,6 +100,8 @@ pub struct Graph<'a> {
     nodes: Vec<Node>,
     nets: Vec<Net>,
     instances: Vec<Placed<'a>>,
+    /// The libraries, for set_driving_cell's cells.
+    libraries: &'a [TimingLibrary],
 }
 
 /// Union-find over net names.
@@ -342,7 +344,7 @@ impl<'a> Graph<'a> {
                 bail!("{origin}: net {} drives {} but has no driver", net.name, readers.join(", "));
             }
         }
-        Ok(Graph { origin, nodes, nets, instances })
+        Ok(Graph { origin, nodes, nets, instances, libraries })
     }
 
     /// Successors of a node: the receivers of the net it drives, or the
@@ -487,6 +489,7 @@ impl<'a> Graph<'a> {
         }
         let clock = single_clock(constraints)?;
         let mut phase: Vec<PerEdge<Option<Edge>>> = vec![PerEdge::default(); count];
+        let mut drive: Vec<PerEdge<f64>> = vec![PerEdge::default(); count];
 
         for &node in &order {
             let current = &self.nodes[node];
@@ -518,14 +521,26 @@ impl<'a> Graph<'a> {
                 }
                 Kind::InputPort => {
                     let launch = input_launch_ps(constraints, clock, &current.name)?;
+                    let load = current.net.map(|net| net_load[net]).unwrap_or_default();
+                    let driven = match constraints.driving_cells.get(&current.name) {
+                        Some(cell) => Some(self.driving(&current.name, cell, load)?),
+                        None => None,
+                    };
                     let mut value = PerEdge::default();
                     for edge in Edge::BOTH {
                         let arrival =
                             launch + constraints.input_delay.get(&current.name).map_or(0.0, |pair| pair.get(edge));
-                        let slew = constraints.input_transition.get(&current.name).map_or(0.0, |pair| pair.get(edge));
+                        let slew = match driven {
+                            Some((_, slew)) => slew.get(edge),
+                            None => constraints.input_transition.get(&current.name).map_or(0.0, |pair| pair.get(edge)),
+                        };
                         value.set(edge, Some(EdgeTiming { arrival_ps: arrival, slew_ps: slew }));
                         steps[node].set(edge, Some(Step { from: None, delay_ps: arrival }));
                     }
+                    if let Some((delay, _)) = driven {
+                        drive[node] = delay;
+                    }
+                    constant[node] = constraints.case_analysis.get(&current.name).copied();
                     timing[node] = if silent(node) { PerEdge::default() } else { value };
                     slews[node] = PerEdge {
                         rise: value.rise.map_or(0.0, |timing| timing.slew_ps),
@@ -537,8 +552,14 @@ impl<'a> Graph<'a> {
                     let placed = &self.instances[*instance];
                     if let Some(&value) = placed.tied.get(&current.pin) {
                         constant[node] = Some(value);
+                    } else if let Some(&value) = constraints.case_analysis.get(&current.name) {
+                        // Hold a pin that set_case_analysis names: its slew stays, its arrival goes
+                        self.copy_from_driver(node, &mut constant, &mut timing, &mut slews, &mut steps, &drive);
+                        constant[node] = Some(value);
+                        timing[node] = PerEdge::default();
+                        steps[node] = PerEdge::default();
                     } else {
-                        self.copy_from_driver(node, &mut constant, &mut timing, &mut slews, &mut steps);
+                        self.copy_from_driver(node, &mut constant, &mut timing, &mut slews, &mut steps, &drive);
                         if let Some(Driver::Node(driver)) = current.net.map(|net| self.nets[net].driver).flatten() {
                             phase[node] = phase[driver];
                         }
@@ -557,7 +578,7 @@ impl<'a> Graph<'a> {
                         }
                     }
                 }
-                Kind::OutputPort => self.copy_from_driver(node, &mut constant, &mut timing, &mut slews, &mut steps),
+                Kind::OutputPort => self.copy_from_driver(node, &mut constant, &mut timing, &mut slews, &mut steps, &drive),
                 Kind::CellOutput { instance } => {
                     let placed = &self.instances[*instance];
                     let load = current.net.map(|net| net_load[net]).unwrap_or_default();
@@ -578,7 +599,7 @@ impl<'a> Graph<'a> {
 
         // Take required times back from the checks
         let (required, checks) = match clock {
-            Some(clock) => self.required(constraints, clock, &order, net_load, &constant, &slews)?,
+            Some(clock) => self.required(constraints, clock, &order, net_load, &constant, &slews, &drive)?,
             None => (vec![PerEdge::default(); count], vec![PerEdge::default(); count]),
         };
 
@@ -643,6 +664,7 @@ impl<'a> Graph<'a> {
         net_load: &[PerEdge<f64>],
         constant: &[Option<bool>],
         slews: &[PerEdge<f64>],
+        drive: &[PerEdge<f64>],
     ) -> Result<(Vec<PerEdge<Option<f64>>>, Vec<PerEdge<Option<Check>>>)> {
         let origin = &self.origin;
         let count = self.nodes.len();
@@ -749,7 +771,7 @@ impl<'a> Graph<'a> {
                     for &receiver in &self.nets[net].receivers {
                         for edge in Edge::BOTH {
                             if let Some(value) = required[receiver].get(edge) {
-                                earlier(&mut required[node], edge, value);
+                                earlier(&mut required[node], edge, value - drive[node].get(edge));
                             }
                         }
                     }
@@ -926,6 +948,8 @@ impl<'a> Graph<'a> {
     }
 
     /// A receiver takes its driver's arrival, slew and constant: wires have no delay.
+    /// A receiver takes its driver's arrival, slew and constant, plus the delay
+    /// of a driving cell on an input port; a constant driver passes no arrival.
     fn copy_from_driver(
         &self,
         node: usize,
@@ -933,22 +957,68 @@ impl<'a> Graph<'a> {
         timing: &mut [PerEdge<Option<EdgeTiming>>],
         slews: &mut [PerEdge<f64>],
         steps: &mut [PerEdge<Option<Step>>],
+        drive: &[PerEdge<f64>],
     ) {
         let Some(net) = self.nodes[node].net else { return };
         match self.nets[net].driver {
             Some(Driver::Constant(value)) => constant[node] = Some(value),
             Some(Driver::Node(driver)) => {
                 constant[node] = constant[driver];
-                timing[node] = timing[driver];
                 slews[node] = slews[driver];
+                if constant[driver].is_some() {
+                    return;
+                }
                 for edge in Edge::BOTH {
-                    if timing[driver].get(edge).is_some() {
-                        steps[node].set(edge, Some(Step { from: Some((driver, edge)), delay_ps: 0.0 }));
-                    }
+                    let Some(incoming) = timing[driver].get(edge) else { continue };
+                    let delay = drive[driver].get(edge);
+                    timing[node].set(edge, Some(EdgeTiming { arrival_ps: incoming.arrival_ps + delay, slew_ps: incoming.slew_ps }));
+                    steps[node].set(edge, Some(Step { from: Some((driver, edge)), delay_ps: delay }));
                 }
             }
             None => {}
         }
+    }
+
+    /// Delay and slew per edge that a set_driving_cell gives an input port:
+    /// the largest over the cell's arcs into its output pin (from `-from_pin`
+    /// alone where given), at the given input transition and the port's load.
+    fn driving(&self, port: &str, cell: &DrivingCell, load: PerEdge<f64>) -> Result<(PerEdge<f64>, PerEdge<f64>)> {
+        let context = format!("set_driving_cell of {port} (SDC line {})", cell.line);
+        let (_, found) = find_cell(self.libraries, &cell.cell)?.with_context(|| format!("{context}: no library holds cell {}", cell.cell))?;
+        let outputs: Vec<&str> =
+            found.pins.values().filter(|pin| pin.direction == Direction::Output).map(|pin| pin.name.as_str()).collect();
+        let output = match (&cell.pin, outputs.as_slice()) {
+            (Some(pin), _) if outputs.contains(&pin.as_str()) => pin.as_str(),
+            (Some(pin), _) => bail!("{context}: {pin} is not an output of cell {}", cell.cell),
+            (None, [one]) => one,
+            (None, _) => bail!("{context}: cell {} has {} outputs; name one with -pin", cell.cell, outputs.len()),
+        };
+        let mut delay: PerEdge<Option<f64>> = PerEdge::default();
+        let mut slew: PerEdge<Option<f64>> = PerEdge::default();
+        for arc in &found.pins[output].arcs {
+            if cell.from_pin.as_ref().is_some_and(|from| *from != arc.related_pin) || arc.timing_type != "combinational" {
+                continue;
+            }
+            for input_edge in Edge::BOTH {
+                for edge in output_edges(arc.sense, input_edge) {
+                    let at = |table: &Table| table.lookup(cell.transition_ps.get(input_edge), load.get(edge));
+                    // Take the delay the load adds over no load, as OpenSTA 3.1.0 does
+                    let delay_table = table(arc, edge, true).with_context(|| context.clone())?;
+                    let found_delay = at(delay_table) - delay_table.lookup(cell.transition_ps.get(input_edge), 0.0);
+                    let found_slew = at(table(arc, edge, false).with_context(|| context.clone())?);
+                    if delay.get(edge).is_none_or(|kept| found_delay > kept) {
+                        delay.set(edge, Some(found_delay));
+                    }
+                    if slew.get(edge).is_none_or(|kept| found_slew > kept) {
+                        slew.set(edge, Some(found_slew));
+                    }
+                }
+            }
+        }
+        let (Some(rise), Some(fall), Some(rise_slew), Some(fall_slew)) = (delay.rise, delay.fall, slew.rise, slew.fall) else {
+            bail!("{context}: cell {} has no combinational arc into {output} for both edges", cell.cell);
+        };
+        Ok((PerEdge { rise, fall }, PerEdge { rise: rise_slew, fall: fall_slew }))
     }
 
     /// Slew of an instance output per edge: the largest over every arc into it
@@ -1886,6 +1956,31 @@ library (handlib) {
         let report = checked_report(&timed, &worst);
         assert!(report.contains("Startpoint: r1\n            (rising edge-triggered flip-flop clocked by core)"), "{report}");
         assert!(report.contains("                     -10.0000   90.0000   output external delay"), "{report}");
+    }
+
+    #[test]
+    fn driving_cell_and_case_analysis_by_hand() {
+        eprintln!("an INVH driving cell on a, and b held at 1");
+        let sdc = "set_driving_cell -lib_cell INVH -input_transition_rise 10 -input_transition_fall 30 [get_ports a]\n\
+                   set_input_delay 0 [all_inputs]\nset_case_analysis 1 [get_ports b]\nset_load 3 [all_outputs]\n";
+        let verilog = "module held (a, b, y);\n  input a, b;\n  output y;\n  wire n1;\n  INVH u1 (.A(a), .Y(n1));\n  ND2H u2 (.A(n1), .B(b), .Y(y));\nendmodule\n";
+        let timed = time(verilog, sdc).unwrap();
+        // a rises through INVH from a 30 ps fall into u1/A's 2 fF: 20.5 ps against
+        // 7.5 ps with no load, so 13 ps; slew 16 ps. It falls from a 10 ps rise into
+        // 3 fF: 14 against 5 ps, so 9 ps; slew 10 ps. The port keeps its own arrival.
+        assert_eq!(edge_timing(&timed, "a", Edge::Rise), EdgeTiming { arrival_ps: 0.0, slew_ps: 16.0 });
+        assert_eq!(edge_timing(&timed, "u1/A", Edge::Rise), EdgeTiming { arrival_ps: 13.0, slew_ps: 16.0 });
+        assert_eq!(edge_timing(&timed, "u1/A", Edge::Fall), EdgeTiming { arrival_ps: 9.0, slew_ps: 10.0 });
+        // b held: no arrival at u2/B, and y follows n1 alone
+        let held = timed.timing.pin("u2/B").unwrap();
+        assert!(held.rise.is_none() && held.fall.is_none());
+        assert!(timed.timing.pin("y").unwrap().rise.is_some());
+
+        // A driving cell with two outputs and no -pin, and one no library holds
+        for (cell, message) in [("ND2H -pin A", "A is not an output of cell ND2H"), ("nokit_cell", "no library holds cell nokit_cell")] {
+            let error = time(verilog, &format!("set_driving_cell -lib_cell {cell} [get_ports a]\n")).err().unwrap();
+            assert!(format!("{error:#}").contains(message), "{error:#}");
+        }
     }
 
     #[test]
