@@ -81,9 +81,17 @@ enum Command {
         /// Structural Verilog netlist
         netlist: PathBuf,
 
-        /// Liberty files with the cells' tables (plain or gzip)
-        #[arg(long = "lib", required = true, num_args = 1..)]
+        /// Liberty files with the cells' tables (plain or gzip), instead of the kit's
+        #[arg(long = "lib", num_args = 1.., required_unless_present = "flavour", conflicts_with = "flavour")]
         libraries: Vec<PathBuf>,
+
+        /// Flavour (R, L or SL): the kit's Liberty files that hold every cell the netlist uses
+        #[arg(long)]
+        flavour: Option<String>,
+
+        /// Corner of the kit's Liberty (default: tt)
+        #[arg(long, conflicts_with = "libraries")]
+        corner: Option<String>,
 
         /// Constraints: set_input_transition, set_input_delay, set_load
         #[arg(long)]
@@ -177,6 +185,9 @@ enum Command {
     },
 }
 
+/// Corner of the kit's files when a command names none.
+const DEFAULT_CORNER: &str = "tt";
+
 fn selection(config: &Config, arguments: &Arguments, filter: &Filter, use_cache: bool) -> Result<Selection> {
     let pick = |given: &Vec<String>, default: &Vec<String>| {
         if given.is_empty() { default.clone() } else { given.clone() }
@@ -225,10 +236,18 @@ fn run(arguments: &Arguments) -> Result<ExitCode> {
             print!("{}", cache.deck(hash)?);
             Ok(ExitCode::SUCCESS)
         }
-        Command::Sta { netlist, libraries, sdc, load_model, caps, path_only } => {
+        Command::Sta { netlist, libraries, flavour, corner, sdc, load_model, caps, path_only } => {
+            // Find the kit's files for the netlist's cells, or take those given
+            let libraries = match flavour {
+                Some(flavour) => {
+                    let corner = config.corner(corner.as_deref().unwrap_or(DEFAULT_CORNER))?;
+                    ucslew::sta::kit_libraries(&config, config.flavour(flavour)?, corner, netlist)?
+                }
+                None => libraries.clone(),
+            };
             let design = ucslew::sta::Design {
                 netlist: netlist.clone(),
-                libraries: libraries.clone(),
+                libraries,
                 sdc: sdc.clone(),
                 load_model: ucslew::sta::LoadModel::parse(load_model)?,
                 caps: caps.clone(),
@@ -352,6 +371,31 @@ mod tests {
         let Command::Guard { log, command } = arguments.command else { panic!("not the guard command") };
         assert_eq!(log, PathBuf::from("run.log"));
         assert_eq!(command, ["sta", "-j", "0", "--config", "x.toml", "--", "--log"]);
+    }
+
+    #[test]
+    fn sta_takes_a_flavour_or_library_files() {
+        let sta = |words: &[&str]| {
+            let words = ["ucslew", "sta", "chain.v", "--sdc", "chain.sdc"].into_iter().chain(words.iter().copied());
+            Arguments::try_parse_from(words)
+        };
+        // A flavour, with or without a corner
+        for (words, corner) in [(&["--flavour", "R"][..], None), (&["--flavour", "R", "--corner", "ss"], Some("ss"))] {
+            let arguments = sta(words).unwrap_or_else(|error| panic!("{error}"));
+            let Command::Sta { flavour, corner: given, libraries, .. } = arguments.command else { panic!("not sta") };
+            assert_eq!((flavour.as_deref(), given.as_deref(), libraries.len()), (Some("R"), corner, 0));
+        }
+
+        // Both, neither, or a corner without a flavour
+        for (words, expected) in [
+            (&["--flavour", "R", "--lib", "cells.lib"][..], "cannot be used with"),
+            (&[], "--lib <LIBRARIES>"),
+            (&["--lib", "cells.lib", "--corner", "tt"], "cannot be used with"),
+        ] {
+            let error = sta(words).err().expect("refused");
+            eprintln!("{}: {error}", words.join(" "));
+            assert!(error.to_string().contains(expected), "{expected}: {error}");
+        }
     }
 
     #[test]

@@ -119,3 +119,37 @@ fn guard_without_a_log_or_a_program_is_refused() {
     }
     assert!(!log.exists(), "a refused command wrote its log");
 }
+
+#[test]
+fn sta_with_a_flavour_times_as_with_the_kit_files() {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let chain = root.join("tests/cases/chains/nand3_fanout1.v");
+    let sta = |words: &[&str]| {
+        eprintln!("ucslew sta {} --sdc ... {}", chain.display(), words.join(" "));
+        Command::new(env!("CARGO_BIN_EXE_ucslew"))
+            .arg("sta")
+            .arg(&chain)
+            .arg("--sdc")
+            .arg(chain.with_extension("sdc"))
+            .args(words)
+            .output()
+            .unwrap()
+    };
+
+    // The kit's files that hold INVx1 and NAND3xp33, given by hand
+    let flow = std::env::var("FLOW_HOME").expect("FLOW_HOME is set");
+    let folder = format!("{flow}/platforms/asap7/lib/NLDM");
+    let file = |name: &str, date: &str| format!("{folder}/asap7sc7p5t_{name}_RVT_TT_nldm_{date}.lib.gz");
+    let by_hand = sta(&["--lib", &file("INVBUF", "220122"), &file("SIMPLE", "211120")]);
+    let by_flavour = sta(&["--flavour", "R"]);
+    for output in [&by_hand, &by_flavour] {
+        assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    }
+    assert!(String::from_utf8_lossy(&by_flavour.stdout).contains("receiver1/Y"));
+    assert_eq!(by_flavour.stdout, by_hand.stdout);
+
+    // A corner that the configuration lacks
+    let output = sta(&["--flavour", "R", "--corner", "nokit"]);
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(!output.status.success() && stderr.contains("nokit"), "{stderr}");
+}

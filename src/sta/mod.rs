@@ -8,11 +8,13 @@ pub mod sdc;
 pub mod timer;
 pub mod verilog;
 
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 
-use anyhow::{Result, bail};
+use anyhow::{Context, Result, bail};
 
+use crate::config::{Config, Corner, Flavour};
 use crate::edge::{Edge, PerEdge};
+use crate::kit::header::kit_liberty_files;
 use crate::kit::thresholds::Thresholds;
 use crate::liberty::header::Header;
 use crate::liberty::timing::TimingLibrary;
@@ -109,6 +111,21 @@ pub struct Design {
     pub load_model: LoadModel,
     /// ucslew's pins report, for the gate, switch and miller models.
     pub caps: Option<PathBuf>,
+}
+
+/// The kit's Liberty files of one flavour and corner that hold every cell a
+/// netlist uses, sequential cells included; a cell in no file is an error.
+pub fn kit_libraries(config: &Config, flavour: &Flavour, corner: &Corner, netlist: &Path) -> Result<Vec<PathBuf>> {
+    let read = read_verilog(netlist)?;
+    let mut cells: Vec<String> = read.instances.iter().map(|instance| instance.cell.clone()).collect();
+    cells.sort();
+    cells.dedup();
+    if cells.is_empty() {
+        bail!("{} instantiates no cell", netlist.display());
+    }
+    kit_liberty_files(config, flavour, corner, &cells).with_context(|| {
+        format!("the kit's Liberty of flavour {} at {} for {}", flavour.name, corner.name, netlist.display())
+    })
 }
 
 /// How receivers load their nets in a run.
@@ -219,4 +236,47 @@ pub fn ring_cli(design: &Design) -> Result<()> {
     println!("Load model: {}\n", design.load_model.name());
     print!("{}", ring::report(&timing));
     Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const ROOT: &str = env!("CARGO_MANIFEST_DIR");
+
+    #[test]
+    fn kit_libraries_hold_every_cell_of_the_netlist() {
+        let config = Config::load(None).unwrap();
+        let (flavour, corner) = (config.flavour("R").unwrap(), config.corner("tt").unwrap());
+
+        // Flip-flops come from the sequential file
+        let netlist = Path::new(ROOT).join("tests/cases/opensta/clocked.v");
+        let files = kit_libraries(&config, flavour, corner, &netlist).unwrap();
+        let names: Vec<String> =
+            files.iter().map(|path| path.file_name().unwrap().to_string_lossy().into_owned()).collect();
+        assert_eq!(
+            names,
+            [
+                "asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz",
+                "asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib",
+                "asap7sc7p5t_SIMPLE_RVT_TT_nldm_211120.lib.gz"
+            ]
+        );
+
+        // A cell in no file, and a netlist of no cell
+        let folder = tempfile::tempdir().unwrap();
+        let missing = folder.path().join("missing.v");
+        std::fs::write(
+            &missing,
+            "module missing (a, y);\n  input a;\n  output y;\n  nokit_ASAP7_75t_R u1 (.A(a), .Y(y));\nendmodule\n",
+        )
+        .unwrap();
+        let error = format!("{:#}", kit_libraries(&config, flavour, corner, &missing).unwrap_err());
+        assert!(error.contains("the kit's Liberty of flavour R at tt for") && error.contains("missing.v"), "{error}");
+        assert!(error.contains("kit cell nokit_ASAP7_75t_R is in none of the"), "{error}");
+        let empty = folder.path().join("empty.v");
+        std::fs::write(&empty, "module empty (a, y);\n  input a;\n  output y;\n  assign y = a;\nendmodule\n").unwrap();
+        let error = kit_libraries(&config, flavour, corner, &empty).unwrap_err().to_string();
+        assert!(error.contains("empty.v instantiates no cell"), "{error}");
+    }
 }

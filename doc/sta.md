@@ -6,6 +6,7 @@
 
 ```sh
 ucslew sta NETLIST.v --lib FILE... --sdc FILE [--load-model liberty|gate|switch|miller] [--caps REPORT.csv] [--path-only]
+ucslew sta NETLIST.v --flavour R|L|SL [--corner tt] --sdc FILE [...]
 ucslew ring NETLIST.v --lib FILE... --sdc FILE [--load-model ...] [--caps REPORT.csv]
 ```
 
@@ -16,6 +17,7 @@ ucslew ring NETLIST.v --lib FILE... --sdc FILE [--load-model ...] [--caps REPORT
 | `--sdc` | `set_input_transition [-rise] [-fall]`, `set_input_delay`, `set_load`, with `[all_inputs]`, `[all_outputs]`, `[get_ports {...}]` or a port name; values in the library's units (ps and fF for ASAP7) |
 | `--load-model` | where a receiving pin's capacitance comes from (below); `liberty` by default |
 | `--caps` | ucslew's pins report of the same flavour and corner (`build/reports/pins_<flavour>_<corner>.csv`), for `gate`, `switch` and `miller` |
+| `--flavour`, `--corner` | instead of `--lib`: the kit's Liberty files of that flavour and corner (tt unless given) that hold every cell the netlist uses, sequential cells included, found as `ucslew spice` finds them; a cell in no file is an error |
 | `--path-only` | print only the latest path, not the pin table |
 
 Give the same SDC file to OpenSTA. An input port whose transition the SDC does not set has a 0 ps slew on that edge, as OpenSTA then assumes; `ucslew sta` and `ucslew ring` print a note on stderr that names those ports. Anything outside the subset, such as an unknown command, a `-clock` option or a port that the netlist lacks, is an error with the file and line. So is a cell that no library holds, a pin that the cell lacks, an unconnected input, a net with two drivers and a garbled Liberty table. A combinational loop is an error that names the pins around it.
