@@ -4,6 +4,7 @@ pub mod caps;
 pub mod default_groups;
 pub mod direct;
 pub mod direct_effective;
+pub mod flow;
 pub mod kit_caps;
 pub mod kit_tables;
 pub mod left_out;
@@ -270,7 +271,8 @@ fn direct_sets<'a>(context: &CheckContext, shared: &'a mut SharedDirect) -> Resu
 }
 
 /// The opensta check's cases: the chains, the opened ring, the conditional-arc
-/// cases, and the map design as Yosys mapped it with each written library.
+/// cases, the map design as Yosys mapped it with each written library, and
+/// each flow design of a selected flavour as the kit's flow synthesises it.
 /// A mapping that needs a cell its library leaves out is a left-out case.
 fn opensta_cases(context: &CheckContext) -> Result<(Vec<opensta::OpenstaCase>, Vec<LeftOutCase>)> {
     let mut cases = opensta::chain_cases(&context.root)?;
@@ -308,7 +310,7 @@ fn opensta_cases(context: &CheckContext) -> Result<(Vec<opensta::OpenstaCase>, V
             netlist: mapped.netlist,
             sdc: context.root.join(yosys_map::MAP_SDC),
             flavour_specific: true,
-            written: false,
+            liberty: opensta::CaseLiberty::Catalogue,
         });
     }
 
@@ -348,9 +350,21 @@ fn opensta_cases(context: &CheckContext) -> Result<(Vec<opensta::OpenstaCase>, V
                 netlist,
                 sdc: chain.sdc.clone(),
                 flavour_specific: true,
-                written: true,
+                liberty: opensta::CaseLiberty::Written,
             });
         }
+    }
+
+    // Synthesise each flow design whose flavour is selected
+    for flow_case in flow::flow_cases(&context.root)? {
+        if !context.flavours.contains(&flow_case.flavour) {
+            eprintln!(
+                "opensta: flow case {} is for flavour {}, which is not selected",
+                flow_case.name, flow_case.flavour
+            );
+            continue;
+        }
+        cases.push(flow::synthesise(&flow_case, &context.build)?);
     }
     Ok((cases, left_out))
 }
@@ -417,7 +431,7 @@ fn run_named(name: &str, context: &CheckContext, shared: &mut SharedDirect) -> R
         "default-groups" => default_groups::default_groups(context, &mut log),
         "yosys-map" => yosys_map::check(context, &mut log),
         "opensta" => opensta_cases(context).and_then(|(cases, left_out)| {
-            opensta::opensta(context, &cases, &left_out, &crate::sta::time_design, &mut log)
+            opensta::opensta(context, &cases, &left_out, &opensta::calculate, &mut log)
         }),
         "spice-paths" => spice_paths_with_ngspice(context, &mut log),
         "written-paths" => written_paths_with_tools(context, &mut log),
@@ -567,7 +581,7 @@ pub(crate) mod tests {
     }
 
     /// A project root with one small case in each opensta folder, the map
-    /// design, the OpenSTA script and a pending list.
+    /// design, no flow case, the OpenSTA script and a pending list.
     fn opensta_root(folder: &Path, pending: &str) -> PathBuf {
         let source = Path::new(env!("CARGO_MANIFEST_DIR"));
         let root = folder.join("root");
@@ -584,6 +598,7 @@ pub(crate) mod tests {
                 fs::copy(source.join(from).with_extension(extension), root.join(to).with_extension(extension)).unwrap();
             }
         }
+        fs::create_dir_all(root.join(flow::FLOW_FOLDER)).unwrap();
         fs::create_dir_all(root.join("sta")).unwrap();
         fs::copy(source.join(opensta::SCRIPT), root.join(opensta::SCRIPT)).unwrap();
         fs::create_dir_all(root.join("signoff")).unwrap();
@@ -619,7 +634,10 @@ pub(crate) mod tests {
         assert!(outcome.passed, "{:?}", outcome.lines);
         let listed = format!("  NAND2xp33_ASAP7_75t_R: listed at {}:1: {row}", root.join(PROJECT_MARK).display());
         assert!(has(&outcome.lines, &not_timed) && has(&outcome.lines, &listed), "{:?}", outcome.lines);
-        assert!(has(&outcome.lines, "| adder_vote_mapped_R_tt | R | tt | - | - | - | 0 | not timed, listed |"));
+        assert!(has(
+            &outcome.lines,
+            "| adder_vote_mapped_R_tt | R | tt | - | - | - | - | - | - | 0 | not timed, listed |"
+        ));
         assert!(chains_pass(&outcome.lines), "{:?}", outcome.lines);
         assert!(!build.join("check/opensta/map/R_tt/map.ys").exists());
 
@@ -634,7 +652,7 @@ pub(crate) mod tests {
             root.join(PROJECT_MARK).display()
         );
         assert!(has(&outcome.lines, &not_timed) && has(&outcome.lines, &missing), "{:?}", outcome.lines);
-        assert!(has(&outcome.lines, "| adder_vote_mapped_R_tt | R | tt | - | - | - | 1 | FAIL |"));
+        assert!(has(&outcome.lines, "| adder_vote_mapped_R_tt | R | tt | - | - | - | - | - | - | 1 | FAIL |"));
         assert!(chains_pass(&outcome.lines), "{:?}", outcome.lines);
         assert!(has(&outcome.lines, "opensta: FAIL"));
     }

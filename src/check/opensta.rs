@@ -1,4 +1,4 @@
-// opensta: calculator against OpenSTA's arrivals and slews
+// opensta: calculator against OpenSTA at every pin and on the worst path
 
 use std::collections::{BTreeMap, BTreeSet};
 use std::ffi::OsStr;
@@ -16,16 +16,18 @@ use crate::edge::{Edge, PerEdge};
 use crate::kit::header::kit_liberty_files;
 use crate::liberty::library::parse_number;
 use crate::measure::characterise::library_path;
-use crate::sta::{Design, LoadModel, Timing};
+use crate::sta::timer::PathPoint;
+use crate::sta::{Design, LoadModel, PinTiming, Timing, kit_libraries};
 
-/// Largest share of OpenSTA's value that the calculator may differ by; half a
-/// unit of OpenSTA's last printed digit is allowed on top for rounding.
+/// Largest share of OpenSTA's value (for a slack, of its required time) that
+/// the calculator may differ by; half a unit of OpenSTA's last printed digit
+/// is allowed on top for rounding.
 pub const RELATIVE_LIMIT: f64 = 0.01;
 
 /// The OpenSTA program, looked up on PATH.
 pub const STA_PROGRAM: &str = "sta";
 
-/// The script that prints every pin's arrivals and slews, below the project root.
+/// The script that prints every pin's figures and the worst paths, below the project root.
 pub const SCRIPT: &str = "sta/arrivals.tcl";
 
 /// Folders below the project root whose netlists `chain_cases` collects: the
@@ -45,8 +47,18 @@ pub struct OpenstaCase {
     /// Written for one flavour (such as a Yosys-mapped netlist): timed with
     /// that flavour's files only, and not renamed.
     pub flavour_specific: bool,
-    /// Timed with the flavour's written library instead of the kit's Liberty.
-    pub written: bool,
+    pub liberty: CaseLiberty,
+}
+
+/// Where a case's Liberty files come from.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum CaseLiberty {
+    /// The kit's files that hold the catalogue's cells.
+    Catalogue,
+    /// The kit's files that hold every cell the netlist uses, sequential cells included.
+    Netlist,
+    /// The flavour's written library instead of the kit's.
+    Written,
 }
 
 /// Every chain and ring netlist with its same-stem SDC, sorted by folder and name.
@@ -54,23 +66,29 @@ pub fn chain_cases(root: &Path) -> Result<Vec<OpenstaCase>> {
     chain_cases_in(root, &CHAIN_FOLDERS)
 }
 
+/// The files of a folder with the given extension, sorted by name.
+pub fn files_ending(folder: &Path, extension: &str) -> Result<Vec<PathBuf>> {
+    let entries = fs::read_dir(folder).with_context(|| format!("cannot list {}", folder.display()))?;
+    let mut files = Vec::new();
+    for entry in entries {
+        let path = entry.with_context(|| format!("cannot list {}", folder.display()))?.path();
+        if path.extension() == Some(OsStr::new(extension)) {
+            files.push(path);
+        }
+    }
+    files.sort();
+    Ok(files)
+}
+
 /// Every netlist with its same-stem SDC in the given folders below the root.
 pub fn chain_cases_in(root: &Path, folders: &[&str]) -> Result<Vec<OpenstaCase>> {
     let mut cases = Vec::new();
     for folder in folders {
         let folder = root.join(folder);
-        let entries = fs::read_dir(&folder).with_context(|| format!("cannot list {}", folder.display()))?;
-        let mut netlists = Vec::new();
-        for entry in entries {
-            let path = entry.with_context(|| format!("cannot list {}", folder.display()))?.path();
-            if path.extension() == Some(OsStr::new("v")) {
-                netlists.push(path);
-            }
-        }
+        let netlists = files_ending(&folder, "v")?;
         if netlists.is_empty() {
             bail!("{} holds no .v netlist", folder.display());
         }
-        netlists.sort();
         for netlist in netlists {
             let sdc = netlist.with_extension("sdc");
             if !sdc.is_file() {
@@ -81,7 +99,7 @@ pub fn chain_cases_in(root: &Path, folders: &[&str]) -> Result<Vec<OpenstaCase>>
                 .and_then(OsStr::to_str)
                 .ok_or_else(|| anyhow!("{}: the file name is not text", netlist.display()))?
                 .to_string();
-            cases.push(OpenstaCase { name, netlist, sdc, flavour_specific: false, written: false });
+            cases.push(OpenstaCase { name, netlist, sdc, flavour_specific: false, liberty: CaseLiberty::Catalogue });
         }
     }
     Ok(cases)
@@ -117,6 +135,33 @@ pub struct StaPin {
     pub arrival: PerEdge<Option<Printed>>,
     /// Max slew per edge, also on pins with no arrival.
     pub slew: PerEdge<Printed>,
+    /// Setup required time per edge; None where no check or output delay constrains the pin.
+    pub required: PerEdge<Option<Printed>>,
+    /// Setup slack per edge, where there is a required time.
+    pub slack: PerEdge<Option<Printed>>,
+}
+
+/// One pin of a path, with its edge.
+#[derive(Debug, Clone, PartialEq)]
+pub struct PathPin {
+    pub name: String,
+    pub edge: Edge,
+    pub arrival: Printed,
+}
+
+/// A setup path as report_checks prints it, in ps.
+#[derive(Debug, Clone, PartialEq)]
+pub struct StaPath {
+    /// Line of its `path` line in OpenSTA's output.
+    pub line: usize,
+    /// Startpoint and Endpoint as OpenSTA names them (an instance for a register).
+    pub startpoint: String,
+    pub endpoint: String,
+    pub required: Printed,
+    pub arrival: Printed,
+    pub slack: Printed,
+    /// Start first: a register's clock pin or an input port, to the endpoint's pin.
+    pub pins: Vec<PathPin>,
 }
 
 /// What one run of the script printed.
@@ -124,8 +169,20 @@ pub struct StaPin {
 pub struct StaOutput {
     pub version: String,
     pub pins: Vec<StaPin>,
+    /// The worst path of each path group; none in a design without constraints.
+    pub paths: Vec<StaPath>,
     /// OpenSTA's warnings on the kit's Liberty files, which do not fail.
     pub kit_warnings: Vec<String>,
+}
+
+impl StaOutput {
+    /// The path of least slack; the first of equals.
+    pub fn worst_path(&self) -> Option<&StaPath> {
+        self.paths.iter().fold(None, |worst: Option<&StaPath>, path| match worst {
+            Some(kept) if kept.slack.value <= path.slack.value => Some(kept),
+            _ => Some(path),
+        })
+    }
 }
 
 /// Reads the script's output. Liberty files are those read, so that their
@@ -138,6 +195,8 @@ pub fn parse_output(text: &str, origin: &str, liberty: &[PathBuf]) -> Result<Sta
     let mut time_unit = None;
     let mut end = None;
     let mut pins = Vec::new();
+    let mut paths: Vec<StaPath> = Vec::new();
+    let mut no_path = None;
     let mut kit_warnings = Vec::new();
     let mut problems = Vec::new();
     for (index, line) in text.lines().enumerate() {
@@ -168,12 +227,32 @@ pub fn parse_output(text: &str, origin: &str, liberty: &[PathBuf]) -> Result<Sta
                 }
                 Err(error) => problems.push(error.to_string()),
             },
-            ["pin", name, rise, fall, rise_slew, fall_slew] => {
-                match read_pin(name, [rise, fall, rise_slew, fall_slew], origin, number) {
-                    Ok(pin) => pins.push(pin),
+            ["pin", name, figures @ ..] if figures.len() == 8 => match read_pin(name, figures, origin, number) {
+                Ok(pin) => pins.push(pin),
+                Err(error) => problems.push(error.to_string()),
+            },
+            ["path", "-"] => {
+                if no_path.is_some() || !paths.is_empty() {
+                    problems.push(format!("{origin}:{number}: 'path -' beside another path line"));
+                }
+                no_path = Some(number);
+            }
+            ["path", start, end, required, arrival, slack] => {
+                if no_path.is_some() {
+                    problems.push(format!("{origin}:{number}: a path after 'path -'"));
+                }
+                match read_path([start, end, required, arrival, slack], origin, number) {
+                    Ok(path) => paths.push(path),
                     Err(error) => problems.push(error.to_string()),
                 }
             }
+            ["path_pin", name, edge, arrival] => match paths.last_mut() {
+                Some(path) => match read_path_pin([name, edge, arrival], origin, number) {
+                    Ok(pin) => path.pins.push(pin),
+                    Err(error) => problems.push(error.to_string()),
+                },
+                None => problems.push(format!("{origin}:{number}: a path pin before any path line: {line}")),
+            },
             ["end", count] => match count.parse::<usize>() {
                 Ok(count) => end = Some(count),
                 Err(_) => problems.push(format!("{origin}:{number}: cannot read the pin count of: {line}")),
@@ -182,12 +261,18 @@ pub fn parse_output(text: &str, origin: &str, liberty: &[PathBuf]) -> Result<Sta
         }
     }
 
-    // Require the head and end lines
+    // Require the head, path and end lines
     if version.is_none() {
         problems.push(format!("{origin}: no opensta line"));
     }
     if time_unit.is_none() {
         problems.push(format!("{origin}: no time_unit line"));
+    }
+    if paths.is_empty() && no_path.is_none() {
+        problems.push(format!("{origin}: no path line"));
+    }
+    for path in paths.iter().filter(|path| path.pins.is_empty()) {
+        problems.push(format!("{origin}:{}: the path to {} has no pin", path.line, path.endpoint));
     }
     match end {
         None => problems.push(format!("{origin}: no end line; OpenSTA stopped before printing every pin")),
@@ -199,26 +284,76 @@ pub fn parse_output(text: &str, origin: &str, liberty: &[PathBuf]) -> Result<Sta
     if !problems.is_empty() {
         bail!("{}", problems.join("\n"));
     }
-    Ok(StaOutput { version: version.unwrap_or_default(), pins, kit_warnings })
+    Ok(StaOutput { version: version.unwrap_or_default(), pins, paths, kit_warnings })
 }
 
-fn read_pin(name: &str, fields: [&str; 4], origin: &str, line: usize) -> Result<StaPin> {
-    let [rise, fall, rise_slew, fall_slew] = fields;
-    let arrival = |text: &str, edge: Edge| -> Result<Option<Printed>> {
-        match text {
-            "-" => Ok(None),
-            _ => Printed::parse(text, origin, line, &format!("{name} {edge} arrival")).map(Some),
-        }
+/// A value that may be `-`, for none.
+fn optional(text: &str, origin: &str, line: usize, what: &str) -> Result<Option<Printed>> {
+    match text {
+        "-" => Ok(None),
+        _ => Printed::parse(text, origin, line, what).map(Some),
+    }
+}
+
+fn read_pin(name: &str, fields: &[&str], origin: &str, line: usize) -> Result<StaPin> {
+    let [rise, fall, rise_slew, fall_slew, rise_required, fall_required, rise_slack, fall_slack] = fields else {
+        bail!("{origin}:{line}: a pin line of {} figures, not 8", fields.len());
     };
-    let slew = |text: &str, edge: Edge| Printed::parse(text, origin, line, &format!("{name} {edge} slew"));
     if name.is_empty() {
         bail!("{origin}:{line}: a pin line with no name");
     }
-    Ok(StaPin {
+    let both = |rise: &str, fall: &str, what: &str| -> Result<PerEdge<Option<Printed>>> {
+        Ok(PerEdge {
+            rise: optional(rise, origin, line, &format!("{name} rise {what}"))?,
+            fall: optional(fall, origin, line, &format!("{name} fall {what}"))?,
+        })
+    };
+    let slew = |text: &str, edge: Edge| Printed::parse(text, origin, line, &format!("{name} {edge} slew"));
+    let pin = StaPin {
         name: name.to_string(),
         line,
-        arrival: PerEdge { rise: arrival(rise, Edge::Rise)?, fall: arrival(fall, Edge::Fall)? },
+        arrival: both(rise, fall, "arrival")?,
         slew: PerEdge { rise: slew(rise_slew, Edge::Rise)?, fall: slew(fall_slew, Edge::Fall)? },
+        required: both(rise_required, fall_required, "required time")?,
+        slack: both(rise_slack, fall_slack, "slack")?,
+    };
+
+    // Hold required time and slack together
+    for edge in Edge::BOTH {
+        if pin.required.get(edge).is_some() != pin.slack.get(edge).is_some() {
+            bail!("{origin}:{line}: {name} {edge}: a required time without a slack, or a slack without one");
+        }
+    }
+    Ok(pin)
+}
+
+fn read_path(fields: [&str; 5], origin: &str, line: usize) -> Result<StaPath> {
+    let [startpoint, endpoint, required, arrival, slack] = fields;
+    if startpoint.is_empty() || endpoint.is_empty() {
+        bail!("{origin}:{line}: a path line with no startpoint or endpoint");
+    }
+    let figure = |text: &str, what: &str| Printed::parse(text, origin, line, &format!("path to {endpoint} {what}"));
+    Ok(StaPath {
+        line,
+        startpoint: startpoint.to_string(),
+        endpoint: endpoint.to_string(),
+        required: figure(required, "required time")?,
+        arrival: figure(arrival, "arrival")?,
+        slack: figure(slack, "slack")?,
+        pins: Vec::new(),
+    })
+}
+
+fn read_path_pin(fields: [&str; 3], origin: &str, line: usize) -> Result<PathPin> {
+    let [name, edge, arrival] = fields;
+    if name.is_empty() {
+        bail!("{origin}:{line}: a path pin with no name");
+    }
+    let edge = Edge::parse(edge).with_context(|| format!("{origin}:{line}: path pin {name}"))?;
+    Ok(PathPin {
+        name: name.to_string(),
+        edge,
+        arrival: Printed::parse(arrival, origin, line, &format!("path pin {name} {edge} arrival"))?,
     })
 }
 
@@ -315,13 +450,19 @@ fn run_sta_guarded(inputs: &StaInputs, search_path: Option<&OsStr>, idle: std::t
 pub enum Quantity {
     Arrival,
     Slew,
+    Required,
+    Slack,
 }
 
 impl Quantity {
+    pub const ALL: [Quantity; 4] = [Quantity::Arrival, Quantity::Slew, Quantity::Required, Quantity::Slack];
+
     pub fn name(self) -> &'static str {
         match self {
             Quantity::Arrival => "arrival",
             Quantity::Slew => "slew",
+            Quantity::Required => "required",
+            Quantity::Slack => "slack",
         }
     }
 }
@@ -334,16 +475,29 @@ pub struct Compared {
     pub quantity: Quantity,
     pub calculated_ps: f64,
     pub opensta: Printed,
+    /// What the limit is a share of: OpenSTA's value, or for a slack
+    /// OpenSTA's required time, since a slack near zero is no scale.
+    pub reference_ps: f64,
 }
 
 impl Compared {
+    /// A value held to a share of OpenSTA's own.
+    pub fn new(pin: &str, edge: Edge, quantity: Quantity, calculated_ps: f64, opensta: Printed) -> Compared {
+        Compared { pin: pin.to_string(), edge, quantity, calculated_ps, opensta, reference_ps: opensta.value }
+    }
+
+    /// A slack, held to a share of OpenSTA's required time.
+    pub fn slack(pin: &str, edge: Edge, calculated_ps: f64, opensta: Printed, required: Printed) -> Compared {
+        Compared { reference_ps: required.value, ..Compared::new(pin, edge, Quantity::Slack, calculated_ps, opensta) }
+    }
+
     pub fn error_ps(&self) -> f64 {
         self.calculated_ps - self.opensta.value
     }
 
-    /// 1 % of OpenSTA's value plus half its last printed digit.
+    /// 1 % of the reference plus half OpenSTA's last printed digit.
     pub fn bound_ps(&self) -> f64 {
-        RELATIVE_LIMIT * self.opensta.value.abs() + self.opensta.rounding
+        RELATIVE_LIMIT * self.reference_ps.abs() + self.opensta.rounding
     }
 
     pub fn share_of_bound(&self) -> f64 {
@@ -354,14 +508,18 @@ impl Compared {
         self.error_ps().abs() <= self.bound_ps()
     }
 
-    /// Error in per cent of OpenSTA's value; None where that is zero.
+    /// Error in per cent of the reference; None where that is zero.
     pub fn error_pct(&self) -> Option<f64> {
-        (self.opensta.value != 0.0).then(|| 100.0 * self.error_ps() / self.opensta.value)
+        (self.reference_ps != 0.0).then(|| 100.0 * self.error_ps() / self.reference_ps)
     }
 
     fn error_pct_text(&self) -> String {
         // Show small errors in three significant digits, not as a rounded zero
-        self.error_pct().map_or("n/a".to_string(), |error| format!("{error:+.2e} %"))
+        let error = self.error_pct().map_or("n/a".to_string(), |error| format!("{error:+.2e} %"));
+        match self.quantity {
+            Quantity::Slack => format!("{error} of required"),
+            _ => error,
+        }
     }
 
     pub fn describe(&self) -> String {
@@ -399,40 +557,89 @@ pub fn worst(values: &[Compared], quantity: Quantity) -> Option<&Compared> {
     })
 }
 
-/// Every value compared, and every disagreement on pins or on which edges
-/// have an arrival.
+/// What the calculator gives for one design.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Calculated {
+    pub timing: Timing,
+    /// Its worst path, start first: the least slack where there are required times.
+    pub path: Option<Vec<PathPoint>>,
+}
+
+/// Times a design with the calculator and gives its worst path.
+pub fn calculate(design: &Design) -> Result<Calculated> {
+    let (timing, path) = crate::sta::time_design_with_path(design)?;
+    Ok(Calculated { timing, path })
+}
+
+/// OpenSTA's worst path against the calculator's.
+#[derive(Debug, Clone, PartialEq)]
+pub struct PathMatch {
+    pub startpoint: String,
+    pub endpoint: String,
+    /// Pins on OpenSTA's path.
+    pub pins: usize,
+    pub opensta_slack: Printed,
+    /// Required less arrival at the last pin and edge of the calculator's path.
+    pub calculated_slack_ps: Option<f64>,
+    /// The same pins with the same edges, in the same order.
+    pub same: bool,
+}
+
+impl PathMatch {
+    pub fn describe(&self) -> String {
+        format!(
+            "worst path {} to {}, {} pins, slack OpenSTA {:.6} ps, calculator {}: {}",
+            self.startpoint,
+            self.endpoint,
+            self.pins,
+            self.opensta_slack.value,
+            self.calculated_slack_ps.map_or("-".to_string(), |slack| format!("{slack:.6} ps")),
+            if self.same { "the same path" } else { "another path" }
+        )
+    }
+}
+
+/// Every value compared, every disagreement on pins or on which edges have
+/// a value, and the worst path.
 #[derive(Debug, Clone, Default)]
 pub struct Comparison {
     pub values: Vec<Compared>,
     pub problems: Vec<String>,
+    /// None where OpenSTA has no constrained path.
+    pub path: Option<PathMatch>,
 }
 
 impl Comparison {
     pub fn passes(&self) -> bool {
-        self.problems.is_empty() && !self.values.is_empty() && self.values.iter().all(Compared::passes)
+        self.problems.is_empty()
+            && !self.values.is_empty()
+            && self.values.iter().all(Compared::passes)
+            && self.path.as_ref().is_none_or(|path| path.same)
     }
 }
 
-/// Compares each pin-edge that has an arrival. `origin` names OpenSTA's output.
-pub fn compare(opensta: &[StaPin], timing: &Timing, origin: &str) -> Comparison {
+/// Compares each pin-edge that has an arrival or a required time, and the
+/// worst path where OpenSTA has one. `origin` names OpenSTA's output.
+pub fn compare(opensta: &StaOutput, calculated: &Calculated, origin: &str) -> Comparison {
     let mut comparison = Comparison::default();
+    let timing = &calculated.timing;
 
     // Index the calculator's pins
-    let mut calculated = BTreeMap::new();
+    let mut by_name = BTreeMap::new();
     for pin in &timing.pins {
-        if calculated.insert(pin.name.as_str(), pin).is_some() {
+        if by_name.insert(pin.name.as_str(), pin).is_some() {
             comparison.problems.push(format!("pin {}: twice in the calculator's timing", pin.name));
         }
     }
 
     // Walk OpenSTA's pins
     let mut seen = BTreeSet::new();
-    for pin in opensta {
+    for pin in &opensta.pins {
         if !seen.insert(pin.name.as_str()) {
             comparison.problems.push(format!("pin {}: twice in OpenSTA's output ({origin}:{})", pin.name, pin.line));
             continue;
         }
-        let Some(calculated) = calculated.get(pin.name.as_str()) else {
+        let Some(calculated) = by_name.get(pin.name.as_str()) else {
             comparison.problems.push(format!(
                 "pin {}: in OpenSTA's output ({origin}:{}), not in the calculator's timing",
                 pin.name, pin.line
@@ -440,28 +647,7 @@ pub fn compare(opensta: &[StaPin], timing: &Timing, origin: &str) -> Comparison 
             continue;
         };
         for edge in Edge::BOTH {
-            match (pin.arrival.get(edge), calculated.edge(edge)) {
-                (Some(arrival), Some(timing)) => {
-                    let value = |quantity, calculated_ps, opensta| Compared {
-                        pin: pin.name.clone(),
-                        edge,
-                        quantity,
-                        calculated_ps,
-                        opensta,
-                    };
-                    comparison.values.push(value(Quantity::Arrival, timing.arrival_ps, arrival));
-                    comparison.values.push(value(Quantity::Slew, timing.slew_ps, pin.slew.get(edge)));
-                }
-                (Some(arrival), None) => comparison.problems.push(format!(
-                    "pin {} {edge}: OpenSTA has an arrival ({} ps), the calculator none",
-                    pin.name, arrival.value
-                )),
-                (None, Some(timing)) => comparison.problems.push(format!(
-                    "pin {} {edge}: the calculator has an arrival ({} ps), OpenSTA none",
-                    pin.name, timing.arrival_ps
-                )),
-                (None, None) => {}
-            }
+            compare_edge(pin, calculated, edge, &mut comparison);
         }
     }
 
@@ -473,7 +659,111 @@ pub fn compare(opensta: &[StaPin], timing: &Timing, origin: &str) -> Comparison 
                 .push(format!("pin {}: in the calculator's timing, not in OpenSTA's output ({origin})", pin.name));
         }
     }
+
+    // Hold the worst paths together
+    if let Some(worst) = opensta.worst_path() {
+        let (path, problem) = compare_path(worst, calculated.path.as_deref(), timing, origin);
+        comparison.problems.extend(problem);
+        comparison.path = Some(path);
+    }
     comparison
+}
+
+/// Compares one edge of one pin: arrival and slew, required time and slack.
+fn compare_edge(pin: &StaPin, calculated: &PinTiming, edge: Edge, comparison: &mut Comparison) {
+    let name = pin.name.as_str();
+    let one_side = |what: &str, side: &str, value: f64, other: &str| {
+        format!("pin {name} {edge}: {side} has {what} ({value} ps), {other} none")
+    };
+
+    // Arrival and slew
+    match (pin.arrival.get(edge), calculated.edge(edge)) {
+        (Some(arrival), Some(timing)) => {
+            comparison.values.push(Compared::new(name, edge, Quantity::Arrival, timing.arrival_ps, arrival));
+            comparison.values.push(Compared::new(name, edge, Quantity::Slew, timing.slew_ps, pin.slew.get(edge)));
+        }
+        (Some(arrival), None) => {
+            comparison.problems.push(one_side("an arrival", "OpenSTA", arrival.value, "the calculator"))
+        }
+        (None, Some(timing)) => {
+            comparison.problems.push(one_side("an arrival", "the calculator", timing.arrival_ps, "OpenSTA"))
+        }
+        (None, None) => {}
+    }
+
+    // Required time, and the slack where both sides have an arrival
+    match (pin.required.get(edge), calculated.required_ps.get(edge)) {
+        (Some(required), Some(calculated_required)) => {
+            comparison.values.push(Compared::new(name, edge, Quantity::Required, calculated_required, required));
+            if let (Some(slack), Some(timing)) = (pin.slack.get(edge), calculated.edge(edge)) {
+                let calculated_slack = calculated_required - timing.arrival_ps;
+                comparison.values.push(Compared::slack(name, edge, calculated_slack, slack, required));
+            }
+        }
+        (Some(required), None) => {
+            comparison.problems.push(one_side("a required time", "OpenSTA", required.value, "the calculator"))
+        }
+        (None, Some(required)) => {
+            comparison.problems.push(one_side("a required time", "the calculator", required, "OpenSTA"))
+        }
+        (None, None) => {}
+    }
+}
+
+/// Holds the calculator's worst path to OpenSTA's: the same pins with the
+/// same edges. Gives the match and, where they differ, where.
+pub fn compare_path(
+    opensta: &StaPath,
+    calculated: Option<&[PathPoint]>,
+    timing: &Timing,
+    origin: &str,
+) -> (PathMatch, Option<String>) {
+    let mut path = PathMatch {
+        startpoint: opensta.startpoint.clone(),
+        endpoint: opensta.endpoint.clone(),
+        pins: opensta.pins.len(),
+        opensta_slack: opensta.slack,
+        calculated_slack_ps: None,
+        same: false,
+    };
+    let head = format!(
+        "worst path: OpenSTA's {} to {} ({origin}:{}, slack {} ps)",
+        opensta.startpoint, opensta.endpoint, opensta.line, opensta.slack.value
+    );
+    let Some(points) = calculated else {
+        return (path, Some(format!("{head}; the calculator gives no path")));
+    };
+
+    // Slack at the calculator's endpoint
+    path.calculated_slack_ps = points.last().and_then(|last| {
+        let pin = timing.pin(&last.pin)?;
+        Some(pin.required_ps.get(last.edge)? - pin.edge(last.edge)?.arrival_ps)
+    });
+
+    // Find the first pin or edge that differs
+    let pin_text = |name: &str, edge: Edge| format!("{name} {edge}");
+    let sizes = format!("OpenSTA {} pins, the calculator {}", opensta.pins.len(), points.len());
+    for index in 0..opensta.pins.len().max(points.len()) {
+        let difference = match (opensta.pins.get(index), points.get(index)) {
+            (Some(theirs), Some(ours)) if theirs.name == ours.pin && theirs.edge == ours.edge => continue,
+            (Some(theirs), Some(ours)) => format!(
+                "pin {} is {} in OpenSTA, {} in the calculator",
+                index + 1,
+                pin_text(&theirs.name, theirs.edge),
+                pin_text(&ours.pin, ours.edge)
+            ),
+            (Some(theirs), None) => {
+                format!("OpenSTA's goes on to {} after the calculator's last pin", pin_text(&theirs.name, theirs.edge))
+            }
+            (None, _) => {
+                let ours = &points[index];
+                format!("the calculator's goes on to {} after OpenSTA's last pin", pin_text(&ours.pin, ours.edge))
+            }
+        };
+        return (path, Some(format!("{head} is not the calculator's: {difference} ({sizes})")));
+    }
+    path.same = true;
+    (path, None)
 }
 
 /// Byte offsets at which `suffix` ends a cell name: not followed by a name character.
@@ -562,13 +852,29 @@ fn time_case(
     netlist: &Path,
     libraries: &[PathBuf],
     log_path: &Path,
-    calculator: &dyn Fn(&Design) -> Result<Timing>,
+    calculator: &dyn Fn(&Design) -> Result<Calculated>,
     log: &mut Log,
 ) -> Result<(usize, Comparison)> {
     let script = context.root.join(SCRIPT);
     let output =
         run_sta(&StaInputs { script: &script, liberty: libraries, netlist, sdc: &case.sdc, log: log_path }, None)?;
     summarise_warnings(&output.kit_warnings, log);
+
+    // Give OpenSTA's worst path before the calculator runs
+    if let Some(path) = output.worst_path() {
+        log.say(format!(
+            "  OpenSTA worst path {} to {}: {} pins, required {} ps, arrival {} ps, slack {} ps",
+            path.startpoint,
+            path.endpoint,
+            path.pins.len(),
+            path.required.value,
+            path.arrival.value,
+            path.slack.value
+        ));
+        for pin in &path.pins {
+            log.detail(format!("    {} {} {}", pin.name, pin.edge, pin.arrival.value));
+        }
+    }
     let design = Design {
         netlist: netlist.to_path_buf(),
         libraries: libraries.to_vec(),
@@ -576,8 +882,9 @@ fn time_case(
         load_model: LoadModel::Liberty,
         caps: None,
     };
-    let timing = calculator(&design).with_context(|| format!("the calculator cannot time {}", netlist.display()))?;
-    Ok((output.pins.len(), compare(&output.pins, &timing, &log_path.display().to_string())))
+    let calculated =
+        calculator(&design).with_context(|| format!("the calculator cannot time {}", netlist.display()))?;
+    Ok((output.pins.len(), compare(&output, &calculated, &log_path.display().to_string())))
 }
 
 /// Prints each kind of kit warning once with its count; the report keeps every line.
@@ -606,7 +913,7 @@ pub fn opensta(
     context: &CheckContext,
     cases: &[OpenstaCase],
     left_out: &[LeftOutCase],
-    calculator: &dyn Fn(&Design) -> Result<Timing>,
+    calculator: &dyn Fn(&Design) -> Result<Calculated>,
     log: &mut Log,
 ) -> Result<bool> {
     if cases.is_empty() && left_out.is_empty() {
@@ -633,11 +940,7 @@ pub fn opensta(
         let cells: Vec<String> =
             context.config.cells.iter().map(|cell| crate::kit::cell_name(&cell.name, flavour)).collect();
         let libraries = kit_liberty_files(context.config, flavour, corner, &cells)?;
-        log.say(format!(
-            "{} {corner_name}: Liberty {}",
-            flavour.name,
-            libraries.iter().map(|path| path.display().to_string()).collect::<Vec<_>>().join(", ")
-        ));
+        log.say(format!("{} {corner_name}: Liberty {}", flavour.name, joined_paths(&libraries)));
 
         let mut elsewhere = Vec::new();
         for case in cases {
@@ -650,12 +953,17 @@ pub fn opensta(
                     eprintln!("opensta {} {} {corner_name}: OpenSTA and the calculator", case.name, flavour.name);
                     log.say(format!("{} {} {corner_name}: {}", case.name, flavour.name, netlist.display()));
                     let log_path = folder.join(format!("{}_{corner_name}.log", case.name));
-                    let libraries = if case.written {
-                        vec![library_path(&context.build, &flavour.name, corner_name)]
-                    } else {
-                        libraries.clone()
+                    let libraries = match case.liberty {
+                        CaseLiberty::Catalogue => Ok(libraries.clone()),
+                        CaseLiberty::Netlist => kit_libraries(context.config, flavour, corner, &netlist),
+                        CaseLiberty::Written => Ok(vec![library_path(&context.build, &flavour.name, corner_name)]),
                     };
-                    time_case(context, case, &netlist, &libraries, &log_path, calculator, log)
+                    if let (CaseLiberty::Netlist, Ok(files)) = (case.liberty, &libraries) {
+                        log.say(format!("  Liberty {}", joined_paths(files)));
+                    }
+                    libraries.and_then(|libraries| {
+                        time_case(context, case, &netlist, &libraries, &log_path, calculator, log)
+                    })
                 }
                 Err(error) => Err(error),
             };
@@ -691,6 +999,11 @@ pub fn opensta(
     finish(&rows, log)
 }
 
+/// Paths joined by commas, for a line.
+fn joined_paths(paths: &[PathBuf]) -> String {
+    paths.iter().map(|path| path.display().to_string()).collect::<Vec<_>>().join(", ")
+}
+
 /// A case in one flavour and corner as a table row.
 struct SetRow {
     row: String,
@@ -708,7 +1021,7 @@ fn report_set(result: &SetResult, log: &mut Log) -> SetRow {
             log.say(format!("{label}: cannot run: {error:#}"));
             return SetRow {
                 row: format!(
-                    "| {} | {} | {} | - | - | - | - | cannot run |",
+                    "| {} | {} | {} | - | - | - | - | - | - | - | cannot run |",
                     result.case, result.flavour, result.corner
                 ),
                 passed: false,
@@ -730,7 +1043,7 @@ fn report_set(result: &SetResult, log: &mut Log) -> SetRow {
 
     // Worst of each quantity
     let mut worst_text = Vec::new();
-    for quantity in [Quantity::Arrival, Quantity::Slew] {
+    for quantity in Quantity::ALL {
         match worst(&comparison.values, quantity) {
             Some(value) => {
                 log.say(format!("  worst {}", value.describe()));
@@ -740,6 +1053,15 @@ fn report_set(result: &SetResult, log: &mut Log) -> SetRow {
             None => worst_text.push("-".to_string()),
         }
     }
+
+    // Worst path
+    let path_text = match &comparison.path {
+        Some(path) => {
+            log.say(format!("  {}", path.describe()));
+            if path.same { format!("same, {} pins", path.pins) } else { "another path".to_string() }
+        }
+        None => "-".to_string(),
+    };
 
     // Failing values and problems
     let rows: Vec<String> = failing.iter().map(|value| format!("  past the bound: {}", value.describe())).collect();
@@ -753,13 +1075,16 @@ fn report_set(result: &SetResult, log: &mut Log) -> SetRow {
     let passed = comparison.passes();
     SetRow {
         row: format!(
-            "| {} | {} | {} | {} | {} | {} | {} | {} |",
+            "| {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} |",
             result.case,
             result.flavour,
             result.corner,
             result.pins,
             worst_text[0],
             worst_text[1],
+            worst_text[2],
+            worst_text[3],
+            path_text,
             failing.len() + comparison.problems.len(),
             if passed { "PASS" } else { "FAIL" }
         ),
@@ -777,7 +1102,10 @@ fn report_left_out(case: &LeftOutCase, verdict: Result<LeftOutVerdict>, log: &mu
         Err(error) => {
             log.say(format!("{label}: cannot run: {error:#}"));
             return SetRow {
-                row: format!("| {} | {} | {} | - | - | - | - | cannot run |", case.name, case.flavour, case.corner),
+                row: format!(
+                    "| {} | {} | {} | - | - | - | - | - | - | - | cannot run |",
+                    case.name, case.flavour, case.corner
+                ),
                 passed: false,
                 cannot_run: Some(format!("{label}: {error:#}")),
             };
@@ -788,7 +1116,7 @@ fn report_left_out(case: &LeftOutCase, verdict: Result<LeftOutVerdict>, log: &mu
     }
     SetRow {
         row: format!(
-            "| {} | {} | {} | - | - | - | {} | {} |",
+            "| {} | {} | {} | - | - | - | - | - | - | {} | {} |",
             case.name,
             case.flavour,
             case.corner,
@@ -804,9 +1132,9 @@ fn report_left_out(case: &LeftOutCase, verdict: Result<LeftOutVerdict>, log: &mu
 fn finish(rows: &[SetRow], log: &mut Log) -> Result<bool> {
     log.say(
         "| case | flavour | corner | pins | worst arrival (pin edge calculator / OpenSTA ps) \
-         | worst slew (pin edge calculator / OpenSTA ps) | failing | verdict |",
+         | worst slew | worst required | worst slack (error of required) | worst path | failing | verdict |",
     );
-    log.say("|---|---|---|---|---|---|---|---|");
+    log.say("|---|---|---|---|---|---|---|---|---|---|---|");
     for row in rows {
         log.say(row.row.clone());
     }
@@ -827,7 +1155,7 @@ pub fn run(
     context: &CheckContext,
     cases: &[OpenstaCase],
     left_out: &[LeftOutCase],
-    calculator: &dyn Fn(&Design) -> Result<Timing>,
+    calculator: &dyn Fn(&Design) -> Result<Calculated>,
 ) -> Result<bool> {
     println!("== check opensta");
     let mut log = Log::default();
@@ -861,14 +1189,30 @@ mod tests {
         Printed { value, rounding: 0.5e-6 }
     }
 
-    /// One OpenSTA pin with both edges timed.
+    /// One OpenSTA pin with both edges timed and no required time.
     fn sta_pin(name: &str, arrival: f64, slew: f64) -> StaPin {
         StaPin {
             name: name.to_string(),
             line: 1,
             arrival: PerEdge { rise: Some(printed(arrival)), fall: Some(printed(arrival)) },
             slew: PerEdge { rise: printed(slew), fall: printed(slew) },
+            required: PerEdge { rise: None, fall: None },
+            slack: PerEdge { rise: None, fall: None },
         }
+    }
+
+    /// One OpenSTA pin with both edges timed and constrained.
+    fn constrained(name: &str, arrival: f64, required: f64, slack: f64) -> StaPin {
+        StaPin {
+            required: PerEdge { rise: Some(printed(required)), fall: Some(printed(required)) },
+            slack: PerEdge { rise: Some(printed(slack)), fall: Some(printed(slack)) },
+            ..sta_pin(name, arrival, 10.0)
+        }
+    }
+
+    /// OpenSTA's output of the given pins, with no path.
+    fn output(pins: &[StaPin]) -> StaOutput {
+        StaOutput { version: "3.1.0".to_string(), pins: pins.to_vec(), paths: Vec::new(), kit_warnings: Vec::new() }
     }
 
     /// One calculator pin with both edges timed.
@@ -877,8 +1221,21 @@ mod tests {
         PinTiming { name: name.to_string(), rise: edge, fall: edge, load_ff: None, required_ps: PerEdge::default() }
     }
 
+    /// One calculator pin with both edges timed and constrained.
+    fn calculated_required(name: &str, arrival_ps: f64, required_ps: f64) -> PinTiming {
+        PinTiming {
+            required_ps: PerEdge { rise: Some(required_ps), fall: Some(required_ps) },
+            ..calculated(name, arrival_ps, 10.0)
+        }
+    }
+
+    /// A calculator run of the given pins, with no path.
+    fn timed(pins: Vec<PinTiming>) -> Calculated {
+        Calculated { timing: Timing { pins }, path: None }
+    }
+
     fn compared(quantity: Quantity, calculated_ps: f64, opensta: f64) -> Compared {
-        Compared { pin: "u1/Y".to_string(), edge: Edge::Rise, quantity, calculated_ps, opensta: printed(opensta) }
+        Compared::new("u1/Y", Edge::Rise, quantity, calculated_ps, printed(opensta))
     }
 
     #[test]
@@ -907,14 +1264,14 @@ mod tests {
         }
 
         // Through compare: arrival and slew each just past on their own
-        let opensta = [sta_pin("u1/Y", 50.0, 20.0)];
-        let inside = Timing { pins: vec![calculated("u1/Y", 50.4995, 20.1999)] };
+        let opensta = output(&[sta_pin("u1/Y", 50.0, 20.0)]);
+        let inside = timed(vec![calculated("u1/Y", 50.4995, 20.1999)]);
         assert!(compare(&opensta, &inside, "out").passes());
-        let late = Timing { pins: vec![calculated("u1/Y", 50.501, 20.0)] };
+        let late = timed(vec![calculated("u1/Y", 50.501, 20.0)]);
         let comparison = compare(&opensta, &late, "out");
         assert!(!comparison.passes());
         assert!(comparison.values.iter().any(|value| value.quantity == Quantity::Arrival && !value.passes()));
-        let slow = Timing { pins: vec![calculated("u1/Y", 50.0, 20.2002)] };
+        let slow = timed(vec![calculated("u1/Y", 50.0, 20.2002)]);
         let comparison = compare(&opensta, &slow, "out");
         assert!(!comparison.passes());
         assert!(comparison.values.iter().any(|value| value.quantity == Quantity::Slew && !value.passes()));
@@ -935,18 +1292,17 @@ mod tests {
 
     #[test]
     fn pins_and_edges_must_agree() {
-        let opensta = [sta_pin("a", 0.0, 10.0), sta_pin("u1/Y", 20.0, 15.0)];
+        let opensta = output(&[sta_pin("a", 0.0, 10.0), sta_pin("u1/Y", 20.0, 15.0)]);
 
         // A pin that OpenSTA did not print
-        let extra = Timing {
-            pins: vec![calculated("a", 0.0, 10.0), calculated("u1/Y", 20.0, 15.0), calculated("u2/Y", 1.0, 1.0)],
-        };
+        let extra =
+            timed(vec![calculated("a", 0.0, 10.0), calculated("u1/Y", 20.0, 15.0), calculated("u2/Y", 1.0, 1.0)]);
         let comparison = compare(&opensta, &extra, "out.log");
         assert!(!comparison.passes());
         assert_eq!(comparison.problems, ["pin u2/Y: in the calculator's timing, not in OpenSTA's output (out.log)"]);
 
         // A pin that the calculator did not time
-        let missing = Timing { pins: vec![calculated("a", 0.0, 10.0)] };
+        let missing = timed(vec![calculated("a", 0.0, 10.0)]);
         let comparison = compare(&opensta, &missing, "out.log");
         assert!(!comparison.passes());
         assert_eq!(comparison.problems, ["pin u1/Y: in OpenSTA's output (out.log:1), not in the calculator's timing"]);
@@ -954,27 +1310,214 @@ mod tests {
         // An edge with an arrival on one side only, in both directions
         let mut constant = sta_pin("u1/Y", 20.0, 15.0);
         constant.arrival.fall = None;
-        let comparison = compare(&[constant], &Timing { pins: vec![calculated("u1/Y", 20.0, 15.0)] }, "out");
+        let comparison = compare(&output(&[constant]), &timed(vec![calculated("u1/Y", 20.0, 15.0)]), "out");
         assert_eq!(comparison.problems, ["pin u1/Y fall: the calculator has an arrival (20 ps), OpenSTA none"]);
-        let mut timed = calculated("u1/Y", 20.0, 15.0);
-        timed.rise = None;
-        let comparison = compare(&opensta[1..], &Timing { pins: vec![timed] }, "out");
+        let mut one_edge = calculated("u1/Y", 20.0, 15.0);
+        one_edge.rise = None;
+        let comparison = compare(&output(&opensta.pins[1..]), &timed(vec![one_edge]), "out");
         assert_eq!(comparison.problems, ["pin u1/Y rise: OpenSTA has an arrival (20 ps), the calculator none"]);
 
         // No edge with an arrival on both sides
         let mut silent = sta_pin("u1/B", 0.0, 0.0);
         silent.arrival = PerEdge { rise: None, fall: None };
-        let none = PinTiming { name: "u1/B".to_string(), rise: None, fall: None, load_ff: None, required_ps: PerEdge::default() };
-        let comparison = compare(&[silent], &Timing { pins: vec![none] }, "out");
+        let none = PinTiming { rise: None, fall: None, ..calculated("u1/B", 0.0, 0.0) };
+        let comparison = compare(&output(&[silent]), &timed(vec![none]), "out");
         assert!(comparison.problems.is_empty() && !comparison.passes());
     }
 
-    /// The captured sample, without its first line (the command that made it).
-    fn sample() -> String {
-        let text = fs::read_to_string(Path::new(ROOT).join("tests/cases/opensta/aoi22xp5_a1_R.txt")).unwrap();
+    #[test]
+    fn slack_limit_is_a_share_of_the_required_time() {
+        // 1 % of a 200 ps required time is 2 ps, plus 0.5e-6 ps rounding, whatever the slack
+        let slack = |calculated_ps: f64, opensta: f64| {
+            Compared::slack("u1/D", Edge::Fall, calculated_ps, printed(opensta), printed(200.0))
+        };
+        assert!(slack(13.9995, 12.0).passes());
+        assert!(slack(10.0005, 12.0).passes());
+        assert!(!slack(14.001, 12.0).passes());
+        assert!(!slack(9.999, 12.0).passes());
+        assert!(slack(-1.9995, 0.0).passes());
+        assert!(!slack(2.001, 0.0).passes());
+        assert_eq!(slack(14.0, 12.0).error_pct(), Some(1.0));
+        assert!(slack(14.0, 12.0).describe().contains("(+1.00e0 % of required)"), "{}", slack(14.0, 12.0).describe());
+
+        // Through compare: the calculator's slack is its required time less its arrival
+        let opensta = output(&[constrained("u1/D", 300.0, 200.0, -100.0)]);
+        let inside = compare(&opensta, &timed(vec![calculated_required("u1/D", 301.999, 200.0)]), "out");
+        assert!(inside.passes(), "{:?}", inside.values);
+        let slack_values: Vec<f64> = inside
+            .values
+            .iter()
+            .filter(|value| value.quantity == Quantity::Slack)
+            .map(|value| value.calculated_ps)
+            .collect();
+        assert_eq!(slack_values.len(), 2);
+        assert!(slack_values.iter().all(|value| (value + 101.999).abs() < 1e-9), "{slack_values:?}");
+
+        // An arrival of 302.001 ps is within 1 % of 300 ps, but the slack moves
+        // by 2.001 ps, past 1 % of the 200 ps required time
+        let past = compare(&opensta, &timed(vec![calculated_required("u1/D", 302.001, 200.0)]), "out");
+        assert!(!past.passes());
+        let failing: Vec<Quantity> =
+            past.values.iter().filter(|value| !value.passes()).map(|value| value.quantity).collect();
+        assert_eq!(failing, [Quantity::Slack, Quantity::Slack]);
+
+        // A required time just past 1 % on its own moves the slack by as much
+        let late = compare(&opensta, &timed(vec![calculated_required("u1/D", 300.0, 202.001)]), "out");
+        let failing: Vec<Quantity> =
+            late.values.iter().filter(|value| !value.passes()).map(|value| value.quantity).collect();
+        assert_eq!(failing, [Quantity::Required, Quantity::Slack, Quantity::Required, Quantity::Slack]);
+        assert!(compare(&opensta, &timed(vec![calculated_required("u1/D", 300.0, 201.999)]), "out").passes());
+    }
+
+    #[test]
+    fn required_times_must_be_on_both_sides() {
+        // OpenSTA constrains the pin, the calculator does not
+        let opensta = output(&[constrained("u1/D", 188.0, 200.0, 12.0)]);
+        let comparison = compare(&opensta, &timed(vec![calculated("u1/D", 188.0, 10.0)]), "out");
+        assert!(!comparison.passes());
+        assert_eq!(
+            comparison.problems,
+            [
+                "pin u1/D rise: OpenSTA has a required time (200 ps), the calculator none",
+                "pin u1/D fall: OpenSTA has a required time (200 ps), the calculator none"
+            ]
+        );
+
+        // The calculator constrains it, OpenSTA does not
+        let opensta = output(&[sta_pin("u1/D", 188.0, 10.0)]);
+        let mut one_edge = calculated_required("u1/D", 188.0, 200.0);
+        one_edge.required_ps.rise = None;
+        let comparison = compare(&opensta, &timed(vec![one_edge]), "out");
+        assert_eq!(comparison.problems, ["pin u1/D fall: the calculator has a required time (200 ps), OpenSTA none"]);
+    }
+
+    /// A path of OpenSTA's from pins and edges, with the given slack.
+    fn sta_path(pins: &[(&str, Edge)], slack: f64) -> StaPath {
+        StaPath {
+            line: 30,
+            startpoint: "first".to_string(),
+            endpoint: pins[pins.len() - 1].0.to_string(),
+            required: printed(100.0),
+            arrival: printed(100.0 - slack),
+            slack: printed(slack),
+            pins: pins
+                .iter()
+                .map(|&(name, edge)| PathPin { name: name.to_string(), edge, arrival: printed(0.0) })
+                .collect(),
+        }
+    }
+
+    /// A calculator path from pins and edges.
+    fn path_points(pins: &[(&str, Edge)]) -> Vec<PathPoint> {
+        pins.iter()
+            .map(|&(pin, edge)| PathPoint {
+                pin: pin.to_string(),
+                cell: "INVx1_ASAP7_75t_R".to_string(),
+                edge,
+                delay_ps: 0.0,
+                arrival_ps: 0.0,
+            })
+            .collect()
+    }
+
+    const PATH: [(&str, Edge); 4] =
+        [("first/CLK", Edge::Rise), ("first/QN", Edge::Fall), ("u1/A", Edge::Fall), ("u1/Y", Edge::Rise)];
+
+    #[test]
+    fn worst_path_is_the_least_slack_in_both_orders() {
+        let near = sta_path(&PATH, -3.0);
+        let far = sta_path(&PATH[..2], -37.0);
+        for paths in [vec![near.clone(), far.clone()], vec![far.clone(), near.clone()]] {
+            let opensta = StaOutput { paths, ..output(&[]) };
+            assert_eq!(opensta.worst_path(), Some(&far));
+        }
+
+        // The first of equals, and none without a path
+        let equal = sta_path(&PATH[..3], -37.0);
+        let opensta = StaOutput { paths: vec![equal.clone(), far.clone()], ..output(&[]) };
+        assert_eq!(opensta.worst_path(), Some(&equal));
+        assert_eq!(output(&[]).worst_path(), None);
+    }
+
+    #[test]
+    fn a_path_that_differs_by_one_pin_or_edge_fails() {
+        let opensta = sta_path(&PATH, -3.0);
+        let timing = Timing { pins: vec![calculated_required("u1/Y", 103.0, 100.0)] };
+        let check = |pins: &[(&str, Edge)]| compare_path(&opensta, Some(&path_points(pins)), &timing, "out.log");
+
+        // The same path, with the calculator's slack at its endpoint
+        let (path, problem) = check(&PATH);
+        assert_eq!(problem, None);
+        assert!(path.same && path.pins == 4);
+        assert!((path.calculated_slack_ps.unwrap() + 3.0).abs() < 1e-12);
+
+        // Another pin, another edge, one pin fewer and one more
+        let mut other_pin = PATH;
+        other_pin[2].0 = "u1/B";
+        let mut other_edge = PATH;
+        other_edge[1].1 = Edge::Rise;
+        let longer = [&PATH[..], &[("y", Edge::Rise)]].concat();
+        let cases: [(&[(&str, Edge)], &str); 4] = [
+            (
+                &other_pin,
+                "pin 3 is u1/A fall in OpenSTA, u1/B fall in the calculator (OpenSTA 4 pins, the calculator 4)",
+            ),
+            (&other_edge, "pin 2 is first/QN fall in OpenSTA, first/QN rise in the calculator"),
+            (
+                &PATH[..3],
+                "OpenSTA's goes on to u1/Y rise after the calculator's last pin (OpenSTA 4 pins, the calculator 3)",
+            ),
+            (&longer, "the calculator's goes on to y rise after OpenSTA's last pin (OpenSTA 4 pins, the calculator 5)"),
+        ];
+        for (pins, expected) in cases {
+            let (path, problem) = check(pins);
+            let problem = problem.expect("a different path");
+            assert!(!path.same);
+            assert!(
+                problem.starts_with(
+                    "worst path: OpenSTA's first to u1/Y (out.log:30, slack -3 ps) is not the calculator's"
+                )
+            );
+            assert!(problem.contains(expected), "{expected}: {problem}");
+        }
+
+        // No path from the calculator
+        let (path, problem) = compare_path(&opensta, None, &timing, "out.log");
+        assert!(!path.same && path.calculated_slack_ps.is_none());
+        assert!(problem.unwrap().ends_with("the calculator gives no path"));
+
+        // Through compare: a different path fails a comparison whose values pass
+        let opensta_output =
+            StaOutput { paths: vec![opensta.clone()], ..output(&[constrained("u1/Y", 103.0, 100.0, -3.0)]) };
+        let same = Calculated { path: Some(path_points(&PATH)), ..timed(timing.pins.clone()) };
+        assert!(compare(&opensta_output, &same, "out.log").passes());
+        let other = Calculated { path: Some(path_points(&other_pin)), ..timed(timing.pins.clone()) };
+        let comparison = compare(&opensta_output, &other, "out.log");
+        assert!(comparison.values.iter().all(Compared::passes) && !comparison.passes());
+        assert_eq!(comparison.problems.len(), 1, "{:?}", comparison.problems);
+    }
+
+    /// A captured sample, without its first line (the command that made it).
+    fn sample_named(name: &str) -> String {
+        let text = fs::read_to_string(Path::new(ROOT).join("tests/cases/opensta").join(name)).unwrap();
         let (command, output) = text.split_once('\n').unwrap();
         assert!(command.starts_with("# stdout of"), "{command}");
         output.to_string()
+    }
+
+    /// The unclocked sample.
+    fn sample() -> String {
+        sample_named("aoi22xp5_a1_R.txt")
+    }
+
+    /// The clocked sample and the Liberty files it was made with.
+    fn clocked_sample() -> (String, Vec<PathBuf>) {
+        let liberty =
+            ["INVBUF_RVT_TT_nldm_220122.lib.gz", "SEQ_RVT_TT_nldm_220123.lib", "SIMPLE_RVT_TT_nldm_211120.lib.gz"]
+                .iter()
+                .map(|name| PathBuf::from(format!("/opt/orfs/flow/platforms/asap7/lib/NLDM/asap7sc7p5t_{name}")))
+                .collect();
+        (sample_named("clocked_R.txt"), liberty)
     }
 
     /// The Liberty files that the sample was made with.
@@ -1002,6 +1545,131 @@ mod tests {
         assert_eq!(output.pins[0].slew.rise.value, 20.0);
         // A constant pin: no arrival
         assert_eq!(output.pins[4].arrival, PerEdge { rise: None, fall: None });
+        // No clock: no required time, slack or path
+        assert!(output.pins.iter().all(|pin| pin.required == PerEdge { rise: None, fall: None }));
+        assert!(output.pins.iter().all(|pin| pin.slack == PerEdge { rise: None, fall: None }));
+        assert!(output.paths.is_empty());
+    }
+
+    #[test]
+    fn clocked_sample_parses() {
+        let (text, liberty) = clocked_sample();
+        let output = parse_output(&text, "clocked", &liberty).unwrap();
+        assert_eq!(output.pins.len(), 22);
+        let find = |name: &str| output.pins.iter().find(|pin| pin.name == name).unwrap();
+
+        // The clock port: both clock edges arrive, only the rise launches a path
+        let clk = find("clk");
+        assert_eq!((clk.arrival.rise.unwrap().value, clk.arrival.fall.unwrap().value), (0.0, 50.0));
+        assert_eq!((clk.required.rise.unwrap().value, clk.required.fall), (12.036053, None));
+        assert_eq!((clk.slack.rise.unwrap().value, clk.slack.fall), (12.036053, None));
+
+        // A register's data pin and an output port
+        let d = find("second/D");
+        assert_eq!(d.arrival.rise.unwrap().value, 66.819817);
+        assert_eq!(d.required.fall.unwrap().value, 92.722694);
+        assert_eq!(d.slack.rise.unwrap().value, 12.036053);
+        assert_eq!(find("y").required.rise.unwrap().value, 90.0);
+
+        // A register's inner pin has nothing but a slew
+        let inner = find("first/IQN");
+        assert_eq!(
+            (inner.arrival, inner.required, inner.slack),
+            (PerEdge::default(), PerEdge::default(), PerEdge::default())
+        );
+
+        // The worst path, from the first register's clock pin to the second's data pin
+        let path = output.worst_path().unwrap();
+        assert_eq!(output.paths.len(), 1);
+        assert_eq!((path.startpoint.as_str(), path.endpoint.as_str()), ("first", "second"));
+        assert_eq!((path.required.value, path.arrival.value, path.slack.value), (78.855865, 66.819817, 12.036053));
+        let pins: Vec<(&str, Edge)> = path.pins.iter().map(|pin| (pin.name.as_str(), pin.edge)).collect();
+        assert_eq!(
+            pins,
+            [
+                ("first/CLK", Edge::Rise),
+                ("first/QN", Edge::Rise),
+                ("inverter/A", Edge::Rise),
+                ("inverter/Y", Edge::Fall),
+                ("gate/A", Edge::Fall),
+                ("gate/Y", Edge::Rise),
+                ("second/D", Edge::Rise),
+            ]
+        );
+        assert_eq!(path.pins[3].arrival.value, 52.217903);
+    }
+
+    /// Runs the script on the clocked case with the given constraints.
+    fn time_clocked(sdc: &str) -> StaOutput {
+        let (_, liberty) = clocked_sample();
+        let folder = tempfile::tempdir().unwrap();
+        let cases = Path::new(ROOT).join("tests/cases/opensta");
+        let (netlist, sdc) = (cases.join("clocked.v"), cases.join(sdc));
+        let log = folder.path().join("clocked.log");
+        eprintln!("running OpenSTA on {} with {}", netlist.display(), sdc.display());
+        let script = Path::new(ROOT).join(SCRIPT);
+        run_sta(&StaInputs { script: &script, liberty: &liberty, netlist: &netlist, sdc: &sdc, log: &log }, None)
+            .unwrap()
+    }
+
+    #[test]
+    fn clocked_case_in_opensta_gives_the_sample_and_the_worst_group() {
+        // One clock: what the sample holds
+        let (text, liberty) = clocked_sample();
+        let sample = parse_output(&text, "clocked", &liberty).unwrap();
+        let output = time_clocked("clocked.sdc");
+        assert_eq!((&output.pins, &output.paths), (&sample.pins, &sample.paths));
+
+        // Ports on a second clock: a path per group, the worst from the second register to y
+        let output = time_clocked("clocked_io_clock.sdc");
+        let ends: Vec<(&str, f64)> =
+            output.paths.iter().map(|path| (path.endpoint.as_str(), path.slack.value)).collect();
+        assert_eq!(ends, [("second", -25.722969), ("y", -37.05278)]);
+        let worst = output.worst_path().unwrap();
+        let pins: Vec<(&str, Edge)> = worst.pins.iter().map(|pin| (pin.name.as_str(), pin.edge)).collect();
+        assert_eq!(pins, [("second/CLK", Edge::Rise), ("second/QN", Edge::Rise), ("y", Edge::Rise)]);
+    }
+
+    #[test]
+    fn garbled_clocked_output_fails() {
+        let (text, liberty) = clocked_sample();
+        let fails = |text: &str, expected: &str| {
+            let error = parse_output(text, "clocked", &liberty).unwrap_err().to_string();
+            assert!(error.contains(expected), "{expected}: {error}");
+        };
+        let d = "pin\tsecond/D\t66.819817\t62.848969\t21.504845\t14.484490\t78.855865\t92.722694\t12.036053\t29.873722";
+        assert!(text.contains(d));
+
+        // A missing required or slack column
+        fails(&text.replacen(d, &d.replacen("\t78.855865", "", 1), 1), "cannot read: pin\tsecond/D");
+        fails(&text.replacen(d, &d.replacen("\t29.873722", "", 1), 1), "cannot read: pin\tsecond/D");
+
+        // A required time without a slack, a slack without a required time, a garbled slack
+        fails(
+            &text.replacen(d, &d.replacen("\t29.873722", "\t-", 1), 1),
+            "second/D fall: a required time without a slack",
+        );
+        fails(
+            &text.replacen(d, &d.replacen("\t78.855865", "\t-", 1), 1),
+            "second/D rise: a required time without a slack",
+        );
+        fails(&text.replacen(d, &d.replacen("\t12.036053", "\t12.0.3", 1), 1), "second/D rise slack");
+
+        // Garbled, missing or misplaced path lines
+        let path = "path\tfirst\tsecond\t78.855865\t66.819817\t12.036053\n";
+        fails(&text.replacen(path, "", 1), "a path pin before any path line");
+        fails(&text.replacen(path, "path\t-\n", 1), "a path pin before any path line");
+        fails(&text.replacen(path, &format!("path\t-\n{path}"), 1), "a path after 'path -'");
+        fails(&text.replacen(path, &path.replacen("12.036053", "x", 1), 1), "path to second slack");
+        fails(&text.replacen("\tfirst\tsecond\t78.855865", "\tfirst\tsecond", 1), "cannot read: path\tfirst");
+        fails(&text.replacen("first/CLK\trise", "first/CLK\tup", 1), "path pin first/CLK");
+        let pins_at = text.find("path_pin").unwrap();
+        let end_at = text.find("end\t").unwrap();
+        fails(&format!("{}{}", &text[..pins_at], &text[end_at..]), "clocked:35: the path to second has no pin");
+        let no_path = text.replacen(path, "", 1);
+        let pins_at = no_path.find("path_pin").unwrap();
+        let end_at = no_path.find("end\t").unwrap();
+        fails(&format!("{}{}", &no_path[..pins_at], &no_path[end_at..]), "clocked: no path line");
     }
 
     #[test]
@@ -1021,6 +1689,8 @@ mod tests {
         fails(&format!("{text}pin\tz\t1\t1\t1\t1\n"), "line after the end line");
         fails(&text.replacen("9.999999960041972e-13", "1e-09", 1), "time unit is 0.000000001 s, not 1 ps");
         fails(&text.replacen("opensta\t3.1.0\n", "", 1), "no opensta line");
+        fails(&text.replacen("path\t-\n", "", 1), "no path line");
+        fails(&text.replacen("path\t-\n", "path\t-\npath\t-\n", 1), "'path -' beside another path line");
         fails(
             &text.replacen("pin\ty", "Error: arrivals.tcl, 80 report_arrival of y\npin\ty", 1),
             "OpenSTA error: Error: arrivals.tcl",
@@ -1087,7 +1757,8 @@ mod tests {
         // The inputs are passed through the environment
         fake_sta(
             &fake,
-            "printf 'opensta\\t3.1.0\\ntime_unit\\t1e-12\\npin\\t%s\\t1\\t2\\t3\\t4\\nend\\t1\\n' \"$UCSLEW_LIBERTY\"",
+            "printf 'opensta\\t3.1.0\\ntime_unit\\t1e-12\\n\
+             pin\\t%s\\t1\\t2\\t3\\t4\\t-\\t-\\t-\\t-\\npath\\t-\\nend\\t1\\n' \"$UCSLEW_LIBERTY\"",
         );
         let output = run_sta(&inputs, Some(fake.as_os_str())).unwrap();
         assert_eq!(output.pins[0].name, liberty[0].display().to_string());
@@ -1214,7 +1885,7 @@ mod tests {
             netlist: netlist.clone(),
             sdc: netlist.with_extension("sdc"),
             flavour_specific: false,
-            written: false,
+            liberty: CaseLiberty::Catalogue,
         };
         let copies = folder.path().join("L");
         let copy = flavour_netlist(&case, &config, config.flavour("L").unwrap(), &copies).unwrap().unwrap();
@@ -1242,7 +1913,7 @@ mod tests {
 
     #[test]
     fn a_set_that_cannot_run_fails_after_the_table() {
-        let good = Comparison { values: vec![compared(Quantity::Arrival, 50.0, 50.0)], problems: Vec::new() };
+        let good = Comparison { values: vec![compared(Quantity::Arrival, 50.0, 50.0)], ..Comparison::default() };
         let results = [
             SetResult {
                 case: "a".to_string(),
@@ -1264,22 +1935,21 @@ mod tests {
         let error = finish(&rows, &mut log).unwrap_err().to_string();
         assert!(error.contains("1 of 2 case runs cannot run") && error.contains("b R tt: OpenSTA ended"), "{error}");
         assert!(
-            log.report.iter().any(|line| line == "| b | R | tt | - | - | - | - | cannot run |"),
+            log.report.iter().any(|line| line == "| b | R | tt | - | - | - | - | - | - | - | cannot run |"),
             "{:?}",
             log.report
         );
         assert!(
-            log.report
-                .iter()
-                .any(|line| line
-                    .starts_with("| a | R | tt | 1 | u1/Y rise 50.0000 / 50.0000 (+0.00e0 %) | - | 0 | PASS |")),
+            log.report.iter().any(|line| line.starts_with(
+                "| a | R | tt | 1 | u1/Y rise 50.0000 / 50.0000 (+0.00e0 %) | - | - | - | - | 0 | PASS |"
+            )),
             "{:?}",
             log.report
         );
     }
 
     /// A calculator that replays OpenSTA, with one slew raised by 1.5 % in flavour SL.
-    fn replay(design: &Design, folder: &Path) -> Result<Timing> {
+    fn replay(design: &Design, folder: &Path) -> Result<Calculated> {
         let log = folder
             .join(format!("replay_{}.log", design.netlist.parent().unwrap().file_name().unwrap().to_string_lossy()));
         let script = Path::new(ROOT).join(SCRIPT);
@@ -1306,10 +1976,35 @@ mod tests {
                         slew_ps: factor * pin.slew.get(edge).value,
                     })
                 };
-                PinTiming { name: pin.name.clone(), rise: edge(Edge::Rise), fall: edge(Edge::Fall), load_ff: None, required_ps: PerEdge::default() }
+                let required = |edge: Edge| pin.required.get(edge).map(|required| required.value);
+                PinTiming {
+                    name: pin.name.clone(),
+                    rise: edge(Edge::Rise),
+                    fall: edge(Edge::Fall),
+                    load_ff: None,
+                    required_ps: PerEdge { rise: required(Edge::Rise), fall: required(Edge::Fall) },
+                }
             })
             .collect();
-        Ok(Timing { pins })
+        let path = output.worst_path().map(|path| {
+            let pins: Vec<(&str, Edge)> = path.pins.iter().map(|pin| (pin.name.as_str(), pin.edge)).collect();
+            path_points(&pins)
+        });
+        Ok(Calculated { path, ..timed(pins) })
+    }
+
+    /// A context at tt for the given flavours, with the project's root and the build in `build`.
+    fn root_context<'a>(
+        config: &'a Config,
+        plan: &'a crate::check::PlanSource<'a>,
+        build: &Path,
+        flavours: &[&str],
+    ) -> CheckContext<'a> {
+        CheckContext {
+            flavours: flavours.iter().map(|flavour| flavour.to_string()).collect(),
+            root: PathBuf::from(ROOT),
+            ..crate::check::tests::context(config, plan, build)
+        }
     }
 
     #[test]
@@ -1317,18 +2012,15 @@ mod tests {
         let config = Config::load(None).unwrap();
         let folder = tempfile::tempdir().unwrap();
         let plan = |_: &str, _: &str| -> Result<Plan> { bail!("no plan in this test") };
-        let context = CheckContext {
-            config: &config,
-            flavours: vec!["R".to_string(), "SL".to_string()],
-            corners: vec!["tt".to_string()],
-            cells: None,
-            build: folder.path().to_path_buf(),
-            workers: 1,
-            root: PathBuf::from(ROOT),
-            plan: &plan,
-        };
+        let context = root_context(&config, &plan, folder.path(), &["R", "SL"]);
         let (netlist, sdc) = conditional("majixp5_a");
-        let cases = [OpenstaCase { name: "majixp5_a".to_string(), netlist, sdc, flavour_specific: false, written: false }];
+        let cases = [OpenstaCase {
+            name: "majixp5_a".to_string(),
+            netlist,
+            sdc,
+            flavour_specific: false,
+            liberty: CaseLiberty::Catalogue,
+        }];
         let calculator = |design: &Design| replay(design, folder.path());
         assert!(!run(&context, &cases, &[], &calculator).unwrap());
 
@@ -1340,6 +2032,70 @@ mod tests {
         assert!(report.contains("kit warning, 10 times: Warning 1212"), "{report}");
         let copy = fs::read_to_string(folder.path().join("check/opensta/SL/majixp5_a.v")).unwrap();
         assert!(copy.contains("MAJIxp5_ASAP7_75t_SL gate"), "{copy}");
+    }
+
+    #[test]
+    fn replayed_clocked_case_passes_and_another_path_fails() {
+        let config = Config::load(None).unwrap();
+        let folder = tempfile::tempdir().unwrap();
+        let plan = |_: &str, _: &str| -> Result<Plan> { bail!("no plan in this test") };
+        let context = root_context(&config, &plan, folder.path(), &["R", "L"]);
+        let cases_folder = Path::new(ROOT).join("tests/cases/opensta");
+        let cases = [OpenstaCase {
+            name: "clocked".to_string(),
+            netlist: cases_folder.join("clocked.v"),
+            sdc: cases_folder.join("clocked.sdc"),
+            flavour_specific: true,
+            liberty: CaseLiberty::Netlist,
+        }];
+
+        // The calculator replays OpenSTA, path included: the case passes, timed in R only
+        eprintln!("opensta check of the clocked case against a replay of OpenSTA");
+        let calculator = |design: &Design| replay(design, folder.path());
+        assert!(run(&context, &cases, &[], &calculator).unwrap());
+        let report = fs::read_to_string(report_path(folder.path())).unwrap();
+        assert!(report.contains("asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib"), "{report}");
+        assert!(report.contains("OpenSTA worst path first to second: 7 pins"), "{report}");
+        assert!(
+            report.contains("| clocked | R | tt | 22 |") && report.contains("| same, 7 pins | 0 | PASS |"),
+            "{report}"
+        );
+        assert!(report.contains("L tt: 1 cases written for another flavour are timed there, not here"), "{report}");
+
+        // The same values with the path through the NAND's B pin: another path
+        eprintln!("opensta check of the clocked case with one path pin changed");
+        let calculator = |design: &Design| -> Result<Calculated> {
+            let mut calculated = replay(design, folder.path())?;
+            let path = calculated.path.as_mut().expect("a path");
+            path[4].pin = "gate/B".to_string();
+            Ok(calculated)
+        };
+        assert!(!run(&context, &cases, &[], &calculator).unwrap());
+        let report = fs::read_to_string(report_path(folder.path())).unwrap();
+        assert!(report.contains("| another path | 1 | FAIL |"), "{report}");
+        assert!(report.contains("pin 5 is gate/A fall in OpenSTA, gate/B fall in the calculator"), "{report}");
+    }
+
+    #[test]
+    fn gcd_from_the_flow_passes_against_a_replay() {
+        use crate::check::flow::{FLOW_FOLDER, read_case, synthesise};
+
+        let config = Config::load(None).unwrap();
+        let folder = tempfile::tempdir().unwrap();
+        let plan = |_: &str, _: &str| -> Result<Plan> { bail!("no plan in this test") };
+        let context = root_context(&config, &plan, folder.path(), &["R"]);
+        eprintln!("synthesising gcd with the flow, about 10 s");
+        let gcd = synthesise(&read_case(&Path::new(ROOT).join(FLOW_FOLDER).join("gcd.toml")).unwrap(), folder.path());
+        let cases = [gcd.unwrap()];
+
+        // Every pin, required time, slack and the worst path, as OpenSTA gives them
+        eprintln!("opensta check of gcd against a replay of OpenSTA");
+        let calculator = |design: &Design| replay(design, folder.path());
+        assert!(run(&context, &cases, &[], &calculator).unwrap());
+        let report = fs::read_to_string(report_path(folder.path())).unwrap();
+        assert!(report.contains("asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib"), "{report}");
+        assert!(report.contains("OpenSTA worst path dpath.a_reg.out[0]$_DFFE_PP_ to resp_msg[15]: 55 pins"), "{report}");
+        assert!(report.contains("| gcd | R | tt | 1137 |") && report.contains("| same, 55 pins | 0 | PASS |"), "{report}");
     }
 
     #[test]
@@ -1361,11 +2117,11 @@ mod tests {
             report_left_out(&case, unlisted, &mut log),
             report_left_out(&case, garbled, &mut log),
         ];
-        assert_eq!(rows[0].row, "| chain08_heavy_buffer | L | tt | - | - | - | 0 | not timed, listed |");
+        assert_eq!(rows[0].row, "| chain08_heavy_buffer | L | tt | - | - | - | - | - | - | 0 | not timed, listed |");
         assert!(rows[0].passed && rows[0].cannot_run.is_none());
-        assert_eq!(rows[1].row, "| chain08_heavy_buffer | L | tt | - | - | - | 1 | FAIL |");
+        assert_eq!(rows[1].row, "| chain08_heavy_buffer | L | tt | - | - | - | - | - | - | 1 | FAIL |");
         assert!(!rows[1].passed && rows[1].cannot_run.is_none());
-        assert_eq!(rows[2].row, "| chain08_heavy_buffer | L | tt | - | - | - | - | cannot run |");
+        assert_eq!(rows[2].row, "| chain08_heavy_buffer | L | tt | - | - | - | - | - | - | - | cannot run |");
         assert!(
             log.printed.contains(
                 &"chain08_heavy_buffer L tt: not timed, cell BUFx8_ASAP7_75t_L is left out of build/lib/ucslew_L_tt.lib"
@@ -1392,7 +2148,7 @@ mod tests {
             root: PathBuf::from(ROOT),
             plan: &plan,
         };
-        let calculator = |_: &Design| -> Result<Timing> { bail!("no calculator in this test") };
+        let calculator = |_: &Design| -> Result<Calculated> { bail!("no calculator in this test") };
         let error = opensta(&context, &[], &[case], &calculator, &mut log).unwrap_err().to_string();
         assert!(error.contains("left-out case chain08_heavy_buffer is for L tt, which is not selected"), "{error}");
     }

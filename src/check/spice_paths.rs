@@ -4,7 +4,7 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{Context, Result, bail};
 
-use super::opensta::{OpenstaCase, chain_cases_in, flavour_netlist};
+use super::opensta::{CaseLiberty, OpenstaCase, chain_cases_in, flavour_netlist};
 use super::{CheckContext, Log};
 use crate::config::Flavour;
 use crate::edge::Edge;
@@ -231,7 +231,7 @@ fn plan_cases(context: &CheckContext, transistor: &Transistor, calculator: &Calc
         sdc: ring_netlist.with_extension("sdc"),
         netlist: ring_netlist,
         flavour_specific: false,
-        written: false,
+        liberty: CaseLiberty::Catalogue,
     };
 
     let mut batch = Batch { cases: Vec::new(), jobs: Vec::new(), osdi: Vec::new() };

@@ -5,7 +5,7 @@ use std::path::{Path, PathBuf};
 use anyhow::{Context, Result, bail};
 
 use super::left_out::{LeftOutCase, left_out_verdict};
-use super::opensta::{OpenstaCase, SCRIPT, StaInputs, StaOutput, chain_cases_in, flavour_netlist};
+use super::opensta::{CaseLiberty, OpenstaCase, SCRIPT, StaInputs, StaOutput, chain_cases_in, flavour_netlist};
 use super::spice_paths::{CHAIN_FOLDER, JobResult, PlannedRun, Reader, SpiceRun, Transistor, output_ports};
 use super::{CheckContext, Log};
 use crate::config::Flavour;
@@ -348,7 +348,7 @@ fn cases(root: &Path) -> Result<Vec<OpenstaCase>> {
         }
     }
     let name = ring.file_stem().and_then(|stem| stem.to_str()).unwrap_or("ring_open").to_string();
-    cases.push(OpenstaCase { name, netlist: ring, sdc, flavour_specific: false, written: true });
+    cases.push(OpenstaCase { name, netlist: ring, sdc, flavour_specific: false, liberty: CaseLiberty::Written });
     Ok(cases)
 }
 
@@ -762,8 +762,11 @@ mod tests {
                     line: line + 1,
                     arrival: PerEdge { rise: rise.map(printed), fall: fall.map(printed) },
                     slew: PerEdge { rise: printed(10.0), fall: printed(10.0) },
+                    required: PerEdge { rise: None, fall: None },
+                    slack: PerEdge { rise: None, fall: None },
                 })
                 .collect(),
+            paths: Vec::new(),
             kit_warnings: Vec::new(),
         }
     }

@@ -22,7 +22,7 @@ use loads::{LibertyLoads, Loads, ReportLoads};
 use miller::MillerCaps;
 pub use ring::RingTiming;
 use sdc::{Constraints, read_sdc};
-use timer::{Cut, Graph, Timed, time_miller};
+use timer::{Cut, Graph, PathPoint, Timed, time_miller};
 use verilog::{Netlist, read_verilog};
 
 /// Where a receiving pin's capacitance comes from.
@@ -186,6 +186,15 @@ pub fn time_design(design: &Design) -> Result<Timing> {
     let read = read_design(design)?;
     let graph = Graph::build(&read.netlist, &read.libraries)?;
     Ok(read.time(&graph, None)?.timing)
+}
+
+/// Times a design and gives its worst path, start first, as the path report prints it.
+pub fn time_design_with_path(design: &Design) -> Result<(Timing, Option<Vec<PathPoint>>)> {
+    let read = read_design(design)?;
+    let graph = Graph::build(&read.netlist, &read.libraries)?;
+    let timed = read.time(&graph, None)?;
+    let path = timed.worst_path();
+    Ok((timed.timing, path))
 }
 
 /// Times a netlist already read against libraries already read, under the

@@ -89,7 +89,15 @@ Slews follow OpenSTA's delay calculation, which ignores the constants: every arc
 
 ## The opensta check
 
-`ucslew check opensta` (part of `ucslew check all`) runs the calculator under `liberty` and OpenSTA (`sta/arrivals.tcl`) on the same netlist, the kit's Liberty of one flavour at tt, and the same SDC, and compares at every pin both edges' arrival and slew. The bound is 1 % of OpenSTA's value, plus half a unit of its sixth decimal for rounding. The cases are written with R cell names and renamed for L and SL:
+`ucslew check opensta` (part of `ucslew check all`) runs the calculator under `liberty` and OpenSTA (`sta/arrivals.tcl`) on the same netlist, the kit's Liberty of one flavour at tt, and the same SDC, and compares at every pin both edges' arrival and slew and, where a clock constrains the pin, its setup required time and slack. Where OpenSTA reports a constrained path, the calculator's worst path must be OpenSTA's: the same pins with the same edges, in order.
+
+| figure | bound |
+|---|---|
+| arrival, slew, required time | 1 % of OpenSTA's value |
+| slack (the calculator's required time less its arrival) | 1 % of OpenSTA's required time at the same pin and edge, since a slack near zero is no scale |
+| worst path | the same pins and edges as OpenSTA's |
+
+Half a unit of OpenSTA's sixth decimal is allowed on top for rounding. The cases are written with R cell names and renamed for L and SL:
 
 | folder | cases |
 |---|---|
@@ -99,6 +107,23 @@ Slews follow OpenSTA's delay calculation, which ignores the constants: every arc
 | tests/cases/random/ | a generated netlist of 2000 instances with tied and held inputs |
 | tests/cases/map/ | the map design as Yosys maps it with each written library, timed in that library's flavour |
 | tests/cases/chains/ again | each chain timed with ucslew's own written library of each flavour (`<chain>_written_<flavour>_tt`), tables and capacitances, instead of the kit's Liberty |
+| tests/cases/flow/ | gcd as the kit's flow synthesises it, timed in R with the flow's constraints (below) |
+
+### Flow designs
+
+Each file in tests/cases/flow/ names a design of the kit's flow (`$FLOW_HOME`):
+
+| key | holds |
+|---|---|
+| `config` | the flow's `DESIGN_CONFIG`, such as `./designs/asap7/gcd/config.mk` |
+| `netlist`, `sdc` | the synthesised netlist and the flow's constraints, below the run's `WORK_HOME` |
+| `flavour` | the flavour whose cells the netlist uses; the case is timed in each selected corner of it |
+
+When the flavour is selected, the check empties build/flow/<case>/ and runs `make -C $FLOW_HOME DESIGN_CONFIG=... WORK_HOME=build/flow/<case> synth` under the hang guard with `TERM=xterm` (about 10 s for gcd), with make's output in build/flow/<case>/synth.log. A step that fails, or writes no netlist or constraints, stops the check with the log's name and last lines. The case is timed with the kit's Liberty files that hold every cell of the netlist, flip-flops included (for gcd in R at tt: asap7sc7p5t_{AO,INVBUF,OA,SIMPLE}_RVT_TT and asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib). OpenSTA on gcd at tt finds the worst setup path from the flip-flop `dpath.a_reg.out[0]$_DFFE_PP_` (its CLK pin, rising) through 55 pins to the output port `resp_msg[15]` (falling): arrival 603.75 ps against 248.00 ps required (the 310 ps clock less the 62 ps output delay), slack −355.75 ps.
+
+### What OpenSTA gives
+
+The script prints one line per pin: the largest max arrival per edge, the max slews, the least setup required time and the least slack per edge, each of them over the clock edges that report_arrival, report_required and report_slack list, or `-` where there is none. The clock port and the flip-flops' clock pins have the clock's rise at 0 ps and its fall at half the period as arrivals, and the required time of the paths they launch. Without a clock the required time and slack are `-` on every pin and there is no path. For each path group it prints `report_checks -path_delay max`'s worst path: startpoint, endpoint, required time, arrival, slack and every pin with its edge; the check takes the path of least slack. A path from a flip-flop starts at its clock pin.
 
 A case that uses a written library and needs a cell that library leaves out is not timed. For the map design, a library without INVx1 or NAND2xp33 gives ABC no inverter or two-input NAND, so the design is not mapped with it; a written chain is not timed when any of its cells is missing from the library. The check prints the case, the cell and the library:
 
@@ -108,7 +133,7 @@ adder_vote_mapped_R_tt R tt: not timed, cell NAND2xp33_ASAP7_75t_R is left out o
 
 and then, per cell, the signoff/pending row that lists it (`ucslew:liberty:NAND2xp33_ASAP7_75t_R/tt/present`, with its line and reason) or FAIL with the missing row's key. The case passes only while every left-out cell has its row for that corner; a row may use `*` in its name and item, as signoff's keys do, and a row for another corner does not count. A garbled pending list fails the check. A cell left out that no case needs changes nothing, and a library that can't be read fails the check as before.
 
-OpenSTA's Warning 1212 on the kit's SIMPLE library (timing groups from output pins of FAx1 and HAxp5, which the calculator drops too) is printed and named, and does not count against ucslew. Any other warning, an error line, a crash, a missing pin or a line that the check can't read fails it. The report is build/check/opensta/report.txt.
+OpenSTA's Warning 1212 on the kit's SIMPLE library (timing groups from output pins of FAx1 and HAxp5, which the calculator drops too) is printed and named, and does not count against ucslew. Any other warning, an error line, a crash, a missing pin, a required time on one side only, a line that the check can't read or a failed flow step fails it. The table gives per case the worst arrival, slew, required time and slack against their bounds and whether the worst path is the same; the report is build/check/opensta/report.txt.
 
 ## Transistor-level runs
 
