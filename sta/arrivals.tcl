@@ -27,7 +27,8 @@
 # A pin line's figures are RISE_ARRIVAL FALL_ARRIVAL RISE_SLEW FALL_SLEW
 # RISE_REQUIRED FALL_REQUIRED RISE_SLACK FALL_SLACK.
 #
-# Every port comes first, then every pin of every instance. Names are
+# Every port comes first, then every pin of every instance but internal ones
+# (a register's IQ and IQN). Names are
 # OpenSTA's full names: a port or bus bit as `a[3]`, an instance pin as
 # `INSTANCE/PIN`, escaped Verilog names without the backslash.
 #
@@ -215,6 +216,10 @@ foreach port [get_ports *] {
 }
 foreach instance [get_cells *] {
   foreach pin [get_pins -of_objects $instance] {
+    # Skip a register's internal state pins (IQ, IQN), which no netlist connects
+    if {[get_property $pin direction] == "internal"} {
+      continue
+    }
     print_pin $pin
     incr count
   }

@@ -16,6 +16,7 @@ use crate::edge::{Edge, PerEdge};
 use crate::kit::header::kit_liberty_files;
 use crate::liberty::library::parse_number;
 use crate::measure::characterise::library_path;
+use crate::sta::verilog::opensta_name;
 use crate::sta::timer::PathPoint;
 use crate::sta::{Design, LoadModel, PinTiming, Timing, kit_libraries};
 
@@ -31,9 +32,10 @@ pub const STA_PROGRAM: &str = "sta";
 pub const SCRIPT: &str = "sta/arrivals.tcl";
 
 /// Folders below the project root whose netlists `chain_cases` collects: the
-/// chains, the opened ring, the conditional-arc cases and a generated netlist.
-pub const CHAIN_FOLDERS: [&str; 4] =
-    ["tests/cases/chains", "tests/cases/ring", "tests/cases/conditional", "tests/cases/random"];
+/// chains, the opened ring, the conditional-arc cases, a driving cell with
+/// case analysis, and a generated netlist.
+pub const CHAIN_FOLDERS: [&str; 5] =
+    ["tests/cases/chains", "tests/cases/ring", "tests/cases/conditional", "tests/cases/drive", "tests/cases/random"];
 
 /// The flavour that cases are written for, unless flavour-specific.
 pub const CASE_FLAVOUR: &str = "R";
@@ -624,11 +626,12 @@ pub fn compare(opensta: &StaOutput, calculated: &Calculated, origin: &str) -> Co
     let mut comparison = Comparison::default();
     let timing = &calculated.timing;
 
-    // Index the calculator's pins
-    let mut by_name = BTreeMap::new();
+    // Index the calculator's pins by the names OpenSTA prints; two that print alike are a problem
+    let mut by_name: BTreeMap<String, &PinTiming> = BTreeMap::new();
     for pin in &timing.pins {
-        if by_name.insert(pin.name.as_str(), pin).is_some() {
-            comparison.problems.push(format!("pin {}: twice in the calculator's timing", pin.name));
+        let printed = opensta_name(&pin.name);
+        if let Some(first) = by_name.insert(printed.clone(), pin) {
+            comparison.problems.push(format!("pin {}: twice in the calculator's timing as OpenSTA names it ({printed}), also as {}", pin.name, first.name));
         }
     }
 
@@ -653,7 +656,7 @@ pub fn compare(opensta: &StaOutput, calculated: &Calculated, origin: &str) -> Co
 
     // Name the calculator's pins that OpenSTA did not print
     for pin in &timing.pins {
-        if !seen.contains(pin.name.as_str()) {
+        if !seen.contains(opensta_name(&pin.name).as_str()) {
             comparison
                 .problems
                 .push(format!("pin {}: in the calculator's timing, not in OpenSTA's output ({origin})", pin.name));
@@ -745,7 +748,7 @@ pub fn compare_path(
     let sizes = format!("OpenSTA {} pins, the calculator {}", opensta.pins.len(), points.len());
     for index in 0..opensta.pins.len().max(points.len()) {
         let difference = match (opensta.pins.get(index), points.get(index)) {
-            (Some(theirs), Some(ours)) if theirs.name == ours.pin && theirs.edge == ours.edge => continue,
+            (Some(theirs), Some(ours)) if theirs.name == opensta_name(&ours.pin) && theirs.edge == ours.edge => continue,
             (Some(theirs), Some(ours)) => format!(
                 "pin {} is {} in OpenSTA, {} in the calculator",
                 index + 1,
@@ -1291,6 +1294,22 @@ mod tests {
     }
 
     #[test]
+    fn escaped_names_meet_opensta_names() {
+        // ucslew prints the escaped instance as written; OpenSTA drops the backslash and space
+        let opensta = output(&[sta_pin("a[0]", 0.0, 10.0), sta_pin("r[0]$_DFF_/Q", 20.0, 15.0)]);
+        let escaped = timed(vec![calculated("a[0]", 0.0, 10.0), calculated("\\r[0]$_DFF_ /Q", 20.0, 15.0)]);
+        let comparison = compare(&opensta, &escaped, "out.log");
+        assert!(comparison.passes(), "{:?}", comparison.problems);
+        assert_eq!(comparison.values.len(), 8);
+
+        // An escaped scalar and a bus bit that OpenSTA prints alike
+        let alike = timed(vec![calculated("a[0]", 0.0, 10.0), calculated("\\a[0] ", 0.0, 10.0), calculated("\\r[0]$_DFF_ /Q", 20.0, 15.0)]);
+        let comparison = compare(&opensta, &alike, "out.log");
+        assert!(!comparison.passes());
+        assert!(comparison.problems[0].contains("twice in the calculator's timing as OpenSTA names it (a[0])"), "{:?}", comparison.problems);
+    }
+
+    #[test]
     fn pins_and_edges_must_agree() {
         let opensta = output(&[sta_pin("a", 0.0, 10.0), sta_pin("u1/Y", 20.0, 15.0)]);
 
@@ -1555,7 +1574,7 @@ mod tests {
     fn clocked_sample_parses() {
         let (text, liberty) = clocked_sample();
         let output = parse_output(&text, "clocked", &liberty).unwrap();
-        assert_eq!(output.pins.len(), 22);
+        assert_eq!(output.pins.len(), 18);
         let find = |name: &str| output.pins.iter().find(|pin| pin.name == name).unwrap();
 
         // The clock port: both clock edges arrive, only the rise launches a path
@@ -1571,12 +1590,8 @@ mod tests {
         assert_eq!(d.slack.rise.unwrap().value, 12.036053);
         assert_eq!(find("y").required.rise.unwrap().value, 90.0);
 
-        // A register's inner pin has nothing but a slew
-        let inner = find("first/IQN");
-        assert_eq!(
-            (inner.arrival, inner.required, inner.slack),
-            (PerEdge::default(), PerEdge::default(), PerEdge::default())
-        );
+        // A register's inner pins are left out
+        assert!(output.pins.iter().all(|pin| !pin.name.ends_with("/IQN") && !pin.name.ends_with("/IQNN")));
 
         // The worst path, from the first register's clock pin to the second's data pin
         let path = output.worst_path().unwrap();
@@ -1665,7 +1680,7 @@ mod tests {
         fails(&text.replacen("first/CLK\trise", "first/CLK\tup", 1), "path pin first/CLK");
         let pins_at = text.find("path_pin").unwrap();
         let end_at = text.find("end\t").unwrap();
-        fails(&format!("{}{}", &text[..pins_at], &text[end_at..]), "clocked:35: the path to second has no pin");
+        fails(&format!("{}{}", &text[..pins_at], &text[end_at..]), "clocked:31: the path to second has no pin");
         let no_path = text.replacen(path, "", 1);
         let pins_at = no_path.find("path_pin").unwrap();
         let end_at = no_path.find("end\t").unwrap();
@@ -1838,6 +1853,7 @@ mod tests {
             "tests/cases/chains/a.v",
             "tests/cases/ring/ring.v",
             "tests/cases/conditional/when.v",
+            "tests/cases/drive/held.v",
             "tests/cases/random/layered.v",
         ] {
             fs::create_dir_all(root.join(name).parent().unwrap()).unwrap();
@@ -1846,7 +1862,7 @@ mod tests {
         }
         let cases = chain_cases(root).unwrap();
         let names: Vec<&str> = cases.iter().map(|case| case.name.as_str()).collect();
-        assert_eq!(names, ["a", "b", "ring", "when", "layered"]);
+        assert_eq!(names, ["a", "b", "ring", "when", "held", "layered"]);
         assert_eq!(cases[2].sdc, root.join("tests/cases/ring/ring.sdc"));
         assert!(cases.iter().all(|case| !case.flavour_specific));
 
@@ -2057,7 +2073,7 @@ mod tests {
         assert!(report.contains("asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib"), "{report}");
         assert!(report.contains("OpenSTA worst path first to second: 7 pins"), "{report}");
         assert!(
-            report.contains("| clocked | R | tt | 22 |") && report.contains("| same, 7 pins | 0 | PASS |"),
+            report.contains("| clocked | R | tt | 18 |") && report.contains("| same, 7 pins | 0 | PASS |"),
             "{report}"
         );
         assert!(report.contains("L tt: 1 cases written for another flavour are timed there, not here"), "{report}");
@@ -2095,7 +2111,7 @@ mod tests {
         let report = fs::read_to_string(report_path(folder.path())).unwrap();
         assert!(report.contains("asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib"), "{report}");
         assert!(report.contains("OpenSTA worst path dpath.a_reg.out[0]$_DFFE_PP_ to resp_msg[15]: 55 pins"), "{report}");
-        assert!(report.contains("| gcd | R | tt | 1137 |") && report.contains("| same, 55 pins | 0 | PASS |"), "{report}");
+        assert!(report.contains("| gcd | R | tt | 1067 |") && report.contains("| same, 55 pins | 0 | PASS |"), "{report}");
     }
 
     #[test]

@@ -317,7 +317,7 @@ pub fn checked_path(
     // Join the path up to the through pin in front
     if let Some((node, _)) = &through {
         let mut before = launched.path_to(*node, points[0].edge).expect("the through pin had an arrival");
-        before.pop();
+        points.remove(0);
         before.extend(points);
         points = before;
     }

@@ -351,12 +351,23 @@ impl<'a> Graph<'a> {
     /// outputs of its instance. A cut node has no predecessor.
     fn successors(&self, node: usize, cut: Option<usize>) -> Vec<usize> {
         match &self.nodes[node].kind {
-            Kind::InputPort | Kind::CellOutput { .. } => match self.nodes[node].net {
+            Kind::InputPort => match self.nodes[node].net {
                 Some(net) if self.nets[net].driver == Some(Driver::Node(node)) => {
                     self.nets[net].receivers.iter().copied().filter(|&next| Some(next) != cut).collect()
                 }
                 _ => Vec::new(),
             },
+            Kind::CellOutput { instance } => {
+                let mut next: Vec<usize> = match self.nodes[node].net {
+                    Some(net) if self.nets[net].driver == Some(Driver::Node(node)) => {
+                        self.nets[net].receivers.iter().copied().filter(|&next| Some(next) != cut).collect()
+                    }
+                    _ => Vec::new(),
+                };
+                // Follow an arc from this output to another, such as HAxp5's CON to SN
+                next.extend(self.sibling_outputs(*instance, node));
+                next
+            }
             Kind::CellInput { instance } => {
                 // Follow only the arcs from this pin, so a register's data pin ends a path
                 let placed = &self.instances[*instance];
@@ -370,6 +381,24 @@ impl<'a> Graph<'a> {
             }
             Kind::OutputPort => Vec::new(),
         }
+    }
+
+    /// The outputs of an instance that have an arc from another of its outputs.
+    fn sibling_outputs(&self, instance: usize, node: usize) -> Vec<usize> {
+        let placed = &self.instances[instance];
+        let pin = &self.nodes[node].pin;
+        placed
+            .outputs
+            .iter()
+            .copied()
+            .filter(|&output| output != node && placed.cell.pins[&self.nodes[output].pin].arcs_from(pin).next().is_some())
+            .collect()
+    }
+
+    /// Pins whose arcs can reach an output of an instance: its inputs, and its
+    /// other outputs.
+    fn sources(&self, placed: &Placed, node: usize) -> Vec<usize> {
+        placed.inputs.iter().chain(placed.outputs.iter()).copied().filter(|&source| source != node).collect()
     }
 
     /// Nodes in topological order; a loop is an error naming its pins.
@@ -743,6 +772,20 @@ impl<'a> Graph<'a> {
                                 required[node].set(edge, Some(check.capture_ps - check.margin_ps));
                             }
                         }
+
+                        // Take a clock arc's delay off its output's required time, as OpenSTA does
+                        for &output in &placed.outputs {
+                            let load = self.nodes[output].net.map(|net| net_load[net]).unwrap_or_default();
+                            for arc in placed.cell.pins[&self.nodes[output].pin].arcs_from(&current.pin).filter(|arc| is_clock_arc(arc)) {
+                                for input_edge in launching_edges(arc) {
+                                    for output_edge in arc_output_edges(arc, input_edge) {
+                                        let Some(later) = required[output].get(output_edge) else { continue };
+                                        let delay = table(arc, output_edge, true)?.lookup(slews[node].get(input_edge), load.get(output_edge));
+                                        earlier(&mut required[node], input_edge, later - delay);
+                                    }
+                                }
+                            }
+                        }
                         continue;
                     }
 
@@ -753,7 +796,7 @@ impl<'a> Graph<'a> {
                         let load = self.nodes[output].net.map(|net| net_load[net]).unwrap_or_default();
                         for arc in self.arcs_carrying(placed, pin_name, node, &state, constant)? {
                             for input_edge in Edge::BOTH {
-                                for output_edge in output_edges(arc.sense, input_edge) {
+                                for output_edge in arc_output_edges(arc, input_edge) {
                                     let Some(later) = required[output].get(output_edge) else { continue };
                                     let delay = table(arc, output_edge, true)?.lookup(slews[node].get(input_edge), load.get(output_edge));
                                     earlier(&mut required[node], input_edge, later - delay);
@@ -763,6 +806,25 @@ impl<'a> Graph<'a> {
                     }
                 }
                 Kind::CellOutput { .. } | Kind::InputPort => {
+                    // Take each arc's delay off a sibling output's required time
+                    if let Kind::CellOutput { instance } = &current.kind {
+                        let placed = &self.instances[*instance];
+                        for output in self.sibling_outputs(*instance, node) {
+                            let pin_name = &self.nodes[output].pin;
+                            let state = self.instance_state(placed, pin_name, constant)?;
+                            let load = self.nodes[output].net.map(|net| net_load[net]).unwrap_or_default();
+                            for arc in self.arcs_carrying(placed, pin_name, node, &state, constant)? {
+                                for input_edge in Edge::BOTH {
+                                    for output_edge in arc_output_edges(arc, input_edge) {
+                                        let Some(later) = required[output].get(output_edge) else { continue };
+                                        let delay = table(arc, output_edge, true)?.lookup(slews[node].get(input_edge), load.get(output_edge));
+                                        earlier(&mut required[node], input_edge, later - delay);
+                                    }
+                                }
+                            }
+                        }
+                    }
+
                     // Take the earliest of the net's receivers
                     let Some(net) = current.net else { continue };
                     if self.nets[net].driver != Some(Driver::Node(node)) {
@@ -928,7 +990,7 @@ impl<'a> Graph<'a> {
             }
             let load = self.nodes[output].net.map(|net| net_load[net]).unwrap_or_default();
             for arc in self.arcs_carrying(placed, pin_name, receiver, &state, &timed.constants)? {
-                for output_edge in output_edges(arc.sense, edge) {
+                for output_edge in arc_output_edges(arc, edge) {
                     let delay = table(arc, output_edge, true)?.lookup(driver_slew, load.get(output_edge));
                     let slew = table(arc, output_edge, false)?.lookup(driver_slew, load.get(output_edge));
                     share = share.max(thresholds.swung_share(driver_slew, edge, delay, slew, output_edge));
@@ -1034,15 +1096,16 @@ impl<'a> Graph<'a> {
         let pin_name = &self.nodes[node].pin;
         let pin = &placed.cell.pins[pin_name];
         let mut slew: PerEdge<f64> = PerEdge::default();
+        let sources = self.sources(placed, node);
         for arc in &pin.arcs {
-            let Some(&input) = placed.inputs.iter().find(|&&input| self.nodes[input].pin == arc.related_pin) else {
+            let Some(&input) = sources.iter().find(|&&input| self.nodes[input].pin == arc.related_pin) else {
                 continue;
             };
             if self.tied(placed, input) {
                 continue;
             }
             for input_edge in launching_edges(arc) {
-                for output_edge in output_edges(arc.sense, input_edge) {
+                for output_edge in arc_output_edges(arc, input_edge) {
                     let transition = table(arc, output_edge, false).with_context(|| {
                         format!("{origin}:{}: cell {} arc {} to {pin_name}", placed.line, placed.cell.name, arc.related_pin)
                     })?;
@@ -1103,14 +1166,17 @@ impl<'a> Graph<'a> {
         if constant[input].is_some() {
             return Ok(Vec::new());
         }
+        // An arc from another output stands apart from the function
+        let from_output = matches!(self.nodes[input].kind, Kind::CellOutput { .. });
         if let Some(expression) = &state.function
+            && !from_output
             && !depends_on(expression, &state.known, &state.free, related)?
         {
             return Ok(Vec::new());
         }
         let mut arcs = Vec::new();
         for arc in placed.cell.pins[pin_name].arcs.iter().filter(|arc| arc.related_pin == related) {
-            if arc.timing_type != "combinational" {
+            if !is_combinational(arc) {
                 bail!(
                     "{origin}:{}: cell {} pin {pin_name} has a {} arc from {related}, which the calculator does not time",
                     placed.line,
@@ -1146,7 +1212,7 @@ impl<'a> Graph<'a> {
             for arc in pin.arcs_from(&self.nodes[input].pin) {
                 for input_edge in Edge::BOTH {
                     let Some(source) = phase[input].get(input_edge) else { continue };
-                    for output_edge in output_edges(arc.sense, input_edge) {
+                    for output_edge in arc_output_edges(arc, input_edge) {
                         if found.get(output_edge).is_none() {
                             found.set(output_edge, Some(source));
                         }
@@ -1187,7 +1253,7 @@ impl<'a> Graph<'a> {
             }
             for input_edge in launching_edges(arc) {
                 let Some(incoming) = timing[input].get(input_edge) else { continue };
-                for output_edge in output_edges(arc.sense, input_edge) {
+                for output_edge in arc_output_edges(arc, input_edge) {
                     let delay = table(arc, output_edge, true)
                         .with_context(|| format!("{origin}:{}: cell {} arc {} to {pin_name}", placed.line, placed.cell.name, arc.related_pin))?
                         .lookup(slews[input].get(input_edge), load.get(output_edge));
@@ -1230,8 +1296,9 @@ impl<'a> Graph<'a> {
             return Ok((PerEdge::default(), PerEdge::default(), Some(value)));
         }
 
-        // Refuse an arc from a pin the cell lacks; OpenSTA drops an arc from an
-        // output pin (its Warning 1212), and so does this
+        // Refuse an arc from a pin the cell lacks. An arc from another output
+        // (HAxp5's CON to SN) is timed: OpenSTA 3.1.0 warns of it (Warning 1212)
+        // and keeps it
         for arc in &placed.cell.pins[pin_name].arcs {
             if !placed.cell.pins.contains_key(&arc.related_pin) {
                 bail!(
@@ -1245,11 +1312,11 @@ impl<'a> Graph<'a> {
 
         let mut value: PerEdge<Option<EdgeTiming>> = PerEdge::default();
         let mut best_arrival: PerEdge<Option<(f64, Step)>> = PerEdge::default();
-        for &input in &placed.inputs {
+        for input in self.sources(placed, node) {
             for arc in self.arcs_carrying(placed, pin_name, input, &state, constant)? {
                 for input_edge in Edge::BOTH {
                     let Some(incoming) = timing[input].get(input_edge) else { continue };
-                    for output_edge in output_edges(arc.sense, input_edge) {
+                    for output_edge in arc_output_edges(arc, input_edge) {
                         let delay_table = table(arc, output_edge, true).with_context(|| {
                             format!("{origin}:{}: cell {} arc {} to {pin_name}", placed.line, placed.cell.name, arc.related_pin)
                         })?;
@@ -1306,6 +1373,22 @@ fn depends_on(expression: &Expression, known: &BTreeMap<String, bool>, free: &[S
         }
     }
     Ok(false)
+}
+
+/// Output edges that an input edge makes through an arc: its sense's, less
+/// the edge that a `combinational_rise` or `combinational_fall` group leaves out.
+fn arc_output_edges(arc: &TimingArc, input: Edge) -> Vec<Edge> {
+    let edges = output_edges(arc.sense, input);
+    match arc.timing_type.as_str() {
+        "combinational_rise" => edges.into_iter().filter(|edge| *edge == Edge::Rise).collect(),
+        "combinational_fall" => edges.into_iter().filter(|edge| *edge == Edge::Fall).collect(),
+        _ => edges,
+    }
+}
+
+/// True for an arc the calculator times between two pins of a combinational cell.
+fn is_combinational(arc: &TimingArc) -> bool {
+    matches!(arc.timing_type.as_str(), "combinational" | "combinational_rise" | "combinational_fall")
 }
 
 /// The input edges that launch through an arc: the clock edge of a clock arc, else both.
@@ -1793,6 +1876,41 @@ library (handlib) {
       }
     }
   }
+  cell (HAH) {
+    pin (A) { direction : input; capacitance : 1.0; }
+    pin (B) { direction : input; capacitance : 1.0; }
+    pin (CON) {
+      direction : output;
+      function : "!(A * B)";
+      timing () {
+        related_pin : "A B";
+        timing_sense : negative_unate;
+        cell_rise (scalar) { values ("10"); }
+        cell_fall (scalar) { values ("12"); }
+        rise_transition (scalar) { values ("6"); }
+        fall_transition (scalar) { values ("8"); }
+      }
+    }
+    pin (SN) {
+      direction : output;
+      function : "(A * B) + (!A * !B)";
+      timing () {
+        related_pin : "A B";
+        timing_sense : non_unate;
+        cell_rise (scalar) { values ("5"); }
+        cell_fall (scalar) { values ("4"); }
+        rise_transition (scalar) { values ("3"); }
+        fall_transition (scalar) { values ("3"); }
+      }
+      timing () {
+        related_pin : "CON";
+        timing_sense : negative_unate;
+        timing_type : combinational_rise;
+        cell_rise (scalar) { values ("7"); }
+        rise_transition (scalar) { values ("9"); }
+      }
+    }
+  }
   cell (LOADS) {
     pin (R) { direction : input; capacitance : 1.0; rise_capacitance : 1.5; fall_capacitance : 0.5;
               rise_capacitance_range (1.0, 2.5); fall_capacitance_range (0.25, 0.75); }
@@ -1884,7 +2002,9 @@ library (handlib) {
         assert!((required("r1/Q", Edge::Fall) - 80.0).abs() < 1e-9);
         assert!((required("a", Edge::Rise) - 87.0).abs() < 1e-9);
         assert!((required("a", Edge::Fall) - 83.0).abs() < 1e-9);
-        assert_eq!(timed.required(timed.node("r1/CLK").unwrap(), Edge::Rise), None);
+        // The clock pin takes Q's required times back through the clock arc: 82 - 30 and 80 - 35
+        assert!((required("r1/CLK", Edge::Rise) - 45.0).abs() < 1e-9);
+        assert_eq!(timed.required(timed.node("r1/CLK").unwrap(), Edge::Fall), None);
 
         // The least slack: y rising, 45 ps, launched by the clock's rising edge
         let (end, edge, check, slack) = timed.worst_end(None).unwrap();
@@ -1932,6 +2052,8 @@ library (handlib) {
         let through = pick(None, Some("u1/Y"), None).unwrap().unwrap();
         assert_eq!(pins(&through), pins(&from_a));
         assert!((through.slack_ps - 78.0).abs() < 1e-9);
+        // The through pin keeps its own step's delay, not its arrival
+        assert_eq!(through.points, from_a.points);
         let to_register = pick(None, None, Some("r1")).unwrap().unwrap();
         assert_eq!(pins(&to_register), pins(&from_a));
         assert!(pick(Some("a"), None, Some("y")).unwrap().is_none());
@@ -1981,6 +2103,19 @@ library (handlib) {
             let error = time(verilog, &format!("set_driving_cell -lib_cell {cell} [get_ports a]\n")).err().unwrap();
             assert!(format!("{error:#}").contains(message), "{error:#}");
         }
+    }
+
+    #[test]
+    fn arc_from_another_output_is_timed() {
+        eprintln!("HAH's SN rises through CON, 12 + 7 ps after A, later than A's own 5 ps arc");
+        let verilog = "module half (a, b, c, s);\n  input a, b;\n  output c, s;\n  HAH u1 (.A(a), .B(b), .CON(c), .SN(s));\nendmodule\n";
+        let timed = time(verilog, TWO_STAGES_SDC).unwrap();
+        assert_eq!(edge_timing(&timed, "u1/CON", Edge::Fall).arrival_ps, 12.0);
+        // The rise comes through CON falling, with its slew; the fall only from A and B
+        assert_eq!(edge_timing(&timed, "u1/SN", Edge::Rise), EdgeTiming { arrival_ps: 19.0, slew_ps: 9.0 });
+        assert_eq!(edge_timing(&timed, "u1/SN", Edge::Fall), EdgeTiming { arrival_ps: 4.0, slew_ps: 3.0 });
+        let path: Vec<String> = timed.worst_path().unwrap().into_iter().map(|point| point.pin).collect();
+        assert_eq!(path, ["a", "u1/A", "u1/CON", "u1/SN", "s"]);
     }
 
     #[test]

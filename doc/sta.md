@@ -71,7 +71,8 @@ Endpoint: y1 (output port)
 |---|---|
 | loads | a rising edge on a net sees the sum of its receivers' rising-edge capacitances plus the port's `set_load`; a falling edge the falling ones |
 | delay and slew | the arc's `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` at the input pin's slew and the net's load, by bilinear interpolation in the template's variable order, extrapolated linearly from the end intervals outside the grid |
-| edges | positive unate keeps the edge, negative unate turns it, non-unate gives both |
+| edges | positive unate keeps the edge, negative unate turns it, non-unate gives both; a `combinational_rise` or `combinational_fall` group gives only its own output edge |
+| cells with two outputs | each output is timed from its own groups; a group whose related pin is the cell's other output (HAxp5 and FAx1, CON to SN) is timed from that output's arrival and slew |
 | arrival | the largest over the live arcs into the pin of the input's arrival plus the arc's delay |
 | slew | the largest over every arc into the pin (see below), taken apart from the arrival |
 | wires | no delay: a receiver has its driver's arrival and slew |
@@ -180,7 +181,7 @@ adder_vote_mapped_R_tt R tt: not timed, cell NAND2xp33_ASAP7_75t_R is left out o
 
 and then, per cell, the signoff/pending row that lists it (`ucslew:liberty:NAND2xp33_ASAP7_75t_R/tt/present`, with its line and reason) or FAIL with the missing row's key. The case passes only while every left-out cell has its row for that corner; a row may use `*` in its name and item, as signoff's keys do, and a row for another corner does not count. A garbled pending list fails the check. A cell left out that no case needs changes nothing, and a library that can't be read fails the check as before.
 
-OpenSTA's Warning 1212 on the kit's SIMPLE library (timing groups from output pins of FAx1 and HAxp5, which the calculator drops too) is printed and named, and does not count against ucslew. Any other warning, an error line, a crash, a missing pin, a required time on one side only, a line that the check can't read or a failed flow step fails it. The table gives per case the worst arrival, slew, required time and slack against their bounds and whether the worst path is the same; the report is build/check/opensta/report.txt.
+OpenSTA's Warning 1212 on the kit's SIMPLE library (timing groups from an output pin of FAx1 and HAxp5, such as CON to SN) is printed and named, and does not count against ucslew. OpenSTA keeps those arcs in spite of the warning, and so does the calculator: on gcd the worst path through `_283_/A` runs `_511_/CON` to `_511_/SN`. Any other warning, an error line, a crash, a missing pin, a required time on one side only, a line that the check can't read or a failed flow step fails it. The table gives per case the worst arrival, slew, required time and slack against their bounds and whether the worst path is the same; the report is build/check/opensta/report.txt.
 
 ## Transistor-level runs
 
