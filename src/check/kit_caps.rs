@@ -1,11 +1,12 @@
-// kit-caps: written pin capacitances against the kit's Liberty
+// kit-caps: measured pin capacitances against the kit's Liberty
 
 use anyhow::{Result, bail};
 
-use super::caps::capacitance_unit_ff;
 use super::{CellPins, CheckContext, Log};
+use crate::edge::Edge;
+use crate::kit::capacitance_reports::{PinFigures, read_pins};
 use crate::kit::header::KitLibrary;
-use crate::liberty::library::{Cell, Library, Pin};
+use crate::liberty::library::{Cell, Pin};
 
 /// Largest median |error| per flavour, in per cent. The kit's cell netlists
 /// carry extracted RC (PM_ subcircuits and coupling capacitors), so the
@@ -19,15 +20,24 @@ const BIN_EDGES_PCT: [f64; 9] = [-25.0, -10.0, -5.0, -2.5, 0.0, 2.5, 5.0, 10.0, 
 /// Reads one capacitance of a pin.
 type PinValue = fn(&Pin) -> Option<f64>;
 
-/// The compared quantities: Liberty name and how to read it from a pin.
-const QUANTITIES: [(&str, PinValue); 4] = [
-    ("rise_capacitance", |pin| pin.rise_capacitance),
-    ("fall_capacitance", |pin| pin.fall_capacitance),
-    ("rise_capacitance_range low", |pin| pin.rise_capacitance_range.map(|(low, _)| low)),
-    ("fall_capacitance_range low", |pin| pin.fall_capacitance_range.map(|(low, _)| low)),
+/// Reads one figure of the pins report.
+type ReportValue = fn(&PinFigures) -> f64;
+
+/// The compared quantities: the kit's Liberty name, the report's edge and
+/// figure, and how to read each. C_switch is what the kit's edge values stand
+/// for, and C_low its lower range ends; the written edge values are C_eff.
+const QUANTITIES: [(&str, Edge, ReportValue, PinValue); 4] = [
+    ("rise_capacitance (C_switch)", Edge::Rise, |figures| figures.switch.value_ff, |pin| pin.rise_capacitance),
+    ("fall_capacitance (C_switch)", Edge::Fall, |figures| figures.switch.value_ff, |pin| pin.fall_capacitance),
+    ("rise_capacitance_range low (C_low)", Edge::Rise, |figures| figures.low.value_ff, |pin| {
+        pin.rise_capacitance_range.map(|(low, _)| low)
+    }),
+    ("fall_capacitance_range low (C_low)", Edge::Fall, |figures| figures.low.value_ff, |pin| {
+        pin.fall_capacitance_range.map(|(low, _)| low)
+    }),
 ];
 
-/// One written value against the kit's, in fF.
+/// One measured value against the kit's, in fF.
 #[derive(Debug, Clone, PartialEq)]
 pub struct KitRow {
     pub cell: String,
@@ -45,7 +55,7 @@ impl KitRow {
 
     pub fn describe(&self) -> String {
         format!(
-            "{} {} {}: written {:.4} fF, kit {:.4} fF, error {:+.2} %",
+            "{} {} {}: ucslew {:.4} fF, kit {:.4} fF, error {:+.2} %",
             self.cell,
             self.pin,
             self.quantity,
@@ -91,11 +101,12 @@ pub fn histogram(errors_pct: &[f64]) -> Vec<(String, usize)> {
     bins
 }
 
-/// Every compared quantity of each catalogue input pin. A missing cell, pin
-/// or attribute on either side, or a kit value that is not positive, is a problem.
+/// Every compared quantity of each catalogue input pin: the pins report's
+/// figures against the kit's Liberty. A missing report row, kit cell, pin or
+/// attribute, or a kit value that is not positive, is a problem.
 pub fn compare_kit(
-    written: &Library,
-    written_unit_ff: f64,
+    figures: &[PinFigures],
+    report_origin: &str,
     kit: &[&Cell],
     kit_origin: &str,
     kit_unit_ff: f64,
@@ -104,28 +115,23 @@ pub fn compare_kit(
     let mut rows = Vec::new();
     let mut problems = Vec::new();
     for catalogued in cells {
-        let Some(written_cell) = written.cell(&catalogued.cell) else {
-            problems.push(format!("{}: cell {} is missing", written.origin, catalogued.cell));
-            continue;
-        };
         let Some(kit_cell) = kit.iter().find(|cell| cell.name == catalogued.cell) else {
             problems.push(format!("{kit_origin}: kit cell {} is missing", catalogued.cell));
             continue;
         };
         for pin_name in &catalogued.inputs {
-            let Some(written_pin) = written_cell.pin(pin_name) else {
-                problems.push(format!("{}: cell {} has no pin {pin_name}", written.origin, catalogued.cell));
-                continue;
-            };
             let Some(kit_pin) = kit_cell.pin(pin_name) else {
                 problems.push(format!("{kit_origin}: kit cell {} has no pin {pin_name}", catalogued.cell));
                 continue;
             };
-            for (quantity, read) in QUANTITIES {
-                let attribute = quantity.split(' ').next().unwrap_or(quantity);
-                let (Some(written_value), Some(kit_value)) = (read(written_pin), read(kit_pin)) else {
-                    let side = if read(written_pin).is_none() { written.origin.as_str() } else { kit_origin };
-                    problems.push(format!("{side}: pin {pin_name} of {} has no {attribute}", catalogued.cell));
+            for (quantity, edge, measured, read) in QUANTITIES {
+                let Some(found) = figures.iter().find(|row| row.cell == catalogued.cell && row.pin == *pin_name && row.edge == edge) else {
+                    problems.push(format!("{report_origin}: no {edge} row for pin {pin_name} of {}", catalogued.cell));
+                    continue;
+                };
+                let Some(kit_value) = read(kit_pin) else {
+                    let attribute = quantity.split(' ').next().unwrap_or(quantity);
+                    problems.push(format!("{kit_origin}: pin {pin_name} of {} has no {attribute}", catalogued.cell));
                     continue;
                 };
                 if kit_value <= 0.0 {
@@ -139,12 +145,14 @@ pub fn compare_kit(
                     cell: catalogued.cell.clone(),
                     pin: pin_name.clone(),
                     quantity,
-                    written_ff: written_value * written_unit_ff,
+                    written_ff: measured(found),
                     kit_ff: kit_value * kit_unit_ff,
                 });
             }
         }
     }
+    // Name each missing row once
+    problems.dedup();
     (rows, problems)
 }
 
@@ -157,9 +165,9 @@ pub fn kit_caps(context: &CheckContext, log: &mut Log) -> Result<bool> {
         let cells = context.cell_pins(flavour)?;
         let label = format!("{} {corner_name}", flavour.name);
 
-        // Read both libraries
-        let written = Library::read(&context.liberty_path(&flavour.name, corner_name))?;
-        let written_unit_ff = capacitance_unit_ff(&written)?;
+        // Read the pins report and the kit's library
+        let report = context.pins_report(&flavour.name, corner_name);
+        let figures = read_pins(&report)?;
         let wanted: Vec<String> = cells.iter().map(|cell| cell.cell.clone()).collect();
         eprintln!("kit-caps {label}: reading the kit Liberty ({} {})", flavour.vt, corner.process);
         let kit = KitLibrary::load(&context.config.kit.liberty, &flavour.vt, &corner.process, &wanted)?;
@@ -168,7 +176,8 @@ pub fn kit_caps(context: &CheckContext, log: &mut Log) -> Result<bool> {
         let kit_origin = kit.files.iter().map(|file| file.display().to_string()).collect::<Vec<_>>().join(", ");
         let kit_origin = if kit.files.len() == 1 { kit_origin } else { format!("kit Liberty ({kit_origin})") };
 
-        let (rows, problems) = compare_kit(&written, written_unit_ff, &kit_cells, &kit_origin, kit_unit_ff, &cells);
+        let (rows, problems) =
+            compare_kit(&figures, &report.display().to_string(), &kit_cells, &kit_origin, kit_unit_ff, &cells);
         let errors: Vec<f64> = rows.iter().map(KitRow::error_pct).collect();
         let absolute: Vec<f64> = errors.iter().map(|error| error.abs()).collect();
         let Some(median_pct) = median(&absolute) else {
@@ -178,7 +187,7 @@ pub fn kit_caps(context: &CheckContext, log: &mut Log) -> Result<bool> {
         passed &= set_passed;
 
         // Print the histogram
-        log.say(format!("{label}: signed error (written - kit) / kit over {} values", rows.len()));
+        log.say(format!("{label}: signed error (ucslew - kit) / kit over {} values", rows.len()));
         let bins = histogram(&errors);
         let widest = bins.iter().map(|(_, count)| *count).max().unwrap_or(0).max(1);
         for (bin, count) in &bins {
@@ -226,6 +235,7 @@ pub fn kit_caps(context: &CheckContext, log: &mut Log) -> Result<bool> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::liberty::library::Library;
     use crate::liberty::parser;
 
     #[test]
@@ -292,6 +302,27 @@ mod tests {
         )
     }
 
+    /// Report rows of a pin: C_switch per edge, C_low 0.6 of it, C_gate and C_eff below.
+    fn report(name: &str, rise: f64, fall: f64) -> Vec<PinFigures> {
+        use crate::kit::capacitance_reports::{Output, Pick};
+        [(Edge::Rise, rise), (Edge::Fall, fall)]
+            .into_iter()
+            .map(|(edge, value)| {
+                let pick = |value_ff, output| Pick { value_ff, state: "-".to_string(), output };
+                PinFigures {
+                    cell: "NAND2xp33_ASAP7_75t_R".to_string(),
+                    pin: name.to_string(),
+                    edge,
+                    switch: pick(value, Output::Switch),
+                    gate: pick(0.7 * value, Output::HeldBySource),
+                    miller_ff: 0.3 * value,
+                    low: pick(0.6 * value, Output::HeldBySide),
+                    effective: None,
+                }
+            })
+            .collect()
+    }
+
     fn cells() -> Vec<CellPins> {
         vec![CellPins {
             cell: "NAND2xp33_ASAP7_75t_R".to_string(),
@@ -301,35 +332,39 @@ mod tests {
 
     #[test]
     fn kit_comparison_by_hand() {
-        let written = library("written.lib", &(pin("A", 0.55, 0.5) + &pin("B", 0.5, 0.5)));
+        let figures = [report("A", 0.55, 0.5), report("B", 0.5, 0.5)].concat();
         let kit = library("kit.lib", &(pin("A", 0.5, 0.5) + &pin("B", 0.5, 0.5)));
         let kit_cells: Vec<&Cell> = kit.cells.iter().collect();
-        let (rows, problems) = compare_kit(&written, 1.0, &kit_cells, "kit.lib", 1.0, &cells());
+        let (rows, problems) = compare_kit(&figures, "pins.csv", &kit_cells, "kit.lib", 1.0, &cells());
         assert!(problems.is_empty(), "{problems:?}");
         assert_eq!(rows.len(), 8);
-        // A rise and its lower range end are 10 % high, the rest exact
+        // A's rise C_switch and C_low are 10 % high, the rest exact
         let errors: Vec<f64> = rows.iter().map(|row| (row.error_pct() * 1e6).round() / 1e6).collect();
         assert_eq!(errors, [10.0, 0.0, 10.0, 0.0, 0.0, 0.0, 0.0, 0.0]);
+        assert_eq!(rows[0].quantity, "rise_capacitance (C_switch)");
+        assert!((rows[0].written_ff - 0.55).abs() < 1e-12);
     }
 
     #[test]
     fn missing_kit_pin_fails() {
-        let written = library("written.lib", &(pin("A", 0.5, 0.5) + &pin("B", 0.5, 0.5)));
+        let figures = [report("A", 0.5, 0.5), report("B", 0.5, 0.5)].concat();
         let kit = library("kit.lib", &pin("A", 0.5, 0.5));
         let kit_cells: Vec<&Cell> = kit.cells.iter().collect();
-        let (rows, problems) = compare_kit(&written, 1.0, &kit_cells, "kit.lib", 1.0, &cells());
+        let (rows, problems) = compare_kit(&figures, "pins.csv", &kit_cells, "kit.lib", 1.0, &cells());
         assert_eq!(rows.len(), 4);
         assert_eq!(problems, ["kit.lib: kit cell NAND2xp33_ASAP7_75t_R has no pin B"]);
         // A kit pin without its range
         let kit = library("kit.lib", &(pin("A", 0.5, 0.5) + &pin("B", 0.5, 0.5).replace("      rise_capacitance_range (0.3, 0.5);\n", "")));
         let kit_cells: Vec<&Cell> = kit.cells.iter().collect();
-        let (_, problems) = compare_kit(&written, 1.0, &kit_cells, "kit.lib", 1.0, &cells());
+        let (_, problems) = compare_kit(&figures, "pins.csv", &kit_cells, "kit.lib", 1.0, &cells());
         assert_eq!(problems, ["kit.lib: pin B of NAND2xp33_ASAP7_75t_R has no rise_capacitance_range"]);
-        // A written library without the cell
+        // A report without pin B's falling edge
+        let figures = [report("A", 0.5, 0.5), report("B", 0.5, 0.5)[..1].to_vec()].concat();
+        let kit = library("kit.lib", &(pin("A", 0.5, 0.5) + &pin("B", 0.5, 0.5)));
         let kit_cells: Vec<&Cell> = kit.cells.iter().collect();
-        let empty = Library::from_tree(parser::parse("library (x) {\n}\n", "written.lib").unwrap(), "written.lib").unwrap();
-        let (_, problems) = compare_kit(&empty, 1.0, &kit_cells, "kit.lib", 1.0, &cells());
-        assert_eq!(problems, ["written.lib: cell NAND2xp33_ASAP7_75t_R is missing"]);
+        let (rows, problems) = compare_kit(&figures, "pins.csv", &kit_cells, "kit.lib", 1.0, &cells());
+        assert_eq!(rows.len(), 6);
+        assert_eq!(problems, ["pins.csv: no fall row for pin B of NAND2xp33_ASAP7_75t_R"]);
     }
 
     #[test]
