@@ -590,6 +590,7 @@ pub(crate) mod tests {
             ("tests/cases/ring/ring_open", "tests/cases/ring/ring_open"),
             ("tests/cases/conditional/majixp5_a", "tests/cases/conditional/majixp5_a"),
             ("tests/cases/conditional/aoi22xp5_a1", "tests/cases/random/aoi22xp5_a1"),
+            ("tests/cases/drive/inv_nand", "tests/cases/drive/inv_nand"),
             ("tests/cases/map/adder_vote", "tests/cases/map/adder_vote"),
         ];
         for (from, to) in copies {

@@ -627,10 +627,18 @@ impl<'a> Graph<'a> {
         }
 
         // Take required times back from the checks
-        let (required, checks) = match clock {
+        let (mut required, checks) = match clock {
             Some(clock) => self.required(constraints, clock, &order, net_load, &constant, &slews, &drive)?,
             None => (vec![PerEdge::default(); count], vec![PerEdge::default(); count]),
         };
+
+        // OpenSTA 3.1.0 reports a required time of 0 at a port that
+        // set_case_analysis holds, clock or not; give the same
+        for (node, current) in self.nodes.iter().enumerate() {
+            if current.kind == Kind::InputPort && constraints.case_analysis.contains_key(&current.name) {
+                required[node] = PerEdge { rise: Some(0.0), fall: Some(0.0) };
+            }
+        }
 
         let pins = order
             .iter()
@@ -2093,9 +2101,12 @@ library (handlib) {
         assert_eq!(edge_timing(&timed, "a", Edge::Rise), EdgeTiming { arrival_ps: 0.0, slew_ps: 16.0 });
         assert_eq!(edge_timing(&timed, "u1/A", Edge::Rise), EdgeTiming { arrival_ps: 13.0, slew_ps: 16.0 });
         assert_eq!(edge_timing(&timed, "u1/A", Edge::Fall), EdgeTiming { arrival_ps: 9.0, slew_ps: 10.0 });
-        // b held: no arrival at u2/B, and y follows n1 alone
+        // b held: no arrival at u2/B, and y follows n1 alone; the port itself
+        // keeps an arrival and a required time of 0, as OpenSTA prints them
         let held = timed.timing.pin("u2/B").unwrap();
         assert!(held.rise.is_none() && held.fall.is_none());
+        let port = timed.timing.pin("b").unwrap();
+        assert_eq!((port.rise.unwrap().arrival_ps, port.required_ps), (0.0, PerEdge { rise: Some(0.0), fall: Some(0.0) }));
         assert!(timed.timing.pin("y").unwrap().rise.is_some());
 
         // A driving cell with two outputs and no -pin, and one no library holds

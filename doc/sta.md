@@ -77,7 +77,7 @@ Endpoint: y1 (output port)
 | slew | the largest over every arc into the pin (see below), taken apart from the arrival |
 | wires | no delay: a receiver has its driver's arrival and slew |
 | driving cell | an input port with `set_driving_cell` takes the cell's transition at the port's load as its slew; its receivers arrive later by the cell's delay at that load less its delay at no load, the largest over the cell's arcs into the output pin, as OpenSTA 3.1.0 times it (tests/cases/drive/, held to OpenSTA by the opensta check) |
-| case analysis | a port or pin that `set_case_analysis` names is a constant: its receivers carry no arrival, and the constant folds through the cells' functions like `1'b0` and `1'b1` |
+| case analysis | a port or pin that `set_case_analysis` names is a constant: its receivers carry no arrival, and the constant folds through the cells' functions like `1'b0` and `1'b1`; the port itself keeps its arrival and gets a required time of 0, which is what OpenSTA 3.1.0 prints there |
 
 The load models:
 
