@@ -839,6 +839,28 @@ pub fn flavour_netlist(
     Ok(Some(copy))
 }
 
+/// The case's constraints for a netlist that `flavour_netlist` renamed: a
+/// copy beside it with the cell names of `set_driving_cell` renamed the same
+/// way, or the case's own file where the netlist is the case's or the SDC
+/// names no cell.
+pub fn flavour_sdc(case: &OpenstaCase, config: &Config, netlist: &Path) -> Result<PathBuf> {
+    if netlist == case.netlist {
+        return Ok(case.sdc.clone());
+    }
+    let text = fs::read_to_string(&case.sdc).with_context(|| format!("cannot read {}", case.sdc.display()))?;
+    let copied = fs::read_to_string(netlist).with_context(|| format!("cannot read {}", netlist.display()))?;
+    let from = &config.flavour(CASE_FLAVOUR)?.suffix;
+    let Some(flavour) = netlist_flavours(&copied, config).into_iter().next() else {
+        bail!("{}: the netlist uses no flavour's cells", netlist.display());
+    };
+    if suffix_places(&text, from).is_empty() || flavour.suffix == *from {
+        return Ok(case.sdc.clone());
+    }
+    let copy = netlist.with_extension("sdc");
+    crate::files::write_atomically(&copy, rename_cells(&text, from, &flavour.suffix).as_bytes())?;
+    Ok(copy)
+}
+
 /// One case in one flavour and corner: its comparison, or why it cannot run.
 struct SetResult {
     case: String,
@@ -859,8 +881,8 @@ fn time_case(
     log: &mut Log,
 ) -> Result<(usize, Comparison)> {
     let script = context.root.join(SCRIPT);
-    let output =
-        run_sta(&StaInputs { script: &script, liberty: libraries, netlist, sdc: &case.sdc, log: log_path }, None)?;
+    let sdc = flavour_sdc(case, context.config, netlist)?;
+    let output = run_sta(&StaInputs { script: &script, liberty: libraries, netlist, sdc: &sdc, log: log_path }, None)?;
     summarise_warnings(&output.kit_warnings, log);
 
     // Give OpenSTA's worst path before the calculator runs
@@ -881,7 +903,7 @@ fn time_case(
     let design = Design {
         netlist: netlist.to_path_buf(),
         libraries: libraries.to_vec(),
-        sdc: case.sdc.clone(),
+        sdc,
         load_model: LoadModel::Liberty,
         caps: None,
     };
@@ -1911,6 +1933,15 @@ mod tests {
             flavour_netlist(&case, &config, config.flavour("R").unwrap(), &copies).unwrap(),
             Some(netlist.clone())
         );
+
+        // The SDC's driving cell follows the netlist's copy; an SDC of no cell stays as it is
+        fs::write(&case.sdc, "set_driving_cell -lib_cell INVx1_ASAP7_75t_R [get_ports a]\n").unwrap();
+        let sdc = flavour_sdc(&case, &config, &copy).unwrap();
+        assert_eq!(sdc, copies.join("case.sdc"));
+        assert_eq!(fs::read_to_string(&sdc).unwrap(), "set_driving_cell -lib_cell INVx1_ASAP7_75t_L [get_ports a]\n");
+        assert_eq!(flavour_sdc(&case, &config, &netlist).unwrap(), case.sdc);
+        fs::write(&case.sdc, "set_load 1 [all_outputs]\n").unwrap();
+        assert_eq!(flavour_sdc(&case, &config, &copy).unwrap(), case.sdc);
         case.flavour_specific = true;
         assert_eq!(flavour_netlist(&case, &config, config.flavour("SL").unwrap(), &copies).unwrap(), None);
         assert_eq!(
