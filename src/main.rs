@@ -93,7 +93,7 @@ enum Command {
         #[arg(long, conflicts_with = "libraries")]
         corner: Option<String>,
 
-        /// Constraints: set_input_transition, set_input_delay, set_load
+        /// Constraints, read as OpenSTA reads SDC (doc/sta.md lists the commands)
         #[arg(long)]
         sdc: PathBuf,
 
@@ -147,7 +147,7 @@ enum Command {
         /// Structural Verilog netlist of kit cells
         netlist: PathBuf,
 
-        /// Constraints: set_input_transition, set_input_delay, set_load
+        /// Constraints, read as OpenSTA reads SDC (doc/sta.md lists the commands)
         #[arg(long)]
         sdc: PathBuf,
 

@@ -1650,6 +1650,29 @@ mod tests {
     }
 
     #[test]
+    fn calculator_meets_the_clocked_sample() {
+        // Ideal clock with a 10 ps transition on its port: the clock pins print
+        // it, while clock-to-output and setup take 0 ps, as OpenSTA does
+        let (text, liberty) = clocked_sample();
+        let sample = parse_output(&text, "clocked", &liberty).unwrap();
+        let cases = Path::new(ROOT).join("tests/cases/opensta");
+        let design = Design {
+            netlist: cases.join("clocked.v"),
+            libraries: liberty,
+            sdc: cases.join("clocked.sdc"),
+            load_model: LoadModel::Liberty,
+            caps: None,
+        };
+        eprintln!("timing the clocked case with the calculator against OpenSTA's sample");
+        let comparison = compare(&sample, &calculate(&design).unwrap(), "clocked_R.txt");
+        assert!(comparison.problems.is_empty(), "{:?}", comparison.problems);
+        let failed: Vec<String> = comparison.values.iter().filter(|value| !value.passes()).map(Compared::describe).collect();
+        assert!(failed.is_empty(), "{failed:?}");
+        assert!(comparison.path.as_ref().is_some_and(|path| path.same));
+        assert!(comparison.values.len() > 100);
+    }
+
+    #[test]
     fn clocked_case_in_opensta_gives_the_sample_and_the_worst_group() {
         // One clock: what the sample holds
         let (text, liberty) = clocked_sample();

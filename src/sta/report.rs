@@ -11,21 +11,27 @@ fn figure(value: Option<f64>) -> String {
     value.map_or_else(|| "-".to_string(), |value| format!("{value:.4}"))
 }
 
-/// Every pin in topological order: arrival and slew per edge, and the load a
-/// driver sees per edge.
+/// Every pin in topological order: arrival and slew per edge, the load a
+/// driver sees per edge, and, where the run has required times, the required
+/// time and slack per edge.
 pub fn pin_table(timing: &Timing) -> String {
     let width = timing.pins.iter().map(|pin| pin.name.len()).max().unwrap_or(3).max(3);
+    let checked = timing.pins.iter().any(|pin| pin.required_ps.rise.is_some() || pin.required_ps.fall.is_some());
     let mut text = String::new();
-    let _ = writeln!(
+    let _ = write!(
         text,
         "{:<width$}  {:>11} {:>11} {:>11} {:>11} {:>10} {:>10}",
         "pin", "rise_arr_ps", "rise_slew", "fall_arr_ps", "fall_slew", "rise_ff", "fall_ff"
     );
+    if checked {
+        let _ = write!(text, " {:>11} {:>11} {:>11} {:>11}", "rise_req_ps", "rise_slack", "fall_req_ps", "fall_slack");
+    }
+    text.push('\n');
     for pin in &timing.pins {
         let arrival = |edge: Edge| figure(pin.edge(edge).map(|timing| timing.arrival_ps));
         let slew = |edge: Edge| figure(pin.edge(edge).map(|timing| timing.slew_ps));
         let load = |edge: Edge| figure(pin.load_ff.map(|load| load.get(edge)));
-        let _ = writeln!(
+        let _ = write!(
             text,
             "{:<width$}  {:>11} {:>11} {:>11} {:>11} {:>10} {:>10}",
             pin.name,
@@ -36,6 +42,21 @@ pub fn pin_table(timing: &Timing) -> String {
             load(Edge::Rise),
             load(Edge::Fall)
         );
+        if checked {
+            let required = |edge: Edge| figure(pin.required_ps.get(edge));
+            let slack = |edge: Edge| {
+                figure(pin.required_ps.get(edge).zip(pin.edge(edge)).map(|(required, timing)| required - timing.arrival_ps))
+            };
+            let _ = write!(
+                text,
+                " {:>11} {:>11} {:>11} {:>11}",
+                required(Edge::Rise),
+                slack(Edge::Rise),
+                required(Edge::Fall),
+                slack(Edge::Fall)
+            );
+        }
+        text.push('\n');
     }
     text
 }

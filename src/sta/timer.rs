@@ -534,11 +534,13 @@ impl<'a> Graph<'a> {
             }
             match &current.kind {
                 Kind::InputPort if clock.is_some_and(|clock| clock.ports.contains(&current.name)) => {
-                    // Give a clock source its ideal edges
+                    // Give a clock source its ideal edges, with the port's transition
                     let clock = clock.expect("checked above");
                     for edge in Edge::BOTH {
                         let arrival = clock_edge_ps(clock, edge);
-                        timing[node].set(edge, Some(EdgeTiming { arrival_ps: arrival, slew_ps: 0.0 }));
+                        let slew = constraints.input_transition.get(&current.name).map_or(0.0, |pair| pair.get(edge));
+                        timing[node].set(edge, Some(EdgeTiming { arrival_ps: arrival, slew_ps: slew }));
+                        slews[node].set(edge, slew);
                         steps[node].set(edge, Some(Step { from: None, delay_ps: arrival }));
                         phase[node].set(edge, Some(edge));
                     }
@@ -594,12 +596,15 @@ impl<'a> Graph<'a> {
                         }
                     }
 
-                    // Give a register's clock pin the ideal clock: its edge time and no slew
+                    // Give a register's clock pin the ideal clock: its edge time, and no
+                    // slew for its arcs and checks, while the slew it prints is the one
+                    // that reaches it, as OpenSTA 3.1.0 prints it
                     if let (Some(clock), true) = (clock, placed.sequential && placed.cell.pins[&current.pin].clock) {
                         for edge in Edge::BOTH {
                             if let Some(source) = phase[node].get(edge) {
                                 let arrival = clock_edge_ps(clock, source);
-                                let launched = (!silent(node)).then_some(EdgeTiming { arrival_ps: arrival, slew_ps: 0.0 });
+                                let printed = slews[node].get(edge);
+                                let launched = (!silent(node)).then_some(EdgeTiming { arrival_ps: arrival, slew_ps: printed });
                                 timing[node].set(edge, launched);
                                 steps[node].set(edge, launched.map(|_| Step { from: None, delay_ps: arrival }));
                                 slews[node].set(edge, 0.0);
@@ -1997,8 +2002,10 @@ library (handlib) {
         // Setup at clock slew 0: rise at D slew 8 is 5, fall at 6 is 3
         assert!((required("r1/D", Edge::Rise) - 95.0).abs() < 1e-9);
         assert!((required("r1/D", Edge::Fall) - 97.0).abs() < 1e-9);
-        // The clock pin launches at 0 with no slew; Q rises at 30 and falls at 35
-        assert_eq!(edge_timing(&timed, "r1/CLK", Edge::Rise), EdgeTiming { arrival_ps: 0.0, slew_ps: 0.0 });
+        // The clock pin launches at 0 and prints the port's 20 ps, while its
+        // arcs and checks take the ideal 0 ps (the setup above would be 9 and
+        // 7 ps at 20 ps); Q rises at 30 and falls at 35
+        assert_eq!(edge_timing(&timed, "r1/CLK", Edge::Rise), EdgeTiming { arrival_ps: 0.0, slew_ps: 20.0 });
         assert!((arrival("r1/Q", Edge::Rise) - 30.0).abs() < 1e-9);
         assert!((arrival("r1/Q", Edge::Fall) - 35.0).abs() < 1e-9);
         // u2 at 10 ps and 1 fF: fall 8, rise 10; y is required at 100 - 10

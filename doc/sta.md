@@ -5,7 +5,7 @@
 ## Running it
 
 ```sh
-ucslew sta NETLIST.v --lib FILE... --sdc FILE [--load-model liberty|gate|switch|miller] [--caps REPORT.csv] [--path-only]
+ucslew sta NETLIST.v --lib FILE... --sdc FILE [--load-model liberty|gate|switch|miller] [--caps REPORT.csv] [--path-only] [--from PIN] [--through PIN] [--to PIN]
 ucslew sta NETLIST.v --flavour R|L|SL [--corner tt] --sdc FILE [...]
 ucslew ring NETLIST.v --lib FILE... --sdc FILE [--load-model ...] [--caps REPORT.csv]
 ```
@@ -18,7 +18,8 @@ ucslew ring NETLIST.v --lib FILE... --sdc FILE [--load-model ...] [--caps REPORT
 | `--load-model` | where a receiving pin's capacitance comes from (below); `liberty` by default |
 | `--caps` | ucslew's pins report of the same flavour and corner (`build/reports/pins_<flavour>_<corner>.csv`), for `gate`, `switch` and `miller` |
 | `--flavour`, `--corner` | instead of `--lib`: the kit's Liberty files of that flavour and corner (tt unless given) that hold every cell the netlist uses, sequential cells included, found as `ucslew spice` finds them; a cell in no file is an error |
-| `--path-only` | print only the latest path, not the pin table |
+| `--path-only` | print only the path, not the pin table |
+| `--from`, `--through`, `--to` | pick the setup path to report (Registers, required times and slack, below) |
 
 Give the same SDC file to OpenSTA. An input port whose transition the SDC does not set, and that has no driving cell, has a 0 ps slew on that edge, as OpenSTA then assumes; `ucslew sta` and `ucslew ring` print a note on stderr that names those ports. Anything outside the subset, such as an unknown command, an option ucslew does not take or a port that the netlist lacks, is an error with the file and line. So is a cell that no library holds, a pin that the cell lacks, an unconnected input, a net with two drivers and a garbled Liberty table. A combinational loop is an error that names the pins around it.
 
@@ -98,7 +99,7 @@ Where the SDC creates a clock, `ucslew sta` times setup the way OpenSTA 3.1.0 do
 
 | part | rule |
 |---|---|
-| clock | one ideal clock from `create_clock`: its ports arrive at the waveform's edges with no slew, and every register clock pin (`clock : true`) it reaches gets the clock edge itself, with no network delay and a slew of 0 |
+| clock | one ideal clock from `create_clock`: its ports arrive at the waveform's edges, and every register clock pin (`clock : true`) it reaches gets the clock edge itself, with no network delay; the clock-to-output arcs and setup checks take a clock slew of 0, while the pins print the slew that reaches them (the port's `set_input_transition`), as OpenSTA 3.1.0 prints it |
 | launch | a register output from its `rising_edge` or `falling_edge` arc, at the clock pin's edge and slew and the output's load; an input port at the clock's rising edge plus its `set_input_delay` |
 | register data pins | a path ends there; the arcs from data to output are not followed |
 | capture | the clock's next rising edge, one period after launch |
