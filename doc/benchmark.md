@@ -139,4 +139,4 @@ Each run was held to two cores (`taskset -c 4,5 ucslew -j 2 --build DIR check sp
 | written-paths | 1 min 53 s |
 | caps-rerun, with its 336 capacitance points and the 71 arc runs | 36 s |
 
-With the unseen check above (35 s), these add under 3 minutes to CI on two cores, so CI runs the unseen check on all three flavours and needs no reduced cell list. The whole of `.ci/run` took 33 min 22 s on commit 20d362c before them, and 43 min 53 s (empty HOME) and 44 min 9 s (`env -i`) on commit aa8734f, the two runs side by side on fresh clones, each held to two cores, while builds and tests ran on the other four; of that, the unit tests took 126.5 s against 92.6 s and signoff's faults section 619 s against 515 to 552 s earlier, so the load on the machine, not the new checks, accounts for most of the rise.
+With the unseen check above (35 s), these add under 3 minutes to CI on two cores, so CI runs the unseen check on all three flavours and needs no reduced cell list. The whole of `.ci/run` took 33 min 22 s on commit 20d362c before them, and 43 min 53 s (empty HOME) and 44 min 9 s (`env -i`) on commit aa8734f, the two runs side by side on fresh clones, each held to two cores, while builds and tests ran on the other four. Of the parts the log times, the unit tests took 126.5 s against 92.6 s and signoff's faults section 619 s against 515 to 552 s earlier; the rest of the rise was not broken down by step.
