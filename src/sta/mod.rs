@@ -2,6 +2,7 @@
 
 pub mod loads;
 pub mod miller;
+pub mod plan;
 pub mod report;
 pub mod ring;
 pub mod sdc;

@@ -67,8 +67,9 @@ pub fn path_report(timed: &Timed) -> String {
         mark(first)
     );
     for (index, point) in points.iter().enumerate() {
-        let timing = timed.timing.pin(&point.pin).and_then(|pin| pin.edge(point.edge));
-        let load = timed.timing.pin(&point.pin).and_then(|pin| pin.load_ff.map(|load| load.get(point.edge)));
+        let pin = timed.pin(point.node);
+        let timing = pin.edge(point.edge);
+        let load = pin.load_ff.map(|load| load.get(point.edge));
         let delay = if index == 0 { 0.0 } else { point.delay_ps };
         let _ = writeln!(
             text,
@@ -109,14 +110,13 @@ pub fn checked_report(timed: &Timed, path: &CheckedPath) -> String {
     let mark = |edge: Edge| if edge == Edge::Rise { "^" } else { "v" };
     let first = &path.points[0];
     let last = &path.points[path.points.len() - 1];
-    let start_node = timed.node(&first.pin);
-    let end_node = timed.node(&last.pin);
-    let register = |node: Option<usize>| node.and_then(|node| timed.instance_of(node));
+    let start_register = timed.instance_of(first.node);
+    let end_register = timed.instance_of(last.node);
     let flop = format!("(rising edge-triggered flip-flop clocked by {})", clock.name);
     let mut text = String::new();
 
     // Name the ends
-    match register(start_node) {
+    match start_register {
         Some(instance) => {
             let _ = writeln!(text, "Startpoint: {instance}\n            {flop}");
         }
@@ -124,7 +124,7 @@ pub fn checked_report(timed: &Timed, path: &CheckedPath) -> String {
             let _ = writeln!(text, "Startpoint: {} (input port clocked by {})", first.pin, clock.name);
         }
     }
-    match (path.check.kind, register(end_node)) {
+    match (path.check.kind, end_register) {
         (CheckKind::Setup, Some(instance)) => {
             let _ = writeln!(text, "Endpoint: {instance}\n          {flop}");
         }
@@ -140,15 +140,15 @@ pub fn checked_report(timed: &Timed, path: &CheckedPath) -> String {
     let launch = clock.waveform_ps.0;
     text += &row(None, Some(0.0), Some(launch), launch, " ", &format!("clock {} (rise edge)", clock.name));
     text += &row(None, None, Some(0.0), launch, " ", "clock network delay (ideal)");
-    if register(start_node).is_none() {
+    if start_register.is_none() {
         text += &row(None, None, Some(first.arrival_ps - launch), first.arrival_ps, mark(first.edge), "input external delay");
     }
 
     // Data path
     for (index, point) in path.points.iter().enumerate() {
-        let pin = timed.timing.pin(&point.pin);
-        let slew = pin.and_then(|pin| pin.edge(point.edge)).map(|timing| timing.slew_ps);
-        let cap = pin.and_then(|pin| pin.load_ff).map(|load| load.get(point.edge));
+        let pin = timed.pin(point.node);
+        let slew = pin.edge(point.edge).map(|timing| timing.slew_ps);
+        let cap = pin.load_ff.map(|load| load.get(point.edge));
         let delay = if index == 0 { 0.0 } else { point.delay_ps };
         let label = format!("{} ({})", point.pin, point.cell);
         text += &row(cap, slew, Some(delay), point.arrival_ps, mark(point.edge), &label);
@@ -167,8 +167,7 @@ pub fn checked_report(timed: &Timed, path: &CheckedPath) -> String {
             text += &row(None, None, Some(-path.check.margin_ps), required, " ", "output external delay");
         }
         CheckKind::Setup => {
-            let clock_pin = end_node
-                .and_then(|node| timed.instance_of(node))
+            let clock_pin = end_register
                 .and_then(|instance| timed.resolve(instance, true).first().copied())
                 .map(|node| timed.name(node).to_string())
                 .unwrap_or_default();

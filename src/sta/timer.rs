@@ -1,11 +1,13 @@
 // Timing graph and arrival propagation
 
-use std::collections::{BTreeMap, HashMap};
+use std::collections::HashMap;
+use std::sync::Arc;
 
 use anyhow::{Context, Result, anyhow, bail};
 
 use super::loads::Loads;
 use super::miller::MillerCaps;
+use super::plan::{CellPlan, Condition, OutputPlan, depends_on, is_clock_arc, settle};
 use super::sdc::{Clock, Constraints};
 use super::verilog::{Connection, Netlist, PortDirection};
 use super::{EdgeTiming, PinTiming, Timing};
@@ -13,7 +15,7 @@ use crate::edge::{Edge, PerEdge};
 use crate::kit::thresholds::Thresholds;
 use crate::liberty::library::Direction;
 use crate::liberty::timing::{Table, TimingArc, TimingCell, TimingLibrary, TimingSense};
-use crate::logic::{Expression, assignments};
+use crate::logic::Expression;
 
 /// Largest relative move of any net load that ends the iteration.
 pub const LOAD_TOLERANCE: f64 = 0.001;
@@ -30,14 +32,16 @@ enum Kind {
     CellOutput { instance: usize },
 }
 
-/// One pin: a port or an instance pin.
+/// One pin: a port or an instance pin. Its name is in the graph's labels.
 #[derive(Debug, Clone)]
 struct Node {
-    name: String,
-    /// The pin's name on its cell (the port name for a port).
-    pin: String,
     kind: Kind,
     net: Option<usize>,
+    /// Position among its instance's inputs or outputs, as its cell plan
+    /// orders them; 0 for a port.
+    position: usize,
+    /// Constant that the instance line ties an input to.
+    tied: Option<bool>,
 }
 
 /// What drives a net.
@@ -54,30 +58,60 @@ struct Net {
     receivers: Vec<usize>,
 }
 
-/// An instance with its cell and its pins' nodes.
-struct Placed<'a> {
-    name: String,
-    cell: &'a TimingCell,
+/// An instance with its cell plan and its pins' nodes in plan order.
+struct Placed {
+    name: Arc<str>,
+    plan: usize,
     line: usize,
     inputs: Vec<usize>,
     outputs: Vec<usize>,
-    /// Input pins tied straight to a constant in the instance line.
-    tied: BTreeMap<String, bool>,
-    /// True for a register: an output timed from a clock edge.
-    sequential: bool,
 }
 
-/// True for an arc that launches from a clock edge.
-fn is_clock_arc(arc: &TimingArc) -> bool {
-    arc.timing_type == "rising_edge" || arc.timing_type == "falling_edge"
-}
-
-/// What the constants leave of an instance: known inputs, free inputs, and
-/// the function of the output pin in question.
+/// Constant inputs of an instance by position: `known` holds their values
+/// as bits, `free` marks the inputs with no constant.
+#[derive(Debug, Clone, Copy)]
 struct InstanceState {
-    known: BTreeMap<String, bool>,
-    free: Vec<String>,
-    function: Option<Expression>,
+    known: u64,
+    free: u64,
+}
+
+/// Names of a graph's nodes and what a report prints beside them, shared by
+/// every run of the graph.
+#[derive(Debug)]
+struct Labels {
+    names: Vec<String>,
+    /// Instance of each node; None for a port.
+    instance: Vec<Option<usize>>,
+    instance_names: Vec<Arc<str>>,
+    /// Cell of each instance, as an index into `cell_names`.
+    instance_cells: Vec<usize>,
+    cell_names: Vec<String>,
+    outputs: Vec<bool>,
+    /// Nodes where a path starts: input ports and register clock pins.
+    starts: Vec<bool>,
+}
+
+impl Labels {
+    /// Cell name of an instance pin, "in" or "out" for a port.
+    fn cell(&self, node: usize) -> &str {
+        match self.instance[node] {
+            Some(instance) => &self.cell_names[self.instance_cells[instance]],
+            None if self.outputs[node] => "out",
+            None => "in",
+        }
+    }
+}
+
+/// Successors of every node, flat, with each node's start.
+struct Successors {
+    starts: Vec<usize>,
+    targets: Vec<usize>,
+}
+
+impl Successors {
+    fn of(&self, node: usize) -> &[usize] {
+        &self.targets[self.starts[node]..self.starts[node + 1]]
+    }
 }
 
 /// Where a loop is opened: the node and the timing it takes.
@@ -99,7 +133,9 @@ pub struct Graph<'a> {
     origin: String,
     nodes: Vec<Node>,
     nets: Vec<Net>,
-    instances: Vec<Placed<'a>>,
+    instances: Vec<Placed>,
+    plans: Vec<CellPlan<'a>>,
+    labels: Arc<Labels>,
 }
 
 /// Union-find over net names.
@@ -139,6 +175,7 @@ impl Aliases {
         }
     }
 }
+
 
 /// The library that holds a cell of a name, and the cell; two libraries that
 /// hold it are an error.
@@ -226,10 +263,10 @@ impl<'a> Graph<'a> {
         };
 
         // Add a driver, refusing a second one
-        fn drive(nets: &mut [Net], nodes: &[Node], net: usize, driver: Driver, origin: &str, line: usize) -> Result<()> {
+        fn drive(nets: &mut [Net], names: &[String], net: usize, driver: Driver, origin: &str, line: usize) -> Result<()> {
             if let Some(first) = nets[net].driver {
                 let describe = |driver: Driver| match driver {
-                    Driver::Node(node) => nodes[node].name.clone(),
+                    Driver::Node(node) => names[node].clone(),
                     Driver::Constant(value) => format!("1'b{}", u8::from(value)),
                 };
                 bail!("{origin}:{line}: net {} has two drivers, {} and {}", nets[net].name, describe(first), describe(driver));
@@ -240,16 +277,18 @@ impl<'a> Graph<'a> {
 
         // Ports
         let mut nodes: Vec<Node> = Vec::new();
+        let mut names: Vec<String> = Vec::new();
         for port in &netlist.ports {
             let net = net_index(&mut aliases, &port.name, &mut nets);
             let node = nodes.len();
+            names.push(port.name.clone());
             match port.direction {
                 PortDirection::Input => {
-                    nodes.push(Node { name: port.name.clone(), pin: port.name.clone(), kind: Kind::InputPort, net: Some(net) });
-                    drive(&mut nets, &nodes, net, Driver::Node(node), &origin, port.line)?;
+                    nodes.push(Node { kind: Kind::InputPort, net: Some(net), position: 0, tied: None });
+                    drive(&mut nets, &names, net, Driver::Node(node), &origin, port.line)?;
                 }
                 PortDirection::Output => {
-                    nodes.push(Node { name: port.name.clone(), pin: port.name.clone(), kind: Kind::OutputPort, net: Some(net) });
+                    nodes.push(Node { kind: Kind::OutputPort, net: Some(net), position: 0, tied: None });
                     nets[net].receivers.push(node);
                 }
                 PortDirection::Inout => bail!("{origin}:{}: inout port {} is not supported", port.line, port.name),
@@ -257,46 +296,49 @@ impl<'a> Graph<'a> {
         }
         for (target, value, line) in &ties {
             let net = net_index(&mut aliases, target, &mut nets);
-            drive(&mut nets, &nodes, net, Driver::Constant(*value), &origin, *line)?;
+            drive(&mut nets, &names, net, Driver::Constant(*value), &origin, *line)?;
         }
 
-        // Instances
+        // Instances, binding each cell once
+        let mut plans: Vec<CellPlan<'a>> = Vec::new();
+        let mut plan_of: HashMap<&str, usize> = HashMap::new();
         let mut instances = Vec::new();
         for instance in &netlist.instances {
-            let (library, cell) = find_cell(libraries, &instance.cell)?
-                .ok_or_else(|| anyhow!("{origin}:{}: no library holds cell {} of instance {}", instance.line, instance.cell, instance.name))?;
-            check_arcs(library, cell).with_context(|| format!("{origin}:{}: instance {}", instance.line, instance.name))?;
+            let plan = match plan_of.get(instance.cell.as_str()) {
+                Some(&plan) => plan,
+                None => {
+                    let place = || format!("{origin}:{}: instance {}", instance.line, instance.name);
+                    let (library, cell) = find_cell(libraries, &instance.cell)?.ok_or_else(|| {
+                        anyhow!("{origin}:{}: no library holds cell {} of instance {}", instance.line, instance.cell, instance.name)
+                    })?;
+                    check_arcs(library, cell).with_context(place)?;
+                    plans.push(CellPlan::bind(cell).with_context(place)?);
+                    plan_of.insert(&instance.cell, plans.len() - 1);
+                    plans.len() - 1
+                }
+            };
+            let cell = plans[plan].cell;
             for (pin, _) in &instance.connections {
                 if !cell.pins.contains_key(pin) {
                     bail!("{origin}:{}: cell {} has no pin {pin} (instance {})", instance.line, cell.name, instance.name);
                 }
             }
             let index = instances.len();
-            let mut placed = Placed {
-                name: instance.name.clone(),
-                cell,
-                line: instance.line,
-                inputs: Vec::new(),
-                outputs: Vec::new(),
-                tied: BTreeMap::new(),
-                sequential: cell.pins.values().any(|pin| pin.arcs.iter().any(is_clock_arc)),
-            };
+            let name = Arc::from(instance.name.as_str());
+            let mut placed = Placed { name, plan, line: instance.line, inputs: Vec::new(), outputs: Vec::new() };
             for (pin_name, pin) in &cell.pins {
                 let connection = instance.connections.iter().find(|(name, _)| name == pin_name).map(|(_, connection)| connection);
                 let name = format!("{}/{pin_name}", instance.name);
                 match pin.direction {
                     Direction::Input => {
                         let node = nodes.len();
-                        let net = match connection {
+                        let (net, tied) = match connection {
                             Some(Connection::Net(net_name)) => {
                                 let net = net_index(&mut aliases, net_name, &mut nets);
                                 nets[net].receivers.push(node);
-                                Some(net)
+                                (Some(net), None)
                             }
-                            Some(Connection::Constant(value)) => {
-                                placed.tied.insert(pin_name.clone(), *value);
-                                None
-                            }
+                            Some(Connection::Constant(value)) => (None, Some(*value)),
                             Some(Connection::Open) | None => bail!(
                                 "{origin}:{}: input {pin_name} of instance {} ({}) is not connected",
                                 instance.line,
@@ -304,17 +346,21 @@ impl<'a> Graph<'a> {
                                 cell.name
                             ),
                         };
-                        nodes.push(Node { name, pin: pin_name.clone(), kind: Kind::CellInput { instance: index }, net });
+                        let position = placed.inputs.len();
+                        nodes.push(Node { kind: Kind::CellInput { instance: index }, net, position, tied });
+                        names.push(name);
                         placed.inputs.push(node);
                     }
                     Direction::Output => {
                         let node = nodes.len();
-                        nodes.push(Node { name, pin: pin_name.clone(), kind: Kind::CellOutput { instance: index }, net: None });
+                        let position = placed.outputs.len();
+                        nodes.push(Node { kind: Kind::CellOutput { instance: index }, net: None, position, tied: None });
+                        names.push(name);
                         match connection {
                             Some(Connection::Net(net_name)) => {
                                 let net = net_index(&mut aliases, net_name, &mut nets);
                                 nodes[node].net = Some(net);
-                                drive(&mut nets, &nodes, net, Driver::Node(node), &origin, instance.line)?;
+                                drive(&mut nets, &names, net, Driver::Node(node), &origin, instance.line)?;
                             }
                             Some(Connection::Constant(_)) => bail!(
                                 "{origin}:{}: output {pin_name} of instance {} is tied to a constant",
@@ -338,42 +384,96 @@ impl<'a> Graph<'a> {
         // Refuse a net that receivers read but nothing drives
         for net in &nets {
             if net.driver.is_none() && !net.receivers.is_empty() {
-                let readers: Vec<&str> = net.receivers.iter().map(|&node| nodes[node].name.as_str()).collect();
+                let readers: Vec<&str> = net.receivers.iter().map(|&node| names[node].as_str()).collect();
                 bail!("{origin}: net {} drives {} but has no driver", net.name, readers.join(", "));
             }
         }
-        Ok(Graph { origin, nodes, nets, instances })
+
+        // Label the nodes for reports
+        let instance_of = |node: &Node| match node.kind {
+            Kind::CellInput { instance } | Kind::CellOutput { instance } => Some(instance),
+            Kind::InputPort | Kind::OutputPort => None,
+        };
+        let labels = Labels {
+            instance: nodes.iter().map(instance_of).collect(),
+            instance_names: instances.iter().map(|placed: &Placed| Arc::clone(&placed.name)).collect(),
+            instance_cells: instances.iter().map(|placed| placed.plan).collect(),
+            cell_names: plans.iter().map(|plan| plan.cell.name.clone()).collect(),
+            outputs: nodes.iter().map(|node| node.kind == Kind::OutputPort).collect(),
+            starts: nodes
+                .iter()
+                .map(|node| match node.kind {
+                    Kind::CellInput { instance } => {
+                        let plan = &plans[instances[instance].plan];
+                        plan.sequential && plan.inputs[node.position].clock
+                    }
+                    Kind::InputPort => true,
+                    _ => false,
+                })
+                .collect(),
+            names,
+        };
+        Ok(Graph { origin, nodes, nets, instances, plans, labels: Arc::new(labels) })
     }
 
-    /// Successors of a node: the receivers of the net it drives, or the
+    /// The plan of an instance's cell.
+    fn plan(&self, placed: &Placed) -> &CellPlan<'a> {
+        &self.plans[placed.plan]
+    }
+
+    /// The plan of the output pin that a node is.
+    fn output_plan(&self, placed: &Placed, node: usize) -> &OutputPlan<'a> {
+        &self.plan(placed).outputs[self.nodes[node].position]
+    }
+
+    /// The pin's name on its cell; the port name for a port.
+    fn pin_name(&self, node: usize) -> &str {
+        let current = &self.nodes[node];
+        match current.kind {
+            Kind::CellInput { instance } => &self.plan(&self.instances[instance]).inputs[current.position].name,
+            Kind::CellOutput { instance } => &self.plan(&self.instances[instance]).outputs[current.position].pin.name,
+            Kind::InputPort | Kind::OutputPort => &self.labels.names[node],
+        }
+    }
+
+    /// Adds a node's successors: the receivers of the net it drives, or the
     /// outputs of its instance. A cut node has no predecessor.
-    fn successors(&self, node: usize, cut: Option<usize>) -> Vec<usize> {
+    fn add_successors(&self, node: usize, cut: Option<usize>, targets: &mut Vec<usize>) {
         match &self.nodes[node].kind {
             Kind::InputPort | Kind::CellOutput { .. } => match self.nodes[node].net {
                 Some(net) if self.nets[net].driver == Some(Driver::Node(node)) => {
-                    self.nets[net].receivers.iter().copied().filter(|&next| Some(next) != cut).collect()
+                    targets.extend(self.nets[net].receivers.iter().copied().filter(|&next| Some(next) != cut));
                 }
-                _ => Vec::new(),
+                _ => {}
             },
             Kind::CellInput { instance } => {
                 // Follow only the arcs from this pin, so a register's data pin ends a path
                 let placed = &self.instances[*instance];
-                let pin = &self.nodes[node].pin;
-                placed
-                    .outputs
-                    .iter()
-                    .copied()
-                    .filter(|&output| placed.cell.pins[&self.nodes[output].pin].arcs_from(pin).next().is_some())
-                    .collect()
+                let plan = self.plan(placed);
+                let position = self.nodes[node].position;
+                let outputs = placed.outputs.iter().zip(&plan.outputs);
+                targets.extend(outputs.filter(|(_, output)| !output.from[position].is_empty()).map(|(&node, _)| node));
             }
-            Kind::OutputPort => Vec::new(),
+            Kind::OutputPort => {}
         }
+    }
+
+    /// Successors of every node.
+    fn successors(&self, cut: Option<usize>) -> Successors {
+        let mut starts = Vec::with_capacity(self.nodes.len() + 1);
+        let mut targets = Vec::with_capacity(self.nodes.len());
+        for node in 0..self.nodes.len() {
+            starts.push(targets.len());
+            self.add_successors(node, cut, &mut targets);
+        }
+        starts.push(targets.len());
+        Successors { starts, targets }
     }
 
     /// Nodes in topological order; a loop is an error naming its pins.
     fn order(&self, cut: Option<usize>) -> Result<Vec<usize>> {
         self.order_or_loop(cut)?.map_err(|pins| {
-            let names: Vec<&str> = pins.iter().map(|&node| self.nodes[node].name.as_str()).collect();
+            let names: Vec<&str> = pins.iter().map(|&node| self.node_name(node)).collect();
             anyhow!("{}: combinational loop through {}", self.origin, names.join(" -> "))
         })
     }
@@ -381,18 +481,16 @@ impl<'a> Graph<'a> {
     /// Nodes in topological order, or the nodes of a loop in loop order.
     fn order_or_loop(&self, cut: Option<usize>) -> Result<std::result::Result<Vec<usize>, Vec<usize>>> {
         let count = self.nodes.len();
-        let successors: Vec<Vec<usize>> = (0..count).map(|node| self.successors(node, cut)).collect();
+        let successors = self.successors(cut);
         let mut incoming = vec![0usize; count];
-        for list in &successors {
-            for &next in list {
-                incoming[next] += 1;
-            }
+        for &next in &successors.targets {
+            incoming[next] += 1;
         }
         let mut ready: Vec<usize> = (0..count).rev().filter(|&node| incoming[node] == 0).collect();
         let mut order = Vec::with_capacity(count);
         while let Some(node) = ready.pop() {
             order.push(node);
-            for &next in successors[node].iter().rev() {
+            for &next in successors.of(node).iter().rev() {
                 incoming[next] -= 1;
                 if incoming[next] == 0 {
                     ready.push(next);
@@ -409,7 +507,7 @@ impl<'a> Graph<'a> {
         while changed {
             changed = false;
             for node in 0..count {
-                if left[node] && !successors[node].iter().any(|&next| left[next]) {
+                if left[node] && !successors.of(node).iter().any(|&next| left[next]) {
                     left[node] = false;
                     changed = true;
                 }
@@ -426,7 +524,7 @@ impl<'a> Graph<'a> {
             }
             seen.insert(node, walk.len());
             walk.push(node);
-            node = *successors[node].iter().find(|&&next| left[next]).expect("every node left has a successor left");
+            node = *successors.of(node).iter().find(|&&next| left[next]).expect("every node left has a successor left");
         }
     }
 
@@ -443,13 +541,14 @@ impl<'a> Graph<'a> {
             for edge in Edge::BOTH {
                 let mut total = 0.0;
                 for &receiver in &net.receivers {
-                    let node = &self.nodes[receiver];
-                    total += match &node.kind {
+                    total += match &self.nodes[receiver].kind {
                         Kind::CellInput { instance } => {
-                            let cell = self.instances[*instance].cell;
-                            loads.capacitance(cell, &node.pin, edge).with_context(|| format!("load of {}", node.name))?
+                            let cell = self.plan(&self.instances[*instance]).cell;
+                            loads
+                                .capacitance(cell, self.pin_name(receiver), edge)
+                                .with_context(|| format!("load of {}", self.node_name(receiver)))?
                         }
-                        Kind::OutputPort => constraints.load.get(&node.name).copied().unwrap_or(0.0),
+                        Kind::OutputPort => constraints.load.get(self.node_name(receiver)).copied().unwrap_or(0.0),
                         _ => 0.0,
                     };
                 }
@@ -501,7 +600,7 @@ impl<'a> Graph<'a> {
                 continue;
             }
             match &current.kind {
-                Kind::InputPort if clock.is_some_and(|clock| clock.ports.contains(&current.name)) => {
+                Kind::InputPort if clock.is_some_and(|clock| clock.ports.iter().any(|port| port == self.node_name(node))) => {
                     // Give a clock source its ideal edges
                     let clock = clock.expect("checked above");
                     for edge in Edge::BOTH {
@@ -517,12 +616,12 @@ impl<'a> Graph<'a> {
                     load_ff[node] = current.net.map(|net| net_load[net]);
                 }
                 Kind::InputPort => {
-                    let launch = input_launch_ps(constraints, clock, &current.name)?;
+                    let name = self.node_name(node);
+                    let launch = input_launch_ps(constraints, clock, name)?;
                     let mut value = PerEdge::default();
                     for edge in Edge::BOTH {
-                        let arrival =
-                            launch + constraints.input_delay.get(&current.name).map_or(0.0, |pair| pair.get(edge));
-                        let slew = constraints.input_transition.get(&current.name).map_or(0.0, |pair| pair.get(edge));
+                        let arrival = launch + constraints.input_delay.get(name).map_or(0.0, |pair| pair.get(edge));
+                        let slew = constraints.input_transition.get(name).map_or(0.0, |pair| pair.get(edge));
                         value.set(edge, Some(EdgeTiming { arrival_ps: arrival, slew_ps: slew }));
                         steps[node].set(edge, Some(Step { from: None, delay_ps: arrival }));
                     }
@@ -534,8 +633,8 @@ impl<'a> Graph<'a> {
                     load_ff[node] = current.net.map(|net| net_load[net]);
                 }
                 Kind::CellInput { instance } => {
-                    let placed = &self.instances[*instance];
-                    if let Some(&value) = placed.tied.get(&current.pin) {
+                    let plan = self.plan(&self.instances[*instance]);
+                    if let Some(value) = current.tied {
                         constant[node] = Some(value);
                     } else {
                         self.copy_from_driver(node, &mut constant, &mut timing, &mut slews, &mut steps);
@@ -545,7 +644,7 @@ impl<'a> Graph<'a> {
                     }
 
                     // Give a register's clock pin the ideal clock: its edge time and no slew
-                    if let (Some(clock), true) = (clock, placed.sequential && placed.cell.pins[&current.pin].clock) {
+                    if let (Some(clock), true) = (clock, plan.sequential && plan.inputs[current.position].clock) {
                         for edge in Edge::BOTH {
                             if let Some(source) = phase[node].get(edge) {
                                 let arrival = clock_edge_ps(clock, source);
@@ -563,7 +662,7 @@ impl<'a> Graph<'a> {
                     let load = current.net.map(|net| net_load[net]).unwrap_or_default();
                     load_ff[node] = Some(load);
                     slews[node] = self.output_slew(placed, node, load, &slews)?;
-                    let (value, step, fixed) = if placed.sequential {
+                    let (value, step, fixed) = if self.plan(placed).sequential {
                         self.time_register_output(placed, node, load, &timing, &slews)?
                     } else {
                         phase[node] = self.output_phase(placed, node, &phase);
@@ -582,10 +681,15 @@ impl<'a> Graph<'a> {
             None => (vec![PerEdge::default(); count], vec![PerEdge::default(); count]),
         };
 
+        // List the pins in topological order
+        let mut rows = vec![0; count];
+        for (row, &node) in order.iter().enumerate() {
+            rows[node] = row;
+        }
         let pins = order
             .iter()
             .map(|&node| PinTiming {
-                name: self.nodes[node].name.clone(),
+                name: self.labels.names[node].clone(),
                 rise: timing[node].rise,
                 fall: timing[node].fall,
                 load_ff: load_ff[node],
@@ -594,39 +698,17 @@ impl<'a> Graph<'a> {
             .collect();
         Ok(Timed {
             timing: Timing { pins },
-            names: self.nodes.iter().map(|node| node.name.clone()).collect(),
+            rows,
             order,
             steps,
-            cells: self.nodes.iter().map(|node| self.cell_label(node)).collect(),
-            outputs: self.nodes.iter().map(|node| node.kind == Kind::OutputPort).collect(),
             arrivals: timing,
             slews,
             constants: constant,
             required,
             checks,
             clock: clock.cloned(),
-            starts: self
-                .nodes
-                .iter()
-                .map(|node| match &node.kind {
-                    Kind::CellInput { instance } => {
-                        let placed = &self.instances[*instance];
-                        placed.sequential && placed.cell.pins[&node.pin].clock
-                    }
-                    Kind::InputPort => true,
-                    _ => false,
-                })
-                .collect(),
-            instances: self.nodes.iter().map(|node| self.instance_name(node)).collect(),
+            labels: Arc::clone(&self.labels),
         })
-    }
-
-    /// Instance name of an instance pin; None for a port.
-    fn instance_name(&self, node: &Node) -> Option<String> {
-        match &node.kind {
-            Kind::CellInput { instance } | Kind::CellOutput { instance } => Some(self.instances[*instance].name.clone()),
-            _ => None,
-        }
     }
 
     /// Setup required times of every node and edge, taken back in reverse
@@ -660,15 +742,15 @@ impl<'a> Graph<'a> {
             match &current.kind {
                 Kind::OutputPort => {
                     // Take the largest external delay per edge
-                    let Some(delays) = constraints.output_delays.get(&current.name) else { continue };
+                    let name = self.node_name(node);
+                    let Some(delays) = constraints.output_delays.get(name) else { continue };
                     for delay in delays {
                         if delay.clock != clock.name {
-                            bail!("set_output_delay of {} (SDC line {}) names clock {}, which is not created", current.name, delay.line, delay.clock);
+                            bail!("set_output_delay of {name} (SDC line {}) names clock {}, which is not created", delay.line, delay.clock);
                         }
                         if delay.clock_fall {
                             bail!(
-                                "set_output_delay of {} (SDC line {}): -clock_fall is not timed; the calculator captures on the clock's rising edge",
-                                current.name,
+                                "set_output_delay of {name} (SDC line {}): -clock_fall is not timed; the calculator captures on the clock's rising edge",
                                 delay.line
                             );
                         }
@@ -687,23 +769,25 @@ impl<'a> Graph<'a> {
                 }
                 Kind::CellInput { instance } => {
                     let placed = &self.instances[*instance];
-                    if placed.sequential {
+                    let plan = self.plan(placed);
+                    if plan.sequential {
                         // Take the largest setup time per data edge
-                        let pin = &placed.cell.pins[&current.pin];
+                        let pin = plan.inputs[current.position];
                         for check in &pin.checks {
                             if check.clock_edge() != Edge::Rise {
                                 bail!(
                                     "{origin}:{}: register {} ({}) has a {} check on {}, which the calculator does not time",
                                     placed.line,
                                     placed.name,
-                                    placed.cell.name,
+                                    plan.cell.name,
                                     check.timing_type,
-                                    current.pin
+                                    pin.name
                                 );
                             }
-                            let Some(&clock_pin) = placed.inputs.iter().find(|&&input| self.nodes[input].pin == check.related_pin) else {
+                            let Some(clock_position) = plan.inputs.iter().position(|input| input.name == check.related_pin) else {
                                 continue;
                             };
+                            let clock_pin = placed.inputs[clock_position];
                             for edge in Edge::BOTH {
                                 let table = match edge {
                                     Edge::Rise => &check.rise_constraint,
@@ -725,13 +809,12 @@ impl<'a> Graph<'a> {
                     }
 
                     // Take each arc's delay off its output's required time
-                    for &output in &placed.outputs {
-                        let pin_name = &self.nodes[output].pin;
-                        let state = self.instance_state(placed, pin_name, constant)?;
+                    let state = self.instance_state(placed, constant);
+                    for (&output, output_plan) in placed.outputs.iter().zip(&plan.outputs) {
                         let load = self.nodes[output].net.map(|net| net_load[net]).unwrap_or_default();
-                        for arc in self.arcs_carrying(placed, pin_name, node, &state, constant)? {
-                            for input_edge in Edge::BOTH {
-                                for output_edge in output_edges(arc.sense, input_edge) {
+                        for arc in self.arcs_carrying(placed, output_plan, current.position, state, constant)? {
+                            for &input_edge in &Edge::BOTH {
+                                for &output_edge in output_edges(arc.sense, input_edge) {
                                     let Some(later) = required[output].get(output_edge) else { continue };
                                     let delay = table(arc, output_edge, true)?.lookup(slews[node].get(input_edge), load.get(output_edge));
                                     earlier(&mut required[node], input_edge, later - delay);
@@ -774,7 +857,7 @@ impl<'a> Graph<'a> {
             if let Kind::CellInput { instance } = self.nodes[node].kind {
                 let output = cycle[(position + 1) % cycle.len()];
                 if self.nodes[output].kind != (Kind::CellOutput { instance }) {
-                    bail!("{}: the loop through {} leaves its instance by no output", self.origin, self.nodes[node].name);
+                    bail!("{}: the loop through {} leaves its instance by no output", self.origin, self.node_name(node));
                 }
                 stages.push(RingStage { instance, input: node, output });
             }
@@ -783,7 +866,7 @@ impl<'a> Graph<'a> {
         stages.rotate_left(first);
         let cut = stages[0].input;
         if let Err(cycle) = self.order_or_loop(Some(cut))? {
-            let names: Vec<&str> = cycle.iter().map(|&node| self.nodes[node].name.as_str()).collect();
+            let names: Vec<&str> = cycle.iter().map(|&node| self.node_name(node)).collect();
             bail!("{}: a second loop, through {}; a ring has one", self.origin, names.join(" -> "));
         }
         Ok(Some(RingLoop { cut, stages }))
@@ -791,46 +874,43 @@ impl<'a> Graph<'a> {
 
     /// Name of a node.
     pub fn node_name(&self, node: usize) -> &str {
-        &self.nodes[node].name
+        &self.labels.names[node]
     }
 
     /// Instance name and cell of a stage.
     pub fn stage_label(&self, stage: &RingStage) -> (String, String) {
         let placed = &self.instances[stage.instance];
-        (placed.name.clone(), placed.cell.name.clone())
+        (placed.name.to_string(), self.plan(placed).cell.name.clone())
     }
 
     /// Whether a stage inverts its loop input under the constants of a timed run.
     pub fn stage_inverts(&self, stage: &RingStage, timed: &Timed) -> Result<bool> {
         let placed = &self.instances[stage.instance];
-        let output_pin = &self.nodes[stage.output].pin;
-        let loop_pin = self.nodes[stage.input].pin.clone();
-        let function = placed.cell.pins[output_pin]
+        let cell = self.plan(placed).cell;
+        let output_pin = self.pin_name(stage.output);
+        let function = self
+            .output_plan(placed, stage.output)
             .function
             .as_ref()
-            .ok_or_else(|| anyhow!("{}: cell {} pin {output_pin} has no function", self.origin, placed.cell.name))?;
-        let expression = Expression::parse(function)?;
-        let mut values = BTreeMap::new();
-        for &input in &placed.inputs {
+            .ok_or_else(|| anyhow!("{}: cell {} pin {output_pin} has no function", self.origin, cell.name))?;
+        let loop_position = self.nodes[stage.input].position;
+        let mut values = 0u64;
+        for (position, &input) in placed.inputs.iter().enumerate() {
             if input == stage.input {
                 continue;
             }
-            let pin = self.nodes[input].pin.clone();
             match timed.constants[input] {
-                Some(value) => {
-                    values.insert(pin, value);
-                }
+                Some(value) => values |= u64::from(value) << position,
                 None => bail!(
-                    "{}: ring stage {} has the free input {pin}; a ring stage's side inputs must be constant",
+                    "{}: ring stage {} has the free input {}; a ring stage's side inputs must be constant",
                     self.origin,
-                    placed.name
+                    placed.name,
+                    self.pin_name(input)
                 ),
             }
         }
-        values.insert(loop_pin.clone(), false);
-        let low = expression.evaluate(&values)?;
-        values.insert(loop_pin, true);
-        let high = expression.evaluate(&values)?;
+        let low = function.logic.value(values)?;
+        let high = function.logic.value(values | 1 << loop_position)?;
         if low == high {
             bail!("{}: ring stage {} holds its output at {} whatever its loop input", self.origin, placed.name, u8::from(low));
         }
@@ -858,18 +938,18 @@ impl<'a> Graph<'a> {
             for edge in Edge::BOTH {
                 let mut total = 0.0;
                 for &receiver in &net.receivers {
-                    let node = &self.nodes[receiver];
-                    let instance = match &node.kind {
+                    let instance = match &self.nodes[receiver].kind {
                         Kind::CellInput { instance } => *instance,
                         Kind::OutputPort => {
-                            total += constraints.load.get(&node.name).copied().unwrap_or(0.0);
+                            total += constraints.load.get(self.node_name(receiver)).copied().unwrap_or(0.0);
                             continue;
                         }
                         _ => continue,
                     };
                     let placed = &self.instances[instance];
-                    let (gate, miller) =
-                        caps.split(placed.cell, &node.pin, edge).with_context(|| format!("load of {}", node.name))?;
+                    let (gate, miller) = caps
+                        .split(self.plan(placed).cell, self.pin_name(receiver), edge)
+                        .with_context(|| format!("load of {}", self.node_name(receiver)))?;
                     let share = match driver {
                         Some(driver) => self.receiver_share(placed, receiver, edge, timed.slew(driver, edge), timed, net_load, thresholds)?,
                         None => 1.0,
@@ -896,17 +976,16 @@ impl<'a> Graph<'a> {
         thresholds: &Thresholds,
     ) -> Result<f64> {
         let mut share: f64 = 0.0;
-        for &output in &placed.outputs {
-            let pin_name = &self.nodes[output].pin;
-            let state = self.instance_state(placed, pin_name, &timed.constants)?;
-            if let Some(expression) = &state.function
-                && settle(expression, &state.known, &state.free)?.is_some()
+        let state = self.instance_state(placed, &timed.constants);
+        for (&output, output_plan) in placed.outputs.iter().zip(&self.plan(placed).outputs) {
+            if let Some(function) = &output_plan.function
+                && settle(function, state.known, state.free)?.is_some()
             {
                 continue;
             }
             let load = self.nodes[output].net.map(|net| net_load[net]).unwrap_or_default();
-            for arc in self.arcs_carrying(placed, pin_name, receiver, &state, &timed.constants)? {
-                for output_edge in output_edges(arc.sense, edge) {
+            for arc in self.arcs_carrying(placed, output_plan, self.nodes[receiver].position, state, &timed.constants)? {
+                for &output_edge in output_edges(arc.sense, edge) {
                     let delay = table(arc, output_edge, true)?.lookup(driver_slew, load.get(output_edge));
                     let slew = table(arc, output_edge, false)?.lookup(driver_slew, load.get(output_edge));
                     share = share.max(thresholds.swung_share(driver_slew, edge, delay, slew, output_edge));
@@ -914,15 +993,6 @@ impl<'a> Graph<'a> {
             }
         }
         Ok(share)
-    }
-
-    /// Cell name of an instance pin, "in" or "out" for a port.
-    fn cell_label(&self, node: &Node) -> String {
-        match &node.kind {
-            Kind::InputPort => "in".to_string(),
-            Kind::OutputPort => "out".to_string(),
-            Kind::CellInput { instance } | Kind::CellOutput { instance } => self.instances[*instance].cell.name.clone(),
-        }
     }
 
     /// A receiver takes its driver's arrival, slew and constant: wires have no delay.
@@ -961,21 +1031,20 @@ impl<'a> Graph<'a> {
     /// set no slew.
     fn output_slew(&self, placed: &Placed, node: usize, load: PerEdge<f64>, slews: &[PerEdge<f64>]) -> Result<PerEdge<f64>> {
         let origin = &self.origin;
-        let pin_name = &self.nodes[node].pin;
-        let pin = &placed.cell.pins[pin_name];
+        let cell = self.plan(placed).cell;
+        let output = self.output_plan(placed, node);
+        let pin_name = &output.pin.name;
         let mut slew: PerEdge<f64> = PerEdge::default();
-        for arc in &pin.arcs {
-            let Some(&input) = placed.inputs.iter().find(|&&input| self.nodes[input].pin == arc.related_pin) else {
-                continue;
-            };
-            if self.tied(placed, input) {
+        for (arc, source) in output.pin.arcs.iter().zip(&output.sources) {
+            let Some(position) = *source else { continue };
+            let input = placed.inputs[position];
+            if self.tied(input) {
                 continue;
             }
-            for input_edge in launching_edges(arc) {
-                for output_edge in output_edges(arc.sense, input_edge) {
-                    let transition = table(arc, output_edge, false).with_context(|| {
-                        format!("{origin}:{}: cell {} arc {} to {pin_name}", placed.line, placed.cell.name, arc.related_pin)
-                    })?;
+            for &input_edge in launching_edges(arc) {
+                for &output_edge in output_edges(arc.sense, input_edge) {
+                    let transition = table(arc, output_edge, false)
+                        .with_context(|| format!("{origin}:{}: cell {} arc {} to {pin_name}", placed.line, cell.name, arc.related_pin))?;
                     let value = transition.lookup(slews[input].get(input_edge), load.get(output_edge));
                     if value > slew.get(output_edge) {
                         slew.set(output_edge, value);
@@ -987,74 +1056,65 @@ impl<'a> Graph<'a> {
     }
 
     /// True for an input tied to 1'b0 or 1'b1, directly or through its net.
-    fn tied(&self, placed: &Placed, input: usize) -> bool {
+    fn tied(&self, input: usize) -> bool {
         let node = &self.nodes[input];
-        placed.tied.contains_key(&node.pin)
-            || node.net.is_some_and(|net| matches!(self.nets[net].driver, Some(Driver::Constant(_))))
+        node.tied.is_some() || node.net.is_some_and(|net| matches!(self.nets[net].driver, Some(Driver::Constant(_))))
     }
 
-    /// Constant inputs of an instance, its free inputs, and an output pin's function.
-    fn instance_state(&self, placed: &Placed, pin_name: &str, constant: &[Option<bool>]) -> Result<InstanceState> {
-        let origin = &self.origin;
-        let mut known: BTreeMap<String, bool> = BTreeMap::new();
-        let mut free = Vec::new();
-        for &input in &placed.inputs {
-            let name = &self.nodes[input].pin;
+    /// Known and free inputs of an instance under the constants.
+    fn instance_state(&self, placed: &Placed, constant: &[Option<bool>]) -> InstanceState {
+        let mut state = InstanceState { known: 0, free: 0 };
+        for (position, &input) in placed.inputs.iter().enumerate() {
             match constant[input] {
-                Some(value) => {
-                    known.insert(name.clone(), value);
-                }
-                None => free.push(name.clone()),
+                Some(value) => state.known |= u64::from(value) << position,
+                None => state.free |= 1 << position,
             }
         }
-        let function = match &placed.cell.pins[pin_name].function {
-            Some(function) => Some(Expression::parse(function).with_context(|| {
-                format!("{origin}:{}: function of {}/{pin_name} ({})", placed.line, placed.name, placed.cell.name)
-            })?),
-            None => None,
-        };
-        Ok(InstanceState { known, free, function })
+        state
     }
 
     /// The arcs from one input to an output that carry an arrival under the
     /// constants: none from a constant input or one that the constants leave
     /// with no say; else the true conditional arcs alone where there is one,
     /// or every arc whose `when` is not false.
-    fn arcs_carrying<'c>(
+    fn arcs_carrying(
         &self,
-        placed: &Placed<'c>,
-        pin_name: &str,
-        input: usize,
-        state: &InstanceState,
+        placed: &Placed,
+        output: &OutputPlan<'a>,
+        position: usize,
+        state: InstanceState,
         constant: &[Option<bool>],
-    ) -> Result<Vec<&'c TimingArc>> {
+    ) -> Result<Vec<&'a TimingArc>> {
         let origin = &self.origin;
-        let related = self.nodes[input].pin.as_str();
-        if constant[input].is_some() {
+        let cell = self.plan(placed).cell;
+        if constant[placed.inputs[position]].is_some() {
             return Ok(Vec::new());
         }
-        if let Some(expression) = &state.function
-            && !depends_on(expression, &state.known, &state.free, related)?
+        if let Some(function) = &output.function
+            && !depends_on(function, state.known, state.free, position)?
         {
             return Ok(Vec::new());
         }
         let mut arcs = Vec::new();
-        for arc in placed.cell.pins[pin_name].arcs.iter().filter(|arc| arc.related_pin == related) {
+        for bound in &output.from[position] {
+            let arc = bound.arc;
             if arc.timing_type != "combinational" {
                 bail!(
-                    "{origin}:{}: cell {} pin {pin_name} has a {} arc from {related}, which the calculator does not time",
+                    "{origin}:{}: cell {} pin {} has a {} arc from {}, which the calculator does not time",
                     placed.line,
-                    placed.cell.name,
-                    arc.timing_type
+                    cell.name,
+                    output.pin.name,
+                    arc.timing_type,
+                    arc.related_pin
                 );
             }
-            let when = match &arc.when {
-                None => None,
-                Some(when) => {
-                    let expression = Expression::parse(when).with_context(|| {
-                        format!("{origin}:{}: when of an arc of cell {} ({when})", placed.line, placed.cell.name)
-                    })?;
-                    settle(&expression, &state.known, &state.free)?
+            let when = match &bound.condition {
+                Condition::Always => None,
+                Condition::When(function) => settle(function, state.known, state.free)?,
+                Condition::Unreadable(message) => {
+                    let text = arc.when.as_deref().unwrap_or_default();
+                    return Err(anyhow!("{message}"))
+                        .with_context(|| format!("{origin}:{}: when of an arc of cell {} ({text})", placed.line, cell.name));
                 }
             };
             arcs.push((arc, when));
@@ -1070,13 +1130,13 @@ impl<'a> Graph<'a> {
     /// Which clock edge reaches each edge of a combinational output, through
     /// the arcs from inputs on the clock network.
     fn output_phase(&self, placed: &Placed, node: usize, phase: &[PerEdge<Option<Edge>>]) -> PerEdge<Option<Edge>> {
-        let pin = &placed.cell.pins[&self.nodes[node].pin];
+        let output = self.output_plan(placed, node);
         let mut found: PerEdge<Option<Edge>> = PerEdge::default();
-        for &input in &placed.inputs {
-            for arc in pin.arcs_from(&self.nodes[input].pin) {
+        for (&input, arcs) in placed.inputs.iter().zip(&output.from) {
+            for bound in arcs {
                 for input_edge in Edge::BOTH {
                     let Some(source) = phase[input].get(input_edge) else { continue };
-                    for output_edge in output_edges(arc.sense, input_edge) {
+                    for &output_edge in output_edges(bound.arc.sense, input_edge) {
                         if found.get(output_edge).is_none() {
                             found.set(output_edge, Some(source));
                         }
@@ -1099,27 +1159,28 @@ impl<'a> Graph<'a> {
         slews: &[PerEdge<f64>],
     ) -> Result<(PerEdge<Option<EdgeTiming>>, PerEdge<Option<Step>>, Option<bool>)> {
         let origin = &self.origin;
-        let pin_name = &self.nodes[node].pin;
+        let cell = self.plan(placed).cell;
+        let output = self.output_plan(placed, node);
+        let pin_name = &output.pin.name;
         let mut best: PerEdge<Option<(f64, Step)>> = PerEdge::default();
-        for arc in &placed.cell.pins[pin_name].arcs {
-            let Some(&input) = placed.inputs.iter().find(|&&input| self.nodes[input].pin == arc.related_pin) else {
-                continue;
-            };
+        for (arc, source) in output.pin.arcs.iter().zip(&output.sources) {
+            let Some(position) = *source else { continue };
+            let input = placed.inputs[position];
             if !is_clock_arc(arc) {
                 bail!(
                     "{origin}:{}: register {} ({}) has a {} arc from {} to {pin_name}, which the calculator does not time",
                     placed.line,
                     placed.name,
-                    placed.cell.name,
+                    cell.name,
                     arc.timing_type,
                     arc.related_pin
                 );
             }
-            for input_edge in launching_edges(arc) {
+            for &input_edge in launching_edges(arc) {
                 let Some(incoming) = timing[input].get(input_edge) else { continue };
-                for output_edge in output_edges(arc.sense, input_edge) {
+                for &output_edge in output_edges(arc.sense, input_edge) {
                     let delay = table(arc, output_edge, true)
-                        .with_context(|| format!("{origin}:{}: cell {} arc {} to {pin_name}", placed.line, placed.cell.name, arc.related_pin))?
+                        .with_context(|| format!("{origin}:{}: cell {} arc {} to {pin_name}", placed.line, cell.name, arc.related_pin))?
                         .lookup(slews[input].get(input_edge), load.get(output_edge));
                     let arrival = incoming.arrival_ps + delay;
                     if best.get(output_edge).as_ref().is_none_or(|(kept, _)| arrival > *kept) {
@@ -1150,38 +1211,33 @@ impl<'a> Graph<'a> {
         slews: &[PerEdge<f64>],
     ) -> Result<(PerEdge<Option<EdgeTiming>>, PerEdge<Option<Step>>, Option<bool>)> {
         let origin = &self.origin;
-        let pin_name = &self.nodes[node].pin;
-        let state = self.instance_state(placed, pin_name, constant)?;
+        let cell = self.plan(placed).cell;
+        let output = self.output_plan(placed, node);
+        let pin_name = &output.pin.name;
+        let state = self.instance_state(placed, constant);
 
         // Fold the function over the constants
-        if let Some(expression) = &state.function
-            && let Some(value) = settle(expression, &state.known, &state.free)?
+        if let Some(function) = &output.function
+            && let Some(value) = settle(function, state.known, state.free)?
         {
             return Ok((PerEdge::default(), PerEdge::default(), Some(value)));
         }
 
         // Refuse an arc from a pin the cell lacks; OpenSTA drops an arc from an
         // output pin (its Warning 1212), and so does this
-        for arc in &placed.cell.pins[pin_name].arcs {
-            if !placed.cell.pins.contains_key(&arc.related_pin) {
-                bail!(
-                    "{origin}:{}: cell {} has an arc from {}, which is not one of its pins",
-                    placed.line,
-                    placed.cell.name,
-                    arc.related_pin
-                );
-            }
+        if let Some(related) = output.stranger {
+            bail!("{origin}:{}: cell {} has an arc from {related}, which is not one of its pins", placed.line, cell.name);
         }
 
         let mut value: PerEdge<Option<EdgeTiming>> = PerEdge::default();
         let mut best_arrival: PerEdge<Option<(f64, Step)>> = PerEdge::default();
-        for &input in &placed.inputs {
-            for arc in self.arcs_carrying(placed, pin_name, input, &state, constant)? {
+        for (position, &input) in placed.inputs.iter().enumerate() {
+            for arc in self.arcs_carrying(placed, output, position, state, constant)? {
                 for input_edge in Edge::BOTH {
                     let Some(incoming) = timing[input].get(input_edge) else { continue };
-                    for output_edge in output_edges(arc.sense, input_edge) {
+                    for &output_edge in output_edges(arc.sense, input_edge) {
                         let delay_table = table(arc, output_edge, true).with_context(|| {
-                            format!("{origin}:{}: cell {} arc {} to {pin_name}", placed.line, placed.cell.name, arc.related_pin)
+                            format!("{origin}:{}: cell {} arc {} to {pin_name}", placed.line, cell.name, arc.related_pin)
                         })?;
                         let delay = delay_table.lookup(slews[input].get(input_edge), load.get(output_edge));
                         let arrival = incoming.arrival_ps + delay;
@@ -1204,46 +1260,12 @@ impl<'a> Graph<'a> {
     }
 }
 
-/// The value of an expression over constants when every free input gives the
-/// same result, else None.
-fn settle(expression: &Expression, known: &BTreeMap<String, bool>, free: &[String]) -> Result<Option<bool>> {
-    let used: Vec<String> = expression.variables().into_iter().filter(|name| free.contains(name)).collect();
-    let mut result = None;
-    for assignment in assignments(&used) {
-        let mut values = known.clone();
-        values.extend(assignment);
-        let value = expression.evaluate(&values)?;
-        match result {
-            None => result = Some(value),
-            Some(previous) if previous != value => return Ok(None),
-            Some(_) => {}
-        }
-    }
-    Ok(result)
-}
-
-/// True when some assignment of the other free inputs makes the output follow `pin`.
-fn depends_on(expression: &Expression, known: &BTreeMap<String, bool>, free: &[String], pin: &str) -> Result<bool> {
-    let others: Vec<String> = expression.variables().into_iter().filter(|name| name != pin && free.contains(name)).collect();
-    for assignment in assignments(&others) {
-        let mut values = known.clone();
-        values.extend(assignment);
-        values.insert(pin.to_string(), false);
-        let low = expression.evaluate(&values)?;
-        values.insert(pin.to_string(), true);
-        if expression.evaluate(&values)? != low {
-            return Ok(true);
-        }
-    }
-    Ok(false)
-}
-
 /// The input edges that launch through an arc: the clock edge of a clock arc, else both.
-fn launching_edges(arc: &TimingArc) -> Vec<Edge> {
+fn launching_edges(arc: &TimingArc) -> &'static [Edge] {
     match arc.timing_type.as_str() {
-        "rising_edge" => vec![Edge::Rise],
-        "falling_edge" => vec![Edge::Fall],
-        _ => Edge::BOTH.to_vec(),
+        "rising_edge" => &[Edge::Rise],
+        "falling_edge" => &[Edge::Fall],
+        _ => &Edge::BOTH,
     }
 }
 
@@ -1291,11 +1313,11 @@ fn input_launch_ps(constraints: &Constraints, clock: Option<&Clock>, port: &str)
 }
 
 /// Output edges that an input edge makes through an arc of this sense.
-fn output_edges(sense: TimingSense, input: Edge) -> Vec<Edge> {
-    match sense {
-        TimingSense::PositiveUnate => vec![input],
-        TimingSense::NegativeUnate => vec![input.opposite()],
-        TimingSense::NonUnate => vec![Edge::Rise, Edge::Fall],
+fn output_edges(sense: TimingSense, input: Edge) -> &'static [Edge] {
+    match (sense, input) {
+        (TimingSense::PositiveUnate, Edge::Rise) | (TimingSense::NegativeUnate, Edge::Fall) => &[Edge::Rise],
+        (TimingSense::PositiveUnate, Edge::Fall) | (TimingSense::NegativeUnate, Edge::Rise) => &[Edge::Fall],
+        (TimingSense::NonUnate, _) => &Edge::BOTH,
     }
 }
 
@@ -1330,20 +1352,17 @@ pub struct Check {
 /// A timed netlist with what the path report needs.
 pub struct Timed {
     pub timing: Timing,
+    /// Row of each node in `timing.pins`.
+    rows: Vec<usize>,
     required: Vec<PerEdge<Option<f64>>>,
     checks: Vec<PerEdge<Option<Check>>>,
     clock: Option<Clock>,
-    /// Nodes where a path starts: input ports and register clock pins.
-    starts: Vec<bool>,
-    instances: Vec<Option<String>>,
     order: Vec<usize>,
-    names: Vec<String>,
     steps: Vec<PerEdge<Option<Step>>>,
-    cells: Vec<String>,
-    outputs: Vec<bool>,
     arrivals: Vec<PerEdge<Option<EdgeTiming>>>,
     slews: Vec<PerEdge<f64>>,
     constants: Vec<Option<bool>>,
+    labels: Arc<Labels>,
 }
 
 /// A ring's loop: its stages in loop order, opened at the first stage's input.
@@ -1361,9 +1380,10 @@ pub struct RingStage {
     pub output: usize,
 }
 
-/// One point of a path: pin, cell label, edge, incremental delay and arrival.
+/// One point of a path: node, pin, cell label, edge, incremental delay and arrival.
 #[derive(Debug, Clone, PartialEq)]
 pub struct PathPoint {
+    pub node: usize,
     pub pin: String,
     pub cell: String,
     pub edge: Edge,
@@ -1384,12 +1404,17 @@ impl Timed {
 
     /// Printed name of a node.
     pub fn name(&self, node: usize) -> &str {
-        &self.names[node]
+        &self.labels.names[node]
     }
 
     /// Index of a node by its printed name.
     pub fn node(&self, name: &str) -> Option<usize> {
-        self.names.iter().position(|found| found == name)
+        self.labels.names.iter().position(|found| found == name)
+    }
+
+    /// Timing of a node, as listed in `timing.pins`.
+    pub fn pin(&self, node: usize) -> &PinTiming {
+        &self.timing.pins[self.rows[node]]
     }
 
     /// Nodes that a name stands for as a path's start or end: a port or an
@@ -1399,9 +1424,9 @@ impl Timed {
         if let Some(node) = self.node(name) {
             return vec![node];
         }
-        (0..self.names.len())
-            .filter(|&node| self.instances[node].as_deref() == Some(name))
-            .filter(|&node| if start { self.starts[node] } else { Edge::BOTH.iter().any(|&edge| self.checks[node].get(edge).is_some()) })
+        (0..self.labels.names.len())
+            .filter(|&node| self.instance_of(node) == Some(name))
+            .filter(|&node| if start { self.labels.starts[node] } else { Edge::BOTH.iter().any(|&edge| self.checks[node].get(edge).is_some()) })
             .collect()
     }
 
@@ -1422,12 +1447,12 @@ impl Timed {
 
     /// True for an input port or a register clock pin.
     pub fn is_start(&self, node: usize) -> bool {
-        self.starts[node]
+        self.labels.starts[node]
     }
 
     /// Instance of an instance pin.
     pub fn instance_of(&self, node: usize) -> Option<&str> {
-        self.instances[node].as_deref()
+        self.labels.instance[node].map(|instance| &*self.labels.instance_names[instance])
     }
 
     /// The endpoint edge with the least slack among `ends` (every checked
@@ -1460,8 +1485,9 @@ impl Timed {
             let step = self.steps[node].get(edge)?;
             let arrival = self.arrivals[node].get(edge)?.arrival_ps;
             points.push(PathPoint {
-                pin: self.names[node].clone(),
-                cell: self.cells[node].clone(),
+                node,
+                pin: self.labels.names[node].clone(),
+                cell: self.labels.cell(node).to_string(),
                 edge,
                 delay_ps: step.delay_ps,
                 arrival_ps: arrival,
@@ -1483,7 +1509,7 @@ impl Timed {
         // Find the latest output edge; the first in order wins a tie
         let mut worst: Option<(usize, Edge, f64)> = None;
         for &node in &self.order {
-            if !self.outputs[node] {
+            if !self.labels.outputs[node] {
                 continue;
             }
             for edge in Edge::BOTH {
@@ -1541,7 +1567,7 @@ pub fn largest_change(before: &[PerEdge<f64>], after: &[PerEdge<f64>]) -> f64 {
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
     use crate::liberty::parser::parse;
     use crate::sta::LoadModel;
@@ -1744,7 +1770,7 @@ library (handlib) {
 }
 "#;
 
-    fn library() -> Vec<TimingLibrary> {
+    pub(crate) fn library() -> Vec<TimingLibrary> {
         let tree = parse(HAND_LIBRARY, "hand.lib").unwrap();
         vec![TimingLibrary::from_tree(&tree, "hand.lib").unwrap()]
     }
@@ -2031,6 +2057,29 @@ library (handlib) {
         assert!(timed.timing.pin("u1/B").unwrap().rise.is_none());
         let path = timed.worst_path().unwrap();
         assert_eq!(path[0].pin, "a");
+    }
+
+    #[test]
+    fn garbled_when_fails_where_an_arrival_needs_it() {
+        let mut libraries = library();
+        let cell = libraries[0].cells.get_mut("CND").unwrap();
+        cell.pins.get_mut("Y").unwrap().arcs[0].when = Some("B +".to_string());
+        let timed = |verilog: &str| -> Result<Timed> {
+            let netlist = parse_verilog(verilog, "case.v")?;
+            let constraints = parse_sdc("", "case.sdc", &netlist)?;
+            Graph::build(&netlist, &libraries)?.time(&constraints, &LibertyLoads)
+        };
+
+        eprintln!("timing CND with B free and a garbled when on an A arc");
+        let free = "module c (a, b, y);\n  input a, b;\n  output y;\n  CND u1 (.A(a), .B(b), .Y(y));\nendmodule\n";
+        let error = format!("{:#}", timed(free).err().unwrap());
+        eprintln!("{error}");
+        assert!(error.starts_with("case.v:4: when of an arc of cell CND (B +): "), "{error}");
+
+        eprintln!("timing it with B tied low, which settles Y");
+        let low = free.replace(".B(b)", ".B(1'b0)").replace("a, b, y", "a, y").replace("input a, b", "input a");
+        let y = timed(&low).unwrap().timing.pin("y").unwrap().clone();
+        assert!(y.rise.is_none() && y.fall.is_none());
     }
 
     #[test]
