@@ -16,8 +16,9 @@
 //
 // `opensta_name` gives OpenSTA 3.1.0's name of a printed name.
 
-use std::collections::{BTreeMap, BTreeSet};
+use std::collections::{BTreeMap, BTreeSet, HashMap};
 use std::path::Path;
+use std::rc::Rc;
 
 use anyhow::{Context, Result, anyhow, bail};
 
@@ -192,6 +193,7 @@ pub fn parse_verilog_with(text: &str, origin: &str, top: Option<&str>, pin_order
         origin,
         modules: resolved.iter().map(|module| (module.name.as_str(), module)).collect(),
         pin_order,
+        orders: HashMap::new(),
         path: vec![top.name.as_str()],
         wires: Vec::new(),
         instances: Vec::new(),
@@ -229,30 +231,41 @@ pub fn opensta_name(name: &str) -> String {
 /// The printed name of an identifier: bare where Verilog allows it bare,
 /// else escaped with a backslash and a closing space.
 fn printed(identifier: &str) -> String {
-    let mut characters = identifier.chars();
-    let simple = characters.next().is_some_and(|first| first.is_ascii_alphabetic() || first == '_')
-        && characters.all(|next| next.is_ascii_alphanumeric() || next == '_' || next == '$');
-    if simple && !is_keyword(identifier) { identifier.to_string() } else { format!("\\{identifier} ") }
+    Printed(identifier).to_string()
+}
+
+/// An identifier that prints as `printed` gives it, for messages built only when needed.
+struct Printed<'a>(&'a str);
+
+impl std::fmt::Display for Printed<'_> {
+    fn fmt(&self, formatter: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
+        let identifier = self.0;
+        let mut characters = identifier.chars();
+        let simple = characters.next().is_some_and(|first| first.is_ascii_alphabetic() || first == '_')
+            && characters.all(|next| next.is_ascii_alphanumeric() || next == '_' || next == '$');
+        if simple && !is_keyword(identifier) { formatter.write_str(identifier) } else { write!(formatter, "\\{identifier} ") }
+    }
 }
 
 // Lexer
 
-#[derive(Debug, Clone, PartialEq)]
-enum Kind {
+#[derive(Debug, Clone, Copy, PartialEq)]
+enum Kind<'a> {
     /// A simple identifier or a keyword.
-    Word(String),
+    Word(&'a str),
     /// An escaped identifier without its backslash and trailing white space.
-    Escaped(String),
+    Escaped(&'a str),
     /// An unsized decimal number.
-    Number(String),
+    Number(&'a str),
     /// A sized constant such as `1'b0`, as written.
-    Sized(String),
+    Sized(&'a str),
     Symbol(char),
 }
 
-#[derive(Debug, Clone)]
-struct Token {
-    kind: Kind,
+/// A token, borrowing its text from the file.
+#[derive(Debug, Clone, Copy)]
+struct Token<'a> {
+    kind: Kind<'a>,
     line: usize,
 }
 
@@ -264,26 +277,28 @@ fn describe(kind: &Kind) -> String {
     }
 }
 
-fn tokenize(text: &str, origin: &str) -> Result<Vec<Token>> {
-    let characters: Vec<char> = text.strip_prefix('\u{feff}').unwrap_or(text).chars().collect();
+fn tokenize<'a>(text: &'a str, origin: &str) -> Result<Vec<Token<'a>>> {
+    let text = text.strip_prefix('\u{feff}').unwrap_or(text);
     let mut tokens = Vec::new();
     let mut line = 1;
     let mut at = 0;
-    let peek = |at: usize| characters.get(at).copied();
+    // Read the character at a byte offset, and step past it
+    let peek = |at: usize| text.get(at..).and_then(|rest| rest.chars().next());
+    let after = |at: usize| at + peek(at).map_or(1, char::len_utf8);
     while let Some(character) = peek(at) {
         // Skip white space
         if character.is_whitespace() {
             if character == '\n' {
                 line += 1;
             }
-            at += 1;
+            at = after(at);
             continue;
         }
         // Skip comments and attributes
-        let closing = match (character, peek(at + 1)) {
+        let closing = match (character, peek(after(at))) {
             ('/', Some('/')) => {
                 while peek(at).is_some_and(|next| next != '\n') {
-                    at += 1;
+                    at = after(at);
                 }
                 continue;
             }
@@ -295,7 +310,7 @@ fn tokenize(text: &str, origin: &str) -> Result<Vec<Token>> {
             let start = line;
             at += 2;
             loop {
-                match (peek(at), peek(at + 1)) {
+                match (peek(at), peek(after(at))) {
                     (None, _) => bail!("{origin}:{start}: {what} is never closed"),
                     (Some('*'), Some(next)) if next == last => {
                         at += 2;
@@ -308,10 +323,10 @@ fn tokenize(text: &str, origin: &str) -> Result<Vec<Token>> {
                         while let Some(next) = peek(at).filter(|next| *next != '"') {
                             match next {
                                 '\n' => line += 1,
-                                '\\' => at += 1,
+                                '\\' => at = after(at),
                                 _ => {}
                             }
-                            at += 1;
+                            at = after(at);
                         }
                         if peek(at).is_none() {
                             bail!("{origin}:{start}: {what} is never closed");
@@ -319,7 +334,7 @@ fn tokenize(text: &str, origin: &str) -> Result<Vec<Token>> {
                     }
                     _ => {}
                 }
-                at += 1;
+                at = after(at);
             }
             continue;
         }
@@ -328,18 +343,18 @@ fn tokenize(text: &str, origin: &str) -> Result<Vec<Token>> {
             // Read an escaped identifier up to white space
             at += 1;
             while peek(at).is_some_and(|next| !next.is_whitespace()) {
-                at += 1;
+                at = after(at);
             }
             if at == start + 1 {
                 bail!("{origin}:{line}: a backslash must begin an escaped identifier");
             }
-            Kind::Escaped(characters[start + 1..at].iter().collect())
+            Kind::Escaped(&text[start + 1..at])
         } else if character.is_ascii_alphabetic() || character == '_' {
             // Read a simple identifier
             while peek(at).is_some_and(|next| next.is_ascii_alphanumeric() || next == '_' || next == '$') {
                 at += 1;
             }
-            Kind::Word(characters[start..at].iter().collect())
+            Kind::Word(&text[start..at])
         } else if character.is_ascii_digit() {
             // Read a number, sized when a quote follows
             while peek(at).is_some_and(|next| next.is_ascii_digit() || next == '_') {
@@ -351,12 +366,12 @@ fn tokenize(text: &str, origin: &str) -> Result<Vec<Token>> {
                 while peek(at).is_some_and(|next| next.is_ascii_alphanumeric() || next == '_' || next == '?') {
                     at += 1;
                 }
-                Kind::Sized(characters[start..at].iter().collect())
+                Kind::Sized(&text[start..at])
             } else {
-                Kind::Number(characters[start..at].iter().collect())
+                Kind::Number(&text[start..at])
             }
         } else {
-            at += 1;
+            at = after(at);
             Kind::Symbol(character)
         };
         tokens.push(Token { kind, line });
@@ -377,7 +392,8 @@ const KEYWORDS: &[&str] = &[
 ];
 
 fn is_keyword(text: &str) -> bool {
-    KEYWORDS.contains(&text)
+    // The list is sorted, which a test holds
+    KEYWORDS.binary_search(&text).is_ok()
 }
 
 /// A bus range `[left:right]` as declared.
@@ -393,62 +409,63 @@ enum Selection {
 
 /// A net reference or a constant, before declarations are known.
 #[derive(Debug, Clone)]
-enum Term {
-    Reference { name: String, selection: Selection, line: usize },
-    Constant { text: String, line: usize },
+enum Term<'a> {
+    Reference { name: &'a str, selection: Selection, line: usize },
+    Constant { text: &'a str, line: usize },
 }
 
-struct Declaration {
-    name: String,
+struct Declaration<'a> {
+    name: &'a str,
     range: Option<Range>,
     line: usize,
 }
 
-struct RawInstance {
-    cell: String,
-    name: String,
+struct RawInstance<'a> {
+    cell: &'a str,
+    name: &'a str,
     line: usize,
-    connections: RawConnections,
+    connections: RawConnections<'a>,
 }
 
 /// An instance's connections as written.
-enum RawConnections {
+enum RawConnections<'a> {
     /// Pin, what it connects (`None` when open) and the line of the pin.
-    Named(Vec<(String, Option<Term>, usize)>),
-    Positional(Vec<Term>),
+    Named(Vec<(&'a str, Option<Term<'a>>, usize)>),
+    Positional(Vec<Term<'a>>),
 }
 
-struct RawAssign {
-    target: Term,
-    source: Term,
+struct RawAssign<'a> {
+    target: Term<'a>,
+    source: Term<'a>,
     line: usize,
 }
 
-struct Module {
-    name: String,
+/// A module as written, its names borrowed from the file.
+struct Module<'a> {
+    name: &'a str,
     line: usize,
     /// Port names of a non-ANSI header, with their lines.
-    header: Option<Vec<(String, usize)>>,
-    directions: Vec<(Declaration, PortDirection)>,
-    wires: Vec<Declaration>,
-    instances: Vec<RawInstance>,
-    assigns: Vec<RawAssign>,
+    header: Option<Vec<(&'a str, usize)>>,
+    directions: Vec<(Declaration<'a>, PortDirection)>,
+    wires: Vec<Declaration<'a>>,
+    instances: Vec<RawInstance<'a>>,
+    assigns: Vec<RawAssign<'a>>,
 }
 
 struct Parser<'a> {
-    tokens: Vec<Token>,
+    tokens: Vec<Token<'a>>,
     position: usize,
     origin: &'a str,
     end_line: usize,
 }
 
-impl Parser<'_> {
-    fn peek(&self) -> Option<&Token> {
-        self.tokens.get(self.position)
+impl<'a> Parser<'a> {
+    fn peek(&self) -> Option<Token<'a>> {
+        self.tokens.get(self.position).copied()
     }
 
-    fn peek_kind(&self) -> Option<&Kind> {
-        self.peek().map(|token| &token.kind)
+    fn peek_kind(&self) -> Option<Kind<'a>> {
+        self.peek().map(|token| token.kind)
     }
 
     fn line(&self) -> usize {
@@ -459,26 +476,26 @@ impl Parser<'_> {
         bail!("{}:{line}: {message}", self.origin)
     }
 
-    fn next(&mut self, expected: &str) -> Result<Token> {
-        match self.tokens.get(self.position) {
+    fn next(&mut self, expected: impl std::fmt::Display) -> Result<Token<'a>> {
+        match self.peek() {
             Some(token) => {
                 self.position += 1;
-                Ok(token.clone())
+                Ok(token)
             }
             None => self.fail(self.end_line, format!("file ends where {expected} should follow")),
         }
     }
 
     fn is_symbol(&self, symbol: char) -> bool {
-        self.peek_kind() == Some(&Kind::Symbol(symbol))
+        self.peek_kind() == Some(Kind::Symbol(symbol))
     }
 
     fn is_word(&self, word: &str) -> bool {
         matches!(self.peek_kind(), Some(Kind::Word(text)) if text == word)
     }
 
-    fn symbol(&mut self, symbol: char, context: &str) -> Result<usize> {
-        let token = self.next(&format!("'{symbol}'"))?;
+    fn symbol(&mut self, symbol: char, context: impl std::fmt::Display) -> Result<usize> {
+        let token = self.next(format_args!("'{symbol}'"))?;
         if token.kind != Kind::Symbol(symbol) {
             return self.fail(token.line, format!("expected '{symbol}' {context}, found {}", describe(&token.kind)));
         }
@@ -486,10 +503,10 @@ impl Parser<'_> {
     }
 
     /// An identifier, simple or escaped, that is not a keyword.
-    fn identifier(&mut self, what: &str) -> Result<(String, usize)> {
-        let token = self.next(what)?;
+    fn identifier(&mut self, what: impl std::fmt::Display) -> Result<(&'a str, usize)> {
+        let token = self.next(&what)?;
         match token.kind {
-            Kind::Word(text) if !is_keyword(&text) => Ok((text, token.line)),
+            Kind::Word(text) if !is_keyword(text) => Ok((text, token.line)),
             Kind::Escaped(text) => Ok((text, token.line)),
             other => self.fail(token.line, format!("expected {what}, found {}", describe(&other))),
         }
@@ -497,12 +514,12 @@ impl Parser<'_> {
 
     fn number(&mut self, context: &str) -> Result<i64> {
         let token = self.next("a number")?;
-        match &token.kind {
+        match token.kind {
             Kind::Number(text) => match text.replace('_', "").parse::<i64>() {
                 Ok(value) => Ok(value),
                 Err(_) => self.fail(token.line, format!("{text} is too large for {context}")),
             },
-            other => self.fail(token.line, format!("expected a number in {context}, found {}", describe(other))),
+            other => self.fail(token.line, format!("expected a number in {context}, found {}", describe(&other))),
         }
     }
 
@@ -521,7 +538,7 @@ impl Parser<'_> {
 
     fn direction(&self) -> Option<PortDirection> {
         match self.peek_kind() {
-            Some(Kind::Word(text)) => match text.as_str() {
+            Some(Kind::Word(text)) => match text {
                 "input" => Some(PortDirection::Input),
                 "output" => Some(PortDirection::Output),
                 "inout" => Some(PortDirection::Inout),
@@ -532,7 +549,7 @@ impl Parser<'_> {
     }
 
     /// Every module of the file.
-    fn modules(&mut self) -> Result<Vec<Module>> {
+    fn modules(&mut self) -> Result<Vec<Module<'a>>> {
         if self.peek().is_none() {
             return self.fail(self.end_line, "no module in the file");
         }
@@ -546,7 +563,7 @@ impl Parser<'_> {
         Ok(modules)
     }
 
-    fn module(&mut self) -> Result<Module> {
+    fn module(&mut self) -> Result<Module<'a>> {
         // Open the module
         let line = self.line();
         self.position += 1;
@@ -574,7 +591,7 @@ impl Parser<'_> {
         // Read the body
         loop {
             let line = self.line();
-            match self.peek_kind().cloned() {
+            match self.peek_kind() {
                 None => return self.fail(self.end_line, format!("module {} has no endmodule", module.name)),
                 Some(Kind::Word(word)) if word == "endmodule" => {
                     self.position += 1;
@@ -599,7 +616,7 @@ impl Parser<'_> {
                     self.position += 1;
                     module.assigns.push(self.assign(line)?);
                 }
-                Some(Kind::Word(word)) if is_keyword(&word) => {
+                Some(Kind::Word(word)) if is_keyword(word) => {
                     return self.fail(line, format!("'{word}' is not supported in a structural netlist"));
                 }
                 Some(Kind::Word(_)) | Some(Kind::Escaped(_)) => module.instances.push(self.instance()?),
@@ -611,7 +628,7 @@ impl Parser<'_> {
     }
 
     fn unsupported<T>(&self, place: &str) -> Result<T> {
-        let kind = self.peek_kind().map_or("the end of the file".to_string(), describe);
+        let kind = self.peek_kind().map_or("the end of the file".to_string(), |kind| describe(&kind));
         match self.peek_kind() {
             Some(Kind::Symbol('`')) => self.fail(self.line(), "compiler directives are not supported"),
             _ => self.fail(self.line(), format!("unexpected {kind} {place}")),
@@ -619,7 +636,7 @@ impl Parser<'_> {
     }
 
     /// The port list after `module NAME (`, up to and including `)`.
-    fn header(&mut self, module: &mut Module) -> Result<()> {
+    fn header(&mut self, module: &mut Module<'a>) -> Result<()> {
         if self.is_symbol(')') {
             self.position += 1;
             module.header = Some(Vec::new());
@@ -670,7 +687,7 @@ impl Parser<'_> {
     }
 
     /// `[range] name, name ... ;` after `input`, `output`, `inout` or `wire`.
-    fn declarations(&mut self, port: bool) -> Result<Vec<Declaration>> {
+    fn declarations(&mut self, port: bool) -> Result<Vec<Declaration<'a>>> {
         if port && self.is_word("wire") {
             self.position += 1;
         }
@@ -695,11 +712,11 @@ impl Parser<'_> {
     }
 
     /// A net, a bit select, a part select or a constant.
-    fn term(&mut self, context: &str) -> Result<Term> {
+    fn term(&mut self, context: impl std::fmt::Display) -> Result<Term<'a>> {
         let token = self.next("a net or a constant")?;
         let line = token.line;
         match token.kind {
-            Kind::Word(word) if is_keyword(&word) => {
+            Kind::Word(word) if is_keyword(word) => {
                 self.fail(line, format!("expected a net or a constant {context}, found keyword '{word}'"))
             }
             Kind::Word(name) | Kind::Escaped(name) => {
@@ -732,7 +749,7 @@ impl Parser<'_> {
         }
     }
 
-    fn assign(&mut self, line: usize) -> Result<RawAssign> {
+    fn assign(&mut self, line: usize) -> Result<RawAssign<'a>> {
         let target = self.term("as an assign target")?;
         self.symbol('=', "in assign")?;
         let source = self.term("in assign")?;
@@ -746,23 +763,23 @@ impl Parser<'_> {
     }
 
     /// `CELL NAME ( .PIN(net), ... );` or `CELL NAME ( net, ... );`
-    fn instance(&mut self) -> Result<RawInstance> {
+    fn instance(&mut self) -> Result<RawInstance<'a>> {
         let (cell, line) = self.identifier("a cell name")?;
         if self.is_symbol('#') {
             return self.fail(self.line(), format!("parameters on instance of {cell} are not supported"));
         }
-        let (name, _) = self.identifier(&format!("an instance name after cell {cell}"))?;
+        let (name, _) = self.identifier(format_args!("an instance name after cell {cell}"))?;
         if self.is_symbol('[') {
-            return self.fail(self.line(), format!("instance array {} is not supported", printed(&name)));
+            return self.fail(self.line(), format!("instance array {} is not supported", printed(name)));
         }
-        self.symbol('(', &format!("after instance name {}", printed(&name)))?;
+        self.symbol('(', format_args!("after instance name {}", Printed(name)))?;
         let connections = if self.is_symbol(')') {
             self.position += 1;
             RawConnections::Named(Vec::new())
         } else if self.is_symbol('.') {
-            RawConnections::Named(self.named_connections(&name)?)
+            RawConnections::Named(self.named_connections(name)?)
         } else {
-            RawConnections::Positional(self.positional_connections(&name)?)
+            RawConnections::Positional(self.positional_connections(name)?)
         };
         let token = self.next("';'")?;
         match token.kind {
@@ -770,14 +787,14 @@ impl Parser<'_> {
             Kind::Symbol(',') => self.fail(token.line, "several instances in one statement are not supported"),
             other => self.fail(
                 token.line,
-                format!("expected ';' after instance {}, found {}", printed(&name), describe(&other)),
+                format!("expected ';' after instance {}, found {}", printed(name), describe(&other)),
             ),
         }
     }
 
     /// `.PIN(net), ... )` up to and including the closing parenthesis.
-    fn named_connections(&mut self, name: &str) -> Result<Vec<(String, Option<Term>, usize)>> {
-        let name = printed(name);
+    fn named_connections(&mut self, name: &str) -> Result<Vec<(&'a str, Option<Term<'a>>, usize)>> {
+        let name = Printed(name);
         let mut connections = Vec::new();
         loop {
             if !self.is_symbol('.') {
@@ -785,8 +802,8 @@ impl Parser<'_> {
             }
             self.position += 1;
             let (pin, pin_line) = self.identifier("a pin name")?;
-            self.symbol('(', &format!("after pin {pin}"))?;
-            let term = if self.is_symbol(')') { None } else { Some(self.term(&format!("on pin {pin}"))?) };
+            self.symbol('(', format_args!("after pin {pin}"))?;
+            let term = if self.is_symbol(')') { None } else { Some(self.term(format_args!("on pin {pin}"))?) };
             let token = self.next("')'")?;
             if token.kind != Kind::Symbol(')') {
                 return self.fail(
@@ -796,7 +813,7 @@ impl Parser<'_> {
                     ),
                 );
             }
-            connections.push((pin.clone(), term, pin_line));
+            connections.push((pin, term, pin_line));
             let token = self.next("',' or ')'")?;
             match token.kind {
                 Kind::Symbol(',') => continue,
@@ -810,8 +827,8 @@ impl Parser<'_> {
     }
 
     /// `net, ... )` up to and including the closing parenthesis.
-    fn positional_connections(&mut self, name: &str) -> Result<Vec<Term>> {
-        let name = printed(name);
+    fn positional_connections(&mut self, name: &str) -> Result<Vec<Term<'a>>> {
+        let name = Printed(name);
         let mut connections = Vec::new();
         loop {
             if self.is_symbol('.') {
@@ -824,7 +841,7 @@ impl Parser<'_> {
                 );
             }
             let position = connections.len() + 1;
-            connections.push(self.term(&format!("in positional connection {position} of {name}"))?);
+            connections.push(self.term(format_args!("in positional connection {position} of {name}"))?);
             let token = self.next("',' or ')'")?;
             match token.kind {
                 Kind::Symbol(',') => continue,
@@ -935,24 +952,24 @@ struct Resolved {
     assigns: Vec<Assign>,
 }
 
-impl Module {
+impl Module<'_> {
     fn resolve(self, origin: &str) -> Result<Resolved> {
         // Check header names against direction declarations
-        let mut ranges: BTreeMap<String, (Option<Range>, usize)> = BTreeMap::new();
+        let mut ranges: HashMap<&str, (Option<Range>, usize)> = HashMap::new();
         let mut directions: BTreeMap<&str, usize> = BTreeMap::new();
         for (declaration, _) in &self.directions {
-            if let Some(first) = directions.insert(&declaration.name, declaration.line) {
+            if let Some(first) = directions.insert(declaration.name, declaration.line) {
                 bail!(
                     "{origin}:{}: port {} is declared twice (first at line {first})",
                     declaration.line,
-                    printed(&declaration.name)
+                    printed(declaration.name)
                 );
             }
-            ranges.insert(declaration.name.clone(), (declaration.range, declaration.line));
+            ranges.insert(declaration.name, (declaration.range, declaration.line));
         }
         if let Some(header) = &self.header {
             for (name, line) in header {
-                if !directions.contains_key(name.as_str()) {
+                if !directions.contains_key(name) {
                     bail!("{origin}:{line}: port {} has no input, output or inout declaration", printed(name));
                 }
             }
@@ -962,31 +979,32 @@ impl Module {
                         "{origin}:{}: {} {} is not in the module's port list",
                         declaration.line,
                         direction.name(),
-                        printed(&declaration.name)
+                        printed(declaration.name)
                     );
                 }
             }
         }
 
         // Check wires, which may repeat a port with its range
-        let mut wire_lines: BTreeMap<&str, usize> = BTreeMap::new();
+        let mut wire_lines: HashMap<&str, usize> = HashMap::new();
         let mut wires = Vec::new();
         for wire in &self.wires {
-            let name = printed(&wire.name);
-            if let Some(first) = wire_lines.insert(&wire.name, wire.line) {
+            if let Some(first) = wire_lines.insert(wire.name, wire.line) {
+                let name = Printed(wire.name);
                 bail!("{origin}:{}: wire {name} is declared twice (first at line {first})", wire.line);
             }
-            match ranges.get(&wire.name) {
+            match ranges.get(wire.name) {
                 Some((range, line)) if *range != wire.range => bail!(
                     "{origin}:{}: wire {name} is {} but port {name} at line {line} is {}",
                     wire.line,
                     format_range(wire.range),
-                    format_range(*range)
+                    format_range(*range),
+                    name = Printed(wire.name)
                 ),
                 Some(_) => {}
                 None => {
-                    ranges.insert(wire.name.clone(), (wire.range, wire.line));
-                    wires.extend(bit_names(&wire.name, wire.range));
+                    ranges.insert(wire.name, (wire.range, wire.line));
+                    wires.extend(bit_names(wire.name, wire.range));
                 }
             }
         }
@@ -1006,8 +1024,8 @@ impl Module {
             }
         }
         let order: Vec<&str> = match &self.header {
-            Some(header) => header.iter().map(|(name, _)| name.as_str()).collect(),
-            None => self.directions.iter().map(|(declaration, _)| declaration.name.as_str()).collect(),
+            Some(header) => header.iter().map(|(name, _)| *name).collect(),
+            None => self.directions.iter().map(|(declaration, _)| declaration.name).collect(),
         };
         let header = order
             .into_iter()
@@ -1021,25 +1039,24 @@ impl Module {
         let nets = Nets { ranges: &ranges, origin };
 
         // Resolve instances
-        let mut instance_lines: BTreeMap<&str, usize> = BTreeMap::new();
+        let mut instance_lines: HashMap<&str, usize> = HashMap::new();
         let mut instances = Vec::new();
         for raw in &self.instances {
-            let name = printed(&raw.name);
-            if let Some(first) = instance_lines.insert(&raw.name, raw.line) {
+            let name = printed(raw.name);
+            if let Some(first) = instance_lines.insert(raw.name, raw.line) {
                 bail!("{origin}:{}: instance {name} is given twice (first at line {first})", raw.line);
             }
             let connections = match &raw.connections {
                 RawConnections::Named(named) => {
-                    let mut pin_lines: BTreeMap<&str, usize> = BTreeMap::new();
                     let mut connections = Vec::new();
-                    for (pin, term, line) in named {
-                        if let Some(first) = pin_lines.insert(pin, *line) {
+                    for (index, (pin, term, line)) in named.iter().enumerate() {
+                        if let Some((_, _, first)) = named[..index].iter().find(|(other, _, _)| other == pin) {
                             bail!(
                                 "{origin}:{line}: pin {pin} of instance {name} is connected twice (first at line {first})"
                             );
                         }
                         let bits = term.as_ref().map(|term| nets.bits(term)).transpose()?;
-                        connections.push((pin.clone(), bits, *line));
+                        connections.push((pin.to_string(), bits, *line));
                     }
                     LocalConnections::Named(connections)
                 }
@@ -1047,7 +1064,7 @@ impl Module {
                     terms.iter().map(|term| Ok((nets.bits(term)?, term.line()))).collect::<Result<_>>()?,
                 ),
             };
-            instances.push(LocalInstance { cell: raw.cell.clone(), name, line: raw.line, connections });
+            instances.push(LocalInstance { cell: raw.cell.to_string(), name, line: raw.line, connections });
         }
 
         // Resolve assigns bit by bit
@@ -1072,11 +1089,11 @@ impl Module {
             }
         }
 
-        Ok(Resolved { name: self.name, line: self.line, header, ports, wires, instances, assigns })
+        Ok(Resolved { name: self.name.to_string(), line: self.line, header, ports, wires, instances, assigns })
     }
 }
 
-impl Term {
+impl Term<'_> {
     fn line(&self) -> usize {
         match self {
             Term::Reference { line, .. } | Term::Constant { line, .. } => *line,
@@ -1086,7 +1103,7 @@ impl Term {
 
 /// Declared nets by name, for resolving references.
 struct Nets<'a> {
-    ranges: &'a BTreeMap<String, (Option<Range>, usize)>,
+    ranges: &'a HashMap<&'a str, (Option<Range>, usize)>,
     origin: &'a str,
 }
 
@@ -1098,7 +1115,7 @@ impl Nets<'_> {
             Term::Constant { text, line } => return Ok(vec![Connection::Constant(constant(text, origin, *line)?)]),
             Term::Reference { name, selection, line } => (name, *selection, *line),
         };
-        let shown = printed(name);
+        let shown = Printed(name);
         let Some((range, _)) = self.ranges.get(name) else {
             bail!("{origin}:{line}: net {shown} is used but never declared");
         };
@@ -1157,6 +1174,8 @@ struct Flattener<'a> {
     origin: &'a str,
     modules: BTreeMap<&'a str, &'a Resolved>,
     pin_order: PinOrder<'a>,
+    /// Pin orders asked for so far, by cell.
+    orders: HashMap<String, Option<Rc<Vec<CellPin>>>>,
     /// Modules from the top down to the one being placed.
     path: Vec<&'a str>,
     wires: Vec<String>,
@@ -1198,7 +1217,14 @@ impl<'a> Flattener<'a> {
     /// Places a cell instance with its connections by pin name.
     fn place_cell(&mut self, instance: &LocalInstance, name: String, prefix: &str) -> Result<()> {
         let origin = self.origin;
-        let order = (self.pin_order)(&instance.cell);
+        let order = match self.orders.get(&instance.cell) {
+            Some(order) => order.clone(),
+            None => {
+                let order = (self.pin_order)(&instance.cell).map(Rc::new);
+                self.orders.insert(instance.cell.clone(), order.clone());
+                order
+            }
+        };
         let one_bit = |pin: &str, bits: Option<&[Connection]>, line: usize| -> Result<Connection> {
             match bits {
                 None => Ok(Connection::Open),
@@ -1236,7 +1262,7 @@ impl<'a> Flattener<'a> {
                         pins.join(", ")
                     );
                 }
-                for ((bits, line), pin) in positional.iter().zip(order) {
+                for ((bits, line), pin) in positional.iter().zip(order.iter()) {
                     connections.push((pin.name.clone(), one_bit(&pin.name, Some(bits), *line)?));
                 }
             }
@@ -1342,6 +1368,7 @@ impl<'a> Flattener<'a> {
 /// A module's connection under the path `prefix`.
 fn global(connection: &Connection, prefix: &str) -> Connection {
     match connection {
+        Connection::Net(name) if prefix.is_empty() => Connection::Net(name.clone()),
         Connection::Net(name) => Connection::Net(format!("{prefix}{name}")),
         other => other.clone(),
     }
@@ -1473,6 +1500,27 @@ mod tests {
             assigns,
             [("low", &Connection::Constant(false)), ("copy[1]", &net("b[1]")), ("copy[0]", &net("b[0]"))]
         );
+    }
+
+    #[test]
+    fn keywords_are_sorted_for_the_search() {
+        assert!(KEYWORDS.windows(2).all(|pair| pair[0] < pair[1]), "KEYWORDS must stay sorted");
+        assert!(["always", "module", "xor"].iter().all(|word| is_keyword(word)));
+        assert!(!["alway", "modules", "xz", "AND"].iter().any(|word| is_keyword(word)));
+    }
+
+    #[test]
+    fn characters_beyond_ascii_read() {
+        // Multibyte characters in a comment, an attribute string and an escaped
+        // name; a no-break space ends an escaped name as a plain one does
+        let text = "// délai\nmodule m (a, y);\n  (* note = \"µ *) \" *) input a;\n  output y;\n  \\inv→1\u{a0}\\g→2  (.A(a), .Y(y));\nendmodule\n";
+        let netlist = parse_verilog(text, "utf8.v").unwrap();
+        let instance = &netlist.instances[0];
+        assert_eq!((instance.cell.as_str(), instance.name.as_str(), instance.line), ("inv→1", "\\g→2 ", 5));
+
+        eprintln!("reading an unclosed comment after a multibyte character");
+        let error = parse_verilog("module m; /* ünclosed\n", "open.v").unwrap_err().to_string();
+        assert_eq!(error, "open.v:1: comment is never closed");
     }
 
     #[test]
