@@ -271,30 +271,42 @@ fn evaluate(program: &Path, text: &str, origin: &str, netlist: &Netlist) -> Resu
     fs::read_to_string(&records).with_context(|| format!("{origin}: tclsh wrote no records ({})", records.display()))
 }
 
-/// The netlist as the prelude reads it: the module, each port bit, each instance pin.
+/// The netlist as the prelude reads it: the module, each port bit, each
+/// instance pin. Pins come last, since the prelude reads them only when a
+/// pattern needs them.
 fn design_text(netlist: &Netlist) -> Result<String> {
-    let mut lines: Vec<Vec<String>> = vec![vec!["module".into(), netlist.module.clone()]];
-    // Give each name as ucslew prints it and as OpenSTA matches it
-    for port in &netlist.ports {
-        let mut fields = vec!["port".into(), port.name.clone(), port.direction.name().into(), opensta_name(&port.name)];
-        if let Some(bit) = &port.bus {
-            fields.extend([opensta_name(&bit.bus), bit.index.to_string()]);
-        }
-        lines.push(fields);
-    }
-    for instance in &netlist.instances {
-        for (pin, _) in &instance.connections {
-            lines.push(vec!["pin".into(), instance.name.clone(), pin.clone(), opensta_name(&instance.name)]);
-        }
-    }
     let mut text = String::new();
-    for fields in lines {
-        // Names never hold blanks; refuse one that would split a line
+    // Add a line of fields; names never hold blanks, so refuse one that would split a line
+    let mut line = |fields: &[&str]| -> Result<()> {
         if let Some(field) = fields.iter().find(|field| field.contains(['\t', '\n', '\r'])) {
             bail!("{}: the name {field:?} holds a tab or line break", netlist.origin);
         }
-        text.push_str(&fields.join("\t"));
+        for (index, field) in fields.iter().enumerate() {
+            if index > 0 {
+                text.push('\t');
+            }
+            text.push_str(field);
+        }
         text.push('\n');
+        Ok(())
+    };
+    line(&["module", &netlist.module])?;
+
+    // Give each name as ucslew prints it and as OpenSTA matches it
+    for port in &netlist.ports {
+        let held = opensta_name(&port.name);
+        match &port.bus {
+            Some(bit) => {
+                line(&["port", &port.name, port.direction.name(), &held, &opensta_name(&bit.bus), &bit.index.to_string()])?
+            }
+            None => line(&["port", &port.name, port.direction.name(), &held])?,
+        }
+    }
+    for instance in &netlist.instances {
+        let held = opensta_name(&instance.name);
+        for (pin, _) in &instance.connections {
+            line(&["pin", &instance.name, pin, &held])?;
+        }
     }
     Ok(text)
 }
@@ -1886,6 +1898,22 @@ mod tests {
                 ("cell alias", "set_driving_cell -cell INVx1_ASAP7_75t_R a\n", "bad.sdc:1:", "has no option -cell"),
             ],
         );
+    }
+
+    #[test]
+    fn pins_follow_ports_beyond_ascii() {
+        // The prelude skips to the pin lines by their offset in the design
+        // file, after port names of several bytes a character
+        let text = "module top (\\é/1 , \\ü[2] , y);\n  input \\é/1 , \\ü[2] ;\n  output y;\n  \
+                    NAND2xp33_ASAP7_75t_R \\gâte  (.A(\\é/1 ), .B(\\ü[2] ), .Y(y));\nendmodule\n";
+        let netlist = parse_verilog(text, "top.v").unwrap();
+        let sdc = "set_case_analysis 1 [get_pins {gâte/A}]\nset_case_analysis 0 [get_pins gâte/B]\n";
+        let constraints = parse_sdc(sdc, "top.sdc", &netlist).unwrap();
+        let constants: Vec<(&str, bool)> =
+            constraints.case_analysis.iter().map(|(name, value)| (name.as_str(), *value)).collect();
+        assert_eq!(constants, [("\\gâte /A", true), ("\\gâte /B", false)]);
+        let message = refused_by("set_case_analysis 1 [get_pins gâte/C]\n", &netlist);
+        assert!(message.contains("no pin of module top matches gâte/C"), "{message}");
     }
 
     #[test]

@@ -16,6 +16,9 @@
 # | port NAME DIRECTION HELD [BUS INDEX] | a port bit, in declaration order; HELD and BUS as OpenSTA names them |
 # | pin INSTANCE PIN HELD             | a connected instance pin; HELD is the instance as OpenSTA names it |
 #
+# Pin lines come after the others. The prelude reads them only when a pattern
+# first needs them, since a large netlist has many.
+#
 # RECORDS gets one line a field list, fields separated by a tab, with a
 # backslash, tab, carriage return and newline in a field written as \\, \t,
 # \r and \n:
@@ -38,8 +41,12 @@ namespace eval ucslew {
     variable module ""
     # Port bits: {name direction bus index}, bus and index empty for a scalar
     variable ports {}
-    # Instance pins: {instance pin}
+    # Instance pins: {instance pin held}, read when a pattern first needs them
     variable pins {}
+    variable pins_read 0
+    # The design file and where its pin lines begin
+    variable design ""
+    variable pins_offset 0
     # Clocks created so far: name -> source ports
     variable clocks [dict create]
     variable records
@@ -178,6 +185,7 @@ proc ucslew::match_ports {pattern} {
 # Instance pins that a pattern INSTANCE/PIN names
 proc ucslew::match_pins {pattern} {
     variable pins
+    read_pins
     # Split at the last '/' that no backslash escapes
     if {![regexp {^(.*[^\\])/([^/]*)$} $pattern -> instance_pattern pin_pattern]} {
         return {}
@@ -517,18 +525,48 @@ proc ::unknown {args} {
 
 # Reading
 
+# Reads the module and ports, up to the first pin line
 proc ucslew::read_design {path} {
     variable module
     variable ports
-    variable pins
+    variable design
+    variable pins_offset
+    set design $path
     set stream [open $path r]
     fconfigure $stream -encoding utf-8
-    foreach line [split [read $stream] \n] {
+    while {1} {
+        set offset [tell $stream]
+        if {[gets $stream line] < 0} {
+            break
+        }
         set fields [split $line \t]
         switch [lindex $fields 0] {
             module { set module [lindex $fields 1] }
             port { lappend ports [lrange $fields 1 5] }
-            pin { lappend pins [lrange $fields 1 3] }
+            pin { break }
+        }
+    }
+    set pins_offset $offset
+    close $stream
+}
+
+# Reads the pin lines once
+proc ucslew::read_pins {} {
+    variable pins
+    variable pins_read
+    variable design
+    variable pins_offset
+    if {$pins_read} {
+        return
+    }
+    set pins_read 1
+    set stream [open $design r]
+    fconfigure $stream -encoding utf-8
+    seek $stream $pins_offset
+    foreach line [split [read $stream] \n] {
+        set fields [split $line \t]
+        if {[lindex $fields 0] eq "pin"} {
+            lappend pins [lrange $fields 1 3]
         }
     }
     close $stream
