@@ -16,7 +16,7 @@
 //
 // `opensta_name` gives OpenSTA 3.1.0's name of a printed name.
 
-use std::collections::{BTreeMap, BTreeSet, HashMap};
+use std::collections::{BTreeMap, HashMap, HashSet};
 use std::path::Path;
 use std::rc::Rc;
 
@@ -177,6 +177,8 @@ pub fn parse_verilog_with(text: &str, origin: &str, top: Option<&str>, pin_order
     let tokens = tokenize(text, origin)?;
     let mut parser = Parser { tokens, position: 0, origin, end_line: text.lines().count().max(1) };
     let modules = parser.modules()?;
+    // Free the tokens before the netlist grows; the modules borrow the text only
+    drop(parser);
 
     // Resolve every module, refusing a name given twice
     let mut resolved: Vec<Resolved> = Vec::new();
@@ -392,8 +394,8 @@ const KEYWORDS: &[&str] = &[
 ];
 
 fn is_keyword(text: &str) -> bool {
-    // The list is sorted, which a test holds
-    KEYWORDS.binary_search(&text).is_ok()
+    // Keywords hold lower-case letters and digits only; the list is sorted, which a test holds
+    text.bytes().all(|byte| byte.is_ascii_lowercase() || byte.is_ascii_digit()) && KEYWORDS.binary_search(&text).is_ok()
 }
 
 /// A bus range `[left:right]` as declared.
@@ -1145,7 +1147,7 @@ fn find_top<'m>(modules: &'m [Resolved], top: Option<&str>, origin: &str) -> Res
             anyhow!("{origin}: no module {name} to take as the top (the file holds {})", names.join(", "))
         });
     }
-    let instantiated: BTreeSet<&str> =
+    let instantiated: HashSet<&str> =
         modules.iter().flat_map(|module| module.instances.iter().map(|instance| instance.cell.as_str())).collect();
     let candidates: Vec<&Resolved> =
         modules.iter().filter(|module| !instantiated.contains(module.name.as_str())).collect();
@@ -1376,6 +1378,7 @@ fn global(connection: &Connection, prefix: &str) -> Connection {
 
 #[cfg(test)]
 mod tests {
+    use std::collections::BTreeSet;
     use std::path::PathBuf;
 
     use super::*;
