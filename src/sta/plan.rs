@@ -170,10 +170,11 @@ impl<'a> CellPlan<'a> {
 /// `crate::logic::assignments` orders them, the first input read as the most
 /// significant bit.
 pub fn settle(function: &Function, known: u64, free: u64) -> Result<Option<bool>> {
-    let used: Vec<usize> = function.reads.iter().copied().filter(|&position| free >> position & 1 == 1).collect();
+    let mut buffer = [0; MAX_INPUTS];
+    let used = pick(&function.reads, |position| free >> position & 1 == 1, &mut buffer);
     let mut result = None;
     for bits in 0..1u64 << used.len() {
-        let value = function.logic.value(known | spread(&used, bits))?;
+        let value = function.logic.value(known | spread(used, bits))?;
         match result {
             None => result = Some(value),
             Some(previous) if previous != value => return Ok(None),
@@ -185,16 +186,26 @@ pub fn settle(function: &Function, known: u64, free: u64) -> Result<Option<bool>
 
 /// True when some assignment of the other free inputs makes the function follow input `pin`.
 pub fn depends_on(function: &Function, known: u64, free: u64, pin: usize) -> Result<bool> {
-    let others: Vec<usize> =
-        function.reads.iter().copied().filter(|&position| position != pin && free >> position & 1 == 1).collect();
+    let mut buffer = [0; MAX_INPUTS];
+    let others = pick(&function.reads, |position| position != pin && free >> position & 1 == 1, &mut buffer);
     for bits in 0..1u64 << others.len() {
-        let values = (known | spread(&others, bits)) & !(1 << pin);
+        let values = (known | spread(others, bits)) & !(1 << pin);
         let low = function.logic.value(values)?;
         if function.logic.value(values | 1 << pin)? != low {
             return Ok(true);
         }
     }
     Ok(false)
+}
+
+/// The positions that a test keeps, in order, copied into a buffer.
+fn pick<'b>(positions: &[usize], keep: impl Fn(usize) -> bool, buffer: &'b mut [usize; MAX_INPUTS]) -> &'b [usize] {
+    let mut count = 0;
+    for &position in positions.iter().filter(|&&position| keep(position)) {
+        buffer[count] = position;
+        count += 1;
+    }
+    &buffer[..count]
 }
 
 /// Input values of one assignment: bit `count - 1 - index` of `bits` to input `positions[index]`.
