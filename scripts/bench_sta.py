@@ -7,15 +7,18 @@ import gzip
 import os
 import random
 import re
+import resource
 import shutil
 import subprocess
 import sys
+import tempfile
 import time
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 OPENSTA_SCRIPT = "sta/bench.tcl"  # reads build/bench/ from the project root
+OPENSTA_LIBERTY_SCRIPT = "sta/bench_liberty.tcl"  # reads build/bench/libraries.txt alone
 
 
 def fail(message):
@@ -166,48 +169,97 @@ def generate(directory, cells, seed, instances, width, inputs, outputs):
     return netlist, sdc, count, layers
 
 
+def write_liberty_netlist(directory, cells):
+    # One instance of the first cell, every input on one port, for a run that reads little but Liberty
+    cell, pins, output = cells[0]
+    connections = ", ".join([f".{pin}(in0)" for pin in pins] + [f".{output}(out0)"])
+    path = directory / "liberty.v"
+    path.write_text(
+        "// One instance, for timing the Liberty reading\n\n"
+        f"module liberty (\n    input  in0,\n    output out0\n);\n\n    {cell} g0 ({connections});\n\nendmodule\n"
+    )
+    return path
+
+
 def guarded(ucslew, config, log, command):
     # Wrap a command in ucslew's hang guard
     return [str(ucslew), "guard", "--config", str(config), "--log", str(log)] + [str(part) for part in command]
 
 
-def timed_runs(ucslew, config, opensta, netlist, sdc, libraries, directory):
-    # Build both tools' runs, each under the guard so both carry its cost
-    sta = ["sta", str(netlist)]
-    for path in libraries:
-        sta += ["--lib", path]
-    sta += ["--sdc", str(sdc), "--path-only"]
+def timed_runs(ucslew, config, opensta, netlist, sdc, libraries, directory, liberty_netlist):
+    # Build each tool's full run and its run on one instance, each under the guard so all carry its cost
+    def sta(design):
+        command = [ucslew, "sta", str(design)]
+        for path in libraries:
+            command += ["--lib", path]
+        return command + ["--sdc", str(sdc), "--path-only"]
+
+    def opensta_script(script):
+        return [opensta, "-no_init", "-no_splash", "-exit", script]
+
     runs = [
-        ("ucslew sta", [ucslew] + sta, directory / "ucslew.txt"),
-        ("OpenSTA", [opensta, "-no_init", "-no_splash", "-exit", OPENSTA_SCRIPT], directory / "opensta.txt"),
+        ("ucslew sta", sta(netlist), directory / "ucslew.txt"),
+        ("OpenSTA", opensta_script(OPENSTA_SCRIPT), directory / "opensta.txt"),
+        ("ucslew sta, Liberty only", sta(liberty_netlist), directory / "ucslew_liberty.txt"),
+        ("OpenSTA, Liberty only", opensta_script(OPENSTA_LIBERTY_SCRIPT), directory / "opensta_liberty.txt"),
     ]
     return [(label, guarded(ucslew, config, log, command), log) for label, command, log in runs]
 
 
 def run_timed(label, command, log):
-    # Run one guarded tool once and read its output from the log
+    # Run one guarded tool once: wall time, its output from the log, and its peak resident size
     progress(f"running {label}: {' '.join(str(part) for part in command)}")
     log.unlink(missing_ok=True)  # the guard appends
     start = time.monotonic()
-    try:
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    except OSError as error:
-        fail(f"{label} did not start: {error}")
-    seconds = time.monotonic() - start
+    with tempfile.TemporaryFile() as messages:
+        try:
+            process = subprocess.Popen(command, cwd=ROOT, stdout=messages, stderr=subprocess.STDOUT)
+        except OSError as error:
+            fail(f"{label} did not start: {error}")
+        # Reap it here, since wait4 gives the largest resident size of the guard and the tool it waited for
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        seconds = time.monotonic() - start
+        messages.seek(0)
+        guard_text = messages.read().decode(errors="replace")
     try:
         text = log.read_text(errors="replace")
     except FileNotFoundError:
         text = ""
-    if result.returncode != 0:
+    if process.returncode != 0:
         # Show the log's tail, then the guard's own message
-        tail = "\n".join(text.strip().splitlines()[-20:] + (result.stdout + result.stderr).strip().splitlines())
-        fail(f"{label} exited with status {result.returncode} after {seconds:.2f} s (output in {log}):\n{tail}")
-    progress(f"{label} finished in {seconds:.2f} s (output in {log})")
-    return seconds, text
+        tail = "\n".join(text.strip().splitlines()[-20:] + guard_text.strip().splitlines())
+        fail(f"{label} exited with status {process.returncode} after {seconds:.2f} s (output in {log}):\n{tail}")
+    peak = peak_mib(usage.ru_maxrss, resource.getrusage(resource.RUSAGE_SELF).ru_maxrss)
+    shown = "unknown" if peak is None else f"{peak:.1f} MiB"
+    progress(f"{label} finished in {seconds:.2f} s, peak resident size {shown} (output in {log})")
+    return seconds, text, peak
 
 
-def check_opensta(text, log, libraries):
-    # Refuse errors, foreign warnings and a missing path
+def peak_mib(child_kib, own_kib):
+    # Linux starts a spawned process's high-water mark at its parent's, so a
+    # figure at or under this script's own peak says nothing of the tool: None
+    if child_kib <= own_kib:
+        return None
+    return child_kib / 1024
+
+
+def known_peak(label, peak):
+    # Refuse a run whose peak the script could not tell
+    if peak is None:
+        fail(f"the peak resident size of {label} is not above this script's own, so it is not known")
+    return peak
+
+
+def median(values):
+    # The middle value of an odd count
+    if len(values) % 2 == 0:
+        fail(f"a median needs an odd count of runs, not {len(values)}")
+    return sorted(values)[len(values) // 2]
+
+
+def check_opensta_messages(text, log, libraries):
+    # Refuse errors and foreign warnings
     errors = [line for line in text.splitlines() if line.startswith("Error")]
     if errors:
         fail(f"OpenSTA printed {len(errors)} error lines (output in {log}), first: {errors[0]}")
@@ -217,6 +269,11 @@ def check_opensta(text, log, libraries):
         fail(f"OpenSTA warned about more than the kit's Liberty (output in {log}): {foreign[0]}")
     if warnings:
         progress(f"OpenSTA printed {len(warnings)} warnings on the kit's Liberty files")
+
+
+def check_opensta(text, log, libraries):
+    # Refuse errors, foreign warnings and a missing path
+    check_opensta_messages(text, log, libraries)
     match = re.search(r"^\s*(-?[0-9.]+)\s+data arrival time", text, re.MULTILINE)
     if not match:
         fail(f"OpenSTA printed no timed path (output in {log})")
@@ -232,6 +289,7 @@ def main():
     parser.add_argument("--outputs", type=int, default=400, help="output ports, driven by the last layer (default 400)")
     parser.add_argument("--config", default=str(ROOT / "ucslew.toml"), help="catalogue and kit paths")
     parser.add_argument("--ucslew", default=str(ROOT / "target/release/ucslew"), help="ucslew binary")
+    parser.add_argument("--runs", type=int, default=1, help="timed runs of each tool, an odd count (default 1)")
     parser.add_argument("--generate-only", action="store_true", help="write the netlist, SDC and Liberty list, time nothing")
     parser.add_argument("--self-test", action="store_true", help="run the script's own tests and stop")
     arguments = parser.parse_args()
@@ -240,6 +298,8 @@ def main():
         return
     if arguments.instances < 1 or arguments.width < 1 or arguments.inputs < 1 or arguments.outputs < 1:
         fail("--instances, --width, --inputs and --outputs must be positive")
+    if arguments.runs < 1 or arguments.runs % 2 == 0:
+        fail(f"--runs must be an odd count of at least 1, not {arguments.runs}")
 
     # Check both tools before the long steps
     ucslew = Path(arguments.ucslew)
@@ -262,15 +322,22 @@ def main():
         directory, cells, arguments.seed, arguments.instances, arguments.width, arguments.inputs, arguments.outputs
     )
     (directory / "libraries.txt").write_text("".join(path + "\n" for path in libraries))
-    progress(f"wrote {netlist} ({count} instances in {layers} layers, {netlist.stat().st_size // 1024} KiB) and {sdc}")
+    liberty_netlist = write_liberty_netlist(directory, cells)
+    progress(f"wrote {netlist} ({count} instances in {layers} layers, {netlist.stat().st_size // 1024} KiB), {sdc} and {liberty_netlist}")
     if arguments.generate_only:
         return
 
-    # Time each tool once
-    ucslew_run, opensta_run = timed_runs(ucslew, arguments.config, opensta, netlist, sdc, libraries, directory)
-    ucslew_seconds, ucslew_text = run_timed(*ucslew_run)
-    opensta_seconds, opensta_text = run_timed(*opensta_run)
-    arrival = check_opensta(opensta_text, opensta_run[2], libraries)
+    # Time each run in turn, once per round
+    runs = timed_runs(ucslew, arguments.config, opensta, netlist, sdc, libraries, directory, liberty_netlist)
+    rows = []
+    for round_number in range(1, arguments.runs + 1):
+        progress(f"round {round_number} of {arguments.runs}")
+        (ucslew_seconds, ucslew_text, ucslew_peak), (opensta_seconds, opensta_text, opensta_peak), \
+            (ucslew_liberty, _, _), (opensta_liberty, liberty_text, _) = [run_timed(*run) for run in runs]
+        arrival = check_opensta(opensta_text, runs[1][2], libraries)
+        check_opensta_messages(liberty_text, runs[3][2], libraries)
+        rows.append((ucslew_seconds, opensta_seconds, ucslew_seconds / opensta_seconds, ucslew_liberty, opensta_liberty,
+                     known_peak(runs[0][0], ucslew_peak), known_peak(runs[1][0], opensta_peak)))
 
     # Report
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
@@ -283,12 +350,17 @@ def main():
     print(f"ucslew sta printed {len(lines)} lines" + (", the last 60:" if len(lines) > 60 else ":"))
     print("\n".join(lines[-60:]))
     print()
-    print("| commit | instances | ucslew sta (s) | OpenSTA (s) | ucslew / OpenSTA | OpenSTA worst arrival (ps) |")
-    print("|---|---|---|---|---|---|")
-    print(
-        f"| {label} | {count} | {ucslew_seconds:.3f} | {opensta_seconds:.3f} "
-        f"| {ucslew_seconds / opensta_seconds:.3f} | {arrival:.4f} |"
-    )
+    print(f"commit {label}, {count} instances, OpenSTA worst arrival {arrival:.4f} ps")
+    print()
+    print("| run | ucslew sta (s) | OpenSTA (s) | ucslew / OpenSTA | ucslew Liberty only (s) | OpenSTA Liberty only (s) "
+          "| ucslew peak (MiB) | OpenSTA peak (MiB) |")
+    print("|---|---|---|---|---|---|---|---|")
+    formats = ("{:.3f}", "{:.3f}", "{:.3f}", "{:.3f}", "{:.3f}", "{:.1f}", "{:.1f}")
+    for index, row in enumerate(rows, 1):
+        print(f"| {index} | " + " | ".join(form.format(value) for form, value in zip(formats, row)) + " |")
+    if len(rows) > 1:
+        middle = [median([row[column] for row in rows]) for column in range(len(formats))]
+        print("| median | " + " | ".join(form.format(value) for form, value in zip(formats, middle)) + " |")
 
 def run_self_test(ucslew):
     # Run the tests below
@@ -371,13 +443,26 @@ def run_self_test(ucslew):
             return guarded(ucslew, config, log, command), log
 
         def test_both_tools_run_under_the_guard(self):
-            runs = timed_runs(ucslew, "u.toml", "/bin/sta", Path("b.v"), Path("b.sdc"), [library], Path("out"))
-            self.assertEqual([label for label, _, _ in runs], ["ucslew sta", "OpenSTA"])
+            runs = timed_runs(ucslew, "u.toml", "/bin/sta", Path("b.v"), Path("b.sdc"), [library], Path("out"), Path("l.v"))
+            labels = [label for label, _, _ in runs]
+            self.assertEqual(labels, ["ucslew sta", "OpenSTA", "ucslew sta, Liberty only", "OpenSTA, Liberty only"])
             for _, command, log in runs:
                 self.assertEqual(command[:6], [str(ucslew), "guard", "--config", "u.toml", "--log", str(log)])
             self.assertEqual(runs[0][1][6:], [str(ucslew), "sta", "b.v", "--lib", library, "--sdc", "b.sdc", "--path-only"])
             self.assertEqual(runs[1][1][6:], ["/bin/sta", "-no_init", "-no_splash", "-exit", OPENSTA_SCRIPT])
             self.assertEqual(runs[1][2], Path("out/opensta.txt"))
+            self.assertEqual(runs[2][1][6:], [str(ucslew), "sta", "l.v", "--lib", library, "--sdc", "b.sdc", "--path-only"])
+            self.assertEqual(runs[3][1][6:], ["/bin/sta", "-no_init", "-no_splash", "-exit", OPENSTA_LIBERTY_SCRIPT])
+            self.assertEqual(len({log for _, _, log in runs}), 4)
+
+        def test_peak_of_a_large_tool_is_its_own(self):
+            with tempfile.TemporaryDirectory() as folder:
+                # Touch 300 MiB, far above this script's own peak
+                program = "data = bytearray(300 << 20)\nfor at in range(0, len(data), 4096):\n    data[at] = 1\n"
+                _, _, peak = run_timed("probe", *self.probe(folder, [sys.executable, "-c", program]))
+            self.assertIsNotNone(peak)
+            self.assertGreater(peak, 300)
+            self.assertLess(peak, 400)
 
         def test_non_zero_exit_fails(self):
             with tempfile.TemporaryDirectory() as folder:
@@ -412,8 +497,37 @@ def run_self_test(ucslew):
 
         def test_clean_exit_passes(self):
             with tempfile.TemporaryDirectory() as folder:
-                _, text = run_timed("probe", *self.probe(folder, ["sh", "-c", "echo fine; echo noted >&2"]))
+                _, text, _ = run_timed("probe", *self.probe(folder, ["sh", "-c", "echo fine; echo noted >&2"]))
             self.assertEqual(text, "fine\nnoted\n")
+
+    class Figures(unittest.TestCase):
+        def test_peak_just_above_the_script_counts(self):
+            self.assertEqual(peak_mib(2049, 2048), 2049 / 1024)
+            self.assertIsNone(peak_mib(2048, 2048))
+            self.assertIsNone(peak_mib(1024, 2048))
+            self.assertEqual(known_peak("probe", 2.5), 2.5)
+            self.assertIn("peak resident size of probe", failure(known_peak, "probe", None))
+
+        def test_median_in_every_order(self):
+            for values in ([3.0, 1.0, 2.0], [1.0, 2.0, 3.0], [2.0, 3.0, 1.0], [3.0, 2.0, 1.0]):
+                self.assertEqual(median(values), 2.0)
+            self.assertEqual(median([7.5]), 7.5)
+            self.assertIn("odd count", failure(median, [1.0, 2.0]))
+            self.assertIn("odd count", failure(median, []))
+
+        def test_even_or_no_runs_fail(self):
+            saved = sys.argv
+            try:
+                for runs in ("2", "0"):
+                    sys.argv = ["bench_sta.py", "--runs", runs]
+                    self.assertIn(f"--runs must be an odd count of at least 1, not {runs}", failure(main))
+            finally:
+                sys.argv = saved
+
+        def test_one_instance_netlist_takes_every_input(self):
+            with tempfile.TemporaryDirectory() as folder:
+                text = write_liberty_netlist(Path(folder), cells[2:]).read_text()
+            self.assertIn("AOI22xp5_ASAP7_75t_R g0 (.A1(in0), .A2(in0), .B1(in0), .B2(in0), .Y(out0));", text)
 
     class Kit(unittest.TestCase):
         def test_cell_in_no_file_fails(self):
@@ -449,7 +563,7 @@ def run_self_test(ucslew):
             self.assertIn("no flavour X", failure(read_catalogue, str(ROOT / "ucslew.toml"), "X", "tt"))
 
     suite = unittest.TestSuite()
-    for case in (Generator, OpenstaOutput, Tools, Kit):
+    for case in (Generator, OpenstaOutput, Tools, Figures, Kit):
         suite.addTests(unittest.defaultTestLoader.loadTestsFromTestCase(case))
     result = unittest.TextTestRunner(verbosity=2, stream=sys.stdout).run(suite)
     if not result.wasSuccessful():

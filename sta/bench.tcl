@@ -5,16 +5,7 @@
 set bench_dir build/bench
 
 # Read the kit's Liberty files
-set list_file [open $bench_dir/libraries.txt]
-set libraries [split [string trim [read $list_file]] "\n"]
-close $list_file
-if {[llength $libraries] == 0} {
-    puts "Error: $bench_dir/libraries.txt names no Liberty file"
-    exit 1
-}
-foreach library $libraries {
-    read_liberty $library
-}
+source sta/bench_liberty.tcl
 
 # Read and link the netlist
 read_verilog $bench_dir/bench.v
