@@ -92,24 +92,42 @@ The run was `taskset -c 2,3 ucslew -j 2 --build /tmp/char2 characterise` on an e
 
 `make bench-sta` builds ucslew and runs `scripts/bench_sta.py`. The script writes a netlist of 100 000 instances of the eight catalogue cells (R names) into build/bench/bench.v, with its SDC (10 ps input edges, 2.88 fF on every output) in build/bench/bench.sdc. The instances stand in 250 layers of 400. Every instance takes its first input from the layer before and its other inputs mostly from the layer before, sometimes from the layer before that, from one of the 256 input ports or from a constant, so the netlist is acyclic and its deepest path runs through all 250 layers. The last layer drives the 400 output ports. The seed is 1 unless you pass `--seed N`, and `--instances`, `--width`, `--inputs` and `--outputs` change the shape.
 
-The script then runs each tool once on the same netlist, SDC and Liberty files (the kit's RVT TT files that hold the eight cells, listed in build/bench/libraries.txt). It starts each through `ucslew guard --config CONFIG --log build/bench/<tool>.txt`, so both run under the hang guard of the other OpenSTA runs and both carry the wrapper's small cost:
+The script then times each tool on the same netlist, SDC and Liberty files (the kit's RVT TT files that hold the eight cells, listed in build/bench/libraries.txt). A round runs four commands, one after the other, each through `ucslew guard --config CONFIG --log build/bench/<log>`, so all run under the hang guard of the other OpenSTA runs and all carry the wrapper's small cost:
 
-| run | command |
+| run | command | log |
+|---|---|---|
+| ucslew | `ucslew sta build/bench/bench.v --lib FILE ... --sdc build/bench/bench.sdc --path-only` | ucslew.txt |
+| OpenSTA | `sta -no_init -no_splash -exit sta/bench.tcl` (reads build/bench/, then `report_checks -unconstrained`) | opensta.txt |
+| ucslew, Liberty only | the ucslew command on build/bench/liberty.v, one instance of the first catalogue cell | ucslew_liberty.txt |
+| OpenSTA, Liberty only | `sta -no_init -no_splash -exit sta/bench_liberty.tcl` (reads the Liberty files, which sta/bench.tcl sources) | opensta_liberty.txt |
+
+`--runs N` runs N rounds (an odd count, 1 by default). The script prints one row per round and, for more than one round, the median of each column:
+
+| column | meaning |
 |---|---|
-| ucslew | `ucslew sta build/bench/bench.v --lib FILE ... --sdc build/bench/bench.sdc --path-only` |
-| OpenSTA | `sta -no_init -no_splash -exit sta/bench.tcl` (reads build/bench/, then `report_checks -unconstrained`) |
+| ucslew sta, OpenSTA (s) | wall time of the full run |
+| ucslew / OpenSTA | the ratio of the two |
+| Liberty only (s) | wall time of the Liberty-only run, which also starts the tool and, for ucslew, runs the SDC through tclsh |
+| peak (MiB) | peak resident size of the full run |
 
-It prints the wall time of each, the ratio of ucslew's time over OpenSTA's, the instance count, the commit and OpenSTA's worst arrival, and keeps both outputs in build/bench/ (ucslew.txt and opensta.txt). The run fails if ucslew is missing, if either tool exits with an error or the hang guard ends it, if OpenSTA prints an error, a warning about anything but the kit's Liberty files, or no path. `python3 scripts/bench_sta.py --generate-only` writes the netlist, SDC and Liberty list and times nothing, and `--self-test` runs the script's own tests, which run the ucslew binary that `--ucslew` names (target/release/ucslew by default).
+The peak resident size comes from `wait4` on the guard, so it is the larger of the guard's and the tool's. Linux starts a spawned process's high-water mark at its parent's, so the script refuses a peak that is not above its own. Above the table it prints the commit, the instance count and OpenSTA's worst arrival.
+
+The run fails if ucslew is missing, if a tool exits with an error or the hang guard ends it, if OpenSTA prints an error, a warning about anything but the kit's Liberty files, or (full run) no path. `python3 scripts/bench_sta.py --generate-only` writes the netlists, SDC and Liberty list and times nothing, and `--self-test` runs the script's own tests, which run the ucslew binary that `--ucslew` names (target/release/ucslew by default).
 
 ### Figures
 
-One run of `make bench-sta` on this machine (8 cores, other work running beside it), for commit 9a9b8a7:
+One run of `taskset -c 6,7 python3 scripts/bench_sta.py --runs 3` after `make build`, on this machine (8 cores, little else running), for commit 228fbea:
 
-| instances | ucslew sta (s) | OpenSTA (s) | ucslew / OpenSTA | worst arrival, ucslew / OpenSTA (ps) |
-|---|---|---|---|---|
-| 100 000 | 11.304 | 13.259 | 0.852 | 12319.5793 / 12319.5791 |
+| round | ucslew sta (s) | OpenSTA (s) | ucslew / OpenSTA | ucslew Liberty only (s) | OpenSTA Liberty only (s) | ucslew peak (MiB) | OpenSTA peak (MiB) |
+|---|---|---|---|---|---|---|---|
+| 1 | 3.367 | 11.138 | 0.302 | 1.200 | 2.819 | 298.2 | 379.2 |
+| 2 | 3.355 | 10.768 | 0.312 | 1.005 | 3.086 | 298.1 | 379.1 |
+| 3 | 3.462 | 11.118 | 0.311 | 1.102 | 3.048 | 298.2 | 379.1 |
+| median | 3.367 | 11.118 | 0.311 | 1.102 | 3.048 | 298.2 | 379.1 |
 
-Both times include reading the four gzip Liberty files. A run of the same command at commit 933206f (its work tree held edits to the pending list and a test only), with the calculator's slews not yet following OpenSTA's rule for held pins, took 12.050 s against 11.945 s and ended its worst path at 12327.3242 ps; that difference led to the generated case in tests/cases/random/.
+ucslew takes 0.31 of OpenSTA's time. Reading the four gzip Liberty files (about 45 MB of text) is about a third of ucslew's run (1.10 of 3.37 s, medians) and a quarter of OpenSTA's (3.05 of 11.12 s). Both end the worst path at out44: 12319.5793 ps in ucslew, 12319.5791 ps in OpenSTA.
+
+At commit c391d69 ucslew took 1.097 times OpenSTA's time (12.36 s against 11.26 s). The calculator now binds each cell once when it builds the graph (functions and `when` conditions parsed once and evaluated over input bits, arcs grouped by input), keeps node names once for every run, and the path report finds each pin by its node instead of searching all pin names; the Verilog reader borrows its tokens from the file, and the SDC prelude reads instance pins only when a pattern names one. ucslew prints the same report as at c391d69, to the byte. An earlier run at commit 933206f, with the calculator's slews not yet following OpenSTA's rule for held pins, ended its worst path at 12327.3242 ps; that difference led to the generated case in tests/cases/random/.
 
 ## Chains and ring in CI
 
