@@ -1451,7 +1451,9 @@ mod tests {
     /// A calculator path from pins and edges.
     fn path_points(pins: &[(&str, Edge)]) -> Vec<PathPoint> {
         pins.iter()
-            .map(|&(pin, edge)| PathPoint {
+            .enumerate()
+            .map(|(node, &(pin, edge))| PathPoint {
+                node,
                 pin: pin.to_string(),
                 cell: "INVx1_ASAP7_75t_R".to_string(),
                 edge,

@@ -65,6 +65,8 @@ struct Placed<'a> {
     tied: BTreeMap<String, bool>,
     /// True for a register: an output timed from a clock edge.
     sequential: bool,
+    /// The cell's functions and conditions, shared by its instances.
+    parsed: std::sync::Arc<Parsed>,
 }
 
 /// True for an arc that launches from a clock edge.
@@ -74,10 +76,66 @@ fn is_clock_arc(arc: &TimingArc) -> bool {
 
 /// What the constants leave of an instance: known inputs, free inputs, and
 /// the function of the output pin in question.
-struct InstanceState {
+struct InstanceState<'p> {
     known: BTreeMap<String, bool>,
     free: Vec<String>,
-    function: Option<Expression>,
+    function: Option<&'p Expression>,
+    /// True when no input is constant, so that the cell's answers for all
+    /// inputs free stand.
+    all_free: bool,
+}
+
+/// A cell's output functions and arc conditions, parsed once for every
+/// instance of it; a text that does not parse keeps the parser's message.
+#[derive(Debug, Default)]
+struct Parsed {
+    functions: HashMap<String, std::result::Result<Expression, String>>,
+    /// By the arc's address within its cell.
+    whens: HashMap<usize, std::result::Result<Expression, String>>,
+    /// With every input free: each output function's settled value, whether
+    /// it depends on each input, and each condition's settled value. Most
+    /// instances have no constant input, and these spare them the work.
+    settled: HashMap<String, Option<bool>>,
+    depends: HashMap<(String, String), bool>,
+    whens_settled: HashMap<usize, Option<bool>>,
+}
+
+impl Parsed {
+    fn of(cell: &TimingCell) -> Parsed {
+        let parse = |text: &str| Expression::parse(text).map_err(|error| format!("{error:#}"));
+        let inputs: Vec<String> =
+            cell.pins.values().filter(|pin| pin.direction == Direction::Input).map(|pin| pin.name.clone()).collect();
+        let none = BTreeMap::new();
+        let mut parsed = Parsed::default();
+        for pin in cell.pins.values() {
+            if let Some(function) = &pin.function {
+                let expression = parse(function);
+                if let Ok(expression) = &expression {
+                    // Keep only what settles without error; the slow path gives the error
+                    if let Ok(value) = settle(expression, &none, &inputs) {
+                        parsed.settled.insert(pin.name.clone(), value);
+                    }
+                    for input in &inputs {
+                        if let Ok(depends) = depends_on(expression, &none, &inputs, input) {
+                            parsed.depends.insert((pin.name.clone(), input.clone()), depends);
+                        }
+                    }
+                }
+                parsed.functions.insert(pin.name.clone(), expression);
+            }
+            for arc in &pin.arcs {
+                if let Some(when) = &arc.when {
+                    let key = arc as *const TimingArc as usize;
+                    let expression = parse(when);
+                    if let Ok(Ok(value)) = expression.as_ref().map(|expression| settle(expression, &none, &inputs)) {
+                        parsed.whens_settled.insert(key, value);
+                    }
+                    parsed.whens.insert(key, expression);
+                }
+            }
+        }
+        parsed
+    }
 }
 
 /// Where a loop is opened: the node and the timing it takes.
@@ -262,8 +320,9 @@ impl<'a> Graph<'a> {
             drive(&mut nets, &nodes, net, Driver::Constant(*value), &origin, *line)?;
         }
 
-        // Instances
+        // Instances, each cell parsed once
         let mut instances = Vec::new();
+        let mut parsed_cells: HashMap<usize, std::sync::Arc<Parsed>> = HashMap::new();
         for instance in &netlist.instances {
             let (library, cell) = find_cell(libraries, &instance.cell)?
                 .ok_or_else(|| anyhow!("{origin}:{}: no library holds cell {} of instance {}", instance.line, instance.cell, instance.name))?;
@@ -282,6 +341,10 @@ impl<'a> Graph<'a> {
                 outputs: Vec::new(),
                 tied: BTreeMap::new(),
                 sequential: cell.pins.values().any(|pin| pin.arcs.iter().any(is_clock_arc)),
+                parsed: parsed_cells
+                    .entry(cell as *const TimingCell as usize)
+                    .or_insert_with(|| std::sync::Arc::new(Parsed::of(cell)))
+                    .clone(),
             };
             for (pin_name, pin) in &cell.pins {
                 let connection = instance.connections.iter().find(|(name, _)| name == pin_name).map(|(_, connection)| connection);
@@ -655,8 +718,13 @@ impl<'a> Graph<'a> {
                 required_ps: required[node],
             })
             .collect();
+        let mut position = vec![0; count];
+        for (index, &node) in order.iter().enumerate() {
+            position[node] = index;
+        }
         Ok(Timed {
             timing: Timing { pins },
+            position,
             names: self.nodes.iter().map(|node| node.name.clone()).collect(),
             order,
             steps,
@@ -997,7 +1065,7 @@ impl<'a> Graph<'a> {
             let pin_name = &self.nodes[output].pin;
             let state = self.instance_state(placed, pin_name, &timed.constants)?;
             if let Some(expression) = &state.function
-                && settle(expression, &state.known, &state.free)?.is_some()
+                && Self::settled(placed, pin_name, expression, &state)?.is_some()
             {
                 continue;
             }
@@ -1140,11 +1208,12 @@ impl<'a> Graph<'a> {
     }
 
     /// Constant inputs of an instance, its free inputs, and an output pin's function.
-    fn instance_state(&self, placed: &Placed, pin_name: &str, constant: &[Option<bool>]) -> Result<InstanceState> {
+    fn instance_state<'p>(&self, placed: &'p Placed, pin_name: &str, constant: &[Option<bool>]) -> Result<InstanceState<'p>> {
         let origin = &self.origin;
         let mut known: BTreeMap<String, bool> = BTreeMap::new();
         let mut free = Vec::new();
-        for &input in &placed.inputs {
+        let all_free = placed.inputs.iter().all(|&input| constant[input].is_none());
+        for &input in placed.inputs.iter().filter(|_| !all_free) {
             let name = &self.nodes[input].pin;
             match constant[input] {
                 Some(value) => {
@@ -1153,13 +1222,26 @@ impl<'a> Graph<'a> {
                 None => free.push(name.clone()),
             }
         }
-        let function = match &placed.cell.pins[pin_name].function {
-            Some(function) => Some(Expression::parse(function).with_context(|| {
-                format!("{origin}:{}: function of {}/{pin_name} ({})", placed.line, placed.name, placed.cell.name)
-            })?),
-            None => None,
+        let function = match (&placed.cell.pins[pin_name].function, placed.parsed.functions.get(pin_name)) {
+            (Some(_), Some(Ok(expression))) => Some(expression),
+            (Some(function), Some(Err(error))) => bail!(
+                "{origin}:{}: function of {}/{pin_name} ({}): {error} in {function}",
+                placed.line,
+                placed.name,
+                placed.cell.name
+            ),
+            _ => None,
         };
-        Ok(InstanceState { known, free, function })
+        Ok(InstanceState { known, free, function, all_free })
+    }
+
+    /// An output's function settled under the constants, from the cell's
+    /// answer where no input is constant.
+    fn settled(placed: &Placed, pin_name: &str, expression: &Expression, state: &InstanceState) -> Result<Option<bool>> {
+        match placed.parsed.settled.get(pin_name) {
+            Some(value) if state.all_free => Ok(*value),
+            _ => settle(expression, &state.known, &state.free),
+        }
     }
 
     /// The arcs from one input to an output that carry an arrival under the
@@ -1183,7 +1265,10 @@ impl<'a> Graph<'a> {
         let from_output = matches!(self.nodes[input].kind, Kind::CellOutput { .. });
         if let Some(expression) = &state.function
             && !from_output
-            && !depends_on(expression, &state.known, &state.free, related)?
+            && !match placed.parsed.depends.get(&(pin_name.to_string(), related.to_string())) {
+                Some(depends) if state.all_free => *depends,
+                _ => depends_on(expression, &state.known, &state.free, related)?,
+            }
         {
             return Ok(Vec::new());
         }
@@ -1197,14 +1282,15 @@ impl<'a> Graph<'a> {
                     arc.timing_type
                 );
             }
-            let when = match &arc.when {
-                None => None,
-                Some(when) => {
-                    let expression = Expression::parse(when).with_context(|| {
-                        format!("{origin}:{}: when of an arc of cell {} ({when})", placed.line, placed.cell.name)
-                    })?;
-                    settle(&expression, &state.known, &state.free)?
+            let when = match (&arc.when, placed.parsed.whens.get(&(arc as *const TimingArc as usize))) {
+                (Some(_), Some(Ok(expression))) => match placed.parsed.whens_settled.get(&(arc as *const TimingArc as usize)) {
+                    Some(value) if state.all_free => *value,
+                    _ => settle(expression, &state.known, &state.free)?,
+                },
+                (Some(when), Some(Err(error))) => {
+                    bail!("{origin}:{}: when of an arc of cell {} ({when}): {error}", placed.line, placed.cell.name)
                 }
+                _ => None,
             };
             arcs.push((arc, when));
         }
@@ -1304,7 +1390,7 @@ impl<'a> Graph<'a> {
 
         // Fold the function over the constants
         if let Some(expression) = &state.function
-            && let Some(value) = settle(expression, &state.known, &state.free)?
+            && let Some(value) = Self::settled(placed, pin_name, expression, &state)?
         {
             return Ok((PerEdge::default(), PerEdge::default(), Some(value)));
         }
@@ -1496,6 +1582,8 @@ pub struct Check {
 /// A timed netlist with what the path report needs.
 pub struct Timed {
     pub timing: Timing,
+    /// Index of each node's pin in `timing.pins`.
+    position: Vec<usize>,
     required: Vec<PerEdge<Option<f64>>>,
     checks: Vec<PerEdge<Option<Check>>>,
     clock: Option<Clock>,
@@ -1530,6 +1618,8 @@ pub struct RingStage {
 /// One point of a path: pin, cell label, edge, incremental delay and arrival.
 #[derive(Debug, Clone, PartialEq)]
 pub struct PathPoint {
+    /// The pin's node in the graph.
+    pub node: usize,
     pub pin: String,
     pub cell: String,
     pub edge: Edge,
@@ -1546,6 +1636,11 @@ impl Timed {
     /// Delay of the arc that set a node's arrival on an edge.
     pub fn step_delay(&self, node: usize, edge: Edge) -> Option<f64> {
         self.steps[node].get(edge).map(|step| step.delay_ps)
+    }
+
+    /// Timing of a node's pin.
+    pub fn pin(&self, node: usize) -> &PinTiming {
+        &self.timing.pins[self.position[node]]
     }
 
     /// Printed name of a node.
@@ -1626,6 +1721,7 @@ impl Timed {
             let step = self.steps[node].get(edge)?;
             let arrival = self.arrivals[node].get(edge)?.arrival_ps;
             points.push(PathPoint {
+                node,
                 pin: self.names[node].clone(),
                 cell: self.cells[node].clone(),
                 edge,
@@ -2279,6 +2375,49 @@ library (handlib) {
         assert!(timed.timing.pin("u1/B").unwrap().rise.is_none());
         let path = timed.worst_path().unwrap();
         assert_eq!(path[0].pin, "a");
+    }
+
+    #[test]
+    fn garbled_when_fails_where_an_arrival_needs_it() {
+        let mut libraries = library();
+        let cell = libraries[0].cells.get_mut("CND").unwrap();
+        cell.pins.get_mut("Y").unwrap().arcs[0].when = Some("B +".to_string());
+        let timed = |verilog: &str| -> Result<Timed> {
+            let netlist = parse_verilog(verilog, "case.v")?;
+            let constraints = parse_sdc("", "case.sdc", &netlist)?;
+            Graph::build(&netlist, &libraries)?.time(&constraints, &LibertyLoads)
+        };
+
+        eprintln!("timing CND with B free and a garbled when on an A arc");
+        let free = "module c (a, b, y);\n  input a, b;\n  output y;\n  CND u1 (.A(a), .B(b), .Y(y));\nendmodule\n";
+        let error = format!("{:#}", timed(free).err().unwrap());
+        eprintln!("{error}");
+        assert!(error.starts_with("case.v:4: when of an arc of cell CND (B +): "), "{error}");
+
+        eprintln!("timing it with B tied low, which settles Y");
+        let low = free.replace(".B(b)", ".B(1'b0)").replace("a, b, y", "a, y").replace("input a, b", "input a");
+        let y = timed(&low).unwrap().timing.pin("y").unwrap().clone();
+        assert!(y.rise.is_none() && y.fall.is_none());
+    }
+
+    #[test]
+    fn cell_answers_for_free_inputs_match_the_slow_path() {
+        // Each kit-like cell of the hand library: the parsed answers with every
+        // input free against settle and depends_on worked out afresh
+        for cell in library()[0].cells.values() {
+            let parsed = Parsed::of(cell);
+            let inputs: Vec<String> =
+                cell.pins.values().filter(|pin| pin.direction == Direction::Input).map(|pin| pin.name.clone()).collect();
+            for pin in cell.pins.values().filter(|pin| pin.function.is_some()) {
+                let Ok(expression) = Expression::parse(pin.function.as_ref().unwrap()) else { continue };
+                let fresh = settle(&expression, &BTreeMap::new(), &inputs).ok();
+                assert_eq!(parsed.settled.get(&pin.name).copied(), fresh, "{} {}", cell.name, pin.name);
+                for input in &inputs {
+                    let fresh = depends_on(&expression, &BTreeMap::new(), &inputs, input).ok();
+                    assert_eq!(parsed.depends.get(&(pin.name.clone(), input.clone())).copied(), fresh, "{} {} {input}", cell.name, pin.name);
+                }
+            }
+        }
     }
 
     #[test]
