@@ -116,18 +116,18 @@ The run fails if ucslew is missing, if a tool exits with an error or the hang gu
 
 ### Figures
 
-One run of `taskset -c 6,7 python3 scripts/bench_sta.py --runs 3` after `make build`, on this machine (8 cores, little else running), for commit 228fbea:
+One run of `taskset -c 6,7 python3 scripts/bench_sta.py --runs 3` on this machine (8 cores, helpers' builds and tests on some of the others), for commit 2c2ed43:
 
 | round | ucslew sta (s) | OpenSTA (s) | ucslew / OpenSTA | ucslew Liberty only (s) | OpenSTA Liberty only (s) | ucslew peak (MiB) | OpenSTA peak (MiB) |
 |---|---|---|---|---|---|---|---|
-| 1 | 3.367 | 11.138 | 0.302 | 1.200 | 2.819 | 298.2 | 379.2 |
-| 2 | 3.355 | 10.768 | 0.312 | 1.005 | 3.086 | 298.1 | 379.1 |
-| 3 | 3.462 | 11.118 | 0.311 | 1.102 | 3.048 | 298.2 | 379.1 |
-| median | 3.367 | 11.118 | 0.311 | 1.102 | 3.048 | 298.2 | 379.1 |
+| 1 | 3.099 | 8.728 | 0.355 | 0.743 | 1.947 | 360.5 | 379.2 |
+| 2 | 3.403 | 6.833 | 0.498 | 0.774 | 2.038 | 360.6 | 379.0 |
+| 3 | 3.009 | 7.219 | 0.417 | 0.631 | 1.822 | 360.5 | 379.3 |
+| median | 3.099 | 7.219 | 0.417 | 0.743 | 1.947 | 360.5 | 379.2 |
 
-ucslew takes 0.31 of OpenSTA's time. Reading the four gzip Liberty files (about 45 MB of text) is about a third of ucslew's run (1.10 of 3.37 s, medians) and a quarter of OpenSTA's (3.05 of 11.12 s). Both end the worst path at out44: 12319.5793 ps in ucslew, 12319.5791 ps in OpenSTA.
+ucslew takes 0.42 of OpenSTA's time, the median of the three rounds' ratios; the slowest round came to 0.498, so the goal of one half holds with little to spare when OpenSTA runs fast. OpenSTA's own time moved from 6.8 to 11.1 s between runs on this machine (11.26 s at c391d69, 10.8 to 11.1 s in an earlier run on the perf branch), more than ucslew's. Reading the four gzip Liberty files (about 45 MB of text) is about a quarter of ucslew's run (0.74 of 3.10 s, medians) and of OpenSTA's (1.95 of 7.22 s). Both end the worst path at out44: 12319.5793 ps in ucslew, 12319.5791 ps in OpenSTA.
 
-At commit c391d69 ucslew took 1.097 times OpenSTA's time (12.36 s against 11.26 s). The calculator now binds each cell once when it builds the graph (functions and `when` conditions parsed once and evaluated over input bits, arcs grouped by input), keeps node names once for every run, and the path report finds each pin by its node instead of searching all pin names; the Verilog reader borrows its tokens from the file, and the SDC prelude reads instance pins only when a pattern names one. ucslew prints the same report as at c391d69, to the byte. An earlier run at commit 933206f, with the calculator's slews not yet following OpenSTA's rule for held pins, ended its worst path at 12327.3242 ps; that difference led to the generated case in tests/cases/random/.
+At commit c391d69 ucslew took 1.097 times OpenSTA's time (12.36 s against 11.26 s). Since then the calculator parses each cell's output functions and `when` conditions once, and keeps their answers with every input free, which spare an instance with no constant input the search over input values; the path report finds each pin by its node instead of searching all pin names; the Verilog reader borrows its tokens from the file, and the SDC prelude reads instance pins only when a pattern names one. A branch that also bound each cell's functions to input bits ran at 0.311 (commit 228fbea), but it did not carry the arcs from a cell's other output (HAxp5's CON to SN) that gcd needs, and it was not merged. An earlier run at commit 933206f, with the calculator's slews not yet following OpenSTA's rule for held pins, ended its worst path at 12327.3242 ps; that difference led to the generated case in tests/cases/random/.
 
 ## Chains and ring in CI
 
