@@ -25,7 +25,7 @@ use miller::MillerCaps;
 pub use ring::RingTiming;
 use sdc::{Constraints, read_sdc};
 use timer::{Cut, Graph, PathPoint, Timed, time_miller};
-use verilog::{Netlist, liberty_pin_orders, read_verilog, read_verilog_with};
+use verilog::{Netlist, liberty_pin_orders, read_verilog_with};
 
 /// Where a receiving pin's capacitance comes from.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -118,10 +118,8 @@ pub struct Design {
 /// The kit's Liberty files of one flavour and corner that hold every cell a
 /// netlist uses, sequential cells included; a cell in no file is an error.
 pub fn kit_libraries(config: &Config, flavour: &Flavour, corner: &Corner, netlist: &Path) -> Result<Vec<PathBuf>> {
-    let read = read_verilog(netlist)?;
-    let mut cells: Vec<String> = read.instances.iter().map(|instance| instance.cell.clone()).collect();
-    cells.sort();
-    cells.dedup();
+    // Name the cells before their pin orders are known, for positional netlists
+    let cells = verilog::cell_names(netlist)?;
     if cells.is_empty() {
         bail!("{} instantiates no cell", netlist.display());
     }
@@ -383,6 +381,11 @@ mod tests {
                 "asap7sc7p5t_SIMPLE_RVT_TT_nldm_211120.lib.gz"
             ]
         );
+
+        // Positional connections: the cells are named before their pin orders are known
+        let positional = Path::new(ROOT).join("tests/cases/verilog/positional.v");
+        let files = kit_libraries(&config, flavour, corner, &positional).unwrap();
+        assert_eq!(files.len(), 3, "{files:?}");
 
         // A cell in no file, and a netlist of no cell
         let folder = tempfile::tempdir().unwrap();

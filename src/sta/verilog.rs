@@ -167,6 +167,26 @@ pub fn read_verilog_with(path: &Path, top: Option<&str>, pin_order: PinOrder) ->
     parse_verilog_with(&text, &path.display().to_string(), top, pin_order)
 }
 
+/// The cells that a netlist file's modules instantiate, each once in name
+/// order, other modules left out; read before the cells' pin orders are known.
+pub fn cell_names(path: &Path) -> Result<Vec<String>> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read Verilog file {}", path.display()))?;
+    let origin = path.display().to_string();
+    let tokens = tokenize(&text, &origin)?;
+    let mut parser = Parser { tokens, position: 0, origin: &origin, end_line: text.lines().count().max(1) };
+    let modules = parser.modules()?;
+    let defined: Vec<&str> = modules.iter().map(|module| module.name).collect();
+    let mut cells: Vec<String> = modules
+        .iter()
+        .flat_map(|module| module.instances.iter())
+        .filter(|instance| !defined.contains(&instance.cell))
+        .map(|instance| instance.cell.to_string())
+        .collect();
+    cells.sort();
+    cells.dedup();
+    Ok(cells)
+}
+
 /// Parses netlist text with its top found; `origin` names the file in messages.
 pub fn parse_verilog(text: &str, origin: &str) -> Result<Netlist> {
     parse_verilog_with(text, origin, None, &|_| None)
