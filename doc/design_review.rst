@@ -3,8 +3,9 @@ Design review
 
 Three sets of failing cases were worked through the plan, a fourth and a
 fifth came from fresh-clone runs and random fault draws, a sixth from the
-review of the release 4 work orders and the building of the timing tables, and
-a seventh from choosing the written pin capacitance.
+review of the release 4 work orders and the building of the timing tables, a
+seventh from choosing the written pin capacitance, and an eighth from timing
+the kit flow's gcd against OpenSTA.
 The first came with
 short ngspice and OpenSTA probes at the tt corner on the R flavour. The second
 came from the specification and the plan alone, and each of its cases was held
@@ -566,4 +567,48 @@ of the capacitance study (doc/sta.md), from ``ucslew check written-paths`` and
      - None: no bound is eased. The fault is still caught on pin A, 0.3198
        against 0.3493 fF (−8.4 %) rising and −6.2 % falling.
      - fault ``miller_dropped``
+
+Eighth set of cases
+-------------------
+
+These came from ``ucslew check opensta`` on gcd, synthesised by the kit's flow
+(R, tt, its own 1_synth.sdc), and from small probes of OpenSTA 3.1.0 beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 36 26
+
+   * - The calculator dropped the kit's timing groups from an output pin
+       (HAxp5 and FAx1, CON to SN), taking OpenSTA's Warning 1212 to mean that
+       OpenSTA drops them. OpenSTA keeps them: ``_283_/A`` arrived 16 % early
+       (98.30 against 117.25 ps), through ``_511_/CON`` to ``_511_/SN``.
+     - high
+     - Arcs from a cell's other output are timed from that output's arrival
+       and slew, forward and back; ``combinational_rise`` and
+       ``combinational_fall`` groups give only their own edge.
+     - ``arc_from_another_output_is_timed``; the opensta check on gcd
+   * - With ``set_driving_cell``, the calculator added the driving cell's
+       whole delay at the port's load: 13.04 against OpenSTA's 3.74 ps
+       (tests/cases/drive/inv_nand.v).
+     - high
+     - The receivers take the cell's delay at the load less its delay at no
+       load; the port keeps its input delay and takes the cell's slew.
+     - ``driving_cell_and_case_analysis_by_hand``; the drive case in the
+       opensta check, R, L and SL
+   * - OpenSTA prints a required time and slack of 0 at a port that
+       ``set_case_analysis`` holds, with or without a clock, and the
+       propagated input transition as the slew of an ideal clock's pins while
+       timing their arcs at 0 ps.
+     - medium
+     - The calculator gives the same figures, and doc/sta.md says so.
+     - the drive case and ``calculator_meets_the_clocked_sample``
+   * - OpenSTA prints escaped names without the backslash and the closing
+       space, so an escaped scalar ``\a[0] `` and bit 0 of bus ``a`` print
+       alike; the opensta check matched names as written and found 282
+       problems on gcd.
+     - medium
+     - ucslew prints names as written; the check meets OpenSTA's names
+       through ``opensta_name`` and fails where two of ucslew's names print
+       alike.
+     - ``escaped_names_meet_opensta_names``
 
