@@ -604,8 +604,8 @@ These came from ``ucslew check opensta`` on gcd, synthesised by the kit's flow
      - the drive case and ``calculator_meets_the_clocked_sample``
    * - OpenSTA prints escaped names without the backslash and the closing
        space, so an escaped scalar ``\a[0] `` and bit 0 of bus ``a`` print
-       alike; the opensta check matched names as written and found 282
-       problems on gcd.
+       alike; the opensta check matched names as written, and every pin of
+       gcd's escaped register instances came out missing on one side.
      - medium
      - ucslew prints names as written; the check meets OpenSTA's names
        through ``opensta_name`` and fails where two of ucslew's names print
