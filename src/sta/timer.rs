@@ -856,16 +856,11 @@ impl<'a> Graph<'a> {
 
                         // Take a clock arc's delay off its output's required time, as OpenSTA does
                         for &output in &placed.outputs {
-                            let load = self.nodes[output].net.map(|net| net_load[net]).unwrap_or_default();
-                            for arc in placed.cell.pins[&self.nodes[output].pin].arcs_from(&current.pin).filter(|arc| is_clock_arc(arc)) {
-                                for input_edge in launching_edges(arc) {
-                                    for output_edge in arc_output_edges(arc, input_edge) {
-                                        let Some(later) = required[output].get(output_edge) else { continue };
-                                        let delay = table(arc, output_edge, true)?.lookup(slews[node].get(input_edge), load.get(output_edge));
-                                        earlier(&mut required[node], input_edge, later - delay);
-                                    }
-                                }
-                            }
+                            let arcs: Vec<&TimingArc> = placed.cell.pins[&self.nodes[output].pin]
+                                .arcs_from(&current.pin)
+                                .filter(|arc| is_clock_arc(arc))
+                                .collect();
+                            self.take_back(node, output, &arcs, net_load, slews, &mut required)?;
                         }
                         continue;
                     }
@@ -874,16 +869,8 @@ impl<'a> Graph<'a> {
                     for &output in &placed.outputs {
                         let pin_name = &self.nodes[output].pin;
                         let state = self.instance_state(placed, pin_name, constant)?;
-                        let load = self.nodes[output].net.map(|net| net_load[net]).unwrap_or_default();
-                        for arc in self.arcs_carrying(placed, pin_name, node, &state, constant)? {
-                            for input_edge in Edge::BOTH {
-                                for output_edge in arc_output_edges(arc, input_edge) {
-                                    let Some(later) = required[output].get(output_edge) else { continue };
-                                    let delay = table(arc, output_edge, true)?.lookup(slews[node].get(input_edge), load.get(output_edge));
-                                    earlier(&mut required[node], input_edge, later - delay);
-                                }
-                            }
-                        }
+                        let arcs = self.arcs_carrying(placed, pin_name, node, &state, constant)?;
+                        self.take_back(node, output, &arcs, net_load, slews, &mut required)?;
                     }
                 }
                 Kind::CellOutput { .. } | Kind::InputPort => {
@@ -893,16 +880,8 @@ impl<'a> Graph<'a> {
                         for output in self.sibling_outputs(*instance, node) {
                             let pin_name = &self.nodes[output].pin;
                             let state = self.instance_state(placed, pin_name, constant)?;
-                            let load = self.nodes[output].net.map(|net| net_load[net]).unwrap_or_default();
-                            for arc in self.arcs_carrying(placed, pin_name, node, &state, constant)? {
-                                for input_edge in Edge::BOTH {
-                                    for output_edge in arc_output_edges(arc, input_edge) {
-                                        let Some(later) = required[output].get(output_edge) else { continue };
-                                        let delay = table(arc, output_edge, true)?.lookup(slews[node].get(input_edge), load.get(output_edge));
-                                        earlier(&mut required[node], input_edge, later - delay);
-                                    }
-                                }
-                            }
+                            let arcs = self.arcs_carrying(placed, pin_name, node, &state, constant)?;
+                            self.take_back(node, output, &arcs, net_load, slews, &mut required)?;
                         }
                     }
 
@@ -922,6 +901,34 @@ impl<'a> Graph<'a> {
             }
         }
         Ok((required, checks))
+    }
+
+    /// Takes each arc's delay, at the source's slew and the output's load, off
+    /// the output's required time, keeping the earliest at the source. A clock
+    /// arc counts from its clock edge only.
+    fn take_back(
+        &self,
+        source: usize,
+        output: usize,
+        arcs: &[&TimingArc],
+        net_load: &[PerEdge<f64>],
+        slews: &[PerEdge<f64>],
+        required: &mut [PerEdge<Option<f64>>],
+    ) -> Result<()> {
+        let load = self.nodes[output].net.map(|net| net_load[net]).unwrap_or_default();
+        for arc in arcs {
+            for input_edge in launching_edges(arc) {
+                for output_edge in arc_output_edges(arc, input_edge) {
+                    let Some(later) = required[output].get(output_edge) else { continue };
+                    let delay = table(arc, output_edge, true)?.lookup(slews[source].get(input_edge), load.get(output_edge));
+                    let value = later - delay;
+                    if required[source].get(input_edge).is_none_or(|kept| value < kept) {
+                        required[source].set(input_edge, Some(value));
+                    }
+                }
+            }
+        }
+        Ok(())
     }
 
     /// The single loop of a ring, opened at the loop input of the first stage
