@@ -11,6 +11,7 @@ pub mod kit;
 pub mod liberty;
 pub mod logic;
 pub mod measure;
+pub mod path;
 pub mod spice;
 pub mod sta;
 pub mod transistor;

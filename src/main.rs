@@ -142,6 +142,39 @@ enum Command {
         #[arg(long)]
         caps: Option<PathBuf>,
     },
+    /// Cut one path of a design out of its netlist, run it in ngspice and compare the load models
+    Path {
+        /// Structural Verilog netlist
+        netlist: PathBuf,
+
+        /// Constraints, read as OpenSTA reads SDC (doc/sta.md lists the commands)
+        #[arg(long)]
+        sdc: PathBuf,
+
+        /// Flavour of the cells (R, L or SL)
+        #[arg(long)]
+        flavour: String,
+
+        /// Corner (default: tt)
+        #[arg(long, default_value = "tt")]
+        corner: String,
+
+        /// Liberty files for the timing (plain or gzip), instead of the kit's
+        #[arg(long = "lib", num_args = 1..)]
+        libraries: Vec<PathBuf>,
+
+        /// Path start: an input port, a pin, or a register
+        #[arg(long)]
+        from: Option<String>,
+
+        /// A pin the path passes through
+        #[arg(long)]
+        through: Option<String>,
+
+        /// Path end: an output port, a pin, or a register
+        #[arg(long)]
+        to: Option<String>,
+    },
     /// Run a gate netlist at transistor level in ngspice: the same table as sta, or a ring's period
     Spice {
         /// Structural Verilog netlist of kit cells
@@ -230,7 +263,12 @@ fn run(arguments: &Arguments) -> Result<ExitCode> {
         Command::Characterise { .. } | Command::Check { .. } | Command::Sense { .. } | Command::Bench { .. } => {
             Some(ucslew::build_lock::BuildLock::take(&arguments.build)?)
         }
-        Command::Deck { .. } | Command::Sta { .. } | Command::Ring { .. } | Command::Spice { .. } | Command::Guard { .. } => None,
+        Command::Deck { .. }
+        | Command::Sta { .. }
+        | Command::Ring { .. }
+        | Command::Spice { .. }
+        | Command::Path { .. }
+        | Command::Guard { .. } => None,
     };
     match &arguments.command {
         Command::Characterise { filter, no_cache } => {
@@ -291,6 +329,21 @@ fn run(arguments: &Arguments) -> Result<ExitCode> {
             let build = std::path::absolute(&arguments.build)?;
             let workers = arguments.jobs.unwrap_or_else(default_workers);
             ucslew::transistor::cli::spice_cli(&config, &design, &build, workers, *ring)?;
+            Ok(ExitCode::SUCCESS)
+        }
+        Command::Path { netlist, sdc, flavour, corner, libraries, from, through, to } => {
+            let request = ucslew::path::PathRequest {
+                netlist: netlist.clone(),
+                sdc: sdc.clone(),
+                flavour: flavour.clone(),
+                corner: corner.clone(),
+                libraries: libraries.clone(),
+                selection: ucslew::sta::PathSelection { from: from.clone(), through: through.clone(), to: to.clone() },
+            };
+            // Decks include prepared netlists by path, so the build folder must be absolute
+            let build = std::path::absolute(&arguments.build)?;
+            let workers = arguments.jobs.unwrap_or_else(default_workers);
+            print!("{}", ucslew::path::run_path(&config, &request, &build, workers)?.text());
             Ok(ExitCode::SUCCESS)
         }
         Command::Sense { filter, sample } => {

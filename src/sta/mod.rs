@@ -190,6 +190,16 @@ fn read_design(design: &Design) -> Result<ReadDesign> {
     Ok(ReadDesign { netlist, libraries, constraints, receivers })
 }
 
+/// Reads a design for the `liberty` load model: its netlist, libraries and
+/// constraints, noting input slews that the SDC leaves at 0 ps.
+pub(crate) fn read_liberty_design(design: &Design) -> Result<(Netlist, Vec<TimingLibrary>, Constraints)> {
+    if design.load_model != LoadModel::Liberty {
+        bail!("a design read for the liberty model has the {} model", design.load_model.name());
+    }
+    let read = read_noted(design)?;
+    Ok((read.netlist, read.libraries, read.constraints))
+}
+
 /// Times a design: rise and fall arrival and slew at every pin.
 pub fn time_design(design: &Design) -> Result<Timing> {
     let read = read_design(design)?;

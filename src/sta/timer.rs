@@ -23,7 +23,7 @@ pub const MAX_ITERATIONS: usize = 20;
 
 /// What a pin of the graph is.
 #[derive(Debug, Clone, PartialEq)]
-enum Kind {
+pub(crate) enum Kind {
     InputPort,
     OutputPort,
     CellInput { instance: usize },
@@ -32,39 +32,39 @@ enum Kind {
 
 /// One pin: a port or an instance pin.
 #[derive(Debug, Clone)]
-struct Node {
-    name: String,
+pub(crate) struct Node {
+    pub(crate) name: String,
     /// The pin's name on its cell (the port name for a port).
-    pin: String,
-    kind: Kind,
-    net: Option<usize>,
+    pub(crate) pin: String,
+    pub(crate) kind: Kind,
+    pub(crate) net: Option<usize>,
 }
 
 /// What drives a net.
 #[derive(Debug, Clone, Copy, PartialEq)]
-enum Driver {
+pub(crate) enum Driver {
     Node(usize),
     Constant(bool),
 }
 
 #[derive(Debug, Clone)]
-struct Net {
-    name: String,
-    driver: Option<Driver>,
-    receivers: Vec<usize>,
+pub(crate) struct Net {
+    pub(crate) name: String,
+    pub(crate) driver: Option<Driver>,
+    pub(crate) receivers: Vec<usize>,
 }
 
 /// An instance with its cell and its pins' nodes.
-struct Placed<'a> {
-    name: String,
-    cell: &'a TimingCell,
-    line: usize,
-    inputs: Vec<usize>,
-    outputs: Vec<usize>,
+pub(crate) struct Placed<'a> {
+    pub(crate) name: String,
+    pub(crate) cell: &'a TimingCell,
+    pub(crate) line: usize,
+    pub(crate) inputs: Vec<usize>,
+    pub(crate) outputs: Vec<usize>,
     /// Input pins tied straight to a constant in the instance line.
-    tied: BTreeMap<String, bool>,
+    pub(crate) tied: BTreeMap<String, bool>,
     /// True for a register: an output timed from a clock edge.
-    sequential: bool,
+    pub(crate) sequential: bool,
     /// The cell's functions and conditions, shared by its instances.
     parsed: std::sync::Arc<Parsed>,
 }
@@ -154,12 +154,12 @@ pub struct Step {
 
 /// A netlist bound to its cells, ready to time.
 pub struct Graph<'a> {
-    origin: String,
-    nodes: Vec<Node>,
-    nets: Vec<Net>,
-    instances: Vec<Placed<'a>>,
+    pub(crate) origin: String,
+    pub(crate) nodes: Vec<Node>,
+    pub(crate) nets: Vec<Net>,
+    pub(crate) instances: Vec<Placed<'a>>,
     /// The libraries, for set_driving_cell's cells.
-    libraries: &'a [TimingLibrary],
+    pub(crate) libraries: &'a [TimingLibrary],
 }
 
 /// Union-find over net names.
@@ -1057,7 +1057,7 @@ impl<'a> Graph<'a> {
     /// The largest share of its swing that a receiver's output has made when
     /// its driver crosses the end threshold of an edge; 0 when no arc carries it.
     #[allow(clippy::too_many_arguments)]
-    fn receiver_share(
+    pub(crate) fn receiver_share(
         &self,
         placed: &Placed,
         receiver: usize,
@@ -1381,6 +1381,39 @@ impl<'a> Graph<'a> {
         Ok((value, steps, None))
     }
 
+    /// The arcs that carry an arrival from one pin of an instance (an input or
+    /// another output) to one of its outputs for one output edge under a run's
+    /// constants, each with its delay at the run's slew on the source pin and
+    /// the given load, in the cell's order.
+    pub(crate) fn stage_arcs(
+        &self,
+        timed: &Timed,
+        from: usize,
+        from_edge: Edge,
+        to: usize,
+        to_edge: Edge,
+        load: PerEdge<f64>,
+    ) -> Result<Vec<(&'a TimingArc, f64)>> {
+        let origin = &self.origin;
+        let Kind::CellOutput { instance } = self.nodes[to].kind else {
+            bail!("{origin}: {} is not a cell output", self.nodes[to].name);
+        };
+        let placed = &self.instances[instance];
+        let pin_name = &self.nodes[to].pin;
+        let state = self.instance_state(placed, pin_name, &timed.constants)?;
+        let mut found = Vec::new();
+        for arc in self.arcs_carrying(placed, pin_name, from, &state, &timed.constants)? {
+            if !arc_output_edges(arc, from_edge).contains(&to_edge) {
+                continue;
+            }
+            let delay = table(arc, to_edge, true)
+                .with_context(|| format!("{origin}:{}: cell {} arc {} to {pin_name}", placed.line, placed.cell.name, arc.related_pin))?
+                .lookup(timed.slew(from, from_edge), load.get(to_edge));
+            found.push((arc, delay));
+        }
+        Ok(found)
+    }
+
     /// Arrival, slew and constant value of one instance output.
     fn time_output(
         &self,
@@ -1590,21 +1623,21 @@ pub struct Check {
 pub struct Timed {
     pub timing: Timing,
     /// Index of each node's pin in `timing.pins`.
-    position: Vec<usize>,
-    required: Vec<PerEdge<Option<f64>>>,
-    checks: Vec<PerEdge<Option<Check>>>,
-    clock: Option<Clock>,
+    pub(crate) position: Vec<usize>,
+    pub(crate) required: Vec<PerEdge<Option<f64>>>,
+    pub(crate) checks: Vec<PerEdge<Option<Check>>>,
+    pub(crate) clock: Option<Clock>,
     /// Nodes where a path starts: input ports and register clock pins.
-    starts: Vec<bool>,
-    instances: Vec<Option<String>>,
-    order: Vec<usize>,
-    names: Vec<String>,
-    steps: Vec<PerEdge<Option<Step>>>,
-    cells: Vec<String>,
-    outputs: Vec<bool>,
-    arrivals: Vec<PerEdge<Option<EdgeTiming>>>,
-    slews: Vec<PerEdge<f64>>,
-    constants: Vec<Option<bool>>,
+    pub(crate) starts: Vec<bool>,
+    pub(crate) instances: Vec<Option<String>>,
+    pub(crate) order: Vec<usize>,
+    pub(crate) names: Vec<String>,
+    pub(crate) steps: Vec<PerEdge<Option<Step>>>,
+    pub(crate) cells: Vec<String>,
+    pub(crate) outputs: Vec<bool>,
+    pub(crate) arrivals: Vec<PerEdge<Option<EdgeTiming>>>,
+    pub(crate) slews: Vec<PerEdge<f64>>,
+    pub(crate) constants: Vec<Option<bool>>,
 }
 
 /// A ring's loop: its stages in loop order, opened at the first stage's input.

@@ -273,7 +273,7 @@ impl Setup {
 }
 
 /// A pool of `workers` on build/run and build/cache whose sessions load the OSDI files.
-fn open_pool(build: &Path, osdi: &[PathBuf], workers: usize) -> Result<Pool> {
+pub(crate) fn open_pool(build: &Path, osdi: &[PathBuf], workers: usize) -> Result<Pool> {
     let cache = Cache::open(build.join("cache"))?;
     Pool::new(PoolOptions {
         workers,
