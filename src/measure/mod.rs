@@ -10,3 +10,4 @@ pub mod bench;
 pub mod characterise;
 pub mod effective;
 pub mod tables;
+pub mod kit_cell;
