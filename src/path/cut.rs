@@ -465,7 +465,8 @@ pub fn cut(
         }
     }
 
-    // Build the instances with their connections
+    // Build the instances with their connections; one level per net, the first set
+    let mut net_levels: BTreeMap<usize, bool> = BTreeMap::new();
     let mut instances = Vec::new();
     let mut receiver_states = Vec::new();
     let mut wires: BTreeSet<String> = BTreeSet::new();
@@ -498,17 +499,19 @@ pub fn cut(
                 (Some(level), _) => Connection::Constant(*level),
                 (None, Some(net)) if path_nets.contains_key(&net) => Connection::Net(graph.nets[net].name.clone()),
                 (None, Some(net)) => {
-                    let level = match (graph.nets[net].driver, timed.constants[input], wanted.get(&node.pin)) {
-                        (Some(Driver::Constant(level)), _, _) => level,
-                        (_, Some(level), _) => level,
-                        (_, None, Some(level)) => *level,
-                        (_, None, None) => bail!(
+                    let level = match (graph.nets[net].driver, timed.constants[input], net_levels.get(&net), wanted.get(&node.pin)) {
+                        (Some(Driver::Constant(level)), _, _, _) => level,
+                        (_, Some(level), _, _) => level,
+                        (_, None, Some(level), _) => *level,
+                        (_, None, None, Some(level)) => *level,
+                        (_, None, None, None) => bail!(
                             "{origin}: input {} of {} ({}) has no level: neither a constant nor the state names it",
                             node.pin,
                             placed.name,
                             placed.cell.name
                         ),
                     };
+                    net_levels.insert(net, level);
                     Connection::Constant(level)
                 }
                 (None, None) => bail!("{origin}: input {} of {} is not connected", node.pin, placed.name),
@@ -556,8 +559,228 @@ pub fn cut(
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
+    use crate::kit::capacitance_reports::{Output, Pick};
+    use crate::liberty::parser::parse;
+    use crate::liberty::timing::TimingLibrary;
+    use crate::sta::sdc::parse_sdc;
+    use crate::sta::verilog::parse_verilog;
+
+    /// Hand library: INVP; NDP, a NAND whose `!B` arc contradicts its function
+    /// and whose group without `when` is the slowest; OAP, an OAI21 whose A arcs
+    /// carry three conditions with delays @D1@ and @D2@ on the first two; HAP,
+    /// a half adder whose SN has an arc from its other output CON.
+    pub(crate) const PATH_LIBRARY: &str = r#"
+library (pathlib) {
+  time_unit : "1ps";
+  capacitive_load_unit (1, ff);
+  cell (INVP) {
+    pin (A) { direction : input; rise_capacitance : 1.0; fall_capacitance : 1.5; }
+    pin (Y) { direction : output; function : "!A";
+      timing () { related_pin : "A"; timing_sense : negative_unate;
+        cell_rise (scalar) { values ("10"); } cell_fall (scalar) { values ("9"); }
+        rise_transition (scalar) { values ("5"); } fall_transition (scalar) { values ("4"); } } }
+  }
+  cell (NDP) {
+    pin (A) { direction : input; capacitance : 1.0; }
+    pin (B) { direction : input; capacitance : 1.0; }
+    pin (Y) { direction : output; function : "!(A * B)";
+      timing () { related_pin : "A"; timing_sense : negative_unate; when : "B";
+        cell_rise (scalar) { values ("10"); } cell_fall (scalar) { values ("11"); }
+        rise_transition (scalar) { values ("5"); } fall_transition (scalar) { values ("6"); } }
+      timing () { related_pin : "A"; timing_sense : negative_unate; when : "!B";
+        cell_rise (scalar) { values ("20"); } cell_fall (scalar) { values ("21"); }
+        rise_transition (scalar) { values ("5"); } fall_transition (scalar) { values ("6"); } }
+      timing () { related_pin : "A"; timing_sense : negative_unate;
+        cell_rise (scalar) { values ("30"); } cell_fall (scalar) { values ("31"); }
+        rise_transition (scalar) { values ("5"); } fall_transition (scalar) { values ("6"); } }
+      timing () { related_pin : "B"; timing_sense : negative_unate;
+        cell_rise (scalar) { values ("1"); } cell_fall (scalar) { values ("1"); }
+        rise_transition (scalar) { values ("1"); } fall_transition (scalar) { values ("1"); } } }
+  }
+  cell (OAP) {
+    pin (A) { direction : input; capacitance : 1.0; }
+    pin (B) { direction : input; capacitance : 1.0; }
+    pin (C) { direction : input; capacitance : 1.0; }
+    pin (Y) { direction : output; function : "!(A * (B + C))";
+      timing () { related_pin : "A"; timing_sense : negative_unate; when : "(B * !C)";
+        cell_rise (scalar) { values ("@D1@"); } cell_fall (scalar) { values ("@D1@"); }
+        rise_transition (scalar) { values ("5"); } fall_transition (scalar) { values ("5"); } }
+      timing () { related_pin : "A"; timing_sense : negative_unate; when : "(!B * C)";
+        cell_rise (scalar) { values ("@D2@"); } cell_fall (scalar) { values ("@D2@"); }
+        rise_transition (scalar) { values ("5"); } fall_transition (scalar) { values ("5"); } }
+      timing () { related_pin : "A"; timing_sense : negative_unate; when : "(B * C)";
+        cell_rise (scalar) { values ("5"); } cell_fall (scalar) { values ("5"); }
+        rise_transition (scalar) { values ("5"); } fall_transition (scalar) { values ("5"); } }
+      timing () { related_pin : "A"; timing_sense : negative_unate;
+        cell_rise (scalar) { values ("40"); } cell_fall (scalar) { values ("40"); }
+        rise_transition (scalar) { values ("5"); } fall_transition (scalar) { values ("5"); } }
+      timing () { related_pin : "B"; timing_sense : negative_unate;
+        cell_rise (scalar) { values ("1"); } cell_fall (scalar) { values ("1"); }
+        rise_transition (scalar) { values ("1"); } fall_transition (scalar) { values ("1"); } }
+      timing () { related_pin : "C"; timing_sense : negative_unate;
+        cell_rise (scalar) { values ("1"); } cell_fall (scalar) { values ("1"); }
+        rise_transition (scalar) { values ("1"); } fall_transition (scalar) { values ("1"); } } }
+  }
+  cell (HAP) {
+    pin (A) { direction : input; capacitance : 1.0; }
+    pin (B) { direction : input; capacitance : 1.0; }
+    pin (CON) { direction : output; function : "!(A * B)";
+      timing () { related_pin : "A"; timing_sense : negative_unate;
+        cell_rise (scalar) { values ("12"); } cell_fall (scalar) { values ("12"); }
+        rise_transition (scalar) { values ("5"); } fall_transition (scalar) { values ("5"); } }
+      timing () { related_pin : "B"; timing_sense : negative_unate;
+        cell_rise (scalar) { values ("12"); } cell_fall (scalar) { values ("12"); }
+        rise_transition (scalar) { values ("5"); } fall_transition (scalar) { values ("5"); } } }
+    pin (SN) { direction : output; function : "(A * B) + (!A * !B)";
+      timing () { related_pin : "A"; timing_sense : positive_unate; when : "B";
+        cell_rise (scalar) { values ("3"); } cell_fall (scalar) { values ("3"); }
+        rise_transition (scalar) { values ("5"); } fall_transition (scalar) { values ("5"); } }
+      timing () { related_pin : "A"; timing_sense : negative_unate; when : "!B";
+        cell_rise (scalar) { values ("3"); } cell_fall (scalar) { values ("3"); }
+        rise_transition (scalar) { values ("5"); } fall_transition (scalar) { values ("5"); } }
+      timing () { related_pin : "B"; timing_sense : non_unate;
+        cell_rise (scalar) { values ("3"); } cell_fall (scalar) { values ("3"); }
+        rise_transition (scalar) { values ("5"); } fall_transition (scalar) { values ("5"); } }
+      timing () { related_pin : "CON"; timing_sense : negative_unate;
+        cell_rise (scalar) { values ("20"); } cell_fall (scalar) { values ("20"); }
+        rise_transition (scalar) { values ("6"); } fall_transition (scalar) { values ("6"); } } }
+  }
+}
+"#;
+
+    pub(crate) const SDC: &str = "set_input_transition 10 [all_inputs]\nset_load 2 [all_outputs]\n";
+
+    /// Times a netlist on the hand library and traces its latest path.
+    fn traced(verilog: &str, sdc: &str, delays: (&str, &str)) -> Result<Traced> {
+        let text = PATH_LIBRARY.replace("@D1@", delays.0).replace("@D2@", delays.1);
+        let libraries = vec![TimingLibrary::from_tree(&parse(&text, "path.lib")?, "path.lib")?];
+        let netlist = parse_verilog(verilog, "case.v")?;
+        let constraints = parse_sdc(sdc, "case.sdc", &netlist)?;
+        let graph = Graph::build(&netlist, &libraries)?;
+        let loads = graph.net_loads(&constraints, &LibertyLoads)?;
+        let timed = graph.time_with(&constraints, &loads, None)?;
+        let points = timed.worst_path().ok_or_else(|| anyhow!("no path"))?;
+        trace(&graph, &timed, &loads, &points)
+    }
+
+    const NAND: &str = "module nd (a, b, y);\n  input a, b;\n  output y;\n  NDP u1 (.A(a), .B(b), .Y(y));\nendmodule\n";
+
+    #[test]
+    fn a_state_that_does_not_switch_fails_naming_the_cell() {
+        // The group without when is slowest; its slowest conditional arc, !B, holds Y high
+        eprintln!("NDP with B free");
+        let error = traced(NAND, SDC, ("1", "1")).unwrap_err().to_string();
+        eprintln!("{error}");
+        assert!(error.contains("u1 (NDP): no state of its side inputs lets the path switch from A"), "{error}");
+        assert!(error.contains("when !B"), "{error}");
+
+        // With B held high by case analysis the true arc, when B, carries the path
+        eprintln!("NDP with set_case_analysis 1 on b");
+        let held = traced(NAND, &format!("{SDC}set_case_analysis 1 [get_ports b]\n"), ("1", "1")).unwrap();
+        assert_eq!(held.states.len(), 1);
+        eprintln!("{}: {}", held.states[0].label(), held.states[0].source);
+        assert_eq!(held.states[0].label(), "B=1*");
+        assert_eq!(held.states[0].source, "when B");
+        assert_eq!(held.stages[0].when.as_deref(), Some("B"));
+    }
+
+    #[test]
+    fn group_without_when_takes_the_slowest_condition_in_both_orders() {
+        let netlist = "module oa (a, b, c, y);\n  input a, b, c;\n  output y;\n  OAP u1 (.A(a), .B(b), .C(c), .Y(y));\nendmodule\n";
+        for (delays, expected) in [(("20", "15"), "B=1 C=0"), (("15", "20"), "B=0 C=1")] {
+            let found = traced(netlist, SDC, delays).unwrap();
+            let state = &found.states[0];
+            eprintln!("delays {delays:?}: {} ({})", state.label(), state.source);
+            assert_eq!(state.label(), expected);
+            assert!(state.source.starts_with("group without when; the slowest conditional arc"), "{}", state.source);
+            assert_eq!(found.stages[0].when, None);
+        }
+    }
+
+    #[test]
+    fn sibling_output_stage_shares_its_instance_state() {
+        // a -> INVP -> HAP.A; SN's arc from CON makes A -> CON -> SN the latest path
+        let netlist = "module ha (a, b, y, s);\n  input a, b;\n  output y, s;\n  wire n1, c1;\n  INVP u0 (.A(a), .Y(n1));\n  HAP u1 (.A(n1), .B(b), .CON(c1), .SN(s));\n  INVP u2 (.A(c1), .Y(y));\nendmodule\n";
+        let found = traced(netlist, SDC, ("1", "1")).unwrap();
+        let stages: Vec<String> = found.stages.iter().map(|stage| format!("{} {} {}", stage.name, stage.from_edge, stage.to_edge)).collect();
+        eprintln!("{stages:?}");
+        assert_eq!(found.stages.len(), 3);
+        assert_eq!((found.stages[1].instance, found.stages[2].instance), (1, 1));
+        // One state for the half adder, B high so that CON follows A
+        assert_eq!(found.states.len(), 2);
+        eprintln!("{}: {} ({})", found.states[1].name, found.states[1].label(), found.states[1].source);
+        assert_eq!(found.states[1].label(), "B=1");
+
+        // CON's net carries u2 as a cell receiver; the path ends at port s
+        let con = found.nets.iter().find(|net| net.name == "c1").unwrap();
+        let kinds: Vec<(&str, ReceiverKind)> = con.receivers.iter().map(|receiver| (receiver.name.as_str(), receiver.kind)).collect();
+        assert_eq!(kinds, [("u2/A", ReceiverKind::Cell)]);
+        assert_eq!(found.points.last().unwrap().pin, "s");
+        let cells: Vec<String> = found.receiving_cells().into_iter().collect();
+        assert_eq!(cells, ["HAP", "INVP"]);
+    }
+
+    /// Hand pin figures with the C_switch state given: C_switch 1.2 fF, C_gate 0.8 fF.
+    pub(crate) fn figure(cell: &str, pin: &str, edge: Edge, state: &str) -> PinFigures {
+        let pick = |value_ff: f64, output: Output| Pick { value_ff, state: state.to_string(), output };
+        PinFigures {
+            cell: cell.to_string(),
+            pin: pin.to_string(),
+            edge,
+            switch: pick(1.2, Output::Switch),
+            gate: pick(0.8, Output::HeldBySource),
+            miller_ff: 0.4,
+            low: pick(0.7, Output::HeldBySide),
+            effective: None,
+        }
+    }
+
+    #[test]
+    fn cut_holds_receivers_and_lumps_their_outputs() {
+        // a -> u1 (NDP, B held) -> n1 -> u2 (INVP, path) -> y; n1 also feeds u3 (OAP) and port z
+        let netlist = "module cutcase (a, b, c, y, z, w);\n  input a, b, c;\n  output y, z, w;\n  wire n1;\n  NDP u1 (.A(a), .B(b), .Y(n1));\n  INVP u2 (.A(n1), .Y(y));\n  OAP u3 (.A(c), .B(n1), .C(c), .Y(w));\n  assign z = n1;\nendmodule\n";
+        let sdc = format!("{SDC}set_case_analysis 1 [get_ports b]\nset_load 3 [get_ports z]\n");
+        let libraries = vec![TimingLibrary::from_tree(&parse(&PATH_LIBRARY.replace("@D1@", "1").replace("@D2@", "1"), "path.lib").unwrap(), "path.lib").unwrap()];
+        let parsed = parse_verilog(netlist, "cutcase.v").unwrap();
+        let constraints = parse_sdc(&sdc, "cutcase.sdc", &parsed).unwrap();
+        let graph = Graph::build(&parsed, &libraries).unwrap();
+        let loads = graph.net_loads(&constraints, &LibertyLoads).unwrap();
+        let timed = graph.time_with(&constraints, &loads, None).unwrap();
+        let to_y = timed.path_to(timed.node("y").unwrap(), Edge::Rise).unwrap();
+        let found = trace(&graph, &timed, &loads, &to_y).unwrap();
+        let figures = [figure("OAP", "B", Edge::Fall, "A=1 C=0"), figure("OAP", "B", Edge::Rise, "A=1 C=0")];
+        let lookup = |cell: &str, pin: &str, edge: Edge| figures.iter().find(|item| item.cell == cell && item.pin == pin && item.edge == edge);
+        let cut = cut(&graph, &timed, &found, &constraints, &loads, &lookup).unwrap();
+        for instance in &cut.netlist.instances {
+            eprintln!("{} {}: {:?}", instance.name, instance.cell, instance.connections);
+        }
+        for load in &cut.loads {
+            eprintln!("load {load:?}");
+        }
+
+        // The receiver u3 keeps the path net (named z after its port) on B; its A
+        // and C share net c, which takes the first level the state gives, A's
+        let u3 = cut.netlist.instances.iter().find(|instance| instance.name == "u3").unwrap();
+        assert_eq!(u3.connections[1], ("B".to_string(), Connection::Net("z".to_string())));
+        assert_eq!(u3.connections[0], ("A".to_string(), Connection::Constant(true)));
+        assert_eq!(u3.connections[2], ("C".to_string(), Connection::Constant(true)));
+
+        // Lumped: port z's set_load on the path net, and w's set_load at u3's output
+        let load = |port: &str| cut.loads.iter().find(|(name, _, _)| name == port).map(|(_, value, _)| *value);
+        assert_eq!(load("z"), Some(3.0));
+        assert_eq!(load("w"), Some(2.0));
+        assert_eq!(load("y"), Some(2.0));
+        assert_eq!(cut.start_port, "a");
+        assert_eq!(cut.netlist.instances.len(), 3);
+
+        // A receiver with no figures fails by name
+        let none = |_: &str, _: &str, _: Edge| None;
+        let error = super::cut(&graph, &timed, &found, &constraints, &loads, &none).unwrap_err().to_string();
+        eprintln!("{error}");
+        assert!(error.contains("no pin figures for OAP pin B fall, receiver u3"), "{error}");
+    }
 
     #[test]
     fn state_labels_parse_and_garbled_ones_fail() {

@@ -180,3 +180,52 @@ pub fn time_model(
         iterations,
     })
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::liberty::parser::parse;
+    use crate::liberty::timing::TimingLibrary;
+    use crate::path::cut::tests::{PATH_LIBRARY, SDC, figure};
+    use crate::path::cut::trace;
+    use crate::sta::sdc::parse_sdc;
+    use crate::sta::verilog::parse_verilog;
+
+    #[test]
+    fn miller_receiver_by_hand() {
+        // a -> u1 (INVP) -> n1 -> u2 (OAP pin A, B = 1, C = 0 by case analysis) -> y
+        let text = PATH_LIBRARY.replace("@D1@", "4").replace("@D2@", "3");
+        let libraries = vec![TimingLibrary::from_tree(&parse(&text, "path.lib").unwrap(), "path.lib").unwrap()];
+        let verilog = "module mc (a, b, c, y);\n  input a, b, c;\n  output y;\n  wire n1;\n  INVP u1 (.A(a), .Y(n1));\n  OAP u2 (.A(n1), .B(b), .C(c), .Y(y));\nendmodule\n";
+        let netlist = parse_verilog(verilog, "mc.v").unwrap();
+        let sdc = format!("{SDC}set_case_analysis 1 [get_ports b]\nset_case_analysis 0 [get_ports c]\n");
+        let constraints = parse_sdc(&sdc, "mc.sdc", &netlist).unwrap();
+        let graph = Graph::build(&netlist, &libraries).unwrap();
+        let loads = graph.net_loads(&constraints, &LibertyLoads).unwrap();
+        let timed = graph.time_with(&constraints, &loads, None).unwrap();
+        let points = timed.path_to(timed.node("y").unwrap(), Edge::Rise).unwrap();
+        let traced = trace(&graph, &timed, &loads, &points).unwrap();
+        let figures: Vec<_> = Edge::BOTH
+            .into_iter()
+            .flat_map(|edge| [figure("OAP", "A", edge, "B=1 C=0"), figure("INVP", "A", edge, "-")])
+            .collect();
+        let lookup = |cell: &str, pin: &str, edge: Edge| figures.iter().find(|item| item.cell == cell && item.pin == pin && item.edge == edge);
+        let thresholds = Thresholds::kit_like();
+
+        // n1 falls with u1's 4 ps slew, which ends its 5 ps swing 2 ps after 50 %; u2's
+        // output rises 4 ps after it over 6.25 ps, 3.125 ps of them before 50 %, so it
+        // has swung (2 - (4 - 3.125)) / 6.25 = 0.18 of its way
+        let share: f64 = (2.0 - (4.0 - 3.125)) / 6.25;
+        let expected = [1.0, 0.8, 1.2, 0.8 + share * 0.4];
+        for (model, expected) in LoadModel::ALL.into_iter().zip(expected) {
+            let timed_model = time_model(&graph, &constraints, &traced, &loads, model, &lookup, &thresholds).unwrap();
+            let net = traced.nets.iter().position(|net| net.name == "n1").unwrap();
+            let value = timed_model.receivers[net][0];
+            eprintln!("{}: u2/A {value:.6} fF, by hand {expected:.6} fF; path delay {} ps", model.name(), timed_model.delay_ps());
+            assert!((value - expected).abs() < 1e-12, "{}", model.name());
+            // Scalar tables: 9 ps of u1's fall and 4 ps of u2's rise under every load
+            assert!((timed_model.delay_ps() - 13.0).abs() < 1e-12);
+            assert!((timed_model.stages[0].load_ff - expected).abs() < 1e-12);
+        }
+    }
+}

@@ -356,3 +356,84 @@ impl PathReport {
         text
     }
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    /// A report of two stages with the given liberty and ngspice stage delays and path delays.
+    fn report(stage_delays: [(f64, f64); 2], delays: [f64; 4], spice: f64) -> PathReport {
+        let row = |(liberty, spice): (f64, f64)| StageRow {
+            pin: "u1/Y".to_string(),
+            from: "A".to_string(),
+            cell: "INVx1_ASAP7_75t_R".to_string(),
+            edge: Edge::Rise,
+            state: String::new(),
+            delay_ps: [liberty; 4],
+            slew_ps: [5.0; 4],
+            load_ff: [1.0; 4],
+            spice_delay_ps: spice,
+            spice_slew_ps: 5.0,
+        };
+        PathReport {
+            design: "case.v".to_string(),
+            flavour: "R".to_string(),
+            corner: "tt".to_string(),
+            start: "a".to_string(),
+            start_edge: Edge::Rise,
+            register: None,
+            end: "y".to_string(),
+            end_edge: Edge::Fall,
+            ramp: StartRamp::of(0.0),
+            stages: stage_delays.into_iter().map(row).collect(),
+            receivers: Vec::new(),
+            states: Vec::new(),
+            receiver_states: Vec::new(),
+            lumped: Vec::new(),
+            start_arrival_ps: [62.0; 4],
+            delay_ps: delays,
+            miller_iterations: 3,
+            spice_delay_ps: spice,
+            deck: PathBuf::from("deck.sp"),
+            hash: "0".repeat(64),
+            cut_cells: 2,
+            figure_sources: Vec::new(),
+            seconds: 1.0,
+        }
+    }
+
+    #[test]
+    fn errors_by_hand() {
+        let found = report([(10.0, 11.0), (20.0, 18.0)], [110.0, 95.0, 108.0, 101.0], 100.0);
+        let errors = found.delay_errors_pct();
+        eprintln!("{errors:?}");
+        for (error, expected) in errors.iter().zip([10.0, -5.0, 8.0, 1.0]) {
+            assert!((error - expected).abs() < 1e-9, "{error} {expected}");
+        }
+        assert_eq!(found.least_error().0, LoadModel::Miller);
+        let text = found.text();
+        eprintln!("{text}");
+        assert!(text.contains("(STA's slew 0.0000 ps is under the 1 ps floor)"), "{text}");
+        assert!(text.lines().last().unwrap().starts_with("Least error: miller (+1.00 %); largest gap: stage 2 u1/Y rise"), "{text}");
+    }
+
+    #[test]
+    fn least_error_and_largest_gap_in_both_orders() {
+        // Equal sizes of error, either sign: the first model in order wins
+        for (delays, expected) in [
+            ([104.0, 96.0, 110.0, 120.0], LoadModel::Liberty),
+            ([120.0, 96.0, 110.0, 103.0], LoadModel::Miller),
+            ([120.0, 97.0, 110.0, 103.0], LoadModel::Gate),
+        ] {
+            let found = report([(10.0, 11.0), (20.0, 18.0)], delays, 100.0);
+            eprintln!("{delays:?}: {:?}", found.least_error());
+            assert_eq!(found.least_error().0, expected);
+        }
+        for (stages, expected) in [([(10.0, 13.0), (20.0, 18.0)], 0), ([(10.0, 11.0), (20.0, 23.0)], 1), ([(10.0, 12.0), (20.0, 18.0)], 0)] {
+            let found = report(stages, [100.0; 4], 100.0);
+            let (index, _) = found.largest_gap().unwrap();
+            eprintln!("{stages:?}: stage {}", index + 1);
+            assert_eq!(index, expected);
+        }
+    }
+}

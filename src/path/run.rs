@@ -133,7 +133,7 @@ pub(crate) fn plan(
     let source = format!(
         "vin_{node} {node} 0 pwl(0 {low} {} {low} {} {high})",
         format_value(LEAD),
-        format_value(LEAD + ramp_time)
+        format_value(((LEAD + ramp_time) * 1e18).round() / 1e18)
     );
 
     // Measure the start's crossing and every stage output's edge
@@ -222,5 +222,116 @@ impl PlannedRun {
             }
         }
         bail!("{origin}: the path has no stage")
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::config::Config;
+    use crate::path::cut::{cut, trace};
+    use crate::sta::loads::LibertyLoads;
+    use crate::sta::sdc::read_sdc;
+    use crate::sta::verilog::read_verilog;
+    use crate::sta::{kit_libraries, time_read};
+    use crate::transistor::{KitCells, SpiceDesign};
+    use std::path::Path;
+
+    #[test]
+    fn start_ramp_is_raised_just_under_its_floor() {
+        for (sta, slew, raised) in [(0.0, 1.0, true), (0.999, 1.0, true), (1.0, 1.0, false), (1.001, 1.001, false), (11.28, 11.28, false)] {
+            let ramp = StartRamp::of(sta);
+            eprintln!("STA {sta} ps: ramp {} ps, raised {}", ramp.slew_ps, ramp.raised());
+            assert_eq!((ramp.slew_ps, ramp.raised()), (slew, raised));
+        }
+    }
+
+    /// Times nand3_fanout1 on the kit's R Liberty, cuts its path and plans the run.
+    fn planned(build: &Path) -> (Setup, PlannedRun) {
+        let config = Config::load(None).unwrap();
+        let case = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/chains/nand3_fanout1.v");
+        let (flavour, corner) = (config.flavour("R").unwrap(), config.corner("tt").unwrap());
+        let files = kit_libraries(&config, flavour, corner, &case).unwrap();
+        let libraries: Vec<_> = files
+            .iter()
+            .map(|path| crate::liberty::timing::TimingLibrary::from_library(&crate::liberty::library::Library::read(path).unwrap()).unwrap())
+            .collect();
+        let netlist = read_verilog(&case).unwrap();
+        let constraints = read_sdc(&case.with_extension("sdc"), &netlist).unwrap();
+        let graph = Graph::build(&netlist, &libraries).unwrap();
+        let loads = graph.net_loads(&constraints, &LibertyLoads).unwrap();
+        let timed = graph.time_with(&constraints, &loads, None).unwrap();
+        assert_eq!(timed.timing, time_read(&netlist, &constraints, &libraries).unwrap());
+        let points = timed.worst_path().unwrap();
+        let traced = trace(&graph, &timed, &loads, &points).unwrap();
+        let none = |_: &str, _: &str, _: Edge| None;
+        let cut = cut(&graph, &timed, &traced, &constraints, &loads, &none).unwrap();
+        let names: Vec<String> = traced.receiving_cells().into_iter().collect();
+        let kit = KitCells::load(&config, "R", "tt", &names, build).unwrap();
+        let deck_constraints = crate::sta::sdc::Constraints {
+            load: cut.loads.iter().map(|(port, value, _)| (port.clone(), *value)).collect(),
+            ..Default::default()
+        };
+        let design = SpiceDesign::r_tt(case.clone());
+        let setup = Setup::assemble(design, cut.netlist.clone(), deck_constraints, &kit, build).unwrap();
+        let slews: Vec<f64> = traced.stages.iter().map(|stage| timed.slew(stage.to, stage.to_edge)).collect();
+        let run = plan(&setup, &graph, &traced, &cut.start_port, StartRamp::of(0.0), 40.0, &slews).unwrap();
+        (setup, run)
+    }
+
+    #[test]
+    fn stage_delays_by_hand_and_bad_measures_fail() {
+        let build = tempfile::tempdir().unwrap();
+        let (setup, run) = planned(build.path());
+        let deck = run.job.expand(&run.job.points[0]);
+        eprintln!("{deck}");
+
+        // A 1 ps ramp, at the smallest step
+        let source = deck.lines().find(|line| line.starts_with("vin_")).unwrap();
+        eprintln!("{source}");
+        assert!(source.ends_with("pwl(0 0 2e-11 0 2.125e-11 {vdd})") || source.ends_with("pwl(0 {vdd} 2e-11 {vdd} 2.125e-11 0)"), "{source}");
+        assert_eq!(run.step, 0.5e-12);
+
+        // Fill every measure: levels at their rails, crossings 1 ps apart per percent step
+        let vdd = setup.kit.corner.vdd;
+        let mut values = BTreeMap::new();
+        for (signal, level) in run.before.iter().enumerate() {
+            values.insert(format!("level{signal}_0"), if *level { vdd } else { 0.0 });
+            values.insert(format!("level{signal}_1"), if run.after[signal] { vdd } else { 0.0 });
+        }
+        // Put probe k's 50 % crossing at 30 + 10 k ps, with slew thresholds 2 ps either side
+        for (index, probe) in run.probes.iter().enumerate() {
+            let middle = 30e-12 + 10e-12 * index as f64;
+            for (percent, offset) in [(50.0, 0.0), (10.0, -2e-12), (90.0, 2e-12), (20.0, -1.5e-12), (80.0, 1.5e-12)] {
+                let shift = if probe.edge == Edge::Rise { offset } else { -offset };
+                values.insert(probe.measure_name(percent), middle + shift);
+            }
+        }
+        let read = run.read(&setup, &values, PathBuf::from("deck.sp"), "0".repeat(64)).unwrap();
+        eprintln!("{read:?}");
+        // Two stages of 10 ps each, slews 4 ps between 10 and 90 %
+        assert_eq!(read.stages.len(), run.probes.len() - 1);
+        for (delay, slew) in &read.stages {
+            assert!((delay - 10.0).abs() < 1e-9 && (slew - 4.0).abs() < 1e-9, "{delay} {slew}");
+        }
+        assert!((read.delay_ps - 10.0 * read.stages.len() as f64).abs() < 1e-9);
+
+        // A missing crossing, a garbled one and an unsettled net fail by net
+        let last = run.probes.last().unwrap().measure_name(50.0);
+        let mut missing = values.clone();
+        missing.remove(&last);
+        let error = run.read(&setup, &missing, PathBuf::from("deck.sp"), String::new()).unwrap_err().to_string();
+        eprintln!("{error}");
+        assert!(error.contains("net y1") && error.contains("missing"), "{error}");
+        let mut garbled = values.clone();
+        garbled.insert(last, f64::NAN);
+        let error = run.read(&setup, &garbled, PathBuf::from("deck.sp"), String::new()).unwrap_err().to_string();
+        eprintln!("{error}");
+        assert!(error.contains("net y1"), "{error}");
+        let mut unsettled = values.clone();
+        unsettled.insert("level0_1".to_string(), 0.5 * vdd);
+        let error = run.read(&setup, &unsettled, PathBuf::from("deck.sp"), String::new()).unwrap_err().to_string();
+        eprintln!("{error}");
+        assert!(error.contains("1 nets had not settled") && error.contains("at the end"), "{error}");
     }
 }
