@@ -23,9 +23,9 @@ vpin {{pin_net}} 0 pwl(0 0 {{rise_start}} 0 {{rise_end}} {vdd} {{fall_start}} {v
 
 * cell and load
 {{instance}}
-cload {{output_net}} 0 {{load}}
-{{hold_source}}
+{{loads}}
+{{hold_sources}}
 
-.save i(vpin) v({{output_net}})
+.save i(vpin) {{saved}}
 .tran {{step}} {{stop}} 0 {{step}}
 .end

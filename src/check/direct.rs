@@ -202,9 +202,7 @@ mod tests {
 
         eprintln!("step 2: read the slew thresholds from the kit Liberty");
         let library = KitLibrary::load(&config.kit.liberty, &flavour.vt, &corner.process, std::slice::from_ref(&name)).unwrap();
-        let header = &library.header;
-        let span = (header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise) / 100.0;
-        let ramp_ps = settings.slew_ps / span;
+        let ramp_ps = crate::measure::cap::ramp_ps(settings, &library.header).unwrap();
 
         eprintln!("step 3: plan pin A (ramp {ramp_ps} ps, window {} ps)", settings.window_ps);
         let mut plan = plan(settings, &flavour.name, corner, &kit, &[(entry, &prepared[0])], ramp_ps).unwrap();

@@ -1,5 +1,7 @@
 // Side states of a cell's pin
 
+use std::collections::BTreeMap;
+
 use anyhow::{Context, Result, bail};
 
 use crate::config::CellEntry;
@@ -20,38 +22,80 @@ impl State {
 
     /// Side levels as "B=1 C=0", or "-" for a one-input cell.
     pub fn label(&self) -> String {
-        if self.side.is_empty() {
-            return "-".to_string();
-        }
-        self.side
-            .iter()
-            .map(|(name, level)| format!("{name}={}", u8::from(*level)))
-            .collect::<Vec<_>>()
-            .join(" ")
+        side_label(&self.side)
     }
 }
 
-/// Every side state of one pin, in the catalogue's input order.
-pub fn states(cell: &CellEntry, pin: &str) -> Result<Vec<State>> {
-    if !cell.inputs.iter().any(|input| input == pin) {
-        bail!("cell {} has no input {pin}", cell.name);
+/// One assignment of the side inputs, with every output's level at each pin
+/// level, in output order.
+#[derive(Debug, Clone, PartialEq)]
+pub struct PinState {
+    pub side: Vec<(String, bool)>,
+    pub outputs_low_pin: Vec<bool>,
+    pub outputs_high_pin: Vec<bool>,
+}
+
+impl PinState {
+    /// True when any output differs between the pin low and the pin high.
+    pub fn switches(&self) -> bool {
+        self.outputs_low_pin != self.outputs_high_pin
     }
-    let function = Expression::parse(&cell.function)
-        .with_context(|| format!("function of cell {}", cell.name))?;
-    let side_inputs: Vec<String> =
-        cell.inputs.iter().filter(|input| *input != pin).cloned().collect();
+
+    pub fn label(&self) -> String {
+        side_label(&self.side)
+    }
+}
+
+/// Side levels as "B=1 C=0", or "-" without side inputs.
+fn side_label(side: &[(String, bool)]) -> String {
+    if side.is_empty() {
+        return "-".to_string();
+    }
+    side.iter()
+        .map(|(name, level)| format!("{name}={}", u8::from(*level)))
+        .collect::<Vec<_>>()
+        .join(" ")
+}
+
+/// Every side state of one pin of a cell with any number of outputs, side
+/// inputs in the given input order.
+pub fn pin_states(cell: &str, inputs: &[String], functions: &[&Expression], pin: &str) -> Result<Vec<PinState>> {
+    if !inputs.iter().any(|input| input == pin) {
+        bail!("cell {cell} has no input {pin}");
+    }
+    let side_inputs: Vec<String> = inputs.iter().filter(|input| *input != pin).cloned().collect();
+    let evaluate = |values: &BTreeMap<String, bool>| -> Result<Vec<bool>> {
+        functions
+            .iter()
+            .map(|function| function.evaluate(values).with_context(|| format!("function of cell {cell}")))
+            .collect()
+    };
 
     let mut result = Vec::new();
     for assignment in assignments(&side_inputs) {
         let mut values = assignment.clone();
         values.insert(pin.to_string(), false);
-        let output_low_pin = function.evaluate(&values)?;
+        let outputs_low_pin = evaluate(&values)?;
         values.insert(pin.to_string(), true);
-        let output_high_pin = function.evaluate(&values)?;
+        let outputs_high_pin = evaluate(&values)?;
         let side = side_inputs.iter().map(|name| (name.clone(), assignment[name])).collect();
-        result.push(State { side, output_low_pin, output_high_pin });
+        result.push(PinState { side, outputs_low_pin, outputs_high_pin });
     }
     Ok(result)
+}
+
+/// Every side state of one pin, in the catalogue's input order.
+pub fn states(cell: &CellEntry, pin: &str) -> Result<Vec<State>> {
+    let function = Expression::parse(&cell.function)
+        .with_context(|| format!("function of cell {}", cell.name))?;
+    Ok(pin_states(&cell.name, &cell.inputs, &[&function], pin)?
+        .into_iter()
+        .map(|state| State {
+            output_low_pin: state.outputs_low_pin[0],
+            output_high_pin: state.outputs_high_pin[0],
+            side: state.side,
+        })
+        .collect())
 }
 
 #[cfg(test)]
@@ -80,6 +124,20 @@ mod tests {
         assert!(all.iter().all(State::switches));
         // XNOR with A=0: B rising takes Y from 1 to 0
         assert!(all[0].output_low_pin && !all[0].output_high_pin);
+    }
+
+    #[test]
+    fn any_output_switches_a_state() {
+        // Y = A * B and Z = B: with B=0 neither output follows A, with B=1 Y does
+        let inputs = ["A".to_string(), "B".to_string()];
+        let (and, buffer) = (Expression::parse("A * B").unwrap(), Expression::parse("B").unwrap());
+        for functions in [[&and, &buffer], [&buffer, &and]] {
+            let all = pin_states("nokit", &inputs, &functions, "A").unwrap();
+            let switching: Vec<(String, bool)> = all.iter().map(|state| (state.label(), state.switches())).collect();
+            eprintln!("{switching:?}");
+            assert_eq!(switching, [("B=0".to_string(), false), ("B=1".to_string(), true)]);
+        }
+        assert!(pin_states("nokit", &inputs, &[&and], "C").is_err());
     }
 
     #[test]

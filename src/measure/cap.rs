@@ -2,13 +2,15 @@
 
 use std::collections::BTreeMap;
 
-use anyhow::{Result, anyhow, bail};
+use anyhow::{Context, Result, anyhow, bail};
 
 use crate::config::{CapacitanceSettings, CellEntry, Corner};
 use crate::edge::Edge;
 use crate::kit::KitFiles;
 use crate::kit::netlist::PreparedCell;
-use crate::kit::states::states;
+use crate::kit::states::{PinState, pin_states};
+use crate::liberty::header::Header;
+use crate::logic::Expression;
 use crate::spice::template::fill_template;
 use crate::spice::{DeckJob, Point};
 
@@ -101,9 +103,34 @@ fn picoseconds(seconds: f64) -> String {
     format!("{value}p")
 }
 
+/// Rail-to-rail ramp time of the pin's source: the settings' slew over the
+/// span between the kit header's slew thresholds, in ps.
+pub fn ramp_ps(settings: &CapacitanceSettings, header: &Header) -> Result<f64> {
+    let lower = header.slew_lower_threshold_pct_rise;
+    let upper = header.slew_upper_threshold_pct_rise;
+    if lower != header.slew_lower_threshold_pct_fall || upper != header.slew_upper_threshold_pct_fall {
+        bail!(
+            "{}: rise and fall slew thresholds differ; the capacitance ramp needs one pair",
+            header.source
+        );
+    }
+    if !(upper > lower) {
+        bail!("{}: slew thresholds {lower} and {upper} are not ordered", header.source);
+    }
+    Ok(settings.slew_ps / ((upper - lower) / 100.0))
+}
+
+/// Suffix of an output's load, hold source, hold parameters and level measure.
+///
+/// A one-output cell takes none, so that its decks, and with them their hashes,
+/// stay those of the catalogue; with several outputs each takes `_<node>`.
+fn output_suffix(output: &str, outputs: usize) -> String {
+    if outputs == 1 { String::new() } else { format!("_{}", net(output)) }
+}
+
 /// The measures of one run: per edge the charge, the currents that set the
-/// leakage baseline and the settle test, and the output level at the window's end.
-pub fn measures(timeline: &Timeline, output_net: &str) -> Vec<String> {
+/// leakage baseline and the settle test, and each output's level at the window's end.
+pub fn measures(timeline: &Timeline, outputs: &[String]) -> Vec<String> {
     let mut lines = Vec::new();
     for edge in Edge::BOTH {
         let (start, end) = timeline.window(edge);
@@ -114,9 +141,52 @@ pub fn measures(timeline: &Timeline, output_net: &str) -> Vec<String> {
         lines.push(format!("tran iafter_{name} find i(vpin) at={to}"));
         lines.push(format!("tran imax_{name} max i(vpin) from={from} to={to}"));
         lines.push(format!("tran imin_{name} min i(vpin) from={from} to={to}"));
-        lines.push(format!("tran vout_{name} find v({output_net}) at={to}"));
+        for output in outputs {
+            let suffix = output_suffix(output, outputs.len());
+            lines.push(format!("tran vout{suffix}_{name} find v({}) at={to}", net(output)));
+        }
     }
     lines
+}
+
+/// A combinational cell as its capacitance jobs see it: the prepared
+/// subcircuit, the inputs in the order of the side parameters, and the
+/// outputs in order with their functions.
+#[derive(Debug, Clone)]
+pub struct CapacitanceCell {
+    pub prepared: PreparedCell,
+    pub inputs: Vec<String>,
+    pub outputs: Vec<(String, Expression)>,
+}
+
+impl CapacitanceCell {
+    /// A catalogue cell, with its one output.
+    pub fn from_entry(entry: &CellEntry, prepared: &PreparedCell) -> Result<CapacitanceCell> {
+        let function =
+            Expression::parse(&entry.function).with_context(|| format!("function of cell {}", entry.name))?;
+        Ok(CapacitanceCell {
+            prepared: prepared.clone(),
+            inputs: entry.inputs.clone(),
+            outputs: vec![(entry.output.clone(), function)],
+        })
+    }
+
+    pub fn name(&self) -> &str {
+        &self.prepared.name
+    }
+
+    pub fn output_names(&self) -> Vec<String> {
+        self.outputs.iter().map(|(name, _)| name.clone()).collect()
+    }
+
+    /// The states a pin runs in a mode: every side state when free, the
+    /// switching ones when held by sources.
+    pub fn states(&self, pin: &str, mode: Mode) -> Result<Vec<PinState>> {
+        let functions: Vec<&Expression> = self.outputs.iter().map(|(_, function)| function).collect();
+        let mut states = pin_states(self.name(), &self.inputs, &functions, pin)?;
+        states.retain(|state| mode == Mode::Free || state.switches());
+        Ok(states)
+    }
 }
 
 /// Everything a capacitance deck needs besides the cell.
@@ -139,21 +209,19 @@ fn side_parameter(input: &str) -> String {
 
 /// One job: a cell's pin in one mode, with a point per state.
 ///
-/// Free mode runs every side state; source-hold mode runs the switching states, with
-/// the output held at its level before each edge.
-pub fn pin_job(
-    setup: &Setup,
-    cell: &CellEntry,
-    prepared: &PreparedCell,
-    pin: &str,
-    mode: Mode,
-) -> Result<DeckJob> {
-    let all_states = states(cell, pin)?;
+/// Free mode runs every side state, with the load on each output; source-hold
+/// mode runs the switching states, with each output held by its own source at
+/// its level before each edge.
+pub fn pin_job(setup: &Setup, cell: &CapacitanceCell, pin: &str, mode: Mode) -> Result<DeckJob> {
+    let states = cell.states(pin, mode)?;
     let vdd = setup.corner.vdd;
     let timeline = &setup.timeline;
+    let prepared = &cell.prepared;
+    let outputs = cell.output_names();
+    let suffixes: Vec<String> = outputs.iter().map(|output| output_suffix(output, outputs.len())).collect();
 
-    // Check the netlist carries the catalogue's pins
-    for port in cell.inputs.iter().chain([&cell.output]) {
+    // Check the netlist carries the cell's pins
+    for port in cell.inputs.iter().chain(&outputs) {
         if !prepared.ports.contains(port) {
             bail!("cell {} has no port {port} in {}", prepared.name, prepared.path.display());
         }
@@ -163,24 +231,25 @@ pub fn pin_job(
     let side_inputs: Vec<String> = cell.inputs.iter().filter(|input| *input != pin).cloned().collect();
     let mut parameters: Vec<String> = side_inputs.iter().map(|input| side_parameter(input)).collect();
     if mode == Mode::SourceHold {
-        parameters.push("hold_rise".to_string());
-        parameters.push("hold_fall".to_string());
+        for suffix in &suffixes {
+            parameters.push(format!("hold_rise{suffix}"));
+            parameters.push(format!("hold_fall{suffix}"));
+        }
     }
     let level = |high: bool| if high { vdd } else { 0.0 };
     let mut points = Vec::new();
-    for state in &all_states {
-        if mode == Mode::SourceHold && !state.switches() {
-            continue;
-        }
+    for state in &states {
         let mut values: Vec<f64> = state.side.iter().map(|(_, high)| level(*high)).collect();
         if mode == Mode::SourceHold {
-            values.push(level(state.output_low_pin));
-            values.push(level(state.output_high_pin));
+            for (low_pin, high_pin) in state.outputs_low_pin.iter().zip(&state.outputs_high_pin) {
+                values.push(level(*low_pin));
+                values.push(level(*high_pin));
+            }
         }
         points.push(Point { label: state.label(), values });
     }
     if points.is_empty() {
-        bail!("cell {} pin {pin} has no states in {} mode", cell.name, mode.name());
+        bail!("cell {} pin {pin} has no states in {} mode", prepared.name, mode.name());
     }
 
     // Fill the template
@@ -194,15 +263,29 @@ pub fn pin_job(
         prepared.ports.iter().map(|port| net(port)).collect::<Vec<_>>().join(" "),
         prepared.name
     );
-    let output_net = net(&cell.output);
-    let hold_source = match mode {
+    let loads = outputs
+        .iter()
+        .zip(&suffixes)
+        .map(|(output, suffix)| format!("cload{suffix} {} 0 {}f", net(output), setup.settings.load_ff))
+        .collect::<Vec<_>>()
+        .join("\n");
+    let hold_sources = match mode {
         Mode::Free => String::new(),
-        Mode::SourceHold => format!(
-            "vhold {output_net} 0 pwl(0 {{hold_rise}} {} {{hold_rise}} {} {{hold_fall}})",
-            picoseconds(timeline.hold_move_start),
-            picoseconds(timeline.hold_move_end)
-        ),
+        Mode::SourceHold => outputs
+            .iter()
+            .zip(&suffixes)
+            .map(|(output, suffix)| {
+                format!(
+                    "vhold{suffix} {} 0 pwl(0 {{hold_rise{suffix}}} {} {{hold_rise{suffix}}} {} {{hold_fall{suffix}}})",
+                    net(output),
+                    picoseconds(timeline.hold_move_start),
+                    picoseconds(timeline.hold_move_end)
+                )
+            })
+            .collect::<Vec<_>>()
+            .join("\n"),
     };
+    let saved = outputs.iter().map(|output| format!("v({})", net(output))).collect::<Vec<_>>().join(" ");
     let fields = [
         ("cell", prepared.name.clone()),
         ("pin", pin.to_string()),
@@ -218,9 +301,9 @@ pub fn pin_job(
         ("fall_end", picoseconds(timeline.fall_end)),
         ("side_sources", side_sources),
         ("instance", instance),
-        ("output_net", output_net.clone()),
-        ("load", format!("{}f", setup.settings.load_ff)),
-        ("hold_source", hold_source),
+        ("loads", loads),
+        ("hold_sources", hold_sources),
+        ("saved", saved),
         ("step", picoseconds(timeline.step)),
         ("stop", picoseconds(timeline.stop)),
     ];
@@ -231,7 +314,7 @@ pub fn pin_job(
         text,
         parameters,
         points,
-        measures: measures(timeline, &output_net),
+        measures: measures(timeline, &outputs),
         includes: vec![prepared.path.clone(), setup.kit.model_card.clone(), setup.kit.osdi.clone()],
         point_budget: setup.settings.point_budget,
         point_cost: prepared.transistors,
@@ -242,14 +325,14 @@ pub fn pin_job(
 ///
 /// Gate leakage is taken out as a baseline: the current before the edge up to the
 /// ramp's midpoint, and the current at the window's end after it. The run fails
-/// unless the output has settled to the expected rail and the pin current has
-/// fallen to the settle fraction of its peak.
+/// unless every output has settled to its expected rail, given per output as
+/// (name, high), and the pin current has fallen to the settle fraction of its peak.
 pub fn capacitance(
     values: &BTreeMap<String, f64>,
     edge: Edge,
     timeline: &Timeline,
     vdd: f64,
-    expected_output_high: bool,
+    expected_outputs: &[(String, bool)],
     settings: &CapacitanceSettings,
 ) -> Result<f64> {
     let name = edge.name();
@@ -265,15 +348,20 @@ pub fn capacitance(
     let before = value("ibefore")?;
     let after = value("iafter")?;
     let peak = value("imax")?.abs().max(value("imin")?.abs());
-    let output = value("vout")?;
 
     // Check the settle conditions
-    let expected = if expected_output_high { vdd } else { 0.0 };
-    if (output - expected).abs() > settings.settle_output_pct / 100.0 * vdd {
-        bail!(
-            "{name} edge: output at {output:.4} V at the window's end, expected {expected} V within {}%",
-            settings.settle_output_pct
-        );
+    if expected_outputs.is_empty() {
+        bail!("{name} edge: no output to check");
+    }
+    for (output, high) in expected_outputs {
+        let level = value(&format!("vout{}", output_suffix(output, expected_outputs.len())))?;
+        let expected = if *high { vdd } else { 0.0 };
+        if (level - expected).abs() > settings.settle_output_pct / 100.0 * vdd {
+            bail!(
+                "{name} edge: output {output} at {level:.4} V at the window's end, expected {expected} V within {}%",
+                settings.settle_output_pct
+            );
+        }
     }
     if after.abs() > settings.settle_current_pct / 100.0 * peak {
         bail!(
@@ -339,6 +427,15 @@ mod tests {
         assert!(timeline.hold_move_end < fall_window_start);
     }
 
+    /// Output Y expected low, or high
+    fn low() -> Vec<(String, bool)> {
+        vec![("Y".to_string(), false)]
+    }
+
+    fn high() -> Vec<(String, bool)> {
+        vec![("Y".to_string(), true)]
+    }
+
     fn run_values(edge: Edge, charge: f64, before: f64, after: f64, output: f64) -> BTreeMap<String, f64> {
         let name = edge.name();
         [
@@ -358,15 +455,15 @@ mod tests {
         // Rising edge: 0.35 fC into the pin at 0.7 V is 0.5 fF
         let timeline = Timeline::new(&settings(), 12.5);
         let values = run_values(Edge::Rise, -0.35e-15, 0.0, 0.0, 0.0);
-        let farads = capacitance(&values, Edge::Rise, &timeline, 0.7, false, &settings()).unwrap();
+        let farads = capacitance(&values, Edge::Rise, &timeline, 0.7, &low(), &settings()).unwrap();
         assert!((farads - 0.5).abs() < 1e-12, "{farads}");
 
         // Falling edge: 0.21 fC out of the pin is 0.3 fF, and the opposite sign is negative
         let values = run_values(Edge::Fall, 0.21e-15, 0.0, 0.0, 0.7);
-        let farads = capacitance(&values, Edge::Fall, &timeline, 0.7, true, &settings()).unwrap();
+        let farads = capacitance(&values, Edge::Fall, &timeline, 0.7, &high(), &settings()).unwrap();
         assert!((farads - 0.3).abs() < 1e-12, "{farads}");
         let values = run_values(Edge::Fall, -0.21e-15, 0.0, 0.0, 0.7);
-        let farads = capacitance(&values, Edge::Fall, &timeline, 0.7, true, &settings()).unwrap();
+        let farads = capacitance(&values, Edge::Fall, &timeline, 0.7, &high(), &settings()).unwrap();
         assert!((farads + 0.3).abs() < 1e-12, "{farads}");
     }
 
@@ -376,7 +473,7 @@ mod tests {
         let timeline = Timeline::new(&settings(), 12.5);
         let leak = 1e-9 * 8.25e-12 + 2e-9 * 156.25e-12;
         let values = run_values(Edge::Rise, -0.35e-15 + leak, 1e-9, 2e-9, 0.0);
-        let farads = capacitance(&values, Edge::Rise, &timeline, 0.7, false, &settings()).unwrap();
+        let farads = capacitance(&values, Edge::Rise, &timeline, 0.7, &low(), &settings()).unwrap();
         assert!((farads - 0.5).abs() < 1e-9, "{farads}");
     }
 
@@ -386,17 +483,17 @@ mod tests {
         let peak = 3e-5;
         // Output 1 % of VDD off the rail passes, just past it fails
         let values = run_values(Edge::Rise, -0.35e-15, 0.0, 0.0, 0.0069);
-        assert!(capacitance(&values, Edge::Rise, &timeline, 0.7, false, &settings()).is_ok());
+        assert!(capacitance(&values, Edge::Rise, &timeline, 0.7, &low(), &settings()).is_ok());
         let values = run_values(Edge::Rise, -0.35e-15, 0.0, 0.0, 0.0071);
-        assert!(capacitance(&values, Edge::Rise, &timeline, 0.7, false, &settings()).is_err());
+        assert!(capacitance(&values, Edge::Rise, &timeline, 0.7, &low(), &settings()).is_err());
         // Output at the wrong rail fails
         let values = run_values(Edge::Rise, -0.35e-15, 0.0, 0.0, 0.7);
-        assert!(capacitance(&values, Edge::Rise, &timeline, 0.7, false, &settings()).is_err());
+        assert!(capacitance(&values, Edge::Rise, &timeline, 0.7, &low(), &settings()).is_err());
         // Pin current just under and just over 1 % of its peak
         let values = run_values(Edge::Rise, -0.35e-15, 0.0, 0.0099 * peak, 0.0);
-        assert!(capacitance(&values, Edge::Rise, &timeline, 0.7, false, &settings()).is_ok());
+        assert!(capacitance(&values, Edge::Rise, &timeline, 0.7, &low(), &settings()).is_ok());
         let values = run_values(Edge::Rise, -0.35e-15, 0.0, 0.0101 * peak, 0.0);
-        assert!(capacitance(&values, Edge::Rise, &timeline, 0.7, false, &settings()).is_err());
+        assert!(capacitance(&values, Edge::Rise, &timeline, 0.7, &low(), &settings()).is_err());
     }
 
     #[test]
@@ -404,9 +501,30 @@ mod tests {
         let timeline = Timeline::new(&settings(), 12.5);
         let mut values = run_values(Edge::Rise, -0.35e-15, 0.0, 0.0, 0.0);
         values.remove("q_rise");
-        let error = capacitance(&values, Edge::Rise, &timeline, 0.7, false, &settings()).unwrap_err();
+        let error = capacitance(&values, Edge::Rise, &timeline, 0.7, &low(), &settings()).unwrap_err();
         assert!(error.to_string().contains("q_rise"), "{error}");
         let values = run_values(Edge::Rise, f64::NAN, 0.0, 0.0, 0.0);
-        assert!(capacitance(&values, Edge::Rise, &timeline, 0.7, false, &settings()).is_err());
+        assert!(capacitance(&values, Edge::Rise, &timeline, 0.7, &low(), &settings()).is_err());
+        // No output to check
+        let values = run_values(Edge::Rise, -0.35e-15, 0.0, 0.0, 0.0);
+        assert!(capacitance(&values, Edge::Rise, &timeline, 0.7, &[], &settings()).is_err());
+    }
+
+    #[test]
+    fn ramp_over_the_kit_thresholds() {
+        // 10 ps between the kit's 10 % and 90 % is 12.5 ps rail to rail
+        let header = crate::liberty::writer::tests::kit_header();
+        eprintln!("kit slew thresholds {} % and {} %", header.slew_lower_threshold_pct_rise, header.slew_upper_threshold_pct_rise);
+        assert!((ramp_ps(&settings(), &header).unwrap() - 12.5).abs() < 1e-9);
+
+        // Rise and fall thresholds that differ, and a pair that is not ordered
+        let mut differing = header.clone();
+        differing.slew_upper_threshold_pct_fall = 80.0;
+        assert!(ramp_ps(&settings(), &differing).unwrap_err().to_string().contains("differ"));
+        let mut flat = header.clone();
+        for threshold in [&mut flat.slew_upper_threshold_pct_rise, &mut flat.slew_upper_threshold_pct_fall] {
+            *threshold = header.slew_lower_threshold_pct_rise;
+        }
+        assert!(ramp_ps(&settings(), &flat).unwrap_err().to_string().contains("not ordered"));
     }
 }

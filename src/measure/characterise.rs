@@ -81,18 +81,7 @@ pub fn prepare(config: &Config, selection: &Selection, flavour_name: &str, corne
     let kit_library = KitLibrary::load(&config.kit.liberty, &flavour.vt, &corner.process, &names)
         .with_context(|| format!("kit Liberty of flavour {flavour_name} at {corner_name}"))?;
     let header = kit_library.header.clone();
-    let lower = header.slew_lower_threshold_pct_rise;
-    let upper = header.slew_upper_threshold_pct_rise;
-    if lower != header.slew_lower_threshold_pct_fall || upper != header.slew_upper_threshold_pct_fall {
-        bail!(
-            "{}: rise and fall slew thresholds differ; the capacitance ramp needs one pair",
-            header.source
-        );
-    }
-    if !(upper > lower) {
-        bail!("{}: slew thresholds {lower} and {upper} are not ordered", header.source);
-    }
-    let ramp_ps = config.capacitance.slew_ps / ((upper - lower) / 100.0);
+    let ramp_ps = crate::measure::cap::ramp_ps(&config.capacitance, &header)?;
 
     // Prepare netlists and read areas
     let folder = selection.build.join("kit").join(flavour_name);

@@ -4,22 +4,23 @@ use std::collections::BTreeMap;
 
 use anyhow::{Context, Result, bail};
 
-use super::cap::{self, Mode, Setup, Timeline};
+use super::cap::{self, CapacitanceCell, Mode, Setup, Timeline};
 use crate::config::{CapacitanceSettings, CellEntry, Corner};
 use crate::edge::Edge;
 use crate::kit::KitFiles;
 use crate::kit::capacitance_reports::{Output, StateValue};
 use crate::kit::netlist::PreparedCell;
-use crate::kit::states::{self, State};
+use crate::kit::states::PinState;
 use crate::spice::DeckJob;
 
-/// One deck job with the cell, pin and states behind its points.
+/// One deck job with the cell, pin, outputs and states behind its points.
 #[derive(Debug, Clone)]
 pub struct PlannedJob {
     pub cell: String,
     pub pin: String,
     pub mode: Mode,
-    pub states: Vec<State>,
+    pub outputs: Vec<String>,
+    pub states: Vec<PinState>,
     pub job: DeckJob,
 }
 
@@ -34,8 +35,7 @@ pub struct Plan {
     pub jobs: Vec<PlannedJob>,
 }
 
-/// Lays out the jobs: per cell and pin a free job over every side state, and a
-/// source-hold job over the switching states, which gives C_gate.
+/// Lays out the jobs of catalogue cells.
 pub fn plan(
     settings: &CapacitanceSettings,
     flavour: &str,
@@ -44,24 +44,39 @@ pub fn plan(
     cells: &[(&CellEntry, &PreparedCell)],
     ramp_ps: f64,
 ) -> Result<Plan> {
+    let cells = cells
+        .iter()
+        .map(|(entry, prepared)| CapacitanceCell::from_entry(entry, prepared))
+        .collect::<Result<Vec<_>>>()?;
+    plan_cells(settings, flavour, corner, kit, &cells, ramp_ps)
+}
+
+/// Lays out the jobs: per cell and pin a free job over every side state, and a
+/// source-hold job over the switching states, which gives C_gate.
+pub fn plan_cells(
+    settings: &CapacitanceSettings,
+    flavour: &str,
+    corner: &Corner,
+    kit: &KitFiles,
+    cells: &[CapacitanceCell],
+    ramp_ps: f64,
+) -> Result<Plan> {
     let timeline = Timeline::new(settings, ramp_ps);
     let setup = Setup { settings, corner, kit, timeline: timeline.clone() };
     let mut jobs = Vec::new();
-    for (entry, prepared) in cells {
-        for pin in &entry.inputs {
+    for cell in cells {
+        for pin in &cell.inputs {
             for mode in [Mode::Free, Mode::SourceHold] {
-                let job = cap::pin_job(&setup, entry, prepared, pin, mode)?;
-                let states: Vec<State> = states::states(entry, pin)?
-                    .into_iter()
-                    .filter(|state| mode == Mode::Free || state.switches())
-                    .collect();
+                let job = cap::pin_job(&setup, cell, pin, mode)?;
+                let states = cell.states(pin, mode)?;
                 if states.len() != job.points.len() {
                     bail!("job {}: {} states for {} points", job.name, states.len(), job.points.len());
                 }
                 jobs.push(PlannedJob {
-                    cell: prepared.name.clone(),
+                    cell: cell.name().to_string(),
                     pin: pin.clone(),
                     mode,
+                    outputs: cell.output_names(),
                     states,
                     job,
                 });
@@ -95,19 +110,18 @@ impl Plan {
         };
         let mut rows = Vec::new();
         for edge in Edge::BOTH {
-            // Expect the output where the edge leaves it, or where the source holds it
-            let expected_high = match (planned.mode, edge) {
-                (Mode::Free, Edge::Rise) => state.output_high_pin,
-                (Mode::Free, Edge::Fall) => state.output_low_pin,
-                (Mode::SourceHold, Edge::Rise) => state.output_low_pin,
-                (Mode::SourceHold, Edge::Fall) => state.output_high_pin,
+            // Expect each output where the edge leaves it, or where its source holds it
+            let levels = match (planned.mode, edge) {
+                (Mode::Free, Edge::Rise) | (Mode::SourceHold, Edge::Fall) => &state.outputs_high_pin,
+                (Mode::Free, Edge::Fall) | (Mode::SourceHold, Edge::Rise) => &state.outputs_low_pin,
             };
+            let expected: Vec<(String, bool)> = planned.outputs.iter().cloned().zip(levels.iter().copied()).collect();
             let value_ff = cap::capacitance(
                 values,
                 edge,
                 &self.timeline,
                 self.vdd,
-                expected_high,
+                &expected,
                 &self.settings,
             )
             .with_context(|| format!("{} state {} (deck {hash})", planned.job.name, state.label()))?;
@@ -153,7 +167,7 @@ mod tests {
             eprintln!("{cell} {pin}: {} source-held states", held[0].states.len());
             assert_eq!(held.len(), 1, "{cell}");
             assert_eq!(held[0].states.len(), switching, "{cell}");
-            assert!(held[0].states.iter().all(State::switches), "{cell}");
+            assert!(held[0].states.iter().all(PinState::switches), "{cell}");
         }
     }
 }
