@@ -73,6 +73,8 @@ Each pin is driven by an ideal ramp (10 ps between the kit's slew thresholds, re
 
 Every assignment of the side inputs is a state. A state switches the output when the function gives different outputs for the two levels of the pin.
 
+Kit cells outside the catalogue, such as those of a synthesised design, are measured the same way by `src/measure/kit_cell.rs`, with their pins and functions from the kit's Liberty. A cell with several outputs (HAxp5, FAx1) carries the load on each output, a state switches when any output changes, every output must settle to the rail its function gives, and in the source-hold run each output has its own source. A one-output cell gets the catalogue's decks, so it shares their hashes and cached results.
+
 | figure | definition | written to |
 |---|---|---|
 | C_switch | the largest value over the switching states | pin report |
