@@ -78,9 +78,17 @@ fn figures_for(
             .iter()
             .map(|cell| kit.cells.get(cell).ok_or_else(|| anyhow!("cell {cell} was not prepared")))
             .collect::<Result<_>>()?;
-        let ramp_ps = crate::measure::kit_cell::ramp_ps(&config.capacitance, &kit.header)?;
-        let measured = crate::measure::kit_cell::measure_cells(pool, &models, &config.capacitance, &kit.corner, &kit.files, ramp_ps)
-            .context("capacitances of the path's receiving cells")?;
+        let ramp_ps = crate::measure::cap::ramp_ps(&config.capacitance, &kit.header)?;
+        let measured = crate::measure::kit_cell::measure_cells(
+            pool,
+            &models,
+            &config.capacitance,
+            &kit.flavour.name,
+            &kit.corner,
+            &kit.files,
+            ramp_ps,
+        )
+        .context("capacitances of the path's receiving cells")?;
         let folder = build.join("reports");
         let stem = format!("path_{}_{}", kit.flavour.name, kit.corner.name);
         let states = folder.join(format!("{stem}_caps.csv"));
