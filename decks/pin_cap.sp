@@ -9,7 +9,7 @@
 
 {point}
 .param vdd={{vdd}}
-.temp {{temperature}}
+.temp {{temperature}}{{options}}
 
 * supplies
 vvdd vdd 0 {vdd}

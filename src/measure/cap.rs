@@ -157,6 +157,8 @@ pub struct CapacitanceCell {
     pub prepared: PreparedCell,
     pub inputs: Vec<String>,
     pub outputs: Vec<(String, Expression)>,
+    /// Solver option line of the deck; empty for catalogue cells.
+    pub options: String,
 }
 
 impl CapacitanceCell {
@@ -168,6 +170,7 @@ impl CapacitanceCell {
             prepared: prepared.clone(),
             inputs: entry.inputs.clone(),
             outputs: vec![(entry.output.clone(), function)],
+            options: String::new(),
         })
     }
 
@@ -294,6 +297,7 @@ pub fn pin_job(setup: &Setup, cell: &CapacitanceCell, pin: &str, mode: Mode) -> 
         ("model_card", setup.kit.model_card.display().to_string()),
         ("vdd", format!("{vdd}")),
         ("temperature", format!("{}", setup.corner.temperature)),
+        ("options", if cell.options.is_empty() { String::new() } else { format!("\n{}", cell.options) }),
         ("pin_net", net(pin)),
         ("rise_start", picoseconds(timeline.rise_start)),
         ("rise_end", picoseconds(timeline.rise_end)),

@@ -9,7 +9,7 @@ use crate::config::{CapacitanceSettings, Corner};
 use crate::kit::KitFiles;
 use crate::kit::capacitance_reports::{PinFigures, StateValue};
 use crate::spice::pool::Pool;
-use crate::spice::{DeckJob, PointError, PointResult};
+use crate::spice::{DeckJob, KIT_CELL_OPTIONS, PointError, PointResult};
 use crate::transistor::deck::CellModel;
 
 /// The measured capacitances of kit cells: the plan that was run, every
@@ -21,11 +21,12 @@ pub struct KitCellCapacitances {
     pub figures: Vec<PinFigures>,
 }
 
-/// A kit cell as its capacitance jobs see it.
+/// A kit cell as its capacitance jobs see it, with the deck's solver option
+/// line (empty for a catalogue cell, whose decks stay the catalogue's).
 ///
 /// The deck ties the supplies to the nodes vdd and vss, so a cell whose
 /// supply pins have other names is refused rather than left floating.
-pub fn capacitance_cell(model: &CellModel) -> Result<CapacitanceCell> {
+pub fn capacitance_cell(model: &CellModel, options: &str) -> Result<CapacitanceCell> {
     if !model.power.eq_ignore_ascii_case("vdd") || !model.ground.eq_ignore_ascii_case("vss") {
         bail!(
             "cell {}: supplies {} and {} are not VDD and VSS, which the capacitance deck drives",
@@ -41,6 +42,7 @@ pub fn capacitance_cell(model: &CellModel) -> Result<CapacitanceCell> {
         prepared: model.prepared.clone(),
         inputs: model.inputs.clone(),
         outputs: model.outputs.clone(),
+        options: options.to_string(),
     })
 }
 
@@ -66,9 +68,11 @@ pub fn measure_cells(
     corner: &Corner,
     kit: &KitFiles,
     ramp_ps: f64,
+    catalogue: &[String],
 ) -> Result<KitCellCapacitances> {
-    // Lay out the jobs
-    let cells = models.iter().map(|model| capacitance_cell(model)).collect::<Result<Vec<_>>>()?;
+    // Lay out the jobs; cells outside the catalogue take the kit cell options
+    let options = |model: &CellModel| if catalogue.contains(&model.name) { "" } else { KIT_CELL_OPTIONS };
+    let cells = models.iter().map(|model| capacitance_cell(model, options(model))).collect::<Result<Vec<_>>>()?;
     let plan = plan_cells(settings, flavour, corner, kit, &cells, ramp_ps)?;
     eprintln!(
         "kit cell capacitance: {flavour} {}: {} cells, {} jobs, {} points",
@@ -122,7 +126,7 @@ mod tests {
 
     /// The jobs that measure_cells runs for the named cells.
     fn kit_plan(config: &Config, kit: &KitCells, names: &[&str], ramp: f64) -> Plan {
-        let cells: Vec<CapacitanceCell> = names.iter().map(|name| capacitance_cell(&kit.cells[*name]).unwrap()).collect();
+        let cells: Vec<CapacitanceCell> = names.iter().map(|name| capacitance_cell(&kit.cells[*name], "").unwrap()).collect();
         plan_cells(&config.capacitance, "R", &kit.corner, &kit.files, &cells, ramp).unwrap()
     }
 
@@ -231,7 +235,7 @@ mod tests {
         })
         .unwrap();
         let model = &kit.cells[HALF_ADDER];
-        let measured = measure_cells(&pool, &[model], &config.capacitance, "R", &kit.corner, &kit.files, ramp).unwrap();
+        let measured = measure_cells(&pool, &[model], &config.capacitance, "R", &kit.corner, &kit.files, ramp, &[]).unwrap();
         assert_eq!(measured.rows.len(), 2 * 2 * (2 + 2));
         assert!(measured.rows.iter().all(|row| row.hash.len() == 64));
         assert_eq!(measured.rows.iter().filter(|row| row.output == Output::HeldBySource).count(), 8);
@@ -294,14 +298,14 @@ mod tests {
         let build = tempfile::tempdir().unwrap();
         let (_, kit, _) = kit_cells(&[HALF_ADDER], build.path());
         let mut model = kit.cells[HALF_ADDER].clone();
-        assert!(capacitance_cell(&model).is_ok());
+        assert!(capacitance_cell(&model, "").is_ok());
         model.power = "VDDX".to_string();
-        let error = capacitance_cell(&model).unwrap_err().to_string();
+        let error = capacitance_cell(&model, "").unwrap_err().to_string();
         eprintln!("{error}");
         assert!(error.contains("HAxp5_ASAP7_75t_R: supplies VDDX and VSS"), "{error}");
         let mut model = kit.cells[HALF_ADDER].clone();
         model.outputs.clear();
-        let error = capacitance_cell(&model).unwrap_err().to_string();
+        let error = capacitance_cell(&model, "").unwrap_err().to_string();
         eprintln!("{error}");
         assert!(error.contains("HAxp5_ASAP7_75t_R has no output"), "{error}");
     }

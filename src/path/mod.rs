@@ -79,6 +79,7 @@ fn figures_for(
             .map(|cell| kit.cells.get(cell).ok_or_else(|| anyhow!("cell {cell} was not prepared")))
             .collect::<Result<_>>()?;
         let ramp_ps = crate::measure::cap::ramp_ps(&config.capacitance, &kit.header)?;
+        let catalogue: Vec<String> = config.cells.iter().map(|cell| crate::kit::cell_name(&cell.name, &kit.flavour)).collect();
         let measured = crate::measure::kit_cell::measure_cells(
             pool,
             &models,
@@ -87,6 +88,7 @@ fn figures_for(
             &kit.corner,
             &kit.files,
             ramp_ps,
+            &catalogue,
         )
         .context("capacitances of the path's receiving cells")?;
         let folder = build.join("reports");

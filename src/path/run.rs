@@ -159,6 +159,7 @@ pub(crate) fn plan(
     }
 
     let mut fields = setup.fields("path run: one edge from the path's start")?;
+    fields.options = crate::spice::KIT_CELL_OPTIONS;
     fields.inputs = vec![source];
     fields.saved = (0..circuit.signals.len()).collect();
     fields.step = step;

@@ -19,6 +19,16 @@ use sha2::{Digest, Sha256};
 /// Version of the measurement definitions; enters every deck hash.
 pub const MEASUREMENT_VERSION: &str = "caps-1";
 
+/// Solver options of decks that hold kit cells outside the catalogue.
+///
+/// Some kit cells (AND3x1, FAx1, NAND2x1 and NOR2x1 in R at tt) leave
+/// ngspice's operating point unsolved at the default current tolerance of
+/// 1 pA: gmin and source stepping fail, and the transient operating point
+/// creeps on for minutes. A 100 pA tolerance, with the first plain Newton
+/// pass skipped, solves every state of those cells at once. Catalogue decks
+/// keep the defaults, so their deck hashes stay as they are.
+pub const KIT_CELL_OPTIONS: &str = ".option abstol=1e-10 noopiter";
+
 /// One circuit, loaded once into a session and run at many points.
 ///
 /// `text` is a complete ngspice netlist (title line first, `.end` last) that holds

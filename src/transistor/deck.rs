@@ -428,6 +428,8 @@ pub struct DeckFields<'a> {
     pub osdi: &'a Path,
     pub vdd: f64,
     pub temperature: f64,
+    /// Solver option line; empty for the netlists of `ucslew spice`.
+    pub options: &'a str,
     pub inputs: Vec<String>,
     /// Capacitor value per loaded output port, as ngspice reads it.
     pub loads: Vec<(String, String)>,
@@ -484,6 +486,7 @@ pub fn deck_text(circuit: &Circuit, cells: &BTreeMap<String, CellModel>, fields:
         ("cell_includes", includes.join("\n")),
         ("vdd", format!("{}", fields.vdd)),
         ("temperature", format!("{}", fields.temperature)),
+        ("options", if fields.options.is_empty() { String::new() } else { format!("\n{}", fields.options) }),
         ("inputs", section(&fields.inputs)),
         ("assigns", section(&circuit.assign_lines())),
         ("instances", section(&circuit.instance_lines(cells))),

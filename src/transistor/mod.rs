@@ -216,6 +216,7 @@ impl Setup {
             osdi: &self.kit.files.osdi,
             vdd: self.kit.corner.vdd,
             temperature: self.kit.corner.temperature,
+            options: "",
             inputs: Vec::new(),
             loads: self.loads()?,
             start: Vec::new(),
