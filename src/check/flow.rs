@@ -4,6 +4,7 @@ use std::ffi::OsStr;
 use std::fs::{self, File};
 use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
+use std::sync::Mutex;
 use std::time::Duration;
 
 use anyhow::{Context, Result, anyhow, bail};
@@ -69,6 +70,28 @@ pub fn work_folder(build: &Path, case: &FlowCase) -> PathBuf {
 /// an opensta case, timed with the kit's files for the netlist's cells.
 pub fn synthesise(case: &FlowCase, build: &Path) -> Result<OpenstaCase> {
     synthesise_with(case, build, &flow_home()?, FLOW_TARGET, crate::guard::period())
+}
+
+/// Cases this process has synthesised, with the build folder and the result.
+static SYNTHESISED: Mutex<Vec<(FlowCase, PathBuf, OpenstaCase)>> = Mutex::new(Vec::new());
+
+/// As [`synthesise`], once per process: a second check of the same run takes
+/// the netlist that the first wrote to the same work folder while it is
+/// there. A new process synthesises afresh, so that a netlist left by an
+/// earlier run is never timed.
+pub fn synthesise_once(case: &FlowCase, build: &Path) -> Result<OpenstaCase> {
+    let mut done = SYNTHESISED.lock().map_err(|_| anyhow!("a thread failed while it synthesised a flow case"))?;
+    if let Some((_, _, found)) = done.iter().find(|(earlier, folder, _)| earlier == case && folder == build)
+        && found.netlist.is_file()
+        && found.sdc.is_file()
+    {
+        eprintln!("flow {}: {} was synthesised earlier in this run", case.name, found.netlist.display());
+        return Ok(found.clone());
+    }
+    let synthesised = synthesise(case, build)?;
+    done.retain(|(earlier, folder, _)| !(earlier == case && folder == build));
+    done.push((case.clone(), build.to_path_buf(), synthesised.clone()));
+    Ok(synthesised)
 }
 
 /// As [`synthesise`], with the flow's folder, the make target and the hang guard's idle period.
@@ -220,6 +243,26 @@ mod tests {
             let slack = timed.slack.get(pin.edge).unwrap();
             assert!((slack.value - path.slack.value).abs() <= 1e-4, "{} {}: {}", pin.name, pin.edge, slack.value);
         }
+    }
+
+    #[test]
+    fn a_second_check_of_one_run_takes_the_netlist_there() {
+        let build = tempfile::tempdir().unwrap();
+        eprintln!("synthesising gcd with the flow, about 10 s");
+        let first = synthesise_once(&gcd(), build.path()).unwrap();
+
+        // A file that a fresh synthesis would remove stays
+        let mark = work_folder(build.path(), &gcd()).join("nokit");
+        fs::write(&mark, "").unwrap();
+        eprintln!("the same case again");
+        assert_eq!(synthesise_once(&gcd(), build.path()).unwrap(), first);
+        assert!(mark.is_file());
+
+        // Without the netlist it synthesises again
+        fs::remove_file(&first.netlist).unwrap();
+        eprintln!("the same case without its netlist, about 10 s");
+        assert_eq!(synthesise_once(&gcd(), build.path()).unwrap(), first);
+        assert!(first.netlist.is_file() && !mark.exists());
     }
 
     #[test]

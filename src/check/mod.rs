@@ -364,7 +364,7 @@ fn opensta_cases(context: &CheckContext) -> Result<(Vec<opensta::OpenstaCase>, V
             );
             continue;
         }
-        cases.push(flow::synthesise(&flow_case, &context.build)?);
+        cases.push(flow::synthesise_once(&flow_case, &context.build)?);
     }
     Ok((cases, left_out))
 }
