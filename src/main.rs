@@ -68,7 +68,7 @@ enum Command {
     },
     /// Run one of the project's own checks, or all of them
     Check {
-        /// caps-rerun, miller-rerun, kit-caps, default-groups, yosys-map, opensta, spice-paths, written-paths, sensitivity, time-step, unseen, pending or all; kit-tables after signoff
+        /// caps-rerun, miller-rerun, kit-caps, default-groups, yosys-map, opensta, spice-paths, written-paths, design-paths, sensitivity, time-step, unseen, pending or all; kit-tables after signoff
         name: String,
 
         #[command(flatten)]

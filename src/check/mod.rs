@@ -2,6 +2,7 @@
 
 pub mod caps;
 pub mod default_groups;
+pub mod design_paths;
 pub mod direct;
 pub mod direct_effective;
 pub mod flow;
@@ -49,7 +50,7 @@ pub fn project_root() -> Result<PathBuf> {
 
 /// Every check that `ucslew check` knows, in the order `all` runs them.
 pub const CHECKS: &[&str] =
-    &["caps-rerun", "miller-rerun", "kit-caps", "default-groups", "yosys-map", "opensta", "spice-paths", "written-paths", "sensitivity", "time-step", "unseen", "pending"];
+    &["caps-rerun", "miller-rerun", "kit-caps", "default-groups", "yosys-map", "opensta", "spice-paths", "written-paths", "design-paths", "sensitivity", "time-step", "unseen", "pending"];
 
 /// Checks that read signoff's output, so `all` leaves them out and `make
 /// check` runs them after signoff.
@@ -58,7 +59,7 @@ pub const AFTER_SIGNOFF: &[&str] = &["kit-tables"];
 /// The project's own accuracy checks that are built. A signoff/pending row
 /// may not name one of these.
 pub const ACCURACY_CHECKS: &[&str] =
-    &["caps-rerun", "miller-rerun", "kit-caps", "default-groups", "opensta", "spice-paths", "written-paths", "time-step", "unseen"];
+    &["caps-rerun", "miller-rerun", "kit-caps", "default-groups", "opensta", "spice-paths", "written-paths", "design-paths", "time-step", "unseen"];
 
 /// signoff's accuracy checks for Liberty models (`signoff help models`).
 pub const SIGNOFF_ACCURACY_CHECKS: &[&str] = &["arcs", "reference"];
@@ -435,6 +436,7 @@ fn run_named(name: &str, context: &CheckContext, shared: &mut SharedDirect) -> R
         }),
         "spice-paths" => spice_paths_with_ngspice(context, &mut log),
         "written-paths" => written_paths_with_tools(context, &mut log),
+        "design-paths" => design_paths::design_paths(context, &mut log),
         "sensitivity" => sensitivity::sensitivity(context, &mut log),
         "time-step" => time_step::time_step(context, &mut log),
         "unseen" => unseen::unseen(context, &mut log),

@@ -385,7 +385,7 @@ pub struct CutNetlist {
 }
 
 /// Parses a state label such as "B=1 C=0" into levels.
-fn state_levels(label: &str) -> Result<BTreeMap<String, bool>> {
+pub(crate) fn state_levels(label: &str) -> Result<BTreeMap<String, bool>> {
     let mut levels = BTreeMap::new();
     if label == "-" {
         return Ok(levels);

@@ -45,7 +45,7 @@ Relative paths, the default build folder `build` among them, are taken from the 
 | `ucslew ring NETLIST.v --lib FILE... --sdc FILE` | the calculator's period of a ring oscillator netlist |
 | `ucslew spice NETLIST.v --sdc FILE --flavour F` | writes and runs the transistor-level deck of a gate netlist in ngspice and prints the same table as `ucslew sta`; with `--ring`, the ring's period |
 | `ucslew sense` | runs every arc with the nominal model card and with `dvtshift` raised by 0.01 V on the pmos models, and reports the rise and fall slew and delay changes (doc/sensitivity.md) |
-| `ucslew check NAME` | runs one of the project's checks (`caps-rerun`, `miller-rerun`, `kit-caps`, `default-groups`, `yosys-map`, `opensta`, `spice-paths`, `written-paths`, `sensitivity`, `time-step`, `unseen`, `pending`) or `all`; `kit-tables` runs after signoff and is not in `all` |
+| `ucslew check NAME` | runs one of the project's checks (`caps-rerun`, `miller-rerun`, `kit-caps`, `default-groups`, `yosys-map`, `opensta`, `spice-paths`, `written-paths`, `design-paths`, `sensitivity`, `time-step`, `unseen`, `pending`) or `all`; `kit-tables` runs after signoff and is not in `all` |
 | `ucslew deck HASH` | prints the deck behind a deck hash from a report |
 | `ucslew bench` | times the simulator pool against one `ngspice -b` process per point: the capacitance decks, or with `--sample tables` the table points of two arcs against a 0.25 ps hand-deck baseline (doc/benchmark.md) |
 | `ucslew guard --log FILE PROGRAM [ARGS...]` | runs any program under the hang guard (see Checks), with no input and its output appended to FILE, and exits with its code, or 128 plus the signal that ended it |
@@ -119,6 +119,7 @@ The tables lie close to the kit's own. In the CI run of commit bde5baf (`.ci/run
 | spice-paths | the calculator under the `miller` load model against `ucslew spice` at every output port, both edges, of every chain in tests/cases/chains/, and on the ring's period, for R, L and SL; the `liberty`, `gate` and `switch` models are printed beside it with their errors | 10 % |
 | written-paths | OpenSTA 3.1.0 on each written library (tables and capacitances) against `ucslew spice` at every output port, both edges, of every chain in tests/cases/chains/ and the opened ring, for R, L and SL; the calculator's four models and OpenSTA on three variants of the library's input capacitances are printed beside it; a case that needs a cell its written library leaves out passes only while `signoff/pending` holds that cell's row | 10 % |
 | opensta | the calculator under the `liberty` load model against OpenSTA 3.1.0 at every pin, both edges, arrival and slew (and required time and slack where the SDC creates a clock), on the chains, the opened ring, the conditional-arc cases, a driving cell with case analysis, a generated netlist, the Yosys-mapped design and the kit flow's gcd (synthesised under build/flow/gcd, R at tt, its own SDC, the worst setup path pin by pin), with the kit's Liberty of each flavour, and on the chains again with each written library; a case that needs a cell its written library leaves out is not timed, and passes only while `signoff/pending` holds that cell's row | 1 % |
+| design-paths | `ucslew path` on the kit flow's gcd (synthesised under build/flow/gcd, once per run, R at tt, the kit's Liberty) for each case of tests/cases/design_paths/gcd.toml: the worst setup path, and a path from an input port whose start ramp must be raised to 1 ps (design review, finding 21); the `miller` path delay against ngspice's run of the path's cut, with `liberty`, `gate` and `switch` printed beside it. Then the cut's delay of the worst path's first stage against a hand deck that holds that stage and two levels of its fanout at transistor level (tests/cases/design_paths/gcd_worst_stage1.sp, held to the netlist instance by instance and run as one `ngspice -b` process) | 10 % per path; 2 % on the stage |
 | sensitivity | on a fixed sample (every R arc at the reference point, an input slew of 20 ps and the middle load of the kit's grid, and at the heaviest load; every L and SL arc at the reference point), the rise slew must move by at least 0.5 % of its nominal value and the fall slew by at most 10 % of the rise slew's change; an arc that misses passes only when `signoff/pending` lists it | per arc |
 | time-step | on the first arc of every R cell at tt, at the fastest slew with the lightest load, at the reference point and at the slowest slew with the heaviest load: every delay and slew of both output edges run at the table runs' step rule against the same run at a 0.05 ps step | 0.1 % or 0.05 ps, the larger |
 | unseen | every timing group of the written libraries at three points drawn with a fixed seed off both axes of its grid (one in the last interval of both axes), each against its own `ngspice -b` run of the table deck with no cache, the timeline sized from the written transitions at the point; a group without `when` that stands for several states takes the largest of their runs; every point and its deck hashes go to build/reports/check_unseen.txt | 5 % or 2 ps, the larger, on the worst point of each table |
