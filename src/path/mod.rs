@@ -159,10 +159,11 @@ pub fn run_path(config: &Config, request: &PathRequest, build: &Path, workers: u
         );
     }
     let liberty = &timed_models[0];
-    let end_arrival = timed.arrival(traced.end, traced.points.last().expect("a path").edge).unwrap_or(f64::NAN);
+    // Hold the stages to the arrival that the calculator's path report gives
+    let end_arrival = traced.points.last().expect("a path").arrival_ps;
     if (liberty.arrival_ps() - end_arrival).abs() > 1e-6 * end_arrival.abs().max(1.0) {
         bail!(
-            "the path's stages add up to {:.4} ps under liberty, and the calculator's arrival at its end is {end_arrival:.4} ps",
+            "the path's stages add up to {:.4} ps under liberty, and the calculator's path reaches its end at {end_arrival:.4} ps",
             liberty.arrival_ps()
         );
     }

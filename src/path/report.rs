@@ -319,7 +319,7 @@ impl PathReport {
         let errors = self.delay_errors_pct();
         for (index, name) in names.iter().enumerate() {
             let iterations = if LoadModel::ALL[index] == LoadModel::Miller {
-                format!(" ({} load iterations)", self.miller_iterations)
+                format!(" (loads settled in {} runs)", self.miller_iterations)
             } else {
                 String::new()
             };
