@@ -260,14 +260,17 @@ fn run(arguments: &Arguments) -> Result<ExitCode> {
 
     // Hold the build folder while a command writes libraries, reports or bench runs
     let _lock = match &arguments.command {
-        Command::Characterise { .. } | Command::Check { .. } | Command::Sense { .. } | Command::Bench { .. } => {
+        Command::Characterise { .. }
+        | Command::Check { .. }
+        | Command::Sense { .. }
+        | Command::Bench { .. }
+        | Command::Path { .. } => {
             Some(ucslew::build_lock::BuildLock::take(&arguments.build)?)
         }
         Command::Deck { .. }
         | Command::Sta { .. }
         | Command::Ring { .. }
         | Command::Spice { .. }
-        | Command::Path { .. }
         | Command::Guard { .. } => None,
     };
     match &arguments.command {

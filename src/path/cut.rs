@@ -687,6 +687,15 @@ library (pathlib) {
     }
 
     #[test]
+    fn a_side_input_on_the_path_fails_naming_the_cell() {
+        // u2's side input B sits on the start net a, which the path drives
+        let netlist = "module rc (a, y);\n  input a;\n  output y;\n  wire n1;\n  INVP u1 (.A(a), .Y(n1));\n  NDP u2 (.A(n1), .B(a), .Y(y));\nendmodule\n";
+        let error = traced(netlist, SDC, ("1", "1")).unwrap_err().to_string();
+        eprintln!("{error}");
+        assert!(error.contains("input B of u2 (NDP) is on the path's net a"), "{error}");
+    }
+
+    #[test]
     fn group_without_when_takes_the_slowest_condition_in_both_orders() {
         let netlist = "module oa (a, b, c, y);\n  input a, b, c;\n  output y;\n  OAP u1 (.A(a), .B(b), .C(c), .Y(y));\nendmodule\n";
         for (delays, expected) in [(("20", "15"), "B=1 C=0"), (("15", "20"), "B=0 C=1")] {

@@ -44,6 +44,7 @@ Relative paths, the default build folder `build` among them, are taken from the 
 | `ucslew sta NETLIST.v --flavour F --sdc FILE` (or `--lib FILE...`) | times a gate-level netlist as OpenSTA does: rise and fall arrival, slew, required time and slack at every pin, and the setup path with the least slack in OpenSTA's `report_checks` layout, or the latest path where the SDC creates no clock; `--from`, `--through` and `--to` pick a path (doc/sta.md) |
 | `ucslew ring NETLIST.v --lib FILE... --sdc FILE` | the calculator's period of a ring oscillator netlist |
 | `ucslew spice NETLIST.v --sdc FILE --flavour F` | writes and runs the transistor-level deck of a gate netlist in ngspice and prints the same table as `ucslew sta`; with `--ring`, the ring's period |
+| `ucslew path NETLIST.v --sdc FILE --flavour F` | cuts one path of a design out of its netlist with the cells that load it, runs the cut in ngspice and prints STA's delay and slew per stage under each load model beside ngspice's; `--from`, `--through` and `--to` pick the path (doc/path.md) |
 | `ucslew sense` | runs every arc with the nominal model card and with `dvtshift` raised by 0.01 V on the pmos models, and reports the rise and fall slew and delay changes (doc/sensitivity.md) |
 | `ucslew check NAME` | runs one of the project's checks (`caps-rerun`, `miller-rerun`, `kit-caps`, `default-groups`, `yosys-map`, `opensta`, `spice-paths`, `written-paths`, `design-paths`, `sensitivity`, `time-step`, `unseen`, `pending`) or `all`; `kit-tables` runs after signoff and is not in `all` |
 | `ucslew deck HASH` | prints the deck behind a deck hash from a report |
@@ -54,7 +55,7 @@ Relative paths, the default build folder `build` among them, are taken from the 
 
 Every command takes `--config FILE`, `-j N` (workers, at least 1; the default is the cores the process may use) and `--build DIR` (default `build`). `characterise`, `check`, `sense` and `bench` also take `--flavours`, `--corners` and `--cells` as comma-separated lists.
 
-`characterise`, `check`, `sense` and `bench` hold a lock on the build folder for the whole run (`build/.lock`, which records the holder's pid and command line), so a second such run on the same folder is refused at once with the holder named; give it another `--build`. The lock ends with the process, also after a crash, and the file left behind blocks nothing. `sta`, `ring`, `deck`, `spice` and `guard` take no lock.
+`characterise`, `check`, `sense`, `bench` and `path` hold a lock on the build folder for the whole run (`build/.lock`, which records the holder's pid and command line), so a second such run on the same folder is refused at once with the holder named; give it another `--build`. The lock ends with the process, also after a crash, and the file left behind blocks nothing. `sta`, `ring`, `deck`, `spice` and `guard` take no lock.
 
 | output | contents |
 |---|---|
@@ -73,7 +74,7 @@ Each pin is driven by an ideal ramp (10 ps between the kit's slew thresholds, re
 
 Every assignment of the side inputs is a state. A state switches the output when the function gives different outputs for the two levels of the pin.
 
-Kit cells outside the catalogue, such as those of a synthesised design, are measured the same way by `src/measure/kit_cell.rs`, with their pins and functions from the kit's Liberty. A cell with several outputs (HAxp5, FAx1) carries the load on each output, a state switches when any output changes, every output must settle to the rail its function gives, and in the source-hold run each output has its own source. A one-output cell gets the catalogue's decks, so it shares their hashes and cached results.
+Kit cells outside the catalogue, such as those of a synthesised design, are measured the same way by `src/measure/kit_cell.rs`, with their pins and functions from the kit's Liberty. A cell with several outputs (HAxp5, FAx1) carries the load on each output, a state switches when any output changes, every output must settle to the rail its function gives, and in the source-hold run each output has its own source. A catalogue cell gets the catalogue's decks, so it shares their hashes and cached results; a cell outside the catalogue adds the solver options of doc/path.md, without which AND3x1, FAx1, NAND2x1 and NOR2x1 leave ngspice's operating point unsolved.
 
 | figure | definition | written to |
 |---|---|---|
