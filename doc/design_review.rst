@@ -4,8 +4,9 @@ Design review
 Three sets of failing cases were worked through the plan, a fourth and a
 fifth came from fresh-clone runs and random fault draws, a sixth from the
 review of the release 4 work orders and the building of the timing tables, a
-seventh from choosing the written pin capacitance, and an eighth from timing
-the kit flow's gcd against OpenSTA.
+seventh from choosing the written pin capacitance, an eighth from timing
+the kit flow's gcd against OpenSTA, and a ninth from settling gcd's paths at
+transistor level with ``ucslew path``.
 The first came with
 short ngspice and OpenSTA probes at the tt corner on the R flavour. The second
 came from the specification and the plan alone, and each of its cases was held
@@ -612,3 +613,84 @@ These came from ``ucslew check opensta`` on gcd, synthesised by the kit's flow
        alike.
      - ``escaped_names_meet_opensta_names``
 
+Ninth set of cases
+------------------
+
+These are finding 21 of the review of the release 4 work orders and the cases
+found while building ``ucslew path`` and ``ucslew check design-paths`` on gcd,
+synthesised by the kit's flow (R, tt, its own 1_synth.sdc), with probes of the
+kit cells in ``ngspice -b`` beside them (doc/path.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 36 26
+
+   * - 21: a path from an input port with no input transition gives a zero
+       time step. The flow's SDC sets no input transition, so STA gives every
+       port 0 ps, and a ramp of STA's slew with a step of a tenth of it gives
+       ngspice non-increasing PWL points and an invalid TSTEP.
+     - medium
+     - The 0.5 ps floor on the step stays; a start whose STA slew is under
+       1 ps is driven by a 1 ps ramp, printed beside STA's figure.
+     - ``start_ramp_is_raised_just_under_its_floor``; the port case of
+       design-paths (``req_msg[22]``), which must report a raised ramp
+   * - Kit cells outside the catalogue leave ngspice's operating point
+       unsolved at the default current tolerance of 1 pA: AND3x1 fails with
+       "trouble with node x1.n_m0_d" in five of its free-mode states; FAx1,
+       NAND2x1 and NOR2x1 fail gmin and source stepping, and the transient
+       operating point then creeps (16 of 282 capacitance decks of twelve gcd
+       cells ran past 60 s, or failed). gcd's first cut failed the same way.
+     - high
+     - Decks of cells outside the catalogue, and every cut, carry
+       ``.option abstol=1e-10 noopiter``; all 282 decks then solve in under
+       a second each, and the 266 that solved before moved by at most
+       0.09 % in charge (a probe, not repeated in CI). Catalogue and
+       ``ucslew spice`` decks keep the defaults and their hashes.
+     - both design-paths cases, whose pin figures and cuts need it;
+       ``one_output_jobs_match_the_catalogue`` for the catalogue's decks
+   * - A deck whose transient operating point creeps is not stopped: the
+       first gcd run sat for over 15 minutes on four cores with 15
+       capacitance jobs left. The hang guard does not end it, because
+       ngspice keeps using CPU, and the point budget counts accepted time
+       points, which a creeping operating point does not reach.
+     - medium
+     - Not fixed: the solver options above remove every case found on
+       gcd, and no count-based limit on the operating point's iterations
+       is set yet.
+     - open; named in the closing note of this work
+   * - With ``--from`` or ``--through``, the path command held the sum of
+       the stages to the arrival of the whole run at the path's end:
+       ``req_msg[22]`` through ``_450_/B`` summed to 134.19 ps against
+       599.28 ps, the arrival of another path into the same register pin.
+     - medium
+     - The stages are held to the arrival that the calculator's own path
+       gives at its end.
+     - the port case of design-paths
+   * - A side input of a path cell on one of the path's own nets (a path
+       that reconverges) cannot sit at DC, and a receiver whose two inputs
+       share a side net cannot take two levels from its C_switch state.
+     - medium
+     - The first is an error naming the pin, instance and net; the second
+       takes the first level set on the net.
+     - ``a_side_input_on_the_path_fails_naming_the_cell``,
+       ``cut_holds_receivers_and_lumps_their_outputs``
+   * - A timing group without ``when`` names no state. gcd's worst path has
+       such groups on INVx1, HAxp5, AND3x1, NOR2x1, OR4x1, NAND2x1 and
+       OA21x2.
+     - medium
+     - The state is that of the slowest conditional arc of the same pin
+       where the cell has one, else the only state that switches every
+       stage of the instance; where several do, the first in pin order,
+       with their count in the report. On gcd's two paths every such group
+       had one state that switches.
+     - ``group_without_when_takes_the_slowest_condition_in_both_orders``,
+       ``a_state_that_does_not_switch_fails_naming_the_cell``
+   * - No input port of gcd reaches a HAxp5 or FAx1 pin: read from the
+       netlist, the fan-in of every adder input starts at registers, so a
+       path through an adder from a port does not exist.
+     - low
+     - The worst setup path carries the adders (four HAxp5 and six FAx1 CON
+       stages); the port case starts at ``req_msg[22]`` and passes OR2x2,
+       AO21x1 and OA211x2.
+     - tests/cases/design_paths/gcd.toml, whose comment says how the cases
+       were chosen

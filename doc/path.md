@@ -60,7 +60,7 @@ ngspice measures each stage from the input threshold crossing of its source net 
 
 ## Solver options
 
-Some kit cells outside the catalogue leave ngspice's operating point unsolved at its default current tolerance. AND3x1, FAx1, NAND2x1 and NOR2x1 in R at tt do so in some states: gmin and source stepping fail, and the transient operating point creeps on for minutes. Capacitance decks of cells outside the catalogue and every cut therefore carry `.option abstol=1e-10 noopiter`. With those options all 282 capacitance decks of gcd's twelve such cells solved at once. On the 266 that also solve without them, the integrated charges moved by at most 0.09 %. That comparison was a probe with `ngspice -b` on this machine; CI does not repeat it. Catalogue decks and `ucslew spice` decks keep ngspice's defaults.
+Some kit cells outside the catalogue leave ngspice's operating point unsolved at its default current tolerance. AND3x1, FAx1, NAND2x1 and NOR2x1 in R at tt do so in some states: gmin and source stepping fail, and the transient operating point creeps on for minutes. Capacitance decks of cells outside the catalogue and every cut therefore carry `.option abstol=1e-10 noopiter`. With those options all 282 capacitance decks of twelve gcd cells outside the catalogue solved at once. On the 266 that also solve without them, the integrated charges moved by at most 0.09 %. That comparison was a probe with `ngspice -b` on this machine; CI does not repeat it. Catalogue decks and `ucslew spice` decks keep ngspice's defaults.
 
 ## The design-paths check
 
@@ -73,11 +73,11 @@ Some kit cells outside the catalogue leave ngspice's operating point unsolved at
 
 It then runs tests/cases/design_paths/gcd_worst_stage1.sp, a deck written by hand that holds the worst path's first stage (`_287_`, INVx1) with two levels of its fanout at transistor level, nothing lumped before the third level. That deck keeps ngspice's default solver options. The stage's delay there must agree with the cut's within 2 %.
 
-In `ucslew check design-paths` on commit 6d0a2a0 (R, tt, six workers on this machine), the figures were:
+In `ucslew check design-paths` on commit e9cf98c, with a fresh build folder and two workers on this machine, the figures were as below. The check took 1 min 49 s, the flow's synthesis included.
 
 | case | stages | liberty | gate | switch | miller (gated) | ngspice delay | least error | run |
 |---|---|---|---|---|---|---|---|---|
-| worst | 26 | +5.95 % | −0.48 % | +4.58 % | +1.46 % | 506.9125 ps | gate | 65.1 s, pin figures of 12 cells included |
-| port | 3 | −0.76 % | −0.87 % | −0.87 % | −0.87 % | 72.7390 ps | liberty | 3.1 s |
+| worst | 26 | +5.95 % | −0.48 % | +4.58 % | +1.46 % | 506.9125 ps | gate | 82.9 s, with the pin figures of its 13 receiving cells |
+| port | 3 | −0.76 % | −0.87 % | −0.87 % | −0.87 % | 72.7390 ps | liberty | 3.9 s |
 
 The hand deck gave 8.0282 ps for stage 1 against the cut's 8.0311 ps (+0.04 %).
