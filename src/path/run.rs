@@ -11,6 +11,7 @@ use crate::spice::edges::{Probe, push_unique};
 use crate::spice::{DeckJob, format_value};
 use crate::sta::timer::Graph;
 use crate::transistor::Setup;
+use crate::transistor::run::{SettlePoint, check_settled, settle_measures};
 
 /// Lead before the ramp, in seconds.
 const LEAD: f64 = 20e-12;
@@ -25,9 +26,6 @@ const SMALLEST_STEP: f64 = 0.5e-12;
 /// The shortest start ramp, as a slew in ps: a zero slew would give ngspice a
 /// zero step (design review, finding 21).
 pub const LEAST_START_SLEW_PS: f64 = 1.0;
-
-/// A net counts as settled within this fraction of VDD of its rail.
-const SETTLE_FRACTION: f64 = 0.01;
 
 /// The start's ramp: STA's slew, and the slew that drives the deck.
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -152,11 +150,7 @@ pub(crate) fn plan(
 
     // Check every level before the edge and at the end
     let settle_times = [LEAD, ((stop - step) * 1e15).round() / 1e15];
-    for (point, time) in settle_times.iter().enumerate() {
-        for (signal, item) in circuit.signals.iter().enumerate() {
-            measures.push(format!("tran level{signal}_{point} find v({}) at={}", item.node, format_value(*time)));
-        }
-    }
+    measures.extend(settle_measures(circuit, &settle_points(&settle_times, &before, &after)));
 
     let mut fields = setup.fields("path run: one edge from the path's start")?;
     fields.options = crate::spice::KIT_CELL_OPTIONS;
@@ -168,41 +162,25 @@ pub(crate) fn plan(
     Ok(PlannedRun { job, signals, probes, before, after, settle_times, step, stop })
 }
 
+/// Every net at its level before the edge, and at its level after it at the end.
+fn settle_points<'a>(times: &[f64; 2], before: &'a [bool], after: &'a [bool]) -> [SettlePoint<'a>; 2] {
+    [
+        SettlePoint { time: times[0], levels: before, words: "before the edge" },
+        SettlePoint { time: times[1], levels: after, words: "at the end" },
+    ]
+}
+
 impl PlannedRun {
     /// Reads the run's measures: every net at its rail before the edge and at
     /// the end, then each stage's delay and slew. A missing or garbled
     /// measure fails naming the net.
     pub(crate) fn read(&self, setup: &Setup, values: &BTreeMap<String, f64>, deck: PathBuf, hash: String) -> Result<SpicePath> {
         let circuit = &setup.circuit;
-        let vdd = setup.kit.corner.vdd;
         let thresholds = &setup.kit.thresholds;
         let origin = &circuit.origin;
 
         // Check levels
-        let mut unsettled = Vec::new();
-        for (point, levels) in [&self.before, &self.after].into_iter().enumerate() {
-            for (signal, item) in circuit.signals.iter().enumerate() {
-                let name = format!("level{signal}_{point}");
-                let value = *values.get(&name).ok_or_else(|| anyhow!("{origin}: net {}: measure {name} is missing", item.name))?;
-                if !value.is_finite() {
-                    bail!("{origin}: net {}: measure {name} is {value}", item.name);
-                }
-                let rail = if levels[signal] { vdd } else { 0.0 };
-                if (value - rail).abs() > SETTLE_FRACTION * vdd {
-                    let when = if point == 0 { "before the edge" } else { "at the end" };
-                    unsettled.push(format!("{} at {value:.4} V {when} (rail {rail} V)", item.name));
-                }
-            }
-        }
-        if !unsettled.is_empty() {
-            bail!(
-                "{origin}: {} nets had not settled (checked at {:.1} ps and {:.1} ps): {}",
-                unsettled.len(),
-                self.settle_times[0] * 1e12,
-                self.settle_times[1] * 1e12,
-                unsettled.join("; ")
-            );
-        }
+        check_settled(circuit, setup.kit.corner.vdd, values, &settle_points(&self.settle_times, &self.before, &self.after))?;
 
         // Take each stage from its source's input crossing to its output's crossing
         let net = |index: usize| &circuit.signals[self.signals[index]].name;

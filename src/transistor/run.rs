@@ -5,7 +5,7 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{Result, anyhow, bail};
 
-use super::deck::{Driver, Terminal};
+use super::deck::{Circuit, Driver, Terminal};
 use super::{Setup, SpiceDesign};
 use crate::config::Config;
 use crate::edge::{Edge, PerEdge};
@@ -91,6 +91,53 @@ impl Timeline {
 /// Where every net must sit at its rail: before each ramp and at the end.
 const SETTLE_POINTS: [&str; 3] = ["before the rising edge", "before the falling edge", "at the end"];
 
+/// A moment at which every net must sit at its rail: its time in seconds,
+/// each signal's level, and the words that name it in an error.
+pub(crate) struct SettlePoint<'a> {
+    pub time: f64,
+    pub levels: &'a [bool],
+    pub words: &'a str,
+}
+
+/// Measures of every signal's voltage at each settle point.
+pub(crate) fn settle_measures(circuit: &Circuit, points: &[SettlePoint]) -> Vec<String> {
+    let mut measures = Vec::new();
+    for (point, settle) in points.iter().enumerate() {
+        for (signal, item) in circuit.signals.iter().enumerate() {
+            measures.push(format!("tran level{signal}_{point} find v({}) at={}", item.node, format_value(settle.time)));
+        }
+    }
+    measures
+}
+
+/// Checks every net at its rail, within 1 % of VDD, at each settle point. A
+/// missing or garbled measure fails naming the net; nets away from their
+/// rail fail together.
+pub(crate) fn check_settled(circuit: &Circuit, vdd: f64, values: &BTreeMap<String, f64>, points: &[SettlePoint]) -> Result<()> {
+    let origin = &circuit.origin;
+    let mut unsettled = Vec::new();
+    for (point, settle) in points.iter().enumerate() {
+        for (signal, item) in circuit.signals.iter().enumerate() {
+            let name = format!("level{signal}_{point}");
+            let value = *values.get(&name).ok_or_else(|| anyhow!("{origin}: net {}: measure {name} is missing", item.name))?;
+            if !value.is_finite() {
+                bail!("{origin}: net {}: measure {name} is {value}", item.name);
+            }
+            let rail = if settle.levels[signal] { vdd } else { 0.0 };
+            if (value - rail).abs() > SETTLE_FRACTION * vdd {
+                unsettled.push(format!("{} at {value:.4} V {} (rail {rail} V)", item.name, settle.words));
+            }
+        }
+    }
+    if !unsettled.is_empty() {
+        let mut times: Vec<String> = points.iter().map(|settle| format!("{:.1} ps", settle.time * 1e12)).collect();
+        let last = times.pop().unwrap_or_default();
+        let times = if times.is_empty() { last } else { format!("{} and {last}", times.join(", ")) };
+        bail!("{origin}: {} nets had not settled (checked at {times}): {}", unsettled.len(), unsettled.join("; "));
+    }
+    Ok(())
+}
+
 /// What the measures of a run mean: its timeline, its switching input and
 /// the level of every signal on either side of the input's edges.
 pub(crate) struct Layout {
@@ -128,16 +175,13 @@ impl Layout {
         })
     }
 
-    /// Settle measure name of a signal at a settle point.
-    fn settle_name(signal: usize, point: usize) -> String {
-        format!("level{signal}_{point}")
-    }
-
     /// Settle times and the level expected at each. The last is a step before
     /// the stop time, which the last accepted point may fall short of by a rounding.
-    fn settle_points(&self) -> [(f64, &[bool]); 3] {
+    fn settle_points(&self) -> [SettlePoint<'_>; 3] {
         let end = ((self.timeline.stop - self.timeline.step) * 1e15).round() / 1e15;
-        [(self.timeline.start.rise, &self.low), (self.timeline.start.fall, &self.high), (end, &self.low)]
+        let times = [self.timeline.start.rise, self.timeline.start.fall, end];
+        let levels = [&self.low, &self.high, &self.low];
+        std::array::from_fn(|point| SettlePoint { time: times[point], levels: levels[point], words: SETTLE_POINTS[point] })
     }
 }
 
@@ -224,16 +268,7 @@ pub(crate) fn plan(setup: &Setup, estimate: &Timing) -> Result<Planned> {
     }
 
     // Check every level before each edge and at the end
-    for (point, (time, _)) in layout.settle_points().iter().enumerate() {
-        for (signal, item) in circuit.signals.iter().enumerate() {
-            measures.push(format!(
-                "tran {} find v({}) at={}",
-                Layout::settle_name(signal, point),
-                item.node,
-                format_value(*time)
-            ));
-        }
-    }
+    measures.extend(settle_measures(circuit, &layout.settle_points()));
 
     let mut fields = setup.fields("timing run: a rising input edge, then a falling one")?;
     fields.inputs = sources;
@@ -265,31 +300,7 @@ pub(crate) fn collect(
     let origin = &circuit.origin;
 
     // Check levels
-    let mut unsettled = Vec::new();
-    for (point, (_, levels)) in layout.settle_points().iter().enumerate() {
-        for (signal, item) in circuit.signals.iter().enumerate() {
-            let name = Layout::settle_name(signal, point);
-            let value =
-                *values.get(&name).ok_or_else(|| anyhow!("{origin}: net {}: measure {name} is missing", item.name))?;
-            if !value.is_finite() {
-                bail!("{origin}: net {}: measure {name} is {value}", item.name);
-            }
-            let rail = if levels[signal] { vdd } else { 0.0 };
-            if (value - rail).abs() > SETTLE_FRACTION * vdd {
-                unsettled.push(format!("{} at {value:.4} V {} (rail {rail} V)", item.name, SETTLE_POINTS[point]));
-            }
-        }
-    }
-    if !unsettled.is_empty() {
-        bail!(
-            "{origin}: {} nets had not settled (checked at {:.1} ps, {:.1} ps and {:.1} ps): {}",
-            unsettled.len(),
-            layout.timeline.start.rise * 1e12,
-            layout.timeline.start.fall * 1e12,
-            layout.settle_points()[2].0 * 1e12,
-            unsettled.join("; ")
-        );
-    }
+    check_settled(circuit, vdd, values, &layout.settle_points())?;
 
     // Arrivals from the input's crossing in each window
     let mut figures = vec![SignalFigures::default(); circuit.signals.len()];
