@@ -3,6 +3,7 @@
 use std::path::{Path, PathBuf};
 
 use anyhow::{Context, Result, bail};
+use serde::Deserialize;
 
 use super::left_out::{LeftOutCase, left_out_verdict};
 use super::opensta::{CaseLiberty, OpenstaCase, SCRIPT, StaInputs, StaOutput, chain_cases_in, flavour_netlist};
@@ -23,6 +24,10 @@ pub const RELATIVE_LIMIT: f64 = 0.10;
 
 /// The ring of the six specification cells opened into a chain, below the root.
 pub const RING_NETLIST: &str = "tests/cases/ring/ring_open.v";
+
+/// Cases whose side inputs are held by set_case_analysis, below the root:
+/// each names a netlist and an SDC beside the file.
+pub const HELD_CASES: &str = "tests/cases/held_side/cases.toml";
 
 /// Calculator models in the order of the table's columns.
 const MODELS: [LoadModel; 4] = [LoadModel::Liberty, LoadModel::Gate, LoadModel::Switch, LoadModel::Miller];
@@ -337,7 +342,53 @@ struct PlannedSet {
     cases: Result<Vec<PlannedCase>>,
 }
 
-/// The chains and the opened ring.
+/// The file of held-side cases.
+#[derive(Debug, Clone, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct HeldCaseFile {
+    #[serde(rename = "case")]
+    cases: Vec<HeldCase>,
+}
+
+/// One netlist under one SDC, both named relative to the case file.
+#[derive(Debug, Clone, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct HeldCase {
+    name: String,
+    netlist: String,
+    sdc: String,
+}
+
+/// Reads the held-side cases. A missing or garbled file, no case, an empty
+/// or repeated name and a missing netlist or SDC fail.
+fn held_cases(path: &Path) -> Result<Vec<OpenstaCase>> {
+    let at = path.display();
+    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read the case file {at}"))?;
+    let file: HeldCaseFile = toml::from_str(&text).with_context(|| format!("cannot read the case file {at}"))?;
+    if file.cases.is_empty() {
+        bail!("{at} has no case");
+    }
+    let folder = path.parent().unwrap_or(Path::new("."));
+    let mut cases: Vec<OpenstaCase> = Vec::new();
+    for case in file.cases {
+        if case.name.trim().is_empty() {
+            bail!("{at}: a case has an empty name");
+        }
+        if cases.iter().any(|known| known.name == case.name) {
+            bail!("{at}: two cases are named {}", case.name);
+        }
+        let (netlist, sdc) = (folder.join(&case.netlist), folder.join(&case.sdc));
+        for file in [&netlist, &sdc] {
+            if !file.is_file() {
+                bail!("{at}: case {}: {} is missing", case.name, file.display());
+            }
+        }
+        cases.push(OpenstaCase { name: case.name, netlist, sdc, flavour_specific: false, liberty: CaseLiberty::Written });
+    }
+    Ok(cases)
+}
+
+/// The chains, the opened ring and the held-side cases.
 fn cases(root: &Path) -> Result<Vec<OpenstaCase>> {
     let mut cases = chain_cases_in(root, &[CHAIN_FOLDER])?;
     let ring = root.join(RING_NETLIST);
@@ -349,6 +400,7 @@ fn cases(root: &Path) -> Result<Vec<OpenstaCase>> {
     }
     let name = ring.file_stem().and_then(|stem| stem.to_str()).unwrap_or("ring_open").to_string();
     cases.push(OpenstaCase { name, netlist: ring, sdc, flavour_specific: false, liberty: CaseLiberty::Written });
+    cases.extend(held_cases(&root.join(HELD_CASES))?);
     Ok(cases)
 }
 
@@ -894,6 +946,11 @@ mod tests {
                 .unwrap();
             }
         }
+        let held = root.join(HELD_CASES);
+        std::fs::create_dir_all(held.parent().unwrap()).unwrap();
+        for name in ["cases.toml", "xnor2_parity.v", "xnor2_parity_10ps.sdc", "xnor2_parity_80ps.sdc"] {
+            std::fs::copy(Path::new(ROOT).join(HELD_CASES).with_file_name(name), held.with_file_name(name)).unwrap();
+        }
         if garbled {
             let chains = root.join("tests/cases/chains");
             std::fs::copy(chains.join("nand3_fanout1.v"), chains.join("garbled.v")).unwrap();
@@ -902,6 +959,38 @@ mod tests {
         std::fs::create_dir_all(root.join("signoff")).unwrap();
         std::fs::copy(Path::new(ROOT).join(crate::check::PROJECT_MARK), root.join(crate::check::PROJECT_MARK)).unwrap();
         root
+    }
+
+    #[test]
+    fn held_case_file() {
+        let cases = held_cases(&Path::new(ROOT).join(HELD_CASES)).unwrap();
+        let names: Vec<&str> = cases.iter().map(|case| case.name.as_str()).collect();
+        assert_eq!(names, ["xnor2_parity_10ps", "xnor2_parity_80ps"]);
+        assert!(cases.iter().all(|case| case.netlist.ends_with("xnor2_parity.v") && case.liberty == CaseLiberty::Written));
+        assert!(cases[1].sdc.ends_with("xnor2_parity_80ps.sdc"));
+
+        // Missing, garbled, empty, repeated and dangling files fail
+        let folder = tempfile::tempdir().unwrap();
+        let file = folder.path().join("cases.toml");
+        let refused = |text: Option<&str>| -> String {
+            match text {
+                Some(text) => std::fs::write(&file, text).unwrap(),
+                None => drop(std::fs::remove_file(&file)),
+            }
+            let error = format!("{:#}", held_cases(&file).unwrap_err());
+            eprintln!("refused: {error}");
+            error
+        };
+        std::fs::write(folder.path().join("one.v"), "module one (); endmodule\n").unwrap();
+        std::fs::write(folder.path().join("one.sdc"), "\n").unwrap();
+        let one = "[[case]]\nname = \"one\"\nnetlist = \"one.v\"\nsdc = \"one.sdc\"\n";
+        assert_eq!(held_cases(&{ std::fs::write(&file, one).unwrap(); file.clone() }).unwrap().len(), 1);
+        assert!(refused(None).contains("cannot read the case file"));
+        assert!(refused(Some("[[case]]\nname = \"one\"\n")).contains("cannot read the case file"));
+        assert!(refused(Some("case = []\n")).contains("has no case"));
+        assert!(refused(Some(&format!("{one}{one}"))).contains("two cases are named one"));
+        assert!(refused(Some(&one.replace("\"one\"\nnetlist", "\" \"\nnetlist"))).contains("empty name"));
+        assert!(refused(Some(&one.replace("one.sdc", "two.sdc"))).contains("two.sdc is missing"));
     }
 
     #[test]
@@ -952,14 +1041,14 @@ mod tests {
         assert!(has(&log, "| y rise | 100.00 | 102.00 (+2.00 %) | -5.00 % | - | - | -2.00 % |"), "{:?}", log.report);
         assert!(has(
             &log,
-            "| R | tt | 3 | 0 | +4.00 % (nand3_fanout1 y1 rise) | PASS | -5.00 % (chain08_heavy_buffer y rise) | - | - |"
+            "| R | tt | 5 | 0 | +4.00 % (nand3_fanout1 y1 rise) | PASS | -5.00 % (chain08_heavy_buffer y rise) | - | - |"
         ));
         assert!(has(&log, "ring_open R tt: worst OpenSTA written error +2.00 % at y rise (limit 10 %): PASS"));
 
         // 10.5 % slow fails
         let (result, log) = run_with(&context, 110.5);
         assert!(!result.unwrap());
-        assert!(has(&log, "| R | tt | 3 | 0 | +10.50 % (nand3_fanout1 y1 rise) | FAIL |"), "{:?}", log.report);
+        assert!(has(&log, "| R | tt | 5 | 0 | +10.50 % (nand3_fanout1 y1 rise) | FAIL |"), "{:?}", log.report);
 
         // A case whose OpenSTA output cannot be read fails
         eprintln!("written-paths with a garbled OpenSTA output");
@@ -967,7 +1056,7 @@ mod tests {
         let (result, log) = run_with(&garbled, 104.0);
         assert!(!result.unwrap());
         assert!(has(&log, "garbled R tt: cannot compare: garbled.log:3: cannot read: pin\ty\t1"), "{:?}", log.report);
-        assert!(has(&log, "| R | tt | 3 | 0 | +4.00 % (nand3_fanout1 y1 rise) | FAIL |"), "{:?}", log.report);
+        assert!(has(&log, "| R | tt | 5 | 0 | +4.00 % (nand3_fanout1 y1 rise) | FAIL |"), "{:?}", log.report);
 
         // A cell left out of the library, with no pending row, fails by name
         eprintln!("written-paths with BUFx8 left out of the library");
@@ -982,7 +1071,7 @@ mod tests {
         );
         assert!(
             has(&log, "BUFx8_ASAP7_75t_R: FAIL, ")
-                && has(&log, "| R | tt | 1 | 2 | +4.00 % (nand3_fanout1 y1 rise) | FAIL |")
+                && has(&log, "| R | tt | 3 | 2 | +4.00 % (nand3_fanout1 y1 rise) | FAIL |")
         );
     }
 }

@@ -185,11 +185,34 @@ impl Layout {
     }
 }
 
-/// The switching input: the only input port, or the one the design names.
+/// The constant that set_case_analysis gives each input port. A constant on
+/// an instance pin fails, because the deck can only hold a port.
+fn held_ports(setup: &Setup) -> Result<BTreeMap<String, bool>> {
+    let sdc = setup.design.sdc.display();
+    let mut held = BTreeMap::new();
+    for (name, value) in &setup.constraints.case_analysis {
+        if !setup.circuit.input_ports.iter().any(|(port, _)| port == name) {
+            bail!("{sdc}: set_case_analysis on {name}: a transistor-level run holds input ports only");
+        }
+        held.insert(name.clone(), *value);
+    }
+    Ok(held)
+}
+
+/// The switching input: the only input port that set_case_analysis does not
+/// hold, or the one the design names.
 fn switching_input(setup: &Setup) -> Result<(String, usize)> {
-    let ports = &setup.circuit.input_ports;
+    let held = held_ports(setup)?;
+    let ports: Vec<(String, usize)> =
+        setup.circuit.input_ports.iter().filter(|(name, _)| !held.contains_key(name)).cloned().collect();
     let origin = &setup.circuit.origin;
+    if let Some(name) = &setup.design.input
+        && held.contains_key(name)
+    {
+        bail!("{origin}: input port {name} is held by set_case_analysis and cannot switch");
+    }
     match (&setup.design.input, ports.as_slice()) {
+        (_, []) if !held.is_empty() => bail!("{origin}: set_case_analysis holds every input port; none is left to switch"),
         (_, []) => bail!("{origin}: the netlist has no input port to switch (a ring is timed by its period)"),
         (None, [one]) => Ok(one.clone()),
         (None, _) => {
@@ -211,10 +234,14 @@ pub(crate) fn plan(setup: &Setup, estimate: &Timing) -> Result<Planned> {
     let vdd = setup.kit.corner.vdd;
     let unit = setup.time_unit()?;
     let input = switching_input(setup)?;
+    let held = held_ports(setup)?;
 
     // Evaluate every net with the input low and high
-    let mut inputs: BTreeMap<String, bool> =
-        circuit.input_ports.iter().map(|(name, _)| (name.clone(), false)).collect();
+    let mut inputs: BTreeMap<String, bool> = circuit
+        .input_ports
+        .iter()
+        .map(|(name, _)| (name.clone(), held.get(name).copied().unwrap_or(false)))
+        .collect();
     let low = circuit.levels(&setup.cells, &inputs)?;
     inputs.insert(input.0.clone(), true);
     let high = circuit.levels(&setup.cells, &inputs)?;
@@ -244,12 +271,13 @@ pub(crate) fn plan(setup: &Setup, estimate: &Timing) -> Result<Planned> {
     let timeline = Timeline::new(estimate, unit, delay.rise.max(delay.fall), ramp, slews);
     let input_delay = PerEdge { rise: delay.rise * unit * 1e12, fall: delay.fall * unit * 1e12 };
 
-    // Hold the other inputs low
+    // Hold the other inputs at their case-analysis constant, else low
     let mut sources = vec![timeline.source(&circuit.signals[input.1].node)];
-    for (_, id) in &circuit.input_ports {
+    for (name, id) in &circuit.input_ports {
         if *id != input.1 {
             let node = &circuit.signals[*id].node;
-            sources.push(format!("vhold_{node} {node} 0 0"));
+            let level = if held.get(name).copied().unwrap_or(false) { "{vdd}" } else { "0" };
+            sources.push(format!("vhold_{node} {node} 0 {level}"));
         }
     }
 
@@ -745,22 +773,52 @@ mod tests {
         let netlist = build.path().join("two_inputs.v");
         std::fs::write(&netlist, text.replace("input  a,", "input  a,\n    input  b,")).unwrap();
         std::fs::copy(case("nand3_fanout1.sdc"), netlist.with_extension("sdc")).unwrap();
-        let mut design = SpiceDesign::r_tt(netlist);
-        for (input, expected) in [
-            (None, Err("2 input ports (a, b); name the one that switches")),
-            (Some("c"), Err("no input port c to switch")),
-            (Some("b"), Ok("b")),
-        ] {
-            design.input = input.map(str::to_string);
-            let setup = Setup::new(&config, &design, build.path()).unwrap();
-            let chosen = switching_input(&setup).map(|(name, _)| name).map_err(|error| error.to_string());
-            eprintln!("input {input:?}: {chosen:?}");
-            match (chosen, expected) {
-                (Ok(name), Ok(expected)) => assert_eq!(name, expected),
-                (Err(error), Err(expected)) => assert!(error.contains(expected), "{error}"),
-                (chosen, _) => panic!("{chosen:?}"),
+        let mut design = SpiceDesign::r_tt(netlist.clone());
+        let choose = |design: &mut SpiceDesign, cases: &[(Option<&str>, Result<&str, &str>)]| {
+            for (input, expected) in cases {
+                design.input = input.map(str::to_string);
+                let setup = Setup::new(&config, design, build.path()).unwrap();
+                let chosen = switching_input(&setup).map(|(name, _)| name).map_err(|error| error.to_string());
+                eprintln!("input {input:?}: {chosen:?}");
+                match (chosen, expected) {
+                    (Ok(name), Ok(expected)) => assert_eq!(name, *expected),
+                    (Err(error), Err(expected)) => assert!(error.contains(expected), "{error}"),
+                    (chosen, _) => panic!("{chosen:?}"),
+                }
             }
-        }
+        };
+        choose(
+            &mut design,
+            &[
+                (None, Err("2 input ports (a, b); name the one that switches")),
+                (Some("c"), Err("no input port c to switch")),
+                (Some("b"), Ok("b")),
+            ],
+        );
+
+        // A port held by set_case_analysis does not switch, and its source sits at its constant
+        let sdc = std::fs::read_to_string(case("nand3_fanout1.sdc")).unwrap();
+        std::fs::write(netlist.with_extension("sdc"), format!("{sdc}set_case_analysis 1 [get_ports b]\n")).unwrap();
+        eprintln!("port b held high by set_case_analysis");
+        choose(&mut design, &[(None, Ok("a")), (Some("b"), Err("b is held by set_case_analysis"))]);
+        design.input = None;
+        let setup = Setup::new(&config, &design, build.path()).unwrap();
+        let planned = plan(&setup, &estimate(&setup).unwrap()).unwrap();
+        assert!(planned.job.text.contains("vhold_net_b net_b 0 {vdd}"), "{}", planned.job.text);
+        std::fs::write(netlist.with_extension("sdc"), format!("{sdc}set_case_analysis 0 [get_ports b]\n")).unwrap();
+        let setup = Setup::new(&config, &design, build.path()).unwrap();
+        let planned = plan(&setup, &estimate(&setup).unwrap()).unwrap();
+        assert!(planned.job.text.contains("vhold_net_b net_b 0 0"), "{}", planned.job.text);
+
+        // Both ports held leaves none to switch; a held instance pin cannot be held in the deck
+        std::fs::write(netlist.with_extension("sdc"), format!("{sdc}set_case_analysis 1 [get_ports {{a b}}]\n")).unwrap();
+        let setup = Setup::new(&config, &design, build.path()).unwrap();
+        let error = switching_input(&setup).unwrap_err().to_string();
+        assert!(error.contains("holds every input port"), "{error}");
+        std::fs::write(netlist.with_extension("sdc"), format!("{sdc}set_case_analysis 1 [get_pins driver/B]\n")).unwrap();
+        let setup = Setup::new(&config, &design, build.path()).unwrap();
+        let error = switching_input(&setup).unwrap_err().to_string();
+        assert!(error.contains("driver/B") && error.contains("input ports only"), "{error}");
 
         // A ring has no input to switch
         let ring = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/ring_closed/ring.v");
