@@ -1,5 +1,6 @@
 // written-paths: OpenSTA on ucslew's written Liberty against ngspice
 
+use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 
 use anyhow::{Context, Result, bail};
@@ -12,15 +13,24 @@ use super::{CheckContext, Log};
 use crate::config::Flavour;
 use crate::edge::{Edge, PerEdge};
 use crate::kit::capacitance_reports::{PinFigures, read_pins};
-use crate::liberty::library::{Direction, Library};
+use crate::liberty::library::{Cell, Direction, Library};
 use crate::liberty::rewrite::{PinValueMap, PinValues, write_with_capacitances};
 use crate::spice::DeckJob;
-use crate::sta::verilog::read_verilog;
+use crate::sta::sdc::read_sdc;
+use crate::sta::verilog::{Connection, Netlist, read_verilog};
 use crate::sta::{Design, LoadModel, Timing};
 
 /// Largest share of the ngspice figure that OpenSTA on the written library
 /// may differ by.
 pub const RELATIVE_LIMIT: f64 = 0.10;
+
+/// Largest late error of OpenSTA on the written library at a path end whose
+/// fan-in holds an XNOR2xp5 with one input held by set_case_analysis and the
+/// other switching; early errors there stay held to `RELATIVE_LIMIT`.
+pub const HELD_XNOR2_LATE_LIMIT: f64 = 0.15;
+
+/// The cell name prefix of the held-side class, any flavour.
+const XNOR2_PREFIX: &str = "XNOR2xp5_";
 
 /// The ring of the six specification cells opened into a chain, below the root.
 pub const RING_NETLIST: &str = "tests/cases/ring/ring_open.v";
@@ -99,6 +109,33 @@ pub fn within(error: f64) -> bool {
     error.abs() <= RELATIVE_LIMIT
 }
 
+/// The limit of one path end's gated figure.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Limit {
+    /// `RELATIVE_LIMIT` either way.
+    General,
+    /// `HELD_XNOR2_LATE_LIMIT` late, `RELATIVE_LIMIT` early.
+    HeldXnor2,
+}
+
+impl Limit {
+    /// True when an error is inside the limit.
+    pub fn admits(self, error: f64) -> bool {
+        match self {
+            Limit::General => within(error),
+            Limit::HeldXnor2 => within(error) || (error > 0.0 && error <= HELD_XNOR2_LATE_LIMIT),
+        }
+    }
+
+    /// The limit as printed in the tables.
+    pub fn label(self) -> String {
+        match self {
+            Limit::General => format!("{:.0} %", 100.0 * RELATIVE_LIMIT),
+            Limit::HeldXnor2 => format!("{:+.0} % late", 100.0 * HELD_XNOR2_LATE_LIMIT),
+        }
+    }
+}
+
 /// One path end and edge on every side, in ps.
 #[derive(Debug, Clone, PartialEq)]
 pub struct EndFigure {
@@ -111,6 +148,8 @@ pub struct EndFigure {
     pub study_ps: Vec<Option<f64>>,
     /// The calculator on the written library, in the order of MODELS.
     pub calculated_ps: Vec<f64>,
+    /// The limit of the gated figure.
+    pub limit: Limit,
 }
 
 impl EndFigure {
@@ -124,11 +163,12 @@ impl EndFigure {
     }
 }
 
-/// An error at one place: case, path end and edge.
+/// An error at one place: case, path end and edge, with the end's limit.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Placed {
     pub place: String,
     pub error: f64,
+    pub limit: Limit,
 }
 
 /// The largest error by size, the first of equals.
@@ -137,6 +177,35 @@ pub fn worst(errors: impl IntoIterator<Item = Placed>) -> Option<Placed> {
         Some(found) if found.error.abs() >= placed.error.abs() => Some(found),
         _ => Some(placed),
     })
+}
+
+/// The gate over a case's or a set's gated errors.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Gate {
+    /// The largest error by size.
+    pub worst: Option<Placed>,
+    /// The largest error by size of those past their end's limit.
+    pub past: Option<Placed>,
+}
+
+impl Gate {
+    /// Gate of the given errors
+    pub fn of(errors: &[Placed]) -> Gate {
+        Gate {
+            worst: worst(errors.iter().cloned()),
+            past: worst(errors.iter().filter(|placed| !placed.limit.admits(placed.error)).cloned()),
+        }
+    }
+
+    /// True when there are errors and none is past its limit.
+    pub fn passed(&self) -> bool {
+        self.worst.is_some() && self.past.is_none()
+    }
+
+    /// The error past its limit, when it is not the worst itself.
+    fn other_past(&self) -> Option<&Placed> {
+        self.past.as_ref().filter(|past| Some(*past) != self.worst.as_ref())
+    }
 }
 
 /// A value that must be a positive time.
@@ -162,11 +231,12 @@ fn timing_arrival(timing: &Timing, port: &str, edge: Edge, side: &str) -> Result
     positive(pin.edge(edge).map(|value| value.arrival_ps), side, port, edge)
 }
 
-/// Every side's arrival at every output port, both edges. A missing port or
-/// edge fails, except on a study option, whose figures then stay out with the
-/// reason kept.
+/// Every side's arrival at every output port, both edges, each port in
+/// `held` under the held XNOR2xp5 limit. A missing port or edge fails, except
+/// on a study option, whose figures then stay out with the reason kept.
 pub fn end_figures(
     outputs: &[String],
+    held: &BTreeSet<String>,
     spice: &Timing,
     written: &StaOutput,
     study: &[Option<Result<StaOutput>>],
@@ -220,6 +290,7 @@ pub fn end_figures(
                 written_ps: sta_arrival(written, port, edge, "OpenSTA on the written library")?,
                 study_ps: study_ps.iter().map(|arrivals| arrivals.as_ref().map(|arrivals| arrivals[index])).collect(),
                 calculated_ps,
+                limit: if held.contains(port) { Limit::HeldXnor2 } else { Limit::General },
             });
         }
     }
@@ -237,11 +308,11 @@ pub fn table(figures: &[EndFigure]) -> Vec<String> {
     let models: Vec<&str> = MODELS.iter().map(|model| model.name()).collect();
     let mut rows = vec![
         format!(
-            "| path end | ngspice ps | OpenSTA written ps (error) | {} | {} |",
+            "| path end | ngspice ps | OpenSTA written ps (error) | {} | {} | limit |",
             study.join(" | "),
             models.join(" | ")
         ),
-        format!("|---|---|---|{}", "---|".repeat(STUDY.len() + MODELS.len())),
+        format!("|---|---|---|{}", "---|".repeat(STUDY.len() + MODELS.len() + 1)),
     ];
     for figure in figures {
         let study: Vec<String> = figure
@@ -251,13 +322,14 @@ pub fn table(figures: &[EndFigure]) -> Vec<String> {
             .collect();
         let models: Vec<String> = figure.calculated_ps.iter().map(|value| percent(figure.error(*value))).collect();
         rows.push(format!(
-            "| {} | {:.2} | {:.2} ({}) | {} | {} |",
+            "| {} | {:.2} | {:.2} ({}) | {} | {} | {} |",
             figure.label(),
             figure.spice_ps,
             figure.written_ps,
             percent(figure.error(figure.written_ps)),
             study.join(" | "),
-            models.join(" | ")
+            models.join(" | "),
+            figure.limit.label()
         ));
     }
     rows
@@ -268,7 +340,8 @@ struct FlavourFiles {
     /// Where the renamed netlists, the study's libraries and OpenSTA's logs go.
     folder: PathBuf,
     library: PathBuf,
-    cells: Vec<String>,
+    /// The written library's cells, for their names and pin directions.
+    cells: Vec<Cell>,
     pins: PathBuf,
     /// Per study option, its library or why it has none.
     study: Vec<Result<PathBuf>>,
@@ -291,7 +364,7 @@ fn flavour_files(context: &CheckContext, flavour: &Flavour, corner: &str, folder
             .map(|()| target);
         study.push(written);
     }
-    Ok(FlavourFiles { folder, library, cells: read.cells.iter().map(|cell| cell.name.clone()).collect(), pins, study })
+    Ok(FlavourFiles { folder, library, cells: read.cells, pins, study })
 }
 
 /// An option's values for every input pin of a written library.
@@ -317,6 +390,8 @@ fn study_values(library: &Library, figures: &[PinFigures], option: &StudyOption,
 /// A case timed by OpenSTA and the calculator, waiting for its ngspice job.
 struct Waiting {
     outputs: Vec<String>,
+    /// Output ports in the held XNOR2xp5 class.
+    held: BTreeSet<String>,
     written: StaOutput,
     study: Vec<Option<Result<StaOutput>>>,
     calculated: Vec<Timing>,
@@ -388,6 +463,144 @@ fn held_cases(path: &Path) -> Result<Vec<OpenstaCase>> {
     Ok(cases)
 }
 
+/// What an input pin of an instance sees in a case.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+enum Side {
+    Held,
+    Tied,
+    Switching,
+    Open,
+}
+
+/// Nets that `assign` joins, each group named by one member, and the groups
+/// tied to a constant.
+struct JoinedNets {
+    parent: BTreeMap<String, String>,
+    tied: BTreeSet<String>,
+}
+
+impl JoinedNets {
+    fn new(netlist: &Netlist) -> JoinedNets {
+        let mut nets = JoinedNets { parent: BTreeMap::new(), tied: BTreeSet::new() };
+
+        // Join each assign's target to its source net
+        for assign in &netlist.assigns {
+            if let Connection::Net(source) = &assign.source {
+                let (target, source) = (nets.root(&assign.target), nets.root(source));
+                if target != source {
+                    nets.parent.insert(target, source);
+                }
+            }
+        }
+
+        // Mark groups tied to a constant
+        for assign in &netlist.assigns {
+            if let Connection::Constant(_) = assign.source {
+                let root = nets.root(&assign.target);
+                nets.tied.insert(root);
+            }
+        }
+        nets
+    }
+
+    /// The name of a net's group.
+    fn root(&self, net: &str) -> String {
+        let mut net = net;
+        while let Some(parent) = self.parent.get(net) {
+            net = parent;
+        }
+        net.to_string()
+    }
+}
+
+/// The output ports of a netlist whose fan-in holds an XNOR2xp5 (any
+/// flavour) with one of A and B held by the SDC's set_case_analysis and the
+/// other neither held nor tied. A pin is held when the SDC names it as
+/// `instance/PIN`, or names an input port whose net reaches it directly or
+/// through `assign`; 1'b0 and 1'b1 in the netlist tie a pin, not hold it.
+/// Pin directions come from `cells`. A missing or unreadable SDC, an unknown
+/// cell or pin, and a pin neither input nor output fail.
+fn held_xnor2_ends(netlist: &Netlist, sdc: &Path, cells: &[Cell]) -> Result<BTreeSet<String>> {
+    let constraints = read_sdc(sdc, netlist)?;
+    let nets = JoinedNets::new(netlist);
+    let held_nets: BTreeSet<String> = netlist
+        .ports
+        .iter()
+        .filter(|port| port.direction.is_input() && constraints.case_analysis.contains_key(&port.name))
+        .map(|port| nets.root(&port.name))
+        .collect();
+
+    // Find each net's driver, each instance's input nets, and the class instances
+    let mut drivers: BTreeMap<String, usize> = BTreeMap::new();
+    let mut fan_in: Vec<Vec<String>> = Vec::new();
+    let mut in_class: Vec<bool> = Vec::new();
+    for (index, instance) in netlist.instances.iter().enumerate() {
+        let at = format!("{}:{}: instance {}", netlist.origin, instance.line, instance.name);
+        let cell = cells
+            .iter()
+            .find(|cell| cell.name == instance.cell)
+            .with_context(|| format!("{at}: the written library has no cell {}", instance.cell))?;
+        let mut inputs = Vec::new();
+        for (pin, connection) in &instance.connections {
+            let direction =
+                cell.pin(pin).with_context(|| format!("{at}: cell {} has no pin {pin}", cell.name))?.direction;
+            match (direction, connection) {
+                (Direction::Output, Connection::Net(net)) => {
+                    drivers.insert(nets.root(net), index);
+                }
+                (Direction::Input, Connection::Net(net)) => inputs.push(nets.root(net)),
+                (Direction::Input | Direction::Output, _) => {}
+                (Direction::Inout | Direction::Internal, _) => {
+                    bail!("{at}: pin {pin} of cell {} is neither input nor output", cell.name)
+                }
+            }
+        }
+        fan_in.push(inputs);
+        let side = |pin: &str| -> Side {
+            if constraints.case_analysis.contains_key(&format!("{}/{pin}", instance.name)) {
+                return Side::Held;
+            }
+            match instance.connections.iter().find(|(name, _)| name == pin).map(|(_, connection)| connection) {
+                Some(Connection::Net(net)) => {
+                    let root = nets.root(net);
+                    if held_nets.contains(&root) {
+                        Side::Held
+                    } else if nets.tied.contains(&root) {
+                        Side::Tied
+                    } else {
+                        Side::Switching
+                    }
+                }
+                Some(Connection::Constant(_)) => Side::Tied,
+                Some(Connection::Open) | None => Side::Open,
+            }
+        };
+        in_class.push(
+            instance.cell.starts_with(XNOR2_PREFIX)
+                && matches!((side("A"), side("B")), (Side::Held, Side::Switching) | (Side::Switching, Side::Held)),
+        );
+    }
+
+    // Walk each output port's fan-in back to the input ports
+    let mut ends = BTreeSet::new();
+    for port in netlist.ports.iter().filter(|port| port.direction.is_output()) {
+        let mut seen = BTreeSet::new();
+        let mut queue = vec![nets.root(&port.name)];
+        while let Some(net) = queue.pop() {
+            let Some(&index) = drivers.get(&net) else { continue };
+            if !seen.insert(index) {
+                continue;
+            }
+            if in_class[index] {
+                ends.insert(port.name.clone());
+                break;
+            }
+            queue.extend(fan_in[index].iter().cloned());
+        }
+    }
+    Ok(ends)
+}
+
 /// The chains, the opened ring and the held-side cases.
 fn cases(root: &Path) -> Result<Vec<OpenstaCase>> {
     let mut cases = chain_cases_in(root, &[CHAIN_FOLDER])?;
@@ -420,11 +633,12 @@ fn plan_case(
         .with_context(|| format!("{}: no netlist for flavour {}", case.name, flavour.name))?;
 
     // Leave out a case that needs a cell the library lacks
-    let mut missing: Vec<String> = read_verilog(&netlist)?
+    let read = read_verilog(&netlist)?;
+    let mut missing: Vec<String> = read
         .instances
         .iter()
         .map(|instance| instance.cell.clone())
-        .filter(|cell| !files.cells.contains(cell))
+        .filter(|name| !files.cells.iter().any(|cell| cell.name == *name))
         .collect();
     missing.sort();
     missing.dedup();
@@ -438,6 +652,10 @@ fn plan_case(
             cells: missing,
         }));
     }
+
+    // Find the ends of the held XNOR2xp5 class
+    let held = held_xnor2_ends(&read, &case.sdc, &files.cells)
+        .with_context(|| format!("{}: cannot tell the held XNOR2xp5 ends", case.name))?;
 
     // OpenSTA on the written library and on each study library
     let script = context.root.join(SCRIPT);
@@ -474,6 +692,7 @@ fn plan_case(
     jobs.push((job, osdi));
     Ok(Planned::Waiting(Box::new(Waiting {
         outputs: output_ports(&netlist)?,
+        held,
         written,
         study,
         calculated,
@@ -553,7 +772,7 @@ impl Tally {
 
     fn add(&mut self, case: &str, figures: &[EndFigure]) {
         for figure in figures {
-            let place = |error: f64| Placed { place: format!("{case} {}", figure.label()), error };
+            let place = |error: f64| Placed { place: format!("{case} {}", figure.label()), error, limit: figure.limit };
             self.gated.push(place(figure.error(figure.written_ps)));
             for (found, value) in self.study.iter_mut().zip(&figure.study_ps) {
                 if let Some(value) = value {
@@ -566,12 +785,17 @@ impl Tally {
         }
     }
 
-    /// The worst gated error and whether the set passes.
-    fn verdict(&self) -> (Option<Placed>, bool) {
-        let gated = worst(self.gated.iter().cloned());
-        let passed = self.failed == 0 && gated.as_ref().is_some_and(|found| within(found.error));
-        (gated, passed)
+    /// The gate over the set's gated errors and whether the set passes.
+    fn verdict(&self) -> (Gate, bool) {
+        let gate = Gate::of(&self.gated);
+        let passed = self.failed == 0 && gate.passed();
+        (gate, passed)
     }
+}
+
+/// An error, its place and its limit, as the summary prints them.
+fn placed_cell(placed: &Placed) -> String {
+    format!("{} ({}, limit {})", percent(placed.error), placed.place, placed.limit.label())
 }
 
 /// A worst error as a summary cell.
@@ -581,13 +805,17 @@ fn worst_cell(errors: &[Placed]) -> String {
 
 /// The summary row of one flavour and corner.
 fn summary_row(flavour: &str, corner: &str, tally: &Tally) -> String {
-    let (gated, passed) = tally.verdict();
+    let (gate, passed) = tally.verdict();
+    let verdict = match (passed, gate.other_past()) {
+        (true, _) => "PASS".to_string(),
+        (false, None) => "FAIL".to_string(),
+        (false, Some(past)) => format!("FAIL, past its limit: {}", placed_cell(past)),
+    };
     let mut row = format!(
-        "| {flavour} | {corner} | {} | {} | {} | {} |",
+        "| {flavour} | {corner} | {} | {} | {} | {verdict} |",
         tally.compared,
         tally.left_out,
-        gated.as_ref().map_or("-".to_string(), |found| format!("{} ({})", percent(found.error), found.place)),
-        if passed { "PASS" } else { "FAIL" }
+        gate.worst.as_ref().map_or("-".to_string(), placed_cell),
     );
     for errors in tally.study.iter().chain(&tally.models) {
         row += &format!(" {} |", worst_cell(errors));
@@ -619,7 +847,7 @@ fn report_case(
     let result = result.context("the ngspice pass gave the case no result")?;
     let spice = (waiting.read)(result)?;
     let (figures, notes) =
-        end_figures(&waiting.outputs, &spice, &waiting.written, &waiting.study, &waiting.calculated)?;
+        end_figures(&waiting.outputs, &waiting.held, &spice, &waiting.written, &waiting.study, &waiting.calculated)?;
     log.say(format!("{label}:"));
     if !waiting.written.kit_warnings.is_empty() {
         log.say(format!("  OpenSTA warned {} times on the written library", waiting.written.kit_warnings.len()));
@@ -635,15 +863,21 @@ fn report_case(
     }
     tally.add(case, &figures);
     tally.compared += 1;
-    let case_worst =
-        worst(figures.iter().map(|figure| Placed { place: figure.label(), error: figure.error(figure.written_ps) }))
-            .expect("a compared case has figures");
-    let passed = within(case_worst.error);
+    let gated: Vec<Placed> = figures
+        .iter()
+        .map(|figure| Placed { place: figure.label(), error: figure.error(figure.written_ps), limit: figure.limit })
+        .collect();
+    let gate = Gate::of(&gated);
+    let case_worst = gate.worst.as_ref().expect("a compared case has figures");
+    let past = gate.other_past().map_or(String::new(), |past| {
+        format!("; past its limit: {} at {} (limit {})", percent(past.error), past.place, past.limit.label())
+    });
+    let passed = gate.passed();
     log.say(format!(
-        "{label}: worst OpenSTA written error {} at {} (limit {} %): {}\n",
+        "{label}: worst OpenSTA written error {} at {} (limit {}){past}: {}\n",
         percent(case_worst.error),
         case_worst.place,
-        100.0 * RELATIVE_LIMIT,
+        case_worst.limit.label(),
         if passed { "PASS" } else { "FAIL" }
     ));
     Ok(passed)
@@ -706,18 +940,29 @@ pub fn written_paths(context: &CheckContext, tools: &Tools, log: &mut Log) -> Re
                 }
             }
         }
-        let (gated, set_passed) = tally.verdict();
-        if let Some(gated) = gated {
+        let (gate, set_passed) = tally.verdict();
+        if let Some(gated) = gate.worst {
             log.figure(format!("{} {} worst OpenSTA written error", set.flavour, set.corner), 100.0 * gated.error, "%");
         }
         passed &= set_passed;
         summary.push(summary_row(&set.flavour, &set.corner, &tally));
     }
 
-    // Summary per flavour
+    // Summary per flavour, after the class bound and its reason
     log.say(format!(
-        "Worst arrival error against ngspice per flavour (gated: OpenSTA on the written library, limit {} %):",
-        100.0 * RELATIVE_LIMIT
+        "Class bound: a path end whose fan-in holds an XNOR2xp5 with one input held by set_case_analysis \
+         and the other switching may be up to {} against ngspice, because OpenSTA takes each output's slew \
+         as the largest over every timing group into it, false `when` groups and groups from a held pin \
+         included, while the per-arc tables are exact; this bound covers late errors only, and early \
+         errors there stay held to {}.",
+        Limit::HeldXnor2.label(),
+        Limit::General.label()
+    ));
+    log.say(format!(
+        "Worst arrival error against ngspice per flavour (gated: OpenSTA on the written library, limit {}, \
+         or {} at the class's ends):",
+        Limit::General.label(),
+        Limit::HeldXnor2.label()
     ));
     for option in &STUDY {
         log.say(format!("  ({}) OpenSTA on the written library with {}", option.label, option.description));
@@ -753,7 +998,13 @@ mod tests {
             written_ps: written,
             study_ps: vec![Some(written), None, None],
             calculated_ps: vec![written; 4],
+            limit: Limit::General,
         }
+    }
+
+    /// A gated error at `place` under `limit`.
+    fn placed(place: &str, error: f64, limit: Limit) -> Placed {
+        Placed { place: place.to_string(), error, limit }
     }
 
     #[test]
@@ -766,14 +1017,74 @@ mod tests {
     }
 
     #[test]
+    fn held_xnor2_limit_just_inside_and_just_past() {
+        // 15 % late and 10 % early of 100 ps on a class end, 10 % late elsewhere
+        for (written, limit, inside) in [
+            (114.99, Limit::HeldXnor2, true),
+            (115.01, Limit::HeldXnor2, false),
+            (89.99, Limit::HeldXnor2, false),
+            (90.01, Limit::HeldXnor2, true),
+            (110.01, Limit::General, false),
+        ] {
+            let figure = EndFigure { limit, ..figure(100.0, written) };
+            let error = figure.error(figure.written_ps);
+            eprintln!("{written} ps against 100 ps under {}: {}", limit.label(), percent(error));
+            assert_eq!(limit.admits(error), inside, "{written} under {limit:?}");
+            let gate = Gate::of(&[placed("y rise", error, limit)]);
+            assert_eq!(gate.passed(), inside, "{written} under {limit:?}");
+        }
+        assert_eq!(Limit::General.label(), "10 %");
+        assert_eq!(Limit::HeldXnor2.label(), "+15 % late");
+    }
+
+    #[test]
+    fn gate_names_an_end_past_its_limit_in_both_orders() {
+        // +14 % on a class end is the worst and passes; +10.5 % elsewhere is past its limit
+        let class = placed("a", 0.14, Limit::HeldXnor2);
+        let general = placed("b", 0.105, Limit::General);
+        for errors in [vec![class.clone(), general.clone()], vec![general.clone(), class.clone()]] {
+            let gate = Gate::of(&errors);
+            eprintln!("gate over {:?}: {gate:?}", errors.iter().map(|found| &found.place).collect::<Vec<_>>());
+            assert_eq!(gate.worst.as_ref().unwrap().place, "a");
+            assert_eq!(gate.other_past().unwrap().place, "b");
+            assert!(!gate.passed());
+        }
+
+        // The worst past its limit is not named twice; two past their limits give the larger
+        let late = placed("c", 0.16, Limit::HeldXnor2);
+        for errors in [vec![late.clone(), general.clone()], vec![general.clone(), late.clone()]] {
+            let gate = Gate::of(&errors);
+            assert_eq!(gate.past.as_ref().unwrap().place, "c");
+            assert!(gate.other_past().is_none() && !gate.passed());
+        }
+        assert!(!Gate::of(&[]).passed());
+
+        // The summary names both, in either order of the cases
+        let class = [EndFigure { limit: Limit::HeldXnor2, ..figure(100.0, 114.0) }];
+        let general = [figure(100.0, 110.5)];
+        for cases in [[("held", &class), ("chain", &general)], [("chain", &general), ("held", &class)]] {
+            let mut tally = Tally::new();
+            for (case, figures) in cases {
+                tally.add(case, figures);
+            }
+            let row = summary_row("R", "tt", &tally);
+            eprintln!("{row}");
+            assert!(row.starts_with(
+                "| R | tt | 0 | 0 | +14.00 % (held y rise, limit +15 % late) \
+                 | FAIL, past its limit: +10.50 % (chain y rise, limit 10 %) |"
+            ));
+        }
+    }
+
+    #[test]
     fn worst_in_both_orders() {
-        let small = Placed { place: "a".to_string(), error: 0.03 };
-        let large = Placed { place: "b".to_string(), error: -0.08 };
+        let small = placed("a", 0.03, Limit::General);
+        let large = placed("b", -0.08, Limit::General);
         for errors in [vec![small.clone(), large.clone()], vec![large.clone(), small.clone()]] {
             assert_eq!(worst(errors).unwrap().place, "b");
         }
         // The first of equals
-        let equal = Placed { place: "c".to_string(), error: 0.08 };
+        let equal = placed("c", 0.08, Limit::General);
         assert_eq!(worst([large.clone(), equal.clone()]).unwrap().place, "b");
         assert_eq!(worst([equal, large]).unwrap().place, "c");
         assert!(worst(Vec::new()).is_none());
@@ -782,22 +1093,29 @@ mod tests {
     #[test]
     fn printed_error_against_a_hand_calculation() {
         // (52.0 - 47.3) / 47.3 = +9.937 %; (a) 50.0 is +5.708 %, the calculator 45.0 is -4.863 %
-        let figures = [EndFigure {
-            study_ps: vec![Some(50.0), None, None],
-            calculated_ps: vec![45.0, 47.3, 49.0, 52.1],
-            ..figure(47.3, 52.0)
-        }];
+        let figures = [
+            EndFigure {
+                study_ps: vec![Some(50.0), None, None],
+                calculated_ps: vec![45.0, 47.3, 49.0, 52.1],
+                ..figure(47.3, 52.0)
+            },
+            EndFigure { end: "y2".to_string(), limit: Limit::HeldXnor2, ..figure(100.0, 112.0) },
+        ];
         let rows = table(&figures);
         for row in &rows {
             eprintln!("{row}");
         }
         assert_eq!(
             rows[0],
-            "| path end | ngspice ps | OpenSTA written ps (error) | (a) | (b) | (c) | liberty | gate | switch | miller |"
+            "| path end | ngspice ps | OpenSTA written ps (error) | (a) | (b) | (c) | liberty | gate | switch | miller | limit |"
         );
         assert_eq!(
             rows[2],
-            "| y rise | 47.30 | 52.00 (+9.94 %) | +5.71 % | - | - | -4.86 % | +0.00 % | +3.59 % | +10.15 % |"
+            "| y rise | 47.30 | 52.00 (+9.94 %) | +5.71 % | - | - | -4.86 % | +0.00 % | +3.59 % | +10.15 % | 10 % |"
+        );
+        assert_eq!(
+            rows[3],
+            "| y2 rise | 100.00 | 112.00 (+12.00 %) | +12.00 % | - | - | +12.00 % | +12.00 % | +12.00 % | +12.00 % | +15 % late |"
         );
         assert!(within(figures[0].error(52.0)));
     }
@@ -830,14 +1148,16 @@ mod tests {
         let models: Vec<Timing> = (0..4).map(|_| timing(&[("y", 51.0, 61.0)])).collect();
         let written = sta_output(&[("y", Some(52.0), Some(62.0))]);
         let study = [Some(Ok(written.clone())), Some(Err(anyhow::anyhow!("no effective capacitance"))), None];
-        let (figures, notes) = end_figures(&outputs, &spice, &written, &study, &models).unwrap();
+        let (held, none) = (BTreeSet::from(["y".to_string()]), BTreeSet::new());
+        let (figures, notes) = end_figures(&outputs, &held, &spice, &written, &study, &models).unwrap();
         assert_eq!(figures.len(), 2);
+        assert!(figures.iter().all(|figure| figure.limit == Limit::HeldXnor2));
         assert_eq!(figures[1].study_ps, [Some(62.0), None, None]);
         assert_eq!(notes, ["(b) not timed: no effective capacitance"]);
 
         // OpenSTA on the written library without the port, without an edge, or with no time
         let fails = |written: StaOutput, expected: &str| {
-            let error = end_figures(&outputs, &spice, &written, &study, &models).unwrap_err().to_string();
+            let error = end_figures(&outputs, &none, &spice, &written, &study, &models).unwrap_err().to_string();
             assert!(error.contains(expected), "{expected}: {error}");
         };
         fails(sta_output(&[("z", Some(52.0), Some(62.0))]), "OpenSTA on the written library has no pin y");
@@ -846,15 +1166,15 @@ mod tests {
 
         // A study option without the port stays out of the table, with its reason
         let study = [Some(Ok(sta_output(&[("y", Some(52.0), None)]))), None, None];
-        let (figures, notes) = end_figures(&outputs, &spice, &written, &study, &models).unwrap();
+        let (figures, notes) = end_figures(&outputs, &none, &spice, &written, &study, &models).unwrap();
         assert_eq!(figures[0].study_ps, [None, None, None]);
         assert_eq!(notes, ["(a) not timed: OpenSTA on (a) has no fall arrival at y"]);
 
         // ngspice or the calculator without the port, and no port at all
-        assert!(end_figures(&outputs, &timing(&[("x", 1.0, 1.0)]), &written, &study, &models).is_err());
+        assert!(end_figures(&outputs, &none, &timing(&[("x", 1.0, 1.0)]), &written, &study, &models).is_err());
         let lacking: Vec<Timing> = (0..4).map(|_| timing(&[("x", 1.0, 1.0)])).collect();
-        assert!(end_figures(&outputs, &spice, &written, &study, &lacking).is_err());
-        assert!(end_figures(&[], &spice, &written, &study, &models).is_err());
+        assert!(end_figures(&outputs, &none, &spice, &written, &study, &lacking).is_err());
+        assert!(end_figures(&[], &none, &spice, &written, &study, &models).is_err());
     }
 
     /// A pins report whose C_switch and C_low are the library's edge values and lower range ends.
@@ -994,6 +1314,69 @@ mod tests {
     }
 
     #[test]
+    fn held_xnor2_class_of_each_end() {
+        let cells = Library::read(&Path::new(ROOT).join("lib/ucslew_R_tt.lib")).unwrap().cells;
+        let held = Path::new(ROOT).join(HELD_CASES).with_file_name("xnor2_parity.v");
+        let parity = read_verilog(&held).unwrap();
+        let sdc = held.with_file_name("xnor2_parity_10ps.sdc");
+        let ends = |netlist: &Netlist, sdc: &Path| -> Result<Vec<String>> {
+            let ends: Vec<String> = held_xnor2_ends(netlist, sdc, &cells)?.into_iter().collect();
+            eprintln!("{} under {}: {ends:?}", netlist.origin, sdc.display());
+            Ok(ends)
+        };
+
+        // The parity chain with pin A held by port s: every output port
+        let mut every = output_ports(&held).unwrap();
+        every.sort();
+        assert_eq!(every.len(), 16);
+        assert_eq!(ends(&parity, &sdc).unwrap(), every);
+
+        // Without set_case_analysis, no port; held at one pin, the ports below it
+        let folder = tempfile::tempdir().unwrap();
+        let text = std::fs::read_to_string(&sdc).unwrap();
+        let unheld = folder.path().join("unheld.sdc");
+        std::fs::write(&unheld, text.replace("set_case_analysis 1 [get_ports s]\n", "")).unwrap();
+        assert!(!std::fs::read_to_string(&unheld).unwrap().contains("set_case_analysis"));
+        assert!(ends(&parity, &unheld).unwrap().is_empty());
+        let pin = folder.path().join("pin.sdc");
+        std::fs::write(&pin, text.replace("[get_ports s]", "[get_pins side7b/A]")).unwrap();
+        assert_eq!(ends(&parity, &pin).unwrap(), ["y7b"]);
+
+        // A chain whose XNOR2xp5 have B tied by 1'b0 and 1'b1: no port
+        let chain = Path::new(ROOT).join("tests/cases/chains/chain10_xnor_first");
+        let netlist = read_verilog(&chain.with_extension("v")).unwrap();
+        assert!(netlist.instances.iter().any(|instance| instance.cell.starts_with(XNOR2_PREFIX)));
+        assert!(ends(&netlist, &chain.with_extension("sdc")).unwrap().is_empty());
+
+        // Held through assign, and tied through assign
+        let joined = crate::sta::verilog::parse_verilog(
+            "module joined (input a, input s, output y, output z);\n\
+             wire h, t;\n\
+             assign h = s;\n\
+             assign t = 1'b1;\n\
+             XNOR2xp5_ASAP7_75t_R held (.A(h), .B(a), .Y(y));\n\
+             XNOR2xp5_ASAP7_75t_R tied (.A(a), .B(t), .Y(z));\n\
+             endmodule\n",
+            "joined.v",
+        )
+        .unwrap();
+        let joined_sdc = folder.path().join("joined.sdc");
+        std::fs::write(&joined_sdc, "set_case_analysis 1 [get_ports s]\n").unwrap();
+        assert_eq!(ends(&joined, &joined_sdc).unwrap(), ["y"]);
+
+        // A missing or garbled SDC fails
+        let refused = |sdc: &Path| {
+            let error = format!("{:#}", ends(&parity, sdc).unwrap_err());
+            eprintln!("refused: {error}");
+            error
+        };
+        assert!(refused(&folder.path().join("missing.sdc")).contains("cannot read SDC file"));
+        let garbled = folder.path().join("garbled.sdc");
+        std::fs::write(&garbled, "set_case_analysis 1 [get_ports s\n").unwrap();
+        assert!(refused(&garbled).contains("garbled.sdc"));
+    }
+
+    #[test]
     fn stand_in_runs_pass_fail_and_refuse_missing_files() {
         let config = crate::config::Config::load(None).unwrap();
         let folder = tempfile::tempdir().unwrap();
@@ -1041,14 +1424,35 @@ mod tests {
         assert!(has(&log, "| y rise | 100.00 | 102.00 (+2.00 %) | -5.00 % | - | - | -2.00 % |"), "{:?}", log.report);
         assert!(has(
             &log,
-            "| R | tt | 5 | 0 | +4.00 % (nand3_fanout1 y1 rise) | PASS | -5.00 % (chain08_heavy_buffer y rise) | - | - |"
+            "| R | tt | 5 | 0 | +4.00 % (nand3_fanout1 y1 rise, limit 10 %) | PASS | -5.00 % (chain08_heavy_buffer y rise) \
+             | - | - |"
         ));
         assert!(has(&log, "ring_open R tt: worst OpenSTA written error +2.00 % at y rise (limit 10 %): PASS"));
+
+        // The held cases' ends are in the class, and the class bound is said once
+        assert!(
+            has(
+                &log,
+                "| y7c fall | 100.00 | 102.00 (+2.00 %) | -5.00 % | - | - | -2.00 % | -2.00 % | -2.00 % | -2.00 % \
+                 | +15 % late |"
+            ),
+            "{:?}",
+            log.report
+        );
+        assert!(has(
+            &log,
+            "xnor2_parity_80ps R tt: worst OpenSTA written error +2.00 % at y3a rise (limit +15 % late): PASS"
+        ));
+        assert_eq!(log.report.iter().filter(|line| line.starts_with("Class bound: ")).count(), 1);
 
         // 10.5 % slow fails
         let (result, log) = run_with(&context, 110.5);
         assert!(!result.unwrap());
-        assert!(has(&log, "| R | tt | 5 | 0 | +10.50 % (nand3_fanout1 y1 rise) | FAIL |"), "{:?}", log.report);
+        assert!(
+            has(&log, "| R | tt | 5 | 0 | +10.50 % (nand3_fanout1 y1 rise, limit 10 %) | FAIL |"),
+            "{:?}",
+            log.report
+        );
 
         // A case whose OpenSTA output cannot be read fails
         eprintln!("written-paths with a garbled OpenSTA output");
@@ -1056,7 +1460,11 @@ mod tests {
         let (result, log) = run_with(&garbled, 104.0);
         assert!(!result.unwrap());
         assert!(has(&log, "garbled R tt: cannot compare: garbled.log:3: cannot read: pin\ty\t1"), "{:?}", log.report);
-        assert!(has(&log, "| R | tt | 5 | 0 | +4.00 % (nand3_fanout1 y1 rise) | FAIL |"), "{:?}", log.report);
+        assert!(
+            has(&log, "| R | tt | 5 | 0 | +4.00 % (nand3_fanout1 y1 rise, limit 10 %) | FAIL |"),
+            "{:?}",
+            log.report
+        );
 
         // A cell left out of the library, with no pending row, fails by name
         eprintln!("written-paths with BUFx8 left out of the library");
@@ -1071,7 +1479,7 @@ mod tests {
         );
         assert!(
             has(&log, "BUFx8_ASAP7_75t_R: FAIL, ")
-                && has(&log, "| R | tt | 3 | 2 | +4.00 % (nand3_fanout1 y1 rise) | FAIL |")
+                && has(&log, "| R | tt | 3 | 2 | +4.00 % (nand3_fanout1 y1 rise, limit 10 %) | FAIL |")
         );
     }
 }
