@@ -568,6 +568,11 @@ of the capacitance study (doc/sta.md), from ``ucslew check written-paths`` and
      - None: no bound is eased. The fault is still caught on pin A, 0.3198
        against 0.3493 fF (−8.4 %) rising and −6.2 % falling.
      - fault ``miller_dropped``
+   * - XNOR2xp5 B with A = 1 loads a driver like 0.786 fF (R); C_eff, from
+       C_switch's state only, was 0.705 fF: a parity chain timed 10.9 % fast.
+     - high
+     - C_eff bounds every switching state from reference runs.
+     - written-paths held_side cases
 
 Eighth set of cases
 -------------------

@@ -5,7 +5,6 @@ use std::collections::{BTreeMap, BTreeSet};
 use anyhow::{Result, anyhow, bail};
 
 use super::direct::DirectSet;
-use super::direct_effective::DirectEffective;
 use super::{CellPins, CheckContext, Log, bound_ff};
 use crate::edge::Edge;
 use crate::kit::capacitance_reports::{PinFigures, StateValue, read_pins, read_states};
@@ -164,7 +163,6 @@ pub fn compare_liberty(
     unit_ff: f64,
     cells: &[CellPins],
     direct: &[StateValue],
-    effective: &[DirectEffective],
 ) -> (Vec<Compared>, Vec<String>) {
     let origin = &library.origin;
     let mut compared = Vec::new();
@@ -184,24 +182,17 @@ pub fn compare_liberty(
                 continue;
             }
 
-            // Split the direct rows of each edge, and find its direct C_eff
+            // Split the direct rows of each edge, C_eff from its reference rows
             let mut figures = BTreeMap::new();
             for edge in Edge::BOTH {
-                let found: Vec<&DirectEffective> = effective
-                    .iter()
-                    .filter(|value| value.cell == cell.name && value.pin == *pin_name && value.edge == edge)
-                    .collect();
-                let effective_ff = match found.as_slice() {
-                    [one] => one.value_ff,
-                    _ => {
-                        problems.push(format!("{} {pin_name} {edge}: {} direct C_eff values, not one", cell.name, found.len()));
-                        continue;
-                    }
-                };
                 match direct_figures(direct, &cell.name, pin_name, edge) {
-                    Ok(split) => {
-                        figures.insert(edge, (split, effective_ff));
-                    }
+                    Ok(split) => match &split.effective {
+                        Some(effective) => {
+                            let effective_ff = effective.value_ff;
+                            figures.insert(edge, (split, effective_ff));
+                        }
+                        None => problems.push(format!("{} {pin_name} {edge}: no direct reference run, so no C_eff", cell.name)),
+                    },
                     Err(error) => problems.push(format!("{error:#}")),
                 }
             }
@@ -223,7 +214,7 @@ pub fn compare_liberty(
                     }
                 };
                 wanted.push((Some(edge), single_name, single, *effective_ff));
-                wanted.push((Some(edge), range_low, range.map(|(low, _)| low), split.low.value_ff));
+                wanted.push((Some(edge), range_low, range.map(|(low, _)| low), split.low.value_ff.min(*effective_ff)));
                 wanted.push((Some(edge), range_high, range.map(|(_, high)| high), *effective_ff));
             }
             if let (Some((_, rise)), Some((_, fall))) = (figures.get(&Edge::Rise), figures.get(&Edge::Fall)) {
@@ -336,7 +327,7 @@ pub fn caps_rerun(context: &CheckContext, sets: &[DirectSet], log: &mut Log) -> 
         // Compare the Liberty file
         let library = Library::read(&context.liberty_path(flavour, corner))?;
         let unit_ff = capacitance_unit_ff(&library)?;
-        let (liberty, liberty_problems) = compare_liberty(&library, unit_ff, &set.cells, &set.rows, &set.effective);
+        let (liberty, liberty_problems) = compare_liberty(&library, unit_ff, &set.cells, &set.rows);
         problems.extend(liberty_problems);
 
         let all: Vec<&Compared> = states.iter().chain(&liberty).collect();
@@ -376,7 +367,24 @@ pub fn caps_rerun(context: &CheckContext, sets: &[DirectSet], log: &mut Log) -> 
         listed.extend(over.iter().map(|row| format!("{flavour} {corner}: over the bound: {}", row.describe())));
         listed.extend(problems.iter().map(|problem| format!("{flavour} {corner}: {problem}")));
         details.extend(all.iter().map(|row| format!("{flavour} {corner}: {}", row.describe())));
-        details.extend(set.effective.iter().map(|value| format!("{flavour} {corner}: {}", value.describe())));
+
+        // Name the state and point of each direct C_eff
+        for cell in &set.cells {
+            for pin in &cell.inputs {
+                for edge in Edge::BOTH {
+                    if let Ok(PinFigures { effective: Some(effective), .. }) = direct_figures(&set.rows, &cell.cell, pin, edge) {
+                        details.push(format!(
+                            "{flavour} {corner}: {} {pin} {edge} C_eff direct {:.5} fF: state {}, {}, deck {}",
+                            cell.cell,
+                            effective.value_ff,
+                            effective.state,
+                            effective.output.name(),
+                            effective.hash
+                        ));
+                    }
+                }
+            }
+        }
     }
 
     log.say("| flavour | corner | points | state values | Liberty values | worst | error (fF) | error (%) | bound (fF) | over bound | problems | verdict |");
@@ -401,7 +409,9 @@ fn held_by(figures: &PinFigures) -> &'static str {
     match figures.gate.output {
         crate::kit::capacitance_reports::Output::HeldBySide => "side input",
         crate::kit::capacitance_reports::Output::HeldBySource => "source",
-        crate::kit::capacitance_reports::Output::Switch => "not held",
+        crate::kit::capacitance_reports::Output::Switch
+        | crate::kit::capacitance_reports::Output::ReferenceInput
+        | crate::kit::capacitance_reports::Output::ReferenceEnd => "not held",
     }
 }
 
@@ -532,29 +542,45 @@ mod tests {
     const XNOR2: &str = "XNOR2xp5_ASAP7_75t_R";
 
     /// NAND3xp33 pin A: switching 0.51 (rise) and 0.52 (fall), source-held
-    /// 0.33 and 0.36, side-held about 0.29.
+    /// 0.33 and 0.36, side-held about 0.29; C_eff 0.37 and 0.40 from the
+    /// reference run's end and input points.
     fn nand3_rows() -> Vec<StateValue> {
         let mut rows = Vec::new();
-        for (edge, switch, held) in [(Edge::Rise, 0.51, 0.33), (Edge::Fall, 0.52, 0.36)] {
+        for (edge, switch, held, effective) in [(Edge::Rise, 0.51, 0.33, 0.37), (Edge::Fall, 0.52, 0.36, 0.40)] {
             rows.push(state(NAND3, "A", edge, "B=0 C=0", Output::HeldBySide, 0.31));
             rows.push(state(NAND3, "A", edge, "B=0 C=1", Output::HeldBySide, 0.30));
             rows.push(state(NAND3, "A", edge, "B=1 C=0", Output::HeldBySide, 0.29));
             rows.push(state(NAND3, "A", edge, "B=1 C=1", Output::Switch, switch));
             rows.push(state(NAND3, "A", edge, "B=1 C=1", Output::HeldBySource, held));
+            let (input, end) = if edge == Edge::Rise { (effective - 0.01, effective) } else { (effective, effective - 0.01) };
+            rows.push(state(NAND3, "A", edge, "B=1 C=1", Output::ReferenceInput, input));
+            rows.push(state(NAND3, "A", edge, "B=1 C=1", Output::ReferenceEnd, end));
         }
         rows
     }
 
-    /// XNOR2xp5 pin B: rise 0.879 and fall 0.967, 10 % apart.
-    fn xnor2_rows() -> Vec<StateValue> {
+    /// XNOR2xp5 pin B: C_switch rise 0.879 and fall 0.967, 10 % apart, and
+    /// reference rows whose largest, `rise_ff` and `fall_ff`, come from state
+    /// A=0 on the rise and A=1 on the fall.
+    fn xnor2_rows_with(rise_ff: f64, fall_ff: f64) -> Vec<StateValue> {
         let mut rows = Vec::new();
-        for (edge, switch) in [(Edge::Rise, 0.879), (Edge::Fall, 0.967)] {
+        for (edge, switch, effective) in [(Edge::Rise, 0.879, rise_ff), (Edge::Fall, 0.967, fall_ff)] {
             rows.push(state(XNOR2, "B", edge, "A=0", Output::Switch, switch));
             rows.push(state(XNOR2, "B", edge, "A=1", Output::Switch, switch - 0.03));
             rows.push(state(XNOR2, "B", edge, "A=0", Output::HeldBySource, switch - 0.3));
             rows.push(state(XNOR2, "B", edge, "A=1", Output::HeldBySource, switch - 0.35));
+            let (inverting, following) = if edge == Edge::Rise { (effective, effective - 0.05) } else { (effective - 0.08, effective) };
+            rows.push(state(XNOR2, "B", edge, "A=0", Output::ReferenceEnd, inverting));
+            rows.push(state(XNOR2, "B", edge, "A=0", Output::ReferenceInput, inverting - 0.02));
+            rows.push(state(XNOR2, "B", edge, "A=1", Output::ReferenceEnd, following));
+            rows.push(state(XNOR2, "B", edge, "A=1", Output::ReferenceInput, following - 0.04));
         }
         rows
+    }
+
+    /// XNOR2xp5 pin B's rows with C_eff 0.70 fF rising and 0.78 fF falling.
+    fn xnor2_rows() -> Vec<StateValue> {
+        xnor2_rows_with(0.70, 0.78)
     }
 
     fn library(cells: &str) -> Library {
@@ -583,40 +609,11 @@ mod tests {
         vec![CellPins { cell: cell.to_string(), inputs: vec![pin.to_string()] }]
     }
 
-    /// Direct C_eff of one pin, rise and fall.
-    fn effective(cell: &str, pin: &str, rise_ff: f64, fall_ff: f64) -> Vec<DirectEffective> {
-        [(Edge::Rise, rise_ff), (Edge::Fall, fall_ff)]
-            .into_iter()
-            .map(|(edge, value_ff)| DirectEffective {
-                cell: cell.to_string(),
-                pin: pin.to_string(),
-                edge,
-                state: "-".to_string(),
-                share: 0.2,
-                load_ff: 2.88,
-                delay_ps: 30.0,
-                output_slew_ps: 40.0,
-                value_ff,
-                hash: "1".repeat(64),
-            })
-            .collect()
-    }
-
-    /// NAND3xp33 pin A's direct C_eff: 0.37 fF rising, 0.40 fF falling.
-    fn nand3_effective() -> Vec<DirectEffective> {
-        effective(NAND3, "A", 0.37, 0.40)
-    }
-
-    /// XNOR2xp5 pin B's direct C_eff: 0.70 fF rising, 0.78 fF falling.
-    fn xnor2_effective() -> Vec<DirectEffective> {
-        effective(XNOR2, "B", 0.70, 0.78)
-    }
-
     #[test]
     fn liberty_by_hand() {
         // rise C_eff 0.37, fall 0.40, C_low 0.29 on both edges
         let text = cell(NAND3, &input_pin("A", (0.29, 0.37), (0.29, 0.40)));
-        let (rows, problems) = compare_liberty(&library(&text), 1.0, &pins(NAND3, "A"), &nand3_rows(), &nand3_effective());
+        let (rows, problems) = compare_liberty(&library(&text), 1.0, &pins(NAND3, "A"), &nand3_rows());
         assert!(problems.is_empty(), "{problems:?}");
         assert_eq!(rows.len(), 7);
         assert!(rows.iter().all(Compared::passes));
@@ -629,7 +626,7 @@ mod tests {
         // The writer puts C_gate (0.33, 0.36) or C_switch (0.51, 0.52) where C_eff belongs
         for (rise, fall) in [(0.33, 0.36), (0.51, 0.52)] {
             let text = cell(NAND3, &input_pin("A", (0.29, rise), (0.29, fall)));
-            let (rows, problems) = compare_liberty(&library(&text), 1.0, &pins(NAND3, "A"), &nand3_rows(), &nand3_effective());
+            let (rows, problems) = compare_liberty(&library(&text), 1.0, &pins(NAND3, "A"), &nand3_rows());
             assert!(problems.is_empty(), "{problems:?}");
             let failed: Vec<&str> = rows.iter().filter(|row| !row.passes()).map(|row| row.quantity.as_str()).collect();
             assert_eq!(
@@ -650,7 +647,7 @@ mod tests {
     fn liberty_catches_rise_and_fall_swapped() {
         // C_low: rise 0.529, fall 0.617; the swapped file trades whole edges
         let text = cell(XNOR2, &input_pin("B", (0.617, 0.78), (0.529, 0.70)));
-        let (rows, problems) = compare_liberty(&library(&text), 1.0, &pins(XNOR2, "B"), &xnor2_rows(), &xnor2_effective());
+        let (rows, problems) = compare_liberty(&library(&text), 1.0, &pins(XNOR2, "B"), &xnor2_rows());
         assert!(problems.is_empty(), "{problems:?}");
         let rise = rows.iter().find(|row| row.quantity == "rise_capacitance").unwrap();
         assert!(!rise.passes() && (rise.error_ff() - 0.08).abs() < 1e-9, "{}", rise.describe());
@@ -660,7 +657,7 @@ mod tests {
         assert!(rows.iter().find(|row| row.quantity == "capacitance").unwrap().passes());
         // The same file unswapped passes
         let text = cell(XNOR2, &input_pin("B", (0.529, 0.70), (0.617, 0.78)));
-        let (rows, _) = compare_liberty(&library(&text), 1.0, &pins(XNOR2, "B"), &xnor2_rows(), &xnor2_effective());
+        let (rows, _) = compare_liberty(&library(&text), 1.0, &pins(XNOR2, "B"), &xnor2_rows());
         assert!(rows.iter().all(Compared::passes));
     }
 
@@ -668,11 +665,33 @@ mod tests {
     fn swap_with_equal_edges_is_caught_on_the_lower_ends() {
         // C_eff 0.7509 and 0.7504 fF, 0.07 % apart, as on ucslew's XNOR2xp5 R pin B:
         // only the lower range ends, C_low 0.529 and 0.617 fF, tell the edges apart
-        let equal = effective(XNOR2, "B", 0.7509, 0.7504);
+        let equal = xnor2_rows_with(0.7509, 0.7504);
         let text = cell(XNOR2, &input_pin("B", (0.617, 0.7504), (0.529, 0.7509)));
-        let (rows, problems) = compare_liberty(&library(&text), 1.0, &pins(XNOR2, "B"), &xnor2_rows(), &equal);
+        let (rows, problems) = compare_liberty(&library(&text), 1.0, &pins(XNOR2, "B"), &equal);
         assert!(problems.is_empty(), "{problems:?}");
         let failed: Vec<&str> = rows.iter().filter(|row| !row.passes()).map(|row| row.quantity.as_str()).collect();
+        assert_eq!(failed, ["rise_capacitance_range low", "fall_capacitance_range low"]);
+    }
+
+    #[test]
+    fn range_low_end_is_effective_where_that_lies_below_c_low() {
+        // A buffer's pin: the inner stage's Miller charge flows after the reference
+        // edge ends, so C_eff (0.655, 0.646) lies below C_low (0.839, 0.838)
+        const BUFFER: &str = "BUFx8_ASAP7_75t_R";
+        let mut rows = Vec::new();
+        for (edge, low, effective) in [(Edge::Rise, 0.839, 0.655), (Edge::Fall, 0.838, 0.646)] {
+            rows.push(state(BUFFER, "A", edge, "-", Output::Switch, low + 0.001));
+            rows.push(state(BUFFER, "A", edge, "-", Output::HeldBySource, low));
+            rows.push(state(BUFFER, "A", edge, "-", Output::ReferenceInput, effective - 0.03));
+            rows.push(state(BUFFER, "A", edge, "-", Output::ReferenceEnd, effective));
+        }
+        let text = cell(BUFFER, &input_pin("A", (0.655, 0.655), (0.646, 0.646)));
+        let (compared, problems) = compare_liberty(&library(&text), 1.0, &pins(BUFFER, "A"), &rows);
+        assert!(problems.is_empty() && compared.iter().all(Compared::passes), "{problems:?}");
+        // C_low written as the lower end lies above the upper end, and fails
+        let text = cell(BUFFER, &input_pin("A", (0.839, 0.655), (0.838, 0.646)));
+        let (compared, _) = compare_liberty(&library(&text), 1.0, &pins(BUFFER, "A"), &rows);
+        let failed: Vec<&str> = compared.iter().filter(|row| !row.passes()).map(|row| row.quantity.as_str()).collect();
         assert_eq!(failed, ["rise_capacitance_range low", "fall_capacitance_range low"]);
     }
 
@@ -680,7 +699,7 @@ mod tests {
     fn liberty_units_scale() {
         // 0.00037 pF is 0.37 fF
         let text = cell(NAND3, &input_pin("A", (0.00029, 0.00037), (0.00029, 0.00040)));
-        let (rows, _) = compare_liberty(&library(&text), 1000.0, &pins(NAND3, "A"), &nand3_rows(), &nand3_effective());
+        let (rows, _) = compare_liberty(&library(&text), 1000.0, &pins(NAND3, "A"), &nand3_rows());
         assert!(rows.iter().all(Compared::passes));
         let pf = Library::from_tree(
             parser::parse("library (x) {\n  capacitive_load_unit (1, pf);\n}\n", "x.lib").unwrap(),
@@ -696,32 +715,26 @@ mod tests {
     fn liberty_missing_parts_fail() {
         let good = cell(NAND3, &input_pin("A", (0.29, 0.37), (0.29, 0.40)));
         // No catalogue cell
-        let (rows, problems) = compare_liberty(&library(""), 1.0, &pins(NAND3, "A"), &nand3_rows(), &nand3_effective());
+        let (rows, problems) = compare_liberty(&library(""), 1.0, &pins(NAND3, "A"), &nand3_rows());
         assert!(rows.is_empty());
         assert_eq!(problems, [format!("test.lib: cell {NAND3} is missing")]);
         // No pin
         let text = cell(NAND3, "");
-        let (_, problems) = compare_liberty(&library(&text), 1.0, &pins(NAND3, "A"), &nand3_rows(), &nand3_effective());
+        let (_, problems) = compare_liberty(&library(&text), 1.0, &pins(NAND3, "A"), &nand3_rows());
         assert!(problems[0].contains("has no pin A"), "{problems:?}");
         // No attribute
         let text = good.replace("      fall_capacitance : 0.4;\n", "");
-        let (_, problems) = compare_liberty(&library(&text), 1.0, &pins(NAND3, "A"), &nand3_rows(), &nand3_effective());
+        let (_, problems) = compare_liberty(&library(&text), 1.0, &pins(NAND3, "A"), &nand3_rows());
         assert_eq!(problems.len(), 1, "{problems:?}");
         assert!(problems[0].contains("has no fall_capacitance"), "{problems:?}");
         // No direct rows
-        let (_, problems) = compare_liberty(&library(&good), 1.0, &pins(NAND3, "A"), &[], &nand3_effective());
+        let (_, problems) = compare_liberty(&library(&good), 1.0, &pins(NAND3, "A"), &[]);
         assert!(problems.iter().all(|problem| problem.contains("no direct rows")), "{problems:?}");
-        // No direct C_eff of the fall edge, and two of the rise edge
-        let mut twice = nand3_effective();
-        twice[1] = twice[0].clone();
-        let (_, problems) = compare_liberty(&library(&good), 1.0, &pins(NAND3, "A"), &nand3_rows(), &twice);
-        assert_eq!(
-            problems,
-            [
-                format!("{NAND3} A rise: 2 direct C_eff values, not one"),
-                format!("{NAND3} A fall: 0 direct C_eff values, not one")
-            ]
-        );
+        // No reference run of the fall edge
+        let mut without = nand3_rows();
+        without.retain(|row| !(row.edge == Edge::Fall && row.output.is_reference()));
+        let (_, problems) = compare_liberty(&library(&good), 1.0, &pins(NAND3, "A"), &without);
+        assert_eq!(problems, [format!("{NAND3} A fall: no direct reference run, so no C_eff")]);
     }
 
     #[test]
@@ -735,7 +748,7 @@ mod tests {
         let direct = nand3_rows();
         let (rows, problems) = compare_states(&direct, &direct);
         assert!(problems.is_empty());
-        assert_eq!(rows.len(), 10);
+        assert_eq!(rows.len(), 14);
 
         // A row missing from the report
         let (_, problems) = compare_states(&direct[1..], &direct);
@@ -842,7 +855,6 @@ mod tests {
             rows: nand3_rows(),
             points: 4,
             folder: build.join("check"),
-            effective: nand3_effective(),
         }
     }
 

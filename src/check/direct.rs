@@ -8,7 +8,6 @@ use std::sync::atomic::{AtomicUsize, Ordering};
 use anyhow::{Context, Result, bail};
 use rayon::prelude::*;
 
-use super::direct_effective::{DirectEffective, run_effective};
 use super::{CellPins, CheckContext};
 use crate::digest::sha256_hex;
 use crate::kit::capacitance_reports::StateValue;
@@ -24,8 +23,6 @@ pub struct DirectSet {
     pub rows: Vec<StateValue>,
     pub points: usize,
     pub folder: PathBuf,
-    /// C_eff of every selected pin and edge from direct arc runs.
-    pub effective: Vec<DirectEffective>,
 }
 
 /// Runs every point of every selected flavour and corner.
@@ -44,7 +41,6 @@ pub fn run_direct(context: &CheckContext) -> Result<Vec<DirectSet>> {
         let folder = context.build.join("check").join("caps-rerun").join(format!("{}_{corner}", flavour.name));
         let label = format!("caps-rerun {} {corner}", flavour.name);
         let (rows, points) = run_plan(&plan, &cells, &folder, context.workers, &label)?;
-        let effective = run_effective(context, &flavour.name, corner, &cells, &rows)?;
         sets.push(DirectSet {
             flavour: flavour.name.clone(),
             corner: corner.to_string(),
@@ -52,7 +48,6 @@ pub fn run_direct(context: &CheckContext) -> Result<Vec<DirectSet>> {
             rows,
             points,
             folder,
-            effective,
         });
     }
     Ok(sets)

@@ -4,7 +4,6 @@ pub mod caps;
 pub mod default_groups;
 pub mod design_paths;
 pub mod direct;
-pub mod direct_effective;
 pub mod flow;
 pub mod kit_caps;
 pub mod kit_tables;

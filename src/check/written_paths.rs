@@ -75,7 +75,7 @@ fn switch_ff(figures: &PinFigures) -> Result<f64> {
     Ok(figures.switch.value_ff)
 }
 
-/// C_eff of a pin and edge: C_gate plus the Miller share at the reference point.
+/// C_eff of a pin and edge: the largest charge per volt of the reference runs.
 pub fn effective_ff(figures: &PinFigures) -> Result<f64> {
     match &figures.effective {
         Some(effective) => Ok(effective.value_ff),
@@ -83,7 +83,8 @@ pub fn effective_ff(figures: &PinFigures) -> Result<f64> {
     }
 }
 
-/// A pin's values with each edge from `edge_ff`, and ranges from C_low up to it.
+/// A pin's values with each edge from `edge_ff`, and ranges up to it from
+/// C_low, or from the edge value where that lies lower.
 fn pin_values(
     rise: &PinFigures,
     fall: &PinFigures,
@@ -91,8 +92,10 @@ fn pin_values(
     ranges: bool,
 ) -> Result<PinValues> {
     let edges = PerEdge { rise: edge_ff(rise)?, fall: edge_ff(fall)? };
-    let ranges =
-        ranges.then_some(PerEdge { rise: (rise.low.value_ff, edges.rise), fall: (fall.low.value_ff, edges.fall) });
+    let ranges = ranges.then_some(PerEdge {
+        rise: (rise.low.value_ff.min(edges.rise), edges.rise),
+        fall: (fall.low.value_ff.min(edges.fall), edges.fall),
+    });
     Ok(PinValues { edges, ranges })
 }
 

@@ -7,12 +7,18 @@ use anyhow::{Context, Result, bail};
 
 use crate::edge::Edge;
 
-/// What held the output while the pin switched, if anything.
+/// What held the output while the pin switched, if anything, and for the
+/// reference run, where along the input ramp its charge was read.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Output {
     Switch,
     HeldBySide,
     HeldBySource,
+    /// The output switches under the reference edge and load; the charge is
+    /// read at the ramp's input threshold.
+    ReferenceInput,
+    /// As ReferenceInput, with the charge read at the ramp's end threshold.
+    ReferenceEnd,
 }
 
 impl Output {
@@ -21,6 +27,8 @@ impl Output {
             Output::Switch => "switch",
             Output::HeldBySide => "held-by-side",
             Output::HeldBySource => "held-by-source",
+            Output::ReferenceInput => "reference-input",
+            Output::ReferenceEnd => "reference-end",
         }
     }
 
@@ -29,8 +37,15 @@ impl Output {
             "switch" => Ok(Output::Switch),
             "held-by-side" => Ok(Output::HeldBySide),
             "held-by-source" => Ok(Output::HeldBySource),
+            "reference-input" => Ok(Output::ReferenceInput),
+            "reference-end" => Ok(Output::ReferenceEnd),
             _ => bail!("unknown output treatment '{text}'"),
         }
+    }
+
+    /// True for a row of the reference run, which gives C_eff.
+    pub fn is_reference(self) -> bool {
+        matches!(self, Output::ReferenceInput | Output::ReferenceEnd)
     }
 }
 
@@ -60,20 +75,16 @@ impl Pick {
     }
 }
 
-/// C_eff of one pin and input edge: C_gate plus the share of C_miller that
-/// the pin's own output has swung when a driver's edge of the reference slew
-/// reaches its end threshold, with the output at the reference load, in the
-/// state that gave C_switch.
+/// C_eff of one pin and input edge: the largest charge per volt of swing that
+/// the pin's source has delivered in the reference run, over the switching
+/// states and the two points of the ramp at which it is read.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Effective {
     pub value_ff: f64,
-    pub share: f64,
-    pub input_slew_ps: f64,
-    pub load_ff: f64,
-    pub output_edge: Edge,
-    pub delay_ps: f64,
-    pub output_slew_ps: f64,
-    /// Deck hash of the table point that gave the delay and slew.
+    pub state: String,
+    /// ReferenceInput or ReferenceEnd: where the charge was read.
+    pub output: Output,
+    /// Deck hash of the reference run.
     pub hash: String,
 }
 
@@ -92,10 +103,10 @@ pub struct PinFigures {
 }
 
 const STATE_HEADER: &str = "cell,pin,edge,state,output,value_ff,hash";
-pub const PIN_HEADER: &str = "cell,pin,edge,c_switch_ff,switch_state,switch_output,c_gate_ff,gate_state,gate_output,c_miller_ff,c_low_ff,low_state,low_output,c_effective_ff,effective_share,effective_input_slew_ps,effective_load_ff,effective_output_edge,effective_delay_ps,effective_output_slew_ps,effective_hash";
+pub const PIN_HEADER: &str = "cell,pin,edge,c_switch_ff,switch_state,switch_output,c_gate_ff,gate_state,gate_output,c_miller_ff,c_low_ff,low_state,low_output,c_effective_ff,effective_state,effective_output,effective_hash";
 
 /// Columns of C_eff in the per-pin report; all "-" where it is not measured.
-const EFFECTIVE_COLUMNS: usize = 8;
+const EFFECTIVE_COLUMNS: usize = 4;
 
 fn write_atomic(path: &Path, text: &str) -> Result<()> {
     if let Some(folder) = path.parent() {
@@ -128,14 +139,10 @@ pub fn write_pins(path: &Path, figures: &[PinFigures]) -> Result<()> {
     for pin in figures {
         let effective = match &pin.effective {
             Some(effective) => format!(
-                "{},{},{},{},{},{},{},{}",
+                "{},{},{},{}",
                 effective.value_ff,
-                effective.share,
-                effective.input_slew_ps,
-                effective.load_ff,
-                effective.output_edge,
-                effective.delay_ps,
-                effective.output_slew_ps,
+                effective.state,
+                effective.output.name(),
                 effective.hash
             ),
             None => vec!["-"; EFFECTIVE_COLUMNS].join(","),
@@ -253,19 +260,14 @@ fn read_effective(path: &Path, line: usize, fields: &[&str]) -> Result<Option<Ef
     if fields.iter().all(|field| *field == "-") {
         return Ok(None);
     }
-    let number = |index: usize| number(path, line, fields[index]);
     let effective = Effective {
-        value_ff: number(0)?,
-        share: number(1)?,
-        input_slew_ps: number(2)?,
-        load_ff: number(3)?,
-        output_edge: Edge::parse(fields[4]).with_context(|| format!("{}:{line}", path.display()))?,
-        delay_ps: number(5)?,
-        output_slew_ps: number(6)?,
-        hash: fields[7].to_string(),
+        value_ff: number(path, line, fields[0])?,
+        state: fields[1].to_string(),
+        output: Output::parse(fields[2]).with_context(|| format!("{}:{line}", path.display()))?,
+        hash: fields[3].to_string(),
     };
-    if !(0.0..=1.0).contains(&effective.share) {
-        bail!("{}:{line}: effective share {} is not between 0 and 1", path.display(), effective.share);
+    if !effective.output.is_reference() {
+        bail!("{}:{line}: C_eff comes from '{}', not from a reference run", path.display(), fields[2]);
     }
     if !is_hash(&effective.hash) {
         bail!("{}:{line}: '{}' is not a deck hash", path.display(), effective.hash);
@@ -298,12 +300,8 @@ mod tests {
             low: pick(0.45, Output::HeldBySource),
             effective: Some(Effective {
                 value_ff: 0.5065,
-                share: 0.33,
-                input_slew_ps: 20.0,
-                load_ff: 2.88,
-                output_edge: Edge::Rise,
-                delay_ps: 11.25,
-                output_slew_ps: 18.5,
+                state: "-".to_string(),
+                output: Output::ReferenceEnd,
                 hash: "cd".repeat(32),
             }),
         };
@@ -334,8 +332,8 @@ mod tests {
         let text = fs::read_to_string(&path).unwrap();
         for (garbled, expected) in [
             (text.replacen(",0.5065,", ",-,", 1), ":2: '-' is not a number"),
-            (text.replacen(",0.33,", ",1.2,", 1), ":2: effective share 1.2"),
-            (text.replacen(",rise,", ",up,", 1), ":2"),
+            (text.replacen(",reference-end,", ",switch,", 1), ":2: C_eff comes from 'switch'"),
+            (text.replacen(",reference-end,", ",end,", 1), ":2"),
             (text.replacen(&"cd".repeat(32), "nohash", 1), ":2: 'nohash' is not a deck hash"),
         ] {
             fs::write(&path, garbled).unwrap();

@@ -5,10 +5,12 @@ use std::collections::BTreeMap;
 use anyhow::{Context, Result, anyhow, bail};
 
 use crate::config::{CapacitanceSettings, CellEntry, Corner};
-use crate::edge::Edge;
+use crate::edge::{Edge, PerEdge};
 use crate::kit::KitFiles;
+use crate::kit::capacitance_reports::Output;
 use crate::kit::netlist::PreparedCell;
 use crate::kit::states::{PinState, pin_states};
+use crate::kit::thresholds::Thresholds;
 use crate::liberty::header::Header;
 use crate::logic::Expression;
 use crate::spice::template::fill_template;
@@ -24,6 +26,9 @@ pub enum Mode {
     Free,
     /// An ideal source holds the output at its starting level.
     SourceHold,
+    /// The reference run of C_eff: the output switches under the reference
+    /// input edge and the middle load of the kit's grid.
+    Reference,
 }
 
 impl Mode {
@@ -31,6 +36,7 @@ impl Mode {
         match self {
             Mode::Free => "free",
             Mode::SourceHold => "source-hold",
+            Mode::Reference => "reference",
         }
     }
 }
@@ -149,6 +155,112 @@ pub fn measures(timeline: &Timeline, outputs: &[String]) -> Vec<String> {
     lines
 }
 
+/// Where the reference run reads its charge: per edge, the share of the ramp
+/// that has passed, which is also the share of the swing, at the ramp's input
+/// threshold and at its end threshold (the upper slew threshold rising, the
+/// lower one falling).
+#[derive(Debug, Clone, PartialEq)]
+pub struct ChargePoints {
+    pub input: PerEdge<f64>,
+    pub end: PerEdge<f64>,
+}
+
+impl ChargePoints {
+    pub fn from_thresholds(thresholds: &Thresholds) -> ChargePoints {
+        let passed = |edge: Edge, percent: f64| match edge {
+            Edge::Rise => percent / 100.0,
+            Edge::Fall => 1.0 - percent / 100.0,
+        };
+        ChargePoints {
+            input: PerEdge {
+                rise: passed(Edge::Rise, thresholds.input_pct.rise),
+                fall: passed(Edge::Fall, thresholds.input_pct.fall),
+            },
+            end: PerEdge {
+                rise: passed(Edge::Rise, thresholds.slew_upper_pct.rise),
+                fall: passed(Edge::Fall, thresholds.slew_lower_pct.fall),
+            },
+        }
+    }
+
+    /// The share of the ramp at a reference row's point.
+    pub fn share(&self, edge: Edge, output: Output) -> Result<f64> {
+        match output {
+            Output::ReferenceInput => Ok(self.input.get(edge)),
+            Output::ReferenceEnd => Ok(self.end.get(edge)),
+            other => bail!("{} is not a point of the reference run", other.name()),
+        }
+    }
+}
+
+/// Measure name of a reference row's charge on an edge.
+fn reference_measure(output: Output, edge: Edge) -> String {
+    let point = if output == Output::ReferenceInput { "input" } else { "end" };
+    format!("q{point}_{}", edge.name())
+}
+
+/// Time of a reference row's point on an edge, in seconds.
+fn reference_time(timeline: &Timeline, points: &ChargePoints, edge: Edge, output: Output) -> Result<f64> {
+    let (start, end) = match edge {
+        Edge::Rise => (timeline.rise_start, timeline.rise_end),
+        Edge::Fall => (timeline.fall_start, timeline.fall_end),
+    };
+    Ok(start + points.share(edge, output)? * (end - start))
+}
+
+/// The measures of a reference run: those of a free run, and per edge the
+/// charge from the window's start to each point of the ramp.
+pub fn reference_measures(timeline: &Timeline, points: &ChargePoints, outputs: &[String]) -> Result<Vec<String>> {
+    let mut lines = measures(timeline, outputs);
+    for edge in Edge::BOTH {
+        let from = picoseconds(timeline.window(edge).0);
+        for output in [Output::ReferenceInput, Output::ReferenceEnd] {
+            let to = picoseconds(reference_time(timeline, points, edge, output)?);
+            lines.push(format!("tran {} integ i(vpin) from={from} to={to}", reference_measure(output, edge)));
+        }
+    }
+    Ok(lines)
+}
+
+/// Charge per volt of swing at one point of a reference run's ramp, in fF.
+///
+/// The leakage baseline is taken out as in `capacitance`, up to the point's
+/// time: the current before the edge up to the ramp's midpoint and the
+/// current at the window's end after it.
+pub fn reference_capacitance(
+    values: &BTreeMap<String, f64>,
+    edge: Edge,
+    output: Output,
+    timeline: &Timeline,
+    points: &ChargePoints,
+    vdd: f64,
+) -> Result<f64> {
+    let value = |key: &str| -> Result<f64> {
+        let number = *values.get(key).ok_or_else(|| anyhow!("measure {key} is missing"))?;
+        if !number.is_finite() {
+            bail!("measure {key} is {number}");
+        }
+        Ok(number)
+    };
+    let charge = value(&reference_measure(output, edge))?;
+    let before = value(&format!("ibefore_{}", edge.name()))?;
+    let after = value(&format!("iafter_{}", edge.name()))?;
+
+    // Remove the leakage baseline up to the point
+    let time = reference_time(timeline, points, edge, output)?;
+    let (start, _) = timeline.window(edge);
+    let middle = timeline.midpoint(edge);
+    let corrected = charge - before * (time.min(middle) - start) - after * (time - middle).max(0.0);
+
+    // Divide by the swing so far; a rising edge gives negative charge
+    let swing = points.share(edge, output)? * vdd;
+    let farads = match edge {
+        Edge::Rise => -corrected / swing,
+        Edge::Fall => corrected / swing,
+    };
+    Ok(farads * 1e15)
+}
+
 /// A combinational cell as its capacitance jobs see it: the prepared
 /// subcircuit, the inputs in the order of the side parameters, and the
 /// outputs in order with their functions.
@@ -183,7 +295,7 @@ impl CapacitanceCell {
     }
 
     /// The states a pin runs in a mode: every side state when free, the
-    /// switching ones when held by sources.
+    /// switching ones when held by sources and in the reference run.
     pub fn states(&self, pin: &str, mode: Mode) -> Result<Vec<PinState>> {
         let functions: Vec<&Expression> = self.outputs.iter().map(|(_, function)| function).collect();
         let mut states = pin_states(self.name(), &self.inputs, &functions, pin)?;
@@ -216,6 +328,29 @@ fn side_parameter(input: &str) -> String {
 /// mode runs the switching states, with each output held by its own source at
 /// its level before each edge.
 pub fn pin_job(setup: &Setup, cell: &CapacitanceCell, pin: &str, mode: Mode) -> Result<DeckJob> {
+    if mode == Mode::Reference {
+        bail!("cell {} pin {pin}: the reference run takes its load and charge points from reference_job", cell.name());
+    }
+    let measures = measures(&setup.timeline, &cell.output_names());
+    job_of(setup, cell, pin, mode, setup.settings.load_ff, measures)
+}
+
+/// The reference run of a pin: its switching states under the setup's ramp,
+/// with `load_ff` on each output and the charge read at both points.
+pub fn reference_job(setup: &Setup, cell: &CapacitanceCell, pin: &str, load_ff: f64, points: &ChargePoints) -> Result<DeckJob> {
+    let measures = reference_measures(&setup.timeline, points, &cell.output_names())?;
+    job_of(setup, cell, pin, Mode::Reference, load_ff, measures)
+}
+
+/// Fills the deck of one job.
+fn job_of(
+    setup: &Setup,
+    cell: &CapacitanceCell,
+    pin: &str,
+    mode: Mode,
+    load_ff: f64,
+    measures: Vec<String>,
+) -> Result<DeckJob> {
     let states = cell.states(pin, mode)?;
     let vdd = setup.corner.vdd;
     let timeline = &setup.timeline;
@@ -269,11 +404,11 @@ pub fn pin_job(setup: &Setup, cell: &CapacitanceCell, pin: &str, mode: Mode) -> 
     let loads = outputs
         .iter()
         .zip(&suffixes)
-        .map(|(output, suffix)| format!("cload{suffix} {} 0 {}f", net(output), setup.settings.load_ff))
+        .map(|(output, suffix)| format!("cload{suffix} {} 0 {load_ff}f", net(output)))
         .collect::<Vec<_>>()
         .join("\n");
     let hold_sources = match mode {
-        Mode::Free => String::new(),
+        Mode::Free | Mode::Reference => String::new(),
         Mode::SourceHold => outputs
             .iter()
             .zip(&suffixes)
@@ -318,7 +453,7 @@ pub fn pin_job(setup: &Setup, cell: &CapacitanceCell, pin: &str, mode: Mode) -> 
         text,
         parameters,
         points,
-        measures: measures(timeline, &outputs),
+        measures,
         includes: vec![prepared.path.clone(), setup.kit.model_card.clone(), setup.kit.osdi.clone()],
         point_budget: setup.settings.point_budget,
         point_cost: prepared.transistors,
@@ -512,6 +647,88 @@ mod tests {
         // No output to check
         let values = run_values(Edge::Rise, -0.35e-15, 0.0, 0.0, 0.0);
         assert!(capacitance(&values, Edge::Rise, &timeline, 0.7, &[], &settings()).is_err());
+    }
+
+    /// Kit-like charge points on a 25 ps ramp: 20 ps between 10 % and 90 %.
+    fn reference_layout() -> (Timeline, ChargePoints) {
+        (Timeline::new(&settings(), 25.0), ChargePoints::from_thresholds(&Thresholds::kit_like()))
+    }
+
+    #[test]
+    fn charge_points_by_hand() {
+        let (timeline, points) = reference_layout();
+        // Rising: 50 % and 90 % of the swing; falling: down to 50 % and to 10 %
+        assert_eq!(points.input, PerEdge { rise: 0.5, fall: 0.5 });
+        assert_eq!(points.end, PerEdge { rise: 0.9, fall: 0.9 });
+        let mut asymmetric = Thresholds::kit_like();
+        asymmetric.slew_lower_pct.fall = 20.0;
+        asymmetric.slew_upper_pct.rise = 70.0;
+        let other = ChargePoints::from_thresholds(&asymmetric);
+        assert_eq!(other.end, PerEdge { rise: 0.7, fall: 0.8 });
+
+        // The rising ramp runs 20 ps to 45 ps, its window from 18 ps
+        let lines = reference_measures(&timeline, &points, &["Y".to_string()]).unwrap();
+        for line in &lines[lines.len() - 4..] {
+            eprintln!("{line}");
+        }
+        assert!(lines.contains(&"tran qinput_rise integ i(vpin) from=18p to=32.5p".to_string()), "{lines:?}");
+        assert!(lines.contains(&"tran qend_rise integ i(vpin) from=18p to=42.5p".to_string()), "{lines:?}");
+        let fall_start = timeline.fall_start / PICO;
+        let expected = format!("tran qend_fall integ i(vpin) from={}p to={}p", fall_start - 2.0, fall_start + 22.5);
+        assert!(lines.contains(&expected), "{expected} in {lines:?}");
+        assert!(points.share(Edge::Rise, Output::Switch).is_err());
+    }
+
+    fn reference_values(edge: Edge, input: f64, end: f64, before: f64, after: f64) -> BTreeMap<String, f64> {
+        let name = edge.name();
+        [
+            (format!("qinput_{name}"), input),
+            (format!("qend_{name}"), end),
+            (format!("ibefore_{name}"), before),
+            (format!("iafter_{name}"), after),
+        ]
+        .into_iter()
+        .collect()
+    }
+
+    #[test]
+    fn reference_capacitance_by_hand() {
+        let (timeline, points) = reference_layout();
+        let charge = |values: &BTreeMap<String, f64>, edge: Edge, output: Output| {
+            reference_capacitance(values, edge, output, &timeline, &points, 0.7).unwrap()
+        };
+
+        // Rising: 0.175 fC at 50 % of 0.7 V is 0.5 fF; 0.378 fC at 90 % is 0.6 fF
+        let values = reference_values(Edge::Rise, -0.175e-15, -0.378e-15, 0.0, 0.0);
+        let (input, end) = (charge(&values, Edge::Rise, Output::ReferenceInput), charge(&values, Edge::Rise, Output::ReferenceEnd));
+        eprintln!("rising: {input} fF at the input threshold, {end} fF at the end threshold");
+        assert!((input - 0.5).abs() < 1e-12 && (end - 0.6).abs() < 1e-12, "{input} {end}");
+
+        // Falling: charge leaves the pin, so the sign turns; the same values read the other way
+        let values = reference_values(Edge::Fall, 0.175e-15, 0.378e-15, 0.0, 0.0);
+        assert!((charge(&values, Edge::Fall, Output::ReferenceEnd) - 0.6).abs() < 1e-12);
+        let values = reference_values(Edge::Fall, -0.175e-15, -0.378e-15, 0.0, 0.0);
+        assert!((charge(&values, Edge::Fall, Output::ReferenceEnd) + 0.6).abs() < 1e-12);
+
+        // Leakage of 1 nA before the midpoint (32.5 ps) and 2 nA after it: the
+        // end point at 42.5 ps carries 14.5 ps and 10 ps of them
+        let leak = 1e-9 * 14.5e-12 + 2e-9 * 10e-12;
+        let values = reference_values(Edge::Rise, -0.175e-15 + 1e-9 * 14.5e-12, -0.378e-15 + leak, 1e-9, 2e-9);
+        assert!((charge(&values, Edge::Rise, Output::ReferenceInput) - 0.5).abs() < 1e-9);
+        assert!((charge(&values, Edge::Rise, Output::ReferenceEnd) - 0.6).abs() < 1e-9);
+    }
+
+    #[test]
+    fn reference_capacitance_missing_or_garbled_fails() {
+        let (timeline, points) = reference_layout();
+        let mut values = reference_values(Edge::Rise, -0.175e-15, -0.378e-15, 0.0, 0.0);
+        values.remove("qend_rise");
+        let error = reference_capacitance(&values, Edge::Rise, Output::ReferenceEnd, &timeline, &points, 0.7).unwrap_err();
+        assert!(error.to_string().contains("qend_rise"), "{error}");
+        let values = reference_values(Edge::Rise, f64::NAN, -0.378e-15, 0.0, 0.0);
+        assert!(reference_capacitance(&values, Edge::Rise, Output::ReferenceInput, &timeline, &points, 0.7).is_err());
+        let values = reference_values(Edge::Rise, -0.175e-15, -0.378e-15, 0.0, 0.0);
+        assert!(reference_capacitance(&values, Edge::Rise, Output::Switch, &timeline, &points, 0.7).is_err());
     }
 
     #[test]

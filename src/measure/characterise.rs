@@ -6,7 +6,7 @@ use std::path::{Path, PathBuf};
 use anyhow::{Context, Result, bail};
 
 use super::figures::split;
-use super::plan::{Plan, plan};
+use super::plan::{Plan, ReferenceCell, add_reference, plan};
 use crate::config::{CellEntry, Config};
 use crate::edge::Edge;
 use crate::kit::capacitance_reports::{self, PinFigures, StateValue};
@@ -17,10 +17,10 @@ use crate::kit::{KitFiles, cell_name};
 use crate::liberty::header::Header;
 use crate::liberty::writer::{InputPin, OutputPin, PinCell, PinLibrary, TimingGroup, default_group};
 use crate::kit::thresholds::Thresholds;
-use crate::measure::effective::effective;
-use crate::measure::tables::{ArcTable, CellTables, arcs_report, arcs_report_path};
+use crate::measure::tables::{CellTables, arcs_report, arcs_report_path};
 use crate::spice::cache::Cache;
 use crate::spice::pool::{Pool, PoolOptions};
+use crate::measure::sense::{INPUT_SLEW_PS, LoadPoint};
 
 /// What to characterise and where to put it.
 #[derive(Debug, Clone)]
@@ -94,8 +94,35 @@ pub fn prepare(config: &Config, selection: &Selection, flavour_name: &str, corne
 
     let pairs: Vec<(&CellEntry, &crate::kit::netlist::PreparedCell)> =
         entries.iter().copied().zip(prepared.iter()).collect();
-    let plan = plan(&config.capacitance, flavour_name, corner, &kit, &pairs, ramp_ps)?;
+    let mut plan = plan(&config.capacitance, flavour_name, corner, &kit, &pairs, ramp_ps)?;
+
+    // Add the reference runs at each pin's middle kit load
+    let thresholds = Thresholds::from_header(&header)?;
+    let grids = crate::measure::tables::kit_grids(&kit_library, &entries, &names)?;
+    let reference: Vec<ReferenceCell> = pairs
+        .iter()
+        .zip(&grids)
+        .map(|((entry, prepared), grids)| ReferenceCell {
+            entry,
+            prepared,
+            loads_ff: grids.iter().map(|(pin, grid)| (pin.clone(), LoadPoint::Reference.pick(&grid.loads_ff))).collect(),
+        })
+        .collect();
+    let reference_ramp_ps = reference_ramp_ps(&thresholds)?;
+    add_reference(&mut plan, corner, &kit, &reference, reference_ramp_ps, &thresholds)?;
     Ok(Prepared { plan, header, kit, areas })
+}
+
+/// Rail-to-rail time of the reference input edge, in ps: the reference slew
+/// over the kit's slew thresholds, which must span the same share of the rail
+/// on both edges.
+pub fn reference_ramp_ps(thresholds: &Thresholds) -> Result<f64> {
+    let rise = thresholds.ramp_time(Edge::Rise, INPUT_SLEW_PS);
+    let fall = thresholds.ramp_time(Edge::Fall, INPUT_SLEW_PS);
+    if (rise - fall).abs() > 1e-9 * rise {
+        bail!("the reference ramp needs one rail-to-rail time, but the rising edge takes {rise} ps and the falling {fall} ps");
+    }
+    Ok(rise)
 }
 
 /// The measured results of one flavour and corner.
@@ -147,26 +174,6 @@ pub fn collect(
     }
     figures.retain(|pin| !failed.contains_key(&pin.cell));
     Characterised { rows, figures, failed: failed.into_iter().collect() }
-}
-
-/// Gives every pin figure of a cell with tables its C_eff; a cell whose C_eff
-/// cannot be found is left out with the reason.
-pub fn add_effective(characterised: &mut Characterised, tables: &[&CellTables], thresholds: &Thresholds) {
-    for figures in characterised.figures.iter_mut() {
-        if characterised.failed.iter().any(|(cell, _)| *cell == figures.cell) {
-            continue;
-        }
-        let Some(Ok(pins)) = tables.iter().find(|cell| cell.cell == figures.cell).map(|cell| cell.pins.as_ref()) else {
-            continue;
-        };
-        let arc_tables: Vec<ArcTable> = pins.iter().flat_map(|(_, tables)| tables.iter().cloned()).collect();
-        match effective(figures, &arc_tables, thresholds) {
-            Ok(found) => figures.effective = Some(found),
-            Err(error) => characterised.failed.push((figures.cell.clone(), format!("effective capacitance: {error:#}"))),
-        }
-    }
-    let failed = &characterised.failed;
-    characterised.figures.retain(|figures| !failed.iter().any(|(cell, _)| *cell == figures.cell));
 }
 
 /// The timing groups of a cell from its measured tables: one per arc, in the
@@ -235,13 +242,13 @@ pub fn pin_library(
                     .map(|effective| effective.value_ff)
                     .with_context(|| format!("no effective capacitance for {name} pin {pin} {}", figures.edge))
             };
-            // Write C_eff, and C_low as each range's lower end
+            // Write C_eff, and C_low or C_eff below it as each range's lower end
             inputs.push(InputPin {
                 name: pin.clone(),
                 rise: effective(rise)?,
                 fall: effective(fall)?,
-                rise_range: (rise.low.value_ff, effective(rise)?),
-                fall_range: (fall.low.value_ff, effective(fall)?),
+                rise_range: (rise.low.value_ff.min(effective(rise)?), effective(rise)?),
+                fall_range: (fall.low.value_ff.min(effective(fall)?), effective(fall)?),
             });
         }
         let timing = timing_groups(tables, &name)?;
@@ -262,8 +269,8 @@ pub fn pin_library(
                 prepared.plan.flavour, prepared.plan.flavour, prepared.plan.corner
             ),
             format!(
-                "rise_capacitance, fall_capacitance and each range's upper end: C_eff, C_gate plus the share of C_miller that the pin's output has swung when a {} ps input edge reaches its end threshold, at the middle load of the kit's grid, in the state of C_switch; lower end: C_low, the least over all states; per pin in pins_{}_{}.csv",
-                crate::measure::sense::INPUT_SLEW_PS, prepared.plan.flavour, prepared.plan.corner
+                "rise_capacitance, fall_capacitance and each range's upper end: C_eff, the largest charge per volt of swing that the pin's source has delivered when a {INPUT_SLEW_PS} ps input edge reaches its input threshold or its end threshold, with the output at the middle load of the kit's grid, over every switching state; lower end: C_low, the least over all states, or C_eff where that lies lower; per pin in pins_{}_{}.csv",
+                prepared.plan.flavour, prepared.plan.corner
             ),
             format!(
                 "Delay and slew tables measured in ngspice on the kit's grids, refined where needed; every point with its deck hash in arcs_{}_{}.csv",
@@ -354,9 +361,7 @@ pub fn characterise(config: &Config, selection: &Selection, command: &str) -> Re
             }
         }
 
-        // Add C_eff from the tables, then write the per-pin report
-        let thresholds = Thresholds::from_header(&item.header)?;
-        add_effective(&mut characterised, &cells, &thresholds);
+        // Write the per-pin report
         capacitance_reports::write_pins(&pins_report_path(&selection.build, flavour, corner), &characterised.figures)?;
 
         let library = pin_library(config, item, &characterised, &cells, command)?;
@@ -380,4 +385,110 @@ pub fn characterise(config: &Config, selection: &Selection, command: &str) -> Re
         bail!("{} cells were left out of the libraries: {}", left_out.len(), left_out.join(", "));
     }
     Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::kit::capacitance_reports::Output;
+    use crate::measure::cap::Mode;
+    use crate::spice::batch::run_batch;
+
+    /// An instance line of a prepared cell with its ports on the given nets.
+    fn instance(name: &str, cell: &crate::kit::netlist::PreparedCell, nets: &[(&str, &str)]) -> String {
+        let nodes: Vec<&str> = cell
+            .ports
+            .iter()
+            .map(|port| nets.iter().find(|(name, _)| *name == port.as_str()).map_or("unconnected", |(_, net)| *net))
+            .collect();
+        format!("{name} {} {}", nodes.join(" "), cell.name)
+    }
+
+    /// The second simulation of C_eff: an INVx1 driven by a 20 ps ramp into
+    /// four XNOR2xp5 B pins with A high, each with 2.88 fF on its output, has
+    /// the delay that four lumped capacitors of some value give it. The
+    /// written falling C_eff of pin B, from the reference run of state A=1,
+    /// must lie at or above that value, and within 15 % of it.
+    #[test]
+    fn effective_bounds_the_lumped_load_of_a_real_driver() {
+        let config = Config::load(None).unwrap();
+        let folder = tempfile::tempdir().unwrap();
+        let selection = Selection {
+            flavours: vec!["R".to_string()],
+            corners: vec!["tt".to_string()],
+            cells: vec!["XNOR2xp5".to_string(), "INVx1".to_string()],
+            build: folder.path().to_path_buf(),
+            workers: 1,
+            use_cache: false,
+        };
+
+        eprintln!("step 1: plan R tt and run XNOR2xp5 B's reference run in ngspice -b");
+        let prepared = prepare(&config, &selection, "R", "tt").unwrap();
+        let plan = &prepared.plan;
+        let reference = plan
+            .jobs
+            .iter()
+            .find(|planned| planned.cell == "XNOR2xp5_ASAP7_75t_R" && planned.pin == "B" && planned.mode == Mode::Reference)
+            .unwrap();
+        assert!(reference.job.text.contains("cload y 0 2.88f"), "{}", reference.job.text);
+        let osdi = [prepared.kit.osdi.clone()];
+        let mut rows = Vec::new();
+        for (index, point) in reference.job.points.iter().enumerate() {
+            let deck = reference.job.expand(point);
+            let values = run_batch(&deck, &reference.job.measures, &osdi, &folder.path().join(format!("reference{index}")), 200_000).unwrap();
+            rows.extend(plan.state_values(reference, index, &values, &"0".repeat(64)).unwrap());
+        }
+        let falling: Vec<&StateValue> = rows.iter().filter(|row| row.edge == Edge::Fall).collect();
+        for row in &falling {
+            eprintln!("  {} {}: {:.4} fF", row.state, row.output.name(), row.value_ff);
+        }
+        let best = falling.iter().max_by(|a, b| a.value_ff.total_cmp(&b.value_ff)).unwrap();
+        assert_eq!((best.state.as_str(), best.output), ("A=1", Output::ReferenceEnd));
+        let effective_ff = best.value_ff;
+
+        eprintln!("step 2: INVx1 into four real pins, then into four lumped capacitors");
+        let cells = crate::kit::netlist::prepare_cells(
+            &prepared.kit.netlist,
+            &["INVx1_ASAP7_75t_R".to_string(), "XNOR2xp5_ASAP7_75t_R".to_string()],
+            &folder.path().join("kit"),
+        )
+        .unwrap();
+        let (inverter, xnor) = (&cells[0], &cells[1]);
+        let header = format!(
+            "* second simulation of C_eff\n.include \"{}\"\n.include \"{}\"\n.include \"{}\"\n.temp 25\nvvdd vdd 0 0.7\nvvss vss 0 0\nvin in 0 pwl(0 0 20p 0 45p 0.7)\n{}\n",
+            inverter.path.display(),
+            xnor.path.display(),
+            prepared.kit.model_card.display(),
+            instance("xdriver", inverter, &[("VSS", "vss"), ("VDD", "vdd"), ("A", "in"), ("Y", "net")])
+        );
+        let measures = ["tran input when v(in)=0.35 rise=1".to_string(), "tran output when v(net)=0.35 fall=1".to_string()];
+        let mut runs = 0;
+        let mut delay = |load: &str| -> f64 {
+            runs += 1;
+            let deck = format!("{header}{load}\n.tran 0.05p 300p 0 0.05p\n.end\n");
+            let values = run_batch(&deck, &measures, &osdi, &folder.path().join(format!("driver{runs}")), 200_000).unwrap();
+            (values["output"] - values["input"]) * 1e12
+        };
+        let receivers: Vec<String> = (1..=4)
+            .map(|index| {
+                let output = format!("y{index}");
+                format!(
+                    "{}\nc{index} {output} 0 2.88f",
+                    instance(&format!("xreceiver{index}"), xnor, &[("VSS", "vss"), ("VDD", "vdd"), ("A", "vdd"), ("B", "net"), ("Y", &output)])
+                )
+            })
+            .collect();
+        let real_ps = delay(&receivers.join("\n"));
+        let (mut low, mut high) = (0.3, 1.5);
+        for _ in 0..14 {
+            let middle = 0.5 * (low + high);
+            if delay(&format!("clumped net 0 {}f", 4.0 * middle)) < real_ps { low = middle } else { high = middle }
+        }
+        let lumped_ff = 0.5 * (low + high);
+        eprintln!(
+            "step 3: real load {real_ps:.3} ps, the same delay from 4 x {lumped_ff:.4} fF; C_eff {effective_ff:.4} fF ({:+.1} %)",
+            100.0 * (effective_ff / lumped_ff - 1.0)
+        );
+        assert!(effective_ff >= lumped_ff && effective_ff <= 1.15 * lumped_ff, "{effective_ff} against {lumped_ff}");
+    }
 }

@@ -2,18 +2,20 @@
 
 use anyhow::{Result, bail};
 
-use crate::kit::capacitance_reports::{Output, Pick, PinFigures, StateValue};
+use crate::kit::capacitance_reports::{Effective, Output, Pick, PinFigures, StateValue};
 
 /// C_miller below this fails the pin: the states were labelled wrong.
 pub const MILLER_FLOOR_FF: f64 = -0.02;
 
-/// Splits one pin and edge into C_switch, C_gate, C_miller and C_low.
+/// Splits one pin and edge into C_switch, C_gate, C_miller, C_low and C_eff.
 ///
 /// C_switch is the largest switching value. C_gate is the value with the output
 /// held by an ideal source in the state that gave C_switch, so that C_miller,
 /// their difference, is the charge of the output's swing alone; a state in which
 /// side inputs hold the output would also change the charge of the cell's
-/// internal nodes. C_low is the smallest of all rows.
+/// internal nodes. C_low is the smallest of the full-window rows. C_eff is the
+/// largest reference row, over every switching state and both charge points,
+/// or none where the pin has no reference run.
 pub fn split(rows: &[&StateValue]) -> Result<PinFigures> {
     let Some(first) = rows.first() else { bail!("no measured rows") };
     let context = format!("{} pin {} {} edge", first.cell, first.pin, first.edge);
@@ -35,12 +37,27 @@ pub fn split(rows: &[&StateValue]) -> Result<PinFigures> {
         None => bail!("{context}: no source-held run of state {}, which gave C_switch", switch.state),
     };
 
-    // Pick the least of all rows
+    // Pick the least full-window row
     let low = rows
         .iter()
+        .filter(|row| !row.output.is_reference())
         .min_by(|a, b| a.value_ff.total_cmp(&b.value_ff))
         .map(|row| Pick::of(row))
-        .unwrap();
+        .expect("a switching row is a full-window row");
+
+    // Pick the largest reference row, the first of equals
+    let effective = rows.iter().filter(|row| row.output.is_reference()).fold(None, |best: Option<&&StateValue>, row| {
+        match best {
+            Some(found) if found.value_ff >= row.value_ff => Some(found),
+            _ => Some(row),
+        }
+    });
+    let effective = effective.map(|row| Effective {
+        value_ff: row.value_ff,
+        state: row.state.clone(),
+        output: row.output,
+        hash: row.hash.clone(),
+    });
 
     let miller_ff = switch.value_ff - gate.value_ff;
     if miller_ff < MILLER_FLOOR_FF {
@@ -60,7 +77,7 @@ pub fn split(rows: &[&StateValue]) -> Result<PinFigures> {
         gate,
         miller_ff,
         low,
-        effective: None,
+        effective,
     })
 }
 
@@ -119,6 +136,33 @@ mod tests {
         for rows in [vec![&side, &source_high, &high], vec![&high, &source_high, &side]] {
             assert_eq!(split(&rows).unwrap().gate.value_ff, 0.7);
         }
+    }
+
+    #[test]
+    fn effective_is_the_largest_reference_row_in_both_orders() {
+        let switch = row("A=0", Output::Switch, 0.83);
+        let gate = row("A=0", Output::HeldBySource, 0.68);
+        let inverting_end = row("A=0", Output::ReferenceEnd, 0.69);
+        let following_input = row("A=1", Output::ReferenceInput, 0.79);
+        let following_end = row("A=1", Output::ReferenceEnd, 0.86);
+        for rows in [
+            vec![&switch, &gate, &inverting_end, &following_input, &following_end],
+            vec![&following_end, &following_input, &inverting_end, &gate, &switch],
+        ] {
+            let figures = split(&rows).unwrap();
+            let effective = figures.effective.unwrap();
+            eprintln!("C_eff {} fF from {} in state {}", effective.value_ff, effective.output.name(), effective.state);
+            // From the state that did not give C_switch
+            assert_eq!((effective.value_ff, effective.state.as_str()), (0.86, "A=1"));
+            assert_eq!(effective.output, Output::ReferenceEnd);
+            // Reference rows below C_gate never become C_low
+            assert_eq!(figures.low.value_ff, 0.68);
+        }
+        let low_reference = row("A=1", Output::ReferenceInput, 0.2);
+        assert_eq!(split(&[&switch, &gate, &low_reference]).unwrap().low.value_ff, 0.68);
+
+        // No reference run gives no C_eff
+        assert!(split(&[&switch, &gate]).unwrap().effective.is_none());
     }
 
     #[test]

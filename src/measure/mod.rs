@@ -9,5 +9,4 @@ pub mod kit_cell;
 pub mod plan;
 pub mod bench;
 pub mod characterise;
-pub mod effective;
 pub mod tables;

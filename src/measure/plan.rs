@@ -4,13 +4,14 @@ use std::collections::BTreeMap;
 
 use anyhow::{Context, Result, bail};
 
-use super::cap::{self, CapacitanceCell, Mode, Setup, Timeline};
+use super::cap::{self, CapacitanceCell, ChargePoints, Mode, Setup, Timeline};
 use crate::config::{CapacitanceSettings, CellEntry, Corner};
 use crate::edge::Edge;
 use crate::kit::KitFiles;
 use crate::kit::capacitance_reports::{Output, StateValue};
 use crate::kit::netlist::PreparedCell;
 use crate::kit::states::PinState;
+use crate::kit::thresholds::Thresholds;
 use crate::spice::DeckJob;
 
 /// One deck job with the cell, pin, outputs and states behind its points.
@@ -33,6 +34,63 @@ pub struct Plan {
     pub timeline: Timeline,
     pub settings: CapacitanceSettings,
     pub jobs: Vec<PlannedJob>,
+    /// The layout of the reference runs, where the plan has them.
+    pub reference: Option<Reference>,
+}
+
+/// The reference runs' timeline and charge points.
+#[derive(Debug, Clone)]
+pub struct Reference {
+    pub timeline: Timeline,
+    pub points: ChargePoints,
+}
+
+/// A catalogue cell with the output load of each input pin's reference run.
+pub struct ReferenceCell<'a> {
+    pub entry: &'a CellEntry,
+    pub prepared: &'a PreparedCell,
+    pub loads_ff: Vec<(String, f64)>,
+}
+
+/// Adds a reference run per pin: its switching states under a ramp of
+/// `ramp_ps` rail to rail, with the pin's load on the output, read at the
+/// ramp's input and end thresholds.
+pub fn add_reference(
+    plan: &mut Plan,
+    corner: &Corner,
+    kit: &KitFiles,
+    cells: &[ReferenceCell],
+    ramp_ps: f64,
+    thresholds: &Thresholds,
+) -> Result<()> {
+    let timeline = Timeline::new(&plan.settings, ramp_ps);
+    let points = ChargePoints::from_thresholds(thresholds);
+    let setup = Setup { settings: &plan.settings, corner, kit, timeline: timeline.clone() };
+    for cell in cells {
+        let capacitance_cell = CapacitanceCell::from_entry(cell.entry, cell.prepared)?;
+        for pin in &cell.entry.inputs {
+            let (_, load_ff) = cell
+                .loads_ff
+                .iter()
+                .find(|(name, _)| name == pin)
+                .with_context(|| format!("cell {} pin {pin}: no reference load", cell.prepared.name))?;
+            let job = cap::reference_job(&setup, &capacitance_cell, pin, *load_ff, &points)?;
+            let states = capacitance_cell.states(pin, Mode::Reference)?;
+            if states.len() != job.points.len() {
+                bail!("job {}: {} states for {} points", job.name, states.len(), job.points.len());
+            }
+            plan.jobs.push(PlannedJob {
+                cell: cell.prepared.name.clone(),
+                pin: pin.clone(),
+                mode: Mode::Reference,
+                outputs: capacitance_cell.output_names(),
+                states,
+                job,
+            });
+        }
+    }
+    plan.reference = Some(Reference { timeline, points });
+    Ok(())
 }
 
 /// Lays out the jobs of catalogue cells.
@@ -90,6 +148,7 @@ pub fn plan_cells(
         timeline,
         settings: settings.clone(),
         jobs,
+        reference: None,
     })
 }
 
@@ -103,37 +162,49 @@ impl Plan {
         hash: &str,
     ) -> Result<Vec<StateValue>> {
         let state = &planned.states[point];
+        let context = || format!("{} state {} (deck {hash})", planned.job.name, state.label());
         let output = match (planned.mode, state.switches()) {
-            (Mode::Free, true) => Output::Switch,
-            (Mode::Free, false) => Output::HeldBySide,
+            (Mode::Free | Mode::Reference, true) => Output::Switch,
+            (Mode::Free | Mode::Reference, false) => Output::HeldBySide,
             (Mode::SourceHold, _) => Output::HeldBySource,
+        };
+        let reference = match planned.mode {
+            Mode::Reference => Some(self.reference.as_ref().with_context(|| format!("{}: the plan has no reference layout", context()))?),
+            _ => None,
+        };
+        let timeline = reference.map_or(&self.timeline, |reference| &reference.timeline);
+        let row = |edge: Edge, output: Output, value_ff: f64| StateValue {
+            cell: planned.cell.clone(),
+            pin: planned.pin.clone(),
+            edge,
+            state: state.label(),
+            output,
+            value_ff,
+            hash: hash.to_string(),
         };
         let mut rows = Vec::new();
         for edge in Edge::BOTH {
             // Expect each output where the edge leaves it, or where its source holds it
             let levels = match (planned.mode, edge) {
-                (Mode::Free, Edge::Rise) | (Mode::SourceHold, Edge::Fall) => &state.outputs_high_pin,
-                (Mode::Free, Edge::Fall) | (Mode::SourceHold, Edge::Rise) => &state.outputs_low_pin,
+                (Mode::Free | Mode::Reference, Edge::Rise) | (Mode::SourceHold, Edge::Fall) => &state.outputs_high_pin,
+                (Mode::Free | Mode::Reference, Edge::Fall) | (Mode::SourceHold, Edge::Rise) => &state.outputs_low_pin,
             };
             let expected: Vec<(String, bool)> = planned.outputs.iter().cloned().zip(levels.iter().copied()).collect();
-            let value_ff = cap::capacitance(
-                values,
-                edge,
-                &self.timeline,
-                self.vdd,
-                &expected,
-                &self.settings,
-            )
-            .with_context(|| format!("{} state {} (deck {hash})", planned.job.name, state.label()))?;
-            rows.push(StateValue {
-                cell: planned.cell.clone(),
-                pin: planned.pin.clone(),
-                edge,
-                state: state.label(),
-                output,
-                value_ff,
-                hash: hash.to_string(),
-            });
+            let value_ff = cap::capacitance(values, edge, timeline, self.vdd, &expected, &self.settings)
+                .with_context(context)?;
+
+            // Keep the full window's value, or each reference point's
+            match reference {
+                None => rows.push(row(edge, output, value_ff)),
+                Some(reference) => {
+                    for point in [Output::ReferenceInput, Output::ReferenceEnd] {
+                        let value_ff =
+                            cap::reference_capacitance(values, edge, point, timeline, &reference.points, self.vdd)
+                                .with_context(context)?;
+                        rows.push(row(edge, point, value_ff));
+                    }
+                }
+            }
         }
         Ok(rows)
     }

@@ -887,21 +887,15 @@ impl FlavourKit {
         let kit_library = KitLibrary::load(&config.kit.liberty, &flavour.vt, &corner.process, &names)
             .with_context(|| format!("kit Liberty of flavour {flavour_name} at {corner_name}"))?;
         let thresholds = Thresholds::from_header(&kit_library.header)?;
-        let mut files: Vec<&std::path::Path> = kit_library.cells.iter().map(|cell| cell.source.as_path()).collect();
-        files.sort();
-        files.dedup();
-        let libraries = files.into_iter().map(TimingLibrary::read).collect::<Result<Vec<_>>>()?;
+        let grids = kit_grids(&kit_library, entries, &names)?;
         let folder = build.join("kit").join(flavour_name);
         let prepared = prepare_cells(&kit.netlist, &names, &folder)?;
-        let mut cells = Vec::new();
-        for (entry, prepared) in entries.iter().zip(prepared) {
-            let grids = entry
-                .inputs
-                .iter()
-                .map(|pin| Ok((pin.clone(), kit_grid(&libraries, &prepared.name, pin, &entry.output)?)))
-                .collect::<Result<Vec<_>>>()?;
-            cells.push(((*entry).clone(), prepared, grids));
-        }
+        let cells = entries
+            .iter()
+            .zip(prepared)
+            .zip(grids)
+            .map(|((entry, prepared), grids)| ((*entry).clone(), prepared, grids))
+            .collect();
         Ok(FlavourKit {
             flavour: flavour_name.to_string(),
             corner: corner.clone(),
@@ -916,6 +910,22 @@ impl FlavourKit {
     pub fn setup(&self) -> ArcSetup<'_> {
         ArcSetup { corner: &self.corner, kit: &self.kit, thresholds: &self.thresholds, point_budget: self.point_budget }
     }
+}
+
+/// Each input pin's grid in the kit's Liberty, per entry in order; `names`
+/// are the entries' cell names in the flavour.
+pub fn kit_grids(kit_library: &KitLibrary, entries: &[&CellEntry], names: &[String]) -> Result<Vec<Vec<(String, Grid)>>> {
+    let mut files: Vec<&std::path::Path> = kit_library.cells.iter().map(|cell| cell.source.as_path()).collect();
+    files.sort();
+    files.dedup();
+    let libraries = files.into_iter().map(TimingLibrary::read).collect::<Result<Vec<_>>>()?;
+    entries
+        .iter()
+        .zip(names)
+        .map(|(entry, name)| {
+            entry.inputs.iter().map(|pin| Ok((pin.clone(), kit_grid(&libraries, name, pin, &entry.output)?))).collect()
+        })
+        .collect()
 }
 
 /// Measures the tables of every selected cell, flavour and corner in one

@@ -2497,10 +2497,10 @@ library (handlib) {
         let path = folder.path().join("pins.csv");
         let header = crate::kit::capacitance_reports::PIN_HEADER;
         let rows = [
-            "FAST,A,rise,3.0,-,switch,1.0,-,held-by-source,2.0,1.0,-,held-by-source,-,-,-,-,-,-,-,-",
-            "FAST,A,fall,3.5,-,switch,1.5,-,held-by-source,2.0,1.5,-,held-by-source,-,-,-,-,-,-,-,-",
-            "INVH,A,rise,2.0,-,switch,2.0,-,held-by-source,0.0,2.0,-,held-by-source,-,-,-,-,-,-,-,-",
-            "INVH,A,fall,3.0,-,switch,3.0,-,held-by-source,0.0,3.0,-,held-by-source,-,-,-,-,-,-,-,-",
+            "FAST,A,rise,3.0,-,switch,1.0,-,held-by-source,2.0,1.0,-,held-by-source,-,-,-,-",
+            "FAST,A,fall,3.5,-,switch,1.5,-,held-by-source,2.0,1.5,-,held-by-source,-,-,-,-",
+            "INVH,A,rise,2.0,-,switch,2.0,-,held-by-source,0.0,2.0,-,held-by-source,-,-,-,-",
+            "INVH,A,fall,3.0,-,switch,3.0,-,held-by-source,0.0,3.0,-,held-by-source,-,-,-,-",
         ];
         std::fs::write(&path, format!("{header}\n{}\n", rows.join("\n"))).unwrap();
         let caps = MillerCaps::read(&path).unwrap();
@@ -2540,8 +2540,8 @@ library (handlib) {
         let path = folder.path().join("pins_R_tt.csv");
         let header = crate::kit::capacitance_reports::PIN_HEADER;
         let rows = [
-            "INVH,A,rise,0.6,-,switch,0.4,-,held-by-source,0.2,0.4,-,held-by-source,-,-,-,-,-,-,-,-",
-            "INVH,A,fall,0.7,-,switch,0.5,-,held-by-source,0.2,0.5,-,held-by-source,-,-,-,-,-,-,-,-",
+            "INVH,A,rise,0.6,-,switch,0.4,-,held-by-source,0.2,0.4,-,held-by-source,-,-,-,-",
+            "INVH,A,fall,0.7,-,switch,0.5,-,held-by-source,0.2,0.5,-,held-by-source,-,-,-,-",
         ];
         std::fs::write(&path, format!("{header}\n{}\n", rows.join("\n"))).unwrap();
         let libraries = library();

@@ -61,8 +61,8 @@ Every command takes `--config FILE`, `-j N` (workers, at least 1; the default is
 |---|---|
 | `build/lib/ucslew_<flavour>_<corner>.lib` | one Liberty file per flavour and corner, with pin capacitances and timing tables; the committed copies are in `lib/` |
 | `build/reports/arcs_<flavour>_<corner>.csv` | one row per arc, output edge, input slew and load: delay, slew, the run's time step, whether refinement added the point, and the deck hash |
-| `build/reports/caps_<flavour>_<corner>.csv` | one row per pin, input edge and side state, with the deck hash |
-| `build/reports/pins_<flavour>_<corner>.csv` | C_switch, C_gate, C_miller, C_low and C_eff per pin and edge, with the states that gave them, and C_eff's share, point and table deck hash |
+| `build/reports/caps_<flavour>_<corner>.csv` | one row per pin, input edge, side state and run (`switch`, `held-by-side`, `held-by-source`, or `reference-input` and `reference-end` for the reference run's two points), with the deck hash |
+| `build/reports/pins_<flavour>_<corner>.csv` | C_switch, C_gate, C_miller, C_low and C_eff per pin and edge, with the states that gave them, the point of the reference run that gave C_eff, and that run's deck hash |
 | `build/reports/check_<name>.txt` | each check's printed report |
 | `build/reports/sense_<flavour>_<corner>.csv` | per sensitivity point: delay and slew with each card and their change, at the kit's thresholds, 20/80 and 10/90, with deck hashes |
 | `build/sense/<flavour>_<corner>/` | the shifted model card and each arc's netlist, SDC and decks |
@@ -81,10 +81,12 @@ Kit cells outside the catalogue, such as those of a synthesised design, are meas
 | C_switch | the largest value over the switching states | pin report |
 | C_gate | the value with an ideal source holding the output at its level before the edge, in the state that gave C_switch | pin report |
 | C_miller | C_switch − C_gate, the charge of the output's swing alone; a value below −0.02 fF fails the pin | pin report |
-| C_eff | C_gate plus the share of C_miller that the pin's own output has swung when a driving edge of 20 ps reaches its end threshold (the upper slew threshold rising, the lower falling), with the output at the middle load of the kit's grid, in the state that gave C_switch; the output's delay and slew are the table's point there, and both edges are taken as linear | `rise_capacitance` or `fall_capacitance`, and the upper end of its range |
-| C_low | the smallest value over every run of the pin, held or switching | lower end of `rise_capacitance_range` or `fall_capacitance_range` |
+| C_eff | the largest charge per volt of swing that the pin's source has delivered in the reference run (below), over every switching state and both of its points | `rise_capacitance` or `fall_capacitance`, and the upper end of its range |
+| C_low | the smallest value over every full-window run of the pin, held or switching | lower end of `rise_capacitance_range` or `fall_capacitance_range`, or C_eff where that lies lower |
 
-`capacitance` is the larger of the rising and falling C_eff. OpenSTA's setup timing takes the upper end of each range, so C_eff is the load that a driver sees in STA; doc/sta.md gives the study that chose it over C_switch. C_low stays the lower end, because a rise and fall swap shows there when the edges' C_eff lie close (XNOR2xp5 pin B). The simulator pool loads one private copy of libngspice per worker, loads the BSIM-CMG OSDI model once per session, and runs the states of one pin in one loaded circuit through `alterparam` and `reset`. Results are cached by the SHA-256 of the deck text, the bytes of every included file, the ngspice version and the measurement version.
+The reference run is the same deck in mode `reference`: an ideal ramp of 20 ps between the kit's slew thresholds on the pin, the middle load of the kit's grid for that pin on the output (2.88 fF, 5.76 fF for INVx1, 46.08 fF for BUFx8), and every switching state. Its charge, less the leakage baseline, is read when the ramp crosses the input threshold, where a driver's delay is measured, and when it reaches its end threshold (the upper slew threshold rising, the lower falling), and each is divided by the swing made by then. The full window must still settle as above.
+
+`capacitance` is the larger of the rising and falling C_eff. OpenSTA's setup timing loads each driver with the upper end of each range, which is C_eff; doc/sta.md gives the study behind that choice. The largest value over the switching states bounds what a driver sees in each of them: where a pin drives an inner stage (BUFx8 A, XNOR2xp5 B with A = 1), C_gate holds charge that flows only after a driving edge ends, and the state that gives C_switch need not be the one that loads a driver most. The second simulation of the test `effective_bounds_the_lumped_load_of_a_real_driver` holds this at one point: an INVx1 driven by a 20 ps ramp into four XNOR2xp5 B pins with A = 1, each with 2.88 fF on its output, has the falling delay that four lumped capacitors of 0.7861 fF give it, against a C_eff of 0.8599 fF (R, tt). C_low stays the lower end, because a rise and fall swap shows there when the edges' C_eff lie close; on BUFx8 A, whose C_eff lies below every full-window value, the lower end is C_eff. The simulator pool loads one private copy of libngspice per worker, loads the BSIM-CMG OSDI model once per session, and runs the states of one pin in one loaded circuit through `alterparam` and `reset`. Results are cached by the SHA-256 of the deck text, the bytes of every included file, the ngspice version and the measurement version.
 
 ### Timing tables
 
@@ -115,12 +117,12 @@ The tables lie close to the kit's own. In the CI run of commit bde5baf (`.ci/run
 
 | check | compares | bound |
 |---|---|---|
-| caps-rerun | every value written to the Liberty files and every per-state value of the report, against a fresh `ngspice -b` run of the same deck in its own process, with no cache; C_eff against C_gate and C_switch of those runs and the share from a fresh `ngspice -b` run of the arc deck at 20 ps and the middle load, in the state of C_switch | 5 % or 0.02 fF, the larger |
+| caps-rerun | every value written to the Liberty files and every per-state value of the report, against a fresh `ngspice -b` run of the same deck in its own process, with no cache, the reference runs included; C_eff against the largest of the direct reference runs | 5 % or 0.02 fF, the larger |
 | miller-rerun | C_miller of the report against C_switch − C_gate from the same direct runs | 5 % or 0.02 fF, the larger |
 | kit-caps | C_switch and C_low against the kit's capacitances and lower range ends, with a histogram per flavour | median 10 % per flavour, because the kit's cell netlists carry extracted RC |
 | yosys-map | Yosys maps tests/cases/map/adder_vote.v with each written library (`abc -liberty` with the script `+strash;map;topo`, which needs no buffer cell); every instance must be a cell of that library and a SAT proof must find the mapped netlist equal to the source; a library without an inverter or a two-input NAND fails by name before Yosys starts, unless it leaves out INVx1 or NAND2xp33 altogether: the design is then not mapped with it, and that passes only while `signoff/pending` holds the cell's `ucslew:liberty:CELL/CORNER/present` row | exact |
 | spice-paths | the calculator under the `miller` load model against `ucslew spice` at every output port, both edges, of every chain in tests/cases/chains/, and on the ring's period, for R, L and SL; the `liberty`, `gate` and `switch` models are printed beside it with their errors | 10 % |
-| written-paths | OpenSTA 3.1.0 on each written library (tables and capacitances) against `ucslew spice` at every output port, both edges, of every chain in tests/cases/chains/ and the opened ring, for R, L and SL; the calculator's four models and OpenSTA on three variants of the library's input capacitances are printed beside it; a case that needs a cell its written library leaves out passes only while `signoff/pending` holds that cell's row | 10 % |
+| written-paths | OpenSTA 3.1.0 on each written library (tables and capacitances) against `ucslew spice` at every output port, both edges, of every chain in tests/cases/chains/, the opened ring and the cases of tests/cases/held_side/cases.toml, for R, L and SL; the calculator's four models and OpenSTA on three variants of the library's input capacitances are printed beside it; a case that needs a cell its written library leaves out passes only while `signoff/pending` holds that cell's row | 10 %; OpenSTA late by up to 15 % behind an XNOR2xp5 whose other input set_case_analysis holds (doc/sta.md) |
 | opensta | the calculator under the `liberty` load model against OpenSTA 3.1.0 at every pin, both edges, arrival and slew (and required time and slack where the SDC creates a clock), on the chains, the opened ring, the conditional-arc cases, a driving cell with case analysis, a generated netlist, the Yosys-mapped design and the kit flow's gcd (synthesised under build/flow/gcd, R at tt, its own SDC, the worst setup path pin by pin), with the kit's Liberty of each flavour, and on the chains again with each written library; a case that needs a cell its written library leaves out is not timed, and passes only while `signoff/pending` holds that cell's row | 1 % |
 | design-paths | `ucslew path` on the kit flow's gcd (synthesised under build/flow/gcd, once per run, R at tt, the kit's Liberty) for each case of tests/cases/design_paths/gcd.toml: the worst setup path, and a path from an input port whose start ramp must be raised to 1 ps (design review, finding 21); the `miller` path delay against ngspice's run of the path's cut, with `liberty`, `gate` and `switch` printed beside it. Then the cut's delay of the worst path's first stage against a hand deck that holds that stage and two levels of its fanout at transistor level (tests/cases/design_paths/gcd_worst_stage1.sp, held to the netlist instance by instance and run as one `ngspice -b` process) | 10 % per path; 2 % on the stage |
 | sensitivity | on a fixed sample (every R arc at the reference point, an input slew of 20 ps and the middle load of the kit's grid, and at the heaviest load; every L and SL arc at the reference point), the rise slew must move by at least 0.5 % of its nominal value and the fall slew by at most 10 % of the rise slew's change; an arc that misses passes only when `signoff/pending` lists it | per arc |

@@ -150,7 +150,7 @@ Each run was held to two cores (`taskset -c 4,5 ucslew -j 2 --build DIR check sp
 
 ## Written paths and C_eff in CI
 
-`ucslew check written-paths` runs 21 transistor-level cases (six chains and the opened ring in R, L and SL) through one simulator pool, and OpenSTA 84 times (the written library and the three study variants per case). caps-rerun gains 71 direct arc runs, one per pin and C_switch state, for C_eff. Both were run with the binary of commit 9f3bb99, held to two cores (`taskset -c 6,7 ucslew -j 2 --build /tmp/wp-build check ...`), on a build folder holding only the written libraries and reports of one `characterise` run and no cache, with other work on the other cores:
+`ucslew check written-paths` ran 21 transistor-level cases (six chains and the opened ring in R, L and SL) through one simulator pool, and OpenSTA 84 times (the written library and the three study variants per case); the held-side cases have since added six more. caps-rerun then ran 71 direct arc runs, one per pin and C_switch state, for C_eff; it now reruns C_eff's reference runs instead, 34 more capacitance points per flavour beside the 112 it had. Both were run with the binary of commit 9f3bb99, held to two cores (`taskset -c 6,7 ucslew -j 2 --build /tmp/wp-build check ...`), on a build folder holding only the written libraries and reports of one `characterise` run and no cache, with other work on the other cores:
 
 | check | wall time |
 |---|---|

@@ -190,7 +190,7 @@ OpenSTA's Warning 1212 on the kit's SIMPLE library (timing groups from an output
 ucslew spice NETLIST.v --sdc FILE --flavour R|L|SL [--corner tt] [--input PORT] [--ring]
 ```
 
-`ucslew spice` writes the netlist as an ngspice deck from decks/netlist.sp into build/spice/, named after the netlist, flavour and corner and the first 12 digits of the deck's SHA-256 (so runs under other constraints never share a file), and runs it through the simulator pool. Each instance is an `X` line of the kit cell's prepared subcircuit (build/kit/), constants go to the supplies, the switching input is an ideal ramp whose time between the kit's slew thresholds is the SDC's input transition, every other input is held low, and each output port carries its `set_load`. One run drives a rising and then a falling input edge. The windows come from the calculator's estimate under the kit's Liberty, every net must have settled to its rail within 1 % of VDD before each edge and at the end, and the largest time step is a fortieth of the fastest expected transition, never under 0.5 ps. It prints the same table as `ucslew sta`: the delay of a pin is from the input crossing `input_threshold_pct` to the pin crossing `output_threshold_pct`, and its slew is the time between the kit's slew thresholds over `slew_derate_from_library`, with each crossing interpolated between accepted time points by ngspice's `meas ... when`. The load columns give, at each input port and cell output, the deck's capacitors on its net (the `set_load` of the ports it reaches, through assigns); the receivers load the net through their transistors, which no column holds.
+`ucslew spice` writes the netlist as an ngspice deck from decks/netlist.sp into build/spice/, named after the netlist, flavour and corner and the first 12 digits of the deck's SHA-256 (so runs under other constraints never share a file), and runs it through the simulator pool. Each instance is an `X` line of the kit cell's prepared subcircuit (build/kit/), constants go to the supplies, the switching input is an ideal ramp whose time between the kit's slew thresholds is the SDC's input transition, every other input port is held at the constant that `set_case_analysis` gives it or else low, and each output port carries its `set_load`. The switching input is the one input port that `set_case_analysis` leaves free, or the one you name; a constant on an instance pin is an error, since the deck can only hold a port. One run drives a rising and then a falling input edge. The windows come from the calculator's estimate under the kit's Liberty, every net must have settled to its rail within 1 % of VDD before each edge and at the end, and the largest time step is a fortieth of the fastest expected transition, never under 0.5 ps. It prints the same table as `ucslew sta`: the delay of a pin is from the input crossing `input_threshold_pct` to the pin crossing `output_threshold_pct`, and its slew is the time between the kit's slew thresholds over `slew_derate_from_library`, with each crossing interpolated between accepted time points by ngspice's `meas ... when`. The load columns give, at each input port and cell output, the deck's capacitors on its net (the `set_load` of the ports it reaches, through assigns); the receivers load the net through their transistors, which no column holds.
 
 With `--ring`, the netlist is a ring oscillator (tests/cases/ring_closed/ring.v). The calculator's ring period, which also refuses an even inversion count, sets the stop time; the deck starts from an initial condition on one net, and the run must see 20 periods, or it fails with the count of crossings it saw. The period is the mean of the last 10. In the same run each stage's rise and fall delays are measured, and their sum must agree with the period within 2 %.
 
@@ -200,7 +200,7 @@ With `--ring`, the netlist is a ring oscillator (tests/cases/ring_closed/ring.v)
 
 ## The written-paths check
 
-`ucslew check written-paths` (part of `ucslew check all`) times every chain of tests/cases/chains/ and the opened ring (tests/cases/ring/ring_open.v) with OpenSTA (`sta/arrivals.tcl`) on ucslew's own written library, build/lib/ucslew_<flavour>_tt.lib, tables and capacitances, and holds the arrival at every output port, both edges, to `ucslew spice` on the same netlist and SDC. The gate is 10 % of ngspice at every path end, for R, L and SL at tt. The check plans every case of every flavour first and runs all their ngspice jobs in one simulator pool. A case that needs a cell its written library leaves out is not timed, and passes only while signoff/pending lists the cell, as in the opensta check. A missing or unreadable library or pins report, a failed OpenSTA or ngspice run, or a port or edge that a side lacks fails the check.
+`ucslew check written-paths` (part of `ucslew check all`) times every chain of tests/cases/chains/, the opened ring (tests/cases/ring/ring_open.v) and the held-side cases of tests/cases/held_side/cases.toml (below) with OpenSTA (`sta/arrivals.tcl`) on ucslew's own written library, build/lib/ucslew_<flavour>_tt.lib, tables and capacitances, and holds the arrival at every output port, both edges, to `ucslew spice` on the same netlist and SDC. The gate is 10 % of ngspice at every path end, for R, L and SL at tt. The check plans every case of every flavour first and runs all their ngspice jobs in one simulator pool. A case that needs a cell its written library leaves out is not timed, and passes only while signoff/pending lists the cell, as in the opensta check. A missing or unreadable library or pins report, a failed OpenSTA or ngspice run, or a port or edge that a side lacks fails the check.
 
 Each case and flavour gets a table with a row per path end and edge:
 
@@ -210,6 +210,7 @@ Each case and flavour gets a table with a row per path end and edge:
 | OpenSTA written ps (error) | OpenSTA on the written library, the gated figure |
 | (a), (b), (c) | OpenSTA on a variant of the written library (below), error only; not gated |
 | liberty, gate, switch, miller | the calculator on the written library under each load model, with build/reports/pins_<flavour>_tt.csv; error only, not gated |
+| limit | the gate of the row: 10 %, or +15 % late for a held XNOR2xp5 path end (below) |
 
 The variants rewrite the input pins' `capacitance`, `rise_capacitance`, `fall_capacitance`, `rise_capacitance_range` and `fall_capacitance_range` lines of the written library from the pins report, and go to build/check/written-paths/<flavour>_tt/:
 
@@ -217,31 +218,55 @@ The variants rewrite the input pins' `capacitance`, `rise_capacitance`, `fall_ca
 |---|---|---|
 | (a) | C_switch | (C_low, C_switch) |
 | (b) | C_eff | none |
-| (c) | C_eff | (C_low, C_eff) |
+| (c) | C_eff | (C_low, C_eff), or (C_eff, C_eff) where C_eff lies below C_low |
 
 `capacitance` is the larger edge value in each. The rewrite refuses an input pin with no values, values for a pin the file lacks and an attribute that does not stand on a line of its own; the variant is then read back and held to the values. A variant that cannot be written or timed shows `-` and the check prints why. The summary gives per flavour the worst gated error with its case, port and edge, the verdict, and the worst error of each variant and model. The report is build/reports/check_written-paths.txt.
 
+### Held side inputs
+
+In the chains every side input is tied to a constant. The cases of tests/cases/held_side/cases.toml hold one with `set_case_analysis` on an input port instead, which `ucslew spice` honours and OpenSTA treats differently: it still sets slews from the held pin's arcs. xnor2_parity passes an edge through two INVx1 and then five XNOR2xp5 on pin B with pin A held high, each XNOR2xp5 output loaded with three more such B pins, at input edges of 10 and 80 ps (tests/cases/held_side/README.md).
+
+On the rising output OpenSTA is late. Its arrivals follow the true arcs, whose tables hold ngspice's delays, but it takes each output's slew as the largest over every timing group into it: here XNOR2xp5's `when : "!A"` group from B and the groups from the held A. At stage3/Y (R, 10 ps) that gives a rising slew of 61.04 ps, against 32.00 ps with those groups left out, and each later stage inherits the slower edge. The check therefore lets a path end whose fan-in holds an XNOR2xp5 with one input held by `set_case_analysis` and the other switching be up to 15 % late. An early error there is still held to 10 %, and so is every other end. The reason was measured by OpenSTA 3.1.0 on copies of the written libraries without XNOR2xp5's groups from A and its `when : "!A"` group from B, by hand with sta/arrivals.tcl, against the ngspice arrivals of `ucslew -j 7 check all` with the libraries of lib/ (build/reports/check_written-paths.txt). The worst errors, in per cent:
+
+| flavour | case | rising, written | rising, without those groups | falling, written |
+|---|---|---|---|---|
+| R | xnor2_parity_10ps | +13.54 | −1.19 | −2.48 |
+| R | xnor2_parity_80ps | +13.77 | +1.67 | −0.59 |
+| L | xnor2_parity_10ps | +11.69 | +3.06 | +1.15 |
+| L | xnor2_parity_80ps | +12.16 | +3.94 | +1.78 |
+| SL | xnor2_parity_10ps | +11.23 | +4.88 | +2.67 |
+| SL | xnor2_parity_80ps | +11.97 | +5.84 | +3.26 |
+
+The bound covers only what this explains, an output that OpenSTA makes slow. The falling output, which depends on XNOR2xp5 B's written fall capacitance in the state A = 1, is held to 10 % like any other.
+
 ## What ucslew writes as an input pin's capacitance
 
-OpenSTA's setup timing takes the upper end of `rise_capacitance_range` and `fall_capacitance_range` as the load of each receiving pin, so that value decides how far OpenSTA on ucslew's library is from the transistors. The written-paths check times the three variants above on every path end of the six chains and the opened ring. The worst arrival error against ngspice per case, from `ucslew -j 6 check written-paths` on commit 9cb67fb with the written-paths check merged (build/reports/check_written-paths.txt), in per cent:
+OpenSTA's setup timing loads each driver with the upper end of `rise_capacitance_range` and `fall_capacitance_range` of its receiving pins, so that value decides how far OpenSTA on ucslew's library is from the transistors. ucslew writes C_eff there and as the edge values (README, Measurement): the largest charge per volt of swing that the pin's source has delivered, in the reference run of every switching state, when a 20 ps input edge reaches its input threshold or its end threshold, with the pin's output at the middle load of the kit's grid.
+
+The written-paths check times the three variants above on every path end. The worst arrival error against ngspice per case, from `ucslew -j 7 check all` with the libraries of lib/ (build/reports/check_written-paths.txt), in per cent:
 
 | case | R (a) | R (b), (c) | L (a) | L (b), (c) | SL (a) | SL (b), (c) |
 |---|---|---|---|---|---|---|
-| nand3_fanout1 | +2.07 | −5.11 | +3.16 | −3.63 | +3.70 | −2.39 |
-| nand3_fanout4 | +7.08 | −6.31 | +8.43 | −4.46 | +9.36 | −2.94 |
-| chain08_heavy_buffer | +10.70 | −5.87 | +10.74 | +3.22 | +10.64 | +3.87 |
-| chain10_xnor_first | +10.53 | +3.76 | +10.67 | +4.16 | +10.95 | +4.51 |
-| chain12_spec_order | +6.72 | −5.57 | +7.12 | −3.76 | +7.23 | +2.86 |
-| chain16_all_fanouts | +10.75 | +6.06 | +10.12 | +5.08 | +9.53 | +4.45 |
-| ring_open | +5.30 | +2.43 | +5.42 | +2.59 | +5.91 | +2.46 |
-| worst | +10.75 | −6.31 | +10.74 | +5.08 | +10.95 | +4.51 |
+| nand3_fanout1 | +2.07 | −5.46 | +3.16 | −4.17 | +3.70 | −2.95 |
+| nand3_fanout4 | +7.08 | −7.17 | +8.43 | −5.52 | +9.36 | −3.81 |
+| chain08_heavy_buffer | +10.70 | −7.18 | +10.74 | −4.35 | +10.64 | +2.75 |
+| chain10_xnor_first | +10.53 | −3.21 | +10.67 | −2.39 | +10.95 | +2.90 |
+| chain12_spec_order | +6.72 | −6.21 | +7.12 | −4.45 | +7.23 | −2.75 |
+| chain16_all_fanouts | +10.75 | −5.36 | +10.12 | −3.53 | +9.53 | +2.13 |
+| ring_open | +5.30 | −3.81 | +5.42 | −2.01 | +5.91 | +0.30 |
+| xnor2_parity_10ps | +19.17 | +13.54 | +15.22 | +11.69 | +12.79 | +11.23 |
+| xnor2_parity_80ps | +19.52 | +13.77 | +16.01 | +12.16 | +13.84 | +11.97 |
 
-The calculator under `miller` on the same tables gave at worst +7.23 % (R), +6.61 % (L) and +6.37 % (SL), and under `gate` −8.73 %, −7.49 % and −6.56 %, all in the NAND3xp33 fanout-4 case or chain16.
+On the chains and the ring the calculator under `miller` on the same tables gave at worst +7.23 % (R), +6.61 % (L) and +6.37 % (SL), and under `gate` −8.73 %, −7.49 % and −6.56 %, in the NAND3xp33 fanout-4 case, chain16 or chain10. The held-side rows are late on the rising output for the reason given above.
 
 | option | OpenSTA's max load | min load | result |
 |---|---|---|---|
-| (a) C_switch, ranges (C_low, C_switch) | C_switch | C_low | misses 10 % in every flavour, always slow: a receiver's output moves mostly after its driver's edge, so the whole Miller part overstates the load |
-| (b) C_eff, no ranges | C_eff | C_eff | within 6.31 %; drops C_low, which min analysis and the xnor2_swapped fault need |
-| (c) C_eff, ranges (C_low, C_eff) | C_eff | C_low | within 6.31 %, the same arrivals as (b) |
+| (a) C_switch, ranges (C_low, C_switch) | C_switch | C_low | misses 10 % on the chains in every flavour, always slow: a receiver's output moves mostly after its driver's edge, so the whole Miller part overstates the load |
+| (b) C_eff, no ranges | C_eff | C_eff | within 7.18 % on the chains and the ring; drops C_low, which min analysis and the xnor2_swapped fault need |
+| (c) C_eff, ranges (C_low, C_eff) | C_eff | C_low | the same arrivals as (b) |
 
-ucslew writes (c). Setup arrivals under (b) and (c) are the same, since OpenSTA reads the range's upper end where there is one, and (c) keeps C_low as the lower end for hold timing and for the rise and fall swap fault (doc/design_review.rst, seventh set). C_eff takes the Miller share at one point, a 20 ps input edge and the middle load of the kit's grid, where the share is 0.14 to 0.19 on R, 0.17 to 0.27 on L and 0.20 to 0.35 on SL (build/reports/pins_*_tt.csv of the same run). BUFx8's A, which drives an inner stage, gets 0 to 0.05; XNOR2xp5's A has almost no Miller part (on R its C_switch and C_gate lie within 0.1 %). Where a design's driving edges are slower, or the receivers' own loads lighter, than at that point, the share grows and C_eff understates the load; the `miller` model, which takes the share at each net's own slews and loads, shows you how far.
+ucslew writes (c). Setup arrivals under (b) and (c) are the same, since OpenSTA reads the range's upper end where there is one, and (c) keeps C_low as the lower end for hold timing and for the rise and fall swap fault (doc/design_review.rst, seventh set). On BUFx8 A, C_eff lies below every full-window value, so its lower end is C_eff too.
+
+The charge is read in each switching state, because the state that gives C_switch need not load a driver most. On XNOR2xp5 B with A = 1 the output follows the input through two stages: the run with the output held by a source charges more than the switching run (R, falling: C_gate 0.9746 fF, C_switch 0.8049 fF), yet a driver sees less than either, since the inner stage's charge flows after its edge has ended. Its reference run gives 0.8599 fF at the end threshold, where the state A = 0, which gives C_switch, gives 0.6866 fF (build/reports/caps_R_tt.csv). Where a pin draws most of its charge early in the edge, the value at the input threshold is the larger one, and it is the one that a driver's delay sees, so C_eff takes the larger of the two points; the test `effective_bounds_the_lumped_load_of_a_real_driver` holds the result against a real driver at one point (README, Measurement).
+
+C_eff holds at one point, a 20 ps input edge and the middle load of the kit's grid. Where a design's driving edges are slower, or the receivers' own loads lighter, than at that point, more of each receiver's Miller charge flows within the driving edge and C_eff understates the load; the `miller` model, which takes the share at each net's own slews and loads, shows you how far.
