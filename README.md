@@ -86,7 +86,7 @@ Kit cells outside the catalogue, such as those of a synthesised design, are meas
 
 The reference run is the same deck in mode `reference`: an ideal ramp of 20 ps between the kit's slew thresholds on the pin, the middle load of the kit's grid for that pin on the output (2.88 fF, 5.76 fF for INVx1, 46.08 fF for BUFx8), and every switching state. Its charge, less the leakage baseline, is read when the ramp crosses the input threshold, where a driver's delay is measured, and when it reaches its end threshold (the upper slew threshold rising, the lower falling), and each is divided by the swing made by then. The full window must still settle as above.
 
-`capacitance` is the larger of the rising and falling C_eff. OpenSTA's setup timing loads each driver with the upper end of each range, which is C_eff; doc/sta.md gives the study behind that choice. The largest value over the switching states bounds what a driver sees in each of them: where a pin drives an inner stage (BUFx8 A, XNOR2xp5 B with A = 1), C_gate holds charge that flows only after a driving edge ends, and the state that gives C_switch need not be the one that loads a driver most. The second simulation of the test `effective_bounds_the_lumped_load_of_a_real_driver` holds this at one point: an INVx1 driven by a 20 ps ramp into four XNOR2xp5 B pins with A = 1, each with 2.88 fF on its output, has the falling delay that four lumped capacitors of 0.7861 fF give it, against a C_eff of 0.8599 fF (R, tt). C_low stays the lower end, because a rise and fall swap shows there when the edges' C_eff lie close; on BUFx8 A, whose C_eff lies below every full-window value, the lower end is C_eff. The simulator pool loads one private copy of libngspice per worker, loads the BSIM-CMG OSDI model once per session, and runs the states of one pin in one loaded circuit through `alterparam` and `reset`. Results are cached by the SHA-256 of the deck text, the bytes of every included file, the ngspice version and the measurement version.
+`capacitance` is the larger of the rising and falling C_eff. OpenSTA's setup timing loads each driver with the upper end of each range, which is C_eff; doc/sta.md gives the study behind that choice. The largest value over the switching states is taken so that the written value lies at or above what a driver sees in each of them: where a pin drives an inner stage (BUFx8 A, XNOR2xp5 B with A = 1), C_gate holds charge that flows only after a driving edge ends, and the state that gives C_switch need not be the one that loads a driver most. The test `effective_bounds_the_lumped_load_of_a_real_driver` holds this at one point with a second simulation: an INVx1 driven by a 20 ps ramp into four XNOR2xp5 B pins with A = 1, each with 2.88 fF on its output, has the falling delay that four lumped capacitors of 0.7861 fF give it, against a C_eff of 0.8599 fF (R, tt). C_low stays the lower end, because a rise and fall swap shows there when the edges' C_eff lie close; on BUFx8 A, whose C_eff lies below every full-window value, the lower end is C_eff. The simulator pool loads one private copy of libngspice per worker, loads the BSIM-CMG OSDI model once per session, and runs the states of one pin in one loaded circuit through `alterparam` and `reset`. Results are cached by the SHA-256 of the deck text, the bytes of every included file, the ngspice version and the measurement version.
 
 ### Timing tables
 
@@ -140,9 +140,9 @@ The planted faults are patches in `tests/faults/`. signoff applies each to a cop
 
 | fault | patch | caught as |
 |---|---|---|
-| miller_dropped | the writer puts C_gate where C_eff belongs | NAND3xp33 pin A rise written 0.3198 fF against 0.3493 fF direct (−8.4 %), fall 0.3633 against 0.3871 fF (−6.2 %) |
-| xnor2_swapped | rise and fall swapped on XNOR2xp5, ranges included | pin B's rise C_eff, 0.7054 against 0.7509 fF (−6.1 %), and its lower range ends, 0.6833 against 0.7356 fF (−7.1 %) |
+| miller_dropped | the writer puts C_gate where C_eff belongs | NAND3xp33 pin A rise written 0.3198 fF against 0.3455 fF direct (−7.4 %), pin C fall 0.3648 against 0.3877 fF (−5.9 %) |
+| xnor2_swapped | rise and fall swapped on XNOR2xp5, ranges included | pin B's rise C_eff, 0.8599 against 0.7498 fF (+14.7 %), its fall C_eff, 0.7498 against 0.8599 fF (−12.8 %), and its lower range ends, 0.6833 against 0.7356 fF (−7.1 %) |
 | default_fastest | the default group takes the fastest state's delay and slew instead of the slowest's | default-groups on AOI22xp5 R; signoff's arcs check passes it (the `default_fastest_arcs` entry, open in `signoff/pending` with a `tool:` reason) |
 | nmos_shift | the threshold shift goes to the `nmos_*` models, which the card guard then checks | NAND3xp33 pin A's rise slew moves 0.001 % of its nominal 43.065 ps at the reference point, under the 0.5 % floor, while its fall slew moves +1.54 ps |
 
-The fault figures come from the faults section of `signoff run signoff/ucslew.toml` (logs in build/signoff/ucslew/faults/), on the R flavour at tt, from `--only faults` on commit 9cb67fb, the first with C_eff written. XNOR2xp5's rise and fall C_switch lie within 0.1 % of each other, so before C_eff the swap was caught on the lower range ends alone; its C_eff differ by 6 %, just past the bound, and the lower ends by 7 %.
+The fault figures come from the faults section of `signoff run signoff/ucslew.toml` (logs in build/signoff/ucslew/faults/), on the R flavour at tt, from the whole run on commit b75a9a3. XNOR2xp5's rise and fall C_switch lie within 0.1 % of each other, so the swap shows on pin B's C_eff, whose falling value comes from the state A = 1, and on the lower range ends.

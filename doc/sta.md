@@ -226,7 +226,7 @@ The variants rewrite the input pins' `capacitance`, `rise_capacitance`, `fall_ca
 
 In the chains every side input is tied to a constant. The cases of tests/cases/held_side/cases.toml hold one with `set_case_analysis` on an input port instead, which `ucslew spice` honours and OpenSTA treats differently: it still sets slews from the held pin's arcs. xnor2_parity passes an edge through two INVx1 and then five XNOR2xp5 on pin B with pin A held high, each XNOR2xp5 output loaded with three more such B pins, at input edges of 10 and 80 ps (tests/cases/held_side/README.md).
 
-On the rising output OpenSTA is late. Its arrivals follow the true arcs, whose tables hold ngspice's delays, but it takes each output's slew as the largest over every timing group into it: here XNOR2xp5's `when : "!A"` group from B and the groups from the held A. At stage3/Y (R, 10 ps) that gives a rising slew of 61.04 ps, against 32.00 ps with those groups left out, and each later stage inherits the slower edge. The check therefore lets a path end whose fan-in holds an XNOR2xp5 with one input held by `set_case_analysis` and the other switching be up to 15 % late. An early error there is still held to 10 %, and so is every other end. The reason was measured by OpenSTA 3.1.0 on copies of the written libraries without XNOR2xp5's groups from A and its `when : "!A"` group from B, by hand with sta/arrivals.tcl, against the ngspice arrivals of `ucslew -j 7 check all` with the libraries of lib/ (build/reports/check_written-paths.txt). The worst errors, in per cent:
+On the rising output OpenSTA is late. Its arrivals follow the true arcs, whose tables hold ngspice's delays, but it takes each output's slew as the largest over every timing group into it: here XNOR2xp5's `when : "!A"` group from B and the groups from the held A. At stage3/Y (R, 10 ps) that gives a rising slew of 61.04 ps, against 32.00 ps with those groups left out, and each later stage inherits the slower edge. The check therefore lets a path end whose fan-in holds an XNOR2xp5 with one input held by `set_case_analysis` and the other switching be up to 15 % late. An early error there is still held to 10 %, and so is every other end. The reason was measured with OpenSTA 3.1.0 and sta/arrivals.tcl on copies of the written libraries from which XNOR2xp5's groups from A and its `when : "!A"` group from B were removed, against the ngspice arrivals of `ucslew -j 7 check all` on commit b75a9a3 (build/reports/check_written-paths.txt); that probe ran outside the project's checks and CI does not repeat it. The worst errors, in per cent:
 
 | flavour | case | rising, written | rising, without those groups | falling, written |
 |---|---|---|---|---|
@@ -243,7 +243,7 @@ The bound covers only what this explains, an output that OpenSTA makes slow. The
 
 OpenSTA's setup timing loads each driver with the upper end of `rise_capacitance_range` and `fall_capacitance_range` of its receiving pins, so that value decides how far OpenSTA on ucslew's library is from the transistors. ucslew writes C_eff there and as the edge values (README, Measurement): the largest charge per volt of swing that the pin's source has delivered, in the reference run of every switching state, when a 20 ps input edge reaches its input threshold or its end threshold, with the pin's output at the middle load of the kit's grid.
 
-The written-paths check times the three variants above on every path end. The worst arrival error against ngspice per case, from `ucslew -j 7 check all` with the libraries of lib/ (build/reports/check_written-paths.txt), in per cent:
+The written-paths check times the three variants above on every path end. The worst arrival error against ngspice per case, from `ucslew -j 7 check all` on commit b75a9a3 after a fresh `characterise` (build/reports/check_written-paths.txt), in per cent:
 
 | case | R (a) | R (b), (c) | L (a) | L (b), (c) | SL (a) | SL (b), (c) |
 |---|---|---|---|---|---|---|
