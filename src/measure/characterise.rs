@@ -394,6 +394,17 @@ mod tests {
     use crate::measure::cap::Mode;
     use crate::spice::batch::run_batch;
 
+    #[test]
+    fn reference_ramp_over_the_kit_thresholds() {
+        // 20 ps between 10 % and 90 % is 25 ps rail to rail
+        assert!((reference_ramp_ps(&Thresholds::kit_like()).unwrap() - 25.0).abs() < 1e-9);
+        let mut uneven = Thresholds::kit_like();
+        uneven.slew_upper_pct.fall = 80.0;
+        let error = reference_ramp_ps(&uneven).unwrap_err().to_string();
+        eprintln!("{error}");
+        assert!(error.contains("one rail-to-rail time"), "{error}");
+    }
+
     /// An instance line of a prepared cell with its ports on the given nets.
     fn instance(name: &str, cell: &crate::kit::netlist::PreparedCell, nets: &[(&str, &str)]) -> String {
         let nodes: Vec<&str> = cell

@@ -241,4 +241,46 @@ mod tests {
             assert!(held[0].states.iter().all(PinState::switches), "{cell}");
         }
     }
+
+    #[test]
+    fn reference_runs_take_the_switching_states_and_the_pin_load() {
+        let config = Config::load(None).unwrap();
+        let flavour = config.flavour("R").unwrap();
+        let corner = config.corner("tt").unwrap();
+        let kit = KitFiles::locate(&config, flavour, corner).unwrap();
+        let folder = tempfile::tempdir().unwrap();
+        let entry = config.cell("XNOR2xp5").unwrap();
+        let name = crate::kit::cell_name(&entry.name, flavour);
+        let prepared = crate::kit::netlist::prepare_cells(&kit.netlist, std::slice::from_ref(&name), folder.path()).unwrap();
+        let mut plan = plan(&config.capacitance, "R", corner, &kit, &[(entry, &prepared[0])], 12.5).unwrap();
+        let jobs = plan.jobs.len();
+
+        eprintln!("step 1: add XNOR2xp5's reference runs, A at 2.88 fF and B at 1.44 fF");
+        let loads_ff = vec![("A".to_string(), 2.88), ("B".to_string(), 1.44)];
+        let cells = [ReferenceCell { entry, prepared: &prepared[0], loads_ff }];
+        add_reference(&mut plan, corner, &kit, &cells, 25.0, &Thresholds::kit_like()).unwrap();
+        let added: Vec<&PlannedJob> = plan.jobs[jobs..].iter().collect();
+        assert_eq!(added.len(), 2);
+        for (planned, load) in added.iter().zip(["2.88f", "1.44f"]) {
+            eprintln!("{}: {} states, load {load}", planned.job.name, planned.states.len());
+            assert_eq!(planned.mode, Mode::Reference);
+            assert_eq!(planned.states.len(), 2);
+            assert!(planned.job.text.contains(&format!("cload y 0 {load}")), "{}", planned.job.text);
+            // A 25 ps ramp from 20 ps, read at 32.5 ps and at 42.5 ps
+            assert!(planned.job.text.contains("pwl(0 0 20p 0 45p {vdd}"), "{}", planned.job.text);
+            assert!(planned.job.measures.contains(&"tran qend_rise integ i(vpin) from=18p to=42.5p".to_string()));
+        }
+        assert!(plan.reference.is_some());
+
+        // A pin with no load fails by name
+        let short = [ReferenceCell { entry, prepared: &prepared[0], loads_ff: vec![("A".to_string(), 2.88)] }];
+        let error = add_reference(&mut plan.clone(), corner, &kit, &short, 25.0, &Thresholds::kit_like()).unwrap_err();
+        assert!(error.to_string().contains("pin B: no reference load"), "{error}");
+
+        // A reference job read without the plan's reference layout fails
+        let planned = added[0].clone();
+        plan.reference = None;
+        let error = plan.state_values(&planned, 0, &BTreeMap::new(), "0").unwrap_err();
+        assert!(error.to_string().contains("no reference layout"), "{error}");
+    }
 }
