@@ -222,11 +222,8 @@ pub fn reference_measures(timeline: &Timeline, points: &ChargePoints, outputs: &
     Ok(lines)
 }
 
-/// Charge per volt of swing at one point of a reference run's ramp, in fF.
-///
-/// The leakage baseline is taken out as in `capacitance`, up to the point's
-/// time: the current before the edge up to the ramp's midpoint and the
-/// current at the window's end after it.
+/// Charge per volt of swing at one point of a reference run's ramp, in fF,
+/// with the leakage baseline taken out up to the point's time.
 pub fn reference_capacitance(
     values: &BTreeMap<String, f64>,
     edge: Edge,
@@ -235,30 +232,37 @@ pub fn reference_capacitance(
     points: &ChargePoints,
     vdd: f64,
 ) -> Result<f64> {
-    let value = |key: &str| -> Result<f64> {
-        let number = *values.get(key).ok_or_else(|| anyhow!("measure {key} is missing"))?;
-        if !number.is_finite() {
-            bail!("measure {key} is {number}");
-        }
-        Ok(number)
-    };
-    let charge = value(&reference_measure(output, edge))?;
-    let before = value(&format!("ibefore_{}", edge.name()))?;
-    let after = value(&format!("iafter_{}", edge.name()))?;
-
-    // Remove the leakage baseline up to the point
+    let charge = measure(values, &reference_measure(output, edge))?;
+    let before = measure(values, &format!("ibefore_{}", edge.name()))?;
+    let after = measure(values, &format!("iafter_{}", edge.name()))?;
     let time = reference_time(timeline, points, edge, output)?;
+    let swing = points.share(edge, output)? * vdd;
+    Ok(charge_per_volt(charge, before, after, timeline, edge, time, swing))
+}
+
+/// A finite measure of a run.
+fn measure(values: &BTreeMap<String, f64>, key: &str) -> Result<f64> {
+    let number = *values.get(key).ok_or_else(|| anyhow!("measure {key} is missing"))?;
+    if !number.is_finite() {
+        bail!("measure {key} is {number}");
+    }
+    Ok(number)
+}
+
+/// The charge of an edge up to `time`, less the leakage baseline, over the
+/// swing made by then, in fF. The baseline is the current before the edge up
+/// to the ramp's midpoint and the current at the window's end after it.
+fn charge_per_volt(charge: f64, before: f64, after: f64, timeline: &Timeline, edge: Edge, time: f64, swing: f64) -> f64 {
     let (start, _) = timeline.window(edge);
     let middle = timeline.midpoint(edge);
     let corrected = charge - before * (time.min(middle) - start) - after * (time - middle).max(0.0);
 
-    // Divide by the swing so far; a rising edge gives negative charge
-    let swing = points.share(edge, output)? * vdd;
+    // Turn the sign; i(vpin) flows into the source, so a rising edge gives negative charge
     let farads = match edge {
         Edge::Rise => -corrected / swing,
         Edge::Fall => corrected / swing,
     };
-    Ok(farads * 1e15)
+    farads * 1e15
 }
 
 /// A combinational cell as its capacitance jobs see it: the prepared
@@ -475,14 +479,7 @@ pub fn capacitance(
     settings: &CapacitanceSettings,
 ) -> Result<f64> {
     let name = edge.name();
-    let value = |key: &str| -> Result<f64> {
-        let full = format!("{key}_{name}");
-        let number = *values.get(&full).ok_or_else(|| anyhow!("measure {full} is missing"))?;
-        if !number.is_finite() {
-            bail!("measure {full} is {number}");
-        }
-        Ok(number)
-    };
+    let value = |key: &str| measure(values, &format!("{key}_{name}"));
     let charge = value("q")?;
     let before = value("ibefore")?;
     let after = value("iafter")?;
@@ -509,17 +506,9 @@ pub fn capacitance(
         );
     }
 
-    // Remove the leakage baseline
-    let (start, end) = timeline.window(edge);
-    let middle = timeline.midpoint(edge);
-    let corrected = charge - before * (middle - start) - after * (end - middle);
-
-    // Convert to fF; i(vpin) flows into the source, so a rising edge gives negative charge
-    let farads = match edge {
-        Edge::Rise => -corrected / vdd,
-        Edge::Fall => corrected / vdd,
-    };
-    Ok(farads * 1e15)
+    // Remove the leakage baseline over the whole window
+    let (_, end) = timeline.window(edge);
+    Ok(charge_per_volt(charge, before, after, timeline, edge, end, vdd))
 }
 
 #[cfg(test)]
