@@ -270,3 +270,5 @@ ucslew writes (c). Setup arrivals under (b) and (c) are the same, since OpenSTA 
 The charge is read in each switching state, because the state that gives C_switch need not load a driver most. On XNOR2xp5 B with A = 1 the output follows the input through two stages: the run with the output held by a source charges more than the switching run (R, falling: C_gate 0.9746 fF, C_switch 0.8049 fF), yet a driver sees less than either, since the inner stage's charge flows after its edge has ended. Its reference run gives 0.8599 fF at the end threshold, where the state A = 0, which gives C_switch, gives 0.6866 fF (build/reports/caps_R_tt.csv). Where a pin draws most of its charge early in the edge, the value at the input threshold is the larger one, and it is the one that a driver's delay sees, so C_eff takes the larger of the two points; the test `effective_bounds_the_lumped_load_of_a_real_driver` holds the result against a real driver at one point (README, Measurement).
 
 C_eff holds at one point, a 20 ps input edge and the middle load of the kit's grid. Where a design's driving edges are slower, or the receivers' own loads lighter, than at that point, more of each receiver's Miller charge flows within the driving edge and C_eff understates the load; the `miller` model, which takes the share at each net's own slews and loads, shows you how far.
+
+C_eff also lies well above the load that a real driver sees on some pins, most of them on a rising input (NAND2xp33 A, NAND3xp33 B and C, XNOR2xp5 A, BUFx8 A; XNOR2xp5 B falling), so OpenSTA is slow on nets that such pins load. This was found with a probe that matched each pin's C_eff against the lumped load that gives an INVx1 the same delay at the reference point, using decks outside the project; CI does not repeat it.
