@@ -2,7 +2,7 @@
 
 use std::collections::BTreeMap;
 
-use anyhow::{Context, Result, anyhow, bail};
+use anyhow::{Context, Result, bail};
 
 use crate::config::{CapacitanceSettings, CellEntry, Corner};
 use crate::edge::{Edge, PerEdge};
@@ -14,7 +14,7 @@ use crate::kit::thresholds::Thresholds;
 use crate::liberty::header::Header;
 use crate::logic::Expression;
 use crate::spice::template::fill_template;
-use crate::spice::{DeckJob, Point};
+use crate::spice::{DeckJob, Point, measure};
 
 /// The deck template behind every capacitance point.
 pub const TEMPLATE: &str = include_str!("../../decks/pin_cap.sp");
@@ -238,15 +238,6 @@ pub fn reference_capacitance(
     let time = reference_time(timeline, points, edge, output)?;
     let swing = points.share(edge, output)? * vdd;
     Ok(charge_per_volt(charge, before, after, timeline, edge, time, swing))
-}
-
-/// A finite measure of a run.
-fn measure(values: &BTreeMap<String, f64>, key: &str) -> Result<f64> {
-    let number = *values.get(key).ok_or_else(|| anyhow!("measure {key} is missing"))?;
-    if !number.is_finite() {
-        bail!("measure {key} is {number}");
-    }
-    Ok(number)
 }
 
 /// The charge of an edge up to `time`, less the leakage baseline, over the

@@ -335,13 +335,7 @@ impl ArcCase<'_> {
     /// that has not settled at a mark fails.
     pub fn read(&self, values: &BTreeMap<String, f64>, point: &PlannedPoint, thresholds: &Thresholds, vdd: f64) -> Result<ArcFigures> {
         let timeline = &point.timeline;
-        let measure = |name: &str| -> Result<f64> {
-            let value = *values.get(name).ok_or_else(|| anyhow!("measure {name} is missing"))?;
-            if !value.is_finite() {
-                bail!("measure {name} is {value}, not a number");
-            }
-            Ok(value)
-        };
+        let measure = |name: &str| crate::spice::measure(values, name);
 
         // Settle test at both marks
         let peak = measure("idd_max")?.abs().max(measure("idd_min")?.abs());

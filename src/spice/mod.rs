@@ -241,6 +241,15 @@ impl DeckJob {
     }
 }
 
+/// One finite measure of a run's values; a missing or non-finite one fails.
+pub fn measure(values: &BTreeMap<String, f64>, name: &str) -> Result<f64> {
+    let value = *values.get(name).ok_or_else(|| anyhow::anyhow!("measure {name} is missing"))?;
+    if !value.is_finite() {
+        bail!("measure {name} is {value}, not a number");
+    }
+    Ok(value)
+}
+
 /// A number as ngspice reads it back exactly (shortest round-trip form).
 pub fn format_value(value: f64) -> String {
     format!("{value:e}")
